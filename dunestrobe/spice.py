@@ -1,0 +1,192 @@
+"""Run one plain ngspice bench deck at one corner, the way signoff runs a deck.
+
+A bench deck in benches/ is a plain ngspice deck that a person can read and that signoff can
+run as it is.  It names its models and cells in the usual way:
+
+    .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+    .include ../spice/dco_core.sp          (leaf blocks: replaced by the corner's netlist)
+    .include ../spice/dco.sp               (levels above: kept, after the leaves)
+
+Preparing a deck for a run rewrites those lines as signoff does: the .lib line becomes the
+corner's header (models, temperature, vdd), the leaf includes become one include of the leaf
+netlist (signoff's $SIGNOFF_NETLIST, or the concatenated spice/ leaves when run by hand), and
+the remaining relative includes become absolute.  Each run gets its own folder with a
+.spiceinit of one thread, and fails loudly: a non-zero exit, an ngspice error line or a failed
+measure raises SimError.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
+STDCELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# The leaf blocks, one file each in spice/.  Levels above (coil, dco, divider, dunestrobe)
+# are never leaves.
+LEAVES = ["bias", "dco_core", "coarse_bank", "ibank", "pbank",
+          "div2_cml", "cml2cmos", "tspc_div2", "bbpd"]
+
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             "set ngbehavior=hsa"]
+
+
+class SimError(RuntimeError):
+    """An ngspice run that did not give a clean result."""
+
+
+def corners() -> dict:
+    """The specification's corners, from the locked limits file."""
+    data = tomllib.loads((ROOT / "signoff/dunestrobe.limits.toml").read_text())
+    return {c["name"]: c for c in data["corner"]}
+
+
+def header_text(corner: str, mismatch: bool = False, seed: int = 1) -> str:
+    """The same model header that signoff writes for a corner (by hand runs only)."""
+    c = corners()[corner]
+    res = {"high": "high", "low": "low"}.get(c.get("res", ""), "nom")
+    cap = {"high": "high", "low": "low"}.get(c.get("cap", ""), "nom")
+    rc = {"nom": "typical", "high": "high", "low": "low"}
+    lines = [f"* {corner}",
+             f".param MC_MM_SWITCH={1 if mismatch else 0}", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for f in (f"parameters_fet_{c['process']}", f"parameters_res_{res}", f"parameters_cap_{cap}",
+              "models_global", "models_fet", "models_bjt", "models_diodes",
+              "models_resistors", "models_capacitors"):
+        lines.append(f".include {COMBINED}/continuous/{f}.spice")
+    lines += [f".include {COMBINED}/corners/{c['process']}.spice",
+              f".include {COMBINED}/corners/{c['process']}/specialized_cells.spice",
+              f".include {COMBINED}/rescap/res_{rc[res]}__cap_{rc[cap]}.spice",
+              f".include {COMBINED}/rescap/res_{rc[res]}__cap_{rc[cap]}__lin.spice",
+              f".option seed={seed}", f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def netlist_text() -> str:
+    """The leaf netlist by hand: every spice/<leaf>.sp that exists, in order."""
+    parts = ["* leaf blocks (by-hand run)"]
+    for leaf in LEAVES:
+        p = ROOT / "spice" / f"{leaf}.sp"
+        if p.exists():
+            parts.append(p.read_text())
+    return "\n".join(parts) + "\n"
+
+
+_LIB = re.compile(r"^\s*\.lib\s+\S*sky130\.lib\.spice\s+\S+\s*$", re.I)
+_INC = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
+
+
+def prepare(deck: Path, folder: Path, header: Path, netlist: Path,
+            params: dict | None = None) -> Path:
+    """Write folder/run.sp from deck, with models and leaves replaced; return its path."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = Path(deck).resolve()
+    out, netlist_done, header_done = [], False, False
+    lines = deck.read_text().splitlines()
+    for i, line in enumerate(lines):
+        if _LIB.match(line):
+            out.append(f".include {header}")
+            header_done = True
+            if params:  # overrides come right after the header's own .params
+                out += [f".param {k}={v}" for k, v in params.items()]
+            continue
+        m = _INC.match(line)
+        if m:
+            target = m.group(1).replace("$PDK_ROOT", str(PDK_ROOT))
+            path = (deck.parent / target).resolve() if not target.startswith("/") else Path(target)
+            if path.parent == (ROOT / "spice") and path.stem in LEAVES:
+                if not netlist_done:
+                    out.append(f".include {netlist}")
+                    netlist_done = True
+                continue
+            if not path.exists():
+                raise SimError(f"{deck.name}:{i + 1}: no file {path}")
+            out.append(f".include {path}")
+            continue
+        out.append(line.replace("$PDK_ROOT", str(PDK_ROOT)).replace("$ROOT", str(ROOT)))
+    if not header_done:
+        raise SimError(f"{deck.name}: no .lib line for the kit's models")
+    run = folder / "run.sp"
+    run.write_text("\n".join(out) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    return run
+
+
+_ERR = re.compile(r"^(Error|ERROR)\b|Simulation interrupted|doAnalyses: |"
+                  r"Too few parameters|Unable to find definition|could not find a valid modelname|"
+                  r"^.*\bmeasure\b.*\bfailed\b|^\s*Error:", re.I | re.M)
+
+
+def run(deck: Path, folder: Path, corner: str = "tt", params: dict | None = None,
+        header: Path | None = None, netlist: Path | None = None,
+        timeout: int = 3600, seed: int = 1) -> str:
+    """Run one deck in its own folder; return ngspice's standard output.
+
+    header and netlist default to signoff's files when the SIGNOFF_ variables are set, else
+    to a header and leaf netlist written into the folder for this corner.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if header is None:
+        if os.environ.get("SIGNOFF_HEADER"):
+            header = Path(os.environ["SIGNOFF_HEADER"])
+        else:
+            header = folder / "header.spice"
+            header.write_text(header_text(corner, seed=seed))
+    if netlist is None:
+        if os.environ.get("SIGNOFF_NETLIST"):
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        else:
+            netlist = folder / "cells.spice"
+            netlist.write_text(netlist_text())
+    sp = prepare(Path(deck), folder, header, netlist, params)
+    try:
+        p = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, capture_output=True,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise SimError(f"{deck}: ngspice ran past {timeout} s") from e
+    log = p.stdout + "\n" + p.stderr
+    (folder / "run.log").write_text(log)
+    if p.returncode != 0:
+        raise SimError(f"{deck}: ngspice exit {p.returncode}; see {folder / 'run.log'}")
+    bad = _ERR.search(log)
+    if bad:
+        raise SimError(f"{deck}: '{bad.group(0).strip()}'; see {folder / 'run.log'}")
+    return p.stdout
+
+
+_FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
+
+
+def figures(text: str) -> dict:
+    """Every 'name = number' line of an ngspice output, last value of each name."""
+    return {m.group(1): float(m.group(2)) for m in _FIG.finditer(text)}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("deck")
+    ap.add_argument("--corner", default="tt", choices=sorted(corners()))
+    ap.add_argument("--out", help="run folder (default build/runs/DECK_CORNER)")
+    ap.add_argument("-p", "--param", action="append", default=[], help="NAME=VALUE")
+    a = ap.parse_args(argv)
+    params = dict(kv.split("=", 1) for kv in a.param)
+    out = Path(a.out or ROOT / "build/runs" / f"{Path(a.deck).stem}_{a.corner}")
+    try:
+        text = run(Path(a.deck), out, a.corner, params)
+    except SimError as e:
+        print(f"FAILED: {e}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
