@@ -80,7 +80,8 @@ def netlist_text() -> str:
 
 
 _LIB = re.compile(r"^\s*\.lib\s+\S*sky130\.lib\.spice\s+\S+\s*$", re.I)
-_INC = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
+_INC = re.compile(r"""^\s*\.inc(?:lude)?\s+["']?([^"'\s]+)["']?\s*$""", re.I)
+_END = re.compile(r"^\s*\.end\s*$", re.I)
 
 
 def prepare(deck: Path, folder: Path, header: Path, netlist: Path,
@@ -94,8 +95,6 @@ def prepare(deck: Path, folder: Path, header: Path, netlist: Path,
         if _LIB.match(line):
             out.append(f".include {header}")
             header_done = True
-            if params:  # overrides come right after the header's own .params
-                out += [f".param {k}={v}" for k, v in params.items()]
             continue
         m = _INC.match(line)
         if m:
@@ -113,6 +112,12 @@ def prepare(deck: Path, folder: Path, header: Path, netlist: Path,
         out.append(line.replace("$PDK_ROOT", str(PDK_ROOT)).replace("$ROOT", str(ROOT)))
     if not header_done:
         raise SimError(f"{deck.name}: no .lib line for the kit's models")
+    if params:
+        # ngspice keeps the LAST definition of a .param, so the overrides go at the end of
+        # the netlist (before .end), after the deck's own .param lines.
+        ends = [k for k, line in enumerate(out) if _END.match(line)]
+        at = ends[-1] if ends else len(out)
+        out[at:at] = ["* runner overrides (-p)"] + [f".param {k}={v}" for k, v in params.items()]
     run = folder / "run.sp"
     run.write_text("\n".join(out) + "\n")
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
@@ -162,7 +167,9 @@ def run(deck: Path, folder: Path, corner: str = "tt", params: dict | None = None
     return p.stdout
 
 
-_FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
+_FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*"
+                  r"([-+]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf(?:inity)?))\s*$",
+                  re.M | re.I)
 
 
 def figures(text: str) -> dict:
