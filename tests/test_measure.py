@@ -19,7 +19,7 @@ T0 = 1 / F0
 
 
 def square(duty_pct, period, n_cycles, t_edge, dt, t0=0.0):
-    """A 0..1 square wave with linear edges of t_edge (10-90 not meant: full ramp), 50%
+    """A 0..1 square wave with linear ramps of t_edge (0 to 100%), 50%
     points at k*period + t0 (rise) and k*period + t0 + duty*period (fall); sampled every dt
     on a grid that doesn't line up with the edges."""
     pts_t, pts_v = [t0 - period], [0.0]
