@@ -1,0 +1,68 @@
+# dunestrobe: make targets.
+#   make rtl       the logic's d_cosim library build/rtl/cosim_top.so (Verilator via ngspice's
+#                  vlnggen script), from rtl/*.sv
+#   make test-rtl  the Icarus benches tests/rtl/tb_*.sv; prints "N passed, N failed" and
+#                  exits non-zero on any failure
+#   make clean     removes what these targets build
+# (Other sections come later.)
+
+SHELL    := /bin/bash
+VLNGGEN  ?= ngspice vlnggen
+IVERILOG ?= iverilog
+VVP      ?= vvp
+
+RTL_SRC  := rtl/loop_filter.sv rtl/lock_detect.sv rtl/sequencer.sv rtl/dunestrobe_logic.sv \
+            rtl/cosim_top.sv
+RTL_DIR  := build/rtl
+RTL_LIB  := $(RTL_DIR)/cosim_top.so
+RTL_TB   := $(sort $(wildcard tests/rtl/tb_*.sv))
+
+.PHONY: all rtl test-rtl clean clean-rtl
+
+all: rtl
+
+rtl: $(RTL_LIB)
+
+# vlnggen names its output and work folder after the last *.v argument (with *.sv only, the
+# names come out empty), so the wrapper goes in last through a link named cosim_top.v
+# (Verilator reads it as SystemVerilog, its default language).  The shim takes ports of at
+# most 32 bits, in the order of Verilator's model class: the check below stops the build if
+# that order is not din, then dout0..dout3 (rtl/cosim_ports.md depends on it).
+VL_WORK := $(RTL_DIR)/vlnggen
+$(RTL_LIB): $(RTL_SRC) Makefile
+	rm -rf $(VL_WORK) && mkdir -p $(VL_WORK)
+	ln -s $(abspath rtl/cosim_top.sv) $(VL_WORK)/cosim_top.v
+	cd $(VL_WORK) && $(VLNGGEN) -- -Wall --top-module cosim_top \
+	    $(abspath $(filter-out rtl/cosim_top.sv,$(RTL_SRC))) cosim_top.v \
+	    </dev/null >vlnggen.log 2>&1 || true
+	@test -f $(VL_WORK)/cosim_top.so || \
+	    { tail -40 $(VL_WORK)/vlnggen.log; echo "rtl: vlnggen made no library"; exit 1; }
+	@diff <(printf 'VL_DATA(,din,27,0)\n') \
+	      <(grep VL_DATA $(VL_WORK)/cosim_top_obj_dir/inputs.h) && \
+	 diff <(printf 'VL_DATA(,dout0,26,0)\nVL_DATA(,dout1,26,0)\nVL_DATA(,dout2,25,0)\nVL_DATA(,dout3,25,0)\n') \
+	      <(grep VL_DATA $(VL_WORK)/cosim_top_obj_dir/outputs.h) || \
+	    { echo "rtl: d_cosim port order differs from rtl/cosim_ports.md"; exit 1; }
+	cp $(VL_WORK)/cosim_top.so $@
+	@echo "rtl: built $@"
+
+test-rtl:
+	@mkdir -p $(RTL_DIR)/tests; pass=0; fail=0; \
+	for tb in $(RTL_TB); do \
+	    n=$$(basename $$tb .sv); log=$(RTL_DIR)/tests/$$n.log; \
+	    if ! $(IVERILOG) -g2012 -o $(RTL_DIR)/tests/$$n.vvp -s $$n $$tb $(RTL_SRC) \
+	            >$$log 2>&1; then \
+	        cat $$log; echo "FAIL $$n (compile)"; fail=$$((fail+1)); continue; fi; \
+	    $(VVP) -n $(RTL_DIR)/tests/$$n.vvp >>$$log 2>&1; \
+	    grep -E '^(PASS|FAIL) ' $$log | sed "s/^/$$n: /"; \
+	    grep -E '^ ' $$log | head -20; \
+	    p=$$(grep -c '^PASS ' $$log); f=$$(grep -c '^FAIL ' $$log); \
+	    if ! grep -q '^DONE' $$log; then echo "FAIL $$n (did not finish)"; f=$$((f+1)); fi; \
+	    pass=$$((pass+p)); fail=$$((fail+f)); \
+	done; \
+	echo "$$pass passed, $$fail failed"; \
+	test $$fail -eq 0 -a $$pass -gt 0
+
+clean: clean-rtl
+
+clean-rtl:
+	rm -rf $(RTL_DIR)

@@ -1,0 +1,190 @@
+// tb_lock: self-checking cases of the sequencer and the lock detector around the whole
+// dunestrobe_logic (SETTLE 4, WIN 128, R_LOCK 8, R_LOSS 32, B 68, k 4).
+//   lock_flow      alternating decisions: settle, wide gear, lock in wide, narrow gear,
+//                  lock; no loss; the P mean stays 2B at every cycle through the shift (R3)
+//   shift_masked   (R3) a run of 40 equal decisions in the window after the gear shift
+//                  gives no loss and no return to wide; lock follows
+//   long_run       in lock, a run of 32 keeps lock and gear, a run of 33 is a loss:
+//                  back to wide gear, lock low, on the 33rd decision
+//   thresholds     runs of 8 lock (R_LOCK = 8), runs of 9 never do
+//   hold_wide      hold_wide keeps the wide gear with the detector locked; released, the
+//                  loop goes narrow and locks; set again, back to wide
+//   k_change       a change of k in lock clears lock without a loss, masks one window,
+//                  moves the P codes; lock returns
+`timescale 1ns/1ps
+module tb_lock;
+    localparam int B = 68;
+    logic        ref_clk = 1'b0, rst_n, early = 1'b0, hold_wide = 1'b0;
+    logic [5:0]  band_p = 6'd20;
+    logic [11:0] icode_p = 12'd2048;
+    logic [4:0]  k_p = 5'd4;
+    logic [5:0]  band, ib;
+    logic [62:0] it;
+    logic [6:0]  phi, plo;
+    logic [11:0] icode;
+    logic        lock, gear, at_low, at_high, ld_locked;
+    int          errs = 0, losses = 0, cyc = 0, mean_errs = 0;
+
+    dunestrobe_logic #(.SETTLE(4), .WIN(128), .R_LOCK(8), .R_LOSS(32), .B(B)) dut (
+        .ref_clk, .rst_n, .early, .div32(1'b0), .hold_wide, .band_preset(band_p),
+        .icode_preset(icode_p), .k_preset(k_p), .band, .it, .ib, .phi, .plo, .lock, .gear,
+        .at_low, .at_high, .icode, .ld_locked);
+
+    always #5 ref_clk = ~ref_clk;
+
+    // decision source: mode 0 alternating, mode 1 runs of runlen, mode 2 constant `level`
+    int   mode = 0, runlen = 1;
+    logic level = 1'b1;
+    int   phase = 0;
+    always @(negedge ref_clk) begin
+        case (mode)
+            0:       early <= ~early;
+            1:       begin early <= ((phase / runlen) % 2) == 0; phase <= phase + 1; end
+            default: early <= level;
+        endcase
+    end
+    always @(posedge ref_clk) begin
+        cyc <= cyc + 1;
+        if (dut.ld_loss === 1'b1) losses <= losses + 1;
+    end
+    // R3: the P codes keep their mean at every cycle (k = 4: phi + plo = 2B in both gears)
+    logic check_mean = 1'b1;
+    always @(negedge ref_clk) if (rst_n === 1'b1 && check_mean && phi + plo != 2 * B)
+        mean_errs++;
+
+    task automatic fail(input string what);
+        errs++;
+        if (errs < 10) $display("  %s (cycle %0d)", what, cyc);
+    endtask
+
+    task automatic report(input string name);
+        if (errs == 0) $display("PASS %s", name);
+        else           $display("FAIL %s (%0d errors)", name, errs);
+        errs = 0;
+    endtask
+
+    // wait up to n cycles for a condition sampled after each rising edge; returns cycles
+    `define WAIT_FOR(cond, n, res) \
+        begin res = -1; for (int i_ = 1; i_ <= (n); i_++) begin \
+            @(posedge ref_clk) #1; if (cond) begin res = i_; break; end end end
+
+    task automatic do_reset();
+        rst_n = 1'b0;
+        repeat (3) @(posedge ref_clk);
+        @(negedge ref_clk) rst_n = 1'b1;
+    endtask
+
+    initial begin
+        int t, t_gear, t_lock, l0, ic;
+        // ---------------------------------------------------------- lock_flow
+        do_reset();
+        `WAIT_FOR(gear === 1'b0, 2000, t_gear)
+        if (t_gear < 0) fail("no narrow gear within 2000 cycles");
+        // wide: 1 masked window + 2 good windows after settle (~2 + 4 + 384)
+        else if (t_gear < 380 || t_gear > 400) fail($sformatf("gear shift at %0d", t_gear));
+        ic = icode;
+        if (lock !== 1'b0) fail("lock high at the gear shift");
+        `WAIT_FOR(lock === 1'b1, 2000, t_lock)
+        if (t_lock < 0) fail("no lock in narrow gear");
+        else if (t_lock < 380 || t_lock > 390) fail($sformatf("narrow lock after %0d", t_lock));
+        if (icode < ic - 1 || icode > ic + 1) fail("icode moved with alternating decisions");
+        if (losses != 0) fail("loss flagged");
+        if (mean_errs != 0) fail($sformatf("P mean left 2B in %0d cycles", mean_errs));
+        repeat (300) @(posedge ref_clk);
+        if (lock !== 1'b1 || gear !== 1'b0) fail("lock not held");
+        report("lock_flow");
+
+        // ---------------------------------------------------------- shift_masked (R3)
+        do_reset();
+        losses = 0;
+        `WAIT_FOR(gear === 1'b0, 2000, t_gear)
+        repeat (10) @(posedge ref_clk);
+        mode = 2; level = 1'b1;
+        repeat (40) @(posedge ref_clk);
+        mode = 0;
+        #1;
+        if (gear !== 1'b0) fail("left the narrow gear after a run in the masked window");
+        `WAIT_FOR(lock === 1'b1, 1000, t_lock)
+        if (t_lock < 0) fail("no lock after the masked window");
+        if (losses != 0) fail($sformatf("%0d loss cycles in the masked window", losses));
+        if (mean_errs != 0) fail("P mean left 2B");
+        report("shift_masked");
+
+        // ---------------------------------------------------------- long_run
+        // locked in narrow gear now
+        mode = 2; level = 1'b0;
+        repeat (32) @(posedge ref_clk);
+        #1;
+        if (losses != 0 || gear !== 1'b0 || lock !== 1'b1) fail("a run of 32 lost lock");
+        mode = 0;
+        repeat (300) @(posedge ref_clk);
+        if (lock !== 1'b1) fail("lock not kept after a run of 32");
+        @(negedge ref_clk) early = 1'b1;   // the alternating source flips this at the next fall
+        mode = 2; level = 1'b1;
+        for (int n = 1; n <= 40; n++) begin
+            @(posedge ref_clk) #1;
+            if (n < 33 && gear !== 1'b0) fail($sformatf("gear wide after a run of %0d", n));
+            if (n == 33) begin
+                if (dut.ld_loss !== 1'b1) fail("no loss on the 33rd decision");
+            end
+            if (n == 34 && (gear !== 1'b1 || lock !== 1'b0))
+                fail("no wide gear / lock still high after a loss");
+        end
+        mode = 0;
+        `WAIT_FOR(lock === 1'b1, 2000, t_lock)
+        if (t_lock < 0) fail("no relock after a loss");
+        report("long_run");
+
+        // ---------------------------------------------------------- thresholds
+        hold_wide = 1'b1;
+        do_reset();
+        mode = 1; runlen = 8; phase = 0;
+        `WAIT_FOR(ld_locked === 1'b1, 1000, t)
+        if (t < 0) fail("runs of 8 do not lock");
+        do_reset();
+        mode = 1; runlen = 9; phase = 0;
+        `WAIT_FOR(ld_locked === 1'b1, 2000, t)
+        if (t >= 0) fail("runs of 9 lock");
+        report("thresholds");
+
+        // ---------------------------------------------------------- hold_wide
+        do_reset();
+        mode = 0;
+        `WAIT_FOR(ld_locked === 1'b1, 1000, t)
+        if (t < 0) fail("no lock in the held wide gear");
+        repeat (500) @(posedge ref_clk);
+        if (gear !== 1'b1 || lock !== 1'b0) fail("hold_wide did not keep the wide gear");
+        if (phi != B + 16 || plo != B - 16) fail("wide P codes");
+        hold_wide = 1'b0;
+        `WAIT_FOR(gear === 1'b0, 10, t)
+        if (t < 0) fail("no narrow gear after hold_wide released");
+        `WAIT_FOR(lock === 1'b1, 1000, t)
+        if (t < 0) fail("no narrow lock after hold_wide released");
+        hold_wide = 1'b1;
+        `WAIT_FOR(gear === 1'b1, 10, t)
+        if (t < 0 || lock !== 1'b0) fail("hold_wide set: not back to wide");
+        hold_wide = 1'b0;
+        report("hold_wide");
+
+        // ---------------------------------------------------------- k_change
+        do_reset();
+        losses = 0;
+        `WAIT_FOR(lock === 1'b1, 2000, t)
+        if (t < 0) fail("no lock before the k change");
+        check_mean = 1'b0;     // k = 5 in narrow gear: phi + plo = 2B + 1
+        @(negedge ref_clk) k_p = 5'd5;
+        @(posedge ref_clk) #1;
+        if (lock !== 1'b0 || ld_locked !== 1'b0) fail("lock held through a k change");
+        if (phi != B + 3 || plo != B - 2) fail($sformatf("k = 5 codes %0d %0d", phi, plo));
+        mode = 2; level = 1'b0;                 // a long run inside the masked window
+        repeat (60) @(posedge ref_clk);
+        mode = 0;
+        `WAIT_FOR(lock === 1'b1, 1000, l0)
+        if (l0 < 0) fail("no lock after the k change");
+        if (losses != 0 || gear !== 1'b0) fail("loss after a k change");
+        report("k_change");
+
+        $display("DONE");
+        $finish;
+    end
+endmodule
