@@ -1,0 +1,56 @@
+# cosim_top: d_cosim bit map
+
+`build/rtl/cosim_top.so` (built by `make rtl` from `rtl/*.sv` with ngspice's `vlnggen`, i.e.
+Verilator) holds `dunestrobe_logic` behind one d_cosim instance:
+
+    acosim [ <28 inputs> ] [ <106 outputs> ] logic
+    .model logic d_cosim simulation="$ROOT/build/rtl/cosim_top.so" delay=<clock-to-out>
+
+Positions are 0-based, left to right in each bracket list.  Inputs are sampled by the logic
+at the rising edge of `ref_clk` (position 0); the outputs change `delay` after the edge.
+(vlnggen passes each Verilog port MSB first and in Verilator's class order; the wrapper
+turns that into the positions below, and `make rtl` stops if the port order changes.)
+
+## Inputs (28)
+
+| position | signal | notes |
+|---|---|---|
+| 0 | ref_clk | reference clock, 100 MHz |
+| 1 | rst_n | asynchronous, active low; released through two flops |
+| 2 | early | detector output retimed on the falling ref edge (1 = DCO fast) |
+| 3 | div32 | divided clock; unused so far (band search comes later) |
+| 4 | hold_wide | 1 keeps the wide gear |
+| 5..9 | k[0..4] | P trim code (position 5 + i is k[i]) |
+| 10..15 | band[0..5] | preset coarse band (position 10 + i is band[i]) |
+| 16..27 | icode[0..11] | preset I code (position 16 + i is icode[i]) |
+
+## Outputs (106)
+
+| position | signal | notes |
+|---|---|---|
+| 0..5 | band[0..5] | coarse band (the preset, registered) |
+| 6..68 | it[0..62] | I bank thermometer lines: position 6 + j is it[j] = (j < icode[11:6]) |
+| 69..74 | ib[0..5] | I bank binary lines = icode[5:0] |
+| 75..81 | phi[0..6] | P code picked when early_raw = 1 (B + ceil(h)) |
+| 82..88 | plo[0..6] | P code picked when early_raw = 0 (B - floor(h)) |
+| 89 | lock | locked in the narrow gear |
+| 90 | gear | 1 = wide, 0 = narrow |
+| 91 | at_low | icode = 0 |
+| 92 | at_high | icode = 4095 |
+| 93 | ld_locked | the lock detector's state in either gear (observation) |
+| 94..105 | icode[0..11] | the I code (observation) |
+
+## Behaviour a deck relies on
+
+- From reset until 4 cycles after the release (the sequencer's settle count) the outputs show
+  the presets: band, icode (with it/ib), and the wide-gear P codes of k: phi = 68 + 4k,
+  plo = 68 - 4k (clamped to 0..127).  The first decision is taken at the 7th rising edge
+  after rst_n rises (2 edges of synchroniser, 4 of settle, then the I path runs).
+- Wide gear: each decision moves icode by 8 (early = 1 up); narrow: by 1/8 (5 fraction bits,
+  preset loaded with half an LSB).  Narrow codes: phi = 68 + ceil(k/2), plo = 68 - floor(k/2).
+- Wide to narrow after the lock detector says locked (one masked window of 128 cycles after
+  the settle, then two windows with no run of equal decisions longer than 8); `lock` then
+  needs one masked and two good windows in the narrow gear.  A run longer than 32 outside a
+  masked window goes back to wide.  `hold_wide` = 1 stays wide.
+- Verilator is two-state: inputs passed as UNKNOWN (an adc_bridge input between in_low and
+  in_high) are ignored, the previous value stays.
