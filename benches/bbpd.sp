@@ -1,0 +1,203 @@
+* bbpd: decisions, delays and resolution of the sense-amplifier flip-flop detector.
+* ref and div come from pulse sources with 40 ps edges through 100 ohm into kit buf_2 cells
+* (the real source impedance and edges at the pins).  Three ref rising edges: A at 0.3 ns
+* (preset: div is in the state opposite to the one under test, so early_raw must switch at
+* B; ref falls at 2.3 ns and the retiming flop takes A's decision), B at 4 ns (the test: div
+* rises at 4 ns + dt; ref falls at 9 ns), and the logic's sampling edge at 14 ns, one
+* reference period after B.  dt = div source edge minus ref source edge (ps); dt_pin_ps is
+* the same difference at the bbpd pins (VDD/2 crossings): the ref pin carries the latch's
+* clock load and crosses later than div for the same source time.
+* Loads: early_raw drives seven kit mux2_1 S pins (A0 = 0, A1 = 1, so X follows S) with
+* their outputs on 5 fF, as in the P bank; early drives a kit dfxtp_1 D pin (the logic).
+*
+* Prints for the dt given: early_raw_a (preset cycle), early_raw_b, early_b (decisions at B:
+* 1 = div early), clk_to_early_raw_ns (ref pin rise to early_raw at VDD/2),
+* clk_to_early_ns (ref pin rise to early at VDD/2, through the ref fall), fall_to_early_ns,
+* early_margin_ns (early settled to the logic's sampling edge), div_slope_mv_per_ps.
+* With sweep = 1 (default) it then finds the detector's threshold dt_os_ps (bisection over
+* source dt in -200..200 ps, 21 halvings to 0.0002 ps, on early_raw 1.5 ns after B, short
+* runs) and its pin value dt_os_pin_ps, and checks dt_os + {-20,-1,-0.1,-0.01,-0.001,+0.001,
+* +0.01,+0.1,+1,+20} ps with full runs: sweep_errors counts wrong or unresolved decisions of
+* early_raw (1.5 ns after B) and early (at the logic's edge); each point's clk_to_early_raw
+* delay is echoed, and min_resolved_ps is the smallest |offset| resolved correctly.
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/bbpd.sp
+
+.param dt=-1
+.param sweep=1
+.param tedge=40p
+* div's level at the preset edge A: high when dt > 0 (then B should give 0), low otherwise
+.param hA={vdd*(dt>0)}
+.param dts={dt*1e-12}
+
+vdd vdd 0 {vdd}
+* dt readable by the control section
+vpdt pdt 0 {dt}
+* ---- ref: edges A, fall, B, fall, the logic's sampling edge ----
+vrs rs 0 pwl(0 0 0.3n 0 {0.3n+tedge} {vdd} 2.3n {vdd} {2.3n+tedge} 0 4n 0 {4n+tedge} {vdd} 9n {vdd} {9n+tedge} 0 14n 0 {14n+tedge} {vdd})
+rrs rs rsi 100
+xbr rsi 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+* ---- div: preset level, then the edge under test at 4 ns + dt ----
+vds ds 0 pwl(0 {hA} 2.3n {hA} {2.3n+tedge} 0 {4n+dts} 0 {4n+dts+tedge} {vdd} {9n+dts} {vdd} {9n+dts+tedge} 0)
+rds ds dsi 100
+xbd dsi 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
+Cw_ref ref 0 3f
+Cw_div div 0 3f
+* ---- the detector ----
+xdut ref div early_raw early vdd 0 bbpd
+* ---- loads: seven mux2 S pins (the P bank's), the logic's flop ----
+xm0 0 vdd early_raw 0 0 vdd vdd m0 sky130_fd_sc_hd__mux2_1
+xm1 0 vdd early_raw 0 0 vdd vdd m1 sky130_fd_sc_hd__mux2_1
+xm2 0 vdd early_raw 0 0 vdd vdd m2 sky130_fd_sc_hd__mux2_1
+xm3 0 vdd early_raw 0 0 vdd vdd m3 sky130_fd_sc_hd__mux2_1
+xm4 0 vdd early_raw 0 0 vdd vdd m4 sky130_fd_sc_hd__mux2_1
+xm5 0 vdd early_raw 0 0 vdd vdd m5 sky130_fd_sc_hd__mux2_1
+xm6 0 vdd early_raw 0 0 vdd vdd m6 sky130_fd_sc_hd__mux2_1
+cm0 m0 0 5f
+cm1 m1 0 5f
+cm2 m2 0 5f
+cm3 m3 0 5f
+cm4 m4 0 5f
+cm5 m5 0 5f
+cm6 m6 0 5f
+xlog ref early 0 0 vdd vdd qlog sky130_fd_sc_hd__dfxtp_1
+vpsw psw 0 {sweep}
+
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=trap
+.tran 0.5p 14.05n 0 2p
+
+.control
+* ---------------------------------------------------------------- one run at the given dt
+run
+let vh = 0.5*v(vdd)[0]
+let dtp = v(pdt)[0]
+let swp = v(psw)[0]
+let nerr = 0
+* decisions
+let era = -1
+let erb = -1
+let eb = -1
+meas tran era find v(early_raw) at=2n
+meas tran erb find v(early_raw) at=5.5n
+meas tran eb find v(early) at=13.95n
+let early_raw_a = era gt vh
+let early_raw_b = erb gt vh
+let early_b = eb gt vh
+* pin crossings and delays
+let trp = -1
+let tdp = -1
+let tfp = -1
+let ter = -1
+let te = -1
+meas tran trp when v(ref)=$&vh rise=2
+meas tran tfp when v(ref)=$&vh fall=2
+meas tran tdp when v(div)=$&vh rise=1
+meas tran ter when v(early_raw)=$&vh cross=1 td=3.5n
+meas tran te when v(early)=$&vh cross=1 td=3.5n
+if (trp lt 0) or (tfp lt 0) or (tdp lt 0) or (ter lt 0) or (te lt 0)
+  echo "Error: a crossing of ref, div, early_raw or early was not found"
+end
+let dt_pin_ps = (tdp - trp)*1e12
+let clk_to_early_raw_ns = (ter - trp)*1e9
+let clk_to_early_ns = (te - trp)*1e9
+let fall_to_early_ns = (te - tfp)*1e9
+let early_margin_ns = 14e-9 - te
+let early_margin_ns = early_margin_ns*1e9
+* div's slope at the pin (V/ps) around VDD/2, for the noise estimate
+let t1 = -1
+let t2 = -1
+let v40 = 0.4*v(vdd)[0]
+let v60 = 0.6*v(vdd)[0]
+meas tran t1 when v(div)=$&v40 rise=1
+meas tran t2 when v(div)=$&v60 rise=1
+let div_slope_mv_per_ps = (v60 - v40)/(t2 - t1)*1e-9
+let div_edge_ps = (t2 - t1)/0.2*0.6*1e12
+print dtp dt_pin_ps early_raw_a early_raw_b early_b clk_to_early_raw_ns clk_to_early_ns fall_to_early_ns early_margin_ns div_slope_mv_per_ps div_edge_ps
+if (early_raw_b ne early_b) or (early_raw_a eq early_raw_b)
+  echo "bbpd: early_raw and early disagree, or early_raw did not switch"
+  let nerr = nerr + 1
+end
+* sign check against the pins' difference where it is clearly outside the detector's own
+* static offset (dt_os_pin_ps below, a few ps)
+if (dt_pin_ps lt -5) and (early_b ne 1)
+  let nerr = nerr + 1
+end
+if (dt_pin_ps gt 5) and (early_b ne 0)
+  let nerr = nerr + 1
+end
+let given_dt_errors = nerr
+print given_dt_errors
+* ---------------------------------------------------------------- threshold and sweep
+if swp gt 0.5
+  let lo = -200
+  let hi = 200
+  let k = 0
+  let hipin = 0
+  let lopin = 0
+  repeat 21
+    let mid = (lo + hi)/2
+    alterparam dt = $&mid
+    reset
+    tran 0.5p 5.6n 0 2p
+    let eb = -1
+    meas tran eb find v(early_raw) at=5.5n
+    if eb lt 0
+      echo "Error: no early_raw value in the bisection"
+    end
+    if eb gt 0.5*v(vdd)[0]
+      let lo = mid
+    else
+      let hi = mid
+    end
+  end
+  let dt_os_ps = (lo + hi)/2
+  * the threshold as a difference at the pins: one run at dt_os
+  alterparam dt = $&dt_os_ps
+  reset
+  tran 0.5p 5.6n 0 2p
+  let trp = -1
+  let tdp = -1
+  meas tran trp when v(ref)=$&vh rise=2
+  meas tran tdp when v(div)=$&vh rise=1
+  let dt_os_pin_ps = (tdp - trp)*1e12
+  print dt_os_ps dt_os_pin_ps
+  compose offs values -20 -1 -0.1 -0.01 -0.001 0.001 0.01 0.1 1 20
+  let sweep_errors = 0
+  let min_resolved_ps = 100
+  let i = 0
+  repeat 10
+    let off = offs[i]
+    let dtx = dt_os_ps + off
+    alterparam dt = $&dtx
+    reset
+    run
+    let vh = 0.5*v(vdd)[0]
+    let erb = -1
+    let eb = -1
+    let ter = -1
+    let trp = -1
+    meas tran erb find v(early_raw) at=5.5n
+    meas tran eb find v(early) at=13.95n
+    meas tran trp when v(ref)=$&vh rise=2
+    meas tran ter when v(early_raw)=$&vh cross=1 td=3.5n
+    let want = off lt 0
+    let got_r = erb gt vh
+    let got = eb gt vh
+    let ok = (got_r eq want) and (got eq want) and (ter gt 0)
+    if ok
+      let dly = (ter - trp)*1e9
+      if abs(off) lt min_resolved_ps
+        let min_resolved_ps = abs(off)
+      end
+    else
+      let sweep_errors = sweep_errors + 1
+      let dly = -1
+    end
+    echo "sweep: offset $&off ps  early_raw $&got_r  early $&got  clk_to_early_raw_ns $&dly"
+    let i = i + 1
+  end
+  print sweep_errors min_resolved_ps
+end
+.endc
+.end

@@ -1,0 +1,118 @@
+* bbpd: bang-bang phase detector, a sense-amplifier flip-flop (StrongARM latch + NAND SR
+* latch) clocked by the rising ref edge, sampling div against a VDD/2 reference; a kit
+* retiming flop clocked by the falling ref edge.
+*
+* Ports: ref        100 MHz reference (CMOS)
+*        div        divided DCO clock (CMOS square wave, 100 MHz, from the last tspc_div2)
+*        early_raw  SR-latch decision, buffered: 1 = div was already high at the ref rising
+*                   edge (div came first: the DCO is fast).  Drives the seven mux2 S pins of
+*                   the P bank (and their route, Cw_early_raw) directly (design review R1).
+*        early      early_raw retimed by a kit dfxtp_1 on the falling ref edge: stable from
+*                   ~0.4 ns after the ref fall to the next fall, so the logic's rising edge
+*                   samples it with ~4.5 ns of margin.
+*        vdd vss
+*
+* Why div against a VDD/2 reference, not div against a delayed or inverted copy: the
+* decision instant is then where div crosses VDD/2 at the sampling aperture, and nothing
+* else; a complement from an inverter would move the zero crossing by half that inverter's
+* delay (~35 to 50 ps, FO4 table, docs/gmid_tables.md), which moves with corner and supply.
+* The reference is two equal res_high_po halves (ratio 0.5 at every res corner, tracking
+* vdd like div's swing) bypassed by MIM to both rails against the latch's kickback.  div's
+* slope at VDD/2 (~35 to 45 mV/ps for 30 to 50 ps edges) turns the latch's input noise
+* (kT/C of ~5 fF integration nodes, ~1 mV) into ~0.03 ps; its offset (pair mismatch,
+* ~10 to 15 mV sigma) is a static time offset of ~0.3 ps, which the loop absorbs.
+*
+* StrongARM: ref low -> the four reset PMOS pull on, op, x1, x2 to vdd; ref high -> the
+* tail conducts, x1/x2 discharge at rates set by div and vref, the cross-coupled pairs
+* regenerate: div > vref (div high) gives on = 0, op = 1.  SR latch: on = 0 sets qp = 1,
+* qn = 0; both high (reset phase) holds.  early_raw = not(qn) = qp.
+.subckt bbpd ref div early_raw early vdd vss
+* ---- clocks ----
+* The latch is clocked by the ref pin itself (tail and four reset gates, ~10 fF): a clock
+* buffer here would add ~100 ps (two stages, FO4 table) to the path to the P bank (design
+* review R1).  refb (own inverter, FO4 ~75 ps at tt, delay table) clocks the retiming flop,
+* so the flop takes early_raw on the ref FALL.
+xia_n refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.29*0.84} as={0.29*0.84} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+xia_p refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={0.29*1.68} as={0.29*1.68} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
+* ---- reference level: 0.65*vdd ----
+* Not vdd/2: with div low only the vref device conducts, and at 0.9 V its overdrive above the
+* tail node is ~0.25 V, which made that decision ~0.23 ns slow (benches/pbank_delay.sp, first
+* cut); at 0.65*vdd (1.17 V) it has ~0.5 V.  The threshold on div's edge moves from 50% to
+* 65% of the swing: a static time offset of ~+5 ps, which the loop absorbs.
+* Two res_high_po 0.35 um wide, 35 and 65 um long (same width and heads, so the ratio holds
+* at every res corner): ~37 + 64 kohm, ~18 uA, ~32 uW.
+xrt vdd vref vss sky130_fd_pr__res_high_po_0p35 l=35
+xrb vref vss vss sky130_fd_pr__res_high_po_0p35 l=65
+* bypass 2 x ~200 fF MIM (10 x 10 um): the latch's kickback (~1 fF Cgd x 1.8 V) moves vref
+* < 5 mV, and 23 kohm x 400 fF = 9 ns recovers it before the next sample
+xcrb vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcrt vdd vref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* ---- StrongARM latch ----
+* tail: W 6 / L 0.15, fully on at ref high; 2x the pair so the pair sets the integration
+* input pair: W 3 / L 0.15: gm/ID ~8 to 10 at the ~100 to 300 uA each carries early in the
+* evaluation (ID/W 25 to 90 uA/um, gm/ID table), fT ~55 to 65 GHz.  W 2 / tail 4 gave
+* clk->early_raw 0.30 ns at ss (benches/pbank_delay.sp); W 3 / tail 6: 0.27 ns.  Kept
+* moderate: div's driver (the last tspc_div2) sees this gate (~5 fF)
+xmt tail ref vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*(6+0.29)} ps={2*(6+0.29)}
+xmi1 x1 div tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad={0.29*3} as={0.29*3} pd={2*(3+0.29)} ps={2*(3+0.29)}
+xmi2 x2 vref tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad={0.29*3} as={0.29*3} pd={2*(3+0.29)} ps={2*(3+0.29)}
+* cross-coupled NMOS W 1 and PMOS W 1 (L 0.15): regeneration time constant C/gm ~15 ps
+xmc1 on op x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmc2 op on x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmp1 on op vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmp2 op on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* reset PMOS W 0.84: restore on/op/x1/x2 to vdd well inside the 5 ns low phase
+xmr1 on ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.29*0.84} as={0.29*0.84} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+xmr2 op ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.29*0.84} as={0.29*0.84} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+xmr3 x1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.29*0.84} as={0.29*0.84} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+xmr4 x2 ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.29*0.84} as={0.29*0.84} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+* ---- SR latch (Nikolic style): each side driven straight from the latch outputs ----
+* qn: pulled up by a PMOS on op (op falls when div is low: one stage), pulled down by an NMOS
+* on onb = not(on) (on falls when div is high); qp the mirror image.  A weak cross-coupled
+* inverter pair (keeper) holds qp/qn while on and op are both precharged high.  This replaces
+* a NAND2 latch whose second output only follows the first (one stage more: see the report).
+* onb/opb: own inverters n 1 / p 2 (each SA output sees one of them: equal loads)
+xion onb on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xipn onb on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xiop opb op vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xipp opb op vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* drivers: PMOS W 5 from the SA output (W 3 was the slow side at ss: op -> qn 0.10 ns),
+* NMOS W 2 from the inverted one; each drives ~15 fF (the output inverter or its twin,
+* keeper, wire) at ~FO3
+xdpn qn op vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad={0.29*5} as={0.29*5} pd={2*(5+0.29)} ps={2*(5+0.29)}
+xdnn qn onb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xdpp qp on vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad={0.29*5} as={0.29*5} pd={2*(5+0.29)} ps={2*(5+0.29)}
+xdnp qp opb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* keeper: minimum W 0.42 at L 0.3 (about half the ID/W of L 0.15, gm/ID table), ~10x weaker
+* than the drivers, so a new decision overwrites it at once
+xkn1 qn qp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xkp1 qn qp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xkn2 qp qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xkp2 qp qn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+* ---- output driver: early_raw = not(qn) ----
+* W 4 / 8: the load is 7 mux2 S pins (4 gates of 0.42 um each, ~2.5 fF a pin) plus the route
+* to the bank (Cw_early_raw) and the retiming flop's D: ~65 fF, fan-out ~4.5
+xno early_raw qn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xpo early_raw qn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={0.29*8} as={0.29*8} pd={2*(8+0.29)} ps={2*(8+0.29)}
+* dummy twin on qp (same load as qn, so both sides switch alike)
+xnd qd qp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xpd qd qp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={0.29*8} as={0.29*8} pd={2*(8+0.29)} ps={2*(8+0.29)}
+* ---- retiming flop: kit dfxtp_1, clocked by refb (rises on the ref fall) ----
+xff refb early_raw vss vss vdd vdd early sky130_fd_sc_hd__dfxtp_1
+* ---- wire-load estimates ----
+Cw_refb refb vss 2f
+Cw_vref vref vss 2f
+Cw_tail tail vss 0.5f
+Cw_x1 x1 vss 0.3f
+Cw_x2 x2 vss 0.3f
+Cw_on on vss 0.8f
+Cw_op op vss 0.8f
+Cw_qp qp vss 1f
+Cw_qn qn vss 1f
+Cw_qd qd vss 0.5f
+Cw_onb onb vss 0.5f
+Cw_opb opb vss 0.5f
+* route from the detector to the P bank's mux2 row, ~200 um at ~0.2 fF/um
+Cw_early_raw early_raw vss 40f
+Cw_early early vss 5f
+.ends bbpd
