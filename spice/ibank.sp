@@ -17,17 +17,26 @@
 * it is depleted).  The binary bits are difference cells around a reference length of
 * 0.50 um: a device of L 0.50 + dL on the inverted line cb and one of L 0.50 on the true line
 * c, so overlap, fringe, junction and the intercept of C(L) cancel and the step is the slope
-* times dL.  Base 0.50 um (not 0.15): in the 0.5 to 1.8 um range the slope is the same within
-* 1% at tt, ss and ff and straight (the 0.15-0.17 um difference moves -12%/+13% over
-* corners while long lengths move 1%), so the binary weights and the thermometer units track
-* and the 64-LSB carries stay monotonic at every corner.
+* times dL.  Base 0.50 um (not 0.15): benches/fine_length_cv.sp gives a straight slope over
+* 0.50 to 1.62 um of 2.389 aF/nm a side at tt, 2.368 ss, 2.404 ff (+-0.8%), the same at the
+* 35 nm of the 2-LSB cell (2.389 / 2.383 / 2.395), while 0.15 to 0.17 um moves 2.41 / 2.13 /
+* 2.73 (-12%/+13%): so binary weights and thermometer units track over corners.
 *   1 LSB  (b0):  dL 35 nm on ONE side only (outp; outn gets dL 0): half of the 2-LSB
 *                 cell, since differential C = (Cp + Cn)/4; 17.5 nm a side is off the grid.
 *   2 LSB  (b1):  dL 35 nm both sides      4 LSB (b2): 70 nm    8 LSB (b3): 140 nm
 *   16 LSB (b4):  dL 280 nm               32 LSB (b5): 560 nm
 *   64 LSB (t*):  one plain device per side (allowed for the big units), L 1.175 um: its
-*                 inverted-minus-depleted step is 64.5 LSB at tt, half an LSB over 64, so
-*                 that the carries keep a positive step under mismatch and at ss.
+*                 inverted-minus-depleted step is 64.4 LSB at tt, 64.0 ss, 65.1 ff
+*                 (benches/fine_length_cv.sp, therm_over_2lsb x 2): a little over 64 so the
+*                 carries keep a positive step under mismatch; a plain device adds only
+*                 its depleted capacitance, where a difference cell would add its 0.5 um
+*                 reference's inverted capacitance as well (63 times).
+* Mismatch (benches/fine_unit_mm.sp, tt, kit mismatch on, seed 11, 30 samples): I LSB mean
+*   18.2 aF, sigma 6.3 aF differential (the LSB's DNL ~0.3 LSB rms); the 64-LSB carry
+*   (one thermometer unit on, the six binary cells off) mean 38.2 aF (~1.8 LSB), sigma 16.2 aF
+*   (~0.8 LSB), smallest of 30 samples 9.5 aF: monotonic in all 30 (ff: smallest 17.4 aF).
+* Common mode: at the core's DC common mode (~1.0 V tt, see spice/pbank.sp) the LSB is
+*   22.1 aF = 14.3 kHz tt (benches/fine_unit_cv.sp -p vcm=1.0), 3.5% over 0.9 V.
 
 .subckt ibank_cell outp outn c cb vss dl=0.035 n=1
 * difference cell, both sides: long device (0.5 + dl) on cb, reference (0.5) on c
@@ -42,6 +51,8 @@ xrn c  outn c  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m={n} mult={n} ad={0.29*
 * (no step) so that the channel currents of the two sides still cancel on c and cb.  With no
 * outn pair the outp channel current (~16 uA at 3.2 GHz) bounced the inv_1-driven line and
 * the cell read 27 aF instead of 21 (tt, benches/fine_unit_cv.sp, first run).
+* tt 21.4 aF differential = 13.8 kHz, ss 20.8 = 13.5, ff 22.1 = 14.3 (benches/fine_unit_cv.sp,
+* 1 V peak diff, vcm 0.9 V, on 2.47 pF)
 xlp cb outp cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.535 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xrp c  outp c  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xln cb outn cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
@@ -50,6 +61,7 @@ xrn c  outn c  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.29*0.42} as={0.29*
 
 .subckt ibank_therm outp outn cb vss
 * 64-LSB thermometer unit: one plain device a side on the inverted line
+* ~2.69 fF a side switched, 64.4 LSB at tt (benches/fine_length_cv.sp)
 xtp cb outp cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.175 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xtn cb outn cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.175 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 .ends ibank_therm

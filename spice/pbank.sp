@@ -23,11 +23,27 @@
 *   1.4 V peak: the spec wants the I unit at most half the P unit.  One side of each makes
 *   ~46 aF (~30 kHz) with I/P ~0.46; the two long devices still cancel their channel
 *   currents on cb to 3%.
+* Mismatch (benches/fine_unit_mm.sp, tt, kit mismatch models on, seed 11, 30 samples):
+*   one P unit 46.0 aF mean, sigma 7.9 aF differential (17%, ~5.1 kHz); ff: 48.9, sigma 8.3.
+*   So a group of n units has sigma ~7.9*sqrt(n) aF: the narrow step of k ~ 5 units around
+*   B = 68 (groups 4 and 1) has sigma ~18 aF (~11 kHz on ~150 kHz, an estimate from the unit's
+*   sigma); B = 64 would cross the 64 group against the 63 others (sigma ~7.9*sqrt(127) ~ 89
+*   aF, ~58 kHz, same estimate): use B = 68.
+* Common mode: the unit grows with the tank's common mode: at tt 42.3 aF (0.8 V), 46.2 (0.9),
+*   48.6 (1.0), 49.5 (1.1) (benches/fine_unit_cv.sp -p vcm=..); the core's DC common mode is
+*   ~1.01 V tt, 0.96 ss, 1.11 ff (a .op of dco_core + coil, 50 uA bias, not a bench): there the
+*   unit is 48.6 aF (31.5 kHz) tt, 47.7 (30.9) ss, 51.9 (33.6) ff on 2.47 pF.  The DCO bench's
+*   own P step is the figure that counts.
+
 .subckt pbank_cell outp outn c cb vss n=1
 * n = number of identical units on this pair of lines (one device with m = n, mult = n;
 * mult scales the kit's mismatch sigma as for n devices)
+* outp side: 0.19 against 0.15, ~97 aF a side switched (tt, benches/fine_unit_cv.sp)
 xlp cb outp cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 m={n} mult={n} ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xsp c  outp c  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  m={n} mult={n} ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+* outn side: 0.185 against 0.15, ~86 aF a side switched (tt, benches/fine_length_cv.sp)
+* unit, both sides (benches/fine_unit_cv.sp, 1 V peak diff, vcm 0.9 V, 2.47 pF tank):
+*   tt 46.2 aF differential = 29.9 kHz, ss 46.5 aF = 30.1 kHz, ff 49.4 aF = 32.0 kHz
 xln cb outn cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 m={n} mult={n} ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xsn c  outn c  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  m={n} mult={n} ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 .ends pbank_cell
