@@ -17,19 +17,26 @@
 * With sweep = 1 (default) it then finds the detector's threshold dt_os_ps (bisection over
 * source dt in -200..200 ps, 21 halvings to 0.0002 ps, on early_raw 1.5 ns after B, short
 * runs) and its pin value dt_os_pin_ps, and checks dt_os + {-20,-1,-0.1,-0.01,-0.001,+0.001,
-* +0.01,+0.1,+1,+20} ps with full runs: sweep_errors counts wrong or unresolved decisions of
-* early_raw (1.5 ns after B) and early (at the logic's edge); each point's clk_to_early_raw
-* delay is echoed, and min_resolved_ps is the smallest |offset| resolved correctly.
+* +0.01,+0.1,+1,+20} ps with full runs, the preset edge A always making the other decision:
+* sweep_errors counts wrong decisions of early_raw (1.5 ns after B) or early (at the logic's
+* edge) at |offset| >= 0.01 ps, fine_misses those at 0.001 ps; each point's clk_to_early_raw
+* delay is echoed (it grows as |offset| shrinks: the latch's regeneration).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bbpd.sp
 
 .param dt=-1
+* ddt: a fine offset added to dt (ps), used by the threshold search (small numbers keep the
+* control section's 6-digit substitution exact enough)
+.param ddt=0
 .param sweep=1
 .param tedge=40p
-* div's level at the preset edge A: high when dt > 0 (then B should give 0), low otherwise
-.param hA={vdd*(dt>0)}
-.param dts={dt*1e-12}
+* div's level at the preset edge A: high when dt lies past dtpre (then B should give 0), low
+* otherwise.  dtpre is a rough threshold for the single run (the source-edge threshold is
+* ~64 ps at tt, benches/bbpd.sp); the sweep sets it to the threshold it found.
+.param dtpre=60
+.param hA={vdd*((dt+ddt)>dtpre)}
+.param dts={(dt+ddt)*1e-12}
 
 vdd vdd 0 {vdd}
 * dt readable by the control section
@@ -129,15 +136,17 @@ end
 let given_dt_errors = nerr
 print given_dt_errors
 * ---------------------------------------------------------------- threshold and sweep
+* Loop state lives in shell variables: each run opens a new plot, and vectors made with let
+* in an earlier plot are not seen from the new one.
 if swp gt 0.5
-  let lo = -200
-  let hi = 200
-  let k = 0
-  let hipin = 0
-  let lopin = 0
-  repeat 21
-    let mid = (lo + hi)/2
-    alterparam dt = $&mid
+  * stage 1: bisection on dt over -200..200 ps, 15 halvings (to 0.012 ps), short runs
+  set lo = -200
+  set hi = 200
+  repeat 15
+    let mid = ($lo + $hi)/2
+    set midv = "$&mid"
+    alterparam dt = $midv
+    alterparam ddt = 0
     reset
     tran 0.5p 5.6n 0 2p
     let eb = -1
@@ -145,59 +154,99 @@ if swp gt 0.5
     if eb lt 0
       echo "Error: no early_raw value in the bisection"
     end
-    if eb gt 0.5*v(vdd)[0]
-      let lo = mid
+    if eb gt 0.5*v(vdd)
+      set lo = "$midv"
     else
-      let hi = mid
+      set hi = "$midv"
     end
   end
-  let dt_os_ps = (lo + hi)/2
-  * the threshold as a difference at the pins: one run at dt_os
-  alterparam dt = $&dt_os_ps
+  * stage 2: dt held at lo, bisection on ddt over 0..(hi - lo), 8 halvings more
+  let span = $hi - $lo
+  set flo = 0
+  set fhi = "$&span"
+  repeat 8
+    let mid = ($flo + $fhi)/2
+    set midv = "$&mid"
+    alterparam dt = $lo
+    alterparam ddt = $midv
+    reset
+    tran 0.5p 5.6n 0 2p
+    let eb = -1
+    meas tran eb find v(early_raw) at=5.5n
+    if eb lt 0
+      echo "Error: no early_raw value in the bisection"
+    end
+    if eb gt 0.5*v(vdd)
+      set flo = "$midv"
+    else
+      set fhi = "$midv"
+    end
+  end
+  let fos = ($flo + $fhi)/2
+  set fosv = "$&fos"
+  let pre = $lo + $fosv
+  set prev = "$&pre"
+  * the threshold as a difference at the pins
+  alterparam dt = $lo
+  alterparam ddt = $fosv
   reset
   tran 0.5p 5.6n 0 2p
+  let vh = 0.5*v(vdd)[0]
   let trp = -1
   let tdp = -1
   meas tran trp when v(ref)=$&vh rise=2
   meas tran tdp when v(div)=$&vh rise=1
   let dt_os_pin_ps = (tdp - trp)*1e12
-  print dt_os_ps dt_os_pin_ps
-  compose offs values -20 -1 -0.1 -0.01 -0.001 0.001 0.01 0.1 1 20
-  let sweep_errors = 0
-  let min_resolved_ps = 100
-  let i = 0
-  repeat 10
-    let off = offs[i]
-    let dtx = dt_os_ps + off
-    alterparam dt = $&dtx
+  let dt_os_ps = $lo + $fosv
+  let dt_os_step_ps = $fhi - $flo
+  print dt_os_ps dt_os_pin_ps dt_os_step_ps
+  echo "threshold: dt = $lo + $fosv ps (source), search step $fhi - $flo"
+  * the sweep around the threshold, full runs to the logic's edge
+  set nerrs = 0
+  set nfine = 0
+  foreach off -20 -1 -0.1 -0.01 -0.001 0.001 0.01 0.1 1 20
+    let dx = $fosv + $off
+    set dxv = "$&dx"
+    alterparam dt = $lo
+    alterparam ddt = $dxv
+    alterparam dtpre = $prev
     reset
     run
     let vh = 0.5*v(vdd)[0]
     let erb = -1
     let eb = -1
-    let ter = -1
     let trp = -1
     meas tran erb find v(early_raw) at=5.5n
     meas tran eb find v(early) at=13.95n
     meas tran trp when v(ref)=$&vh rise=2
-    meas tran ter when v(early_raw)=$&vh cross=1 td=3.5n
-    let want = off lt 0
+    let want = $off lt 0
     let got_r = erb gt vh
     let got = eb gt vh
-    let ok = (got_r eq want) and (got eq want) and (ter gt 0)
+    let ok = (got_r eq want) and (got eq want) and (trp gt 0)
+    let dly = -1
     if ok
+      * the preset made the other decision, so early_raw switched: its delay
+      let ter = -1
+      meas tran ter when v(early_raw)=$&vh cross=1 td=3.5n
       let dly = (ter - trp)*1e9
-      if abs(off) lt min_resolved_ps
-        let min_resolved_ps = abs(off)
-      end
     else
-      let sweep_errors = sweep_errors + 1
-      let dly = -1
+      let a = abs($off)
+      if a gt 0.005
+        let ne = $nerrs + 1
+        set nerrs = "$&ne"
+      else
+        let ne = $nfine + 1
+        set nfine = "$&ne"
+      end
     end
-    echo "sweep: offset $&off ps  early_raw $&got_r  early $&got  clk_to_early_raw_ns $&dly"
-    let i = i + 1
+    echo "sweep: offset $off ps  early_raw $&got_r  early $&got  clk_to_early_raw_ns $&dly"
   end
-  print sweep_errors min_resolved_ps
+  * sweep_errors: wrong decisions at |offset| >= 0.01 ps (the required points and 0.01);
+  * fine_misses: wrong ones at 0.001 ps, where the last decision's memory (< 0.01 ps) and the
+  * search step decide
+  let sweep_errors = $nerrs
+  let fine_misses = $nfine
+  print sweep_errors fine_misses
 end
 .endc
 .end

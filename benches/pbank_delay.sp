@@ -6,7 +6,7 @@
 * the worst case of the seven groups.  ref and div come from pulse sources through 100 ohm
 * and kit buf_2 cells (40 ps source edges), as in benches/bbpd.sp.  Two transients: div
 * early by 500 ps (early_raw rises, the muxes pick phi: lines go to 1) and div late by 500 ps
-* (lines go to 0), source edges (far from the detector's threshold, which sits ~40 to 80 ps after the source edge,
+* (lines go to 0), source edges (far from the detector's threshold, 46 to 83 ps after the ref source edge, benches/bbpd.sp,
 * so +-500 ps gives clear decisions); each is preceded by a ref edge with the other decision.
 * Prints pbank_delay_ns: the slowest of the seven mux outputs (x0..x6) crossing VDD/2 after
 * the ref pin's rising VDD/2 crossing, worst of both directions; pbank_delay_cycles = that

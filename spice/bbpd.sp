@@ -12,16 +12,17 @@
 *                   samples it with ~4.5 ns of margin.
 *        vdd vss
 *
-* Why div against a VDD/2 reference, not div against a delayed or inverted copy: the
-* decision instant is then where div crosses VDD/2 at the sampling aperture, and nothing
-* else; a complement from an inverter would move the zero crossing by half that inverter's
-* delay (~35 to 50 ps, FO4 table, docs/gmid_tables.md), which moves with corner and supply.
-* The reference is two equal res_high_po halves (ratio 0.5 at every res corner, tracking
-* vdd like div's swing) bypassed by MIM to both rails against the latch's kickback.  div's
-* slope at VDD/2 (~35 to 45 mV/ps for 30 to 50 ps edges) turns the latch's input noise
-* (kT/C of ~5 fF integration nodes, ~1 mV) into ~0.03 ps; its offset (pair mismatch,
-* ~10 to 15 mV sigma) is a static time offset of ~0.3 ps, which the loop absorbs.
-*
+* Why div against a fixed reference level (0.65*vdd, below), not against a delayed or
+* inverted copy: the decision instant is then where div crosses that level at the sampling
+* aperture, and nothing else; a complement from an inverter would move the zero crossing by
+* half that inverter's delay (~35 to 50 ps, FO4 table, docs/gmid_tables.md), which moves with
+* corner and supply.  The level comes from a res_high_po divider (ratio fixed at every res
+* corner, tracking vdd like div's swing), bypassed by MIM to both rails against the latch's
+* kickback.  div's slope there (25 to 35 mV/ps at the pin, benches/bbpd.sp) turns the latch's
+* input noise (kT/C of ~5 fF integration nodes, ~1 mV) into ~0.03 to 0.04 ps (an estimate,
+* not a noise run); its offset (pair mismatch, ~10 mV sigma) is a static time offset of
+* ~0.3 ps, which the loop absorbs like the systematic one (the threshold sits at div's pin
+* crossing 15 to 35 ps after ref's, benches/bbpd.sp).
 * StrongARM: ref low -> the four reset PMOS pull on, op, x1, x2 to vdd; ref high -> the
 * tail conducts, x1/x2 discharge at rates set by div and vref, the cross-coupled pairs
 * regenerate: div > vref (div high) gives on = 0, op = 1.  SR latch: on = 0 sets qp = 1,
@@ -39,14 +40,18 @@ xia_p refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={0.29*1.68} as={
 * tail node is ~0.25 V, which made that decision ~0.23 ns slow (benches/pbank_delay.sp, first
 * cut); at 0.65*vdd (1.17 V) it has ~0.5 V.  The threshold on div's edge moves from 50% to
 * 65% of the swing: a static time offset of ~+5 ps, which the loop absorbs.
-* Two res_high_po 0.35 um wide, 35 and 65 um long (same width and heads, so the ratio holds
-* at every res corner): ~37 + 64 kohm, ~18 uA, ~32 uW.
-xrt vdd vref vss sky130_fd_pr__res_high_po_0p35 l=35
-xrb vref vss vss sky130_fd_pr__res_high_po_0p35 l=65
-* bypass 2 x ~200 fF MIM (10 x 10 um): the latch's kickback (~1 fF Cgd x 1.8 V) moves vref
-* < 5 mV, and 23 kohm x 400 fF = 9 ns recovers it before the next sample
-xcrb vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcrt vdd vref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Two res_high_po 0.35 um wide, 17 and 32 um long (same width and heads, so the ratio holds
+* at every res corner): ~16.6 + 30.6 kohm, ~38 uA, ~69 uW.
+xrt vdd vref vss sky130_fd_pr__res_high_po_0p35 l=17
+xrb vref vss vss sky130_fd_pr__res_high_po_0p35 l=32
+* bypass 2 x ~0.8 pF MIM (20 x 20 um).  The latch's kickback leaves a decision-dependent
+* charge on vref, i.e. a memory of the last decision: with 35/65 um resistors and 2 x 10 x 10
+* um MIM it shifted vref by 0.66 mV between the two preset decisions 3.7 ns before (tt,
+* benches/bbpd.sp), ~0.02 ps of div's edge, seen as a 0.01 to 0.1 ps hysteresis in the
+* sweep; 4x the capacitance cuts that step 4x, and half the resistance halves the shift a
+* long run of equal decisions builds up (charge x 100 MHz x R)
+xcrb vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcrt vdd vref sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ---- StrongARM latch ----
 * tail: W 6 / L 0.15, fully on at ref high; 2x the pair so the pair sets the integration
 * input pair: W 3 / L 0.15: gm/ID ~8 to 10 at the ~100 to 300 uA each carries early in the
@@ -66,22 +71,29 @@ xmr1 on ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.29*0.84} as={0.2
 xmr2 op ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.29*0.84} as={0.29*0.84} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
 xmr3 x1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.29*0.84} as={0.29*0.84} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
 xmr4 x2 ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.29*0.84} as={0.29*0.84} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-* ---- SR latch (Nikolic style): each side driven straight from the latch outputs ----
-* qn: pulled up by a PMOS on op (op falls when div is low: one stage), pulled down by an NMOS
-* on onb = not(on) (on falls when div is high); qp the mirror image.  A weak cross-coupled
-* inverter pair (keeper) holds qp/qn while on and op are both precharged high.  This replaces
-* a NAND2 latch whose second output only follows the first (one stage more: see the report).
-* onb/opb: own inverters n 1 / p 2 (each SA output sees one of them: equal loads)
+* ---- SR latch (Nikolic style), fed through inverters ----
+* qn: pulled up by a PMOS on opbb (= op delayed two inverters: falls when div is low),
+* pulled down by an NMOS on onb = not(on) (on falls when div is high); qp the mirror image.
+* A weak cross-coupled inverter pair (keeper) holds qp/qn while on and op are precharged.
+* The SA outputs see only the two equal inverters onb/opb, whose outputs sit low in every
+* reset phase whatever the latch holds.  A first cut drove the PMOS straight from op/on:
+* the latch's held state then coupled back (Cgd of the PMOS whose drain sat low) into the
+* SA output during its common-mode dip and favoured a repeat of the last decision, a
+* hysteresis of 1 to 20 ps (benches/bbpd.sp sweep, tt); see the report.
+* onb/opb: own inverters n 1 / p 2; onbb/opbb: n 1 / p 2
 xion onb on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xipn onb on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)}
 xiop opb op vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xipp opb op vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* drivers: PMOS W 5 from the SA output (W 3 was the slow side at ss: op -> qn 0.10 ns),
-* NMOS W 2 from the inverted one; each drives ~15 fF (the output inverter or its twin,
-* keeper, wire) at ~FO3
-xdpn qn op vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad={0.29*5} as={0.29*5} pd={2*(5+0.29)} ps={2*(5+0.29)}
+xion2 onbb onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xipn2 onbb onb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xiop2 opbb opb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xipp2 opbb opb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* drivers: PMOS W 5 (W 3 was the slow side at ss), NMOS W 2; each drives ~15 fF (the output
+* inverter or its twin, keeper, wire) at ~FO3
+xdpn qn opbb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad={0.29*5} as={0.29*5} pd={2*(5+0.29)} ps={2*(5+0.29)}
 xdnn qn onb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xdpp qp on vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad={0.29*5} as={0.29*5} pd={2*(5+0.29)} ps={2*(5+0.29)}
+xdpp qp onbb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad={0.29*5} as={0.29*5} pd={2*(5+0.29)} ps={2*(5+0.29)}
 xdnp qp opb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)}
 * keeper: minimum W 0.42 at L 0.3 (about half the ID/W of L 0.15, gm/ID table), ~10x weaker
 * than the drivers, so a new decision overwrites it at once
@@ -112,6 +124,8 @@ Cw_qn qn vss 1f
 Cw_qd qd vss 0.5f
 Cw_onb onb vss 0.5f
 Cw_opb opb vss 0.5f
+Cw_onbb onbb vss 0.5f
+Cw_opbb opbb vss 0.5f
 * route from the detector to the P bank's mux2 row, ~200 um at ~0.2 fF/um
 Cw_early_raw early_raw vss 40f
 Cw_early early vss 5f
