@@ -104,7 +104,38 @@ let nc = v(pn)[0]
 let ibv = v(pi)[0]
 let vin = v(tp)-v(tn)
 let vd2 = v(xdiv.d2p)-v(xdiv.d2n)
+* count div32 rises after the settling time first (both copies): a chain that stops or
+* glitches gives div_ok = 0 here instead of a failed measure
+let n = length(time)
+let nm1 = n - 1
+let nm2 = n - 2
+let win = time gt ts
+let hi = v(div32) gt half
+let e = (hi[1,$&nm1] - hi[0,$&nm2]) gt 0.5
+let ew = e * win[1,$&nm1]
+let cnt = mean(ew)*length(ew)
+let hi = v(q32) gt half
+let e = (hi[1,$&nm1] - hi[0,$&nm2]) gt 0.5
+let ew = e * win[1,$&nm1]
+let cnt2 = mean(ew)*length(ew)
 let ok = 1
+if cnt < nc + 1
+  let ok = 0
+end
+if cnt > nc + 2
+  let ok = 0
+end
+if cnt2 < nc + 1
+  let ok = 0
+end
+if cnt2 > nc + 2
+  let ok = 0
+end
+if ok = 0
+  echo "div_ok = 0"
+  echo "div32_edges = $&cnt"
+  echo "div32_edges_copy2 = $&cnt2"
+else
 let psum = 0
 let pmax = 0
 let pmin = 1
@@ -195,5 +226,6 @@ echo "p_div2cml_mw = $&pcml"
 echo "p_cml2cmos_div_mw = $&pbuf"
 echo "p_tspc4_mw = $&ptspc"
 echo "p_cml2cmos_out_mw = $&pout"
+end
 .endc
 .end
