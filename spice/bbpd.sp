@@ -27,6 +27,16 @@
 * tail conducts, x1/x2 discharge at rates set by div and vref, the cross-coupled pairs
 * regenerate: div > vref (div high) gives on = 0, op = 1.  SR latch: on = 0 sets qp = 1,
 * qn = 0; both high (reset phase) holds.  early_raw = not(qn) = qp.
+* Results (schematic; benches/bbpd.sp with seven mux2 S pins on early_raw, and
+* benches/pbank_delay.sp with spice/pbank.sp on a tank-like load):
+*   clk -> early_raw, clear decision: 0.20 / 0.26 / 0.15 ns rising and 0.23 / 0.32 / 0.17 ns
+*   falling (tt / ss / ff); clk -> early 5.27 / 5.36 / 5.19 ns, settled 4.59 / 4.46 / 4.68 ns
+*   before the logic's next rising edge; ref edge -> slowest mux2 output 0.49 / 0.68 /
+*   0.35 ns (0.049 / 0.068 / 0.035 reference cycles), -> slowest group line 0.76 / 1.03 /
+*   0.58 ns.  Threshold at the pins: div crosses 16.3 / 30.5 / 1.3 ps after ref.  Correct
+*   decisions at threshold +-20, +-1, +-0.1, +-0.01 ps at every corner; at +-0.001 ps one side
+*   repeats the previous decision (memory < 0.01 ps).  Near the threshold clk -> early_raw
+*   grows ~0.08 to 0.14 ns a decade (0.52 / 0.70 / 0.35 ns at 0.001 ps).
 .subckt bbpd ref div early_raw early vdd vss
 * ---- clocks ----
 * The latch is clocked by the ref pin itself (tail and four reset gates, ~10 fF): a clock
