@@ -15,6 +15,13 @@
 *   -> output inverter (phase a: out; phase b: an equal dummy, so both phases see one load).
 * No trim. P/N width ratio 2.2 at L 0.15 puts each trip point near vdd/2 and balances the
 * output's rise and fall into the TX clock load.
+* Results (benches/buffer.sp, #out at 3.2 GHz into a kit clkbuf_8 and 20 fF, 100 ohm a side,
+* 30 fixed-seed mismatch samples, seeds 1..30, duty at vdd/2):
+*   1.0 V peak differential: tt 49.16..50.84%, ss 48.65..51.39%, ff 48.66..49.91%
+*   0.8 V: tt 48.95..50.92%, ss 48.10..51.95%, ff 48.50..49.86%
+*   1.4 V: tt 49.46..50.93%, ss 49.05..51.19%, ff 48.93..50.05%
+*   supply current of #out 0.87 mA at tt (1.56 mW), rise/fall 20-80% ~32/26 ps at tt.
+*   #div in benches/divider.sp at 1.6 GHz: 0.43 mA at tt.
 
 .subckt cml2cmos inp inn out vdd vss
 

@@ -15,6 +15,12 @@
 * upper one set by R*C at the latch nodes (it still divides 5.5 GHz at ss/1.71 V/125 C).
 * The pairs are nfet_01v8_lvt: at ss/125 C plain nfet_01v8 pairs of W 3 ran at gm/ID ~4
 * and a hold gain ~1.2, and the divider sat at its balanced point at every frequency.
+* Results (benches/divider.sp, 1.0 V peak differential from 100 ohm a side, 50 uA):
+*   divides 2.4, 2.6, 3.2, 3.8 and 4.2 GHz at tt, ss and ff; 1.5, 5.0 and 5.5 GHz at ss;
+*   1.5 GHz at ff; 2.6 and 3.8 GHz at ss with 0.8 V of swing; 3.8 GHz at ss with 40 uA.
+*   Supply current 1.22 mA at tt with the 50 uA of ibias (1.20 ss, 1.20 ff; 1.42 mA at ff
+*   with 60 uA). Delay from the input's falling zero crossing to the output's crossing:
+*   33 ps tt, 41 ps ss, 27 ps ff (3.2 GHz).
 *
 * Clock input bias: the clock gates sit at ~0.68*vdd (1.23 V at 1.8 V), set by a res_high_po
 * divider, so that the tails keep ~0.3 V of headroom (at 0.6*vdd the tail sat at 0.13 V, in

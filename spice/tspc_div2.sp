@@ -13,6 +13,9 @@
 * (the fourth, clocked at 200 MHz) holds it for 2.5 ns, short against leakage at 125 C.
 * Sizes: clocked and evaluating devices W 1 to 1.5 at L 0.15 for speed (>= 2.2 GHz at
 * ss/1.71 V/125 C); the clock load on the driver is ~4.5 um of gate.
+* Results (benches/div_tspc.sp, 25 ps clock edges through 100 ohm, loaded by a second stage):
+*   toggles at 2.2 GHz at tt, ss and ff, and up to 5.5 GHz at ss (at 6 GHz it skips edges);
+*   0.074 mA at 2.2 GHz, ss. In benches/divider.sp the four stages draw 0.11 mA at tt.
 
 .subckt tspc_div2 clk q qb vdd vss
 
