@@ -100,6 +100,8 @@ def prepare(deck: Path, folder: Path, header: Path, netlist: Path,
         if m:
             target = m.group(1).replace("$PDK_ROOT", str(PDK_ROOT))
             path = (deck.parent / target).resolve() if not target.startswith("/") else Path(target)
+            if not target.startswith("/") and (folder / target).exists():
+                path = (folder / target).resolve()   # a file the bench wrote into the run folder
             if path.parent == (ROOT / "spice") and path.stem in LEAVES:
                 if not netlist_done:
                     out.append(f".include {netlist}")
@@ -137,7 +139,7 @@ def run(deck: Path, folder: Path, corner: str = "tt", params: dict | None = None
     header and netlist default to signoff's files when the SIGNOFF_ variables are set, else
     to a header and leaf netlist written into the folder for this corner.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if header is None:
         if os.environ.get("SIGNOFF_HEADER"):

@@ -1,0 +1,159 @@
+* loop_tran: the transistor run of the loop bench: every analog block on transistors (bias,
+* DCO with the coarse bank of improved switched-tuning units, I and P banks, divider, output
+* buffer, detector), the logic (rtl/, build/rtl/cosim_top.so) in d_cosim.
+*
+* What it runs: the loop held in wide gear (hold_wide = 1) from the corner's preset band and
+* integral code (the loop bench fits them from the DCO bench at the same step), started in
+* lock: pass 1 (nref = 0) runs with the reference held low to find the divided clock's edges;
+* pass 2 puts the reference's first rising edge on one of them (tref0), so the loop starts with
+* no phase error; after nstep reference cycles the reference steps late by tstep (20 ps), and
+* the run goes on for at least 25 more cycles (R8).  Bank lines come from the logic through
+* kit buffers where they may move in the run, and from kit tie cells where they may not
+* (tran_lines.inc, written by the loop bench for the preset; the bench checks the logic's
+* outputs against the ties).  The IP has its own supply (vdd_ip) for its power; the line
+* drivers and the load on clk_out have theirs.  What it doesn't run: narrow gear, noise.
+* It writes tran_fast.txt (time, ref and div32 at the detector, the DCO's differential output,
+* the IP's supply current) and tran_slow.txt (the logic's icode bits, gear, on a 0.5 ns grid).
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/bias.sp
+.include ../spice/dco_core.sp
+.include ../spice/coarse_bank.sp
+.include ../spice/ibank.sp
+.include ../spice/pbank.sp
+.include ../spice/div2_cml.sp
+.include ../spice/cml2cmos.sp
+.include ../spice/tspc_div2.sp
+.include ../spice/bbpd.sp
+.include ../spice/coil.sp
+.include ../spice/dco.sp
+.include ../spice/divider.sp
+.include ../spice/dunestrobe.sp
+.include tran_lines.inc
+
+* Presets (the loop bench sets them for the corner) and the run's timing.
+.param bandpre=32 ipre=2048 kpre=5
+* nref = 0: pass 1, reference held low.  tref0: first reference rising edge (from pass 1).
+.param nref=1 tref0=50n nstep=12 tstep=20p ncyc=40 tmax=1.5625p
+.param tstop={tref0 + ncyc*10n}
+* the reference's switch-over to the stepped copy, in a low half after cycle nstep
+.param tsw={tref0 + nstep*10n + 7n}
+
+vdd_ip vdd_ip 0 {vdd}
+vdd_drv vdd 0 {vdd}
+
+* Reference: 100 MHz, 40 ps edges; after tsw the copy delayed by tstep; 50 ohm into ref_clk.
+vra ra 0 pulse(0 {vdd} {tref0} 40p 40p {5n-40p} 10n)
+vrb rb 0 pulse(0 {vdd} {tref0+tstep} 40p 40p {5n-40p} 10n)
+bref refs 0 V = nref > 0 ? (time < tsw ? v(ra) : v(rb)) : 0
+rref refs ref_clk 50
+
+* the IP
+x1 ref_clk clk_out div32 early_raw early b0_l b1_l b2_l b3_l b4_l b5_l t0_l t1_l t2_l t3_l t4_l
++ t5_l t6_l t7_l t8_l t9_l t10_l t11_l t12_l t13_l t14_l t15_l t16_l t17_l t18_l t19_l t20_l
++ t21_l t22_l t23_l t24_l t25_l t26_l t27_l t28_l t29_l t30_l t31_l t32_l t33_l t34_l t35_l
++ t36_l t37_l t38_l t39_l t40_l t41_l t42_l t43_l t44_l t45_l t46_l t47_l t48_l t49_l t50_l
++ t51_l t52_l t53_l t54_l t55_l t56_l t57_l t58_l t59_l t60_l t61_l t62_l ib0_l ib1_l ib2_l
++ ib3_l ib4_l ib5_l phi0_l phi1_l phi2_l phi3_l phi4_l phi5_l phi6_l plo0_l plo1_l plo2_l
++ plo3_l plo4_l plo5_l plo6_l vdd_ip 0 dunestrobe
+* clk_out drives the TX clock tree: one kit clkbuf_8 input and ~20 fF of wire (estimate)
+xclkload clk_out 0 0 vdd vdd clk_tx sky130_fd_sc_hd__clkbuf_8
+Cw_clk_out clk_out 0 20f
+
+* Logic: reset released 2 ns before the first reference edge; hold_wide = 1.
+vrst rst_a 0 pwl(0 0 {tref0-2n} 0 {tref0-2n+100p} {vdd*(nref>0)})
+vhold hold_a 0 {vdd}
+vdiv div_a 0 0
+vk0 k0_a 0 {vdd*(floor(kpre/1)-2*floor(kpre/2))}
+vk1 k1_a 0 {vdd*(floor(kpre/2)-2*floor(kpre/4))}
+vk2 k2_a 0 {vdd*(floor(kpre/4)-2*floor(kpre/8))}
+vk3 k3_a 0 {vdd*(floor(kpre/8)-2*floor(kpre/16))}
+vk4 k4_a 0 {vdd*(floor(kpre/16)-2*floor(kpre/32))}
+vb0 bp0_a 0 {vdd*(floor(bandpre/1)-2*floor(bandpre/2))}
+vb1 bp1_a 0 {vdd*(floor(bandpre/2)-2*floor(bandpre/4))}
+vb2 bp2_a 0 {vdd*(floor(bandpre/4)-2*floor(bandpre/8))}
+vb3 bp3_a 0 {vdd*(floor(bandpre/8)-2*floor(bandpre/16))}
+vb4 bp4_a 0 {vdd*(floor(bandpre/16)-2*floor(bandpre/32))}
+vb5 bp5_a 0 {vdd*(floor(bandpre/32)-2*floor(bandpre/64))}
+vi0 ip0_a 0 {vdd*(floor(ipre/1)-2*floor(ipre/2))}
+vi1 ip1_a 0 {vdd*(floor(ipre/2)-2*floor(ipre/4))}
+vi2 ip2_a 0 {vdd*(floor(ipre/4)-2*floor(ipre/8))}
+vi3 ip3_a 0 {vdd*(floor(ipre/8)-2*floor(ipre/16))}
+vi4 ip4_a 0 {vdd*(floor(ipre/16)-2*floor(ipre/32))}
+vi5 ip5_a 0 {vdd*(floor(ipre/32)-2*floor(ipre/64))}
+vi6 ip6_a 0 {vdd*(floor(ipre/64)-2*floor(ipre/128))}
+vi7 ip7_a 0 {vdd*(floor(ipre/128)-2*floor(ipre/256))}
+vi8 ip8_a 0 {vdd*(floor(ipre/256)-2*floor(ipre/512))}
+vi9 ip9_a 0 {vdd*(floor(ipre/512)-2*floor(ipre/1024))}
+vi10 ip10_a 0 {vdd*(floor(ipre/1024)-2*floor(ipre/2048))}
+vi11 ip11_a 0 {vdd*(floor(ipre/2048)-2*floor(ipre/4096))}
+* the reference as the logic sees it: the IP's input buffer output
+.model adc_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise=20p t_fall=20p)
+.model logic d_cosim simulation="$ROOT/build/rtl/cosim_top.so" delay=200p
+
+aadc [ x1.ref rst_a early div_a hold_a k0_a k1_a k2_a k3_a k4_a
++ bp0_a bp1_a bp2_a bp3_a bp4_a bp5_a ip0_a ip1_a ip2_a ip3_a
++ ip4_a ip5_a ip6_a ip7_a ip8_a ip9_a ip10_a ip11_a ]
++ [ 
++ ref_d rst_d early_d div_d hold_d k0_d k1_d k2_d k3_d k4_d
++ bp0_d bp1_d bp2_d bp3_d bp4_d bp5_d ip0_d ip1_d ip2_d ip3_d
++ ip4_d ip5_d ip6_d ip7_d ip8_d ip9_d ip10_d ip11_d ] adc_logic
+acosim [ ref_d rst_d early_d div_d hold_d k0_d k1_d k2_d k3_d k4_d
++ bp0_d bp1_d bp2_d bp3_d bp4_d bp5_d ip0_d ip1_d ip2_d ip3_d
++ ip4_d ip5_d ip6_d ip7_d ip8_d ip9_d ip10_d ip11_d ]
++ [
++ band0_d band1_d band2_d band3_d band4_d band5_d t0_d t1_d t2_d t3_d
++ t4_d t5_d t6_d t7_d t8_d t9_d t10_d t11_d t12_d t13_d
++ t14_d t15_d t16_d t17_d t18_d t19_d t20_d t21_d t22_d t23_d
++ t24_d t25_d t26_d t27_d t28_d t29_d t30_d t31_d t32_d t33_d
++ t34_d t35_d t36_d t37_d t38_d t39_d t40_d t41_d t42_d t43_d
++ t44_d t45_d t46_d t47_d t48_d t49_d t50_d t51_d t52_d t53_d
++ t54_d t55_d t56_d t57_d t58_d t59_d t60_d t61_d t62_d ib0_d
++ ib1_d ib2_d ib3_d ib4_d ib5_d phi0_d phi1_d phi2_d phi3_d phi4_d
++ phi5_d phi6_d plo0_d plo1_d plo2_d plo3_d plo4_d plo5_d plo6_d lock_d
++ gear_d at_low_d at_high_d ld_locked_d ic0_d ic1_d ic2_d ic3_d ic4_d ic5_d
++ ic6_d ic7_d ic8_d ic9_d ic10_d ic11_d ] logic
+adac [
++ band0_d band1_d band2_d band3_d band4_d band5_d t0_d t1_d t2_d t3_d
++ t4_d t5_d t6_d t7_d t8_d t9_d t10_d t11_d t12_d t13_d
++ t14_d t15_d t16_d t17_d t18_d t19_d t20_d t21_d t22_d t23_d
++ t24_d t25_d t26_d t27_d t28_d t29_d t30_d t31_d t32_d t33_d
++ t34_d t35_d t36_d t37_d t38_d t39_d t40_d t41_d t42_d t43_d
++ t44_d t45_d t46_d t47_d t48_d t49_d t50_d t51_d t52_d t53_d
++ t54_d t55_d t56_d t57_d t58_d t59_d t60_d t61_d t62_d ib0_d
++ ib1_d ib2_d ib3_d ib4_d ib5_d phi0_d phi1_d phi2_d phi3_d phi4_d
++ phi5_d phi6_d plo0_d plo1_d plo2_d plo3_d plo4_d plo5_d plo6_d lock_d
++ gear_d at_low_d at_high_d ld_locked_d ic0_d ic1_d ic2_d ic3_d ic4_d ic5_d
++ ic6_d ic7_d ic8_d ic9_d ic10_d ic11_d ]
++ [
++ band0 band1 band2 band3 band4 band5 t0 t1 t2 t3
++ t4 t5 t6 t7 t8 t9 t10 t11 t12 t13
++ t14 t15 t16 t17 t18 t19 t20 t21 t22 t23
++ t24 t25 t26 t27 t28 t29 t30 t31 t32 t33
++ t34 t35 t36 t37 t38 t39 t40 t41 t42 t43
++ t44 t45 t46 t47 t48 t49 t50 t51 t52 t53
++ t54 t55 t56 t57 t58 t59 t60 t61 t62 ib0
++ ib1 ib2 ib3 ib4 ib5 phi0 phi1 phi2 phi3 phi4
++ phi5 phi6 plo0 plo1 plo2 plo3 plo4 plo5 plo6 lock
++ gear at_low at_high ld_locked ic0 ic1 ic2 ic3 ic4 ic5
++ ic6 ic7 ic8 ic9 ic10 ic11 ] dac_logic
+
+* DCO start-up: the operating point with the tank pushed apart, then released (.ic, no uic)
+.ic v(x1.outp)={0.5*vdd+0.3} v(x1.outn)={0.5*vdd-0.3}
+
+.options method=trap
+.tran 0.5n {tstop} 0 {tmax}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+let iip = -i(vdd_ip)
+wrdata tran_fast.txt v(x1.ref) v(div32) v(x1.outp,x1.outn) iip
+linearize v(gear) v(ic0) v(ic1) v(ic2) v(ic3) v(ic4) v(ic5) v(ic6) v(ic7) v(ic8) v(ic9) v(ic10) v(ic11) v(band0) v(phi0) v(plo0)
+wrdata tran_slow.txt v(gear) v(ic0) v(ic1) v(ic2) v(ic3) v(ic4) v(ic5) v(ic6) v(ic7) v(ic8) v(ic9) v(ic10) v(ic11)
+echo "tran_done = 1"
+.endc
+.end

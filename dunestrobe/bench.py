@@ -1,0 +1,127 @@
+"""The project's command bench: `python3 -m dunestrobe.bench blocks|loop [--corner C]`.
+
+As signoff's bench `blocks` it measures every analog block at $SIGNOFF_CORNER through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST (bias, the DCO's bands around 3.2 GHz, the fine units,
+the divider over the DCO's span, the detector and the P bank's delay) and prints the figures
+that the rows read.  As bench `loop` it re-measures what the loop needs at the corner (the
+DCO in the chosen band, the P bank's delay), then runs the settling run (benches/loop_settle.sp)
+and the transistor run (benches/loop_tran.sp) side by side and prints `locked` and the
+sub-figures that make it, each named by its run (settle_*, tran_*), and analog_power_mw.
+
+Each deck runs in its own folder under $SIGNOFF_DIR (by hand: build/bench/MODE_CORNER), one
+ngspice process a worker, one thread each; the bench writes no cache and reads nothing that
+another bench wrote.  Any failed simulation or measure makes it exit non-zero after printing
+what it has, so a missing figure is never a pass.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import loop, measure, spice
+
+ROOT = spice.ROOT
+BENCHES = ROOT / "benches"
+F_TARGET = 3.2e9
+P_BASE = 68            # the P path's base code B (loop_filter)
+K_NARROW_KHZ = 140.0   # the trim's target narrow step (architecture: ptrim)
+
+
+class Bench:
+    def __init__(self, mode: str, corner: str):
+        self.mode, self.corner = mode, corner
+        self.vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[corner]["vdd"])
+        self.folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/bench" / f"{mode}_{corner}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        n = os.environ.get("DUNESTROBE_WORKERS")
+        self.workers = int(n) if n else max(2, (os.cpu_count() or 2) // 3)
+        self.failures: list[str] = []
+        self.figures: dict[str, float] = {}
+
+    # -- running decks ------------------------------------------------------------------
+    def sim(self, deck: str, name: str, **params) -> tuple[dict, Path]:
+        """Run benches/DECK in its own folder; return (figures, folder)."""
+        folder = self.folder / name
+        text = spice.run(BENCHES / deck, folder, self.corner, {k: v for k, v in params.items()})
+        return spice.figures(text), folder
+
+    def many(self, jobs):
+        """Run (deck, name, params) jobs side by side; return results in order (None if failed)."""
+        def one(job):
+            deck, name, params = job
+            try:
+                return self.sim(deck, name, **params)
+            except spice.SimError as e:
+                self.failures.append(f"{name}: {e}")
+                return None
+        with ThreadPoolExecutor(self.workers) as pool:
+            return list(pool.map(one, jobs))
+
+    def put(self, name: str, value):
+        self.figures[name] = float(value)
+        print(f"{name} = {float(value):.6g}", flush=True)
+
+    def fail(self, what: str):
+        self.failures.append(what)
+        print(f"# failed: {what}", file=sys.stderr, flush=True)
+
+
+# ---- the DCO: bands, fit ----------------------------------------------------------------
+def band_row(fig: dict) -> tuple[float, float]:
+    """(f_lo, f_hi) of one band in Hz: I max is the band's low end (a line at 1 adds C)."""
+    lo, hi = fig["f_imax_ghz"] * 1e9, fig["f_imin_ghz"] * 1e9
+    if not (np.isfinite(lo) and np.isfinite(hi)) or hi <= lo:
+        raise ValueError(f"band with f(I max) {lo} not below f(I min) {hi}")
+    return lo, hi
+
+
+def fit_band(fig: dict, ph: int) -> dict:
+    """The band's tuning as 1/f^2 (in 1/GHz^2) linear in the I and P codes (tank C linear).
+
+    From the DCO bench's four states: S1 I min P plo, S2 I min P phi, S3 I max P phi, S4 I max
+    P plo, with phi/plo = 64 +- ph.  Returns ua, ub (per I LSB), ud (per P unit) and the I code
+    that puts the DCO at 3.2 GHz with P at the base code B.
+    """
+    u = {s: (1.0 / fig[f"f_{s}_ghz"]) ** 2 for s in ("s1", "s2", "s3", "s4")}
+    phi, plo = 64 + ph, 64 - ph
+    ud = ((u["s2"] - u["s1"]) + (u["s3"] - u["s4"])) / 2 / (phi - plo)
+    ub = ((u["s4"] - u["s1"]) + (u["s3"] - u["s2"])) / 2 / 4095
+    ua = u["s1"] - ud * plo
+    i_target = ((1e9 / F_TARGET) ** 2 - ua - ud * P_BASE) / ub
+    if not (ud > 0 and ub > 0):
+        raise ValueError("the DCO bench's steps have the wrong sign (a line at 1 must lower f)")
+    return {"ua": ua, "ub": ub, "ud": ud, "i_target": i_target}
+
+
+def f_of(fit: dict, icode: float, pcode: float) -> float:
+    return 1e9 / np.sqrt(fit["ua"] + fit["ub"] * icode + fit["ud"] * pcode)
+
+
+# ---- bench modes ------------------------------------------------------------------------
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("mode", choices=["blocks", "loop"])
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    a = ap.parse_args(argv)
+    b = Bench(a.mode, a.corner)
+    from . import bench_blocks, bench_loop
+    try:
+        (bench_blocks.run if a.mode == "blocks" else bench_loop.run)(b)
+    except Exception as e:  # a crash is a failure, with its reason printed
+        traceback.print_exc()
+        b.fail(f"{a.mode}: {e}")
+    if b.failures:
+        for f in b.failures:
+            print(f"# failed: {f}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
