@@ -1,0 +1,585 @@
+"""Known-answer tests of the loop measurements: dunestrobe.loop (edge_errors, model_phase_errors,
+settle_figures, tran_figures, level_at) and the pure functions of the loop bench
+(bench.band_row, bench.fit_band, bench.f_of, bench_loop.tran_lines).
+
+Each signal is built with NumPy so the answer is known; each check is tight enough to catch a
+factor of 2, a swapped edge or a sign; a worst is picked from unequal values in both orders;
+missing or garbled input must fail."""
+import re
+
+import numpy as np
+import pytest
+
+from dunestrobe import loop
+from dunestrobe.bench import F_TARGET, P_BASE, band_row, f_of, fit_band
+from dunestrobe.bench_loop import tran_lines
+
+T = loop.TREF            # 10 ns
+VDD = 1.8
+PS = 1e-12
+
+
+def pulses(rises, width, t_edge=40e-12, vdd=VDD):
+    """Vertices of a 0..vdd pulse train: 50 % rising points at `rises`, high for `width`
+    (50 % to 50 %), linear edges of t_edge."""
+    vt, vv = [], []
+    for r in rises:
+        vt += [r - t_edge / 2, r + t_edge / 2, r + width - t_edge / 2, r + width + t_edge / 2]
+        vv += [0.0, vdd, vdd, 0.0]
+    return np.array(vt), np.array(vv)
+
+
+def sampled(t, rises, width, t_edge=40e-12):
+    vt, vv = pulses(rises, width, t_edge)
+    return np.interp(t, vt, vv)
+
+
+def grid(t_end, dt):
+    """A regular time grid that doesn't line up with the edges."""
+    return np.arange(0.0, t_end, dt) + dt / 3.7
+
+
+# --------------------------------------------------------------------------- level_at
+
+def test_level_at_interpolates_and_is_not_shifted():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    v = np.array([0.0, 1.8, 1.8, 0.0])
+    assert loop.level_at(t, v, [0.5e-9, 1.5e-9, 2.75e-9]).tolist() == pytest.approx([0.9, 1.8, 0.45])
+
+
+# --------------------------------------------------------------------------- edge_errors
+
+REF0 = 5e-9
+NREF = 20
+
+
+def edge_case(delay=20e-12, drop=(), div_stop=None, div_period=T):
+    """A 100 MHz reference (40 ps edges) from 5 ns and a divided clock delayed by `delay`,
+    on a 5 ps grid (both samples around each 50 % point lie on the edge's ramp)."""
+    t = grid(REF0 + NREF * T + T / 2, 5e-12)
+    rr = REF0 + np.arange(NREF) * T
+    rd = REF0 + delay + np.arange(int(NREF * T / div_period)) * div_period
+    keep = [i for i in range(rd.size) if i not in drop and (div_stop is None or rd[i] < div_stop)]
+    ref = sampled(t, rr, T / 2)
+    div = sampled(t, rd[keep], div_period / 2)
+    return t, ref, div, rr
+
+
+@pytest.mark.parametrize("delay", [20e-12, -20e-12, 1.1e-9])
+def test_edge_errors_late_divided_clock_is_positive(delay):
+    t, ref, div, rr = edge_case(delay)
+    tr, err = loop.edge_errors(t, ref, div, VDD)
+    assert tr.size == NREF
+    assert np.allclose(tr, rr, rtol=0, atol=1e-16)
+    assert np.allclose(err, delay, rtol=0, atol=1e-16)     # +20 ps, never -20 ps
+
+
+def test_edge_errors_t_from_drops_earlier_reference_edges():
+    t, ref, div, rr = edge_case(20e-12)
+    tr, err = loop.edge_errors(t, ref, div, VDD, t_from=REF0 + 4.5 * T)
+    assert np.allclose(tr, rr[5:], rtol=0, atol=1e-16)
+    assert np.allclose(err, 20e-12, rtol=0, atol=1e-16)
+
+
+def test_edge_errors_keeps_a_last_reference_edge_whose_divided_edge_is_in_the_record():
+    # the last reference edge's divided edge lies after the end of the record: that edge is
+    # dropped (the record ended), all the others are kept
+    t, ref, div, rr = edge_case(20e-12)
+    cut = t < rr[-1] + 10e-12
+    tr, err = loop.edge_errors(t[cut], ref[cut], div[cut], VDD)
+    assert np.allclose(tr, rr[:-1], rtol=0, atol=1e-16)
+
+
+@pytest.mark.parametrize("drop", [3, 7, NREF - 2])
+def test_edge_errors_rejects_a_missing_divided_edge(drop):
+    t, ref, div, rr = edge_case(20e-12, drop=(drop,))
+    with pytest.raises(ValueError):
+        loop.edge_errors(t, ref, div, VDD)
+
+
+def test_edge_errors_rejects_too_few_edges():
+    t, ref, div, rr = edge_case(20e-12)
+    with pytest.raises(ValueError):
+        loop.edge_errors(t, ref, np.zeros_like(div), VDD)        # the divider never ran
+    with pytest.raises(ValueError):
+        loop.edge_errors(t, np.zeros_like(ref), div, VDD)        # no reference
+    with pytest.raises(ValueError):
+        loop.edge_errors(t, ref, div, VDD, t_from=REF0 + (NREF - 1.5) * T)  # one edge left
+    bad = div.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        loop.edge_errors(t, ref, bad, VDD)                       # garbled samples
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "loop.edge_errors keeps only the reference edges inside the divided edges' span "
+    "(tr < td[-1] + TREF/2), so a divided clock that stops half-way silently shortens the run "
+    "(returns 10 of 20 reference edges, no error) instead of raising as its docstring says "
+    "('a reference edge with no divided edge within half a period raises (the divider "
+    "stopped)')"))
+def test_edge_errors_rejects_a_divided_clock_that_stops():
+    t, ref, div, rr = edge_case(20e-12, div_stop=REF0 + 9.5 * T)
+    with pytest.raises(ValueError):
+        loop.edge_errors(t, ref, div, VDD)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "loop.edge_errors pairs each reference edge with its nearest divided edge but never checks "
+    "for spare divided edges: a divided clock at twice the reference rate (divide by 16) gives "
+    "+20 ps at every edge and no error; measure.phase_error rejects the same edges "
+    "('edges missing or spare')"))
+def test_edge_errors_rejects_a_divided_clock_at_twice_the_rate():
+    t, ref, div, rr = edge_case(20e-12, div_period=T / 2)
+    with pytest.raises(ValueError):
+        loop.edge_errors(t, ref, div, VDD)
+
+
+# --------------------------------------------------------------------------- model_phase_errors
+
+def model_case(delay, n=20):
+    """Reference edges at 5 ns + k T; the model's divided phase ph(t) = (t - 5 ns - delay) / T,
+    whose whole cycles (divided rising edges) come `delay` after each reference edge."""
+    t = grid(REF0 + n * T + T / 2, 5e-12)
+    rr = REF0 + np.arange(n) * T
+    ref = sampled(t, rr, T / 2)
+    ph = (t - REF0 - delay) / T
+    return t, ref, ph, rr
+
+
+@pytest.mark.parametrize("delay", [20e-12, -20e-12, 3.3e-9, -4.9e-9])
+def test_model_phase_errors_late_is_positive(delay):
+    t, ref, ph, rr = model_case(delay)
+    tr, err = loop.model_phase_errors(t, ref, ph, 0.0, VDD)
+    assert np.allclose(tr, rr, rtol=0, atol=1e-16)
+    assert np.allclose(err, delay, rtol=0, atol=1e-17)
+
+
+def test_model_phase_errors_ph0_minus_011_is_11ns_late_and_wraps_to_nearest_cycle():
+    t, ref, ph, rr = model_case(0.0)
+    tr, err = loop.model_phase_errors(t, ref, ph, -0.11, VDD)
+    assert np.allclose(err, 1.1e-9, rtol=0, atol=1e-16)          # the settling run's start
+    tr, err = loop.model_phase_errors(t, ref, ph, +0.11, VDD)
+    assert np.allclose(err, -1.1e-9, rtol=0, atol=1e-16)
+    tr, err = loop.model_phase_errors(t, ref, ph, -0.7, VDD)     # 7 ns late = 3 ns early
+    assert np.allclose(err, -3e-9, rtol=0, atol=1e-16)
+
+
+def test_model_phase_errors_t_from_and_too_few_edges():
+    t, ref, ph, rr = model_case(20e-12)
+    tr, err = loop.model_phase_errors(t, ref, ph, 0.0, VDD, t_from=REF0 + 9.5 * T)
+    assert tr.size == 10 and np.allclose(tr, rr[10:], rtol=0, atol=1e-16)
+    with pytest.raises(ValueError):
+        loop.model_phase_errors(t, ref, ph, 0.0, VDD, t_from=REF0 + 18.5 * T)
+    with pytest.raises(ValueError):
+        loop.model_phase_errors(t, np.zeros_like(ref), ph, 0.0, VDD)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "loop.model_phase_errors never checks ph: a NaN in the model's phase column returns NaN "
+    "errors without raising (settle_figures then prints settle_hold_dev_ps = nan and "
+    "settle_held = 0 instead of failing)"))
+def test_model_phase_errors_rejects_a_garbled_phase():
+    t, ref, ph, rr = model_case(20e-12)
+    ph = ph.copy()
+    ph[np.argmin(np.abs(t - rr[5]))] = np.nan
+    with pytest.raises(ValueError):
+        loop.model_phase_errors(t, ref, ph, 0.0, VDD)
+
+
+# --------------------------------------------------------------------------- settle_figures
+
+NSET = 1500
+LC = 0.3e-12                     # the limit cycle: +-0.3 ps
+
+
+def settle_errors(n=NSET):
+    k = np.arange(n)
+    return 1e-9 * np.exp(-k / 80.0) + LC * (-1.0) ** k
+
+
+def settle_case(err, lock, wide):
+    """A settling run whose model phase gives `err` (s) at reference edge k, with the lock flag
+    and the wide-gear line at `lock`, `wide` (0/1) at each edge.  Reference edges at
+    5 ns + k T; the time axis holds every edge vertex and the reference edges."""
+    n = len(err)
+    rr = REF0 + np.arange(n) * T
+    vt, vv = pulses(rr, T / 2)
+    t = np.concatenate([[0.0], vt, rr, rr + T / 4, [rr[-1] + T * 0.75]])
+    t = np.unique(t)
+    ref = np.interp(t, vt, vv)
+    ph = np.interp(t, rr, np.arange(n) - np.asarray(err) / T)
+    lk = np.interp(t, rr, np.asarray(lock, float) * VDD)
+    gr = np.interp(t, rr, np.asarray(wide, float) * VDD)
+    return t, ref, ph, lk, gr, rr
+
+
+def settle_default():
+    err = settle_errors()
+    k = np.arange(NSET)
+    lock = (k >= 900).astype(int)
+    wide = (k < 600).astype(int)
+    return err, lock, wide
+
+
+def settle(err, lock, wide):
+    t, ref, ph, lk, gr, rr = settle_case(err, lock, wide)
+    fig, tr, e = loop.settle_figures(t, ref, ph, 0.0, lk, gr, VDD)
+    assert np.allclose(tr, rr, rtol=0, atol=1e-15)
+    assert np.allclose(e, err, rtol=0, atol=1e-18)
+    return fig
+
+
+def test_settle_held_with_a_03ps_limit_cycle():
+    err, lock, wide = settle_default()
+    fig = settle(err, lock, wide)
+    assert fig["settle_cycles"] == NSET
+    assert fig["settle_initial_error_ps"] == pytest.approx(1000.3, abs=1e-6)
+    assert fig["settle_narrow_us"] == pytest.approx((REF0 + 600 * T) * 1e6, abs=1e-9)
+    assert fig["settle_lock_us"] == pytest.approx((REF0 + 900 * T) * 1e6, abs=1e-9)
+    assert fig["settle_hold_dev_ps"] == pytest.approx(0.3, abs=1e-3)
+    assert fig["settle_hold_pp_ps"] == pytest.approx(0.6, abs=1e-3)
+    assert fig["settle_offset_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert fig["settle_shift_pp_ps"] == pytest.approx(np.ptp(err[600:728]) * 1e12, abs=1e-6)
+    assert (fig["settle_hold_lock"], fig["settle_hold_narrow"], fig["settle_relapses"],
+            fig["settle_held"]) == (1, 1, 0, 1)
+
+
+@pytest.mark.parametrize("exc_ps, held", [(5.0, 0), (-5.0, 0), (3.5, 1), (-3.5, 1), (4.5, 0), (-4.5, 0)])
+def test_settle_excursion_in_last_200_cycles_both_signs(exc_ps, held):
+    err, lock, wide = settle_default()
+    err = err.copy()
+    # one cycle off in the judged window, in place of a limit-cycle value of its own sign
+    # (so the median stays 0)
+    err[1400 if exc_ps > 0 else 1401] = exc_ps * PS
+    fig = settle(err, lock, wide)
+    assert fig["settle_hold_dev_ps"] == pytest.approx(abs(exc_ps), abs=1e-3)   # about the median
+    assert fig["settle_held"] == held
+
+
+def test_settle_excursion_before_the_last_200_cycles_is_not_judged():
+    err, lock, wide = settle_default()
+    err = err.copy()
+    err[NSET - 201] = 5 * PS
+    fig = settle(err, lock, wide)
+    assert fig["settle_hold_dev_ps"] == pytest.approx(0.3, abs=1e-3)
+    assert fig["settle_held"] == 1
+
+
+@pytest.mark.parametrize("offset_ps", [10.0, -10.0])
+def test_settle_dev_is_taken_about_the_median_not_zero(offset_ps):
+    err, lock, wide = settle_default()
+    err = err + offset_ps * PS                    # a static offset holds lock
+    fig = settle(err, lock, wide)
+    assert fig["settle_offset_ps"] == pytest.approx(offset_ps, abs=1e-3)
+    assert fig["settle_hold_dev_ps"] == pytest.approx(0.3, abs=1e-3)
+    assert fig["settle_held"] == 1
+
+
+def test_settle_lock_flag_dropping_in_the_last_200_is_not_held():
+    err, lock, wide = settle_default()
+    lock = lock.copy()
+    lock[1450:1453] = 0
+    fig = settle(err, lock, wide)
+    assert (fig["settle_hold_lock"], fig["settle_held"]) == (0, 0)
+    assert fig["settle_lock_us"] == pytest.approx((REF0 + 900 * T) * 1e6, abs=1e-9)
+
+
+def test_settle_wide_gear_in_the_last_200_is_not_held():
+    err, lock, wide = settle_default()
+    wide = wide.copy()
+    wide[1450:] = 1
+    fig = settle(err, lock, wide)
+    assert (fig["settle_hold_narrow"], fig["settle_relapses"], fig["settle_held"]) == (0, 1, 0)
+
+
+@pytest.mark.parametrize("spans, relapses", [([(1000, 1010)], 1), ([(700, 705), (1000, 1010)], 2)])
+def test_settle_return_to_wide_gear_is_a_relapse(spans, relapses):
+    err, lock, wide = settle_default()
+    wide = wide.copy()
+    for a, b in spans:
+        wide[a:b] = 1
+    fig = settle(err, lock, wide)
+    assert fig["settle_relapses"] == relapses
+    assert fig["settle_narrow_us"] == pytest.approx((REF0 + 600 * T) * 1e6, abs=1e-9)
+    assert (fig["settle_hold_narrow"], fig["settle_held"]) == (1, 0)
+
+
+def test_settle_never_narrow_and_never_locked():
+    err, lock, wide = settle_default()
+    fig = settle(err, np.zeros(NSET, int), np.ones(NSET, int))
+    assert fig["settle_narrow_us"] == -1.0 and fig["settle_lock_us"] == -1.0
+    assert "settle_shift_pp_ps" not in fig
+    assert (fig["settle_relapses"], fig["settle_held"]) == (0, 0)
+
+
+def test_settle_rejects_a_short_run():
+    err, lock, wide = settle_default()
+    n = loop.HOLD_CYCLES + 5
+    t, ref, ph, lk, gr, rr = settle_case(err[:n], lock[:n], wide[:n])
+    with pytest.raises(ValueError):
+        loop.settle_figures(t, ref, ph, 0.0, lk, gr, VDD)
+    t, ref, ph, lk, gr, rr = settle_case(err, lock, wide)
+    with pytest.raises(ValueError):                 # lock column of the wrong length
+        loop.settle_figures(t, ref, ph, 0.0, lk[:-5], gr, VDD)
+
+
+# --------------------------------------------------------------------------- tran_figures
+
+TREF0 = 50e-9
+NSTEP, NCYC = 16, 44
+TSTEP = 20e-12
+
+
+def tran_case(step=TSTEP, slope=2e-12, counts=None, ncyc=NCYC):
+    """The transistor run: reference edges at tref0 + k T, late by `step` after edge nstep;
+    the divided clock aligned until then, after which its error (-step at the first stepped
+    edge) moves by `slope` a cycle and stops at 0 (slope toward 0 = a right correction);
+    a DCO differential sine whose count in reference cycle k is counts.get(k, 32)."""
+    counts = counts or {}
+    t = grid(TREF0 + ncyc * T, 2.5e-12)
+    k = np.arange(ncyc)
+    rr = TREF0 + k * T + np.where(k > NSTEP, step, 0.0)
+    j = np.arange(-3, ncyc + 1)
+    e = np.zeros(j.size)
+    after = j > NSTEP
+    ja = j[after] - NSTEP - 1
+    if step * slope > 0:                           # toward the reference, stopping at 0
+        e[after] = -np.sign(step) * np.maximum(abs(step) - abs(slope) * ja, 0.0)
+    else:
+        e[after] = -step + slope * ja
+    rd = TREF0 + j * T + np.where(j > NSTEP, step, 0.0) + e
+    rd = rd[(rd > 0) & (rd < t[-1] - 100e-12)]
+    ref = sampled(t, rr, T / 2)                    # low before tref0
+    div = sampled(t, rd, T / 2)
+    kk = np.arange(-6, ncyc + 2)
+    cyc = np.array([counts.get(int(x), 32) for x in kk[:-1]])
+    phk = np.concatenate([[0.0], np.cumsum(cyc)]) + 0.25   # DCO cycles at each reference edge
+    ph = np.interp(t, TREF0 + kk * T, phk)
+    vdco = 0.3 * np.sin(2 * np.pi * ph)
+    return t, ref, div, vdco, rr
+
+
+def tran(**kw):
+    t, ref, div, vdco, rr = tran_case(**kw)
+    return loop.tran_figures(t, ref, div, vdco, VDD, TREF0, NSTEP, TSTEP)
+
+
+def test_tran_right_correction_of_a_late_reference_step():
+    fig, tr, err = tran()
+    assert fig["tran_cycles"] == NCYC
+    assert (fig["tran_count_min"], fig["tran_count_max"]) == (32, 32)
+    assert np.allclose(err[:NSTEP + 1], 0.0, rtol=0, atol=1e-16)
+    assert np.allclose(err[NSTEP + 1:NSTEP + 4], [-20e-12, -18e-12, -16e-12], rtol=0, atol=1e-16)
+    assert fig["tran_step_seen_ps"] == pytest.approx(-20.0, abs=1e-4)
+    assert fig["tran_moved_ps"] == pytest.approx(15.0, abs=1e-4)     # mean(-10..0) - (-20)
+    assert fig["tran_pre_band_ps"] == pytest.approx(1.0, abs=1e-9)  # the 1 ps floor
+    assert fig["tran_recover_cycles"] == 10
+    assert fig["tran_sign_ok"] == 1
+
+
+def test_tran_right_correction_of_an_early_reference_step():
+    fig, tr, err = tran(step=-TSTEP, slope=-2e-12)
+    assert fig["tran_step_seen_ps"] == pytest.approx(20.0, abs=1e-4)
+    assert fig["tran_moved_ps"] == pytest.approx(-15.0, abs=1e-4)
+    assert (fig["tran_sign_ok"], fig["tran_recover_cycles"]) == (1, 10)
+
+
+@pytest.mark.parametrize("step, slope", [(TSTEP, -2e-12), (-TSTEP, 2e-12), (TSTEP, 0.0)])
+def test_tran_wrong_or_no_correction_is_not_sign_ok(step, slope):
+    fig, tr, err = tran(step=step, slope=slope)
+    assert fig["tran_step_seen_ps"] == pytest.approx(-step / PS, abs=1e-4)
+    assert fig["tran_sign_ok"] == 0
+    assert fig["tran_recover_cycles"] == -1
+
+
+def test_tran_a_step_not_seen_is_not_sign_ok():
+    fig, tr, err = tran(step=0.0, slope=0.0)
+    assert fig["tran_step_seen_ps"] == pytest.approx(0.0, abs=1e-4)
+    assert fig["tran_sign_ok"] == 0
+
+
+@pytest.mark.parametrize("counts, lo, hi", [({3: 31}, 31, 32), ({3: 33}, 32, 33),
+                                            ({2: 31, 6: 33}, 31, 33), ({2: 33, 6: 31}, 31, 33),
+                                            ({9: 31}, 31, 32), ({10: 31}, 32, 32)])
+def test_tran_counts_min_max_in_the_first_ten_cycles(counts, lo, hi):
+    fig, tr, err = tran(counts=counts)
+    assert (fig["tran_count_min"], fig["tran_count_max"]) == (lo, hi)
+
+
+def test_tran_rejects_a_short_run_and_a_stopped_divider():
+    with pytest.raises(ValueError):
+        tran(ncyc=NSTEP + 20)
+    t, ref, div, vdco, rr = tran_case()
+    with pytest.raises(ValueError):
+        loop.tran_figures(t, ref, np.zeros_like(div), vdco, VDD, TREF0, NSTEP, TSTEP)
+    stop = t > TREF0 + 10.5 * T                    # the divider stops after 11 cycles
+    d = np.where(stop, 0.0, div)
+    with pytest.raises(ValueError):
+        loop.tran_figures(t, ref, d, vdco, VDD, TREF0, NSTEP, TSTEP)
+
+
+# --------------------------------------------------------------------------- band_row
+
+def test_band_row_i_max_is_the_low_end():
+    assert band_row({"f_imax_ghz": 3.1, "f_imin_ghz": 3.35}) == pytest.approx((3.1e9, 3.35e9))
+
+
+@pytest.mark.parametrize("fig", [{"f_imax_ghz": 3.35, "f_imin_ghz": 3.1},
+                                 {"f_imax_ghz": 3.2, "f_imin_ghz": 3.2},
+                                 {"f_imax_ghz": float("nan"), "f_imin_ghz": 3.3},
+                                 {"f_imax_ghz": 3.1, "f_imin_ghz": float("inf")}])
+def test_band_row_rejects_swapped_and_garbled(fig):
+    with pytest.raises(ValueError):
+        band_row(fig)
+
+
+def test_band_row_rejects_a_missing_figure():
+    with pytest.raises((KeyError, ValueError)):
+        band_row({"f_imax_ghz": 3.1})
+
+
+# --------------------------------------------------------------------------- fit_band, f_of
+
+UA, UB, UD = 0.0950, 1.5e-6, 2.0e-6          # 1/f^2 in 1/GHz^2 = UA + UB I + UD P
+PH = 4
+
+
+def tank(ua=UA, ub=UB, ud=UD, ph=PH):
+    f = lambda i, p: float(1.0 / np.sqrt(ua + ub * i + ud * p))
+    phi, plo = 64 + ph, 64 - ph
+    return {"f_s1_ghz": f(0, plo), "f_s2_ghz": f(0, phi),
+            "f_s3_ghz": f(4095, phi), "f_s4_ghz": f(4095, plo)}
+
+
+@pytest.mark.parametrize("ph", [4, 9])
+def test_fit_band_gives_back_the_tank(ph):
+    fit = fit_band(tank(ph=ph), ph)
+    i_want = ((1 / 3.2) ** 2 - UA - UD * P_BASE) / UB        # 1680.17 LSB
+    assert fit["ua"] == pytest.approx(UA, rel=1e-6)
+    assert fit["ub"] == pytest.approx(UB, rel=1e-6)
+    assert fit["ud"] == pytest.approx(UD, rel=1e-6)
+    assert fit["i_target"] == pytest.approx(i_want, rel=1e-6)
+    assert 1680 < fit["i_target"] < 1681
+    assert f_of(fit, fit["i_target"], P_BASE) == pytest.approx(F_TARGET, rel=1e-9)
+    # a line at 1 adds C: more I or P code is a lower frequency
+    assert f_of(fit, 4095, P_BASE) < f_of(fit, 0, P_BASE)
+    assert f_of(fit, 1000, 127) < f_of(fit, 1000, 0)
+    assert f_of(fit, 0, 60) == pytest.approx(1e9 / np.sqrt(UA + UD * 60), rel=1e-9)
+
+
+@pytest.mark.parametrize("kw", [{"ub": -UB}, {"ud": -UD}, {"ub": -UB, "ud": -UD}])
+def test_fit_band_rejects_a_bench_of_the_wrong_sign(kw):
+    with pytest.raises(ValueError):
+        fit_band(tank(**kw), PH)
+
+
+def test_fit_band_rejects_garbled_and_missing():
+    fig = tank()
+    fig["f_s3_ghz"] = float("nan")
+    with pytest.raises(ValueError):
+        fit_band(fig, PH)
+    fig = tank()
+    del fig["f_s4_ghz"]
+    with pytest.raises((KeyError, ValueError)):
+        fit_band(fig, PH)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "bench.fit_band divides by ub before its sign check: a DCO bench whose I states give the "
+    "same frequency (f_s3 = f_s2, f_s4 = f_s1, so ub = 0.0 exactly) raises ZeroDivisionError "
+    "instead of ValueError"))
+def test_fit_band_rejects_a_dead_integral_bank():
+    fig = tank(ub=0.0)
+    with pytest.raises(ValueError):
+        fit_band(fig, PH)
+
+
+# --------------------------------------------------------------------------- tran_lines
+
+def parse_lines(text):
+    """{line: ('buf', src) or ('tie', 0/1)} from tran_lines' include text; checks pin orders:
+    buf_2 is A VGND VNB VPB VPWR X, conb_1 is VGND VNB VPB VPWR HI LO."""
+    out, ties = {}, {}
+    for ln in text.splitlines():
+        if ln.startswith("*") or not ln.strip():
+            continue
+        w = ln.split()
+        if w[-1] == "sky130_fd_sc_hd__buf_2":
+            assert w[0] == f"xd_{w[6]}" and w[2:6] == ["0", "0", "vdd", "vdd"]
+            assert w[6] not in out
+            out[w[6]] = ("buf", w[1])
+        elif w[-1] == "sky130_fd_sc_hd__conb_1":
+            assert w[1:5] == ["0", "0", "vdd", "vdd"]
+            name = w[0][3:]
+            assert w[5] == f"{name}_hi" and w[6] == f"{name}_lo"
+            ties[name] = w
+        elif w[0].startswith("r_"):
+            name = w[0][2:]
+            assert w[2] == name and w[1] in (f"{name}_hi", f"{name}_lo") and name in ties
+            assert name not in out
+            out[name] = ("tie", int(w[1].endswith("_hi")))
+        else:
+            raise AssertionError(f"unexpected line {ln!r}")
+    assert set(ties) == {k for k, v in out.items() if v[0] == "tie"}
+    return out
+
+
+def bits(v, n):
+    return [(v >> i) & 1 for i in range(n)]
+
+
+@pytest.mark.parametrize("band, ipre, k", [(32, 2100, 3), (31, 2100, 1), (33, 1663, 5)])
+def test_tran_lines_buffers_near_the_preset_and_ties_the_rest(band, ipre, k):
+    text, moving = tran_lines(band, ipre, k)
+    lines = parse_lines(text)
+    c = ipre >> 6
+    assert moving == [c - 2, c - 1, c, c + 1]
+    want = {}
+    for j in range(63):
+        want[f"t{j}_l"] = ("buf", f"t{j}") if j in moving else ("tie", int(j < c))
+    for i in range(6):
+        want[f"ib{i}_l"] = ("buf", f"ib{i}")
+        want[f"b{i}_l"] = ("tie", bits(band, 6)[i])
+    for i in range(7):
+        want[f"phi{i}_l"] = ("tie", bits(P_BASE + 4 * k, 7)[i])
+        want[f"plo{i}_l"] = ("tie", bits(P_BASE - 4 * k, 7)[i])
+    assert lines == want
+
+
+def test_tran_lines_2100_spelled_out():
+    # icode 2100 = 32 * 64 + 52: thermometer count 32 (t0..t31 at 1); k = 3: phi 80, plo 56
+    text, moving = tran_lines(32, 2100, 3)
+    lines = parse_lines(text)
+    assert moving == [30, 31, 32, 33]
+    assert all(lines[f"t{j}_l"] == ("tie", 1) for j in range(30))
+    assert all(lines[f"t{j}_l"] == ("buf", f"t{j}") for j in range(30, 34))
+    assert all(lines[f"t{j}_l"] == ("tie", 0) for j in range(34, 63))
+    assert all(lines[f"ib{i}_l"] == ("buf", f"ib{i}") for i in range(6))
+    assert [lines[f"b{i}_l"][1] for i in range(6)] == [0, 0, 0, 0, 0, 1]          # 32
+    assert [lines[f"phi{i}_l"][1] for i in range(7)] == [0, 0, 0, 0, 1, 0, 1]     # 80
+    assert [lines[f"plo{i}_l"][1] for i in range(7)] == [0, 0, 0, 1, 1, 1, 0]     # 56
+    assert re.search(r"buffered t30\.\.t33", text)
+
+
+@pytest.mark.parametrize("ipre, moving", [(10, [0, 1]), (4095, [61, 62])])
+def test_tran_lines_at_the_ends_of_the_integral_range(ipre, moving):
+    text, mv = tran_lines(32, ipre, 1)
+    assert mv == moving
+    lines = parse_lines(text)
+    c = ipre >> 6
+    assert all(lines[f"t{j}_l"] == ("tie", int(j < c)) for j in range(63) if j not in moving)
+
+
+def test_tran_lines_clamps_p_codes():
+    lines = parse_lines(tran_lines(32, 2100, 20)[0])            # 68 +- 80
+    assert [lines[f"phi{i}_l"][1] for i in range(7)] == [1] * 7  # 127
+    assert [lines[f"plo{i}_l"][1] for i in range(7)] == [0] * 7  # 0
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "bench_loop.tran_lines accepts an integral preset outside 0..4095 (e.g. 4096 or -1) and "
+    "writes ties for a thermometer count of 64 or -1 instead of raising ValueError"))
+@pytest.mark.parametrize("ipre", [4096, -1])
+def test_tran_lines_rejects_an_integral_code_out_of_range(ipre):
+    with pytest.raises(ValueError):
+        tran_lines(32, ipre, 1)
