@@ -7,13 +7,14 @@
 * lock: pass 1 (nref = 0) runs with the reference held low to find the divided clock's edges;
 * pass 2 puts the reference's first rising edge on one of them (tref0), so the loop starts with
 * no phase error; after nstep reference cycles the reference steps late by tstep (20 ps), and
-* the run goes on for at least 25 more cycles (R8).  Bank lines come from the logic through
+* the run goes on for at least 25 more cycles (R8).  In pass 1 the reference has one probe edge
+* at tref0, after the edges that pass 2 aligns to, to measure the input buffer's delay.  Bank lines come from the logic through
 * kit buffers where they may move in the run, and from kit tie cells where they may not
 * (tran_lines.inc, written by the loop bench for the preset; the bench checks the logic's
 * outputs against the ties).  The IP has its own supply (vdd_ip) for its power; the line
 * drivers and the load on clk_out have theirs.  What it doesn't run: narrow gear, noise.
 * It writes tran_fast.txt (time, ref and div32 at the detector, the DCO's differential output,
-* the IP's supply current) and tran_slow.txt (the logic's icode bits, gear, on a 0.5 ns grid).
+* the IP's supply current) and tran_slow.txt (the logic's gear, icode, band, phi and plo bits on a 0.5 ns grid).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bias.sp
@@ -34,7 +35,7 @@
 * Presets (the loop bench sets them for the corner) and the run's timing.
 .param bandpre=32 ipre=2048 kpre=5
 * nref = 0: pass 1, reference held low.  tref0: first reference rising edge (from pass 1).
-.param nref=1 tref0=50n nstep=12 tstep=20p ncyc=40 tmax=1.5625p
+.param nref=1 tref0=50n nstep=16 tstep=20p ncyc=44 tmax=1.38p
 .param tstop={tref0 + ncyc*10n}
 * the reference's switch-over to the stepped copy, in a low half after cycle nstep
 .param tsw={tref0 + nstep*10n + 7n}
@@ -45,7 +46,7 @@ vdd_drv vdd 0 {vdd}
 * Reference: 100 MHz, 40 ps edges; after tsw the copy delayed by tstep; 50 ohm into ref_clk.
 vra ra 0 pulse(0 {vdd} {tref0} 40p 40p {5n-40p} 10n)
 vrb rb 0 pulse(0 {vdd} {tref0+tstep} 40p 40p {5n-40p} 10n)
-bref refs 0 V = nref > 0 ? (time < tsw ? v(ra) : v(rb)) : 0
+bref refs 0 V = nref > 0 ? (time < tsw ? v(ra) : v(rb)) : v(ra)
 rref refs ref_clk 50
 
 * the IP
@@ -152,8 +153,8 @@ option numdgt=12
 run
 let iip = -i(vdd_ip)
 wrdata tran_fast.txt v(x1.ref) v(div32) v(x1.outp,x1.outn) iip
-linearize v(gear) v(ic0) v(ic1) v(ic2) v(ic3) v(ic4) v(ic5) v(ic6) v(ic7) v(ic8) v(ic9) v(ic10) v(ic11) v(band0) v(phi0) v(plo0)
-wrdata tran_slow.txt v(gear) v(ic0) v(ic1) v(ic2) v(ic3) v(ic4) v(ic5) v(ic6) v(ic7) v(ic8) v(ic9) v(ic10) v(ic11)
+linearize v(gear) v(ic0) v(ic1) v(ic2) v(ic3) v(ic4) v(ic5) v(ic6) v(ic7) v(ic8) v(ic9) v(ic10) v(ic11) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(phi0) v(phi1) v(phi2) v(phi3) v(phi4) v(phi5) v(phi6) v(plo0) v(plo1) v(plo2) v(plo3) v(plo4) v(plo5) v(plo6)
+wrdata tran_slow.txt v(gear) v(ic0) v(ic1) v(ic2) v(ic3) v(ic4) v(ic5) v(ic6) v(ic7) v(ic8) v(ic9) v(ic10) v(ic11) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(phi0) v(phi1) v(phi2) v(phi3) v(phi4) v(phi5) v(phi6) v(plo0) v(plo1) v(plo2) v(plo3) v(plo4) v(plo5) v(plo6)
 echo "tran_done = 1"
 .endc
 .end

@@ -93,9 +93,10 @@ def fit_band(fig: dict, ph: int) -> dict:
     ud = ((u["s2"] - u["s1"]) + (u["s3"] - u["s4"])) / 2 / (phi - plo)
     ub = ((u["s4"] - u["s1"]) + (u["s3"] - u["s2"])) / 2 / 4095
     ua = u["s1"] - ud * plo
-    i_target = ((1e9 / F_TARGET) ** 2 - ua - ud * P_BASE) / ub
     if not (ud > 0 and ub > 0):
-        raise ValueError("the DCO bench's steps have the wrong sign (a line at 1 must lower f)")
+        raise ValueError("the DCO bench's steps have the wrong sign or none "
+                         "(a line at 1 must lower f)")
+    i_target = ((1e9 / F_TARGET) ** 2 - ua - ud * P_BASE) / ub
     return {"ua": ua, "ub": ub, "ud": ud, "i_target": i_target}
 
 

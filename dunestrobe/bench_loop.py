@@ -65,6 +65,8 @@ def tran_lines(band: int, ipre: int, k: int) -> tuple[str, list[int]]:
     buffered; band, phi and plo (wide gear, fixed k) and the other thermometer lines are tied.
     Returns the include text and the buffered thermometer lines.
     """
+    if not 0 <= ipre <= 4095:
+        raise ValueError(f"integral preset {ipre} outside 0..4095")
     c = ipre >> 6
     moving = [j for j in range(c - 2, c + 2) if 0 <= j < 63]
     h = 4 * k

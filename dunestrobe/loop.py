@@ -21,24 +21,24 @@ HOLD_PS = 4.0         # +-4 ps about the settled phase
 def edge_errors(t, ref, div, vdd, t_from=0.0):
     """Reference rising edges after t_from, and the phase error at each (div minus ref, s).
 
-    The nearest divided-clock rising edge is paired with each reference edge; a reference
-    edge with no divided edge within half a period raises (the divider stopped or slipped).
+    Each reference edge is paired one to one with the nearest divided-clock rising edge
+    (measure.phase_error); a reference edge with no divided edge within half a period, or a
+    spare divided edge, raises (the divider stopped, slipped or runs at the wrong ratio).  Only
+    a reference edge within half a period of the record's ends whose divided edge is not in
+    the record is left out.
     """
+    t = np.asarray(t, float)
     tr = measure.crossings(t, ref, vdd / 2, "rise")
     td = measure.crossings(t, div, vdd / 2, "rise")
     tr = tr[tr > t_from]
+    if len(td):
+        # an edge near either end of the record whose divided edge may lie outside it
+        near_end = (tr < t[0] + TREF / 2) | (tr > t[-1] - TREF / 2)
+        paired = np.array([np.any(np.abs(td - x) < TREF / 2) for x in tr], bool)
+        tr = tr[~near_end | paired]
     if len(tr) < 2 or len(td) < 2:
         raise ValueError("fewer than two reference or divided edges")
-    # keep the reference edges that have divided edges on both sides within reach
-    tr = tr[(tr > td[0] - TREF / 2) & (tr < td[-1] + TREF / 2)]
-    idx = np.searchsorted(td, tr)
-    lo = np.clip(idx - 1, 0, len(td) - 1)
-    hi = np.clip(idx, 0, len(td) - 1)
-    near = np.where(np.abs(td[lo] - tr) <= np.abs(td[hi] - tr), td[lo], td[hi])
-    err = near - tr
-    if np.any(np.abs(err) > TREF / 2):
-        raise ValueError("a reference edge has no divided edge within half a period")
-    return tr, err
+    return tr, measure.phase_error(tr, td, period=TREF)
 
 
 def level_at(t, v, times):
@@ -54,6 +54,8 @@ def model_phase_errors(t, ref, ph, ph0, vdd, t_from=0.0):
     positive when the divided clock is late; it is exact in the model, where an error read
     from interpolated edges would carry the time step's error.
     """
+    if not np.all(np.isfinite(ph)):
+        raise ValueError("the model's phase has a non-finite sample")
     tr = measure.crossings(t, ref, vdd / 2, "rise")
     tr = tr[tr > t_from]
     if len(tr) < 2:
@@ -65,6 +67,9 @@ def model_phase_errors(t, ref, ph, ph0, vdd, t_from=0.0):
 def settle_figures(t, ref, ph, ph0, lock, gear, vdd, t_from=0.0):
     """Figures of the settling run.  Returns (dict, edges, errors); raises ValueError."""
     tr, err = model_phase_errors(t, ref, ph, ph0, vdd, t_from)
+    for name, v in (("lock", lock), ("gear", gear)):
+        if len(v) != len(t) or not np.all(np.isfinite(v)):
+            raise ValueError(f"the {name} record is garbled")
     if len(tr) < HOLD_CYCLES + 10:
         raise ValueError(f"only {len(tr)} reference cycles; the hold needs {HOLD_CYCLES}")
     lk = level_at(t, lock, tr) > vdd / 2

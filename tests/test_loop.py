@@ -111,23 +111,12 @@ def test_edge_errors_rejects_too_few_edges():
         loop.edge_errors(t, ref, bad, VDD)                       # garbled samples
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "loop.edge_errors keeps only the reference edges inside the divided edges' span "
-    "(tr < td[-1] + TREF/2), so a divided clock that stops half-way silently shortens the run "
-    "(returns 10 of 20 reference edges, no error) instead of raising as its docstring says "
-    "('a reference edge with no divided edge within half a period raises (the divider "
-    "stopped)')"))
 def test_edge_errors_rejects_a_divided_clock_that_stops():
     t, ref, div, rr = edge_case(20e-12, div_stop=REF0 + 9.5 * T)
     with pytest.raises(ValueError):
         loop.edge_errors(t, ref, div, VDD)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "loop.edge_errors pairs each reference edge with its nearest divided edge but never checks "
-    "for spare divided edges: a divided clock at twice the reference rate (divide by 16) gives "
-    "+20 ps at every edge and no error; measure.phase_error rejects the same edges "
-    "('edges missing or spare')"))
 def test_edge_errors_rejects_a_divided_clock_at_twice_the_rate():
     t, ref, div, rr = edge_case(20e-12, div_period=T / 2)
     with pytest.raises(ValueError):
@@ -174,10 +163,6 @@ def test_model_phase_errors_t_from_and_too_few_edges():
         loop.model_phase_errors(t, np.zeros_like(ref), ph, 0.0, VDD)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "loop.model_phase_errors never checks ph: a NaN in the model's phase column returns NaN "
-    "errors without raising (settle_figures then prints settle_hold_dev_ps = nan and "
-    "settle_held = 0 instead of failing)"))
 def test_model_phase_errors_rejects_a_garbled_phase():
     t, ref, ph, rr = model_case(20e-12)
     ph = ph.copy()
@@ -484,10 +469,6 @@ def test_fit_band_rejects_garbled_and_missing():
         fit_band(fig, PH)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "bench.fit_band divides by ub before its sign check: a DCO bench whose I states give the "
-    "same frequency (f_s3 = f_s2, f_s4 = f_s1, so ub = 0.0 exactly) raises ZeroDivisionError "
-    "instead of ValueError"))
 def test_fit_band_rejects_a_dead_integral_bank():
     fig = tank(ub=0.0)
     with pytest.raises(ValueError):
@@ -576,9 +557,6 @@ def test_tran_lines_clamps_p_codes():
     assert [lines[f"plo{i}_l"][1] for i in range(7)] == [0] * 7  # 0
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "bench_loop.tran_lines accepts an integral preset outside 0..4095 (e.g. 4096 or -1) and "
-    "writes ties for a thermometer count of 64 or -1 instead of raising ValueError"))
 @pytest.mark.parametrize("ipre", [4096, -1])
 def test_tran_lines_rejects_an_integral_code_out_of_range(ipre):
     with pytest.raises(ValueError):
