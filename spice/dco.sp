@@ -1,0 +1,34 @@
+* dco: the LC DCO, a level above the leaves (never a leaf): coil pi model, dco_core,
+* coarse_bank (6-bit improved switched-tuning MIM bank), ibank (fine integral bank) and pbank
+* (fine proportional bank), with wire loads to the next stages.
+* Ports: outp outn, b0..b5 (coarse band), t0..t62 (I thermometer, 64 LSB each),
+*        ib0..ib5 (I binary 1..32 LSB), phi0..phi6, plo0..plo6, early (P bank), vdd vss,
+*        ibias (50 uA nominal sourced by the bias block into dco_core's tail diode).
+* Polarity: every bank line at 1 adds capacitance (lower frequency).
+* The input loads of the next stages (div2_cml and cml2cmos #out, estimated ~20-40 fF a side
+* each) are NOT in this subcircuit: the benches and the top level connect those stages
+* themselves; only the routing to them is here (Cw_outp/Cw_outn).
+.subckt dco outp outn b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
++ t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36
++ t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58
++ t59 t60 t61 t62 ib0 ib1 ib2 ib3 ib4 ib5 phi0 phi1 phi2 phi3 phi4 phi5 phi6 plo0 plo1
++ plo2 plo3 plo4 plo5 plo6 early vdd vss ibias
+xcoil outp outn vss coil
+xcore outp outn vdd vss ibias dco_core
+xcb outp outn b0 b1 b2 b3 b4 b5 vdd vss coarse_bank
+xib outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20
++ t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42
++ t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 ib0 ib1
++ ib2 ib3 ib4 ib5 vdd vss ibank
+xpb outp outn phi0 phi1 phi2 phi3 phi4 phi5 phi6 plo0 plo1 plo2 plo3 plo4 plo5 plo6 early
++ vdd vss pbank
+* fixed tank capacitance: two anti-parallel MIMs (top plate on outp in one, on outn in the
+* other, so their bottom-plate parasitics stay symmetric), 12.3 x 12.3 um, ~310 fF each, 0.62 pF
+* differential: sets band 0 near 3.52 GHz with L = 1.0 nH (the banks, core and loads give
+* ~1.42 pF at band 0)
+xcfa outp outn sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+xcfb outn outp sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+* routing from the tank to div2_cml and cml2cmos #out (~400 um of top metal a side)
+Cw_outp outp vss 25f
+Cw_outn outn vss 25f
+.ends dco
