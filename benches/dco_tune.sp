@@ -1,18 +1,17 @@
 * dco_tune: tuning of the LC DCO (spice/dco.sp) in one coarse band, set by .param band
-* (0..63; -p band=N).  ONE transient at a fixed maximum step tmax = 1.38 ps (T/200 at 3.62 GHz,
-* so <= T/200 in every band; trap runs the tank slow by pi^2/(3*200^2) = 82 ppm at most) that
-* steps through four states of the fine banks by toggling their lines inside the run:
+* (0..63; -p band=N).  ONE transient at a fixed maximum step tmax (T/200 at an upper estimate
+* of the band's frequency; trap runs the tank slow by pi^2/(3*200^2) = 82 ppm at most) that
+* steps through three states of the fine banks by toggling their lines inside the run:
 *   S1 I min (t*, ib* = 0),    P = plo (early = 0)
 *   S2 I min,                  P = phi (early = 1)
-*   S3 I max (t*, ib* = 1),    P = phi
-*   S4 I max,                  P = plo
+*   S3 I max (t*, ib* = 1),    P = plo (early = 0)
 * with phi = pb + ceil(pk/2) and plo = pb - floor(pk/2) (params pb = 68, the base that
 * spice/pbank.sp recommends, and pk = 5: a 5-unit P step, ~150 kHz, the narrow gear's size).  Each state
 * lasts tw; its frequency is measured over 100 cycles of v(outp)-v(outn) starting tset after
-* the state begins.  f at I min (max) is the mean of S1 and S2 (S3 and S4), i.e. at P ~ 64.
-* Prints (name = number): f_s1_ghz .. f_s4_ghz, f_imin_ghz, f_imax_ghz, i_span_mhz,
-* i_lsb_khz (I span / 4095), p_step_imin_khz and p_step_imax_khz (S1-S2, S4-S3, the pk-unit
-* step), p_unit_khz, amp_imin_v and amp_imax_v (differential peak), dco_i_ma (DCO supply =
+* the state begins.  f at I min and I max are S1 and S3, both at P = plo.
+* Prints (name = number): f_s1_ghz .. f_s3_ghz, f_imin_ghz, f_imax_ghz, i_span_mhz,
+* i_lsb_khz (I span / 4095), p_step_khz (S1 - S2, the pk-unit step at I min), p_unit_khz,
+* amp_imin_v and amp_imax_v (differential peak), dco_i_ma (DCO supply =
 * core tail; bias and drivers are on other supplies), tail_i_ma, dco_p_mw, and for R10 the
 * peak |Vgs|, |Vgd|, |Vds| of the coarse switches in the ON and the OFF bits of this band beside
 * the device's 5 V rating (sw_rating_v).  Every measure is checked; a failed one prints an
@@ -37,9 +36,12 @@
 .include ../spice/dco.sp
 
 .param band=32 pb=68 pk=5
-.param tmax=1.38p tstart=25n tw=44n tset=5n tr=50p
+.param tstart=10n tw=40n tset=3n tr=50p
+* maximum step: T/200 at an upper estimate of this band's frequency at any corner
+* (3.80 GHz at band 0, 9.5 MHz less a band; ff band 0 measures below 3.8 GHz)
+.param tmax={1/(200*(3.80e9 - 9.5e6*band))}
 .param phi={pb+ceil(pk/2)} plo={pb-floor(pk/2)}
-.param tend={tstart+4*tw}
+.param tend={tstart+3*tw}
 
 * supplies: the DCO's own (its current is the core's), and one for bias, loads and drivers
 vddo vddo 0 {vdd}
@@ -62,11 +64,11 @@ vtset vtset 0 {tset*1e9}
 rtset vtset 0 1g
 
 * ---- control sources with real edges, through 100 ohm into kit buffers ----
-* I lines: 0 in S1, S2; 1 in S3, S4
+* I lines: 0 in S1, S2; 1 in S3
 vimax simax 0 pwl(0 0 {tstart+2*tw} 0 {tstart+2*tw+tr} {vdd})
 rimax simax imax_in 100
-* early: 0 in S1, 1 in S2, S3, 0 in S4
-vearly searly 0 pwl(0 0 {tstart+tw} 0 {tstart+tw+tr} {vdd} {tstart+3*tw} {vdd} {tstart+3*tw+tr} 0)
+* early: 0 in S1, 1 in S2, 0 in S3
+vearly searly 0 pwl(0 0 {tstart+tw} 0 {tstart+tw+tr} {vdd} {tstart+2*tw} {vdd} {tstart+2*tw+tr} 0)
 rearly searly early_in 100
 xbe early_in 0 0 vdd vdd early sky130_fd_sc_hd__buf_2
 
@@ -130,83 +132,19 @@ xbphi6 phi6_in 0 0 vdd vdd phi6 sky130_fd_sc_hd__buf_2
 vsplo6 splo6 0 {vdd*(floor((plo)/64)-2*floor((plo)/128))}
 rsplo6 splo6 plo6_in 100
 xbplo6 plo6_in 0 0 vdd vdd plo6 sky130_fd_sc_hd__buf_2
-* I bank lines: one buffer a line, all from the imax source
-xbt0 imax_in 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
-xbt1 imax_in 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
-xbt2 imax_in 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
-xbt3 imax_in 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
-xbt4 imax_in 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
-xbt5 imax_in 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_2
-xbt6 imax_in 0 0 vdd vdd t6 sky130_fd_sc_hd__buf_2
-xbt7 imax_in 0 0 vdd vdd t7 sky130_fd_sc_hd__buf_2
-xbt8 imax_in 0 0 vdd vdd t8 sky130_fd_sc_hd__buf_2
-xbt9 imax_in 0 0 vdd vdd t9 sky130_fd_sc_hd__buf_2
-xbt10 imax_in 0 0 vdd vdd t10 sky130_fd_sc_hd__buf_2
-xbt11 imax_in 0 0 vdd vdd t11 sky130_fd_sc_hd__buf_2
-xbt12 imax_in 0 0 vdd vdd t12 sky130_fd_sc_hd__buf_2
-xbt13 imax_in 0 0 vdd vdd t13 sky130_fd_sc_hd__buf_2
-xbt14 imax_in 0 0 vdd vdd t14 sky130_fd_sc_hd__buf_2
-xbt15 imax_in 0 0 vdd vdd t15 sky130_fd_sc_hd__buf_2
-xbt16 imax_in 0 0 vdd vdd t16 sky130_fd_sc_hd__buf_2
-xbt17 imax_in 0 0 vdd vdd t17 sky130_fd_sc_hd__buf_2
-xbt18 imax_in 0 0 vdd vdd t18 sky130_fd_sc_hd__buf_2
-xbt19 imax_in 0 0 vdd vdd t19 sky130_fd_sc_hd__buf_2
-xbt20 imax_in 0 0 vdd vdd t20 sky130_fd_sc_hd__buf_2
-xbt21 imax_in 0 0 vdd vdd t21 sky130_fd_sc_hd__buf_2
-xbt22 imax_in 0 0 vdd vdd t22 sky130_fd_sc_hd__buf_2
-xbt23 imax_in 0 0 vdd vdd t23 sky130_fd_sc_hd__buf_2
-xbt24 imax_in 0 0 vdd vdd t24 sky130_fd_sc_hd__buf_2
-xbt25 imax_in 0 0 vdd vdd t25 sky130_fd_sc_hd__buf_2
-xbt26 imax_in 0 0 vdd vdd t26 sky130_fd_sc_hd__buf_2
-xbt27 imax_in 0 0 vdd vdd t27 sky130_fd_sc_hd__buf_2
-xbt28 imax_in 0 0 vdd vdd t28 sky130_fd_sc_hd__buf_2
-xbt29 imax_in 0 0 vdd vdd t29 sky130_fd_sc_hd__buf_2
-xbt30 imax_in 0 0 vdd vdd t30 sky130_fd_sc_hd__buf_2
-xbt31 imax_in 0 0 vdd vdd t31 sky130_fd_sc_hd__buf_2
-xbt32 imax_in 0 0 vdd vdd t32 sky130_fd_sc_hd__buf_2
-xbt33 imax_in 0 0 vdd vdd t33 sky130_fd_sc_hd__buf_2
-xbt34 imax_in 0 0 vdd vdd t34 sky130_fd_sc_hd__buf_2
-xbt35 imax_in 0 0 vdd vdd t35 sky130_fd_sc_hd__buf_2
-xbt36 imax_in 0 0 vdd vdd t36 sky130_fd_sc_hd__buf_2
-xbt37 imax_in 0 0 vdd vdd t37 sky130_fd_sc_hd__buf_2
-xbt38 imax_in 0 0 vdd vdd t38 sky130_fd_sc_hd__buf_2
-xbt39 imax_in 0 0 vdd vdd t39 sky130_fd_sc_hd__buf_2
-xbt40 imax_in 0 0 vdd vdd t40 sky130_fd_sc_hd__buf_2
-xbt41 imax_in 0 0 vdd vdd t41 sky130_fd_sc_hd__buf_2
-xbt42 imax_in 0 0 vdd vdd t42 sky130_fd_sc_hd__buf_2
-xbt43 imax_in 0 0 vdd vdd t43 sky130_fd_sc_hd__buf_2
-xbt44 imax_in 0 0 vdd vdd t44 sky130_fd_sc_hd__buf_2
-xbt45 imax_in 0 0 vdd vdd t45 sky130_fd_sc_hd__buf_2
-xbt46 imax_in 0 0 vdd vdd t46 sky130_fd_sc_hd__buf_2
-xbt47 imax_in 0 0 vdd vdd t47 sky130_fd_sc_hd__buf_2
-xbt48 imax_in 0 0 vdd vdd t48 sky130_fd_sc_hd__buf_2
-xbt49 imax_in 0 0 vdd vdd t49 sky130_fd_sc_hd__buf_2
-xbt50 imax_in 0 0 vdd vdd t50 sky130_fd_sc_hd__buf_2
-xbt51 imax_in 0 0 vdd vdd t51 sky130_fd_sc_hd__buf_2
-xbt52 imax_in 0 0 vdd vdd t52 sky130_fd_sc_hd__buf_2
-xbt53 imax_in 0 0 vdd vdd t53 sky130_fd_sc_hd__buf_2
-xbt54 imax_in 0 0 vdd vdd t54 sky130_fd_sc_hd__buf_2
-xbt55 imax_in 0 0 vdd vdd t55 sky130_fd_sc_hd__buf_2
-xbt56 imax_in 0 0 vdd vdd t56 sky130_fd_sc_hd__buf_2
-xbt57 imax_in 0 0 vdd vdd t57 sky130_fd_sc_hd__buf_2
-xbt58 imax_in 0 0 vdd vdd t58 sky130_fd_sc_hd__buf_2
-xbt59 imax_in 0 0 vdd vdd t59 sky130_fd_sc_hd__buf_2
-xbt60 imax_in 0 0 vdd vdd t60 sky130_fd_sc_hd__buf_2
-xbt61 imax_in 0 0 vdd vdd t61 sky130_fd_sc_hd__buf_2
-xbt62 imax_in 0 0 vdd vdd t62 sky130_fd_sc_hd__buf_2
-xbib0 imax_in 0 0 vdd vdd ib0 sky130_fd_sc_hd__buf_2
-xbib1 imax_in 0 0 vdd vdd ib1 sky130_fd_sc_hd__buf_2
-xbib2 imax_in 0 0 vdd vdd ib2 sky130_fd_sc_hd__buf_2
-xbib3 imax_in 0 0 vdd vdd ib3 sky130_fd_sc_hd__buf_2
-xbib4 imax_in 0 0 vdd vdd ib4 sky130_fd_sc_hd__buf_2
-xbib5 imax_in 0 0 vdd vdd ib5 sky130_fd_sc_hd__buf_2
+* I bank lines: the 69 lines switch together in this bench, so one kit buffer (buf_16, ~40 fF
+* of line load per line group) drives them all; one buf_2 a line would add 414 transistors and
+* double the run time for the same static states
+xbi imax_in 0 0 vdd vdd ilines sky130_fd_sc_hd__buf_16
 
 * ---- the DCO ----
-xdco outp outn b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
-+ t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40
-+ t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 ib0
-+ ib1 ib2 ib3 ib4 ib5 phi0 phi1 phi2 phi3 phi4 phi5 phi6 plo0 plo1 plo2 plo3 plo4 plo5 plo6
-+ early vddo 0 ibdco dco
+xdco outp outn b0 b1 b2 b3 b4 b5 ilines ilines ilines ilines ilines ilines ilines ilines ilines
++ ilines ilines ilines ilines ilines ilines ilines ilines ilines ilines ilines ilines ilines
++ ilines ilines ilines ilines ilines ilines ilines ilines ilines ilines ilines ilines ilines
++ ilines ilines ilines ilines ilines ilines ilines ilines ilines ilines ilines ilines ilines
++ ilines ilines ilines ilines ilines ilines ilines ilines ilines ilines ilines ilines ilines
++ ilines ilines ilines ilines ilines ilines ilines ilines phi0 phi1 phi2 phi3 phi4 phi5 phi6
++ plo0 plo1 plo2 plo3 plo4 plo5 plo6 early vddo 0 ibdco dco
 
 * ---- its loads: div2_cml (divider's first stage) and cml2cmos #out ----
 xdiv outp outn dvp dvn vdd 0 ibdiv div2_cml
@@ -219,11 +157,11 @@ Cw_clkout clkout 0 20f
 * an .ic across the tank would start the coil at ~0.1 A (0.2 V on its 2 ohm)
 ikick outp 0 pwl(0 0 20p 0.5m 220p 0.5m 240p 0)
 rkick outp 0 1meg
-.options method=trap
+.options method=trap klu bypass=1
 .tran {tmax} {tend} 0 {tmax}
 
 .save v(vband) v(vph) v(vtstart) v(vtw) v(vtset) v(outp) v(outn) v(vddo) v(b0) v(b1) v(b2)
-+ v(b3) v(b4) v(b5) i(vddo) v(early) v(t0) v(xdco.xcb.xu0.na) v(xdco.xcb.xu0.nb)
++ v(b3) v(b4) v(b5) i(vddo) v(early) v(ilines) v(xdco.xcb.xu0.na) v(xdco.xcb.xu0.nb)
 + v(xdco.xcb.xu0.gi) v(xdco.xcb.xu1.na) v(xdco.xcb.xu1.nb) v(xdco.xcb.xu1.gi)
 + v(xdco.xcb.xu2.na) v(xdco.xcb.xu2.nb) v(xdco.xcb.xu2.gi) v(xdco.xcb.xu3.na)
 + v(xdco.xcb.xu3.nb) v(xdco.xcb.xu3.gi) v(xdco.xcb.xu4.na) v(xdco.xcb.xu4.nb)
@@ -238,9 +176,9 @@ let tset0 = v(vtset)[0]*1e-9
 let vd = v(outp) - v(outn)
 let nfail = 0
 * ---- frequency of each state over 100 cycles ----
-let fs = vector(4)
+let fs = vector(3)
 let k = 0
-while k < 4
+while k < 3
   let t0 = ts0 + k*tw0 + tset0
   let ta = -1
   let tb = -1
@@ -259,13 +197,11 @@ end
 let f_s1_ghz = fs[0]/1e9
 let f_s2_ghz = fs[1]/1e9
 let f_s3_ghz = fs[2]/1e9
-let f_s4_ghz = fs[3]/1e9
-let f_imin_ghz = (fs[0]+fs[1])/2e9
-let f_imax_ghz = (fs[2]+fs[3])/2e9
+let f_imin_ghz = fs[0]/1e9
+let f_imax_ghz = fs[2]/1e9
 let i_span_mhz = (f_imin_ghz - f_imax_ghz)*1e3
 let i_lsb_khz = i_span_mhz*1e3/4095
-let p_step_imin_khz = (fs[0]-fs[1])/1e3
-let p_step_imax_khz = (fs[3]-fs[2])/1e3
+let p_step_khz = (fs[0]-fs[1])/1e3
 
 * ---- amplitude (differential peak) in S1 and S3, currents in S1 ----
 let a1 = -1
@@ -653,19 +589,17 @@ if nfail = 0
   echo "f_s1_ghz = $&f_s1_ghz"
   echo "f_s2_ghz = $&f_s2_ghz"
   echo "f_s3_ghz = $&f_s3_ghz"
-  echo "f_s4_ghz = $&f_s4_ghz"
   echo "f_imin_ghz = $&f_imin_ghz"
   echo "f_imax_ghz = $&f_imax_ghz"
   echo "i_span_mhz = $&i_span_mhz"
   echo "i_lsb_khz = $&i_lsb_khz"
-  echo "p_step_imin_khz = $&p_step_imin_khz"
-  echo "p_step_imax_khz = $&p_step_imax_khz"
+  echo "p_step_khz = $&p_step_khz"
   echo "amp_imin_v = $&amp_imin_v"
   echo "amp_imax_v = $&amp_imax_v"
   echo "dco_i_ma = $&dco_i_ma"
   echo "tail_i_ma = $&tail_i_ma"
   echo "dco_p_mw = $&dco_p_mw"
-  let p_unit_khz = (p_step_imin_khz + p_step_imax_khz)/2/v(vph)[0]
+  let p_unit_khz = p_step_khz/v(vph)[0]
   echo "p_unit_khz = $&p_unit_khz"
   echo "sw_bits_on = $&n_on"
   echo "sw_bits_off = $&n_off"
