@@ -141,8 +141,10 @@ adac [
 + gear at_low at_high ld_locked ic0 ic1 ic2 ic3 ic4 ic5
 + ic6 ic7 ic8 ic9 ic10 ic11 ] dac_logic
 
-* DCO start-up: the operating point with the tank pushed apart, then released (.ic, no uic)
-.ic v(x1.outp)={0.5*vdd+0.3} v(x1.outn)={0.5*vdd-0.3}
+* DCO start-up: a 2 mA, 60 ps differential kick into the tank at 20 ps, a bench stimulus that
+* stands in for the noise that starts it in silicon (a symmetric netlist never starts; an .ic
+* of the tank's nodes collapsed the first time step)
+ikick x1.outn x1.outp pulse(0 2m 20p 20p 20p 60p 1)
 
 .options method=trap
 .tran 0.5n {tstop} 0 {tmax}

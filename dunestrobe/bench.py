@@ -81,17 +81,27 @@ def band_row(fig: dict) -> tuple[float, float]:
     return lo, hi
 
 
-def fit_band(fig: dict, ph: int) -> dict:
+def p_codes(pb: int, pk: int) -> tuple[int, int]:
+    """phi and plo of the loop filter's P path for a step of pk units around base pb."""
+    return pb + (pk + 1) // 2, pb - pk // 2
+
+
+def fit_band(fig: dict, pb: int = P_BASE, pk: int = 5) -> dict:
     """The band's tuning as 1/f^2 (in 1/GHz^2) linear in the I and P codes (tank C linear).
 
-    From the DCO bench's four states: S1 I min P plo, S2 I min P phi, S3 I max P phi, S4 I max
-    P plo, with phi/plo = 64 +- ph.  Returns ua, ub (per I LSB), ud (per P unit) and the I code
-    that puts the DCO at 3.2 GHz with P at the base code B.
+    From the DCO bench's three states: S1 I min with P at plo, S2 I min with P at phi, S3 I max
+    with P at plo (phi, plo = p_codes(pb, pk)).  Returns ua, ub (per I LSB), ud (per P unit)
+    and the I code that puts the DCO at 3.2 GHz with P at the base code B.
     """
-    u = {s: (1.0 / fig[f"f_{s}_ghz"]) ** 2 for s in ("s1", "s2", "s3", "s4")}
-    phi, plo = 64 + ph, 64 - ph
-    ud = ((u["s2"] - u["s1"]) + (u["s3"] - u["s4"])) / 2 / (phi - plo)
-    ub = ((u["s4"] - u["s1"]) + (u["s3"] - u["s2"])) / 2 / 4095
+    u = {}
+    for s_ in ("s1", "s2", "s3"):
+        f = float(fig[f"f_{s_}_ghz"])
+        if not (np.isfinite(f) and f > 0):
+            raise ValueError(f"bad frequency {f} in state {s_}")
+        u[s_] = (1.0 / f) ** 2
+    phi, plo = p_codes(pb, pk)
+    ud = (u["s2"] - u["s1"]) / (phi - plo)
+    ub = (u["s3"] - u["s1"]) / 4095
     ua = u["s1"] - ud * plo
     if not (ud > 0 and ub > 0):
         raise ValueError("the DCO bench's steps have the wrong sign or none "

@@ -20,9 +20,9 @@ from __future__ import annotations
 import numpy as np
 
 from . import measure
-from .bench import F_TARGET, K_NARROW_KHZ, Bench, band_row, fit_band
+from .bench import F_TARGET, K_NARROW_KHZ, P_BASE, Bench, band_row, fit_band
 
-PH_FIT = 4
+PK_FIT = 5              # the DCO bench's P step: phi, plo = 68 + 3, 68 - 2
 # Bands run at each corner (higher code = lower frequency): chosen from the band scans recorded
 # in the DCO bench's header so that 3.12..3.28 GHz lies inside with a band to spare.
 BANDS = {"tt": (20, 44), "ss": (20, 44), "ff": (20, 44)}
@@ -37,7 +37,7 @@ def run(b: Bench):
             ("pbank_delay.sp", "pbank_delay", {}),
             ("fine_unit_cv.sp", "fine_unit_cv", {})]
     jobs += [("divider.sp", f"divider_{f / 1e9:.1f}", {"fin": f"{f:.4g}"}) for f in DIV_FREQS]
-    jobs += [("dco_tune.sp", f"dco_band{x}", {"band": x, "ph": PH_FIT}) for x in bands]
+    jobs += [("dco_tune.sp", f"dco_band{x}", {"band": x, "pb": P_BASE, "pk": PK_FIT}) for x in bands]
     res = b.many(jobs)
     names = [j[1] for j in jobs]
     got = dict(zip(names, res))
@@ -90,7 +90,7 @@ def run(b: Bench):
             continue
         try:
             rows.append(band_row(f))
-            fits[x] = (f, fit_band(f, PH_FIT))
+            fits[x] = (f, fit_band(f, P_BASE, PK_FIT))
             done.append(x)
         except ValueError as e:
             b.fail(f"band {x}: {e}")

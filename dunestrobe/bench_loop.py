@@ -24,13 +24,14 @@ from .bench import F_TARGET, K_NARROW_KHZ, P_BASE, Bench, fit_band, f_of
 
 # The band expected to hold 3.2 GHz near I mid-scale at each corner (from the blocks bench's
 # band scan at that corner); the bench runs it and its two neighbours and picks the best.
-BAND_GUESS = {"tt": 32, "ss": 32, "ff": 32}
-PH_FIT = 4              # the DCO bench's P states: 64 +- 4 units
+BAND_GUESS = {"tt": 27, "ss": 32, "ff": 22}
+PK_FIT = 5              # the DCO bench's P step: phi, plo = 68 + 3, 68 - 2
 SETTLE_I_OFFSET_HZ = -0.5e6
 SETTLE_PHASE = -0.11    # the divided clock starts 0.11 of a cycle (1.1 ns) late
-NSTEP, NAFTER = 16, 28  # transistor run: pre-roll cycles before the step, cycles after it
+NSTEP, NAFTER = 12, 14  # transistor run: 26 reference cycles, the step after the twelfth
 TSTEP = 20e-12
-T_ALIGN_MIN = 40e-9     # the DCO and the divider have settled by then (pass 1)
+T_ALIGN_MIN = 22e-9     # the DCO and the divider have settled by then (pass 1)
+T_PROBE = 32e-9         # pass 1's one reference edge, after the edges pass 2 aligns to
 TMAX_DCO = "1.38p"      # the DCO bench's step: the loop run uses the same, so trap's offset cancels
 
 
@@ -38,7 +39,8 @@ def choose_band(b: Bench) -> tuple[int, dict, dict]:
     """Run the DCO bench in three bands; return (band, its figures, its fit)."""
     g = BAND_GUESS.get(b.corner, 32)
     bands = [g - 1, g, g + 1]
-    jobs = [("dco_tune.sp", f"dco_band{x}", {"band": x, "ph": PH_FIT}) for x in bands]
+    jobs = [("dco_tune.sp", f"dco_band{x}", {"band": x, "pb": P_BASE, "pk": PK_FIT, "tmax": TMAX_DCO})
+            for x in bands]
     jobs.append(("pbank_delay.sp", "pbank_delay", {}))
     res = b.many(jobs)
     if res[-1] is None:
@@ -48,7 +50,7 @@ def choose_band(b: Bench) -> tuple[int, dict, dict]:
     for x, r in zip(bands, res[:3]):
         if r is None:
             continue
-        fit = fit_band(r[0], PH_FIT)
+        fit = fit_band(r[0], P_BASE, PK_FIT)
         b.put(f"loop_band{x}_i_target", fit["i_target"])
         if 400 < fit["i_target"] < 3700 and (best is None or abs(fit["i_target"] - 2048) < abs(best[2]["i_target"] - 2048)):
             best = (x, r[0], fit)
@@ -145,17 +147,18 @@ def tran_run(b: Bench, band, fit, k):
     f1 = b.folder / "tran_pass1"
     f1.mkdir(parents=True, exist_ok=True)
     (f1 / "tran_lines.inc").write_text(inc)
-    figs, folder = b.sim("loop_tran.sp", "tran_pass1", nref=0, tref0="55n", ncyc=0.5, **base)
+    figs, folder = b.sim("loop_tran.sp", "tran_pass1", nref=0, tref0=f"{T_PROBE:.4e}", ncyc=0.4, **base)
     t, (ref, div, vdco, iip) = measure.read_wrdata(folder / "tran_fast.txt", 4)
     td = measure.crossings(t, div, b.vdd / 2, "rise")
-    td = td[(td > T_ALIGN_MIN) & (td < 54e-9)]
+    td = td[(td > T_ALIGN_MIN) & (td < T_PROBE - 1e-9)]
     if len(td) == 0:
-        raise RuntimeError("pass 1: no divided-clock edge between 40 and 54 ns (the DCO or divider did not start)")
+        raise RuntimeError("pass 1: no divided-clock edge between T_ALIGN_MIN and the probe "
+                           "(the DCO or the divider did not start)")
     tref_pin = measure.crossings(t, ref, b.vdd / 2, "rise")
-    tref_pin = tref_pin[tref_pin > 55e-9]
+    tref_pin = tref_pin[tref_pin > T_PROBE]
     if len(tref_pin) == 0:
         raise RuntimeError("pass 1: the probe reference edge did not reach the detector")
-    d_in = tref_pin[0] - 55e-9          # source start to the detector's ref pin
+    d_in = tref_pin[0] - T_PROBE          # source start to the detector's ref pin
     t_align = td[0]
     tref0 = t_align - d_in
     # pass 2

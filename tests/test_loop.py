@@ -426,19 +426,18 @@ def test_band_row_rejects_a_missing_figure():
 # --------------------------------------------------------------------------- fit_band, f_of
 
 UA, UB, UD = 0.0950, 1.5e-6, 2.0e-6          # 1/f^2 in 1/GHz^2 = UA + UB I + UD P
-PH = 4
+PH = 5                                        # the DCO bench's P step (units)
 
 
 def tank(ua=UA, ub=UB, ud=UD, ph=PH):
     f = lambda i, p: float(1.0 / np.sqrt(ua + ub * i + ud * p))
-    phi, plo = 64 + ph, 64 - ph
-    return {"f_s1_ghz": f(0, plo), "f_s2_ghz": f(0, phi),
-            "f_s3_ghz": f(4095, phi), "f_s4_ghz": f(4095, plo)}
+    phi, plo = 68 + (ph + 1) // 2, 68 - ph // 2
+    return {"f_s1_ghz": f(0, plo), "f_s2_ghz": f(0, phi), "f_s3_ghz": f(4095, plo)}
 
 
-@pytest.mark.parametrize("ph", [4, 9])
+@pytest.mark.parametrize("ph", [5, 9])
 def test_fit_band_gives_back_the_tank(ph):
-    fit = fit_band(tank(ph=ph), ph)
+    fit = fit_band(tank(ph=ph), 68, ph)
     i_want = ((1 / 3.2) ** 2 - UA - UD * P_BASE) / UB        # 1680.17 LSB
     assert fit["ua"] == pytest.approx(UA, rel=1e-6)
     assert fit["ub"] == pytest.approx(UB, rel=1e-6)
@@ -455,24 +454,24 @@ def test_fit_band_gives_back_the_tank(ph):
 @pytest.mark.parametrize("kw", [{"ub": -UB}, {"ud": -UD}, {"ub": -UB, "ud": -UD}])
 def test_fit_band_rejects_a_bench_of_the_wrong_sign(kw):
     with pytest.raises(ValueError):
-        fit_band(tank(**kw), PH)
+        fit_band(tank(**kw), 68, PH)
 
 
 def test_fit_band_rejects_garbled_and_missing():
     fig = tank()
     fig["f_s3_ghz"] = float("nan")
     with pytest.raises(ValueError):
-        fit_band(fig, PH)
+        fit_band(fig, 68, PH)
     fig = tank()
-    del fig["f_s4_ghz"]
+    del fig["f_s3_ghz"]
     with pytest.raises((KeyError, ValueError)):
-        fit_band(fig, PH)
+        fit_band(fig, 68, PH)
 
 
 def test_fit_band_rejects_a_dead_integral_bank():
     fig = tank(ub=0.0)
     with pytest.raises(ValueError):
-        fit_band(fig, PH)
+        fit_band(fig, 68, PH)
 
 
 # --------------------------------------------------------------------------- tran_lines
