@@ -1,16 +1,20 @@
 * dco_tune: tuning of the LC DCO (spice/dco.sp) in one coarse band, set by .param band
 * (0..63; -p band=N).  ONE transient at a fixed maximum step tmax (T/200 at an upper estimate
 * of the band's frequency; trap runs the tank slow by pi^2/(3*200^2) = 82 ppm at most) that
-* steps through three states of the fine banks by toggling their lines inside the run:
-*   S1 I min (t*, ib* = 0),    P = plo (early = 0)
-*   S2 I min,                  P = phi (early = 1)
-*   S3 I max (t*, ib* = 1),    P = plo (early = 0)
+* steps through the states of the fine banks by toggling their lines inside the run:
+*   S1 I max (t*, ib* = 1), P = plo (early = 0): window tw, 100 cycles measured
+*   S2 I min (t*, ib* = 0), P = plo; S3 P = phi (early = 1); S4 plo; S5 phi: windows tp,
+*      50 cycles each measured
+* (I max first: its window also lets the bank's bias nodes, tau ~6 ns through the 95 kohm
+* feeds, settle after the start.)  f_imin is the mean of S2 and S4 (100 cycles in all); the
+* P step is (f2 - 3 f3 + 3 f4 - f5)/4, which cancels a constant and a linear drift of the
+* frequency (a plain S2 - S3 difference read 33 to 265 kHz for a ~160 kHz step).
 * with phi = pb + ceil(pk/2) and plo = pb - floor(pk/2) (params pb = 68, the base that
 * spice/pbank.sp recommends, and pk = 5: a 5-unit P step, ~150 kHz, the narrow gear's size).  Each state
 * lasts tw; its frequency is measured over 100 cycles of v(outp)-v(outn) starting tset after
-* the state begins.  f at I min and I max are S1 and S3, both at P = plo.
-* Prints (name = number): f_s1_ghz .. f_s3_ghz, f_imin_ghz, f_imax_ghz, i_span_mhz,
-* i_lsb_khz (I span / 4095), p_step_khz (S1 - S2, the pk-unit step at I min), p_unit_khz,
+* the state begins.  f at I max and I min are both at P = plo.
+* Prints (name = number): f_s1_ghz .. f_s5_ghz, f_imin_ghz, f_imax_ghz, i_span_mhz,
+* i_lsb_khz (I span / 4095), p_step_khz (the pk-unit step at I min), p_unit_khz,
 * amp_imin_v and amp_imax_v (differential peak), dco_i_ma (DCO supply =
 * core tail; bias and drivers are on other supplies), tail_i_ma, dco_p_mw, and for R10 the
 * peak |Vgs|, |Vgd|, |Vds| of the coarse switches in the ON and the OFF bits of this band beside
@@ -20,7 +24,7 @@
 * sky130_fd_sc_hd__buf_2 from sources with 50 ps edges through 100 ohm; early through a buf_2.
 * Loads: the tank drives div2_cml (its outputs loaded by 15 fF a side, an estimate of
 * cml2cmos #div's input) and cml2cmos #out (output loaded by 20 fF, an estimate of the TX clock
-* input).  Start: a 200 ps current kick on the tank, then tstart = 25 ns to settle.
+* input).  Start: a 200 ps current kick on the tank, then tstart = 20 ns to settle.
 * Doesn't run: mismatch, supply noise, device noise, the coarse lines switching (band is
 * static), the logic.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -36,12 +40,12 @@
 .include ../spice/dco.sp
 
 .param band=32 pb=68 pk=5
-.param tstart=10n tw=40n tset=3n tr=50p
+.param tstart=20n tw=40n tset=3n tp=21n tsetp=1.5n tr=50p
 * maximum step: T/200 at an upper estimate of this band's frequency at any corner
 * (3.80 GHz at band 0, 9.5 MHz less a band; ff band 0 measures below 3.8 GHz)
 .param tmax={1/(200*(3.80e9 - 9.5e6*band))}
 .param phi={pb+ceil(pk/2)} plo={pb-floor(pk/2)}
-.param tend={tstart+3*tw}
+.param tend={tstart+tw+4*tp}
 
 * supplies: the DCO's own (its current is the core's), and one for bias, loads and drivers
 vddo vddo 0 {vdd}
@@ -62,13 +66,18 @@ vtw vtw 0 {tw*1e9}
 rtw vtw 0 1g
 vtset vtset 0 {tset*1e9}
 rtset vtset 0 1g
+vtp vtp 0 {tp*1e9}
+rtp vtp 0 1g
+vtsetp vtsetp 0 {tsetp*1e9}
+rtsetp vtsetp 0 1g
 
 * ---- control sources with real edges, through 100 ohm into kit buffers ----
-* I lines: 0 in S1, S2; 1 in S3
-vimax simax 0 pwl(0 0 {tstart+2*tw} 0 {tstart+2*tw+tr} {vdd})
+* I lines: 1 until the end of S1, then 0 (from a real edge)
+vimax simax 0 pwl(0 {vdd} {tstart+tw} {vdd} {tstart+tw+tr} 0)
 rimax simax imax_in 100
-* early: 0 in S1, 1 in S2, 0 in S3
-vearly searly 0 pwl(0 0 {tstart+tw} 0 {tstart+tw+tr} {vdd} {tstart+2*tw} {vdd} {tstart+2*tw+tr} 0)
+* early: 0 in S1 and S2, 1 in S3, 0 in S4, 1 in S5
+vearly searly 0 pwl(0 0 {tstart+tw+tp} 0 {tstart+tw+tp+tr} {vdd} {tstart+tw+2*tp} {vdd}
++ {tstart+tw+2*tp+tr} 0 {tstart+tw+3*tp} 0 {tstart+tw+3*tp+tr} {vdd})
 rearly searly early_in 100
 xbe early_in 0 0 vdd vdd early sky130_fd_sc_hd__buf_2
 
@@ -160,13 +169,13 @@ rkick outp 0 1meg
 .options method=trap klu bypass=1
 .tran {tmax} {tend} 0 {tmax}
 
-.save v(vband) v(vph) v(vtstart) v(vtw) v(vtset) v(outp) v(outn) v(vddo) v(b0) v(b1) v(b2)
-+ v(b3) v(b4) v(b5) i(vddo) v(early) v(ilines) v(xdco.xcb.xu0.na) v(xdco.xcb.xu0.nb)
-+ v(xdco.xcb.xu0.gi) v(xdco.xcb.xu1.na) v(xdco.xcb.xu1.nb) v(xdco.xcb.xu1.gi)
-+ v(xdco.xcb.xu2.na) v(xdco.xcb.xu2.nb) v(xdco.xcb.xu2.gi) v(xdco.xcb.xu3.na)
-+ v(xdco.xcb.xu3.nb) v(xdco.xcb.xu3.gi) v(xdco.xcb.xu4.na) v(xdco.xcb.xu4.nb)
-+ v(xdco.xcb.xu4.gi) v(xdco.xcb.xu5.na) v(xdco.xcb.xu5.nb) v(xdco.xcb.xu5.gi)
-+ @m.xdco.xcore.xmtail.msky130_fd_pr__nfet_01v8[id]
+.save v(vband) v(vph) v(vtstart) v(vtw) v(vtset) v(vtp) v(vtsetp) v(outp) v(outn) v(vddo) v(b0)
++ v(b1) v(b2) v(b3) v(b4) v(b5) i(vddo) v(early) v(ilines) v(xdco.xcb.xu0.na)
++ v(xdco.xcb.xu0.nb) v(xdco.xcb.xu0.gi) v(xdco.xcb.xu1.na) v(xdco.xcb.xu1.nb)
++ v(xdco.xcb.xu1.gi) v(xdco.xcb.xu2.na) v(xdco.xcb.xu2.nb) v(xdco.xcb.xu2.gi)
++ v(xdco.xcb.xu3.na) v(xdco.xcb.xu3.nb) v(xdco.xcb.xu3.gi) v(xdco.xcb.xu4.na)
++ v(xdco.xcb.xu4.nb) v(xdco.xcb.xu4.gi) v(xdco.xcb.xu5.na) v(xdco.xcb.xu5.nb)
++ v(xdco.xcb.xu5.gi) @m.xdco.xcore.xmtail.msky130_fd_pr__nfet_01v8[id]
 
 .control
 run
@@ -175,18 +184,29 @@ let tw0 = v(vtw)[0]*1e-9
 let tset0 = v(vtset)[0]*1e-9
 let vd = v(outp) - v(outn)
 let nfail = 0
-* ---- frequency of each state over 100 cycles ----
-let fs = vector(3)
+* ---- frequency of each state: S1 over 100 cycles, S2..S5 over 50 ----
+let tp0 = v(vtp)[0]*1e-9
+let tsetp0 = v(vtsetp)[0]*1e-9
+let fs = vector(5)
 let k = 0
-while k < 3
-  let t0 = ts0 + k*tw0 + tset0
+while k < 5
+  if k = 0
+    let t0 = ts0 + tset0
+    let t1 = ts0 + tw0
+    let ncy = 100
+  else
+    let t0 = ts0 + tw0 + (k-1)*tp0 + tsetp0
+    let t1 = ts0 + tw0 + k*tp0
+    let ncy = 50
+  end
   let ta = -1
   let tb = -1
   let tdv = t0
+  let nb1 = ncy + 1
   meas tran ta when vd=0 rise=1 td=$&tdv
-  meas tran tb when vd=0 rise=101 td=$&tdv
-  if (ta > 0) & (tb > ta) & (tb < ts0 + (k+1)*tw0)
-    let fs[k] = 100/(tb - ta)
+  meas tran tb when vd=0 rise=$&nb1 td=$&tdv
+  if (ta > 0) & (tb > ta) & (tb < t1)
+    let fs[k] = ncy/(tb - ta)
   else
     echo "Error: dco_tune: frequency measure of state $&k failed"
     let nfail = nfail + 1
@@ -197,23 +217,25 @@ end
 let f_s1_ghz = fs[0]/1e9
 let f_s2_ghz = fs[1]/1e9
 let f_s3_ghz = fs[2]/1e9
-let f_imin_ghz = fs[0]/1e9
-let f_imax_ghz = fs[2]/1e9
+let f_s4_ghz = fs[3]/1e9
+let f_s5_ghz = fs[4]/1e9
+let f_imin_ghz = (fs[1]+fs[3])/2e9
+let f_imax_ghz = fs[0]/1e9
 let i_span_mhz = (f_imin_ghz - f_imax_ghz)*1e3
 let i_lsb_khz = i_span_mhz*1e3/4095
-let p_step_khz = (fs[0]-fs[1])/1e3
+let p_step_khz = (fs[1] - 3*fs[2] + 3*fs[3] - fs[4])/4e3
 
-* ---- amplitude (differential peak) in S1 and S3, currents in S1 ----
+* ---- amplitude (differential peak) in S2 (I min) and S1 (I max), currents in S2 ----
 let a1 = -1
 let a2 = -1
 let a3 = -1
 let a4 = -1
 let i1 = -1
 let i2 = -1
-let fr1 = ts0 + tset0
-let to1 = ts0 + tw0
-let fr3 = ts0 + 2*tw0 + tset0
-let to3 = ts0 + 3*tw0
+let fr1 = ts0 + tw0 + tsetp0
+let to1 = ts0 + tw0 + tp0
+let fr3 = ts0 + tset0
+let to3 = ts0 + tw0
 meas tran a1 max vd from=$&fr1 to=$&to1
 meas tran a2 min vd from=$&fr1 to=$&to1
 meas tran a3 max vd from=$&fr3 to=$&to3
@@ -589,6 +611,8 @@ if nfail = 0
   echo "f_s1_ghz = $&f_s1_ghz"
   echo "f_s2_ghz = $&f_s2_ghz"
   echo "f_s3_ghz = $&f_s3_ghz"
+  echo "f_s4_ghz = $&f_s4_ghz"
+  echo "f_s5_ghz = $&f_s5_ghz"
   echo "f_imin_ghz = $&f_imin_ghz"
   echo "f_imax_ghz = $&f_imax_ghz"
   echo "i_span_mhz = $&i_span_mhz"

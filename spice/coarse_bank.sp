@@ -13,9 +13,14 @@
 * beyond a 1.8 V oxide: the switch is the 5 V-rated sky130_fd_pr__nfet_g5v0d10v5 (Lmin 0.5).
 * Ports: outp outn b0..b5 (LSB first, 1 = on = more capacitance) vdd vss.
 *
-* Unit figures (benches/coarse_unit.sp, differential, at 3.2 GHz; see the bench header for
-* the corners run): on ~26.5 fF, off ~10.9 fF, step ~15.6 fF (~10 MHz at 3.2 GHz),
-* on-state Q ~52 at tt.
+* Unit figures (benches/coarse_unit.sp, differential, AC at 3.2 GHz, 0.9 V common mode):
+*        on fF   off fF   step fF   Q on   Q off
+*   tt   26.50   11.07    15.43     52.2   117
+*   ss   30.59   11.94    18.65     28.5   127    (ss/1.71 V/125 C, cap high: Q on < 40 here)
+*   ff   22.74   10.20    12.53     89.6   108
+* Whole bank, differential, AC (tt, a local AC deck of this file alone, not a bench): 0.69 pF
+* all off, 1.68 pF all on.  In the DCO (benches/dco_bands_ac.sp, small-signal) the coarse LSB
+* is 13.5 MHz at band 0 and 7.5 MHz at band 63 (tt); ~10 MHz near 3.2 GHz.
 
 * ---- one unit ------------------------------------------------------------------------------
 * Ports: outp outn (tank), g (gate bias line = b), ds (drain/source bias line = not b), vss.

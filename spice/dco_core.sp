@@ -3,6 +3,12 @@
 * ibias: the bias block SOURCES a current into the diode-connected NMOS mn_dio here;
 * nominal ibias = 50 uA, mirrored x90 to a ~4.5 mA tail (<= 5 mA budget).
 * PMOS pair from vdd, NMOS pair to the tail node, NMOS tail mirror to vss.
+* Start-up loop gain -Re(Ycore)/Re(Ytank) = gm_neg*Rp at the small-signal resonance
+* (benches/dco_startup.sp, bias from spice/bias.sp):
+*   tt  band 0: 3.56 (Rp 235 ohm, gm_neg 15.1 mS)   band 63: 2.24 (Rp 147 ohm)
+*   ss  band 0: 2.82 (Rp 222 ohm, gm_neg 12.7 mS)   band 63: 1.59 (Rp 125 ohm: the lowest Q,
+*       all 63 ss switches on at Q ~28) -- see the band list in the bench runs for the bands
+*       near 3.2 GHz
 .subckt dco_core outp outn vdd vss ibias
 * tail mirror: diode 1 unit, tail 90 units of W 5 / L 0.5 (L > 2*Lmin for output resistance
 * and matching; the tail carries no RF, speed is not needed).  W 5 keeps Vov ~0.2 V at 50 uA
