@@ -3,8 +3,12 @@
 #                  vlnggen script), from rtl/*.sv
 #   make test-rtl  the Icarus benches tests/rtl/tb_*.sv; prints "N passed, N failed" and
 #                  exits non-zero on any failure
+#   make logic-bench  the Icarus reset test as signoff's bench `logic`
+#   make deps      the pinned Python packages (requirements.txt)
+#   make loop      the main job: the loop bench at the typical corner (signoff sim)
+#   make test      the tests (pytest, the Icarus benches), the pending list, and signoff run on
+#                  each configuration in signoff/ (what CI runs)
 #   make clean     removes what these targets build
-# (Other sections come later.)
 
 SHELL    := /bin/bash
 VLNGGEN  ?= ngspice vlnggen
@@ -17,7 +21,7 @@ RTL_DIR  := build/rtl
 RTL_LIB  := $(RTL_DIR)/cosim_top.so
 RTL_TB   := $(sort $(wildcard tests/rtl/tb_*.sv))
 
-.PHONY: all rtl test-rtl clean clean-rtl
+.PHONY: all rtl test-rtl logic-bench deps loop test clean clean-rtl
 
 all: rtl
 
@@ -66,3 +70,35 @@ clean: clean-rtl
 
 clean-rtl:
 	rm -rf $(RTL_DIR)
+
+# The logic bench of signoff (bench `logic`, no corners): for now the Icarus reset test alone,
+# which prints the row reset_known's figure; the cocotb bench around the model comes later.
+logic-bench:
+	@mkdir -p $(RTL_DIR)/logic_bench
+	@$(IVERILOG) -g2012 -o $(RTL_DIR)/logic_bench/reset.vvp -s tb_reset_known \
+	    tests/rtl/tb_reset_known.sv $(RTL_SRC) >$(RTL_DIR)/logic_bench/build.log 2>&1 || \
+	    { cat $(RTL_DIR)/logic_bench/build.log; exit 1; }
+	@$(VVP) -n $(RTL_DIR)/logic_bench/reset.vvp >$(RTL_DIR)/logic_bench/reset.log 2>&1; \
+	 grep -q '^DONE' $(RTL_DIR)/logic_bench/reset.log || \
+	    { cat $(RTL_DIR)/logic_bench/reset.log; echo "logic-bench: the reset test did not finish"; exit 1; }; \
+	 grep '^reset_unknown_outputs = ' $(RTL_DIR)/logic_bench/reset.log || \
+	    { echo "logic-bench: no reset_unknown_outputs line"; exit 1; }
+
+deps:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# The main job: the whole loop at the typical corner (settling run and transistor run).
+loop: deps rtl
+	signoff sim signoff/dunestrobe.toml loop --corner tt
+
+# What CI runs: every test, the pending list, then signoff on each configuration (its last
+# line is the verdict; only SIGNOFF PASS is signed off, SIGNOFF OPEN exits 0 with every open
+# item on signoff/pending).
+test: deps rtl
+	python3 -m pytest -q
+	$(MAKE) --no-print-directory test-rtl
+	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
+	@for c in signoff/*.toml; do \
+	    case $$c in *.limits.toml) continue ;; esac; \
+	    echo "== signoff run $$c"; signoff run $$c || exit 1; \
+	done

@@ -89,20 +89,26 @@ def p_codes(pb: int, pk: int) -> tuple[int, int]:
 def fit_band(fig: dict, pb: int = P_BASE, pk: int = 5) -> dict:
     """The band's tuning as 1/f^2 (in 1/GHz^2) linear in the I and P codes (tank C linear).
 
-    From the DCO bench's three states: S1 I min with P at plo, S2 I min with P at phi, S3 I max
-    with P at plo (phi, plo = p_codes(pb, pk)).  Returns ua, ub (per I LSB), ud (per P unit)
-    and the I code that puts the DCO at 3.2 GHz with P at the base code B.
+    From the DCO bench's figures: f_imin_ghz and f_imax_ghz (I code 0 and 4095, P at plo) and
+    p_step_khz (f at I min, P at plo, less f at P at phi), phi, plo = p_codes(pb, pk).
+    Returns ua, ub (per I LSB), ud (per P unit) and the I code that puts the DCO at 3.2 GHz
+    with P at the base code B.
     """
-    u = {}
-    for s_ in ("s1", "s2", "s3"):
-        f = float(fig[f"f_{s_}_ghz"])
-        if not (np.isfinite(f) and f > 0):
-            raise ValueError(f"bad frequency {f} in state {s_}")
-        u[s_] = (1.0 / f) ** 2
+    vals = {}
+    for key in ("f_imin_ghz", "f_imax_ghz", "p_step_khz"):
+        v = float(fig[key])
+        if not np.isfinite(v):
+            raise ValueError(f"bad figure {key} = {v}")
+        vals[key] = v
+    f_min, f_max = vals["f_imin_ghz"], vals["f_imax_ghz"]
+    f_phi = f_min - vals["p_step_khz"] * 1e-6
+    if not (f_min > 0 and f_max > 0 and f_phi > 0):
+        raise ValueError("a non-positive frequency")
     phi, plo = p_codes(pb, pk)
-    ud = (u["s2"] - u["s1"]) / (phi - plo)
-    ub = (u["s3"] - u["s1"]) / 4095
-    ua = u["s1"] - ud * plo
+    u_min, u_max, u_phi = (1 / f_min) ** 2, (1 / f_max) ** 2, (1 / f_phi) ** 2
+    ud = (u_phi - u_min) / (phi - plo)
+    ub = (u_max - u_min) / 4095
+    ua = u_min - ud * plo
     if not (ud > 0 and ub > 0):
         raise ValueError("the DCO bench's steps have the wrong sign or none "
                          "(a line at 1 must lower f)")

@@ -432,7 +432,8 @@ PH = 5                                        # the DCO bench's P step (units)
 def tank(ua=UA, ub=UB, ud=UD, ph=PH):
     f = lambda i, p: float(1.0 / np.sqrt(ua + ub * i + ud * p))
     phi, plo = 68 + (ph + 1) // 2, 68 - ph // 2
-    return {"f_s1_ghz": f(0, plo), "f_s2_ghz": f(0, phi), "f_s3_ghz": f(4095, plo)}
+    return {"f_imin_ghz": f(0, plo), "f_imax_ghz": f(4095, plo),
+            "p_step_khz": (f(0, plo) - f(0, phi)) * 1e6}
 
 
 @pytest.mark.parametrize("ph", [5, 9])
@@ -459,11 +460,11 @@ def test_fit_band_rejects_a_bench_of_the_wrong_sign(kw):
 
 def test_fit_band_rejects_garbled_and_missing():
     fig = tank()
-    fig["f_s3_ghz"] = float("nan")
+    fig["f_imax_ghz"] = float("nan")
     with pytest.raises(ValueError):
         fit_band(fig, 68, PH)
     fig = tank()
-    del fig["f_s3_ghz"]
+    del fig["p_step_khz"]
     with pytest.raises((KeyError, ValueError)):
         fit_band(fig, 68, PH)
 

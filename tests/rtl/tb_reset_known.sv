@@ -16,6 +16,7 @@ module tb_reset_known;
     logic [26:0] d0, d1;
     logic [25:0] d2, d3;
     int          errs = 0, checks = 0;
+    logic [105:0] ever_x = '0;    // output bits found unknown at any check
     logic [31:0] lfsr = 32'h1234_5678;
 
     dunestrobe_logic dut (
@@ -48,6 +49,7 @@ module tb_reset_known;
         logic [105:0] all;
         all = {band, it, ib, phi, plo, lock, gear, at_low, at_high, icode, ld_locked};
         checks++;
+        for (int i = 0; i < 106; i++) if ($isunknown(all[i])) ever_x[i] = 1'b1;
         if ($isunknown(all) || $isunknown({d0, d1, d2, d3})) begin
             errs++;
             if (errs < 10) $display("  unknown output %s at %0t: %b", where, $time, all);
@@ -79,6 +81,8 @@ module tb_reset_known;
         if (icode !== icode_p) begin errs++; $display("  icode not preset after reset"); end
         if (errs == 0) $display("PASS reset_known (%0d checks)", checks);
         else           $display("FAIL reset_known (%0d of %0d checks)", errs, checks);
+        // the figure of the row reset_known: outputs (bits) found unknown at any check
+        $display("reset_unknown_outputs = %0d", $countones(ever_x));
         if (map_errs == 0) $display("PASS cosim_map");
         else               $display("FAIL cosim_map (%0d cycles differ)", map_errs);
         $display("DONE");
