@@ -7,8 +7,12 @@
 * (benches/dco_startup.sp, bias from spice/bias.sp):
 *   tt  band 0: 3.56 (Rp 235 ohm, gm_neg 15.1 mS)   band 63: 2.24 (Rp 147 ohm)
 *   ss  band 0: 2.82 (Rp 222 ohm, gm_neg 12.7 mS)   band 63: 1.59 (Rp 125 ohm: the lowest Q,
-*       all 63 ss switches on at Q ~28) -- see the band list in the bench runs for the bands
-*       near 3.2 GHz
+*       all 63 ss switches on at Q ~28)
+*   at the band that holds 3.2 GHz: ss band 13: 2.39 (Rp 188 ohm, 12.7 mS); tt band 27: 2.81;
+*   ff band 43: 3.34
+* Large signal (benches/dco_tune.sp, I min): tt band 24: 1.05 V differential peak, tail
+* 4.35 mA, DCO supply 4.37 mA, 7.86 mW; ss band 14: 1.01 V, 4.54 mA, 7.79 mW; ff band 41:
+* 1.07 V, 4.37 mA, 8.27 mW.
 .subckt dco_core outp outn vdd vss ibias
 * tail mirror: diode 1 unit, tail 90 units of W 5 / L 0.5 (L > 2*Lmin for output resistance
 * and matching; the tail carries no RF, speed is not needed).  W 5 keeps Vov ~0.2 V at 50 uA
