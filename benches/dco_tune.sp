@@ -27,6 +27,12 @@
 * input).  Start: a 200 ps current kick on the tank, then tstart = 20 ns to settle.
 * Doesn't run: mismatch, supply noise, device noise, the coarse lines switching (band is
 * static), the logic.
+* Run time: 6 to 7 min of CPU a band (tt, ss, ff; one thread), over the ~3 min aimed at: the
+* fine banks are ~80% of the device-load time (a 9 ns cut of this deck: 15.1 s of load with
+* spice/ibank.sp and spice/pbank.sp, 2.7 s with fixed capacitors in their place).
+* Measured (this bench): tt band 24: f 3.1976..3.2581 GHz, P step 185 kHz (pk = 5), I LSB
+* 14.8 kHz, 1.05 V; tt band 25: 3.1883..3.2481, 177 kHz; ss band 14: 3.1632..3.2200, 173 kHz,
+* 1.01 V; ff band 41: 3.1926..3.2541, 212 kHz, 1.07 V.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bias.sp
