@@ -116,6 +116,32 @@ def fit_band(fig: dict, pb: int = P_BASE, pk: int = 5) -> dict:
     return {"ua": ua, "ub": ub, "ud": ud, "i_target": i_target}
 
 
+# The DCO's large-signal frequency (transient) lies ~2.5 bands above its small-signal
+# resonance (benches/dco_bands_ac.sp) at tt: band 27 holds 3.2 GHz at I ~1970 in
+# benches/dco_tune.sp, where the AC table centres 3.2 GHz at band ~24.5.
+AC_TO_TRAN_BANDS = 2.5
+
+
+def ac_bands(b: "Bench") -> dict:
+    """The small-signal band table at the corner: {band: (f at I max, f at I min)} in Hz."""
+    fig, _ = b.sim("dco_bands_ac.sp", "dco_bands_ac")
+    table = {}
+    for x in range(64):
+        lo, hi = fig.get(f"fss_b{x}_imax_ghz"), fig.get(f"fss_b{x}_imin_ghz")
+        if lo is None or hi is None:
+            raise RuntimeError(f"the AC band table has no figure for band {x}")
+        table[x] = (lo * 1e9, hi * 1e9)
+    return table
+
+
+def centre_band(table: dict) -> int:
+    """The band expected to hold 3.2 GHz nearest integral mid-scale in the transient."""
+    u = (1e9 / F_TARGET) ** 2
+    mid = {x: ((1e9 / lo) ** 2 + (1e9 / hi) ** 2) / 2 for x, (lo, hi) in table.items()}
+    best = min(mid, key=lambda x: abs(mid[x] - u))
+    return int(min(63, max(0, round(best + AC_TO_TRAN_BANDS))))
+
+
 def f_of(fit: dict, icode: float, pcode: float) -> float:
     return 1e9 / np.sqrt(fit["ua"] + fit["ub"] * icode + fit["ud"] * pcode)
 

@@ -4,15 +4,18 @@ Runs side by side, each deck in its own folder:
 - bias (benches/bias.sp): both supply ramps, currents, power, start-up;
 - the fine units (benches/fine_unit_cv.sp, design review R4): aF and kHz of one P unit and one
   I LSB at the tank's swing;
-- the DCO bench (benches/dco_tune.sp) in every band from BAND_LOW to BAND_HIGH of the corner,
-  which hold 3.12 to 3.28 GHz with a band to spare at each end: the covered span, the least
-  overlap of adjacent bands (R11's definition), the P and I steps, amplitude, current, and the
-  coarse switches' peak voltages against their rating (R10) in the band nearest 3.2 GHz;
+- the small-signal band table (benches/dco_bands_ac.sp), which sets the bands to run: the
+  band expected to hold 3.2 GHz at mid-scale and SPAN bands either side (3.12 to 3.28 GHz is
+  about 13 bands at tt);
+- the band scan (benches/dco_band.sp, both ends of each of those bands): the covered span and
+  the least overlap of adjacent bands (R11's definition);
+- the DCO bench (benches/dco_tune.sp) in the band nearest 3.2 GHz: the P and I steps,
+  amplitude, current, and the coarse switches' peak voltages against their rating (R10);
 - the divider (benches/divider.sp) at 2.6, 3.2 and 3.8 GHz (R12: the DCO's span);
 - the detector (benches/bbpd.sp: delays, threshold, the sign at +-20 .. +-0.01 ps) and the
   P bank's delay after the sampling edge (benches/pbank_delay.sp, R1).
-What it doesn't run: the bands outside BAND_LOW..BAND_HIGH (the figures cover_low and
-cover_high are of the bands run, so they can only understate the span), mismatch (the buffer
+What it doesn't run: the bands outside the scan (the figures cover_low and cover_high are of
+the bands run, so they can only understate the span), mismatch (the buffer
 bench has it), noise, and the model's figures (dj, jtf, rj, lock time: the model is not built).
 """
 from __future__ import annotations
@@ -20,24 +23,23 @@ from __future__ import annotations
 import numpy as np
 
 from . import measure
-from .bench import F_TARGET, K_NARROW_KHZ, P_BASE, Bench, band_row, fit_band
+from .bench import F_TARGET, K_NARROW_KHZ, P_BASE, Bench, ac_bands, band_row, centre_band, fit_band
 
 PK_FIT = 5              # the DCO bench's P step: phi, plo = 68 + 3, 68 - 2
-# Bands run at each corner (higher code = lower frequency): chosen from the band scans recorded
-# in the DCO bench's header so that 3.12..3.28 GHz lies inside with a band to spare.
-BANDS = {"tt": (20, 44), "ss": (20, 44), "ff": (20, 44)}
+SPAN = 8                 # bands run either side of the centre band
 DIV_FREQS = (2.6e9, 3.2e9, 3.8e9)
 
 
 def run(b: Bench):
-    lo, hi = BANDS.get(b.corner, (20, 44))
-    bands = list(range(lo, hi + 1))
+    centre = centre_band(ac_bands(b))
+    bands = list(range(max(0, centre - SPAN), min(63, centre + SPAN) + 1))
     jobs = [("bias.sp", "bias", {}),
             ("bbpd.sp", "bbpd", {}),
             ("pbank_delay.sp", "pbank_delay", {}),
             ("fine_unit_cv.sp", "fine_unit_cv", {})]
     jobs += [("divider.sp", f"divider_{f / 1e9:.1f}", {"fin": f"{f:.4g}"}) for f in DIV_FREQS]
-    jobs += [("dco_tune.sp", f"dco_band{x}", {"band": x, "pb": P_BASE, "pk": PK_FIT}) for x in bands]
+    jobs += [("dco_tune.sp", "dco_tune", {"band": centre, "pb": P_BASE, "pk": PK_FIT})]
+    jobs += [("dco_band.sp", f"dco_band{x}", {"band": x}) for x in bands]
     res = b.many(jobs)
     names = [j[1] for j in jobs]
     got = dict(zip(names, res))
@@ -82,15 +84,14 @@ def run(b: Bench):
                 b.put("divider_power_mw", f["p_divider_mw"])
     if len(ok) == len(DIV_FREQS):
         b.put("div_ok_span", int(all(v == 1 for v in ok)))
-    # the DCO's bands
-    rows, fits, done = [], {}, []
+    # the DCO's bands (scan)
+    rows, done = [], []
     for x in bands:
         f = figs(f"dco_band{x}")
         if f is None:
             continue
         try:
             rows.append(band_row(f))
-            fits[x] = (f, fit_band(f, P_BASE, PK_FIT))
             done.append(x)
         except ValueError as e:
             b.fail(f"band {x}: {e}")
@@ -106,26 +107,28 @@ def run(b: Bench):
     b.put("cover_high_ghz", ch / 1e9)
     b.put("overlap_min_pct", omin)
     b.put("bands_run", len(bands))
-    # the band nearest mid-scale at 3.2 GHz: steps, amplitude, power, R10
-    best = min(fits, key=lambda x: abs(fits[x][1]["i_target"] - 2048))
-    f, fit = fits[best]
+    b.put("band_first", bands[0])
+    b.put("band_last", bands[-1])
+    # the DCO bench in the centre band: steps, amplitude, power, R10
+    f = figs("dco_tune")
+    if f is None:
+        return
+    fit = fit_band(f, P_BASE, PK_FIT)
     u = (1e9 / F_TARGET) ** 2
     p_unit = F_TARGET / 2 * fit["ud"] / u
     i_lsb = F_TARGET / 2 * fit["ub"] / u
     k = max(1, int(round(K_NARROW_KHZ * 1e3 / p_unit)))
-    b.put("dco_band_32", best)
+    b.put("dco_centre_band", centre)
+    b.put("dco_i_target", fit["i_target"])
     b.put("p_unit_khz", p_unit / 1e3)
     b.put("i_lsb_khz", i_lsb / 1e3)
     b.put("i_span_mhz", f["i_span_mhz"])
     b.put("i_to_p", i_lsb / p_unit)
     b.put("pstep_k_preset", k)
     b.put("pstep_preset_khz", k * p_unit / 1e3)
-    p_units = [F_TARGET / 2 * fits[x][1]["ud"] / u / 1e3 for x in bands]
-    b.put("p_unit_min_khz", min(p_units))
-    b.put("p_unit_max_khz", max(p_units))
     for key in ("amp_imin_v", "amp_imax_v", "dco_i_ma", "dco_p_mw"):
         if key in f:
-            b.put(f"dco_{key}" if not key.startswith("dco") else key, f[key])
+            b.put(key if key.startswith("dco") else f"dco_{key}", f[key])
     for key, v in f.items():
         if key.startswith("sw_"):
             b.put(key, v)

@@ -1,7 +1,8 @@
 """Bench `loop`: what the loop needs at the corner, the settling run and the transistor run.
 
-1. The DCO bench (benches/dco_tune.sp) in three bands around the corner's expected band, and
-   the P bank's delay (benches/pbank_delay.sp).  The band whose 3.2 GHz integral code lies
+1. The small-signal band table (benches/dco_bands_ac.sp) for the corner's expected band; the
+   DCO bench (benches/dco_tune.sp) in it and its two neighbours, and the P bank's delay
+   (benches/pbank_delay.sp).  The band whose 3.2 GHz integral code lies
    nearest mid-scale is the preset; its tuning is fitted as 1/f^2 linear in the I and P codes.
 2. Side by side:
    - the settling run (benches/loop_settle.sp): the behavioural DCO and divider with that fit,
@@ -20,14 +21,12 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import loop, measure
-from .bench import F_TARGET, K_NARROW_KHZ, P_BASE, Bench, fit_band, f_of
+from .bench import F_TARGET, K_NARROW_KHZ, P_BASE, Bench, ac_bands, centre_band, fit_band, f_of
 
-# The band expected to hold 3.2 GHz near I mid-scale at each corner (from the blocks bench's
-# band scan at that corner); the bench runs it and its two neighbours and picks the best.
-BAND_GUESS = {"tt": 27, "ss": 32, "ff": 22}
 PK_FIT = 5              # the DCO bench's P step: phi, plo = 68 + 3, 68 - 2
 SETTLE_I_OFFSET_HZ = -0.5e6
-SETTLE_PHASE = -0.11    # the divided clock starts 0.11 of a cycle (1.1 ns) late
+SETTLE_TSTOP = "20u"    # wide lock, the shift, narrow lock and 200 held cycles fit with margin
+SETTLE_PHASE = -0.115   # the divided clock starts 0.115 of a cycle (~1.05 ns at the detector) late
 NSTEP, NAFTER = 12, 14  # transistor run: 26 reference cycles, the step after the twelfth
 TSTEP = 20e-12
 T_ALIGN_MIN = 22e-9     # the DCO and the divider have settled by then (pass 1)
@@ -37,8 +36,8 @@ TMAX_DCO = "1.38p"      # the DCO bench's step: the loop run uses the same, so t
 
 def choose_band(b: Bench) -> tuple[int, dict, dict]:
     """Run the DCO bench in three bands; return (band, its figures, its fit)."""
-    g = BAND_GUESS.get(b.corner, 32)
-    bands = [g - 1, g, g + 1]
+    g = centre_band(ac_bands(b))
+    bands = [x for x in (g - 1, g, g + 1) if 0 <= x <= 63]
     jobs = [("dco_tune.sp", f"dco_band{x}", {"band": x, "pb": P_BASE, "pk": PK_FIT, "tmax": TMAX_DCO})
             for x in bands]
     jobs.append(("pbank_delay.sp", "pbank_delay", {}))
@@ -127,7 +126,7 @@ def settle_run(b: Bench, band, fig, fit, k, tp):
     ipre = int(round(fit["i_target"] + SETTLE_I_OFFSET_HZ / -(F_TARGET / 2 * fit["ub"] / (1e9 / F_TARGET) ** 2)))
     params = {"ua": f"{fit['ua']:.12g}", "ub": f"{fit['ub']:.12g}", "ud": f"{fit['ud']:.12g}",
               "bandpre": band, "ipre": ipre, "kpre": k, "ph0": SETTLE_PHASE,
-              "tp": f"{tp:.4g}", "tstop": "16u"}
+              "tp": f"{tp:.4g}", "tstop": SETTLE_TSTOP}
     figs, folder = b.sim("loop_settle.sp", "settle", **params)
     if figs.get("settle_done") != 1:
         raise RuntimeError("the settling run did not finish")
