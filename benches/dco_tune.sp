@@ -32,7 +32,9 @@
 * spice/ibank.sp and spice/pbank.sp, 2.7 s with fixed capacitors in their place).
 * Measured (this bench): tt band 24: f 3.1976..3.2581 GHz, P step 185 kHz (pk = 5), I LSB
 * 14.8 kHz, 1.05 V; tt band 25: 3.1883..3.2481, 177 kHz; ss band 14: 3.1632..3.2200, 173 kHz,
-* 1.01 V; ff band 41: 3.1926..3.2541, 212 kHz, 1.07 V.
+* 1.01 V; ff band 41: 3.1926..3.2541, 212 kHz, 1.07 V; ff band 42: 3.1851..3.2461, 174 kHz.
+* (Those runs had tw = 40 ns, tp = 21 ns; ss band 63 (2.71 GHz) overran the 100-cycle window
+* and failed its check, so tw = 42 ns and tp = 22 ns now: windows hold down to ~2.56 GHz.)
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bias.sp
@@ -46,7 +48,7 @@
 .include ../spice/dco.sp
 
 .param band=32 pb=68 pk=5
-.param tstart=20n tw=40n tset=3n tp=21n tsetp=1.5n tr=50p
+.param tstart=20n tw=42n tset=3n tp=22n tsetp=1.5n tr=50p
 * maximum step: T/200 at an upper estimate of this band's frequency at any corner
 * (3.80 GHz at band 0, 9.5 MHz less a band; ff band 0 measures below 3.8 GHz)
 .param tmax={1/(200*(3.80e9 - 9.5e6*band))}
