@@ -35,27 +35,39 @@ TMAX_DCO = "1.38p"      # the DCO bench's step: the loop run uses the same, so t
 
 
 def choose_band(b: Bench) -> tuple[int, dict, dict]:
-    """Run the DCO bench in three bands; return (band, its figures, its fit)."""
+    """Run the DCO bench in the expected band (and a neighbour if 3.2 GHz is out of the I
+    bank's comfortable reach there); return (band, its figures, its fit)."""
     g = centre_band(ac_bands(b))
-    bands = [x for x in (g - 1, g, g + 1) if 0 <= x <= 63]
-    jobs = [("dco_tune.sp", f"dco_band{x}", {"band": x, "pb": P_BASE, "pk": PK_FIT, "tmax": TMAX_DCO})
-            for x in bands]
-    jobs.append(("pbank_delay.sp", "pbank_delay", {}))
-    res = b.many(jobs)
-    if res[-1] is None:
-        raise RuntimeError("the P bank delay bench failed")
-    b.pdelay = res[-1][0]
-    best = None
-    for x, r in zip(bands, res[:3]):
-        if r is None:
-            continue
-        fit = fit_band(r[0], P_BASE, PK_FIT)
-        b.put(f"loop_band{x}_i_target", fit["i_target"])
-        if 400 < fit["i_target"] < 3700 and (best is None or abs(fit["i_target"] - 2048) < abs(best[2]["i_target"] - 2048)):
-            best = (x, r[0], fit)
-    if best is None:
-        raise RuntimeError(f"no band of {bands} puts 3.2 GHz inside the integral bank's reach")
-    return best
+    tried = {}
+
+    def tune(bands):
+        jobs = [("dco_tune.sp", f"dco_band{x}", {"band": x, "pb": P_BASE, "pk": PK_FIT, "tmax": TMAX_DCO})
+                for x in bands]
+        if not hasattr(b, "pdelay"):
+            jobs.append(("pbank_delay.sp", "pbank_delay", {}))
+        res = b.many(jobs)
+        if not hasattr(b, "pdelay"):
+            if res[-1] is None:
+                raise RuntimeError("the P bank delay bench failed")
+            b.pdelay = res[-1][0]
+        for x, r in zip(bands, res):
+            if r is not None:
+                tried[x] = (r[0], fit_band(r[0], P_BASE, PK_FIT))
+                b.put(f"loop_band{x}_i_target", tried[x][1]["i_target"])
+
+    tune([g])
+    for _ in range(3):
+        inside = {x: v for x, v in tried.items() if 400 < v[1]["i_target"] < 3700}
+        if inside:
+            x = min(inside, key=lambda x: abs(inside[x][1]["i_target"] - 2048))
+            return x, inside[x][0], inside[x][1]
+        # the I code for 3.2 GHz is past an end: a higher band (more C) if it is below 0
+        last = max(tried) if all(v[1]["i_target"] < 400 for v in tried.values()) else min(tried)
+        nxt = last + 1 if tried[last][1]["i_target"] < 400 else last - 1
+        if not 0 <= nxt <= 63 or nxt in tried:
+            break
+        tune([nxt])
+    raise RuntimeError(f"no band of {sorted(tried)} puts 3.2 GHz inside the integral bank's reach")
 
 
 def tran_lines(band: int, ipre: int, k: int) -> tuple[str, list[int]]:
@@ -167,7 +179,7 @@ def tran_run(b: Bench, band, fit, k):
     figs, folder = b.sim("loop_tran.sp", "tran", nref=1, tref0=f"{tref0:.6e}", nstep=NSTEP,
                          ncyc=NSTEP + NAFTER, tstep=f"{TSTEP:.3e}", **base)
     t, (ref, div, vdco, iip) = measure.read_wrdata(folder / "tran_fast.txt", 4)
-    res, tr, err = loop.tran_figures(t, ref, div, vdco, b.vdd, tref0, NSTEP, TSTEP)
+    res, tr, err = loop.tran_figures(t, ref, div, vdco, b.vdd, tref0, NSTEP, TSTEP, NAFTER - 1)
     np.savetxt(folder / "tran_phase.txt", np.column_stack([tr, err]), header="t_ref_s error_s")
     res["tran_ties_ok"] = check_ties(b, folder, band, ipre, k, moving)
     res["tran_ipre"] = ipre

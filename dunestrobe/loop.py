@@ -106,11 +106,17 @@ def settle_figures(t, ref, ph, ph0, lock, gear, vdd, t_from=0.0):
     return fig, tr, err
 
 
-def tran_figures(t, ref, div, vdco, vdd, tref0, nstep, tstep):
-    """Figures of the transistor run: counts in the first ten cycles, the step's correction."""
+def tran_figures(t, ref, div, vdco, vdd, tref0, nstep, tstep, nafter=13):
+    """Figures of the transistor run: counts in the first ten cycles, the step's correction.
+
+    nstep: reference edges before the step (at least ten); nafter: edges after it that the
+    run must hold (the sign is judged over the fifth to tenth of them).
+    """
+    if nstep < 10 or nafter < 11:
+        raise ValueError("the run needs ten cycles before the step and eleven after it")
     tr, err = edge_errors(t, ref, div, vdd, tref0 - TREF / 4)
-    if len(tr) < nstep + 26:
-        raise ValueError(f"only {len(tr)} reference cycles; the step run needs {nstep + 26}")
+    if len(tr) < nstep + 1 + nafter:
+        raise ValueError(f"only {len(tr)} reference cycles; the step run needs {nstep + 1 + nafter}")
     dco_edges = measure.crossings(t, vdco, 0.0, "rise")
     counts = measure.count_between(dco_edges, tr[:11])
     if len(counts) != 10:

@@ -393,7 +393,7 @@ def test_tran_counts_min_max_in_the_first_ten_cycles(counts, lo, hi):
 
 def test_tran_rejects_a_short_run_and_a_stopped_divider():
     with pytest.raises(ValueError):
-        tran(ncyc=NSTEP + 20)
+        tran(ncyc=NSTEP + 12)                      # eleven edges after the step, not thirteen
     t, ref, div, vdco, rr = tran_case()
     with pytest.raises(ValueError):
         loop.tran_figures(t, ref, np.zeros_like(div), vdco, VDD, TREF0, NSTEP, TSTEP)
