@@ -61,9 +61,12 @@ def choose_band(b: Bench) -> tuple[int, dict, dict]:
         if inside:
             x = min(inside, key=lambda x: abs(inside[x][1]["i_target"] - 2048))
             return x, inside[x][0], inside[x][1]
-        # the I code for 3.2 GHz is past an end: a higher band (more C) if it is below 0
-        last = max(tried) if all(v[1]["i_target"] < 400 for v in tried.values()) else min(tried)
-        nxt = last + 1 if tried[last][1]["i_target"] < 400 else last - 1
+        # 3.2 GHz lies near or past an end of every band tried.  A small I code means 3.2 GHz
+        # is at the band's top (I min): the next band up in frequency has one code less (less C).
+        if all(v[1]["i_target"] < 400 for v in tried.values()):
+            nxt = min(tried) - 1
+        else:
+            nxt = max(tried) + 1
         if not 0 <= nxt <= 63 or nxt in tried:
             break
         tune([nxt])
