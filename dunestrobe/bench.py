@@ -40,7 +40,7 @@ class Bench:
         self.folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/bench" / f"{mode}_{corner}")
         self.folder.mkdir(parents=True, exist_ok=True)
         n = os.environ.get("DUNESTROBE_WORKERS")
-        self.workers = int(n) if n else max(2, (os.cpu_count() or 2) // 3)
+        self.workers = int(n) if n else max(2, (os.cpu_count() or 2) * 3 // 8)
         self.failures: list[str] = []
         self.figures: dict[str, float] = {}
 
