@@ -116,10 +116,11 @@ def fit_band(fig: dict, pb: int = P_BASE, pk: int = 5) -> dict:
     return {"ua": ua, "ub": ub, "ud": ud, "i_target": i_target}
 
 
-# The DCO's large-signal frequency (transient) lies ~2.5 bands above its small-signal
-# resonance (benches/dco_bands_ac.sp) at tt: band 27 holds 3.2 GHz at I ~1970 in
-# benches/dco_tune.sp, where the AC table centres 3.2 GHz at band ~24.5.
-AC_TO_TRAN_BANDS = 2.5
+# The DCO's large-signal frequency (transient) lies 2 to 3 bands above its small-signal
+# resonance (benches/dco_bands_ac.sp): at tt band 27 holds 3.2 GHz at I ~1970 in
+# benches/dco_tune.sp where the AC table centres 3.2 GHz at band ~24.5; at ss the AC centre
+# is ~13 and band 15 holds 3.2 GHz in reach (the loop bench, CI run of this issue).
+AC_TO_TRAN_BANDS = 2.0
 
 
 def ac_bands(b: "Bench") -> dict:

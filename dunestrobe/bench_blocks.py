@@ -5,8 +5,8 @@ Runs side by side, each deck in its own folder:
 - the fine units (benches/fine_unit_cv.sp, design review R4): aF and kHz of one P unit and one
   I LSB at the tank's swing;
 - the small-signal band table (benches/dco_bands_ac.sp), which sets the bands to run: the
-  band expected to hold 3.2 GHz at mid-scale and SPAN bands either side (3.12 to 3.28 GHz is
-  about 13 bands at tt);
+  band expected to hold 3.2 GHz at mid-scale, SPAN_BELOW bands below it and SPAN_ABOVE above
+  (3.12 to 3.28 GHz is about 13 bands at tt);
 - the band scan (benches/dco_band.sp, both ends of each of those bands): the covered span and
   the least overlap of adjacent bands (R11's definition);
 - the DCO bench (benches/dco_tune.sp) in the band nearest 3.2 GHz: the P and I steps,
@@ -26,13 +26,17 @@ from . import measure
 from .bench import F_TARGET, K_NARROW_KHZ, P_BASE, Bench, ac_bands, band_row, centre_band, fit_band
 
 PK_FIT = 5              # the DCO bench's P step: phi, plo = 68 + 3, 68 - 2
-SPAN = 8                 # bands run either side of the centre band
+# Bands run below and above the centre band: a higher code is a lower frequency, and 3.12 GHz
+# lies further from the centre than 3.28 GHz in bands (the coarse step shrinks with the MIM
+# corner): ff needed centre + 9 (CI run of this issue, where centre +- 8 read cover_low
+# 3.126 GHz, an understatement of the scan, not of the bands).
+SPAN_BELOW, SPAN_ABOVE = 8, 11
 DIV_FREQS = (2.6e9, 3.2e9, 3.8e9)
 
 
 def run(b: Bench):
     centre = centre_band(ac_bands(b))
-    bands = list(range(max(0, centre - SPAN), min(63, centre + SPAN) + 1))
+    bands = list(range(max(0, centre - SPAN_BELOW), min(63, centre + SPAN_ABOVE) + 1))
     jobs = [("bias.sp", "bias", {}),
             ("bbpd.sp", "bbpd", {}),
             ("pbank_delay.sp", "pbank_delay", {}),

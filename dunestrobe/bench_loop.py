@@ -35,8 +35,9 @@ TMAX_DCO = "1.38p"      # the DCO bench's step: the loop run uses the same, so t
 
 
 def choose_band(b: Bench) -> tuple[int, dict, dict]:
-    """Run the DCO bench in the expected band (and a neighbour if 3.2 GHz is out of the I
-    bank's comfortable reach there); return (band, its figures, its fit)."""
+    """Run the DCO bench in the expected band and the next one side by side (and further
+    neighbours if 3.2 GHz is out of the I bank's comfortable reach in both); return (band,
+    its figures, its fit)."""
     g = centre_band(ac_bands(b))
     tried = {}
 
@@ -55,7 +56,7 @@ def choose_band(b: Bench) -> tuple[int, dict, dict]:
                 tried[x] = (r[0], fit_band(r[0], P_BASE, PK_FIT))
                 b.put(f"loop_band{x}_i_target", tried[x][1]["i_target"])
 
-    tune([g])
+    tune([g, g + 1] if g < 63 else [g])
     for _ in range(3):
         inside = {x: v for x, v in tried.items() if 400 < v[1]["i_target"] < 3700}
         if inside:
