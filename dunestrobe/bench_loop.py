@@ -25,11 +25,13 @@ from .bench import F_TARGET, K_NARROW_KHZ, P_BASE, Bench, ac_bands, centre_band,
 
 PK_FIT = 5              # the DCO bench's P step: phi, plo = 68 + 3, 68 - 2
 SETTLE_I_OFFSET_HZ = -0.5e6
-SETTLE_TSTOP = "20u"    # wide lock, the shift, narrow lock and 200 held cycles fit with margin
+SETTLE_TSTOP = "26u"    # wide lock (11.6 to 14.2 us at tt), the shift, narrow lock 3.84 us
+                        # later and 200 held cycles, with margin (CI run of this issue)
 SETTLE_PHASE = -0.115   # the divided clock starts 0.115 of a cycle (~1.05 ns at the detector) late
 NSTEP, NAFTER = 12, 14  # transistor run: 26 reference cycles, the step after the twelfth
 TSTEP = 20e-12
-T_ALIGN_MIN = 22e-9     # the DCO and the divider have settled by then (pass 1)
+T_ALIGN_MIN = 18e-9     # the DCO and the divider have settled by then (pass 1); the window
+                        # to the probe is over a reference period long, so it holds an edge
 T_PROBE = 32e-9         # pass 1's one reference edge, after the edges pass 2 aligns to
 TMAX_DCO = "1.38p"      # the DCO bench's step: the loop run uses the same, so trap's offset cancels
 
@@ -77,15 +79,16 @@ def choose_band(b: Bench) -> tuple[int, dict, dict]:
 def tran_lines(band: int, ipre: int, k: int) -> tuple[str, list[int]]:
     """Kit buffers for the lines that may move in the transistor run, tie cells for the rest.
 
-    The integral code stays within two thermometer units of the preset in a 45-cycle wide-gear
-    run (8 LSB a decision), so the six binary lines and the thermometer lines c-2 .. c+1 are
+    The integral code stays within three thermometer units (192 LSB) of the preset in the
+    26-cycle wide-gear run (8 LSB a decision; the step's correction moved it 152 LSB at tt in
+    this issue's CI run), so the six binary lines and the thermometer lines c-3 .. c+3 are
     buffered; band, phi and plo (wide gear, fixed k) and the other thermometer lines are tied.
     Returns the include text and the buffered thermometer lines.
     """
     if not 0 <= ipre <= 4095:
         raise ValueError(f"integral preset {ipre} outside 0..4095")
     c = ipre >> 6
-    moving = [j for j in range(c - 2, c + 2) if 0 <= j < 63]
+    moving = [j for j in range(c - 3, c + 4) if 0 <= j < 63]
     h = 4 * k
     phi, plo = min(127, P_BASE + h), max(0, P_BASE - h)
     out = ["* tran_lines.inc: bank line drivers for one transistor run (written by the loop bench)",
@@ -114,6 +117,9 @@ def tran_lines(band: int, ipre: int, k: int) -> tuple[str, list[int]]:
 def check_ties(b: Bench, folder, band, ipre, k, moving) -> int:
     """1 when the logic's outputs never differed from the tied lines over the run."""
     t, cols = measure.read_wrdata(folder / "tran_slow.txt", 1 + 12 + 6 + 14)
+    # from 1 ns on: before its first event (d_cosim's 200 ps) the logic's bridges read undefined
+    keep = t >= 1e-9
+    t, cols = t[keep], [c[keep] for c in cols]
     hi = lambda v: (v > b.vdd / 2).astype(int)
     gear = hi(cols[0])
     icode = sum(hi(cols[1 + i]) << i for i in range(12))
@@ -165,7 +171,7 @@ def tran_run(b: Bench, band, fit, k):
     figs, folder = b.sim("loop_tran.sp", "tran_pass1", nref=0, tref0=f"{T_PROBE:.4e}", ncyc=0.4, **base)
     t, (ref, div, vdco, iip) = measure.read_wrdata(folder / "tran_fast.txt", 4)
     td = measure.crossings(t, div, b.vdd / 2, "rise")
-    td = td[(td > T_ALIGN_MIN) & (td < T_PROBE - 1e-9)]
+    td = td[(td > T_ALIGN_MIN) & (td < T_PROBE - 0.5e-9)]
     if len(td) == 0:
         raise RuntimeError("pass 1: no divided-clock edge between T_ALIGN_MIN and the probe "
                            "(the DCO or the divider did not start)")
@@ -174,7 +180,7 @@ def tran_run(b: Bench, band, fit, k):
     if len(tref_pin) == 0:
         raise RuntimeError("pass 1: the probe reference edge did not reach the detector")
     d_in = tref_pin[0] - T_PROBE          # source start to the detector's ref pin
-    t_align = td[0]
+    t_align = td[-1]                    # the latest, most settled edge before the probe
     tref0 = t_align - d_in
     # pass 2
     f2 = b.folder / "tran"

@@ -514,7 +514,7 @@ def test_tran_lines_buffers_near_the_preset_and_ties_the_rest(band, ipre, k):
     text, moving = tran_lines(band, ipre, k)
     lines = parse_lines(text)
     c = ipre >> 6
-    assert moving == [c - 2, c - 1, c, c + 1]
+    assert moving == [c - 3, c - 2, c - 1, c, c + 1, c + 2, c + 3]
     want = {}
     for j in range(63):
         want[f"t{j}_l"] = ("buf", f"t{j}") if j in moving else ("tie", int(j < c))
@@ -531,18 +531,18 @@ def test_tran_lines_2100_spelled_out():
     # icode 2100 = 32 * 64 + 52: thermometer count 32 (t0..t31 at 1); k = 3: phi 80, plo 56
     text, moving = tran_lines(32, 2100, 3)
     lines = parse_lines(text)
-    assert moving == [30, 31, 32, 33]
-    assert all(lines[f"t{j}_l"] == ("tie", 1) for j in range(30))
-    assert all(lines[f"t{j}_l"] == ("buf", f"t{j}") for j in range(30, 34))
-    assert all(lines[f"t{j}_l"] == ("tie", 0) for j in range(34, 63))
+    assert moving == [29, 30, 31, 32, 33, 34, 35]
+    assert all(lines[f"t{j}_l"] == ("tie", 1) for j in range(29))
+    assert all(lines[f"t{j}_l"] == ("buf", f"t{j}") for j in range(29, 36))
+    assert all(lines[f"t{j}_l"] == ("tie", 0) for j in range(36, 63))
     assert all(lines[f"ib{i}_l"] == ("buf", f"ib{i}") for i in range(6))
     assert [lines[f"b{i}_l"][1] for i in range(6)] == [0, 0, 0, 0, 0, 1]          # 32
     assert [lines[f"phi{i}_l"][1] for i in range(7)] == [0, 0, 0, 0, 1, 0, 1]     # 80
     assert [lines[f"plo{i}_l"][1] for i in range(7)] == [0, 0, 0, 1, 1, 1, 0]     # 56
-    assert re.search(r"buffered t30\.\.t33", text)
+    assert re.search(r"buffered t29\.\.t35", text)
 
 
-@pytest.mark.parametrize("ipre, moving", [(10, [0, 1]), (4095, [61, 62])])
+@pytest.mark.parametrize("ipre, moving", [(10, [0, 1, 2, 3]), (4095, [60, 61, 62])])
 def test_tran_lines_at_the_ends_of_the_integral_range(ipre, moving):
     text, mv = tran_lines(32, ipre, 1)
     assert mv == moving
