@@ -27,7 +27,8 @@ PK_FIT = 5              # the DCO bench's P step: phi, plo = 68 + 3, 68 - 2
 SETTLE_I_OFFSET_HZ = -0.5e6
 SETTLE_TSTOP = "26u"    # wide lock (11.6 to 14.2 us at tt), the shift, narrow lock 3.84 us
                         # later and 200 held cycles, with margin (CI run of this issue)
-SETTLE_PHASE = -0.115   # the divided clock starts 0.115 of a cycle (~1.05 ns at the detector) late
+SETTLE_PHASE = -0.125   # the divided clock starts 0.125 of a cycle late (0.99 to 1.02 ns at the
+                        # detector at -0.115 in the CI run: its offset and buffer delays eat ~0.1 ns)
 NSTEP, NAFTER = 12, 14  # transistor run: 26 reference cycles, the step after the twelfth
 TSTEP = 20e-12
 T_ALIGN_MIN = 18e-9     # the DCO and the divider have settled by then (pass 1); the window
