@@ -76,3 +76,41 @@ them; all are schematic simulations (no block is drawn yet).
 - **The transistor run's time step collapsed at 26 to 34 ps** ("timestep too small", tt) when
   the DCO was started by an .ic of its tank nodes.  Fix: a 60 ps, 2 mA differential kick into
   the tank, a bench stimulus standing in for the noise that starts it in silicon.
+
+## DCO (core, coarse bank, tank)
+
+- **Standard-Vt core did not oscillate** (0.3 mA, benches/dco_startup.sp, tt): pfet |Vt| 0.94 V
+  plus nfet 0.66 V left no headroom in the complementary pair.  Fix: LVT pairs.
+- **Tail in triode**: a W 2 / L 0.5 diode had Vgs 0.95 V at 50 uA, the tail sat at 0.18 V and
+  gave 3.1 mA.  Fix: a W 5 diode unit, mirrored x90 (4.35 mA at tt).
+- **An .ic across the tank put 0.1 A through the coil's 2 ohm at t = 0** and 5 ns took over
+  10 minutes.  Fix: a 200 ps, 0.5 mA current kick (the DCO benches).
+- **m= on an X line of a project subcircuit is ignored by ngspice**: the coarse bank came out
+  0.17 pF instead of 1.68 pF.  Fix: a parameter n and m={n} on every kit instance inside.
+- **Start-up loop gain 1.13 at ss** with W 60/100 pairs (tail in triode).  Fix: W 120/240 and the
+  x90 mirror (2.39 at the band holding 3.2 GHz).
+- **Band 63 at 3.41 GHz**: no fixed capacitance.  Fix: 0.62 pF of fixed MIM and L = 1.0 nH.
+- **P step read 33 to 265 kHz** from two windows: the frequency drifts ~4 kHz/ns after a line
+  switch.  Fix: plo/phi/plo/phi windows combined as (f2 - 3 f3 + 3 f4 - f5)/4.
+- **21 minutes a band** in the DCO bench.  Fix: one buf_16 for the 69 I lines that switch
+  together, KLU and bypass, a shorter start (6 to 7 minutes); a separate two-state band-scan
+  bench (benches/dco_band.sp, ~1.4 minutes a band) for the range rows.
+- **State window too short at ss band 63** (2.71 GHz): the measure check caught it, no stale
+  number.  Fix: longer windows.
+
+## Loop bench in CI (first CI run of this issue)
+
+- **Every loop figure at every corner voided** ("the logic left wide gear"): the tie check read
+  the logic's bridges at t = 0, before d_cosim's first event, where they are undefined.  Fix:
+  the check starts at 1 ns.
+- **Thermometer lines t41 and t42 moved while tied** (tt): the 20 ps step's correction moved the
+  integral code 152 LSB, past the buffered lines c-2 .. c+1.  Fix: c-3 .. c+3 buffered.
+- **Settling run not held at tt**: lock came at 18.0 us of a 20 us run, so the last 200 cycles
+  began before it.  Fix: 26 us.
+- **range_low missed at ff (3.126 GHz)**: the band scan stopped 8 bands above the centre; the
+  bands below 3.12 GHz lay 9 bands up (the coarse step is smaller at the low MIM corner).  Fix:
+  11 bands above the centre (3.111 GHz).
+- **ss transistor run: no divided edge in the alignment window** (22 to 31 ns): the edges fell
+  at 21.6 and 31.6 ns.  Fix: a window over a period long (18 to 31.5 ns), the latest edge.
+- **The settling run started 0.99 ns late at ss**, under the 1 ns asked, as the detector's
+  offset and buffer delays take ~0.1 ns.  Fix: 1.25 ns at the model (1.09 to 1.15 ns seen).
