@@ -1,14 +1,15 @@
 """Bench `loop`: what the loop needs at the corner, the settling run and the transistor run.
 
 1. The small-signal band table (benches/dco_bands_ac.sp) for the corner's expected band; the
-   DCO bench (benches/dco_tune.sp) in it and its two neighbours, and the P bank's delay
-   (benches/pbank_delay.sp).  The band whose 3.2 GHz integral code lies
-   nearest mid-scale is the preset; its tuning is fitted as 1/f^2 linear in the I and P codes.
+   DCO bench (benches/dco_tune.sp) in it and the next band side by side (further bands only if
+   3.2 GHz is out of reach in both), and the P bank's delay (benches/pbank_delay.sp).  The
+   band whose 3.2 GHz integral code lies nearest mid-scale is the preset; its tuning is fitted
+   as 1/f^2 linear in the I and P codes.
 2. Side by side:
    - the settling run (benches/loop_settle.sp): the behavioural DCO and divider with that fit,
      the transistor detector, the logic in d_cosim, from the preset band and an integral code
-     0.5 MHz off, with the divided clock about 1.1 ns late, through wide gear and the gear
-     shift to narrow gear;
+     0.5 MHz off, with the divided clock 1.25 ns late at the model (1.09 to 1.15 ns at the
+     detector in CI), through wide gear and the gear shift to narrow gear;
    - the transistor run (benches/loop_tran.sp): pass 1 finds the divided clock's edges with
      the reference held low, pass 2 starts the reference on one of them, holds wide gear,
      and steps the reference 20 ps late after nstep cycles.
