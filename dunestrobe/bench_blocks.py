@@ -23,7 +23,8 @@ from __future__ import annotations
 import numpy as np
 
 from . import measure
-from .bench import F_TARGET, K_NARROW_KHZ, P_BASE, Bench, ac_bands, band_row, centre_band, fit_band
+from .dco import F_TARGET, P_BASE, ac_bands, band_row, centre_band, fit_band, k_for, unit_steps
+from .runner import Bench
 
 PK_FIT = 5              # the DCO bench's P step: phi, plo = 68 + 3, 68 - 2
 # Bands run below and above the centre band: a higher code is a lower frequency, and 3.12 GHz
@@ -118,10 +119,8 @@ def run(b: Bench):
     if f is None:
         return
     fit = fit_band(f, P_BASE, PK_FIT)
-    u = (1e9 / F_TARGET) ** 2
-    p_unit = F_TARGET / 2 * fit["ud"] / u
-    i_lsb = F_TARGET / 2 * fit["ub"] / u
-    k = max(1, int(round(K_NARROW_KHZ * 1e3 / p_unit)))
+    p_unit, i_lsb = unit_steps(fit)
+    k = k_for(p_unit)
     b.put("dco_centre_band", centre)
     b.put("dco_i_target", fit["i_target"])
     b.put("p_unit_khz", p_unit / 1e3)

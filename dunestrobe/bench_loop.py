@@ -22,7 +22,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import loop, measure
-from .bench import F_TARGET, K_NARROW_KHZ, P_BASE, Bench, ac_bands, centre_band, fit_band, f_of
+from .dco import (F_TARGET, P_BASE, ac_bands, centre_band, f_of, fit_band, k_for, unit_steps,
+                  wide_codes)
+from .runner import Bench
 
 PK_FIT = 5              # the DCO bench's P step: phi, plo = 68 + 3, 68 - 2
 SETTLE_I_OFFSET_HZ = -0.5e6
@@ -91,8 +93,7 @@ def tran_lines(band: int, ipre: int, k: int) -> tuple[str, list[int]]:
         raise ValueError(f"integral preset {ipre} outside 0..4095")
     c = ipre >> 6
     moving = [j for j in range(c - 3, c + 4) if 0 <= j < 63]
-    h = 4 * k
-    phi, plo = min(127, P_BASE + h), max(0, P_BASE - h)
+    phi, plo = wide_codes(k)
     out = ["* tran_lines.inc: bank line drivers for one transistor run (written by the loop bench)",
            f"* preset band {band}, icode {ipre}, k {k}: buffered t{moving[0]}..t{moving[-1]}, ib0..ib5"]
 
@@ -134,8 +135,8 @@ def check_ties(b: Bench, folder, band, ipre, k, moving) -> int:
         if j not in moving and np.any((c > j).astype(int) != int((ipre >> 6) > j)):
             b.fail(f"transistor run: thermometer line t{j} moved while tied")
             ok = False
-    h = 4 * k
-    want = {"band": (bandv, band), "phi": (phiv, min(127, P_BASE + h)), "plo": (plov, max(0, P_BASE - h))}
+    phi, plo = wide_codes(k)
+    want = {"band": (bandv, band), "phi": (phiv, phi), "plo": (plov, plo)}
     for name, (v, w) in want.items():
         if np.any(v != w):
             b.fail(f"transistor run: the logic's {name} differed from its tie value {w}")
@@ -205,9 +206,8 @@ def tran_run(b: Bench, band, fit, k):
 
 def run(b: Bench):
     band, fig, fit = choose_band(b)
-    p_unit = F_TARGET / 2 * fit["ud"] / (1e9 / F_TARGET) ** 2
-    i_lsb = F_TARGET / 2 * fit["ub"] / (1e9 / F_TARGET) ** 2
-    k = max(1, int(round(K_NARROW_KHZ * 1e3 / p_unit)))
+    p_unit, i_lsb = unit_steps(fit)
+    k = k_for(p_unit)
     tp = (b.pdelay["pbank_line_delay_ns"] - b.pdelay["clk_to_early_raw_ns"]) * 1e-9
     b.put("loop_band", band)
     b.put("loop_i_target", fit["i_target"])

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from dunestrobe import loop
-from dunestrobe.bench import F_TARGET, P_BASE, band_row, f_of, fit_band
+from dunestrobe.dco import F_TARGET, P_BASE, band_row, f_of, fit_band
 from dunestrobe.bench_loop import tran_lines
 
 T = loop.TREF            # 10 ns

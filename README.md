@@ -101,6 +101,6 @@ hand: `python3 -m dunestrobe.spice benches/dco_tune.sp --corner tt -p band=27`.
   tools/plot_lock.py), `docs/img/gmid.png` (gm/ID tables; tools/gmid_tables.py),
   `docs/img/fine_unit_cv.png` (the fine units' C-V; tools/plot_fine_cv.py).
 - `docs/review.md`: the design review's findings R1 to R12, the test or run that shows each,
-  and its status; `doc/design_review.rst`: the cases of the second review of the plan;
+  and its status; `docs/design_review.rst`: the cases of the second review of the plan;
   `docs/failures.md`: each design failure met, with its cause and fix; `docs/gmid_tables.md`:
   the gm/ID and delay tables the sizes come from.
