@@ -1,0 +1,254 @@
+"""The model's corner figures (interfaces: model.figures.corner_figures).
+
+`python3 -m model.figures PARAMS.json` prints `name = value` lines.  Every run has a fixed
+seed; the stated reference noise (linear.REF_RMS_S, white) is injected wherever a figure is
+taken in lock with noise, never in the noiseless deterministic-jitter run.
+"""
+from __future__ import annotations
+
+import sys
+
+import numpy as np
+
+from . import linear
+from . import logic as L
+from . import loop
+from .params import CornerParams, load
+from .plant import DCO
+
+PSTEP_TARGET_HZ = 150e3
+LOCK_PHASES = (0.0, 0.5)                          # divided clock's lateness at reset, in Tref
+LOCK_OFFSETS = tuple(np.round(np.arange(-4e-3, 4.01e-3, 5e-4), 6))
+                                                  # reference offsets: the target moves over
+                                                  # ~2.5 coarse bands, so the search's residual
+                                                  # takes its whole range
+LOCK_N_MAX = 40000                                # 400 us: a case not locked by then counts as 400
+JTF_CHECK_MHZ = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
+JTF_CHECK_N = 16384
+JTF_CHECK_AMP_S = 0.3e-12
+WIDE_SETTLE_PHASE = 0.125                         # the settling run's case: 1.25 ns late,
+WIDE_SETTLE_DF_HZ = -0.5e6                        # the integral code 0.5 MHz slow
+WIDE_FSTEP_HZ = 1.0e6
+
+
+def worst_of(values, target):
+    """The value farthest from target (ties: the first)."""
+    values = list(values)
+    if not values:
+        raise ValueError("worst_of: no values")
+    return max(values, key=lambda v: abs(v - target))
+
+
+def narrow_step_hz(p: CornerParams, band: int, k: int, icode: float) -> float:
+    """f(plo) - f(phi) with the narrow codes of k at the integral code."""
+    dco = DCO(p)
+    return float(dco.f(band, icode, L.code_lo(k, False)) - dco.f(band, icode, L.code_hi(k, False)))
+
+
+def trim_run(p: CornerParams, band: int, seed=1, ref_rms=linear.REF_RMS_S, ki_wide=L.KI_WIDE):
+    """The model's trim in one band from its 3.2 GHz integral code (band overridden).
+
+    Returns (k, N1, N2, mean icode, unit estimate 16/(Tref G) (1/N1 + 1/N2)/2 in Hz).
+    """
+    dco = DCO(p)
+    ic = int(round(dco.icode_for(band, p.f_target_hz)))
+    lg = L.Logic(settle=L.SETTLE_COSIM, ovr_band=band, ovr_icode=max(0, min(4095, ic)),
+                 ki_wide=ki_wide)
+    jit = linear.white_ref_jitter(12000, ref_rms, seed) if ref_rms > 0 else None
+    r = loop.simulate(p, lg, 12000, phase0_s=p.det_offset_s, seed=seed, jitter=jit,
+                      stop=lambda g, n: g.state in (L.NARROW, L.FAIL))
+    if lg.state != L.NARROW:
+        raise RuntimeError(f"band {band}: the trim did not end in NARROW "
+                           f"(state {L.STATE_NAMES[lg.state]})")
+    u = 16 / (p.tref_s * L.G) * (1 / lg.n1 + 1 / lg.n2) / 2
+    return lg.k, lg.n1, lg.n2, lg.mean, u
+
+
+def pstep_figures(p: CornerParams, seed=1):
+    """Narrow step at the trim's k in every band that holds f_target; the worst vs 150 kHz."""
+    dco = DCO(p)
+    out, errs = {}, []
+    for b in range(64):
+        if not dco.holds(b, p.f_target_hz):
+            continue
+        k, n1, n2, mean, u = trim_run(p, b, seed)
+        out[b] = (k, narrow_step_hz(p, b, k, mean))
+        true_u = (dco.f(b, mean, p.p_base - L.G) - dco.f(b, mean, p.p_base + L.G)) / (2 * L.G)
+        errs.append(100 * (u / true_u - 1))
+    if not out:
+        raise ValueError("no band holds the target frequency")
+    worst = worst_of([v[1] for v in out.values()], PSTEP_TARGET_HZ)
+    return worst, out, worst_of(errs, 0.0)
+
+
+def lock_times(p: CornerParams, seed=1, phases=LOCK_PHASES, offsets=LOCK_OFFSETS, n_max=LOCK_N_MAX):
+    """Reset to lock flag (s) for each start case; -1 where it fails or times out."""
+    res = {}
+    for ph in phases:
+        for off in offsets:
+            r = loop.cold_start(p, phase0_s=ph * p.tref_s, ref_offset=off, seed=seed, n_max=n_max,
+                                ref_rms=linear.REF_RMS_S)
+            i = r.first(r.lock == 1)
+            res[(ph, off)] = (float(r.t[i]) if i >= 0 else -1.0, r.logic)
+    return res
+
+
+def dj_pp(p: CornerParams, band, k, n=4000):
+    """Peak-to-peak of the noiseless locked lateness in narrow gear (last 1024 cycles)."""
+    r = loop.locked_run(p, band, k, n, gear="narrow", sigma_s=0.0)
+    idx = np.flatnonzero(r.state == L.NARROW)
+    if len(idx) < 1024 + 512:
+        raise RuntimeError("the noiseless run did not hold narrow gear long enough")
+    return float(np.ptp(r.e[-1024:])), r
+
+
+def jtf_check(p: CornerParams, band, k, sigma_e_s, seed=1, freqs_mhz=JTF_CHECK_MHZ,
+              n=JTF_CHECK_N, amp=JTF_CHECK_AMP_S, ref_rms=linear.REF_RMS_S):
+    """Sinusoidal reference jitter in the time-domain model against the linear h_ref.
+
+    Returns rows (f_hz, |H| time domain dB, |h_ref| linear dB).
+    """
+    T = p.tref_s
+    warm = 2500
+    rows = []
+    s_p, s_i, a, c = linear.steps(p, band, k, "narrow")
+    for fm in freqs_mhz:
+        m = max(1, int(round(fm * 1e6 * n * T)))
+        f = m / (n * T)
+        w = np.random.default_rng(seed + 77).standard_normal(warm + n + 2) * ref_rms
+        sin = amp * np.sin(2 * np.pi * f * T * np.arange(warm + n + 2))
+        jit = w + sin
+        r = loop.locked_run(p, band, k, warm + n, gear="narrow", seed=seed, jitter=lambda i: float(jit[i]))
+        if np.count_nonzero(r.state[warm:] == L.NARROW) != n:
+            raise RuntimeError("the injection run left narrow gear")
+        x = r.e[warm:] + jit[warm:warm + n]            # the divided edge's time
+        ph = np.exp(-2j * np.pi * f * T * np.arange(warm, warm + n))
+        h_td = np.sum(x * ph) / np.sum(sin[warm:warm + n] * ph)
+        h_lin = linear.transfer_k(f, linear.K_BB / sigma_e_s, s_p, s_i, a, c, T)[0]
+        rows.append((f, 20 * np.log10(abs(h_td)), 20 * np.log10(abs(h_lin))))
+    return rows
+
+
+def wide_figures(p: CornerParams, band=None, k=L.K_RESET, ki_wide=L.KI_WIDE, n=3000,
+                 wide_mult=L.WIDE_MULT):
+    """The wide gear's damping (design review R16), noiseless, hold_wide, k = 5.
+
+    Settling case (the settling run's): divided clock 1.25 ns late, integral code 0.5 MHz slow.
+    overshoot % = largest excursion past the threshold on the far side / the initial error;
+    rings = excursions of alternating sign beyond 10% of the initial error; settle = last
+    cycle outside +-10 ps of the threshold; lock = the lock detector's first lock.
+    Frequency case: locked, the DCO steps +1 MHz; overshoot of the integral path's frequency
+    past its final value, % of the step.
+    """
+    band = linear.centre_band(p) if band is None else band
+    dco = DCO(p)
+    lsb = dco.i_lsb_hz(band)
+    ic = dco.icode_for(band, p.f_target_hz) - WIDE_SETTLE_DF_HZ / lsb
+    r = loop.locked_run(p, band, k, n, gear="wide", icode=int(round(ic)), sigma_s=0.0,
+                        phase0_s=WIDE_SETTLE_PHASE * p.tref_s, ki_wide=ki_wide, wide_mult=wide_mult)
+    x = r.e - p.det_offset_s
+    x0 = x[0]
+    cross = np.flatnonzero(np.sign(x[1:]) != np.sign(x[:-1]))
+    over = float(np.max(-np.sign(x0) * x[cross[0]:])) if len(cross) else 0.0
+    big = np.abs(x) > 0.1 * abs(x0)
+    sg = np.sign(x[big])
+    rings = int(np.count_nonzero(sg[1:] != sg[:-1]))
+    out = np.flatnonzero(np.abs(x) > 10e-12)
+    settle = float(r.t[out[-1] + 1]) if len(out) and out[-1] + 1 < len(r.t) else float("nan")
+    lg_lock = _first_wide_lock(p, band, k, int(round(ic)), ki_wide, n, wide_mult)
+    # frequency step
+    n0 = 1000
+    ic0 = int(round(dco.icode_for(band, p.f_target_hz)))
+    r2 = loop.locked_run(p, band, k, n0 + 2000, gear="wide", icode=ic0, sigma_s=0.0, ki_wide=ki_wide,
+                         wide_mult=wide_mult,
+                         f_offset_hz=lambda i: WIDE_FSTEP_HZ if i >= n0 else 0.0)
+    fi = -(r2.icode - np.mean(r2.icode[n0 - 200:n0])) * lsb        # the I path's correction (Hz)
+    final = np.mean(fi[-500:])
+    fover = max(0.0, float(np.max((fi[n0:] - final) * np.sign(final)))) / abs(WIDE_FSTEP_HZ) * 100
+    xe = r2.e[n0:] - p.det_offset_s
+    return {
+        "wide_overshoot_pct": 100 * over / abs(x0),
+        "wide_rings": rings,
+        "wide_settle_us": settle * 1e6,
+        "wide_lock_us": lg_lock,
+        "wide_fstep_overshoot_pct": fover,
+        "wide_fstep_peak_ps": float(np.max(np.abs(xe))) * 1e12,
+        "wide_limit_pp_ps": float(np.ptp(r2.e[n0 - 512:n0])) * 1e12,
+    }, r
+
+
+def _first_wide_lock(p, band, k, ic, ki_wide, n, wide_mult=L.WIDE_MULT):
+    lg = L.Logic(settle=L.SETTLE_COSIM, ovr_band=band, ovr_icode=ic, ovr_k=k, hold_wide=True,
+                 ki_wide=ki_wide, wide_mult=wide_mult)
+    r = loop.simulate(p, lg, n, phase0_s=WIDE_SETTLE_PHASE * p.tref_s, sigma_s=0.0,
+                      stop=lambda g, i: bool(g.ld.locked))
+    return float(r.t[-1]) * 1e6 if lg.ld.locked else -1.0
+
+
+def corner_figures(p, seed=1, noise_sources=None) -> dict:
+    """dj_pp_ps, jtf_bw_mhz, jtf_peak_db, lock_time_us, pstep_khz, wide_*, and checks."""
+    p = load(p)
+    fig = {}
+    band = linear.centre_band(p)
+    k = linear.default_k(p, band, seed)
+    fig["model_band"] = band
+    fig["model_k"] = k
+    # narrow step at the trim's k, every band that holds the target
+    worst, per_band, trim_err = pstep_figures(p, seed)
+    fig["pstep_khz"] = worst / 1e3
+    for b, (kb, st) in per_band.items():
+        fig[f"pstep_b{b}_khz"] = st / 1e3
+        fig[f"pstep_b{b}_k"] = kb
+    fig["trim_unit_err_pct"] = trim_err
+    # deterministic jitter (noiseless)
+    dj, _ = dj_pp(p, band, k)
+    fig["dj_pp_ps"] = dj * 1e12
+    # linear loop
+    se = linear.sigma_e(p, band, k, "narrow", seed)
+    fig["sigma_e_ps"] = se * 1e12
+    f = np.logspace(4, np.log10(0.5 / p.tref_s * 0.999), 600)
+    h_ref, _ = linear.transfer(p, f, "narrow", k, se, band)
+    bw, pk = linear.bw_peak(f, h_ref)
+    fig["jtf_bw_mhz"] = bw / 1e6
+    fig["jtf_peak_db"] = pk
+    rows = jtf_check(p, band, k, se, seed)
+    errs = []
+    for fr, td, lin in rows:
+        fig[f"jtf_check_{fr / 1e6:.3g}mhz_td_db"] = td
+        fig[f"jtf_check_{fr / 1e6:.3g}mhz_lin_db"] = lin
+        errs.append(td - lin)
+    fig["jtf_check_max_db_err"] = float(worst_of(errs, 0.0))
+    # cold start
+    lt = lock_times(p, seed)
+    times = [v[0] for v in lt.values()]
+    fig["lock_cases"] = len(times)
+    fig["lock_fails"] = int(sum(t < 0 for t in times))
+    cap = LOCK_N_MAX * p.tref_s
+    times = [t if t >= 0 else cap for t in times]       # no lock (FAIL or time-out): the cap
+    fig["lock_time_us"] = max(times) * 1e6
+    fig["lock_time_best_us"] = min(times) * 1e6
+    fig["lock_timeouts"] = int(sum(v[1].timeouts > 0 for v in lt.values()))
+    # wide gear damping (R16)
+    wf, _ = wide_figures(p, band)
+    fig.update(wf)
+    if noise_sources is not None:
+        from . import noise
+        nz = noise.rj_estimate(p, noise_sources)
+        fig.update({kk: v for kk, v in nz.items() if isinstance(v, (int, float))})
+    return fig
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m model.figures PARAMS.json", file=sys.stderr)
+        return 2
+    p = load(argv[0])
+    print(f"corner = {p.corner}")
+    for k, v in corner_figures(p).items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
