@@ -1,8 +1,8 @@
 # dunestrobe: make targets.
 #   make rtl       the logic's d_cosim library build/rtl/cosim_top.so (Verilator via ngspice's
 #                  vlnggen script), from rtl/*.sv
-#   make test-rtl  the Icarus benches tests/rtl/tb_*.sv; prints "N passed, N failed" and
-#                  exits non-zero on any failure
+#   make test-rtl  the Icarus benches tests/rtl/tb_*.sv (with tests/rtl/lib_*.sv); prints
+#                  "N passed, N failed" and exits non-zero on any failure
 #   make logic-bench  the Icarus reset test as signoff's bench `logic`
 #   make deps      the pinned Python packages (requirements.txt)
 #   make loop      the main job: the loop bench at the typical corner (signoff sim)
@@ -15,11 +15,13 @@ VLNGGEN  ?= ngspice vlnggen
 IVERILOG ?= iverilog
 VVP      ?= vvp
 
-RTL_SRC  := rtl/loop_filter.sv rtl/lock_detect.sv rtl/sequencer.sv rtl/dunestrobe_logic.sv \
+RTL_SRC  := rtl/loop_filter.sv rtl/lock_detect.sv rtl/band_search.sv rtl/ptrim.sv \
+            rtl/sequencer.sv rtl/dunestrobe_core.sv rtl/regs.sv rtl/dunestrobe_logic.sv \
             rtl/cosim_top.sv
 RTL_DIR  := build/rtl
 RTL_LIB  := $(RTL_DIR)/cosim_top.so
 RTL_TB   := $(sort $(wildcard tests/rtl/tb_*.sv))
+RTL_TBLIB := $(sort $(wildcard tests/rtl/lib_*.sv))
 
 .PHONY: all rtl test-rtl logic-bench deps loop test clean clean-rtl
 
@@ -46,14 +48,14 @@ $(RTL_LIB): $(RTL_SRC) Makefile
 	 diff <(printf 'VL_DATA(,dout0,26,0)\nVL_DATA(,dout1,26,0)\nVL_DATA(,dout2,25,0)\nVL_DATA(,dout3,25,0)\n') \
 	      <(grep VL_DATA $(VL_WORK)/cosim_top_obj_dir/outputs.h) || \
 	    { echo "rtl: d_cosim port order differs from rtl/cosim_ports.md"; exit 1; }
-	cp $(VL_WORK)/cosim_top.so $@
+	cp $(VL_WORK)/cosim_top.so $@.tmp && mv -f $@.tmp $@   # a new inode: a running ngspice keeps the library it loaded
 	@echo "rtl: built $@"
 
 test-rtl:
 	@mkdir -p $(RTL_DIR)/tests; pass=0; fail=0; \
 	for tb in $(RTL_TB); do \
 	    n=$$(basename $$tb .sv); log=$(RTL_DIR)/tests/$$n.log; \
-	    if ! $(IVERILOG) -g2012 -o $(RTL_DIR)/tests/$$n.vvp -s $$n $$tb $(RTL_SRC) \
+	    if ! $(IVERILOG) -g2012 -o $(RTL_DIR)/tests/$$n.vvp -s $$n $$tb $(RTL_TBLIB) $(RTL_SRC) \
 	            >$$log 2>&1; then \
 	        cat $$log; echo "FAIL $$n (compile)"; fail=$$((fail+1)); continue; fi; \
 	    $(VVP) -n $(RTL_DIR)/tests/$$n.vvp >>$$log 2>&1; \

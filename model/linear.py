@@ -9,7 +9,7 @@ the decision, + = early, which slows the DCO):
     v_n = v_{n-1} + s_I [(1 - c) u_{n-1} + c u_{n-2}]     (I lines follow one cycle later)
 
 with a = (pbank_lag + div_delay)/Tref (the P bank moves after the sample, the divided clock
-sees it div_delay later), c = div_delay/Tref, s_P = h p_unit Tref/f (h = k/2 narrow, 4k wide),
+sees it div_delay later), c = div_delay/Tref, s_P = h p_unit Tref/f (h = k/2 narrow, min(8k, 59) wide),
 s_I = KI/32 * I_LSB * Tref/f.  So, with u = -K (x - r):
 
     G(z) = s_P [(1 - a) + a z^-1] + s_I z^-1 [(1 - c) + c z^-1] / (1 - z^-1)
@@ -44,7 +44,7 @@ def steps(p: CornerParams, band: int, k: int, gear="narrow", ki_narrow=L.KI_NARR
     dco = DCO(p)
     f = p.f_target_hz
     T = p.tref_s
-    h = k / 2 if gear == "narrow" else 4 * k
+    h = k / 2 if gear == "narrow" else L.wide_h(k)
     ki = ki_narrow if gear == "narrow" else ki_wide
     s_p = h * dco.p_unit_at(band, f) * T / f
     s_i = ki / 32 * dco.i_lsb_hz(band, f) * T / f

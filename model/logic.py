@@ -59,18 +59,24 @@ STATE_NAMES = ("SETTLE", "SEARCH", "RECOUNT", "WIDE", "RECENTRE", "TRIM_MEAN", "
                "TRIM_DN", "NARROW", "FAIL")
 
 
-WIDE_MULT = 4           # wide h = 4k (step 8k units)
+WIDE_MULT = 8           # wide h = min(8k, WIDE_HMAX) (step 16k units; design review R16)
+WIDE_HMAX = 59          # keeps both wide codes inside 9..127 around B = 68
+
+
+def wide_h(k: int, wm: int = WIDE_MULT) -> int:
+    """The wide gear's half-step in P units: min(wm k, 59)."""
+    return min(wm * k, WIDE_HMAX)
 
 
 def code_hi(k: int, wide: bool, b: int = B, wm: int = WIDE_MULT) -> int:
-    """phi = B + 4k (wide) or B + ceil(k/2) (narrow), clamped to 127."""
-    s = b + wm * k if wide else b + ((k + 1) >> 1)
+    """phi = B + min(8k, 59) (wide) or B + ceil(k/2) (narrow), clamped to 127."""
+    s = b + wide_h(k, wm) if wide else b + ((k + 1) >> 1)
     return 127 if s > 127 else s
 
 
 def code_lo(k: int, wide: bool, b: int = B, wm: int = WIDE_MULT) -> int:
-    """plo = B - 4k (wide) or B - floor(k/2) (narrow), clamped to 0."""
-    h = wm * k if wide else k >> 1
+    """plo = B - min(8k, 59) (wide) or B - floor(k/2) (narrow), clamped to 0."""
+    h = wide_h(k, wm) if wide else k >> 1
     return 0 if h > b else b - h
 
 

@@ -1,4 +1,5 @@
-// cosim_top: the d_cosim wrapper of dunestrobe_logic (Verilator, built by ngspice's vlnggen).
+// cosim_top: the d_cosim wrapper of the logic's core dunestrobe_core (Verilator, built by
+// ngspice's vlnggen), with band, icode and k overridden from its pins and SETTLE = 4.
 //
 // vlnggen lists the ports to d_cosim in the order of Verilator's model class (grouped by C
 // width, not by declaration), and its shim handles ports of at most 32 bits only.  So this
@@ -12,7 +13,7 @@
 //   0     ref_clk                        0..5     band[0..5]
 //   1     rst_n (async, active low)      6..68    it[0..62]   (position 6 + j is it[j])
 //   2     early (retimed)                69..74   ib[0..5]
-//   3     div32 (unused yet)             75..81   phi[0..6]
+//   3     div32 (not used: band fixed)   75..81   phi[0..6]
 //   4     hold_wide                      82..88   plo[0..6]
 //   5..9  k[0..4]                        89       lock
 //   10..15 band[0..5]   (preset)         90       gear (1 = wide)
@@ -45,12 +46,22 @@ module cosim_top (
     logic [6:0]  phi, plo;
     logic [11:0] icode;
     logic        lock, gear, at_low, at_high, ld_locked;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic        cal_done, cal_fail;
+    logic [3:0]  state;
+    logic [4:0]  k;
+    logic [12:0] trim_n1, trim_n2;
+    /* verilator lint_on UNUSEDSIGNAL */
 
-    dunestrobe_logic u_logic (
-        .ref_clk(ip[0]), .rst_n(ip[1]), .early(ip[2]), .div32(ip[3]), .hold_wide(ip[4]),
-        .k_preset(ip[9:5]), .band_preset(ip[15:10]), .icode_preset(ip[27:16]),
-        .band(band), .it(it), .ib(ib), .phi(phi), .plo(plo), .lock(lock), .gear(gear),
-        .at_low(at_low), .at_high(at_high), .icode(icode), .ld_locked(ld_locked)
+    // band, icode and k overridden from the pins, SETTLE = 4 (docs/logic.md, last section);
+    // the band search window at its reset value (M = 512), no restart.
+    dunestrobe_core #(.SETTLE(4)) u_core (
+        .ref_clk(ip[0]), .rst_n(ip[1]), .early(ip[2]), .div32(ip[3]), .restart(1'b0),
+        .hold_wide(ip[4]), .ovr_band(1'b1), .band_ovr(ip[15:10]), .ovr_icode(1'b1),
+        .icode_ovr(ip[27:16]), .ovr_k(1'b1), .k_ovr(ip[9:5]), .log2m(4'd9),
+        .band(band), .it(it), .ib(ib), .phi(phi), .plo(plo), .lock(lock), .cal_done(cal_done),
+        .cal_fail(cal_fail), .gear(gear), .at_low(at_low), .at_high(at_high), .icode(icode),
+        .ld_locked(ld_locked), .state(state), .k(k), .trim_n1(trim_n1), .trim_n2(trim_n2)
     );
 
     assign op = {icode, ld_locked, at_high, at_low, gear, lock, plo, phi, ib, it, band};

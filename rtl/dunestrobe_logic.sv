@@ -1,90 +1,79 @@
-// dunestrobe_logic: the logic that acts during a loop run (reference clock domain).
-//
-// Reset: rst_n is asserted asynchronously and released through a two-flop synchroniser.
-// From reset until the end of the sequencer's settle count the bank outputs show the presets
-// (band, icode, P codes of k in the wide gear) directly, so a run starts at the chosen codes.
-// `early` is the detector output retimed on the falling reference edge (stable at the rising
-// edge): it is sampled here without a synchroniser.  div32 is kept as an input for the band
-// search of a later issue and is unused here.  A change of k (the preset input) restarts and
-// masks the lock detector for one window, as does each gear change.
+// dunestrobe_logic: the IP's logic, the register block (rtl/regs.sv) and the core
+// (rtl/dunestrobe_core.sv), all at ref_clk except the div32 counter of the band search.
+// Reset: rst_n asynchronous, active low, released through two flops (one synchroniser for the
+// register block here, one in the core).  Observation outputs beside the IP's bank and status
+// ports: gear, at_low, at_high, icode, ld_locked, state, k.
 
 module dunestrobe_logic #(
-    parameter int SETTLE = 4,
-    parameter int WIN    = 128,
-    parameter int R_LOCK = 8,
-    parameter int R_LOSS = 32,
-    parameter int B      = 68
+    parameter int SETTLE  = 200,
+    parameter int WIDE_TO = 4096,
+    parameter int TRIM_TO = 8191,
+    parameter int T_BS    = 16,
+    parameter int BLANK   = 64
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        early,
-    /* verilator lint_off UNUSEDSIGNAL */
     input  logic        div32,
-    /* verilator lint_on UNUSEDSIGNAL */
-    input  logic        hold_wide,
-    input  logic [5:0]  band_preset,
-    input  logic [11:0] icode_preset,
-    input  logic [4:0]  k_preset,
+    // APB-style register port
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [3:0]  paddr,
+    input  logic [15:0] pwdata,
+    output logic [15:0] prdata,
+    output logic        pslverr,
+    // bank codes and status
     output logic [5:0]  band,
     output logic [62:0] it,
     output logic [5:0]  ib,
     output logic [6:0]  phi,
     output logic [6:0]  plo,
     output logic        lock,
+    output logic        cal_done,
+    output logic        cal_fail,
+    // observation
     output logic        gear,
     output logic        at_low,
     output logic        at_high,
     output logic [11:0] icode,
-    output logic        ld_locked    // the lock detector's state, in either gear (observation)
+    output logic        ld_locked,
+    output logic [3:0]  state,
+    output logic [4:0]  k
 );
 
-    // ---------------------------------------------------------------- reset synchroniser
     logic [1:0] rs_q;
-    logic       rst_s_n;
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) rs_q <= 2'b00;
         else        rs_q <= {rs_q[0], 1'b1};
     end
-    assign rst_s_n = rs_q[1];
 
-    // ---------------------------------------------------------------- presets
-    logic [5:0] band_q;
-    logic [4:0] k_q;
-    logic       k_chg, load, i_en, seq_restart, ld_loss;
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [7:0] max_run;
-    /* verilator lint_on UNUSEDSIGNAL */
+    logic        ovr_band, ovr_icode, ovr_k, hold_wide, restart;
+    logic [5:0]  band_ovr;
+    logic [11:0] icode_ovr;
+    logic [4:0]  k_ovr;
+    logic [3:0]  log2m;
+    logic [12:0] trim_n1, trim_n2;
 
-    always_ff @(posedge ref_clk or negedge rst_s_n) begin
-        if (!rst_s_n) begin
-            band_q <= '0;
-            k_q    <= '0;
-        end else begin
-            band_q <= band_preset;
-            k_q    <= k_preset;
-        end
-    end
-    // k_q tracks k_preset; a difference outside the settle count is a change of k.
-    assign k_chg = (k_q != k_preset) && !load;
-    assign band  = load ? band_preset : band_q;
-
-    // ---------------------------------------------------------------- blocks
-    sequencer #(.SETTLE(SETTLE)) u_seq (
-        .clk(ref_clk), .rst_n(rst_s_n), .hold_wide(hold_wide),
-        .ld_locked(ld_locked), .ld_loss(ld_loss),
-        .load(load), .i_en(i_en), .gear(gear), .restart(seq_restart), .lock(lock)
+    regs u_regs (
+        .clk(ref_clk), .rst_n(rs_q[1]), .psel(psel), .penable(penable), .pwrite(pwrite),
+        .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pslverr(pslverr),
+        .ovr_band(ovr_band), .ovr_icode(ovr_icode), .ovr_k(ovr_k), .hold_wide(hold_wide),
+        .restart(restart), .band_ovr(band_ovr), .icode_ovr(icode_ovr), .k_ovr(k_ovr),
+        .log2m(log2m), .state(state), .lock(lock), .cal_done(cal_done), .cal_fail(cal_fail),
+        .at_low(at_low), .at_high(at_high), .gear(gear), .band(band), .k(k), .icode(icode),
+        .trim_n1(trim_n1), .trim_n2(trim_n2)
     );
 
-    lock_detect #(.WIN(WIN), .R_LOCK(R_LOCK), .R_LOSS(R_LOSS), .RW(8)) u_ld (
-        .clk(ref_clk), .rst_n(rst_s_n), .early(early), .mask(load),
-        .restart(seq_restart | k_chg), .locked(ld_locked), .loss(ld_loss), .max_run(max_run)
-    );
-
-    loop_filter #(.B(B)) u_lf (
-        .clk(ref_clk), .rst_n(rst_s_n), .early(early), .gear(gear), .k(k_preset),
-        .load(load), .i_en(i_en), .icode_preset(icode_preset),
-        .phi(phi), .plo(plo), .icode(icode), .it(it), .ib(ib),
-        .at_low(at_low), .at_high(at_high)
+    dunestrobe_core #(.SETTLE(SETTLE), .WIDE_TO(WIDE_TO), .TRIM_TO(TRIM_TO), .T_BS(T_BS),
+                      .BLANK(BLANK)) u_core (
+        .ref_clk(ref_clk), .rst_n(rst_n), .early(early), .div32(div32), .restart(restart),
+        .hold_wide(hold_wide), .ovr_band(ovr_band), .band_ovr(band_ovr),
+        .ovr_icode(ovr_icode), .icode_ovr(icode_ovr), .ovr_k(ovr_k), .k_ovr(k_ovr),
+        .log2m(log2m), .band(band), .it(it), .ib(ib), .phi(phi), .plo(plo), .lock(lock),
+        .cal_done(cal_done), .cal_fail(cal_fail), .gear(gear), .at_low(at_low),
+        .at_high(at_high), .icode(icode), .ld_locked(ld_locked), .state(state), .k(k),
+        .trim_n1(trim_n1), .trim_n2(trim_n2)
     );
 
 endmodule

@@ -158,8 +158,9 @@ def test_filter_fraction_and_saturation():
     f.clock(0, True, 5, False, True, 0)
     assert f.acc == 0
     assert (L.code_hi(5, False), L.code_lo(5, False)) == (71, 66)
-    assert (L.code_hi(5, True), L.code_lo(5, True)) == (88, 48)
-    assert (L.code_hi(31, True), L.code_lo(31, True)) == (127, 0)
+    assert (L.code_hi(5, True), L.code_lo(5, True)) == (108, 28)
+    assert (L.code_hi(20, True), L.code_lo(20, True)) == (127, 9)        # half-step capped at 59
+    assert (L.code_hi(31, True), L.code_lo(31, True)) == (127, 9)
 
 
 def test_lock_detect_known_sequences():
@@ -235,7 +236,7 @@ def test_step_run_sign_and_length():
     assert jump == pytest.approx(-20e-12, abs=4e-12)            # the reference steps late
     assert np.mean(e[18:24]) - e[13] > 5e-12                     # and the loop moves back
     t0, e0 = loop.step_run(p, 27, ic, 5, step_s=0.0, phase0_s=p.det_offset_s)
-    assert np.ptp(e0) < 6e-12                                    # control: no step, limit cycle
+    assert np.ptp(e0) < 8e-12        # control: no step, the wide limit cycle (~6.8 ps pp, 16k step)
 
 
 def test_trim_in_time_domain_within_one_percent():

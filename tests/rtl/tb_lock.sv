@@ -1,5 +1,6 @@
-// tb_lock: self-checking cases of the sequencer and the lock detector around the whole
-// dunestrobe_logic (SETTLE 4, WIN 128, R_LOCK 8, R_LOSS 32, B 68, k 4).
+// tb_lock: self-checking cases of the sequencer and the lock detector around dunestrobe_core
+// as the d_cosim wrapper runs it (band, icode and k overridden; SETTLE 4, WIN 128, R_LOCK 8,
+// R_LOSS 32, B 68, k 4).  Wide to narrow passes through RECENTRE (one cycle).
 //   lock_flow      alternating decisions: settle, wide gear, lock in wide, narrow gear,
 //                  lock; no loss; the P mean stays 2B at every cycle through the shift (R3)
 //   shift_masked   (R3) a run of 40 equal decisions in the window after the gear shift
@@ -11,6 +12,9 @@
 //                  loop goes narrow and locks; set again, back to wide
 //   k_change       a change of k in lock clears lock without a loss, masks one window,
 //                  moves the P codes; lock returns
+//   cosim_start    what the loop decks rely on: the presets (band, icode, wide codes of k)
+//                  shown through the first 6 edges after rst_n rises, the first decision at
+//                  the 7th (wide: icode + 2 for early = 1, KI_WIDE = 2 LSB)
 `timescale 1ns/1ps
 module tb_lock;
     localparam int B = 68;
@@ -25,10 +29,12 @@ module tb_lock;
     logic        lock, gear, at_low, at_high, ld_locked;
     int          errs = 0, losses = 0, cyc = 0, mean_errs = 0;
 
-    dunestrobe_logic #(.SETTLE(4), .WIN(128), .R_LOCK(8), .R_LOSS(32), .B(B)) dut (
-        .ref_clk, .rst_n, .early, .div32(1'b0), .hold_wide, .band_preset(band_p),
-        .icode_preset(icode_p), .k_preset(k_p), .band, .it, .ib, .phi, .plo, .lock, .gear,
-        .at_low, .at_high, .icode, .ld_locked);
+    dunestrobe_core #(.SETTLE(4), .WIN(128), .R_LOCK(8), .R_LOSS(32), .B(B)) dut (
+        .ref_clk, .rst_n, .early, .div32(1'b0), .restart(1'b0), .hold_wide,
+        .ovr_band(1'b1), .band_ovr(band_p), .ovr_icode(1'b1), .icode_ovr(icode_p),
+        .ovr_k(1'b1), .k_ovr(k_p), .log2m(4'd9), .band, .it, .ib, .phi, .plo, .lock,
+        .cal_done(), .cal_fail(), .gear, .at_low, .at_high, .icode, .ld_locked, .state(),
+        .k(), .trim_n1(), .trim_n2());
 
     always #5 ref_clk = ~ref_clk;
 
@@ -154,7 +160,7 @@ module tb_lock;
         if (t < 0) fail("no lock in the held wide gear");
         repeat (500) @(posedge ref_clk);
         if (gear !== 1'b1 || lock !== 1'b0) fail("hold_wide did not keep the wide gear");
-        if (phi != B + 16 || plo != B - 16) fail("wide P codes");
+        if (phi != B + 32 || plo != B - 32) fail("wide P codes");
         hold_wide = 1'b0;
         `WAIT_FOR(gear === 1'b0, 10, t)
         if (t < 0) fail("no narrow gear after hold_wide released");
@@ -183,6 +189,20 @@ module tb_lock;
         if (l0 < 0) fail("no lock after the k change");
         if (losses != 0 || gear !== 1'b0) fail("loss after a k change");
         report("k_change");
+
+        // ---------------------------------------------------------- cosim_start
+        mode = 2; level = 1'b1; k_p = 5'd4;
+        do_reset();
+        for (int n = 1; n <= 8; n++) begin
+            @(posedge ref_clk) #1;
+            if (n <= 6 && (icode != icode_p || band != band_p || phi != B + 32 || plo != B - 32))
+                fail($sformatf("edge %0d: icode %0d band %0d phi %0d plo %0d", n, icode, band,
+                               phi, plo));
+            if (n == 7 && icode != icode_p + 2) fail($sformatf("edge 7: icode %0d", icode));
+            if (n == 8 && icode != icode_p + 4) fail($sformatf("edge 8: icode %0d", icode));
+        end
+        mode = 0;
+        report("cosim_start");
 
         $display("DONE");
         $finish;

@@ -1,7 +1,7 @@
 // tb_loop_filter: self-checking cases of the loop filter alone (gear driven by the bench).
 //   fraction_bits  (design review R2): narrow KI is 1/8 LSB: 8 decisions of one sign move
 //                  icode by exactly 1, up and down; no single decision moves it by more;
-//                  an alternating pattern leaves it where it was; wide KI is 8 LSB.
+//                  an alternating pattern leaves it where it was; wide KI is 2 LSB (R16).
 //   p_codes        (R3): for every k, phi - plo = 8k (wide) or k (narrow) and phi + plo is
 //                  2B (or 2B + 1 for odd k in the narrow gear); narrow k = 4, 5 toggle only
 //                  the 4- and 1-unit groups; codes are clamped to 0..127.
@@ -22,8 +22,9 @@ module tb_loop_filter;
     logic        at_low, at_high;
     int          errs;
 
-    loop_filter #(.B(B)) dut (.clk, .rst_n, .early, .gear, .k, .load, .i_en,
-        .icode_preset(ip), .phi, .plo, .icode, .it, .ib, .at_low, .at_high);
+    loop_filter #(.B(B)) dut (.clk, .rst_n, .early, .gear, .k, .load, .i_en, .ld(1'b0),
+        .p_fix(1'b0), .p_code(7'd0), .p_hold(1'b0), .icode_preset(ip), .icode_ld(12'd0),
+        .phi, .plo, .icode, .it, .ib, .at_low, .at_high);
 
     always #5 clk = ~clk;
 
@@ -102,11 +103,11 @@ module tb_loop_filter;
         preset(12'd1000, 1'b1);
         for (int n = 1; n <= 20; n++) begin
             decide(1'b1);
-            expect_eq(icode, 1000 + 8 * n, "wide: one up is +8");
+            expect_eq(icode, 1000 + 2 * n, "wide: one up is +2");
         end
         for (int n = 1; n <= 20; n++) begin
             decide(1'b0);
-            expect_eq(icode, 1160 - 8 * n, "wide: one down is -8");
+            expect_eq(icode, 1040 - 2 * n, "wide: one down is -2");
         end
         report("fraction_bits");
 
@@ -116,14 +117,14 @@ module tb_loop_filter;
                 int hi, lo;
                 @(negedge clk) begin k = kk[4:0]; gear = g[0]; end
                 @(posedge clk) #1;
-                hi = (g == 1) ? B + 4 * kk : B + (kk + 1) / 2;
-                lo = (g == 1) ? B - 4 * kk : B - kk / 2;
+                hi = (g == 1) ? B + ((8 * kk > 59) ? 59 : 8 * kk) : B + (kk + 1) / 2;
+                lo = (g == 1) ? B - ((8 * kk > 59) ? 59 : 8 * kk) : B - kk / 2;
                 if (hi > 127) hi = 127;
                 if (lo < 0) lo = 0;
                 expect_eq(phi, hi, $sformatf("phi k=%0d gear=%0d", kk, g));
                 expect_eq(plo, lo, $sformatf("plo k=%0d gear=%0d", kk, g));
-                if (g == 1 && kk <= 14) begin
-                    expect_eq(phi - plo, 8 * kk, "wide step 8k");
+                if (g == 1 && kk <= 7) begin
+                    expect_eq(phi - plo, 16 * kk, "wide step 16k");
                     expect_eq(phi + plo, 2 * B, "wide mean B");
                 end
                 if (g == 0) begin
@@ -138,7 +139,7 @@ module tb_loop_filter;
         @(negedge clk) begin k = 5'd4; gear = 1'b1; end
         @(posedge clk) #1;
         @(negedge clk) gear = 1'b0;
-        expect_eq(phi, 84, "registered: phi before the edge");
+        expect_eq(phi, 100, "registered: phi before the edge (wide, k = 4: 68 + 32)");
         @(posedge clk) #1;
         expect_eq(phi, 70, "registered: phi after the edge");
         expect_eq(plo, 66, "registered: plo after the edge");
@@ -147,7 +148,7 @@ module tb_loop_filter;
         // ---------------------------------------------------------- saturation
         preset(12'd4090, 1'b1);
         expect_eq(at_high, 0, "at_high below the top");
-        for (int n = 0; n < 5; n++) decide(1'b1);
+        for (int n = 0; n < 5; n++) decide(1'b1);   // +10 from 4090.5: saturates
         expect_eq(icode, 4095, "saturates at 4095");
         expect_eq(at_high, 1, "at_high at the top");
         expect_eq(at_low, 0, "at_low at the top");
@@ -159,7 +160,7 @@ module tb_loop_filter;
         decide(1'b0);
         expect_eq(icode, 4094, "narrow down from the top, 8th");
         expect_eq(at_high, 0, "at_high clears");
-        preset(12'd5, 1'b1);
+        preset(12'd1, 1'b1);
         decide(1'b0);
         expect_eq(icode, 0, "saturates at 0");
         expect_eq(at_low, 1, "at_low at 0");
@@ -178,9 +179,9 @@ module tb_loop_filter;
         // ---------------------------------------------------------- bank_lines
         line_errs = 0;
         preset(12'd0, 1'b1);
-        for (int n = 0; n < 520; n++) decide(1'b1);
+        for (int n = 0; n < 2060; n++) decide(1'b1);
         expect_eq(icode, 4095, "wide ramp reaches the top");
-        for (int n = 0; n < 520; n++) decide(1'b0);
+        for (int n = 0; n < 2060; n++) decide(1'b0);
         expect_eq(icode, 0, "wide ramp reaches 0");
         expect_eq(line_errs, 0, "it/ib follow icode");
         report("bank_lines");

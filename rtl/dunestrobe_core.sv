@@ -1,0 +1,128 @@
+// dunestrobe_core: the loop's logic without the register block: sequencer, loop filter, lock
+// detector, band search and trim, at the reference clock (docs/logic.md).  The overrides come
+// in as values (from rtl/regs.sv in the product, from pins in the d_cosim wrapper).
+//
+// Reset: rst_n is asserted asynchronously and released through a two-flop synchroniser (the
+// div32 counter is reset by rst_n itself).  From reset until the end of SETTLE the bank
+// outputs show the settle codes directly (band 32 or the band override, icode 2048 or the
+// icode override, the wide P codes of k), so a run starts at the chosen codes.  `early` is
+// the detector output retimed on the falling reference edge (stable at the rising edge): it
+// is sampled without a synchroniser.
+
+module dunestrobe_core #(
+    parameter int SETTLE  = 200,
+    parameter int WIDE_TO = 4096,
+    parameter int TRIM_TO = 8191,
+    parameter int T_BS    = 16,
+    parameter int TOL_RC  = 4,
+    parameter int BLANK   = 64,
+    parameter int K_RESET = 5,
+    parameter int WIN     = 128,
+    parameter int R_LOCK  = 8,
+    parameter int R_LOSS  = 32,
+    parameter int B       = 68,
+    parameter int G       = 48
+) (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        early,
+    input  logic        div32,
+    // overrides and settings
+    input  logic        restart,       // one-cycle pulse: recalibrate from SETTLE
+    input  logic        hold_wide,
+    input  logic        ovr_band,
+    input  logic [5:0]  band_ovr,
+    input  logic        ovr_icode,
+    input  logic [11:0] icode_ovr,
+    input  logic        ovr_k,
+    input  logic [4:0]  k_ovr,
+    input  logic [3:0]  log2m,         // band search window M = 2^log2m (6 .. 12)
+    // bank codes
+    output logic [5:0]  band,
+    output logic [62:0] it,
+    output logic [5:0]  ib,
+    output logic [6:0]  phi,
+    output logic [6:0]  plo,
+    // status
+    output logic        lock,
+    output logic        cal_done,
+    output logic        cal_fail,
+    output logic        gear,
+    output logic        at_low,
+    output logic        at_high,
+    output logic [11:0] icode,
+    output logic        ld_locked,     // the lock detector's state, in either gear
+    output logic [3:0]  state,
+    output logic [4:0]  k,
+    output logic [12:0] trim_n1,
+    output logic [12:0] trim_n2
+);
+
+    // ---------------------------------------------------------------- reset synchroniser
+    logic [1:0] rs_q;
+    logic       rst_s_n;
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) rs_q <= 2'b00;
+        else        rs_q <= {rs_q[0], 1'b1};
+    end
+    assign rst_s_n = rs_q[1];
+
+    // ---------------------------------------------------------------- wiring
+    logic        load, ld, i_en, p_fix, p_hold, ld_restart, ld_mask, ld_loss;
+    logic [6:0]  p_code;
+    logic [11:0] icode_ld, icode_start;
+    logic        bs_start, bs_run, bs_recount, bs_set, bs_search_end, bs_rc_end, bs_rc_pass;
+    logic [5:0]  bs_band;
+    logic        tr_clr, tr_mean, tr_up, tr_dn, tr_mean_end, tr_up_end, tr_dn_end, tr_tmo;
+    logic [11:0] tr_mean_val, tr_mean_q;
+    logic [4:0]  tr_k;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [7:0]  max_run;
+    logic [12:0] bs_n;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    sequencer #(.SETTLE(SETTLE), .WIDE_TO(WIDE_TO), .K_RESET(K_RESET), .B(B), .G(G)) u_seq (
+        .clk(ref_clk), .rst_n(rst_s_n), .restart_req(restart), .hold_wide(hold_wide),
+        .ovr_band(ovr_band), .band_ovr(band_ovr), .ovr_icode(ovr_icode), .icode_ovr(icode_ovr),
+        .ovr_k(ovr_k), .k_ovr(k_ovr), .ld_locked(ld_locked), .ld_loss(ld_loss), .icode(icode),
+        .bs_start(bs_start), .bs_run(bs_run), .bs_recount(bs_recount), .bs_set(bs_set),
+        .bs_search_end(bs_search_end), .bs_band(bs_band), .bs_rc_end(bs_rc_end),
+        .bs_rc_pass(bs_rc_pass),
+        .tr_clr(tr_clr), .tr_mean(tr_mean), .tr_up(tr_up), .tr_dn(tr_dn),
+        .tr_mean_end(tr_mean_end), .tr_mean_val(tr_mean_val), .tr_mean_q(tr_mean_q),
+        .tr_up_end(tr_up_end), .tr_dn_end(tr_dn_end), .tr_tmo(tr_tmo), .tr_k(tr_k),
+        .load(load), .ld(ld), .icode_start(icode_start), .icode_ld(icode_ld), .i_en(i_en),
+        .gear(gear), .p_fix(p_fix),
+        .p_code(p_code), .p_hold(p_hold), .band(band), .k(k),
+        .ld_restart(ld_restart), .ld_mask(ld_mask),
+        .lock(lock), .cal_done(cal_done), .cal_fail(cal_fail), .state(state)
+    );
+
+    band_search #(.T_BS(T_BS), .TOL_RC(TOL_RC), .CW(13)) u_bs (
+        .clk(ref_clk), .rst_n(rst_s_n), .arst_n(rst_n), .div32(div32), .log2m(log2m),
+        .start(bs_start), .run(bs_run), .recount(bs_recount), .set(bs_set),
+        .search_end(bs_search_end), .band_next(bs_band), .rc_end(bs_rc_end),
+        .rc_pass(bs_rc_pass), .n_count(bs_n)
+    );
+
+    ptrim #(.BLANK(BLANK), .TRIM_TO(TRIM_TO)) u_trim (
+        .clk(ref_clk), .rst_n(rst_s_n), .clr(tr_clr), .st_mean(tr_mean), .st_up(tr_up),
+        .st_dn(tr_dn), .early(early), .icode(icode), .mean_end(tr_mean_end),
+        .mean_val(tr_mean_val), .mean_q(tr_mean_q), .up_end(tr_up_end), .dn_end(tr_dn_end),
+        .tmo(tr_tmo), .k_new(tr_k), .n1(trim_n1), .n2(trim_n2)
+    );
+
+    lock_detect #(.WIN(WIN), .R_LOCK(R_LOCK), .R_LOSS(R_LOSS), .RW(8)) u_ld (
+        .clk(ref_clk), .rst_n(rst_s_n), .early(early), .mask(ld_mask),
+        .restart(ld_restart), .locked(ld_locked), .loss(ld_loss), .max_run(max_run)
+    );
+
+    loop_filter #(.B(B)) u_lf (
+        .clk(ref_clk), .rst_n(rst_s_n), .early(early), .gear(gear), .k(k),
+        .load(load), .i_en(i_en), .ld(ld), .p_fix(p_fix), .p_code(p_code), .p_hold(p_hold),
+        .icode_preset(icode_start), .icode_ld(icode_ld),
+        .phi(phi), .plo(plo), .icode(icode), .it(it), .ib(ib),
+        .at_low(at_low), .at_high(at_high)
+    );
+
+endmodule

@@ -1,0 +1,99 @@
+// ptrim: the trim of the narrow P step (docs/logic.md, "The trim"; design review R6), the
+// datapath of the sequencer's states TRIM_MEAN, TRIM_UP and TRIM_DN.
+//
+// n_q counts the edges spent in the present state: 0 after the edge that entered it (`clr`
+// is high at every edge at which the sequencer's state changes), +1 at each later edge.
+// TRIM_MEAN: sum_q adds icode at each edge; at the edge with n_q = 255 (the 256th), mean_end,
+//   mean_val = (sum_q + icode) >> 8 (the sequencer loads it into the accumulator; kept here).
+// TRIM_UP / TRIM_DN: a reversal is `early` at this edge differing from `early` at the previous
+//   edge; up_end / dn_end at the first reversal with n_q >= BLANK (N1 or N2 = n_q; reversals
+//   with n_q < BLANK are ignored: the blanking); tmo at the edge with n_q = TRIM_TO and no
+//   accepted reversal.
+// k = floor((1102 N1 N2 + 65536 (N1 + N2)) / (131072 (N1 + N2))) clamped to 1..31, computed
+//   without a multiplier or divider, one step per edge of TRIM_DN: with S(n) = N1 + n,
+//   X(n) = 1102 N1 n + 65536 S(n), D(n) = 131072 S(n), the register k_run = floor(X(n)/D(n))
+//   and r_q = X(n) - k_run D(n) for n = n_q.  Step n -> n + 1: r' = r + (1102 N1 + 65536) -
+//   131072 k_run; if r' >= D(n + 1), k_run + 1 and r' - D(n + 1).  (X/D rises by less than 1 a
+//   step and r' >= r, so one compare a step is exact.)  c1_q = 1102 n + 65536 is kept the same
+//   way through TRIM_UP, so that c1_q = 1102 N1 + 65536 when TRIM_UP ends.
+
+module ptrim #(
+    parameter int BLANK   = 64,
+    parameter int TRIM_TO = 8191
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        clr,          // the sequencer's state changes at this edge
+    input  logic        st_mean,      // state registers: TRIM_MEAN, TRIM_UP, TRIM_DN
+    input  logic        st_up,
+    input  logic        st_dn,
+    input  logic        early,
+    input  logic [11:0] icode,
+    output logic        mean_end,
+    output logic [11:0] mean_val,     // valid with mean_end
+    output logic [11:0] mean_q,       // the stored mean
+    output logic        up_end,
+    output logic        dn_end,
+    output logic        tmo,
+    output logic [4:0]  k_new,        // valid with dn_end
+    output logic [12:0] n1,
+    output logic [12:0] n2
+);
+
+    logic        prev_q, rev, acc_rev;
+    logic [12:0] n_q;
+    logic [19:0] sum_q, sum_d;
+    logic [23:0] c1_q;
+    logic [32:0] r_q, r_add, d_nxt;
+    logic [13:0] s_nxt;
+    logic [5:0]  k_run;
+    logic        k_up;
+
+    assign rev      = (early != prev_q);
+    assign acc_rev  = rev && (n_q >= 13'(BLANK));
+    assign sum_d    = sum_q + {8'd0, icode};
+    assign mean_end = st_mean && (n_q == 13'd255);
+    assign mean_val = sum_d[19:8];
+    assign up_end   = st_up && acc_rev;
+    assign dn_end   = st_dn && acc_rev;
+    assign tmo      = (st_up || st_dn) && !acc_rev && (n_q == 13'(TRIM_TO));
+
+    assign r_add = r_q + {9'd0, c1_q} - {10'd0, k_run, 17'd0};
+    assign s_nxt = {1'b0, n1} + {1'b0, n_q} + 14'd1;      // N1 + n + 1 < 2^14
+    assign d_nxt = {2'd0, s_nxt, 17'd0};
+    assign k_up  = (r_add >= d_nxt);
+    assign k_new = (k_run == 6'd0) ? 5'd1 : (k_run > 6'd31) ? 5'd31 : k_run[4:0];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            prev_q <= 1'b0;
+            n_q    <= '0;
+            sum_q  <= '0;
+            mean_q <= 12'd2048;
+            c1_q   <= 24'd65536;
+            r_q    <= '0;
+            k_run  <= '0;
+            n1     <= '0;
+            n2     <= '0;
+        end else begin
+            prev_q <= early;
+            if (clr)                            n_q <= '0;
+            else if (st_mean || st_up || st_dn) n_q <= n_q + 13'd1;
+            if (clr)          sum_q <= '0;
+            else if (st_mean) sum_q <= sum_d;
+            if (mean_end) mean_q <= mean_val;
+            if (st_mean)             c1_q <= 24'd65536;
+            else if (st_up && !clr) c1_q <= c1_q + 24'd1102;
+            if (up_end) begin
+                n1    <= n_q;
+                r_q   <= {4'd0, n_q, 16'd0};
+                k_run <= '0;
+            end else if (st_dn && !clr) begin
+                r_q   <= k_up ? r_add - d_nxt : r_add;
+                k_run <= k_up ? k_run + 6'd1 : k_run;
+            end
+            if (dn_end) n2 <= n_q;
+        end
+    end
+
+endmodule

@@ -13,7 +13,9 @@ is the n-th rising reference edge.  Figures here are design choices, not results
   sampling edge; the logic only registers the two codes.
 - Every bank line at 1 adds capacitance and lowers the frequency: a higher band code, a higher
   integral code `icode` and a higher P code are all slower.
-- P codes around the base B = 68: wide gear phi = B + 4k, plo = B - 4k (step 8k units);
+- P codes around the base B = 68: wide gear phi = B + h, plo = B - h with h = min(8k, 59) (step 16k units; design review R16:
+  the model's sweep chose it with KI_WIDE = 64 for a damped wide lock that pulls in within
+  WIDE_TO at every corner);
   narrow gear phi = B + ceil(k/2), plo = B - floor(k/2) (step k units), clamped to 0..127
   (`rtl/loop_filter.sv`).
 - I path (`rtl/loop_filter.sv`): a 17-bit saturating accumulator (12 integer, 5 fraction
@@ -51,11 +53,12 @@ state, band, gear or k, and is masked throughout SEARCH, RECOUNT and the trim.
 
 ## Band search and recount (`rtl/band_search.sv`)
 
-The div32 domain: a free-running 10-bit binary counter clocked by div32's rising edge, its
+The div32 domain: a free-running 13-bit binary counter clocked by div32's rising edge, its
 Gray code registered in that domain, then two flops in the reference domain and back to
 binary.  A count window: T_BS cycles after the band is set the counter is sampled (c0), M
-cycles later again (c1); N = (c1 - c0) mod 1024, the div32 rising edges between the two
+cycles later again (c1); N = (c1 - c0) mod 8192, the div32 rising edges between the two
 sampling edges (the synchroniser's latency is the same at both ends).  At 3.2 GHz N = M.
+(13 bits, not 10: M goes up to 2^12 and N to ~1.2 M at the fastest band.)
 
 Successive approximation, MSB first: b = 0; for bit 5 down to 0: trial = b | (1 << bit), band =
 trial, count N; if N >= M then b = trial (the DCO is still at or above 3.2 GHz with that much
@@ -78,6 +81,41 @@ C = 2 * 140 kHz * Tref * G / 16 = 0.0084, in integers:
 Blanking (design review case 4): reversals in the first 64 cycles after each change of the P
 codes are ignored, so a freeze a few ps from the threshold, or the half-period crossing right
 after B - G is set, is not taken for the slip.
+
+## Cycle-level details (as the RTL does them; the model follows)
+
+- The sequencer is a Moore machine on its state register: the I path enable, the gear, the
+  trim's fixed P codes (phi = plo), the held codes of FAIL and the lock detector's mask follow
+  the state from the edge after the one that entered it (the P codes, registered in the
+  filter, are on the bank after that edge).  Set AT the edge of a change: the band register,
+  the k register, the accumulator loads and the counters' restart.
+- Counters count the edges spent in a state: 0 after the entering edge.  SETTLE leaves at
+  the edge with count SETTLE - 1.  TRIM_MEAN adds icode (the value before the edge) at each
+  edge; at the edge with count 255 the mean is (sum + icode) >> 8.  TRIM_UP / TRIM_DN: a
+  reversal seen at an edge with count n >= 64 gives N = n; the time-out is the edge with
+  n = TRIM_TO (8192 edges after entry).  WIDE_TO counts consecutive WIDE edges with the lock
+  detector unlocked (cleared while it is locked): time-out at the edge with count
+  WIDE_TO - 1.
+- SEARCH's entering edge sets band 32 (the first trial); a window's c0 is taken at the T_BS-th
+  edge after the band was set, c1 at the (T_BS + M)-th, which also sets the next band (or,
+  after bit 0, the result and the recount's window): 7 windows of T_BS + M edges.
+- Accumulator loads ({value, 5'd16}): SETTLE holds the start value (2048 or ICODE_OVR);
+  RECOUNT -> WIDE and WIDE -> SEARCH load the start value; a RECENTRE step loads 2048;
+  TRIM_MEAN -> TRIM_UP loads the mean; TRIM_DN -> NARROW loads it again; NARROW -> WIDE
+  keeps icode.  SETTLE shows band 32 or BAND_OVR, icode 2048 or ICODE_OVR, the wide codes of
+  K_RESET or K_OVR.
+- The lock detector restarts at an edge where the state changes, and (outside SETTLE) where
+  the band register changes or the P codes take a new k (the k of the previous edge
+  differs); it is
+  masked in every state but WIDE, RECENTRE and NARROW (TRIM_MEAN counts as the trim).
+- With the band overridden: no search, no re-centring step, the WIDE time-out is not armed.
+- One time-out per calibration: the flag clears at SETTLE and on entry to NARROW (so a
+  time-out after a loss of lock runs SEARCH again).  Re-centring steps count from SEARCH.
+- After a loss of lock the trimmed k is kept: the next wide lock goes from RECENTRE straight
+  to NARROW, unless SEARCH or a band step has happened since the trim (then TRIM_MEAN).
+- hold_wide: RECENTRE -> WIDE (after any step), and WIDE does not enter RECENTRE again while
+  hold_wide stays high; in NARROW, hold_wide going high is a return to WIDE.  A restart
+  (CTRL[4]) returns to SETTLE from any state.  cal_done clears at SETTLE, SEARCH and FAIL.
 
 ## Registers (`rtl/regs.sv`, APB-style, `ref_clk`)
 

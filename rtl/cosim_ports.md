@@ -1,7 +1,9 @@
 # cosim_top: d_cosim bit map
 
 `build/rtl/cosim_top.so` (built by `make rtl` from `rtl/*.sv` with ngspice's `vlnggen`, i.e.
-Verilator) holds `dunestrobe_logic` behind one d_cosim instance:
+Verilator) holds `dunestrobe_core` (the logic without its register block; band, icode and k
+overridden from the pins below, hold_wide from its pin, SETTLE = 4) behind one d_cosim
+instance:
 
     acosim [ <28 inputs> ] [ <106 outputs> ] logic
     .model logic d_cosim simulation="$ROOT/build/rtl/cosim_top.so" delay=<clock-to-out>
@@ -18,7 +20,7 @@ turns that into the positions below, and `make rtl` stops if the port order chan
 | 0 | ref_clk | reference clock, 100 MHz |
 | 1 | rst_n | asynchronous, active low; released through two flops |
 | 2 | early | detector output retimed on the falling ref edge (1 = DCO fast) |
-| 3 | div32 | divided clock; unused so far (band search comes later) |
+| 3 | div32 | divided clock; counted by the band search, which the overridden band skips |
 | 4 | hold_wide | 1 keeps the wide gear |
 | 5..9 | k[0..4] | P trim code (position 5 + i is k[i]) |
 | 10..15 | band[0..5] | preset coarse band (position 10 + i is band[i]) |
@@ -43,14 +45,21 @@ turns that into the positions below, and `make rtl` stops if the port order chan
 ## Behaviour a deck relies on
 
 - From reset until 4 cycles after the release (the sequencer's settle count) the outputs show
-  the presets: band, icode (with it/ib), and the wide-gear P codes of k: phi = 68 + 4k,
-  plo = 68 - 4k (clamped to 0..127).  The first decision is taken at the 7th rising edge
+  the presets: band, icode (with it/ib), and the wide-gear P codes of k: phi = 68 + min(8k, 59),
+  plo = 68 - min(8k, 59).  The first decision is taken at the 7th rising edge
   after rst_n rises (2 edges of synchroniser, 4 of settle, then the I path runs).
-- Wide gear: each decision moves icode by 8 (early = 1 up); narrow: by 1/8 (5 fraction bits,
+- Wide gear: each decision moves icode by 2 (early = 1 up; KI_WIDE = 2 LSB, design review
+  R16; it was 8 before the band search and trim were added); narrow: by 1/8 (5 fraction bits,
   preset loaded with half an LSB).  Narrow codes: phi = 68 + ceil(k/2), plo = 68 - floor(k/2).
 - Wide to narrow after the lock detector says locked (one masked window of 128 cycles after
-  the settle, then two windows with no run of equal decisions longer than 8); `lock` then
+  the settle, then two windows with no run of equal decisions longer than 8), through the
+  one-cycle state RECENTRE (no band step: the band is overridden), so the gear output falls
+  one edge after ld_locked rises and the narrow P codes follow one edge later; `lock` then
   needs one masked and two good windows in the narrow gear.  A run longer than 32 outside a
-  masked window goes back to wide.  `hold_wide` = 1 stays wide.
+  masked window goes back to wide.  `hold_wide` = 1 stays wide: at the first wide lock the
+  sequencer passes RECENTRE and returns to WIDE, which restarts the lock detector, so
+  ld_locked falls for one masked and two good windows (~384 cycles) and then stays high.
+- No time-out and no failure state is reached with the band overridden; lock, the gear and
+  the codes behave as above for as long as the deck runs.
 - Verilator is two-state: inputs passed as UNKNOWN (an adc_bridge input between in_low and
   in_high) are ignored, the previous value stays.
