@@ -4,8 +4,16 @@
 * bank's own inverter) and one OFF (g = 0, d/s = VDD), each driven differentially by an AC
 * source of 0.5 V a side through a real 50 ohm source resistance at each port; Y = I/V at the
 * unit's ports, C = Im(Y)/w, Q = Im(Y)/Re(Y).  The control lines are DC through 1 kohm.
+* Then the whole bank's bias-node settling (transient, below): bits 0 and 5 switched together
+* from kit buf_2 cells; settle_*_ns = time from the bit line's 50% crossing until gi and na stay
+* within 1% of vdd of their end values.  Control with a known answer: bit 5 (32 units, each with
+* its own feeds) settles like bit 0 (settle_ratio_b5_b0 ~1; it read > 2.7 before R19's fix).
+* Figures (schematic, by hand, 2026-12-22): see spice/coarse_bank.sp's header; tt: unit on/off
+* 26.50 / 11.07 fF, Q 52.2 / 117; settling bit 0 113 / 71 ns, bit 5 118 / 74 ns (on / off).
+* CPU: 2.1 s (user+sys) at tt, 3.2 s ss, 2.8 s ff.
 * Doesn't run: large-signal effects (the DCO bench, benches/dco_tune.sp, sees those), mismatch.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/coarse_bank.sp
 
 vdd vdd 0 {vdd}
@@ -29,6 +37,24 @@ roffp soffp offp 50
 roffn soffn offn 50
 xoff offp offn boff dsoff 0 coarse_bank_unit
 
+
+* ---- the whole bank's bias-node settling (transient) --------------------------------------
+* The bank with its tank rails held at a 0.9 V common mode (bench sources: the coil holds the
+* rails together at DC in the DCO), bits 0 and 5 switched 0 -> 1 at 2 ns and 1 -> 0 at tb1
+* from kit buf_2 cells (as the logic's line drivers), the other bits at 0 through 100 ohm.
+vbp bp 0 0.9
+vbn bn 0 0.9
+vsb sb 0 pwl(0 0 2n 0 2.05n {vdd} {tb1} {vdd} {tb1+50p} 0)
+xdb0 sb 0 0 vdd vdd bb0 sky130_fd_sc_hd__buf_2
+xdb5 sb 0 0 vdd vdd bb5 sky130_fd_sc_hd__buf_2
+vz z 0 0
+rz1 z bb1 100
+rz2 z bb2 100
+rz3 z bb3 100
+rz4 z bb4 100
+xcb bp bn bb0 bb1 bb2 bb3 bb4 bb5 vdd 0 coarse_bank
+.param tb1=300n
+
 .control
 ac lin 1 3.2e9 3.2e9
 let w0 = 2*pi*3.2e9
@@ -48,5 +74,38 @@ if (unit_con_ff > 0) & (unit_coff_ff > 0)
 else
   echo "Error: coarse_unit: no valid admittance"
 end
+* settling: the time from the bit line's 50% crossing until gi (to vdd or 0) and na (to 0 or
+* vdd) stay within 1% of vdd of their end values; bit 0 (1 unit) and bit 5 (32 units) must
+* settle alike if each unit has its own feeds (before R19's fix bit 5 read ~32 times slower)
+tran 20p 600n 0 0.2n
+let v1 = vdd*0.01
+let v99 = vdd*0.99
+let vh = vdd*0.5
+meas tran tb_on when v(bb5)=vh rise=1
+meas tran tb_off when v(bb5)=vh fall=1
+meas tran t_gi0_on when v(xcb.xu0.gi)=v99 cross=1
+meas tran t_na0_on when v(xcb.xu0.na)=v1 cross=1
+meas tran t_gi5_on when v(xcb.xu5.gi)=v99 cross=1
+meas tran t_na5_on when v(xcb.xu5.na)=v1 cross=1
+meas tran t_gi0_off when v(xcb.xu0.gi)=v1 cross=2
+meas tran t_na0_off when v(xcb.xu0.na)=v99 cross=2
+meas tran t_gi5_off when v(xcb.xu5.gi)=v1 cross=2
+meas tran t_na5_off when v(xcb.xu5.na)=v99 cross=2
+meas tran gi5_before find v(xcb.xu5.gi) at=1.9n
+meas tran na5_before find v(xcb.xu5.na) at=1.9n
+let s_on_b0 = (max(t_gi0_on, t_na0_on) - tb_on)*1e9
+let s_on_b5 = (max(t_gi5_on, t_na5_on) - tb_on)*1e9
+let s_off_b0 = (max(t_gi0_off, t_na0_off) - tb_off)*1e9
+let s_off_b5 = (max(t_gi5_off, t_na5_off) - tb_off)*1e9
+let settle_ns = max(max(s_on_b0, s_on_b5), max(s_off_b0, s_off_b5))
+let settle_ratio_b5_b0 = max(s_on_b5, s_off_b5)/max(s_on_b0, s_off_b0)
+echo "settle_on_b0_ns = $&s_on_b0"
+echo "settle_on_b5_ns = $&s_on_b5"
+echo "settle_off_b0_ns = $&s_off_b0"
+echo "settle_off_b5_ns = $&s_off_b5"
+echo "bank_settle_ns = $&settle_ns"
+echo "settle_ratio_b5_b0 = $&settle_ratio_b5_b0"
+echo "gi5_before_v = $&gi5_before"
+echo "na5_before_v = $&na5_before"
 .endc
 .end

@@ -1,20 +1,36 @@
-* dco_band: the two ends of one coarse band of the LC DCO (spice/dco.sp), for the band scan of
-* the blocks bench (range and overlap rows).  band is a .param (-p band=N).
-* ONE transient at a fixed maximum step tmax = 1.38 ps (T/200 at 3.62 GHz; trap runs the tank
-* slow by at most 82 ppm at T/200, design review R7) with two states of the integral bank:
-*   S1 I max (all 69 I lines at 1), P at plo (66, early = 0), from the start;
-*   S2 I min (all I lines at 0) from tstart + tw,
-* each measured over ncy = 30 cycles of v(outp)-v(outn) from tset after the state begins.
-* Prints f_imax_ghz and f_imin_ghz (S1, S2); the band's P and I steps, amplitude and the
-* switch peaks (R10) come from benches/dco_tune.sp, run in the band nearest 3.2 GHz.
+* dco_band: the two ends of one coarse band of the LC DCO (spice/dco.sp) by transient: the
+* check bands that correct the small-signal band table (benches/dco_bands_ac.sp) for the
+* large-signal shift in the blocks bench (design review R17).  band is a .param (-p band=N).
+* ONE transient at a fixed maximum step tmax (the bench passes T/200 of the band's expected
+* f(I min) less 1%; default 1.38 ps = T/200 at 3.62 GHz; trap runs the tank slow by ~82 ppm at
+* T/200, design review R7) with two states of the integral bank, P at plo (68, early = 0):
+*   S1 I min (all 69 I lines at 0) from the start;
+*   S2 I max (all I lines at 1) from tsw,
+* each read as three consecutive windows of ncy cycles of v(outp)-v(outn) (rising zero
+* crossings, interpolated), S1 from tstart, S2 from tsw + tset.  The amplitude, and with it
+* f, still settles then (tau ~4.5 ns at tt: the kick's amplitude overshoot decays through the
+* tail mirror's gate node), so each state's f is Aitken's extrapolation of its three windows,
+* f3 - (f3 - f2)^2 / ((f3 - f2) - (f2 - f1)), done by the bench (dunestrobe.dco.band_ends)
+* from the waveform the deck writes (dco_band_wave.txt: vd, vc), which rejects a window ratio
+* (f3 - f2)/(f2 - f1) outside 0 .. 0.85 (no clean exponential).
+* Checked on a 40 ns run at tt band 27, I min held (by hand, 2026-12-22): 6-cycle windows from
+* 8 ns extrapolate to +19 ppm of the level at 36 ns, where the last window alone reads -345 ppm;
+* and I max here agrees within 1 ppm with the earlier 39 ns form of this deck (I max held 15 ns).
+* The blocks bench at tt (bands 17, 26, 36): window ratios 0.62 to 0.69 (I min), 0.38 to 0.52
+* (I max); control tone 3.2 GHz within 0.3 ppm.
+* Control with a known answer: a bench sine (behavioural, not connected to the DCO) whose
+* frequency settles as 3.2 GHz - 5 MHz exp(-t/4.5 ns), read and extrapolated by the same
+* windows from tstart: must give 3.2 GHz (its last window alone reads ~265 ppm low).
+* Prints t_start_ns, t_sw_ns, t_set_ns, ncy (for the bench) and, for a reader, each state's
+* mean f over its windows by meas (deck_f_imin_ghz, deck_f_imax_ghz; not extrapolated).
 * Drives: the tail from spice/bias.sp; the band and P lines (static) from kit tie cells
 * (sky130_fd_sc_hd__conb_1, one a line); the I lines from one kit buf_16 fed by a source with
 * 50 ps edges through 100 ohm (they switch together here), early from a tie cell (0).
 * Loads: as benches/dco_tune.sp: div2_cml (outputs on 15 fF a side, cml2cmos #div's input,
 * estimate) and cml2cmos #out (20 fF, the TX clock input, estimate).
-* Start: a 0.5 mA, 200 ps current kick into outp, then tstart = 15 ns to settle (at 8 ns, f(I max)
-* read 1.3 MHz low at tt: the bias and the amplitude had not settled; at 15 ns it is within
-* 0.24 MHz of benches/dco_tune.sp, and a run at T/400 reads 53 to 70 ppm higher, tt).
+* Start: a 0.5 mA, 200 ps current kick into outp.
+* CPU (user+sys, schematic, 2026-12-22, tt, one thread; ~21 to 23 ns simulated): 125 s at band 27
+* by hand, 177 s at band 36 rerun by hand on a loaded machine (8 runs on 8 cores).
 * Doesn't run: the P states, mismatch, noise, the coarse lines switching.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -28,9 +44,13 @@
 .include ../spice/coil.sp
 .include ../spice/dco.sp
 
-.param band=27 plo=66
-.param tstart=15n tw=12n tset=2n tr=50p tmax=1.38p
-.param tend={tstart+2*tw}
+.param band=27 plo=68
+.param tstart=8n tset=1.5n tr=50p tmax=1.38p ncy=6 fest=3.2
+* S2 starts when S1's three windows are surely done (f at least 0.95 fest; at tt band 3 f(I min)
+* read 0.993 fest), and the run ends
+* when S2's are (f(I max) at least 0.92 fest)
+.param tsw={tstart + (3*ncy + 1)/(0.95*fest*1e9) + 0.1n}
+.param tend={tsw + tset + (3*ncy + 1)/(0.92*fest*1e9) + 0.1n}
 
 vddo vddo 0 {vdd}
 vdd vdd 0 {vdd}
@@ -39,13 +59,19 @@ xbias vdd 0 ibdco ibdiv bias
 * timing for the control section (read only)
 vtstart vtstart 0 {tstart*1e9}
 rtstart vtstart 0 1g
-vtw vtw 0 {tw*1e9}
-rtw vtw 0 1g
+vtsw vtsw 0 {tsw*1e9}
+rtsw vtsw 0 1g
+vncy vncy 0 {ncy}
+rncy vncy 0 1g
+* control: a bench sine (behavioural, not part of the DCO) whose frequency settles as
+* 3.2 GHz - 5 MHz exp(-t/4.5 ns), like the tank's, read and extrapolated by the same windows
+bctl vctl 0 v=0.5*sin(2*pi*(3.2e9*time - 5e6*4.5e-9*(1 - exp(-time/4.5e-9))))
+rctl vctl 0 1g
 vtset vtset 0 {tset*1e9}
 rtset vtset 0 1g
 
-* I lines: 1 (I max) until tstart + tw, then 0 (I min), one kit buf_16 for all 69
-vimax simax 0 pwl(0 {vdd} {tstart+tw} {vdd} {tstart+tw+tr} 0)
+* I lines: 0 (I min) until tsw, then 1 (I max), one kit buf_16 for all 69
+vimax simax 0 pwl(0 0 {tsw} 0 {tsw+tr} {vdd})
 rimax simax imax_in 100
 xbi imax_in 0 0 vdd vdd ilines sky130_fd_sc_hd__buf_16
 * static lines: one kit tie cell a line, the line on its HI or LO output
@@ -131,42 +157,32 @@ ikick outp 0 pwl(0 0 20p 0.5m 220p 0.5m 240p 0)
 rkick outp 0 1meg
 .options method=trap klu bypass=1
 .tran {tmax} {tend} 0 {tmax}
-.save v(outp) v(outn) v(vtstart) v(vtw) v(vtset)
+.save v(outp) v(outn) v(vtstart) v(vtsw) v(vtset) v(vncy) v(vctl)
 
 .control
 run
-let ts0 = v(vtstart)[0]*1e-9
-let tw0 = v(vtw)[0]*1e-9
-let tset0 = v(vtset)[0]*1e-9
+let t_start_ns = v(vtstart)[0]
+let t_sw_ns = v(vtsw)[0]
+let t_set_ns = v(vtset)[0]
+let ncy = v(vncy)[0]
 let vd = v(outp) - v(outn)
-let ncy = 30
-let nb1 = ncy + 1
-let fs = vector(2)
-let k = 0
-while k lt 2
-  let t0 = k*tw0 + tset0
-  if k gt 0
-    let t0 = ts0 + tw0 + tset0
-  else
-    let t0 = ts0
-  end
-  let t1 = t0 + tw0 - tset0
-  if k eq 0
-    let t1 = ts0 + tw0
-  end
-  let ta = -1
-  let tb = -1
-  meas tran ta when vd=0 rise=1 td=$&t0
-  meas tran tb when vd=0 rise=$&nb1 td=$&t0
-  if (ta gt 0) and (tb gt ta) and (tb lt t1)
-    let fs[k] = ncy/(tb - ta)
-  else
-    echo "Error: dco_band: frequency measure of state $&k failed"
-  end
-  let k = k + 1
-end
-let f_imax_ghz = fs[0]/1e9
-let f_imin_ghz = fs[1]/1e9
-print f_imax_ghz f_imin_ghz
+let vc = v(vctl)
+* the waveform for the bench's windows and extrapolation (dunestrobe.dco.band_ends)
+set wr_singlescale
+set wr_vecnames
+wrdata dco_band_wave.txt vd vc
+print t_start_ns t_sw_ns t_set_ns ncy
+* a reader's rough figures (meas keeps 7 digits): each state's mean f over its 3*ncy cycles,
+* not extrapolated
+let nb = 1 + 3*ncy
+let ts0 = t_start_ns*1e-9
+let ts1 = (t_sw_ns + t_set_ns)*1e-9
+meas tran ta0 when vd=0 rise=1 td=$&ts0
+meas tran tb0 when vd=0 rise=$&nb td=$&ts0
+meas tran ta1 when vd=0 rise=1 td=$&ts1
+meas tran tb1 when vd=0 rise=$&nb td=$&ts1
+let deck_f_imin_ghz = 3*ncy/(tb0 - ta0)/1e9
+let deck_f_imax_ghz = 3*ncy/(tb1 - ta1)/1e9
+print deck_f_imin_ghz deck_f_imax_ghz
 .endc
 .end

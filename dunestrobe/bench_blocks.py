@@ -1,58 +1,100 @@
-"""Bench `blocks`: every analog block at the corner, and the DCO's bands around 3.2 GHz.
+"""Bench `blocks`: every analog block at the corner, and the DCO's band table.
 
 Runs side by side, each deck in its own folder:
 - bias (benches/bias.sp): both supply ramps, currents, power, start-up;
+- the kit's m (benches/kit_m_check.sp, design review R19): the bench fails if a kit primitive
+  that spice/ groups with m stops honouring it;
 - the fine units (benches/fine_unit_cv.sp, design review R4): aF and kHz of one P unit and one
   I LSB at the tank's swing;
-- the small-signal band table (benches/dco_bands_ac.sp), which sets the bands to run: the
-  band expected to hold 3.2 GHz at mid-scale, SPAN_BELOW bands below it and SPAN_ABOVE above
-  (3.12 to 3.28 GHz is about 13 bands at tt);
-- the band scan (benches/dco_band.sp, both ends of each of those bands): the covered span and
-  the least overlap of adjacent bands (R11's definition);
-- the DCO bench (benches/dco_tune.sp) in the band nearest 3.2 GHz: the P and I steps,
+- the band table (design review R17): the small-signal resonance of every band at I min and
+  I max with P at the base code, and the P unit from the resonance shift of 8 P units
+  (benches/dco_bands_ac.sp, one control loop); corrected for the large-signal shift by
+  transients at three check bands (benches/dco_band.sp at T/200: the top and bottom of the span
+  the range row needs, and the band that holds 3.2 GHz) with a ratio linear in the end's
+  small-signal f for each end (I min, I max); each check band's residual after correction is printed and must be
+  within CORR_TOL_LSB coarse LSB.  Bands outside the check bands' span are extrapolated: at tt
+  (2026-12-22, by hand) transients at bands 3 and 58 lay 0.29 and 0.62 coarse LSB below the
+  corrected table (I min; 0.28, 0.56 at I max), against <= 0.05 inside the span.
+  From the corrected table of all 64 bands: the covered span and the least overlap of adjacent
+  bands (R11's definition); the table as figures tab_b<N>_* and model_params.json (the
+  model's corner parameters) in the run folder;
+- the DCO bench (benches/dco_tune.sp) in the centre check band: the P and I steps,
   amplitude, current, and the coarse switches' peak voltages against their rating (R10);
 - the divider (benches/divider.sp) at 2.6, 3.2 and 3.8 GHz (R12: the DCO's span);
 - the detector (benches/bbpd.sp: delays, threshold, the sign at +-20 .. +-0.01 ps) and the
   P bank's delay after the sampling edge (benches/pbank_delay.sp, R1).
-What it doesn't run: the bands outside the scan (the figures cover_low and cover_high are of
-the bands run, so they can only understate the span), mismatch (the buffer
-bench has it), noise, and the model's figures (dj, jtf, rj, lock time: the model is not built).
+What it doesn't run: mismatch (the buffer bench has it), noise, and the model's figures (dj,
+jtf, rj, lock time: the model runs them from model_params.json).
+CPU of the DCO table part at tt (2026-12-22, schematic, one thread a deck): the AC loop 53 s by
+hand, each check transient 125 to 190 s (by hand; 21 to 23 ns simulated): ~7 to 9 minutes for
+the table, against a target of 12 minutes for the whole bench.  The whole bench at tt
+(signoff sim, 3 workers, loaded machine): 1908 s of CPU (31.8 min), 18.6 min wall, most of it
+the DCO bench (benches/dco_tune.sp).
 """
 from __future__ import annotations
+
+import json
 
 import numpy as np
 
 from . import measure
-from .dco import F_TARGET, P_BASE, ac_bands, band_row, centre_band, fit_band, k_for, unit_steps
+from .dco import (CORR_TOL_LSB, F_TARGET, P_BASE, RATIO_PRIOR, ac_table, band_ends,
+                  centre_band, check_bands, corrected_table, fit_band, fit_correction, k_for,
+                  m_check, model_params, table_figures, unit_steps)
 from .runner import Bench
 
 PK_FIT = 5              # the DCO bench's P step: phi, plo = 68 + 3, 68 - 2
-# Bands run below and above the centre band: a higher code is a lower frequency, and 3.12 GHz
-# lies further from the centre than 3.28 GHz in bands (the coarse step shrinks with the MIM
-# corner): ff needed centre + 9 (CI run of this issue, where centre +- 8 read cover_low
-# 3.126 GHz, an understatement of the scan, not of the bands).
-SPAN_BELOW, SPAN_ABOVE = 8, 11
 DIV_FREQS = (2.6e9, 3.2e9, 3.8e9)
 
 
 def run(b: Bench):
-    centre = centre_band(ac_bands(b))
-    bands = list(range(max(0, centre - SPAN_BELOW), min(63, centre + SPAN_ABOVE) + 1))
-    jobs = [("bias.sp", "bias", {}),
+    # first wave: the AC band table (the longest) beside the short decks
+    jobs = [("dco_bands_ac.sp", "dco_bands_ac", {}),
+            ("bias.sp", "bias", {}),
             ("bbpd.sp", "bbpd", {}),
             ("pbank_delay.sp", "pbank_delay", {}),
-            ("fine_unit_cv.sp", "fine_unit_cv", {})]
+            ("fine_unit_cv.sp", "fine_unit_cv", {}),
+            ("kit_m_check.sp", "kit_m_check", {})]
     jobs += [("divider.sp", f"divider_{f / 1e9:.1f}", {"fin": f"{f:.4g}"}) for f in DIV_FREQS]
-    jobs += [("dco_tune.sp", "dco_tune", {"band": centre, "pb": P_BASE, "pk": PK_FIT})]
-    jobs += [("dco_band.sp", f"dco_band{x}", {"band": x}) for x in bands]
     res = b.many(jobs)
-    names = [j[1] for j in jobs]
-    got = dict(zip(names, res))
+    got = dict(zip([j[1] for j in jobs], res))
+    table = None
+    f = got.get("dco_bands_ac")
+    if f:
+        try:
+            table = ac_table(f[0])
+            b.put("ac_p_zero_khz", f[0]["ac_p_zero_khz"])
+        except (ValueError, KeyError) as e:
+            b.fail(f"dco_bands_ac: {e}")
+    # second wave: the DCO bench and the check bands' transients
+    jobs2, checks_run = [], []
+    centre = None
+    if table:
+        try:
+            checks_run = check_bands(table)
+        except ValueError as e:
+            b.fail(f"check bands: {e}")
+        # the DCO bench runs in the centre check band: the band whose mid-scale holds 3.2 GHz
+        # with the prior large/small-signal ratio
+        centre = checks_run[1] if len(checks_run) == 3 else \
+            centre_band({x: (t[1], t[0]) for x, t in table.items()})
+        jobs2.append(("dco_tune.sp", "dco_tune", {"band": centre, "pb": P_BASE, "pk": PK_FIT}))
+        jobs2 += [("dco_band.sp", f"dco_band{x}", check_params(table, x)) for x in checks_run]
+    res2 = b.many(jobs2)
+    got.update(zip([j[1] for j in jobs2], res2))
 
     def figs(name):
         r = got.get(name)
         return r[0] if r else None
 
+    f = figs("kit_m_check")
+    if f:
+        try:
+            for prim, v in m_check(f).items():
+                b.put(f"kit_m_ratio_{prim}", v)
+            b.put("kit_m_ratio_res_high_po_0p35", f["res_high_po_0p35_m_ratio"])
+        except (ValueError, KeyError) as e:
+            b.fail(str(e))
     # bias
     f = figs("bias")
     if f:
@@ -89,31 +131,9 @@ def run(b: Bench):
                 b.put("divider_power_mw", f["p_divider_mw"])
     if len(ok) == len(DIV_FREQS):
         b.put("div_ok_span", int(all(v == 1 for v in ok)))
-    # the DCO's bands (scan)
-    rows, done = [], []
-    for x in bands:
-        f = figs(f"dco_band{x}")
-        if f is None:
-            continue
-        try:
-            rows.append(band_row(f))
-            done.append(x)
-        except ValueError as e:
-            b.fail(f"band {x}: {e}")
-    if done != bands:
-        b.fail(f"bands {sorted(set(bands) - set(done))} gave no figures")
-        return
-    for x, (lo_, hi_) in zip(bands, rows):
-        b.put(f"band{x}_f_lo_ghz", lo_ / 1e9)
-        b.put(f"band{x}_f_hi_ghz", hi_ / 1e9)
-    over, omin = measure.overlap_pct(rows)
-    cl, ch = measure.cover(rows, F_TARGET)
-    b.put("cover_low_ghz", cl / 1e9)
-    b.put("cover_high_ghz", ch / 1e9)
-    b.put("overlap_min_pct", omin)
-    b.put("bands_run", len(bands))
-    b.put("band_first", bands[0])
-    b.put("band_last", bands[-1])
+    # the band table: AC corrected by the check bands' transients
+    if table and checks_run:
+        band_table(b, table, checks_run, got)
     # the DCO bench in the centre band: steps, amplitude, power, R10
     f = figs("dco_tune")
     if f is None:
@@ -135,3 +155,93 @@ def run(b: Bench):
     for key, v in f.items():
         if key.startswith("sw_"):
             b.put(key, v)
+
+
+CTL_TOL_PPM = 50.0      # the check deck's settling 3.2 GHz control tone must read within this
+
+
+def check_params(table: dict, band: int) -> dict:
+    """dco_band.sp's parameters for a check band: T/200 at the band's expected f(I min) less
+    1% (R7), and that f for the windows' timing."""
+    fest = table[band][0] * RATIO_PRIOR
+    return {"band": band, "tmax": f"{1 / (200 * fest * 1.01):.4g}", "fest": f"{fest / 1e9:.4f}"}
+
+
+def check_ends(f: dict, wave) -> dict:
+    """A check band's ends from its deck's figures (timing) and waveform (dco.band_ends),
+    after the control: the settling 3.2 GHz tone must read 3.2 GHz within CTL_TOL_PPM."""
+    t, (vd, vc) = measure.read_wrdata(wave, 2)
+    e = band_ends(t, vd, vc, f["t_start_ns"] * 1e-9, f["t_sw_ns"] * 1e-9,
+                  f["t_set_ns"] * 1e-9, int(round(f["ncy"])))
+    if abs(e["f_ctl_hz"] / 3.2e9 - 1) * 1e6 > CTL_TOL_PPM:
+        raise ValueError(f"control tone reads {e['f_ctl_hz']} Hz, not 3.2 GHz")
+    return e
+
+
+def band_table(b: Bench, table: dict, checks_run: list, got: dict) -> None:
+    """Correct the AC table by the check bands, print the table figures, range and overlap,
+    and write model_params.json (if the other figures it needs are there)."""
+    checks = {}
+    for x in checks_run:
+        r = got.get(f"dco_band{x}")
+        if r is None:
+            b.fail(f"check band {x} gave no figures")
+            continue
+        f, folder = r
+        try:
+            e = check_ends(f, folder / "dco_band_wave.txt")
+        except (KeyError, ValueError, OSError) as err:
+            b.fail(f"check band {x}: {err}")
+            continue
+        checks[x] = (e["f_imin_hz"], e["f_imax_hz"])
+        for key in ("f_imin_last_hz", "f_imax_last_hz", "f_ctl_hz"):
+            b.put(f"check_b{x}_{key[:-3]}_ghz", e[key] / 1e9)
+        for key in ("r_imin", "r_imax", "r_ctl"):
+            b.put(f"check_b{x}_{key}", e[key])
+    if set(checks) != set(checks_run):
+        return
+    try:
+        fit = fit_correction(table, checks)
+    except ValueError as e:
+        b.fail(f"correction: {e}")
+        return
+    for end in ("imin", "imax"):
+        b.put(f"corr_{end}_a", fit[end][0])
+        b.put(f"corr_{end}_c_per_ghz", fit[end][1])
+    for i, x in enumerate(sorted(checks)):
+        b.put(f"corr_check{i}_band", x)
+        b.put(f"corr_check{i}_tran_fimin_ghz", checks[x][0] / 1e9)
+        b.put(f"corr_check{i}_tran_fimax_ghz", checks[x][1] / 1e9)
+        b.put(f"corr_check{i}_ratio_imin", checks[x][0] / table[x][0])
+        b.put(f"corr_check{i}_ratio_imax", checks[x][1] / table[x][1])
+        b.put(f"corr_check{i}_resid_lsb", fit["resid_lsb"][x])
+    b.put("corr_resid_max_lsb", fit["resid_max_lsb"])
+    b.put("corr_tol_lsb", CORR_TOL_LSB)
+    if not fit["resid_max_lsb"] <= CORR_TOL_LSB:
+        b.fail(f"the correction misses a check band by {fit['resid_max_lsb']:.3f} coarse LSB "
+               f"(tolerance {CORR_TOL_LSB})")
+    rows = corrected_table(table, fit, checks)
+    for name, v in table_figures(rows).items():
+        b.put(name, v)
+    for x in checks:
+        b.put(f"tab_b{x}_tran", 1)
+    pairs = [(r["f_imax_hz"], r["f_imin_hz"]) for r in rows]
+    over, omin = measure.overlap_pct(pairs)
+    try:
+        cl, ch = measure.cover(pairs, F_TARGET)
+    except ValueError as e:
+        b.fail(f"range: {e}")
+        return
+    b.put("cover_low_ghz", cl / 1e9)
+    b.put("cover_high_ghz", ch / 1e9)
+    b.put("overlap_min_pct", omin)
+    b.put("overlap_min_band", int(np.argmin(over)))
+    b.put("span_low_ghz", rows[-1]["f_imax_hz"] / 1e9)
+    b.put("span_high_ghz", rows[0]["f_imin_hz"] / 1e9)
+    try:
+        params = model_params(b.figures, b.corner)
+    except ValueError as e:
+        b.fail(f"model_params: {e}")
+        return
+    (b.folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    print(f"# model parameters written to {b.folder / 'model_params.json'}", flush=True)

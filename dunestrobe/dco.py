@@ -57,11 +57,13 @@ def fit_band(fig: dict, pb: int = P_BASE, pk: int = 5) -> dict:
     return {"ua": ua, "ub": ub, "ud": ud, "i_target": i_target}
 
 
-# The DCO's large-signal frequency (transient) lies 2 to 3 bands above its small-signal
-# resonance (benches/dco_bands_ac.sp): at tt band 27 holds 3.2 GHz at I ~1970 in
-# benches/dco_tune.sp where the AC table centres 3.2 GHz at band ~24.5; at ss the AC centre
-# is ~13 and band 15 holds 3.2 GHz in reach (the loop bench, CI run of this issue).
-AC_TO_TRAN_BANDS = 2.0
+# The DCO's large-signal frequency (transient) lies ~3 bands above its small-signal resonance
+# (benches/dco_bands_ac.sp) near 3.2 GHz: at tt, after R19's fix of the coarse bank's feeds,
+# the AC table's mid-scale holds 3.2 GHz at band ~23.4 and the corrected table (check
+# transients at bands 17, 26, 36, blocks bench 2026-12-22) at band ~26.3.  (Before the fix:
+# 2 bands, band 27 in benches/dco_tune.sp against ~24.5 in the AC table.)  The blocks bench
+# now takes its band from the corrected table's check bands; the loop bench uses this.
+AC_TO_TRAN_BANDS = 3.0
 
 
 def ac_bands(b) -> dict:
@@ -100,6 +102,297 @@ def k_for(p_unit_hz: float) -> int:
 
 
 def wide_codes(k: int) -> tuple[int, int]:
-    """phi and plo of the wide gear for code k (rtl/loop_filter.sv: B +- 4k, clamped)."""
-    h = 4 * k
+    """phi and plo of the wide gear for code k (rtl/loop_filter.sv: B +- min(8k, 59))."""
+    h = min(8 * k, 59)
     return min(127, P_BASE + h), max(0, P_BASE - h)
+
+
+# ---- the band table: small-signal resonance of every band, corrected by transients -------
+# (design review R17).  benches/dco_bands_ac.sp gives, for every band, f at I min and I max
+# with P at the base code and the resonance shift of 8 P units (68 -> 76) at I min;
+# benches/dco_band.sp gives the large-signal f at I min and I max in a few check bands.  The
+# large-signal/small-signal ratio of each end (I min, I max) is fitted as r = a + c * f_ac
+# (f_ac the end's small-signal f in GHz) over the check bands and applied to every row; each check band's residual after the correction is read
+# in coarse LSB (the band-to-band step of the corrected table at that band).
+N_BANDS = 64
+I_MAX_CODE = 4095
+P_AC_STEP = 8           # the AC deck's P step: 68 -> 76 (bit 3 of the P code)
+CORR_TOL_LSB = 0.5      # a check band's residual after correction must stay within this
+# the check bands' targets: the top and bottom of the span the range row needs (3.12 .. 3.28
+# GHz) plus ~4 coarse LSB of margin, and the band that holds 3.2 GHz nearest mid-scale
+CHECK_TOP_HZ, CHECK_BOTTOM_HZ = 3.32e9, 3.08e9
+RATIO_PRIOR = 1.0085    # large/small-signal ratio expected before the transients (tt, band
+                        # 26: 1.0085 at I min, 1.0096 at I max); only picks the check bands
+
+
+def ac_table(fig: dict) -> dict:
+    """{band: (f_imin_hz, f_imax_hz, p8_hz)} from benches/dco_bands_ac.sp's figures.
+
+    Every band 0..63 must be there, finite, with f(I min) > f(I max) > 0 and a positive
+    P shift; anything else raises ValueError (a band missing is never interpolated).
+    """
+    table = {}
+    for x in range(N_BANDS):
+        keys = (f"fss_b{x}_imin_ghz", f"fss_b{x}_imax_ghz", f"fss_b{x}_p8_khz")
+        if any(k not in fig for k in keys):
+            raise ValueError(f"the AC band table has no figures for band {x}")
+        fmin, fmax, p8 = (float(fig[keys[0]]) * 1e9, float(fig[keys[1]]) * 1e9,
+                          float(fig[keys[2]]) * 1e3)
+        if not all(np.isfinite(v) for v in (fmin, fmax, p8)):
+            raise ValueError(f"band {x}: a figure that is not finite")
+        if not (fmin > fmax > 0):
+            raise ValueError(f"band {x}: f(I min) {fmin} not above f(I max) {fmax} > 0")
+        if not p8 > 0:
+            raise ValueError(f"band {x}: the P shift {p8} Hz is not positive (a line at 1 "
+                             "must lower f)")
+        table[x] = (fmin, fmax, p8)
+    return table
+
+
+def _mid_u(fmin: float, fmax: float) -> float:
+    return ((1 / fmin) ** 2 + (1 / fmax) ** 2) / 2
+
+
+def check_bands(table: dict, ratio: float = RATIO_PRIOR) -> list[int]:
+    """Three check bands spread over the span the rows need (top, centre, bottom).
+
+    top: the highest-code band whose f(I min)*ratio still reaches CHECK_TOP_HZ; centre: the
+    band whose mid-scale f*ratio is nearest 3.2 GHz; bottom: the lowest-code band whose
+    f(I max)*ratio reaches down to CHECK_BOTTOM_HZ.  Distinct and in code order.
+    """
+    bands = sorted(table)
+    top = max([x for x in bands if table[x][0] * ratio >= CHECK_TOP_HZ], default=bands[0])
+    bot = min([x for x in bands if table[x][1] * ratio <= CHECK_BOTTOM_HZ], default=bands[-1])
+    u = (1 / F_TARGET) ** 2
+    mid = min(bands, key=lambda x: abs(_mid_u(table[x][0] * ratio, table[x][1] * ratio) - u))
+    out = sorted({top, mid, bot})
+    if len(out) < 3:
+        raise ValueError(f"check bands {out} not distinct: the AC table is too coarse or short")
+    return out
+
+
+def fit_correction(table: dict, checks: dict) -> dict:
+    """Fit the large/small-signal ratio of each end, r_end = a + c * f_ac (f_ac the end's
+    small-signal f in GHz), to the check bands (the ends differ: the integral bank's MOS
+    capacitance at I max sees the swing).  Linear in f rather than in the band code: at tt,
+    fitted on bands 17, 26 and 36, it misses transients at bands 3 and 58 by 0.29 and 0.62
+    coarse LSB where a line in the code misses by 0.47 and 0.97 (by hand, 2026-12-22).
+
+    checks: {band: (f_imin_tran_hz, f_imax_tran_hz)}.  One band gives constant ratios; two or
+    more a least-squares line for each end.  Returns {"imin": (a, c), "imax": (a, c)}, each
+    check band's residual after correction in coarse LSB (resid_lsb: the larger of its two
+    ends, signed: corrected less transient) and resid_max_lsb.
+    """
+    if not checks:
+        raise ValueError("no check band for the correction")
+    xs, r0, r1 = [], [], []
+    for x, (tmin, tmax) in sorted(checks.items()):
+        if x not in table:
+            raise ValueError(f"check band {x} is not in the AC table")
+        if not (np.isfinite(tmin) and np.isfinite(tmax) and tmin > tmax > 0):
+            raise ValueError(f"check band {x}: transient f {tmin}, {tmax} garbled")
+        xs.append(x)
+        r0.append(tmin / table[x][0])
+        r1.append(tmax / table[x][1])
+    fit = {}
+    for k, (end, rs) in enumerate((("imin", r0), ("imax", r1))):
+        fx = np.array([table[x][k] / 1e9 for x in xs])
+        if len(xs) >= 2:
+            c, a = np.polyfit(fx, np.array(rs, float), 1)
+        else:
+            a, c = float(rs[0]), 0.0
+        fit[end] = (float(a), float(c))
+    resid = {}
+    for x, (tmin, tmax) in sorted(checks.items()):
+        lsb = coarse_lsb(table, x, fit)
+        e = [(ratio(fit, table[x][0], "imin") * table[x][0] - tmin) / lsb,
+             (ratio(fit, table[x][1], "imax") * table[x][1] - tmax) / lsb]
+        resid[x] = max(e, key=abs)
+    fit["resid_lsb"] = resid
+    fit["resid_max_lsb"] = float(max(abs(v) for v in resid.values()))
+    return fit
+
+
+def ratio(fit: dict, f_ac_hz: float, end: str = "imin") -> float:
+    """The large/small-signal ratio of an end whose small-signal f is f_ac_hz."""
+    a, c = fit[end]
+    return a + c * f_ac_hz / 1e9
+
+
+def constant_fit(r: float) -> dict:
+    """A correction of one ratio for both ends (tests, and a table left uncorrected: r = 1)."""
+    return {"imin": (r, 0.0), "imax": (r, 0.0)}
+
+
+def coarse_lsb(table: dict, band: int, fit: dict | None = None) -> float:
+    """The coarse step at a band: mid-scale f of band b less that of band b+1 (b-1 at 63)."""
+    def fmid(x):
+        f0, f1 = table[x][0], table[x][1]
+        if fit:
+            f0, f1 = f0 * ratio(fit, f0, "imin"), f1 * ratio(fit, f1, "imax")
+        return 1 / np.sqrt(_mid_u(f0, f1))
+    nb = band + 1 if band + 1 in table else band - 1
+    step = abs(fmid(band) - fmid(nb))
+    if not step > 0:
+        raise ValueError(f"no coarse step at band {band}")
+    return step
+
+
+def corrected_table(table: dict, fit: dict, checks: dict | None = None) -> list[dict]:
+    """The model's band rows (interfaces, section 1) from the AC table and the correction.
+
+    f_imin, f_imax = r_end(f_ac) * AC; p_unit: the AC deck's 1/f^2 shift per P unit (at I
+    min) divided by r_imin^2 (the same tank at a scaled frequency), as the drop of f per unit
+    at the band's centre (1/fc^2 the mean of the ends').  Check bands take their transient
+    ends (kind "transient"), the rest kind "ac-corrected".
+    """
+    checks = checks or {}
+    rows = []
+    for x in range(N_BANDS):
+        if x not in table:
+            raise ValueError(f"band {x} missing from the AC table")
+        fmin, fmax, p8 = table[x]
+        r0, r1 = ratio(fit, fmin, "imin"), ratio(fit, fmax, "imax")
+        du = ((1 / (fmin - p8)) ** 2 - (1 / fmin) ** 2) / P_AC_STEP / r0 ** 2
+        if x in checks:
+            f0, f1, kind = checks[x][0], checks[x][1], "transient"
+        else:
+            f0, f1, kind = r0 * fmin, r1 * fmax, "ac-corrected"
+        if not f0 > f1 > 0:
+            raise ValueError(f"band {x}: corrected ends {f0}, {f1} out of order")
+        uc = _mid_u(f0, f1)
+        p_unit = du / 2 * uc ** -1.5
+        rows.append({"band": x, "f_imin_hz": float(f0), "f_imax_hz": float(f1),
+                     "p_unit_hz": float(p_unit), "kind": kind})
+    return rows
+
+
+def table_figures(rows: list[dict]) -> dict:
+    """The blocks bench's band-table figures (interfaces, section 1)."""
+    out = {}
+    for r in rows:
+        x = r["band"]
+        out[f"tab_b{x}_fimin_ghz"] = r["f_imin_hz"] / 1e9
+        out[f"tab_b{x}_fimax_ghz"] = r["f_imax_hz"] / 1e9
+        out[f"tab_b{x}_punit_khz"] = r["p_unit_hz"] / 1e3
+    return out
+
+
+TREF_S, N_DIV = 10e-9, 32
+
+
+def model_params(figures: dict, corner: str, source: str | None = None) -> dict:
+    """The model's corner parameters (interfaces, section 1) from the blocks bench's figures.
+
+    Reads tab_b<N>_fimin_ghz, tab_b<N>_fimax_ghz, tab_b<N>_punit_khz (N = 0..63),
+    optionally tab_b<N>_tran (1 = the row is a transient's), bbpd_dt_os_pin_ps,
+    pbank_delay_ns, divider_delay_ns, and det_sigma_ps if given (else 0.0).  Any missing,
+    non-finite or out-of-order figure raises ValueError.
+    """
+    def num(key):
+        if key not in figures:
+            raise ValueError(f"model_params: no figure {key}")
+        v = float(figures[key])
+        if not np.isfinite(v):
+            raise ValueError(f"model_params: {key} = {v} is not finite")
+        return v
+
+    bands = []
+    for x in range(N_BANDS):
+        fmin = num(f"tab_b{x}_fimin_ghz") * 1e9
+        fmax = num(f"tab_b{x}_fimax_ghz") * 1e9
+        pu = num(f"tab_b{x}_punit_khz") * 1e3
+        if not (fmin > fmax > 0 and pu > 0):
+            raise ValueError(f"model_params: band {x} out of order "
+                             f"(f_imin {fmin}, f_imax {fmax}, p_unit {pu})")
+        kind = "transient" if float(figures.get(f"tab_b{x}_tran", 0)) == 1 else "ac-corrected"
+        bands.append({"band": x, "f_imin_hz": fmin, "f_imax_hz": fmax, "p_unit_hz": pu,
+                      "kind": kind})
+    sigma = float(figures.get("det_sigma_ps", 0.0)) * 1e-12
+    return {
+        "corner": corner,
+        "source": source or f"blocks bench, {corner}",
+        "tref_s": TREF_S, "n_div": N_DIV, "f_target_hz": F_TARGET, "p_base": P_BASE,
+        "bands": bands,
+        "det_offset_s": num("bbpd_dt_os_pin_ps") * 1e-12,
+        "det_sigma_s": sigma,
+        "pbank_lag_s": num("pbank_delay_ns") * 1e-9,
+        "div_delay_s": num("divider_delay_ns") * 1e-9,
+    }
+
+
+# ---- kit primitives and m (design review R19) --------------------------------------------
+# benches/kit_m_check.sp prints <prim>_m_ratio (value at m = 4 over m = 1, conductance-like).
+M_USED = ("cap_mim_m3_1", "nfet_g5v0d10v5", "nfet_01v8", "pfet_01v8")  # grouped with m in spice/
+M_IGNORED = ("res_high_po_0p35",)  # never grouped with m: explicit instances (coarse_bank.sp)
+
+
+def m_check(fig: dict, used=M_USED, tol: float = 0.02) -> dict:
+    """{prim: ratio}; raises ValueError if a primitive used with m does not read 4 +- tol,
+    if the explicit-resistor control does not read 4, or if a figure is missing."""
+    out = {}
+    for prim in tuple(used) + ("res_high_po_0p35_x4",):
+        key = f"{prim}_ratio" if prim.endswith("_x4") else f"{prim}_m_ratio"
+        if key not in fig:
+            raise ValueError(f"kit_m_check: no figure {key}")
+        v = float(fig[key])
+        if not (np.isfinite(v) and abs(v / 4 - 1) <= tol):
+            raise ValueError(f"kit_m_check: {key} = {v}, not 4: "
+                             f"{prim} does not honour m here")
+        out[prim] = v
+    return out
+
+
+# ---- the check bands' transients (benches/dco_band.sp) ------------------------------------
+# The tank's amplitude, and with it f, still settles when a state's windows begin (tau ~4.5
+# ns at tt), so each state's f is Aitken's extrapolation of three consecutive windows of ncy
+# cycles.  Crossings come from the waveform the deck writes (meas keeps 7 digits: 10 fs at
+# 10 ns, ~5 ppm a window, ten times that after the extrapolation).
+SETTLED_PPM = 5.0       # |f3 - f2| below this: the state has settled, f3 stands
+R_AITKEN_MAX = 0.85     # a window ratio above this (or <= 0): no clean settling to extrapolate
+
+
+def window_freqs(tc: np.ndarray, t0: float, t1: float, ncy: int) -> list[float]:
+    """Mean f of three consecutive windows of ncy cycles from the first crossing after t0;
+    every crossing used must lie before t1."""
+    tc = np.asarray(tc, float)
+    k = int(np.searchsorted(tc, t0))
+    if k + 3 * ncy >= tc.size or tc[k + 3 * ncy] >= t1:
+        raise ValueError(f"fewer than {3 * ncy + 1} crossings between {t0:.4g} and {t1:.4g} s")
+    c = tc[k:k + 3 * ncy + 1:ncy]
+    return [ncy / (c[j + 1] - c[j]) for j in range(3)]
+
+
+def settled_f(fw) -> tuple[float, float]:
+    """(f, r) from three windows: f3 if settled within SETTLED_PPM, else Aitken's
+    f3 - d2^2/(d2 - d1) with r = d2/d1, which must lie in (0, R_AITKEN_MAX)."""
+    f1, f2, f3 = (float(x) for x in fw)
+    if not all(np.isfinite(x) and x > 0 for x in (f1, f2, f3)):
+        raise ValueError(f"garbled windows {fw}")
+    d1, d2 = f2 - f1, f3 - f2
+    if abs(d2) <= SETTLED_PPM * 1e-6 * f3:
+        return f3, 0.0
+    r = d2 / d1 if d1 != 0 else float("inf")
+    if not 0 < r < R_AITKEN_MAX:
+        raise ValueError(f"windows {f1:.9g}, {f2:.9g}, {f3:.9g} Hz: ratio {r:.3g}, no clean "
+                         "settling to extrapolate")
+    return f3 + d2 * r / (1 - r), r
+
+
+def band_ends(t, vd, vc, tstart: float, tsw: float, tset: float, ncy: int) -> dict:
+    """The check deck's figures from its waveform: f_imin_hz (state 1, from tstart to tsw),
+    f_imax_hz (state 2, from tsw + tset), each with its last window and ratio, and the control
+    sine's extrapolated f (ctl_hz: a known 3.2 GHz)."""
+    from . import measure
+    out = {}
+    tcd = measure.crossings(t, vd, 0.0, "rise")
+    tcc = measure.crossings(t, vc, 0.0, "rise")
+    t_end = float(t[-1])
+    for name, tc, t0, t1 in (("imin", tcd, tstart, tsw), ("imax", tcd, tsw + tset, t_end),
+                             ("ctl", tcc, tstart, tsw)):
+        fw = window_freqs(tc, t0, t1, ncy)
+        f, r = settled_f(fw)
+        out[f"f_{name}_hz"], out[f"r_{name}"], out[f"f_{name}_last_hz"] = f, r, fw[2]
+    if not out["f_imin_hz"] > out["f_imax_hz"] > 0:
+        raise ValueError(f"ends {out['f_imin_hz']}, {out['f_imax_hz']} Hz out of order")
+    return out

@@ -6,27 +6,42 @@
 *   b = 0: switch OFF: gate at 0 V, drain = source = VDD (reverse-biased, small and
 *          well-controlled drain/source junction capacitance);
 *   b = 1: switch ON:  gate at VDD, drain = source = 0 V: capacitance added, frequency lower.
-* The complement of each bit line (drain/source bias) is made here by a plain CMOS inverter.
-* Bit k is 2^k identical units; in this schematic a bit is one unit instance with n = 2^k
-* (every kit device inside carries m = n).
+* Each bit's drain/source line is the complement of b made here by a CMOS inverter, and its
+* gate line is b again through a second inverter (both sized for the bit's feeds).
+* Bit k is 2^k identical units: their MIMs and switch are one device each with m = 2^k (the kit
+* honours m on these), their bias resistors are 2^k explicit sets (the kit's res_high_po
+* ignores m: design review R19).
 * R10: off, na/nb sit at VDD plus ~0.8 of the single-ended tank swing with the gate near 0 V,
 * beyond a 1.8 V oxide: the switch is the 5 V-rated sky130_fd_pr__nfet_g5v0d10v5 (Lmin 0.5).
 * Ports: outp outn b0..b5 (LSB first, 1 = on = more capacitance) vdd vss.
 *
-* Unit figures (benches/coarse_unit.sp, differential, AC at 3.2 GHz, 0.9 V common mode):
+* Unit figures (benches/coarse_unit.sp, schematic, by hand 2026-12-22 after R19's fix; one unit
+* has one feed set either way, so they match the earlier run; differential, AC at 3.2 GHz,
+* 0.9 V common mode):
 *        on fF   off fF   step fF   Q on   Q off
 *   tt   26.50   11.07    15.43     52.2   117
 *   ss   30.59   11.94    18.65     28.5   127    (ss/1.71 V/125 C, cap high: Q on < 40 here)
 *   ff   22.74   10.20    12.53     89.6   108
-* Whole bank, differential, AC (tt, a local AC deck of this file alone, not a bench): 0.69 pF
-* all off, 1.68 pF all on.  In the DCO (benches/dco_bands_ac.sp, small-signal) the coarse LSB
-* is 13.5 MHz at band 0 and 7.5 MHz at band 63 (tt); ~10 MHz near 3.2 GHz.
+* Whole bank (benches/bank_ratio.sp, schematic, by hand 2026-12-22, differential, AC at
+* 3.2 GHz), all on / all off: tt 1681 / 707 fF (on_off_ratio 2.377, Q 47.4 / 118.8);
+* ss 1940 / 762 fF (2.546, Q 25.9 / 128.7); ff 1443 / 653 fF (2.211, Q 81.3 / 109.3).
+* Bias-node settling (benches/coarse_unit.sp, transient, bits 0 and 5 switched together from
+* kit buf_2 cells; time from b's 50% crossing until gi and na stay within 1% of vdd of their
+* end values), on / off: tt bit 0 113 / 71 ns, bit 5 118 / 74 ns; ss bit 5 141 / 88 ns; ff
+* bit 5 101 / 63 ns.  With the earlier deck (one feed set a bit, minimum inverter) bit 5 was
+* not within 1% at 298 ns after either edge at tt (bit 0 111 / 70 ns), as R19 found.
+* In the DCO (benches/dco_bands_ac.sp, tt, small-signal) the coarse LSB is 13.3 MHz at band
+* 0 and 7.5 MHz at band 63; ~10 MHz near 3.2 GHz.
 
-* ---- one unit ------------------------------------------------------------------------------
-* Ports: outp outn (tank), g (gate bias line = b), ds (drain/source bias line = not b), vss.
-.subckt coarse_bank_unit outp outn g ds vss n=1
-* n: number of identical units on this line, one device set with m = n (ngspice ignores m on an
-* X line of a user subcircuit here, so every kit instance carries m={n} itself)
+* ---- one unit's devices, and the bias feeds -------------------------------------------------
+* The MIMs and the switch of the n units of a bit are one device each with m = n: the kit's
+* cap_mim_m3_1 and nfet_g5v0d10v5 honour m (benches/kit_m_check.sp: ratio 4.000 at m = 4).
+* The kit's res_high_po_0p35 IGNORES m (same deck: 100.4 kohm at m = 1 and m = 4; design
+* review R19), so every unit's three feeds are explicit instances: coarse_bank_feed is one
+* unit's three resistors and coarse_bank_feed2..32 are binary trees of it, so bit k carries
+* 2^k x 3 res_high_po instances (189 in the bank), as a layout would.  The n units of a bit
+* share one gi/na/nb node here, which is exact for identical units on the same lines.
+.subckt coarse_bank_sw outp outn gi na nb vss n=1
 * MIM pair 5 x 5 um (~53 fF a side at 2 fF/um2 on (w+0.15)(l+0.15)): series pair ~26.5 fF
 * differential when the switch is on; sized for a ~15.6 fF on-off step (LSB ~10 MHz)
 xcp outp na sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m={n}
@@ -36,39 +51,102 @@ xcn outn nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m={n}
 * wider adds off-state drain capacitance and shrinks the on/off ratio (~2.4 at W 90)
 xsw na gi nb vss sky130_fd_pr__nfet_g5v0d10v5 w=90 l=0.5 nf=10 m={n}
 + ad={0.29*90/2} as={0.29*90/2} pd={10*(0.29+9)} ps={10*(0.29+9)}
-* bias resistors, res_high_po 0.35 x 100 um (~95 kohm): >> |Z| of Cd at 3.2 GHz (~5 kohm) so
-* they cost little Q (off-state unit Q ~110), small enough to settle a bit in ~0.1 us
-xrg g gi vss sky130_fd_pr__res_high_po_0p35 l=100 m={n}
-xra ds na vss sky130_fd_pr__res_high_po_0p35 l=100 m={n}
-xrb ds nb vss sky130_fd_pr__res_high_po_0p35 l=100 m={n}
 * wire loads of a unit (MIM bottom-plate strap and switch routing)
 Cw_na na vss {1f*n}
 Cw_nb nb vss {1f*n}
-.ends coarse_bank_unit
+.ends coarse_bank_sw
 
-* ---- plain CMOS inverter for the drain/source line (speed not needed: bank lines settle in
-* ~0.1 us through the 95 kohm resistors); minimum devices
-.subckt coarse_bank_inv a y vdd vss
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* one unit's feeds, res_high_po 0.35 x 100 um (~100 kohm): >> |Z| of Cd at 3.2 GHz (~5 kohm)
+* so they cost little Q (off-state unit Q 117 at tt), and settle a unit's nodes (~0.1-0.2 pF)
+* to 1% in ~110 ns (tt, benches/coarse_unit.sp)
+.subckt coarse_bank_feed g ds gi na nb vss
+xrg g gi vss sky130_fd_pr__res_high_po_0p35 l=100
+xra ds na vss sky130_fd_pr__res_high_po_0p35 l=100
+xrb ds nb vss sky130_fd_pr__res_high_po_0p35 l=100
+.ends coarse_bank_feed
+.subckt coarse_bank_feed2 g ds gi na nb vss
+xa g ds gi na nb vss coarse_bank_feed
+xb g ds gi na nb vss coarse_bank_feed
+.ends coarse_bank_feed2
+.subckt coarse_bank_feed4 g ds gi na nb vss
+xa g ds gi na nb vss coarse_bank_feed2
+xb g ds gi na nb vss coarse_bank_feed2
+.ends coarse_bank_feed4
+.subckt coarse_bank_feed8 g ds gi na nb vss
+xa g ds gi na nb vss coarse_bank_feed4
+xb g ds gi na nb vss coarse_bank_feed4
+.ends coarse_bank_feed8
+.subckt coarse_bank_feed16 g ds gi na nb vss
+xa g ds gi na nb vss coarse_bank_feed8
+xb g ds gi na nb vss coarse_bank_feed8
+.ends coarse_bank_feed16
+.subckt coarse_bank_feed32 g ds gi na nb vss
+xa g ds gi na nb vss coarse_bank_feed16
+xb g ds gi na nb vss coarse_bank_feed16
+.ends coarse_bank_feed32
+
+* ---- the units of one bit: devices (m = n) and n explicit feeds ---------------------------
+* Ports: outp outn (tank), g (gate bias line = b), ds (drain/source bias line = not b), vss.
+* Internal nodes gi, na, nb (the DCO bench probes xcb.xu<k>.gi/na/nb).
+.subckt coarse_bank_unit outp outn g ds vss
+xs outp outn gi na nb vss coarse_bank_sw n=1
+xf g ds gi na nb vss coarse_bank_feed
+.ends coarse_bank_unit
+.subckt coarse_bank_unit2 outp outn g ds vss
+xs outp outn gi na nb vss coarse_bank_sw n=2
+xf g ds gi na nb vss coarse_bank_feed2
+.ends coarse_bank_unit2
+.subckt coarse_bank_unit4 outp outn g ds vss
+xs outp outn gi na nb vss coarse_bank_sw n=4
+xf g ds gi na nb vss coarse_bank_feed4
+.ends coarse_bank_unit4
+.subckt coarse_bank_unit8 outp outn g ds vss
+xs outp outn gi na nb vss coarse_bank_sw n=8
+xf g ds gi na nb vss coarse_bank_feed8
+.ends coarse_bank_unit8
+.subckt coarse_bank_unit16 outp outn g ds vss
+xs outp outn gi na nb vss coarse_bank_sw n=16
+xf g ds gi na nb vss coarse_bank_feed16
+.ends coarse_bank_unit16
+.subckt coarse_bank_unit32 outp outn g ds vss
+xs outp outn gi na nb vss coarse_bank_sw n=32
+xf g ds gi na nb vss coarse_bank_feed32
+.ends coarse_bank_unit32
+
+* ---- plain CMOS inverter for the bit's bias lines; k = number of minimum devices in
+* parallel (the kit's nfet_01v8 and pfet_01v8 honour m: benches/kit_m_check.sp)
+.subckt coarse_bank_inv a y vdd vss k=1
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={k}
 + ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m={k}
 + ad={0.29*0.84} as={0.29*0.84} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
 .ends coarse_bank_inv
 
 * ---- the bank ----------------------------------------------------------------------------
+* Each bit's lines: d<k> = not b<k> (drain/source feeds) and g<k> = not d<k> (gate feeds),
+* each from an inverter of k = max(1, n/2) minimum devices: a bit's line drives n feeds of
+* ~100 kohm into ~0.1-0.2 pF each, so with one minimum inverter (~3 kohm) bit 5's 32 units
+* settled 2.5 times slower than bit 0 (benches/coarse_unit.sp, tt, b5 from a kit buf_2, before
+* this sizing); at n/2 the driver adds a few percent to the feeds' own RC.
 .subckt coarse_bank outp outn b0 b1 b2 b3 b4 b5 vdd vss
-xi0 b0 d0 vdd vss coarse_bank_inv
-xi1 b1 d1 vdd vss coarse_bank_inv
-xi2 b2 d2 vdd vss coarse_bank_inv
-xi3 b3 d3 vdd vss coarse_bank_inv
-xi4 b4 d4 vdd vss coarse_bank_inv
-xi5 b5 d5 vdd vss coarse_bank_inv
-xu0 outp outn b0 d0 vss coarse_bank_unit n=1
-xu1 outp outn b1 d1 vss coarse_bank_unit n=2
-xu2 outp outn b2 d2 vss coarse_bank_unit n=4
-xu3 outp outn b3 d3 vss coarse_bank_unit n=8
-xu4 outp outn b4 d4 vss coarse_bank_unit n=16
-xu5 outp outn b5 d5 vss coarse_bank_unit n=32
+xi0 b0 d0 vdd vss coarse_bank_inv k=1
+xi1 b1 d1 vdd vss coarse_bank_inv k=1
+xi2 b2 d2 vdd vss coarse_bank_inv k=2
+xi3 b3 d3 vdd vss coarse_bank_inv k=4
+xi4 b4 d4 vdd vss coarse_bank_inv k=8
+xi5 b5 d5 vdd vss coarse_bank_inv k=16
+xj0 d0 g0 vdd vss coarse_bank_inv k=1
+xj1 d1 g1 vdd vss coarse_bank_inv k=1
+xj2 d2 g2 vdd vss coarse_bank_inv k=2
+xj3 d3 g3 vdd vss coarse_bank_inv k=4
+xj4 d4 g4 vdd vss coarse_bank_inv k=8
+xj5 d5 g5 vdd vss coarse_bank_inv k=16
+xu0 outp outn g0 d0 vss coarse_bank_unit
+xu1 outp outn g1 d1 vss coarse_bank_unit2
+xu2 outp outn g2 d2 vss coarse_bank_unit4
+xu3 outp outn g3 d3 vss coarse_bank_unit8
+xu4 outp outn g4 d4 vss coarse_bank_unit16
+xu5 outp outn g5 d5 vss coarse_bank_unit32
 * wire loads: the two tank rails across the bank (~300 um of wide top metal each) and the
 * bias lines
 Cw_outp outp vss 20f
@@ -79,4 +157,10 @@ Cw_d2 d2 vss 3f
 Cw_d3 d3 vss 4f
 Cw_d4 d4 vss 6f
 Cw_d5 d5 vss 10f
+Cw_g0 g0 vss 2f
+Cw_g1 g1 vss 2f
+Cw_g2 g2 vss 3f
+Cw_g3 g3 vss 4f
+Cw_g4 g4 vss 6f
+Cw_g5 g5 vss 10f
 .ends coarse_bank

@@ -12,8 +12,11 @@
 * Capacitance budget, differential (L = 1.0 nH): band 0 total ~2.04 pF (3.52 GHz), of which
 * coarse bank off ~0.69 pF, fixed MIM 0.62 pF, core + coil + fine banks + loads + wires the
 * rest; the coarse bank adds ~0.99 pF at band 63 (2.88 GHz).  Small-signal resonance
-* (benches/dco_bands_ac.sp): tt 3.525 GHz (band 0, I min) to 2.837 GHz (band 63, I max);
-* ss 3.414 to 2.691; ff 3.638 to 2.991.
+* (benches/dco_bands_ac.sp, schematic, 2026-12-22, after R19's fix of the coarse bank's feeds;
+* tt inside the blocks bench, ss and ff by hand): tt 3.510 GHz (band 0, I min) to 2.837 GHz
+* (band 63, I max); ss 3.389 to 2.689; ff 3.635 to 2.995.  The large-signal frequency
+* (benches/dco_band.sp, tt, check bands 17, 26, 36) lies 0.62 to 1.05% above it at I min and
+* 0.77 to 1.14% at I max, growing with the band code; the blocks bench corrects the table so.
 .subckt dco outp outn b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36
 + t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58
