@@ -3,7 +3,8 @@
 #                  vlnggen script), from rtl/*.sv
 #   make test-rtl  the Icarus benches tests/rtl/tb_*.sv (with tests/rtl/lib_*.sv); prints
 #                  "N passed, N failed" and exits non-zero on any failure
-#   make logic-bench  the Icarus reset test as signoff's bench `logic`
+#   make logic-bench  the cocotb bench around the model and the Icarus reset test (signoff's
+#                  bench `logic`)
 #   make deps      the pinned Python packages (requirements.txt)
 #   make loop      the main job: the loop bench at the typical corner (signoff sim)
 #   make test      the tests (pytest, the Icarus benches), the pending list, and signoff run on
@@ -73,18 +74,12 @@ clean: clean-rtl
 clean-rtl:
 	rm -rf $(RTL_DIR)
 
-# The logic bench of signoff (bench `logic`, no corners): for now the Icarus reset test alone,
-# which prints the row reset_known's figure; the cocotb bench around the model comes later.
+# The logic bench of signoff (bench `logic`, no corners): the cocotb cases that close the RTL
+# around the phase-domain model (tests/cocotb/), with the RTL compared to the model's logic
+# every cycle, and the Icarus reset test; prints failures, unreachable_flagged and
+# reset_unknown_outputs, and exits non-zero only when the bench itself can't run.
 logic-bench:
-	@mkdir -p $(RTL_DIR)/logic_bench
-	@$(IVERILOG) -g2012 -o $(RTL_DIR)/logic_bench/reset.vvp -s tb_reset_known \
-	    tests/rtl/tb_reset_known.sv $(RTL_SRC) >$(RTL_DIR)/logic_bench/build.log 2>&1 || \
-	    { cat $(RTL_DIR)/logic_bench/build.log; exit 1; }
-	@$(VVP) -n $(RTL_DIR)/logic_bench/reset.vvp >$(RTL_DIR)/logic_bench/reset.log 2>&1; \
-	 grep -q '^DONE' $(RTL_DIR)/logic_bench/reset.log || \
-	    { cat $(RTL_DIR)/logic_bench/reset.log; echo "logic-bench: the reset test did not finish"; exit 1; }; \
-	 grep '^reset_unknown_outputs = ' $(RTL_DIR)/logic_bench/reset.log || \
-	    { echo "logic-bench: no reset_unknown_outputs line"; exit 1; }
+	@python3 tests/cocotb/run_bench.py
 
 deps:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt

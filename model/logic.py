@@ -336,8 +336,11 @@ class Logic:
 
         if ns != s and s != WIDE and ns == WIDE:
             self.cnt = 0
-        if ns == NARROW and s != NARROW:
+        if ns in (SETTLE_S, SEARCH, FAIL):
+            self.cal_done = 0
+        elif ns == NARROW and s != NARROW:
             self.cal_done = 1
+        if ns == NARROW and s != NARROW:
             self.to_used = False
         if ns == FAIL:
             self.cal_fail = 1
@@ -347,6 +350,7 @@ class Logic:
         # SETTLE shows the presets (load); other loads are the sequencer's reloads (ld)
         self.f.clock(early, wide, k_out, load, i_en and not load, preset, p_force)
         self.k_prev = k_out
+        self.prev_early = early
         self.state, self.band = ns, nband
         if self.ovr_k is None:
             self.k = nk

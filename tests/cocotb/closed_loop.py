@@ -1,0 +1,216 @@
+"""The logic bench's loop, without the simulator: the model's plant stepped one reference cycle
+at a time, the div32 edges it makes, and the model's logic mirror to compare with the RTL.
+
+Used by tests/cocotb/logic_cases.py (the cocotb cases) and tests/cocotb/test_closed_loop.py
+(pytest).  Nothing here imports cocotb.
+
+Plant (model/plant.py; the same cycle as model/loop.py's `simulate`):  at reference edge n
+(time t_n) the codes the logic registered at that edge (band, icode from the bank lines, phi,
+plo) are given; the detector decides d_n from the divided edge's lateness
+e_n = plant.lateness(psi_n, f, n_div) with its threshold det_offset_s and seeded noise; the P
+bank takes d_n ? phi : plo pbank_lag_s after the edge, the band and I lines act from the edge,
+both seen at the divided clock div_delay_s later; the divided phase psi (in divided cycles)
+advances exactly through the cycle's three frequency segments (plant.advance).  div32 is high
+while frac(psi) < 1/2: its rising edges are the times psi crosses a whole number, its falling
+edges the half numbers, each solved exactly inside its segment and rounded to the 1 fs grid of
+the simulation.  An edge that rounds onto a reference edge (rising or falling) is moved 1 fs
+later, so the order of the two is never left to the simulator.  `early` = d_n is driven from the falling
+reference edge of cycle n (the retiming), so the logic samples d_n at edge n + 1.
+
+div32 count seen by the logic at edge n: the RTL's band search counts div32's rising edges in
+a free-running counter, passes its Gray code through two reference flops, so at edge n it
+acts on the count of rising edges before t_{n-2}.  The bench counts the edges it drives and
+gives the mirror that count (mod 2^13, the counter's width in model/logic.py); only the
+difference over a window matters, so the offset from the counter's reset does not.
+"""
+from __future__ import annotations
+
+import heapq
+import json
+import math
+from pathlib import Path
+
+import sys
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import logic as L  # noqa: E402
+from model import plant as P  # noqa: E402
+from model.params import load as load_params  # noqa: E402
+
+FS = 1e-15
+
+# The corner parameters of the cases: tests/cases/model_params_<corner>.json (their "source"
+# says which run made them; for now typed in, model/typed.py).
+def case_params(corner: str):
+    path = ROOT / "tests" / "cases" / f"model_params_{corner}.json"
+    return load_params(path)
+
+
+def case_source(corner: str) -> str:
+    path = ROOT / "tests" / "cases" / f"model_params_{corner}.json"
+    return json.loads(path.read_text())["source"]
+
+
+def reach_offset(p, side: str, rel: float) -> float:
+    """ref_offset that puts 32 f_ref rel beyond the DCO's reach on one side (rel < 0: inside).
+
+    The reach from the band table: band 0 at icode 0 (f_imin) on the high side, band 63 at
+    icode 4095 (f_imax) on the low side, P at B."""
+    f_hi, f_lo = float(p.f_imin_hz[0]), float(p.f_imax_hz[63])
+    if side == "high":
+        f = f_hi * (1 + rel)
+    elif side == "low":
+        f = f_lo * (1 - rel)
+    else:
+        raise ValueError(f"side {side!r}")
+    return f / p.f_target_hz - 1.0
+
+
+def therm_count(it: int) -> int:
+    """Ones of a thermometer code it[62:0] (it[j] = 1 for j < n); -1 when not a thermometer."""
+    n = it.bit_length()
+    return n if it == (1 << n) - 1 else -1
+
+
+class Plant:
+    """The DCO, divider and detector of one corner, stepped at each reference edge.
+
+    ref_offset: the reference's relative frequency offset (Tr = tref / (1 + ref_offset));
+    f_offset(n) -> Hz moves the whole DCO in cycle n (a drift); phase0_s: the divided clock's
+    lateness at the first edge.  Edge n is at t0_fs + round(n Tr) + shift (fs); `shift`
+    changes only through step(..., target_e=...) (a reference phase step).
+    """
+
+    def __init__(self, p, *, seed=1, sigma_s=None, ref_offset=0.0, f_offset=None,
+                 phase0_s=0.0, t0_fs=0, band0=32, icode0=L.I_MID):
+        self.p = p
+        self.dco = P.DCO(p)
+        self.det = P.Detector(p, np.random.default_rng(seed), sigma_s)
+        self.nd, self.B = p.n_div, p.p_base
+        self.D, self.lag = p.div_delay_s, p.pbank_lag_s
+        self.tr_fs = p.tref_s / (1.0 + ref_offset) / FS
+        self.t0, self.shift = int(t0_fs), 0
+        self.f_offset = f_offset
+        self.n = 0
+        self.pc = self.B
+        self.f_cur = self.freq(band0, icode0, self.B, 0)
+        self.psi = -phase0_s * self.f_cur / self.nd
+        self.d = 0
+        self.e = 0.0
+
+    def freq(self, band, icode, pcode, n):
+        f = float(self.dco.f(band, icode, pcode))
+        return f + (self.f_offset(n) if self.f_offset else 0.0)
+
+    def edge_fs(self, n: int) -> int:
+        return self.t0 + int(round(n * self.tr_fs)) + self.shift
+
+    def level(self) -> int:
+        """div32 now (at the present edge): 1 while frac(psi) < 1/2."""
+        return 1 if math.floor(2.0 * self.psi) % 2 == 0 else 0
+
+    def step(self, band, icode, phi, plo, target_e=None):
+        """Cycle n from its edge: returns (d_n, [(t_fs, level), ...] div32 toggles in the cycle).
+
+        target_e: move this and all later reference edges from edge n + 1 on so that the
+        divided edge's lateness at edge n + 1 is target_e (s): a reference phase step.
+        """
+        n = self.n
+        tn = self.edge_fs(n)
+        self.e = P.lateness(self.psi, self.f_cur, self.nd)
+        d = self.det.decide(self.e)
+        pn = phi if d else plo
+        f_mid = self.freq(band, icode, self.pc, n)
+        f_new = self.freq(band, icode, pn, n)
+        t_next = self.edge_fs(n + 1)
+        if target_e is not None:
+            T = (t_next - tn) * FS
+            psi_nom = P.advance(self.psi, 0.0, T, self.D, self.lag, self.f_cur, f_mid, f_new, self.nd)
+            e_nom = P.lateness(psi_nom, f_new, self.nd)
+            self.shift += int(round((e_nom - target_e) / FS))
+            t_next = self.edge_fs(n + 1)
+        T = (t_next - tn) * FS
+        t_fall = tn + int(round(self.tr_fs / 2))
+        a, b = min(self.D, T), min(self.D + self.lag, T)
+        toggles = []
+        psi0, t_seg = self.psi, 0.0
+        for f, t_end in ((self.f_cur, a), (f_mid, b), (f_new, T)):
+            if t_end <= t_seg:
+                continue
+            psi1 = psi0 + f * (t_end - t_seg) / self.nd
+            j = math.floor(2.0 * psi0) + 1          # first half-number above psi0
+            while j <= 2.0 * psi1:
+                t = t_seg + (j / 2.0 - psi0) * self.nd / f
+                tf = tn + int(round(t / FS))
+                if tf in (tn, t_next, t_fall):
+                    tf += 1
+                toggles.append((tf, 1 if j % 2 == 0 else 0))
+                j += 1
+            psi0, t_seg = psi1, t_end
+        self.psi = P.advance(self.psi, 0.0, T, self.D, self.lag, self.f_cur, f_mid, f_new, self.nd)
+        self.f_cur, self.pc, self.d = f_new, pn, d
+        self.n = n + 1
+        return d, toggles
+
+
+# Compared every cycle: (name, how the mirror gives it)
+COMPARED = ("state", "band", "icode", "phi", "plo", "k", "lock", "cal_done", "cal_fail")
+
+
+def mirror_outputs(lg: L.Logic) -> dict:
+    return {"state": lg.state, "band": lg.band, "icode": lg.icode, "phi": lg.phi, "plo": lg.plo,
+            "k": lg.k, "lock": lg.lock, "cal_done": lg.cal_done, "cal_fail": lg.cal_fail}
+
+
+def differences(rtl: dict, model: dict) -> list:
+    return [(k, rtl[k], model[k]) for k in COMPARED if rtl[k] != model[k]]
+
+
+class EdgeQueue:
+    """div32 toggles waiting to be driven, in time order."""
+
+    def __init__(self):
+        self.h = []
+
+    def push(self, toggles):
+        for t in toggles:
+            heapq.heappush(self.h, t)
+
+    def pop_before(self, t_fs):
+        out = []
+        while self.h and self.h[0][0] < t_fs:
+            out.append(heapq.heappop(self.h))
+        return out
+
+
+def run_model_only(p, lg, n_cycles, seed=1, sigma_s=None, ref_offset=0.0, f_offset=None,
+                   phase0_s=0.0, stop=None):
+    """The same loop with the mirror standing in for the RTL (no simulator): for the pytest
+    checks and for sizing the cases.  Returns the per-cycle records as lists."""
+    pl = Plant(p, seed=seed, sigma_s=sigma_s, ref_offset=ref_offset, f_offset=f_offset,
+               phase0_s=phase0_s, band0=lg.band, icode0=lg.icode)
+    q = EdgeQueue()
+    rising = 0
+    cnt_hist = []
+    d_prev = 0
+    rec = {k: [] for k in ("d", "e", "band", "icode", "state", "lock", "k")}
+    for n in range(n_cycles):
+        tn = pl.edge_fs(n)
+        rising += sum(1 for _, lv in q.pop_before(tn) if lv == 1)
+        cnt_hist.append(rising)
+        cnt = cnt_hist[n - 2] if n >= 2 else cnt_hist[0]
+        lg.clock(d_prev, cnt % L.COUNT_MOD)
+        d, tog = pl.step(lg.band, lg.icode, lg.phi, lg.plo)
+        q.push(tog)
+        for k, v in (("d", d), ("e", pl.e), ("band", lg.band), ("icode", lg.icode),
+                     ("state", lg.state), ("lock", lg.lock), ("k", lg.k)):
+            rec[k].append(v)
+        d_prev = d
+        if stop is not None and stop(lg, n):
+            break
+    return rec
