@@ -136,8 +136,13 @@ def run(b: Bench):
         band_table(b, table, checks_run, got)
     # the DCO bench in the centre band: steps, amplitude, power, R10
     f = figs("dco_tune")
-    if f is None:
-        return
+    if f is not None:
+        dco_bench(b, f, centre)
+    model_stage(b)
+
+
+def dco_bench(b: Bench, f: dict, centre: int) -> None:
+    """The DCO bench's figures in the centre band."""
     fit = fit_band(f, P_BASE, PK_FIT)
     p_unit, i_lsb = unit_steps(fit)
     k = k_for(p_unit)
@@ -155,6 +160,31 @@ def run(b: Bench):
     for key, v in f.items():
         if key.startswith("sw_"):
             b.put(key, v)
+    # the P unit of the table (resonance shift) against the settled transient's, centre band
+    tab = b.figures.get(f"tab_b{centre}_punit_khz")
+    if tab:
+        b.put("p_unit_tran_over_table_pct", (p_unit / 1e3 / tab - 1) * 100)
+
+
+def model_stage(b: Bench, noise_sources=None) -> None:
+    """The phase-domain model on this corner's parameters (model_params.json of this run):
+    dj, jitter transfer, cold-start lock time, the narrow step at the trim's k in every band
+    that can hold 3.2 GHz, and with noise sources the random-jitter estimate."""
+    from model import figures as model_figures
+    from model import params as model_params_mod
+    path = b.folder / "model_params.json"
+    if not path.exists():
+        b.fail("model: no corner parameters (the band table or a block figure is missing)")
+        return
+    try:
+        p = model_params_mod.load(json.loads(path.read_text()))
+        figs = model_figures.corner_figures(p, seed=1, noise_sources=noise_sources)
+    except (ValueError, KeyError) as e:
+        b.fail(f"model: {e}")
+        return
+    for key, v in figs.items():
+        if isinstance(v, (int, float, np.integer, np.floating)):
+            b.put(key.replace(".", "p"), v)
 
 
 CTL_TOL_PPM = 50.0      # the check deck's settling 3.2 GHz control tone must read within this
