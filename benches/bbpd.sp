@@ -49,8 +49,14 @@ xbr rsi 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 vds ds 0 pwl(0 {hA} 2.3n {hA} {2.3n+tedge} 0 {4n+dts} 0 {4n+dts+tedge} {vdd} {9n+dts} {vdd} {9n+dts+tedge} 0)
 rds ds dsi 100
 xbd dsi 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
-Cw_ref ref 0 3f
-Cw_div div 0 3f
+* the top level's routes at the detector's pins, length x the rule of docs/wire_loads.md:
+* Cw_div as spice/divider.sp's Cw_div32 (~40 um x 0.25 fF/um; the last TSPC's output
+* inverter drives it there, about a buf_2's drive); Cw_ref: spice/dunestrobe.sp's 50 fF
+* (~200 um x 0.25 fF/um) on the top's clkbuf_4, here on a buf_2 of about half its drive, so
+* half of it (25 fF) gives the top's edge rate (50 fF on the buf_2 moved the detector's
+* threshold past this bench's +-200 ps search: tt run of this change)
+Cw_ref ref 0 25f
+Cw_div div 0 10f
 * ---- the detector ----
 xdut ref div early_raw early vdd 0 bbpd
 * ---- loads: seven mux2 S pins (the P bank's), the logic's flop ----

@@ -121,22 +121,37 @@ xnd qd qp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={0.29*4} as={0.29*4} pd=
 xpd qd qp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={0.29*8} as={0.29*8} pd={2*(8+0.29)} ps={2*(8+0.29)}
 * ---- retiming flop: kit dfxtp_1, clocked by refb (rises on the ref fall) ----
 xff refb early_raw vss vss vdd vdd early sky130_fd_sc_hd__dfxtp_1
-* ---- wire-load estimates ----
-Cw_refb refb vss 2f
-Cw_vref vref vss 2f
-Cw_tail tail vss 0.5f
-Cw_x1 x1 vss 0.3f
-Cw_x2 x2 vss 0.3f
-Cw_on on vss 0.8f
-Cw_op op vss 0.8f
-Cw_qp qp vss 1f
-Cw_qn qn vss 1f
-Cw_qd qd vss 0.5f
-Cw_onb onb vss 0.5f
-Cw_opb opb vss 0.5f
-Cw_onbb onbb vss 0.5f
-Cw_opbb opbb vss 0.5f
-* route from the detector to the P bank's mux2 row, ~200 um at ~0.2 fF/um
-Cw_early_raw early_raw vss 40f
-Cw_early early vss 5f
+* ---- wire-load estimates: length x the rule of docs/wire_loads.md ----
+* Cw_refb: ref inverter to the retiming flop's clock, ~10 um x 0.25 fF/um
+Cw_refb refb vss 2.5f
+* Cw_vref: divider and bypass MIMs to the pair's gate, ~10 um x 0.25 fF/um
+Cw_vref vref vss 2.5f
+* Cw_tail: source strap of the tail and the pair, ~4 um x 0.25 fF/um
+Cw_tail tail vss 1f
+* Cw_x1: pair drain to cross-coupled source, ~3 um x 0.25 fF/um
+Cw_x1 x1 vss 0.75f
+* Cw_x2: pair drain to cross-coupled source, ~3 um x 0.25 fF/um
+Cw_x2 x2 vss 0.75f
+* Cw_on: latch output: four drains, two gates, reset, inverter, ~6 um x 0.25 fF/um
+Cw_on on vss 1.5f
+* Cw_op: latch output: four drains, two gates, reset, inverter, ~6 um x 0.25 fF/um
+Cw_op op vss 1.5f
+* Cw_qp: SR latch node: drivers, keeper, output stage, ~6 um x 0.25 fF/um
+Cw_qp qp vss 1.5f
+* Cw_qn: SR latch node: drivers, keeper, output stage, ~6 um x 0.25 fF/um
+Cw_qn qn vss 1.5f
+* Cw_qd: dummy output, ~3 um x 0.25 fF/um
+Cw_qd qd vss 0.75f
+* Cw_onb: inverter to driver, ~3 um x 0.25 fF/um
+Cw_onb onb vss 0.75f
+* Cw_opb: inverter to driver, ~3 um x 0.25 fF/um
+Cw_opb opb vss 0.75f
+* Cw_onbb: inverter to driver, ~3 um x 0.25 fF/um
+Cw_onbb onbb vss 0.75f
+* Cw_opbb: inverter to driver, ~3 um x 0.25 fF/um
+Cw_opbb opbb vss 0.75f
+* Cw_early_raw: route to the P bank's mux row (counted here only), ~200 um x 0.25 fF/um
+Cw_early_raw early_raw vss 50f
+* Cw_early: route to the logic's sampling flop (counted here only), ~200 um x 0.25 fF/um
+Cw_early early vss 50f
 .ends bbpd

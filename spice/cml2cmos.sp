@@ -64,13 +64,21 @@ XP3A out a2 vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=1 ad={0.29*8.8} as={
 XN3B dum b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)}
 XP3B dum b2 vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=1 ad={0.29*8.8} as={0.29*8.8} pd={2*(8.8+0.29)} ps={2*(8.8+0.29)}
 
-* ---- wire-load estimates ----
+* ---- wire-load estimates: length x the rule of docs/wire_loads.md ----
+* Cw_ga: coupling MIM and feedback resistor to the first inverter, ~8 um x 0.25 fF/um
 Cw_ga ga vss 2f
+* Cw_gb: coupling MIM and feedback resistor to the first inverter, ~8 um x 0.25 fF/um
 Cw_gb gb vss 2f
+* Cw_a1: first to second inverter, ~8 um x 0.25 fF/um
 Cw_a1 a1 vss 2f
+* Cw_b1: first to second inverter, ~8 um x 0.25 fF/um
 Cw_b1 b1 vss 2f
+* Cw_a2: second inverter, cross-coupled pair, output stage, ~12 um x 0.25 fF/um
 Cw_a2 a2 vss 3f
+* Cw_b2: second inverter, cross-coupled pair, output stage, ~12 um x 0.25 fF/um
 Cw_b2 b2 vss 3f
+* Cw_out: output stage to the port, ~8 um x 0.25 fF/um
 Cw_out out vss 2f
+* Cw_dum: dummy output, ~8 um x 0.25 fF/um
 Cw_dum dum vss 2f
 .ends cml2cmos

@@ -81,13 +81,21 @@ XMH4 outp outn sho vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad={0.29*6/2}
 XRLS1 vdd outp vss sky130_fd_pr__res_high_po_1p41 l=3
 XRLS2 vdd outn vss sky130_fd_pr__res_high_po_1p41 l=3
 
-* ---- wire-load estimates ----
+* ---- wire-load estimates: length x the rule of docs/wire_loads.md ----
+* Cw_ckp: coupling MIM to both latches' clock gates, ~12 um x 0.25 fF/um
 Cw_ckp ckp vss 3f
+* Cw_ckn: coupling MIM to both latches' clock gates, ~12 um x 0.25 fF/um
 Cw_ckn ckn vss 3f
+* Cw_mp: master output: load resistor, slave and hold gates, ~12 um x 0.25 fF/um
 Cw_mp mp vss 3f
+* Cw_mn: master output: load resistor, slave and hold gates, ~12 um x 0.25 fF/um
 Cw_mn mn vss 3f
+* Cw_outp: slave output: load resistor, master and hold gates, port, ~16 um x 0.25 fF/um
 Cw_outp outp vss 4f
+* Cw_outn: slave output: load resistor, master and hold gates, port, ~16 um x 0.25 fF/um
 Cw_outn outn vss 4f
+* Cw_tm: master tail strap, ~8 um x 0.25 fF/um
 Cw_tm tm vss 2f
+* Cw_ts: slave tail strap, ~8 um x 0.25 fF/um
 Cw_ts ts vss 2f
 .ends div2_cml

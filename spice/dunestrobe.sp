@@ -34,9 +34,10 @@ xout outp outn clk_out vdd vss cml2cmos
 xrefbuf ref_clk vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4
 * detector
 xpd ref div32 early_raw early vdd vss bbpd
-* wire-load estimates between the blocks (about 200 um of metal 2 each: ~0.04 fF/um)
-Cw_ref ref vss 8f
-Cw_early_raw early_raw vss 8f
-Cw_div32 div32 vss 8f
-Cw_early early vss 4f
+* wire loads between the blocks, length x the rule of docs/wire_loads.md, each route counted
+* once: early_raw (to the P bank's mux row, ~200 um) and early (to the logic, ~200 um) in
+* bbpd.sp, div32 (divider to the detector beside it, ~40 um) in divider.sp, so that those
+* blocks' benches see them; ref (~200 um from the reference buffer) here
+* Cw_ref: reference buffer to the detector's clock (counted here only), ~200 um x 0.25 fF/um
+Cw_ref ref vss 50f
 .ends dunestrobe

@@ -39,10 +39,15 @@ XMPQ q x vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad={0.29*2.2} as={0.2
 XMNB qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XMPB qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
 
-* ---- wire-load estimates ----
+* ---- wire-load estimates: length x the rule of docs/wire_loads.md ----
+* Cw_y: first stage node, ~4 um x 0.25 fF/um
 Cw_y y vss 1f
+* Cw_z: second stage node, ~4 um x 0.25 fF/um
 Cw_z z vss 1f
+* Cw_x: third stage node to output inverter, ~6 um x 0.25 fF/um
 Cw_x x vss 1.5f
+* Cw_q: output to qb inverter and port, ~8 um x 0.25 fF/um
 Cw_q q vss 2f
+* Cw_qb: complement output, ~4 um x 0.25 fF/um
 Cw_qb qb vss 1f
 .ends tspc_div2

@@ -1,0 +1,613 @@
+"""The DCO's phase noise by source, and the sources dict for model.noise.rj_estimate.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the phase
+noise here is an ESTIMATE from simulated sensitivities and device noise (architecture: Model):
+
+1. benches/dco_isf.sp: small differential charge kicks (+q into outp, -q out of outn) at many
+   phases of the cycle in one transient; `isf_from_wave` reads each kick's time shift from the
+   rising zero crossings of v(outp)-v(outn) against the unkicked oscillation (one period and
+   one step fitted to the crossings before and after the kick).  h(phi) = shift / q in s/C
+   (positive = the crossings come later), phi in cycles after the rising zero crossing.
+2. benches/dco_noise.sp: .noise (no KLU) at nph frozen bias points of the cycle, the tank held:
+   every device's differential short-circuit noise current at the tank, S(phi) in A^2/Hz,
+   near f0 (white) and near DC (1/f and white), and the tail current's signed transfer.
+3. Hajimiri's formula with the noise modulating function folded into the ISF:
+       1/f^2:  L(f) = w0^2 [<h^2 S_white> + <h s sqrt(W_lf)>^2] / (2 (2 pi f)^2)
+       1/f^3:  L(f) = w0^2 <h s sqrt(K_fl)>^2 / (2 (2 pi f)^2 f)      (S_flicker = K_fl / f)
+   per device group (<.> = mean over the cycle, S one-sided, s the sign of the group's
+   low-frequency transfer).  With h = Gamma/(q_max w0) this is L = Gamma_rms^2 S /(2 q_max^2
+   dw^2) of the 1998 paper.
+4. benches/dco_noise_push.sp: the DCO's frequency pushing by its tail current, read directly.
+   The tail and bias groups (their noise reaches the tank as tail current) take their
+   low-frequency part from it: L = push^2 S_I(f) / (2 f^2).  The ISF's signed mean sees only
+   the differential path and gave 2.5 times less pushing (tt: -12.5 against -31.5 MHz/mA).
+5. benches/bbpd_noise.sp (detector: input-referred noise at the integration bias over the
+   integration window, over div's slope) and benches/div_noise.sp with `divider_jitter` (each
+   edge of one div32 rise: the driver's white noise integrated on the node over its charging
+   current).
+
+Runs at tt (schematic, 2026-12-22; CPU time user+sys, one thread, on a loaded 8-core machine):
+  dco_isf.sp 32 kicks x2 (25, 50 fC; 245 ns): 1353 s and 1384 s; ISF fundamental 22.3 /
+    22.2 s/C (0.3% apart), dc 0.4 s/C, controls <= 18 fs against 599 fs kicks;
+  dco_noise.sp (16 phases): 155 s; 10 kohm control 1.2832 pA/rtHz (4kT/R 1.2832);
+  dco_noise_push.sp: 610 s, -31.5 MHz/mA (drift control -0.18 MHz against -2.35 MHz);
+  bbpd_noise.sp: 14 s, 8.4 nV/rtHz over 75.6 ps, 14.1 mV/ps: 48 fs;
+  div_noise.sp: 54 s, 153 fs per div32 edge (cml2cmos #div's first inverter 83 fs, CML
+    63 fs, each TSPC ~55 fs).
+  The whole `measure` at its defaults (20 and 10 kicks, two workers): 2493 s, 24.4 min wall;
+  ISF fundamental 25 / 50 fC 1.9% apart, control 20 fs against 595 fs, push -31.5 MHz/mA
+  (ISF's -13.0), L(1 MHz) -85.7 dBc/Hz (bias -86.5, tail -93.5, coil -129.2, core_p -129.7,
+  core_n -130.8, coarse switches -144.9 from ngspice's own positive figure; 4kT*gds through
+  the MIMs gives twice that, -141.9), detector 43.7 fs, divider 153 fs; with the blocks
+  bench's tt parameters model.noise gives 1.80 ps rms (bias 1.67, tail 0.64, reference 0.21).
+
+`measure(bench)` runs the decks through a
+dunestrobe.runner.Bench (the blocks bench calls it at tt only) and returns the sources dict.
+"""
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import measure as ms
+
+K_B = 1.380649e-23
+T_NOM_K = 300.15            # 27 C; the corner's temperature is passed where it matters
+
+
+# --------------------------------------------------------------------------- ISF from kicks
+
+def kick_shifts(tc, t_kicks, twin: float, tgap: float, min_cross: int = 4):
+    """Time shift and phase of each kick from the rising crossings tc.
+
+    For a kick at time tk (its charge's centre), the crossings in [tk - twin, tk) and in
+    [tk + tgap, tk + tgap + twin] are fitted by t_n = a + T n + d [n after the kick] (least
+    squares, n the crossing's index): d is the kick's time shift (s), the phase is
+    (tk - last crossing before tk) / T in [0, 1).  Returns (phase, shift, period) arrays.
+    Raises ValueError when a window holds fewer than min_cross crossings or the crossings'
+    indices skip (a missing cycle).
+    """
+    tc = ms._edges(tc, "crossings", least=2 * min_cross)
+    tk = np.asarray(t_kicks, float)
+    if tk.ndim != 1 or tk.size == 0 or not np.all(np.isfinite(tk)):
+        raise ValueError("t_kicks must be a non-empty list of finite times")
+    if not (twin > 0 and tgap >= 0):
+        raise ValueError("twin must be > 0 and tgap >= 0")
+    med = float(np.median(np.diff(tc)))
+    ph, sh, per = [], [], []
+    for t in tk:
+        ib = np.flatnonzero((tc >= t - twin) & (tc < t))
+        ia = np.flatnonzero((tc >= t + tgap) & (tc <= t + tgap + twin))
+        if ib.size < min_cross or ia.size < min_cross:
+            raise ValueError(f"kick at {t:.4e} s: {ib.size} crossings before, {ia.size} after "
+                             f"(need {min_cross})")
+        idx = np.concatenate([ib, ia])
+        if np.any(np.diff(tc[ib[0]:ia[-1] + 1]) > 1.5 * med):
+            raise ValueError(f"kick at {t:.4e} s: a cycle is missing around it")
+        n = idx.astype(float)
+        step = np.concatenate([np.zeros(ib.size), np.ones(ia.size)])
+        a = np.column_stack([np.ones_like(n), n, step])
+        coef, *_ = np.linalg.lstsq(a, tc[idx], rcond=None)
+        T = coef[1]
+        ph.append(((t - tc[ib[-1]]) / T) % 1.0)
+        sh.append(coef[2])
+        per.append(T)
+    return np.array(ph), np.array(sh), np.array(per)
+
+
+def isf_from_wave(path, figs: dict, twin: float = 2.0e-9, tgap: float = 3.0e-9,
+                  kick_centre: float = 4e-12) -> dict:
+    """The ISF from benches/dco_isf.sp's isf_wave.txt and its printed figures.
+
+    figs needs t_first_ns, t_ctrl_ns, tsp_ns, nk, ncontrol, qk_fc.  Returns phase (cycles),
+    h_s_per_c (time shift per differential charge, s/C), shift_s, control_shift_s (the
+    zero-charge kicks), period_s, q_c.
+    """
+    for k in ("t_first_ns", "t_ctrl_ns", "tsp_ns", "nk", "ncontrol", "qk_fc"):
+        if k not in figs:
+            raise ValueError(f"dco_isf: figure {k} is missing")
+    t, (vp, vn) = ms.read_wrdata(path, 2)
+    tc = ms.crossings(t, vp - vn, 0.0, "rise")
+    tsp = figs["tsp_ns"] * 1e-9
+    nk, nc = int(figs["nk"]), int(figs["ncontrol"])
+    if tgap + twin > tsp + 1e-15:
+        raise ValueError("tgap + twin exceed the kick spacing")
+    q = figs["qk_fc"] * 1e-15
+    if not q > 0:
+        raise ValueError("qk_fc must be > 0")
+    tk = figs["t_first_ns"] * 1e-9 + kick_centre + tsp * np.arange(nk)
+    tcl = figs["t_ctrl_ns"] * 1e-9 + kick_centre + tsp * np.arange(nc)
+    ph, sh, per = kick_shifts(tc, tk, twin, tgap)
+    _, shc, _ = kick_shifts(tc, tcl, twin, tgap)
+    return {"phase": ph, "shift_s": sh, "h_s_per_c": sh / q, "control_shift_s": shc,
+            "period_s": float(np.median(per)), "q_c": q}
+
+
+def isf_fourier(phase, h, nharm: int = 4):
+    """Least-squares Fourier series of h(phase) (phase in cycles): coefficients
+    [c0, a1, b1, .., a_n, b_n] of c0 + sum a_k cos(2 pi k phi) + b_k sin(2 pi k phi)."""
+    phase = np.asarray(phase, float)
+    h = np.asarray(h, float)
+    if phase.size != h.size or phase.size < 2 * nharm + 2:
+        raise ValueError(f"need at least {2 * nharm + 2} ISF samples, got {phase.size}")
+    cols = [np.ones_like(phase)]
+    for k in range(1, nharm + 1):
+        cols += [np.cos(2 * np.pi * k * phase), np.sin(2 * np.pi * k * phase)]
+    coef, *_ = np.linalg.lstsq(np.column_stack(cols), h, rcond=None)
+    return coef
+
+
+def isf_eval(coef, phase):
+    phase = np.asarray(phase, float)
+    out = np.full_like(phase, coef[0])
+    for k in range(1, (len(coef) - 1) // 2 + 1):
+        out += coef[2 * k - 1] * np.cos(2 * np.pi * k * phase) + coef[2 * k] * np.sin(
+            2 * np.pi * k * phase)
+    return out
+
+
+# --------------------------------------------------------------------------- .noise output
+
+def read_ascii_raw(path) -> dict:
+    """Vectors of an ngspice ascii raw file (`set filetype=ascii; write FILE all`).
+
+    Returns {name: real array}.  Fails on a missing file, a header without Variables/Values,
+    or a row count that disagrees with 'No. Points'.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no raw file {path}")
+    lines = path.read_text().splitlines()
+    try:
+        nv = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        npt = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        iv = lines.index("Variables:")
+        ival = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise ValueError(f"{path}: not an ascii raw file") from None
+    names = [lines[iv + 1 + k].split()[1] for k in range(nv)]
+    nums = []
+    for l in lines[ival + 1:]:
+        toks = l.split()
+        if not toks:
+            continue
+        # a point's first line carries its index, then one value a line
+        tok = toks[-1]
+        if "," in tok:                      # complex: re,im
+            tok = tok.split(",")[0]
+        nums.append(float(tok))
+    if len(nums) != nv * npt:
+        raise ValueError(f"{path}: {len(nums)} values for {nv} vectors x {npt} points")
+    arr = np.array(nums).reshape(npt, nv)
+    return {n: arr[:, k] for k, n in enumerate(names)}
+
+
+# device groups of the DCO deck (benches/dco_noise.sp), by instance path
+GROUPS = [("core_n", r"xdco\.xcore\.xmn[12]\."), ("core_p", r"xdco\.xcore\.xmp[12]\."),
+          ("tail", r"xdco\.xcore\.xm(tail|dio)\."), ("bias", r"(^|[._])xbias\."),
+          ("coil", r"xdco\.xcoil\."), ("coarse_sw", r"xdco\.xcb\..*xsw\."),
+          ("coarse_other", r"xdco\.xcb\."), ("ibank", r"xdco\.xib\."),
+          ("pbank", r"xdco\.xpb\."), ("loads", r"(^|[._])x(div|buf)\.")]
+SIGNED = ("tail", "bias")                  # low-frequency transfer changes sign over the cycle
+
+
+def group_of(name: str) -> str | None:
+    """Device group of a noise vector's name (None: bench parts such as hold resistors)."""
+    for g, pat in GROUPS:
+        if re.search(pat, name):
+            return g
+    return None
+
+
+def _device_parts(vecs: dict):
+    """{device: {part: density^2 array}} from a noise1 plot's per-device vectors.
+
+    MOS devices come as onoise.m.<path>.<part> (part = id, 1overf, rd, rs, rb.., ig..);
+    resistors as onoise_r.<path>[_thermal|_1overf] or onoise_<name>."""
+    out: dict = {}
+    for name, v in vecs.items():
+        if not name.startswith("onoise") or name in ("onoise_spectrum",) or name.startswith(
+                "onoise_total"):
+            continue
+        body = name[len("onoise"):].lstrip("._")
+        m = re.match(r"(m\..*\.msky130_fd_pr__\w+?)\.(\w+)$", body)
+        if m:
+            dev, part = m.group(1), m.group(2)
+        elif re.match(r"m\..*\.msky130_fd_pr__\w+$", body):
+            continue                       # the device's total (sum of its parts)
+        else:
+            m = re.match(r"(.*?)_(thermal|1overf)$", body)
+            if not m:
+                continue                   # a resistor's total
+            dev, part = m.group(1), m.group(2)
+        out.setdefault(dev, {})[part] = np.asarray(v, float) ** 2 * np.sign(v)
+    return out
+
+
+def noise_point(vecs: dict, f_white: float, f_flicker: float = 1e4) -> dict:
+    """Per group at one bias point: white density at f_white (A^2/Hz, every part but 1/f), the
+    flicker coefficient K (A^2, S = K/f) from the 1overf parts at f_flicker, and the white
+    parts at f_flicker (white_lf: the low-frequency white noise, which AM-PM turns into 1/f^2
+    noise like the flicker into 1/f^3).
+    Also lists the devices whose white figure is negative (the 5 V switch trap)."""
+    f = np.asarray(vecs.get("frequency"), float)
+    if f.ndim != 1 or f.size < 2:
+        raise ValueError("noise plot has no frequency vector")
+    iw = int(np.argmin(abs(np.log(f / f_white))))
+    ifl = int(np.argmin(abs(np.log(f / f_flicker))))
+    if abs(math.log(f[iw] / f_white)) > 0.05 or abs(math.log(f[ifl] / f_flicker)) > 0.05:
+        raise ValueError(f"noise plot lacks the frequencies {f_white:g} / {f_flicker:g} Hz")
+    white: dict = {}
+    flick: dict = {}
+    wlf: dict = {}
+    negative = []
+    for dev, parts in _device_parts(vecs).items():
+        g = group_of(dev)
+        if g is None:
+            continue
+        wlf[g] = wlf.get(g, 0.0) + sum(v[ifl] for p, v in parts.items() if p != "1overf")
+        w = sum(v[iw] for p, v in parts.items() if p not in ("1overf",))
+        if not w >= 0 or any(not v[iw] >= 0 for p, v in parts.items()):
+            negative.append(dev)
+        white[g] = white.get(g, 0.0) + w
+        if "1overf" in parts:
+            flick[g] = flick.get(g, 0.0) + parts["1overf"][ifl] * f[ifl]
+    return {"white": white, "flicker": flick, "white_lf": wlf, "negative": negative}
+
+
+# --------------------------------------------------------------------------- Hajimiri
+
+def l_coefficients(h_of_phase, phases, white, flicker, f0: float, signs=None,
+                   white_lf=None) -> dict:
+    """L(f) = a2/f^2 + a3/f^3 for one source from its per-phase densities.
+
+    h_of_phase: callable, ISF in s/C at phase (cycles); phases: the bias points; white[j]:
+    one-sided A^2/Hz near f0 and its harmonics (weighted by <h^2 S>); flicker[j]: K of K/f
+    (A^2) and white_lf[j]: white A^2/Hz, both near DC (weighted by the signed mean
+    <h s sqrt(S)>^2: low-frequency noise moves the frequency through the ISF's mean, AM-PM
+    included); signs[j]: the sign of the source's low-frequency transfer at phase j (None:
+    +1).  Returns {"a2", "a3"} (L in 1/Hz at 1 Hz; a3 in Hz^0 units of 1/Hz * Hz).
+    """
+    ph = np.asarray(phases, float)
+    w = np.asarray(white, float)
+    k = np.asarray(flicker, float)
+    wl = np.zeros_like(w) if white_lf is None else np.asarray(white_lf, float)
+    if not (ph.size == w.size == k.size == wl.size) or ph.size < 4:
+        raise ValueError("phases, white, flicker, white_lf must have the same length (>= 4)")
+    for a in (w, k, wl):
+        if not np.all(a >= 0):
+            raise ValueError("negative or NaN noise density (see the nfet_g5v0d10v5 trap)")
+    s = np.ones_like(ph) if signs is None else np.sign(np.asarray(signs, float))
+    h = h_of_phase(ph)
+    c = (2 * math.pi * f0) ** 2 / (2 * (2 * math.pi) ** 2)
+    a2 = c * (np.mean(h ** 2 * w) + np.mean(h * s * np.sqrt(wl)) ** 2)
+    a3 = c * np.mean(h * s * np.sqrt(k)) ** 2
+    return {"a2": float(a2), "a3": float(a3)}
+
+
+def l_dbc(a2: float, a3: float, f):
+    f = np.asarray(f, float)
+    return 10 * np.log10(a2 / f ** 2 + a3 / f ** 3)
+
+
+# --------------------------------------------------------------------------- detector, divider
+
+def _cross_before(t, v, level, edge, before):
+    c = ms.crossings(t, v, level, edge)
+    c = c[c < before]
+    if not c.size:
+        raise ValueError(f"no {edge} crossing of {level:g} before {before:.4e} s")
+    return float(c[-1])
+
+
+def _at(t, y, t0):
+    return float(np.interp(t0, t, y))
+
+
+def edge_sigma(t, v, drv_id, drv_gm, t_cross, v_lo, v_hi, rising, temp_c):
+    """One edge's jitter (s): the driver's white drain noise 4kT gm integrated on the node over
+    t_e (10% of the swing to the crossing), over the charging current I: sqrt(2kT gm t_e)/I."""
+    v10 = v_lo + 0.1 * (v_hi - v_lo) if rising else v_hi - 0.1 * (v_hi - v_lo)
+    t10 = _cross_before(t, v, v10, "rise" if rising else "fall", t_cross)
+    te = t_cross - t10
+    if te > 0.5e-9:
+        raise ValueError(f"edge at {t_cross:.4e} s: 10% point {te * 1e12:.0f} ps before the "
+                         "crossing (not one edge)")
+    i = abs(_at(t, drv_id, t_cross))
+    gm = abs(_at(t, drv_gm, t_cross))
+    if not (te > 0 and i > 0 and gm > 0):
+        raise ValueError("edge: t_e, I or gm not positive")
+    kt = K_B * (temp_c + 273.15)
+    return math.sqrt(2 * kt * gm * te) / i, {"t_e_s": te, "i_a": i, "gm_s": gm}
+
+
+DIV_STAGES = [  # (name, node vector, driver id, driver gm, rising?)
+    ("xt4_q", "v(div32)", "xt4.xmpq", True), ("xt4_x", "v(xdiv.xt4.x)", "xt4.xmn8", False),
+    ("xt3_q", "v(xdiv.c16)", "xt3.xmpq", True), ("xt3_x", "v(xdiv.xt3.x)", "xt3.xmn8", False),
+    ("xt2_q", "v(xdiv.c8)", "xt2.xmpq", True), ("xt2_x", "v(xdiv.xt2.x)", "xt2.xmn8", False),
+    ("xt1_q", "v(xdiv.c4)", "xt1.xmpq", True), ("xt1_x", "v(xdiv.xt1.x)", "xt1.xmn8", False),
+    ("c2c_out", "v(xdiv.c2)", "xdiv.xp3a", True), ("c2c_a2", "v(xdiv.xdiv.a2)", "xdiv.xn2a", False),
+    ("c2c_a1", "v(xdiv.xdiv.a1)", "xdiv.xp1a", True)]
+
+
+def divider_jitter(path, vdd: float, temp_c: float) -> dict:
+    """Jitter of one rising div32 edge from benches/div_noise.sp's div_noise_wave.txt: the
+    edges that make it (each TSPC's x fall and q rise, cml2cmos #div's three inverters, the
+    CML stage's differential crossing), each by edge_sigma; returns div_sigma_s and by stage."""
+    names = open(path).readline().split()
+    if not names or names[0] != "time":
+        raise ValueError(f"{path}: no vector names line")
+    t, vals = ms.read_wrdata(path, len(names) - 1)
+    vec = dict(zip(names[1:], vals))
+
+    def dev(stage, what):
+        keys = [k for k in vec if f"xdiv.{stage}." in k and k.endswith(f"[{what}]")]
+        if len(keys) != 1:
+            raise ValueError(f"{path}: device vector {stage}[{what}] not found once")
+        return vec[keys[0]]
+    out = {}
+    half = vdd / 2
+    t_next = float(ms.crossings(t, vec["v(div32)"], half, "rise")[-1]) + 1e-15
+    chain = []
+    for name, node, drv, rising in DIV_STAGES:
+        tc = _cross_before(t, vec[node], half, "rise" if rising else "fall", t_next)
+        s, info = edge_sigma(t, vec[node], dev(drv, "id"), dev(drv, "gm"), tc, 0.0, vdd,
+                             rising, temp_c)
+        out[name] = s
+        chain.append((name, tc, info))
+        t_next = tc
+    # CML stage: differential output's zero crossing before cml2cmos #div's first edge
+    vd = vec["v(xdiv.d2p)"] - vec["v(xdiv.d2n)"]
+    win = (t > t_next - 2e-9) & (t <= t_next)          # the settled swing, last 2 ns
+    if not np.any(win):
+        raise ValueError(f"{path}: no samples before the CML crossing")
+    amp = 0.5 * (vd[win].max() - vd[win].min())
+    last = None
+    for edge in ("rise", "fall"):
+        c = ms.crossings(t, vd, 0.0, edge)
+        c = c[c < t_next]
+        if c.size and (last is None or c[-1] > last[0]):
+            last = (float(c[-1]), edge == "rise")
+    if last is None:
+        raise ValueError(f"{path}: no CML output crossing")
+    # rising d2p - d2n: outn falls, pulled by MD3 (drain outn); falling: outp, by MD4
+    drv = "xdiv2.xmd3" if last[1] else "xdiv2.xmd4"
+    s, info = edge_sigma(t, vd, dev(drv, "id"), dev(drv, "gm"), last[0], -amp, amp, last[1],
+                         temp_c)
+    # the pair's two devices both carry noise at the crossing
+    out["cml"] = s * math.sqrt(2)
+    total = math.sqrt(sum(v ** 2 for v in out.values()))
+    return {"div_sigma_s": total, "stages_s": out}
+
+
+# --------------------------------------------------------------------------- DCO sources
+
+C_MIM_UNIT = 53e-15   # one coarse unit's MIM a side (5 x 5 um, spice/coarse_bank.sp)
+
+
+def tail_current_noise(noise_dir, figs: dict, group: str, min_tr: float = 0.4) -> dict:
+    """A group's low-frequency noise as TAIL CURRENT noise: its differential tank current over
+    the tail's signed transfer squared, at the phases where |transfer| >= min_tr (the tail's
+    whole current on one side); returns K (A^2, S = K/f), W (white, A^2/Hz) and the spread of K
+    over those phases (relative)."""
+    nph = int(figs.get("nph", 0))
+    ks, ws = [], []
+    for j in range(nph):
+        tr = figs.get(f"tail_tr_{j}")
+        if tr is None:
+            raise ValueError(f"dco_noise: figure tail_tr_{j} missing")
+        if abs(tr) < min_tr:
+            continue
+        lf = noise_point(read_ascii_raw(Path(noise_dir) / f"noise_lf_{j}.txt"), 1e8, 1e4)
+        ks.append(lf["flicker"].get(group, 0.0) / tr ** 2)
+        ws.append(lf["white_lf"].get(group, 0.0) / tr ** 2)
+    if len(ks) < 2:
+        raise ValueError(f"tail_current_noise: fewer than 2 phases with |transfer| >= {min_tr}")
+    k = float(np.median(ks))
+    return {"K": k, "W": float(np.median(ws)),
+            "spread": float(np.std(ks) / k) if k > 0 else 0.0}
+
+
+def dco_sources(isf: dict, noise_dir, figs: dict, temp_c: float, band: int,
+                nharm: int = 4, push_hz_per_a: float | None = None) -> dict:
+    """Per device group L(f) = a2/f^2 + a3/f^3 from the ISF (isf_from_wave) and the .noise
+    files of benches/dco_noise.sp (noise_lf_<j>.txt, noise_hf_<j>.txt, its figures).
+
+    The coarse switches (nfet_g5v0d10v5): if ngspice gives a negative (or NaN) white figure
+    for any of them (the kit's fully-on 5 V device: notes), their group is replaced by the
+    channel's thermal noise 4kT*gds (gds from the deck's .op) through the unit's MIM pair,
+    4kT gds^-1 (w C/2)^2 per ON bit, the same at every phase; 'coarse_sw_replaced' says so.
+    push_hz_per_a (benches/dco_noise_push.sp: the DCO's frequency change per ampere of tail
+    current): the tail and bias groups, whose noise reaches the tank as tail current, then take
+    their low-frequency part from it, L = push^2 S_I(f) / (2 f^2) with S_I = K/f + W their tail
+    current noise (tail_current_noise), instead of from the ISF's signed mean (which sees only
+    the differential path; the direct push read 2.5 times the ISF's figure at tt: common-mode
+    and bias shifts move the tank's capacitance too).  'groups_isf' keeps the ISF-only figures.
+    Returns {"f0_hz", "groups": {g: {"a2", "a3"}}, "groups_isf", "white": {g: [..]},
+    "flicker", "white_lf", "phases", "coarse_sw_replaced", "negative_devices", ...}.
+    """
+    nph = int(figs.get("nph", 0))
+    if nph < 4:
+        raise ValueError("dco_noise: nph missing or < 4")
+    f0 = figs["f_ghz"] * 1e9
+    coef = isf_fourier(isf["phase"], isf["h_s_per_c"], nharm)
+    h = lambda p: isf_eval(coef, p)                   # noqa: E731
+    phases = np.arange(nph) / nph
+    white: dict = {}
+    flick: dict = {}
+    wlf: dict = {}
+    negative = set()
+    signs = []
+    for j in range(nph):
+        hf = noise_point(read_ascii_raw(Path(noise_dir) / f"noise_hf_{j}.txt"), f0, f0)
+        lf = noise_point(read_ascii_raw(Path(noise_dir) / f"noise_lf_{j}.txt"), 1e8, 1e4)
+        negative.update(hf["negative"])
+        for g in {*hf["white"], *lf["flicker"], *lf["white_lf"]}:
+            white.setdefault(g, [0.0] * nph)[j] = hf["white"].get(g, 0.0)
+            flick.setdefault(g, [0.0] * nph)[j] = lf["flicker"].get(g, 0.0)
+            wlf.setdefault(g, [0.0] * nph)[j] = lf["white_lf"].get(g, 0.0)
+        key = f"tail_tr_{j}"
+        if key not in figs:
+            raise ValueError(f"dco_noise: figure {key} missing")
+        signs.append(figs[key])
+    # the coarse switches' thermal noise from their channel conductance: one unit fully on
+    # (sw_unit_gds), 4kT/gds in series with the unit's MIM pair, 2^k units a bit
+    gu = figs.get("sw_unit_gds")
+    if not gu or gu <= 0:
+        raise ValueError("dco_noise: sw_unit_gds missing")
+    kt4 = 4 * K_B * (temp_c + 273.15)
+    w = 2 * math.pi * f0
+    n_on = sum(2 ** k for k in range(6) if (band >> k) & 1)
+    sw_4kt = n_on * kt4 / gu * (w * C_MIM_UNIT / 2) ** 2
+    replaced = any("g5v0d10v5" in d for d in negative)
+    if replaced:
+        white["coarse_sw"] = [sw_4kt] * nph
+        flick["coarse_sw"] = [0.0] * nph      # no DC current in an ON switch: no 1/f noise
+        wlf["coarse_sw"] = [0.0] * nph        # behind the MIMs: no path near DC
+    bad = [d for d in negative if "g5v0d10v5" not in d]
+    if bad:
+        raise ValueError(f"dco_noise: negative or NaN noise from {bad[:3]}")
+    groups = {}
+    groups_isf = {}
+    tailnoise = {}
+    for g in white:
+        sg = signs if g in SIGNED else None
+        groups_isf[g] = l_coefficients(h, phases, white[g], flick[g], f0, sg, wlf[g])
+        groups[g] = dict(groups_isf[g])
+        if push_hz_per_a is not None and g in SIGNED:
+            tn = tail_current_noise(noise_dir, figs, g)
+            tailnoise[g] = tn
+            rf = l_coefficients(h, phases, white[g], [0.0] * nph, f0, None, None)["a2"]
+            groups[g] = {"a2": rf + push_hz_per_a ** 2 * tn["W"] / 2,
+                         "a3": push_hz_per_a ** 2 * tn["K"] / 2}
+    return {"f0_hz": f0, "groups": groups, "groups_isf": groups_isf, "tail_noise": tailnoise,
+            "push_hz_per_a": push_hz_per_a, "isf_push_hz_per_a": float(
+                -f0 * np.mean(h(phases) * np.asarray(signs))),
+            "white": white, "flicker": flick, "white_lf": wlf,
+            "phases": phases, "isf_coef": coef, "coarse_sw_replaced": replaced,
+            "negative_devices": sorted(negative), "tail_tr": signs,
+            "coarse_sw_4kt_gds": sw_4kt}
+
+
+# --------------------------------------------------------------------------- the bench's call
+
+REF_FLOOR = {"l_dbc_hz": -150.0, "f_hz": 100e6}   # the datasheet's stated reference condition
+
+
+def measure(b, band: int | None = None, temp_c: float | None = None) -> dict:
+    """Run the noise decks through a dunestrobe.runner.Bench `b` (at tt in CI) and return the
+    sources dict of model.noise.rj_estimate, with the figures put on the bench.
+
+    Decks (two at a time): benches/dco_isf.sp at qk 25 and 50 fC (linearity), dco_noise.sp,
+    bbpd_noise.sp, div_noise.sp.  band: the band holding 3.2 GHz at mid-scale (default 27, tt).
+    Fails (ValueError / b.fail) when a deck or a check fails: no partial sources.
+    """
+    from . import spice
+    band = 27 if band is None else band
+    if temp_c is None:
+        temp_c = float(spice.corners()[b.corner]["temp"])
+    jobs = [("dco_isf.sp", "noise_isf_q25", {"band": band, "qk": "25f"}),
+            ("dco_isf.sp", "noise_isf_q50", {"band": band, "qk": "50f", "nk": 10}),
+            ("dco_noise.sp", "noise_dco", {"band": band}),
+            ("dco_noise_push.sp", "noise_push", {"band": band}),
+            ("bbpd_noise.sp", "noise_bbpd", {}),
+            ("div_noise.sp", "noise_div", {})]
+    res = b.many(jobs)
+    if any(r is None for r in res):
+        raise ValueError("noise: a deck failed: " + "; ".join(b.failures[-3:]))
+    (f25, d25), (f50, d50), (fn, dn), (fp, _), (fb, _), (fd, dd) = res
+    isf25 = isf_from_wave(d25 / "isf_wave.txt", f25)
+    isf50 = isf_from_wave(d50 / "isf_wave.txt", f50)
+    chk = isf_checks(isf25, isf50)
+    for k, v in chk.items():
+        b.put(f"noise_{k}", v)
+    if chk["isf_lin_err_pct"] > 3 or chk["isf_ctrl_fs"] > 0.05 * chk["isf_max_shift_fs"]:
+        raise ValueError(f"noise: ISF checks failed: {chk}")
+    ctl = fn.get("ctrl_r10k_pa_rthz")
+    want = math.sqrt(4 * K_B * (temp_c + 273.15) / 1e4) * 1e12
+    if ctl is None or abs(ctl / want - 1) > 0.02:
+        raise ValueError(f"noise: dco_noise control read {ctl} pA/rtHz, want {want:.4g}")
+    if "push_mhz_per_ma" not in fp:
+        raise ValueError("noise: dco_noise_push printed no push_mhz_per_ma")
+    step_khz = (fp["fb_ghz"] - (fp["fa_ghz"] + fp["fc_ghz"]) / 2) * 1e6
+    if abs(fp["ctrl_drift_khz"]) > 0.25 * abs(step_khz):
+        raise ValueError(f"noise: push drift {fp['ctrl_drift_khz']} kHz against a step of "
+                         f"{step_khz:.4g} kHz")
+    push = fp["push_mhz_per_ma"] * 1e9          # MHz/mA -> Hz/A
+    b.put("noise_push_mhz_per_ma", fp["push_mhz_per_ma"])
+    b.put("noise_push_ctrl_drift_khz", fp["ctrl_drift_khz"])
+    d = dco_sources(isf25, dn, fn, temp_c, band, push_hz_per_a=push)
+    b.put("noise_isf_push_mhz_per_ma", d["isf_push_hz_per_a"] / 1e9)
+    for g, c in d["groups"].items():
+        b.put(f"noise_l1m_{g}_dbc", l_dbc(c["a2"], c["a3"], 1e6))
+    tot2 = sum(c["a2"] for c in d["groups"].values())
+    tot3 = sum(c["a3"] for c in d["groups"].values())
+    b.put("noise_dco_l1m_dbc", l_dbc(tot2, tot3, 1e6))
+    b.put("noise_coarse_sw_replaced", int(d["coarse_sw_replaced"]))
+    if "det_sigma_fs" not in fb:
+        raise ValueError("noise: bbpd_noise printed no det_sigma_fs")
+    det = fb["det_sigma_fs"] * 1e-15
+    b.put("noise_det_sigma_fs", fb["det_sigma_fs"])
+    b.put("det_sigma_ps", fb["det_sigma_fs"] / 1e3)      # the figure dco.model_params reads
+    div = divider_jitter(dd / "div_noise_wave.txt", b.vdd, temp_c)
+    b.put("noise_div_sigma_fs", div["div_sigma_s"] * 1e15)
+    return {"f0_hz": d["f0_hz"],
+            "dco": {g: {"a2": c["a2"], "a3": c["a3"]} for g, c in d["groups"].items()},
+            "det_sigma_s": det, "div_sigma_s": div["div_sigma_s"], "ref": dict(REF_FLOOR)}
+
+
+def isf_checks(a: dict, b: dict, nharm: int = 4) -> dict:
+    """Linearity and control of two ISF runs with the same kick times (b may have fewer kicks).
+
+    isf_lin_err_pct: the ISF's fundamental (a one-harmonic fit of each run, per charge) of b
+    against a's, |A_b/A_a - 1| in % (the ISF per charge must not depend on the charge; a
+    point-by-point difference carries each kick's ~1 s/C scatter, isf_kick_diff_pct);
+    isf_ctrl_fs: the largest |shift| of the zero-charge kicks of both runs; isf_max_shift_fs,
+    isf_rms_s_per_c and isf_dc_s_per_c of run a's nharm fit."""
+    n = min(len(a["h_s_per_c"]), len(b["h_s_per_c"]))
+    if n < 4:
+        raise ValueError("isf_checks: fewer than 4 common kicks")
+    if np.max(abs(a["phase"][:n] - b["phase"][:n])) > 0.02:
+        raise ValueError("isf_checks: the two runs' kicks are not at the same phases")
+    ha, hb = a["h_s_per_c"][:n], b["h_s_per_c"][:n]
+    kick = float(np.sqrt(np.mean((hb - ha) ** 2)) / np.sqrt(np.mean(ha ** 2)) * 100)
+    fa = isf_fourier(a["phase"], a["h_s_per_c"], 1)
+    fb = isf_fourier(b["phase"], b["h_s_per_c"], 1)
+    lin = float(abs(math.hypot(fb[1], fb[2]) / math.hypot(fa[1], fa[2]) - 1) * 100)
+    ca = isf_fourier(a["phase"], a["h_s_per_c"], nharm)
+    pp = np.linspace(0, 1, 200, endpoint=False)
+    ctrl = float(max(np.max(abs(a["control_shift_s"])), np.max(abs(b["control_shift_s"]))))
+    return {"isf_lin_err_pct": lin, "isf_kick_diff_pct": kick, "isf_ctrl_fs": ctrl * 1e15,
+            "isf_max_shift_fs": float(np.max(abs(a["shift_s"]))) * 1e15,
+            "isf_rms_s_per_c": float(np.sqrt(np.mean(isf_eval(ca, pp) ** 2))),
+            "isf_dc_s_per_c": float(ca[0]), "isf_kicks": len(a["h_s_per_c"]),
+            "isf_kicks_lin": n}
+
+
+def main(argv=None) -> int:
+    """By hand: python3 -m dunestrobe.noise [--corner tt] -> runs the decks, prints figures and
+    writes noise_sources.json in the bench's folder (build/bench/noise_<corner>)."""
+    import argparse
+    import json
+    import sys
+    from .runner import Bench
+    ap = argparse.ArgumentParser(description=main.__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--band", type=int, default=27)
+    a = ap.parse_args(argv)
+    b = Bench("noise", a.corner)
+    try:
+        s = measure(b, a.band)
+    except ValueError as e:
+        print(f"FAILED: {e}", file=sys.stderr)
+        return 1
+    (b.folder / "noise_sources.json").write_text(json.dumps(s, indent=1))
+    print(f"# sources written to {b.folder / 'noise_sources.json'}")
+    return 1 if b.failures else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

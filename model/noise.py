@@ -1,0 +1,124 @@
+"""Random jitter at the output, 10 kHz to 50 MHz, by source (an ESTIMATE: ngspice has no
+periodic noise analysis; the DCO's phase noise comes from the ISF and .noise at bias points of
+its cycle, dunestrobe/noise.py).
+
+rj_estimate(p, sources) integrates the output's time-jitter spectrum
+
+    S_out(f) = |h_dco(f)|^2 S_dco(f) + |h_ref(f)|^2 (S_ref + S_det + S_div)
+
+with (h_ref, h_dco) from model.linear.transfer (narrow gear, the trim's k, the model's sigma_e)
+and these one-sided time-jitter spectra (s^2/Hz):
+- S_dco = 2 L(f) / (2 pi f0)^2, L(f) = sum over the DCO's device groups of a2/f^2 + a3/f^3
+  (free-running DCO, single-sideband phase noise in 1/Hz);
+- S_ref = 2 L_ref / (2 pi f_ref)^2, the stated white floor (-150 dBc/Hz at 100 MHz);
+- S_det = 2 sigma_det^2 Tref and S_div = 2 sigma_div^2 Tref: white time noise, one sample a
+  reference cycle (the detector's input-referred sigma, the divider's per-edge jitter), spread
+  over 0 .. 1/(2 Tref) = 50 MHz.
+
+`sources` (all keys required; a missing, non-finite or negative figure raises ValueError):
+    {"f0_hz": 3.2e9,
+     "dco": {"core_n": {"a2": .., "a3": ..}, "tail": {...}, ...},   # >= 1 group
+     "det_sigma_s": 3e-14, "div_sigma_s": 5e-14,
+     "ref": {"l_dbc_hz": -150.0, "f_hz": 100e6}}
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+F_LO, F_HI = 1e4, 5e7
+
+
+def _num(d, key, where, allow_zero=True):
+    if not isinstance(d, dict) or key not in d:
+        raise ValueError(f"noise sources: '{where}{key}' is missing")
+    v = d[key]
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise ValueError(f"noise sources: '{where}{key}' = {v!r} is not a finite number")
+    if v < 0 or (v == 0 and not allow_zero):
+        raise ValueError(f"noise sources: '{where}{key}' = {v!r} must be "
+                         f"{'>= 0' if allow_zero else '> 0'}")
+    return float(v)
+
+
+def check_sources(sources) -> dict:
+    """A checked copy of sources (floats); ValueError on anything missing or garbled."""
+    if not isinstance(sources, dict):
+        raise ValueError("noise sources must be a dict")
+    out = {"f0_hz": _num(sources, "f0_hz", "", allow_zero=False),
+           "det_sigma_s": _num(sources, "det_sigma_s", ""),
+           "div_sigma_s": _num(sources, "div_sigma_s", "")}
+    ref = sources.get("ref")
+    if not isinstance(ref, dict):
+        raise ValueError("noise sources: 'ref' is missing")
+    lv = ref.get("l_dbc_hz")
+    if isinstance(lv, bool) or not isinstance(lv, (int, float)) or not math.isfinite(lv):
+        raise ValueError(f"noise sources: 'ref.l_dbc_hz' = {lv!r} is not a finite number")
+    out["ref"] = {"l_dbc_hz": float(lv), "f_hz": _num(ref, "f_hz", "ref.", allow_zero=False)}
+    dco = sources.get("dco")
+    if not isinstance(dco, dict) or not dco:
+        raise ValueError("noise sources: 'dco' (device groups with a2, a3) is missing or empty")
+    out["dco"] = {g: {"a2": _num(c, "a2", f"dco.{g}."), "a3": _num(c, "a3", f"dco.{g}.")}
+                  for g, c in dco.items()}
+    return out
+
+
+def spectra(p, sources, f_hz, transfer=None) -> dict:
+    """One-sided output time-jitter spectra (s^2/Hz) at f_hz, by source, and the total.
+
+    Keys: 'dco_<group>' for each DCO group, 'dco', 'ref', 'det', 'div', 'total'; also
+    'free_dco' (the free-running DCO, before the loop) and 'l_free_dbc' (its L(f) in dBc/Hz).
+    transfer: callable (p, f_hz) -> (h_ref, h_dco); default model.linear.transfer, narrow gear.
+    """
+    s = check_sources(sources)
+    f = np.asarray(f_hz, float)
+    if f.ndim != 1 or f.size < 2 or np.any(f <= 0) or not np.all(np.isfinite(f)):
+        raise ValueError("f_hz must be positive, finite, at least two points")
+    if transfer is None:
+        from .linear import transfer as lin
+        transfer = lambda pp, ff: lin(pp, ff, gear="narrow")  # noqa: E731
+    h_ref, h_dco = transfer(p, f)
+    h_ref, h_dco = np.asarray(h_ref), np.asarray(h_dco)
+    if h_ref.shape != f.shape or h_dco.shape != f.shape:
+        raise ValueError("transfer returned arrays of the wrong shape")
+    if not (np.all(np.isfinite(h_ref)) and np.all(np.isfinite(h_dco))):
+        raise ValueError("transfer returned NaN or inf")
+    tref = float(getattr(p, "tref_s"))
+    w0 = 2 * math.pi * s["f0_hz"]
+    out = {}
+    l_total = np.zeros_like(f)
+    for g, c in s["dco"].items():
+        l_g = c["a2"] / f ** 2 + c["a3"] / f ** 3
+        l_total += l_g
+        out[f"dco_{g}"] = abs(h_dco) ** 2 * 2 * l_g / w0 ** 2
+    out["free_dco"] = 2 * l_total / w0 ** 2
+    with np.errstate(divide="ignore"):
+        out["l_free_dbc"] = 10 * np.log10(l_total)
+    out["dco"] = abs(h_dco) ** 2 * out["free_dco"]
+    lref = 10 ** (s["ref"]["l_dbc_hz"] / 10)
+    out["ref"] = abs(h_ref) ** 2 * 2 * lref / (2 * math.pi * s["ref"]["f_hz"]) ** 2
+    out["det"] = abs(h_ref) ** 2 * 2 * s["det_sigma_s"] ** 2 * tref
+    out["div"] = abs(h_ref) ** 2 * 2 * s["div_sigma_s"] ** 2 * tref
+    out["total"] = out["dco"] + out["ref"] + out["det"] + out["div"]
+    return out
+
+
+def rj_estimate(p, sources, transfer=None, f_lo=F_LO, f_hi=F_HI, n=4001) -> dict:
+    """Integrated random jitter (ps rms) at the output from f_lo to f_hi, by source.
+
+    Returns rj_rms_ps (all sources), rj_dco_ps, rj_ref_ps, rj_det_ps, rj_div_ps and
+    rj_dco_<group>_ps.  An estimate: see the module's docstring.
+    """
+    if not (0 < f_lo < f_hi):
+        raise ValueError("need 0 < f_lo < f_hi")
+    f = np.geomspace(f_lo, f_hi, n)
+    sp = spectra(p, sources, f, transfer)
+    out = {}
+    for k, v in sp.items():
+        if k in ("l_free_dbc", "free_dco"):
+            continue
+        var = float(np.trapezoid(v, f)) if hasattr(np, "trapezoid") else float(np.trapz(v, f))
+        name = "rj_rms_ps" if k == "total" else f"rj_{k}_ps"
+        out[name] = math.sqrt(var) * 1e12
+    return out

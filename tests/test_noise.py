@@ -1,0 +1,293 @@
+"""Known-answer tests of model.noise (random jitter by source) and dunestrobe.noise (ISF from
+kicks, .noise parsing, Hajimiri's formula).  Each is tight enough to catch a factor of 2 or a
+swapped sign, and missing or garbled input must fail."""
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from dunestrobe import noise as dn
+from model import noise as mn
+
+P = SimpleNamespace(tref_s=10e-9)
+W0 = 2 * math.pi * 3.2e9
+
+
+def sources(**kw):
+    s = {"f0_hz": 3.2e9, "dco": {"core": {"a2": 0.0, "a3": 0.0}},
+         "det_sigma_s": 0.0, "div_sigma_s": 0.0,
+         "ref": {"l_dbc_hz": -400.0, "f_hz": 100e6}}
+    s.update(kw)
+    return s
+
+
+def allpass(p, f):
+    one = np.ones_like(np.asarray(f, float), dtype=complex)
+    return one, one
+
+
+def highpass(fc):
+    def tr(p, f):
+        f = np.asarray(f, float)
+        h = 1j * f / (1j * f + fc)
+        return 1 - h, h
+    return tr
+
+
+# ------------------------------------------------------------------ model.noise.rj_estimate
+
+def test_white_reference_floor_integrates_to_half_a_ps():
+    # -150 dBc/Hz at 100 MHz, white, 10 kHz..50 MHz, unfiltered: sqrt(2 L B)/(2 pi f_ref)
+    s = sources(ref={"l_dbc_hz": -150.0, "f_hz": 100e6})
+    r = mn.rj_estimate(P, s, transfer=allpass)
+    want = math.sqrt(2 * 1e-15 * (5e7 - 1e4)) / (2 * math.pi * 1e8) * 1e12
+    assert r["rj_ref_ps"] == pytest.approx(want, rel=1e-3)
+    assert r["rj_ref_ps"] == pytest.approx(0.503, abs=0.002)
+    assert r["rj_rms_ps"] == pytest.approx(r["rj_ref_ps"], rel=1e-6)
+    assert r["rj_dco_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_detector_sigma_per_cycle_comes_back_unfiltered():
+    # white sigma a cycle, all-pass, integrated over 0..fs/2 gives sigma (here 10k..50M: ~1e-4 less)
+    s = sources(det_sigma_s=0.3e-12, div_sigma_s=0.4e-12)
+    r = mn.rj_estimate(P, s, transfer=allpass)
+    assert r["rj_det_ps"] == pytest.approx(0.3, rel=1e-3)
+    assert r["rj_div_ps"] == pytest.approx(0.4, rel=1e-3)
+    assert r["rj_rms_ps"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_dco_1_over_f2_through_a_known_highpass():
+    a2 = 1e-10 * 1e12            # L = -100 dBc/Hz at 1 MHz
+    fc = 5e6
+    s = sources(dco={"core": {"a2": a2, "a3": 0.0}})
+    r = mn.rj_estimate(P, s, transfer=highpass(fc))
+    # |h|^2 * 2 a2 /(w0^2 f^2) = 2 a2/w0^2 /(f^2 + fc^2)
+    var = 2 * a2 / W0 ** 2 / fc * (math.atan(5e7 / fc) - math.atan(1e4 / fc))
+    assert r["rj_dco_ps"] == pytest.approx(math.sqrt(var) * 1e12, rel=1e-3)
+    assert r["rj_dco_core_ps"] == pytest.approx(r["rj_dco_ps"], rel=1e-9)
+    # the same DCO unfiltered is far larger (the high-pass matters)
+    r0 = mn.rj_estimate(P, s, transfer=allpass)
+    assert r0["rj_dco_ps"] > 10 * r["rj_dco_ps"]
+
+
+def test_groups_add_in_power():
+    s = sources(dco={"a": {"a2": 1e2, "a3": 0.0}, "b": {"a2": 3e2, "a3": 0.0}})
+    r = mn.rj_estimate(P, s, transfer=highpass(3e6))
+    assert r["rj_dco_b_ps"] == pytest.approx(math.sqrt(3) * r["rj_dco_a_ps"], rel=1e-6)
+    assert r["rj_dco_ps"] == pytest.approx(2 * r["rj_dco_a_ps"], rel=1e-6)
+
+
+@pytest.mark.parametrize("bad", [
+    {"dco": {}}, {"dco": {"x": {"a2": 1.0}}}, {"det_sigma_s": -1e-12},
+    {"div_sigma_s": float("nan")}, {"f0_hz": 0.0}, {"ref": {"f_hz": 1e8}},
+    {"dco": {"x": {"a2": "1", "a3": 0.0}}}])
+def test_missing_or_garbled_sources_fail(bad):
+    with pytest.raises(ValueError):
+        mn.rj_estimate(P, sources(**bad), transfer=allpass)
+
+
+def test_missing_key_fails():
+    s = sources()
+    del s["div_sigma_s"]
+    with pytest.raises(ValueError):
+        mn.rj_estimate(P, s, transfer=allpass)
+
+
+# ------------------------------------------------------------------ dunestrobe.noise: ISF
+
+def kicked_crossings(shifts, t_kicks, period=312.5e-12, n=400):
+    """Rising crossings of an oscillation whose crossings after each kick are later by its
+    shift (a step in time, as after a settled kick)."""
+    tc = np.arange(n) * period + 1e-12
+    for tk, d in zip(t_kicks, shifts):
+        tc[tc > tk] += d
+    return tc
+
+
+def test_kick_shift_and_phase_known_answer():
+    T = 312.5e-12
+    tk = [20.3 * T, 60.75 * T, 100.1 * T]
+    shifts = [0.40e-12, -0.25e-12, 0.0]
+    tc = kicked_crossings(shifts, tk, T)
+    ph, sh, per = dn.kick_shifts(tc, tk, twin=8 * T, tgap=5 * T)
+    assert sh == pytest.approx(shifts, abs=1e-16)
+    assert ph == pytest.approx([0.3, 0.75, 0.1], abs=0.02)
+    assert per == pytest.approx([T] * 3, rel=1e-6)
+
+
+def test_kick_shift_ignores_a_linear_drift_of_the_period():
+    T = 312.5e-12
+    tc = np.arange(300) * T
+    tc = tc + 1e-4 * T * np.arange(300) ** 2 / 300       # slow frequency drift
+    ph, sh, _ = dn.kick_shifts(tc, [150.5 * T], twin=6 * T, tgap=4 * T)
+    assert abs(sh[0]) < 0.02e-12
+
+
+def test_kick_shift_fails_without_crossings():
+    T = 312.5e-12
+    tc = np.arange(50) * T
+    with pytest.raises(ValueError):
+        dn.kick_shifts(tc, [48.5 * T], twin=6 * T, tgap=4 * T)
+    with pytest.raises(ValueError):
+        dn.kick_shifts(tc[:3], [1.5 * T], twin=6 * T, tgap=4 * T)
+
+
+def test_isf_fourier_recovers_a_sine():
+    ph = np.linspace(0, 1, 33)[:-1]
+    h = 2.0 * np.sin(2 * np.pi * ph) - 0.5 + 0.3 * np.cos(4 * np.pi * ph)
+    c = dn.isf_fourier(ph, h, 3)
+    assert c[0] == pytest.approx(-0.5, abs=1e-9)
+    assert c[2] == pytest.approx(2.0, abs=1e-9)
+    assert c[3] == pytest.approx(0.3, abs=1e-9)
+    assert dn.isf_eval(c, [0.25])[0] == pytest.approx(2.0 - 0.5 - 0.3, abs=1e-9)
+
+
+# ------------------------------------------------------------------ Hajimiri's formula
+
+def test_l_coefficients_known_answer():
+    # h = H sin(2 pi phi), white S constant: <h^2 S> = H^2 S / 2 -> a2 = w0^2 H^2 S / (4 (2 pi)^2)
+    H, S = 1e-2, 1e-22
+    ph = np.arange(16) / 16
+    r = dn.l_coefficients(lambda p: H * np.sin(2 * np.pi * p), ph, [S] * 16, [0.0] * 16, 3.2e9)
+    assert r["a2"] == pytest.approx(W0 ** 2 * H ** 2 * S / (4 * (2 * math.pi) ** 2), rel=1e-9)
+    assert r["a3"] == 0.0
+
+
+def test_l_coefficients_flicker_uses_the_signed_mean():
+    ph = np.arange(16) / 16
+    h = lambda p: 1e-2 * np.sin(2 * np.pi * p) + 1e-3          # noqa: E731
+    k = [1e-18] * 16
+    r = dn.l_coefficients(h, ph, [0.0] * 16, k, 3.2e9)
+    assert r["a3"] == pytest.approx(W0 ** 2 * (1e-3 * 1e-9) ** 2 / (2 * (2 * math.pi) ** 2),
+                                    rel=1e-9)
+    # a source whose transfer flips sign with the half-cycle picks the sine's mean instead
+    s = np.sign(np.sin(2 * np.pi * ph) + 1e-9)
+    r2 = dn.l_coefficients(h, ph, [0.0] * 16, k, 3.2e9, signs=s)
+    assert r2["a3"] > 10 * r["a3"]
+
+
+def test_l_coefficients_low_frequency_white_goes_through_the_signed_mean():
+    ph = np.arange(16) / 16
+    h = lambda p: 1e-2 * np.sin(2 * np.pi * p)                 # noqa: E731
+    s = np.sign(np.sin(2 * np.pi * ph) + 1e-9)
+    W = 1e-19
+    r = dn.l_coefficients(h, ph, [0.0] * 16, [0.0] * 16, 3.2e9, signs=s, white_lf=[W] * 16)
+    m = np.mean(1e-2 * np.abs(np.sin(2 * np.pi * ph)))
+    assert r["a2"] == pytest.approx(W0 ** 2 * m ** 2 * W / (2 * (2 * math.pi) ** 2), rel=1e-9)
+    assert r["a3"] == 0.0
+    r0 = dn.l_coefficients(h, ph, [0.0] * 16, [0.0] * 16, 3.2e9, white_lf=[W] * 16)
+    assert r0["a2"] < 1e-6 * r["a2"]                           # no sign: the sine averages out
+
+
+def test_l_coefficients_reject_negative_density():
+    ph = np.arange(8) / 8
+    with pytest.raises(ValueError):
+        dn.l_coefficients(lambda p: p, ph, [1e-22] * 7 + [-1e-23], [0.0] * 8, 3.2e9)
+
+
+def test_read_ascii_raw_missing_and_garbled(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        dn.read_ascii_raw(tmp_path / "none.txt")
+    bad = tmp_path / "bad.txt"
+    bad.write_text("Title: x\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\tfrequency\tf\n"
+                   "\t1\tonoise_spectrum\tv\nValues:\n 0\t1e3\n\t1e-9\n 1\t1e4\n")
+    with pytest.raises(ValueError):
+        dn.read_ascii_raw(bad)
+
+
+def test_group_of_names():
+    assert dn.group_of("m.xdco.xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt") == "core_n"
+    assert dn.group_of("m.xdco.xcore.xmtail.msky130_fd_pr__nfet_01v8") == "tail"
+    assert dn.group_of("m.xdco.xcb.xu3.xsw.msky130_fd_pr__nfet_g5v0d10v5") == "coarse_sw"
+    assert dn.group_of("r.xdco.xcoil.r_p") == "coil"
+    assert dn.group_of("rhp") is None
+
+
+def test_isf_checks_linearity_and_control():
+    ph = np.arange(20) * 0.618 % 1
+    h = 1e-2 * np.sin(2 * np.pi * ph) + 2e-3
+    a = {"phase": ph, "h_s_per_c": h, "shift_s": h * 25e-15, "control_shift_s": np.array([1e-17])}
+    b = {"phase": ph[:8], "h_s_per_c": 1.03 * h[:8], "shift_s": 1.03 * h[:8] * 50e-15,
+         "control_shift_s": np.array([-3e-17])}
+    c = dn.isf_checks(a, b)
+    assert c["isf_lin_err_pct"] == pytest.approx(3.0, rel=1e-6)
+    assert c["isf_kick_diff_pct"] == pytest.approx(3.0, rel=1e-6)
+    c2 = dn.isf_checks(b | {"phase": ph, "h_s_per_c": 0.97 * h}, a)
+    assert c2["isf_lin_err_pct"] == pytest.approx(100 * (1 / 0.97 - 1), rel=1e-6)
+    assert c["isf_ctrl_fs"] == pytest.approx(0.03, rel=1e-6)
+    assert c["isf_dc_s_per_c"] == pytest.approx(2e-3, rel=1e-6)
+    b["phase"] = (ph[:8] + 0.1) % 1
+    with pytest.raises(ValueError):
+        dn.isf_checks(a, b)
+
+
+def test_edge_sigma_known_answer():
+    # a linear ramp 0 -> 1.8 V over 50 ps, crossing at 25 ps; t_e = 25 - 5 = 20 ps
+    t = np.linspace(0, 100e-12, 1001)
+    v = np.clip((t - 10e-12) / 50e-12, 0, 1) * 1.8
+    i = np.full_like(t, 100e-6)
+    gm = np.full_like(t, 1e-3)
+    s, info = dn.edge_sigma(t, v, i, gm, 35e-12, 0.0, 1.8, True, 25.0)
+    kt = dn.K_B * 298.15
+    assert info["t_e_s"] == pytest.approx(20e-12, rel=1e-3)
+    assert s == pytest.approx(math.sqrt(2 * kt * 1e-3 * 20e-12) / 100e-6, rel=1e-3)
+    with pytest.raises(ValueError):       # a falling edge does not exist before 35 ps
+        dn.edge_sigma(t, v, i, gm, 35e-12, 0.0, 1.8, False, 25.0)
+
+
+def test_noise_point_groups_white_and_flicker():
+    f = np.array([1e4, 3.2e9])
+    vecs = {"frequency": f,
+            "onoise.m.xdco.xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt.id": np.sqrt([2e-22, 2e-22]),
+            "onoise.m.xdco.xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt.1overf": np.sqrt([1e-18, 1e-27]),
+            "onoise.m.xdco.xcore.xmn2.msky130_fd_pr__nfet_01v8_lvt.id": np.sqrt([2e-22, 2e-22]),
+            "onoise_r.xdco.xcoil.r_p_thermal": np.sqrt([1e-20, 4e-23]),
+            "onoise_rhp_thermal": np.sqrt([1.0, 1.0])}
+    r = dn.noise_point(vecs, 3.2e9, 1e4)
+    assert r["white"]["core_n"] == pytest.approx(4e-22, rel=1e-9)
+    assert r["white"]["coil"] == pytest.approx(4e-23, rel=1e-9)
+    assert r["flicker"]["core_n"] == pytest.approx(1e-18 * 1e4, rel=1e-9)
+    assert "rhp" not in str(r["white"])
+    vecs["onoise.m.xdco.xcb.xu0.xsw.msky130_fd_pr__nfet_g5v0d10v5.id"] = np.array([np.nan, np.nan])
+    r = dn.noise_point(vecs, 3.2e9, 1e4)
+    assert r["negative"] == ["m.xdco.xcb.xu0.xsw.msky130_fd_pr__nfet_g5v0d10v5"]
+
+
+def test_divider_jitter_missing_or_garbled_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        dn.divider_jitter(tmp_path / "none.txt", 1.8, 25.0)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("1e-12 0.1 0.2\n2e-12 0.2 0.3\n")
+    with pytest.raises(ValueError):
+        dn.divider_jitter(bad, 1.8, 25.0)
+
+
+def _raw(path, names, rows):
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{k}\t{n}\tx" for k, n in enumerate(names)]
+    lines.append("Values:")
+    for i, r in enumerate(rows):
+        lines.append(f" {i}\t{r[0]:.15e}")
+        lines += [f"\t{x:.15e}" for x in r[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_tail_current_noise_divides_by_the_transfer(tmp_path):
+    # the bias group's differential current is tr^2 times its tail current noise
+    names = ["frequency", "onoise.m.xbias.xmp5.msky130_fd_pr__pfet_01v8.1overf",
+             "onoise.m.xbias.xmp5.msky130_fd_pr__pfet_01v8.id"]
+    K, W = 2e-12, 1e-18
+    trs = [0.0, 0.49, 0.0, -0.48]
+    for j, tr in enumerate(trs):
+        rows = [[f, math.sqrt(tr ** 2 * K / f), math.sqrt(tr ** 2 * W)]
+                for f in (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)]
+        _raw(tmp_path / f"noise_lf_{j}.txt", names, rows)
+    figs = {"nph": 4} | {f"tail_tr_{j}": tr for j, tr in enumerate(trs)}
+    r = dn.tail_current_noise(tmp_path, figs, "bias")
+    assert r["K"] == pytest.approx(K, rel=1e-6)
+    assert r["W"] == pytest.approx(W, rel=1e-6)
+    del figs["tail_tr_2"]
+    with pytest.raises(ValueError):
+        dn.tail_current_noise(tmp_path, figs, "bias")
