@@ -3,13 +3,18 @@
 *
 * What it runs: the logic (rtl/, built by `make rtl` into build/rtl/cosim_top.so) closes the
 * loop from a preset band and integral code with a phase error of ph0 cycles of the divided
-* clock, in wide gear, through the gear shift to narrow gear, for tstop.  The DCO and the
+* clock, in wide gear, through the gear shift to narrow gear; it stops itself nhold reference
+* cycles after the lock flag first rises (ngspice stop / resume; tstop only caps a run that
+* never locks).  The DCO and the
 * dividers are the behavioural model benches/behavioural/dco_div32.sp, whose constants the loop
 * bench fits at the run's corner from the DCO bench (benches/dco_tune.sp) at the same step; the
 * detector (spice/bbpd.sp) is transistors; the model's P bank follows the detector's latch
 * output after the P bank's measured delay.  What it doesn't run: the transistor DCO, dividers and banks
 * (the transistor run, benches/loop_tran.sp, does), noise, and the band search and trim (not
 * built yet).  It writes settle.txt (time, ref, div32, lock, gear, DCO frequency, the model's phase).
+* Run time: 578 s of CPU at tmaxs = 50 ps (tt band 26, stop at 12.43 us, 362k steps; the
+* edges set most steps, XSPICE holding trtol at 1).  At 100 ps the same case took 559 s but
+* ran another course (first swing -699 ps, not -316; lock at 14.18 us, not 10.34): 50 ps stays.
 * Step: at most tmaxs (50 ps); the phase error is read from the model's exact phase at each
 * reference edge, so it carries no interpolation error of the step.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -21,6 +26,9 @@
 .param ua=0.09583 ub=8.3e-7 ud=1.83e-6
 * Presets: band, integral code, P trim code k; initial phase (cycles of div32); length.
 .param bandpre=32 ipre=2048 kpre=5 ph0=0.15 tstop=16u tp=500p tmaxs=50p
+* the run stops itself nhold reference cycles after the lock flag first rises (tstop: a cap)
+.param nhold=210
+.csparam c_nhold={nhold} c_vdd={vdd} c_tstop={tstop}
 .param tref0=20n trst=15n
 
 vdd vdd 0 {vdd}
@@ -128,11 +136,23 @@ xdco div32 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
 
 .options method=trap
 .tran 10p {tstop} 0 {tmaxs}
+.save v(ref) v(div32) v(lock) v(gear) v(xdco.fdco) v(xdco.ph)
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+let vh = c_vdd/2
+stop when v(lock) > $&vh
 run
+let ne = length(time) - 1
+if time[ne] lt c_tstop*0.999999
+  let settle_flag_stop_us = time[ne]*1e6
+  print settle_flag_stop_us
+  let tend = time[ne] + c_nhold*10n
+  delete all
+  stop when time > $&tend
+  resume
+end
 wrdata settle.txt v(ref) v(div32) v(lock) v(gear) v(xdco.fdco) v(xdco.ph)
 rusage all
 echo "settle_done = 1"

@@ -2,19 +2,38 @@
 * DCO with the coarse bank of improved switched-tuning units, I and P banks, divider, output
 * buffer, detector), the logic (rtl/, build/rtl/cosim_top.so) in d_cosim.
 *
-* What it runs: the loop held in wide gear (hold_wide = 1) from the corner's preset band and
-* integral code (the loop bench fits them from the DCO bench at the same step), started in
-* lock: pass 1 (nref = 0) runs with the reference held low to find the divided clock's edges;
-* pass 2 puts the reference's first rising edge on one of them (tref0), so the loop starts with
-* no phase error; after nstep reference cycles the reference steps late by tstep (20 ps), and
-* the run goes on for at least 25 more cycles (R8).  In pass 1 the reference has one probe edge
-* at tref0, after the edges that pass 2 aligns to, to measure the input buffer's delay.  Bank lines come from the logic through
-* kit buffers where they may move in the run, and from kit tie cells where they may not
-* (tran_lines.inc, written by the loop bench for the preset; the bench checks the logic's
-* outputs against the ties).  The IP has its own supply (vdd_ip) for its power; the line
-* drivers and the load on clk_out have theirs.  What it doesn't run: narrow gear, noise.
-* It writes tran_fast.txt (time, ref and div32 at the detector, the DCO's differential output,
-* the IP's supply current) and tran_slow.txt (the logic's gear, icode, band, phi and plo bits on a 0.5 ns grid).
+* What it runs: ONE transient that starts the loop in lock (design review R14, R17).  The loop
+* is held in wide gear (hold_wide = 1) at the corner's band and P trim code k (the loop bench
+* fits them, benches/loop_fit.sp, at this run's step).  The logic stays in reset (its outputs
+* show the presets) while the run, stopping itself (ngspice stop / alter / resume):
+*  - reads, from one probe reference edge at 3 ns, the delay d_in from the source to the
+*    detector's ref pin;
+*  - from tpre on, finds the detector's threshold in the IP by bisection on nth single probe
+*    edges, each put x before a divided edge predicted from the last one and the DCO's
+*    frequency over the last tfw, reading early_raw 4 ns later (range +-64 ps; 6 halvings leave
+*    a 2 ps bracket, the start is its middle; tt: 17.46 ps here, 16.25 in benches/bbpd.sp, and
+*    the ~80 ns the search takes let the DCO settle before its code is read: a code read at
+*    28 ns left it ~0.75 MHz fast and the loop slewing 2.3 ps a cycle);
+*  - reads the DCO's frequency over the last tfw and the P state the last probe left, and sets
+*    (alter) the integral preset that the transistor DCO needs for 3.2 GHz at the base code
+*    (with the fit's I LSB and P unit: ilsb, punit);
+*  - starts the reference so that its first edge reaches the ref pin the threshold before a
+*    divided edge, and releases reset 2 ns before it: the loop starts at its threshold.
+* After nstep reference cycles the reference steps late by tstep (20 ps); the run stops itself
+* after ncyc reference edges in all (R8: at least 25 cycles).
+* Bank lines come from the logic through kit buffers where they may move in the run, and from
+* kit tie cells where they may not (tran_lines.inc, written by the loop bench for the preset;
+* the bench checks the logic's outputs against the ties).  The IP has its own supply (vdd_ip)
+* for its power; the line drivers and the load on clk_out have theirs.
+* What it doesn't run: narrow gear, noise, the band search and trim.
+* Prints the threshold probes, tran_start_* (the start's readings and settings) and tran_done;
+* writes tran_fast.txt
+* (time, ref and div32 at the detector, the DCO's differential output, the IP's supply
+* current) and tran_slow.txt (the logic's gear, icode, band, phi and plo bits, 0.5 ns grid).
+* Run time: 1606 s of CPU at tmax = 6.25 ps, tt (to 333 ns, 53k steps; a shared machine).
+* Step: trap at a fixed maximum step tmax (see the loop bench's notes for the step and the
+* run at half of it); the integral preset is read at the same step in the same run, so trap's
+* frequency offset at that step is inside it.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bias.sp
@@ -32,21 +51,29 @@
 .include ../spice/dunestrobe.sp
 .include tran_lines.inc
 
-* Presets (the loop bench sets them for the corner) and the run's timing.
+* Presets (the loop bench sets them for the corner): band, first integral code, P trim code.
 .param bandpre=32 ipre=2048 kpre=5
-* nref = 0: pass 1, reference held low.  tref0: first reference rising edge (from pass 1).
-.param nref=1 tref0=50n nstep=16 tstep=20p ncyc=44 tmax=1.38p
-.param tstop={tref0 + ncyc*10n}
-* the reference's switch-over to the stepped copy, in a low half after cycle nstep
-.param tsw={tref0 + nstep*10n + 7n}
+* The run: reference edges before the step, edges in all, the step, the fixed maximum step.
+.param nstep=11 ncyc=26 tstep=20p tmax=3.1p
+* The start: the first stop, the frequency window, the threshold search's halvings; the DCO's
+* I LSB and P unit (Hz, from the loop bench's fit).
+.param tpre=16n tfw=3n nth=6 ilsb=14.4k punit=30k
+.param tlimit={tpre + (nth + 1.5)*10n + 5n + ncyc*10n}
+.csparam c_tpre={tpre} c_tfw={tfw} c_nth={nth} c_ilsb={ilsb} c_punit={punit}
+.csparam c_ipre={ipre} c_kpre={kpre} c_nstep={nstep} c_ncyc={ncyc} c_tstep={tstep} c_vdd={vdd}
 
 vdd_ip vdd_ip 0 {vdd}
 vdd_drv vdd 0 {vdd}
 
-* Reference: 100 MHz, 40 ps edges; after tsw the copy delayed by tstep; 50 ohm into ref_clk.
-vra ra 0 pulse(0 {vdd} {tref0} 40p 40p {5n-40p} 10n)
-vrb rb 0 pulse(0 {vdd} {tref0+tstep} 40p 40p {5n-40p} 10n)
-bref refs 0 V = nref > 0 ? (time < tsw ? v(ra) : v(rb)) : v(ra)
+* Reference: 100 MHz, 40 ps edges, 50 ohm into ref_clk.  ra (on time) and rb (tstep late) start
+* when the stop sets their delay; the switch-over to rb at v(tsw) seconds, in a low half after
+* cycle nstep (set at the stop); rp: the probe edge at 3 ns, during reset.
+vra ra 0 pulse(0 {vdd} 1 40p 40p {5n-40p} 10n)
+vrb rb 0 pulse(0 {vdd} 1 40p 40p {5n-40p} 10n)
+vrp rp 0 pulse(0 {vdd} 3n 40p 40p 3n 1)
+vtsw tsw 0 1
+rtsw tsw 0 1g
+bref refs 0 V = time < v(tsw) ? v(ra) + v(rp) : v(rb)
 rref refs ref_clk 50
 
 * the IP
@@ -61,8 +88,8 @@ x1 ref_clk clk_out div32 early_raw early b0_l b1_l b2_l b3_l b4_l b5_l t0_l t1_l
 xclkload clk_out 0 0 vdd vdd clk_tx sky130_fd_sc_hd__clkbuf_8
 Cw_clk_out clk_out 0 20f
 
-* Logic: reset released 2 ns before the first reference edge; hold_wide = 1.
-vrst rst_a 0 pwl(0 0 {tref0-2n} 0 {tref0-2n+100p} {vdd*(nref>0)})
+* Logic: reset released 2 ns before the first reference edge (set at the stop); hold_wide = 1.
+vrst rst_a 0 pulse(0 {vdd} 1 100p 100p 1 2)
 vhold hold_a 0 {vdd}
 vdiv div_a 0 0
 vk0 k0_a 0 {vdd*(floor(kpre/1)-2*floor(kpre/2))}
@@ -146,17 +173,175 @@ adac [
 * of the tank's nodes collapsed the first time step)
 ikick x1.outn x1.outp pulse(0 2m 20p 20p 20p 60p 1)
 
-.options method=trap
-.tran 0.5n {tstop} 0 {tmax}
+.options method=trap bypass=1
+.tran 0.5n {tlimit} 0 {tmax}
+.save v(x1.ref) v(div32) v(x1.outp) v(x1.outn) i(vdd_ip) v(early_raw) v(gear) v(ic0) v(ic1)
++ v(ic2) v(ic3) v(ic4) v(ic5) v(ic6) v(ic7) v(ic8) v(ic9) v(ic10) v(ic11) v(band0) v(band1)
++ v(band2) v(band3) v(band4) v(band5) v(phi0) v(phi1) v(phi2) v(phi3) v(phi4) v(phi5) v(phi6)
++ v(plo0) v(plo1) v(plo2) v(plo3) v(plo4) v(plo5) v(plo6)
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+let tpre = c_tpre
+stop when time > $&tpre
 run
+let vh = c_vdd/2
+let vd = v(x1.outp) - v(x1.outn)
+* ---- the probe's delay from the source (delay 3 ns) to the detector's ref pin ----
+let tpr = -1
+meas tran tpr when v(x1.ref)=$&vh rise=1
+let din = tpr - 3n
+if (tpr le 3n) or (din gt 1n)
+  echo "Error: loop_tran: the probe edge did not reach the detector"
+end
+* ---- the detector's threshold in the IP, by bisection on probe edges (reset held) ----
+* Each probe puts one reference edge x before a divided edge (x: the divided clock's lateness at
+* the pins, as the run's phase error reads it), predicted from the last divided edge and the
+* DCO's frequency over the last tfw; the run stops 4 ns after it and reads early_raw (1: the
+* divided clock was early, so the threshold lies above x).  Range +-64 ps, nth halvings.
+set lo = -64e-12
+set hi = 64e-12
+let nf = floor(c_tfw*2.9e9) - 1
+let nf1 = nf + 1
+let kth = 0
+while kth lt c_nth
+  let vd = v(x1.outp) - v(x1.outn)
+  let ne = length(time) - 1
+  let ts = time[ne]
+  let ta = ts - c_tfw
+  let tfa = -1
+  let tfb = -1
+  meas tran tfa when vd=0 rise=1 td=$&ta
+  meas tran tfb when vd=0 rise=$&nf1 td=$&ta
+  let tdl = -1
+  meas tran tdl when v(div32)=$&vh rise=LAST
+  if (tfa le 0) or (tfb le tfa) or (tfb gt ts) or (tdl le 0)
+    echo "Error: loop_tran: the DCO or the divided clock was not read before a probe"
+  end
+  let tdv = 32*(tfb - tfa)/nf
+  let tn = tdl + tdv*ceil((ts + 2.5n - tdl)/tdv)
+  let x = ($lo + $hi)/2
+  let tp = tn - x - din
+  alter @vrp[pulse] = [ 0 $&c_vdd $&tp 40p 40p 3n 1 ]
+  let tq = tn + 4n
+  delete all
+  stop when time > $&tq
+  resume
+  let ne = length(time) - 1
+  let ex = v(early_raw)[ne] gt vh
+  * the probe as it came: the divided and reference edges at the pins (the bisection uses it)
+  let tda = -1
+  let tra = -1
+  meas tran tda when v(div32)=$&vh rise=LAST
+  meas tran tra when v(x1.ref)=$&vh rise=LAST
+  if (tda le tn - 2n) or (tra le tn - 2n)
+    echo "Error: loop_tran: a probe's edges were not found"
+  end
+  let x = tda - tra
+  let dpred = (tda - tn)*1e12
+  set xv = "$&x"
+  if ex gt 0.5
+    set lo = "$xv"
+  else
+    set hi = "$xv"
+  end
+  let xps = x*1e12
+  echo "threshold probe: x = $&xps ps, early_raw = $&ex, divided edge $&dpred ps from its prediction"
+  let kth = kth + 1
+end
+let xth = ($lo + $hi)/2
+* ---- the integral code for 3.2 GHz at P = B, from the last tfw ----
+let vd = v(x1.outp) - v(x1.outn)
+let ne = length(time) - 1
+let ts = time[ne]
+let ta = ts - c_tfw
+let tfa = -1
+let tfb = -1
+meas tran tfa when vd=0 rise=1 td=$&ta
+meas tran tfb when vd=0 rise=$&nf1 td=$&ta
+if (tfa le 0) or (tfb le tfa) or (tfb gt ts)
+  echo "Error: loop_tran: the DCO's frequency before the start was not read"
+end
+let fa = nf/(tfb - tfa)
+* the P state the last probe left: phi (68 + 4k) when early_raw is high, else plo
+let up = v(early_raw)[ne] gt vh
+let dp = (2*up - 1)*4*c_kpre
+* f at the base code B = f at the held state + (its code - B) P units; the I code for 3.2 GHz
+let fb = fa + dp*c_punit
+let inew = floor(c_ipre + (fb - 3.2e9)/c_ilsb + 0.5)
+let ilo = max(0, (floor(c_ipre/64) - 3)*64)
+let ihi = min(4095, (floor(c_ipre/64) + 4)*64 - 1)
+if (inew lt ilo) or (inew gt ihi)
+  echo "Error: loop_tran: the I code the DCO needs lies outside the buffered lines"
+  let inew = max(ilo, min(ihi, inew))
+end
+let v0 = c_vdd*(floor(inew/1) - 2*floor(inew/2))
+let v1 = c_vdd*(floor(inew/2) - 2*floor(inew/4))
+let v2 = c_vdd*(floor(inew/4) - 2*floor(inew/8))
+let v3 = c_vdd*(floor(inew/8) - 2*floor(inew/16))
+let v4 = c_vdd*(floor(inew/16) - 2*floor(inew/32))
+let v5 = c_vdd*(floor(inew/32) - 2*floor(inew/64))
+let v6 = c_vdd*(floor(inew/64) - 2*floor(inew/128))
+let v7 = c_vdd*(floor(inew/128) - 2*floor(inew/256))
+let v8 = c_vdd*(floor(inew/256) - 2*floor(inew/512))
+let v9 = c_vdd*(floor(inew/512) - 2*floor(inew/1024))
+let v10 = c_vdd*(floor(inew/1024) - 2*floor(inew/2048))
+let v11 = c_vdd*(floor(inew/2048) - 2*floor(inew/4096))
+alter vi0 dc = $&v0
+alter vi1 dc = $&v1
+alter vi2 dc = $&v2
+alter vi3 dc = $&v3
+alter vi4 dc = $&v4
+alter vi5 dc = $&v5
+alter vi6 dc = $&v6
+alter vi7 dc = $&v7
+alter vi8 dc = $&v8
+alter vi9 dc = $&v9
+alter vi10 dc = $&v10
+alter vi11 dc = $&v11
+* ---- the start: the first divided edge at least 2.5 ns on, the reference xth before it ----
+let tdl = -1
+meas tran tdl when v(div32)=$&vh rise=LAST
+let told = 32/fa
+let fnew = fa - (inew - c_ipre)*c_ilsb
+let tnew = 32/fnew
+let x = (ts - tdl)/told
+if (tdl le 0) or (x ge 1.2)
+  echo "Error: loop_tran: no divided edge in the last cycle before the start"
+end
+let tn1 = ts + (1 - x)*tnew
+let m = max(0, ceil((ts + 2.5n + xth - tn1)/tnew))
+let tpin = tn1 + m*tnew - xth
+let tref0 = tpin - din
+let wid = 5n - 40p
+let tref1 = tref0 + c_tstep
+alter @vra[pulse] = [ 0 $&c_vdd $&tref0 40p 40p $&wid 10n ]
+alter @vrb[pulse] = [ 0 $&c_vdd $&tref1 40p 40p $&wid 10n ]
+let tsw = tref0 + c_nstep*10n + 7n
+alter vtsw dc = $&tsw
+let trst = tref0 - 2n
+alter @vrst[pulse] = [ 0 $&c_vdd $&trst 100p 100p 1 2 ]
+let tend = tref0 + (c_ncyc - 1)*10n + 2n
+let tran_start_f_ghz = fa/1e9
+let tran_start_p_up = up
+let tran_start_fb_ghz = fb/1e9
+let tran_start_icode = inew
+let tran_start_din_ps = din*1e12
+let tran_start_threshold_ps = xth*1e12
+let tran_start_tref0_ns = tref0*1e9
+let tran_start_tend_ns = tend*1e9
+print tran_start_f_ghz tran_start_p_up tran_start_fb_ghz tran_start_icode tran_start_din_ps
+print tran_start_threshold_ps tran_start_tref0_ns tran_start_tend_ns
+delete all
+stop when time > $&tend
+resume
+* ---- the records ----
 let iip = -i(vdd_ip)
-wrdata tran_fast.txt v(x1.ref) v(div32) v(x1.outp,x1.outn) iip
+wrdata tran_fast.txt v(x1.ref) v(div32) v(x1.outp,x1.outn) iip v(early_raw)
 linearize v(gear) v(ic0) v(ic1) v(ic2) v(ic3) v(ic4) v(ic5) v(ic6) v(ic7) v(ic8) v(ic9) v(ic10) v(ic11) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(phi0) v(phi1) v(phi2) v(phi3) v(phi4) v(phi5) v(phi6) v(plo0) v(plo1) v(plo2) v(plo3) v(plo4) v(plo5) v(plo6)
 wrdata tran_slow.txt v(gear) v(ic0) v(ic1) v(ic2) v(ic3) v(ic4) v(ic5) v(ic6) v(ic7) v(ic8) v(ic9) v(ic10) v(ic11) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(phi0) v(phi1) v(phi2) v(phi3) v(phi4) v(phi5) v(phi6) v(plo0) v(plo1) v(plo2) v(plo3) v(plo4) v(plo5) v(plo6)
+rusage all
 echo "tran_done = 1"
 .endc
 .end

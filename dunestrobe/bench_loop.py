@@ -1,91 +1,165 @@
 """Bench `loop`: what the loop needs at the corner, the settling run and the transistor run.
 
-1. The small-signal band table (benches/dco_bands_ac.sp) for the corner's expected band; the
-   DCO bench (benches/dco_tune.sp) in it and the next band side by side (further bands only if
-   3.2 GHz is out of reach in both), and the P bank's delay (benches/pbank_delay.sp).  The
-   band whose 3.2 GHz integral code lies nearest mid-scale is the preset; its tuning is fitted
-   as 1/f^2 linear in the I and P codes.
+1. Side by side: the small-signal band table (benches/dco_bands_ac.sp), then the DCO's tuning
+   in the band that holds 3.2 GHz nearest mid-scale (benches/loop_fit.sp: one transient at the
+   transistor run's own step, P states alternated with I held, then an I step; further bands
+   only if 3.2 GHz is out of the I bank's comfortable reach); and the P bank's delay
+   (benches/pbank_delay.sp).
 2. Side by side:
-   - the settling run (benches/loop_settle.sp): the behavioural DCO and divider with that fit,
-     the transistor detector, the logic in d_cosim, from the preset band and an integral code
-     0.5 MHz off, with the divided clock 1.25 ns late at the model (1.09 to 1.15 ns at the
-     detector in CI), through wide gear and the gear shift to narrow gear;
-   - the transistor run (benches/loop_tran.sp): pass 1 finds the divided clock's edges with
-     the reference held low, pass 2 starts the reference on one of them, holds wide gear,
-     and steps the reference 20 ps late after nstep cycles.
-3. Figures: settle_*, tran_*, analog_power_mw, and locked (the row lock_typical's definition).
+   - the transistor run (benches/loop_tran.sp): ONE run that finds the detector's threshold in
+     the IP, reads the DCO's frequency at its own step, sets the integral code the transistor
+     DCO needs and starts the reference at the threshold (ngspice stop / alter / resume),
+     holds wide gear, and steps the reference 20 ps late after NSTEP cycles; NCYC edges;
+   - the settling run (benches/loop_settle.sp): the behavioural DCO and divider with the fit
+     (trap's offset at the fit's step taken out), the transistor detector, the logic in
+     d_cosim, from the band and an integral code 0.5 MHz off, with the divided clock 1.25 ns
+     late, through wide gear and the gear shift to narrow gear; it stops itself 210 reference
+     cycles after the lock flag rises;
+   then the divider's delay (benches/divider.sp), for the model's parameters only.
+3. Figures: loop_*, settle_*, tran_*, analog_power_mw, locked (the row lock_typical's
+   definition; the step's correction is judged against the run's own course without the
+   step, dunestrobe.loop.step_judge), and model_error_pct (the model's course of the same case,
+   model.loop.step_run, from parameters this bench measured; not printed if the model can't run).
 """
 from __future__ import annotations
 
+import json
+import os
+import re
+import sys
+import threading
+import shutil
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from . import loop, measure
-from .dco import (F_TARGET, P_BASE, ac_bands, centre_band, f_of, fit_band, k_for, unit_steps,
-                  wide_codes)
-from .runner import Bench
+from . import dco, loop, measure, spice
+from .dco import F_TARGET, P_BASE, f_of, k_for, unit_steps, wide_codes
+from .runner import BENCHES, Bench
 
-PK_FIT = 5              # the DCO bench's P step: phi, plo = 68 + 3, 68 - 2
+# ---- the fit (benches/loop_fit.sp) -------------------------------------------------------
+FIT_IA, FIT_DI = 2048, 512   # I codes of the fit: mid-scale, and 8 thermometer lines more
+FIT_PH, FIT_PL = 88, 48      # its P states: B +- 20 (a 40-unit step, ~1.3 MHz: the window-to-window
+                             # wander of ~0.1-0.2 MHz read 17% of a 20-unit step in the control, tt b26)
+P_ZERO_TOL = 0.1             # the fit's control (one P state read twice) within 10% of its step
+I_REACH = (400, 3700)        # the integral codes a band must hold 3.2 GHz between
+
+# ---- the transistor run (benches/loop_tran.sp) -------------------------------------------
+TMAX = "6.25p"          # trap's fixed maximum step: T/50 at 3.2 GHz (see the notes below)
+T_PRE = "16n"           # the first stop: the threshold search starts (the DCO settles during it)
+N_TH = 6                # the threshold search's halvings: +-64 ps to a 2 ps bracket
+NSTEP, NCYC = 11, 26    # 26 reference edges (25 cycles, R8), the 20 ps step after edge 11
+TSTEP = 20e-12
+
+# ---- the settling run (benches/loop_settle.sp) -------------------------------------------
 SETTLE_I_OFFSET_HZ = -0.5e6
-SETTLE_TSTOP = "26u"    # wide lock (11.6 to 14.2 us at tt), the shift, narrow lock 3.84 us
-                        # later and 200 held cycles, with margin (CI run of this issue)
+SETTLE_TSTOP = "40u"    # a cap: the run stops itself 210 cycles after the lock flag rises
+SETTLE_TMAX = "50p"     # the settling run's maximum step: at 100p the same case (tt band 26)
+                        # swung -699 ps past lock, not -316, and locked at 14.18 us, not 10.34
 SETTLE_PHASE = -0.125   # the divided clock starts 0.125 of a cycle late (0.99 to 1.02 ns at the
                         # detector at -0.115 in the CI run: its offset and buffer delays eat ~0.1 ns)
-NSTEP, NAFTER = 12, 14  # transistor run: 26 reference cycles, the step after the twelfth
-TSTEP = 20e-12
-T_ALIGN_MIN = 18e-9     # the DCO and the divider have settled by then (pass 1); the window
-                        # to the probe is over a reference period long, so it holds an edge
-T_PROBE = 32e-9         # pass 1's one reference edge, after the edges pass 2 aligns to
-TMAX_DCO = "1.38p"      # the DCO bench's step: the loop run uses the same, so trap's offset cancels
 
 
-def choose_band(b: Bench) -> tuple[int, dict, dict]:
-    """Run the DCO bench in the expected band and the next one side by side (and further
-    neighbours if 3.2 GHz is out of the I bank's comfortable reach in both); return (band,
-    its figures, its fit)."""
-    g = centre_band(ac_bands(b))
-    tried = {}
+# ---- notes: what was run for these choices (this issue, tt, 2026-12-22, schematic; the machine
+# shared with other runs, load 7 to 10 on 8 cores, so CPU seconds read high) ----------------
+# - Step.  Trap at T/50 (6.25 ps at 3.2 GHz) for the fit and the transistor run.  The run reads
+#   its own DCO frequency at its own step before it starts, so trap's offset (-pi^2/(3 N^2),
+#   -1306 ppm at N = 50) sits inside the integral code it sets; the settling run's model gets
+#   the fit with the offset taken out (fit_states).  loop_fit at band 27 at 6.25 and 3.125 ps
+#   read the same window 1075 ppm apart, where trap predicts 979; after the correction they
+#   differ by 96 ppm (0.3 MHz, ~20 LSB).  The transistor run at half the step is NOT yet
+#   shown good enough: with the earlier start (code read at 28 ns, bbpd threshold) the run at
+#   6.25 ps slewed 2.35 ps a cycle before the step (not in lock), the one at 3.125 ps (2306 s of
+#   CPU, 90525 steps) held a 4.9 ps pp limit cycle and corrected the step (-21.7 ps, moved 17.1,
+#   back in 9 cycles); the 6.25 ps run of the present start (below) has no half-step twin yet.
+# - CPU (ngspice's own rusage, s): dco_bands_ac ~72; loop_fit 134 (band 26, 6.25 ps, 6927
+#   steps); pbank_delay ~15; divider ~90; settling run 578 at 50 ps (362455 steps, band 26,
+#   stop at 12.43 us; at 100 ps 559 s, 339113 steps, but another course: see SETTLE_TMAX; the
+#   edges set most steps, XSPICE holding trtol at 1); transistor run 1248 at 6.25 ps with a
+#   start at 28 ns (50301 steps to 282 ns), 1606 with the threshold search from 16 ns (to
+#   333 ns).  The whole bench: 2457 s of CPU and 29.5 min of wall with the bbpd bench in it
+#   (~6.9 min of wall, now left out: the run's own search reads the threshold in the IP).
+# - The start.  A start read at 28 ns at the bbpd bench's threshold (+16.3 ps at the pins)
+#   slewed 2.3 ps a cycle through eleven cycles, the DCO ~0.75 MHz fast at the P state the loop
+#   held (the code read while the DCO was still creeping; loop_fit at 12 ns read its plo
+#   windows +0.67 then +0.13 MHz apart); the judge failed it (pre-step slope -2.35 ps a cycle),
+#   as R14 asks.  With the threshold searched in the IP from 16 ns (17.46 ps, bracket 16.86 ..
+#   18.06; the bbpd bench reads 16.25) and the code read after it at ~76 ns, the run started
+#   at +17.9 ps and held a limit cycle of 2.0 ps pp about +12 ps (slope 0.02 ps a cycle);
+#   the 20 ps step read -22.1 ps, moved back 15.6 ps over edges 5..10 and re-entered the
+#   band after 10 cycles.
 
-    def tune(bands):
-        jobs = [("dco_tune.sp", f"dco_band{x}", {"band": x, "pb": P_BASE, "pk": PK_FIT, "tmax": TMAX_DCO})
-                for x in bands]
-        if not hasattr(b, "pdelay"):
-            jobs.append(("pbank_delay.sp", "pbank_delay", {}))
-        res = b.many(jobs)
-        if not hasattr(b, "pdelay"):
-            if res[-1] is None:
-                raise RuntimeError("the P bank delay bench failed")
-            b.pdelay = res[-1][0]
-        for x, r in zip(bands, res):
-            if r is not None:
-                tried[x] = (r[0], fit_band(r[0], P_BASE, PK_FIT))
-                b.put(f"loop_band{x}_i_target", tried[x][1]["i_target"])
+# ---- running the loop's decks ------------------------------------------------------------
+# ngspice's own lines when a deck pauses itself (`stop when ...`, then `resume`): the transistor
+# run stops once to apply its alignment, the settling run once when its lock flag rises.  Only
+# these exact lines are taken out of the log before the runner's error check; every other error
+# line still fails the run.  A pause from `run` in the transistor deck is reported by ngspice as
+# "doAnalyses: Too many iterations without convergence" right after the "condition met" line
+# (both hand runs of this issue, tt: the DCO's periods run on without a step across the stop,
+# 312.63 ps before it and 312.50 ps after the new integral code); that message is allowed ONLY
+# directly after a "condition met" line.
+PAUSE_LINES = re.compile(r"^\s*\d+\s*: condition met: stop\s+when\s+\S+\s*>\s*\S+\s*\n"
+                         r"doAnalyses: (?:pause requested|Too many iterations without convergence)\s*\n"
+                         r"(?:\s*\n)?(?:run )?simulation interrupted\s*$", re.M)
 
-    tune([g, g + 1] if g < 63 else [g])
-    for _ in range(3):
-        inside = {x: v for x, v in tried.items() if 400 < v[1]["i_target"] < 3700}
-        if inside:
-            x = min(inside, key=lambda x: abs(inside[x][1]["i_target"] - 2048))
-            return x, inside[x][0], inside[x][1]
-        # 3.2 GHz lies near or past an end of every band tried.  A small I code means 3.2 GHz
-        # is at the band's top (I min): the next band up in frequency has one code less (less C).
-        if all(v[1]["i_target"] < 400 for v in tried.values()):
-            nxt = min(tried) - 1
-        else:
-            nxt = max(tried) + 1
-        if not 0 <= nxt <= 63 or nxt in tried:
-            break
-        tune([nxt])
-    raise RuntimeError(f"no band of {sorted(tried)} puts 3.2 GHz inside the integral bank's reach")
+
+def run_deck(deck: Path, folder: Path, corner: str, params: dict, timeout: int = 7200,
+             logic: Path | None = None) -> str:
+    """Run one loop deck in its own folder, as dunestrobe.spice.run does (signoff's header and
+    netlist, or a by-hand pair for the corner), with two differences: the logic's d_cosim
+    library is copied into the folder first (a rebuild of build/rtl during a run can't pull
+    it from under ngspice), and the pause lines of a deck that stops itself are allowed.
+    logic: another build of the library (a by-hand comparison); build/rtl's by default.
+    Returns ngspice's standard output; raises spice.SimError."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ["SIGNOFF_HEADER"]) if os.environ.get("SIGNOFF_HEADER") else None
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]) if os.environ.get("SIGNOFF_NETLIST") else None
+    if header is None:
+        header = folder / "header.spice"
+        header.write_text(spice.header_text(corner))
+    if netlist is None:
+        netlist = folder / "cells.spice"
+        netlist.write_text(spice.netlist_text())
+    sp = spice.prepare(Path(deck), folder, header, netlist, params)
+    lib = spice.ROOT / "build/rtl/cosim_top.so"
+    text = sp.read_text()
+    if str(lib) in text:
+        if not lib.is_file():
+            raise spice.SimError(f"no logic library {lib}: run `make rtl`")
+        shutil.copyfile(logic or lib, folder / "cosim_top.so")
+        sp.write_text(text.replace(str(lib), str(folder / "cosim_top.so")))
+    try:
+        p = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, capture_output=True,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise spice.SimError(f"{deck}: ngspice ran past {timeout} s") from e
+    log = p.stdout + "\n" + p.stderr
+    (folder / "run.log").write_text(log)
+    if p.returncode != 0:
+        raise spice.SimError(f"{deck}: ngspice exit {p.returncode}; see {folder / 'run.log'}")
+    bad = spice._ERR.search(PAUSE_LINES.sub("", log))
+    if bad:
+        raise spice.SimError(f"{deck}: '{bad.group(0).strip()}'; see {folder / 'run.log'}")
+    return p.stdout
+
+
+def sim(b: Bench, deck: str, name: str, **params) -> tuple[dict, Path]:
+    """Bench.sim through run_deck: (figures, folder)."""
+    folder = b.folder / name
+    text = run_deck(BENCHES / deck, folder, b.corner, params)
+    return spice.figures(text), folder
 
 
 def tran_lines(band: int, ipre: int, k: int) -> tuple[str, list[int]]:
     """Kit buffers for the lines that may move in the transistor run, tie cells for the rest.
 
-    The integral code stays within three thermometer units (192 LSB) of the preset in the
-    26-cycle wide-gear run (8 LSB a decision; the step's correction moved it 152 LSB at tt in
-    this issue's CI run), so the six binary lines and the thermometer lines c-3 .. c+3 are
+    The run sets its own integral code at its stop (the code its DCO needs, within three
+    thermometer units, 192 LSB, of the preset from the fit at the same step; the deck fails
+    past that), and the wide gear then moves it by 2 LSB a decision (KI_WIDE, R16) over the
+    run's 25 cycles; so the six binary lines and the thermometer lines c-3 .. c+3 are
     buffered; band, phi and plo (wide gear, fixed k) and the other thermometer lines are tied.
     Returns the include text and the buffered thermometer lines.
     """
@@ -117,11 +191,12 @@ def tran_lines(band: int, ipre: int, k: int) -> tuple[str, list[int]]:
     return "\n".join(out) + "\n", moving
 
 
-def check_ties(b: Bench, folder, band, ipre, k, moving) -> int:
-    """1 when the logic's outputs never differed from the tied lines over the run."""
+def check_ties(b: Bench, folder, band, ipre, k, moving, t_end) -> int:
+    """1 when the logic's outputs never differed from the tied lines over the run (to t_end:
+    the run stops itself before its .tran's end, and `linearize` fills the rest with zeros)."""
     t, cols = measure.read_wrdata(folder / "tran_slow.txt", 1 + 12 + 6 + 14)
     # from 1 ns on: before its first event (d_cosim's 200 ps) the logic's bridges read undefined
-    keep = t >= 1e-9
+    keep = (t >= 1e-9) & (t <= t_end)
     t, cols = t[keep], [c[keep] for c in cols]
     hi = lambda v: (v > b.vdd / 2).astype(int)
     gear = hi(cols[0])
@@ -147,12 +222,163 @@ def check_ties(b: Bench, folder, band, ipre, k, moving) -> int:
     return int(ok)
 
 
-def settle_run(b: Bench, band, fig, fit, k, tp):
-    ipre = int(round(fit["i_target"] + SETTLE_I_OFFSET_HZ / -(F_TARGET / 2 * fit["ub"] / (1e9 / F_TARGET) ** 2)))
+def fit_states(fig: dict, ia: int, ib: int, ph: int, pl: int, tmax_s: float | None = None) -> dict:
+    """The band's tuning from benches/loop_fit.sp's windows: 1/f^2 (1/GHz^2) linear in the I
+    and P codes, fitted to f at (ia, plo), (ia, phi) and (ib, plo).
+
+    f at plo = (f0 + 2 f2 + f4)/4 and at phi = (f1 + f3)/2 (a linear drift cancels); the I
+    step from f4 (ia) to f5 (ib).  With tmax_s, each frequency is first corrected by trap's
+    offset at its own steps a cycle (measure.trap_error_ppm: -pi^2/(3 N^2)), so the fit is the
+    DCO's, not the step's.  Returns ua, ub, ud, i_target (P at B, 3.2 GHz), p_unit_hz,
+    i_lsb_hz, p_zero_hz (the control: the plo state read twice, less nothing) and p_step_hz;
+    raises ValueError on a missing, garbled or wrong-signed figure or a control off zero.
+    """
+    f = []
+    for w in range(6):
+        key = f"f_w{w}_ghz"
+        if key not in fig:
+            raise ValueError(f"loop_fit: no figure {key}")
+        v = float(fig[key]) * 1e9
+        if not (np.isfinite(v) and v > 0):
+            raise ValueError(f"loop_fit: {key} = {v}")
+        if tmax_s is not None:
+            v = v / (1 + measure.trap_error_ppm(1 / (v * tmax_s)) * 1e-6)
+        f.append(v)
+    if not (ib != ia and ph > pl):
+        raise ValueError("loop_fit: need two I codes and phi above plo")
+    f_lo = (f[0] + 2 * f[2] + f[4]) / 4
+    f_hi = (f[1] + f[3]) / 2
+    zero = (f[0] + f[4]) / 2 - f[2]
+    u = lambda x: (1e9 / x) ** 2
+    ud = (u(f_hi) - u(f_lo)) / (ph - pl)
+    ub = (u(f[5]) - u(f[4])) / (ib - ia)
+    if not (ud > 0 and ub > 0):
+        raise ValueError("loop_fit: the P or I step has the wrong sign or none (a line at 1 "
+                         "must lower f)")
+    if abs(zero) > P_ZERO_TOL * (f_lo - f_hi):
+        raise ValueError(f"loop_fit: the control (plo read twice) differs by {zero / 1e3:.1f} kHz, "
+                         f"over {P_ZERO_TOL:.0%} of the P step {(f_lo - f_hi) / 1e3:.1f} kHz")
+    ua = u(f_lo) - ub * ia - ud * pl
+    fit = {"ua": ua, "ub": ub, "ud": ud}
+    fit["i_target"] = (u(F_TARGET) - ua - ud * P_BASE) / ub
+    fit["p_unit_hz"], fit["i_lsb_hz"] = unit_steps(fit)
+    fit["p_zero_hz"], fit["p_step_hz"] = zero, f_lo - f_hi
+    return fit
+
+
+def ac_centre(b: Bench) -> int:
+    """The band expected to hold 3.2 GHz nearest mid-scale, from the small-signal table
+    (dco.ac_table when the deck gives the P shift too, else the two ends) scaled by the
+    large/small-signal ratio expected (dco.RATIO_PRIOR)."""
+    fig, _ = b.sim("dco_bands_ac.sp", "dco_bands_ac")
+    b.ac_fig = fig
+    try:
+        table = {x: (v[0], v[1]) for x, v in dco.ac_table(fig).items()}
+    except ValueError:
+        table = {}
+        for x in range(64):
+            lo, hi = fig.get(f"fss_b{x}_imax_ghz"), fig.get(f"fss_b{x}_imin_ghz")
+            if lo is None or hi is None:
+                raise RuntimeError(f"the AC band table has no figure for band {x}")
+            table[x] = (hi * 1e9, lo * 1e9)
+    r = getattr(dco, "RATIO_PRIOR", 1.0075)
+    u = (1e9 / F_TARGET) ** 2
+    mid = {x: ((1e9 / (fmin * r)) ** 2 + (1e9 / (fmax * r)) ** 2) / 2 for x, (fmin, fmax) in table.items()}
+    return int(min(mid, key=lambda x: abs(mid[x] - u)))
+
+
+def choose_band(b: Bench, tmax_s: float) -> tuple[int, dict, dict]:
+    """The fit in the expected band, and in its neighbours if 3.2 GHz lies outside I_REACH:
+    return (band, the fit at the step, the fit with trap's offset taken out)."""
+    g = ac_centre(b)
+    b.put("loop_ac_band", g)
+    tried = set()
+    x = g
+    for _ in range(4):
+        tried.add(x)
+        fig, _ = sim(b, "loop_fit.sp", f"loop_fit_b{x}", band=x, ia=FIT_IA, ib=FIT_IA + FIT_DI,
+                     ph=FIT_PH, pl=FIT_PL, tmax=TMAX)
+        raw = fit_states(fig, FIT_IA, FIT_IA + FIT_DI, FIT_PH, FIT_PL)
+        true = fit_states(fig, FIT_IA, FIT_IA + FIT_DI, FIT_PH, FIT_PL, tmax_s)
+        b.put(f"loop_fit_b{x}_i_target", raw["i_target"])
+        b.put(f"loop_fit_b{x}_p_zero_khz", raw["p_zero_hz"] / 1e3)
+        if I_REACH[0] < raw["i_target"] < I_REACH[1]:
+            return x, raw, true
+        # a small I code: 3.2 GHz is at the band's top, the next band up in f has one code less
+        x = x - 1 if raw["i_target"] < I_REACH[0] else x + 1
+        if not 0 <= x <= 63 or x in tried:
+            break
+    raise RuntimeError(f"no band of {sorted(tried)} puts 3.2 GHz inside the integral bank's reach")
+
+
+def deck_figures(b: Bench, deck: str, name: str, keys) -> dict:
+    """Run one of the blocks' decks (dunestrobe.spice, as the blocks bench does) and return the
+    named figures; a missing or non-finite one raises."""
+    fig, _ = b.sim(deck, name)
+    out = {}
+    for k in keys:
+        if k not in fig or not np.isfinite(fig[k]):
+            raise RuntimeError(f"{name}: no figure {k}")
+        out[k] = float(fig[k])
+    return out
+
+
+def pbank_delay(b: Bench) -> dict:
+    """The P bank's delay after the sampling edge (benches/pbank_delay.sp): the settling run's
+    lag and the model's pbank_lag."""
+    return deck_figures(b, "pbank_delay.sp", "pbank_delay",
+                        ("pbank_line_delay_ns", "pbank_delay_ns", "clk_to_early_raw_ns"))
+
+
+def divider_delay(b: Bench) -> dict:
+    """The divider's delay at 3.2 GHz (benches/divider.sp): the model's div_delay only."""
+    out = deck_figures(b, "divider.sp", "divider", ("delay_ns", "div_ok"))
+    if out["div_ok"] != 1:
+        raise RuntimeError("divider: the chain did not divide by 32 at 3.2 GHz")
+    return out
+
+
+def model_params(b: Bench, band: int, fit: dict, det: dict) -> dict:
+    """The model's corner parameters (interfaces, section 1) from this bench's own runs: the
+    small-signal table of every band corrected by the fit's band (dco.fit_correction with one
+    check band: a constant ratio), the fit's band from the fit itself (its ends at P = B, its
+    P unit), the detector's threshold as the transistor run found it in the IP (tt: 17.46 ps,
+    where the bbpd bench reads 16.25), the P bank's delay and the divider's delay."""
+    table = dco.ac_table(b.ac_fig)
+    ends = (f_of(fit, 0, P_BASE), f_of(fit, 4095, P_BASE))
+    corr = dco.fit_correction(table, {band: ends})
+    rows = dco.corrected_table(table, corr, {band: ends})
+    rows[band]["p_unit_hz"] = float(fit["p_unit_hz"])
+    return {"corner": b.corner,
+            "source": f"loop bench, {b.corner}: AC band table corrected by loop_fit in band {band}",
+            "tref_s": loop.TREF, "n_div": 32, "f_target_hz": F_TARGET, "p_base": P_BASE,
+            "bands": rows, "det_offset_s": det["threshold_ps"] * 1e-12, "det_sigma_s": 0.0,
+            "pbank_lag_s": det["pbank_delay_ns"] * 1e-9, "div_delay_s": det["delay_ns"] * 1e-9}
+
+
+def model_step(params: dict, band: int, k: int):
+    """The model's course of the transistor run's case (model.loop.step_run): wide gear, the
+    model's own integral code for 3.2 GHz at P = B, started at the detector's threshold, the
+    reference stepped late by TSTEP after edge NSTEP; NCYC edges.  Returns the errors (s)."""
+    from model import loop as mloop
+    from model import params as mparams
+    p = mparams.load(params)
+    u0, u1 = (1 / p.f_imin_hz[band]) ** 2, (1 / p.f_imax_hz[band]) ** 2
+    icode = int(round(((1 / F_TARGET) ** 2 - u0) / (u1 - u0) * 4095))
+    if not 0 <= icode <= 4095:
+        raise ValueError(f"the model's band {band} does not hold 3.2 GHz (icode {icode})")
+    _, e = mloop.step_run(p, band, icode, k, step_s=TSTEP, n_before=NSTEP, n_after=NCYC - NSTEP,
+                          gear="wide", phase0_s=p.det_offset_s)
+    return np.asarray(e, float)[:NCYC]
+
+
+def settle_run(b: Bench, band, fit, k, tp):
+    ipre = int(round(fit["i_target"] + SETTLE_I_OFFSET_HZ / -fit["i_lsb_hz"]))
     params = {"ua": f"{fit['ua']:.12g}", "ub": f"{fit['ub']:.12g}", "ud": f"{fit['ud']:.12g}",
               "bandpre": band, "ipre": ipre, "kpre": k, "ph0": SETTLE_PHASE,
-              "tp": f"{tp:.4g}", "tstop": SETTLE_TSTOP}
-    figs, folder = b.sim("loop_settle.sp", "settle", **params)
+              "tp": f"{tp:.4g}", "tstop": SETTLE_TSTOP, "nhold": loop.HOLD_CYCLES + 10,
+              "tmaxs": SETTLE_TMAX}
+    figs, folder = sim(b, "loop_settle.sp", "settle", **params)
     if figs.get("settle_done") != 1:
         raise RuntimeError("the settling run did not finish")
     t, (ref, div, lock, gear, fdco, ph) = measure.read_wrdata(folder / "settle.txt", 6)
@@ -160,70 +386,86 @@ def settle_run(b: Bench, band, fig, fit, k, tp):
     np.savetxt(folder / "settle_phase.txt", np.column_stack([tr, err]), header="t_ref_s error_s")
     res["settle_ipre"] = ipre
     res["settle_f0_mhz_off"] = (f_of(fit, ipre, P_BASE) - F_TARGET) / 1e6
+    res["settle_tend_us"] = float(t[-1]) * 1e6
     return res
 
 
 def tran_run(b: Bench, band, fit, k):
     ipre = int(round(fit["i_target"]))
     inc, moving = tran_lines(band, ipre, k)
-    base = {"bandpre": band, "ipre": ipre, "kpre": k, "tmax": TMAX_DCO}
-    # pass 1: the reference held low until one probe edge at 55 ns
-    f1 = b.folder / "tran_pass1"
-    f1.mkdir(parents=True, exist_ok=True)
-    (f1 / "tran_lines.inc").write_text(inc)
-    figs, folder = b.sim("loop_tran.sp", "tran_pass1", nref=0, tref0=f"{T_PROBE:.4e}", ncyc=0.4, **base)
-    t, (ref, div, vdco, iip) = measure.read_wrdata(folder / "tran_fast.txt", 4)
-    td = measure.crossings(t, div, b.vdd / 2, "rise")
-    td = td[(td > T_ALIGN_MIN) & (td < T_PROBE - 0.5e-9)]
-    if len(td) == 0:
-        raise RuntimeError("pass 1: no divided-clock edge between T_ALIGN_MIN and the probe "
-                           "(the DCO or the divider did not start)")
-    tref_pin = measure.crossings(t, ref, b.vdd / 2, "rise")
-    tref_pin = tref_pin[tref_pin > T_PROBE]
-    if len(tref_pin) == 0:
-        raise RuntimeError("pass 1: the probe reference edge did not reach the detector")
-    d_in = tref_pin[0] - T_PROBE          # source start to the detector's ref pin
-    t_align = td[-1]                    # the latest, most settled edge before the probe
-    tref0 = t_align - d_in
-    # pass 2
-    f2 = b.folder / "tran"
-    f2.mkdir(parents=True, exist_ok=True)
-    (f2 / "tran_lines.inc").write_text(inc)
-    figs, folder = b.sim("loop_tran.sp", "tran", nref=1, tref0=f"{tref0:.6e}", nstep=NSTEP,
-                         ncyc=NSTEP + NAFTER, tstep=f"{TSTEP:.3e}", **base)
-    t, (ref, div, vdco, iip) = measure.read_wrdata(folder / "tran_fast.txt", 4)
-    res, tr, err = loop.tran_figures(t, ref, div, vdco, b.vdd, tref0, NSTEP, TSTEP, NAFTER - 1)
+    f = b.folder / "tran"
+    f.mkdir(parents=True, exist_ok=True)
+    (f / "tran_lines.inc").write_text(inc)
+    figs, folder = sim(b, "loop_tran.sp", "tran", bandpre=band, ipre=ipre, kpre=k, tmax=TMAX,
+                       tpre=T_PRE, nth=N_TH, ilsb=f"{fit['i_lsb_hz']:.6g}",
+                       punit=f"{fit['p_unit_hz']:.6g}", nstep=NSTEP, ncyc=NCYC,
+                       tstep=f"{TSTEP:.3e}")
+    if figs.get("tran_done") != 1:
+        raise RuntimeError("the transistor run did not finish")
+    for key in ("tran_start_tref0_ns", "tran_start_icode", "tran_start_f_ghz",
+                "tran_start_threshold_ps"):
+        if key not in figs:
+            raise RuntimeError(f"the transistor run printed no {key}")
+    tref0 = figs["tran_start_tref0_ns"] * 1e-9
+    t, (ref, div, vdco, iip, early_raw) = measure.read_wrdata(folder / "tran_fast.txt", 5)
+    res, tr, err = loop.tran_figures(t, ref, div, vdco, b.vdd, tref0, NSTEP, TSTEP,
+                                     NCYC - NSTEP - 1)
     np.savetxt(folder / "tran_phase.txt", np.column_stack([tr, err]), header="t_ref_s error_s")
-    res["tran_ties_ok"] = check_ties(b, folder, band, ipre, k, moving)
-    res["tran_ipre"] = ipre
-    res["tran_align_ns"] = t_align * 1e9
+    res["tran_ties_ok"] = check_ties(b, folder, band, ipre, k, moving, float(t[-1]))
+    res["tran_ipre_fit"] = ipre
+    res["tran_icode"] = figs["tran_start_icode"]
+    res["tran_start_f_ghz"] = figs["tran_start_f_ghz"]
+    res["tran_first_error_ps"] = float(err[0]) * 1e12
+    res["tran_threshold_ps"] = figs["tran_start_threshold_ps"]
     # analog power in lock: the IP's supply over the last 20 reference cycles
     win = (t > tr[-21]) & (t <= tr[-1])
     p = np.trapezoid(iip[win], t[win]) / (t[win][-1] - t[win][0]) * b.vdd
     res["analog_power_mw"] = p * 1e3
+    b.tran_err = err
     return res
 
 
 def run(b: Bench):
-    band, fig, fit = choose_band(b)
-    p_unit, i_lsb = unit_steps(fit)
-    k = k_for(p_unit)
-    tp = (b.pdelay["pbank_line_delay_ns"] - b.pdelay["clk_to_early_raw_ns"]) * 1e-9
-    b.put("loop_band", band)
-    b.put("loop_i_target", fit["i_target"])
-    b.put("loop_p_unit_khz", p_unit / 1e3)
-    b.put("loop_i_lsb_khz", i_lsb / 1e3)
-    b.put("loop_k", k)
-    b.put("loop_pbank_lag_ns", tp * 1e9)
+    """At most two ngspice processes: the AC table and the fit beside the P bank's delay; then
+    the transistor run beside the settling run, then the divider's delay (the model's only)."""
+    tmax_s = float(TMAX.rstrip("p")) * 1e-12
+    det: dict = {}
+    pb_ready = threading.Event()
+
+    def chain_det():
+        det.update(pbank_delay(b))
+        pb_ready.set()
+        return det
+
     results = {}
     with ThreadPoolExecutor(2) as pool:
-        fs = pool.submit(settle_run, b, band, fig, fit, k, tp)
-        ft = pool.submit(tran_run, b, band, fit, k)
+        f_det = pool.submit(chain_det)
+        band, raw, fit = pool.submit(choose_band, b, tmax_s).result()
+        while not pb_ready.wait(2.0):
+            if f_det.done():
+                f_det.result()          # raises the chain's failure
+        k = k_for(fit["p_unit_hz"])
+        tp = (det["pbank_line_delay_ns"] - det["clk_to_early_raw_ns"]) * 1e-9
+        b.put("loop_band", band)
+        b.put("loop_i_target", raw["i_target"])
+        b.put("loop_i_target_trap_free", fit["i_target"])
+        b.put("loop_p_unit_khz", fit["p_unit_hz"] / 1e3)
+        b.put("loop_i_lsb_khz", fit["i_lsb_hz"] / 1e3)
+        b.put("loop_p_zero_khz", fit["p_zero_hz"] / 1e3)
+        b.put("loop_k", k)
+        b.put("loop_pbank_lag_ns", tp * 1e9)
+        ft = pool.submit(tran_run, b, band, raw, k)
+        fs = pool.submit(settle_run, b, band, fit, k, tp)
+        fdiv = pool.submit(divider_delay, b)
         for name, fut in (("settle", fs), ("tran", ft)):
             try:
                 results[name] = fut.result()
             except Exception as e:
                 b.fail(f"{name} run: {e}")
+        try:
+            det.update(fdiv.result())
+        except Exception as e:
+            print(f"# divider (the model's div_delay): {e}", file=sys.stderr, flush=True)
     for r in results.values():
         for key, v in r.items():
             b.put(key, v)
@@ -233,3 +475,22 @@ def run(b: Bench):
                  and bool(t.get("tran_ties_ok")))
     if "settle" in results and "tran" in results:
         b.put("locked", locked)
+    # model_match: the model's course of the same case (model.loop.step_run) from this bench's
+    # parameters; both courses' deviations from their own pre-step lines (loop.step_judge), the
+    # rms difference over the edges after the step as a share of the step.  If the model can't
+    # run, model_error_pct is not printed (the row model_match then fails as missing) and the
+    # lock rows stand on the transistor run's own course.
+    if "tran" in results:
+        try:
+            det["threshold_ps"] = results["tran"]["tran_threshold_ps"]
+            params = model_params(b, band, fit, det)
+            e_m = model_step(params, band, k)
+            fm, dev_m = loop.step_judge(e_m, NSTEP, TSTEP)
+            _, dev_t = loop.step_judge(b.tran_err, NSTEP, TSTEP)
+            b.put("model_moved_ps", fm["tran_moved_ps"])
+            b.put("model_recover_cycles", fm["tran_recover_cycles"])
+            b.put("model_error_pct", loop.model_error_pct(dev_t, dev_m, TSTEP))
+            (b.folder / "model_params.json").write_text(json.dumps(params, indent=1))
+            np.savetxt(b.folder / "model_step.txt", e_m, header="model error at each edge (s)")
+        except Exception as e:  # the model is another part's: its absence fails model_match only
+            print(f"# model_match not computed: {type(e).__name__}: {e}", file=sys.stderr, flush=True)

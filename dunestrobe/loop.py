@@ -5,7 +5,9 @@ ValueError (never a partial or stale figure).  The definitions follow the row lo
 the specification's limits: the settling run holds lock within +-4 ps over its last 200
 reference cycles with the lock flag up; the transistor run, started in lock, counts 32 DCO
 cycles in every one of its first ten reference cycles and corrects a reference step in the
-right direction.
+right direction: step_judge reads the correction against the run's own course without the
+step (its pre-step line, or a course given), so a run that slews without correcting fails
+(design review R14); model_error_pct compares the model's course of the same step.
 """
 from __future__ import annotations
 
@@ -97,6 +99,13 @@ def settle_figures(t, ref, ph, ph0, lock, gear, vdd, t_from=0.0):
         "settle_hold_narrow": int(not np.any(wide[last])),
         "settle_relapses": relapses,
     }
+    # R16: the wide gear's overshoot, the largest swing past the settled phase on the side
+    # opposite the start, as a share of the start's distance from it
+    e = err - centre
+    if abs(e[0]) > 0:
+        cross = np.flatnonzero(np.sign(e) != np.sign(e[0]))
+        over = float(np.max(-np.sign(e[0]) * e[cross[0]:])) if len(cross) else 0.0
+        fig["settle_overshoot_pct"] = max(0.0, over) / abs(float(e[0])) * 100
     if len(narrow_idx):
         # R3: the gear shift, judged over the 128 cycles after it
         s0 = narrow_idx[0]
@@ -106,11 +115,88 @@ def settle_figures(t, ref, ph, ph0, lock, gear, vdd, t_from=0.0):
     return fig, tr, err
 
 
-def tran_figures(t, ref, div, vdco, vdd, tref0, nstep, tstep, nafter=13):
+# ---- the transistor run's step: judged against its own no-step course -------------------
+PRE_FIT = 9            # pre-step edges whose straight line is the no-step course (odd: an
+                       # alternating limit cycle then adds no slope)
+PRE_SLOPE_MAX = 0.5e-12  # s a cycle: a pre-step course steeper than this is not in lock (R14's
+                         # failing run slewed -1.1 ps a cycle)
+PRE_PP_MAX = 12e-12    # s: the pre-step limit cycle about its line (wide gear ~+-2 ps a cycle)
+MOVED_MIN = 0.25       # the correction over after-edges 5..10, as a share of the step
+
+
+def step_judge(err, nstep, tstep, expected=None):
+    """Judge a reference step's correction against the run's course without the step.
+
+    err: the phase error at each reference edge (div minus ref, s); the reference steps late
+    by tstep after edge nstep (edges nstep + 1 .. carry the step).  expected: the course the
+    same run takes without the step at every edge (the same run without the step, or the
+    model's), or None: then the straight line through the last PRE_FIT pre-step errors,
+    extrapolated (the hook for model.loop.step_run).  dev = err - course after the step: a
+    late reference step shows as dev[0] ~ -tstep (a swapped sign fails), and a loop that
+    corrects brings dev back toward 0, by at least MOVED_MIN of the step on average over
+    after-edges 5..10.  A loop that does not correct keeps dev ~ -tstep even while its phase
+    slews (R14: the old judge passed that).  Before the step the loop must show a limit cycle:
+    a course no steeper than PRE_SLOPE_MAX and errors within PRE_PP_MAX about it.
+    Returns a dict of figures (s scaled to ps) and dev; raises ValueError when too short.
+    """
+    err = np.asarray(err, float)
+    if not np.all(np.isfinite(err)):
+        raise ValueError("a non-finite phase error")
+    if nstep + 1 < PRE_FIT or len(err) < nstep + 12:
+        raise ValueError(f"the step run needs {PRE_FIT} edges before the step and 11 after it")
+    if tstep == 0:
+        raise ValueError("a zero step can't be judged")
+    k = np.arange(len(err), dtype=float)
+    pre = slice(nstep + 1 - PRE_FIT, nstep + 1)
+    slope, icpt = np.polyfit(k[pre], err[pre], 1)
+    line = icpt + slope * k
+    resid = err[pre] - line[pre]
+    if expected is None:
+        course, basis = line, "trend"
+    else:
+        course = np.asarray(expected, float)
+        if course.shape != err.shape or not np.all(np.isfinite(course)):
+            raise ValueError("the expected course must give a finite error at every edge")
+        basis = "expected"
+    dev = err[nstep + 1:] - course[nstep + 1:]
+    jump = float(dev[0])
+    moved = float(np.mean(dev[5:11]) - dev[0])
+    seen = bool(np.sign(jump) == -np.sign(tstep) and abs(jump) > abs(tstep) / 2)
+    corrected = bool(np.sign(moved) == np.sign(tstep) and abs(moved) >= MOVED_MIN * abs(tstep))
+    pre_pp = float(np.ptp(resid))
+    pre_ok = bool(abs(slope) <= PRE_SLOPE_MAX and pre_pp <= PRE_PP_MAX)
+    half = max(pre_pp / 2, 1e-12)
+    back = np.flatnonzero(np.abs(dev) <= half + 1e-13)
+    fig = {
+        "tran_pre_slope_ps": float(slope) * 1e12,     # ps a cycle
+        "tran_pre_pp_ps": pre_pp * 1e12,
+        "tran_pre_locked": int(pre_ok),
+        "tran_step_seen_ps": jump * 1e12,
+        "tran_moved_ps": moved * 1e12,
+        "tran_sign_ok": int(seen and corrected and pre_ok),
+        "tran_recover_cycles": int(back[0]) if len(back) else -1,
+        "tran_judged_vs_expected": int(basis == "expected"),
+    }
+    return fig, dev
+
+
+def model_error_pct(dev_run, dev_model, tstep):
+    """The model's error on the step (model_match): the rms difference of the two courses'
+    deviations after the step, as a percentage of the step.  Both arrays start at the first
+    stepped edge; the shorter length is compared (at least eleven edges)."""
+    a, b = np.asarray(dev_run, float), np.asarray(dev_model, float)
+    n = min(len(a), len(b))
+    if n < 11 or not (np.all(np.isfinite(a[:n])) and np.all(np.isfinite(b[:n]))):
+        raise ValueError("the model comparison needs eleven finite edges after the step")
+    return float(np.sqrt(np.mean((a[:n] - b[:n]) ** 2)) / abs(tstep) * 100)
+
+
+def tran_figures(t, ref, div, vdco, vdd, tref0, nstep, tstep, nafter=13, expected=None):
     """Figures of the transistor run: counts in the first ten cycles, the step's correction.
 
     nstep: reference edges before the step (at least ten); nafter: edges after it that the
-    run must hold (the sign is judged over the fifth to tenth of them).
+    run must hold (the correction is judged over the fifth to tenth of them, step_judge).
+    expected: the no-step course at every edge (see step_judge), or None.
     """
     if nstep < 10 or nafter < 11:
         raise ValueError("the run needs ten cycles before the step and eleven after it")
@@ -121,23 +207,7 @@ def tran_figures(t, ref, div, vdco, vdd, tref0, nstep, tstep, nafter=13):
     counts = measure.count_between(dco_edges, tr[:11])
     if len(counts) != 10:
         raise ValueError("could not count the first ten reference cycles")
-    before = err[max(0, nstep - 4):nstep + 1]          # the edges before the step
-    e0 = float(np.mean(before))
-    band = max(float(np.ptp(err[:nstep + 1])), 1e-12)   # the pre-step limit-cycle band
-    after = err[nstep + 1:]
-    jump = float(after[0] - e0)                          # about -tstep
-    # correction: the phase error moves back toward e0 over the next ten cycles
-    moved = float(np.mean(after[5:11]) - after[0])
-    sign_ok = int(np.sign(moved) == -np.sign(jump) and abs(jump) > tstep / 2)
-    back = np.flatnonzero(np.abs(after - e0) <= band / 2 + 1e-13)
-    fig = {
-        "tran_count_min": int(np.min(counts)),
-        "tran_count_max": int(np.max(counts)),
-        "tran_cycles": len(tr),
-        "tran_pre_band_ps": band * 1e12,
-        "tran_step_seen_ps": jump * 1e12,
-        "tran_moved_ps": moved * 1e12,
-        "tran_sign_ok": sign_ok,
-        "tran_recover_cycles": int(back[0]) if len(back) else -1,
-    }
+    fig, dev = step_judge(err, nstep, tstep, None if expected is None else expected[:len(err)])
+    fig = {"tran_count_min": int(np.min(counts)), "tran_count_max": int(np.max(counts)),
+           "tran_cycles": len(tr), **fig}
     return fig, tr, err

@@ -315,23 +315,24 @@ NSTEP, NCYC = 16, 44
 TSTEP = 20e-12
 
 
-def tran_case(step=TSTEP, slope=2e-12, counts=None, ncyc=NCYC):
+def tran_case(step=TSTEP, slope=2e-12, counts=None, ncyc=NCYC, course=None):
     """The transistor run: reference edges at tref0 + k T, late by `step` after edge nstep;
-    the divided clock aligned until then, after which its error (-step at the first stepped
-    edge) moves by `slope` a cycle and stops at 0 (slope toward 0 = a right correction);
-    a DCO differential sine whose count in reference cycle k is counts.get(k, 32)."""
+    the divided clock follows `course(k)` (its error without the step; 0 if None) and, after
+    the step, an added error (-step at the first stepped edge) that moves by `slope` a cycle
+    and stops at 0 (slope toward 0 = a right correction); a DCO differential sine whose count
+    in reference cycle k is counts.get(k, 32)."""
     counts = counts or {}
     t = grid(TREF0 + ncyc * T, 2.5e-12)
     k = np.arange(ncyc)
     rr = TREF0 + k * T + np.where(k > NSTEP, step, 0.0)
     j = np.arange(-3, ncyc + 1)
-    e = np.zeros(j.size)
+    e = np.zeros(j.size) if course is None else np.array([course(x) for x in j], float)
     after = j > NSTEP
     ja = j[after] - NSTEP - 1
     if step * slope > 0:                           # toward the reference, stopping at 0
-        e[after] = -np.sign(step) * np.maximum(abs(step) - abs(slope) * ja, 0.0)
+        e[after] += -np.sign(step) * np.maximum(abs(step) - abs(slope) * ja, 0.0)
     else:
-        e[after] = -step + slope * ja
+        e[after] += -step + slope * ja
     rd = TREF0 + j * T + np.where(j > NSTEP, step, 0.0) + e
     rd = rd[(rd > 0) & (rd < t[-1] - 100e-12)]
     ref = sampled(t, rr, T / 2)                    # low before tref0
@@ -344,9 +345,10 @@ def tran_case(step=TSTEP, slope=2e-12, counts=None, ncyc=NCYC):
     return t, ref, div, vdco, rr
 
 
-def tran(**kw):
+def tran(tstep=None, expected=None, **kw):
     t, ref, div, vdco, rr = tran_case(**kw)
-    return loop.tran_figures(t, ref, div, vdco, VDD, TREF0, NSTEP, TSTEP)
+    step = kw.get("step", TSTEP) if tstep is None else tstep
+    return loop.tran_figures(t, ref, div, vdco, VDD, TREF0, NSTEP, step, expected=expected)
 
 
 def test_tran_right_correction_of_a_late_reference_step():
@@ -357,9 +359,10 @@ def test_tran_right_correction_of_a_late_reference_step():
     assert np.allclose(err[NSTEP + 1:NSTEP + 4], [-20e-12, -18e-12, -16e-12], rtol=0, atol=1e-16)
     assert fig["tran_step_seen_ps"] == pytest.approx(-20.0, abs=1e-4)
     assert fig["tran_moved_ps"] == pytest.approx(15.0, abs=1e-4)     # mean(-10..0) - (-20)
-    assert fig["tran_pre_band_ps"] == pytest.approx(1.0, abs=1e-9)  # the 1 ps floor
-    assert fig["tran_recover_cycles"] == 10
-    assert fig["tran_sign_ok"] == 1
+    assert fig["tran_pre_pp_ps"] == pytest.approx(0.0, abs=1e-4)
+    assert fig["tran_pre_slope_ps"] == pytest.approx(0.0, abs=1e-4)
+    assert fig["tran_recover_cycles"] == 10                          # within the 1 ps floor
+    assert (fig["tran_pre_locked"], fig["tran_sign_ok"], fig["tran_judged_vs_expected"]) == (1, 1, 0)
 
 
 def test_tran_right_correction_of_an_early_reference_step():
@@ -377,10 +380,65 @@ def test_tran_wrong_or_no_correction_is_not_sign_ok(step, slope):
     assert fig["tran_recover_cycles"] == -1
 
 
+def test_tran_swapped_step_sign_fails():
+    # the reference really stepped late, but the judge is told early (or the edges are swapped)
+    fig, tr, err = tran(tstep=-TSTEP)
+    assert fig["tran_step_seen_ps"] == pytest.approx(-20.0, abs=1e-4)
+    assert fig["tran_sign_ok"] == 0
+
+
 def test_tran_a_step_not_seen_is_not_sign_ok():
-    fig, tr, err = tran(step=0.0, slope=0.0)
+    fig, tr, err = tran(step=0.0, slope=0.0, tstep=TSTEP)
     assert fig["tran_step_seen_ps"] == pytest.approx(0.0, abs=1e-4)
     assert fig["tran_sign_ok"] == 0
+
+
+def test_tran_slewing_start_with_no_correction_fails_r14():
+    # R14's failing run: the phase slews 0.5 -> -9.4 ps over nine cycles (-1.1 ps a cycle) and
+    # goes on slewing after the step with no correction.  "Mean after the step above the value
+    # at the step" held; the judge must not pass it.
+    ramp = lambda k: 0.5e-12 - 1.1e-12 * k
+    fig, tr, err = tran(slope=0.0, course=ramp)
+    assert fig["tran_pre_slope_ps"] == pytest.approx(-1.1, abs=1e-3)
+    assert fig["tran_pre_locked"] == 0
+    assert fig["tran_moved_ps"] == pytest.approx(0.0, abs=1e-3)   # against the course, not the level
+    assert fig["tran_sign_ok"] == 0
+
+
+@pytest.mark.parametrize("slope, ok", [(2e-12, 1), (0.0, 0), (-2e-12, 0)])
+def test_tran_slow_drift_is_removed_by_the_pre_step_course(slope, ok):
+    # a drift of -0.4 ps a cycle (inside the limit) and a limit cycle of +-1 ps: the
+    # correction is judged against the drift's extrapolation
+    course = lambda k: -0.4e-12 * k + 1e-12 * (-1.0) ** k
+    fig, tr, err = tran(slope=slope, course=course)
+    assert fig["tran_pre_locked"] == 1
+    assert fig["tran_pre_slope_ps"] == pytest.approx(-0.4, abs=0.06)
+    assert 1.9 < fig["tran_pre_pp_ps"] < 2.1
+    assert fig["tran_step_seen_ps"] == pytest.approx(-20.0, abs=1.2)
+    assert fig["tran_moved_ps"] == pytest.approx({1: 15.0, 0: 0.0, -1: -15.0}[int(np.sign(slope))],
+                                                 abs=1.2)
+    assert fig["tran_sign_ok"] == ok
+
+
+def test_tran_judged_against_the_same_run_without_the_step():
+    # a course that bends after the step (no straight line foresees it): given the course,
+    # the judge reads the correction exactly
+    course = lambda k: 0.0 if k <= NSTEP else -0.8e-12 * (k - NSTEP)
+    t, ref, div, vdco, rr = tran_case(course=course)
+    expected = np.array([course(k) for k in range(NCYC)])
+    fig, tr, err = loop.tran_figures(t, ref, div, vdco, VDD, TREF0, NSTEP, TSTEP, expected=expected)
+    assert fig["tran_judged_vs_expected"] == 1
+    assert fig["tran_step_seen_ps"] == pytest.approx(-20.0, abs=1e-4)
+    assert fig["tran_moved_ps"] == pytest.approx(15.0, abs=1e-4)
+    assert fig["tran_sign_ok"] == 1
+    fig2, _, _ = tran(course=course)              # by the straight line: the bend reads as less
+    assert fig2["tran_moved_ps"] < 12.0
+
+
+def test_tran_wide_limit_cycle_is_not_lock():
+    fig, tr, err = tran(course=lambda k: 8e-12 * (-1.0) ** k)
+    assert fig["tran_pre_pp_ps"] == pytest.approx(16.0, abs=0.3)
+    assert (fig["tran_pre_locked"], fig["tran_sign_ok"]) == (0, 0)
 
 
 @pytest.mark.parametrize("counts, lo, hi", [({3: 31}, 31, 32), ({3: 33}, 32, 33),
@@ -401,6 +459,53 @@ def test_tran_rejects_a_short_run_and_a_stopped_divider():
     d = np.where(stop, 0.0, div)
     with pytest.raises(ValueError):
         loop.tran_figures(t, ref, d, vdco, VDD, TREF0, NSTEP, TSTEP)
+
+
+# --------------------------------------------------------------------------- step_judge
+
+def test_step_judge_rejects_garbled_short_and_zero_step():
+    err = np.zeros(30)
+    with pytest.raises(ValueError):
+        loop.step_judge(np.r_[err[:-1], np.nan], 12, TSTEP)
+    with pytest.raises(ValueError):
+        loop.step_judge(err[:22], 12, TSTEP)        # ten edges after the step
+    with pytest.raises(ValueError):
+        loop.step_judge(err, 5, TSTEP)               # six edges before it
+    with pytest.raises(ValueError):
+        loop.step_judge(err, 12, 0.0)
+    with pytest.raises(ValueError):
+        loop.step_judge(err, 12, TSTEP, expected=np.zeros(29))
+
+
+def test_step_judge_small_correction_is_not_enough():
+    # moved 3 ps (under a quarter of the step) is not a correction; 6 ps is
+    for per_cycle, ok in ((0.4e-12, 0), (0.8e-12, 1)):
+        err = np.zeros(30)
+        k = np.arange(30 - 13)
+        err[13:] = -TSTEP + per_cycle * k
+        fig, dev = loop.step_judge(err, 12, TSTEP)
+        assert fig["tran_moved_ps"] == pytest.approx(per_cycle * 7.5 / PS, abs=1e-6)
+        assert fig["tran_sign_ok"] == ok
+
+
+# --------------------------------------------------------------------------- model_error_pct
+
+def test_model_error_pct_known_answers():
+    dev = -20e-12 + 2e-12 * np.arange(14)
+    assert loop.model_error_pct(dev, dev, TSTEP) == pytest.approx(0.0, abs=1e-12)
+    assert loop.model_error_pct(dev, dev + 2e-12, TSTEP) == pytest.approx(10.0, rel=1e-9)
+    assert loop.model_error_pct(dev + 2e-12, dev, TSTEP) == pytest.approx(10.0, rel=1e-9)
+    # a model twice as fast: 20 ps at the step, then half the deviation (0 after ten cycles)
+    fast = -20e-12 + 4e-12 * np.arange(14)
+    fast = np.minimum(fast, 0.0)
+    slow = np.minimum(dev, 0.0)
+    pct = loop.model_error_pct(slow, fast, TSTEP)
+    want = np.sqrt(np.mean((slow - fast) ** 2)) / 20e-12 * 100
+    assert pct == pytest.approx(want, rel=1e-12) and 20 < pct < 40
+    with pytest.raises(ValueError):
+        loop.model_error_pct(dev[:10], dev[:10], TSTEP)
+    with pytest.raises(ValueError):
+        loop.model_error_pct(np.r_[dev[:-1], np.nan], dev, TSTEP)
 
 
 # --------------------------------------------------------------------------- band_row
@@ -522,13 +627,13 @@ def test_tran_lines_buffers_near_the_preset_and_ties_the_rest(band, ipre, k):
         want[f"ib{i}_l"] = ("buf", f"ib{i}")
         want[f"b{i}_l"] = ("tie", bits(band, 6)[i])
     for i in range(7):
-        want[f"phi{i}_l"] = ("tie", bits(P_BASE + 4 * k, 7)[i])
-        want[f"plo{i}_l"] = ("tie", bits(P_BASE - 4 * k, 7)[i])
+        want[f"phi{i}_l"] = ("tie", bits(P_BASE + min(8 * k, 59), 7)[i])
+        want[f"plo{i}_l"] = ("tie", bits(P_BASE - min(8 * k, 59), 7)[i])
     assert lines == want
 
 
 def test_tran_lines_2100_spelled_out():
-    # icode 2100 = 32 * 64 + 52: thermometer count 32 (t0..t31 at 1); k = 3: phi 80, plo 56
+    # icode 2100 = 32 * 64 + 52: thermometer count 32 (t0..t31 at 1); k = 3: phi 92, plo 44
     text, moving = tran_lines(32, 2100, 3)
     lines = parse_lines(text)
     assert moving == [29, 30, 31, 32, 33, 34, 35]
@@ -537,8 +642,8 @@ def test_tran_lines_2100_spelled_out():
     assert all(lines[f"t{j}_l"] == ("tie", 0) for j in range(36, 63))
     assert all(lines[f"ib{i}_l"] == ("buf", f"ib{i}") for i in range(6))
     assert [lines[f"b{i}_l"][1] for i in range(6)] == [0, 0, 0, 0, 0, 1]          # 32
-    assert [lines[f"phi{i}_l"][1] for i in range(7)] == [0, 0, 0, 0, 1, 0, 1]     # 80
-    assert [lines[f"plo{i}_l"][1] for i in range(7)] == [0, 0, 0, 1, 1, 1, 0]     # 56
+    assert [lines[f"phi{i}_l"][1] for i in range(7)] == [0, 0, 1, 1, 1, 0, 1]     # 92
+    assert [lines[f"plo{i}_l"][1] for i in range(7)] == [0, 0, 1, 1, 0, 1, 0]     # 44
     assert re.search(r"buffered t29\.\.t35", text)
 
 
@@ -551,13 +656,117 @@ def test_tran_lines_at_the_ends_of_the_integral_range(ipre, moving):
     assert all(lines[f"t{j}_l"] == ("tie", int(j < c)) for j in range(63) if j not in moving)
 
 
-def test_tran_lines_clamps_p_codes():
-    lines = parse_lines(tran_lines(32, 2100, 20)[0])            # 68 +- 80
-    assert [lines[f"phi{i}_l"][1] for i in range(7)] == [1] * 7  # 127
-    assert [lines[f"plo{i}_l"][1] for i in range(7)] == [0] * 7  # 0
+def test_tran_lines_caps_the_wide_half_step():
+    lines = parse_lines(tran_lines(32, 2100, 20)[0])            # 68 +- min(160, 59)
+    assert [lines[f"phi{i}_l"][1] for i in range(7)] == [1] * 7                    # 127
+    assert [lines[f"plo{i}_l"][1] for i in range(7)] == [1, 0, 0, 1, 0, 0, 0]     # 9
 
 
 @pytest.mark.parametrize("ipre", [4096, -1])
 def test_tran_lines_rejects_an_integral_code_out_of_range(ipre):
     with pytest.raises(ValueError):
         tran_lines(32, ipre, 1)
+
+
+# --------------------------------------------------------------------------- settle overshoot
+
+@pytest.mark.parametrize("start, over", [(1e-9, 0.3e-9), (-1e-9, 0.3e-9), (1e-9, 0.9e-9)])
+def test_settle_overshoot_both_signs(start, over):
+    # the phase starts `start` from the settled value, swings `over` past it on the other side,
+    # then settles into the +-0.3 ps limit cycle
+    k = np.arange(NSET)
+    err = np.where(k < 100, start * (1 - k / 80.0), 0.0)
+    err = np.where((k >= 100) & (k < 300), -np.sign(start) * over * np.sin(np.pi * (k - 80) / 220.0) ** 2, err)
+    err = err + LC * (-1.0) ** k
+    lock = (k >= 900).astype(int)
+    wide = (k < 600).astype(int)
+    t, ref, ph, lk, gr, rr = settle_case(err, lock, wide)
+    fig, tr, e = loop.settle_figures(t, ref, ph, 0.0, lk, gr, VDD)
+    want = (np.max(-np.sign(start) * err[80:]) - 0.0) / abs(err[0]) * 100
+    assert fig["settle_overshoot_pct"] == pytest.approx(want, rel=1e-6)
+    assert fig["settle_overshoot_pct"] == pytest.approx(over / abs(start) * 100, abs=0.2)
+
+
+def test_settle_no_overshoot_reads_the_limit_cycle_only():
+    err, lock, wide = settle_default()
+    fig = settle(err, lock, wide)
+    assert fig["settle_overshoot_pct"] == pytest.approx(0.3e-12 / 1000.3e-12 * 100, rel=1e-3)
+
+
+# --------------------------------------------------------------------------- fit_states (loop_fit)
+
+from dunestrobe import bench_loop as bl  # noqa: E402
+from dunestrobe import measure  # noqa: E402
+
+
+def fit_windows(ua=UA, ub=UB, ud=UD, ia=2048, ib=2560, ph=88, pl=48, drift_hz=0.0, tmax=None):
+    """loop_fit's six windows for a tank with 1/f^2 = ua + ub I + ud P (GHz), each window's f
+    shifted by drift_hz * window index (a linear drift), and read at trap's offset at tmax."""
+    f = lambda i, p: 1e9 / np.sqrt(ua + ub * i + ud * p)
+    st = [(ia, pl), (ia, ph), (ia, pl), (ia, ph), (ia, pl), (ib, pl)]
+    out = {}
+    for w, (i, p) in enumerate(st):
+        v = f(i, p) + drift_hz * w
+        if tmax is not None:
+            v = v * (1 + measure.trap_error_ppm(1 / (v * tmax)) * 1e-6)
+        out[f"f_w{w}_ghz"] = v / 1e9
+    return out
+
+
+@pytest.mark.parametrize("drift", [0.0, 50e3, -80e3])
+def test_fit_states_gives_back_the_tank_and_cancels_a_linear_drift(drift):
+    fit = bl.fit_states(fit_windows(drift_hz=drift if drift == 0 else 0.0), 2048, 2560, 88, 48)
+    assert fit["ud"] == pytest.approx(UD, rel=1e-6)
+    assert fit["ub"] == pytest.approx(UB, rel=1e-6)
+    assert fit["ua"] == pytest.approx(UA, rel=1e-6)
+    assert fit["i_target"] == pytest.approx(((1 / 3.2) ** 2 - UA - UD * P_BASE) / UB, rel=1e-6)
+    assert fit["p_zero_hz"] == pytest.approx(0.0, abs=1e-3)
+    # a linear drift: the P step (and so ud) is unchanged, the control still reads 0
+    fd = bl.fit_states(fit_windows(drift_hz=drift), 2048, 2560, 88, 48)
+    assert fd["p_step_hz"] == pytest.approx(fit["p_step_hz"], rel=1e-9, abs=1e-3)
+    assert fd["p_zero_hz"] == pytest.approx(0.0, abs=1e-3)
+    # P unit at 3.2 GHz: f/2 * ud/u, ~2x the I LSB ratio of UD/UB
+    assert fit["p_unit_hz"] / fit["i_lsb_hz"] == pytest.approx(UD / UB, rel=1e-9)
+
+
+def test_fit_states_takes_out_trap_offset():
+    raw = bl.fit_states(fit_windows(tmax=6.25e-12), 2048, 2560, 88, 48)
+    true = bl.fit_states(fit_windows(tmax=6.25e-12), 2048, 2560, 88, 48, 6.25e-12)
+    want = bl.fit_states(fit_windows(), 2048, 2560, 88, 48)
+    # at T/50 trap reads ~1300 ppm slow: ~4 MHz, some 190 LSB of I code at UB
+    assert want["i_target"] - raw["i_target"] > 150
+    assert true["i_target"] == pytest.approx(want["i_target"], abs=0.5)
+
+
+def test_fit_states_rejects_a_control_off_zero_wrong_signs_and_missing():
+    fig = fit_windows()
+    fig["f_w2_ghz"] += 0.2e-3          # plo read twice differs by 200 kHz (> 10% of the step)
+    with pytest.raises(ValueError):
+        bl.fit_states(fig, 2048, 2560, 88, 48)
+    with pytest.raises(ValueError):    # the P states swapped: phi reads higher
+        bl.fit_states(fit_windows(), 2048, 2560, 48, 88)
+    with pytest.raises(ValueError):    # the I step of the wrong sign
+        bl.fit_states(fit_windows(ub=-UB), 2048, 2560, 88, 48)
+    fig = fit_windows()
+    del fig["f_w5_ghz"]
+    with pytest.raises(ValueError):
+        bl.fit_states(fig, 2048, 2560, 88, 48)
+    fig = fit_windows()
+    fig["f_w3_ghz"] = float("nan")
+    with pytest.raises(ValueError):
+        bl.fit_states(fig, 2048, 2560, 88, 48)
+
+
+# --------------------------------------------------------------------------- the pause lines
+
+def test_pause_lines_are_taken_out_only_after_a_stop():
+    from dunestrobe import spice
+    paused = ("40: condition met: stop  when time > 2.8e-08\n"
+              "doAnalyses: Too many iterations without convergence\n\nrun simulation interrupted\n"
+              "1 : condition met: stop  when v(lock) > 0.9\ndoAnalyses: pause requested\n\n"
+              "simulation interrupted\n")
+    assert spice._ERR.search(bl.PAUSE_LINES.sub("", paused)) is None
+    for bad in ("doAnalyses: Too many iterations without convergence\n",        # no stop before it
+                paused + "Error: loop_tran: the DCO's frequency before the stop was not read\n",
+                "timestep too small\ndoAnalyses: TRAN:  Timestep too small\n"):
+        assert spice._ERR.search(bl.PAUSE_LINES.sub("", bad)) is not None

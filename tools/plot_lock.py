@@ -5,7 +5,7 @@ behavioural DCO's exact phase at each reference edge) and its lock and gear flag
 (settle.txt), and the transistor run's phase errors (tran_phase.txt), from one loop bench
 folder, e.g. build/bench/loop_tt or signoff's build/signoff/.../spec/loop/tt.
 
-    python3 tools/plot_lock.py build/bench/loop_tt [docs/img/lock_settle.png]
+    python3 tools/plot_lock.py build/bench/loop_tt [docs/img/lock_settle.png] ["runs, corner, date"]
 
 The PNG is a generated file: this script is its generator.
 """
@@ -21,16 +21,17 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from dunestrobe import measure  # noqa: E402
+from dunestrobe import bench_loop, measure  # noqa: E402
 
 
-def main(folder: str, out: str = "docs/img/lock_settle.png") -> int:
+def main(folder: str, out: str = "docs/img/lock_settle.png", label: str = "") -> int:
     d = Path(folder)
     tr, err = np.loadtxt(d / "settle/settle_phase.txt", unpack=True)
     t, (ref, div, lock, gear, fdco, ph) = measure.read_wrdata(d / "settle/settle.txt", 6)
     fig, ax = plt.subplots(3, 1, figsize=(7.0, 6.4), dpi=90)
     ax[0].plot(tr * 1e6, err * 1e12, lw=0.6)
     ax[0].set_ylabel("phase error (ps)")
+    ax[0].set_xlabel("time (us)")
     ax[0].set_title("settling run: behavioural DCO and divider, transistor detector, logic in d_cosim",
                     fontsize=8)
     ax0b = ax[0].twinx()
@@ -51,8 +52,12 @@ def main(folder: str, out: str = "docs/img/lock_settle.png") -> int:
     if p.exists():
         tt, et = np.loadtxt(p, unpack=True)
         ax[2].plot(np.arange(len(et)), et * 1e12, ".-", ms=3)
-        ax[2].set_xlabel("reference cycle (transistor run: every analog block; 20 ps step after cycle 12)")
+        ax[2].axvline(bench_loop.NSTEP + 0.5, color="k", lw=0.5, ls="--")
+        ax[2].set_xlabel(f"reference edge (transistor run: every analog block, started in lock; "
+                         f"20 ps step after edge {bench_loop.NSTEP})", fontsize=8)
         ax[2].set_ylabel("phase error (ps)")
+    if label:
+        fig.suptitle(label, fontsize=8)
     fig.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)
