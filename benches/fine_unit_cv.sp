@@ -8,8 +8,9 @@
 * cells (buf_1 true, inv_1 complement) as in the banks.  Three swings: A = 0.4, 0.5, 0.7 V
 * a side (0.8, 1.0, 1.4 V peak differential: the core's budget; 1.0 V is the design point).
 * A known answer: an ideal 1 fF capacitor a side must read cref_diff = 0.5 fF.
+* CPU: 3.3 s at tt (by hand, 2026-12-22, one thread, machine loaded ~10 on 8 cores).
 * Figures: <unit>_<swing>_step_diff (aF), punit_<swing>_step_side (aF, the P unit's outp
-* side, L 0.19 against 0.15), <unit>_<swing>_khz on ctank (df = f dC / (2 ctank)).
+* side, L 0.54 against 0.50), <unit>_<swing>_khz on ctank (df = f dC / (2 ctank)).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/ibank.sp

@@ -40,8 +40,9 @@ import numpy as np
 from . import measure
 from .dco import (CORR_TOL_LSB, F_TARGET, P_BASE, RATIO_PRIOR, ac_table, band_ends,
                   centre_band, check_bands, corrected_table, fit_band, fit_correction, k_for,
-                  m_check, model_params, table_figures, unit_steps)
+                  m_check, model_params, table_figures)
 from .runner import Bench
+from .tune import tune_figures
 
 PK_FIT = 5              # the DCO bench's P step: phi, plo = 68 + 3, 68 - 2
 DIV_FREQS = (2.6e9, 3.2e9, 3.8e9)
@@ -142,9 +143,21 @@ def run(b: Bench):
 
 
 def dco_bench(b: Bench, f: dict, centre: int) -> None:
-    """The DCO bench's figures in the centre band."""
+    """The DCO bench's figures in the centre band: its P unit and I LSB after its checks
+    (dunestrobe.tune: the pk = 0 control within 5 kHz, signs, whole unit count), printed with
+    the zero control at every corner (design review R13)."""
+    try:
+        t = tune_figures(f)
+    except ValueError as e:
+        b.fail(str(e))
+        return
+    b.put("p_step_zero_khz", t["p_step_zero_khz"])
+    b.put("p_step_khz", t["p_step_khz"])
+    for key in ("p_unit_ac_khz", "p_step_ac_khz", "tank_cm_v"):
+        if key in f:
+            b.put(f"dco_{key}", f[key])
     fit = fit_band(f, P_BASE, PK_FIT)
-    p_unit, i_lsb = unit_steps(fit)
+    p_unit, i_lsb = t["p_unit_khz"] * 1e3, t["i_lsb_khz"] * 1e3
     k = k_for(p_unit)
     b.put("dco_centre_band", centre)
     b.put("dco_i_target", fit["i_target"])

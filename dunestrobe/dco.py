@@ -10,7 +10,7 @@ import numpy as np
 
 F_TARGET = 3.2e9
 P_BASE = 68            # the P path's base code B (rtl/loop_filter.sv)
-K_NARROW_KHZ = 140.0   # the trim's target narrow step (architecture: ptrim)
+K_NARROW_KHZ = 150.0   # the trim's target narrow step (docs/logic.md: the middle of the pstep row)
 
 
 # ---- the DCO: bands, fit ----------------------------------------------------------------

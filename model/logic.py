@@ -81,14 +81,14 @@ def code_lo(k: int, wide: bool, b: int = B, wm: int = WIDE_MULT) -> int:
 
 
 def trim_k(n1: int, n2: int) -> int:
-    """k = floor((1102 N1 N2 + 65536 (N1 + N2)) / (131072 (N1 + N2))), clamped to 1..31.
+    """k = floor((1180 N1 N2 + 65536 (N1 + N2)) / (131072 (N1 + N2))), clamped to 1..31.
 
-    = round(C N1 N2 / (N1 + N2)), C = 2 * 140 kHz * Tref * G / 16 = 0.0084 (551/65536).
+    = round(C N1 N2 / (N1 + N2)), C = 2 * 150 kHz * Tref * G / 16 = 0.009 (590/65536).
     """
     s = n1 + n2
     if s <= 0:
         return 1
-    k = (1102 * n1 * n2 + 65536 * s) // (131072 * s)
+    k = (1180 * n1 * n2 + 65536 * s) // (131072 * s)
     return max(1, min(31, k))
 
 

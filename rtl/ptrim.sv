@@ -9,13 +9,13 @@
 //   edge; up_end / dn_end at the first reversal with n_q >= BLANK (N1 or N2 = n_q; reversals
 //   with n_q < BLANK are ignored: the blanking); tmo at the edge with n_q = TRIM_TO and no
 //   accepted reversal.
-// k = floor((1102 N1 N2 + 65536 (N1 + N2)) / (131072 (N1 + N2))) clamped to 1..31, computed
+// k = floor((1180 N1 N2 + 65536 (N1 + N2)) / (131072 (N1 + N2))) clamped to 1..31, computed
 //   without a multiplier or divider, one step per edge of TRIM_DN: with S(n) = N1 + n,
-//   X(n) = 1102 N1 n + 65536 S(n), D(n) = 131072 S(n), the register k_run = floor(X(n)/D(n))
-//   and r_q = X(n) - k_run D(n) for n = n_q.  Step n -> n + 1: r' = r + (1102 N1 + 65536) -
+//   X(n) = 1180 N1 n + 65536 S(n), D(n) = 131072 S(n), the register k_run = floor(X(n)/D(n))
+//   and r_q = X(n) - k_run D(n) for n = n_q.  Step n -> n + 1: r' = r + (1180 N1 + 65536) -
 //   131072 k_run; if r' >= D(n + 1), k_run + 1 and r' - D(n + 1).  (X/D rises by less than 1 a
-//   step and r' >= r, so one compare a step is exact.)  c1_q = 1102 n + 65536 is kept the same
-//   way through TRIM_UP, so that c1_q = 1102 N1 + 65536 when TRIM_UP ends.
+//   step and r' >= r, so one compare a step is exact.)  c1_q = 1180 n + 65536 is kept the same
+//   way through TRIM_UP, so that c1_q = 1180 N1 + 65536 when TRIM_UP ends.
 
 module ptrim #(
     parameter int BLANK   = 64,
@@ -83,7 +83,7 @@ module ptrim #(
             else if (st_mean) sum_q <= sum_d;
             if (mean_end) mean_q <= mean_val;
             if (st_mean)             c1_q <= 24'd65536;
-            else if (st_up && !clr) c1_q <= c1_q + 24'd1102;
+            else if (st_up && !clr) c1_q <= c1_q + 24'd1180;
             if (up_end) begin
                 n1    <= n_q;
                 r_q   <= {4'd0, n_q, 16'd0};

@@ -31,10 +31,13 @@
 *                 carries keep a positive step under mismatch; a plain device adds only
 *                 its depleted capacitance, where a difference cell would add its 0.5 um
 *                 reference's inverted capacitance as well (63 times).
-* Mismatch (benches/fine_unit_mm.sp, tt, kit mismatch on, seed 11, 30 samples): I LSB mean
-*   18.2 aF, sigma 6.3 aF differential (the LSB's DNL ~0.3 LSB rms); the 64-LSB carry
-*   (one thermometer unit on, the six binary cells off) mean 38.2 aF (~1.8 LSB), sigma 16.2 aF
-*   (~0.8 LSB), smallest of 30 samples 9.5 aF: monotonic in all 30 (ff: smallest 17.4 aF).
+* Mismatch (benches/fine_unit_mm.sp, tt, kit mismatch on, seed 11, 30 samples, vcm 0.9 V, 1 V
+*   peak; the deck as a control loop, 2026-12-22, other draws than its unrolled form): I LSB mean
+*   21.0 aF, sigma 6.1 aF differential (the LSB's DNL ~0.3 LSB rms); the 64-LSB carry (one
+*   thermometer unit on, the six binary cells off) mean 40.3 aF (~1.9 LSB), sigma 19.2 aF
+*   (~0.9 LSB), smallest of 30 samples -7.6 aF: NOT monotonic in one of 30 (the unrolled deck's
+*   draws: smallest 9.5 aF).  With 63 carries a bank, a 64-LSB unit nearer 66 LSB (L ~1.19 um)
+*   would be needed for 3 sigma; not changed here (open).
 * Common mode: at the core's DC common mode (~1.0 V tt, see spice/pbank.sp) the LSB is
 *   22.1 aF = 14.3 kHz tt (benches/fine_unit_cv.sp -p vcm=1.0), 3.5% over 0.9 V.
 

@@ -131,13 +131,13 @@ def test_band_search_picks_highest_band_at_or_above():
 
 # ------------------------------------------------------------------------------ logic
 def test_trim_formula_offset_cancels():
-    """N1 = 16/((G u + d) T), N2 = 16/((G u - d) T): k = round(140 kHz / u) whatever d."""
+    """N1 = 16/((G u + d) T), N2 = 16/((G u - d) T): k = round(150 kHz / u) whatever d."""
     T, G = 10e-9, L.G
     for u in (22e3, 30e3, 41e3):
         for dd in (-300e3, 0.0, 250e3):
             n1 = round(16 / ((G * u + dd) * T))
             n2 = round(16 / ((G * u - dd) * T))
-            assert L.trim_k(n1, n2) == round(140e3 / u)
+            assert L.trim_k(n1, n2) == round(150e3 / u)
     assert L.trim_k(1111, 1111) == 5 and L.trim_k(1, 1) == 1 and L.trim_k(8191, 8191) == 31
 
 

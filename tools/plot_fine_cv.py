@@ -63,8 +63,8 @@ def main() -> int:
     sec = ax1.secondary_yaxis("right", functions=(lambda a: a * khz, lambda k: k / khz))
     sec.set_ylabel("kHz on 2.47 pF")
 
-    p = [need(mm, f"pstep{i}") for i in range(NS)]
-    i_ = [need(mm, f"istep{i}") for i in range(NS)]
+    p = [need(mm, f"punit_af_s{i}") for i in range(NS)]
+    i_ = [need(mm, f"iunit_af_s{i}") for i in range(NS)]
     ax2.hist(p, bins=10, color="C0", alpha=0.7,
              label=f"P unit: mean {need(mm, 'punit_mm_mean_af'):.1f}, "
                    f"sigma {need(mm, 'punit_mm_sigma_af'):.1f} aF")

@@ -450,7 +450,7 @@ async def trim_start(dut, start_ps, k_from_unit=True):
     reference phase step) so that the divided edge at that next edge (the one that puts B + G
     on the bank) lies start_ps from the threshold (negative: early, the DCO ahead).  Checks:
     the trim ends in NARROW; TRIM_N1 / TRIM_N2 read through APB equal the mirror's N1, N2 and
-    k = the contract's formula of them; with k_from_unit, k is also round(140 kHz / u) of the
+    k = the contract's formula of them; with k_from_unit, k is also round(150 kHz / u) of the
     plant's P unit (the trim measured the unit), and the narrow loop locks.
     """
     b = Bench(dut, "tt")
@@ -476,10 +476,10 @@ async def trim_start(dut, start_ps, k_from_unit=True):
     check((n1, n2) == (n1_m, n2_m), f"TRIM_N1/N2 read {n1}/{n2}, the model's {n1_m}/{n2_m}")
     check(k == L.trim_k(n1, n2), f"k = {k}, the contract's formula of N1 {n1}, N2 {n2} gives {L.trim_k(n1, n2)}")
     u = float(b.plant.dco.p_unit_at(b.out["band"]))
-    k_ideal = 140e3 / u
+    k_ideal = 150e3 / u
     what = (f"trim from {start_ps:+.1f} ps (e at the first B+G edge "
             f"{(e0 - b.p.det_offset_s) * 1e12:+.2f} ps from the threshold): N1 {n1}, N2 {n2}, k {k} "
-            f"(140 kHz / u = {k_ideal:.2f})")
+            f"(150 kHz / u = {k_ideal:.2f})")
     if k_from_unit:
         check(abs(k - k_ideal) <= 0.5 + 0.15, f"{what}: k is not the unit's")
         got = await b.run_until(lambda bb: bb.out["lock"] == 1, 3000)

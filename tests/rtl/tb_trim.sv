@@ -1,5 +1,5 @@
 // tb_trim: the P trim of dunestrobe_core (product mode, SETTLE 4) with the behavioural loop of
-// lib_loop_model.sv (P unit u = 25 kHz, so round(140 kHz / u) = 6; G = 48).  The whole flow
+// lib_loop_model.sv (P unit u = 25 kHz, so round(150 kHz / u) = 6; G = 48).  The whole flow
 // runs: search to band 40, wide lock, TRIM_MEAN, TRIM_UP, TRIM_DN, NARROW.
 //   trim_offset   the DCO moves d = +0.2 MHz when TRIM_UP starts (an offset at the freeze):
 //                 N1 and N2 within -1..+5 cycles of 16 / ((G u -+ d_f) Tref), d_f the model's
@@ -67,7 +67,7 @@ module tb_trim;
     endtask
     function automatic int kformula(input longint a, input longint b);
         longint q;
-        q = (1102 * a * b + 65536 * (a + b)) / (131072 * (a + b));
+        q = (1180 * a * b + 65536 * (a + b)) / (131072 * (a + b));
         return (q < 1) ? 1 : (q > 31) ? 31 : int'(q);
     endfunction
 

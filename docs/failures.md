@@ -114,3 +114,40 @@ them; all are schematic simulations (no block is drawn yet).
   at 21.6 and 31.6 ns.  Fix: a window over a period long (18 to 31.5 ns), the latest edge.
 - **The settling run started 0.99 ns late at ss**, under the 1 ns asked, as the detector's
   offset and buffer delays take ~0.1 ns.  Fix: 1.25 ns at the model (1.09 to 1.15 ns seen).
+
+## Second round: repairs of the first loop's review, calibration logic, model, noise
+
+- **The coarse bank's feeds were one resistor a bit** (design review R19).  The kit's
+  res_high_po_0p35 ignores `m` on its instance line (benches/kit_m_check.sp, tt: 100.4 kohm at
+  m = 1 and m = 4; cap_mim_m3_1, nfet_g5v0d10v5, nfet_01v8 and pfet_01v8 read 4.000), so bit 5's
+  32 units hung on one feed each way: its bias nodes were not within 1% 298 ns after a switch,
+  the bank's off-state Q read 578 instead of 119 and its on/off ratio 2.437 instead of 2.377
+  (benches/bank_ratio.sp, tt).  Fix: every unit its own three feeds (189 instances), per-bit line
+  drivers of n/2 minimum devices; bit 5 now settles in 118 / 74 ns (on / off edge, tt).
+- **A resonance read to 1 kHz only**: ngspice's `meas` keeps 7 digits.  Fix: the zero of
+  Im(Y) interpolated in the control language (benches/dco_bands_ac.sp), and transient windows
+  read in Python from wrdata.
+- **A single window 14 ns after the start read the DCO 205 ppm low** (tt): its amplitude
+  overshoots after the start kick and decays with ~4.5 ns.  Fix: three windows a state,
+  extrapolated (Aitken), with a settling 3.2 GHz tone as the control (benches/dco_band.sp).
+- **The large-signal shift differs between the band's ends and grows with the band code**
+  (1.0085 against 1.0096 at band 26; 1.0015 at band 3 to 1.013 at band 58, tt).  Fix: one
+  correction a band end, linear in that end's small-signal frequency; bands outside the three
+  check bands are extrapolated (0.6 coarse LSB off at band 58 by a transient by hand).
+- **The wide gear rang, and then could not pull in within its time-out** (design review R16).
+  The model reproduces the first loop's 81% overshoot and 7 rings at KI_WIDE = 8 LSB.  At 2 LSB
+  with the wide step of 8k units, a band search leaving 8 to 11 MHz timed out in WIDE in 1 of 66
+  model cold starts at tt (3 at ss), and the logic's own behavioural test saw the same limit
+  (~10 MHz within 4096 cycles).  Fix: KI_WIDE = 2 LSB with the wide half-step min(8k, 59)
+  (step 16k): 28% overshoot, one ring, no time-out in 66 cases at any corner (model, typed-in
+  parameters, model/r16.py).
+- **The model's trim took every `early = 1` for a reversal**: its previous decision was never
+  stored.  The cocotb bench found it (case trim_early_past_blanking, cycle 6911: model in
+  TRIM_DN, RTL in TRIM_UP).  Fix: the mirror keeps the previous decision; and it now clears
+  cal_done at SETTLE, SEARCH and FAIL, as the RTL and the logic's contract do.
+- **Random jitter 1.80 ps at tt against 1.5** (model estimate from schematic noise runs): the
+  bias block's noise, copied x90 by the DCO's tail mirror, with the tail's pushing of
+  -31.5 MHz/mA (benches/dco_noise_push.sp).  Fix: an RC low-pass between the tail diode and
+  the tail gate in spice/dco_core.sp (see the README's results for the figure after it).
+- **A 200 um div32 route on the last TSPC inverter** slowed div to 3.9 mV/ps at the detector
+  and moved its threshold by -66 ps.  Fix: the detector placed beside the divider (~40 um).

@@ -72,11 +72,15 @@ of T_BS + M cycles, 37 us at M = 512.
 
 From one freeze (architecture: ptrim; design review R6): with the frozen frequency offset d,
 N1 = 16 / ((G u + d) Tref) and N2 = 16 / ((G u - d) Tref), so (1/N1 + 1/N2)/2 = G u Tref / 16
-and d cancels.  k = round(140 kHz / u) = round(C N1 N2 / (N1 + N2)) with
-C = 2 * 140 kHz * Tref * G / 16 = 0.0084, in integers:
+and d cancels.  k = round(150 kHz / u) = round(C N1 N2 / (N1 + N2)) with
+C = 2 * 150 kHz * Tref * G / 16 = 0.009, in integers:
 
-    k = floor((1102 * N1 * N2 + 65536 * (N1 + N2)) / (131072 * (N1 + N2)))   (1102 = 2 * 551,
-        551 = round(0.0084 * 65536)), then clamped to 1 .. 31
+    k = floor((1180 * N1 * N2 + 65536 * (N1 + N2)) / (131072 * (N1 + N2)))   (1180 = 2 * 590,
+        590 = round(0.009 * 65536)), then clamped to 1 .. 31
+
+The target is 150 kHz, the middle of the row's 120 to 180 kHz (design review R18: with the
+trim's 140 kHz the P unit of ~30.8 kHz at ff sat 1% under the 4/5 boundary of k, and the
+mismatch samples of benches/pstep_mm.sp read 124.8 kHz at worst with the old bank).
 
 Blanking (design review case 4): reversals in the first 64 cycles after each change of the P
 codes are ignored, so a freeze a few ps from the threshold, or the half-period crossing right
