@@ -151,3 +151,34 @@ them; all are schematic simulations (no block is drawn yet).
   the tail gate in spice/dco_core.sp (see the README's results for the figure after it).
 - **A 200 um div32 route on the last TSPC inverter** slowed div to 3.9 mV/ps at the detector
   and moved its threshold by -66 ps.  Fix: the detector placed beside the divider (~40 um).
+- **The DCO bench read a P step of 47 kHz where there was none** (design review R13).  Two
+  causes besides the drift the review named: at ngspice's default reltol (1e-3) with bypass,
+  2.5 ns windows wandered +-15 to 30 kHz and the tank read 310 ppm low against reltol 1e-4
+  without bypass; and `.meas` rounds absolute crossing times near 50 ns to 10 fs, 13 kHz a
+  window.  Fix: benches/dco_tune.sp at reltol 1e-4, no bypass, I held during twelve 3.5 ns P
+  windows (six with phi = plo as the zero control), a binomial drift-cancelling sum, and each
+  window timed as a TRIG/TARG difference: the zero control reads -0.16 / 0.80 / -0.08 kHz
+  (tt / ss / ff) and the unit agrees with the C-V unit bench within 0.8 to 2.4% once that bench
+  is run at the tank's own common mode (1.17 / 1.05 / 1.28 V, not 0.9 V).
+- **The narrow step under mismatch** (design review R18).  Groups built from 2^g minimum units
+  carried the mismatch of 4 x 2^g devices; with the old bank the trim picked k = 4 in all 30
+  samples at tt and the step read 124.8 to 140.6 kHz (benches/pstep_mm.sp).  Fix (third
+  attempt): difference cells on a 0.5 um reference, groups 0 to 3 one cell each, groups 4 to
+  6 of 2, 4 and 8 cells of 280 nm, a 2.95 um MIM pair keeping the bank's load on the tank;
+  and the trim's target moved from 140 to 150 kHz, the middle of the row (the ff unit of
+  30.84 kHz had sat 1% under the 4/5 boundary of k).
+- **Mismatch samples that were all alike**: the header's `.option seed` resets the generator,
+  so re-drawing with mc_source gave 30 equal samples.  Fix: 30 instances of one sample
+  subcircuit in one run (benches/pstep_mm.sp, benches/fine_unit_mm.sp as control loops).
+- **The transistor run slewed -2.35 ps a cycle before its step** (tt): the DCO still crept
+  ~+1 MHz between 12 and 28 ns, so the integral code read at 28 ns was off.  Fix: the code
+  read after the ~60 ns threshold search (benches/loop_tran.sp), and the correction judged
+  against the run's own course (dunestrobe/loop.step_judge), which failed the slewing run.
+- **The loop fit's control read 17% of a 20-unit P step.**  Fix: a 40-unit step and settling
+  to 24 ns (benches/loop_fit.sp).
+- **A rebuild of the d_cosim library crashed two running loop decks** (the file was
+  overwritten in place).  Fix: `make rtl` installs it on a new inode, and the loop bench copies
+  it into each run folder.
+- **`linearize` fills zeros past the end of a self-stopped run**, and the tie check read
+  them as moved lines.  Fix: the check cuts at the run's end.
+- **`>` in a `let` line of ngspice's control language is a file redirect.**  Fix: `gt`.
