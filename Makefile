@@ -99,3 +99,17 @@ test: deps rtl
 	    case $$c in *.limits.toml) continue ;; esac; \
 	    echo "== signoff run $$c"; signoff run $$c || exit 1; \
 	done
+
+# The ISF's linearity, out of CI (CPU ~2 x the CI ISF run): benches/dco_isf.sp at 25 and 50 fC
+# (two ngspice processes) at tt; the ISF's fundamental per charge must agree within 3%
+# (its result is written in benches/dco_isf.sp's header).
+.PHONY: isf-linearity
+isf-linearity:
+	python3 -m dunestrobe.noise --corner tt --isf-linearity
+
+# Design review R18: 30 fixed-seed mismatch samples at tt of the narrow step at the code the
+# trim picks for each sample (benches/pstep_mm.sp, ~6 min of CPU); a longer sweep kept out of
+# CI, its result recorded in the deck's header and the README.
+.PHONY: pstep-mm
+pstep-mm:
+	python3 -m dunestrobe.spice benches/pstep_mm.sp --corner tt --out build/runs/pstep_mm_tt

@@ -36,13 +36,15 @@
 * and every sample came out the same (tried, 2026-12-22).  With groups 5 and 6 built unit by
 * unit (13,320 mismatched devices, each instance its own model) ngspice passed 7.7 GB setting
 * up: they stay grouped.
-* Results (schematic, by hand 2026-12-22, ktarget 140 as the trim is built):
+* Results (schematic, by hand 2026-12-22, ktarget 140, the trim's first target):
 *   tt (defaults): 145.1 .. 157.3 kHz, mean 151.4, sigma 3.08 kHz; 0 of 30 outside 120 .. 180;
 *     k = 5 in all; one unit 45.2 aF, sigma 2.95 (6.5%); the trim's unit 45.78, sigma 0.09;
 *     controls: cref 500.04 aF, zero step 0.000 aF.  CPU 316 s (one thread, machine loaded
 *     ~10 on 8 cores; 1.9 GB).
 *   ff (-p vcm=1.28 -p a=0.53 -p sens=0.659, the tank of ff band 41): 149.8 .. 157.4 kHz, mean
 *     153.7, sigma 1.93; 0 of 30 outside; k = 5 in all; one unit 46.3 aF, sigma 1.85.  CPU 340 s.
+*   tt again with ktarget 150, the trim's target now (`make pstep-mm`, 2026-12-22): the same
+*     145.1 .. 157.3 kHz, mean 151.4, sigma 3.08, 0 of 30 outside, k = 5 in all.  CPU 342 s.
 *   Attempts (design review R18; spice/pbank.sp keeps the record): 1, the bank of 127 minimum
 *   units: 115 .. 180 kHz, sigma 14.3, 2 of 30 out (vcm 1.0, 1 ohm, 0.648 kHz/aF), and with this
 *   deck's defaults k = 4 in all 30: 124.8 .. 140.6, mean 130.7, sigma 3.7; 2, 0.5 um
