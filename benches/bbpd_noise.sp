@@ -22,7 +22,8 @@
 * Prints: vref_v, t_int_ps, ph_<node>_v, slope_mv_per_ps, sv_nv_rthz, sigma_v_uv, det_sigma_fs,
 *    ctrl_r10k_pa_rthz.
 * Wire loads: Cw_ref (25 fF) and Cw_div (10 fF) as in benches/bbpd.sp (docs/wire_loads.md).
-* CPU time: see dunestrobe/noise.py (measured at tt).
+* CPU time (user+sys, one thread, tt, schematic, 2026-12-22, on a loaded 8-core
+* machine): 11.8 s.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bbpd.sp

@@ -1,35 +1,61 @@
 * dco_isf: impulse sensitivity function (ISF) of the LC DCO (spice/dco.sp) by small charge
-* kicks in ONE transient (design review R7: trap, fixed maximum step T/200).
+* kicks, and the DCO's frequency pushing by its tail current, in ONE transient (design review
+* R7: trap, fixed maximum step T/200).
 * The DCO at the band that holds 3.2 GHz at tt (.param band, default 27; -p band=N), I code
 * 2048 (t0..t31 on, the rest off), P code 68 (phi = plo = 68, early = 0); lines static from DC
 * sources through 100 ohm.  Loads as in benches/dco_tune.sp: div2_cml (15 fF a side on its
 * outputs) and cml2cmos #out (20 fF).  Start: a 0.5 mA, 200 ps kick, then tstart to settle.
-* Kicks: a DIFFERENTIAL charge qk (.param qk, default 25 fC; -p qk=...) into outp and out of
-* outn, a 2 ps / 4 ps / 2 ps trapezoid (6 ps equivalent width, ~T/50), one every tsp =
-* (16 + 0.618) nominal periods (5.19 ns), so each kick lands ~0.62 cycle later in the
-* oscillation's phase than the one before (golden-ratio spacing covers the cycle); nk kicks
-* (default 20; the linearity run at 50 fC needs only its first 10, -p nk=10).  Before
-* the first kick, ncontrol (3) zero-charge "kicks" (a 0 A pulse source with the same edges,
-* so the time steps around it are the same) at the same spacing: the control, which must read
-* ~0.  The deck writes v(outp), v(outn) from tw0 on to isf_wave.txt; dunestrobe/noise.py
-* (isf_from_wave) reads the rising zero crossings of v(outp)-v(outn) and fits, around each kick,
-* one period and one step in the crossing times (windows of 2 ns before and after, the first
-* 3 ns after the kick skipped while the amplitude settles: the ISF's rms moved 0.3% between
-* 3.0 and 4.1 ns in the run below): the step is the kick's time shift, its phase the kick's
-* centre after the last rising crossing, over the period.  Two runs at qk 25 and 50 fC check
-* linearity (the ISF's fundamental per charge must agree within a few %).
-* Run (tt, schematic, 2026-12-22, 32 kicks at the earlier spacing of 19.618 periods, both
-* sizes): f 3.193 GHz, 1.017 V peak before the kicks; largest shift 599 fs at 25 fC and
-* 1175 fs at 50 fC; ISF fundamental 22.27 / 22.21 s/C (0.3% apart), dc 0.46 / 0.21 s/C, the
-* rest of the fit (harmonics 2..4) under 1.2 s/C, point scatter ~1 s/C; controls <= 18 fs.
-* Prints: f_ghz (over the unkicked stretch before the first control), amp_v (differential
-* peak there), tsp_ns, t_first_ns (first real kick's start), t_ctrl_ns (first control), nk,
-* ncontrol, qk_fc, tmax_ps.
+* 1. Push: window A of ncyp (8) cycles of v(outp)-v(outn) from tstart (8 ns: the amplitude
+*    is within 0.1% of its final value by then at tt); then a bench current source pulls dip
+*    (default 180 uA, ~4% of the tail) out of the tail node (0.5 ns edges), the node where
+*    benches/dco_noise.sp's iact injects (the tail mirror's gate is behind its RC filter, so a
+*    step into the diode would take ~1 ms to arrive); windows B (dip on) and C (off again) of
+*    ncyp cycles each, 2.5 ns after each edge (the period settles with tau ~1 ns after an
+*    edge; with 1.2 ns the first control kick read -100 fs).  push_mhz_per_ma =
+*    (fb - fref)/(ib - iref), with fref, iref the line through windows A and C at window B's
+*    mid-time (cancels a linear drift), i the DCO supply current (= the core's); control
+*    ctrl_drift_khz = fc - fa (small against the step's effect push_step_khz, checked by
+*    dunestrobe/noise.py).  f_ghz, amp_v (differential peak) and idco_ma are window A's.
+* 2. Kicks: a DIFFERENTIAL charge qk (.param qk, default 25 fC; -p qk=...) into outp and out
+*    of outn, a 2 ps / 4 ps / 2 ps trapezoid (6 ps equivalent width, ~T/50), one every tsp =
+*    (10 + 0.618) nominal periods (3.32 ns), so each kick lands ~0.62 cycle later in the
+*    oscillation's phase than the one before (golden-ratio spacing covers the cycle); nk
+*    kicks (default 8; a pulse train of nk pulses; dunestrobe/noise.py fits 2 harmonics).
+*    Before the first kick, ncontrol (1) zero-charge "kick" (a 0 A pulse source with the same
+*    edges, so the time steps around it are the same) at the same spacing, the first 1.3 ns
+*    after window C starts: the control, which must read ~0 (under 8% of the largest shift:
+*    dunestrobe/noise.py, CTRL_FRAC).  dunestrobe/noise.py (isf_from_wave) reads the rising
+*    zero crossings of v(outp)-v(outn) and fits, around each kick, one period and one step in
+*    the crossing times (windows of 1.3 ns before and after, the first 2.0 ns after the kick
+*    skipped while the amplitude settles): the step is the kick's time shift, its phase the
+*    kick's centre after the last rising crossing, over the period.  The linearity run (qk 50
+*    fC against 25 fC) is out of CI: `make isf-linearity`.
+*    Reading the 12-kick run of 2026-12-22 (by hand, tt) with other windows: the ISF's
+*    fundamental is 20.41 / 20.72 / 20.97 / 21.30 s/C for a skip of 1.0 / 1.3 / 1.6 / 2.0 ns
+*    (the amplitude's AM-PM still settles: 2.0 ns reads ~1-3% low, ~0.1-0.2 dB in L), and its
+*    first 10 kicks give 21.27 against 21.30 s/C for all 12 (3 harmonics fitted).  The first 8
+*    kicks with 2 harmonics against 10 kicks with 3: 21.565 / 21.574 and 21.756 / 21.570 s/C in
+*    two 10-kick runs, 20.78 / 21.27 in the 12-kick run (up to 2.3%, ~0.2 dB in L).
+* Prints: f_ghz, amp_v, idco_ma, tsp_ns, t_first_ns (first real kick's start), t_ctrl_ns
+* (first control), nk, ncontrol, qk_fc, tmax_ps, band; fa_ghz, fb_ghz, fc_ghz, di_tail_ua,
+* push_step_khz, push_mhz_per_ma, ctrl_drift_khz.
 * Doesn't run: device noise (ngspice's devices are silent in transient: see benches/dco_noise.sp
 * for the noise sources), mismatch, supply noise.
-* CPU time (tt, one thread, on a loaded 8-core machine): 32 kicks at 6.13 ns spacing (245 ns):
-* 1353 s (q 25 fC) and 1384 s (50 fC).  The defaults (20 kicks at 5.19 ns, 150 ns; and 10
-* kicks for the 50 fC run, 98 ns) scale to ~830 s and ~540 s.
+* Runs (tt, schematic, 2026-12-22, band 27; CPU user+sys, one thread, on a loaded 8-core
+* machine; the tail gate RC of spice/dco_core.sp in place):
+*   ncontrol 2, ncyp 10 (62 ns): ~430 s inside the noise measure (its total less the other
+*   decks), 510 s alone with 9 ngspice runs on 8 cores; ISF fundamental 21.57 s/C, dc 0.47,
+*   controls -19 / +30 fs against 558 fs; push -29.4 MHz/mA (step -4.75 MHz for +162 uA,
+*   drift control -0.17 MHz); window A 1.067 V peak, 4.59 mA, 3.1879 GHz.
+*   `make isf-linearity` (the 10-kick form, 25 and 50 fC; not rerun on the defaults):
+*   fundamentals 1.03% apart, kicks 2.7% rms apart, controls <= 30 fs; 1026 s for the two,
+*   9.5 min wall.
+*   defaults (nk 8, ncontrol 1, ncyp 8; 51 ns), inside `python3 -m dunestrobe.noise`: ~425 s
+*   (that run's 559 s less the other decks' own runs, load average ~5); fundamental 21.57
+*   s/C, dc 0.38, control 23 fs against 544 fs; push -29.3 MHz/mA (-4.75 MHz for +162 uA,
+*   drift control -0.19 MHz); window A 1.067 V, 4.59 mA, 3.1879 GHz.
+* Before the RC (32 kicks at 6.13 ns spacing, 245 ns): 1353 s (25 fC) and 1384 s (50 fC);
+* fundamental 22.27 / 22.21 s/C; controls <= 18 fs against 599 fs.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bias.sp
@@ -42,15 +68,20 @@
 .include ../spice/coil.sp
 .include ../spice/dco.sp
 
-.param band=27 pcode=68 qk=25f nk=20 ncontrol=3
-.param fnom=3.2e9 tstart=24n
+.param band=27 pcode=68 qk=25f nk=8 ncontrol=1 ncyp=8 dip=180u
+.param fnom=3.2e9 tstart=8n
 .param tmax={1/(200*3.30e9)}
-.param tsp={(16+0.618)/fnom}
+.param tsp={(10+0.618)/fnom}
 .param tkw=6p
 .param ik={qk/tkw}
-.param tctrl={tstart+1n}
+.param tpe=0.5n tps=2.5n
+.param tpon={tstart+(ncyp+1)/fnom+0.1n}
+.param tb0={tpon+tpe+tps}
+.param tpoff={tb0+(ncyp+1)/fnom}
+.param tc0={tpoff+tpe+tps}
+.param tctrl={tc0+1.3n}
 .param tfirst={tctrl+ncontrol*tsp}
-.param tend={tfirst+(nk+1)*tsp}
+.param tend={tfirst+nk*tsp+0.1n}
 
 vddo vddo 0 {vdd}
 vdd vdd 0 {vdd}
@@ -72,6 +103,14 @@ vp_tmax ptmax 0 {tmax*1e12}
 rp_tmax ptmax 0 1g
 vp_band pband 0 {band}
 rp_band pband 0 1g
+vp_ts pts 0 {tstart*1e9}
+rp_ts pts 0 1g
+vp_tb pptb 0 {tb0*1e9}
+rp_tb pptb 0 1g
+vp_tc pptc 0 {tc0*1e9}
+rp_tc pptc 0 1g
+vp_ncy pncy 0 {ncyp}
+rp_ncy pncy 0 1g
 * static lines: band, P code (phi = plo), I code 2048, early 0
 vsb0 sb0 0 {vdd*(floor((band)/1)-2*floor((band)/2))}
 rsb0 sb0 b0 100
@@ -121,37 +160,80 @@ Cw_clkout clkout 0 20f
 ikick outp 0 pwl(0 0 20p 0.5m 220p 0.5m 240p 0)
 rkick outp 0 1meg
 * ---- the charge kicks (bench sources): +qk into outp, -qk out of outn, every tsp ----
-ikp 0 outp pulse(0 {ik} {tfirst} 2p 2p 4p {tsp})
-ikn outn 0 pulse(0 {ik} {tfirst} 2p 2p 4p {tsp})
+ikp 0 outp pulse(0 {ik} {tfirst} 2p 2p 4p {tsp} {nk})
+ikn outn 0 pulse(0 {ik} {tfirst} 2p 2p 4p {tsp} {nk})
 * the zero-charge control kicks: same edges, 0 A, from tctrl on (their breakpoints continue
 * under the real kicks, where they coincide with them)
-ikc 0 outp pulse(0 0 {tctrl} 2p 2p 4p {tsp})
+ikc 0 outp pulse(0 0 {tctrl} 2p 2p 4p {tsp} {ncontrol+nk})
+* the push step (bench source): dip out of the tail node before the kicks
+ipush xdco.xcore.tail 0 pwl(0 0 {tpon} 0 {tpon+tpe} {dip} {tpoff} {dip} {tpoff+tpe} 0)
 .options method=trap klu bypass=1
 .tran {tmax} {tend} 0 {tmax}
-.save v(outp) v(outn) v(ptsp) v(ptfirst) v(ptctrl) v(pnk) v(pnc) v(pqk) v(ptmax) v(pband)
+.save v(outp) v(outn) i(vddo) v(ptsp) v(ptfirst) v(ptctrl) v(pnk) v(pnc) v(pqk) v(ptmax)
++ v(pband) v(pts) v(pptb) v(pptc) v(pncy)
 .control
 run
-let tctrl0 = v(ptctrl)[0]*1e-9
 let vd = v(outp) - v(outn)
 let nfail = 0
-* frequency and amplitude over the 8 ns before the first control kick
-let ta = -1
-let tb = -1
-let tdv = tctrl0 - 8.5e-9
-meas tran ta when vd=0 rise=1 td=$&tdv
-meas tran tb when vd=0 rise=21 td=$&tdv
-let a1 = -9
-let a2 = 9
-meas tran a1 max vd from=$&tdv to=$&tctrl0
-meas tran a2 min vd from=$&tdv to=$&tctrl0
-if (ta > 0) & (tb > ta) & (tb < tctrl0) & (a1 > 0) & (a2 < 0)
-  let f_ghz = 20/(tb - ta)/1e9
+let ncy = v(pncy)[0]
+let nc1 = ncy + 1
+* windows A (from tstart), B, C: ncy cycles each, frequency, mean supply current, mid-time
+let t0s = vector(3)
+let t0s[0] = v(pts)[0]*1e-9
+let t0s[1] = v(pptb)[0]*1e-9
+let t0s[2] = v(pptc)[0]*1e-9
+let fs = vector(3)
+let is = vector(3)
+let tm = vector(3)
+let k = 0
+while k < 3
+  let tdv = t0s[k]
+  let ta = -1
+  let tb = -1
+  meas tran ta when vd=0 rise=1 td=$&tdv
+  meas tran tb when vd=0 rise=$&nc1 td=$&tdv
+  let ii = 1
+  meas tran ii avg i(vddo) from=$&ta to=$&tb
+  if (ta > tdv) & (tb > ta) & (ii < 0)
+    let fs[k] = ncy/(tb - ta)
+    let is[k] = -ii
+    let tm[k] = (ta + tb)/2
+  else
+    echo "Error: dco_isf: window $&k failed"
+    let nfail = nfail + 1
+  end
+  let k = k + 1
+end
+if nfail = 0
+  let a1 = -9
+  let a2 = 9
+  let tdv = t0s[0]
+  let tde = tdv + ncy/fs[0]
+  meas tran a1 max vd from=$&tdv to=$&tde
+  meas tran a2 min vd from=$&tdv to=$&tde
+  let wb = (tm[1] - tm[0])/(tm[2] - tm[0])
+  let fref = fs[0] + wb*(fs[2] - fs[0])
+  let iref = is[0] + wb*(is[2] - is[0])
+  let f_ghz = fs[0]/1e9
   let amp_v = (a1 - a2)/2
+  let idco_ma = is[0]*1e3
+  let fa_ghz = fs[0]/1e9
+  let fb_ghz = fs[1]/1e9
+  let fc_ghz = fs[2]/1e9
+  let di_tail_ua = (is[1] - iref)*1e6
+  let push_mhz_per_ma = (fs[1] - fref)/1e6/(di_tail_ua*1e-3)
+  let ctrl_drift_khz = (fs[2] - fs[0])/1e3
+  let step_khz = (fs[1] - fref)/1e3
   echo "f_ghz = $&f_ghz"
   echo "amp_v = $&amp_v"
-else
-  echo "Error: dco_isf: frequency or amplitude measure before the kicks failed"
-  let nfail = nfail + 1
+  echo "idco_ma = $&idco_ma"
+  echo "fa_ghz = $&fa_ghz"
+  echo "fb_ghz = $&fb_ghz"
+  echo "fc_ghz = $&fc_ghz"
+  echo "di_tail_ua = $&di_tail_ua"
+  echo "push_step_khz = $&step_khz"
+  echo "push_mhz_per_ma = $&push_mhz_per_ma"
+  echo "ctrl_drift_khz = $&ctrl_drift_khz"
 end
 let tsp_ns = v(ptsp)[0]
 let t_first_ns = v(ptfirst)[0]

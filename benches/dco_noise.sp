@@ -8,11 +8,13 @@
 * 2. The hold resistors go to 1 uohm (alter), so bench sources vhp/vhn hold outp/outn; for each
 *    phase j their DC values are set to that phase's v(outp), v(outn), and
 *    - .noise of v(sn) = (I(vhp) - I(vhn))/2, the DIFFERENTIAL short-circuit noise current at
-*      the tank (CCVS sense, 1 V per A), at 1 k, 10 k, ..., 100 MHz (noise_lf_<j>.txt) and at
+*      the tank (CCVS sense, 1 V per A), at two points a decade from 1 kHz to 100 MHz
+*      (noise_lf_<j>.txt) and at
 *      the oscillation's frequency f0 (noise_hf_<j>.txt); every device's contribution is
 *      written (ascii raw of the noise1 plot) for
 *      dunestrobe/noise.py, which groups them (core NMOS pair, core PMOS pair, tail mirror,
-*      bias block, coil, coarse bank, I bank, P bank, loads) and takes white parts at f0 and
+*      the tail gate's RC filter, bias block, coil, coarse bank, I bank, P bank, loads) and
+*      takes white parts at f0 and
 *      flicker at 10 kHz;
 *    - .ac at 10 kHz of v(sn) for a 1 A current pulled out of the tail node (iact): the SIGNED
 *      low-frequency transfer of the tail current into the differential tank current at that
@@ -28,7 +30,9 @@
 *   negative thermal noise) can be replaced by 4kT*gds through the unit's MIM pair, and a
 *   positive one compared with it.
 * Doesn't run: cyclostationary noise beyond the frozen bias points, mismatch, supply noise.
-* CPU time: see dunestrobe/noise.py's header (measured at tt).
+* CPU time (user+sys, one thread, tt, schematic, 2026-12-22, on a loaded 8-core
+* machine): 72.5 s at nph 10, tsettle 8 ns, two .noise points a decade (155 s at nph 16,
+* tsettle 18 ns, one a decade, before the tail gate filter).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bias.sp
@@ -41,8 +45,8 @@
 .include ../spice/coil.sp
 .include ../spice/dco.sp
 
-.param band=27 pcode=68 nph=16
-.param tsettle=18n
+.param band=27 pcode=68 nph=10
+.param tsettle=8n
 .param tmax={1/(100*3.30e9)}
 vddo vddo 0 {vdd}
 vdd vdd 0 {vdd}
@@ -188,7 +192,7 @@ while j < nph
   let fw2 = fw*1.001
   set fws = "$&fw"
   set fw2s = "$&fw2"
-  noise v(sn) iact dec 1 1e3 1e8 1
+  noise v(sn) iact dec 2 1e3 1e8 1
   setplot previous
   write noise_lf_{$jj}.txt all
   noise v(sn) iact lin 2 $fws $fw2s 1

@@ -2,16 +2,19 @@
 * ISF's weighting of low-frequency tail (and bias) noise (dunestrobe/noise.py: the 1/f^3 term
 * of the tail and bias groups uses f0 * <h s>, h the ISF, s the tail current's signed transfer
 * into the tank's differential current, from benches/dco_isf.sp and benches/dco_noise.sp).
+* OUT OF CI since 2026-12-22: benches/dco_isf.sp now reads the push in its own run (shorter
+* windows after the kicks); this deck stays as the long-window cross-check, by hand.
 * The DCO as in benches/dco_isf.sp (band 27, I code 2048, P code 68, loads, bias block), trap,
-* fixed maximum step T/200.  A bench current source adds dip (1 uA, 2% of the bias block's
-* 50 uA) into the tail mirror's diode from 44 to 70 ns (1 ns edges), so the tail carries ~2%
-* more.  Frequencies over 60 cycles: fa before (from 24 ns), fb during (from 50 ns), fc after
+* fixed maximum step T/200.  A bench current source pulls dip (90 uA, 2% of the tail) out of
+* the tail node from 44 to 70 ns (1 ns edges), so the core carries ~2% more (until
+* 2026-12-22 it added 1 uA into the tail mirror's diode; the mirror's gate is now behind an
+* RC filter of ~1 kHz, spice/dco_core.sp, so a step there would take ~1 ms to arrive).  Frequencies over 60 cycles: fa before (from 24 ns), fb during (from 50 ns), fc after
 * (from 76 ns); the step's effect (fb - (fa + fc)/2) cancels a linear drift.  The DCO supply
 * current (= the tail's) is read in the same windows.
 * Prints fa_ghz, fb_ghz, fc_ghz, di_tail_ua (tail current change), push_mhz_per_ma
 * = (fb - (fa+fc)/2)/di_tail, and the control ctrl_drift_khz = fc - fa (the drift the
 * difference cancels; small against the step's effect).
-* CPU time: see dunestrobe/noise.py (measured at tt).
+* CPU time (tt, one thread, loaded machine, before the RC filter): 610 s (user+sys).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bias.sp
@@ -24,7 +27,7 @@
 .include ../spice/coil.sp
 .include ../spice/dco.sp
 
-.param band=27 pcode=68 dip=1u
+.param band=27 pcode=68 dip=90u
 .param tmax={1/(200*3.30e9)}
 vddo vddo 0 {vdd}
 vdd vdd 0 {vdd}
@@ -77,8 +80,8 @@ Cw_clkout clkout 0 20f
 * start: a 0.5 mA, 200 ps current kick into outp (bench source, 1 Mohm source resistance)
 ikick outp 0 pwl(0 0 20p 0.5m 220p 0.5m 240p 0)
 rkick outp 0 1meg
-* the tail step: dip into the tail mirror's diode (bench source)
-ipush 0 ibdco pwl(0 0 44n 0 45n {dip} 70n {dip} 71n 0)
+* the tail step: dip out of the tail node (bench source)
+ipush xdco.xcore.tail 0 pwl(0 0 44n 0 45n {dip} 70n {dip} 71n 0)
 .options method=trap klu bypass=1
 .tran {tmax} 96n 0 {tmax}
 .save v(outp) v(outn) i(vddo)

@@ -7,7 +7,21 @@
 *   Ytot  = differential admittance of copy A (1 A AC differential current injected),
 *   Ycore = differential admittance of the core (copy C), Ytank = Ytot - Ycore,
 *   loop gain = -Re(Ycore)/Re(Ytank) = gm_neg * Rp, at f0 where Im(Ytot) = 0.
-* Prints f0_ghz, rp_ohm (1/Re(Ytank)), gm_neg_ms (-Re(Ycore)), loop_gain, vcm_v.
+* Prints f0_ghz, rp_ohm (1/Re(Ytank)), gm_neg_ms (-Re(Ycore)), loop_gain, vcm_v, and from
+* copy A's .op: tail_ma (the tail mirror's current), vtail_v (its drain), vtg_v (its gate).
+* Copy S (power-up settling of the tail's gate filter, spice/dco_core.sp): a third bias block
+* and a dco_core on their own supply vdds, which ramps 0 to vdd in 10 ns at t = 0; the core's
+* outp and outn tied together (no oscillation: the core biases itself like a pair of diodes),
+* the tail current read in the core's supply (vms).  A transient of 3 ms (copy A's supply
+* altered to 0 V so it stays off) gives tail_50_us (the tail current reaches 50% of its
+* value at 3 ms) and tail_settle_us (its last time outside +-1% of that value).
+* Control with a known answer: a bench RC (1 Mohm, 100 pF) on the same ramp, read the same
+* way: ctrl_settle_us = tau ln(100) = 460.5 us (+ the 10 ns ramp).
+* Runs (schematic, 2026-12-22, by hand, after the tail gate filter of spice/dco_core.sp):
+*   tt band 27: loop gain 2.81, tail 4.36 mA, 50% 294 us, 1% 835 us; ss band 13: 2.38 / band
+*   63: 1.62, tail 4.52 mA, 337 / 1011 us; ff band 43: 3.37, 4.36 mA, 250 / 690 us; control
+*   459.4 / 458.8 / 460.0 us (want 460.5, the 2 us step).  CPU (user+sys, one thread) 36 s
+*   at tt, 33 s at ss, 31 s at ff.
 * Doesn't run: large signal (benches/dco_tune.sp), mismatch, noise.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -79,9 +93,23 @@ racn outn 0 1g
 vcp cp 0 dc 0.9 ac 0.5
 vcn cn 0 dc 0.9 ac 0.5 180
 xcore cp cn vdd 0 ibdco2 dco_core
+* copy S: power-up settling (own supply, ramp at t = 0)
+vdds vdds 0 pwl(0 0 10n {vdd})
+xbias3 vdds 0 ibdco3 ibdiv3 bias
+vms vdds vdds_c 0
+xcores cs cs vdds_c 0 ibdco3 dco_core
+* the control RC (bench elements)
+rctl vdds rcx 1meg
+cctl rcx 0 100p
 .control
 op
 let vcm_v = (v(outp) + v(outn))/2
+let tail_ma = @m.xdco.xcore.xmtail.msky130_fd_pr__nfet_01v8[id]*1e3
+let vtail_v = v(xdco.xcore.tail)
+let vtg_v = v(xdco.xcore.tg)
+echo "tail_ma = $&tail_ma"
+echo "vtail_v = $&vtail_v"
+echo "vtg_v = $&vtg_v"
 alter vcp dc = vcm_v
 alter vcn dc = vcm_v
 ac lin 361 2.3e9 4.1e9
@@ -107,6 +135,33 @@ if f0 > 0
   echo "vcm_v = $&vcm_v"
 else
   echo "Error: dco_startup: no resonance (Im(Ytot) = 0) in 2.3 to 4.1 GHz"
+end
+* copy S: power-up settling, copy A off
+alter vdd dc = 0
+tran 2u 3m 0 2u
+let it = i(vms)
+let ifin = it[length(it)-1]
+let ic = v(rcx)
+let icf = ic[length(ic)-1]
+let th = 0.5*ifin
+let t50 = -1
+meas tran t50 when it=$&th rise=1
+* last time outside +-1% (elementwise: the time of every sample outside, its maximum)
+let outs = abs(it - ifin) gt 0.01*ifin
+let tset = vecmax(time*outs)
+let outc = abs(ic - icf) gt 0.01*icf
+let tc = vecmax(time*outc)
+if (ifin > 1e-3) & (t50 > 0) & (tc > 0)
+  let tail_final_ma = ifin*1e3
+  let tail_50_us = t50*1e6
+  let tail_settle_us = tset*1e6
+  let ctrl_settle_us = tc*1e6
+  echo "tail_final_ma = $&tail_final_ma"
+  echo "tail_50_us = $&tail_50_us"
+  echo "tail_settle_us = $&tail_settle_us"
+  echo "ctrl_settle_us = $&ctrl_settle_us"
+else
+  echo "Error: dco_startup: power-up settling not read"
 end
 .endc
 .end

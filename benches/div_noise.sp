@@ -12,7 +12,8 @@
 * vcm vdd/2, 50 uA bias from a bench source, div32 loaded by the detector's input estimate).
 * Writes div_noise_wave.txt (wrdata: time, nodes, device id and gm); prints fin_ghz, tsettle_ns.
 * Step: fixed maximum 1 ps (T/300 of 3.2 GHz) for the slopes.
-* CPU time: see dunestrobe/noise.py (measured at tt).
+* CPU time (user+sys, one thread, tt, schematic, 2026-12-22, on a loaded 8-core
+* machine): 46.8 s.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/div2_cml.sp

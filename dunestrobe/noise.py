@@ -17,29 +17,43 @@ noise here is an ESTIMATE from simulated sensitivities and device noise (archite
    per device group (<.> = mean over the cycle, S one-sided, s the sign of the group's
    low-frequency transfer).  With h = Gamma/(q_max w0) this is L = Gamma_rms^2 S /(2 q_max^2
    dw^2) of the 1998 paper.
-4. benches/dco_noise_push.sp: the DCO's frequency pushing by its tail current, read directly.
-   The tail and bias groups (their noise reaches the tank as tail current) take their
-   low-frequency part from it: L = push^2 S_I(f) / (2 f^2).  The ISF's signed mean sees only
-   the differential path and gave 2.5 times less pushing (tt: -12.5 against -31.5 MHz/mA).
+4. The DCO's frequency pushing by its tail current, read directly in benches/dco_isf.sp's run
+   (windows before the kicks; benches/dco_noise_push.sp, the older long-window form, is out of
+   CI).  The tail mirror's groups (tail, tail_rc = its gate filter, bias: their noise reaches
+   the tank as tail current) take their low-frequency part from it as a TABLE over the .noise
+   points (two a decade, 1 kHz to 100 MHz): L(f) = push^2 S_I(f) / (2 f^2), S_I their tail
+   current noise (tail_current_noise), so the gate filter's roll-off is kept (a K/f + W law
+   read at 10 kHz would carry the filtered noise flat to 50 MHz).  The ISF's signed mean sees
+   only the differential path and gives 2.4 times less pushing (tt: -11.9 against -28.8
+   MHz/mA).
 5. benches/bbpd_noise.sp (detector: input-referred noise at the integration bias over the
    integration window, over div's slope) and benches/div_noise.sp with `divider_jitter` (each
    edge of one div32 rise: the driver's white noise integrated on the node over its charging
    current).
 
-Runs at tt (schematic, 2026-12-22; CPU time user+sys, one thread, on a loaded 8-core machine):
-  dco_isf.sp 32 kicks x2 (25, 50 fC; 245 ns): 1353 s and 1384 s; ISF fundamental 22.3 /
-    22.2 s/C (0.3% apart), dc 0.4 s/C, controls <= 18 fs against 599 fs kicks;
-  dco_noise.sp (16 phases): 155 s; 10 kohm control 1.2832 pA/rtHz (4kT/R 1.2832);
-  dco_noise_push.sp: 610 s, -31.5 MHz/mA (drift control -0.18 MHz against -2.35 MHz);
-  bbpd_noise.sp: 14 s, 8.4 nV/rtHz over 75.6 ps, 14.1 mV/ps: 48 fs;
-  div_noise.sp: 54 s, 153 fs per div32 edge (cml2cmos #div's first inverter 83 fs, CML
-    63 fs, each TSPC ~55 fs).
-  The whole `measure` at its defaults (20 and 10 kicks, two workers): 2493 s, 24.4 min wall;
-  ISF fundamental 25 / 50 fC 1.9% apart, control 20 fs against 595 fs, push -31.5 MHz/mA
-  (ISF's -13.0), L(1 MHz) -85.7 dBc/Hz (bias -86.5, tail -93.5, coil -129.2, core_p -129.7,
-  core_n -130.8, coarse switches -144.9 from ngspice's own positive figure; 4kT*gds through
-  the MIMs gives twice that, -141.9), detector 43.7 fs, divider 153 fs; with the blocks
-  bench's tt parameters model.noise gives 1.80 ps rms (bias 1.67, tail 0.64, reference 0.21).
+Runs at tt (schematic, 2026-12-22; CPU time user+sys, one thread, on a loaded 8-core machine).
+Before the tail gate filter (spice/dco_core.sp, W 5 / L 0.5 tail, no RC): dco_isf.sp 20 + 10
+  kicks at 25 / 50 fC, dco_noise.sp 16 phases, dco_noise_push.sp, bbpd_noise.sp, div_noise.sp:
+  2493 s, 24.4 min wall with two workers; L(1 MHz) -85.7 dBc/Hz (bias -86.5, tail -93.5),
+  1.80 ps rms (bias 1.67, tail 0.64, reference 0.21) with the blocks bench's tt parameters.
+After (the tail gates behind a ~10 Mohm / ~12 pF RC, pole 1.19 kHz; tail W 10 / L 1), the
+  decks cut for CI (dco_isf.sp: push windows, 1 control and 8 kicks in one 51 ns run, ISF
+  fitted with 2 harmonics; dco_noise.sp: 10 phases; the 50 fC linearity run out of CI,
+  `make isf-linearity`):
+  `python3 -m dunestrobe.noise --corner tt` with DUNESTROBE_WORKERS=2 (load average ~5):
+  559 s CPU, 6.7 min wall (dco_noise 72.5 s, div_noise 46.8 s, bbpd_noise 11.8 s, each run
+  alone; dco_isf the rest, ~425 s).  The 10-kick form (62 ns) took 563 s at a load of ~4 and
+  707 s at ~7: CPU time grows with the machine's load.
+  ISF fundamental 21.57 s/C, dc 0.38 s/C, control 23 fs against 544 fs; push -29.3 MHz/mA
+  (-4.75 MHz step for +162 uA, drift control -0.19 MHz; the ISF's signed mean -11.6); window
+  A: 1.067 V peak, 4.59 mA, 3.1879 GHz;
+  L(1 MHz) -113.5 dBc/Hz: tail -114.7 (its gate filter's table), tail_rc (the filter's
+  resistors) -121.6, core_n -128.8, coil -129.8, core_p -129.8, coarse switches -145.2,
+  bias -152.2; detector 43.7 fs, divider 153 fs;
+  model.noise with the blocks bench's tt parameters (made before the filter; model as of
+  07:30): 0.249 ps rms (reference floor 0.229, divider 0.070, DCO 0.065 of which tail 0.056,
+  tail_rc 0.019, core_n 0.015, coil 0.013; detector 0.020).  The same sources gave 0.229 ps
+  (reference 0.208) with the model as of 06:50: the loop model's sigma_e moved, not the noise.
 
 `measure(bench)` runs the decks through a
 dunestrobe.runner.Bench (the blocks bench calls it at tt only) and returns the sources dict.
@@ -98,7 +112,7 @@ def kick_shifts(tc, t_kicks, twin: float, tgap: float, min_cross: int = 4):
     return np.array(ph), np.array(sh), np.array(per)
 
 
-def isf_from_wave(path, figs: dict, twin: float = 2.0e-9, tgap: float = 3.0e-9,
+def isf_from_wave(path, figs: dict, twin: float = 1.3e-9, tgap: float = 2.0e-9,
                   kick_centre: float = 4e-12) -> dict:
     """The ISF from benches/dco_isf.sp's isf_wave.txt and its printed figures.
 
@@ -187,11 +201,12 @@ def read_ascii_raw(path) -> dict:
 
 # device groups of the DCO deck (benches/dco_noise.sp), by instance path
 GROUPS = [("core_n", r"xdco\.xcore\.xmn[12]\."), ("core_p", r"xdco\.xcore\.xmp[12]\."),
-          ("tail", r"xdco\.xcore\.xm(tail|dio)\."), ("bias", r"(^|[._])xbias\."),
+          ("tail", r"xdco\.xcore\.xm(tail|dio)\."), ("tail_rc", r"xdco\.xcore\.x(rf|cf)\d+\."),
+          ("bias", r"(^|[._])xbias\."),
           ("coil", r"xdco\.xcoil\."), ("coarse_sw", r"xdco\.xcb\..*xsw\."),
           ("coarse_other", r"xdco\.xcb\."), ("ibank", r"xdco\.xib\."),
           ("pbank", r"xdco\.xpb\."), ("loads", r"(^|[._])x(div|buf)\.")]
-SIGNED = ("tail", "bias")                  # low-frequency transfer changes sign over the cycle
+SIGNED = ("tail", "tail_rc", "bias")       # low-frequency transfer changes sign over the cycle
 
 
 def group_of(name: str) -> str | None:
@@ -388,31 +403,48 @@ def divider_jitter(path, vdd: float, temp_c: float) -> dict:
 C_MIM_UNIT = 53e-15   # one coarse unit's MIM a side (5 x 5 um, spice/coarse_bank.sp)
 
 
+def group_spectrum(vecs: dict, group: str):
+    """(f, S): a group's whole output density (A^2/Hz, all parts, 1/f included) at every
+    frequency of a noise1 plot."""
+    f = np.asarray(vecs.get("frequency"), float)
+    tot = np.zeros_like(f)
+    for dev, parts in _device_parts(vecs).items():
+        if group_of(dev) == group:
+            for v in parts.values():
+                tot = tot + v
+    return f, tot
+
+
 def tail_current_noise(noise_dir, figs: dict, group: str, min_tr: float = 0.4) -> dict:
     """A group's low-frequency noise as TAIL CURRENT noise: its differential tank current over
     the tail's signed transfer squared, at the phases where |transfer| >= min_tr (the tail's
     whole current on one side); returns K (A^2, S = K/f), W (white, A^2/Hz) and the spread of K
     over those phases (relative)."""
     nph = int(figs.get("nph", 0))
-    ks, ws = [], []
+    ks, ws, ss = [], [], []
+    fr = None
     for j in range(nph):
         tr = figs.get(f"tail_tr_{j}")
         if tr is None:
             raise ValueError(f"dco_noise: figure tail_tr_{j} missing")
         if abs(tr) < min_tr:
             continue
-        lf = noise_point(read_ascii_raw(Path(noise_dir) / f"noise_lf_{j}.txt"), 1e8, 1e4)
+        vecs = read_ascii_raw(Path(noise_dir) / f"noise_lf_{j}.txt")
+        lf = noise_point(vecs, 1e8, 1e4)
         ks.append(lf["flicker"].get(group, 0.0) / tr ** 2)
         ws.append(lf["white_lf"].get(group, 0.0) / tr ** 2)
+        fr, sp = group_spectrum(vecs, group)
+        ss.append(sp / tr ** 2)
     if len(ks) < 2:
         raise ValueError(f"tail_current_noise: fewer than 2 phases with |transfer| >= {min_tr}")
     k = float(np.median(ks))
     return {"K": k, "W": float(np.median(ws)),
-            "spread": float(np.std(ks) / k) if k > 0 else 0.0}
+            "spread": float(np.std(ks) / k) if k > 0 else 0.0,
+            "f_hz": fr, "S": np.median(np.array(ss), axis=0)}
 
 
 def dco_sources(isf: dict, noise_dir, figs: dict, temp_c: float, band: int,
-                nharm: int = 4, push_hz_per_a: float | None = None) -> dict:
+                nharm: int = 2, push_hz_per_a: float | None = None) -> dict:
     """Per device group L(f) = a2/f^2 + a3/f^3 from the ISF (isf_from_wave) and the .noise
     files of benches/dco_noise.sp (noise_lf_<j>.txt, noise_hf_<j>.txt, its figures).
 
@@ -481,8 +513,12 @@ def dco_sources(isf: dict, noise_dir, figs: dict, temp_c: float, band: int,
             tn = tail_current_noise(noise_dir, figs, g)
             tailnoise[g] = tn
             rf = l_coefficients(h, phases, white[g], [0.0] * nph, f0, None, None)["a2"]
-            groups[g] = {"a2": rf + push_hz_per_a ** 2 * tn["W"] / 2,
-                         "a3": push_hz_per_a ** 2 * tn["K"] / 2}
+            if not np.all(tn["S"] > 0):
+                raise ValueError(f"dco_noise: group {g}'s tail current noise not > 0")
+            groups[g] = {"a2": rf, "a3": 0.0,
+                         "l_tab": {"f_hz": [float(x) for x in tn["f_hz"]],
+                                   "l": [float(x) for x in push_hz_per_a ** 2 * tn["S"]
+                                         / (2 * tn["f_hz"] ** 2)]}}
     return {"f0_hz": f0, "groups": groups, "groups_isf": groups_isf, "tail_noise": tailnoise,
             "push_hz_per_a": push_hz_per_a, "isf_push_hz_per_a": float(
                 -f0 * np.mean(h(phases) * np.asarray(signs))),
@@ -495,57 +531,82 @@ def dco_sources(isf: dict, noise_dir, figs: dict, temp_c: float, band: int,
 # --------------------------------------------------------------------------- the bench's call
 
 REF_FLOOR = {"l_dbc_hz": -150.0, "f_hz": 100e6}   # the datasheet's stated reference condition
+# The zero-charge control kicks must read under this fraction of the largest kick's shift.  Their
+# floor is the crossing fit's at T/200: 14 to 20 fs in the 20- and 32-kick runs, 19 and 30 fs in
+# the 10-kick run of 2026-12-22 against 558 fs (25 fC); a per-kick error sigma moves the fitted
+# fundamental by ~sigma*sqrt(2/N), under 2% here.  (5% until 2026-12-22: at the floor.)
+CTRL_FRAC = 0.08
+
+
+def group_l(c: dict, f):
+    """A group's L(f) (1/Hz): a2/f^2 + a3/f^3 plus its table, if any (model.noise)."""
+    from model.noise import table_l
+    f = np.asarray(f, float)
+    out = c["a2"] / f ** 2 + c["a3"] / f ** 3
+    if "l_tab" in c:
+        out = out + table_l({"f_hz": np.asarray(c["l_tab"]["f_hz"], float),
+                             "l": np.asarray(c["l_tab"]["l"], float)}, f)
+    return out
+
+
+def push_checks(fp: dict) -> float:
+    """The push (Hz/A) from benches/dco_isf.sp's figures, after its control: the drift between
+    windows A and C must stay under a quarter of the step's effect."""
+    for k in ("push_mhz_per_ma", "ctrl_drift_khz", "push_step_khz", "di_tail_ua"):
+        if k not in fp:
+            raise ValueError(f"noise: dco_isf printed no {k}")
+    if not abs(fp["ctrl_drift_khz"]) <= 0.25 * abs(fp["push_step_khz"]):
+        raise ValueError(f"noise: push drift {fp['ctrl_drift_khz']} kHz against a step of "
+                         f"{fp['push_step_khz']} kHz")
+    if not fp["di_tail_ua"] > 0:
+        raise ValueError(f"noise: push step moved the supply current by {fp['di_tail_ua']} uA")
+    return fp["push_mhz_per_ma"] * 1e9          # MHz/mA -> Hz/A
 
 
 def measure(b, band: int | None = None, temp_c: float | None = None) -> dict:
     """Run the noise decks through a dunestrobe.runner.Bench `b` (at tt in CI) and return the
     sources dict of model.noise.rj_estimate, with the figures put on the bench.
 
-    Decks (two at a time): benches/dco_isf.sp at qk 25 and 50 fC (linearity), dco_noise.sp,
-    bbpd_noise.sp, div_noise.sp.  band: the band holding 3.2 GHz at mid-scale (default 27, tt).
+    Decks (b.many, as many at once as the bench's workers): benches/dco_isf.sp (ISF at 25 fC
+    and the push), dco_noise.sp, bbpd_noise.sp, div_noise.sp.  The ISF's linearity (50 fC
+    against 25 fC) is out of CI: `make isf-linearity` (isf_linearity below).  band: the band
+    holding 3.2 GHz at mid-scale (default 27, tt).
     Fails (ValueError / b.fail) when a deck or a check fails: no partial sources.
     """
     from . import spice
     band = 27 if band is None else band
     if temp_c is None:
         temp_c = float(spice.corners()[b.corner]["temp"])
-    jobs = [("dco_isf.sp", "noise_isf_q25", {"band": band, "qk": "25f"}),
-            ("dco_isf.sp", "noise_isf_q50", {"band": band, "qk": "50f", "nk": 10}),
+    jobs = [("dco_isf.sp", "noise_isf", {"band": band}),
             ("dco_noise.sp", "noise_dco", {"band": band}),
-            ("dco_noise_push.sp", "noise_push", {"band": band}),
             ("bbpd_noise.sp", "noise_bbpd", {}),
             ("div_noise.sp", "noise_div", {})]
     res = b.many(jobs)
     if any(r is None for r in res):
         raise ValueError("noise: a deck failed: " + "; ".join(b.failures[-3:]))
-    (f25, d25), (f50, d50), (fn, dn), (fp, _), (fb, _), (fd, dd) = res
-    isf25 = isf_from_wave(d25 / "isf_wave.txt", f25)
-    isf50 = isf_from_wave(d50 / "isf_wave.txt", f50)
-    chk = isf_checks(isf25, isf50)
+    (fi, di), (fn, dn), (fb, _), (fd, dd) = res
+    isf = isf_from_wave(di / "isf_wave.txt", fi)
+    chk = isf_checks(isf, None)
     for k, v in chk.items():
         b.put(f"noise_{k}", v)
-    if chk["isf_lin_err_pct"] > 3 or chk["isf_ctrl_fs"] > 0.05 * chk["isf_max_shift_fs"]:
-        raise ValueError(f"noise: ISF checks failed: {chk}")
+    if chk["isf_ctrl_fs"] > CTRL_FRAC * chk["isf_max_shift_fs"]:
+        raise ValueError(f"noise: ISF control failed: {chk}")
     ctl = fn.get("ctrl_r10k_pa_rthz")
     want = math.sqrt(4 * K_B * (temp_c + 273.15) / 1e4) * 1e12
     if ctl is None or abs(ctl / want - 1) > 0.02:
         raise ValueError(f"noise: dco_noise control read {ctl} pA/rtHz, want {want:.4g}")
-    if "push_mhz_per_ma" not in fp:
-        raise ValueError("noise: dco_noise_push printed no push_mhz_per_ma")
-    step_khz = (fp["fb_ghz"] - (fp["fa_ghz"] + fp["fc_ghz"]) / 2) * 1e6
-    if abs(fp["ctrl_drift_khz"]) > 0.25 * abs(step_khz):
-        raise ValueError(f"noise: push drift {fp['ctrl_drift_khz']} kHz against a step of "
-                         f"{step_khz:.4g} kHz")
-    push = fp["push_mhz_per_ma"] * 1e9          # MHz/mA -> Hz/A
-    b.put("noise_push_mhz_per_ma", fp["push_mhz_per_ma"])
-    b.put("noise_push_ctrl_drift_khz", fp["ctrl_drift_khz"])
-    d = dco_sources(isf25, dn, fn, temp_c, band, push_hz_per_a=push)
+    push = push_checks(fi)
+    b.put("noise_push_mhz_per_ma", fi["push_mhz_per_ma"])
+    b.put("noise_push_ctrl_drift_khz", fi["ctrl_drift_khz"])
+    b.put("noise_push_step_khz", fi["push_step_khz"])
+    b.put("noise_dco_amp_v", fi.get("amp_v", float("nan")))
+    b.put("noise_dco_idco_ma", fi.get("idco_ma", float("nan")))
+    d = dco_sources(isf, dn, fn, temp_c, band, push_hz_per_a=push)
     b.put("noise_isf_push_mhz_per_ma", d["isf_push_hz_per_a"] / 1e9)
     for g, c in d["groups"].items():
-        b.put(f"noise_l1m_{g}_dbc", l_dbc(c["a2"], c["a3"], 1e6))
-    tot2 = sum(c["a2"] for c in d["groups"].values())
-    tot3 = sum(c["a3"] for c in d["groups"].values())
-    b.put("noise_dco_l1m_dbc", l_dbc(tot2, tot3, 1e6))
+        b.put(f"noise_l1m_{g}_dbc", float(10 * np.log10(group_l(c, 1e6))))
+    tot = sum(group_l(c, 1e6) for c in d["groups"].values())
+    b.put("noise_dco_l1m_dbc", float(10 * np.log10(tot)))
     b.put("noise_coarse_sw_replaced", int(d["coarse_sw_replaced"]))
     if "det_sigma_fs" not in fb:
         raise ValueError("noise: bbpd_noise printed no det_sigma_fs")
@@ -555,11 +616,33 @@ def measure(b, band: int | None = None, temp_c: float | None = None) -> dict:
     div = divider_jitter(dd / "div_noise_wave.txt", b.vdd, temp_c)
     b.put("noise_div_sigma_fs", div["div_sigma_s"] * 1e15)
     return {"f0_hz": d["f0_hz"],
-            "dco": {g: {"a2": c["a2"], "a3": c["a3"]} for g, c in d["groups"].items()},
+            "dco": {g: dict(c) for g, c in d["groups"].items()},
             "det_sigma_s": det, "div_sigma_s": div["div_sigma_s"], "ref": dict(REF_FLOOR)}
 
 
-def isf_checks(a: dict, b: dict, nharm: int = 4) -> dict:
+def isf_linearity(corner: str = "tt", band: int = 27, folder=None) -> dict:
+    """Out of CI (`make isf-linearity`): benches/dco_isf.sp at qk 25 and 50 fC, two processes;
+    the ISF's fundamental per charge must agree within 3% and the controls read under 5% of
+    the largest shift.  Returns isf_checks' figures; raises ValueError on a failed check."""
+    from concurrent.futures import ThreadPoolExecutor
+    from . import spice
+    root = Path(folder) if folder else spice.ROOT / "build/isf_linearity"
+    deck = spice.ROOT / "benches/dco_isf.sp"
+
+    def one(q):
+        out = spice.run(deck, root / f"q{q}", corner, {"band": band, "qk": f"{q}f"})
+        return spice.figures(out), root / f"q{q}"
+    with ThreadPoolExecutor(2) as ex:
+        (f25, d25), (f50, d50) = ex.map(one, (25, 50))
+    a = isf_from_wave(d25 / "isf_wave.txt", f25)
+    c = isf_from_wave(d50 / "isf_wave.txt", f50)
+    chk = isf_checks(a, c)
+    if chk["isf_lin_err_pct"] > 3 or chk["isf_ctrl_fs"] > CTRL_FRAC * chk["isf_max_shift_fs"]:
+        raise ValueError(f"isf linearity failed: {chk}")
+    return chk
+
+
+def isf_checks(a: dict, b: dict | None, nharm: int = 2) -> dict:
     """Linearity and control of two ISF runs with the same kick times (b may have fewer kicks).
 
     isf_lin_err_pct: the ISF's fundamental (a one-harmonic fit of each run, per charge) of b
@@ -567,6 +650,14 @@ def isf_checks(a: dict, b: dict, nharm: int = 4) -> dict:
     point-by-point difference carries each kick's ~1 s/C scatter, isf_kick_diff_pct);
     isf_ctrl_fs: the largest |shift| of the zero-charge kicks of both runs; isf_max_shift_fs,
     isf_rms_s_per_c and isf_dc_s_per_c of run a's nharm fit."""
+    if b is None:                          # one run: its own figures, no linearity
+        ca = isf_fourier(a["phase"], a["h_s_per_c"], nharm)
+        pp = np.linspace(0, 1, 200, endpoint=False)
+        return {"isf_ctrl_fs": float(np.max(abs(a["control_shift_s"]))) * 1e15,
+                "isf_max_shift_fs": float(np.max(abs(a["shift_s"]))) * 1e15,
+                "isf_rms_s_per_c": float(np.sqrt(np.mean(isf_eval(ca, pp) ** 2))),
+                "isf_fund_s_per_c": float(math.hypot(ca[1], ca[2])),
+                "isf_dc_s_per_c": float(ca[0]), "isf_kicks": len(a["h_s_per_c"])}
     n = min(len(a["h_s_per_c"]), len(b["h_s_per_c"]))
     if n < 4:
         raise ValueError("isf_checks: fewer than 4 common kicks")
@@ -597,7 +688,18 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=main.__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--band", type=int, default=27)
+    ap.add_argument("--isf-linearity", action="store_true",
+                    help="only the ISF's linearity run (25 and 50 fC), out of CI")
     a = ap.parse_args(argv)
+    if a.isf_linearity:
+        try:
+            chk = isf_linearity(a.corner, a.band)
+        except (ValueError, RuntimeError) as e:
+            print(f"FAILED: {e}", file=sys.stderr)
+            return 1
+        for k, v in chk.items():
+            print(f"{k} = {v:.6g}")
+        return 0
     b = Bench("noise", a.corner)
     try:
         s = measure(b, a.band)

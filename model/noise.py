@@ -18,6 +18,9 @@ and these one-sided time-jitter spectra (s^2/Hz):
 `sources` (all keys required; a missing, non-finite or negative figure raises ValueError):
     {"f0_hz": 3.2e9,
      "dco": {"core_n": {"a2": .., "a3": ..}, "tail": {...}, ...},   # >= 1 group
+     (a group may add "l_tab": {"f_hz": [...], "l": [...]}: a tabulated L(f) in 1/Hz, added
+      to a2/f^2 + a3/f^3, interpolated log-log and extended by its end segments' slopes; the
+      tail mirror's groups use it, since its gate filter shapes their noise)
      "det_sigma_s": 3e-14, "div_sigma_s": 5e-14,
      "ref": {"l_dbc_hz": -150.0, "f_hz": 100e6}}
 """
@@ -59,9 +62,41 @@ def check_sources(sources) -> dict:
     dco = sources.get("dco")
     if not isinstance(dco, dict) or not dco:
         raise ValueError("noise sources: 'dco' (device groups with a2, a3) is missing or empty")
-    out["dco"] = {g: {"a2": _num(c, "a2", f"dco.{g}."), "a3": _num(c, "a3", f"dco.{g}.")}
-                  for g, c in dco.items()}
+    out["dco"] = {}
+    for g, c in dco.items():
+        d = {"a2": _num(c, "a2", f"dco.{g}."), "a3": _num(c, "a3", f"dco.{g}.")}
+        if isinstance(c, dict) and "l_tab" in c:
+            d["l_tab"] = _table(c["l_tab"], f"dco.{g}.l_tab")
+        out["dco"][g] = d
     return out
+
+
+def _table(t, where):
+    if not isinstance(t, dict) or "f_hz" not in t or "l" not in t:
+        raise ValueError(f"noise sources: '{where}' needs f_hz and l")
+    try:
+        f = np.asarray(t["f_hz"], float)
+        v = np.asarray(t["l"], float)
+    except (TypeError, ValueError):
+        raise ValueError(f"noise sources: '{where}' is not numeric") from None
+    if f.ndim != 1 or f.size < 2 or f.shape != v.shape:
+        raise ValueError(f"noise sources: '{where}': f_hz and l must be 1-D, same length, >= 2")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(v))) or np.any(f <= 0) or np.any(
+            v <= 0) or np.any(np.diff(f) <= 0):
+        raise ValueError(f"noise sources: '{where}': f_hz must rise, f and l be finite and > 0")
+    return {"f_hz": f, "l": v}
+
+
+def table_l(tab, f):
+    """A tabulated L(f), interpolated in log-log, extended by the end segments' slopes."""
+    lf, ll = np.log(tab["f_hz"]), np.log(tab["l"])
+    f = np.asarray(f, float)
+    x = np.log(np.atleast_1d(f))
+    y = np.interp(x, lf, ll)
+    lo, hi = x < lf[0], x > lf[-1]
+    y[lo] = ll[0] + (x[lo] - lf[0]) * (ll[1] - ll[0]) / (lf[1] - lf[0])
+    y[hi] = ll[-1] + (x[hi] - lf[-1]) * (ll[-1] - ll[-2]) / (lf[-1] - lf[-2])
+    return np.exp(y).reshape(f.shape)
 
 
 def spectra(p, sources, f_hz, transfer=None) -> dict:
@@ -90,6 +125,8 @@ def spectra(p, sources, f_hz, transfer=None) -> dict:
     l_total = np.zeros_like(f)
     for g, c in s["dco"].items():
         l_g = c["a2"] / f ** 2 + c["a3"] / f ** 3
+        if "l_tab" in c:
+            l_g = l_g + table_l(c["l_tab"], f)
         l_total += l_g
         out[f"dco_{g}"] = abs(h_dco) ** 2 * 2 * l_g / w0 ** 2
     out["free_dco"] = 2 * l_total / w0 ** 2

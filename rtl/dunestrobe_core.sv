@@ -10,7 +10,7 @@
 // is sampled without a synchroniser.
 
 module dunestrobe_core #(
-    parameter int SETTLE  = 200,
+    parameter int SETTLE  = 1500,
     parameter int WIDE_TO = 4096,
     parameter int TRIM_TO = 8191,
     parameter int T_BS    = 16,

@@ -5,7 +5,7 @@
 // ports: gear, at_low, at_high, icode, ld_locked, state, k.
 
 module dunestrobe_logic #(
-    parameter int SETTLE  = 200,
+    parameter int SETTLE  = 1500,
     parameter int WIDE_TO = 4096,
     parameter int TRIM_TO = 8191,
     parameter int T_BS    = 16,

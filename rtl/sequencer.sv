@@ -21,7 +21,7 @@
 //   - cal_done is set on entry to NARROW, cleared at SETTLE, SEARCH and FAIL.
 
 module sequencer #(
-    parameter int SETTLE  = 200,    // settle cycles (>= 1)
+    parameter int SETTLE  = 1500,   // settle cycles (>= 1): 15 us; the DCO tail is within 1% of its final current 9.5 / 11.3 / 8.2 us after a supply ramp at tt / ss / ff (benches/dco_startup.sp)
     parameter int WIDE_TO = 4096,   // cycles in WIDE without lock before a time-out (>= 2)
     parameter int K_RESET = 5,      // k before the trim
     parameter int STEPS   = 2,      // band re-centring steps at most

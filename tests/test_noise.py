@@ -288,6 +288,82 @@ def test_tail_current_noise_divides_by_the_transfer(tmp_path):
     r = dn.tail_current_noise(tmp_path, figs, "bias")
     assert r["K"] == pytest.approx(K, rel=1e-6)
     assert r["W"] == pytest.approx(W, rel=1e-6)
+    # the whole spectrum (1/f and white) at every point, over tr^2
+    assert r["S"] == pytest.approx(K / r["f_hz"] + W, rel=1e-6)
     del figs["tail_tr_2"]
     with pytest.raises(ValueError):
         dn.tail_current_noise(tmp_path, figs, "bias")
+
+
+def test_group_of_the_tail_filter():
+    assert dn.group_of("r.xdco.xcore.xrf3.x0.rbody") == "tail_rc"
+    assert dn.group_of("r.xdco.xcore.xrf19.x0.rhead") == "tail_rc"
+    assert dn.group_of("m.xdco.xcore.xmdio.msky130_fd_pr__nfet_01v8") == "tail"
+    assert "tail_rc" in dn.SIGNED
+
+
+def test_l_tab_equals_the_same_a2_law():
+    # a table of a2/f^2 (decade points) gives the same jitter as a2 itself, and adds to it
+    a2 = 1e2
+    ft = np.geomspace(1e3, 1e8, 11)
+    tab = {"f_hz": list(ft), "l": list(a2 / ft ** 2)}
+    r1 = mn.rj_estimate(P, sources(dco={"g": {"a2": a2, "a3": 0.0}}), transfer=highpass(3e6))
+    r2 = mn.rj_estimate(P, sources(dco={"g": {"a2": 0.0, "a3": 0.0, "l_tab": tab}}),
+                        transfer=highpass(3e6))
+    r3 = mn.rj_estimate(P, sources(dco={"g": {"a2": a2, "a3": 0.0, "l_tab": tab}}),
+                        transfer=highpass(3e6))
+    assert r2["rj_dco_ps"] == pytest.approx(r1["rj_dco_ps"], rel=1e-6)
+    assert r3["rj_dco_ps"] == pytest.approx(math.sqrt(2) * r1["rj_dco_ps"], rel=1e-6)
+    # a filtered table: 40 dB a decade less above 1 kHz than the a2 law, extended beyond it
+    tab_f = {"f_hz": list(ft), "l": list(a2 / ft ** 2 * (1e3 / ft) ** 2)}
+    lf = mn.table_l({"f_hz": ft, "l": np.array(tab_f["l"])}, np.array([1e6, 1e9]))
+    assert lf == pytest.approx(a2 / np.array([1e6, 1e9]) ** 4 * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("tab", [{"f_hz": [1e4, 1e3], "l": [1.0, 2.0]},
+                                 {"f_hz": [1e3, 1e4], "l": [1.0, -2.0]},
+                                 {"f_hz": [1e3, 1e4], "l": [1.0]},
+                                 {"f_hz": [1e3, 1e4]},
+                                 {"f_hz": [1e3, 1e4], "l": [1.0, float("nan")]}])
+def test_garbled_l_tab_fails(tab):
+    with pytest.raises(ValueError):
+        mn.rj_estimate(P, sources(dco={"g": {"a2": 1.0, "a3": 0.0, "l_tab": tab}}),
+                       transfer=allpass)
+
+
+def test_group_spectrum_sums_a_groups_parts():
+    f = np.array([1e3, 1e4])
+    vecs = {"frequency": f,
+            "onoise.m.xdco.xcore.xmtail.msky130_fd_pr__nfet_01v8.1overf": np.sqrt([4e-20, 4e-21]),
+            "onoise.m.xdco.xcore.xmtail.msky130_fd_pr__nfet_01v8.id": np.sqrt([1e-22, 1e-22]),
+            "onoise_r.xdco.xcore.xrf0.x0.rbody_thermal": np.sqrt([9e-22, 1e-23])}
+    ff, st = dn.group_spectrum(vecs, "tail")
+    assert st == pytest.approx([4e-20 + 1e-22, 4e-21 + 1e-22], rel=1e-9)
+    _, sr = dn.group_spectrum(vecs, "tail_rc")
+    assert sr == pytest.approx([9e-22, 1e-23], rel=1e-9)
+
+
+def test_push_checks_sign_drift_and_missing():
+    good = {"push_mhz_per_ma": -30.0, "ctrl_drift_khz": 100.0, "push_step_khz": -5400.0,
+            "di_tail_ua": 180.0}
+    assert dn.push_checks(good) == pytest.approx(-30e9, rel=1e-12)
+    with pytest.raises(ValueError):        # drift over a quarter of the step
+        dn.push_checks(good | {"ctrl_drift_khz": -1400.0})
+    with pytest.raises(ValueError):        # the step did not move the current
+        dn.push_checks(good | {"di_tail_ua": -3.0})
+    bad = dict(good)
+    del bad["push_step_khz"]
+    with pytest.raises(ValueError):
+        dn.push_checks(bad)
+
+
+def test_isf_checks_single_run():
+    ph = np.arange(12) * 0.618 % 1
+    h = 2e1 * np.sin(2 * np.pi * ph) + 0.5
+    a = {"phase": ph, "h_s_per_c": h, "shift_s": h * 25e-15,
+         "control_shift_s": np.array([2e-17, -1e-17])}
+    c = dn.isf_checks(a, None)
+    assert c["isf_fund_s_per_c"] == pytest.approx(20.0, rel=1e-9)
+    assert c["isf_dc_s_per_c"] == pytest.approx(0.5, rel=1e-9)
+    assert c["isf_ctrl_fs"] == pytest.approx(0.02, rel=1e-9)
+    assert c["isf_rms_s_per_c"] == pytest.approx(math.sqrt(200 + 0.25), rel=1e-6)

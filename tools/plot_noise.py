@@ -1,6 +1,9 @@
 """Phase noise at the output by source, with the closed-loop total -> docs/img/phase_noise.png.
 
-    python3 tools/plot_noise.py SOURCES.json PARAMS.json [OUT.png]
+    python3 tools/plot_noise.py SOURCES.json PARAMS.json [OUT.png [LABEL]]
+
+LABEL: the runs that made SOURCES.json (decks, corner, date, schematic or extracted), in the
+title.
 
 SOURCES.json: the sources dict of model.noise.rj_estimate (written by
 `python3 -m dunestrobe.noise`, noise_sources.json); PARAMS.json: the model's corner parameters
@@ -34,6 +37,7 @@ def main(argv=None) -> int:
     src = json.loads(Path(argv[0]).read_text())
     p = mp.load(argv[1])
     out = Path(argv[2]) if len(argv) > 2 else ROOT / "docs/img/phase_noise.png"
+    label = argv[3] if len(argv) > 3 else p.source[:70]
     f = np.geomspace(1e4, 5e7, 400)
     sp = mn.spectra(p, src, f)
     rj = mn.rj_estimate(p, src)
@@ -55,7 +59,7 @@ def main(argv=None) -> int:
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6.5, loc="lower left")
     ax.set_title(f"Phase noise by source, {p.corner} (estimate: ISF + .noise; model loop)\n"
-                 f"{p.source[:70]}", fontsize=7)
+                 f"{label}", fontsize=7)
     fig.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)

@@ -668,8 +668,9 @@ async def override_restart(dut):
     b = Bench(dut, "tt")
     hist = track_states(b)
     await b.start()
-    await b.cycles(1000)
-    check(b.out["state"] == L.SEARCH, f"not in SEARCH at cycle 1000 (states {states_seen(hist)})")
+    await b.cycles(SETTLE + 300)
+    check(b.out["state"] == L.SEARCH,
+          f"not in SEARCH 300 cycles after SETTLE (states {states_seen(hist)})")
     band, k = 27, 5
     icode = int(round(float(b.plant.dco.icode_for(band, b.p.f_target_hz))))
     for a, v in ((A_BAND, band), (A_ICODE, icode), (A_K, k)):

@@ -31,7 +31,7 @@ States and their 4-bit status code:
 
 | code | state | does | leaves |
 |---|---|---|---|
-| 0 | SETTLE | bias and DCO settle: band = 32, icode = 2048, P codes of B in the wide gear with k, I path off | after SETTLE cycles (200 in the product, 4 in the d_cosim wrapper) to SEARCH, or to WIDE when the band is overridden |
+| 0 | SETTLE | bias and DCO settle: band = 32, icode = 2048, P codes of B in the wide gear with k, I path off | after SETTLE cycles (1500 in the product: the DCO's tail filter settles; 4 in the d_cosim wrapper) to SEARCH, or to WIDE when the band is overridden |
 | 1 | SEARCH | binary band search (below) | after six trials to RECOUNT |
 | 2 | RECOUNT | counts the chosen band once more | pass: WIDE; fail: FAIL |
 | 3 | WIDE | wide gear, I path on from icode 2048 (or the override) | lock (lock detector): RECENTRE check; WIDE_TO cycles without lock: SEARCH (once per calibration; a second time-out: FAIL) |
@@ -42,7 +42,7 @@ States and their 4-bit status code:
 | 8 | NARROW | narrow gear with k, I path on; `lock` = lock detector's state; `cal_done` set on entry | loss of lock: WIDE (k kept; a WIDE time-out from here runs SEARCH again: design review case 3) |
 | 9 | FAIL | `cal_fail` = 1, `lock` = 0, I path off, codes held | only reset or a restart through the registers |
 
-Constants: SETTLE = 200, T_BS = 16 (band settle before a count), M = 512 (count window, a
+Constants: SETTLE = 1500 (15 us: the DCO's tail current is within 1% of its final value 9.5 / 11.3 / 8.2 us after a supply ramp at tt / ss / ff, benches/dco_startup.sp, spice/dco_core.sp's tail-gate filter), T_BS = 16 (band settle before a count), M = 512 (count window, a
 register: 2^6 .. 2^12), TOL_RC = 4 counts, WIDE_TO = 4096 cycles, G = 48, blanking 64 cycles,
 TRIM_TO = 8191 cycles, K_RESET = 5 (k before the trim).
 
