@@ -23,9 +23,9 @@ def ptt():
 def test_mirror_loop_equals_model_loop(ptt):
     """The bench's stepping (plant + mirror + the count of the driven div32 edges) gives the
     model's own loop (model.loop.simulate) decision for decision through search, wide lock and
-    the trim (9000 cycles)."""
-    r = loop.simulate(ptt, L.Logic(), 9000, seed=3, sigma_s=0.5e-12)
-    rec = C.run_model_only(ptt, L.Logic(), 9000, seed=3, sigma_s=0.5e-12)
+    the trim (11000 cycles; SETTLE is 1500 of them)."""
+    r = loop.simulate(ptt, L.Logic(), 11000, seed=3, sigma_s=0.5e-12)
+    rec = C.run_model_only(ptt, L.Logic(), 11000, seed=3, sigma_s=0.5e-12)
     assert np.array_equal(r.d, rec["d"])
     assert np.array_equal(r.state, rec["state"])
     assert L.TRIM_DN in rec["state"]
