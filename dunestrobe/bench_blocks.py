@@ -23,8 +23,13 @@ Runs side by side, each deck in its own folder:
 - the divider (benches/divider.sp) at 2.6, 3.2 and 3.8 GHz (R12: the DCO's span);
 - the detector (benches/bbpd.sp: delays, threshold, the sign at +-20 .. +-0.01 ps) and the
   P bank's delay after the sampling edge (benches/pbank_delay.sp, R1).
-What it doesn't run: mismatch (the buffer bench has it), noise, and the model's figures (dj,
-jtf, rj, lock time: the model runs them from model_params.json).
+- at tt only, the noise decks (dunestrobe.noise.measure: the DCO's impulse sensitivity and
+  pushing, .noise at bias points of its cycle, detector and divider jitter) beside the second
+  wave, for the random-jitter estimate (the row rj is at tt only);
+- last, the phase-domain model on this run's model_params.json: dj, jitter transfer, lock
+  time, the narrow step at the trim's k in every band that can hold 3.2 GHz, and at tt rj.
+What it doesn't run: mismatch (the buffer bench has it; the narrow step's mismatch samples
+are `make pstep-mm`), noise at ss and ff.
 CPU of the DCO table part at tt (2026-12-22, schematic, one thread a deck): the AC loop 53 s by
 hand, each check transient 125 to 190 s (by hand; 21 to 23 ns simulated): ~7 to 9 minutes for
 the table, against a target of 12 minutes for the whole bench.  The whole bench at tt
@@ -34,10 +39,11 @@ the DCO bench (benches/dco_tune.sp).
 from __future__ import annotations
 
 import json
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import measure
+from . import measure, noise
 from .dco import (CORR_TOL_LSB, F_TARGET, P_BASE, RATIO_PRIOR, ac_table, band_ends,
                   centre_band, check_bands, corrected_table, fit_band, fit_correction, k_for,
                   m_check, model_params, table_figures)
@@ -81,7 +87,18 @@ def run(b: Bench):
             centre_band({x: (t[1], t[0]) for x, t in table.items()})
         jobs2.append(("dco_tune.sp", "dco_tune", {"band": centre, "pb": P_BASE, "pk": PK_FIT}))
         jobs2 += [("dco_band.sp", f"dco_band{x}", check_params(table, x)) for x in checks_run]
-    res2 = b.many(jobs2)
+    # the noise decks (random-jitter estimate, tt only: the row rj is at tt) beside the second
+    # wave; they put det_sigma_ps, which the model's parameters read
+    noise_src, noise_fut = None, None
+    with ThreadPoolExecutor(1) as pool:
+        if b.corner == "tt" and centre is not None:
+            noise_fut = pool.submit(noise.measure, b, centre)
+        res2 = b.many(jobs2)
+        if noise_fut is not None:
+            try:
+                noise_src = noise_fut.result()
+            except (ValueError, OSError, RuntimeError) as e:
+                b.fail(f"noise: {e}")
     got.update(zip([j[1] for j in jobs2], res2))
 
     def figs(name):
@@ -139,7 +156,7 @@ def run(b: Bench):
     f = figs("dco_tune")
     if f is not None:
         dco_bench(b, f, centre)
-    model_stage(b)
+    model_stage(b, noise_sources=noise_src)
 
 
 def dco_bench(b: Bench, f: dict, centre: int) -> None:
