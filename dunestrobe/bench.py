@@ -1,4 +1,4 @@
-"""The project's command bench: `python3 -m dunestrobe.bench blocks|loop [--corner C]`.
+"""The project's command bench: `python3 -m dunestrobe.bench blocks|loop|pbank [--corner C]`.
 
 As signoff's bench `blocks` it measures every analog block at $SIGNOFF_CORNER through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST (bias, the DCO's bands around 3.2 GHz, the fine units,
@@ -7,6 +7,12 @@ that the rows read.  As bench `loop` it re-measures what the loop needs at the c
 DCO in the chosen band, the P bank's delay), then runs the settling run (benches/loop_settle.sp)
 and the transistor run (benches/loop_tran.sp) side by side and prints `locked` and the
 sub-figures that make it, each named by its run (settle_*, tran_*), and analog_power_mw.
+
+Mode `pbank` is an own check of design review R1 (not a signoff bench): the P bank's delay
+after the sampling edge (benches/pbank_delay.sp) must stay within R1_MAX_CYCLES of a reference
+cycle, and the model's jitter transfer at the corner's typed-in parameters
+(tests/cases/model_params_CORNER.json) with that delay is printed beside it, the row that such
+a delay moves.  The circuit fault bbpd_outputs_swapped is caught by it.
 
 Each deck runs in its own folder under $SIGNOFF_DIR (by hand: build/bench/MODE_CORNER), one
 ngspice process a worker, one thread each; the bench writes no cache and reads nothing that
@@ -20,19 +26,51 @@ import os
 import sys
 import traceback
 
-from . import bench_blocks, bench_loop
+from . import bench_blocks, bench_loop, spice
 from .runner import Bench
+
+
+R1_MAX_CYCLES = 0.15   # design review R1: the P bank moves ~0.15 cycle after the sample at most
+
+
+def pbank_check(b: Bench) -> None:
+    """Design review R1's own check: the P bank's delay after the sampling edge, and the
+    model's jitter transfer with it (typed-in corner parameters, tests/cases/)."""
+    import json
+
+    from model import figures as model_figures
+    from model import params as model_params
+    r = b.many([("pbank_delay.sp", "pbank_delay", {})])[0]
+    if r is None:
+        b.fail("P bank lag: the P bank did not move within the reference cycle "
+               "(benches/pbank_delay.sp gave no figure)")
+        return
+    f = r[0]
+    for key in ("pbank_delay_ns", "pbank_delay_cycles", "pbank_line_delay_ns"):
+        b.put(key, f[key])
+    case = spice.ROOT / "tests/cases" / f"model_params_{b.corner}.json"
+    d = json.loads(case.read_text())
+    d["pbank_lag_s"] = f["pbank_delay_ns"] * 1e-9
+    d["source"] = f"{d.get('source', '')}; P bank lag from this run"
+    try:
+        m = model_figures.corner_figures(model_params.load(d), seed=1)
+        b.put("model_jtf_bw_mhz", m["jtf_bw_mhz"])
+        b.put("model_jtf_peak_db", m["jtf_peak_db"])
+    except ValueError as e:
+        print(f"# the model can't take this lag: {e}", flush=True)
+    if not f["pbank_delay_cycles"] <= R1_MAX_CYCLES:
+        b.fail(f"P bank lag {f['pbank_delay_cycles']:.3f} cycle, over R1's {R1_MAX_CYCLES}")
 
 
 # ---- bench modes ------------------------------------------------------------------------
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("mode", choices=["blocks", "loop"])
+    ap.add_argument("mode", choices=["blocks", "loop", "pbank"])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     a = ap.parse_args(argv)
     b = Bench(a.mode, a.corner)
     try:
-        (bench_blocks.run if a.mode == "blocks" else bench_loop.run)(b)
+        {"blocks": bench_blocks.run, "loop": bench_loop.run, "pbank": pbank_check}[a.mode](b)
     except Exception as e:  # a crash is a failure, with its reason printed
         traceback.print_exc()
         b.fail(f"{a.mode}: {e}")
