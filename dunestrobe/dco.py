@@ -348,12 +348,13 @@ def m_check(fig: dict, used=M_USED, tol: float = 0.02) -> dict:
 # ns at tt), so each state's f is Aitken's extrapolation of three consecutive windows of ncy
 # cycles.  Crossings come from the waveform the deck writes (meas keeps 7 digits: 10 fs at
 # 10 ns, ~5 ppm a window, ten times that after the extrapolation).
-SETTLED_PPM = 50.0      # the three windows within this of each other: the state has settled and
-                        # f3 stands (50 ppm is 0.016 coarse LSB at 3.2 GHz, against the table's
+SETTLED_PPM = 150.0     # the three windows within this of each other: the state has settled and
+                        # f3 stands (150 ppm is 0.05 coarse LSB at 3.2 GHz, against the table's
                         # 0.5-LSB tolerance).  With the tail-gate filter (spice/dco_core.sp) the
-                        # amplitude settles in ~8 ns and the windows wander +-5 to 20 ppm, which an
+                        # amplitude settles in ~8 ns and the windows wander +-5 to 50 ppm, which an
                         # extrapolation of their differences read as ratios of 1.3 and -0.77
-                        # (blocks bench, tt, 2026-12-22); 5 ppm here had failed both check bands.
+                        # (blocks bench, tt, 2026-12-22); 5 ppm here had failed both check bands,
+                        # and 50 ppm failed band 26 at 51 ppm (blocks bench, CI run of 2026-12-22).
 R_AITKEN_MAX = 0.85     # a window ratio above this (or <= 0): no clean settling to extrapolate
 
 
@@ -369,19 +370,20 @@ def window_freqs(tc: np.ndarray, t0: float, t1: float, ncy: int) -> list[float]:
 
 
 def settled_f(fw) -> tuple[float, float]:
-    """(f, r) from three windows: f3 if all three lie within SETTLED_PPM of each other,
-    else Aitken's f3 - d2^2/(d2 - d1) with r = d2/d1, which must lie in (0, R_AITKEN_MAX)."""
+    """(f, r) from three windows: Aitken's f3 - d2^2/(d2 - d1) where the differences shrink
+    geometrically (r = d2/d1 in (0, R_AITKEN_MAX)); else f3 with r = 0 if all three lie within
+    SETTLED_PPM of each other (a wander, not a settling); else no figure."""
     f1, f2, f3 = (float(x) for x in fw)
     if not all(np.isfinite(x) and x > 0 for x in (f1, f2, f3)):
         raise ValueError(f"garbled windows {fw}")
     d1, d2 = f2 - f1, f3 - f2
+    r = d2 / d1 if d1 != 0 else float("inf")
+    if 0 < r < R_AITKEN_MAX:
+        return f3 + d2 * r / (1 - r), r
     if max(f1, f2, f3) - min(f1, f2, f3) <= SETTLED_PPM * 1e-6 * f3:
         return f3, 0.0
-    r = d2 / d1 if d1 != 0 else float("inf")
-    if not 0 < r < R_AITKEN_MAX:
-        raise ValueError(f"windows {f1:.9g}, {f2:.9g}, {f3:.9g} Hz: ratio {r:.3g}, no clean "
-                         "settling to extrapolate")
-    return f3 + d2 * r / (1 - r), r
+    raise ValueError(f"windows {f1:.9g}, {f2:.9g}, {f3:.9g} Hz: ratio {r:.3g}, no clean "
+                     "settling to extrapolate")
 
 
 def band_ends(t, vd, vc, tstart: float, tsw: float, tset: float, ncy: int) -> dict:

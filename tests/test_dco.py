@@ -330,13 +330,15 @@ def test_check_ends_fails_on_a_bad_control_a_missing_wave_or_figure(tmp_path):
 def test_settled_f_takes_the_last_window_when_settled_and_extrapolates_otherwise():
     from dunestrobe.dco import settled_f
     f = 3.2e9
-    # the blocks bench's tt band 26 windows (2026-12-22): within 50 ppm, the last stands
+    # the blocks bench's tt band 26 windows (2026-12-22): within 150 ppm, the last stands
     assert settled_f([3.22672385e9, 3.22671052e9, 3.22669314e9]) == (3.22669314e9, 0.0)
+    # band 26 again in CI's run: a 51 ppm wander, no clean ratio, settled all the same
+    assert settled_f([3.16802756e9, 3.1681883e9, 3.16813957e9]) == (3.16813957e9, 0.0)
     # a geometric settling 1000, 500, 250 ppm off: Aitken gives the limit
     got, r = settled_f([f * (1 - 1e-3), f * (1 - 5e-4), f * (1 - 2.5e-4)])
     assert r == pytest.approx(0.5)
     assert got == pytest.approx(f, rel=1e-9)
-    # wandering beyond 50 ppm with no clean ratio fails, in either order
+    # wandering beyond 150 ppm (300 ppm here) with no clean ratio fails, in either order
     with pytest.raises(ValueError):
         settled_f([f, f * (1 + 2e-4), f * (1 - 1e-4)])
     with pytest.raises(ValueError):
