@@ -34,8 +34,11 @@
 .include ../spice/coil.sp
 .include ../spice/dco.sp
 
-* band, the two integral codes, the P codes (phi picked at early = 1, plo at early = 0)
-.param band=27 ia=2048 ib=2560 ph=88 pl=48
+* band, the two integral codes, the P codes (phi picked at early = 1, plo at early = 0): the
+* loop bench gives the wide gear's own codes (108 / 28 at k = 5), so the P unit it takes is the
+* wide step / 80 (a 40-unit step of B +- 20 stood in for it before; the transistor run of
+* 2026-12-22 06:06 UTC, tt, held those codes on its bank while the logic and model ran B +- 40)
+.param band=27 ia=2048 ib=2560 ph=108 pl=28
 * timing: settle, P window, delay into each window, cycles measured; tmax: the loop's step
 .param tp0=24n tpw=3n tset=0.5n ncy=6 tmax=6.25p
 .param tsw={tp0 + 5*tpw}

@@ -14,7 +14,9 @@
 *    a 2 ps bracket, the start is its middle; tt: 17.46 ps here, 16.25 in benches/bbpd.sp, and
 *    the ~80 ns the search takes let the DCO settle before its code is read: a code read at
 *    28 ns left it ~0.75 MHz fast and the loop slewing 2.3 ps a cycle);
-*  - reads the DCO's frequency over the last tfw and the P state the last probe left, and sets
+*  - reads the DCO's frequency over the last tfw and the P state the last probe left (B +- hw,
+*    the tied wide codes: the bench passes hw; a constant 4k here read the state 20 units short
+*    once the wide gear took min(8k, 59)), and sets
 *    (alter) the integral preset that the transistor DCO needs for 3.2 GHz at the base code
 *    (with the fit's I LSB and P unit: ilsb, punit);
 *  - starts the reference so that its first edge reaches the ref pin the threshold before a
@@ -30,7 +32,8 @@
 * writes tran_fast.txt
 * (time, ref and div32 at the detector, the DCO's differential output, the IP's supply
 * current) and tran_slow.txt (the logic's gear, icode, band, phi and plo bits, 0.5 ns grid).
-* Run time: 1606 s of CPU at tmax = 6.25 ps, tt (to 333 ns, 53k steps; a shared machine).
+* Run time: 1606 s of CPU at tmax = 6.25 ps, tt (to 333 ns, 53k steps; a shared machine);
+* 2015 s in the loop bench run of 2026-12-22 06:57 UTC (54664 steps, load ~9 on 8 cores).
 * Step: trap at a fixed maximum step tmax (see the loop bench's notes for the step and the
 * run at half of it); the integral preset is read at the same step in the same run, so trap's
 * frequency offset at that step is inside it.
@@ -58,8 +61,11 @@
 * The start: the first stop, the frequency window, the threshold search's halvings; the DCO's
 * I LSB and P unit (Hz, from the loop bench's fit).
 .param tpre=16n tfw=3n nth=6 ilsb=14.4k punit=30k
+* the wide gear's half-step h (P units): the tied wide codes are 68 + h and 68 - h (the bench
+* passes it from dunestrobe.dco.wide_codes; rtl/loop_filter.sv: min(8k, 59))
+.param hw={min(8*kpre, 59)}
 .param tlimit={tpre + (nth + 1.5)*10n + 5n + ncyc*10n}
-.csparam c_tpre={tpre} c_tfw={tfw} c_nth={nth} c_ilsb={ilsb} c_punit={punit}
+.csparam c_tpre={tpre} c_tfw={tfw} c_nth={nth} c_ilsb={ilsb} c_punit={punit} c_hw={hw}
 .csparam c_ipre={ipre} c_kpre={kpre} c_nstep={nstep} c_ncyc={ncyc} c_tstep={tstep} c_vdd={vdd}
 
 vdd_ip vdd_ip 0 {vdd}
@@ -264,9 +270,9 @@ if (tfa le 0) or (tfb le tfa) or (tfb gt ts)
   echo "Error: loop_tran: the DCO's frequency before the start was not read"
 end
 let fa = nf/(tfb - tfa)
-* the P state the last probe left: phi (68 + 4k) when early_raw is high, else plo
+* the P state the last probe left: phi (68 + h) when early_raw is high, else plo (68 - h)
 let up = v(early_raw)[ne] gt vh
-let dp = (2*up - 1)*4*c_kpre
+let dp = (2*up - 1)*c_hw
 * f at the base code B = f at the held state + (its code - B) P units; the I code for 3.2 GHz
 let fb = fa + dp*c_punit
 let inew = floor(c_ipre + (fb - 3.2e9)/c_ilsb + 0.5)

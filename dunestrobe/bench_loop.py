@@ -41,8 +41,11 @@ from .runner import BENCHES, Bench
 
 # ---- the fit (benches/loop_fit.sp) -------------------------------------------------------
 FIT_IA, FIT_DI = 2048, 512   # I codes of the fit: mid-scale, and 8 thermometer lines more
-FIT_PH, FIT_PL = 88, 48      # its P states: B +- 20 (a 40-unit step, ~1.3 MHz: the window-to-window
-                             # wander of ~0.1-0.2 MHz read 17% of a 20-unit step in the control, tt b26)
+FIT_PH, FIT_PL = wide_codes(5)  # its P states: the wide gear's own codes at k = 5, B +- 40 (108 /
+                             # 28, an 80-unit step, ~2.3 MHz), so the P unit the model and the
+                             # transistor run's start take is the wide step itself / 80 (the
+                             # window-to-window wander of ~0.1-0.2 MHz read 17% of a 20-unit step
+                             # in the control, tt b26; B +- 20 was used before this issue)
 P_ZERO_TOL = 0.1             # the fit's control (one P state read twice) within 10% of its step
 I_REACH = (400, 3700)        # the integral codes a band must hold 3.2 GHz between
 
@@ -90,6 +93,19 @@ SETTLE_PHASE = -0.125   # the divided clock starts 0.125 of a cycle late (0.99 t
 #   at +17.9 ps and held a limit cycle of 2.0 ps pp about +12 ps (slope 0.02 ps a cycle);
 #   the 20 ps step read -22.1 ps, moved back 15.6 ps over edges 5..10 and re-entered the
 #   band after 10 cycles.
+# - Model match (R8).  That run corrected at half the model's rate (model_error_pct 54.7)
+#   because its bank was tied to the wide codes of B +- 4k (88 / 48, 40 units; a tran_lines.inc
+#   written before dco.wide_codes took the RTL's B +- min(8k, 59)) while the logic and the model
+#   stepped 108 / 28 (80 units); the deck's own start also took the P state as 4k (now the
+#   parameter hw).  Its cycles read f(plo) - f(phi) = 1.134 MHz = 40 x 28.3 kHz (fit: 29.2), a
+#   clean bang-bang (one threshold explains all 26 decisions) at 12.15 ps, 5.3 ps under the
+#   probes' 17.46.  The model of that case (h 20, the loop's threshold, the run's start and
+#   limit-cycle phase: model_step) reads 8.6%.  The limit cycle's phase at the step alone moves
+#   the figure 7 .. 25% (a 3% change of the P unit flips it), hence model_step's parity.
+#   The bench run of 06:57 UTC (bank at 108 / 28, current cells): a wide step of 2.25 MHz in
+#   the loop (fit 2.28) once a steady drift of the transistor DCO, -41 kHz a reference cycle
+#   (-4.1 kHz/ns, also before the start), is fitted out; the model without the drift reads
+#   21.7%, with it ~16% (by hand): the drift is the DCO's, not the model's (see the report).
 
 # ---- running the loop's decks ------------------------------------------------------------
 # ngspice's own lines when a deck pauses itself (`stop when ...`, then `resume`): the transistor
@@ -342,8 +358,10 @@ def model_params(b: Bench, band: int, fit: dict, det: dict) -> dict:
     """The model's corner parameters (interfaces, section 1) from this bench's own runs: the
     small-signal table of every band corrected by the fit's band (dco.fit_correction with one
     check band: a constant ratio), the fit's band from the fit itself (its ends at P = B, its
-    P unit), the detector's threshold as the transistor run found it in the IP (tt: 17.46 ps,
-    where the bbpd bench reads 16.25), the P bank's delay and the divider's delay."""
+    P unit from the wide codes' own step), the detector's threshold as the transistor run's
+    loop shows it (det["threshold_ps"]: the pre-step limit cycle's, loop.inloop_threshold; tt,
+    the 2026-12-22 run: 12.15 ps, where the run's probes read 17.46 and the bbpd bench 16.25),
+    the P bank's delay and the divider's delay."""
     table = dco.ac_table(b.ac_fig)
     ends = (f_of(fit, 0, P_BASE), f_of(fit, 4095, P_BASE))
     corr = dco.fit_correction(table, {band: ends})
@@ -356,10 +374,24 @@ def model_params(b: Bench, band: int, fit: dict, det: dict) -> dict:
             "pbank_lag_s": det["pbank_delay_ns"] * 1e-9, "div_delay_s": det["delay_ns"] * 1e-9}
 
 
-def model_step(params: dict, band: int, k: int):
+PARITY_SEARCH_PS = 2.0   # the model's start may move this far from the run's first error to take
+PARITY_STEP_PS = 0.05    # the run's P state in the step's cycle (model_step)
+
+
+def model_step(params: dict, band: int, k: int, phase0_s: float | None = None,
+               d_step: int | None = None, wide_mult: int | None = None):
     """The model's course of the transistor run's case (model.loop.step_run): wide gear, the
-    model's own integral code for 3.2 GHz at P = B, started at the detector's threshold, the
-    reference stepped late by TSTEP after edge NSTEP; NCYC edges.  Returns the errors (s)."""
+    model's own integral code for 3.2 GHz at P = B, the reference stepped late by TSTEP after
+    edge NSTEP; NCYC edges.
+
+    phase0_s: the start (the run's first error; None: the model's threshold).  d_step: the
+    run's decision at edge NSTEP (the P state of the cycle the step falls in).  The wide gear's
+    limit cycle alternates the P state every cycle, so a course that differs from the run's
+    only in the limit cycle's parity at the step sits +-pp/2 off the run's all through the
+    recovery (tt, this issue: 7% against 25% for a 3% change of the P unit).  With d_step the
+    start is moved in PARITY_STEP_PS steps, nearest first, up to PARITY_SEARCH_PS, until the
+    model decides as the run did at edge NSTEP; none found: the start as given.
+    Returns (errors in s, the start's shift in s, 1 if the parity matched else 0)."""
     from model import loop as mloop
     from model import params as mparams
     p = mparams.load(params)
@@ -367,9 +399,24 @@ def model_step(params: dict, band: int, k: int):
     icode = int(round(((1 / F_TARGET) ** 2 - u0) / (u1 - u0) * 4095))
     if not 0 <= icode <= 4095:
         raise ValueError(f"the model's band {band} does not hold 3.2 GHz (icode {icode})")
-    _, e = mloop.step_run(p, band, icode, k, step_s=TSTEP, n_before=NSTEP, n_after=NCYC - NSTEP,
-                          gear="wide", phase0_s=p.det_offset_s)
-    return np.asarray(e, float)[:NCYC]
+    ph0 = p.det_offset_s if phase0_s is None else float(phase0_s)
+    kw = {} if wide_mult is None else {"wide_mult": wide_mult}
+
+    def course(x):
+        _, e = mloop.step_run(p, band, icode, k, step_s=TSTEP, n_before=NSTEP,
+                              n_after=NCYC - NSTEP, gear="wide", phase0_s=x, **kw)
+        return np.asarray(e, float)[:NCYC]
+    e0 = course(ph0)
+    if d_step is None:
+        return e0, 0.0, 0
+    n = int(round(PARITY_SEARCH_PS / PARITY_STEP_PS))
+    for j in range(n + 1):
+        for sh in ((0.0,) if j == 0 else (j, -j)):
+            x = sh * PARITY_STEP_PS * 1e-12
+            e = course(ph0 + x) if j else e0
+            if int(e[NSTEP] < p.det_offset_s) == int(d_step):   # the model's detector, sigma 0
+                return e, x, 1
+    return e0, 0.0, 0
 
 
 def settle_run(b: Bench, band, fit, k, tp):
@@ -396,8 +443,11 @@ def tran_run(b: Bench, band, fit, k):
     f = b.folder / "tran"
     f.mkdir(parents=True, exist_ok=True)
     (f / "tran_lines.inc").write_text(inc)
+    hw = wide_codes(k)[0] - P_BASE    # the tied wide codes are B + hw and B - hw
+    if wide_codes(k)[1] != P_BASE - hw:
+        raise ValueError(f"the wide codes of k = {k} are not symmetric about B")
     figs, folder = sim(b, "loop_tran.sp", "tran", bandpre=band, ipre=ipre, kpre=k, tmax=TMAX,
-                       tpre=T_PRE, nth=N_TH, ilsb=f"{fit['i_lsb_hz']:.6g}",
+                       tpre=T_PRE, nth=N_TH, hw=hw, ilsb=f"{fit['i_lsb_hz']:.6g}",
                        punit=f"{fit['p_unit_hz']:.6g}", nstep=NSTEP, ncyc=NCYC,
                        tstep=f"{TSTEP:.3e}")
     if figs.get("tran_done") != 1:
@@ -410,6 +460,26 @@ def tran_run(b: Bench, band, fit, k):
     t, (ref, div, vdco, iip, early_raw) = measure.read_wrdata(folder / "tran_fast.txt", 5)
     res, tr, err = loop.tran_figures(t, ref, div, vdco, b.vdd, tref0, NSTEP, TSTEP,
                                      NCYC - NSTEP - 1)
+    # the detector's decisions in the loop: its threshold as the pre-step limit cycle shows it
+    # (the probes' threshold, read with the logic in reset, sat 5.3 ps above it at tt), and
+    # whether one threshold explains every decision of the run (a clean bang-bang)
+    d = loop.decisions_at(t, early_raw, tr, b.vdd)
+    th, clean = loop.inloop_threshold(err, d, NSTEP + 1 - loop.PRE_FIT, NSTEP)
+    res["tran_inloop_threshold_ps"] = th * 1e12
+    res["tran_inloop_clean"] = clean
+    res["tran_threshold_violations"] = loop.threshold_violations(err, d, th)
+    res["tran_decision_at_step"] = int(d[NSTEP])
+    b.tran_d = d
+    # the P bank's step as the loop ran it (every cycle, by the P state the latch picked and the
+    # logic's I code), against the fit's: the wide step the model takes is 2 hw fit units
+    ts, cols = measure.read_wrdata(folder / "tran_slow.txt", 1 + 12 + 6 + 14)
+    ic_lines = sum(((cols[1 + i] > b.vdd / 2).astype(int) << i) for i in range(12))
+    ic = ic_lines[np.minimum(np.searchsorted(ts, tr[:-1] + 1e-9), len(ts) - 1)]
+    fc = loop.cycle_frequencies(t, vdco, tr)
+    step, _, rms = loop.wide_step(fc, d[:-1], ic)
+    res["tran_wide_step_khz"] = step / 1e3
+    res["tran_wide_step_fit_khz"] = 2 * hw * fit["p_unit_hz"] / 1e3
+    res["tran_cycle_f_rms_khz"] = rms / 1e3
     np.savetxt(folder / "tran_phase.txt", np.column_stack([tr, err]), header="t_ref_s error_s")
     res["tran_ties_ok"] = check_ties(b, folder, band, ipre, k, moving, float(t[-1]))
     res["tran_ipre_fit"] = ipre
@@ -482,9 +552,14 @@ def run(b: Bench):
     # lock rows stand on the transistor run's own course.
     if "tran" in results:
         try:
-            det["threshold_ps"] = results["tran"]["tran_threshold_ps"]
+            # the model's detector at the threshold the run's loop showed, started at the run's
+            # first error, in the run's limit-cycle phase at the step (model_step)
+            det["threshold_ps"] = results["tran"]["tran_inloop_threshold_ps"]
             params = model_params(b, band, fit, det)
-            e_m = model_step(params, band, k)
+            e_m, shift, matched = model_step(params, band, k, phase0_s=float(b.tran_err[0]),
+                                             d_step=int(b.tran_d[NSTEP]))
+            b.put("model_start_shift_ps", shift * 1e12)
+            b.put("model_parity_matched", matched)
             fm, dev_m = loop.step_judge(e_m, NSTEP, TSTEP)
             _, dev_t = loop.step_judge(b.tran_err, NSTEP, TSTEP)
             b.put("model_moved_ps", fm["tran_moved_ps"])

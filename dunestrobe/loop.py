@@ -191,6 +191,73 @@ def model_error_pct(dev_run, dev_model, tstep):
     return float(np.sqrt(np.mean((a[:n] - b[:n]) ** 2)) / abs(tstep) * 100)
 
 
+def decisions_at(t, early_raw, edges, vdd, after=1e-9):
+    """The detector's decision at each reference edge: its latch output early_raw read `after`
+    the edge (1 = the divided clock was early).  Raises ValueError if an edge lies outside t."""
+    t = np.asarray(t, float)
+    edges = np.asarray(edges, float)
+    if len(t) < 2 or np.any(edges + after > t[-1]) or np.any(edges < t[0]):
+        raise ValueError("a reference edge lies outside the early_raw record")
+    return (np.interp(edges + after, t, np.asarray(early_raw, float)) > vdd / 2).astype(int)
+
+
+def inloop_threshold(err, d, first, last):
+    """The detector's threshold as the loop shows it over edges first..last (inclusive): the
+    midpoint between the latest error decided early (d = 1) and the earliest decided late.
+
+    Returns (threshold_s, clean): clean = 1 when every edge of the window is explained by one
+    threshold (all early errors below all late ones); otherwise the midpoint of the two
+    classes' means and clean = 0.  Raises ValueError when one class is missing."""
+    e = np.asarray(err, float)[first:last + 1]
+    dd = np.asarray(d, int)[first:last + 1]
+    if len(e) != len(dd) or not np.all(np.isfinite(e)):
+        raise ValueError("errors and decisions do not match")
+    lo, hi = e[dd == 1], e[dd == 0]
+    if len(lo) == 0 or len(hi) == 0:
+        raise ValueError("the window holds only one kind of decision: no limit cycle")
+    if lo.max() < hi.min():
+        return float((lo.max() + hi.min()) / 2), 1
+    return float((lo.mean() + hi.mean()) / 2), 0
+
+
+def threshold_violations(err, d, threshold):
+    """Edges whose decision disagrees with one threshold (early = 1 needs err < threshold)."""
+    e = np.asarray(err, float)
+    return int(np.sum((e < threshold).astype(int) != np.asarray(d, int)))
+
+
+def cycle_frequencies(t, vdco, edges, skip=1.5e-9, extend=0.3e-9):
+    """The DCO's mean frequency in each reference cycle after the P bank has moved: its rising
+    zero crossings from edge n + skip to edge n+1 + extend (the divider's delay carries the
+    cycle's frequency past the next edge).  Returns len(edges) - 1 values (Hz); raises
+    ValueError when a window holds fewer than 10 DCO cycles."""
+    z = measure.crossings(np.asarray(t, float), np.asarray(vdco, float), 0.0, "rise")
+    out = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        w = z[(z >= a + skip) & (z < b + extend)]
+        if len(w) < 11:
+            raise ValueError(f"only {len(w)} DCO edges in the cycle after {a:.4g} s")
+        out.append((len(w) - 1) / (w[-1] - w[0]))
+    return np.array(out)
+
+
+def wide_step(f, d, icode):
+    """The P bank's step as the loop ran it: f = a + b (icode - mean) - step * d over the cycles
+    (d = 1: phi, more capacitance, lower f).  Returns (step_hz, i_slope_hz_per_lsb, rms_hz);
+    raises ValueError when a state is missing or fewer than 6 cycles."""
+    f, d, ic = (np.asarray(x, float) for x in (f, d, icode))
+    if not (len(f) == len(d) == len(ic)) or len(f) < 6:
+        raise ValueError("wide_step needs six cycles with a decision and an I code each")
+    if d.min() == d.max():
+        raise ValueError("wide_step needs cycles in both P states")
+    cols = [np.ones(len(f)), d]
+    if np.ptp(ic) > 0:
+        cols.insert(1, ic - ic.mean())
+    A = np.column_stack(cols)
+    c, *_ = np.linalg.lstsq(A, f, rcond=None)
+    return float(-c[-1]), float(c[1]) if len(cols) == 3 else 0.0, float(np.std(f - A @ c))
+
+
 def tran_figures(t, ref, div, vdco, vdd, tref0, nstep, tstep, nafter=13, expected=None):
     """Figures of the transistor run: counts in the first ten cycles, the step's correction.
 

@@ -770,3 +770,66 @@ def test_pause_lines_are_taken_out_only_after_a_stop():
                 paused + "Error: loop_tran: the DCO's frequency before the stop was not read\n",
                 "timestep too small\ndoAnalyses: TRAN:  Timestep too small\n"):
         assert spice._ERR.search(bl.PAUSE_LINES.sub("", bad)) is not None
+
+
+# ------------------------------------------------- the detector's decisions in the loop (R8)
+
+def test_decisions_at_reads_the_latch_after_each_edge():
+    t = np.linspace(0, 40e-9, 4001)
+    er = np.where((t % 20e-9) < 10e-9, 0.0, 1.8)        # low in cycles 0, 2; high in 1, 3
+    d = loop.decisions_at(t, er, np.array([0.0, 10e-9, 20e-9, 30e-9]), 1.8)
+    assert d.tolist() == [0, 1, 0, 1]
+    d = loop.decisions_at(t, 1.8 - er, np.array([0.0, 10e-9]), 1.8)     # inverted: swapped
+    assert d.tolist() == [1, 0]
+    with pytest.raises(ValueError):                     # an edge whose read lies past the record
+        loop.decisions_at(t, er, np.array([39.5e-9]), 1.8)
+
+
+def test_inloop_threshold_known_answer_and_not_clean():
+    err = np.array([20, 11.0, 12.97, 11.49, 12.78, 11.52, 12.9]) * 1e-12
+    d = np.array([0, 1, 0, 1, 0, 1, 0])
+    th, clean = loop.inloop_threshold(err, d, 1, 6)
+    assert th == pytest.approx((11.52 + 12.78) / 2 * 1e-12, abs=1e-16) and clean == 1
+    assert loop.threshold_violations(err, d, th) == 0
+    # decisions swapped (early at the late errors): no single threshold; class means' midpoint
+    th2, clean2 = loop.inloop_threshold(err, 1 - d, 1, 6)
+    assert clean2 == 0 and th2 == pytest.approx(np.mean(err[1:7]), rel=0.05)
+    assert loop.threshold_violations(err[1:7], 1 - d[1:7], th) == 6
+    with pytest.raises(ValueError):                     # one kind of decision only: no limit cycle
+        loop.inloop_threshold(err, np.ones(7, int), 1, 6)
+
+
+@pytest.mark.parametrize("d_step", [0, 1])
+def test_model_step_takes_the_runs_limit_cycle_phase(d_step):
+    from model.typed import typed_params
+    p = typed_params("tt")
+    e, shift, ok = bl.model_step(p, 27, 5, phase0_s=p["det_offset_s"], d_step=d_step)
+    assert ok == 1 and abs(shift) <= bl.PARITY_SEARCH_PS * 1e-12
+    assert int(e[bl.NSTEP] < p["det_offset_s"]) == d_step
+    assert len(e) == bl.NCYC
+    # the two phases differ at the step by about the limit cycle's swing, the same after it
+    e0, _, _ = bl.model_step(p, 27, 5, phase0_s=p["det_offset_s"], d_step=1 - d_step)
+    assert abs(e[bl.NSTEP] - e0[bl.NSTEP]) > 1e-12
+
+
+def test_cycle_frequencies_and_wide_step_known_answer():
+    # a DCO at 3.2 GHz + 0.6 MHz in plo cycles and - 0.6 MHz in phi cycles (a 1.2 MHz step), the
+    # state changing 0.5 ns after each edge; the I code adds -14 kHz an LSB
+    edges = np.arange(9) * 10e-9
+    d = np.array([0, 1, 0, 1, 1, 1, 0, 1])
+    ic = np.array([2050, 2052, 2050, 2052, 2054, 2056, 2058, 2056])
+    fr = 3.2e9 + np.where(d == 1, -0.6e6, 0.6e6) - 14e3 * (ic - 2050)
+    t = np.arange(0, 80.4e-9, 2e-12)
+    k = np.clip(np.searchsorted(edges, t - 0.5e-9) - 1, 0, 7)
+    ph = np.cumsum(fr[k]) * 2e-12
+    v = np.sin(2 * np.pi * ph)
+    f = loop.cycle_frequencies(t, v, edges)
+    assert np.allclose(f, fr, rtol=0, atol=3e3)
+    step, slope, rms = loop.wide_step(f, d, ic)
+    assert step == pytest.approx(1.2e6, abs=5e3) and slope == pytest.approx(-14e3, abs=1e3)
+    step2, _, _ = loop.wide_step(f, 1 - d, ic)          # the states swapped: the sign flips
+    assert step2 == pytest.approx(-1.2e6, abs=5e3)
+    with pytest.raises(ValueError):
+        loop.wide_step(f, np.ones(8), ic)
+    with pytest.raises(ValueError):                     # a cycle with too few DCO edges
+        loop.cycle_frequencies(t, v, np.array([0.0, 2e-9]))
