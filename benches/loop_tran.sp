@@ -179,7 +179,13 @@ adac [
 * of the tank's nodes collapsed the first time step)
 ikick x1.outn x1.outp pulse(0 2m 20p 20p 20p 60p 1)
 
-.options method=trap bypass=1
+* No device bypass: with bypass=1 this top level ran its DCO's tail gate (the RC-filtered node
+* tg of spice/dco_core.sp) at 0.887 V, not 0.779, so the tail drew ~4 mA more, the tank swung
+* 1.56 V peak, not 1.07, and band 26 at code 1617 read 3.116 GHz, not 3.2045 (a 40 ns scratch
+* run of the same top level with every line tied, tt, 2026-12-22); bypass saved only ~9% of CPU.
+* The DCO-only decks keep it: in the blocks bench at tt band 26, dco_band (bypass) and dco_tune
+* (none) put 3.2 GHz within ~1 MHz of the same code.
+.options method=trap bypass=0
 .tran 0.5n {tlimit} 0 {tmax}
 .save v(x1.ref) v(div32) v(x1.outp) v(x1.outn) i(vdd_ip) v(early_raw) v(gear) v(ic0) v(ic1)
 + v(ic2) v(ic3) v(ic4) v(ic5) v(ic6) v(ic7) v(ic8) v(ic9) v(ic10) v(ic11) v(band0) v(band1)

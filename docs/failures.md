@@ -182,3 +182,18 @@ them; all are schematic simulations (no block is drawn yet).
 - **`linearize` fills zeros past the end of a self-stopped run**, and the tie check read
   them as moved lines.  Fix: the check cuts at the run's end.
 - **`>` in a `let` line of ngspice's control language is a file redirect.**  Fix: `gt`.
+- **The transistor run read its DCO 85 MHz low (tt) and 39 MHz low (ss) and stopped** ("the I
+  code the DCO needs lies outside the buffered lines"), once the DCO had its tail-gate RC
+  filter.  Cause: ngspice's device bypass in benches/loop_tran.sp; with it the whole IP's top
+  level ran the filtered tail gate at 0.887 V, not 0.779 V: ~4 mA more tail current, 1.56 V
+  peak on the tank, not 1.07 (a 40 ns run of the top level with every line tied, tt, with and
+  without bypass).  Fix: no bypass in that deck (~9% more CPU).  The same artefact likely made
+  the -41 kHz a cycle drift of the earlier runs (the filtered node relaxing).
+- **The loop bench's transistor run corrected at half the model's rate** (model_error_pct
+  54.7): its bank was tied to the wide codes of an older rule (88 / 48) while the logic and the
+  model stepped 108 / 28.  Fix: the bench passes the wide half-step (hw) to the deck and writes
+  the ties from dunestrobe.dco.wide_codes, the one place the codes are computed.
+- **A check band's three windows wandered by 51 ppm and the band table failed** (blocks, tt,
+  band 26, CI run of 2026-12-22: 3.16803, 3.16819, 3.16814 GHz, no clean ratio).  Fix:
+  dunestrobe.dco.settled_f extrapolates only a geometric settling and takes a wander within
+  150 ppm (0.05 coarse LSB) as settled.
