@@ -21,7 +21,8 @@
 * Loads: as benches/dco_band.sp: div2_cml (outputs on 15 fF a side, cml2cmos #div's input,
 * estimate) and cml2cmos #out (20 fF, the TX clock input, estimate).
 * Doesn't run: the divider past div2_cml, the detector, the logic, mismatch, noise.
-* Run time: 134 s of CPU at tmax = 6.25 ps, tt band 26 (6927 steps to 42 ns; a shared machine).
+* Run time: 134 s of CPU at tmax = 6.25 ps, tt band 26 (6927 steps to 42 ns; a shared machine);
+* ~40 s wall with 5 ns windows (to 55 ns), ff band 43, an idle machine.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bias.sp
@@ -40,7 +41,11 @@
 * 2026-12-22 06:06 UTC, tt, held those codes on its bank while the logic and model ran B +- 40)
 .param band=27 ia=2048 ib=2560 ph=108 pl=28
 * timing: settle, P window, delay into each window, cycles measured; tmax: the loop's step
-.param tp0=24n tpw=3n tset=0.5n ncy=6 tmax=6.25p
+* Windows of 5 ns, 11 cycles read from 0.8 ns after each change: with 3 ns windows of 6 cycles
+* from 0.5 ns the control (plo read twice) read +60 / -127 / -367 kHz at tt b26 / ss b12 / ff
+* b43 (ff: 16% of the 2.33 MHz step, the bench's 10% failed it; the windows wander +-0.2 MHz),
+* and with these -32 / -5 / -75 kHz (2026-12-22, one run each).
+.param tp0=24n tpw=5n tset=0.8n ncy=11 tmax=6.25p
 .param tsw={tp0 + 5*tpw}
 .param tend={tsw + tpw + 1n}
 .csparam tp0c={tp0} tpwc={tpw} tsetc={tset} ncyc={ncy} tendc={tend}

@@ -19,7 +19,10 @@
 3. Figures: loop_*, settle_*, tran_*, analog_power_mw, locked (the row lock_typical's
    definition; the step's correction is judged against the run's own course without the
    step, dunestrobe.loop.step_judge), and model_error_pct (the model's course of the same case,
-   model.loop.step_run, from parameters this bench measured; not printed if the model can't run).
+   model.loop.step_run, from parameters this bench measured, started as the run was: its first
+   error, its DCO's offset from 3.2 GHz before the step, its limit cycle's phase at the step;
+   the rms difference of the two courses' deviations from their own pre-step lines over the
+   edges after the step, as a share of the 20 ps step; not printed if the model can't run).
 """
 from __future__ import annotations
 
@@ -106,6 +109,15 @@ SETTLE_PHASE = -0.125   # the divided clock starts 0.125 of a cycle late (0.99 t
 #   the loop (fit 2.28) once a steady drift of the transistor DCO, -41 kHz a reference cycle
 #   (-4.1 kHz/ns, also before the start), is fitted out; the model without the drift reads
 #   21.7%, with it ~16% (by hand): the drift is the DCO's, not the model's (see the report).
+#   That drift was ngspice's device bypass in the transistor deck (benches/loop_tran.sp), which
+#   also ran the DCO 85 MHz low once the tail gate had its RC filter; without bypass (runs of
+#   14:00 UTC, signoff sim, tt and ss): locked, model_error_pct 25.6 / 28.8.  The run's DCO
+#   sat +151 / +70 kHz off 3.2 GHz at B before the step (its start reads one 3 ns window,
+#   which wanders +-0.2 MHz), so it recovered at ~3.0 ps a cycle where the model, centred,
+#   took ~3.7; the model started at the same offset (centre_offset over the pre-step cycles):
+#   11.3 / 23.3% from the same runs' records (by hand, /tmp script, not a bench run).  The
+#   rest at ss is the bang-bang's parity: edges where run and model lie 0.2 to 0.9 ps either
+#   side of the threshold and decide apart (edges 3 and 23 at ss).
 
 # ---- running the loop's decks ------------------------------------------------------------
 # ngspice's own lines when a deck pauses itself (`stop when ...`, then `resume`): the transistor
@@ -379,11 +391,14 @@ PARITY_STEP_PS = 0.05    # the run's P state in the step's cycle (model_step)
 
 
 def model_step(params: dict, band: int, k: int, phase0_s: float | None = None,
-               d_step: int | None = None, wide_mult: int | None = None):
+               d_step: int | None = None, wide_mult: int | None = None,
+               f_offset_hz: float = 0.0):
     """The model's course of the transistor run's case (model.loop.step_run): wide gear, the
     model's own integral code for 3.2 GHz at P = B, the reference stepped late by TSTEP after
     edge NSTEP; NCYC edges.
 
+    f_offset_hz: the run's DCO at B before the step, less 3.2 GHz (loop.centre_offset): the
+    model's integral code puts its own DCO there (0: at 3.2 GHz, the nearest code).
     phase0_s: the start (the run's first error; None: the model's threshold).  d_step: the
     run's decision at edge NSTEP (the P state of the cycle the step falls in).  The wide gear's
     limit cycle alternates the P state every cycle, so a course that differs from the run's
@@ -396,7 +411,7 @@ def model_step(params: dict, band: int, k: int, phase0_s: float | None = None,
     from model import params as mparams
     p = mparams.load(params)
     u0, u1 = (1 / p.f_imin_hz[band]) ** 2, (1 / p.f_imax_hz[band]) ** 2
-    icode = int(round(((1 / F_TARGET) ** 2 - u0) / (u1 - u0) * 4095))
+    icode = int(round(((1 / (F_TARGET + f_offset_hz)) ** 2 - u0) / (u1 - u0) * 4095))
     if not 0 <= icode <= 4095:
         raise ValueError(f"the model's band {band} does not hold 3.2 GHz (icode {icode})")
     ph0 = p.det_offset_s if phase0_s is None else float(phase0_s)
@@ -480,6 +495,10 @@ def tran_run(b: Bench, band, fit, k):
     res["tran_wide_step_khz"] = step / 1e3
     res["tran_wide_step_fit_khz"] = 2 * hw * fit["p_unit_hz"] / 1e3
     res["tran_cycle_f_rms_khz"] = rms / 1e3
+    # the DCO's frequency at the base code B in the cycles before the step, against 3.2 GHz: the
+    # start's own reading (the window wanders +-0.2 MHz) leaves it off; the model starts there
+    off, _ = loop.centre_offset(fc[:NSTEP], d[:NSTEP], ic[:NSTEP], fit["i_lsb_hz"], F_TARGET)
+    res["tran_centre_offset_khz"] = off / 1e3
     np.savetxt(folder / "tran_phase.txt", np.column_stack([tr, err]), header="t_ref_s error_s")
     res["tran_ties_ok"] = check_ties(b, folder, band, ipre, k, moving, float(t[-1]))
     res["tran_ipre_fit"] = ipre
@@ -553,11 +572,13 @@ def run(b: Bench):
     if "tran" in results:
         try:
             # the model's detector at the threshold the run's loop showed, started at the run's
-            # first error, in the run's limit-cycle phase at the step (model_step)
+            # first error, with its DCO at B as far from 3.2 GHz as the run's before the step,
+            # in the run's limit-cycle phase at the step (model_step)
             det["threshold_ps"] = results["tran"]["tran_inloop_threshold_ps"]
             params = model_params(b, band, fit, det)
-            e_m, shift, matched = model_step(params, band, k, phase0_s=float(b.tran_err[0]),
-                                             d_step=int(b.tran_d[NSTEP]))
+            e_m, shift, matched = model_step(
+                params, band, k, phase0_s=float(b.tran_err[0]), d_step=int(b.tran_d[NSTEP]),
+                f_offset_hz=results["tran"]["tran_centre_offset_khz"] * 1e3)
             b.put("model_start_shift_ps", shift * 1e12)
             b.put("model_parity_matched", matched)
             fm, dev_m = loop.step_judge(e_m, NSTEP, TSTEP)

@@ -833,3 +833,23 @@ def test_cycle_frequencies_and_wide_step_known_answer():
         loop.wide_step(f, np.ones(8), ic)
     with pytest.raises(ValueError):                     # a cycle with too few DCO edges
         loop.cycle_frequencies(t, v, np.array([0.0, 2e-9]))
+
+
+def test_centre_offset_known_answer_sign_and_bad_input():
+    # a DCO whose base code B sits 150 kHz fast at the first I code: plo cycles at +1.25 MHz,
+    # phi cycles at -0.95 MHz (a 2.2 MHz step about 3.2 GHz + 0.15 MHz); -14.7 kHz an I LSB
+    d = np.array([1, 0, 0, 0, 1, 1, 0, 1, 0, 1, 0])
+    ic = np.array([1658, 1658, 1660, 1658, 1658, 1660, 1658, 1660, 1658, 1660, 1658])
+    f = 3.2e9 + 0.15e6 + np.where(d == 1, -1.1e6, 1.1e6) - 14.7e3 * (ic - 1658)
+    off, step = loop.centre_offset(f, d, ic, 14.7e3, 3.2e9)
+    assert off == pytest.approx(150e3, abs=1) and step == pytest.approx(2.2e6, abs=1)
+    # slow by the same: the sign follows; the I LSB's sign matters (a factor of 2 shows)
+    f2 = f - 0.3e6
+    assert loop.centre_offset(f2, d, ic, 14.7e3, 3.2e9)[0] == pytest.approx(-150e3, abs=1)
+    assert abs(loop.centre_offset(f, d, ic, 29.4e3, 3.2e9)[0] - 150e3) > 5e3
+    with pytest.raises(ValueError):
+        loop.centre_offset(f, np.zeros(11), ic, 14.7e3, 3.2e9)       # one state only
+    with pytest.raises(ValueError):
+        loop.centre_offset(f[:5], d[:5], ic[:5], 14.7e3, 3.2e9)      # too few cycles
+    with pytest.raises(ValueError):
+        loop.centre_offset(f, d, ic, -14.7e3, 3.2e9)                 # a garbled LSB
