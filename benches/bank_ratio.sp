@@ -14,6 +14,11 @@
 *   tt       2.377        1681.4     707.4     47.4   118.8
 *   ss       2.546        1940.0     762.1     25.9   128.7   (ss/1.71 V/125 C: q_on < 40)
 *   ff       2.211        1443.5     652.8     81.3   109.3
+* After the wire-load rule (R15: the tank rails across the bank 20 -> 54 fF a side, +17 fF
+* differential in both states; signoff run of signoff/coarse_bank.toml, 2026-12-22):
+*   tt       2.345        1698.4     724.4     47.8   121.7
+*   ss       2.512        1956.9     779.1     26.1   131.5
+*   ff       2.181        1460.5     669.8     82.1   112.1
 * (The bank before R19's fix, one feed set a bit, read 2.437 at tt with q_off 578: the missing
 * feeds loaded the tank 5 times too little when off.)
 * CPU: 1.4 s (user+sys) at tt, most of it the kit's load.

@@ -20,7 +20,8 @@
    definition; the step's correction is judged against the run's own course without the
    step, dunestrobe.loop.step_judge), and model_error_pct (the model's course of the same case,
    model.loop.step_run, from parameters this bench measured, started as the run was: its first
-   error, its DCO's offset from 3.2 GHz before the step, its limit cycle's phase at the step;
+   error, its DCO's offset from 3.2 GHz and creep over the cycles before the step, its limit
+   cycle's phase at the step;
    the rms difference of the two courses' deviations from their own pre-step lines over the
    edges after the step, as a share of the 20 ps step; not printed if the model can't run).
 """
@@ -392,13 +393,14 @@ PARITY_STEP_PS = 0.05    # the run's P state in the step's cycle (model_step)
 
 def model_step(params: dict, band: int, k: int, phase0_s: float | None = None,
                d_step: int | None = None, wide_mult: int | None = None,
-               f_offset_hz: float = 0.0):
+               f_offset_hz: float = 0.0, drift_hz: float = 0.0):
     """The model's course of the transistor run's case (model.loop.step_run): wide gear, the
     model's own integral code for 3.2 GHz at P = B, the reference stepped late by TSTEP after
     edge NSTEP; NCYC edges.
 
-    f_offset_hz: the run's DCO at B before the step, less 3.2 GHz (loop.centre_offset): the
-    model's integral code puts its own DCO there (0: at 3.2 GHz, the nearest code).
+    f_offset_hz, drift_hz: the run's DCO at B at its first cycle, less 3.2 GHz, and its creep a
+    cycle (loop.centre_offset): the model's DCO at its integral code for 3.2 GHz is moved to
+    f_offset_hz + drift_hz n at cycle n (model.loop.simulate's f_offset_hz; 0, 0: at 3.2 GHz).
     phase0_s: the start (the run's first error; None: the model's threshold).  d_step: the
     run's decision at edge NSTEP (the P state of the cycle the step falls in).  The wide gear's
     limit cycle alternates the P state every cycle, so a course that differs from the run's
@@ -411,15 +413,18 @@ def model_step(params: dict, band: int, k: int, phase0_s: float | None = None,
     from model import params as mparams
     p = mparams.load(params)
     u0, u1 = (1 / p.f_imin_hz[band]) ** 2, (1 / p.f_imax_hz[band]) ** 2
-    icode = int(round(((1 / (F_TARGET + f_offset_hz)) ** 2 - u0) / (u1 - u0) * 4095))
+    icode = int(round(((1 / F_TARGET) ** 2 - u0) / (u1 - u0) * 4095))
     if not 0 <= icode <= 4095:
         raise ValueError(f"the model's band {band} does not hold 3.2 GHz (icode {icode})")
+    f0 = F_TARGET - 1 / np.sqrt(u0 + (u1 - u0) * icode / 4095) + f_offset_hz
+    fo = lambda n: f0 + drift_hz * n
     ph0 = p.det_offset_s if phase0_s is None else float(phase0_s)
     kw = {} if wide_mult is None else {"wide_mult": wide_mult}
 
     def course(x):
         _, e = mloop.step_run(p, band, icode, k, step_s=TSTEP, n_before=NSTEP,
-                              n_after=NCYC - NSTEP, gear="wide", phase0_s=x, **kw)
+                              n_after=NCYC - NSTEP, gear="wide", phase0_s=x, f_offset_hz=fo,
+                              **kw)
         return np.asarray(e, float)[:NCYC]
     e0 = course(ph0)
     if d_step is None:
@@ -495,10 +500,15 @@ def tran_run(b: Bench, band, fit, k):
     res["tran_wide_step_khz"] = step / 1e3
     res["tran_wide_step_fit_khz"] = 2 * hw * fit["p_unit_hz"] / 1e3
     res["tran_cycle_f_rms_khz"] = rms / 1e3
-    # the DCO's frequency at the base code B in the cycles before the step, against 3.2 GHz: the
-    # start's own reading (the window wanders +-0.2 MHz) leaves it off; the model starts there
-    off, _ = loop.centre_offset(fc[:NSTEP], d[:NSTEP], ic[:NSTEP], fit["i_lsb_hz"], F_TARGET)
+    # the DCO's frequency at the base code B at the first cycle, against 3.2 GHz, and its creep,
+    # from the cycles before the step: the start's own reading (one 3 ns window, which wanders
+    # +-0.2 MHz) leaves it off, and the tail gate's RC filter, started at its DC point, relaxes
+    # over ~1 us (+75 kHz per 20 ns at ff, a 320 ns scratch run of the top level with every
+    # line tied, 2026-12-22); the model runs the same DCO (model_step)
+    off, _, drift = loop.centre_offset(fc[:NSTEP], d[:NSTEP], ic[:NSTEP], fit["i_lsb_hz"],
+                                       F_TARGET)
     res["tran_centre_offset_khz"] = off / 1e3
+    res["tran_drift_khz_per_cycle"] = drift / 1e3
     np.savetxt(folder / "tran_phase.txt", np.column_stack([tr, err]), header="t_ref_s error_s")
     res["tran_ties_ok"] = check_ties(b, folder, band, ipre, k, moving, float(t[-1]))
     res["tran_ipre_fit"] = ipre
@@ -572,13 +582,14 @@ def run(b: Bench):
     if "tran" in results:
         try:
             # the model's detector at the threshold the run's loop showed, started at the run's
-            # first error, with its DCO at B as far from 3.2 GHz as the run's before the step,
-            # in the run's limit-cycle phase at the step (model_step)
+            # first error, with its DCO at B as far from 3.2 GHz as the run's and creeping as
+            # the run's did before the step, in the run's limit-cycle phase at the step
             det["threshold_ps"] = results["tran"]["tran_inloop_threshold_ps"]
             params = model_params(b, band, fit, det)
             e_m, shift, matched = model_step(
                 params, band, k, phase0_s=float(b.tran_err[0]), d_step=int(b.tran_d[NSTEP]),
-                f_offset_hz=results["tran"]["tran_centre_offset_khz"] * 1e3)
+                f_offset_hz=results["tran"]["tran_centre_offset_khz"] * 1e3,
+                drift_hz=results["tran"]["tran_drift_khz_per_cycle"] * 1e3)
             b.put("model_start_shift_ps", shift * 1e12)
             b.put("model_parity_matched", matched)
             fm, dev_m = loop.step_judge(e_m, NSTEP, TSTEP)

@@ -259,11 +259,12 @@ def wide_step(f, d, icode):
 
 
 def centre_offset(f, d, icode, i_lsb_hz, f_target):
-    """The DCO's frequency at the base P code B, less f_target, at the first cycle's I code:
-    f + i_lsb (icode - icode[0]) = a - step * d fitted over the cycles given (d = 1: phi, the
-    lower f; B is midway between the wide codes), offset = a - step / 2 - f_target.  With the
-    I LSB taken from the fit, not from these few cycles.  Returns (offset_hz, step_hz); raises
-    ValueError with fewer than 6 cycles, a state missing or a non-positive I LSB."""
+    """The DCO's frequency at the base P code B, less f_target, at the first cycle, and its
+    creep: f + i_lsb (icode - icode[0]) = a + drift n - step d fitted over the cycles given
+    (n = 0, 1, ..; d = 1: phi, the lower f; B is midway between the wide codes), offset =
+    a - step / 2 - f_target.  The I LSB is the fit's, not from these few cycles.  Returns
+    (offset_hz, step_hz, drift_hz_per_cycle); raises ValueError with fewer than 6 cycles, a
+    state missing or a non-positive I LSB."""
     f, d, ic = (np.asarray(x, float) for x in (f, d, icode))
     if not (len(f) == len(d) == len(ic)) or len(f) < 6:
         raise ValueError("centre_offset needs six cycles with a decision and an I code each")
@@ -272,8 +273,9 @@ def centre_offset(f, d, icode, i_lsb_hz, f_target):
     if not (np.isfinite(i_lsb_hz) and i_lsb_hz > 0):
         raise ValueError(f"centre_offset: I LSB {i_lsb_hz}")
     y = f + i_lsb_hz * (ic - ic[0])
-    (a, m), *_ = np.linalg.lstsq(np.column_stack([np.ones(len(f)), d]), y, rcond=None)
-    return float(a + m / 2 - f_target), float(-m)
+    A = np.column_stack([np.ones(len(f)), np.arange(len(f), dtype=float), d])
+    (a, r, m), *_ = np.linalg.lstsq(A, y, rcond=None)
+    return float(a + m / 2 - f_target), float(-m), float(r)
 
 
 def tran_figures(t, ref, div, vdco, vdd, tref0, nstep, tstep, nafter=13, expected=None):

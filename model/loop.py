@@ -139,16 +139,18 @@ def locked_run(p: CornerParams, band: int, k: int, n: int, gear="narrow", seed=1
 
 
 def step_run(p: CornerParams, band, icode, k, step_s=20e-12, n_before=12, n_after=14,
-             gear="wide", phase0_s=0.0, seed=1, ki_wide=L.KI_WIDE, wide_mult=L.WIDE_MULT):
+             gear="wide", phase0_s=0.0, seed=1, ki_wide=L.KI_WIDE, wide_mult=L.WIDE_MULT,
+             f_offset_hz=0.0):
     """The transistor run's case: presets, d_cosim's SETTLE of 4, the reference stepped late.
 
     Reference edges 0..n_before are on time, later ones step_s late (the transistor run's
-    step after its twelfth cycle).  Returns (t_ref_edges, phase_error_s) over
+    step after its twelfth cycle).  f_offset_hz: the DCO moved as in simulate (a number, or a
+    callable of the cycle: a DCO that creeps).  Returns (t_ref_edges, phase_error_s) over
     n_before + n_after edges, the error positive when the divided clock is late.
     """
     n = n_before + n_after
     lg = L.Logic(settle=L.SETTLE_COSIM, ovr_band=band, ovr_icode=int(icode), ovr_k=k,
                  hold_wide=(gear == "wide"), ki_wide=ki_wide, wide_mult=wide_mult)
-    r = simulate(p, lg, n, phase0_s=phase0_s, seed=seed,
+    r = simulate(p, lg, n, phase0_s=phase0_s, seed=seed, f_offset_hz=f_offset_hz,
                  jitter=lambda i: step_s if i > n_before else 0.0)
     return r.t, r.e

@@ -25,6 +25,8 @@
 * Whole bank (benches/bank_ratio.sp, schematic, by hand 2026-12-22, differential, AC at
 * 3.2 GHz), all on / all off: tt 1681 / 707 fF (on_off_ratio 2.377, Q 47.4 / 118.8);
 * ss 1940 / 762 fF (2.546, Q 25.9 / 128.7); ff 1443 / 653 fF (2.211, Q 81.3 / 109.3).
+* With the tank rails at the wire-load rule's 54 fF a side (R15): tt 1698 / 724 fF (2.345),
+* ss 1957 / 779 (2.512, Q on 26.1), ff 1460 / 670 (2.181) (signoff run of coarse_bank.toml).
 * Bias-node settling (benches/coarse_unit.sp, transient, bits 0 and 5 switched together from
 * kit buf_2 cells; time from b's 50% crossing until gi and na stay within 1% of vdd of their
 * end values), on / off: tt bit 0 113 / 71 ns, bit 5 118 / 74 ns; ss bit 5 141 / 88 ns; ff
@@ -51,7 +53,8 @@ xcn outn nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m={n}
 * wider adds off-state drain capacitance and shrinks the on/off ratio (~2.4 at W 90)
 xsw na gi nb vss sky130_fd_pr__nfet_g5v0d10v5 w=90 l=0.5 nf=10 m={n}
 + ad={0.29*90/2} as={0.29*90/2} pd={10*(0.29+9)} ps={10*(0.29+9)}
-* wire loads of a unit (MIM bottom-plate strap and switch routing)
+* wire loads of a unit (MIM bottom-plate strap and switch routing): ~4 um of metal1-4 a unit
+* at 0.25 fF/um (docs/wire_loads.md; lengths assumed until the bank is drawn)
 Cw_na na vss {1f*n}
 Cw_nb nb vss {1f*n}
 .ends coarse_bank_sw
@@ -147,10 +150,12 @@ xu2 outp outn g2 d2 vss coarse_bank_unit4
 xu3 outp outn g3 d3 vss coarse_bank_unit8
 xu4 outp outn g4 d4 vss coarse_bank_unit16
 xu5 outp outn g5 d5 vss coarse_bank_unit32
-* wire loads: the two tank rails across the bank (~300 um of wide top metal each) and the
-* bias lines
-Cw_outp outp vss 20f
-Cw_outn outn vss 20f
+* wire loads (docs/wire_loads.md): the two tank rails across the bank, ~300 um of wide metal5
+* each at 0.18 fF/um; each bit's drain and gate lines from its driver to its units, metal1-4 at
+* 0.25 fF/um over 8, 8, 12, 16, 24 and 40 um for bits 0 to 5 (lengths assumed until the bank
+* is drawn; the units' own straps are in Cw_na / Cw_nb)
+Cw_outp outp vss 54f
+Cw_outn outn vss 54f
 Cw_d0 d0 vss 2f
 Cw_d1 d1 vss 2f
 Cw_d2 d2 vss 3f

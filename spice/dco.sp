@@ -34,10 +34,13 @@ xpb outp outn phi0 phi1 phi2 phi3 phi4 phi5 phi6 plo0 plo1 plo2 plo3 plo4 plo5 p
 * fixed tank capacitance: two anti-parallel MIMs (top plate on outp in one, on outn in the
 * other, so their bottom-plate parasitics stay symmetric), 12.3 x 12.3 um, ~310 fF each, 0.62 pF
 * differential: sets band 0 near 3.52 GHz with L = 1.0 nH (the banks, core and loads give
-* ~1.42 pF at band 0)
-xcfa outp outn sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-xcfb outn outp sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-* routing from the tank to div2_cml and cml2cmos #out (~400 um of top metal a side)
-Cw_outp outp vss 25f
-Cw_outn outn vss 25f
+* ~1.42 pF at band 0).  12.3 um until the wire-load rule (design review R15) added 89 fF a side
+* to the tank's wires (this file 47, coarse_bank 34, ibank 5, pbank 3.2), ~45 fF differential;
+* 11.85 um takes ~2 x 22 fF out so that the band table stays where it was
+xcfa outp outn sky130_fd_pr__cap_mim_m3_1 w=11.85 l=11.85
+xcfb outn outp sky130_fd_pr__cap_mim_m3_1 w=11.85 l=11.85
+* routing from the tank to div2_cml and cml2cmos #out: ~400 um of metal5 tank rail a side at
+* 0.18 fF/um (docs/wire_loads.md)
+Cw_outp outp vss 72f
+Cw_outn outn vss 72f
 .ends dco

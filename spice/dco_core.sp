@@ -77,7 +77,9 @@ xmp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=48
 + ad={0.29*240/2} as={0.29*240/2} pd={48*(0.29+5)} ps={48*(0.29+5)}
 xmp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=48
 + ad={0.29*240/2} as={0.29*240/2} pd={48*(0.29+5)} ps={48*(0.29+5)}
-* wire loads
+* wire loads (docs/wire_loads.md): the pairs' drains to the tank rails, ~55 um of metal5 a
+* side at 0.18 fF/um; the tail node across the 90 tail devices, ~80 um of metal1-4 at
+* 0.25 fF/um; ibias from the block's edge to the diode, ~20 um at 0.25 fF/um
 Cw_outp outp vss 10f
 Cw_outn outn vss 10f
 Cw_tail tail vss 20f

@@ -212,77 +212,78 @@ xb2 outp outn b2 bb2 vss ibank_cell dl=0.07
 xb3 outp outn b3 bb3 vss ibank_cell dl=0.14
 xb4 outp outn b4 bb4 vss ibank_cell dl=0.28
 xb5 outp outn b5 bb5 vss ibank_cell dl=0.56
-* wire loads: tank rails across the bank (~60 um of top-level metal a side); each
-* inverted line ~5 um (~0.5 fF); the true lines' wires belong to the logic's buffers
-Cw_outp outp vss 6f
-Cw_outn outn vss 6f
-Cw_tb0 tb0 vss 0.5f
-Cw_tb1 tb1 vss 0.5f
-Cw_tb2 tb2 vss 0.5f
-Cw_tb3 tb3 vss 0.5f
-Cw_tb4 tb4 vss 0.5f
-Cw_tb5 tb5 vss 0.5f
-Cw_tb6 tb6 vss 0.5f
-Cw_tb7 tb7 vss 0.5f
-Cw_tb8 tb8 vss 0.5f
-Cw_tb9 tb9 vss 0.5f
-Cw_tb10 tb10 vss 0.5f
-Cw_tb11 tb11 vss 0.5f
-Cw_tb12 tb12 vss 0.5f
-Cw_tb13 tb13 vss 0.5f
-Cw_tb14 tb14 vss 0.5f
-Cw_tb15 tb15 vss 0.5f
-Cw_tb16 tb16 vss 0.5f
-Cw_tb17 tb17 vss 0.5f
-Cw_tb18 tb18 vss 0.5f
-Cw_tb19 tb19 vss 0.5f
-Cw_tb20 tb20 vss 0.5f
-Cw_tb21 tb21 vss 0.5f
-Cw_tb22 tb22 vss 0.5f
-Cw_tb23 tb23 vss 0.5f
-Cw_tb24 tb24 vss 0.5f
-Cw_tb25 tb25 vss 0.5f
-Cw_tb26 tb26 vss 0.5f
-Cw_tb27 tb27 vss 0.5f
-Cw_tb28 tb28 vss 0.5f
-Cw_tb29 tb29 vss 0.5f
-Cw_tb30 tb30 vss 0.5f
-Cw_tb31 tb31 vss 0.5f
-Cw_tb32 tb32 vss 0.5f
-Cw_tb33 tb33 vss 0.5f
-Cw_tb34 tb34 vss 0.5f
-Cw_tb35 tb35 vss 0.5f
-Cw_tb36 tb36 vss 0.5f
-Cw_tb37 tb37 vss 0.5f
-Cw_tb38 tb38 vss 0.5f
-Cw_tb39 tb39 vss 0.5f
-Cw_tb40 tb40 vss 0.5f
-Cw_tb41 tb41 vss 0.5f
-Cw_tb42 tb42 vss 0.5f
-Cw_tb43 tb43 vss 0.5f
-Cw_tb44 tb44 vss 0.5f
-Cw_tb45 tb45 vss 0.5f
-Cw_tb46 tb46 vss 0.5f
-Cw_tb47 tb47 vss 0.5f
-Cw_tb48 tb48 vss 0.5f
-Cw_tb49 tb49 vss 0.5f
-Cw_tb50 tb50 vss 0.5f
-Cw_tb51 tb51 vss 0.5f
-Cw_tb52 tb52 vss 0.5f
-Cw_tb53 tb53 vss 0.5f
-Cw_tb54 tb54 vss 0.5f
-Cw_tb55 tb55 vss 0.5f
-Cw_tb56 tb56 vss 0.5f
-Cw_tb57 tb57 vss 0.5f
-Cw_tb58 tb58 vss 0.5f
-Cw_tb59 tb59 vss 0.5f
-Cw_tb60 tb60 vss 0.5f
-Cw_tb61 tb61 vss 0.5f
-Cw_tb62 tb62 vss 0.5f
-Cw_bb0 bb0 vss 0.5f
-Cw_bb1 bb1 vss 0.5f
-Cw_bb2 bb2 vss 0.5f
-Cw_bb3 bb3 vss 0.5f
-Cw_bb4 bb4 vss 0.5f
-Cw_bb5 bb5 vss 0.5f
+* wire loads (docs/wire_loads.md): tank rails across the bank, ~60 um of metal5 a side at
+* 0.18 fF/um; each inverted line ~5 um of metal1-4 at 0.25 fF/um; the true lines' wires belong
+* to the logic's buffers
+Cw_outp outp vss 11f
+Cw_outn outn vss 11f
+Cw_tb0 tb0 vss 1.25f
+Cw_tb1 tb1 vss 1.25f
+Cw_tb2 tb2 vss 1.25f
+Cw_tb3 tb3 vss 1.25f
+Cw_tb4 tb4 vss 1.25f
+Cw_tb5 tb5 vss 1.25f
+Cw_tb6 tb6 vss 1.25f
+Cw_tb7 tb7 vss 1.25f
+Cw_tb8 tb8 vss 1.25f
+Cw_tb9 tb9 vss 1.25f
+Cw_tb10 tb10 vss 1.25f
+Cw_tb11 tb11 vss 1.25f
+Cw_tb12 tb12 vss 1.25f
+Cw_tb13 tb13 vss 1.25f
+Cw_tb14 tb14 vss 1.25f
+Cw_tb15 tb15 vss 1.25f
+Cw_tb16 tb16 vss 1.25f
+Cw_tb17 tb17 vss 1.25f
+Cw_tb18 tb18 vss 1.25f
+Cw_tb19 tb19 vss 1.25f
+Cw_tb20 tb20 vss 1.25f
+Cw_tb21 tb21 vss 1.25f
+Cw_tb22 tb22 vss 1.25f
+Cw_tb23 tb23 vss 1.25f
+Cw_tb24 tb24 vss 1.25f
+Cw_tb25 tb25 vss 1.25f
+Cw_tb26 tb26 vss 1.25f
+Cw_tb27 tb27 vss 1.25f
+Cw_tb28 tb28 vss 1.25f
+Cw_tb29 tb29 vss 1.25f
+Cw_tb30 tb30 vss 1.25f
+Cw_tb31 tb31 vss 1.25f
+Cw_tb32 tb32 vss 1.25f
+Cw_tb33 tb33 vss 1.25f
+Cw_tb34 tb34 vss 1.25f
+Cw_tb35 tb35 vss 1.25f
+Cw_tb36 tb36 vss 1.25f
+Cw_tb37 tb37 vss 1.25f
+Cw_tb38 tb38 vss 1.25f
+Cw_tb39 tb39 vss 1.25f
+Cw_tb40 tb40 vss 1.25f
+Cw_tb41 tb41 vss 1.25f
+Cw_tb42 tb42 vss 1.25f
+Cw_tb43 tb43 vss 1.25f
+Cw_tb44 tb44 vss 1.25f
+Cw_tb45 tb45 vss 1.25f
+Cw_tb46 tb46 vss 1.25f
+Cw_tb47 tb47 vss 1.25f
+Cw_tb48 tb48 vss 1.25f
+Cw_tb49 tb49 vss 1.25f
+Cw_tb50 tb50 vss 1.25f
+Cw_tb51 tb51 vss 1.25f
+Cw_tb52 tb52 vss 1.25f
+Cw_tb53 tb53 vss 1.25f
+Cw_tb54 tb54 vss 1.25f
+Cw_tb55 tb55 vss 1.25f
+Cw_tb56 tb56 vss 1.25f
+Cw_tb57 tb57 vss 1.25f
+Cw_tb58 tb58 vss 1.25f
+Cw_tb59 tb59 vss 1.25f
+Cw_tb60 tb60 vss 1.25f
+Cw_tb61 tb61 vss 1.25f
+Cw_tb62 tb62 vss 1.25f
+Cw_bb0 bb0 vss 1.25f
+Cw_bb1 bb1 vss 1.25f
+Cw_bb2 bb2 vss 1.25f
+Cw_bb3 bb3 vss 1.25f
+Cw_bb4 bb4 vss 1.25f
+Cw_bb5 bb5 vss 1.25f
 .ends ibank

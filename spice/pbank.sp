@@ -142,30 +142,31 @@ xu6 outp outn c6 cb6 vss pbank_g6
 * outp in one, on outn in the other), ~19 fF each.
 xcfa outp outn sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 xcfb outn outp sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-* wire loads: tank rails across the bank (~40 um of top-level metal a side),
-* mux outputs (~5 um), lines along each group (~3 um + 1 um a unit)
-Cw_outp outp vss 4f
-Cw_outn outn vss 4f
+* wire loads (docs/wire_loads.md): tank rails across the bank, ~40 um of metal5 a side at
+* 0.18 fF/um; at 0.25 fF/um (metal1-4) the mux outputs (~5 um) and each group's two lines
+* (~3 um + 1 um a cell: groups 0-3 one cell, 4, 5, 6 of 2, 4, 8 cells)
+Cw_outp outp vss 7.2f
+Cw_outn outn vss 7.2f
 Cw_early early vss 5f
-Cw_x0 x0 vss 0.5f
-Cw_c0 c0 vss 0.4f
-Cw_cb0 cb0 vss 0.4f
-Cw_x1 x1 vss 0.5f
-Cw_c1 c1 vss 0.5f
-Cw_cb1 cb1 vss 0.5f
-Cw_x2 x2 vss 0.5f
-Cw_c2 c2 vss 0.7f
-Cw_cb2 cb2 vss 0.7f
-Cw_x3 x3 vss 0.5f
-Cw_c3 c3 vss 1.1f
-Cw_cb3 cb3 vss 1.1f
-Cw_x4 x4 vss 0.5f
-Cw_c4 c4 vss 1.9f
-Cw_cb4 cb4 vss 1.9f
-Cw_x5 x5 vss 0.5f
-Cw_c5 c5 vss 3.5f
-Cw_cb5 cb5 vss 3.5f
-Cw_x6 x6 vss 0.5f
-Cw_c6 c6 vss 6.7f
-Cw_cb6 cb6 vss 6.7f
+Cw_x0 x0 vss 1.25f
+Cw_c0 c0 vss 1.0f
+Cw_cb0 cb0 vss 1.0f
+Cw_x1 x1 vss 1.25f
+Cw_c1 c1 vss 1.0f
+Cw_cb1 cb1 vss 1.0f
+Cw_x2 x2 vss 1.25f
+Cw_c2 c2 vss 1.0f
+Cw_cb2 cb2 vss 1.0f
+Cw_x3 x3 vss 1.25f
+Cw_c3 c3 vss 1.0f
+Cw_cb3 cb3 vss 1.0f
+Cw_x4 x4 vss 1.25f
+Cw_c4 c4 vss 1.25f
+Cw_cb4 cb4 vss 1.25f
+Cw_x5 x5 vss 1.25f
+Cw_c5 c5 vss 1.75f
+Cw_cb5 cb5 vss 1.75f
+Cw_x6 x6 vss 1.25f
+Cw_c6 c6 vss 2.75f
+Cw_cb6 cb6 vss 2.75f
 .ends pbank

@@ -836,16 +836,19 @@ def test_cycle_frequencies_and_wide_step_known_answer():
 
 
 def test_centre_offset_known_answer_sign_and_bad_input():
-    # a DCO whose base code B sits 150 kHz fast at the first I code: plo cycles at +1.25 MHz,
-    # phi cycles at -0.95 MHz (a 2.2 MHz step about 3.2 GHz + 0.15 MHz); -14.7 kHz an I LSB
+    # a DCO whose base code B sits 150 kHz fast at the first cycle and creeps +20 kHz a cycle:
+    # plo cycles 1.1 MHz above B, phi cycles 1.1 MHz below (a 2.2 MHz step); -14.7 kHz an I LSB
     d = np.array([1, 0, 0, 0, 1, 1, 0, 1, 0, 1, 0])
     ic = np.array([1658, 1658, 1660, 1658, 1658, 1660, 1658, 1660, 1658, 1660, 1658])
-    f = 3.2e9 + 0.15e6 + np.where(d == 1, -1.1e6, 1.1e6) - 14.7e3 * (ic - 1658)
-    off, step = loop.centre_offset(f, d, ic, 14.7e3, 3.2e9)
+    n = np.arange(11)
+    f = 3.2e9 + 0.15e6 + 20e3 * n + np.where(d == 1, -1.1e6, 1.1e6) - 14.7e3 * (ic - 1658)
+    off, step, drift = loop.centre_offset(f, d, ic, 14.7e3, 3.2e9)
     assert off == pytest.approx(150e3, abs=1) and step == pytest.approx(2.2e6, abs=1)
-    # slow by the same: the sign follows; the I LSB's sign matters (a factor of 2 shows)
-    f2 = f - 0.3e6
-    assert loop.centre_offset(f2, d, ic, 14.7e3, 3.2e9)[0] == pytest.approx(-150e3, abs=1)
+    assert drift == pytest.approx(20e3, abs=1)
+    # slow by the same, creeping the other way: the signs follow; the I LSB matters (x2 shows)
+    f2 = f - 0.3e6 - 40e3 * n
+    off2, _, drift2 = loop.centre_offset(f2, d, ic, 14.7e3, 3.2e9)
+    assert off2 == pytest.approx(-150e3, abs=1) and drift2 == pytest.approx(-20e3, abs=1)
     assert abs(loop.centre_offset(f, d, ic, 29.4e3, 3.2e9)[0] - 150e3) > 5e3
     with pytest.raises(ValueError):
         loop.centre_offset(f, np.zeros(11), ic, 14.7e3, 3.2e9)       # one state only

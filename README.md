@@ -36,44 +36,70 @@ ref_clk 100M --[kit clkbuf]--+--> bbpd: SAFF samples div32 at ref rise --early_r
 
 One block a file: `spice/` (hand-written subcircuits; the nine leaves bias, dco_core,
 coarse_bank, ibank, pbank, div2_cml, cml2cmos, tspc_div2, bbpd, and the levels above coil,
-dco, divider, dunestrobe), `rtl/` (loop_filter, lock_detect, sequencer, dunestrobe_logic,
-cosim_top for d_cosim), `benches/` (plain ngspice decks), `dunestrobe/` (the bench runner,
-the command bench and the measurement code), `tests/` (pytest and Icarus benches).
+dco, divider, dunestrobe), `rtl/` (synthesisable SystemVerilog at the reference rate:
+loop_filter, lock_detect, band_search, ptrim, sequencer, regs (APB), dunestrobe_core,
+dunestrobe_logic, and cosim_top for d_cosim; `docs/logic.md` is their cycle-by-cycle
+contract), `model/` (the phase-domain model in NumPy and SciPy: the plant per reference cycle,
+the logic's mirror bit for bit, the linearised loop, noise, figures), `benches/` (plain
+ngspice decks), `dunestrobe/` (the bench runner, the command benches blocks and loop, the
+measurement code), `tests/` (pytest, the Icarus benches in `tests/rtl/`, the cocotb bench in
+`tests/cocotb/`, typed-in inputs in `tests/cases/`, the faults' patches in `tests/faults/`).
 
 ## Results
 
 Every figure below is a schematic simulation (no block is drawn yet, so nothing is
-extracted) or, where it says so, a run with the behavioural DCO and divider; none is a
-phase-domain model figure, because the model is not built yet.  All come from one run,
-**CI-2**: `.ci/run` (`signoff run signoff/dunestrobe.toml`, every bench at tt, ss and ff) in a
-fresh clone of commit e88442a on 2026-12-21; verdict SIGNOFF OPEN, 68 minutes on 8 cores.
+extracted), a run with the behavioural DCO and divider where it says "settling run", or a
+phase-domain model figure where it says "model" (the model runs on that corner's parameters,
+measured by the same bench run: band table, P and I steps, detector threshold and delay, P
+bank lag, divider delay).  RJ is a model estimate from schematic noise runs.  Runs:
 
-| row or figure | tt | ss | ff | limit | bench, kind |
+- **S-1**: `signoff sim signoff/dunestrobe.toml BENCH --corner C` for blocks (tt, ss, ff),
+  loop (tt, ss, ff), buffer (tt) and logic, one bench at one corner, on 2026-12-22: blocks on
+  commit 479d770, buffer and logic on 6a819e2, loop on 4338718 (the circuits and benches are
+  those of the CI run below);
+- **CI-3**: `.ci/run` in a fresh clone of commit 5123c6e on 2026-12-22: every bench at tt, ss
+  and ff, the tests, the faults (see "CI time" below for its verdict and time).
+
+| row or figure | tt | ss | ff | limit | bench, kind, run |
 |---|---|---|---|---|---|
-| **lock_typical / lock**: settling run held and transistor run counted and corrected | 1 | 1 | 1 | 1 | loop |
-| settling run: divided clock late at start (ps) | 1125 | 1093 | 1152 | >= 1000 | loop, behavioural DCO and divider, transistor detector, logic in d_cosim |
-| settling run: lock flag up at (us); dev. over the last 200 cycles (ps) | 15.45; 0.31 | 15.45; 0.56 | 16.73; 0.95 | +-4 ps, flag up | loop, as above |
-| settling run: phase pp over 128 cycles after the gear shift (ps); relapses | 1.89; 0 | 2.07; 0 | 1.60; 0 | R3 | loop, as above |
-| transistor run: DCO cycles in each of the first 10 reference cycles | 32 | 32 | 32 | 32 | loop, every analog block on transistors, logic in d_cosim |
-| transistor run: 20 ps step seen (ps); moved back over cycles 5-10 (ps); cycles to return | -17.4; +21.6; 6 | -21.4; +18.4; 7 | -19.1; +18.4; 6 | right sign | loop, as above |
-| analog power in lock (mW) | 12.87 | 12.52 | 13.76 | 36 at tt | loop, transistor run |
-| range: covered span (GHz) | 3.081 .. 3.319 | 3.036 .. 3.304 | 3.111 .. 3.320 | 3.12 .. 3.28 covered | blocks (20 bands a corner), schematic |
-| least overlap of adjacent bands (%) | 82.5 | 78.4 | 86.5 | >= 20 | blocks, schematic |
-| P unit in the DCO, centre band (kHz) | 40.4 | 27.8 | 39.5 | (26 to 32 planned) | blocks (dco_tune; its P readings scatter by ~+-20 kHz between bands and runs), schematic |
-| I LSB in the DCO, centre band (kHz) | 14.37 | 13.99 | 14.68 | (13 to 14 planned) | blocks, schematic |
-| narrow P step (kHz) | pending | pending | pending | 120 .. 180 at the trim's code | the trim is not built; at the bench's own k: 121 / 139 / 158 |
-| one P unit / one I LSB by C-V at 1 V peak (kHz) | 29.9 / 13.8 | 30.1 / 13.5 | 32.0 / 14.3 | R4 | blocks (fine_unit_cv), schematic |
-| DCO power, centre band (mW); amplitude at I min (V peak diff.) | 7.87; 1.04 | 7.79; 1.01 | 8.28; 1.07 | 0.8 .. 1.4 V planned | blocks, schematic |
-| coarse switch off-state peak \|Vgs\| (V) | 2.12 | 2.06 | 2.25 | 5 V device (R10) | blocks, schematic |
-| divider divides 2.6, 3.2 and 3.8 GHz | yes | yes | yes | every band (R12) | blocks, schematic |
-| divider delay / power at 3.2 GHz | 0.62 ns / 3.18 mW | 0.80 ns / 2.95 mW | 0.49 ns / 3.43 mW | | blocks, schematic |
-| detector: ref to early_raw (ns); wrong signs at +-20 .. +-0.01 ps | 0.19; 0 | 0.26; 0 | 0.15; 0 | ~0.3 | blocks (bbpd), schematic |
-| P bank delay after the sampling edge (ns / reference cycles) | 0.49 / 0.049 | 0.68 / 0.068 | 0.35 / 0.035 | R1 | blocks (pbank_delay), schematic |
-| bias: ib_dco (uA) / power (mW) | 49.5 / 0.27 | 52.7 / 0.27 | 49.1 / 0.28 | +-20%, 0.4 mW | blocks, schematic |
-| **duty** of clk_out at 3.2 GHz, 30 mismatch samples a corner (%) | 48.7 .. 51.4 over all 90 | | | 47 .. 53 | buffer, schematic |
-| **reset_known**: unknown outputs in Icarus | 0 | | | 0 | logic, RTL |
-| DJ, jitter transfer, RJ, lock time, model match | pending | pending | pending | | the model is not built |
-| logic power, slack, route violations; the power goal | pending | | | | the logic's flow is not built |
+| **range**: covered span (GHz) | 2.877 .. 3.508 | 2.721 .. 3.366 | 3.037 .. 3.631 | 3.12 .. 3.28 covered | blocks: band table of all 64 bands (small signal, corrected by transients at 3 bands), schematic, S-1 |
+| **band_overlap**: least overlap of adjacent bands (%) | 82.9 | 79.4 | 86.7 | >= 20 | blocks, schematic, S-1 |
+| table control: P shift of a state read twice (kHz); worst check-band residual (coarse LSB) | -0.014; 0.057 | -0.018; 0.018 | -0.028; 0.028 | ~0; <= 0.5 | blocks, schematic, S-1 |
+| **pstep**: narrow P step at the trim's k (kHz), centre band (every band that can hold 3.2 GHz is printed, pstep_b*_khz) | 150.3 (b23..b28: 150.1 .. 150.3) | 149.6 | 151.7 | 120 .. 180 | blocks: model of the trim on the DCO bench's P unit, schematic, S-1 |
+| DCO bench: P step control, phi = plo (kHz); P unit (kHz); I LSB (kHz) | 0.81; 28.38; 14.31 | -0.32; 28.99; 13.51 | -0.08; 29.27; 14.67 | ~0 (R13) | blocks (benches/dco_tune.sp, centre band 26 / 14 / 43), schematic, S-1 |
+| narrow step under mismatch, 30 fixed-seed samples at the trim's code (kHz) | 145.1 .. 157.3, mean 151.4, sigma 3.08 | | | 120 .. 180 (R18) | `make pstep-mm` on commit b184007 (before the DCO's tail filter), schematic, tt only (a make target, 342 s of CPU) |
+| **dj**: deterministic jitter in narrow gear, peak to peak (ps) | 0.42 | 0.40 | 0.43 | <= 4 (stretch 2) | blocks, model, S-1 |
+| **jtf_bandwidth** (MHz) / **jtf_peaking** (dB) | 6.80 / 0.52 | 7.00 / 0.50 | 6.82 / 0.52 | 2 .. 8 / <= 2 | blocks, model (linearised, checked by sinusoidal jitter in the per-cycle model: worst 0.62 dB apart at tt), S-1 |
+| **rj**: random jitter 10 kHz .. 50 MHz (ps rms), estimate | 0.33 (DCO 0.23, reference 0.22, divider 0.07, detector 0.02) | | | <= 1.5 (stretch 1.2), tt only | blocks: noise decks at tt (ISF, .noise at bias points, pushing) through the model's loop transfer, estimate, S-1; `docs/img/phase_noise.png` |
+| DCO phase noise at 1 MHz (dBc/Hz) | -103.3 | | | | blocks, noise decks, schematic, S-1 |
+| **lock_time**: reset to lock flag, worst of 34 cold starts (us); best | 105.9; 84.3 | 108.6; 84.3 | 98.8; 83.9 | <= 150 | blocks, model (band search, trim and both gears, start phases and reference offsets by fixed seeds), S-1 |
+| wide gear: overshoot (%), rings | 27.3, 1 | 25.6, 1 | 27.3, 1 | R16 | blocks, model, S-1 |
+| **lock_typical / lock**: settling run held, transistor run counted 32 and corrected the step | 1 | 1 | 1 | 1 | loop, S-1 |
+| settling run: lock flag up at (us); deviation over the hold (ps); overshoot (%); relapses | 10.34; 1.23; 28.0; 0 | 10.34; 0.72; 27.9; 0 | 10.34; 0.94; 31.0; 0 | flag up, 0 relapses | loop: behavioural DCO and divider fitted at the corner, transistor detector, logic in d_cosim, S-1 |
+| transistor run: DCO cycles per reference cycle (first ten); pre-step slope (ps/cycle) | 32; -0.09 | 32; -0.04 | 32; -0.20 | 32 | loop: every analog block on transistors, logic in d_cosim, schematic, S-1 |
+| transistor run: 20 ps step seen (ps); moved back over cycles 5..10 (ps); cycles to return | -20.8; 20.6; 6 | -22.4; 21.6; 6 | -21.0; 16.8; 9 | right sign (R14) | loop, schematic, S-1 |
+| transistor run: wide step in the loop / from the fit (kHz); DCO at B before the step (kHz off 3.2 GHz) | 2203 / 2269; +132 | 2209 / 2222; -3 | 2172 / 2229; +277 | | loop, schematic, S-1 |
+| **model_match**: model against the transistor run's recovery (%) | 19.4 | 8.9 | 15.7 | <= 20 | loop: rms difference of the two courses' deviations from their own pre-step lines over the edges after the step, as a share of the step, S-1 |
+| **analog_power** in lock (mW) | 13.28 | 12.93 | 14.18 | <= 36 at tt | loop, transistor run, schematic, S-1 |
+| **duty** of clk_out at 3.2 GHz, 30 mismatch samples (%) | 49.16 .. 50.84 | | | 47 .. 53 | buffer, schematic, S-1 (tt; CI-3 runs every corner) |
+| **logic_bench** failures / **calibration_fails** / **reset_known** | 0 / 1 / 0 | | | 0 / >= 1 / 0 | logic: 17 cocotb cases around the model, Icarus reset test, RTL, S-1 |
+| DCO: amplitude at I min (V peak diff.); power (mW); coarse switch off-state peak \|Vgs\| (V) | 1.08; 8.24; 2.12 | 1.04; 8.15; 2.03 | 1.10; 8.73; 2.20 | 0.8 .. 1.4; 5 V device | blocks, schematic, S-1 |
+| divider delay (ns) / power (mW) at 3.2 GHz; divides 2.6, 3.2, 3.8 GHz | 0.62 / 3.18; yes | 0.80 / 2.95; yes | 0.49 / 3.43; yes | R12 | blocks, schematic, S-1 |
+| detector ref to early_raw (ns); wrong signs at +-20 .. +-0.01 ps | 0.21; 1 | 0.28; 0 | 0.15; 1 | (see signoff/pending) | blocks (bbpd), schematic, S-1 |
+| P bank delay after the sampling edge (ns) | 0.51 | 0.71 | 0.36 | R1 | blocks (pbank_delay), schematic, S-1 |
+| bias: ib_dco (uA) / power (mW) | 49.5 / 0.27 | 52.7 / 0.27 | 49.1 / 0.28 | +-20% | blocks, schematic, S-1 |
+| logic power, setup and hold slack, route violations; the power goal | not built | | | | the logic's flow (signoff/pending) |
+| coarse bank alone: all-on over all-off capacitance | 2.377 | 2.546 | 2.211 | >= 2 (coarse_bank.toml) | bank, schematic, `signoff run signoff/coarse_bank.toml` of 2026-12-22; open until the bank is drawn |
+
+### CPU a corner and CI time
+
+Each bench at one corner, `signoff sim` on this 8-core machine with nothing else running
+(bash `time`, user + sys of the whole bench; S-1): blocks 824 s at tt (noise decks included),
+665 s at ss, 673 s at ff (6.0 to 6.3 min of wall each); loop 840 s at tt, 830 s at ss, 935 s
+at ff (8.8 to 10.2 min of wall); buffer 114 s at tt (30 samples); logic 45 s (once).  Out of
+CI: `make pstep-mm` (342 s), `make isf-linearity` (~2 x the noise decks' ISF run).
+
+CI_TIME_PLACEHOLDER
 
 ## Set-up and the two commands
 
@@ -93,14 +119,24 @@ hand: `python3 -m dunestrobe.spice benches/dco_tune.sp --corner tt -p band=27`.
 ## Where things are
 
 - `signoff/dunestrobe.toml`: the configuration (kind models, the nine leaves, benches blocks,
-  loop, buffer, logic); `signoff/dunestrobe.limits.toml` is the locked specification's limits;
+  loop, buffer, logic, and two faults: logic_no_trim_blanking, bbpd_outputs_swapped);
+  `signoff/coarse_bank.toml`: the coarse bank alone (kind analog, its row on_off_ratio, the
+  fault coarse_bank_ds_to_vss); `signoff/*.limits.toml` are the locked specification's limits;
   `signoff/pending`: every row not met yet and every part not built, with its reason.
-- Plots (small PNGs, each made by a committed tool): `docs/img/tuning.png` (tuning of every
-  band, small-signal, and the transient bands run; tools/plot_tuning.py),
-  `docs/img/lock_settle.png` (the settling run's lock transient and the transistor run's step;
-  tools/plot_lock.py), `docs/img/gmid.png` (gm/ID tables; tools/gmid_tables.py),
+- Make targets besides the two above: `make rtl` (the d_cosim library), `make test-rtl` (the
+  Icarus benches), `make logic-bench` (the cocotb cases and the reset test), `make pstep-mm`
+  (design review R18's 30 mismatch samples, out of CI), `make isf-linearity` (the ISF at two
+  kick sizes, out of CI).
+- Plots (small PNGs, each made by a committed tool that is its generator):
+  `docs/img/tuning.png` (tuning of every band, small-signal, and the transient bands run;
+  tools/plot_tuning.py), `docs/img/lock_settle.png` (the settling run's lock transient and the
+  transistor run's step, S-1 tt; tools/plot_lock.py), `docs/img/model_lock.png` (the model's
+  cold start; tools/plot_model.py), `docs/img/phase_noise.png` (phase noise by source at tt,
+  estimate; tools/plot_noise.py), `docs/img/gmid.png` (gm/ID tables; tools/gmid_tables.py),
   `docs/img/fine_unit_cv.png` (the fine units' C-V; tools/plot_fine_cv.py).
-- `docs/review.md`: the design review's findings R1 to R12, the test or run that shows each,
-  and its status; `docs/design_review.rst`: the cases of the second review of the plan;
+- `docs/review.md`: the design review's findings R1 to R19 and the second review's cases, the
+  test or run that shows each, and its status; `docs/design_review.rst`: the cases of the
+  second review of the plan; `docs/logic.md`: the logic's contract, which the RTL and the
+  model's mirror follow; `docs/wire_loads.md`: the one wire-load rule (R15);
   `docs/failures.md`: each design failure met, with its cause and fix; `docs/gmid_tables.md`:
   the gm/ID and delay tables the sizes come from.

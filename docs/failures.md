@@ -197,3 +197,13 @@ them; all are schematic simulations (no block is drawn yet).
   band 26, CI run of 2026-12-22: 3.16803, 3.16819, 3.16814 GHz, no clean ratio).  Fix:
   dunestrobe.dco.settled_f extrapolates only a geometric settling and takes a wander within
   150 ppm (0.05 coarse LSB) as settled.
+- **The loop fit's control failed at ff** (plo read twice: -367 kHz, 16% of the 2.33 MHz wide
+  step, band 43): its 3 ns windows of 6 cycles caught the DCO's +-0.2 MHz wander.  Fix:
+  5 ns windows of 11 cycles from 0.8 ns after each change (benches/loop_fit.sp): -32 / -5 /
+  -75 kHz at tt / ss / ff.
+- **model_match read 25.6% at tt and 28.8% at ss** once the transistor run started right: the
+  run's DCO sat +151 / +70 kHz off 3.2 GHz at the base code before the step (its start reads
+  the frequency over one 3 ns window), so it recovered at ~3.0 ps a cycle where the centred
+  model took ~3.7.  Fix: the model starts with its DCO as far off as the run's, measured over
+  the cycles before the step (dunestrobe.loop.centre_offset): 19.4 / 8.9 / 15.7% at tt / ss /
+  ff (S-1).  The start's own reading is left as it is: the run still holds its limit cycle.

@@ -44,21 +44,28 @@ Not covered: coupling between the two tank rails counted differentially (the rul
 neighbour to ground), the cap corners of the tech file's other variants, and via and contact
 capacitance.
 
-## Where the rule is not yet followed
+## The DCO's files
 
-The DCO's files belong to their own work and were not changed with the others.  Against the
-rule, from their own length comments (tank rails are metal5, 0.18 fF/um; the rest 0.25 fF/um):
+The DCO's files (`dco.sp`, `dco_core.sp`, `coarse_bank.sp`, `ibank.sp`, `pbank.sp`) followed
+the rule later, in one change; their own length comments now stand beside every `Cw_*`
+(tank rails metal5, 0.18 fF/um; the rest 0.25 fF/um; lengths in the coarse bank assumed until
+it is drawn):
 
-| file | Cw_* now | length (its comment) | the rule gives |
+| file | Cw_* before | length | the rule gives (now) |
 |---|---|---|---|
-| `dco.sp` | Cw_outp/outn 25 fF | ~400 um top metal | 72 fF |
-| `coarse_bank.sp` | Cw_outp/outn 20 fF | ~300 um wide top metal | 54 fF |
-| `ibank.sp` | Cw_outp/outn 6 fF | ~60 um top metal | 11 fF |
+| `dco.sp` | Cw_outp/outn 25 fF | ~400 um metal5 | 72 fF |
+| `coarse_bank.sp` | Cw_outp/outn 20 fF | ~300 um metal5 | 54 fF |
+| `ibank.sp` | Cw_outp/outn 6 fF | ~60 um metal5 | 11 fF |
 | `ibank.sp` | Cw_tb0..62, Cw_bb0..5 0.5 fF | ~5 um | 1.25 fF |
-| `pbank.sp` | Cw_outp/outn 4 fF | ~40 um top metal | 7.2 fF |
+| `pbank.sp` | Cw_outp/outn 4 fF | ~40 um metal5 | 7.2 fF |
 | `pbank.sp` | Cw_x0..6 0.5 fF | ~5 um | 1.25 fF |
-| `pbank.sp` | Cw_c/cb<g> 0.4, 0.5, 0.7, 1.1, 1.9, 3.5, 6.7 fF | 3 um + 1 um a unit | 1.0, 1.25, 1.75, 2.75, 4.75, 8.75, 16.75 fF |
-| `dco_core.sp`, `coarse_bank.sp` (na/nb, d, g lines) | no length stated | - | consistent with 4 to 80 um at 0.25 fF/um; a length comment is needed |
+| `pbank.sp` | Cw_c/cb<g> 0.4 .. 6.7 fF (counted for the old 127-unit bank) | 3 um + 1 um a cell (groups of 1, 1, 1, 1, 2, 4, 8 cells) | 1.0, 1.0, 1.0, 1.0, 1.25, 1.75, 2.75 fF |
+| `dco_core.sp` | Cw_outp/outn 10, Cw_tail 20, Cw_ibias 5 fF | ~55 um metal5, ~80 um, ~20 um | unchanged (the lengths were written) |
+| `coarse_bank.sp` | Cw_na/nb 1 fF a unit; Cw_d/g 2 .. 10 fF | ~4 um a unit; 8 .. 40 um | unchanged (the lengths were written) |
+
+The tank gains 89 fF a side (~45 fF differential); the fixed MIM pair in `dco.sp` went from
+12.3 to 11.85 um to give it back, so the band table stays where it was (see the README's
+results for the run after the change).
 
 ## Effect at tt (schematic, ngspice, 2026-12-22)
 
