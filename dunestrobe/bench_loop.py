@@ -119,6 +119,11 @@ SETTLE_PHASE = -0.125   # the divided clock starts 0.125 of a cycle late (0.99 t
 #   11.3 / 23.3% from the same runs' records (by hand, /tmp script, not a bench run).  The
 #   rest at ss is the bang-bang's parity: edges where run and model lie 0.2 to 0.9 ps either
 #   side of the threshold and decide apart (edges 3 and 23 at ss).
+#   After the DCO's files took the wire-load rule (runs of 15:15 UTC): 21.2 / 8.7 / 49.4% at
+#   tt / ss / ff; the run's DCO creeps +18 / -3 / +38 kHz a cycle (the tail gate's filter
+#   relaxing from its DC point), and the model that creeps as the run did (centre_offset's
+#   linear term) reads 2.7 / 8.0 / 27.3% (CI-4).  At ff the courses after the step agree within
+#   1.3 ps; the first edges' limit-cycle parity moves the pre-step line (signoff/pending).
 
 # ---- running the loop's decks ------------------------------------------------------------
 # ngspice's own lines when a deck pauses itself (`stop when ...`, then `resume`): the transistor

@@ -51,55 +51,62 @@ Every figure below is a schematic simulation (no block is drawn yet, so nothing 
 extracted), a run with the behavioural DCO and divider where it says "settling run", or a
 phase-domain model figure where it says "model" (the model runs on that corner's parameters,
 measured by the same bench run: band table, P and I steps, detector threshold and delay, P
-bank lag, divider delay).  RJ is a model estimate from schematic noise runs.  Runs:
+bank lag, divider delay).  RJ is a model estimate from schematic noise runs.  All figures come
+from one run unless the row says otherwise: **CI-4**, `.ci/run` in a fresh clone of commit
+ced05ac on 2026-12-22 (every bench at tt, ss and ff, the tests, the faults; verdict and time
+under "CI time" below).
 
-- **S-1**: `signoff sim signoff/dunestrobe.toml BENCH --corner C` for blocks (tt, ss, ff),
-  loop (tt, ss, ff), buffer (tt) and logic, one bench at one corner, on 2026-12-22: blocks on
-  commit 479d770, buffer and logic on 6a819e2, loop on 4338718 (the circuits and benches are
-  those of the CI run below);
-- **CI-3**: `.ci/run` in a fresh clone of commit 5123c6e on 2026-12-22: every bench at tt, ss
-  and ff, the tests, the faults (see "CI time" below for its verdict and time).
-
-| row or figure | tt | ss | ff | limit | bench, kind, run |
+| row or figure | tt | ss | ff | limit | bench, kind |
 |---|---|---|---|---|---|
-| **range**: covered span (GHz) | 2.877 .. 3.508 | 2.721 .. 3.366 | 3.037 .. 3.631 | 3.12 .. 3.28 covered | blocks: band table of all 64 bands (small signal, corrected by transients at 3 bands), schematic, S-1 |
-| **band_overlap**: least overlap of adjacent bands (%) | 82.9 | 79.4 | 86.7 | >= 20 | blocks, schematic, S-1 |
-| table control: P shift of a state read twice (kHz); worst check-band residual (coarse LSB) | -0.014; 0.057 | -0.018; 0.018 | -0.028; 0.028 | ~0; <= 0.5 | blocks, schematic, S-1 |
-| **pstep**: narrow P step at the trim's k (kHz), centre band (every band that can hold 3.2 GHz is printed, pstep_b*_khz) | 150.3 (b23..b28: 150.1 .. 150.3) | 149.6 | 151.7 | 120 .. 180 | blocks: model of the trim on the DCO bench's P unit, schematic, S-1 |
-| DCO bench: P step control, phi = plo (kHz); P unit (kHz); I LSB (kHz) | 0.81; 28.38; 14.31 | -0.32; 28.99; 13.51 | -0.08; 29.27; 14.67 | ~0 (R13) | blocks (benches/dco_tune.sp, centre band 26 / 14 / 43), schematic, S-1 |
-| narrow step under mismatch, 30 fixed-seed samples at the trim's code (kHz) | 145.1 .. 157.3, mean 151.4, sigma 3.08 | | | 120 .. 180 (R18) | `make pstep-mm` on commit b184007 (before the DCO's tail filter), schematic, tt only (a make target, 342 s of CPU) |
-| **dj**: deterministic jitter in narrow gear, peak to peak (ps) | 0.42 | 0.40 | 0.43 | <= 4 (stretch 2) | blocks, model, S-1 |
-| **jtf_bandwidth** (MHz) / **jtf_peaking** (dB) | 6.80 / 0.52 | 7.00 / 0.50 | 6.82 / 0.52 | 2 .. 8 / <= 2 | blocks, model (linearised, checked by sinusoidal jitter in the per-cycle model: worst 0.62 dB apart at tt), S-1 |
-| **rj**: random jitter 10 kHz .. 50 MHz (ps rms), estimate | 0.33 (DCO 0.23, reference 0.22, divider 0.07, detector 0.02) | | | <= 1.5 (stretch 1.2), tt only | blocks: noise decks at tt (ISF, .noise at bias points, pushing) through the model's loop transfer, estimate, S-1; `docs/img/phase_noise.png` |
-| DCO phase noise at 1 MHz (dBc/Hz) | -103.3 | | | | blocks, noise decks, schematic, S-1 |
-| **lock_time**: reset to lock flag, worst of 34 cold starts (us); best | 105.9; 84.3 | 108.6; 84.3 | 98.8; 83.9 | <= 150 | blocks, model (band search, trim and both gears, start phases and reference offsets by fixed seeds), S-1 |
-| wide gear: overshoot (%), rings | 27.3, 1 | 25.6, 1 | 27.3, 1 | R16 | blocks, model, S-1 |
-| **lock_typical / lock**: settling run held, transistor run counted 32 and corrected the step | 1 | 1 | 1 | 1 | loop, S-1 |
-| settling run: lock flag up at (us); deviation over the hold (ps); overshoot (%); relapses | 10.34; 1.23; 28.0; 0 | 10.34; 0.72; 27.9; 0 | 10.34; 0.94; 31.0; 0 | flag up, 0 relapses | loop: behavioural DCO and divider fitted at the corner, transistor detector, logic in d_cosim, S-1 |
-| transistor run: DCO cycles per reference cycle (first ten); pre-step slope (ps/cycle) | 32; -0.09 | 32; -0.04 | 32; -0.20 | 32 | loop: every analog block on transistors, logic in d_cosim, schematic, S-1 |
-| transistor run: 20 ps step seen (ps); moved back over cycles 5..10 (ps); cycles to return | -20.8; 20.6; 6 | -22.4; 21.6; 6 | -21.0; 16.8; 9 | right sign (R14) | loop, schematic, S-1 |
-| transistor run: wide step in the loop / from the fit (kHz); DCO at B before the step (kHz off 3.2 GHz) | 2203 / 2269; +132 | 2209 / 2222; -3 | 2172 / 2229; +277 | | loop, schematic, S-1 |
-| **model_match**: model against the transistor run's recovery (%) | 19.4 | 8.9 | 15.7 | <= 20 | loop: rms difference of the two courses' deviations from their own pre-step lines over the edges after the step, as a share of the step, S-1 |
-| **analog_power** in lock (mW) | 13.28 | 12.93 | 14.18 | <= 36 at tt | loop, transistor run, schematic, S-1 |
-| **duty** of clk_out at 3.2 GHz, 30 mismatch samples (%) | 49.16 .. 50.84 | | | 47 .. 53 | buffer, schematic, S-1 (tt; CI-3 runs every corner) |
-| **logic_bench** failures / **calibration_fails** / **reset_known** | 0 / 1 / 0 | | | 0 / >= 1 / 0 | logic: 17 cocotb cases around the model, Icarus reset test, RTL, S-1 |
-| DCO: amplitude at I min (V peak diff.); power (mW); coarse switch off-state peak \|Vgs\| (V) | 1.08; 8.24; 2.12 | 1.04; 8.15; 2.03 | 1.10; 8.73; 2.20 | 0.8 .. 1.4; 5 V device | blocks, schematic, S-1 |
-| divider delay (ns) / power (mW) at 3.2 GHz; divides 2.6, 3.2, 3.8 GHz | 0.62 / 3.18; yes | 0.80 / 2.95; yes | 0.49 / 3.43; yes | R12 | blocks, schematic, S-1 |
-| detector ref to early_raw (ns); wrong signs at +-20 .. +-0.01 ps | 0.21; 1 | 0.28; 0 | 0.15; 1 | (see signoff/pending) | blocks (bbpd), schematic, S-1 |
-| P bank delay after the sampling edge (ns) | 0.51 | 0.71 | 0.36 | R1 | blocks (pbank_delay), schematic, S-1 |
-| bias: ib_dco (uA) / power (mW) | 49.5 / 0.27 | 52.7 / 0.27 | 49.1 / 0.28 | +-20% | blocks, schematic, S-1 |
+| **range**: covered span (GHz) | 2.877 .. 3.507 | 2.722 .. 3.370 | 3.034 .. 3.627 | 3.12 .. 3.28 covered | blocks: band table of all 64 bands (small signal, corrected by transients at 3 bands), schematic |
+| **band_overlap**: least overlap of adjacent bands (%) | 83.1 | 79.2 | 86.8 | >= 20 | blocks, schematic |
+| table controls: P shift of a state read twice (kHz); worst check-band residual (coarse LSB) | -0.013; 0.050 | -0.014; 0.032 | -0.026; 0.028 | ~0; <= 0.5 | blocks, schematic |
+| **pstep**: narrow P step at the trim's k, centre band (kHz); every band that can hold 3.2 GHz is printed (pstep_b*_khz) | 150.3 (bands 23 .. 28: 150.1 .. 150.3) | 149.6 | 151.7 | 120 .. 180 | blocks: the model's trim on the DCO bench's P unit, schematic |
+| DCO bench in the centre band (26 / 14 / 42): P step control, phi = plo (kHz); P unit (kHz); I LSB (kHz) | 0.00; 28.11; 14.30 | 0.08; 28.02; 13.54 | 0.00; 30.59; 14.72 | ~0 (R13) | blocks (benches/dco_tune.sp), schematic |
+| narrow step under mismatch, 30 fixed-seed samples at the trim's code (kHz) | 145.1 .. 157.3, mean 151.4, sigma 3.08 | | | 120 .. 180 (R18) | `make pstep-mm` on commit b184007 (before the DCO's tail filter and wire-load rule), schematic, tt only; out of CI, 342 s of CPU |
+| **dj**: deterministic jitter in narrow gear, peak to peak (ps) | 0.42 | 0.40 | 0.43 | <= 4 (stretch 2) | blocks, model |
+| **jtf_bandwidth** (MHz) / **jtf_peaking** (dB) | 6.85 / 0.52 | 6.94 / 0.51 | 6.82 / 0.52 | 2 .. 8 / <= 2 | blocks, model (linearised; sinusoidal jitter in the per-cycle model at 0.5 to 16 MHz agrees within 0.55 / 0.61 / 0.69 dB) |
+| **rj**: random jitter 10 kHz .. 50 MHz (ps rms), estimate | 0.33 (DCO 0.23, reference 0.22, divider 0.07, detector 0.02) | | | <= 1.5 (stretch 1.2), tt only | blocks: noise decks at tt (ISF from charge kicks, .noise at bias points, pushing) through the model's loop transfer; `docs/img/phase_noise.png` (an earlier run: 0.33 ps) |
+| DCO phase noise at 1 MHz (dBc/Hz) | -103.2 | | | | blocks, noise decks, schematic |
+| **lock_time**: reset to lock flag, worst of 34 cold starts (us); best | 112.0; 84.2 | 109.7; 84.3 | 98.9; 84.0 | <= 150 | blocks, model (band search, trim and both gears; start phases and reference offsets by fixed seeds) |
+| wide gear: overshoot (%), rings | 26.6, 1 | 25.5, 1 | 27.4, 1 | R16 | blocks, model |
+| **lock_typical / lock**: settling run held; transistor run counted 32 and corrected the step | 1 | 1 | 1 | 1 | loop |
+| settling run: lock flag up at (us); deviation over the hold (ps); overshoot (%); relapses | 10.34; 1.42; 29.1; 0 | 10.34; 0.49; 28.7; 0 | 10.34; 0.94; 29.3; 0 | flag up, 0 relapses | loop: behavioural DCO and divider fitted at the corner, transistor detector, logic in d_cosim |
+| transistor run: DCO cycles per reference cycle (first ten); pre-step slope (ps a cycle) | 32; -0.05 | 32; -0.06 | 32; +0.35 | 32 | loop: every analog block on transistors, logic in d_cosim, schematic |
+| transistor run: 20 ps step seen (ps); moved back over cycles 5 .. 10 (ps); cycles to return | -20.9; 20.2; 6 | -22.3; 21.3; 6 | -24.8; 11.1; not within the run | right sign (R14) | loop, schematic |
+| transistor run: wide step in the loop / from the fit (kHz) | 2201 / 2276 | 2208 / 2223 | 2163 / 2298 | | loop, schematic |
+| transistor run: its DCO at B at the first cycle (kHz off 3.2 GHz); its creep (kHz a reference cycle), both from the cycles before the step | +27; +18.0 | +28; -3.3 | +107; +37.9 | | loop, schematic (the creep: the tail gate's RC filter relaxing from its DC point; docs/failures.md) |
+| **model_match**: the model of the run's case against the run's recovery (%) | 2.7 | 8.0 | **27.3 (missed)** | <= 20 | loop: rms difference of the two courses' deviations from their own pre-step lines over the edges after the step, as a share of the step (ff: signoff/pending) |
+| **analog_power** in lock (mW) | 13.28 | 12.93 | 14.18 | <= 36 at tt | loop, transistor run, schematic |
+| **duty** of clk_out at 3.2 GHz, 30 mismatch samples a corner (%) | 48.65 .. 51.39 over all 90 | | | 47 .. 53 | buffer, schematic |
+| **logic_bench** failures / **calibration_fails** / **reset_known** | 0 / 1 / 0 | | | 0 / >= 1 / 0 | logic: 17 cocotb cases around the model, the Icarus reset test, RTL |
+| DCO: amplitude at I min (V peak diff.); power (mW); coarse switch off-state peak \|Vgs\| (V) | 1.08; 8.24; 2.12 | 1.04; 8.15; 2.03 | 1.11; 8.73; 2.20 | 0.8 .. 1.4; 5 V device | blocks, schematic |
+| divider delay (ns) / power (mW) at 3.2 GHz; divides 2.6, 3.2, 3.8 GHz | 0.62 / 3.18; yes | 0.80 / 2.95; yes | 0.49 / 3.43; yes | R12 | blocks, schematic |
+| detector ref to early_raw (ns); wrong signs at +-20 .. +-0.01 ps | 0.21; 1 | 0.28; 0 | 0.15; 1 | (signoff/pending) | blocks (bbpd), schematic |
+| P bank delay after the sampling edge (ns) | 0.51 | 0.71 | 0.36 | R1 | blocks (pbank_delay), schematic |
+| bias: ib_dco (uA) / power (mW) | 49.5 / 0.27 | 52.7 / 0.27 | 49.1 / 0.28 | +-20% | blocks, schematic |
 | logic power, setup and hold slack, route violations; the power goal | not built | | | | the logic's flow (signoff/pending) |
-| coarse bank alone: all-on over all-off capacitance | 2.377 | 2.546 | 2.211 | >= 2 (coarse_bank.toml) | bank, schematic, `signoff run signoff/coarse_bank.toml` of 2026-12-22; open until the bank is drawn |
+| coarse bank alone: all-on over all-off capacitance | 2.345 | 2.512 | 2.181 | >= 2 (coarse_bank.toml) | bank, schematic; open until the bank is drawn (signoff/pending) |
 
 ### CPU a corner and CI time
 
-Each bench at one corner, `signoff sim` on this 8-core machine with nothing else running
-(bash `time`, user + sys of the whole bench; S-1): blocks 824 s at tt (noise decks included),
-665 s at ss, 673 s at ff (6.0 to 6.3 min of wall each); loop 840 s at tt, 830 s at ss, 935 s
-at ff (8.8 to 10.2 min of wall); buffer 114 s at tt (30 samples); logic 45 s (once).  Out of
-CI: `make pstep-mm` (342 s), `make isf-linearity` (~2 x the noise decks' ISF run).
+Each bench at one corner, `signoff sim signoff/dunestrobe.toml BENCH --corner C` on this
+8-core machine (bash `time`, user + sys of the whole bench, 2026-12-22).  On the circuits of
+CI-4, five benches side by side (blocks ss and ff, loop at every corner) after blocks at tt
+alone: blocks 1056 s at tt (noise decks included), 939 s at ss, 933 s at ff (8.3 to 9.9 min of
+wall); loop 1149 s at tt, 1114 s at ss, 1237 s at ff (13.9 to 15.5 min of wall).  Earlier the
+same day, before the DCO's files took the wire-load rule and with at most two benches side by
+side: blocks 824 / 665 / 673 s, loop 840 / 830 / 935 s (6 to 10 min of wall).  Buffer 114 s at
+tt (30 samples), logic 45 s (once).  Out of CI: `make pstep-mm` (342 s), `make isf-linearity`
+(~2 x the noise decks' ISF run).
 
-CI_TIME_PLACEHOLDER
+**CI-4** (`.ci/run` in a fresh clone of commit ced05ac, empty HOME, on this 8-core machine with
+nothing else running, 2026-12-22): both configurations SIGNOFF OPEN (every failing item on
+`signoff/pending`), exit 0; 21.5 minutes of wall and 7669 s (127.8 min) of CPU, user + sys of
+the whole job by `/usr/bin/time` (apt and pip included).  The wall time meets the budget of
+25 minutes on 8 cores; the CPU is 7.8 minutes over its 2 hours (design review R17, in
+`signoff/pending`).  The run before it (CI-3, commit 5123c6e, before the DCO's files took the
+wire-load rule): 21.1 minutes, 7130 s of CPU.
 
 ## Set-up and the two commands
 
@@ -130,7 +137,7 @@ hand: `python3 -m dunestrobe.spice benches/dco_tune.sp --corner tt -p band=27`.
 - Plots (small PNGs, each made by a committed tool that is its generator):
   `docs/img/tuning.png` (tuning of every band, small-signal, and the transient bands run;
   tools/plot_tuning.py), `docs/img/lock_settle.png` (the settling run's lock transient and the
-  transistor run's step, S-1 tt; tools/plot_lock.py), `docs/img/model_lock.png` (the model's
+  transistor run's step, CI-4 tt; tools/plot_lock.py), `docs/img/model_lock.png` (the model's
   cold start; tools/plot_model.py), `docs/img/phase_noise.png` (phase noise by source at tt,
   estimate; tools/plot_noise.py), `docs/img/gmid.png` (gm/ID tables; tools/gmid_tables.py),
   `docs/img/fine_unit_cv.png` (the fine units' C-V; tools/plot_fine_cv.py).

@@ -207,3 +207,15 @@ them; all are schematic simulations (no block is drawn yet).
   model took ~3.7.  Fix: the model starts with its DCO as far off as the run's, measured over
   the cycles before the step (dunestrobe.loop.centre_offset): 19.4 / 8.9 / 15.7% at tt / ss /
   ff (S-1).  The start's own reading is left as it is: the run still holds its limit cycle.
+- **model_match read 21.2% at tt and 49.4% at ff** once the DCO's files took the wire-load
+  rule (single-bench loop runs of 2026-12-22, 15:15 UTC): the transistor run's DCO creeps
+  (+18 kHz a reference cycle at tt, +38 at ff, -3 at ss), because the tail gate's RC filter
+  (spice/dco_core.sp) starts at its DC point and relaxes over ~1 us once the tank swings (a
+  320 ns run of the top level with every line tied at ff: +75 kHz per 20 ns, the gate -43 uV
+  per 20 ns).  The loop fights the creep, so at ff the run recovered at 1.4 to 2.0 ps a cycle.
+  Fix, in part: the model of the run's case creeps as the run did (a linear term in
+  dunestrobe.loop.centre_offset over the cycles before the step): tt 2.7, ss 8.0, ff 27.3%
+  from the same runs' records.  At ff the post-step courses agree within 1.3 ps; the run's
+  first edges take the other limit-cycle parity, which moves the pre-step line the figure is
+  taken from.  Still open (signoff/pending): the run started with the tail gate at its
+  oscillating equilibrium.
