@@ -61,9 +61,10 @@
 * The start: the first stop, the frequency window, the threshold search's halvings; the DCO's
 * I LSB and P unit (Hz, from the loop bench's fit).
 .param tpre=16n tfw=3n nth=6 ilsb=14.4k punit=30k
-* the wide gear's half-step h (P units): the tied wide codes are 68 + h and 68 - h (the bench
-* passes it from dunestrobe.dco.wide_codes; rtl/loop_filter.sv: min(8k, 59))
-.param hw={min(8*kpre, 59)}
+* the wide gear's half-step h (P units): the tied wide codes are 68 + h and 68 - h; the loop
+* bench passes it from dunestrobe.dco.wide_codes, the one place the rule is written (40 is
+* that rule's h at k = 5, for a run by hand)
+.param hw=40
 .param tlimit={tpre + (nth + 1.5)*10n + 5n + ncyc*10n}
 .csparam c_tpre={tpre} c_tfw={tfw} c_nth={nth} c_ilsb={ilsb} c_punit={punit} c_hw={hw}
 .csparam c_ipre={ipre} c_kpre={kpre} c_nstep={nstep} c_ncyc={ncyc} c_tstep={tstep} c_vdd={vdd}

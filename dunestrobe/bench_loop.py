@@ -225,19 +225,23 @@ def tran_lines(band: int, ipre: int, k: int) -> tuple[str, list[int]]:
     return "\n".join(out) + "\n", moving
 
 
-def check_ties(b: Bench, folder, band, ipre, k, moving, t_end) -> int:
-    """1 when the logic's outputs never differed from the tied lines over the run (to t_end:
-    the run stops itself before its .tran's end, and `linearize` fills the rest with zeros)."""
+def read_slow(folder, vdd) -> tuple[np.ndarray, dict]:
+    """The logic's outputs in the transistor run (tran_slow.txt: gear, ic0..11, band0..5,
+    phi0..6, plo0..6 on a 0.5 ns grid) as numbers: (t, {gear, icode, band, phi, plo})."""
     t, cols = measure.read_wrdata(folder / "tran_slow.txt", 1 + 12 + 6 + 14)
+    hi = lambda v: (v > vdd / 2).astype(int)
+    word = lambda first, n: sum(hi(cols[first + i]) << i for i in range(n))
+    return t, {"gear": hi(cols[0]), "icode": word(1, 12), "band": word(13, 6),
+               "phi": word(19, 7), "plo": word(26, 7)}
+
+
+def check_ties(b: Bench, t, lines: dict, band, ipre, k, moving, t_end) -> int:
+    """1 when the logic's outputs (read_slow) never differed from the tied lines over the run
+    (to t_end: the run stops itself before its .tran's end, and `linearize` fills the rest with
+    zeros)."""
     # from 1 ns on: before its first event (d_cosim's 200 ps) the logic's bridges read undefined
     keep = (t >= 1e-9) & (t <= t_end)
-    t, cols = t[keep], [c[keep] for c in cols]
-    hi = lambda v: (v > b.vdd / 2).astype(int)
-    gear = hi(cols[0])
-    icode = sum(hi(cols[1 + i]) << i for i in range(12))
-    bandv = sum(hi(cols[13 + i]) << i for i in range(6))
-    phiv = sum(hi(cols[19 + i]) << i for i in range(7))
-    plov = sum(hi(cols[26 + i]) << i for i in range(7))
+    gear, icode, bandv, phiv, plov = (lines[x][keep] for x in ("gear", "icode", "band", "phi", "plo"))
     c = icode >> 6
     ok = True
     for j in range(63):
@@ -497,9 +501,8 @@ def tran_run(b: Bench, band, fit, k):
     b.tran_d = d
     # the P bank's step as the loop ran it (every cycle, by the P state the latch picked and the
     # logic's I code), against the fit's: the wide step the model takes is 2 hw fit units
-    ts, cols = measure.read_wrdata(folder / "tran_slow.txt", 1 + 12 + 6 + 14)
-    ic_lines = sum(((cols[1 + i] > b.vdd / 2).astype(int) << i) for i in range(12))
-    ic = ic_lines[np.minimum(np.searchsorted(ts, tr[:-1] + 1e-9), len(ts) - 1)]
+    ts, lines = read_slow(folder, b.vdd)
+    ic = lines["icode"][np.minimum(np.searchsorted(ts, tr[:-1] + 1e-9), len(ts) - 1)]
     fc = loop.cycle_frequencies(t, vdco, tr)
     step, _, rms = loop.wide_step(fc, d[:-1], ic)
     res["tran_wide_step_khz"] = step / 1e3
@@ -515,7 +518,7 @@ def tran_run(b: Bench, band, fit, k):
     res["tran_centre_offset_khz"] = off / 1e3
     res["tran_drift_khz_per_cycle"] = drift / 1e3
     np.savetxt(folder / "tran_phase.txt", np.column_stack([tr, err]), header="t_ref_s error_s")
-    res["tran_ties_ok"] = check_ties(b, folder, band, ipre, k, moving, float(t[-1]))
+    res["tran_ties_ok"] = check_ties(b, ts, lines, band, ipre, k, moving, float(t[-1]))
     res["tran_ipre_fit"] = ipre
     res["tran_icode"] = figs["tran_start_icode"]
     res["tran_start_f_ghz"] = figs["tran_start_f_ghz"]

@@ -241,15 +241,22 @@ def cycle_frequencies(t, vdco, edges, skip=1.5e-9, extend=0.3e-9):
     return np.array(out)
 
 
+def _cycles(f, d, icode, who):
+    """The per-cycle records of a fit (frequency, decision 0/1, I code) as float arrays; raises
+    ValueError unless there are six or more cycles, equally long, with both decisions."""
+    f, d, ic = (np.asarray(x, float) for x in (f, d, icode))
+    if not (len(f) == len(d) == len(ic)) or len(f) < 6:
+        raise ValueError(f"{who} needs six cycles with a decision and an I code each")
+    if d.min() == d.max() or not np.all(np.isin(d, (0, 1))):
+        raise ValueError(f"{who} needs cycles in both P states (d of 0 and 1)")
+    return f, d, ic
+
+
 def wide_step(f, d, icode):
     """The P bank's step as the loop ran it: f = a + b (icode - mean) - step * d over the cycles
     (d = 1: phi, more capacitance, lower f).  Returns (step_hz, i_slope_hz_per_lsb, rms_hz);
     raises ValueError when a state is missing or fewer than 6 cycles."""
-    f, d, ic = (np.asarray(x, float) for x in (f, d, icode))
-    if not (len(f) == len(d) == len(ic)) or len(f) < 6:
-        raise ValueError("wide_step needs six cycles with a decision and an I code each")
-    if d.min() == d.max():
-        raise ValueError("wide_step needs cycles in both P states")
+    f, d, ic = _cycles(f, d, icode, "wide_step")
     cols = [np.ones(len(f)), d]
     if np.ptp(ic) > 0:
         cols.insert(1, ic - ic.mean())
@@ -265,11 +272,7 @@ def centre_offset(f, d, icode, i_lsb_hz, f_target):
     a - step / 2 - f_target.  The I LSB is the fit's, not from these few cycles.  Returns
     (offset_hz, step_hz, drift_hz_per_cycle); raises ValueError with fewer than 6 cycles, a
     state missing or a non-positive I LSB."""
-    f, d, ic = (np.asarray(x, float) for x in (f, d, icode))
-    if not (len(f) == len(d) == len(ic)) or len(f) < 6:
-        raise ValueError("centre_offset needs six cycles with a decision and an I code each")
-    if d.min() == d.max() or not np.all(np.isin(d, (0, 1))):
-        raise ValueError("centre_offset needs cycles in both P states (d of 0 and 1)")
+    f, d, ic = _cycles(f, d, icode, "centre_offset")
     if not (np.isfinite(i_lsb_hz) and i_lsb_hz > 0):
         raise ValueError(f"centre_offset: I LSB {i_lsb_hz}")
     y = f + i_lsb_hz * (ic - ic[0])

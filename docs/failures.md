@@ -206,7 +206,7 @@ them; all are schematic simulations (no block is drawn yet).
   the frequency over one 3 ns window), so it recovered at ~3.0 ps a cycle where the centred
   model took ~3.7.  Fix: the model starts with its DCO as far off as the run's, measured over
   the cycles before the step (dunestrobe.loop.centre_offset): 19.4 / 8.9 / 15.7% at tt / ss /
-  ff (S-1).  The start's own reading is left as it is: the run still holds its limit cycle.
+  ff (single-bench loop runs, 2026-12-22, 14:31 UTC).  The start's own reading is left as it is: the run still holds its limit cycle.
 - **model_match read 21.2% at tt and 49.4% at ff** once the DCO's files took the wire-load
   rule (single-bench loop runs of 2026-12-22, 15:15 UTC): the transistor run's DCO creeps
   (+18 kHz a reference cycle at tt, +38 at ff, -3 at ss), because the tail gate's RC filter
@@ -219,3 +219,7 @@ them; all are schematic simulations (no block is drawn yet).
   first edges take the other limit-cycle parity, which moves the pre-step line the figure is
   taken from.  Still open (signoff/pending): the run started with the tail gate at its
   oscillating equilibrium.
+- **The coarse bank's fault patch stopped applying** once the bank's wire-load comments changed
+  (its context lines were the old ones; `patch --dry-run` failed the hunk).  Fix: the patch
+  made again from the edited file with the same change (every unit's drain/source feed on vss);
+  the fault run of signoff/coarse_bank.toml catches it at ff (ratio 1.964 < 2).
