@@ -1,9 +1,10 @@
 * dco_band: the two ends of one coarse band of the LC DCO (spice/dco.sp) by transient: the
 * check bands that correct the small-signal band table (benches/dco_bands_ac.sp) for the
 * large-signal shift in the blocks bench (design review R17).  band is a .param (-p band=N).
-* ONE transient at a fixed maximum step tmax (the bench passes T/200 of the band's expected
-* f(I min) less 1%; default 1.38 ps = T/200 at 3.62 GHz; trap runs the tank slow by ~82 ppm at
-* T/200, design review R7) with two states of the integral bank, P at plo (68, early = 0):
+* ONE transient at a fixed maximum step tmax (the bench passes T/100 of the band's expected
+* f(I min) less 1%, and takes trap's slowing, pi^2/(3 N^2) at N steps a cycle, ~310 ppm here,
+* out of both ends: design review R7; default 1.38 ps = T/200 at 3.62 GHz) with two states of
+* the integral bank, P at plo (68, early = 0):
 *   S1 I min (all 69 I lines at 0) from the start;
 *   S2 I max (all I lines at 1) from tsw,
 * each read as three consecutive windows of ncy cycles of v(outp)-v(outn) (rising zero
@@ -21,7 +22,7 @@
 * Control with a known answer: a bench sine (behavioural, not connected to the DCO) whose
 * frequency settles as 3.2 GHz - 5 MHz exp(-t/4.5 ns), read and extrapolated by the same
 * windows from tstart: must give 3.2 GHz (its last window alone reads ~265 ppm low).
-* Prints t_start_ns, t_sw_ns, t_set_ns, ncy (for the bench) and, for a reader, each state's
+* Prints t_start_ns, t_sw_ns, t_set_ns, ncy, tmax_ps (for the bench) and, for a reader, each state's
 * mean f over its windows by meas (deck_f_imin_ghz, deck_f_imax_ghz; not extrapolated).
 * Drives: the tail from spice/bias.sp; the band and P lines (static) from kit tie cells
 * (sky130_fd_sc_hd__conb_1, one a line); the I lines from one kit buf_16 fed by a source with
@@ -29,8 +30,10 @@
 * Loads: as benches/dco_tune.sp: div2_cml (outputs on 15 fF a side, cml2cmos #div's input,
 * estimate) and cml2cmos #out (20 fF, the TX clock input, estimate).
 * Start: a 0.5 mA, 200 ps current kick into outp.
-* CPU (user+sys, schematic, 2026-12-22, tt, one thread; ~21 to 23 ns simulated): 125 s at band 27
-* by hand, 177 s at band 36 rerun by hand on a loaded machine (8 runs on 8 cores).
+* CPU (user+sys, schematic, 2026-12-22, one thread; ~21 to 23 ns simulated): at T/200, 52 to 68 s
+* a band (blocks bench, tt and ss); at T/100, 26 to 30 s (ss bands 7, 14, 23, by hand).  The
+* same ss bands at T/100 and at T/200, each with trap's term taken out, agree within 92 ppm
+* (I min, 0.3 MHz) and 71 ppm (I max); at T/200 the term is 76 to 79 ppm.
 * Doesn't run: the P states, mismatch, noise, the coarse lines switching.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -63,6 +66,8 @@ vtsw vtsw 0 {tsw*1e9}
 rtsw vtsw 0 1g
 vncy vncy 0 {ncy}
 rncy vncy 0 1g
+vtmax vtmax 0 {tmax*1e12}
+rtmax vtmax 0 1g
 * control: a bench sine (behavioural, not part of the DCO) whose frequency settles as
 * 3.2 GHz - 5 MHz exp(-t/4.5 ns), like the tank's, read and extrapolated by the same windows
 bctl vctl 0 v=0.5*sin(2*pi*(3.2e9*time - 5e6*4.5e-9*(1 - exp(-time/4.5e-9))))
@@ -157,7 +162,7 @@ ikick outp 0 pwl(0 0 20p 0.5m 220p 0.5m 240p 0)
 rkick outp 0 1meg
 .options method=trap klu bypass=1
 .tran {tmax} {tend} 0 {tmax}
-.save v(outp) v(outn) v(vtstart) v(vtsw) v(vtset) v(vncy) v(vctl)
+.save v(outp) v(outn) v(vtstart) v(vtsw) v(vtset) v(vncy) v(vctl) v(vtmax)
 
 .control
 run
@@ -165,13 +170,14 @@ let t_start_ns = v(vtstart)[0]
 let t_sw_ns = v(vtsw)[0]
 let t_set_ns = v(vtset)[0]
 let ncy = v(vncy)[0]
+let tmax_ps = v(vtmax)[0]
 let vd = v(outp) - v(outn)
 let vc = v(vctl)
 * the waveform for the bench's windows and extrapolation (dunestrobe.dco.band_ends)
 set wr_singlescale
 set wr_vecnames
 wrdata dco_band_wave.txt vd vc
-print t_start_ns t_sw_ns t_set_ns ncy
+print t_start_ns t_sw_ns t_set_ns ncy tmax_ps
 * a reader's rough figures (meas keeps 7 digits): each state's mean f over its 3*ncy cycles,
 * not extrapolated
 let nb = 1 + 3*ncy

@@ -2,11 +2,12 @@
 * -p band=N): the P step, the I LSB, amplitude, current and R10's switch peaks from ONE
 * settled transient, plus the small-signal P step (.ac) as a cross-check (design review R13).
 *
-* Transient (fixed maximum step tmax = T/200 at an upper estimate of the band's frequency;
+* Transient (fixed maximum step tmax = T/100 at an upper estimate of the band's frequency;
 * reltol 1e-4 and no bypass: at ngspice's default reltol 1e-3 with bypass the frequency of
 * 2.5 ns blocks wandered +-15..30 kHz and sat 1.0 MHz (310 ppm) below the tight-tolerance run
 * of the same deck, tt band 27, build runs of 2026-12-22; at 1e-4 the blocks agree to ~1 kHz):
-*   0 .. tstart (25 ns): start from a 200 ps kick, I min (I lines 0), P at plo (early = 0);
+*   0 .. tstart (14 ns): start from a 200 ps kick, I min (I lines 0), P at plo (early = 0),
+*     the tail gate held at its settled voltage until 12 ns (benches/dco_settled.inc);
 *   twelve P windows of tpw (3.5 ns) from tstart, early = 0 (plo) in even and 1 (phi) in odd
 *     windows, so the P state alternates every window with the I code held;
 *     windows 0..5: the phi lines carry plo's code (phi = plo): the ZERO CONTROL;
@@ -42,7 +43,8 @@
 * input).
 * Doesn't run: mismatch, supply noise, device noise, the coarse lines switching (band is
 * static), the logic.
-* Results (this deck, schematic, by hand 2026-12-22, pk = 5 around pb = 68; spice/pbank.sp of
+* Results of its earlier form (25 ns start, T/200, tail gate not settled; schematic, by hand
+* 2026-12-22, pk = 5 around pb = 68; spice/pbank.sp of
 * 0.5 um difference cells, dl 35 nm; the P unit against benches/fine_unit_cv.sp at the tank's
 * own common mode, 1 V peak, on 2.47 pF):
 *   tt band 27: f 3.16613 .. 3.22515 GHz, I LSB 14.41 kHz; P step 152.0 kHz, 30.41 kHz a unit;
@@ -58,9 +60,16 @@
 * Earlier runs of this deck: with the crossing times taken as absolute measure results (7
 * digits) the windows came in 13 kHz steps and the zero control read 6.5 kHz (tt) and 1.6
 * kHz (ss); with the default reltol and bypass the 2.5 ns blocks wandered +-15..30 kHz.
-* CPU: 887 s at tt, 924 s at ss, 860 s at ff (78 ns simulated, one thread, by hand 2026-12-22
-* with the machine loaded ~10 on 8 cores; the earlier 150 ns deck took 6 to 7 minutes on a
-* quieter machine).  Over the ~6 minutes aimed at under this load; not measured on an idle machine.
+* With the tail gate settled (benches/dco_settled.inc), tstart 14 ns and T/100 (2026-12-22,
+* schematic): tt band 26 (by hand): P step 142.2 kHz, zero control +0.41 kHz, 174 s of CPU; the
+* same deck at T/200 read 144.4 kHz and -0.41 kHz in 310 s, at T/140 145.1 kHz; the P windows
+* wander +-5 kHz at every step, so the step reads within ~2%.  ss band 14 (blocks bench): P
+* step 146.2 kHz (.ac 149.9), zero control +1.52 kHz, f 3.20414 .. 3.14839 GHz (trap's -242
+* ppm taken out), 137 s of CPU.  Before the tail gate was settled, the windows crept +7.8 kHz
+* each (tt band 26: the polynomial weights cancel such a drift) and the settled DCO ran
+* 3.5 MHz higher than the creeping one (benches/dco_settled.inc).
+* CPU before (25 ns start, T/200): 329 s at tt (blocks bench, 2026-12-22, a quiet machine);
+* 887 / 924 / 860 s at tt / ss / ff by hand with the machine loaded ~10 on 8 cores.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bias.sp
@@ -72,12 +81,16 @@
 .include ../spice/cml2cmos.sp
 .include ../spice/coil.sp
 .include ../spice/dco.sp
+.include dco_settled.inc
 
 .param band=32 pb=68 pk=5
-.param tstart=25n tpw=3.5n tskip=0.5n tsi=4n nci=16 tr=50p
-* maximum step: T/200 at an upper estimate of this band's frequency at any corner
-* (3.80 GHz at band 0, 9.5 MHz less a band; ff band 0 measures below 3.8 GHz)
-.param tmax={1/(200*(3.80e9 - 9.5e6*band))}
+.param tstart=14n tpw=3.5n tskip=0.5n tsi=4n nci=16 tr=50p
+* maximum step: T/100 at an upper estimate of this band's frequency at any corner
+* (3.80 GHz at band 0, 9.5 MHz less a band; ff band 0 measures below 3.8 GHz).  Trap reads f
+* low by pi^2/(3 N^2) at N steps a cycle (design review R7; -250 ppm at N ~ 115 here): the
+* control block takes it out of f_imin_ghz and f_imax_ghz (raw values printed beside them);
+* on the P step and the I LSB, frequency differences, it is the same 250 ppm of their value.
+.param tmax={1/(100*(3.80e9 - 9.5e6*band))}
 .param phi={pb+ceil(pk/2)} plo={pb-floor(pk/2)}
 * the measured P windows start after the control windows; I max after the measured windows
 .param tmeas={tstart+6*tpw} timax={tstart+12*tpw}
@@ -114,6 +127,8 @@ vpar9 par9 0 {plo}
 rpar9 par9 0 1g
 vpar10 par10 0 {tend}
 rpar10 par10 0 1g
+vpar11 par11 0 {tmax}
+rpar11 par11 0 1g
 
 * ---- control sources with real edges, through 100 ohm into kit buffers ----
 * I lines: 0 (I min) through the P windows, 1 (I max) from timax
@@ -215,6 +230,8 @@ Cw_clkout clkout 0 20f
 * start: a 0.5 mA, 200 ps current kick into outp (bench source, 1 Mohm source resistance);
 * an .ic across the tank would start the coil at ~0.1 A (0.2 V on its 2 ohm)
 ikick outp 0 pwl(0 0 20p 0.5m 220p 0.5m 240p 0)
+* the tail gate at its settled voltage until 12 ns (bench element, benches/dco_settled.inc)
+xset xdco.xcore.tg ibdco dco_settled tclamp=12n
 rkick outp 0 1meg
 
 * small-signal test current for the .ac of the P step (zero in the transient)
@@ -224,6 +241,7 @@ iacn 0 outn dc 0 ac 1 180
 .tran {tmax} {tend} 0 {tmax}
 
 .save v(par0) v(par1) v(par2) v(par3) v(par4) v(par5) v(par6) v(par7) v(par8) v(par9) v(par10)
++ v(par11)
 + v(outp) v(outn) v(vdd) v(vddo) i(vddo) v(early) v(ilines)
 + v(xdco.xcb.xu0.na) v(xdco.xcb.xu0.nb) v(xdco.xcb.xu0.gi) v(xdco.xcb.xu1.na) v(xdco.xcb.xu1.nb)
 + v(xdco.xcb.xu1.gi) v(xdco.xcb.xu2.na) v(xdco.xcb.xu2.nb) v(xdco.xcb.xu2.gi)
@@ -404,6 +422,17 @@ else
   let nfail = nfail + 1
   let f_imax_ghz = 0
 end
+* trap's slowing at the fixed step taken out of both ends (N = 1/(f tmax) steps a cycle)
+let tmv = v(par11)[0]
+let f_imin_raw_ghz = f_imin_ghz
+let f_imax_raw_ghz = f_imax_ghz
+let nt = 1/(f_imin_raw_ghz*1e9*tmv)
+let f_imin_ghz = f_imin_raw_ghz*(1 + pi*pi/(3*nt*nt))
+if f_imax_raw_ghz > 0
+  let nt = 1/(f_imax_raw_ghz*1e9*tmv)
+  let f_imax_ghz = f_imax_raw_ghz*(1 + pi*pi/(3*nt*nt))
+end
+let trap_ppm = -1e6*pi*pi/(3*nt*nt)
 let i_span_mhz = (f_imin_ghz - f_imax_ghz)*1e3
 let i_lsb_khz = i_span_mhz*1e3/4095
 * ---- amplitude (differential peak) in window 10 (I min, plo) and at I max; currents over the
@@ -538,6 +567,9 @@ if nfail = 0
   echo "tank_cm_v = $&tank_cm_v"
   echo "f_imin_ghz = $&f_imin_ghz"
   echo "f_imax_ghz = $&f_imax_ghz"
+  echo "f_imin_raw_ghz = $&f_imin_raw_ghz"
+  echo "f_imax_raw_ghz = $&f_imax_raw_ghz"
+  echo "trap_ppm = $&trap_ppm"
   echo "i_span_mhz = $&i_span_mhz"
   echo "i_lsb_khz = $&i_lsb_khz"
   echo "p_step_khz = $&p_step_khz"

@@ -29,8 +29,11 @@
 .param vcm={vdd/2}
 .param rs=100
 .param ib=50u
-.param tsettle=40n
-.param ncount=10
+* Settling time and div32 periods counted: 20 ns and 4 (design review R17).  At tt 3.2 GHz
+* (2026-12-22, schematic, by hand) 40 ns and 10 read delay 0.6248 ns, 3.17697 mW, div_ok 1 in
+* 47.8 s of CPU; 20 ns and 4 read 0.62474 ns, 3.17718 mW, div_ok 1 in 23.8 s.
+.param tsettle=20n
+.param ncount=4
 .param tstop={tsettle+(ncount+1.5)*32/fin}
 
 vdd vdd 0 {vdd}

@@ -3,9 +3,11 @@
 * (spice/dco.sp with bias, coarse bank, I and P banks) with its loads, in ONE transient at the
 * transistor run's own fixed step tmax (the loop bench passes it; trap's offset at that step is
 * corrected in the bench, design review R7), in a band set by .param band:
-*   start: a 0.5 mA, 200 ps kick, then I = ia, P = plo (early = 0) to tp0 = 24 ns (settle: with
-*     tp0 = 12 ns the plo windows W0, W2, W4 read +0.67 then +0.13 MHz apart, tt band 27, the
-*     bias and amplitude still creeping; at 20 ns W0 still read 0.29 MHz under W2 and W4);
+*   start: a 0.5 mA, 200 ps kick, then I = ia, P = plo (early = 0) to tp0 = 16 ns, the tail
+*     gate held at its settled voltage until 12 ns (benches/dco_settled.inc).  (Before that
+*     element: with tp0 = 12 ns the plo windows W0, W2, W4 read +0.67 then +0.13 MHz apart, tt
+*     band 27, the bias and amplitude still creeping; at 20 ns W0 still read 0.29 MHz under W2
+*     and W4; tp0 was 24 ns.)
 *   five P windows of tpw each with I held (R13: the P step read with the DCO settled and the
 *     P states alternated): W0 plo, W1 phi, W2 plo, W3 phi, W4 plo;
 *   W5: I = ib (the lines that differ switch together through one kit buffer), P = plo.
@@ -22,7 +24,9 @@
 * estimate) and cml2cmos #out (20 fF, the TX clock input, estimate).
 * Doesn't run: the divider past div2_cml, the detector, the logic, mismatch, noise.
 * Run time: 134 s of CPU at tmax = 6.25 ps, tt band 26 (6927 steps to 42 ns; a shared machine);
-* ~40 s wall with 5 ns windows (to 55 ns), ff band 43, an idle machine.
+* ~40 s wall with 5 ns windows (to 55 ns), ff band 43, an idle machine; 37 s of CPU from
+* tp0 = 16 ns (to 47 ns), tt band 26, loop bench of 2026-12-22 (its control +32.7 kHz, 1.4%
+* of the step; ff band 42: -23.5 kHz).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bias.sp
@@ -34,6 +38,7 @@
 .include ../spice/cml2cmos.sp
 .include ../spice/coil.sp
 .include ../spice/dco.sp
+.include dco_settled.inc
 
 * band, the two integral codes, the P codes (phi picked at early = 1, plo at early = 0): the
 * loop bench gives the wide gear's own codes (108 / 28 at k = 5), so the P unit it takes is the
@@ -45,7 +50,7 @@
 * from 0.5 ns the control (plo read twice) read +60 / -127 / -367 kHz at tt b26 / ss b12 / ff
 * b43 (ff: 16% of the 2.33 MHz step, the bench's 10% failed it; the windows wander +-0.2 MHz),
 * and with these -32 / -5 / -75 kHz (2026-12-22, one run each).
-.param tp0=24n tpw=5n tset=0.8n ncy=11 tmax=6.25p
+.param tp0=16n tpw=5n tset=0.8n ncy=11 tmax=6.25p
 .param tsw={tp0 + 5*tpw}
 .param tend={tsw + tpw + 1n}
 .csparam tp0c={tp0} tpwc={tpw} tsetc={tset} ncyc={ncy} tendc={tend}
@@ -404,6 +409,8 @@ Cw_clkout clkout 0 20f
 * start: a 0.5 mA, 200 ps current kick into outp (bench source, 1 Mohm)
 ikick outp 0 pwl(0 0 20p 0.5m 220p 0.5m 240p 0)
 rkick outp 0 1meg
+* the tail gate at its settled voltage until 12 ns (bench element, benches/dco_settled.inc)
+xset xdco.xcore.tg ibdco dco_settled tclamp=12n
 .options method=trap bypass=1
 .tran {tmax} {tend} 0 {tmax}
 .save v(outp) v(outn) v(early) v(t0) v(ib0)

@@ -28,12 +28,15 @@
 * the bench checks the logic's outputs against the ties).  The IP has its own supply (vdd_ip)
 * for its power; the line drivers and the load on clk_out have theirs.
 * What it doesn't run: narrow gear, noise, the band search and trim.
-* Prints the threshold probes, tran_start_* (the start's readings and settings) and tran_done;
+* Prints the threshold probes, tran_start_* (the start's readings and settings, and the tail
+* gate's offset from the diode, the control of its settled start), tran_end_tg_off_mv and
+* tran_done;
 * writes tran_fast.txt
 * (time, ref and div32 at the detector, the DCO's differential output, the IP's supply
 * current) and tran_slow.txt (the logic's gear, icode, band, phi and plo bits, 0.5 ns grid).
-* Run time: 1606 s of CPU at tmax = 6.25 ps, tt (to 333 ns, 53k steps; a shared machine);
-* 2015 s in the loop bench run of 2026-12-22 06:57 UTC (54664 steps, load ~9 on 8 cores).
+* Run time: 562 s of CPU at tt and 734 s at ff at tmax = 6.25 ps (to 356 ns; single-bench
+* loop runs of 2026-12-22, the tail gate settled); earlier 1606 s at tt (to 333 ns, a shared
+* machine) and 2015 s (load ~9 on 8 cores).
 * Step: trap at a fixed maximum step tmax (see the loop bench's notes for the step and the
 * run at half of it); the integral preset is read at the same step in the same run, so trap's
 * frequency offset at that step is inside it.
@@ -52,6 +55,7 @@
 .include ../spice/dco.sp
 .include ../spice/divider.sp
 .include ../spice/dunestrobe.sp
+.include dco_settled.inc
 .include tran_lines.inc
 
 * Presets (the loop bench sets them for the corner): band, first integral code, P trim code.
@@ -179,6 +183,11 @@ adac [
 * stands in for the noise that starts it in silicon (a symmetric netlist never starts; an .ic
 * of the tank's nodes collapsed the first time step)
 ikick x1.outn x1.outp pulse(0 2m 20p 20p 20p 60p 1)
+* The DCO's tail gate held at its settled voltage until 12 ns, before the first stop (bench
+* element, benches/dco_settled.inc): without it the run's DCO crept +18 / -3 / +38 kHz a
+* reference cycle at tt / ss / ff (CI-4), its tail gate relaxing from the step that the
+* oscillation's start put on it, where the chip's DCO has run for the logic's SETTLE.
+xset x1.xdco.xcore.tg x1.ib_dco dco_settled tclamp=12n
 
 * No device bypass: with bypass=1 this top level ran its DCO's tail gate (the RC-filtered node
 * tg of spice/dco_core.sp) at 0.887 V, not 0.779, so the tail drew ~4 mA more, the tank swung
@@ -191,7 +200,7 @@ ikick x1.outn x1.outp pulse(0 2m 20p 20p 20p 60p 1)
 .save v(x1.ref) v(div32) v(x1.outp) v(x1.outn) i(vdd_ip) v(early_raw) v(gear) v(ic0) v(ic1)
 + v(ic2) v(ic3) v(ic4) v(ic5) v(ic6) v(ic7) v(ic8) v(ic9) v(ic10) v(ic11) v(band0) v(band1)
 + v(band2) v(band3) v(band4) v(band5) v(phi0) v(phi1) v(phi2) v(phi3) v(phi4) v(phi5) v(phi6)
-+ v(plo0) v(plo1) v(plo2) v(plo3) v(plo4) v(plo5) v(plo6)
++ v(plo0) v(plo1) v(plo2) v(plo3) v(plo4) v(plo5) v(plo6) v(x1.xdco.xcore.tg) v(x1.ib_dco)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -344,12 +353,31 @@ let tran_start_din_ps = din*1e12
 let tran_start_threshold_ps = xth*1e12
 let tran_start_tref0_ns = tref0*1e9
 let tran_start_tend_ns = tend*1e9
+* the control of the settled tail gate (benches/dco_settled.inc): the gate less the diode, mV,
+* each averaged over the last 2 ns (the gate carries a ripple at 2 f0), here and again at the
+* end (3.2 to 3.4 mV after start-up without the element)
+let ne = length(time) - 1
+let tge = time[ne]
+let tgb = tge - 2n
+let tgs = -1
+let ibs = -1
+meas tran tgs avg v(x1.xdco.xcore.tg) from=$&tgb to=$&tge
+meas tran ibs avg v(x1.ib_dco) from=$&tgb to=$&tge
+let tran_start_tg_off_mv = (tgs - ibs)*1e3
+print tran_start_tg_off_mv
 print tran_start_f_ghz tran_start_p_up tran_start_fb_ghz tran_start_icode tran_start_din_ps
 print tran_start_threshold_ps tran_start_tref0_ns tran_start_tend_ns
 delete all
 stop when time > $&tend
 resume
 * ---- the records ----
+let ne = length(time) - 1
+let tge = time[ne]
+let tgb = tge - 2n
+meas tran tgs avg v(x1.xdco.xcore.tg) from=$&tgb to=$&tge
+meas tran ibs avg v(x1.ib_dco) from=$&tgb to=$&tge
+let tran_end_tg_off_mv = (tgs - ibs)*1e3
+print tran_end_tg_off_mv
 let iip = -i(vdd_ip)
 wrdata tran_fast.txt v(x1.ref) v(div32) v(x1.outp,x1.outn) iip v(early_raw)
 linearize v(gear) v(ic0) v(ic1) v(ic2) v(ic3) v(ic4) v(ic5) v(ic6) v(ic7) v(ic8) v(ic9) v(ic10) v(ic11) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(phi0) v(phi1) v(phi2) v(phi3) v(phi4) v(phi5) v(phi6) v(plo0) v(plo1) v(plo2) v(plo3) v(plo4) v(plo5) v(plo6)

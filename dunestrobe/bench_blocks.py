@@ -9,10 +9,10 @@ Runs side by side, each deck in its own folder:
 - the band table (design review R17): the small-signal resonance of every band at I min and
   I max with P at the base code, and the P unit from the resonance shift of 8 P units
   (benches/dco_bands_ac.sp, one control loop); corrected for the large-signal shift by
-  transients at three check bands (benches/dco_band.sp at T/200: the top and bottom of the span
-  the range row needs, and the band that holds 3.2 GHz) with a ratio linear in the end's
-  small-signal f for each end (I min, I max); each check band's residual after correction is printed and must be
-  within CORR_TOL_LSB coarse LSB.  Bands outside the check bands' span are extrapolated: at tt
+  transients at three check bands (benches/dco_band.sp at T/100, trap's term taken out: the
+  top and bottom of the span the range row needs, and the band that holds 3.2 GHz) with a
+  ratio linear in the end's small-signal f for each end (I min, I max); each check band's
+  residual after correction is printed and must be within CORR_TOL_LSB coarse LSB.  Bands outside the check bands' span are extrapolated: at tt
   (2026-12-22, by hand) transients at bands 3 and 58 lay 0.29 and 0.62 coarse LSB below the
   corrected table (I min; 0.28, 0.56 at I max), against <= 0.05 inside the span.
   From the corrected table of all 64 bands: the covered span and the least overlap of adjacent
@@ -221,20 +221,29 @@ CTL_TOL_PPM = 50.0      # the check deck's settling 3.2 GHz control tone must re
 
 
 def check_params(table: dict, band: int) -> dict:
-    """dco_band.sp's parameters for a check band: T/200 at the band's expected f(I min) less
-    1% (R7), and that f for the windows' timing."""
+    """dco_band.sp's parameters for a check band: T/100 at the band's expected f(I min) less
+    1% (R7, R17), and that f for the windows' timing."""
     fest = table[band][0] * RATIO_PRIOR
-    return {"band": band, "tmax": f"{1 / (200 * fest * 1.01):.4g}", "fest": f"{fest / 1e9:.4f}"}
+    return {"band": band, "tmax": f"{1 / (100 * fest * 1.01):.4g}", "fest": f"{fest / 1e9:.4f}"}
 
 
 def check_ends(f: dict, wave) -> dict:
-    """A check band's ends from its deck's figures (timing) and waveform (dco.band_ends),
-    after the control: the settling 3.2 GHz tone must read 3.2 GHz within CTL_TOL_PPM."""
+    """A check band's ends from its deck's figures (timing, its step tmax_ps) and waveform
+    (dco.band_ends), after the control: the settling 3.2 GHz tone must read 3.2 GHz within
+    CTL_TOL_PPM.  Trap's slowing of the tank at the deck's fixed step (pi^2/(3 N^2) at N steps
+    a cycle, ~310 ppm at T/100) is taken out of both ends; the control tone is a bench source
+    that trap does not slow."""
     t, (vd, vc) = measure.read_wrdata(wave, 2)
     e = band_ends(t, vd, vc, f["t_start_ns"] * 1e-9, f["t_sw_ns"] * 1e-9,
                   f["t_set_ns"] * 1e-9, int(round(f["ncy"])))
     if abs(e["f_ctl_hz"] / 3.2e9 - 1) * 1e6 > CTL_TOL_PPM:
         raise ValueError(f"control tone reads {e['f_ctl_hz']} Hz, not 3.2 GHz")
+    tmax = f["tmax_ps"] * 1e-12
+    if not tmax > 0:
+        raise ValueError(f"check deck's step tmax_ps = {f['tmax_ps']}")
+    for end in ("imin", "imax"):
+        for key in (f"f_{end}_hz", f"f_{end}_last_hz"):
+            e[key] /= 1 + measure.trap_error_ppm(1 / (e[key] * tmax)) * 1e-6
     return e
 
 

@@ -33,7 +33,6 @@ import re
 import sys
 import threading
 import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -76,11 +75,11 @@ SETTLE_PHASE = -0.125   # the divided clock starts 0.125 of a cycle late (0.99 t
 #   -1306 ppm at N = 50) sits inside the integral code it sets; the settling run's model gets
 #   the fit with the offset taken out (fit_states).  loop_fit at band 27 at 6.25 and 3.125 ps
 #   read the same window 1075 ppm apart, where trap predicts 979; after the correction they
-#   differ by 96 ppm (0.3 MHz, ~20 LSB).  The transistor run at half the step is NOT yet
-#   shown good enough: with the earlier start (code read at 28 ns, bbpd threshold) the run at
-#   6.25 ps slewed 2.35 ps a cycle before the step (not in lock), the one at 3.125 ps (2306 s of
-#   CPU, 90525 steps) held a 4.9 ps pp limit cycle and corrected the step (-21.7 ps, moved 17.1,
-#   back in 9 cycles); the 6.25 ps run of the present start (below) has no half-step twin yet.
+#   differ by 96 ppm (0.3 MHz, ~20 LSB).  The transistor run at half the step: see "The step,
+#   again" below.  Its first try, before the start was right: with the earlier start (code
+#   read at 28 ns, bbpd threshold) the run at 6.25 ps slewed 2.35 ps a cycle before the step
+#   (not in lock), the one at 3.125 ps (2306 s of CPU, 90525 steps) held a 4.9 ps pp limit
+#   cycle and corrected the step (-21.7 ps, moved 17.1, back in 9 cycles).
 # - CPU (ngspice's own rusage, s): dco_bands_ac ~72; loop_fit 134 (band 26, 6.25 ps, 6927
 #   steps); pbank_delay ~15; divider ~90; settling run 578 at 50 ps (362455 steps, band 26,
 #   stop at 12.43 us; at 100 ps 559 s, 339113 steps, but another course: see SETTLE_TMAX; the
@@ -123,7 +122,21 @@ SETTLE_PHASE = -0.125   # the divided clock starts 0.125 of a cycle late (0.99 t
 #   tt / ss / ff; the run's DCO creeps +18 / -3 / +38 kHz a cycle (the tail gate's filter
 #   relaxing from its DC point), and the model that creeps as the run did (centre_offset's
 #   linear term) reads 2.7 / 8.0 / 27.3% (CI-4).  At ff the courses after the step agree within
-#   1.3 ps; the first edges' limit-cycle parity moves the pre-step line (signoff/pending).
+#   1.3 ps; the first edges' limit-cycle parity moves the pre-step line.
+# - The tail gate settled.  A bench element (benches/dco_settled.inc) holds the DCO's tail gate
+#   at the diode's voltage until 12 ns, before the first stop; the chip's DCO has run for the
+#   logic's SETTLE by then.  Single-bench loop runs (2026-12-22, 17:45 to 18:50 UTC): the run's
+#   DCO creeps +0.3 kHz a cycle at ff (was +38) and -1.5 at tt (was +18); model_error_pct 9.4
+#   at ff (was 27.3) and 12.9 at tt (was 2.7); transistor run 734 s of CPU at ff, 562 at tt.
+# - The step, again (ff, that run's start and band 42, by hand; each twin with the integral
+#   preset moved by trap's offset at its step, as the bench's fit at that step would): at
+#   8.33 ps (T/37.5) the run read the same course (step seen -19.08 ps, moved 22.26, back in 5
+#   cycles; 6.25 ps: -19.07, 21.93, 5; model_error_pct 8.2 against 9.4) but took 783 s of CPU,
+#   not less than the 6.25 ps run's 734: the run's steps are set by its edges, not by tmax.
+#   At half the step, 3.125 ps (the same start, 940 s of CPU): step seen -19.23 ps, moved 20.63,
+#   back in 5 cycles, wide step 2267 kHz (6.25 ps: 2272), pre-step limit cycle 3.22 ps pp
+#   (3.36), model_error_pct 9.34 (9.40): the run at 6.25 ps is good enough for its figures.
+#   6.25 ps stays.
 
 # ---- running the loop's decks ------------------------------------------------------------
 # ngspice's own lines when a deck pauses itself (`stop when ...`, then `resume`): the transistor
@@ -165,19 +178,11 @@ def run_deck(deck: Path, folder: Path, corner: str, params: dict, timeout: int =
             raise spice.SimError(f"no logic library {lib}: run `make rtl`")
         shutil.copyfile(logic or lib, folder / "cosim_top.so")
         sp.write_text(text.replace(str(lib), str(folder / "cosim_top.so")))
-    try:
-        p = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, capture_output=True,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise spice.SimError(f"{deck}: ngspice ran past {timeout} s") from e
-    log = p.stdout + "\n" + p.stderr
-    (folder / "run.log").write_text(log)
-    if p.returncode != 0:
-        raise spice.SimError(f"{deck}: ngspice exit {p.returncode}; see {folder / 'run.log'}")
+    out, log = spice.ngspice(sp, timeout, Path(deck).name)
     bad = spice._ERR.search(PAUSE_LINES.sub("", log))
     if bad:
         raise spice.SimError(f"{deck}: '{bad.group(0).strip()}'; see {folder / 'run.log'}")
-    return p.stdout
+    return out
 
 
 def sim(b: Bench, deck: str, name: str, **params) -> tuple[dict, Path]:
@@ -510,9 +515,9 @@ def tran_run(b: Bench, band, fit, k):
     res["tran_cycle_f_rms_khz"] = rms / 1e3
     # the DCO's frequency at the base code B at the first cycle, against 3.2 GHz, and its creep,
     # from the cycles before the step: the start's own reading (one 3 ns window, which wanders
-    # +-0.2 MHz) leaves it off, and the tail gate's RC filter, started at its DC point, relaxes
-    # over ~1 us (+75 kHz per 20 ns at ff, a 320 ns scratch run of the top level with every
-    # line tied, 2026-12-22); the model runs the same DCO (model_step)
+    # +-0.2 MHz) leaves it off, and what creep is left once the tail gate starts settled
+    # (benches/dco_settled.inc; +38 kHz a cycle at ff without it); the model runs the same DCO
+    # (model_step)
     off, _, drift = loop.centre_offset(fc[:NSTEP], d[:NSTEP], ic[:NSTEP], fit["i_lsb_hz"],
                                        F_TARGET)
     res["tran_centre_offset_khz"] = off / 1e3
@@ -524,6 +529,12 @@ def tran_run(b: Bench, band, fit, k):
     res["tran_start_f_ghz"] = figs["tran_start_f_ghz"]
     res["tran_first_error_ps"] = float(err[0]) * 1e12
     res["tran_threshold_ps"] = figs["tran_start_threshold_ps"]
+    # the settled tail gate's control, printed, not gated: the gate less the diode at the start
+    # and at the end (3.2 to 3.4 mV after start-up without benches/dco_settled.inc, tt and ff)
+    for key in ("tran_start_tg_off_mv", "tran_end_tg_off_mv"):
+        if key not in figs:
+            raise RuntimeError(f"the transistor run printed no {key}")
+        res[key] = figs[key]
     # analog power in lock: the IP's supply over the last 20 reference cycles
     win = (t > tr[-21]) & (t <= tr[-1])
     p = np.trapezoid(iip[win], t[win]) / (t[win][-1] - t[win][0]) * b.vdd

@@ -21,6 +21,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -154,19 +155,51 @@ def run(deck: Path, folder: Path, corner: str = "tt", params: dict | None = None
             netlist = folder / "cells.spice"
             netlist.write_text(netlist_text())
     sp = prepare(Path(deck), folder, header, netlist, params)
-    try:
-        p = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, capture_output=True,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise SimError(f"{deck}: ngspice ran past {timeout} s") from e
-    log = p.stdout + "\n" + p.stderr
-    (folder / "run.log").write_text(log)
-    if p.returncode != 0:
-        raise SimError(f"{deck}: ngspice exit {p.returncode}; see {folder / 'run.log'}")
+    out, log = ngspice(sp, timeout, Path(deck).name)
     bad = _ERR.search(log)
     if bad:
         raise SimError(f"{deck}: '{bad.group(0).strip()}'; see {folder / 'run.log'}")
-    return p.stdout
+    return out
+
+
+def ngspice(sp: Path, timeout: int, what: str) -> tuple[str, str]:
+    """Run `ngspice -b` on a prepared deck in its folder; return (standard output, log).
+
+    The log (standard output and error) goes to run.log beside the deck, and the run's own CPU
+    time (user + sys of the ngspice process, from its rusage) to cpu.txt and to standard error
+    as "# cpu FOLDER = S s", so that a bench's CPU can be read deck by deck (design review R17).
+    A non-zero exit or a run past timeout raises SimError."""
+    folder = sp.parent
+    with open(folder / "stdout.tmp", "w+") as fo, open(folder / "stderr.tmp", "w+") as fe:
+        p = subprocess.Popen(["ngspice", "-b", sp.name], cwd=folder, stdout=fo, stderr=fe,
+                             stdin=subprocess.DEVNULL)
+        killed = threading.Event()
+
+        def kill():
+            killed.set()
+            p.kill()
+        timer = threading.Timer(timeout, kill)
+        timer.start()
+        try:
+            _, status, ru = os.wait4(p.pid, 0)
+        finally:
+            timer.cancel()
+        p.returncode = os.waitstatus_to_exitcode(status)
+        fo.seek(0)
+        fe.seek(0)
+        out, err = fo.read(), fe.read()
+    (folder / "stdout.tmp").unlink()
+    (folder / "stderr.tmp").unlink()
+    cpu = ru.ru_utime + ru.ru_stime
+    (folder / "cpu.txt").write_text(f"{cpu:.1f}\n")
+    print(f"# cpu {folder.name} = {cpu:.1f} s", file=sys.stderr, flush=True)
+    log = out + "\n" + err
+    (folder / "run.log").write_text(log)
+    if killed.is_set():
+        raise SimError(f"{what}: ngspice ran past {timeout} s; see {folder / 'run.log'}")
+    if p.returncode != 0:
+        raise SimError(f"{what}: ngspice exit {p.returncode}; see {folder / 'run.log'}")
+    return out, log
 
 
 _FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*"

@@ -296,7 +296,7 @@ def test_band_ends_rejects_swapped_ends_and_a_short_run():
 
 
 # ---- the bench's reading of a check deck (bench_blocks.check_ends) ------------------------
-TIMING = {"t_start_ns": 8.0, "t_sw_ns": 14.0, "t_set_ns": 1.5, "ncy": 6.0}
+TIMING = {"t_start_ns": 8.0, "t_sw_ns": 14.0, "t_set_ns": 1.5, "ncy": 6.0, "tmax_ps": 3.1}
 
 
 def write_wave(path, t, vd, vc):
@@ -309,8 +309,14 @@ def test_check_ends_reads_the_deck_wave(tmp_path):
     w = tmp_path / "dco_band_wave.txt"
     write_wave(w, *check_wave())
     e = check_ends(TIMING, w)
-    assert e["f_imin_hz"] == pytest.approx(3.2234e9, rel=2e-6)
-    assert e["f_imax_hz"] == pytest.approx(3.1645e9, rel=2e-6)
+    # trap's term taken out: N = 1 / (f * 3.1 ps) steps a cycle, +pi^2/(3 N^2) = 327 / 316 ppm
+    for f0, key in ((3.2234e9, "f_imin_hz"), (3.1645e9, "f_imax_hz")):
+        n = 1 / (f0 * 3.1e-12)
+        assert e[key] == pytest.approx(f0 * (1 + np.pi ** 2 / (3 * n * n)), rel=2e-6)
+        assert e[key] > f0 * (1 + 300e-6)          # raised, not lowered (the sign of trap's error)
+    # a finer step takes out a smaller term: 1 ps is ~10 times less
+    e1 = check_ends({**TIMING, "tmax_ps": 1.0}, w)
+    assert e1["f_imin_hz"] == pytest.approx(3.2234e9 * (1 + 34.1e-6), rel=2e-6)
 
 
 def test_check_ends_fails_on_a_bad_control_a_missing_wave_or_figure(tmp_path):
@@ -325,6 +331,10 @@ def test_check_ends_fails_on_a_bad_control_a_missing_wave_or_figure(tmp_path):
     write_wave(w, t, vd, vc)
     with pytest.raises(KeyError):
         check_ends({k: v for k, v in TIMING.items() if k != "t_sw_ns"}, w)
+    with pytest.raises(KeyError):                         # the deck's step is needed
+        check_ends({k: v for k, v in TIMING.items() if k != "tmax_ps"}, w)
+    with pytest.raises(ValueError, match="tmax_ps"):
+        check_ends({**TIMING, "tmax_ps": 0.0}, w)
 
 
 def test_settled_f_takes_the_last_window_when_settled_and_extrapolates_otherwise():

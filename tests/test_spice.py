@@ -76,3 +76,15 @@ def test_run_raises_on_failed_meas(tmp_path):
     # the good measure of the same deck did run: the failure is the bad one's
     log = (tmp_path / "run.log").read_text()
     assert "t_ok" in spice.figures(log) and "t_never" in log
+
+
+def test_run_writes_its_cpu(tmp_path):
+    spice.run(CASES / "run_ok.sp", tmp_path, header=HEADER, netlist=CELLS)
+    cpu = float((tmp_path / "cpu.txt").read_text())
+    assert 0 <= cpu < 30                 # a one-node .op: a fraction of a second
+    assert not (tmp_path / "stdout.tmp").exists()
+
+
+def test_run_past_its_time_fails(tmp_path):
+    with pytest.raises(spice.SimError, match="ran past 0 s"):
+        spice.run(CASES / "run_ok.sp", tmp_path, header=HEADER, netlist=CELLS, timeout=0)

@@ -223,3 +223,36 @@ them; all are schematic simulations (no block is drawn yet).
   (its context lines were the old ones; `patch --dry-run` failed the hunk).  Fix: the patch
   made again from the edited file with the same change (every unit's drain/source feed on vss);
   the fault run of signoff/coarse_bank.toml catches it at ff (ratio 1.964 < 2).
+- **The transistor run's DCO crept, and model_match read 27.3% at ff** (CI-4): the root of the
+  entry above.  Scratch runs of the top level with every line tied (100 ns, tt and ff,
+  2026-12-22) showed the tail gate 3.2 to 3.4 mV above the diode after start-up, the DCO
+  creeping +1.6 (tt) and +3.8 kHz/ns (ff), and 3.5 / 6.0 MHz below where it settles.  Fix: a
+  bench element (benches/dco_settled.inc) holds the tail gate at the diode's voltage until
+  12 ns, in the transistor run, the loop fit and the DCO bench (benches/dco_tune.sp); the
+  circuit is unchanged.  Single-bench loop runs: creep +0.3 kHz a cycle at ff, -1.5 at tt;
+  model_error_pct 9.4 at ff and 12.9 at tt (2.7 before: the figure moves with the limit
+  cycle's course, and stays under 20).  Released at 4 or 6 ns instead, the tail gate was left
+  0.3 / 0.1 mV off (the amplitude still growing).
+- **The DCO bench failed at ss after its step was coarsened** (blocks, single-bench run of
+  2026-12-22): its new source for the step, vpar3, took a name the deck already used
+  ("device already exists").  Fix: par11.
+- **A half-step twin of the transistor run stopped at its start** (ff, 3.125 ps, by hand):
+  "the I code the DCO needs lies outside the buffered lines".  The twin kept the 6.25 ps
+  run's integral preset, but trap's offset differs by ~990 ppm (3.2 MHz, ~210 LSB) between the
+  two steps, beyond the +-192 LSB the run's buffered lines allow.  Fix: the twin's preset moved
+  by trap's offset (2978; the first try moved it the wrong way, 2556).
+- **A coarser step did not make the transistor run cheaper** (R17): at 8.33 ps the run took
+  783 s of CPU against 734 s at 6.25 ps (ff, by hand; same course).  Its steps are set by the
+  edges of the dividers, detector and logic, not by tmax; 6.25 ps stays.  The CPU came instead
+  from the DCO bench (T/100 and a 14 ns start once the tail gate is settled: 329 -> ~150 s a
+  corner), the check bands (T/100 with trap's term taken out: ~60 -> ~28 s each), the divider
+  (20 ns and 4 periods: 48 -> 24 s) and the loop fit (16 ns start: 65 -> 37 s).
+- **model_match read 22.6% at ss once the tail gate started settled** (single-bench loop run,
+  2026-12-22; CI-4: 8.0): the fifth recorded attempt at this row fixed ff (27.3 -> 9.4) and
+  moved ss over.  The run starts at the threshold its probes read (36.2 ps), 7.7 ps above the
+  one its own loop shows (28.5); its first decision goes the other way from the model's, it
+  slews for five edges instead of three, and the pre-step line (edges 3 to 11) carries that
+  slew.  Scratch runs at ss (band 42's lines, 100 ns) with the tail gate released at 12, 20 or
+  30 ns all creep -0.23 kHz/ns after the release, so the release time is not the cause.
+  Still open (signoff/pending): why the probes' threshold sits above the loop's (tt 5.0, ss
+  7.7, ff 1.1 ps).
