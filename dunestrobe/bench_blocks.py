@@ -12,9 +12,10 @@ Runs side by side, each deck in its own folder:
   transients at three check bands (benches/dco_band.sp at T/100, trap's term taken out: the
   top and bottom of the span the range row needs, and the band that holds 3.2 GHz) with a
   ratio linear in the end's small-signal f for each end (I min, I max); each check band's
-  residual after correction is printed and must be within CORR_TOL_LSB coarse LSB.  Bands outside the check bands' span are extrapolated: at tt
-  (2026-12-22, by hand) transients at bands 3 and 58 lay 0.29 and 0.62 coarse LSB below the
-  corrected table (I min; 0.28, 0.56 at I max), against <= 0.05 inside the span.
+  residual after correction is printed and must be within CORR_TOL_LSB coarse LSB.  Bands
+  outside the check bands' span are extrapolated: at tt (2026-12-22, by hand, at T/200)
+  transients at bands 3 and 58 lay 0.29 and 0.62 coarse LSB below the corrected table (I min;
+  0.28, 0.56 at I max), against <= 0.05 inside the span.
   From the corrected table of all 64 bands: the covered span and the least overlap of adjacent
   bands (R11's definition); the table as figures tab_b<N>_* and model_params.json (the
   model's corner parameters) in the run folder;
@@ -30,11 +31,10 @@ Runs side by side, each deck in its own folder:
   time, the narrow step at the trim's k in every band that can hold 3.2 GHz, and at tt rj.
 What it doesn't run: mismatch (the buffer bench has it; the narrow step's mismatch samples
 are `make pstep-mm`), noise at ss and ff.
-CPU of the DCO table part at tt (2026-12-22, schematic, one thread a deck): the AC loop 53 s by
-hand, each check transient 125 to 190 s (by hand; 21 to 23 ns simulated): ~7 to 9 minutes for
-the table, against a target of 12 minutes for the whole bench.  The whole bench at tt
-(signoff sim, 3 workers, loaded machine): 1908 s of CPU (31.8 min), 18.6 min wall, most of it
-the DCO bench (benches/dco_tune.sp).
+CPU (each deck's own, cpu.txt; CI-6 of 2026-12-22, schematic): the whole bench 768 s at tt
+(noise decks included), 537 at ss, 559 at ff; the DCO bench ~160 s, the detector 143 to 148,
+the three check transients (T/100) 113 to 125 together, the AC table ~30.  Earlier, at T/200
+and a 25 ns start, on a loaded machine: 1908 s at tt, most of it the DCO bench.
 """
 from __future__ import annotations
 

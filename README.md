@@ -52,35 +52,38 @@ extracted), a run with the behavioural DCO and divider where it says "settling r
 phase-domain model figure where it says "model" (the model runs on that corner's parameters,
 measured by the same bench run: band table, P and I steps, detector threshold and delay, P
 bank lag, divider delay).  RJ is a model estimate from schematic noise runs.  All figures come
-from one run unless the row says otherwise: **CI-4**, `.ci/run` in a fresh clone of commit
-ced05ac on 2026-12-22 (every bench at tt, ss and ff, the tests, the faults; verdict and time
-under "CI time" below).
+from one run unless the row says otherwise: **CI-6**, `.ci/run` in a fresh clone of commit
+d9d5017 on 2026-12-22 (every bench at tt, ss and ff, the tests, the faults; verdict and time
+under "CI time" below).  The benches that measure the running DCO start its tail gate settled
+(benches/dco_settled.inc); the figures of CI-4 (commit ced05ac) before that are in git history.
 
 | row or figure | tt | ss | ff | limit | bench, kind |
 |---|---|---|---|---|---|
-| **range**: covered span (GHz) | 2.877 .. 3.507 | 2.722 .. 3.370 | 3.034 .. 3.627 | 3.12 .. 3.28 covered | blocks: band table of all 64 bands (small signal, corrected by transients at 3 bands), schematic |
-| **band_overlap**: least overlap of adjacent bands (%) | 83.1 | 79.2 | 86.8 | >= 20 | blocks, schematic |
-| table controls: P shift of a state read twice (kHz); worst check-band residual (coarse LSB) | -0.013; 0.050 | -0.014; 0.032 | -0.026; 0.028 | ~0; <= 0.5 | blocks, schematic |
-| **pstep**: narrow P step at the trim's k, centre band (kHz); every band that can hold 3.2 GHz is printed (pstep_b*_khz) | 150.3 (bands 23 .. 28: 150.1 .. 150.3) | 149.6 | 151.7 | 120 .. 180 | blocks: the model's trim on the DCO bench's P unit, schematic |
-| DCO bench in the centre band (26 / 14 / 42): P step control, phi = plo (kHz); P unit (kHz); I LSB (kHz) | 0.00; 28.11; 14.30 | 0.08; 28.02; 13.54 | 0.00; 30.59; 14.72 | ~0 (R13) | blocks (benches/dco_tune.sp), schematic |
-| narrow step under mismatch, 30 fixed-seed samples at the trim's code (kHz) | 145.1 .. 157.3, mean 151.4, sigma 3.08 | | | 120 .. 180 (R18) | `make pstep-mm` on commit b184007 (before the DCO's tail filter and wire-load rule), schematic, tt only; out of CI, 342 s of CPU |
+| **range**: covered span (GHz) | 2.879 .. 3.506 | 2.722 .. 3.370 | 3.035 .. 3.626 | 3.12 .. 3.28 covered | blocks: band table of all 64 bands (small signal, corrected by transients at 3 bands), schematic |
+| **band_overlap**: least overlap of adjacent bands (%) | 83.3 | 79.3 | 86.8 | >= 20 | blocks, schematic |
+| table controls: P shift of a state read twice (kHz); worst check-band residual (coarse LSB) | -0.013; 0.030 | -0.014; 0.026 | -0.026; 0.025 | ~0; <= 0.5 | blocks, schematic |
+| **pstep**: narrow P step at the trim's k, centre band (kHz); every band that can hold 3.2 GHz is printed (pstep_b*_khz) | 150.3 (bands 23 .. 28: 150.0 .. 150.3) | 149.6 | 151.7 | 120 .. 180 | blocks: the model's trim on the P unit of the table, schematic |
+| DCO bench in the centre band (26 / 14 / 42): P step control, phi = plo (kHz); P unit (kHz); I LSB (kHz) | +0.41; 28.43; 14.41 | +1.52; 29.24; 13.61 | -1.07; 29.31; 14.85 | ~0, within 5 (R13) | blocks (benches/dco_tune.sp, T/100, tail gate settled), schematic |
+| narrow step under mismatch, 30 fixed-seed samples at the trim's code (kHz) | 145.1 .. 157.3, mean 151.4, sigma 3.08 | | | 120 .. 180 (R18) | `make pstep-mm` on commit d9d5017 (2026-12-22), schematic, tt only; out of CI, 117 s of CPU (the same figures as on commit b184007: the deck holds the P bank and fine units, not the DCO's tail) |
 | **dj**: deterministic jitter in narrow gear, peak to peak (ps) | 0.42 | 0.40 | 0.43 | <= 4 (stretch 2) | blocks, model |
-| **jtf_bandwidth** (MHz) / **jtf_peaking** (dB) | 6.85 / 0.52 | 6.94 / 0.51 | 6.82 / 0.52 | 2 .. 8 / <= 2 | blocks, model (linearised; sinusoidal jitter in the per-cycle model at 0.5 to 16 MHz agrees within 0.55 / 0.61 / 0.69 dB) |
+| **jtf_bandwidth** (MHz) / **jtf_peaking** (dB) | 6.84 / 0.52 | 6.92 / 0.51 | 6.93 / 0.51 | 2 .. 8 / <= 2 | blocks, model (linearised; sinusoidal jitter in the per-cycle model at 0.5 to 16 MHz agrees within 0.70 / 0.52 / 0.60 dB) |
 | **rj**: random jitter 10 kHz .. 50 MHz (ps rms), estimate | 0.33 (DCO 0.23, reference 0.22, divider 0.07, detector 0.02) | | | <= 1.5 (stretch 1.2), tt only | blocks: noise decks at tt (ISF from charge kicks, .noise at bias points, pushing) through the model's loop transfer; `docs/img/phase_noise.png` (an earlier run: 0.33 ps) |
 | DCO phase noise at 1 MHz (dBc/Hz) | -103.2 | | | | blocks, noise decks, schematic |
-| **lock_time**: reset to lock flag, worst of 34 cold starts (us); best | 112.0; 84.2 | 109.7; 84.3 | 98.9; 84.0 | <= 150 | blocks, model (band search, trim and both gears; start phases and reference offsets by fixed seeds) |
-| wide gear: overshoot (%), rings | 26.6, 1 | 25.5, 1 | 27.4, 1 | R16 | blocks, model |
+| ISF linearity: 50 fC against 25 fC kicks (%) | 0.29 | | | <= 3 | `make isf-linearity` on commit d9d5017, tt band 27, schematic; out of CI, 198 s of CPU |
+| **lock_time**: reset to lock flag, worst of 34 cold starts (us); best | 102.9; 84.2 | 102.6; 84.2 | 98.9; 84.0 | <= 150 | blocks, model (band search, trim and both gears; start phases and reference offsets by fixed seeds) |
+| wide gear: overshoot (%), rings | 26.9, 1 | 26.6, 1 | 27.7, 1 | R16 | blocks, model |
 | **lock_typical / lock**: settling run held; transistor run counted 32 and corrected the step | 1 | 1 | 1 | 1 | loop |
-| settling run: lock flag up at (us); deviation over the hold (ps); overshoot (%); relapses | 10.34; 1.42; 29.1; 0 | 10.34; 0.49; 28.7; 0 | 10.34; 0.94; 29.3; 0 | flag up, 0 relapses | loop: behavioural DCO and divider fitted at the corner, transistor detector, logic in d_cosim |
-| transistor run: DCO cycles per reference cycle (first ten); pre-step slope (ps a cycle) | 32; -0.05 | 32; -0.06 | 32; +0.35 | 32 | loop: every analog block on transistors, logic in d_cosim, schematic |
-| transistor run: 20 ps step seen (ps); moved back over cycles 5 .. 10 (ps); cycles to return | -20.9; 20.2; 6 | -22.3; 21.3; 6 | -24.8; 11.1; not within the run | right sign (R14) | loop, schematic |
-| transistor run: wide step in the loop / from the fit (kHz) | 2201 / 2276 | 2208 / 2223 | 2163 / 2298 | | loop, schematic |
-| transistor run: its DCO at B at the first cycle (kHz off 3.2 GHz); its creep (kHz a reference cycle), both from the cycles before the step | +27; +18.0 | +28; -3.3 | +107; +37.9 | | loop, schematic (the creep: the tail gate's RC filter relaxing from its DC point; docs/failures.md) |
-| **model_match**: the model of the run's case against the run's recovery (%) | 2.7 | 8.0 | **27.3 (missed)** | <= 20 | loop: rms difference of the two courses' deviations from their own pre-step lines over the edges after the step, as a share of the step (ff: signoff/pending) |
-| **analog_power** in lock (mW) | 13.28 | 12.93 | 14.18 | <= 36 at tt | loop, transistor run, schematic |
+| settling run: lock flag up at (us); deviation over the hold (ps); overshoot (%); relapses | 10.34; 1.31; 29.7; 0 | 10.34; 0.76; 28.4; 0 | 10.34; 1.03; 30.0; 0 | flag up, 0 relapses | loop: behavioural DCO and divider fitted at the corner, transistor detector, logic in d_cosim |
+| transistor run: DCO cycles per reference cycle (first ten); pre-step slope (ps a cycle) | 32; -0.02 | 32; -0.13 | 32; -0.08 | 32 | loop: every analog block on transistors, logic in d_cosim, schematic |
+| transistor run: 20 ps step seen (ps); moved back over cycles 5 .. 10 (ps); cycles to return | -22.7; 21.8; 6 | -18.4; 20.7; 4 | -19.1; 21.9; 5 | right sign (R14) | loop, schematic |
+| transistor run: wide step in the loop / from the fit (kHz) | 2245 / 2243 | 2217 / 2219 | 2272 / 2285 | | loop, schematic |
+| transistor run: its DCO at B at the first cycle (kHz off 3.2 GHz); its creep (kHz a reference cycle), both from the cycles before the step | +20; -1.5 | -0.1; -13.5 | +48; +0.3 | | loop, schematic (CI-4, tail gate not settled: +18.0 / -3.3 / +37.9 kHz a cycle; at ss the figure carries the start's slew: docs/failures.md) |
+| transistor run: tail gate less the diode at the start; at the end (mV) | 0.011; 0.067 | 0.098; 0.484 | 0.005; 0.009 | ~0 (control; 3.2 to 3.4 mV without benches/dco_settled.inc) | loop, schematic |
+| **model_match**: the model of the run's case against the run's recovery (%) | 12.9 | **22.6 (missed)** | 9.4 | <= 20 | loop: rms difference of the two courses' deviations from their own pre-step lines over the edges after the step, as a share of the step (ss: signoff/pending) |
+| **analog_power** in lock (mW) | 13.07 | 12.76 | 13.91 | <= 36 at tt | loop, transistor run, schematic |
 | **duty** of clk_out at 3.2 GHz, 30 mismatch samples a corner (%) | 48.65 .. 51.39 over all 90 | | | 47 .. 53 | buffer, schematic |
 | **logic_bench** failures / **calibration_fails** / **reset_known** | 0 / 1 / 0 | | | 0 / >= 1 / 0 | logic: 17 cocotb cases around the model, the Icarus reset test, RTL |
-| DCO: amplitude at I min (V peak diff.); power (mW); coarse switch off-state peak \|Vgs\| (V) | 1.08; 8.24; 2.12 | 1.04; 8.15; 2.03 | 1.11; 8.73; 2.20 | 0.8 .. 1.4; 5 V device | blocks, schematic |
+| DCO: amplitude at I min (V peak diff.); power (mW); coarse switch off-state peak \|Vgs\| (V) | 1.06; 8.02; 2.11 | 1.03; 7.98; 2.02 | 1.08; 8.40; 2.19 | 0.8 .. 1.4; 5 V device | blocks, schematic |
 | divider delay (ns) / power (mW) at 3.2 GHz; divides 2.6, 3.2, 3.8 GHz | 0.62 / 3.18; yes | 0.80 / 2.95; yes | 0.49 / 3.43; yes | R12 | blocks, schematic |
 | detector ref to early_raw (ns); wrong signs at +-20 .. +-0.01 ps | 0.21; 1 | 0.28; 0 | 0.15; 1 | (signoff/pending) | blocks (bbpd), schematic |
 | P bank delay after the sampling edge (ns) | 0.51 | 0.71 | 0.36 | R1 | blocks (pbank_delay), schematic |
@@ -90,23 +93,26 @@ under "CI time" below).
 
 ### CPU a corner and CI time
 
-Each bench at one corner, `signoff sim signoff/dunestrobe.toml BENCH --corner C` on this
-8-core machine (bash `time`, user + sys of the whole bench, 2026-12-22).  On the circuits of
-CI-4, five benches side by side (blocks ss and ff, loop at every corner) after blocks at tt
-alone: blocks 1056 s at tt (noise decks included), 939 s at ss, 933 s at ff (8.3 to 9.9 min of
-wall); loop 1149 s at tt, 1114 s at ss, 1237 s at ff (13.9 to 15.5 min of wall).  Earlier the
-same day, before the DCO's files took the wire-load rule and with at most two benches side by
-side: blocks 824 / 665 / 673 s, loop 840 / 830 / 935 s (6 to 10 min of wall).  Buffer 114 s at
-tt (30 samples), logic 45 s (once).  Out of CI: `make pstep-mm` (342 s), `make isf-linearity`
-(~2 x the noise decks' ISF run).
+Each ngspice run writes its own CPU (user + sys from its rusage) to its folder's cpu.txt and
+to the bench's log ("# cpu NAME = S s").  The sums of those lines in CI-6, a bench at a corner
+(seconds; the Python around them adds a few seconds): blocks 768 at tt (noise decks
+included: ISF 141, .noise 80), 537 at ss, 559 at ff (DCO bench ~160, detector 143 to 148,
+three check bands 113 to 125, divider at three frequencies 70 to 80, AC table ~30); loop 914
+at tt, 899 at ss, 1039 at ff (transistor run 555 / 492 / 667, settling run 262 / 259 / 275,
+loop fit 37 / 90 (two bands) / 36, AC table, P bank delay and divider ~60).  Buffer ~114 s a corner (30 samples) and logic
+~45 s (once) were not re-measured.  Before this round (CI-4's circuits, five benches side by
+side): blocks 1056 / 939 / 933 s, loop 1149 / 1114 / 1237 s.  Out of CI: `make pstep-mm`
+(117 s), `make isf-linearity` (198 s, two processes).
 
-**CI-4** (`.ci/run` in a fresh clone of commit ced05ac, empty HOME, on this 8-core machine with
+**CI-6** (`.ci/run` in a fresh clone of commit d9d5017, empty HOME, on this 8-core machine with
 nothing else running, 2026-12-22): both configurations SIGNOFF OPEN (every failing item on
-`signoff/pending`), exit 0; 21.5 minutes of wall and 7669 s (127.8 min) of CPU, user + sys of
-the whole job by `/usr/bin/time` (apt and pip included).  The wall time meets the budget of
-25 minutes on 8 cores; the CPU is 7.8 minutes over its 2 hours (design review R17, in
-`signoff/pending`).  The run before it (CI-3, commit 5123c6e, before the DCO's files took the
-wire-load rule): 21.1 minutes, 7130 s of CPU.
+`signoff/pending`), exit 0; 16.7 minutes of wall and 5245 s (87.4 min) of CPU, user + sys of
+the whole job by `/usr/bin/time` (apt and pip included): within the budget of 25 minutes on 8
+cores and 2 hours of CPU (design review R17).  The cuts (docs/failures.md): the DCO bench at
+T/100 from a settled tail gate, the check bands at T/100 with trap's term taken out, the
+divider over 4 periods after 20 ns, the loop fit from 16 ns.  Before them, CI-4 (commit
+ced05ac): 21.5 minutes, 7669 s (127.8 min) of CPU; CI-5 (commit 1039f66): 24.2 minutes,
+8367 s.
 
 ## Set-up and the two commands
 
@@ -137,7 +143,7 @@ hand: `python3 -m dunestrobe.spice benches/dco_tune.sp --corner tt -p band=27`.
 - Plots (small PNGs, each made by a committed tool that is its generator):
   `docs/img/tuning.png` (tuning of every band, small-signal, and the transient bands run;
   tools/plot_tuning.py), `docs/img/lock_settle.png` (the settling run's lock transient and the
-  transistor run's step, CI-4 tt; tools/plot_lock.py), `docs/img/model_lock.png` (the model's
+  transistor run's step, CI-6 tt; tools/plot_lock.py), `docs/img/model_lock.png` (the model's
   cold start; tools/plot_model.py), `docs/img/phase_noise.png` (phase noise by source at tt,
   estimate; tools/plot_noise.py), `docs/img/gmid.png` (gm/ID tables; tools/gmid_tables.py),
   `docs/img/fine_unit_cv.png` (the fine units' C-V; tools/plot_fine_cv.py).
