@@ -29,7 +29,8 @@
 * code); f where Im(1/Zdiff) = 0, interpolated in the control block in double precision.
 * Prints (name = number): p_units (pk), f_khz_w0 .. f_khz_w11 (each window less window 0),
 * tank_cm_v (the tank's mean common mode over the measured windows), f_imin_ghz (mean
-* of the measured plo windows), f_imax_ghz, i_span_mhz, i_lsb_khz (span / 4095), p_step_khz,
+* of the measured plo windows), f_imax_ghz (both as trap read them), tmax_ps (the step),
+* i_span_mhz, i_lsb_khz (span / 4095), p_step_khz,
 * p_unit_khz (p_step / pk), p_step_zero_khz, fss_plo_ghz, fss_phi_ghz, p_step_ac_khz,
 * p_unit_ac_khz, amp_imin_v (window 10) and amp_imax_v (differential peak), dco_i_ma (DCO
 * supply = core tail, over the measured windows), tail_i_ma, dco_p_mw, and for R10 the peak
@@ -65,7 +66,7 @@
 * same deck at T/200 read 144.4 kHz and -0.41 kHz in 310 s, at T/140 145.1 kHz; the P windows
 * wander +-5 kHz at every step, so the step reads within ~2%.  ss band 14 (blocks bench): P
 * step 146.2 kHz (.ac 149.9), zero control +1.52 kHz, f 3.20414 .. 3.14839 GHz (trap's -242
-* ppm taken out), 137 s of CPU.  Before the tail gate was settled, the windows crept +7.8 kHz
+* ppm taken out, then in the deck), 137 s of CPU.  Before the tail gate was settled, the windows crept +7.8 kHz
 * each (tt band 26: the polynomial weights cancel such a drift) and the settled DCO ran
 * 3.5 MHz higher than the creeping one (benches/dco_settled.inc).
 * CPU before (25 ns start, T/200): 329 s at tt (blocks bench, 2026-12-22, a quiet machine);
@@ -88,8 +89,9 @@
 * maximum step: T/100 at an upper estimate of this band's frequency at any corner
 * (3.80 GHz at band 0, 9.5 MHz less a band; ff band 0 measures below 3.8 GHz).  Trap reads f
 * low by pi^2/(3 N^2) at N steps a cycle (design review R7; -250 ppm at N ~ 115 here): the
-* control block takes it out of f_imin_ghz and f_imax_ghz (raw values printed beside them);
-* on the P step and the I LSB, frequency differences, it is the same 250 ppm of their value.
+* deck prints the frequencies as read and its step (tmax_ps), and the bench takes the term out
+* of both ends (dunestrobe.tune, with dunestrobe.measure.trap_corrected, as for the check
+* bands); on the P step, a frequency difference, it is the same 250 ppm of its value.
 .param tmax={1/(100*(3.80e9 - 9.5e6*band))}
 .param phi={pb+ceil(pk/2)} plo={pb-floor(pk/2)}
 * the measured P windows start after the control windows; I max after the measured windows
@@ -422,17 +424,7 @@ else
   let nfail = nfail + 1
   let f_imax_ghz = 0
 end
-* trap's slowing at the fixed step taken out of both ends (N = 1/(f tmax) steps a cycle)
-let tmv = v(par11)[0]
-let f_imin_raw_ghz = f_imin_ghz
-let f_imax_raw_ghz = f_imax_ghz
-let nt = 1/(f_imin_raw_ghz*1e9*tmv)
-let f_imin_ghz = f_imin_raw_ghz*(1 + pi*pi/(3*nt*nt))
-if f_imax_raw_ghz > 0
-  let nt = 1/(f_imax_raw_ghz*1e9*tmv)
-  let f_imax_ghz = f_imax_raw_ghz*(1 + pi*pi/(3*nt*nt))
-end
-let trap_ppm = -1e6*pi*pi/(3*nt*nt)
+let tmax_ps = v(par11)[0]*1e12
 let i_span_mhz = (f_imin_ghz - f_imax_ghz)*1e3
 let i_lsb_khz = i_span_mhz*1e3/4095
 * ---- amplitude (differential peak) in window 10 (I min, plo) and at I max; currents over the
@@ -567,9 +559,7 @@ if nfail = 0
   echo "tank_cm_v = $&tank_cm_v"
   echo "f_imin_ghz = $&f_imin_ghz"
   echo "f_imax_ghz = $&f_imax_ghz"
-  echo "f_imin_raw_ghz = $&f_imin_raw_ghz"
-  echo "f_imax_raw_ghz = $&f_imax_raw_ghz"
-  echo "trap_ppm = $&trap_ppm"
+  echo "tmax_ps = $&tmax_ps"
   echo "i_span_mhz = $&i_span_mhz"
   echo "i_lsb_khz = $&i_lsb_khz"
   echo "p_step_khz = $&p_step_khz"

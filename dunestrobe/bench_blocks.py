@@ -173,14 +173,16 @@ def dco_bench(b: Bench, f: dict, centre: int) -> None:
     for key in ("p_unit_ac_khz", "p_step_ac_khz", "tank_cm_v"):
         if key in f:
             b.put(f"dco_{key}", f[key])
-    fit = fit_band(f, P_BASE, PK_FIT)
+    fit = fit_band({**f, "f_imin_ghz": t["f_imin_ghz"], "f_imax_ghz": t["f_imax_ghz"]},
+                   P_BASE, PK_FIT)
     p_unit, i_lsb = t["p_unit_khz"] * 1e3, t["i_lsb_khz"] * 1e3
     k = k_for(p_unit)
     b.put("dco_centre_band", centre)
     b.put("dco_i_target", fit["i_target"])
     b.put("p_unit_khz", p_unit / 1e3)
     b.put("i_lsb_khz", i_lsb / 1e3)
-    b.put("i_span_mhz", f["i_span_mhz"])
+    b.put("i_span_mhz", t["i_span_mhz"])
+    b.put("dco_trap_ppm", t["trap_ppm"])
     b.put("i_to_p", i_lsb / p_unit)
     b.put("pstep_k_preset", k)
     b.put("pstep_preset_khz", k * p_unit / 1e3)
@@ -243,7 +245,7 @@ def check_ends(f: dict, wave) -> dict:
         raise ValueError(f"check deck's step tmax_ps = {f['tmax_ps']}")
     for end in ("imin", "imax"):
         for key in (f"f_{end}_hz", f"f_{end}_last_hz"):
-            e[key] /= 1 + measure.trap_error_ppm(1 / (e[key] * tmax)) * 1e-6
+            e[key] = measure.trap_corrected(e[key], tmax)
     return e
 
 

@@ -290,6 +290,14 @@ def trap_error_ppm(n_steps_per_cycle: float) -> float:
     return -math.pi ** 2 / (3 * n * n) * 1e6
 
 
+def trap_corrected(f_hz: float, tmax_s: float) -> float:
+    """A tank frequency read under trap at a fixed step tmax_s, with trap's slowing
+    (trap_error_ppm at N = 1 / (f tmax) steps a cycle) taken out."""
+    if not (f_hz > 0 and tmax_s > 0):
+        raise ValueError(f"trap_corrected needs a positive frequency and step ({f_hz}, {tmax_s})")
+    return f_hz / (1 + trap_error_ppm(1 / (f_hz * tmax_s)) * 1e-6)
+
+
 def trap_compare(f_measured: float, f_exact: float, n_steps_per_cycle: float,
                  rel_tol: float = 0.1) -> dict:
     """Compare a measured frequency error with trap's expected one.

@@ -308,3 +308,13 @@ def test_trap_lc_tank_two_steps(tmp_path):
     assert r50["error_ppm"] / r100["error_ppm"] == pytest.approx(4.0, rel=0.1)
     f0, e50, e100 = m.step_error_ppm(f50, 50, f100, 100)
     assert f0 == pytest.approx(f_exact, rel=20e-6)
+
+
+def test_trap_corrected_raises_a_slowed_frequency_and_refuses_nonsense():
+    # 3.2 GHz at 3.125 ps: N = 100, trap reads 329 ppm low; corrected back within 1 ppm (N taken from the read f)
+    f_read = 3.2e9 * (1 - math.pi ** 2 / (3 * 100 ** 2))
+    assert m.trap_corrected(f_read, 3.125e-12) == pytest.approx(3.2e9, rel=1e-6)
+    with pytest.raises(ValueError):
+        m.trap_corrected(3.2e9, 0.0)
+    with pytest.raises(ValueError):
+        m.trap_corrected(-1.0, 3.125e-12)

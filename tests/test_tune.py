@@ -9,8 +9,9 @@ from dunestrobe.tune import ZERO_TOL_KHZ, tune_figures
 def figs(**kw):
     # a band with I min 3.230 GHz, I max 3.174 GHz (56 MHz = 13.675 kHz a code), a 5-unit
     # P step of 160 kHz (32 kHz a unit) and a zero control of 1.5 kHz
+    # read at a step so fine (0.01 ps, N ~ 31000) that trap's term is 0.003 ppm
     f = {"f_imin_ghz": 3.230, "f_imax_ghz": 3.174, "p_step_khz": 160.0,
-         "p_step_zero_khz": 1.5, "p_units": 5}
+         "p_step_zero_khz": 1.5, "p_units": 5, "tmax_ps": 0.01}
     f.update(kw)
     return f
 
@@ -79,3 +80,25 @@ def test_garbled_figure_fails(bad):
 def test_bad_unit_count_fails(pk):
     with pytest.raises(ValueError):
         tune_figures(figs(p_units=pk))
+
+
+def test_trap_term_taken_out_of_both_ends():
+    # at 3.1 ps: N = 1 / (f tmax) ~ 100, trap reads f low by pi^2/(3 N^2) ~ 330 ppm; the ends
+    # come back raised (not lowered), each by its own N, and the span and LSB from them
+    t = tune_figures(figs(tmax_ps=3.1))
+    for key, f0 in (("f_imin_ghz", 3.230), ("f_imax_ghz", 3.174)):
+        n = 1 / (f0 * 1e9 * 3.1e-12)
+        assert t[key] == pytest.approx(f0 / (1 - math.pi ** 2 / (3 * n * n)), rel=1e-9)
+        assert t[key] > f0 * (1 + 300e-6)
+    assert t["i_span_mhz"] == pytest.approx((t["f_imin_ghz"] - t["f_imax_ghz"]) * 1e3)
+    assert t["trap_ppm"] == pytest.approx(-319.0, abs=2)
+    assert t["p_unit_khz"] == pytest.approx(32.0)           # the P step is left as read
+
+
+def test_missing_or_bad_step_fails():
+    f = figs()
+    del f["tmax_ps"]
+    with pytest.raises(ValueError, match="tmax_ps"):
+        tune_figures(f)
+    with pytest.raises(ValueError, match="tmax_ps"):
+        tune_figures(figs(tmax_ps=0.0))
