@@ -54,7 +54,9 @@ measured by the same bench run: band table, P and I steps, detector threshold an
 bank lag, divider delay).  RJ is a model estimate from schematic noise runs.  All figures come
 from one run unless the row says otherwise: **CI-6**, `.ci/run` in a fresh clone of commit
 d9d5017 on 2026-12-22 (every bench at tt, ss and ff, the tests, the faults; verdict and time
-under "CI time" below).  The benches that measure the running DCO start its tail gate settled
+under "CI time" below).  CI-8 (commit 79b4dc8, trap's term of the DCO bench taken out in
+Python rather than in the deck) read every row's figure the same, and the DCO bench's I LSB
+the same to 0.01 kHz.  The benches that measure the running DCO start its tail gate settled
 (benches/dco_settled.inc); the figures of CI-4 (commit ced05ac) before that are in git history.
 
 | row or figure | tt | ss | ff | limit | bench, kind |
@@ -110,7 +112,12 @@ nothing else running, 2026-12-22): both configurations SIGNOFF OPEN (every faili
 the whole job by `/usr/bin/time` (apt and pip included): within the budget of 25 minutes on 8
 cores and 2 hours of CPU (design review R17).  The cuts (docs/failures.md): the DCO bench at
 T/100 from a settled tail gate, the check bands at T/100 with trap's term taken out, the
-divider over 4 periods after 20 ns, the loop fit from 16 ns.  Before them, CI-4 (commit
+divider over 4 periods after 20 ns, the loop fit from 16 ns.  The same work reads different
+CPU from run to run on this machine: CI-7 (commit 8917085, comments changed) 16.8 minutes and
+5445 s (90.7 min); CI-8 (commit 79b4dc8) 23.0 minutes and 6797 s (113.3 min), every figure
+the same, each deck 10 to 60% slower (the transistor runs 881 / 799 / 993 s at tt / ss / ff
+against 555 / 492 / 667 in CI-6): within the budget, with 7 minutes of CPU to spare in the
+slowest run.  Before them, CI-4 (commit
 ced05ac): 21.5 minutes, 7669 s (127.8 min) of CPU; CI-5 (commit 1039f66): 24.2 minutes,
 8367 s.
 
