@@ -6,6 +6,10 @@
 #   make logic-bench  the cocotb bench around the model and the Icarus reset test (signoff's
 #                  bench `logic`)
 #   make deps      the pinned Python packages (requirements.txt)
+#   make layout    the coarse bank's GDS (build/layout/, layout/coarse_bank.py), Magic's
+#                  extraction of it (signoff extract) and the project's netlist from that
+#                  (build/pex/coarse_bank.spice, dunestrobe/extraction.py)
+#   make layout-png  the layout's picture for the docs (docs/img/coarse_bank_layout.png)
 #   make loop      the main job: the loop bench at the typical corner (signoff sim)
 #   make test      the tests (pytest, the Icarus benches), the pending list, and signoff run on
 #                  each configuration in signoff/ (what CI runs)
@@ -24,7 +28,7 @@ RTL_LIB  := $(RTL_DIR)/cosim_top.so
 RTL_TB   := $(sort $(wildcard tests/rtl/tb_*.sv))
 RTL_TBLIB := $(sort $(wildcard tests/rtl/lib_*.sv))
 
-.PHONY: all rtl test-rtl logic-bench deps loop test clean clean-rtl
+.PHONY: all rtl test-rtl logic-bench deps loop test clean clean-rtl layout layout-png
 
 all: rtl
 
@@ -70,6 +74,7 @@ test-rtl:
 	test $$fail -eq 0 -a $$pass -gt 0
 
 clean: clean-rtl
+	rm -rf build/layout build/extracted build/pex
 
 clean-rtl:
 	rm -rf $(RTL_DIR)
@@ -84,14 +89,25 @@ logic-bench:
 deps:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
+# The drawn coarse bank: GDS, Magic's extraction (signoff/coarse_bank.toml has no extracted
+# key, so signoff extract writes Magic's netlist), and the netlist the loop's configuration
+# simulates (each transistor's fingers as one device).
+layout:
+	python3 layout/coarse_bank.py
+	signoff extract signoff/coarse_bank.toml coarse_bank
+	python3 -m dunestrobe.extraction build/extracted/coarse_bank.spice build/pex/coarse_bank.spice --probes
+
+layout-png:
+	python3 layout/coarse_bank.py --png docs/img/coarse_bank_layout.png
+
 # The main job: the whole loop at the typical corner (settling run and transistor run).
-loop: deps rtl
+loop: deps rtl layout
 	signoff sim signoff/dunestrobe.toml loop --corner tt
 
 # What CI runs: every test, the pending list, then signoff on each configuration (its last
 # line is the verdict; only SIGNOFF PASS is signed off, SIGNOFF OPEN exits 0 with every open
 # item on signoff/pending).
-test: deps rtl
+test: deps rtl layout
 	python3 -m pytest -q
 	$(MAKE) --no-print-directory test-rtl
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending

@@ -19,9 +19,15 @@
 *   tt       2.345        1698.4     724.4     47.8   121.7
 *   ss       2.512        1956.9     779.1     26.1   131.5
 *   ff       2.181        1460.5     669.8     82.1   112.1
+* The drawn bank (signoff run of signoff/coarse_bank.toml, 2026-12-22, on Magic's extraction;
+* signoff gives that netlist in this deck's include's place):
+*   W 90:    tt 1.770  ff 1.674  ss 1.866   (under 2.0)
+*   W 50:    tt 2.220  (1840.6 / 829.2 fF, q 26.4 / 84.9)
+*            ss 2.357  (2081.1 / 883.0, q_on 13.9)   ff 2.073  (1606.0 / 774.9, q_on 47.1)
 * (The bank before R19's fix, one feed set a bit, read 2.437 at tt with q_off 578: the missing
 * feeds loaded the tank 5 times too little when off.)
-* CPU: 1.4 s (user+sys) at tt, most of it the kit's load.
+* CPU: 1.4 s (user+sys) at tt on the schematic, most of it the kit's load; ~4 s a corner on
+* the extraction (signoff sim, 2026-12-22).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/coarse_bank.sp
 

@@ -29,13 +29,13 @@ vonp sonp 0 dc 0.9 ac 0.5
 vonn sonn 0 dc 0.9 ac 0.5 180
 ronp sonp onp 50
 ronn sonn onn 50
-xon onp onn bon dson 0 coarse_bank_unit
+xon onp onn bon dson gion naon nbon 0 coarse_bank_unit
 * OFF unit
 voffp soffp 0 dc 0.9 ac 0.5
 voffn soffn 0 dc 0.9 ac 0.5 180
 roffp soffp offp 50
 roffn soffn offn 50
-xoff offp offn boff dsoff 0 coarse_bank_unit
+xoff offp offn boff dsoff gioff naoff nboff 0 coarse_bank_unit
 
 
 * ---- the whole bank's bias-node settling (transient) --------------------------------------
@@ -83,16 +83,16 @@ let v99 = vdd*0.99
 let vh = vdd*0.5
 meas tran tb_on when v(bb5)=vh rise=1
 meas tran tb_off when v(bb5)=vh fall=1
-meas tran t_gi0_on when v(xcb.xu0.gi)=v99 cross=1
-meas tran t_na0_on when v(xcb.xu0.na)=v1 cross=1
-meas tran t_gi5_on when v(xcb.xu5.gi)=v99 cross=1
-meas tran t_na5_on when v(xcb.xu5.na)=v1 cross=1
-meas tran t_gi0_off when v(xcb.xu0.gi)=v1 cross=2
-meas tran t_na0_off when v(xcb.xu0.na)=v99 cross=2
-meas tran t_gi5_off when v(xcb.xu5.gi)=v1 cross=2
-meas tran t_na5_off when v(xcb.xu5.na)=v99 cross=2
-meas tran gi5_before find v(xcb.xu5.gi) at=1.9n
-meas tran na5_before find v(xcb.xu5.na) at=1.9n
+meas tran t_gi0_on when v(xcb.gi0_0)=v99 cross=1
+meas tran t_na0_on when v(xcb.na0_0)=v1 cross=1
+meas tran t_gi5_on when v(xcb.gi5_0)=v99 cross=1
+meas tran t_na5_on when v(xcb.na5_0)=v1 cross=1
+meas tran t_gi0_off when v(xcb.gi0_0)=v1 cross=2
+meas tran t_na0_off when v(xcb.na0_0)=v99 cross=2
+meas tran t_gi5_off when v(xcb.gi5_0)=v1 cross=2
+meas tran t_na5_off when v(xcb.na5_0)=v99 cross=2
+meas tran gi5_before find v(xcb.gi5_0) at=1.9n
+meas tran na5_before find v(xcb.na5_0) at=1.9n
 let s_on_b0 = (max(t_gi0_on, t_na0_on) - tb_on)*1e9
 let s_on_b5 = (max(t_gi5_on, t_na5_on) - tb_on)*1e9
 let s_off_b0 = (max(t_gi0_off, t_na0_off) - tb_off)*1e9

@@ -109,11 +109,11 @@ hsp sp 0 vhp 0.5
 hsn sn sp vhn -0.5
 * AC test current out of the tail node (0 A DC; the .noise input source too)
 iact xdco.xcore.tail 0 dc 0 ac 1
-* one coarse switch as spice/coarse_bank.sp sizes it (nfet_g5v0d10v5 W 90 / L 0.5, 10 fingers),
+* one coarse switch as spice/coarse_bank.sp sizes it (nfet_g5v0d10v5 W 50 / L 0.5, 10 fingers),
 * fully on (G = vdd, D = S = 0), alone: its channel conductance for the 4kT*gds check of the
 * bank's switch noise (the kit's fully-on 5 V device can give negative thermal noise: notes)
-xswu swd swg sws 0 sky130_fd_pr__nfet_g5v0d10v5 w=90 l=0.5 nf=10
-+ ad={0.29*90/2} as={0.29*90/2} pd={10*(0.29+9)} ps={10*(0.29+9)}
+xswu swd swg sws 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=10
++ ad={0.29*50/2} as={0.29*50/2} pd={10*(0.29+5)} ps={10*(0.29+5)}
 vswg swg 0 {vdd}
 vswd swd 0 0
 vsws sws 0 0

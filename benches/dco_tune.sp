@@ -245,11 +245,11 @@ iacn 0 outn dc 0 ac 1 180
 .save v(par0) v(par1) v(par2) v(par3) v(par4) v(par5) v(par6) v(par7) v(par8) v(par9) v(par10)
 + v(par11)
 + v(outp) v(outn) v(vdd) v(vddo) i(vddo) v(early) v(ilines)
-+ v(xdco.xcb.xu0.na) v(xdco.xcb.xu0.nb) v(xdco.xcb.xu0.gi) v(xdco.xcb.xu1.na) v(xdco.xcb.xu1.nb)
-+ v(xdco.xcb.xu1.gi) v(xdco.xcb.xu2.na) v(xdco.xcb.xu2.nb) v(xdco.xcb.xu2.gi)
-+ v(xdco.xcb.xu3.na) v(xdco.xcb.xu3.nb) v(xdco.xcb.xu3.gi) v(xdco.xcb.xu4.na)
-+ v(xdco.xcb.xu4.nb) v(xdco.xcb.xu4.gi) v(xdco.xcb.xu5.na) v(xdco.xcb.xu5.nb)
-+ v(xdco.xcb.xu5.gi) @m.xdco.xcore.xmtail.msky130_fd_pr__nfet_01v8[id]
++ v(xdco.xcb.na0_0) v(xdco.xcb.nb0_0) v(xdco.xcb.gi0_0) v(xdco.xcb.na1_0) v(xdco.xcb.nb1_0)
++ v(xdco.xcb.gi1_0) v(xdco.xcb.na2_0) v(xdco.xcb.nb2_0) v(xdco.xcb.gi2_0)
++ v(xdco.xcb.na3_0) v(xdco.xcb.nb3_0) v(xdco.xcb.gi3_0) v(xdco.xcb.na4_0)
++ v(xdco.xcb.nb4_0) v(xdco.xcb.gi4_0) v(xdco.xcb.na5_0) v(xdco.xcb.nb5_0)
++ v(xdco.xcb.gi5_0) @m.xdco.xcore.xmtail.msky130_fd_pr__nfet_01v8[id]
 
 .control
 * ==== small-signal P step: .op and .ac of the DCO at plo and at phi (P lines at DC) ====
@@ -472,13 +472,11 @@ let off_vgd = 0
 let off_vds = 0
 let n_on = 0
 let n_off = 0
-set sgi = ".gi"
-set sna = ".na"
-set snb = ".nb"
+set s0 = "_0"
 foreach b 0 1 2 3 4 5
-  let vgd = v(xdco.xcb.xu$b$sgi) - v(xdco.xcb.xu$b$sna)
-  let vgs = v(xdco.xcb.xu$b$sgi) - v(xdco.xcb.xu$b$snb)
-  let vds = v(xdco.xcb.xu$b$sna) - v(xdco.xcb.xu$b$snb)
+  let vgd = v(xdco.xcb.gi$b$s0) - v(xdco.xcb.na$b$s0)
+  let vgs = v(xdco.xcb.gi$b$s0) - v(xdco.xcb.nb$b$s0)
+  let vds = v(xdco.xcb.na$b$s0) - v(xdco.xcb.nb$b$s0)
   let p1 = -99
   let p2 = -99
   let p3 = -99

@@ -10,9 +10,11 @@
 * dco_bands_ac.sp) and the top level connect those stages themselves, so a Cw estimate here
 * would count them twice; only the routing to them is here (Cw_outp/Cw_outn).
 * Capacitance budget, differential (L = 1.0 nH): band 0 total ~2.04 pF (3.52 GHz), of which
-* coarse bank off ~0.69 pF, fixed MIM 0.58 pF (0.62 before R15), core + coil + fine banks +
-* loads + wires the rest; the coarse bank adds ~0.99 pF at band 63 (2.88 GHz).  Small-signal resonance
-* (benches/dco_bands_ac.sp, schematic, 2026-12-22, after R19's fix of the coarse bank's feeds;
+* coarse bank off ~0.83 pF (extracted; 0.69 for the schematic), fixed MIM 0.47 pF (0.58 before
+* the bank was drawn), core + coil + fine banks + loads + wires the rest; the drawn coarse bank
+* adds ~1.01 pF at band 63 (the schematic 0.99 pF).  Small-signal resonance
+* (benches/dco_bands_ac.sp, schematic, 2026-12-22, after R19's fix of the coarse bank's feeds and
+* before it was drawn, with the 11.85 um fixed MIMs;
 * tt inside the blocks bench, ss and ff by hand): tt 3.510 GHz (band 0, I min) to 2.837 GHz
 * (band 63, I max); ss 3.389 to 2.689; ff 3.635 to 2.995.  The large-signal frequency
 * (benches/dco_band.sp, tt, check bands 17, 26, 36) lies 0.62 to 1.05% above it at I min and
@@ -32,13 +34,15 @@ xib outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 
 xpb outp outn phi0 phi1 phi2 phi3 phi4 phi5 phi6 plo0 plo1 plo2 plo3 plo4 plo5 plo6 early
 + vdd vss pbank
 * fixed tank capacitance: two anti-parallel MIMs (top plate on outp in one, on outn in the
-* other, so their bottom-plate parasitics stay symmetric), 11.85 x 11.85 um, ~288 fF each,
-* ~0.58 pF differential: sets band 0 near 3.52 GHz with L = 1.0 nH (the banks, core and loads give
-* ~1.42 pF at band 0).  12.3 um until the wire-load rule (design review R15) added 89 fF a side
-* to the tank's wires (this file 47, coarse_bank 34, ibank 5, pbank 3.2), ~45 fF differential;
-* 11.85 um takes ~2 x 22 fF out so that the band table stays where it was
-xcfa outp outn sky130_fd_pr__cap_mim_m3_1 w=11.85 l=11.85
-xcfb outn outp sky130_fd_pr__cap_mim_m3_1 w=11.85 l=11.85
+* other, so their bottom-plate parasitics stay symmetric), 10.7 x 10.7 um, ~237 fF each,
+* ~0.47 pF differential: sets band 0 near 3.52 GHz with L = 1.0 nH.  12.3 um until the
+* wire-load rule (design review R15) added 89 fF a side to the tank's wires (this file 47,
+* coarse_bank 34, ibank 5, pbank 3.2), ~45 fF differential; 11.85 um until the coarse bank was
+* drawn; 7.9 um for its first drawing (extracted, all off 1042 fF at tt against 724 fF for the
+* schematic with its wire loads); 10.7 um for the drawn bank at W 50 (all off 829 fF at tt,
+* bank bench on Magic's extraction): ~2 x 107 fF back
+xcfa outp outn sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
+xcfb outn outp sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
 * routing from the tank to div2_cml and cml2cmos #out: ~400 um of metal5 tank rail a side at
 * 0.18 fF/um (docs/wire_loads.md)
 Cw_outp outp vss 72f

@@ -93,6 +93,33 @@ the same to 0.01 kHz.  The benches that measure the running DCO start its tail g
 | logic power, setup and hold slack, route violations; the power goal | not built | | | | the logic's flow (signoff/pending) |
 | coarse bank alone: all-on over all-off capacitance | 2.345 | 2.512 | 2.181 | >= 2 (coarse_bank.toml) | bank, schematic; open until the bank is drawn (signoff/pending) |
 
+### The drawn coarse bank
+
+`layout/coarse_bank.py` draws the bank with gdstk: 63 improved units in eight rows of eight
+slots (row 0: bits 0, 1, 2; row 1: bit 3; rows 2-3: bit 4; rows 4-7: bit 5), each unit MIM_n,
+the switch (nfet_g5v0d10v5, ten fingers of 5 um, L 0.5) and MIM_p stacked symmetrically about
+its centre line, with its three res_high_po feeds beside them as serpentines of l = 100 um;
+rows mirrored in pairs so that each met4 tank rail serves two rows, the two sides' rails
+joined in combs that never cross (outn from the left, outp from the right); each row's drivers
+at its left end.  `docs/img/coarse_bank_layout.png` shows it.  Figures from `signoff run
+signoff/coarse_bank.toml` (the same in CI-10): DRC clean in Magic's full rules and the kit's
+KLayout deck, LVS matched (netgen, 428 devices after merging), area 64 368 um2 (216 x 298 um,
+the drivers' input spines included), wiring capacitance 2801 fF in all (Magic, capacitance
+only), the layout fault caught by LVS.
+
+| the bank alone, extracted (bank bench) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| **on_off_ratio**: all-on over all-off differential C at 3.2 GHz | 2.220 | 2.357 | 2.073 | >= 2 |
+| all on / all off (fF) | 1840.6 / 829.2 | 2081.1 / 883.0 | 1606.0 / 774.9 | |
+| Q all on / all off | 26.4 / 84.9 | 13.9 / 79.9 | 47.1 / 91.6 | (40 planned: signoff/pending) |
+| at W 90, the schematic's first width (extracted) | 1.770 | 1.866 | 1.674 | |
+| the schematic at W 90 with its wire-load estimates | 2.345 | 2.512 | 2.181 | |
+
+The drawn bank moved the DCO: at W 90 the extraction added ~0.32 pF all off against the
+schematic's estimates (the switch's fingers couple drain to source by ~1 fF each), so the row
+failed; the switch went to W 50 and the fixed MIM pair in `spice/dco.sp` to 10.7 um to keep
+band 0 near 3.52 GHz (docs/failures.md).  The loop's rows below run on the extracted bank.
+
 ### CPU a corner and CI time
 
 Each ngspice run writes its own CPU (user + sys from its rusage) to its folder's cpu.txt and
@@ -125,7 +152,8 @@ ced05ac): 21.5 minutes, 7669 s (127.8 min) of CPU; CI-5 (commit 1039f66): 24.2 m
 
 The project needs, on PATH: `signoff` (the project's sign-off command; its last line is its
 verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means every failing item stands on
-`signoff/pending`), ngspice 45 with d_cosim, Verilator (vlnggen), Icarus Verilog, and the
+`signoff/pending`), ngspice 45 with d_cosim, Verilator (vlnggen), Icarus Verilog, Magic,
+netgen and KLayout (signoff's DRC, LVS and extraction of the drawn coarse bank), and the
 SKY130 kit under `$PDK_ROOT`.  Python packages are pinned in `requirements.txt` and installed
 by both commands.  On a fresh machine:
 
@@ -140,9 +168,14 @@ hand: `python3 -m dunestrobe.spice benches/dco_tune.sp --corner tt -p band=27`.
 
 - `signoff/dunestrobe.toml`: the configuration (kind models, the nine leaves, benches blocks,
   loop, buffer, logic, and two faults: logic_no_trim_blanking, bbpd_outputs_swapped);
-  `signoff/coarse_bank.toml`: the coarse bank alone (kind analog, its row on_off_ratio, the
-  fault coarse_bank_ds_to_vss); `signoff/*.limits.toml` are the locked specification's limits;
+  `signoff/coarse_bank.toml`: the drawn coarse bank alone (kind analog: DRC, LVS, Magic's
+  extraction, its row on_off_ratio, the layout fault coarse_bank_feeds_to_vss);
+  `signoff/*.limits.toml` are the locked specification's limits;
   `signoff/pending`: every row not met yet and every part not built, with its reason.
+- `layout/coarse_bank.py`: the coarse bank drawn with gdstk (`make layout` writes the GDS under
+  `build/layout/`, runs `signoff extract` for Magic's netlist and writes from it the project's
+  netlist `build/pex/coarse_bank.spice`, each transistor's fingers as one device, by
+  `dunestrobe/extraction.py`); `make layout-png` draws `docs/img/coarse_bank_layout.png`.
 - Make targets besides the two above: `make rtl` (the d_cosim library), `make test-rtl` (the
   Icarus benches), `make logic-bench` (the cocotb cases and the reset test), `make pstep-mm`
   (design review R18's 30 mismatch samples, out of CI), `make isf-linearity` (the ISF at two
@@ -153,7 +186,8 @@ hand: `python3 -m dunestrobe.spice benches/dco_tune.sp --corner tt -p band=27`.
   transistor run's step, CI-6 tt; tools/plot_lock.py), `docs/img/model_lock.png` (the model's
   cold start; tools/plot_model.py), `docs/img/phase_noise.png` (phase noise by source at tt,
   estimate; tools/plot_noise.py), `docs/img/gmid.png` (gm/ID tables; tools/gmid_tables.py),
-  `docs/img/fine_unit_cv.png` (the fine units' C-V; tools/plot_fine_cv.py).
+  `docs/img/fine_unit_cv.png` (the fine units' C-V; tools/plot_fine_cv.py),
+  `docs/img/coarse_bank_layout.png` (the drawn coarse bank; `make layout-png`).
 - `docs/review.md`: the design review's findings R1 to R19 and the second review's cases, the
   test or run that shows each, and its status; `docs/design_review.rst`: the cases of the
   second review of the plan; `docs/logic.md`: the logic's contract, which the RTL and the

@@ -256,3 +256,41 @@ them; all are schematic simulations (no block is drawn yet).
   30 ns all creep -0.23 kHz/ns after the release, so the release time is not the cause.
   Still open (signoff/pending): why the probes' threshold sits above the loop's (tt 5.0, ss
   7.7, ff 1.1 ps).
+
+## The coarse bank drawn (layout/coarse_bank.py)
+- **The first gdstk drawing had via1 cuts too close to their met1 edge** (Magic's full rules,
+  by hand on the unit cell): the feeds' heads are 0.25 um of met1 over a 0.15 um cut.  Fix: a
+  0.35 um landing at each track.  Magic's DRC of a subcell also flagged cuts whose met2 lies
+  in the parent (the channel's tracks): the checks run on the flattened layout, as signoff's
+  do.
+- **A via4 array sat 0.1 um inside its met5 strap's end** (met5.3): the cuts were centred in
+  the rail's full 3 um.  Fix: the array's box inset by met5's 0.31 um enclosure.
+- **The na wire ran 0.26 um beside MIM_p's bottom plate instead of onto it** (met3.2, capm.11:
+  126 errors): it was placed from the feed's head, not from the plate.  Fix: the wire is the
+  mirror image of nb's about the switch's centre line, and overlaps the plate.
+- **Bank on_off_ratio on the drawn bank: 1.69 (tt) on the first drawing, against 2.0** (bank
+  bench on Magic's extraction by hand, 2026-12-22; the schematic without wire loads reads
+  2.43).  The extraction adds, a unit, 8.7 fF between na and nb (5.8 fF from the li stripes
+  of the ten fingers, 2.9 fF from their met1: measured by drawing each short in a scratch
+  copy), 4 to 5 fF from the gate's li and poly to each side, and 3 to 5 fF from each side to
+  the substrate; the tank rails added 96 fF between outp and outn where the met5 straps of one
+  side crossed the rails of the other, and ~1.2 fF a unit from the MIM top plates' met4
+  straps over the line channel.
+  - Attempt 2 (this layout): the two sides' rails as combs that never cross (outn's from the
+    left, outp's from the right, met4 under met5), 1 um top-plate straps, na's feed of five
+    legs so that its wire to MIM_p is the mirror of nb's to MIM_n: outp-outn 96 -> ~0, ratio
+    1.77 / 1.67 / 1.87 at tt / ff / ss (signoff sim of the bank bench at each corner).
+  - Attempt 3: narrower switches, each drawn and checked in a scratch copy (DRC and LVS
+    clean, bank bench on Magic's extraction at each corner), tt / ff / ss: W 70 1.94 / 1.83 /
+    2.06, W 60 2.06 / 1.93 / 2.19, W 50 2.22 / 2.07 / 2.36.  A first try of these moved the
+    switch without its MIMs' wires, which left the feeds unconnected (LVS failed, and the
+    ratios it read were wrong); the MIMs now sit at fixed heights about the unit's centre line.
+    Kept: W 50 (ten fingers of 5 um), the row met with 3.6% to spare at ff.  The price is the
+    on-state Q: the bank's all-on Q reads 26.4 / 47.1 / 13.9 (tt / ff / ss) against 50.0 /
+    94.0 / 25.8 at W 90 (signoff/pending: coarse_q_ss).  A wider MIM raises the ratio
+    (1 + C_MIM / C_off-side) without that price, but doubles the bank's capacitance, which the
+    coil and the DCO's range are not sized for.
+- **The fixed MIM pair moved twice with the drawn bank** (spice/dco.sp): at W 90 the
+  extracted bank reads 1042 fF all off against 724 fF for the schematic with its wire loads,
+  and the pair went from 11.85 to 7.9 um (blocks bench at tt: 3.509 .. 2.958 GHz); at W 50 the
+  bank reads 829 fF all off, and the pair went to 10.7 um.

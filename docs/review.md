@@ -25,7 +25,7 @@ the named configuration; a figure's value is in the README's results table with 
 | R16 the wide gear rings | the model's sweep (model/r16.py) of KI_WIDE and the wide step; KI_WIDE = 2 LSB with the wide half-step min(8k, 59) in rtl/loop_filter.sv; the settling run's overshoot | done in the model (28% overshoot, one ring, tt); the settling run's figure in the README |
 | R17 verification time | each bench's CPU a corner measured (README; every ngspice run writes its own CPU, cpu.txt, from its rusage); the band table from the small-signal resonance corrected by three transients at T/100 with trap's term taken out; the DCO bench at T/100 from a settled tail gate; one transistor run started by stop/alter/resume, at 6.25 ps, shown good enough by a run at 3.125 ps (ff, notes in dunestrobe/bench_loop.py); the noise decks at tt only; long sweeps as make targets (pstep-mm, isf-linearity) | met in CI-6 (commit d9d5017): 16.7 minutes of wall on 8 cores and 87.4 minutes of CPU for the whole of `.ci/run`; CI-8 (commit 79b4dc8) on a slower day of the same machine 23.0 minutes and 113.3 minutes of CPU (README, CI time; CI-4 took 127.8 minutes of CPU) |
 | R18 the narrow step under mismatch | benches/pstep_mm.sp: 30 fixed-seed samples at tt of the narrow step at the code the trim picks, units built separately | see signoff/pending and the README |
-| R19 the coarse bank's bias resistors are n times too large | benches/kit_m_check.sp (which kit primitives honour m; the blocks bench fails if one that spice/ groups stops); spice/coarse_bank.sp with every unit's three feeds explicit; the bank's Q and settling (benches/coarse_unit.sp, benches/bank_ratio.sp) | done |
+| R19 the coarse bank's bias resistors are n times too large | benches/kit_m_check.sp (which kit primitives honour m; the blocks bench fails if one that spice/ groups stops); spice/coarse_bank.sp with every unit's three feeds explicit (now every unit its own instance, as drawn); the bank's Q and settling (benches/coarse_unit.sp, benches/bank_ratio.sp); netgen matches the drawn bank's 189 res_high_po feeds to the schematic's (signoff/coarse_bank.toml, lvs) | done |
 | case 1 (second review) narrow step across the largest carry | B = 68 (tb_loop_filter); the mismatch samples of R18 | as R18 |
 | case 2 far reference reported as locked | recount within 4 counts of M or cal_fail (rtl/band_search.sv); tb_band_search (too_fast, too_slow); cocotb cases unreachable_high/low (3% out: cal_fail, no lock) and edge cases (1% in: lock; 0.3% out: cal_fail) | done |
 | case 3 temperature drift exhausts the integral bank | WIDE time-out after a loss of lock runs the search again (rtl/sequencer.sv); tb_sequencer (timeout_search, second_timeout); cocotb case drift_band_change (relocked from band 26 to 29) | done |

@@ -67,6 +67,14 @@ The tank gains 89 fF a side (~45 fF differential); the fixed MIM pair in `dco.sp
 12.3 to 11.85 um to give it back, so the band table stays where it was (see the README's
 results for the run after the change).
 
+The coarse bank has since been drawn (`layout/coarse_bank.py`): its `Cw_*` rows above are gone
+from `coarse_bank.sp`, and the benches simulate its extraction.  The extraction held 3.2 pF
+of wiring in all at W 90 and 2.8 pF at W 50 (signoff's figure `coarse_bank.wiring_fF`); at
+W 90 the all-off bank read 1042 fF differential at tt against 724 fF for the schematic with the
+estimates above: the estimates of a unit's na/nb wiring (1 fF) were some 10 times short of
+what the switch's interdigitated stripes add (docs/failures.md).  The switch went to W 50, and
+the fixed MIM pair to 10.7 um.
+
 ## Effect at tt (schematic, ngspice, 2026-12-22)
 
 Runs of this change at tt (`python3 -m dunestrobe.spice benches/DECK --corner tt`), before
