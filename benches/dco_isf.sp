@@ -22,9 +22,13 @@
 *    oscillation's phase than the one before (golden-ratio spacing covers the cycle); nk
 *    kicks (default 8; a pulse train of nk pulses; dunestrobe/noise.py fits 2 harmonics).
 *    Before the first kick, ncontrol (1) zero-charge "kick" (a 0 A pulse source with the same
-*    edges, so the time steps around it are the same) at the same spacing, the first 1.3 ns
+*    edges, so the time steps around it are the same) at the same spacing, the first 8.3 ns
 *    after window C starts: the control, which must read ~0 (under 8% of the largest shift:
-*    dunestrobe/noise.py, CTRL_FRAC).  dunestrobe/noise.py (isf_from_wave) reads the rising
+*    dunestrobe/noise.py, CTRL_FRAC).  At 1.3 ns the control read -63 fs against a limit of
+*    45 fs at tt band 25 on the drawn coarse bank (CI-10 of 2026-12-22); three controls read
+*    -63 / -36 / -5 fs, a transient after the push step's end that decays over ~6 ns (bands
+*    24, 26 and 27 read 12, 9 and 14 fs).  At 8.3 ns: -26 fs at band 25 (limit 42 fs), -7 fs at
+*    band 27 (by hand, extracted bank, 145 s of CPU each).  dunestrobe/noise.py (isf_from_wave) reads the rising
 *    zero crossings of v(outp)-v(outn) and fits, around each kick, one period and one step in
 *    the crossing times (windows of 1.3 ns before and after, the first 2.0 ns after the kick
 *    skipped while the amplitude settles): the step is the kick's time shift, its phase the
@@ -79,7 +83,7 @@
 .param tb0={tpon+tpe+tps}
 .param tpoff={tb0+(ncyp+1)/fnom}
 .param tc0={tpoff+tpe+tps}
-.param tctrl={tc0+1.3n}
+.param tctrl={tc0+8.3n}
 .param tfirst={tctrl+ncontrol*tsp}
 .param tend={tfirst+nk*tsp+0.1n}
 

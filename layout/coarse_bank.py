@@ -4,14 +4,16 @@ The bank is 63 improved differential switched-tuning units ("Realization of a vo
 oscillator using 0.35 um SiGe-BiCMOS technology for multi-band applications", section 3.2.3
 "Switch Method"): MIM - switch - MIM across the tank, the switch's gate, drain and source each
 fed through a res_high_po resistor.  Eight rows of eight unit slots, rows mirrored in pairs so
-that each tank rail (met4, horizontal) is shared by two rows; met5 straps join the rails of
-each side.  A unit is drawn once and placed 63 times, so every unit has the same wire to its
-rails and lines.
+that each tank rail (met4, horizontal) is shared by two rows; each side's rails meet in a
+comb (met4 under met5) that never crosses the other side's: outn's from the left, outp's from
+the right.  A unit is drawn once for each set of tracks and placed 63 times, so every unit has
+the same wire to its rails and lines.
 
 A unit, from its outn rail up: the row's line channel (met2 tracks: vss, then g and d of the
 row's bits), MIM_n, the switch (ten fingers of 5 um, gate bar below them), MIM_p, the outp
-rail.  Beside them the three feeds, each a 4-leg serpentine of res_high_po_0p35 (l ~100 um)
-with both heads at the channel: gi (gate bar), nb (MIM_n's bottom plate) and na (MIM_p's).
+rail.  Beside them the three feeds, serpentines of res_high_po_0p35 (l ~100 um): gi's (to the
+gate bar) and nb's (to MIM_n's bottom plate) of four legs with both heads at the channel, na's
+of five legs with its node head at the top, beside MIM_p's bottom plate.
 Each row starts with its bits' drivers (two inverters a bit, k fingers each, the row's share
 of the schematic's k).
 
@@ -29,7 +31,6 @@ NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20)
 MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, VIA4, MET5 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)
 CAPM, NSDM, PSDM, NPC, HVI, HVNTM, RPM, POLYRES = (89, 44), (93, 44), (94, 20), (95, 20), (75, 20), (125, 20), (86, 20), (66, 13)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5), LI: (67, 5)}
-BOUNDARY = (235, 4)
 
 GRID = 0.005
 
@@ -111,7 +112,7 @@ def switch(u, x0, y0):
     bus.  Returns the places the unit connects to."""
     x1, y1 = x0 + DIFF_W, y0 + WF
     u.rect(DIFF, x0, y0, x1, y1)
-    u.rect(HVI, x0 - 0.185, y0 - 0.185, x1 + 0.185, y1 + 0.185)      # hvi.? enclosure of diff
+    u.rect(HVI, x0 - 0.185, y0 - 0.185, x1 + 0.185, y1 + 0.185)      # as the kit's generator
     u.rect(HVNTM, x0 - 0.185, y0 - 0.185, x1 + 0.185, y1 + 0.185)    # as the kit's Magic writes
     u.rect(NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     bar0, bar1 = y0 - 0.9, y0 - 0.4                                   # gate bar, 0.4 below diff
@@ -227,7 +228,6 @@ def feed_implants(u, x0, y0, x1, y1):
 # ---- the unit ------------------------------------------------------------------------------
 RAIL = 1.0            # half of a rail (met4, 2 um) inside each row
 TRACK0, TRACK_P, TRACK_W = 2.15, 0.6, 0.3     # the channel's met2 tracks (7: vss, g, d x3)
-NTRACK = 7
 XA0 = 1.5             # the switch's diffusion starts here (a ptap strip left of it)
 H = 37.0              # row height, rail centre to rail centre (the feeds' height sets it)
 YC = H / 2            # the unit's centre line: switch, MIMs and their wires are symmetric about it

@@ -294,3 +294,10 @@ them; all are schematic simulations (no block is drawn yet).
   extracted bank reads 1042 fF all off against 724 fF for the schematic with its wire loads,
   and the pair went from 11.85 to 7.9 um (blocks bench at tt: 3.509 .. 2.958 GHz); at W 50 the
   bank reads 829 fF all off, and the pair went to 10.7 um.
+- **The ISF's control kick failed at tt on the drawn bank** (CI-10, 2026-12-22: the blocks
+  bench stopped at tt; every row it feeds at tt gave no value): the zero-charge kick read
+  -63 fs against the 45 fs it may (8% of the largest shift) in the centre band, 25.  Three
+  control kicks by hand read -63 / -36 / -5 fs: the DCO still settling from the push step's
+  end, 3.8 ns before, with a ~6 ns tail at this band (bands 24, 26, 27 read 12, 9, 14 fs).
+  Fix: the control and the kicks start 8.3 ns after window C, not 1.3 (benches/dco_isf.sp):
+  -26 fs at band 25, -7 fs at band 27.
