@@ -384,7 +384,7 @@ SPINE_X = {"vss": -50.0, "vdd": -48.0, "b0": -46.0, "b1": -44.0, "b2": -42.0, "b
            "b4": -38.0, "b5": -36.0}       # met3 spines, 1.2 um wide, each in its rows only
 SPINE_W = 1.2
 Y_IN = 12.7             # the first input's met2 route to its spine, above the drivers
-TANK_X = (-8.0,)        # outn's spine starts here; outp's mirrors it beyond the last slot
+TANK_X0 = -8.0          # outn's spine starts here; outp's mirrors it beyond the last slot
 TANK_W, TANK_GAP = 4.0, 2.0
 
 
@@ -436,7 +436,7 @@ def row_cell(lib, r, units):
         u.rect(MET2, inp[0], inp[1], inp[2], y + 0.3)
         u.rect(MET2, x, y, inp[2], y + 0.3)
         u.stack23(x, y - 0.05, x + SPINE_W, y + 0.35)
-    return u, placed, xr
+    return u
 
 
 def bank(lib):
@@ -445,7 +445,7 @@ def bank(lib):
         units[(gt, dt)] = unit(lib, gt, dt)
     top = Cell(lib, "coarse_bank")
     for r in range(len(ROWS)):
-        rc, placed, xr = row_cell(lib, r, units)
+        rc = row_cell(lib, r, units)
         mirror = r % 2 == 1
         top.place(rc, 0, (r + 1) * H if mirror else r * H, mirror=mirror)
     # tank rails: met4 on every row boundary, outn on even ones (row 0 has outn below).  The
@@ -453,12 +453,12 @@ def bank(lib):
     # outp's from its spine at the right, each spine met4 under met5.
     nrail = len(ROWS) + 1
     x_units = SLOTS * UNIT_W
-    combs = {"outn": (TANK_X[0], TANK_X[0] + TANK_W), "outp": (x_units + TANK_GAP, x_units + TANK_GAP + TANK_W)}
+    combs = {"outn": (TANK_X0, TANK_X0 + TANK_W), "outp": (x_units + TANK_GAP, x_units + TANK_GAP + TANK_W)}
     for i in range(nrail):
         if i % 2 == 0:
             top.rect(MET4, combs["outn"][0], i * H - RAIL, x_units, i * H + RAIL)
         else:
-            top.rect(MET4, TANK_X[0] + TANK_W + TANK_GAP, i * H - RAIL, combs["outp"][1], i * H + RAIL)
+            top.rect(MET4, TANK_X0 + TANK_W + TANK_GAP, i * H - RAIL, combs["outp"][1], i * H + RAIL)
     for side, (x0, x1) in combs.items():
         top.rect(MET4, x0, -RAIL, x1, (nrail - 1) * H + RAIL)
         top.rect(MET5, x0, -RAIL, x1, (nrail - 1) * H + RAIL)

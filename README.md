@@ -47,51 +47,55 @@ measurement code), `tests/` (pytest, the Icarus benches in `tests/rtl/`, the coc
 
 ## Results
 
-Every figure below is a schematic simulation (no block is drawn yet, so nothing is
-extracted), a run with the behavioural DCO and divider where it says "settling run", or a
-phase-domain model figure where it says "model" (the model runs on that corner's parameters,
+Every block is a schematic simulation except the coarse bank, which is drawn
+(`layout/coarse_bank.py`) and simulated from its extraction (capacitance only) in every bench
+that holds it: the figures marked "extracted" below.  A run with the behavioural DCO and
+divider says "settling run" (its DCO is fitted at the corner to the extracted bank's table),
+and a phase-domain model figure says "model" (the model runs on that corner's parameters,
 measured by the same bench run: band table, P and I steps, detector threshold and delay, P
-bank lag, divider delay).  RJ is a model estimate from schematic noise runs.  All figures come
-from one run unless the row says otherwise: **CI-6**, `.ci/run` in a fresh clone of commit
-d9d5017 on 2026-12-22 (every bench at tt, ss and ff, the tests, the faults; verdict and time
-under "CI time" below).  CI-8 (commit 79b4dc8, trap's term of the DCO bench taken out in
-Python rather than in the deck) read every row's figure the same, and the DCO bench's I LSB
-the same to 0.01 kHz.  The benches that measure the running DCO start its tail gate settled
-(benches/dco_settled.inc); the figures of CI-4 (commit ced05ac) before that are in git history.
+bank lag, divider delay).  RJ is a model estimate from noise runs.  All figures come from one
+run unless the row says otherwise: **CI-11**, `.ci/run` in a fresh clone of commit fa8735a
+on 2026-12-22 (every bench at tt, ss and ff, the tests, the faults; verdict and time under
+"CI time" below; the commit after it tidies the layout script's names, with the same GDS
+polygon for polygon).  CI-10 (commit 2e20a2d, which stopped at tt on the ISF's control: see
+docs/failures.md) read every other figure the same, but for the model's jitter transfer at tt
+(6.97 MHz without the noise decks' detector figure).  The schematic's figures before the bank
+was drawn (CI-6, commit d9d5017) are in git history; where the drawn bank moved a row, the
+last column gives CI-6's figure.
 
-| row or figure | tt | ss | ff | limit | bench, kind |
+| row or figure | tt | ss | ff | limit | bench, kind (CI-6, schematic, before the bank was drawn) |
 |---|---|---|---|---|---|
-| **range**: covered span (GHz) | 2.879 .. 3.506 | 2.722 .. 3.370 | 3.035 .. 3.626 | 3.12 .. 3.28 covered | blocks: band table of all 64 bands (small signal, corrected by transients at 3 bands), schematic |
-| **band_overlap**: least overlap of adjacent bands (%) | 83.3 | 79.3 | 86.8 | >= 20 | blocks, schematic |
-| table controls: P shift of a state read twice (kHz); worst check-band residual (coarse LSB) | -0.013; 0.030 | -0.014; 0.026 | -0.026; 0.025 | ~0; <= 0.5 | blocks, schematic |
-| **pstep**: narrow P step at the trim's k, centre band (kHz); every band that can hold 3.2 GHz is printed (pstep_b*_khz) | 150.3 (bands 23 .. 28: 150.0 .. 150.3) | 149.6 | 151.7 | 120 .. 180 | blocks: the model's trim on the P unit of the table, schematic |
-| DCO bench in the centre band (26 / 14 / 42): P step control, phi = plo (kHz); P unit (kHz); I LSB (kHz) | +0.41; 28.43; 14.41 | +1.52; 29.24; 13.61 | -1.07; 29.31; 14.85 | ~0, within 5 (R13) | blocks (benches/dco_tune.sp, T/100, tail gate settled), schematic |
-| narrow step under mismatch, 30 fixed-seed samples at the trim's code (kHz) | 145.1 .. 157.3, mean 151.4, sigma 3.08 | | | 120 .. 180 (R18) | `make pstep-mm` on commit d9d5017 (2026-12-22), schematic, tt only; out of CI, 117 s of CPU (the same figures as on commit b184007: the deck holds the P bank and fine units, not the DCO's tail) |
-| **dj**: deterministic jitter in narrow gear, peak to peak (ps) | 0.42 | 0.40 | 0.43 | <= 4 (stretch 2) | blocks, model |
-| **jtf_bandwidth** (MHz) / **jtf_peaking** (dB) | 6.84 / 0.52 | 6.92 / 0.51 | 6.93 / 0.51 | 2 .. 8 / <= 2 | blocks, model (linearised; sinusoidal jitter in the per-cycle model at 0.5 to 16 MHz agrees within 0.70 / 0.52 / 0.60 dB) |
-| **rj**: random jitter 10 kHz .. 50 MHz (ps rms), estimate | 0.33 (DCO 0.23, reference 0.22, divider 0.07, detector 0.02) | | | <= 1.5 (stretch 1.2), tt only | blocks: noise decks at tt (ISF from charge kicks, .noise at bias points, pushing) through the model's loop transfer; `docs/img/phase_noise.png` (an earlier run: 0.33 ps) |
-| DCO phase noise at 1 MHz (dBc/Hz) | -103.2 | | | | blocks, noise decks, schematic |
-| ISF linearity: 50 fC against 25 fC kicks (%) | 0.29 | | | <= 3 | `make isf-linearity` on commit d9d5017, tt band 27, schematic; out of CI, 198 s of CPU |
-| **lock_time**: reset to lock flag, worst of 34 cold starts (us); best | 102.9; 84.2 | 102.6; 84.2 | 98.9; 84.0 | <= 150 | blocks, model (band search, trim and both gears; start phases and reference offsets by fixed seeds) |
-| wide gear: overshoot (%), rings | 26.9, 1 | 26.6, 1 | 27.7, 1 | R16 | blocks, model |
-| **lock_typical / lock**: settling run held; transistor run counted 32 and corrected the step | 1 | 1 | 1 | 1 | loop |
-| settling run: lock flag up at (us); deviation over the hold (ps); overshoot (%); relapses | 10.34; 1.31; 29.7; 0 | 10.34; 0.76; 28.4; 0 | 10.34; 1.03; 30.0; 0 | flag up, 0 relapses | loop: behavioural DCO and divider fitted at the corner, transistor detector, logic in d_cosim |
-| transistor run: DCO cycles per reference cycle (first ten); pre-step slope (ps a cycle) | 32; -0.02 | 32; -0.13 | 32; -0.08 | 32 | loop: every analog block on transistors, logic in d_cosim, schematic |
-| transistor run: 20 ps step seen (ps); moved back over cycles 5 .. 10 (ps); cycles to return | -22.7; 21.8; 6 | -18.4; 20.7; 4 | -19.1; 21.9; 5 | right sign (R14) | loop, schematic |
-| transistor run: wide step in the loop / from the fit (kHz) | 2245 / 2243 | 2217 / 2219 | 2272 / 2285 | | loop, schematic |
-| transistor run: its DCO at B at the first cycle (kHz off 3.2 GHz); its creep (kHz a reference cycle), both from the cycles before the step | +20; -1.5 | -0.1; -13.5 | +48; +0.3 | | loop, schematic (CI-4, tail gate not settled: +18.0 / -3.3 / +37.9 kHz a cycle; at ss the figure carries the start's slew: docs/failures.md) |
-| transistor run: tail gate less the diode at the start; at the end (mV) | 0.011; 0.067 | 0.098; 0.484 | 0.005; 0.009 | ~0 (control; 3.2 to 3.4 mV without benches/dco_settled.inc) | loop, schematic |
-| **model_match**: the model of the run's case against the run's recovery (%) | 12.9 | **22.6 (missed)** | 9.4 | <= 20 | loop: rms difference of the two courses' deviations from their own pre-step lines over the edges after the step, as a share of the step (ss: signoff/pending) |
-| **analog_power** in lock (mW) | 13.07 | 12.76 | 13.91 | <= 36 at tt | loop, transistor run, schematic |
+| **range**: covered span (GHz) | 2.868 .. 3.513 | 2.725 .. 3.386 | 3.012 .. 3.621 | 3.12 .. 3.28 covered | blocks: band table of all 64 bands (small signal, corrected by transients at 3 bands), extracted (2.879 .. 3.506 / 2.722 .. 3.370 / 3.035 .. 3.626) |
+| **band_overlap**: least overlap of adjacent bands (%) | 82.7 | 78.5 | 86.0 | >= 20 | blocks, extracted (83.3 / 79.3 / 86.8) |
+| table controls: P shift of a state read twice (kHz); worst check-band residual (coarse LSB) | -0.017; 0.050 | -0.012; 0.070 | -0.022; 0.042 | ~0; <= 0.5 | blocks, extracted |
+| **pstep**: narrow P step at the trim's k, centre band (kHz); every band that can hold 3.2 GHz is printed (pstep_b*_khz) | 149.4 (bands 23 .. 28: 149.4 .. 149.7) | 149.2 | 151.2 | 120 .. 180 | blocks: the model's trim on the P unit of the table, extracted (150.3 / 149.6 / 151.7) |
+| DCO bench in the centre band (25 / 15 / 39): P step control, phi = plo (kHz); P unit (kHz); I LSB (kHz) | +0.25; 30.16; 14.65 | -2.81; 29.08; 13.82 | -0.41; 30.72; 15.05 | ~0, within 5 (R13) | blocks (benches/dco_tune.sp, T/100, tail gate settled), extracted |
+| narrow step under mismatch, 30 fixed-seed samples at the trim's code (kHz) | 145.1 .. 157.3, mean 151.4, sigma 3.08 | | | 120 .. 180 (R18) | `make pstep-mm` on commit d9d5017 (2026-12-22), schematic, tt only, before the bank was drawn (the deck holds the P bank and fine units, not the coarse bank); out of CI, 117 s of CPU |
+| **dj**: deterministic jitter in narrow gear, peak to peak (ps) | 0.41 | 0.40 | 0.43 | <= 4 (stretch 2) | blocks, model on the extracted bank's table (0.42 / 0.40 / 0.43) |
+| **jtf_bandwidth** (MHz) / **jtf_peaking** (dB) | 6.92 / 0.52 | 6.99 / 0.51 | 6.94 / 0.52 | 2 .. 8 / <= 2 | blocks, model (linearised; sinusoidal jitter in the per-cycle model at 0.5 to 16 MHz agrees within 0.65 / 0.82 / 0.68 dB) (6.84 / 6.92 / 6.93 MHz) |
+| **rj**: random jitter 10 kHz .. 50 MHz (ps rms), estimate | 0.33 (DCO 0.23, reference 0.22, divider 0.07, detector 0.02) | | | <= 1.5 (stretch 1.2), tt only | blocks: noise decks at tt (ISF from charge kicks, .noise at bias points, pushing) through the model's loop transfer, extracted; `docs/img/phase_noise.png` (an earlier run, schematic: 0.33 ps) (0.33) |
+| DCO phase noise at 1 MHz (dBc/Hz) | -103.3 | | | | blocks, noise decks, extracted (-103.2) |
+| ISF linearity: 50 fC against 25 fC kicks (%) | 0.29 | | | <= 3 | `make isf-linearity` on commit d9d5017, tt band 27, schematic, before the bank was drawn; out of CI, 198 s of CPU |
+| **lock_time**: reset to lock flag, worst of 34 cold starts (us); best | 109.5; 84.3 | 111.5; 84.2 | 99.7; 84.2 | <= 150 | blocks, model (band search, trim and both gears; start phases and reference offsets by fixed seeds) (102.9 / 102.6 / 98.9) |
+| wide gear: overshoot (%), rings | 27.7, 1 | 26.8, 1 | 26.8, 1 | R16 | blocks, model |
+| **lock_typical / lock**: settling run held; transistor run counted 32 and corrected the step | 1 | 1 | 1 | 1 | loop, extracted |
+| settling run: lock flag up at (us); deviation over the hold (ps); overshoot (%); relapses | 10.34; 1.40; 28.2; 0 | 10.34; 0.63; 29.0; 0 | 10.34; 0.91; 28.1; 0 | flag up, 0 relapses | loop: behavioural DCO and divider fitted at the corner, transistor detector, logic in d_cosim |
+| transistor run: DCO cycles per reference cycle (first ten); pre-step slope (ps a cycle) | 32; -0.26 | 32; +0.05 | 32; +0.02 | 32 | loop: every analog block on transistors, logic in d_cosim, extracted |
+| transistor run: 20 ps step seen (ps); moved back over cycles 5 .. 10 (ps); cycles to return | -18.6; 21.9; 4 | -19.2; 19.5; 4 | -19.1; 19.5; 5 | right sign (R14) | loop, extracted |
+| transistor run: wide step in the loop / from the fit (kHz) | 2264 / 2275 | 2257 / 2236 | 2293 / 2329 | | loop, extracted |
+| transistor run: its DCO at B at the first cycle (kHz off 3.2 GHz); its creep (kHz a reference cycle), both from the cycles before the step | -9.7; -4.1 | -13.9; -12.6 | +3.7; +1.0 | | loop, extracted |
+| transistor run: tail gate less the diode at the start; at the end (mV) | 0.006; 0.067 | 0.094; 0.455 | 0.003; -0.002 | ~0 (control; 3.2 to 3.4 mV without benches/dco_settled.inc) | loop, extracted |
+| **model_match**: the model of the run's case against the run's recovery (%) | **22.9 (missed)** | 17.5 | 8.8 | <= 20 | loop: rms difference of the two courses' deviations from their own pre-step lines over the edges after the step, as a share of the step, extracted (12.9 / 22.6 / 9.4; signoff/pending) |
+| **analog_power** in lock (mW) | 13.07 | 12.76 | 13.92 | <= 36 at tt | loop, transistor run, extracted |
 | **duty** of clk_out at 3.2 GHz, 30 mismatch samples a corner (%) | 48.65 .. 51.39 over all 90 | | | 47 .. 53 | buffer, schematic |
 | **logic_bench** failures / **calibration_fails** / **reset_known** | 0 / 1 / 0 | | | 0 / >= 1 / 0 | logic: 17 cocotb cases around the model, the Icarus reset test, RTL |
-| DCO: amplitude at I min (V peak diff.); power (mW); coarse switch off-state peak \|Vgs\| (V) | 1.06; 8.02; 2.11 | 1.03; 7.98; 2.02 | 1.08; 8.40; 2.19 | 0.8 .. 1.4; 5 V device | blocks, schematic |
+| DCO: amplitude at I min (V peak diff.); power (mW); coarse switch off-state peak \|Vgs\| (V) | 1.02; 8.02; 2.10 | 0.97; 7.99; 2.01 | 1.05; 8.41; 2.18 | 0.8 .. 1.4; 5 V device | blocks, extracted (1.06 / 1.03 / 1.08 V) |
 | divider delay (ns) / power (mW) at 3.2 GHz; divides 2.6, 3.2, 3.8 GHz | 0.62 / 3.18; yes | 0.80 / 2.95; yes | 0.49 / 3.43; yes | R12 | blocks, schematic |
 | detector ref to early_raw (ns); wrong signs at +-20 .. +-0.01 ps | 0.21; 1 | 0.28; 0 | 0.15; 1 | (signoff/pending) | blocks (bbpd), schematic |
 | P bank delay after the sampling edge (ns) | 0.51 | 0.71 | 0.36 | R1 | blocks (pbank_delay), schematic |
 | bias: ib_dco (uA) / power (mW) | 49.5 / 0.27 | 52.7 / 0.27 | 49.1 / 0.28 | +-20% | blocks, schematic |
 | logic power, setup and hold slack, route violations; the power goal | not built | | | | the logic's flow (signoff/pending) |
-| coarse bank alone: all-on over all-off capacitance | 2.345 | 2.512 | 2.181 | >= 2 (coarse_bank.toml) | bank, schematic; open until the bank is drawn (signoff/pending) |
+| coarse bank alone: all-on over all-off capacitance | 2.220 | 2.357 | 2.073 | >= 2 (coarse_bank.toml) | bank, extracted (Magic's netlist) (schematic, W 90: 2.345 / 2.512 / 2.181) |
 
 ### The drawn coarse bank
 
@@ -102,7 +106,7 @@ its centre line, with its three res_high_po feeds beside them as serpentines of 
 rows mirrored in pairs so that each met4 tank rail serves two rows, the two sides' rails
 joined in combs that never cross (outn from the left, outp from the right); each row's drivers
 at its left end.  `docs/img/coarse_bank_layout.png` shows it.  Figures from `signoff run
-signoff/coarse_bank.toml` (the same in CI-10): DRC clean in Magic's full rules and the kit's
+signoff/coarse_bank.toml` (the same in CI-11: SIGNOFF PASS): DRC clean in Magic's full rules and the kit's
 KLayout deck, LVS matched (netgen, 428 devices after merging), area 64 368 um2 (216 x 298 um,
 the drivers' input spines included), wiring capacitance 2801 fF in all (Magic, capacitance
 only), the layout fault caught by LVS.
@@ -123,30 +127,31 @@ band 0 near 3.52 GHz (docs/failures.md).  The loop's rows below run on the extra
 ### CPU a corner and CI time
 
 Each ngspice run writes its own CPU (user + sys from its rusage) to its folder's cpu.txt and
-to the bench's log ("# cpu NAME = S s").  The sums of those lines in CI-6, a bench at a corner
-(seconds; the Python around them adds a few seconds): blocks 768 at tt (noise decks
-included: ISF 141, .noise 80), 537 at ss, 559 at ff (DCO bench ~160, detector 143 to 148,
-three check bands 113 to 125, divider at three frequencies 70 to 80, AC table ~30); loop 914
-at tt, 899 at ss, 1039 at ff (transistor run 555 / 492 / 667, settling run 262 / 259 / 275,
-loop fit 37 / 90 (two bands) / 36, AC table, P bank delay and divider ~60).  Buffer ~114 s a corner (30 samples) and logic
-~45 s (once) were not re-measured.  Before this round (CI-4's circuits, five benches side by
-side): blocks 1056 / 939 / 933 s, loop 1149 / 1114 / 1237 s.  Out of CI: `make pstep-mm`
-(117 s), `make isf-linearity` (198 s, two processes).
+to the bench's log ("# cpu NAME = S s").  The sums of those lines in CI-11, a bench at a corner
+(seconds; the Python around them adds a few seconds): blocks 930 at tt (noise decks
+included: ISF 189, .noise 56), 646 at ss, 671 at ff (DCO bench 193 to 199, detector 156 to
+166, three check bands 150 to 167, divider at three frequencies 79 to 90, AC table 38 to 43);
+loop 1097 at tt, 1010 at ss, 1184 at ff (transistor run 703 / 550 / 762, settling run 271 /
+260 / 273, loop fit 47 / 130 (two bands) / 70, AC table, P bank delay and divider ~70 to 80).
+The drawn bank's extraction (63 switches, 126 MIMs, 189 feeds and ~1300 wiring capacitors,
+each unit with its own nodes) costs ~20% more CPU in the decks that hold the DCO than the
+schematic's bank of one device a bit did (CI-6, schematic: blocks 768 / 537 / 559, loop
+914 / 899 / 1039 s; the transistor run at tt 793 against 753 s for the unit-by-unit schematic
+against the old one, side by side by hand).  Magic's netlist as it comes (each finger a
+device: 630 switches) is not simulated by the loop: `make layout` merges the fingers.  The
+bank's own configuration takes ~25 s (DRC, LVS, extraction, the bank bench, the fault).
+Buffer ~114 s a corner (30 samples) and logic ~45 s (once) were not re-measured.  Out of CI:
+`make pstep-mm` (117 s), `make isf-linearity` (198 s, two processes).
 
-**CI-6** (`.ci/run` in a fresh clone of commit d9d5017, empty HOME, on this 8-core machine with
-nothing else running, 2026-12-22): both configurations SIGNOFF OPEN (every failing item on
-`signoff/pending`), exit 0; 16.7 minutes of wall and 5245 s (87.4 min) of CPU, user + sys of
-the whole job by `/usr/bin/time` (apt and pip included): within the budget of 25 minutes on 8
-cores and 2 hours of CPU (design review R17).  The cuts (docs/failures.md): the DCO bench at
-T/100 from a settled tail gate, the check bands at T/100 with trap's term taken out, the
-divider over 4 periods after 20 ns, the loop fit from 16 ns.  The same work reads different
-CPU from run to run on this machine: CI-7 (commit 8917085, comments changed) 16.8 minutes and
-5445 s (90.7 min); CI-8 (commit 79b4dc8) 23.0 minutes and 6797 s (113.3 min), every figure
-the same, each deck 10 to 60% slower (the transistor runs 881 / 799 / 993 s at tt / ss / ff
-against 555 / 492 / 667 in CI-6): within the budget, with 7 minutes of CPU to spare in the
-slowest run.  Before them, CI-4 (commit
-ced05ac): 21.5 minutes, 7669 s (127.8 min) of CPU; CI-5 (commit 1039f66): 24.2 minutes,
-8367 s.
+**CI-11** (`.ci/run` in a fresh clone of commit fa8735a, empty HOME, on this 8-core machine
+with nothing else running, 2026-12-22): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN
+(every failing item on `signoff/pending`), exit 0; 19.9 minutes of wall and 6130 s (102.2
+min) of CPU, user + sys of the whole job by `/usr/bin/time` (apt and pip included): within the
+budget of 25 minutes on 8 cores and 2 hours of CPU (design review R17), with ~18 minutes of
+CPU to spare.  CI-10 (commit 2e20a2d, stopped at tt on the ISF's control) took 21.1 minutes
+and 6298 s.  The same work reads different CPU from run to run on this machine: before the
+bank was drawn, CI-6 (commit d9d5017) took 16.7 minutes and 5245 s (87.4 min), CI-8 (commit
+79b4dc8, the same figures) 23.0 minutes and 6797 s (113.3 min), each deck 10 to 60% slower.
 
 ## Set-up and the two commands
 
@@ -166,8 +171,9 @@ hand: `python3 -m dunestrobe.spice benches/dco_tune.sp --corner tt -p band=27`.
 
 ## Where things are
 
-- `signoff/dunestrobe.toml`: the configuration (kind models, the nine leaves, benches blocks,
-  loop, buffer, logic, and two faults: logic_no_trim_blanking, bbpd_outputs_swapped);
+- `signoff/dunestrobe.toml`: the configuration (kind models, the nine leaves, the coarse bank's
+  layout and the project's netlist of its extraction, benches blocks, loop, buffer, logic, and
+  two faults: logic_no_trim_blanking, bbpd_outputs_swapped);
   `signoff/coarse_bank.toml`: the drawn coarse bank alone (kind analog: DRC, LVS, Magic's
   extraction, its row on_off_ratio, the layout fault coarse_bank_feeds_to_vss);
   `signoff/*.limits.toml` are the locked specification's limits;

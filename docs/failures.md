@@ -301,3 +301,9 @@ them; all are schematic simulations (no block is drawn yet).
   end, 3.8 ns before, with a ~6 ns tail at this band (bands 24, 26, 27 read 12, 9, 14 fs).
   Fix: the control and the kicks start 8.3 ns after window C, not 1.3 (benches/dco_isf.sp):
   -26 fs at band 25, -7 fs at band 27.
+- **model_match moved with the drawn bank** (CI-11): 22.9 / 17.5 / 8.8% at tt / ss / ff on the
+  extracted bank against 12.9 / 22.6 / 9.4 on the schematic (CI-6); the worst corner moved
+  from ss to tt.  At tt the run starts at its probes' threshold, 17.8 ps, 6.1 ps above the one
+  its own loop shows (11.7 ps), as at ss before: the figure follows the start's offset, not a
+  change in the loop (the step was seen at -18.6 ps and moved back 21.9 ps in 4 cycles).
+  The row stays in signoff/pending.

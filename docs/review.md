@@ -21,9 +21,9 @@ the named configuration; a figure's value is in the README's results table with 
 | R12 the DCO's ends lie outside the divider's range | benches/divider.sp at 2.6, 3.2 and 3.8 GHz in the blocks bench at every corner (`div_ok_*`) | done here |
 | R13 the DCO bench reads a P step where there is none | the table's P unit from the small-signal resonance shift of 8 units in every band with a repeat-read control (`ac_p_zero_khz`, benches/dco_bands_ac.sp); the settled DCO bench (benches/dco_tune.sp) with its pk = 0 control; the loop's fit (benches/loop_fit.sp) with a repeated state as its control (`loop_p_zero_khz`) | see the README's results for the controls at each corner |
 | R14 the transistor run does not start in lock; its sign check passes without a correction | benches/loop_tran.sp: the detector's threshold found in the IP by bisection, the integral code read at the run's own step, then started (stop/alter/resume), the DCO's tail gate held at its settled voltage until 12 ns (benches/dco_settled.inc: the run's DCO crept +38 kHz a cycle at ff without it); dunestrobe/loop.step_judge judges the correction against the run's own course without the step; tests/test_loop.py (a correcting, a non-correcting, a wrong-way and a slewing record) | done; figures in the README |
-| R15 wire loads differ five-fold | one rule (docs/wire_loads.md: 0.25 fF/um metal1-4, 0.18 fF/um metal5, from the Magic tech file's coefficients); every Cw_* of every file in spice/ follows it, with its length beside it (the DCO's files in a later change: the tank +89 fF a side, its fixed MIM 12.3 -> 11.85 um; the band table moved 1 MHz at tt, blocks bench) | done |
+| R15 wire loads differ five-fold | one rule (docs/wire_loads.md: 0.25 fF/um metal1-4, 0.18 fF/um metal5, from the Magic tech file's coefficients); every Cw_* of every file in spice/ follows it, with its length beside it (the DCO's files in a later change: the tank +89 fF a side, its fixed MIM 12.3 -> 11.85 um; the band table moved 1 MHz at tt, blocks bench); the coarse bank, once drawn, lost its Cw_* and is simulated from its extraction (docs/wire_loads.md: its estimates of the units' wiring were some 10 times short) | done |
 | R16 the wide gear rings | the model's sweep (model/r16.py) of KI_WIDE and the wide step; KI_WIDE = 2 LSB with the wide half-step min(8k, 59) in rtl/loop_filter.sv; the settling run's overshoot | done in the model (28% overshoot, one ring, tt); the settling run's figure in the README |
-| R17 verification time | each bench's CPU a corner measured (README; every ngspice run writes its own CPU, cpu.txt, from its rusage); the band table from the small-signal resonance corrected by three transients at T/100 with trap's term taken out; the DCO bench at T/100 from a settled tail gate; one transistor run started by stop/alter/resume, at 6.25 ps, shown good enough by a run at 3.125 ps (ff, notes in dunestrobe/bench_loop.py); the noise decks at tt only; long sweeps as make targets (pstep-mm, isf-linearity) | met in CI-6 (commit d9d5017): 16.7 minutes of wall on 8 cores and 87.4 minutes of CPU for the whole of `.ci/run`; CI-8 (commit 79b4dc8) on a slower day of the same machine 23.0 minutes and 113.3 minutes of CPU (README, CI time; CI-4 took 127.8 minutes of CPU) |
+| R17 verification time | each bench's CPU a corner measured (README; every ngspice run writes its own CPU, cpu.txt, from its rusage); the band table from the small-signal resonance corrected by three transients at T/100 with trap's term taken out; the DCO bench at T/100 from a settled tail gate; one transistor run started by stop/alter/resume, at 6.25 ps, shown good enough by a run at 3.125 ps (ff, notes in dunestrobe/bench_loop.py); the noise decks at tt only; long sweeps as make targets (pstep-mm, isf-linearity) | met in CI-6 (commit d9d5017): 16.7 minutes of wall on 8 cores and 87.4 minutes of CPU for the whole of `.ci/run`; CI-8 (commit 79b4dc8) on a slower day of the same machine 23.0 minutes and 113.3 minutes of CPU (README, CI time; CI-4 took 127.8 minutes of CPU).  With the drawn coarse bank extracted (~20% more CPU in the decks that hold the DCO; its fingers merged, dunestrobe/extraction.py): CI-11 (commit fa8735a) 19.9 minutes and 102.2 minutes of CPU |
 | R18 the narrow step under mismatch | benches/pstep_mm.sp: 30 fixed-seed samples at tt of the narrow step at the code the trim picks, units built separately | see signoff/pending and the README |
 | R19 the coarse bank's bias resistors are n times too large | benches/kit_m_check.sp (which kit primitives honour m; the blocks bench fails if one that spice/ groups stops); spice/coarse_bank.sp with every unit's three feeds explicit (now every unit its own instance, as drawn); the bank's Q and settling (benches/coarse_unit.sp, benches/bank_ratio.sp); netgen matches the drawn bank's 189 res_high_po feeds to the schematic's (signoff/coarse_bank.toml, lvs) | done |
 | case 1 (second review) narrow step across the largest carry | B = 68 (tb_loop_filter); the mismatch samples of R18 | as R18 |
