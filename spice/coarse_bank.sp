@@ -66,8 +66,8 @@ xcn outn nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsw na gi nb vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=10
 + ad={0.29*50/2} as={0.29*50/2} pd={10*(0.29+5)} ps={10*(0.29+5)}
 * feeds, res_high_po 0.35 x 100 um (~100 kohm): >> |Z| of Cd at 3.2 GHz (~5 kohm) so they cost
-* little Q (off-state unit Q 117 at tt), and settle a unit's nodes (~0.1-0.2 pF) to 1% in
-* ~110 ns (tt, benches/coarse_unit.sp)
+* little Q (off-state unit Q 117 at W 90, 58 at W 50, tt), and settle a unit's nodes to 1% in
+* ~110 ns at W 90, ~71 ns at W 50 (tt, benches/coarse_unit.sp, schematic)
 xrg g gi vss sky130_fd_pr__res_high_po_0p35 l=100
 xra ds na vss sky130_fd_pr__res_high_po_0p35 l=100
 xrb ds nb vss sky130_fd_pr__res_high_po_0p35 l=100

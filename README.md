@@ -122,7 +122,8 @@ only), the layout fault caught by LVS.
 The drawn bank moved the DCO: at W 90 the extraction added ~0.32 pF all off against the
 schematic's estimates (the switch's fingers couple drain to source by ~1 fF each), so the row
 failed; the switch went to W 50 and the fixed MIM pair in `spice/dco.sp` to 10.7 um to keep
-band 0 near 3.52 GHz (docs/failures.md).  The loop's rows below run on the extracted bank.
+band 0 near 3.52 GHz (docs/failures.md).  The loop's rows in the table above run on the
+extracted bank.
 
 ### CPU a corner and CI time
 
