@@ -69,10 +69,6 @@ def parse(text):
     return lines[:starts[0]], lines[starts[0]], elements, lines[ends[0]:]
 
 
-def _num(text):
-    return float(text)
-
-
 def merge_fingers(elements):
     """Parallel MOS fingers (same model, gate, body, l and w, the same two channel nets in
     either order) as one instance with m = the fingers' count; areas and perimeters summed on
@@ -95,14 +91,14 @@ def merge_fingers(elements):
         fingers = groups[key]
         first = fingers[0]
         d, g, s, b = first.nodes
-        count = sum(int(_num(f.params.get("m", "1"))) for f in fingers)
+        count = sum(int(float(f.params.get("m", "1"))) for f in fingers)
         area, perim = defaultdict(float), defaultdict(float)
         for f in fingers:
-            m = _num(f.params.get("m", "1"))
+            m = float(f.params.get("m", "1"))
             fd, _, fs, _ = f.nodes
             for node, a, p in ((fd, "ad", "pd"), (fs, "as", "ps")):
-                area[node] += m * _num(f.params.get(a, "0"))
-                perim[node] += m * _num(f.params.get(p, "0"))
+                area[node] += m * float(f.params.get(a, "0"))
+                perim[node] += m * float(f.params.get(p, "0"))
         params = {k: v for k, v in first.params.items() if k not in ("ad", "as", "pd", "ps", "m")}
         if d == s:
             raise ValueError(f"{first.name}: drain and source are one net")

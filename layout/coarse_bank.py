@@ -97,6 +97,11 @@ class Cell:
         self.rect(MET3, x0, y0, x1, y1)
         self.via2(x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085)
 
+    def stack13(self, x0, y0, x1, y1):
+        """met1 up to met3 over the box (stack12 and stack23)."""
+        self.stack12(x0, y0, x1, y1)
+        self.stack23(x0, y0, x1, y1)
+
 
 # ---- the switch: nfet_g5v0d10v5, W 50 = 10 fingers x 5 um, L 0.5 ------------------------
 NF, WF, LG = 10, 5.0, 0.5
@@ -290,13 +295,11 @@ def unit(lib, g_track, d_track):
     u.rect(MET1, gx0, YHEAD + 0.6, gx0 + 0.3, gp[3])
     u.rect(MET1, gx0, YHEAD + 0.6, gi_node[2], YHEAD + 0.9)
     # nb: head up to met3, left to MIM_n's bottom plate
-    u.stack12(nb_node[0] - 0.05, YHEAD + 0.3, nb_node[2] + 0.05, YHEAD + 0.9)
-    u.stack23(nb_node[0] - 0.05, YHEAD + 0.3, nb_node[2] + 0.05, YHEAD + 0.9)
+    u.stack13(nb_node[0] - 0.05, YHEAD + 0.3, nb_node[2] + 0.05, YHEAD + 0.9)
     u.rect(MET3, cx, YHEAD + 0.3, nb_node[2] + 0.05, YHEAD + 0.9)
     # na: top head up to met3, left to MIM_p's bottom plate (the mirror of nb's wire)
     ya = 2 * YC - (YHEAD + 0.9)
-    u.stack12(na_node[0] - 0.05, ya, na_node[2] + 0.05, ya + 0.6)
-    u.stack23(na_node[0] - 0.05, ya, na_node[2] + 0.05, ya + 0.6)
+    u.stack13(na_node[0] - 0.05, ya, na_node[2] + 0.05, ya + 0.6)
     u.rect(MET3, cx, ya, na_node[2] + 0.05, ya + 0.6)
     return u
 
@@ -407,12 +410,9 @@ def row_cell(lib, r, units):
         u.rect(MET1, out_i[0], out_i[1], inp_j[2], out_i[3])
         for (out, t) in ((out_i, dt), (out_j, gt)):
             xo = out_j[2] - 0.7 if out is out_j else inp_j[0] - 0.55
-            u.stack12(xo, out[1], xo + 0.5, out[3])
+            u.stack13(xo, out[1], xo + 0.5, out[3])            # up from the output bar
+            u.rect(MET3, xo, track_y(t) - 0.1, xo + 0.5, out[3])  # down over the other tracks
             u.stack23(xo, track_y(t) - 0.1, xo + 0.5, track_y(t) + TRACK_W + 0.1)
-            u.rect(MET3, xo, track_y(t) - 0.1, xo + 0.5, out[3])
-            u.rect(MET2, xo, out[1], xo + 0.5, out[3])
-            u.rect(MET3, xo, out[1], xo + 0.5, out[3])
-            u.via2(xo + 0.085, out[1] + 0.085, xo + 0.5 - 0.085, out[3] - 0.085)
             u.rect(MET2, xo, track_y(t), track_end[t], track_y(t) + TRACK_W)
     # vss track: from the vss spine to the last unit; the drivers' vss rail joins it
     u.rect(MET2, SPINE_X["vss"], track_y(0), (slot - 1) * UNIT_W + 1.0, track_y(0) + TRACK_W)
@@ -425,8 +425,7 @@ def row_cell(lib, r, units):
     for name, ys in (("vss", YVSS), ("vdd", YVDD)):
         x = SPINE_X[name]
         u.rect(MET1, x, DRV_Y0 + ys[0], DRV_X0 + 0.5, DRV_Y0 + ys[1])
-        u.stack12(x, DRV_Y0 + ys[0], x + SPINE_W, DRV_Y0 + ys[1])
-        u.stack23(x, DRV_Y0 + ys[0], x + SPINE_W, DRV_Y0 + ys[1])
+        u.stack13(x, DRV_Y0 + ys[0], x + SPINE_W, DRV_Y0 + ys[1])
     # inputs: met2 up from each bit's first inverter to its own height, left to its spine
     for b, (bit, _, _) in enumerate(bits):
         inp = placed[2 * b][0]

@@ -307,3 +307,12 @@ them; all are schematic simulations (no block is drawn yet).
   its own loop shows (11.7 ps), as at ss before: the figure follows the start's offset, not a
   change in the loop (the step was seen at -18.6 ps and moved back 21.9 ps in 4 cycles).
   The row stays in signoff/pending.
+- **`make layout` first fed the project's netlist back into itself** (by hand, 2026-12-22):
+  with `extracted =` in signoff/coarse_bank.toml too, `signoff extract` wrote that netlist,
+  not Magic's, so the finger merge had no Magic netlist to start from.  Fix: only the loop's
+  configuration names the project's netlist; the bank's own configuration simulates Magic's
+  netlist, which `signoff extract` then writes.
+- **The DCO bench's probes of one unit a bit found no nets** (Magic's netlist, by hand): Magic
+  names only the nets netgen matched one to one, and the 2^k units of a bit are alike.  Fix:
+  the units' nodes are named at the bank's level in the schematic (gi<k>_<j>, na, nb), and the
+  project's netlist gives one unit of each bit those names (dunestrobe/extraction.py, probes).
