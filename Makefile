@@ -10,6 +10,9 @@
 #                  extraction of it (signoff extract) and the project's netlist from that
 #                  (build/pex/coarse_bank.spice, dunestrobe/extraction.py)
 #   make layout-png  the layout's picture for the docs (docs/img/coarse_bank_layout.png)
+#   make crossings each block's shortest bench once at the crossings of the corners (slow and
+#                  cold, fast at 1.71 V and 125 C, passives against transistors), out of CI
+#                  (design review R27, R34; dunestrobe/crossings.py, build/crossings/)
 #   make loop      the main job: the loop bench at the typical corner (signoff sim)
 #   make test      the tests (pytest, the Icarus benches), the pending list, and signoff run on
 #                  each configuration in signoff/ (what CI runs)
@@ -122,6 +125,15 @@ test: deps rtl layout
 .PHONY: isf-linearity
 isf-linearity:
 	python3 -m dunestrobe.noise --corner tt --isf-linearity
+
+# Design review R27 and R34: the crossings of the corners that the locked limits don't hold
+# (ss at -40 C; ff at 1.71 V and 125 C; ff with high res and cap; ss with low), each block's
+# shortest bench once, out of CI; prints one table of figures against their targets and each
+# run's CPU, exits non-zero only when a bench can't run.  Needs the drawn bank's extraction
+# (make layout).  DUNESTROBE_WORKERS sets the ngspice processes at once.
+.PHONY: crossings
+crossings:
+	python3 -m dunestrobe.crossings
 
 # Design review R18: 30 fixed-seed mismatch samples at tt of the narrow step at the code the
 # trim picks for each sample (benches/pstep_mm.sp, ~6 min of CPU); a longer sweep kept out of

@@ -7,7 +7,11 @@
 * mode (the tank's); Y = I/V at the bank's ports, C = Im(Y)/w, Q = Im(Y)/Re(Y).
 * Control with a known answer: a bench capacitor of 500 fF (not part of the IP) measured by
 * the same formula reads ctl_c_ff = 500.
-* Prints on_off_ratio, c_on_ff, c_off_ff, q_on, q_off, ctl_c_ff.
+* With the tank metal: the DCO puts the bank behind one res_generic_m4 a side (spice/dco.sp,
+* bank_metal; the extraction holds no resistance); the same instance here, read by an .op
+* (r_metal_ohm, one side), adds twice its R to the bank's series R: q_on_metal, q_off_metal.
+* Prints on_off_ratio, c_on_ff, c_off_ff, q_on, q_off, ctl_c_ff, r_metal_ohm, q_on_metal,
+* q_off_metal.
 * Doesn't run: large signal (the DCO's benches see it), mismatch.
 * Figures (2026-12-22, schematic, by hand with python3 -m dunestrobe.spice; ctl_c_ff 500 at
 * each):   on_off_ratio   c_on fF   c_off fF   q_on   q_off
@@ -63,8 +67,13 @@ vcn scn 0 dc 0.9 ac 0.5 180
 rcp scp cp 50
 rcn scn cn 50
 cctl cp cn 500f
+* the DCO's tank metal, one side (spice/dco.sp, bank_metal), 1 mA through it
+rmet mo 0 sky130_fd_pr__res_generic_m4 w=2 l=18.58
+imet 0 mo dc 1m
 
 .control
+op
+let r_metal_ohm = v(mo)/1e-3
 ac lin 1 3.2e9 3.2e9
 let w0 = 2*pi*3.2e9
 let yon = (v(sonp)-v(onp))/50/(v(onp)-v(onn))
@@ -83,6 +92,18 @@ if (c_on_ff > 0) & (c_off_ff > 0)
   echo "q_on = $&q_on"
   echo "q_off = $&q_off"
   echo "ctl_c_ff = $&ctl_c_ff"
+  let r_metal_ohm = op1.r_metal_ohm
+  let zon = 1/yon
+  let zoff = 1/yoff
+  let q_on_metal = real(-imag(zon)/(real(zon) + 2*r_metal_ohm))
+  let q_off_metal = real(-imag(zoff)/(real(zoff) + 2*r_metal_ohm))
+  if r_metal_ohm > 0
+    echo "r_metal_ohm = $&r_metal_ohm"
+    echo "q_on_metal = $&q_on_metal"
+    echo "q_off_metal = $&q_off_metal"
+  else
+    echo "Error: bank_ratio: the tank metal's resistance not read"
+  end
 else
   echo "Error: bank_ratio: no valid admittance"
 end

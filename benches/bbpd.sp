@@ -1,12 +1,17 @@
 * bbpd: decisions, delays and resolution of the sense-amplifier flip-flop detector.
-* ref and div come from pulse sources with 40 ps edges through 100 ohm into kit buf_2 cells
-* (the real source impedance and edges at the pins).  Three ref rising edges: A at 0.3 ns
-* (preset: div is in the state opposite to the one under test, so early_raw must switch at
-* B; ref falls at 2.3 ns and the retiming flop takes A's decision), B at 4 ns (the test: div
-* rises at 4 ns + dt; ref falls at 9 ns), and the logic's sampling edge at 14 ns, one
-* reference period after B.  dt = div source edge minus ref source edge (ps); dt_pin_ps is
-* the same difference at the bbpd pins (VDD/2 crossings): the ref pin carries the latch's
-* clock load and crosses later than div for the same source time.
+* ref comes from a pulse source with 40 ps edges through 100 ohm into a kit buf_2; div from
+* one through 100 ohm into the divider's own two drivers (spice/divider.sp, div32_drivers: the
+* detector's on its route, the logic's on its route and clock pins), so the div pin sees the
+* product's edge.  Three ref rising edges: A at 0.3 ns (preset: div is in the state opposite
+* to the one under test, so early_raw must switch at B; ref falls at 2.3 ns and the retiming
+* flop takes A's decision), B at tb = 2.3 ns + tlow (the test: div rises at tb + dt; ref
+* falls at tb + 5 ns), and the logic's sampling edge at tb + 10 ns, one reference period after
+* B.  ref is low tlow = 1.7 ns before B, div low: the latch's threshold depends, by a ps or
+* two, on what its inputs did while ref was low (the product's 5 ns, tlow = 5n, costs ~57% more
+* CPU and is no nearer the loop's own threshold: docs/wire_loads.md).
+* dt = div source edge minus ref source edge (ps); dt_pin_ps is the same difference at the bbpd
+* pins (VDD/2 crossings): the ref pin carries the latch's clock load and crosses later than
+* div for the same source time.
 * Loads: early_raw drives seven kit mux2_1 S pins (A0 = 0, A1 = 1, so X follows S) with
 * their outputs on 5 fF, as in the P bank; early drives a kit dfxtp_1 D pin (the logic).
 *
@@ -15,26 +20,40 @@
 * clk_to_early_ns (ref pin rise to early at VDD/2, through the ref fall), fall_to_early_ns,
 * early_margin_ns (early settled to the logic's sampling edge), div_slope_mv_per_ps.
 * With sweep = 1 (default) it then finds the detector's threshold dt_os_ps (bisection over
-* source dt in -200..200 ps, 21 halvings to 0.0002 ps, on early_raw 1.5 ns after B, short
-* runs) and its pin value dt_os_pin_ps, and checks dt_os + {-20,-1,-0.1,-0.01,-0.001,+0.001,
-* +0.01,+0.1,+1,+20} ps with full runs, the preset edge A always making the other decision:
+* source dt in -100..300 ps, nhalf = 15 halvings then 8 more to 0.0002 ps, on early_raw 1.5 ns
+* after B, short runs) and its pin value dt_os_pin_ps, and checks dt_os + {-20, -1, -0.1,
+* -0.01, -0.001, +0.001, +0.01, +0.1, +1, +20} ps with full runs, the preset edge A always
+* making the other decision:
 * sweep_errors counts wrong decisions of early_raw (1.5 ns after B) or early (at the logic's
 * edge) at |offset| >= 0.01 ps, fine_misses those at 0.001 ps; each point's clk_to_early_raw
 * delay is echoed (it grows as |offset| shrinks: the latch's regeneration).
+* With sweep = 2, the threshold only: the first stage's nhalf halvings (11: a 0.2 ps bracket),
+* dt_os_ps, dt_os_pin_ps and dt_os_step_ps; no fine stage, no sweep (the loop bench's short
+* run beside the transistor run's thresholds).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bbpd.sp
+.include ../spice/divider.sp
 
 .param dt=-1
 * ddt: a fine offset added to dt (ps), used by the threshold search (small numbers keep the
 * control section's 6-digit substitution exact enough)
 .param ddt=0
 .param sweep=1
+.param nhalf=15
+* tmaxb: the fixed maximum step of every run (2 ps; the loop bench's threshold-only run takes the
+* transistor run's own step)
+.param tmaxb=2p
 .param tedge=40p
+* tlow: how long ref is low before B (the product's 100 MHz reference at 50% duty: 5 ns); B at
+* tb = 2.3 ns + tlow
+.param tlow=1.7n
+.param tb={2.3n+tlow}
 * div's level at the preset edge A: high when dt lies past dtpre (then B should give 0), low
-* otherwise.  dtpre is a rough threshold for the single run (the source-edge threshold is
-* ~64 ps at tt, benches/bbpd.sp); the sweep sets it to the threshold it found.
-.param dtpre=60
+* otherwise.  dtpre is a rough threshold for the single run (the source-edge threshold, the
+* divider driver's delay included, lies ~150 ps after ref's source edge at tt); the sweep sets
+* it to the threshold it found.
+.param dtpre=150
 .param hA={vdd*((dt+ddt)>dtpre)}
 .param dts={(dt+ddt)*1e-12}
 
@@ -42,21 +61,23 @@ vdd vdd 0 {vdd}
 * dt readable by the control section
 vpdt pdt 0 {dt}
 * ---- ref: edges A, fall, B, fall, the logic's sampling edge ----
-vrs rs 0 pwl(0 0 0.3n 0 {0.3n+tedge} {vdd} 2.3n {vdd} {2.3n+tedge} 0 4n 0 {4n+tedge} {vdd} 9n {vdd} {9n+tedge} 0 14n 0 {14n+tedge} {vdd})
+vrs rs 0 pwl(0 0 0.3n 0 {0.3n+tedge} {vdd} 2.3n {vdd} {2.3n+tedge} 0 {tb} 0 {tb+tedge} {vdd} {tb+5n} {vdd} {tb+5n+tedge} 0 {tb+10n} 0 {tb+10n+tedge} {vdd})
 rrs rs rsi 100
 xbr rsi 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
-* ---- div: preset level, then the edge under test at 4 ns + dt ----
-vds ds 0 pwl(0 {hA} 2.3n {hA} {2.3n+tedge} 0 {4n+dts} 0 {4n+dts+tedge} {vdd} {9n+dts} {vdd} {9n+dts+tedge} 0)
+* ---- div: preset level, then the edge under test at 7.3 ns + dt ----
+vds ds 0 pwl(0 {hA} 2.3n {hA} {2.3n+tedge} 0 {tb+dts} 0 {tb+dts+tedge} {vdd} {tb+5n+dts} {vdd} {tb+5n+dts+tedge} 0)
 rds ds dsi 100
-xbd dsi 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
-* the top level's routes at the detector's pins, length x the rule of docs/wire_loads.md:
-* Cw_div as spice/divider.sp's Cw_div32 (~40 um x 0.25 fF/um; the last TSPC's output
-* inverter drives it there, about a buf_2's drive); Cw_ref: spice/dunestrobe.sp's 50 fF
-* (~200 um x 0.25 fF/um) on the top's clkbuf_4, here on a buf_2 of about half its drive, so
-* half of it (25 fF) gives the top's edge rate (50 fF on the buf_2 moved the detector's
-* threshold past this bench's +-200 ps search: tt run of this change)
+* the divider's own two drivers and their routes (spice/divider.sp, div32_drivers), their
+* input where the last TSPC stage's q would be; the logic's branch loaded by the band search's
+* 26 counter flops' CLK pins (rtl/band_search.sv bin_q, gray_q; dfrtp_1, 1.788 fF each in the
+* kit's Liberty sky130_fd_sc_hd__tt_025C_1v80.lib)
+xdrv dsi div div_lg vdd 0 div32_drivers
+Cpin_div_lg div_lg 0 46.5f
+* the top level's ref route at the detector's pin, length x the rule of docs/wire_loads.md:
+* spice/dunestrobe.sp's 50 fF (~200 um x 0.25 fF/um) on the top's clkbuf_4, here on a buf_2 of
+* about half its drive, so half of it (25 fF) gives the top's edge rate (50 fF on the buf_2
+* moved the detector's threshold past this bench's +-200 ps search)
 Cw_ref ref 0 25f
-Cw_div div 0 10f
 * ---- the detector ----
 xdut ref div early_raw early vdd 0 bbpd
 * ---- loads: seven mux2 S pins (the P bank's), the logic's flop ----
@@ -76,9 +97,12 @@ cm5 m5 0 5f
 cm6 m6 0 5f
 xlog ref early 0 0 vdd vdd qlog sky130_fd_sc_hd__dfxtp_1
 vpsw psw 0 {sweep}
+vpnh pnh 0 {nhalf}
+vptm ptm 0 {tmaxb}
+vptb ptb 0 {tb}
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=trap
-.tran 0.5p 14.05n 0 2p
+.tran 0.5p {tb+10.05n} 0 {tmaxb}
 
 .control
 * ---------------------------------------------------------------- one run at the given dt
@@ -86,14 +110,30 @@ run
 let vh = 0.5*v(vdd)[0]
 let dtp = v(pdt)[0]
 let swp = v(psw)[0]
+let nh = v(pnh)[0]
+set swpv = "$&swp"
+let tmb = v(ptm)[0]
+set tmv = "$&tmb"
+* B's time and the times read from it, as shell variables (seen from every run's plot)
+let tbx = v(ptb)[0]
+let x = tbx + 1.5n
+set tread = "$&x"
+let x = tbx + 1.6n
+set tshort = "$&x"
+let x = tbx + 9.95n
+set tlog = "$&x"
+let x = tbx - 0.5n
+set tfrom = "$&x"
+let x = tbx + 10n
+set tlogic = "$&x"
 let nerr = 0
 * decisions
 let era = -1
 let erb = -1
 let eb = -1
 meas tran era find v(early_raw) at=2n
-meas tran erb find v(early_raw) at=5.5n
-meas tran eb find v(early) at=13.95n
+meas tran erb find v(early_raw) at=$tread
+meas tran eb find v(early) at=$tlog
 let early_raw_a = era gt vh
 let early_raw_b = erb gt vh
 let early_b = eb gt vh
@@ -106,8 +146,8 @@ let te = -1
 meas tran trp when v(ref)=$&vh rise=2
 meas tran tfp when v(ref)=$&vh fall=2
 meas tran tdp when v(div)=$&vh rise=1
-meas tran ter when v(early_raw)=$&vh cross=1 td=3.5n
-meas tran te when v(early)=$&vh cross=1 td=3.5n
+meas tran ter when v(early_raw)=$&vh cross=1 td=$tfrom
+meas tran te when v(early)=$&vh cross=1 td=$tfrom
 if (trp lt 0) or (tfp lt 0) or (tdp lt 0) or (ter lt 0) or (te lt 0)
   echo "Error: a crossing of ref, div, early_raw or early was not found"
 end
@@ -115,7 +155,7 @@ let dt_pin_ps = (tdp - trp)*1e12
 let clk_to_early_raw_ns = (ter - trp)*1e9
 let clk_to_early_ns = (te - trp)*1e9
 let fall_to_early_ns = (te - tfp)*1e9
-let early_margin_ns = 14e-9 - te
+let early_margin_ns = $tlogic - te
 let early_margin_ns = early_margin_ns*1e9
 * div's slope at the pin (V/ps) around VDD/2, for the noise estimate
 let t1 = -1
@@ -145,18 +185,18 @@ print given_dt_errors
 * Loop state lives in shell variables: each run opens a new plot, and vectors made with let
 * in an earlier plot are not seen from the new one.
 if swp gt 0.5
-  * stage 1: bisection on dt over -200..200 ps, 15 halvings (to 0.012 ps), short runs
-  set lo = -200
-  set hi = 200
-  repeat 15
+  * stage 1: bisection on dt over -100..300 ps, nhalf halvings (15: to 0.012 ps), short runs
+  set lo = -100
+  set hi = 300
+  repeat $&nh
     let mid = ($lo + $hi)/2
     set midv = "$&mid"
     alterparam dt = $midv
     alterparam ddt = 0
     reset
-    tran 0.5p 5.6n 0 2p
+    tran 0.5p $tshort 0 $tmv
     let eb = -1
-    meas tran eb find v(early_raw) at=5.5n
+    meas tran eb find v(early_raw) at=$tread
     if eb lt 0
       echo "Error: no early_raw value in the bisection"
     end
@@ -166,19 +206,23 @@ if swp gt 0.5
       set hi = "$midv"
     end
   end
-  * stage 2: dt held at lo, bisection on ddt over 0..(hi - lo), 8 halvings more
+  if ($lo eq -100) or ($hi eq 300)
+    echo "Error: bbpd: the threshold lies outside the search's -100..300 ps"
+  end
+  * stage 2: dt held at lo, bisection on ddt over 0..(hi - lo), 8 halvings more (sweep = 1)
   let span = $hi - $lo
   set flo = 0
   set fhi = "$&span"
+  if $swpv lt 1.5
   repeat 8
     let mid = ($flo + $fhi)/2
     set midv = "$&mid"
     alterparam dt = $lo
     alterparam ddt = $midv
     reset
-    tran 0.5p 5.6n 0 2p
+    tran 0.5p $tshort 0 $tmv
     let eb = -1
-    meas tran eb find v(early_raw) at=5.5n
+    meas tran eb find v(early_raw) at=$tread
     if eb lt 0
       echo "Error: no early_raw value in the bisection"
     end
@@ -188,6 +232,7 @@ if swp gt 0.5
       set fhi = "$midv"
     end
   end
+  end
   let fos = ($flo + $fhi)/2
   set fosv = "$&fos"
   let pre = $lo + $fosv
@@ -196,7 +241,7 @@ if swp gt 0.5
   alterparam dt = $lo
   alterparam ddt = $fosv
   reset
-  tran 0.5p 5.6n 0 2p
+  tran 0.5p $tshort 0 $tmv
   let vh = 0.5*v(vdd)[0]
   let trp = -1
   let tdp = -1
@@ -207,9 +252,13 @@ if swp gt 0.5
   let dt_os_step_ps = $fhi - $flo
   print dt_os_ps dt_os_pin_ps dt_os_step_ps
   echo "threshold: dt = $lo + $fosv ps (source), search step $fhi - $flo"
-  * the sweep around the threshold, full runs to the logic's edge
+  if (trp lt 0) or (tdp lt 0)
+    echo "Error: bbpd: the threshold's pin crossings were not found"
+  end
+  * the sweep around the threshold, full runs to the logic's edge (sweep = 1)
   set nerrs = 0
   set nfine = 0
+  if $swpv lt 1.5
   foreach off -20 -1 -0.1 -0.01 -0.001 0.001 0.01 0.1 1 20
     let dx = $fosv + $off
     set dxv = "$&dx"
@@ -222,8 +271,8 @@ if swp gt 0.5
     let erb = -1
     let eb = -1
     let trp = -1
-    meas tran erb find v(early_raw) at=5.5n
-    meas tran eb find v(early) at=13.95n
+    meas tran erb find v(early_raw) at=$tread
+    meas tran eb find v(early) at=$tlog
     meas tran trp when v(ref)=$&vh rise=2
     let want = $off lt 0
     let got_r = erb gt vh
@@ -233,7 +282,7 @@ if swp gt 0.5
     if ok
       * the preset made the other decision, so early_raw switched: its delay
       let ter = -1
-      meas tran ter when v(early_raw)=$&vh cross=1 td=3.5n
+      meas tran ter when v(early_raw)=$&vh cross=1 td=$tfrom
       let dly = (ter - trp)*1e9
     else
       let a = abs($off)
@@ -247,12 +296,15 @@ if swp gt 0.5
     end
     echo "sweep: offset $off ps  early_raw $&got_r  early $&got  clk_to_early_raw_ns $&dly"
   end
+  end
   * sweep_errors: wrong decisions at |offset| >= 0.01 ps (the required points and 0.01);
   * fine_misses: wrong ones at 0.001 ps, where the last decision's memory (< 0.01 ps) and the
   * search step decide
-  let sweep_errors = $nerrs
-  let fine_misses = $nfine
-  print sweep_errors fine_misses
+  if $swpv lt 1.5
+    let sweep_errors = $nerrs
+    let fine_misses = $nfine
+    print sweep_errors fine_misses
+  end
 end
 .endc
 .end

@@ -6,8 +6,8 @@
 *    VDD/2), t_int = the integration time, from t_clk until the latch outputs' common mode
 *    (on + op)/2 has fallen by 0.5 V (the PMOS pair turns on: regeneration), and the bias at the
 *    middle of it, t_clk + t_int/2: ref, tail, x1, x2, on, op.  Copy xslope, div driven by a
-*    real edge (pulse source, 40 ps, 100 ohm, buf_2, div's route Cw_div), gives div's slope at
-*    the pin where it crosses vref: slope_mv_per_ps.
+*    real edge (pulse source, 40 ps, 100 ohm, the divider's own two drivers and routes as in
+*    benches/bbpd.sp), gives div's slope at the pin where it crosses vref: slope_mv_per_ps.
 * 2. Copy xdc frozen at that bias: ref and div held (div's source carries ac 1: the .noise
 *    input), x1 and x2 (and on, op) held by bench sources at the sampled voltages; .noise of
 *    v(sn) = (I(vhx1) - I(vhx2))/2, the differential current the pair integrates, at 1 GHz
@@ -21,12 +21,14 @@
 *    (4kT/R: 1.283 pA/rtHz at 25 C).
 * Prints: vref_v, t_int_ps, ph_<node>_v, slope_mv_per_ps, sv_nv_rthz, sigma_v_uv, det_sigma_fs,
 *    ctrl_r10k_pa_rthz.
-* Wire loads: Cw_ref (25 fF) and Cw_div (10 fF) as in benches/bbpd.sp (docs/wire_loads.md).
+* Wire loads: Cw_ref (25 fF) as in benches/bbpd.sp, div32's routes in spice/divider.sp
+* (docs/wire_loads.md).
 * CPU time (user+sys, one thread, tt, schematic, 2026-12-22, on a loaded 8-core
 * machine): 11.8 s.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bbpd.sp
+.include ../spice/divider.sp
 
 .param tedge=40p
 vdd vdd 0 {vdd}
@@ -46,9 +48,10 @@ xbr2 rsi 0 0 vdd vdd ref2 sky130_fd_sc_hd__buf_2
 Cw_ref2 ref2 0 25f
 vds ds 0 pwl(0 0 1n 0 {1n+tedge} {vdd})
 rds ds dsi 100
-xbd dsi 0 0 vdd vdd div2 sky130_fd_sc_hd__buf_2
-* Cw_div: div32's route, ~40 um x 0.25 fF/um, as spice/divider.sp's Cw_div32
-Cw_div div2 0 10f
+* the divider's own two drivers and routes (spice/divider.sp, div32_drivers), the logic's
+* branch on 26 dfrtp_1 CLK pins (1.788 fF each, tt Liberty), as in benches/bbpd.sp
+xdrv dsi div2 div2_lg vdd 0 div32_drivers
+Cpin_div_lg div2_lg 0 46.5f
 xslope ref2 div2 eraw2 e2 vdd 0 bbpd
 * ---- the frozen copy ----
 vrefh refh 0 dc 1.8

@@ -1,9 +1,12 @@
 * buffer: duty cycle of cml2cmos #out at 3.2 GHz (the "duty" row: buffer.duty_pct, 47 to 53%).
 *
 * Source: the DCO tank as the buffer sees it, a differential sine at fin (3.2 GHz) of peak
-* differential amplitude amp (the tank's 0.8 to 1.4 V) around vcm (~vdd/2, a complementary
-* core), through rs = 100 ohm a side (the tank's parallel resistance: Q 10 * w * 1 nH ~ 200
-* ohm differential).
+* differential amplitude amp around vcm (~vdd/2, a complementary core), through rs = 100 ohm a
+* side (the tank's parallel resistance: Q 10 * w * 1 nH ~ 200 ohm differential).  amp is
+* 0.85 V, under the least that the DCO gives in the band that holds 3.2 GHz at the locked
+* corners (the blocks bench's amp_b<centre>_v: the drawn bank with its tank metal, I at max,
+* ss), so the slowest input edge that the product sees there is the one judged; the row
+* duty_ss_cold runs this deck at the ss corner at -40 C with the DCO's amplitude there.
 * Load: the TX clock input, estimated as one kit sky130_fd_sc_hd__clkbuf_8 (the first cell of
 * the DQ/DQS clock tree, ~5 fF of input gates) plus ~20 fF of wire to it; the clkbuf_8 drives
 * ~50 fF of its own (estimate of the tree behind it).
@@ -20,7 +23,7 @@
 .include ../spice/cml2cmos.sp
 
 .param fin=3.2e9
-.param amp=1.0
+.param amp=0.85
 .param vcm={vdd/2}
 .param rs=100
 .param tsettle=15n

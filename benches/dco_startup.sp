@@ -15,6 +15,8 @@
 * the tail current read in the core's supply (vms).  A transient of 3 ms (copy A's supply
 * altered to 0 V so it stays off) gives tail_50_us (the tail current reaches 50% of its
 * value at 3 ms) and tail_settle_us (its last time outside +-1% of that value).
+* Copy S runs only with powerup = 1 (the default); the blocks bench reads the loop gain at
+* three bands a corner with powerup = 0 (no transient).
 * Control with a known answer: a bench RC (1 Mohm, 100 pF) on the same ramp, read the same
 * way: ctrl_settle_us = tau ln(100) = 460.5 us (+ the 10 ns ramp).
 * Runs (schematic, 2026-12-22, by hand, after the tail gate filter of spice/dco_core.sp):
@@ -35,7 +37,8 @@
 .include ../spice/coil.sp
 .include ../spice/dco.sp
 
-.param band=63 imax=0 plo=66
+.param band=63 imax=0 plo=66 powerup=1
+.csparam powerup={powerup}
 vdd vdd 0 {vdd}
 xbias vdd 0 ibdco ibdiv bias
 xbias2 vdd 0 ibdco2 ibdiv2 bias
@@ -137,6 +140,7 @@ else
   echo "Error: dco_startup: no resonance (Im(Ytot) = 0) in 2.3 to 4.1 GHz"
 end
 * copy S: power-up settling, copy A off
+if powerup > 0.5
 alter vdd dc = 0
 tran 2u 3m 0 2u
 let it = i(vms)
@@ -162,6 +166,7 @@ if (ifin > 1e-3) & (t50 > 0) & (tc > 0)
   echo "ctrl_settle_us = $&ctrl_settle_us"
 else
   echo "Error: dco_startup: power-up settling not read"
+end
 end
 .endc
 .end

@@ -7,9 +7,13 @@
 * current: sigma_t^2 = 2 k T gamma gm t_e / I^2 (gamma = 1), summed over the edges that make
 * one rising div32 edge: the CML stage's differential output (the slave's track device that
 * pulls the falling side, MD3 or MD4), cml2cmos #div's three
-* inverters, and each TSPC's internal x (falling, MN8) and output q (rising, MPQ).
+* inverters, and each TSPC's internal x (falling, MN8) and output q (rising, MPQ); the wave's
+* v(div32) is the last TSPC's q (xdiv.q32, through a 0 V probe source), the stage xt4_q of
+* dunestrobe/noise.py.  The detector's kit driver after it (clkbuf_8, spice/divider.sp) is in
+* the run but not in that estimate.
 * Source and loads as in benches/divider.sp (differential sine, amp 1.0 V peak, 100 ohm a side,
-* vcm vdd/2, 50 uA bias from a bench source, div32 loaded by the detector's input estimate).
+* vcm vdd/2, 50 uA bias from a bench source, the detector's branch loaded by the detector's
+* input estimate, the logic's by its 26 counter flops' CLK pins).
 * Writes div_noise_wave.txt (wrdata: time, nodes, device id and gm); prints fin_ghz, tsettle_ns.
 * Step: fixed maximum 1 ps (T/300 of 3.2 GHz) for the slopes.
 * CPU time (user+sys, one thread, tt, schematic, 2026-12-22, on a loaded 8-core
@@ -30,9 +34,13 @@ vsn sn 0 sin({vcm} {-amp/2} {fin} 0 0 0)
 rsp sp tp {rs}
 rsn sn tn {rs}
 ib1 vdd ib1 {ib}
-xdiv tp tn div32 vdd 0 ib1 divider
+xdiv tp tn div32_pd div32_lg vdd 0 ib1 divider
 * the detector's input (StrongARM input pair gate, estimate as in benches/divider.sp)
-cdet div32 0 5f
+cdet div32_pd 0 5f
+* the logic's 26 counter flops' CLK pins (dfrtp_1, 1.788 fF each, tt Liberty)
+cpin div32_lg 0 46.5f
+* probe only: v(div32) is the last stage's q, where noise.py reads the chain's last TSPC edge
+vpq div32 xdiv.q32 0
 xout tp tn clk_out vdd 0 cml2cmos
 xtx clk_out 0 0 vdd vdd txclk sky130_fd_sc_hd__clkbuf_8
 cwtx clk_out 0 20f

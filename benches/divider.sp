@@ -4,17 +4,21 @@
 * the divider: a differential sine of peak differential amplitude amp (the tank's 0.8 to 1.4
 * V) around vcm (~vdd/2, a complementary core), through rs = 100 ohm a side (the tank's
 * parallel resistance, Q 10 * w * 1 nH ~ 200 ohm differential). As in the IP, the source
-* also drives cml2cmos #out, loaded by the TX clock input (a kit clkbuf_8 and ~20 fF of wire),
-* and div32 is loaded by the detector's StrongARM input (~5 fF estimate).
+* also drives cml2cmos #out, loaded by the TX clock input (a kit clkbuf_8 and ~20 fF of wire);
+* div32 is loaded by the detector's StrongARM input (~5 fF estimate) and div32_lg by the 26
+* CLK pins of the band search's counter (rtl/band_search.sv bin_q and gray_q; dfrtp_1, 1.788 fF
+* each in the kit's Liberty sky130_fd_sc_hd__tt_025C_1v80.lib).
 *
 * Copy 1 is spice/divider.sp itself (the count, period and delay are taken from it, and its
 * total supply current). Copy 2 is the same chain wired from the leaves, each on its own
 * 0 V ammeter, on an identical source: it gives each block's current (bench only).
 *
 * Prints div_ok (1 when every one of ncount div32 periods after the settling time is 32 input
-* periods within half an input period, in both copies), the mean div32 period, the stage
-* delays and the total delay from the input's clocking zero crossing to div32's rise, and
-* current and power per block.
+* periods within half an input period, in both copies, and div32_lg rose as often as div32),
+* the mean div32 period, the stage delays and the total delay from the input's clocking zero
+* crossing to div32's rise at the detector (delay_tspc4_ns to the last stage's q, delay_drv_ns
+* from there through the detector's driver), div32_lg's rise after div32's, and current and
+* power per block (the two drivers in i_drv_ma).
 * Step: fixed maximum T/50 of the input (enough for counting edges; this deck measures no
 * DCO frequency).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -45,9 +49,11 @@ rsp sp tp {rs}
 rsn sn tn {rs}
 vdd1 vdd vdd1 0
 ib1 vdd ib1 {ib}
-xdiv tp tn div32 vdd1 0 ib1 divider
+xdiv tp tn div32 div32_lg vdd1 0 ib1 divider
 * the detector's input (StrongARM input pair gate, estimate)
 cdet div32 0 5f
+* the logic's 26 counter flops' CLK pins
+cpin div32_lg 0 46.5f
 * cml2cmos #out on the same tank, loaded by the TX clock input
 xout tp tn clk_out vdd 0 cml2cmos
 xtx clk_out 0 0 vdd vdd txclk sky130_fd_sc_hd__clkbuf_8
@@ -63,6 +69,7 @@ vicml vdd vcml 0
 vibuf vdd vbuf 0
 vitspc vdd vtspc 0
 viout vdd vout 0
+vidrv vdd vdrv 0
 ib2 vdd ib2 {ib}
 x2cml tp2 tn2 d2p d2n vcml 0 ib2 div2_cml
 x2div d2p d2n c2 vbuf 0 cml2cmos
@@ -76,8 +83,13 @@ cw2c2 c2 0 4f
 cw2c4 c4 0 3f
 cw2c8 c8 0 3f
 cw2c16 c16 0 3f
-cw2q32 q32 0 10f
-cdet2 q32 0 5f
+cw2q32 q32 0 2.5f
+x2dpd q32 0 0 vdrv vdrv d32 sky130_fd_sc_hd__clkbuf_8
+x2dlg q32 0 0 vdrv vdrv d32lg sky130_fd_sc_hd__clkbuf_4
+cw2d32 d32 0 10f
+cdet2 d32 0 5f
+cw2d32lg d32lg 0 50f
+cpin2 d32lg 0 46.5f
 x2out tp2 tn2 clk2 vout 0 cml2cmos
 x2tx clk2 0 0 vdd vdd txclk2 sky130_fd_sc_hd__clkbuf_8
 cw2tx clk2 0 20f
@@ -108,7 +120,8 @@ let ibv = v(pi)[0]
 let vin = v(tp)-v(tn)
 let vd2 = v(xdiv.d2p)-v(xdiv.d2n)
 * count div32 rises after the settling time first (both copies): a chain that stops or
-* glitches gives div_ok = 0 here instead of a failed measure
+* glitches gives div_ok = 0 here instead of a failed measure; each count is a mean times a
+* length, rounded to the whole number it is (unrounded it read a hair above 6 at ff)
 let n = length(time)
 let nm1 = n - 1
 let nm2 = n - 2
@@ -116,11 +129,15 @@ let win = time gt ts
 let hi = v(div32) gt half
 let e = (hi[1,$&nm1] - hi[0,$&nm2]) gt 0.5
 let ew = e * win[1,$&nm1]
-let cnt = mean(ew)*length(ew)
+let cnt = floor(mean(ew)*length(ew) + 0.5)
+let hi = v(div32_lg) gt half
+let e = (hi[1,$&nm1] - hi[0,$&nm2]) gt 0.5
+let ew = e * win[1,$&nm1]
+let cntl = floor(mean(ew)*length(ew) + 0.5)
 let hi = v(q32) gt half
 let e = (hi[1,$&nm1] - hi[0,$&nm2]) gt 0.5
 let ew = e * win[1,$&nm1]
-let cnt2 = mean(ew)*length(ew)
+let cnt2 = floor(mean(ew)*length(ew) + 0.5)
 let ok = 1
 if cnt < nc + 1
   let ok = 0
@@ -134,10 +151,14 @@ end
 if cnt2 > nc + 2
   let ok = 0
 end
+if cntl ne cnt
+  let ok = 0
+end
 if ok = 0
   echo "div_ok = 0"
   echo "div32_edges = $&cnt"
   echo "div32_edges_copy2 = $&cnt2"
+  echo "div32_lg_edges = $&cntl"
 else
 let psum = 0
 let pmax = 0
@@ -175,6 +196,9 @@ let pmean = psum/nc
 * stage delays, walking back from the last div32 rise; each search window is one period of
 * that stage's clock, so each delay is the one from the edge that caused it
 let w = tlast - 16*t
+meas tran tq when v(xdiv.q32)=v(ph) rise=1 td=$&w
+meas tran tlg when v(div32_lg)=v(ph) rise=1 td=$&w
+let w = tq - 16*t
 meas tran t16 when v(xdiv.c16)=v(ph) rise=1 td=$&w
 let w = t16 - 8*t
 meas tran t8 when v(xdiv.c8)=v(ph) rise=1 td=$&w
@@ -187,7 +211,9 @@ meas tran td2 when vd2=0 fall=1 td=$&w
 * the slave of div2_cml changes after the input's falling differential crossing
 let w = td2 - t
 meas tran tin when vin=0 fall=1 td=$&w
-let d_tspc = (tlast - t2)*1e9
+let d_tspc = (tq - t2)*1e9
+let d_drv = (tlast - tq)*1e9
+let d_lg = (tlg - tlast)*1e9
 let d_buf = (t2 - td2)*1e9
 let d_cml = (td2 - tin)*1e9
 let d_tot = (tlast - tin)*1e9
@@ -198,6 +224,7 @@ meas tran i_cml avg i(vicml) from=$&tw0 to=$&tlast
 meas tran i_buf avg i(vibuf) from=$&tw0 to=$&tlast
 meas tran i_tspc avg i(vitspc) from=$&tw0 to=$&tlast
 meas tran i_out avg i(viout) from=$&tw0 to=$&tlast
+meas tran i_drv avg i(vidrv) from=$&tw0 to=$&tlast
 let fg = f/1e9
 let pns = pmean*1e9
 let pdev = max(abs(pmax-32*t), abs(pmin-32*t))*1e12
@@ -206,11 +233,13 @@ let icml = (i_cml + ibv)*1e3
 let ibuf = i_buf*1e3
 let itspc = i_tspc*1e3
 let iout = i_out*1e3
+let idrv = i_drv*1e3
 let ptot = itot*vd
 let pcml = icml*vd
 let pbuf = ibuf*vd
 let ptspc = itspc*vd
 let pout = iout*vd
+let pdrv = idrv*vd
 echo "fin_ghz = $&fg"
 echo "div_ok = $&ok"
 echo "div32_period_ns = $&pns"
@@ -218,17 +247,21 @@ echo "div32_period_dev_ps = $&pdev"
 echo "delay_div2cml_ns = $&d_cml"
 echo "delay_cml2cmos_div_ns = $&d_buf"
 echo "delay_tspc4_ns = $&d_tspc"
+echo "delay_drv_ns = $&d_drv"
+echo "div32_lg_after_div32_ns = $&d_lg"
 echo "delay_ns = $&d_tot"
 echo "i_divider_ma = $&itot"
 echo "i_div2cml_ma = $&icml"
 echo "i_cml2cmos_div_ma = $&ibuf"
 echo "i_tspc4_ma = $&itspc"
 echo "i_cml2cmos_out_ma = $&iout"
+echo "i_drv_ma = $&idrv"
 echo "p_divider_mw = $&ptot"
 echo "p_div2cml_mw = $&pcml"
 echo "p_cml2cmos_div_mw = $&pbuf"
 echo "p_tspc4_mw = $&ptspc"
 echo "p_cml2cmos_out_mw = $&pout"
+echo "p_drv_mw = $&pdrv"
 end
 .endc
 .end

@@ -10,10 +10,14 @@
 *    detector's ref pin;
 *  - from tpre on, finds the detector's threshold in the IP by bisection on nth single probe
 *    edges, each put x before a divided edge predicted from the last one and the DCO's
-*    frequency over the last tfw, reading early_raw 4 ns later (range +-64 ps; 6 halvings leave
-*    a 2 ps bracket, the start is its middle; tt: 17.46 ps here, 16.25 in benches/bbpd.sp, and
-*    the ~80 ns the search takes let the DCO settle before its code is read: a code read at
-*    28 ns left it ~0.75 MHz fast and the loop slewing 2.3 ps a cycle);
+*    frequency over the last tfw, reading early_raw 5.5 ns later (range +-64 ps; 6 halvings
+*    leave a 2 ps bracket, the start is its middle; the ~80 ns the search takes let the DCO
+*    settle before its code is read: a code read at 28 ns left it ~0.75 MHz fast and the loop
+*    slewing 2.3 ps a cycle).  Each probe is high 5 ns, as the reference, so that it falls
+*    with the divided clock and the next probe, one divided period on, finds the detector as
+*    the running reference leaves it: the detector's threshold depends on what its inputs did
+*    while the reference was low (a 3 ns probe, falling 2 ns before the divided clock, read
+*    the threshold ~5 ps above the loop's, tt);
 *  - reads the DCO's frequency over the last tfw and the P state the last probe left (B +- hw,
 *    the tied wide codes: the bench passes hw; a constant 4k here read the state 20 units short
 *    once the wide gear took min(8k, 59)), and sets
@@ -88,7 +92,7 @@ bref refs 0 V = time < v(tsw) ? v(ra) + v(rp) : v(rb)
 rref refs ref_clk 50
 
 * the IP
-x1 ref_clk clk_out div32 early_raw early b0_l b1_l b2_l b3_l b4_l b5_l t0_l t1_l t2_l t3_l t4_l
+x1 ref_clk clk_out div32 div32_lg early_raw early b0_l b1_l b2_l b3_l b4_l b5_l t0_l t1_l t2_l t3_l t4_l
 + t5_l t6_l t7_l t8_l t9_l t10_l t11_l t12_l t13_l t14_l t15_l t16_l t17_l t18_l t19_l t20_l
 + t21_l t22_l t23_l t24_l t25_l t26_l t27_l t28_l t29_l t30_l t31_l t32_l t33_l t34_l t35_l
 + t36_l t37_l t38_l t39_l t40_l t41_l t42_l t43_l t44_l t45_l t46_l t47_l t48_l t49_l t50_l
@@ -102,7 +106,10 @@ Cw_clk_out clk_out 0 20f
 * Logic: reset released 2 ns before the first reference edge (set at the stop); hold_wide = 1.
 vrst rst_a 0 pulse(0 {vdd} 1 100p 100p 1 2)
 vhold hold_a 0 {vdd}
-vdiv div_a 0 0
+* the logic's div32: the divider's logic branch (div32_lg, its route in spice/divider.sp) into
+* the band search's counter, whose 26 flops' CLK pins load it (rtl/band_search.sv bin_q and
+* gray_q; dfrtp_1, 1.788 fF each in the kit's Liberty sky130_fd_sc_hd__tt_025C_1v80.lib)
+Cpin_div32_lg div32_lg 0 46.5f
 vk0 k0_a 0 {vdd*(floor(kpre/1)-2*floor(kpre/2))}
 vk1 k1_a 0 {vdd*(floor(kpre/2)-2*floor(kpre/4))}
 vk2 k2_a 0 {vdd*(floor(kpre/4)-2*floor(kpre/8))}
@@ -132,7 +139,7 @@ vi11 ip11_a 0 {vdd*(floor(ipre/2048)-2*floor(ipre/4096))}
 + t_rise=20p t_fall=20p)
 .model logic d_cosim simulation="$ROOT/build/rtl/cosim_top.so" delay=200p
 
-aadc [ x1.ref rst_a early div_a hold_a k0_a k1_a k2_a k3_a k4_a
+aadc [ x1.ref rst_a early div32_lg hold_a k0_a k1_a k2_a k3_a k4_a
 + bp0_a bp1_a bp2_a bp3_a bp4_a bp5_a ip0_a ip1_a ip2_a ip3_a
 + ip4_a ip5_a ip6_a ip7_a ip8_a ip9_a ip10_a ip11_a ]
 + [ 
@@ -220,8 +227,10 @@ end
 * ---- the detector's threshold in the IP, by bisection on probe edges (reset held) ----
 * Each probe puts one reference edge x before a divided edge (x: the divided clock's lateness at
 * the pins, as the run's phase error reads it), predicted from the last divided edge and the
-* DCO's frequency over the last tfw; the run stops 4 ns after it and reads early_raw (1: the
-* divided clock was early, so the threshold lies above x).  Range +-64 ps, nth halvings.
+* DCO's frequency over the last tfw; the probe is high 5 ns, as the reference (it falls with the
+* divided clock); the run stops 5.5 ns after the divided edge, both low, and reads early_raw
+* (held by the SR latch; 1: the divided clock was early, so the threshold lies above x).
+* Range +-64 ps, nth halvings.
 set lo = -64e-12
 set hi = 64e-12
 let nf = floor(c_tfw*2.9e9) - 1
@@ -245,8 +254,9 @@ while kth lt c_nth
   let tn = tdl + tdv*ceil((ts + 2.5n - tdl)/tdv)
   let x = ($lo + $hi)/2
   let tp = tn - x - din
-  alter @vrp[pulse] = [ 0 $&c_vdd $&tp 40p 40p 3n 1 ]
-  let tq = tn + 4n
+  let pw = 5n - 40p
+  alter @vrp[pulse] = [ 0 $&c_vdd $&tp 40p 40p $&pw 1 ]
+  let tq = tn + 5.5n
   delete all
   stop when time > $&tq
   resume

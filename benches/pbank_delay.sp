@@ -4,10 +4,11 @@
 * held at vdd/2 by a res_high_po divider through 20 kohm).  phi<g> = 1 and plo<g> = 0 for all
 * seven groups, held by kit tie cells (conb_1, one a group), so every mux output switches:
 * the worst case of the seven groups.  ref and div come from pulse sources through 100 ohm
-* and kit buf_2 cells (40 ps source edges), as in benches/bbpd.sp.  Two transients: div
-* early by 500 ps (early_raw rises, the muxes pick phi: lines go to 1) and div late by 500 ps
-* (lines go to 0), source edges (far from the detector's threshold, 46 to 83 ps after the ref source edge, benches/bbpd.sp,
-* so +-500 ps gives clear decisions); each is preceded by a ref edge with the other decision.
+* (40 ps source edges) into a kit buf_2 (ref) and the divider's own two drivers (div), as in
+* benches/bbpd.sp.  Two transients: div early by 500 ps (early_raw rises, the muxes pick phi:
+* lines go to 1) and div late by 500 ps (lines go to 0), source edges (far from the detector's
+* threshold, ~125 to ~180 ps after the ref source edge over the corners, benches/bbpd.sp, so
+* +-500 ps gives clear decisions); each is preceded by a ref edge with the other decision.
 * Prints pbank_delay_ns: the slowest of the seven mux outputs (x0..x6) crossing VDD/2 after
 * the ref pin's rising VDD/2 crossing, worst of both directions; pbank_delay_cycles = that
 * over the 10 ns reference period; pbank_line_delay_ns: the same to the slowest group line
@@ -17,6 +18,7 @@
 .include ../spice/pbank.sp
 .include ../spice/bbpd.sp
 .include ../spice/coil.sp
+.include ../spice/divider.sp
 
 .param dt=-500
 .param tedge=40p
@@ -30,15 +32,15 @@ rrs rs rsi 100
 xbr rsi 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 vds ds 0 pwl(0 {hA} 6n {hA} {6n+tedge} 0 {11n+dts} 0 {11n+dts+tedge} {vdd} {16n+dts} {vdd} {16n+dts+tedge} 0)
 rds ds dsi 100
-xbd dsi 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
-* the top level's routes at the detector's pins, length x the rule of docs/wire_loads.md:
-* Cw_div as spice/divider.sp's Cw_div32 (~40 um x 0.25 fF/um; the last TSPC's output
-* inverter drives it there, about a buf_2's drive); Cw_ref: spice/dunestrobe.sp's 50 fF
-* (~200 um x 0.25 fF/um) on the top's clkbuf_4, here on a buf_2 of about half its drive, so
-* half of it (25 fF) gives the top's edge rate (50 fF on the buf_2 moved the detector's
-* threshold past this bench's +-200 ps search: tt run of this change)
+* the divider's own two drivers and routes (spice/divider.sp, div32_drivers), the logic's
+* branch on 26 dfrtp_1 CLK pins (1.788 fF each, tt Liberty), as in benches/bbpd.sp
+xdrv dsi div div_lg vdd 0 div32_drivers
+Cpin_div_lg div_lg 0 46.5f
+* the top level's ref route at the detector's pin, length x the rule of docs/wire_loads.md:
+* spice/dunestrobe.sp's 50 fF (~200 um x 0.25 fF/um) on the top's clkbuf_4, here on a buf_2 of
+* about half its drive, so half of it (25 fF) gives the top's edge rate (50 fF on the buf_2
+* moved the detector's threshold past this bench's +-200 ps search)
 Cw_ref ref 0 25f
-Cw_div div 0 10f
 xdut ref div early_raw early vdd 0 bbpd
 xlog ref early 0 0 vdd vdd qlog sky130_fd_sc_hd__dfxtp_1
 * ---- the P bank on its tank-like load ----

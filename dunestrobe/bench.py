@@ -1,4 +1,4 @@
-"""The project's command bench: `python3 -m dunestrobe.bench blocks|loop|pbank [--corner C]`.
+"""The project's command bench: `python3 -m dunestrobe.bench blocks|loop|pbank|detector [--corner C]`.
 
 As signoff's bench `blocks` it measures every analog block at $SIGNOFF_CORNER through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST (bias, the DCO's bands around 3.2 GHz, the fine units,
@@ -7,6 +7,10 @@ that the rows read.  As bench `loop` it re-measures what the loop needs at the c
 DCO in the chosen band, the P bank's delay), then runs the settling run (benches/loop_settle.sp)
 and the transistor run (benches/loop_tran.sp) side by side and prints `locked` and the
 sub-figures that make it, each named by its run (settle_*, tran_*), and analog_power_mw.
+
+Mode `detector` is an own check of design review R22 (not a signoff bench): div's edge at the
+detector's pin, driven by the divider's own detector driver (benches/bbpd.sp, threshold only),
+must be at least DIV_SLOPE_MIN mV/ps; the circuit fault div32_one_driver is caught by it.
 
 Mode `pbank` is an own check of design review R1 (not a signoff bench): the P bank's delay
 after the sampling edge (benches/pbank_delay.sp) must stay within R1_MAX_CYCLES of a reference
@@ -31,6 +35,9 @@ from .runner import Bench
 
 
 R1_MAX_CYCLES = 0.15   # design review R1: the P bank moves ~0.15 cycle after the sample at most
+DIV_SLOPE_MIN = 20.0   # design review R22: div's edge at the detector's pin (mV/ps) at least this,
+                       # where the latch's ~0.2 mV memory of its last decision is 0.01 ps, the
+                       # finest offset the detector sweep must decide right
 
 
 def pbank_check(b: Bench) -> None:
@@ -62,15 +69,37 @@ def pbank_check(b: Bench) -> None:
         b.fail(f"P bank lag {f['pbank_delay_cycles']:.3f} cycle, over R1's {R1_MAX_CYCLES}")
 
 
+def detector_check(b: Bench) -> None:
+    """Design review R22's own check: the detector's div input driven by the divider's own
+    detector driver and loads (benches/bbpd.sp, threshold only, at the transistor run's step):
+    div's slope at the detector's pin must be at least DIV_SLOPE_MIN, and the threshold at the
+    pins is printed beside it."""
+    from .bench_loop import TMAX
+    r = b.many([("bbpd.sp", "bbpd_threshold", {"sweep": 2, "nhalf": 11, "tmaxb": TMAX})])[0]
+    if r is None:
+        b.fail("div slope: the detector bench gave no figure")
+        return
+    f = r[0]
+    for key in ("div_slope_mv_per_ps", "dt_os_pin_ps"):
+        if key not in f:
+            b.fail(f"div slope: the detector bench printed no {key}")
+            return
+        b.put(f"bbpd_{key}", f[key])
+    if not f["div_slope_mv_per_ps"] >= DIV_SLOPE_MIN:
+        b.fail(f"div slope {f['div_slope_mv_per_ps']:.1f} mV/ps at the detector's pin, under "
+               f"R22's {DIV_SLOPE_MIN}")
+
+
 # ---- bench modes ------------------------------------------------------------------------
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("mode", choices=["blocks", "loop", "pbank"])
+    ap.add_argument("mode", choices=["blocks", "loop", "pbank", "detector"])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     a = ap.parse_args(argv)
     b = Bench(a.mode, a.corner)
     try:
-        {"blocks": bench_blocks.run, "loop": bench_loop.run, "pbank": pbank_check}[a.mode](b)
+        {"blocks": bench_blocks.run, "loop": bench_loop.run, "pbank": pbank_check,
+         "detector": detector_check}[a.mode](b)
     except Exception as e:  # a crash is a failure, with its reason printed
         traceback.print_exc()
         b.fail(f"{a.mode}: {e}")

@@ -21,7 +21,13 @@ Runs side by side, each deck in its own folder:
   model's corner parameters) in the run folder;
 - the DCO bench (benches/dco_tune.sp) in the centre check band: the P and I steps,
   amplitude, current, and the coarse switches' peak voltages against their rating (R10);
-- the divider (benches/divider.sp) at 2.6, 3.2 and 3.8 GHz (R12: the DCO's span);
+- the divider (benches/divider.sp) at 2.6, 3.2 and 3.8 GHz (R12: the DCO's span), at 2.6 GHz
+  driven at band 63's own amplitude (I max, read in the first wave; R23);
+- the drawn bank's tank metal (R23): the RC ladder of its combs against the DCO's lumped
+  resistor (benches/bank_rails_ac.sp); the DCO's start-up loop gain (benches/dco_startup.sp
+  without its power-up transient) and settled amplitude (benches/dco_amp.sp) at band 0 (I min:
+  the span's top, the largest swing), band 63 (I max: the weakest case) and the centre check
+  band (I max), the end bands in the first wave, the centre band in the second;
 - the detector (benches/bbpd.sp: delays, threshold, the sign at +-20 .. +-0.01 ps) and the
   P bank's delay after the sampling edge (benches/pbank_delay.sp, R1).
 - at tt only, the noise decks (dunestrobe.noise.measure: the DCO's impulse sensitivity and
@@ -51,7 +57,14 @@ from .runner import Bench
 from .tune import tune_figures
 
 PK_FIT = 5              # the DCO bench's P step: phi, plo = 68 + 3, 68 - 2
+END_BANDS = ((0, 0), (63, 1))   # (band, imax) of the start-up figures' end bands
+AMP_TEND = {63: "18n"}  # a weak band (loop gain ~1.2, ss band 63) settles later than ~10 ns
+AMP_SETTLE_PCT = 1.0    # the last two 2 ns windows' amplitudes must agree within this
+AMP_CTL_TOL = 0.005     # the amplitude deck's 1 V control sine must read within this (V)
+RAILS_TOL = 0.03        # the ladder's series R against the lumped resistor's (relative)
 DIV_FREQS = (2.6e9, 3.2e9, 3.8e9)
+DIV_LOW = 2.6e9         # the divider at the span's bottom runs at band 63's own amplitude (R23):
+                        # with I at max there the DCO swings least (0.39 V at ss with the metal)
 
 
 def run(b: Bench):
@@ -62,7 +75,11 @@ def run(b: Bench):
             ("pbank_delay.sp", "pbank_delay", {}),
             ("fine_unit_cv.sp", "fine_unit_cv", {}),
             ("kit_m_check.sp", "kit_m_check", {})]
-    jobs += [("divider.sp", f"divider_{f / 1e9:.1f}", {"fin": f"{f:.4g}"}) for f in DIV_FREQS]
+    jobs += [("divider.sp", f"divider_{f / 1e9:.1f}", {"fin": f"{f:.4g}"}) for f in DIV_FREQS
+             if f != DIV_LOW]
+    jobs += [("bank_rails_ac.sp", "bank_rails_ac", {})]
+    for band, imax in END_BANDS:
+        jobs += start_jobs(band, imax)
     res = b.many(jobs)
     got = dict(zip([j[1] for j in jobs], res))
     table = None
@@ -86,7 +103,17 @@ def run(b: Bench):
         centre = checks_run[1] if len(checks_run) == 3 else \
             centre_band({x: (t[1], t[0]) for x, t in table.items()})
         jobs2.append(("dco_tune.sp", "dco_tune", {"band": centre, "pb": P_BASE, "pk": PK_FIT}))
+        if centre not in [x for x, _ in END_BANDS]:
+            jobs2 += start_jobs(centre, 1)
         jobs2 += [("dco_band.sp", f"dco_band{x}", check_params(table, x)) for x in checks_run]
+    # the divider at the span's bottom, driven at the amplitude that band 63 (I max) settled to
+    a63 = (got.get("dco_amp_b63") or [{}])[0].get("amp_v")
+    if a63 is not None and a63 > 0:
+        b.put("div_amp_low_v", a63)
+        jobs2.append(("divider.sp", f"divider_{DIV_LOW / 1e9:.1f}",
+                      {"fin": f"{DIV_LOW:.4g}", "amp": f"{a63:.4g}"}))
+    else:
+        b.fail("divider at the span's bottom: band 63's amplitude was not read")
     # the noise decks (random-jitter estimate, tt only: the row rj is at tt) beside the second
     # wave; they put det_sigma_ps, which the model's parameters read
     noise_src, noise_fut = None, None
@@ -122,7 +149,7 @@ def run(b: Bench):
     f = figs("bbpd")
     if f:
         for key in ("clk_to_early_raw_ns", "clk_to_early_ns", "early_margin_ns", "dt_os_pin_ps",
-                    "sweep_errors"):
+                    "sweep_errors", "div_slope_mv_per_ps"):
             if key not in f:
                 b.fail(f"bbpd: no figure {key}")
                 continue
@@ -156,7 +183,59 @@ def run(b: Bench):
     f = figs("dco_tune")
     if f is not None:
         dco_bench(b, f, centre)
+    # the drawn bank's metal: the ladder check, start-up gain and amplitude (R23)
+    rails_figures(b, figs("bank_rails_ac"))
+    for band, _ in list(END_BANDS) + ([(centre, 1)] if centre is not None else []):
+        start_figures(b, band, figs(f"dco_startup_b{band}"), figs(f"dco_amp_b{band}"))
     model_stage(b, noise_sources=noise_src)
+
+
+def start_jobs(band: int, imax: int) -> list:
+    """The start-up loop gain (no power-up transient) and the settled amplitude of one band."""
+    return [("dco_startup.sp", f"dco_startup_b{band}", {"band": band, "imax": imax, "powerup": 0}),
+            ("dco_amp.sp", f"dco_amp_b{band}",
+             {"band": band, "imax": imax, "tend": AMP_TEND.get(band, "12n")})]
+
+
+def start_figures(b: Bench, band: int, su: dict | None, amp: dict | None) -> None:
+    """startup_gain_b<N> (with its f0 and Rp) and amp_b<N>_v of one band, after the amplitude
+    deck's control (a 1 V sine) and its settling (the last two windows agree)."""
+    if su is None or amp is None:
+        b.fail(f"start-up figures of band {band}: a deck gave no figures")
+        return
+    keys = ("loop_gain", "f0_ghz", "rp_ohm", "gm_neg_ms")
+    if any(k not in su for k in keys):
+        b.fail(f"dco_startup band {band}: figures missing ({sorted(su)})")
+    else:
+        b.put(f"startup_gain_b{band}", su["loop_gain"])
+        b.put(f"startup_f0_b{band}_ghz", su["f0_ghz"])
+        b.put(f"startup_rp_b{band}_ohm", su["rp_ohm"])
+    if any(k not in amp for k in ("amp_v", "amp_early_v", "ctl_amp_v")):
+        b.fail(f"dco_amp band {band}: figures missing ({sorted(amp)})")
+        return
+    b.put(f"amp_ctl_b{band}_v", amp["ctl_amp_v"])
+    if not abs(amp["ctl_amp_v"] - 1.0) <= AMP_CTL_TOL:
+        b.fail(f"dco_amp band {band}: the 1 V control reads {amp['ctl_amp_v']}")
+        return
+    if not abs(amp["amp_v"] - amp["amp_early_v"]) <= AMP_SETTLE_PCT / 100 * amp["amp_v"]:
+        b.fail(f"dco_amp band {band}: not settled ({amp['amp_early_v']} then {amp['amp_v']} V)")
+        return
+    b.put(f"amp_b{band}_v", amp["amp_v"])
+
+
+def rails_figures(b: Bench, f: dict | None) -> None:
+    """The ladder of the bank's combs against the DCO's lumped metal, and the controls."""
+    keys = ("r_ladder_ohm", "r_lumped_ohm", "ctl_r_ac_ohm", "ctl_r_op_ohm", "r_metal_op_ohm")
+    if f is None or any(k not in f for k in keys):
+        b.fail("bank_rails_ac: no figures")
+        return
+    for k in keys:
+        b.put(f"rails_{k}", f[k])
+    if not abs(f["ctl_r_ac_ohm"] / f["ctl_r_op_ohm"] - 1) <= 1e-3:
+        b.fail(f"bank_rails_ac: control reads {f['ctl_r_ac_ohm']} in .ac, {f['ctl_r_op_ohm']} in .op")
+    if not abs(f["r_ladder_ohm"] / f["r_lumped_ohm"] - 1) <= RAILS_TOL:
+        b.fail(f"bank_rails_ac: the ladder's {f['r_ladder_ohm']} ohm against the lumped "
+               f"{f['r_lumped_ohm']} ohm")
 
 
 def dco_bench(b: Bench, f: dict, centre: int) -> None:

@@ -4,7 +4,8 @@
    in the band that holds 3.2 GHz nearest mid-scale (benches/loop_fit.sp: one transient at the
    transistor run's own step, P states alternated with I held, then an I step; further bands
    only if 3.2 GHz is out of the I bank's comfortable reach); and the P bank's delay
-   (benches/pbank_delay.sp).
+   (benches/pbank_delay.sp), then the detector bench's threshold (benches/bbpd.sp, the search
+   alone: sweep = 2), printed beside the transistor run's two thresholds.
 2. Side by side:
    - the transistor run (benches/loop_tran.sp): ONE run that finds the detector's threshold in
      the IP, reads the DCO's frequency at its own step, sets the integral code the transistor
@@ -16,7 +17,9 @@
      late, through wide gear and the gear shift to narrow gear; it stops itself 210 reference
      cycles after the lock flag rises;
    then the divider's delay (benches/divider.sp), for the model's parameters only.
-3. Figures: loop_*, settle_*, tran_*, analog_power_mw, locked (the row lock_typical's
+3. Figures: loop_* (loop_bbpd_threshold_ps: the detector bench's), settle_*, tran_*
+   (tran_threshold_ps: the run's probes', tran_inloop_threshold_ps: its loop's), analog_power_mw,
+   locked (the row lock_typical's
    definition; the step's correction is judged against the run's own course without the
    step, dunestrobe.loop.step_judge), and model_error_pct (the model's course of the same case,
    model.loop.step_run, from parameters this bench measured, started as the run was: its first
@@ -354,10 +357,10 @@ def choose_band(b: Bench, tmax_s: float) -> tuple[int, dict, dict]:
     raise RuntimeError(f"no band of {sorted(tried)} puts 3.2 GHz inside the integral bank's reach")
 
 
-def deck_figures(b: Bench, deck: str, name: str, keys) -> dict:
+def deck_figures(b: Bench, deck: str, name: str, keys, **params) -> dict:
     """Run one of the blocks' decks (dunestrobe.spice, as the blocks bench does) and return the
     named figures; a missing or non-finite one raises."""
-    fig, _ = b.sim(deck, name)
+    fig, _ = b.sim(deck, name, **params)
     out = {}
     for k in keys:
         if k not in fig or not np.isfinite(fig[k]):
@@ -371,6 +374,35 @@ def pbank_delay(b: Bench) -> dict:
     lag and the model's pbank_lag."""
     return deck_figures(b, "pbank_delay.sp", "pbank_delay",
                         ("pbank_line_delay_ns", "pbank_delay_ns", "clk_to_early_raw_ns"))
+
+
+BBPD_NHALF = 11   # the detector bench's threshold-only search: 400 ps / 2^11, a 0.2 ps bracket;
+                  # at the transistor run's step TMAX (tt: 24.82 ps at 6.25 ps, 24.81 at the
+                  # bench's own 2 ps, in 20 s of CPU, not 49)
+
+
+def bbpd_threshold(b: Bench) -> dict:
+    """The detector bench's threshold at the pins (benches/bbpd.sp with sweep = 2: the search
+    alone, BBPD_NHALF halvings, no sweep, at the transistor run's step), its div driven by the
+    divider's own drivers and loads (spice/divider.sp, div32_drivers); printed beside the
+    transistor run's two thresholds, all three read as div minus ref at VDD/2 at the detector's
+    pins (loop.edge_errors on the run's v(div32), v(x1.ref))."""
+    return deck_figures(b, "bbpd.sp", "bbpd_threshold",
+                        ("dt_os_pin_ps", "dt_os_step_ps", "div_slope_mv_per_ps"),
+                        sweep=2, nhalf=BBPD_NHALF, tmaxb=TMAX)
+
+
+def thresholds_side_by_side(bench_ps: float | None, probes_ps: float | None,
+                            inloop_ps: float | None) -> str:
+    """One line with the detector's three thresholds at its pins (ps): the detector bench's,
+    the transistor run's probes' (logic in reset), and the run's own loop's (pre-step limit
+    cycle); a missing one reads 'none'."""
+    f = lambda x: "none" if x is None or not np.isfinite(x) else f"{x:+.2f}"
+    d = lambda x, y: ("none" if None in (x, y) or not (np.isfinite(x) and np.isfinite(y))
+                      else f"{x - y:+.2f}")
+    return (f"# thresholds at the detector's pins (div - ref at VDD/2, ps): bench {f(bench_ps)}, "
+            f"run's probes {f(probes_ps)}, run's loop {f(inloop_ps)}; bench - loop "
+            f"{d(bench_ps, inloop_ps)}, probes - loop {d(probes_ps, inloop_ps)}")
 
 
 def divider_delay(b: Bench) -> dict:
@@ -417,11 +449,14 @@ def model_step(params: dict, band: int, k: int, phase0_s: float | None = None,
     f_offset_hz + drift_hz n at cycle n (model.loop.simulate's f_offset_hz; 0, 0: at 3.2 GHz).
     phase0_s: the start (the run's first error; None: the model's threshold).  d_step: the
     run's decision at edge NSTEP (the P state of the cycle the step falls in).  The wide gear's
-    limit cycle alternates the P state every cycle, so a course that differs from the run's
-    only in the limit cycle's parity at the step sits +-pp/2 off the run's all through the
-    recovery (tt, this issue: 7% against 25% for a 3% change of the P unit).  With d_step the
-    start is moved in PARITY_STEP_PS steps, nearest first, up to PARITY_SEARCH_PS, until the
-    model decides as the run did at edge NSTEP; none found: the start as given.
+    limit cycle alternates the P state every cycle or two, so a course that differs from the
+    run's only in the limit cycle's parity at the step sits +-pp/2 off the run's edge by edge
+    through the recovery.  With d_step the start is moved in PARITY_STEP_PS steps, nearest
+    first, up to PARITY_SEARCH_PS, until the model decides as the run did at edge NSTEP; none
+    found: the start as given.  The row's figure (loop.recovery_error_pct) reads the slew from
+    the second stepped edge on and does not need the parity (the model's own courses of one
+    case from other starts read under 5% matched or not); the match keeps the model's course
+    the run's case edge by edge, for the measure printed beside it and for model_step.txt.
     Returns (errors in s, the start's shift in s, 1 if the parity matched else 0)."""
     from model import loop as mloop
     from model import params as mparams
@@ -558,7 +593,10 @@ def run(b: Bench):
     results = {}
     with ThreadPoolExecutor(2) as pool:
         f_det = pool.submit(chain_det)
-        band, raw, fit = pool.submit(choose_band, b, tmax_s).result()
+        f_band = pool.submit(choose_band, b, tmax_s)
+        # the detector bench's threshold, after the P bank's delay, beside the fit
+        f_bbpd = pool.submit(bbpd_threshold, b)
+        band, raw, fit = f_band.result()
         while not pb_ready.wait(2.0):
             if f_det.done():
                 f_det.result()          # raises the chain's failure
@@ -587,6 +625,19 @@ def run(b: Bench):
     for r in results.values():
         for key, v in r.items():
             b.put(key, v)
+    # the detector's threshold in its bench beside the two the transistor run reads
+    bb = None
+    try:
+        bb = f_bbpd.result()
+        b.put("loop_bbpd_threshold_ps", bb["dt_os_pin_ps"])
+        b.put("loop_bbpd_threshold_step_ps", bb["dt_os_step_ps"])
+        b.put("loop_bbpd_div_slope_mv_per_ps", bb["div_slope_mv_per_ps"])
+    except Exception as e:
+        b.fail(f"the detector bench's threshold (benches/bbpd.sp, sweep = 2): {e}")
+    tr_ = results.get("tran", {})
+    print(thresholds_side_by_side(bb["dt_os_pin_ps"] if bb else None,
+                                  tr_.get("tran_threshold_ps"),
+                                  tr_.get("tran_inloop_threshold_ps")), flush=True)
     s, t = results.get("settle", {}), results.get("tran", {})
     locked = int(bool(s.get("settle_held")) and t.get("tran_count_min") == 32
                  and t.get("tran_count_max") == 32 and bool(t.get("tran_sign_ok"))
@@ -594,10 +645,14 @@ def run(b: Bench):
     if "settle" in results and "tran" in results:
         b.put("locked", locked)
     # model_match: the model's course of the same case (model.loop.step_run) from this bench's
-    # parameters; both courses' deviations from their own pre-step lines (loop.step_judge), the
-    # rms difference over the edges after the step as a share of the step.  If the model can't
-    # run, model_error_pct is not printed (the row model_match then fails as missing) and the
-    # lock rows stand on the transistor run's own course.
+    # parameters; model_error_pct, the row's figure, is the model's rate of return from the
+    # step against the run's (loop.recovery_error_pct: each course's slew back to its own
+    # pre-step level, from the second stepped edge until within a quarter of the step), and
+    # model_error_line_pct the measure it replaced (R29), printed beside it: both courses'
+    # deviations from their own pre-step lines (loop.step_judge), the rms difference over the
+    # edges after the step as a share of the step.  If the model can't run, model_error_pct is
+    # not printed (the row model_match then fails as missing) and the lock rows stand on the
+    # transistor run's own course.
     if "tran" in results:
         try:
             # the model's detector at the threshold the run's loop showed, started at the run's
@@ -615,8 +670,12 @@ def run(b: Bench):
             _, dev_t = loop.step_judge(b.tran_err, NSTEP, TSTEP)
             b.put("model_moved_ps", fm["tran_moved_ps"])
             b.put("model_recover_cycles", fm["tran_recover_cycles"])
-            b.put("model_error_pct", loop.model_error_pct(dev_t, dev_m, TSTEP))
             (b.folder / "model_params.json").write_text(json.dumps(params, indent=1))
             np.savetxt(b.folder / "model_step.txt", e_m, header="model error at each edge (s)")
+            b.put("model_error_line_pct", loop.model_error_pct(dev_t, dev_m, TSTEP))
+            r_t, r_m = (loop.recovery_rate(x, NSTEP, TSTEP)[0] for x in (b.tran_err, e_m))
+            b.put("tran_recovery_ps_per_cycle", r_t * 1e12)
+            b.put("model_recovery_ps_per_cycle", r_m * 1e12)
+            b.put("model_error_pct", loop.recovery_error_pct(b.tran_err, e_m, NSTEP, TSTEP))
         except Exception as e:  # the model is another part's: its absence fails model_match only
             print(f"# model_match not computed: {type(e).__name__}: {e}", file=sys.stderr, flush=True)

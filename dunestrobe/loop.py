@@ -7,7 +7,8 @@ reference cycles with the lock flag up; the transistor run, started in lock, cou
 cycles in every one of its first ten reference cycles and corrects a reference step in the
 right direction: step_judge reads the correction against the run's own course without the
 step (its pre-step line, or a course given), so a run that slews without correcting fails
-(design review R14); model_error_pct compares the model's course of the same step.
+(design review R14); recovery_error_pct compares the model's course of the same step by its
+rate of return (model_match), model_error_pct by the present measure, printed beside it.
 """
 from __future__ import annotations
 
@@ -181,14 +182,80 @@ def step_judge(err, nstep, tstep, expected=None):
 
 
 def model_error_pct(dev_run, dev_model, tstep):
-    """The model's error on the step (model_match): the rms difference of the two courses'
-    deviations after the step, as a percentage of the step.  Both arrays start at the first
-    stepped edge; the shorter length is compared (at least eleven edges)."""
+    """The present measure of the model's error on the step, printed beside model_match's as
+    model_error_line_pct: the rms difference of the two courses' deviations after the step, as a
+    percentage of the step.  Both arrays start at the first stepped edge; the shorter length is
+    compared (at least eleven edges).  Taken from step_judge's pre-step lines, it moves with the
+    limit cycle's phase (design review R29): recovery_error_pct is the row's figure."""
     a, b = np.asarray(dev_run, float), np.asarray(dev_model, float)
     n = min(len(a), len(b))
     if n < 11 or not (np.all(np.isfinite(a[:n])) and np.all(np.isfinite(b[:n]))):
         raise ValueError("the model comparison needs eleven finite edges after the step")
     return float(np.sqrt(np.mean((a[:n] - b[:n]) ** 2)) / abs(tstep) * 100)
+
+
+# ---- model_match: the rate of return from the step (design review R29) ------------------
+SLEW_END = 0.25   # the slew ends at the first edge back within this share of the step of the
+                  # level (5 ps of 20: wide gear's limit cycle, a few ps pp, lies inside it)
+
+
+def recovery_rate(err, nstep, tstep):
+    """The rate at which a course returns from a reference step (s a reference cycle, > 0 when
+    it returns), and the slew's first and last edges (j = 0 at the first stepped edge).
+
+    A bang-bang loop's recovery: the step puts the divided edge |tstep| off the phase the loop
+    holds, far outside its limit cycle; every decision then goes one way, and the phase slews
+    back at a rate set by the wide P step, the integral's ramp and the DCO's gain until it is
+    back in the limit cycle, whose phase from then on is the limit cycle's, not the step's.
+    err: the phase error at each reference edge (s); the reference steps by tstep after edge
+    nstep (edges nstep + 1 .. carry it).
+    - level: the mean of the last PRE_FIT pre-step errors, flat: a loop in lock holds its
+      threshold with no trend (a line through a few periods of a 2-to-4-cycle limit cycle takes
+      the pattern's phase for a slope, R29).  The level only places the slew's end, and the
+      pattern's phase moves it by a small share of the limit cycle's pp (a median would sit on
+      one side of a two-cycle pattern);
+    - dev_j = -sign(tstep) (err - level) at stepped edge j: more than half the step at j = 0
+      (the step seen, in its direction), and back within SLEW_END of the step at some edge J
+      of the record (the first such edge);
+    - rate: the least-squares slope of -dev over j = 1 .. J (over j = 0, 1 when J = 1).  Edge 0
+      carries the limit cycle's state at the step (the P state of the cycle before it), so the
+      slew from edge 1 on is the same whatever the pattern's phase.
+    Raises ValueError on a non-finite error, fewer than PRE_FIT edges before the step, a zero
+    step, a step not seen, or a course not back within the record."""
+    err = np.asarray(err, float)
+    if err.ndim != 1 or not np.all(np.isfinite(err)):
+        raise ValueError("recovery_rate needs a finite phase error at every edge")
+    if tstep == 0 or not np.isfinite(tstep):
+        raise ValueError("a zero step has no recovery")
+    if nstep + 1 < PRE_FIT or len(err) < nstep + 3:
+        raise ValueError(f"recovery_rate needs {PRE_FIT} edges before the step and two after it")
+    level = float(np.mean(err[nstep + 1 - PRE_FIT:nstep + 1]))
+    dev = -np.sign(tstep) * (err[nstep + 1:] - level)
+    if not dev[0] > abs(tstep) / 2:
+        raise ValueError(f"the step is not seen: {dev[0] * 1e12:+.2f} ps off the level at the "
+                         f"first stepped edge, {abs(tstep) * 1e12:.2f} ps expected")
+    back = np.flatnonzero(dev <= SLEW_END * abs(tstep))
+    if not len(back):
+        raise ValueError("the course is not back within the record")
+    last = int(back[0])
+    first = 1 if last >= 2 else 0
+    j = np.arange(first, last + 1, dtype=float)
+    return float(-np.polyfit(j, dev[first:last + 1], 1)[0]), first, last
+
+
+def recovery_error_pct(err_run, err_model, nstep, tstep):
+    """model_match's figure: the model's rate of return from the step against the run's,
+    |rate_model - rate_run| / rate_run in percent (recovery_rate of each course, each against
+    its own pre-step level).  An offset and the limit cycle's phase at the step or after it
+    leave it unchanged (the model's own courses of one case from other starts, the P state at
+    the step matched or not, read under 5%); a linear creep of the phase adds its slope to a
+    rate.  Raises ValueError where recovery_rate does, or when the run's rate is not
+    positive."""
+    r_run = recovery_rate(err_run, nstep, tstep)[0]
+    r_model = recovery_rate(err_model, nstep, tstep)[0]
+    if not r_run > 0:
+        raise ValueError(f"the run does not return from the step ({r_run * 1e12:+.3f} ps a cycle)")
+    return float(abs(r_model - r_run) / r_run * 100)
 
 
 def decisions_at(t, early_raw, edges, vdd, after=1e-9):

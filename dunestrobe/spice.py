@@ -54,19 +54,56 @@ def header_text(corner: str, mismatch: bool = False, seed: int = 1) -> str:
     c = corners()[corner]
     res = {"high": "high", "low": "low"}.get(c.get("res", ""), "nom")
     cap = {"high": "high", "low": "low"}.get(c.get("cap", ""), "nom")
+    return _header(corner, c["process"], res, cap, c["temp"], c["vdd"], mismatch, seed)
+
+
+# A crossing of the corners (design review R27, R34): a process, a res and a cap corner, a
+# temperature and a supply that no locked corner holds together, run outside CI.
+PASSIVE_CORNERS = ("nom", "high", "low")
+
+
+def crossing_header_text(process: str, res: str, cap: str, temp: float, vdd: float,
+                         label: str | None = None, mismatch: bool = False,
+                         seed: int = 1) -> str:
+    """A model header like header_text's for any process (the kit's fet corner), res and cap
+    corner ("nom", "high", "low"), temperature (C) and supply (V).  Every file it names must be
+    in the kit, so an unknown process or a pair of passive corners that the kit has no file
+    for raises ValueError rather than write a header that ngspice would reject or misread."""
+    if not (isinstance(process, str) and re.fullmatch(r"[a-z]{2}", process)):
+        raise ValueError(f"crossing: process {process!r} is not a corner name of the kit")
+    for what, v in (("res", res), ("cap", cap)):
+        if v not in PASSIVE_CORNERS:
+            raise ValueError(f"crossing: {what} corner {v!r} is not one of {PASSIVE_CORNERS}")
+    try:
+        temp, vdd = float(temp), float(vdd)
+    except (TypeError, ValueError):
+        raise ValueError(f"crossing: temperature {temp!r} or supply {vdd!r} is not a number")
+    if not (-60 <= temp <= 200 and 0 < vdd < 2.5):
+        raise ValueError(f"crossing: temperature {temp} C or supply {vdd} V out of range")
+    text = _header(label or f"crossing {process} res {res} cap {cap} {temp:g} C {vdd:g} V",
+                   process, res, cap, f"{temp:g}", f"{vdd:g}", mismatch, seed)
+    missing = [f for f in re.findall(r"^\.include (\S+)$", text, re.M) if not Path(f).is_file()]
+    if missing:
+        raise ValueError(f"crossing: the kit has no {', '.join(missing)}")
+    return text
+
+
+def _header(label, process, res, cap, temp, vdd, mismatch, seed) -> str:
+    """The header's text: the kit's combined models for a fet corner with the res and cap
+    corners swapped in (as signoff swaps them), the seed, temperature and supply."""
     rc = {"nom": "typical", "high": "high", "low": "low"}
-    lines = [f"* {corner}",
+    lines = [f"* {label}",
              f".param MC_MM_SWITCH={1 if mismatch else 0}", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    for f in (f"parameters_fet_{c['process']}", f"parameters_res_{res}", f"parameters_cap_{cap}",
+    for f in (f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}",
               "models_global", "models_fet", "models_bjt", "models_diodes",
               "models_resistors", "models_capacitors"):
         lines.append(f".include {COMBINED}/continuous/{f}.spice")
-    lines += [f".include {COMBINED}/corners/{c['process']}.spice",
-              f".include {COMBINED}/corners/{c['process']}/specialized_cells.spice",
+    lines += [f".include {COMBINED}/corners/{process}.spice",
+              f".include {COMBINED}/corners/{process}/specialized_cells.spice",
               f".include {COMBINED}/rescap/res_{rc[res]}__cap_{rc[cap]}.spice",
               f".include {COMBINED}/rescap/res_{rc[res]}__cap_{rc[cap]}__lin.spice",
-              f".option seed={seed}", f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+              f".option seed={seed}", f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
 
 

@@ -18,11 +18,11 @@
 * half that inverter's delay (~35 to 50 ps, FO4 table, docs/gmid_tables.md), which moves with
 * corner and supply.  The level comes from a res_high_po divider (ratio fixed at every res
 * corner, tracking vdd like div's swing), bypassed by MIM to both rails against the latch's
-* kickback.  div's slope there (25 to 35 mV/ps at the pin, benches/bbpd.sp) turns the latch's
-* input noise (kT/C of ~5 fF integration nodes, ~1 mV) into ~0.03 to 0.04 ps (an estimate,
-* not a noise run); its offset (pair mismatch, ~10 mV sigma) is a static time offset of
-* ~0.3 ps, which the loop absorbs like the systematic one (the threshold sits at div's pin
-* crossing 15 to 35 ps after ref's, benches/bbpd.sp).
+* kickback.  div's slope there (29 to 51 mV/ps at the pin from the divider's own detector
+* driver, benches/bbpd.sp) turns the latch's input noise (kT/C of ~5 fF integration nodes,
+* ~1 mV) into ~0.02 to 0.035 ps (an estimate, not a noise run); its offset (pair mismatch,
+* ~10 mV sigma) is a static time offset of ~0.3 ps, which the loop absorbs like the systematic
+* one (the threshold sits at div's pin crossing 6 to 43 ps after ref's, benches/bbpd.sp).
 * StrongARM: ref low -> the four reset PMOS pull on, op, x1, x2 to vdd; ref high -> the
 * tail conducts, x1/x2 discharge at rates set by div and vref, the cross-coupled pairs
 * regenerate: div > vref (div high) gives on = 0, op = 1.  SR latch: on = 0 sets qp = 1,
@@ -33,7 +33,7 @@
 *   falling (tt / ss / ff); clk -> early 5.27 / 5.36 / 5.19 ns, settled 4.59 / 4.46 / 4.68 ns
 *   before the logic's next rising edge; ref edge -> slowest mux2 output 0.49 / 0.68 /
 *   0.35 ns (0.049 / 0.068 / 0.035 reference cycles), -> slowest group line 0.76 / 1.03 /
-*   0.58 ns.  Threshold at the pins: div crosses 16.3 / 30.5 / 1.3 ps after ref.  Correct
+*   0.58 ns.  Threshold at the pins: div crosses 24.8 / 43.2 / 5.7 ps after ref.  Correct
 *   decisions at threshold +-20, +-1, +-0.1, +-0.01 ps at every corner; at +-0.001 ps one side
 *   repeats the previous decision (memory < 0.01 ps).  Near the threshold clk -> early_raw
 *   grows ~0.08 to 0.14 ns a decade (0.52 / 0.70 / 0.35 ns at 0.001 ps).

@@ -13,56 +13,56 @@
 *   differential-to-rail stage: it holds a2 and b2 complementary and pulls their crossings
 *   together, so skew or offset of one phase cannot move the output edge alone)
 *   -> output inverter (phase a: out; phase b: an equal dummy, so both phases see one load).
-* No trim. P/N width ratio 2.2 at L 0.15 puts each trip point near vdd/2 and balances the
-* output's rise and fall into the TX clock load.
-* Results (benches/buffer.sp, #out at 3.2 GHz into a kit clkbuf_8 and 20 fF, 100 ohm a side,
-* 30 fixed-seed mismatch samples, seeds 1..30, duty at vdd/2):
-*   1.0 V peak differential: tt 49.16..50.84%, ss 48.65..51.39%, ff 48.66..49.91%
-*   0.8 V: tt 48.95..50.92%, ss 48.10..51.95%, ff 48.50..49.86%
-*   1.4 V: tt 49.46..50.93%, ss 49.05..51.19%, ff 48.93..50.05%
-*   supply current of #out 0.87 mA at tt (1.56 mW), rise/fall 20-80% ~32/26 ps at tt.
-*   #div in benches/divider.sp at 1.6 GHz: 0.43 mA at tt.
+* No trim. P/N width ratio 2.2 at L 0.15 puts each trip point near vdd/2.
+* Sized for the slowest case, ss devices cold at 1.71 V (high Vt, little overdrive at the trip
+* point) with the least tank swing at 3.2 GHz: stages 1 and 2 must still swing a2 and b2 near
+* the rails there, or the pair's hysteresis and the stages' mismatch move the edges.
 
 .subckt cml2cmos inp inn out vdd vss
 
-* ---- AC coupling: 6 x 6 um MIM, ~72 fF, against ~12 fF of stage-1 gate: passes ~0.85 of
-* the input; with the feedback resistor's Miller-reduced ~8 kohm the high-pass corner is
-* ~250 MHz, below both clocks (1.6 and 3.2 GHz). Load on the driver: ~11 fF a side.
-XCA inp ga sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCB inn gb sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* ---- AC coupling: 8 x 8 um MIM, ~128 fF, against stage 1's gate (with its Miller part):
+* passes ~0.9 of the input, which the least tank swing at the slowest corner needs; the
+* feedback resistor's Miller-reduced impedance keeps the high-pass corner far below both
+* clocks (1.6 and 3.2 GHz). Load on the driver: ~14 fF a side.
+XCA inp ga sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB inn gb sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* ---- stage 1: self-biased inverters (Wn 2, Wp 4.4). At ss/125 C a Wn 1 stage had a gain of
-* only ~1.2 at 3.2 GHz into stage 2 and the duty reached 61% at 0.8 V of tank swing
-* (benches/buffer.sp); Wn 2 gives the gain-bandwidth to slice the sine near rail to rail.
-* Its crowbar current at the trip point is most of the block's ~0.9 mA (tt).
-XN1A a1 ga vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XP1A a1 ga vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 nf=1 ad={0.29*4.4} as={0.29*4.4} pd={2*(4.4+0.29)} ps={2*(4.4+0.29)}
-XN1B b1 gb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XP1B b1 gb vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 nf=1 ad={0.29*4.4} as={0.29*4.4} pd={2*(4.4+0.29)} ps={2*(4.4+0.29)}
-* feedback: res_high_po w 0.35, l 50: ~47 kohm, >> the inverter's ~2 kohm output resistance.
+* ---- stage 1: self-biased inverters (Wn 4, Wp 8.8): the gain-bandwidth to swing a1 near the
+* rails at 3.2 GHz with slow cold devices, and a large area for matching (its residual offset
+* against stage 2 is what mismatch moves); its crowbar current at the trip point is the
+* price of that gain.
+XN1A a1 ga vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XP1A a1 ga vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=1 ad={0.29*8.8} as={0.29*8.8} pd={2*(8.8+0.29)} ps={2*(8.8+0.29)}
+XN1B b1 gb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XP1B b1 gb vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=1 ad={0.29*8.8} as={0.29*8.8} pd={2*(8.8+0.29)} ps={2*(8.8+0.29)}
+* feedback: res_high_po w 0.35, l 50: ~47 kohm, >> the inverter's output resistance.
 XRFA a1 ga vss sky130_fd_pr__res_high_po_0p35 l=50
 XRFB b1 gb vss sky130_fd_pr__res_high_po_0p35 l=50
 
-* ---- stage 2: inverters (Wn 2, Wp 4.4), fan-out 1 from stage 1: speed before gain ----
-XN2A a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XP2A a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 nf=1 ad={0.29*4.4} as={0.29*4.4} pd={2*(4.4+0.29)} ps={2*(4.4+0.29)}
-XN2B b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XP2B b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 nf=1 ad={0.29*4.4} as={0.29*4.4} pd={2*(4.4+0.29)} ps={2*(4.4+0.29)}
+* ---- stage 2: inverters (Wn 4, Wp 8.8), fan-out 1 from stage 1: they must overturn the
+* cross-coupled pair and the output stage's gate within a quarter cycle at the slowest corner
+XN2A a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XP2A a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=1 ad={0.29*8.8} as={0.29*8.8} pd={2*(8.8+0.29)} ps={2*(8.8+0.29)}
+XN2B b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XP2B b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=1 ad={0.29*8.8} as={0.29*8.8} pd={2*(8.8+0.29)} ps={2*(8.8+0.29)}
 
-* ---- differential-to-rail: cross-coupled inverters a2 <-> b2, half of stage 2 (Wn 1,
-* Wp 2.2): strong enough to pull the two phases' crossings together (a duty error common to
-* both paths cancels), weak enough that stage 2 always overturns them.
-XNXA b2 a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)}
-XPXA b2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad={0.29*2.2} as={0.29*2.2} pd={2*(2.2+0.29)} ps={2*(2.2+0.29)}
-XNXB a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)}
-XPXB a2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad={0.29*2.2} as={0.29*2.2} pd={2*(2.2+0.29)} ps={2*(2.2+0.29)}
+* ---- differential-to-rail: cross-coupled inverters a2 <-> b2, 3/8 of stage 2 (Wn 1.5,
+* Wp 3.3): strong enough to pull the two phases' crossings together (a duty error common to
+* both paths cancels), weak enough that stage 2 overturns them early even with slow cold
+* devices.
+XNXA b2 a2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad={0.29*1.5} as={0.29*1.5} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}
+XPXA b2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 nf=1 ad={0.29*3.3} as={0.29*3.3} pd={2*(3.3+0.29)} ps={2*(3.3+0.29)}
+XNXB a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad={0.29*1.5} as={0.29*1.5} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}
+XPXB a2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 nf=1 ad={0.29*3.3} as={0.29*3.3} pd={2*(3.3+0.29)} ps={2*(3.3+0.29)}
 
-* ---- stage 3: output inverter (Wn 4, Wp 8.8): drives ~25 fF (TX clock buffer input ~5 fF
-* plus ~20 fF of wire) with ~20 ps edges at 3.2 GHz. Phase b's copy drives the dummy node.
+* ---- stage 3: output inverter (Wn 4, Wp 9.8): drives ~25 fF (TX clock buffer input ~5 fF
+* plus ~20 fF of wire) with ~25 ps edges at 3.2 GHz. P/N 2.45, a little above the other
+* stages' 2.2: the output's duty reads lower cold than hot at every process corner, and this
+* ratio centres it between the two. Phase b's copy drives the dummy node.
 XN3A out a2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)}
-XP3A out a2 vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=1 ad={0.29*8.8} as={0.29*8.8} pd={2*(8.8+0.29)} ps={2*(8.8+0.29)}
+XP3A out a2 vdd vdd sky130_fd_pr__pfet_01v8 w=9.8 l=0.15 nf=1 ad={0.29*9.8} as={0.29*9.8} pd={2*(9.8+0.29)} ps={2*(9.8+0.29)}
 XN3B dum b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)}
-XP3B dum b2 vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=1 ad={0.29*8.8} as={0.29*8.8} pd={2*(8.8+0.29)} ps={2*(8.8+0.29)}
+XP3B dum b2 vdd vdd sky130_fd_pr__pfet_01v8 w=9.8 l=0.15 nf=1 ad={0.29*9.8} as={0.29*9.8} pd={2*(9.8+0.29)} ps={2*(9.8+0.29)}
 
 * ---- wire-load estimates: length x the rule of docs/wire_loads.md ----
 * Cw_ga: coupling MIM and feedback resistor to the first inverter, ~8 um x 0.25 fF/um

@@ -26,7 +26,11 @@
 + plo2 plo3 plo4 plo5 plo6 early vdd vss ibias
 xcoil outp outn vss coil
 xcore outp outn vdd vss ibias dco_core
-xcb outp outn b0 b1 b2 b3 b4 b5 vdd vss coarse_bank
+* the coarse bank through its own tank metal (bank_metal below): the drawn bank's extraction
+* holds no resistance
+xcb cbp cbn b0 b1 b2 b3 b4 b5 vdd vss coarse_bank
+xmetp outp cbp bank_metal
+xmetn outn cbn bank_metal
 xib outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20
 + t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42
 + t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 ib0 ib1
@@ -48,3 +52,15 @@ xcfb outn outp sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
 Cw_outp outp vss 72f
 Cw_outn outn vss 72f
 .ends dco
+
+* bank_metal: the drawn coarse bank's rails and spines, one a side, an ESTIMATE (python3 -m
+* dunestrobe.metal): the comb's pieces weighted by the square of their share of the tank's
+* current, each side fed at mid-spine (the port labels, where the tank's route meets the
+* bank), uniform unit currents (all on or all off; up to +14% in between), skin effect left
+* out (at most ~1.2x at 3.2 GHz); half the differential figure a side.  Drawn squares as
+* 2 um met4 (the met4 + met5 spines converted at the tech file's sheet ratio), so the kit's
+* model gives it its res corner and temperature; checked by the RC ladder of the comb in
+* benches/bank_rails_ac.sp.
+.subckt bank_metal a b
+rmet a b sky130_fd_pr__res_generic_m4 w=2 l=18.58
+.ends bank_metal

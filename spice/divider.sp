@@ -1,24 +1,29 @@
-* divider: DCO output / 32 for the detector (level above the leaves; never a leaf).
+* divider: DCO output / 32, with one kit driver for the detector and one for the logic (level
+* above the leaves; never a leaf).
 *
-* Ports: inp inn  DCO tank (2.6 to 3.8 GHz, 0.8 to 1.4 V peak differential)
-*        div32    divided clock to the bbpd's div input (StrongARM input, ~5 fF estimate)
+* Ports: inp inn   DCO tank (2.6 to 3.8 GHz, 0.8 to 1.4 V peak differential)
+*        div32     divided clock to the bbpd's div input (StrongARM input, ~5 fF estimate)
+*        div32_lg  divided clock to the logic (the band search's div32-domain counter)
 *        vdd vss
-*        ibias    bias current sourced by the bias block (ib_div, nominal 50 uA)
+*        ibias     bias current sourced by the bias block (ib_div, nominal 50 uA)
 *
-* div2_cml (/2, CML) -> cml2cmos #div (CML to CMOS at 1.6 GHz) -> four tspc_div2 (/16).
-* div32 is the last stage's own buffered q: its output inverter (Wn 1, Wp 2.2) already drives
-* the next stage's ~7 fF of clock gates, so the ~5 fF detector input plus wire needs no extra
-* kit buffer.
-* Needs: div2_cml, cml2cmos, tspc_div2 (leaves, included before this file).
+* div2_cml (/2, CML) -> cml2cmos #div (CML to CMOS at 1.6 GHz) -> four tspc_div2 (/16) -> q32,
+* the last stage's own buffered q, which feeds two kit clock buffers beside it, one to the
+* detector and one to the logic (div32_drivers).
+* Needs: div2_cml, cml2cmos, tspc_div2 (leaves, included before this file) and the kit's
+* sky130_fd_sc_hd cells (div32_drivers, at the end of this file).
 
-.subckt divider inp inn div32 vdd vss ibias
+.subckt divider inp inn div32 div32_lg vdd vss ibias
 Xdiv2 inp inn d2p d2n vdd vss ibias div2_cml
 * cml2cmos #div
 Xdiv d2p d2n c2 vdd vss cml2cmos
 Xt1 c2 c4 c4b vdd vss tspc_div2
 Xt2 c4 c8 c8b vdd vss tspc_div2
 Xt3 c8 c16 c16b vdd vss tspc_div2
-Xt4 c16 div32 div32b vdd vss tspc_div2
+Xt4 c16 q32 q32b vdd vss tspc_div2
+
+* the two output drivers beside the last stage (div32_drivers, below)
+Xdrv q32 div32 div32_lg vdd vss div32_drivers
 
 * ---- wire-load estimates between the blocks: length x the rule of docs/wire_loads.md ----
 * Cw_d2p: div2_cml to cml2cmos #div, ~20 um x 0.25 fF/um
@@ -33,9 +38,29 @@ Cw_c4 c4 vss 3f
 Cw_c8 c8 vss 3f
 * Cw_c16: TSPC to TSPC, ~12 um x 0.25 fF/um
 Cw_c16 c16 vss 3f
-* Cw_div32: route to the detector's div input (counted here only), ~40 um x 0.25 fF/um: the
-* detector sits beside the divider's last stage (a 200 um route, 50 fF, on this stage's
-* inverter and on the bbpd bench's buf_2 slowed div to ~4 mV/ps and moved the detector's
-* pin threshold by ~-66 ps: benches/bbpd.sp, tt, design review R15 note in docs/wire_loads.md)
-Cw_div32 div32 vss 10f
+* Cw_q32: last stage to the two drivers beside it, ~10 um x 0.25 fF/um
+Cw_q32 q32 vss 2.5f
 .ends divider
+
+* div32_drivers: the divider's two output drivers and their routes, one kit clock buffer a
+* branch from the last stage's q, so that neither branch's load slows the other's edge (design
+* review R22).  The detector benches (benches/bbpd.sp, pbank_delay.sp, bbpd_noise.sp) drive
+* their div through this same subcircuit.  Sizes from the kit's Liberty tables at tt:
+* - detector: ~15 fF (Cw_div32 and the StrongARM input, ~5 fF).  clkbuf_8 gives ~45 ps
+*   (10-90%) there, near its own ~22 ps floor: ~40 mV/ps at the detector's pin, where the
+*   latch's ~0.2 mV memory of its last decision is < 0.01 ps; a buf_2-class driver gives
+*   ~80 ps and ~16 mV/ps, and clkbuf_4 ~27 mV/ps.
+* - logic: ~97 fF (Cw_div32_lg and 26 dfrtp_1 CLK pins, 46.5 fF).  clkbuf_4 gives ~0.3 ns
+*   there, a clean edge for a 100 MHz counter that nothing times against the detector; a larger
+*   cell would only pull sharper current from the rail that the detector's driver shares.
+.subckt div32_drivers q div32 div32_lg vdd vss
+xdrv_pd q vss vss vdd vdd div32 sky130_fd_sc_hd__clkbuf_8
+xdrv_lg q vss vss vdd vdd div32_lg sky130_fd_sc_hd__clkbuf_4
+* ---- wire-load estimates: length x the rule of docs/wire_loads.md ----
+* Cw_div32: the detector's driver to the detector's div input (counted here only), ~40 um x
+* 0.25 fF/um: the detector sits beside the divider's last stage
+Cw_div32 div32 vss 10f
+* Cw_div32_lg: the logic's driver to the band search's counter (counted here only; its 26 clock
+* pins are the logic's, loaded in the benches), ~200 um x 0.25 fF/um
+Cw_div32_lg div32_lg vss 50f
+.ends div32_drivers

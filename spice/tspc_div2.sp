@@ -1,7 +1,8 @@
 * tspc_div2: true single-phase clock divide-by-2 (positive edge).
 *
 * Ports: clk  CMOS clock in (first stage: cml2cmos #div at 1.6 GHz; then the previous q)
-*        q    divided clock, buffered, drives the next stage's clk (or div32)
+*        q    divided clock, buffered, drives the next stage's clk (the last stage's: the
+*             divider's two kit drivers of div32)
 *        qb   its complement, buffered from q
 *        vdd vss
 *

@@ -508,6 +508,154 @@ def test_model_error_pct_known_answers():
         loop.model_error_pct(np.r_[dev[:-1], np.nan], dev, TSTEP)
 
 
+# --------------------------------------------------------------------------- recovery_rate
+
+RN, RC = 11, 26          # the loop bench's case: the step after edge 11, 26 edges
+CYCLE4 = (0.0, -3.3e-12, -0.4e-12, 3.3e-12)     # wide gear's limit cycles: a 4-cycle triangle
+CYCLE3 = (1.5e-12, -2.5e-12, 1.0e-12)           # and a 3-cycle one (s about the level)
+
+
+def step_course(rate=4e-12, step=TSTEP, level=16e-12, cycle=CYCLE4, shift=0, offset=0.0,
+                creep=0.0, cross=0.0, n=RC, nstep=RN):
+    """A bang-bang course with a known rate of return: the limit cycle `cycle` about `level`
+    (shifted by `shift` cycles) up to edge nstep; from the first stepped edge, the limit cycle's
+    value there less the step, then a slew of `rate` a cycle back through the first edge past
+    the detector's threshold at level + cross, then the limit cycle again; plus `offset` and a
+    phase creep of `creep` a cycle at every edge."""
+    k = np.arange(n)
+    p = np.array([cycle[(int(x) + shift) % len(cycle)] for x in k])
+    e = level + p
+    s = np.sign(step)                       # a late step: the error falls by it, then rises
+    slew = level + p[nstep + 1] - step + s * rate * np.arange(n - nstep - 1)
+    for j, x in enumerate(slew):
+        e[nstep + 1 + j] = x
+        if s * (x - level - cross) >= 0:    # past the threshold: the limit cycle again
+            break
+    return e + offset + creep * k
+
+
+@pytest.mark.parametrize("step", [TSTEP, -TSTEP])
+@pytest.mark.parametrize("cycle", [CYCLE4, CYCLE3])
+def test_recovery_rate_known_answer_both_step_signs(step, cycle):
+    e = step_course(step=step, cycle=cycle)
+    r, first, last = loop.recovery_rate(e, RN, step)
+    assert r == pytest.approx(4e-12, rel=1e-9)
+    assert first == 1 and 4 <= last <= 5         # back within 5 ps after 4 or 5 cycles
+    r2, _, _ = loop.recovery_rate(step_course(rate=2e-12, step=step, cycle=cycle), RN, step)
+    assert r2 == pytest.approx(2e-12, rel=1e-9)
+
+
+def test_recovery_error_identical_courses_read_zero():
+    e = step_course()
+    assert loop.recovery_error_pct(e, e.copy(), RN, TSTEP) == 0.0
+
+
+@pytest.mark.parametrize("offset", [5e-12, -7e-12])
+def test_recovery_error_an_offset_reads_zero_both_orders(offset):
+    a, b = step_course(), step_course(offset=offset)
+    assert loop.recovery_error_pct(a, b, RN, TSTEP) == pytest.approx(0.0, abs=1e-6)
+    assert loop.recovery_error_pct(b, a, RN, TSTEP) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("cycle", [CYCLE4, CYCLE3])
+@pytest.mark.parametrize("shift", [1, 2])
+def test_recovery_error_the_limit_cycles_phase_reads_zero_both_orders(cycle, shift):
+    # the same recovery with the pattern one or two cycles on: it starts from another value
+    # of the limit cycle at the step and rejoins it at another phase
+    a, b = step_course(cycle=cycle), step_course(cycle=cycle, shift=shift)
+    assert not np.allclose(a[RN + 1:], b[RN + 1:], rtol=0, atol=0.1e-12)
+    assert loop.recovery_error_pct(a, b, RN, TSTEP) == pytest.approx(0.0, abs=1e-6)
+    assert loop.recovery_error_pct(b, a, RN, TSTEP) == pytest.approx(0.0, abs=1e-6)
+    # the present measure, against each course's pre-step line, does not read zero (R29)
+    _, da = loop.step_judge(a, RN, TSTEP)
+    _, db = loop.step_judge(b, RN, TSTEP)
+    assert loop.model_error_pct(da, db, TSTEP) > 5.0
+
+
+@pytest.mark.parametrize("rate", [3e-12, 3.5e-12, 4.5e-12])
+def test_recovery_rate_a_wide_two_cycle_limit_cycle_off_its_threshold(rate):
+    # 8 ps pp (the run's pre-step pp read 7.7 ps at tt), the detector's threshold 3.5 ps below
+    # the cycle's centre, where the slew ends: the level, the mean of nine edges, lies within
+    # 0.5 ps of the centre whatever the phase; a median would sit on one side (4 ps off) and
+    # take limit-cycle edges into the slew (3.625 for 4.5 ps a cycle)
+    a = step_course(rate=rate, cycle=(4e-12, -4e-12), cross=-3.5e-12)
+    b = step_course(rate=rate, cycle=(4e-12, -4e-12), cross=-3.5e-12, shift=1)
+    for e in (a, b):
+        assert loop.recovery_rate(e, RN, TSTEP)[0] == pytest.approx(rate, rel=1e-9)
+    assert loop.recovery_error_pct(a, b, RN, TSTEP) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_recovery_error_a_creep_adds_its_slope_both_orders():
+    # a phase creep of +0.25 ps a cycle in one course: it returns at 4.25 ps a cycle, not 4
+    a, b = step_course(), step_course(creep=0.25e-12)
+    assert loop.recovery_rate(b, RN, TSTEP)[0] == pytest.approx(4.25e-12, rel=1e-9)
+    assert loop.recovery_error_pct(a, b, RN, TSTEP) == pytest.approx(0.25 / 4 * 100, rel=1e-6)
+    assert loop.recovery_error_pct(b, a, RN, TSTEP) == pytest.approx(0.25 / 4.25 * 100, rel=1e-6)
+    # the same creep in both (the model carries the run's): nothing
+    assert loop.recovery_error_pct(b, step_course(creep=0.25e-12, shift=1), RN,
+                                   TSTEP) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_recovery_error_a_factor_two_in_rate_reads_large_both_orders():
+    run, slow, fast = step_course(), step_course(rate=2e-12), step_course(rate=8e-12)
+    assert loop.recovery_error_pct(run, slow, RN, TSTEP) == pytest.approx(50.0, rel=1e-6)
+    assert loop.recovery_error_pct(slow, run, RN, TSTEP) == pytest.approx(100.0, rel=1e-6)
+    assert loop.recovery_error_pct(run, fast, RN, TSTEP) == pytest.approx(100.0, rel=1e-6)
+    assert loop.recovery_error_pct(fast, run, RN, TSTEP) == pytest.approx(50.0, rel=1e-6)
+    # a 20% slower model, with the limit cycle at another phase and an offset: 20%
+    m = step_course(rate=3.2e-12, shift=2, offset=3e-12)
+    assert loop.recovery_error_pct(run, m, RN, TSTEP) == pytest.approx(20.0, rel=1e-6)
+
+
+def test_recovery_rate_rejects_missing_garbled_and_short_input():
+    e = step_course()
+    with pytest.raises(ValueError):
+        loop.recovery_rate(np.r_[e[:-1], np.nan], RN, TSTEP)          # a garbled edge
+    with pytest.raises(ValueError):
+        loop.recovery_rate(e, RN, 0.0)                                # no step
+    with pytest.raises(ValueError):
+        loop.recovery_rate(e, RN, -TSTEP)                             # the step's sign swapped
+    with pytest.raises(ValueError):
+        loop.recovery_rate(e, 7, TSTEP)                               # eight edges before it
+    with pytest.raises(ValueError):
+        loop.recovery_rate(e[:RN + 2], RN, TSTEP)                     # one edge after it
+    with pytest.raises(ValueError):
+        loop.recovery_rate(np.array([]), RN, TSTEP)                   # missing
+    with pytest.raises(ValueError):
+        loop.recovery_rate(step_course(rate=0.5e-12), RN, TSTEP)      # not back in the record
+    with pytest.raises(ValueError):
+        loop.recovery_rate(np.full(RC, 16e-12), RN, TSTEP)            # the step not seen
+    with pytest.raises(ValueError):
+        loop.recovery_rate(np.vstack([e, e]), RN, TSTEP)              # not one course
+    with pytest.raises(ValueError):                                   # the run goes further off
+        g = e.copy()
+        g[RN + 1:RN + 7] = 16e-12 - np.array([20, 6, 6, 30, 30, 4]) * 1e-12
+        loop.recovery_error_pct(g, e, RN, TSTEP)
+    with pytest.raises(ValueError):                                   # either course bad
+        loop.recovery_error_pct(e, np.r_[e[:-1], np.nan], RN, TSTEP)
+
+
+def test_recovery_error_on_the_models_own_courses():
+    # the model's courses of one case from other starts (another limit-cycle phase at the step,
+    # the P state there matched or not) read under 5%; the P unit x0.5 or x2 reads over 40%,
+    # where the present measure reads up to 39% between the same loop's courses
+    import copy
+
+    from model.typed import typed_params
+    p = typed_params("tt")
+    th = p["det_offset_s"]
+    run = bl.model_step(p, 27, 5, phase0_s=th + 2e-12)[0]
+    for x in (-4e-12, -2e-12, 1e-12, 3e-12):
+        for d_step in (None, int(run[bl.NSTEP] < th)):
+            m = bl.model_step(p, 27, 5, phase0_s=th + x, d_step=d_step)[0]
+            assert loop.recovery_error_pct(run, m, bl.NSTEP, bl.TSTEP) < 5.0
+    for scale in (0.5, 2.0):
+        q = copy.deepcopy(p)
+        q["bands"][27]["p_unit_hz"] *= scale
+        m = bl.model_step(q, 27, 5, phase0_s=th + 2e-12)[0]
+        assert loop.recovery_error_pct(run, m, bl.NSTEP, bl.TSTEP) > 40.0
+
+
 # --------------------------------------------------------------------------- band_row
 
 def test_band_row_i_max_is_the_low_end():
@@ -856,3 +1004,108 @@ def test_centre_offset_known_answer_sign_and_bad_input():
         loop.centre_offset(f[:5], d[:5], ic[:5], 14.7e3, 3.2e9)      # too few cycles
     with pytest.raises(ValueError):
         loop.centre_offset(f, d, ic, -14.7e3, 3.2e9)                 # a garbled LSB
+
+
+# ---- div32's two branches (design review R22): the netlists as the benches hold them ------
+def _cards(path):
+    """A SPICE file's element lines, continuation lines joined, comments dropped, lower case."""
+    out = []
+    for line in open(path).read().lower().splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            out.append(line)
+    return out
+
+
+def _subckt_ports(path, name):
+    for c in _cards(path):
+        tok = c.split()
+        if tok[:2] == [".subckt", name]:
+            return [t for t in tok[2:] if "=" not in t]
+    raise AssertionError(f"no subckt {name} in {path}")
+
+
+def _instances(path, name):
+    """(instance, nodes) of every instance of subckt `name` in a deck."""
+    out = []
+    for c in _cards(path):
+        tok = [t for t in c.split() if "=" not in t]
+        if tok and tok[0].startswith("x") and tok[-1] == name:
+            out.append((tok[0], tok[1:-1]))
+    return out
+
+
+def _caps_on(path, node):
+    """The capacitances (F) of the deck's plain capacitors from `node` to ground."""
+    units = {"f": 1e-15, "p": 1e-12}
+    out = []
+    for c in _cards(path):
+        tok = c.split()
+        if tok[0].startswith("c") and len(tok) >= 4 and tok[1] == node and tok[2] == "0":
+            v = tok[3]
+            out.append(float(v[:-1]) * units[v[-1]] if v[-1] in units else float(v))
+    return out
+
+
+def test_div32_branches_every_bench_carries_the_logic_load():
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    div_ports = _subckt_ports(root / "spice/divider.sp", "divider")
+    top_ports = _subckt_ports(root / "spice/dunestrobe.sp", "dunestrobe")
+    assert div_ports[2:4] == ["div32", "div32_lg"] and top_ports[2:4] == ["div32", "div32_lg"]
+    # inside the divider: one kit driver a branch from the last stage's q, each on its route
+    assert any(t[0] == "xdrv" and t[1] == "q32" and t[-1] == "div32_drivers"
+               for t in (c.split() for c in _cards(root / "spice/divider.sp")))
+    drv_ports = _subckt_ports(root / "spice/divider.sp", "div32_drivers")
+    cards = _cards(root / "spice/divider.sp")
+    drv = {t[6]: t[7] for t in (c.split() for c in cards)
+           if t[0].startswith("x") and t[-1].startswith("sky130_fd_sc_hd__")}
+    assert drv.get("div32", "").endswith("clkbuf_8") and drv.get("div32_lg", "").endswith("clkbuf_4")
+    assert any(c.split()[:4] == ["cw_div32_lg", "div32_lg", "vss", "50f"] for c in cards)
+    assert any(c.split()[:4] == ["cw_div32", "div32", "vss", "10f"] for c in cards)
+    # every bench that holds the divider, the top or the divider's drivers (the detector
+    # benches' stand-in) loads the logic's branch with 26 dfrtp_1 CLK pins (rtl/band_search.sv:
+    # bin_q, gray_q, CW = 13) at 1.788 fF each
+    pins = pytest.approx(26 * 1.788e-15, rel=0.01)
+    seen = set()
+    for deck in sorted((root / "benches").glob("*.sp")):
+        for name, ports in (("divider", div_ports), ("dunestrobe", top_ports),
+                            ("div32_drivers", drv_ports)):
+            for inst, nodes in _instances(deck, name):
+                assert len(nodes) == len(ports), f"{deck.name}: {inst} has the old port list"
+                lg = nodes[ports.index("div32_lg")]
+                assert pins in _caps_on(deck, lg), f"{deck.name}: no clock-pin load on {lg}"
+                seen.add(deck.name)
+    assert {"divider.sp", "div_noise.sp", "loop_tran.sp", "bbpd.sp", "pbank_delay.sp",
+            "bbpd_noise.sp"} <= seen
+    # the detector benches drive div through the divider's drivers only, no kit cell of their own
+    for name in ("bbpd.sp", "pbank_delay.sp", "bbpd_noise.sp"):
+        for c in _cards(root / "benches" / name):
+            t = c.split()
+            assert not (t[0].startswith("x") and t[-1].startswith("sky130_fd_sc_hd__")
+                        and t[6].startswith("div")), f"{name}: {t[0]} drives div itself"
+    # the transistor run feeds the logic's div input from the logic's branch, not a tie
+    tran = _cards(root / "benches/loop_tran.sp")
+    assert not any(c.split()[0] == "vdiv" for c in tran)
+    adc = next(c for c in tran if c.startswith("aadc"))
+    assert adc.split()[1:5] == ["[", "x1.ref", "rst_a", "early"] and adc.split()[5] == "div32_lg"
+    # its threshold probes are high as long as the reference (5 ns - 40 ps), so that they fall
+    # with the divided clock, and are read after both fell
+    text = open(root / "benches/loop_tran.sp").read()
+    assert "let pw = 5n - 40p" in text and "$&tp 40p 40p $&pw 1 ]" in text
+    assert "let tq = tn + 5.5n" in text
+
+
+def test_thresholds_side_by_side_known_values_and_missing():
+    from dunestrobe.bench_loop import thresholds_side_by_side as tsb
+
+    def nums(line):
+        return dict(re.findall(r"(bench - loop|probes - loop|bench|probes|loop) ([+-][\d.]+|none)",
+                               line))
+    a = nums(tsb(24.84, 17.46, 12.15))
+    assert a["bench - loop"] == "+12.69" and a["probes - loop"] == "+5.31"
+    b = nums(tsb(8.2, 17.46, 12.15))                     # the bench under the loop: the sign
+    assert b["bench - loop"] == "-3.95" and b["probes - loop"] == "+5.31"
+    c = tsb(None, 17.46, float("nan"))                    # missing figures are never numbers
+    assert "bench none" in c and "bench - loop none" in c and "probes - loop none" in c

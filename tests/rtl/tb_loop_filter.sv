@@ -2,9 +2,9 @@
 //   fraction_bits  (design review R2): narrow KI is 1/8 LSB: 8 decisions of one sign move
 //                  icode by exactly 1, up and down; no single decision moves it by more;
 //                  an alternating pattern leaves it where it was; wide KI is 2 LSB (R16).
-//   p_codes        (R3): for every k, phi - plo = 8k (wide) or k (narrow) and phi + plo is
-//                  2B (or 2B + 1 for odd k in the narrow gear); narrow k = 4, 5 toggle only
-//                  the 4- and 1-unit groups; codes are clamped to 0..127.
+//   p_codes        (R3): for every k, phi - plo = 2 min(8k, 59) (wide) or k (narrow) and
+//                  phi + plo is 2B (or 2B + 1 for odd k in the narrow gear); narrow k = 4, 5
+//                  toggle only the 4- and 1-unit groups; codes are clamped to 0..127.
 //   saturation     icode stops at 4095 and 0, at_high / at_low follow, and one narrow
 //                  step back from the top end leaves the end.
 //   bank_lines     it is the thermometer of icode[11:6], ib = icode[5:0], checked at every

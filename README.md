@@ -195,9 +195,9 @@ hand: `python3 -m dunestrobe.spice benches/dco_tune.sp --corner tt -p band=27`.
   estimate; tools/plot_noise.py), `docs/img/gmid.png` (gm/ID tables; tools/gmid_tables.py),
   `docs/img/fine_unit_cv.png` (the fine units' C-V; tools/plot_fine_cv.py),
   `docs/img/coarse_bank_layout.png` (the drawn coarse bank; `make layout-png`).
-- `docs/review.md`: the design review's findings R1 to R19 and the second review's cases, the
-  test or run that shows each, and its status; `docs/design_review.rst`: the cases of the
-  second review of the plan; `docs/logic.md`: the logic's contract, which the RTL and the
+- `docs/design_review.rst`: the review table, the design review's findings R1 to R34 and the
+  second review's four cases, the test or run that shows each, and its status;
+  `docs/logic.md`: the logic's contract, which the RTL and the
   model's mirror follow; `docs/wire_loads.md`: the one wire-load rule (R15);
   `docs/failures.md`: each design failure met, with its cause and fix; `docs/gmid_tables.md`:
   the gm/ID and delay tables the sizes come from.

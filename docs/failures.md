@@ -316,3 +316,97 @@ them; all are schematic simulations (no block is drawn yet).
   names only the nets netgen matched one to one, and the 2^k units of a bit are alike.  Fix:
   the units' nodes are named at the bank's level in the schematic (gi<k>_<j>, na, nb), and the
   project's netlist gives one unit of each bit those names (dunestrobe/extraction.py, probes).
+
+## Repairs of the calibrated loop's review (R22, R23, R29) and the crossings of the corners
+
+- **div32 on one net slowed the detector's edge and gave a wrong sign at -0.01 ps** (design
+  review R22; blocks bench, CI-4 to CI-11: bbpd_sweep_errors = 1 at tt and ff).  The last TSPC
+  stage's output inverter drove the detector's ~15 fF, and the logic's ~200 um branch and its
+  counter's clock pins hung on the same net in the product but in no bench: 16 mV/ps at the
+  detector's pin, where the latch's ~0.2 mV memory of its last decision is 0.01 to 0.02 ps.
+  Fix: two kit drivers from the last stage (spice/divider.sp, div32_drivers): clkbuf_8 on the
+  detector's 40 um route, clkbuf_4 on the logic's 200 um route and its 26 dfrtp_1 clock pins
+  (46.5 fF, the kit's tt Liberty); every bench that holds the divider, the top level or the
+  detector's stand-in carries both branches.  The detector bench then read 40.7 / 28.9 /
+  50.5 mV/ps and no wrong sign down to +-0.01 ps at tt / ss / ff (benches/bbpd.sp by hand,
+  2026-12-23, schematic).  A hand run with the logic's branch joined to the detector's driver
+  read 7.5 mV/ps and a wrong sign at +0.01 ps: that slip is the fault div32_one_driver.
+- **The transistor run's threshold probes sat 4.7 ps (tt) and 7.0 ps (ss) above the threshold
+  its own loop holds** (loop bench, single-bench runs, 2026-12-23).  The detector's threshold
+  depends on what its inputs did while ref was low (threshold-only runs at tt: ref low 1.7 ns
+  before the edge 24.8 ps, 5 ns 25.7, 9.7 ns 26.0, from a DC start 35.0, div held high for
+  the first 2 ns of the low phase ~32.3), and each probe held div high 3 ns where the divided
+  clock stays high 5 ns.  Fix: the probes are 5 ns less 40 ps wide, as the reference, and read
+  5.5 ns on (benches/loop_tran.sp; no simulated time added): the probes then sat -0.5 ps (tt)
+  and +0.8 ps (ff) from the loop, and the detector bench's threshold within 1 ps of the loop's
+  bracket at every corner.  Ruled out at tt: the step (24.82 at 6.25 ps against 24.81 at 2 ps),
+  the loop deck's options, the reference's stand-in, the driver's input edge.  Not traced:
+  which node of the latch carries the memory (likely the tail node recharging through the
+  input pair during reset).  The detector bench keeps 1.7 ns (5 ns costs ~57% more CPU and is
+  no nearer the loop).
+- **model_match's pre-step line took the limit cycle's phase for a slope** (design review R29;
+  sixth recorded attempt).  The figure took each course against a line through its own nine
+  pre-step edges, which hold a three-to-four-cycle limit cycle: the model run against itself
+  from 17 starts (136 pairs: the same loop, only the limit cycle's phase differing) read a
+  median of 16.7 / 17.4 / 17.0% and up to 43.7 / 37.9 / 47.2% at tt / ss / ff (model, each
+  corner's parameters from the loop bench).  The choice: a 20 ps step puts the divided edge far
+  outside wide gear's limit cycle, every decision goes one way and the phase slews back at a
+  rate set by the wide P step, the integral's ramp and the DCO's gain; back in the limit cycle,
+  its phase is the pattern's, not the step's.  So model_error_pct is now the model's rate of
+  return against the run's (dunestrobe/loop.py, recovery_rate: the deviation from the flat mean
+  of the nine pre-step edges, its least-squares slope over stepped edges 1 to the first edge
+  back within a quarter of the step), and the line measure is printed beside it
+  (model_error_line_pct).  On the same model pairs the rate reads a median of 1.3 / 0.0 / 2.5%
+  and at most 4.8 / 1.5 / 5.1%; a P unit x0.8 or x1.25 reads 13 to 27%, x0.5 or x2 45 to 90%.
+  It does not see the loop's delays (the P bank lag or the divider delay x0.5 or x2 reads 0 to
+  5%): R1's P bank bench and the jitter-transfer rows hold those.  On the committed circuit's
+  records (bd2eca2, drawn bank, loop bench copies by hand): rate 8.1 / 1.6 / 5.4% against the
+  line's 22.9 / 17.5 / 8.8% (flat means 12.0 / 13.4 / 8.5, raw 12.1 / 13.1 / 8.4).  With the
+  two drivers and the probes' fix (single-bench loop runs, 2026-12-23): rate 0.30 / 0.94 /
+  2.70%, line 8.45 / 27.8 / 0.85%.  What remains between run and model: the model slews 1.6 to
+  8% slower on the older records; the run's divided edge moves 0.10 to 0.32 ps a cycle more
+  during the slew than its 32 DCO periods account for (not traced: kickback on div32 near its
+  edge, or the divider's delay moving with the tank).
+- **The drawn bank's metal carried no resistance in any bench** (design review R23, R33).  The
+  extraction is capacitance only.  Fix: the rails and spines weighted by the square of their
+  share of the current, fed at mid-spine (dunestrobe/metal.py, from the layout script's own
+  geometry and the kit's Magic sheet resistances): 0.873 ohm differential at typical (0.383
+  outn, 0.490 outp; 1.572 with the feed at the spine's end; squares end to end would overstate
+  it ~3.7 times), a side taking half as the kit's met4 resistor model in spice/dco.sp
+  (bank_metal), checked by an RC ladder of the combs in .ac (benches/bank_rails_ac.sp: ladder
+  over lumped 0.996 / 0.999 / 0.985).  It costs the DCO: at ss band 63, I max, the start-up
+  loop gain fell from 1.40 to 1.18 and the settled amplitude from 0.57 to 0.39 V differential
+  peak; the bank's all-on Q reads 14.2 / 7.7 / 25.5 with its metal against 26.1 / 13.9 / 46.3
+  without (bank bench by hand on the project's extraction).  Widening and stacking the rails
+  (4 um met4 + met5 rails, 8 um spines) would bring the metal to ~0.24 ohm (estimate from the
+  same calculation); it needs the layout's DRC and LVS again and was not done.  On the way:
+  outp's feed first sat on the wrong edge of its spine (0.897 ohm), caught by a count by hand,
+  now a test; a 0.5 mA start kick left ss band 63 still growing at 12 ns (0.22 V against 0.39
+  V settled), so the amplitude deck kicks 2 mA and runs 18 ns at band 63; ngspice ignores the
+  kit's `tref` on the metal models (its temperature term then counts from 27 C, not 30 C:
+  ~1% at tt).
+- **The divider bench read div_ok = 0 at ff with every edge there** (benches/divider.sp by hand
+  at 2.96 GHz, 0.89 V, 2026-12-23): its edge count, a mean times a length, came out a hair
+  above 6, and `cnt > nc + 2` was true.  Fix: the counts are rounded to whole numbers.
+- **The crossings' first trial read four wrong signs at ss_cold that were the search's**: the
+  old detector deck's +-200 ps search put the threshold at its bound (199.99 ps); the deck now
+  searches -100 .. 300 ps and stops with an error at a bound.  Ten buffer samples a crossing
+  hid the buffer's miss at ss_cold (lowest 47.79%, 46.64% with 30): the target takes 30, as the
+  row does.  The blocks bench's divider runs on an ideal 50 uA tail and can't see the bias's
+  spread: at the crossings the divider takes its tail from that crossing's bias run.
+- **The output buffer stopped at ss_cold** (ss devices and passives, 1.71 V, -40 C; `make
+  crossings`, 2026-12-23): at 0.85 V peak differential 15 of 30 samples gave no rail-to-rail
+  clock and the rest read 29.1 to 62.5% (46.64% at best with 1.0 V); the divider's copy (#div)
+  stopped at 3.8 GHz there on its own bias.  Without mismatch it read 43.3%: stage 2 swung a2
+  only 0.14 to 1.49 V, too weak to drive the output stage and overturn the cross-coupled pair,
+  whose hysteresis and mismatch then set the edges.  Fix (spice/cml2cmos.sp): stages 1 and 2 at
+  Wn 4 / Wp 8.8, the pair at 3/8 of stage 2 (1.5 / 3.3), the output's Wp 9.8 (P/N 2.45, which
+  centres the duty's ~2% fall from 125 to -40 C), coupling MIM 8 x 8 um (~0.9 of the input
+  reaches stage 1).  Attempts before it (30 samples each): the stages alone read 47.80% at best
+  at ss_cold and up to 51.86% hot; the pair at 1.5 / 3.3 47.72%; the output's Wp 9.8 48.13%
+  with 54.01% at 0.7 V.  LVT NMOS in stages 1 and 2 narrowed the spread (47.88 .. 49.10%, 9
+  samples) but lowered the centre and widened the cold-to-hot gap: not adopted.  After it:
+  48.23 .. 49.98% at ss_cold at 0.85 V, 48.11 .. 50.52% at 0.78 V (the DCO's amplitude there in
+  the band that holds 3.2 GHz, I at max), 47.85 .. 52.08% at 0.70 V; #div divides 3.8 GHz at
+  every crossing.  Cost: +0.81 mW at tt (#out 2.07 mW, #div 1.08 mW, divider bench).  The row
+  duty_ss_cold holds the case in CI.
