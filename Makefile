@@ -109,20 +109,14 @@ loop: deps rtl layout
 
 # What CI runs: every test, the pending list, then signoff on each configuration (its last
 # line is the verdict; only SIGNOFF PASS is signed off, SIGNOFF OPEN exits 0 with every open
-# item on signoff/pending).  signoff gives each command bench one core, but the blocks and loop
-# benches run their decks side by side: at most SIGNOFF_JOBS bench runs at once and
-# DUNESTROBE_WORKERS decks a bench keep the ngspice processes near the cores (17 processes on
-# 8 cores read each deck's CPU ~40% above a quiet run: the DCO bench 247 s in CI-15, 174 s
-# alone on the same machine).
-SIGNOFF_JOBS ?= 6
-export DUNESTROBE_WORKERS ?= 2
+# item on signoff/pending).
 test: deps rtl layout
 	python3 -m pytest -q
 	$(MAKE) --no-print-directory test-rtl
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 	@for c in signoff/*.toml; do \
 	    case $$c in *.limits.toml) continue ;; esac; \
-	    echo "== signoff run $$c"; signoff run -j $(SIGNOFF_JOBS) $$c || exit 1; \
+	    echo "== signoff run $$c"; signoff run $$c || exit 1; \
 	done
 
 # The ISF's linearity, out of CI (CPU ~2 x the CI ISF run): benches/dco_isf.sp at 25 and 50 fC

@@ -57,7 +57,8 @@ corner's parameters, measured by the same bench run: band table, P and I steps, 
 threshold and delay, P bank lag, divider delay).  RJ is a model estimate from noise runs.  All
 figures come from one run unless the row says otherwise: **CI-15**, `.ci/run` in a fresh clone
 of commit 361d9a1 on 2026-12-23 with an empty HOME (every bench at tt, ss and ff, the tests,
-the faults; verdict and time under "CI time" below; the commit after it changes docs only).
+the faults; verdict and time under "CI time" below; the commits after it change docs only,
+and undo a CI setting that CI-16 tried).
 Where this change moved a row, the last column gives CI-11's figure (commit fa8735a, the drawn
 bank without its metal, div32 on one net, the buffer before its mend).
 
@@ -142,34 +143,84 @@ of the two combs checks in .ac in the blocks bench.  It takes ss band 63 (I max)
 start-up loop gain of 1.40 to 1.18 and an amplitude of 0.57 to 0.39 V; wider, stacked rails
 (4 um met4 + met5, 8 um spines) would leave ~0.24 ohm (the same estimate), not drawn.
 
+### Crossings of the corners (`make crossings`, out of CI)
+
+The locked corners hold slow devices hot at low supply with high passives (ss) and fast devices
+cold at high supply with low passives (ff).  `make crossings` (dunestrobe/crossings.py) runs each
+block's shortest bench once at four crossings: **ss_cold** (ss, res and cap high, 1.71 V,
+-40 C), **ff_hot_low** (ff, res and cap low, 1.71 V, 125 C), **ff_rc_high** (ff, res and cap
+high, 1.89 V, -40 C) and **ss_rc_low** (ss, res and cap low, 1.71 V, 125 C), on the leaf
+netlist that CI simulates (the drawn bank extracted, with its metal), and prints a table of
+each figure against the row or design target it serves.  The run below is of commit 361d9a1's
+circuits (2026-12-23, 4 processes at once: 8.4 minutes, 2007 s of CPU: bias ~1, AC table
+37 to 47, start-up 18 + 3, amplitude 21 to 27, divider 29 to 38 a frequency, detector 197 to
+207, P bank 10 to 11, TSPC 1, buffer 125 to 147 for 30 samples, a crossing ~500 s).
+
+| figure (kind) | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | target |
+|---|---|---|---|---|---|
+| bias ib_dco (uA) (design) | 34.8 | 71.8 | 34.1 | 77.6 | 40 .. 60: missed (signoff/pending: bias_spread) |
+| DCO covered span, AC table x 1.0085 (GHz) (row, estimate) | 2.724 .. 3.482 | 2.978 .. 3.620 | 2.708 .. 3.467 | 2.988 .. 3.624 | 3.12 .. 3.28 covered |
+| least band overlap (%) / narrow step k x unit (kHz) (rows, estimate) | 78.5 / 147.1 | 86.0 / 148.0 | 79.7 / 152.9 | 85.6 / 145.2 | >= 20 / 120 .. 180 |
+| DCO start-up loop gain, band 63 / band 0 (design) | 1.59 / 3.03 | 1.87 / 3.28 | 1.67 / 3.08 | 1.79 / 3.22 | 2 planned, > 1 starts (dco_startup_margin) |
+| DCO amplitude, band 63 at I max (V peak diff.) | 0.444 | 0.828 | 0.440 | 0.946 | |
+| DCO tail at band 63 (mA) (design) | 2.90 | 6.33 | 3.05 | 5.78 | <= 5 |
+| fine units: I LSB over P unit (C-V bench) (specification's text) | 0.511 | 0.500 | 0.516 | 0.498 | <= 0.5 (fine_unit_ratio) |
+| divider divides 2.6 and 3.8 GHz on the crossing's own bias | yes | yes | yes | yes | R12 |
+| detector: wrong signs at +-20 .. +-0.01 ps; threshold at the pins (ps) | 1; 60.6 | 0; 23.5 | 0; 5.7 | 0; 43.3 | 0 (crossing_bbpd_ss_cold) |
+| P bank delay after the sampling edge (cycle) | 0.072 | 0.047 | 0.036 | 0.071 | <= 0.15 (R1) |
+| buffer duty, 30 samples at 0.85 V (%) (row) | 48.23 .. 49.98 | 51.04 .. 51.84 | 49.00 .. 49.63 | 50.73 .. 51.82 | 47 .. 53 |
+| TSPC toggles at 2.2 GHz | yes | yes | yes | yes | |
+
+What stopped and was mended: the output buffer at ss_cold (15 of 30 samples gave no clock at
+0.85 V, the rest 29.1 to 62.5%) and the divider's copy of it at 3.8 GHz on ss_cold's 35 uA
+bias: `spice/cml2cmos.sp`'s stages went from Wn 2 to Wn 4 (docs/failures.md), and the
+buffer's duty at the ss corner at -40 C, driven at the 0.78 V that the DCO gives there in the
+band that holds 3.2 GHz (I at max), stays in CI as the project's row `duty_ss_cold` (30
+samples, ~120 s of CPU).  What stays open, in `signoff/pending`: the bias's spread
+(`bias_spread`: a beta multiplier goes as 1/(mu R^2), whose terms cancel at the locked corners
+and add at the crossings), the DCO's start-up margin at band 63 (`dco_startup_margin`), the
+fine units' ratio in the C-V bench (`fine_unit_ratio`) and one wrong sign of the detector at
+ss_cold (`crossing_bbpd_ss_cold`).  Not run at the crossings: the DCO's large-signal band
+table (the range and step above are the AC table's estimates), the loop, noise.  At ss_cold the
+output buffer gives no rail-to-rail clock at band 63's 0.44 V (2.74 GHz; the buffer deck by hand through the crossing's header): that
+band never carries the 3.2 GHz output, and the divider is driven at 1.0 V there by this target.
+
 ### CPU a corner and CI time
 
 Each ngspice run writes its own CPU (user + sys from its rusage) to its folder's cpu.txt and
-to the bench's log ("# cpu NAME = S s").  The sums of those lines in CI-11, a bench at a corner
-(seconds; the Python around them adds a few seconds): blocks 930 at tt (noise decks
-included: ISF 189, .noise 56), 646 at ss, 671 at ff (DCO bench 193 to 199, detector 156 to
-166, three check bands 150 to 167, divider at three frequencies 79 to 90, AC table 38 to 43);
-loop 1097 at tt, 1010 at ss, 1184 at ff (transistor run 703 / 550 / 762, settling run 271 /
-260 / 273, loop fit 47 / 130 (two bands) / 70, AC table, P bank delay and divider ~70 to 80).
-The drawn bank's extraction (63 switches, 126 MIMs, 189 feeds and ~1300 wiring capacitors,
-each unit with its own nodes) costs ~20% more CPU in the decks that hold the DCO than the
-schematic's bank of one device a bit did (CI-6, schematic: blocks 768 / 537 / 559, loop
-914 / 899 / 1039 s; the transistor run at tt 793 against 753 s for the unit-by-unit schematic
-against the old one, side by side by hand).  Magic's netlist as it comes (each finger a
-device: 630 switches) is not simulated by the loop: `make layout` merges the fingers.  The
-bank's own configuration takes ~25 s (DRC, LVS, extraction, the bank bench, the fault).
-Buffer ~114 s a corner (30 samples) and logic ~45 s (once) were not re-measured.  Out of CI:
-`make pstep-mm` (117 s), `make isf-linearity` (198 s, two processes).
+to the bench's log ("# cpu NAME = S s").  The sums of those lines in CI-15, a bench at a corner
+(seconds; the Python around them adds a few seconds): blocks 1275 at tt (noise decks
+included: ISF 245), 894 at ss, 929 at ff (DCO bench 243 to 257, detector 197 to 212, three
+check bands ~190, the start-up gains and amplitudes at three bands ~50, divider ~35 a
+frequency, AC table ~42, the metal's ladder 0.2); loop 1618 at tt, 1472 at ss, 1831 at ff
+(transistor run 1124 / 979 / 1307, settling run 313 / 313 / 321, loop fit 70 / 69 / 76, AC
+table ~42, divider 35 to 45, the detector's threshold run 24, P bank delay 10).  Buffer ~4.5 s
+a sample (30 a corner, and 30 more for duty_ss_cold), logic 51 s (once), the faults 47 s of
+wall (the detector's own check 22 s), the coarse bank's configuration ~25 s.  Out of CI: `make
+crossings` 2007 s, `make pstep-mm` (117 s), `make isf-linearity` (198 s, two processes).
 
-**CI-11** (`.ci/run` in a fresh clone of commit fa8735a, empty HOME, on this 8-core machine
-with nothing else running, 2026-12-22): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN
-(every failing item on `signoff/pending`), exit 0; 19.9 minutes of wall and 6130 s (102.2
-min) of CPU, user + sys of the whole job by `/usr/bin/time` (apt and pip included): within the
-budget of 25 minutes on 8 cores and 2 hours of CPU (design review R17), with ~18 minutes of
-CPU to spare.  CI-10 (commit 2e20a2d, stopped at tt on the ISF's control) took 21.1 minutes
-and 6298 s.  The same work reads different CPU from run to run on this machine: before the
-bank was drawn, CI-6 (commit d9d5017) took 16.7 minutes and 5245 s (87.4 min), CI-8 (commit
-79b4dc8, the same figures) 23.0 minutes and 6797 s (113.3 min), each deck 10 to 60% slower.
+**CI-15** (`.ci/run` in a fresh clone of commit 361d9a1, empty HOME, on this 8-core machine
+with nothing else running, 2026-12-23): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN
+(every failing item on `signoff/pending`), exit 0; **31.3 minutes of wall and 8854 s (147.6
+min) of CPU**, user + sys of the whole job by `/usr/bin/time` (apt and pip included): **over
+the budget of 25 minutes on 8 cores and 2 hours of CPU** (design review R17;
+`signoff/pending`: ci_cpu_budget).  CI-11 read 19.9 minutes and 6130 s.  Where it went:
+- the same decks read more CPU on this day: the DCO bench 247 s at tt in CI-15 against 193 in
+  CI-11, and 174 s alone on the quiet machine the same hour (one process), so the CPU of a
+  deck moves by ~40% with what runs beside it (the settling run, whose deck did not change but
+  for the bank's metal: 313 against 271 s);
+- the transistor run grew most, +60% (1124 against 703 s at tt): it took 67 362 time points
+  with 9 712 rejected, where a single-bench run of the same deck before the buffer's mend took
+  58 635 with 3 931 (the larger cml2cmos stages' sharper edges, not traced further);
+- new work: the start-up and amplitude decks (~150 s in all), duty_ss_cold (~140 s), the
+  detector's threshold run in the loop bench (~70 s), the fault div32_one_driver (~25 s).
+CI-16 (commit 2daa3ab: the same work with signoff at 6 bench runs at once and 2 decks a bench,
+to keep the processes near the cores) read 31.6 minutes and 9086 s: no gain, so that setting
+was not kept (the DCO bench read 275 s there: a deck's CPU grows with the machine's load, not
+with the count of processes alone).  Cuts not made yet: the transistor run's own threshold
+probes (~80 of its ~340 simulated ns) in favour of the detector bench's threshold, which now
+agrees within 0.3 to 2.4 ps; the loop bench's repeated AC table, divider and P bank delay
+(~100 s a corner); the reason for the transistor run's rejected time points.
 
 ## Set-up and the two commands
 

@@ -410,3 +410,9 @@ them; all are schematic simulations (no block is drawn yet).
   the band that holds 3.2 GHz, I at max), 47.85 .. 52.08% at 0.70 V; #div divides 3.8 GHz at
   every crossing.  Cost: +0.81 mW at tt (#out 2.07 mW, #div 1.08 mW, divider bench).  The row
   duty_ss_cold holds the case in CI.
+- **CI took 31.3 minutes and 147.6 minutes of CPU** (CI-15, 2026-12-23), over 25 and 120: the
+  transistor run grew ~60% a corner (more time points, 9 712 rejected against 3 931 in a run
+  before the buffer's mend), each deck read ~40% more CPU under CI's load than alone (the DCO
+  bench 247 against 174 s at tt), and the repairs added ~400 s of decks.  Tried: signoff at 6
+  bench runs at once with 2 decks a bench (CI-16): 31.6 minutes and 9086 s, no gain, not kept.
+  Open (`ci_cpu_budget`).
