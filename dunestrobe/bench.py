@@ -74,16 +74,12 @@ def detector_check(b: Bench) -> None:
     detector driver and loads (benches/bbpd.sp, threshold only, at the transistor run's step):
     div's slope at the detector's pin must be at least DIV_SLOPE_MIN, and the threshold at the
     pins is printed beside it."""
-    from .bench_loop import TMAX
-    r = b.many([("bbpd.sp", "bbpd_threshold", {"sweep": 2, "nhalf": 11, "tmaxb": TMAX})])[0]
-    if r is None:
-        b.fail("div slope: the detector bench gave no figure")
+    try:
+        f = bench_loop.bbpd_threshold(b)    # the loop bench's own threshold-only run
+    except (spice.SimError, RuntimeError) as e:
+        b.fail(f"div slope: the detector bench gave no figure ({e})")
         return
-    f = r[0]
     for key in ("div_slope_mv_per_ps", "dt_os_pin_ps"):
-        if key not in f:
-            b.fail(f"div slope: the detector bench printed no {key}")
-            return
         b.put(f"bbpd_{key}", f[key])
     if not f["div_slope_mv_per_ps"] >= DIV_SLOPE_MIN:
         b.fail(f"div slope {f['div_slope_mv_per_ps']:.1f} mV/ps at the detector's pin, under "
