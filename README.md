@@ -217,7 +217,9 @@ the budget of 25 minutes on 8 cores and 2 hours of CPU** (design review R17;
 CI-16 (commit 2daa3ab: the same work with signoff at 6 bench runs at once and 2 decks a bench,
 to keep the processes near the cores) read 31.6 minutes and 9086 s: no gain, so that setting
 was not kept (the DCO bench read 275 s there: a deck's CPU grows with the machine's load, not
-with the count of processes alone).  Cuts not made yet: the transistor run's own threshold
+with the count of processes alone).  CI-17 (commit b0bada7, the code submitted: CI-15's and one
+mend of the detector's own check; every row figure equal to CI-15's, all four faults caught,
+exit 0) read 32.4 minutes and 9695 s (161.6 min).  Cuts not made yet: the transistor run's own threshold
 probes (~80 of its ~340 simulated ns) in favour of the detector bench's threshold, which now
 agrees within 0.3 to 2.4 ps; the loop bench's repeated AC table, divider and P bank delay
 (~100 s a corner); the reason for the transistor run's rejected time points.
