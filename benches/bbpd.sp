@@ -101,7 +101,7 @@ vpnh pnh 0 {nhalf}
 vptm ptm 0 {tmaxb}
 vptb ptb 0 {tb}
 
-.options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=trap
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=trap klu
 .tran 0.5p {tb+10.05n} 0 {tmaxb}
 
 .control

@@ -16,8 +16,9 @@
 * Prints duty_pct: the high time of clk_out at vdd/2 over ncyc whole cycles after tsettle,
 * as a share of those cycles' time; also the 20-80% rise and fall times, the period (as a
 * check of the measurement) and the buffer's supply current.
-* Step: fixed maximum T/200 of the 3.2 GHz clock (1.56 ps), so each interpolated crossing is
-* far finer than the 9.4 ps that 3% of duty is.
+* Step: fixed maximum T/100 of the 3.2 GHz clock (3.1 ps), so each interpolated crossing is
+* far finer than the 9.4 ps that 3% of duty is (T/200 reads the same duty within 0.02% at tt,
+* ss and ff: the README's CPU table).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/cml2cmos.sp
@@ -50,7 +51,7 @@ vpt pt 0 {tsettle}
 vpn pn 0 {ncyc}
 
 .option method=trap
-.tran 1p {tstop} 0 {1/(200*fin)}
+.tran 1p {tstop} 0 {1/(100*fin)}
 .control
 run
 let f = v(pf)[0]

@@ -106,7 +106,7 @@ vpt pt 0 {tsettle}
 vpn pn 0 {ncount}
 vpi pi 0 {ib}
 
-.option method=trap
+.option method=trap klu
 .tran 1p {tstop} 0 {1/(50*fin)}
 .control
 run

@@ -12,11 +12,11 @@
 * output after the P bank's measured delay.  What it doesn't run: the transistor DCO, dividers and banks
 * (the transistor run, benches/loop_tran.sp, does), noise, and the band search and trim (not
 * built yet).  It writes settle.txt (time, ref, div32, lock, gear, DCO frequency, the model's phase).
-* Run time: 578 s of CPU at tmaxs = 50 ps (tt band 26, stop at 12.43 us, 362k steps; the
-* edges set most steps, XSPICE holding trtol at 1).  At 100 ps the same case took 559 s but
-* ran another course (first swing -699 ps, not -316; lock at 14.18 us, not 10.34): 50 ps stays.
-* Step: at most tmaxs (50 ps); the phase error is read from the model's exact phase at each
-* reference edge, so it carries no interpolation error of the step.
+* Run time: in the README's table of CPU a corner.
+* Step: at most tmaxs (50 ps; at 100 ps the same case ran another course: the loop bench's
+* notes); the phase error is read from the model's exact phase at each reference edge, so it
+* carries no interpolation error of the step.  trtol is kept at ngspice's 7 (set xtrtol = 7:
+* ngspice lowers it to 1 for a circuit with XSPICE devices), as in the detector's own bench.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bbpd.sp
@@ -138,6 +138,7 @@ xdco div32 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
 .tran 10p {tstop} 0 {tmaxs}
 .save v(ref) v(div32) v(lock) v(gear) v(xdco.fdco) v(xdco.ph)
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

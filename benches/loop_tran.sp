@@ -8,21 +8,20 @@
 * show the presets) while the run, stopping itself (ngspice stop / alter / resume):
 *  - reads, from one probe reference edge at 3 ns, the delay d_in from the source to the
 *    detector's ref pin;
-*  - from tpre on, finds the detector's threshold in the IP by bisection on nth single probe
-*    edges, each put x before a divided edge predicted from the last one and the DCO's
-*    frequency over the last tfw, reading early_raw 5.5 ns later (range +-64 ps; 6 halvings
-*    leave a 2 ps bracket, the start is its middle; the ~80 ns the search takes let the DCO
-*    settle before its code is read: a code read at 28 ns left it ~0.75 MHz fast and the loop
-*    slewing 2.3 ps a cycle).  Each probe is high 5 ns, as the reference, so that it falls
-*    with the divided clock and the next probe, one divided period on, finds the detector as
-*    the running reference leaves it: the detector's threshold depends on what its inputs did
-*    while the reference was low (a 3 ns probe, falling 2 ns before the divided clock, read
-*    the threshold ~5 ps above the loop's, tt);
-*  - reads the DCO's frequency over the last tfw and the P state the last probe left (B +- hw,
-*    the tied wide codes: the bench passes hw; a constant 4k here read the state 20 units short
-*    once the wide gear took min(8k, 59)), and sets
-*    (alter) the integral preset that the transistor DCO needs for 3.2 GHz at the base code
-*    (with the fit's I LSB and P unit: ilsb, punit);
+*  - at tpre (the DCO's tail gate is held settled until 12 ns, benches/dco_settled.inc, so the
+*    DCO runs at its steady frequency from ~15 ns) takes the start's threshold: xth0, the
+*    detector bench's threshold at the pins (the loop bench passes it, nth = 0), or, with
+*    nth > 0, a search in the IP by bisection on nth single probe edges, each put x before a
+*    divided edge predicted from the last one and the DCO's frequency over the last tfw,
+*    reading early_raw 5.5 ns later (range +-64 ps; 6 halvings leave a 2 ps bracket, the start
+*    is its middle).  Each probe is high 5 ns, as the reference, so that it falls with the
+*    divided clock and the next probe, one divided period on, finds the detector as the
+*    running reference leaves it (the latch's threshold depends on what its inputs did while
+*    the reference was low);
+*  - reads the DCO's frequency over the last tfw and the P state the logic's reset (or the last
+*    probe) left (B +- hw, the tied wide codes: the bench passes hw), and sets (alter) the
+*    integral preset that the transistor DCO needs for 3.2 GHz at the base code (with the
+*    fit's I LSB and P unit: ilsb, punit);
 *  - starts the reference so that its first edge reaches the ref pin the threshold before a
 *    divided edge, and releases reset 2 ns before it: the loop starts at its threshold.
 * After nstep reference cycles the reference steps late by tstep (20 ps); the run stops itself
@@ -32,18 +31,18 @@
 * the bench checks the logic's outputs against the ties).  The IP has its own supply (vdd_ip)
 * for its power; the line drivers and the load on clk_out have theirs.
 * What it doesn't run: narrow gear, noise, the band search and trim.
-* Prints the threshold probes, tran_start_* (the start's readings and settings, and the tail
-* gate's offset from the diode, the control of its settled start), tran_end_tg_off_mv and
-* tran_done;
+* Prints the threshold probes (nth > 0), tran_start_* (the start's readings and settings, and
+* the tail gate's offset from the diode, the control of its settled start), tran_end_tg_off_mv
+* and tran_done;
 * writes tran_fast.txt
 * (time, ref and div32 at the detector, the DCO's differential output, the IP's supply
 * current) and tran_slow.txt (the logic's gear, icode, band, phi and plo bits, 0.5 ns grid).
-* Run time: 562 s of CPU at tt and 734 s at ff at tmax = 6.25 ps (to 356 ns; single-bench
-* loop runs of 2026-12-22, the tail gate settled); earlier 1606 s at tt (to 333 ns, a shared
-* machine) and 2015 s (load ~9 on 8 cores).
+* Run time: in the README's table of CPU a corner.
 * Step: trap at a fixed maximum step tmax (see the loop bench's notes for the step and the
 * run at half of it); the integral preset is read at the same step in the same run, so trap's
-* frequency offset at that step is inside it.
+* frequency offset at that step is inside it.  Solver KLU, and trtol kept at ngspice's 7 (set
+* xtrtol = 7: ngspice lowers it to 1 for a circuit with XSPICE devices; the detector bench,
+* benches/bbpd.sp, which has none, runs at 7 too).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bias.sp
@@ -69,12 +68,15 @@
 * The start: the first stop, the frequency window, the threshold search's halvings; the DCO's
 * I LSB and P unit (Hz, from the loop bench's fit).
 .param tpre=16n tfw=3n nth=6 ilsb=14.4k punit=30k
+* the start's threshold (s, div - ref at the pins) when nth = 0
+.param xth0=0
 * the wide gear's half-step h (P units): the tied wide codes are 68 + h and 68 - h; the loop
 * bench passes it from dunestrobe.dco.wide_codes, the one place the rule is written (40 is
 * that rule's h at k = 5, for a run by hand)
 .param hw=40
 .param tlimit={tpre + (nth + 1.5)*10n + 5n + ncyc*10n}
 .csparam c_tpre={tpre} c_tfw={tfw} c_nth={nth} c_ilsb={ilsb} c_punit={punit} c_hw={hw}
+.csparam c_xth0={xth0}
 .csparam c_ipre={ipre} c_kpre={kpre} c_nstep={nstep} c_ncyc={ncyc} c_tstep={tstep} c_vdd={vdd}
 
 vdd_ip vdd_ip 0 {vdd}
@@ -202,13 +204,14 @@ xset x1.xdco.xcore.tg x1.ib_dco dco_settled tclamp=12n
 * run of the same top level with every line tied, tt, 2026-12-22); bypass saved only ~9% of CPU.
 * The DCO-only decks keep it: in the blocks bench at tt band 26, dco_band (bypass) and dco_tune
 * (none) put 3.2 GHz within ~1 MHz of the same code.
-.options method=trap bypass=0
+.options method=trap klu bypass=0
 .tran 0.5n {tlimit} 0 {tmax}
 .save v(x1.ref) v(div32) v(x1.outp) v(x1.outn) i(vdd_ip) v(early_raw) v(gear) v(ic0) v(ic1)
 + v(ic2) v(ic3) v(ic4) v(ic5) v(ic6) v(ic7) v(ic8) v(ic9) v(ic10) v(ic11) v(band0) v(band1)
 + v(band2) v(band3) v(band4) v(band5) v(phi0) v(phi1) v(phi2) v(phi3) v(phi4) v(phi5) v(phi6)
 + v(plo0) v(plo1) v(plo2) v(plo3) v(plo4) v(plo5) v(plo6) v(x1.xdco.xcore.tg) v(x1.ib_dco)
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -233,6 +236,12 @@ end
 * Range +-64 ps, nth halvings.
 set lo = -64e-12
 set hi = 64e-12
+* nth = 0: no search; the start takes xth0, the threshold that the detector's own bench read
+let xth0 = c_xth0
+if c_nth eq 0
+  set lo = "$&xth0"
+  set hi = "$&xth0"
+end
 let nf = floor(c_tfw*2.9e9) - 1
 let nf1 = nf + 1
 let kth = 0

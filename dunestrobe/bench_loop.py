@@ -5,12 +5,12 @@
    transistor run's own step, P states alternated with I held, then an I step; further bands
    only if 3.2 GHz is out of the I bank's comfortable reach); and the P bank's delay
    (benches/pbank_delay.sp), then the detector bench's threshold (benches/bbpd.sp, the search
-   alone: sweep = 2), printed beside the transistor run's two thresholds.
+   alone: sweep = 2), where the transistor run starts and printed beside its loop's threshold.
 2. Side by side:
-   - the transistor run (benches/loop_tran.sp): ONE run that finds the detector's threshold in
-     the IP, reads the DCO's frequency at its own step, sets the integral code the transistor
-     DCO needs and starts the reference at the threshold (ngspice stop / alter / resume),
-     holds wide gear, and steps the reference 20 ps late after NSTEP cycles; NCYC edges;
+   - the transistor run (benches/loop_tran.sp): ONE run that reads the DCO's frequency at its
+     own step, sets the integral code the transistor DCO needs and starts the reference at the
+     detector bench's threshold (ngspice stop / alter / resume), holds wide gear, and steps
+     the reference 20 ps late after NSTEP cycles; NCYC edges;
    - the settling run (benches/loop_settle.sp): the behavioural DCO and divider with the fit
      (trap's offset at the fit's step taken out), the transistor detector, the logic in
      d_cosim, from the band and an integral code 0.5 MHz off, with the divided clock 1.25 ns
@@ -18,15 +18,14 @@
      cycles after the lock flag rises;
    then the divider's delay (benches/divider.sp), for the model's parameters only.
 3. Figures: loop_* (loop_bbpd_threshold_ps: the detector bench's), settle_*, tran_*
-   (tran_threshold_ps: the run's probes', tran_inloop_threshold_ps: its loop's), analog_power_mw,
+   (tran_threshold_ps: the start's, tran_inloop_threshold_ps: the run's loop's), analog_power_mw,
    locked (the row lock_typical's
    definition; the step's correction is judged against the run's own course without the
    step, dunestrobe.loop.step_judge), and model_error_pct (the model's course of the same case,
    model.loop.step_run, from parameters this bench measured, started as the run was: its first
    error, its DCO's offset from 3.2 GHz and creep over the cycles before the step, its limit
-   cycle's phase at the step;
-   the rms difference of the two courses' deviations from their own pre-step lines over the
-   edges after the step, as a share of the 20 ps step; not printed if the model can't run).
+   cycle's phase at the step; the model's rate of return from the step against the run's,
+   loop.recovery_error_pct; not printed if the model can't run).
 """
 from __future__ import annotations
 
@@ -57,8 +56,9 @@ I_REACH = (400, 3700)        # the integral codes a band must hold 3.2 GHz betwe
 
 # ---- the transistor run (benches/loop_tran.sp) -------------------------------------------
 TMAX = "6.25p"          # trap's fixed maximum step: T/50 at 3.2 GHz (see the notes below)
-T_PRE = "16n"           # the first stop: the threshold search starts (the DCO settles during it)
-N_TH = 6                # the threshold search's halvings: +-64 ps to a 2 ps bracket
+T_PRE = "18n"           # the first stop: the DCO's code is read over the 3 ns before it (its tail
+                        # gate is held settled until 12 ns, benches/dco_settled.inc)
+N_TH = 0                # no threshold search in the run: it starts at the detector bench's
 NSTEP, NCYC = 11, 26    # 26 reference edges (25 cycles, R8), the 20 ps step after edge 11
 TSTEP = 20e-12
 
@@ -140,6 +140,10 @@ SETTLE_PHASE = -0.125   # the divided clock starts 0.125 of a cycle late (0.99 t
 #   back in 5 cycles, wide step 2267 kHz (6.25 ps: 2272), pre-step limit cycle 3.22 ps pp
 #   (3.36), model_error_pct 9.34 (9.40): the run at 6.25 ps is good enough for its figures.
 #   6.25 ps stays.
+# - The start and the solver, again (2026-12-23, docs/failures.md, "CI within its budget"): the
+#   run starts at the detector bench's threshold and reads its DCO's code over 15 .. 18 ns
+#   (nth = 0: the probes' ~80 ns are gone), with KLU and trtol kept at 7 (xtrtol); the tt case
+#   in 497 s of CPU with the probes, not 806, and 43 933 time points without them.
 
 # ---- running the loop's decks ------------------------------------------------------------
 # ngspice's own lines when a deck pauses itself (`stop when ...`, then `resume`): the transistor
@@ -392,17 +396,15 @@ def bbpd_threshold(b: Bench) -> dict:
                         sweep=2, nhalf=BBPD_NHALF, tmaxb=TMAX)
 
 
-def thresholds_side_by_side(bench_ps: float | None, probes_ps: float | None,
-                            inloop_ps: float | None) -> str:
-    """One line with the detector's three thresholds at its pins (ps): the detector bench's,
-    the transistor run's probes' (logic in reset), and the run's own loop's (pre-step limit
-    cycle); a missing one reads 'none'."""
+def thresholds_side_by_side(bench_ps: float | None, inloop_ps: float | None) -> str:
+    """One line with the detector's two thresholds at its pins (ps): the detector bench's
+    (where the transistor run starts) and the run's own loop's (pre-step limit cycle); a
+    missing one reads 'none'."""
     f = lambda x: "none" if x is None or not np.isfinite(x) else f"{x:+.2f}"
     d = lambda x, y: ("none" if None in (x, y) or not (np.isfinite(x) and np.isfinite(y))
                       else f"{x - y:+.2f}")
     return (f"# thresholds at the detector's pins (div - ref at VDD/2, ps): bench {f(bench_ps)}, "
-            f"run's probes {f(probes_ps)}, run's loop {f(inloop_ps)}; bench - loop "
-            f"{d(bench_ps, inloop_ps)}, probes - loop {d(probes_ps, inloop_ps)}")
+            f"run's loop {f(inloop_ps)}; bench - loop {d(bench_ps, inloop_ps)}")
 
 
 def divider_delay(b: Bench) -> dict:
@@ -506,7 +508,11 @@ def settle_run(b: Bench, band, fit, k, tp):
     return res
 
 
-def tran_run(b: Bench, band, fit, k):
+def tran_run(b: Bench, band, fit, k, xth_ps: float):
+    """The transistor run, started at xth_ps (div - ref at the detector's pins, ps: the
+    detector bench's threshold, bbpd_threshold)."""
+    if not np.isfinite(xth_ps) or abs(xth_ps) > 64:
+        raise ValueError(f"the start's threshold {xth_ps} ps lies outside +-64 ps")
     ipre = int(round(fit["i_target"]))
     inc, moving = tran_lines(band, ipre, k)
     f = b.folder / "tran"
@@ -516,7 +522,8 @@ def tran_run(b: Bench, band, fit, k):
     if wide_codes(k)[1] != P_BASE - hw:
         raise ValueError(f"the wide codes of k = {k} are not symmetric about B")
     figs, folder = sim(b, "loop_tran.sp", "tran", bandpre=band, ipre=ipre, kpre=k, tmax=TMAX,
-                       tpre=T_PRE, nth=N_TH, hw=hw, ilsb=f"{fit['i_lsb_hz']:.6g}",
+                       tpre=T_PRE, nth=N_TH, xth0=f"{xth_ps * 1e-12:.6g}", hw=hw,
+                       ilsb=f"{fit['i_lsb_hz']:.6g}",
                        punit=f"{fit['p_unit_hz']:.6g}", nstep=NSTEP, ncyc=NCYC,
                        tstep=f"{TSTEP:.3e}")
     if figs.get("tran_done") != 1:
@@ -610,10 +617,19 @@ def run(b: Bench):
         b.put("loop_p_zero_khz", fit["p_zero_hz"] / 1e3)
         b.put("loop_k", k)
         b.put("loop_pbank_lag_ns", tp * 1e9)
-        ft = pool.submit(tran_run, b, band, raw, k)
+        # the transistor run starts at the detector bench's threshold
+        bb = None
+        try:
+            bb = f_bbpd.result()
+            ft = pool.submit(tran_run, b, band, raw, k, bb["dt_os_pin_ps"])
+        except Exception as e:
+            ft = None
+            b.fail(f"the detector bench's threshold (benches/bbpd.sp, sweep = 2): {e}")
         fs = pool.submit(settle_run, b, band, fit, k, tp)
         fdiv = pool.submit(divider_delay, b)
         for name, fut in (("settle", fs), ("tran", ft)):
+            if fut is None:
+                continue
             try:
                 results[name] = fut.result()
             except Exception as e:
@@ -625,18 +641,13 @@ def run(b: Bench):
     for r in results.values():
         for key, v in r.items():
             b.put(key, v)
-    # the detector's threshold in its bench beside the two the transistor run reads
-    bb = None
-    try:
-        bb = f_bbpd.result()
+    # the detector's threshold in its bench beside the one the transistor run's loop holds
+    if bb:
         b.put("loop_bbpd_threshold_ps", bb["dt_os_pin_ps"])
         b.put("loop_bbpd_threshold_step_ps", bb["dt_os_step_ps"])
         b.put("loop_bbpd_div_slope_mv_per_ps", bb["div_slope_mv_per_ps"])
-    except Exception as e:
-        b.fail(f"the detector bench's threshold (benches/bbpd.sp, sweep = 2): {e}")
     tr_ = results.get("tran", {})
     print(thresholds_side_by_side(bb["dt_os_pin_ps"] if bb else None,
-                                  tr_.get("tran_threshold_ps"),
                                   tr_.get("tran_inloop_threshold_ps")), flush=True)
     s, t = results.get("settle", {}), results.get("tran", {})
     locked = int(bool(s.get("settle_held")) and t.get("tran_count_min") == 32

@@ -17,11 +17,15 @@ measure raises SimError.
 from __future__ import annotations
 
 import argparse
+import contextlib
+import fcntl
 import os
+import random
 import re
 import subprocess
 import sys
 import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -41,6 +45,46 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 
 class SimError(RuntimeError):
     """An ngspice run that did not give a clean result."""
+
+
+# One ngspice process a core across every bench of a run: signoff starts the benches of all
+# corners at once (blocks with three decks at a time, loop with two), which put ~15 processes
+# on 8 cores, and the same deck then reads ~40% more CPU (benches/dco_band.sp at tt: 28.7 s
+# alone, 33.0 s as one of 8 at once, 39.6 s as one of 12; the README's CPU section).  Each run
+# holds one of SLOTS lock files (flock, so a killed bench frees its slot) while ngspice runs.
+SLOT_DIR = ROOT / "build/ngspice_slots"
+
+
+def slots() -> int:
+    """The ngspice processes allowed at once: $DUNESTROBE_SLOTS, else the machine's cores."""
+    n = os.environ.get("DUNESTROBE_SLOTS")
+    return int(n) if n else (os.cpu_count() or 2)
+
+
+@contextlib.contextmanager
+def ngspice_slot(n: int | None = None, folder: Path | None = None, poll: float = 0.2):
+    """Hold one of n slot lock files in folder (SLOT_DIR) for the body; wait while all are held."""
+    n = slots() if n is None else n
+    if n < 1:
+        raise ValueError(f"{n} ngspice slots")
+    folder = Path(folder or SLOT_DIR)
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        first = random.randrange(n)
+        for i in range(n):
+            fh = open(folder / f"slot{(first + i) % n}", "a")
+            try:
+                fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                fh.close()
+                continue
+            try:
+                yield (first + i) % n
+            finally:
+                fcntl.flock(fh, fcntl.LOCK_UN)
+                fh.close()
+            return
+        time.sleep(poll)
 
 
 def corners() -> dict:
@@ -202,12 +246,14 @@ def run(deck: Path, folder: Path, corner: str = "tt", params: dict | None = None
 def ngspice(sp: Path, timeout: int, what: str) -> tuple[str, str]:
     """Run `ngspice -b` on a prepared deck in its folder; return (standard output, log).
 
+    The run waits for one of the ngspice slots (ngspice_slot) and holds it while ngspice runs.
     The log (standard output and error) goes to run.log beside the deck, and the run's own CPU
     time (user + sys of the ngspice process, from its rusage) to cpu.txt and to standard error
     as "# cpu FOLDER = S s", so that a bench's CPU can be read deck by deck (design review R17).
     A non-zero exit or a run past timeout raises SimError."""
     folder = sp.parent
-    with open(folder / "stdout.tmp", "w+") as fo, open(folder / "stderr.tmp", "w+") as fe:
+    with ngspice_slot(), open(folder / "stdout.tmp", "w+") as fo, \
+            open(folder / "stderr.tmp", "w+") as fe:
         p = subprocess.Popen(["ngspice", "-b", sp.name], cwd=folder, stdout=fo, stderr=fe,
                              stdin=subprocess.DEVNULL)
         killed = threading.Event()

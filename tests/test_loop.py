@@ -1101,11 +1101,19 @@ def test_thresholds_side_by_side_known_values_and_missing():
     from dunestrobe.bench_loop import thresholds_side_by_side as tsb
 
     def nums(line):
-        return dict(re.findall(r"(bench - loop|probes - loop|bench|probes|loop) ([+-][\d.]+|none)",
-                               line))
-    a = nums(tsb(24.84, 17.46, 12.15))
-    assert a["bench - loop"] == "+12.69" and a["probes - loop"] == "+5.31"
-    b = nums(tsb(8.2, 17.46, 12.15))                     # the bench under the loop: the sign
-    assert b["bench - loop"] == "-3.95" and b["probes - loop"] == "+5.31"
-    c = tsb(None, 17.46, float("nan"))                    # missing figures are never numbers
-    assert "bench none" in c and "bench - loop none" in c and "probes - loop none" in c
+        return dict(re.findall(r"(bench - loop|bench|loop) ([+-][\d.]+|none)", line))
+    a = nums(tsb(24.84, 12.15))
+    assert a["bench"] == "+24.84" and a["loop"] == "+12.15" and a["bench - loop"] == "+12.69"
+    b = nums(tsb(8.2, 12.15))                           # the bench under the loop: the sign
+    assert b["bench - loop"] == "-3.95"
+    c = tsb(None, float("nan"))                         # missing figures are never numbers
+    assert "bench none" in c and "loop none" in c and "bench - loop none" in c
+
+def test_tran_run_refuses_a_start_threshold_it_cannot_place():
+    # the run starts the reference xth before a divided edge; a missing or wild threshold
+    # must stop it before any ngspice run (b is never reached)
+    import pytest
+    from dunestrobe.bench_loop import tran_run
+    for bad in (float("nan"), float("inf"), 64.5, -80.0):
+        with pytest.raises(ValueError):
+            tran_run(None, 25, {"i_target": 2956.0}, 5, bad)

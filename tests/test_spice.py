@@ -88,3 +88,38 @@ def test_run_writes_its_cpu(tmp_path):
 def test_run_past_its_time_fails(tmp_path):
     with pytest.raises(spice.SimError, match="ran past 0 s"):
         spice.run(CASES / "run_ok.sp", tmp_path, header=HEADER, netlist=CELLS, timeout=0)
+
+
+def test_ngspice_slots_serialise_runs_past_the_count(tmp_path):
+    # one slot: a second run waits until the first lets go; two slots: two at once, apart
+    import threading
+    import time
+    import pytest
+    from dunestrobe.spice import ngspice_slot
+    got = []
+
+    def second():
+        with ngspice_slot(1, tmp_path, poll=0.01) as i:
+            got.append((i, time.monotonic()))
+    with ngspice_slot(1, tmp_path) as i0:
+        t = threading.Thread(target=second)
+        t.start()
+        time.sleep(0.3)
+        assert got == [] and i0 == 0          # still waiting while the slot is held
+        released = time.monotonic()
+    t.join(5)
+    assert len(got) == 1 and got[0][0] == 0 and got[0][1] >= released
+    with ngspice_slot(2, tmp_path / "two") as a, ngspice_slot(2, tmp_path / "two") as b:
+        assert {a, b} == {0, 1}
+    with pytest.raises(ValueError):
+        with ngspice_slot(0, tmp_path):
+            pass
+
+
+def test_ngspice_slots_count_from_the_environment(monkeypatch):
+    import os
+    from dunestrobe.spice import slots
+    monkeypatch.setenv("DUNESTROBE_SLOTS", "3")
+    assert slots() == 3
+    monkeypatch.delenv("DUNESTROBE_SLOTS")
+    assert slots() == (os.cpu_count() or 2)

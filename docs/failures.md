@@ -416,3 +416,47 @@ them; all are schematic simulations (no block is drawn yet).
   bench 247 against 174 s at tt), and the repairs added ~400 s of decks.  Tried: signoff at 6
   bench runs at once with 2 decks a bench (CI-16): 31.6 minutes and 9086 s, no gain, not kept.
   Open (`ci_cpu_budget`).
+
+## CI within its budget (design review R17)
+
+- **ngspice ran the loop's two XSPICE decks at trtol 1**: with any XSPICE device in the
+  circuit, ngspice lowers the truncation-error tolerance trtol from its default 7 to 1 (its
+  log: "Reducing trtol to 1 for xspice 'A' devices"), so the transistor run
+  (benches/loop_tran.sp) and the settling run (benches/loop_settle.sp), which hold the logic in
+  d_cosim, took steps that no other deck takes, the detector's own bench (benches/bbpd.sp, no
+  XSPICE) included: the transistor run at tt 67 362 time points, 9 712 of them rejected.  Fix:
+  `set xtrtol=7` in both decks (ngspice's control variable that overrides the lowering), and
+  KLU in the transistor run.  Four twins of the same tt transistor run (one start, loop bench
+  of 2026-12-23, extracted, run side by side by hand): Sparse at trtol 1 806 s of CPU; KLU 632
+  s; trtol 7 676 s (53 399 points, 1 rejected); both 497 s.  Their courses: step seen -18.52 /
+  -18.57 / -18.62 / -18.63 ps, moved back 16.71 / 18.88 / 17.83 / 17.66 ps, back in 5 cycles
+  each, pre-step pp 2.91 / 3.03 / 2.92 / 2.93 ps, the loop's own threshold 25.98 / 24.92 /
+  25.77 / 25.32 ps (a bang-bang's course moves by a ps with any change of rounding).  The
+  settling run at trtol 7: 202 s against 255 s, the lock flag up at the same 10.34 us, the same
+  overshoot (28.1 against 27.7%), and its hold 0.42 ps pp against 2.64 ps at trtol 1, where the
+  model's noiseless limit cycle reads 0.43 ps (R28's gap; the cause of trtol 1's larger hold is
+  not traced: the row settle_hold_vs_model stays open for issue 14's part 4).
+- **The transistor run spent ~80 of its ~356 simulated ns on its own threshold search**, six
+  probe edges with the logic in reset, which had read within 0.3 to 2.4 ps of the detector
+  bench since the probes took the reference's 5 ns width (CI-15).  It was there to let the DCO
+  settle before its code was read; since benches/dco_settled.inc holds the tail gate settled
+  until 12 ns, the DCO runs at its steady frequency from ~15 ns.  Fix: the run starts at the
+  detector bench's threshold (the loop bench's threshold-only run, passed as xth0, nth = 0)
+  and reads the DCO's code over 15 .. 18 ns; the search stays in the deck for a run by hand
+  (nth > 0).  The same tt case with KLU and trtol 7: 43 933 time points, the course -18.51 ps
+  seen, 16.54 moved back, back in 5 cycles, pre-step pp 2.90 ps, locked.
+- **The same deck read ~40% more CPU under CI's load**: signoff starts the benches of all three
+  corners at once, and the blocks bench's three decks at a time and the loop bench's two put
+  ~15 ngspice processes on 8 cores.  benches/dco_band.sp at tt (band 25) read 28.7 s alone,
+  33.0 s as one of 8 at once and 39.6 s as one of 12 (the small divider deck 25.1, 25.6 and
+  26.1 s).  Fix: every deck that the project's benches run holds one of as many slots as the
+  machine has cores (dunestrobe.spice.ngspice_slot, a flock on a lock file in
+  build/ngspice_slots; $DUNESTROBE_SLOTS sets the count); signoff's own runs of the buffer deck
+  are outside it.
+- **Smaller cuts**: the buffer deck at T/100 (3.1 ps), not T/200: the duty at tt / ss / ff
+  reads 50.141 / 51.258 / 49.313% against 50.150 / 51.261 / 49.325% (one nominal run each, by
+  hand) in 2.2 s against ~4 s a sample; KLU in the divider (35 s against 43 s at 3.2 GHz) and
+  detector decks (72 against 80 s for the threshold-only run), each with the same printed
+  figures.  Not kept: KLU in the output buffer's deck (6.8 against 5.3 s) and in the loop's fit
+  (benches/loop_fit.sp, which runs with device bypass: 39 against 43 s, but its windows read
+  20 to 26 ppm higher, its wide step 0.6% lower and its control -14.1 kHz against -4.7).
