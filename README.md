@@ -55,12 +55,14 @@ behavioural DCO and divider says "settling run" (its DCO is fitted at the corner
 extracted bank's table), and a phase-domain model figure says "model" (the model runs on that
 corner's parameters, measured by the same bench run: band table, P and I steps, detector
 threshold and delay, P bank lag, divider delay).  RJ is a model estimate from noise runs.  All
-figures come from one run unless the row says otherwise: **CI-15**, `.ci/run` in a fresh clone
-of commit 361d9a1 on 2026-12-23 with an empty HOME (every bench at tt, ss and ff, the tests,
-the faults; verdict and time under "CI time" below; the commits after it change docs only,
-and undo a CI setting that CI-16 tried).
-Where this change moved a row, the last column gives CI-11's figure (commit fa8735a, the drawn
-bank without its metal, div32 on one net, the buffer before its mend).
+figures come from one run unless the row says otherwise: **CI-19**, `.ci/run` in a fresh clone
+of commit 69afa8b on 2026-12-23 with an empty HOME (every bench at tt, ss and ff, the tests,
+the faults; verdict and time under "CI time" below; the commits after it change docs only).
+Where a change moved a row, the last column gives the figure before it: unlabelled, CI-11's
+(commit fa8735a, the drawn bank without its metal, div32 on one net, the buffer before its
+mend); marked "CI-15", the run of commit 361d9a1, before the loop's decks kept trtol at 7 and
+the transistor run started at the detector bench's threshold (docs/failures.md, "CI within its
+budget").
 
 | row or figure | tt | ss | ff | limit | bench, kind (CI-11) |
 |---|---|---|---|---|---|
@@ -78,18 +80,18 @@ bank without its metal, div32 on one net, the buffer before its mend).
 | **lock_time**: reset to lock flag, worst of 34 cold starts (us); best | 101.5; 84.1 | 108.6; 84.4 | 99.9; 84.2 | <= 150 | blocks, model (band search, trim and both gears; start phases and reference offsets by fixed seeds) (109.5 / 111.5 / 99.7) |
 | wide gear: overshoot (%), rings | 28.2, 1 | 26.3, 1 | 28.2, 1 | R16 | blocks, model |
 | **lock_typical / lock**: settling run held; transistor run counted 32 and corrected the step | 1 | 1 | 1 | 1 | loop, extracted |
-| settling run: lock flag up at (us); deviation over the hold (ps); overshoot (%); relapses | 10.34; 2.64; 27.7; 0 | 10.34; 1.40; 28.3; 0 | 10.34; 1.79; 29.4; 0 | flag up, 0 relapses | loop: behavioural DCO and divider fitted at the corner, transistor detector, logic in d_cosim |
-| transistor run: DCO cycles per reference cycle (first ten); pre-step slope (ps a cycle); pre-step pp (ps) | 32; +0.17; 2.9 | 32; -0.26; 5.4 | 32; +0.16; 7.1 | 32 | loop: every analog block on transistors, logic in d_cosim (its div32 from the divider's logic branch), extracted |
-| transistor run: 20 ps step seen (ps); moved back over cycles 5 .. 10 (ps); cycles to return | -18.5; 16.7; 5 | -17.1; 20.9; 4 | -20.5; 19.9; 5 | right sign (R14) | loop, extracted |
-| transistor run: wide step in the loop / from the fit (kHz) | 2321 / 2334 | 2304 / 2284 | 2320 / 2338 | | loop, extracted |
-| transistor run: its DCO at B at the first cycle (kHz off 3.2 GHz); its creep (kHz a reference cycle) | -24.6; -1.7 | +14.4; -5.5 | +60.1; +0.6 | | loop, extracted |
-| transistor run: tail gate less the diode at the start; at the end (mV) | -0.006; 0.028 | 0.080; 0.262 | -0.010; 0.017 | ~0 (control) | loop, extracted |
-| the detector's threshold at its pins (ps): the detector bench; the run's probes; the run's own loop | 24.82; 25.64; 25.98 | 43.17; 44.20; 42.84 | 5.79; 8.49; 8.14 | the same (R22) | loop: benches/bbpd.sp threshold only at the run's step, beside the transistor run (before the probes' fix, tt: 16.3 / 17.8 / 11.7) |
-| **model_match**: the model's rate of return from the 20 ps step against the run's (%) | 0.72 | 0.75 | 3.45 | <= 20 | loop: dunestrobe.loop.recovery_error_pct, extracted (the row's sixth recorded attempt, docs/failures.md) |
-| model_match's earlier measure, beside it: rms difference of the courses from their own pre-step lines (%) | 29.8 | 22.2 | 8.2 | (printed, not the row's) | loop, extracted (22.9 / 17.5 / 8.8) |
+| settling run: lock flag up at (us); hold, peak to peak (ps); overshoot (%); relapses | 10.34; 0.42; 28.1; 0 | 10.34; 0.24; 28.2; 0 | 10.34; 0.49; 28.0; 0 | flag up, 0 relapses | loop: behavioural DCO and divider fitted at the corner, transistor detector, logic in d_cosim (CI-15, trtol 1: hold 2.64 / 1.40 / 1.79; overshoot 27.7 / 28.3 / 29.4) |
+| transistor run: DCO cycles per reference cycle (first ten); pre-step slope (ps a cycle); pre-step pp (ps) | 32; +0.21; 2.9 | 32; +0.17; 2.7 | 32; -0.03; 3.2 | 32 | loop: every analog block on transistors, logic in d_cosim (its div32 from the divider's logic branch), extracted (CI-15: slope +0.17 / -0.26 / +0.16, pp 2.9 / 5.4 / 7.1) |
+| transistor run: 20 ps step seen (ps); moved back over cycles 5 .. 10 (ps); cycles to return | -18.5; 16.5; 5 | -24.8; 23.0; 8 | -21.7; 21.3; 6 | right sign (R14) | loop, extracted (CI-15: -18.5 / -17.1 / -20.5; 16.7 / 20.9 / 19.9; 5 / 4 / 5) |
+| transistor run: wide step in the loop / from the fit (kHz) | 2318 / 2334 | 2305 / 2284 | 2317 / 2338 | | loop, extracted (CI-15: 2321 / 2304 / 2320 in the loop) |
+| transistor run: its DCO at B at the first cycle (kHz off 3.2 GHz); its creep (kHz a reference cycle) | -6.4; -4.3 | +25.8; -7.5 | +10.8; -1.6 | | loop, extracted (CI-15, code read at ~80 ns: -24.6 / +14.4 / +60.1; -1.7 / -5.5 / +0.6) |
+| transistor run: tail gate less the diode at the start; at the end (mV) | 0.018; 0.028 | 0.023; 0.289 | 0.022; 0.016 | ~0 (control) | loop, extracted |
+| the detector's threshold at its pins (ps): the detector bench (where the run starts); the run's own loop | 24.82; 25.38 | 43.17; 43.10 | 5.79; 9.41 | the same (R22) | loop: benches/bbpd.sp threshold only at the run's step, beside the transistor run (CI-15, the run's own probes before its start: 25.64 / 44.20 / 8.49, its loop 25.98 / 42.84 / 8.14) |
+| **model_match**: the model's rate of return from the 20 ps step against the run's (%) | 0.05 | 1.06 | 1.18 | <= 20 | loop: dunestrobe.loop.recovery_error_pct, extracted (the row's sixth recorded attempt, docs/failures.md) (CI-15: 0.72 / 0.75 / 3.45) |
+| model_match's earlier measure, beside it: rms difference of the courses from their own pre-step lines (%) | 33.7 | 2.0 | 13.4 | (printed, not the row's) | loop, extracted (CI-15: 29.8 / 22.2 / 8.2) |
 | **analog_power** in lock (mW) | 13.93 | 13.56 | 14.99 | <= 36 at tt | loop, transistor run, extracted (13.07 / 12.76 / 13.92; the buffer's mend adds ~0.8 mW) |
-| **duty** of clk_out at 3.2 GHz, 0.85 V in, 30 mismatch samples a corner (%) | 48.998 .. 51.811 over all 90 | | | 47 .. 53 | buffer, schematic (1.0 V in: 48.65 .. 51.39) |
-| duty_ss_cold (the project's row): the ss corner at -40 C, 0.78 V in (%) | | 48.11 .. 50.53 | | 47 .. 53 | buffer, schematic, 30 samples |
+| **duty** of clk_out at 3.2 GHz, 0.85 V in, 30 mismatch samples a corner (%) | 48.989 .. 51.808 over all 90 | | | 47 .. 53 | buffer at T/100, schematic (CI-15 at T/200: 48.998 .. 51.811; 1.0 V in: 48.65 .. 51.39) |
+| duty_ss_cold (the project's row): the ss corner at -40 C, 0.78 V in (%) | | 48.11 .. 50.52 | | 47 .. 53 | buffer at T/100, schematic, 30 samples (CI-15: 48.11 .. 50.53) |
 | **logic_bench** failures / **calibration_fails** / **reset_known** | 0 / 1 / 0 | | | 0 / >= 1 / 0 | logic: 17 cocotb cases around the model, the Icarus reset test, RTL |
 | DCO in the centre band: amplitude at I min (V peak diff.); power (mW); coarse switch off-state peak \|Vgs\| (V) | 0.954; 8.02; 2.08 | 0.877; 8.00; 1.98 | 1.006; 8.42; 2.17 | 0.8 .. 1.4; 5 V device | blocks, extracted (1.02 / 0.97 / 1.05 V) |
 | DCO start-up loop gain: band 0 (I min); centre band (I max); band 63 (I max) | 3.29; 2.39; 1.80 | 2.53; 1.90; 1.18 | 4.15; 2.93; 2.55 | > 1 starts; 2 planned at ss (signoff/pending: dco_startup_margin) | blocks (benches/dco_startup.sp, small signal), extracted with the metal |
@@ -111,7 +113,7 @@ its centre line, with its three res_high_po feeds beside them as serpentines of 
 rows mirrored in pairs so that each met4 tank rail serves two rows, the two sides' rails
 joined in combs that never cross (outn from the left, outp from the right); each row's drivers
 at its left end.  `docs/img/coarse_bank_layout.png` shows it.  Figures from `signoff run
-signoff/coarse_bank.toml` (the same in CI-11 and CI-15: SIGNOFF PASS): DRC clean in Magic's full rules and the kit's
+signoff/coarse_bank.toml` (the same in CI-11, CI-15 and CI-19: SIGNOFF PASS): DRC clean in Magic's full rules and the kit's
 KLayout deck, LVS matched (netgen, 428 devices after merging), area 64 368 um2 (216 x 298 um,
 the drivers' input spines included), wiring capacitance 2801 fF in all (Magic, capacitance
 only), the layout fault caught by LVS.
@@ -176,7 +178,7 @@ What stopped and was mended: the output buffer at ss_cold (15 of 30 samples gave
 bias: `spice/cml2cmos.sp`'s stages went from Wn 2 to Wn 4 (docs/failures.md), and the
 buffer's duty at the ss corner at -40 C, driven at the 0.78 V that the DCO gives there in the
 band that holds 3.2 GHz (I at max), stays in CI as the project's row `duty_ss_cold` (30
-samples, ~120 s of CPU).  What stays open, in `signoff/pending`: the bias's spread
+samples, ~70 s of CPU at T/100, 2.2 s a sample).  What stays open, in `signoff/pending`: the bias's spread
 (`bias_spread`: a beta multiplier goes as 1/(mu R^2), whose terms cancel at the locked corners
 and add at the crossings), the DCO's start-up margin at band 63 (`dco_startup_margin`), the
 fine units' ratio in the C-V bench (`fine_unit_ratio`) and one wrong sign of the detector at
@@ -188,41 +190,41 @@ band never carries the 3.2 GHz output, and the divider is driven at 1.0 V there 
 ### CPU a corner and CI time
 
 Each ngspice run writes its own CPU (user + sys from its rusage) to its folder's cpu.txt and
-to the bench's log ("# cpu NAME = S s").  The sums of those lines in CI-15, a bench at a corner
-(seconds; the Python around them adds a few seconds): blocks 1275 at tt (noise decks
-included: ISF 245), 894 at ss, 929 at ff (DCO bench 243 to 257, detector 197 to 212, three
-check bands ~190, the start-up gains and amplitudes at three bands ~50, divider ~35 a
-frequency, AC table ~42, the metal's ladder 0.2); loop 1618 at tt, 1472 at ss, 1831 at ff
-(transistor run 1124 / 979 / 1307, settling run 313 / 313 / 321, loop fit 70 / 69 / 76, AC
-table ~42, divider 35 to 45, the detector's threshold run 24, P bank delay 10).  Buffer ~4.5 s
-a sample (30 a corner, and 30 more for duty_ss_cold), logic 51 s (once), the faults 47 s of
-wall (the detector's own check 22 s), the coarse bank's configuration ~25 s.  Out of CI: `make
-crossings` 2007 s, `make pstep-mm` (117 s), `make isf-linearity` (198 s, two processes).
+to the bench's log ("# cpu NAME = S s"), and holds one of as many slots as the machine has
+cores while it runs (`dunestrobe.spice.ngspice_slot`; `DUNESTROBE_SLOTS` sets the count), so
+the benches of all three corners, which signoff starts at once, never put more ngspice
+processes than cores on the machine (signoff's own runs of the buffer deck are outside the
+slots).  The sums of those lines in **CI-19**, a bench at a corner (seconds; the Python around
+them adds a few seconds):
 
-**CI-15** (`.ci/run` in a fresh clone of commit 361d9a1, empty HOME, on this 8-core machine
+| bench | tt | ss | ff | its largest decks |
+|---|---|---|---|---|
+| blocks | 755 | 559 | 555 | DCO bench 129 .. 158, detector 150 .. 154 (KLU), three check bands 88 .. 94, start-up gains and amplitudes at three bands 45 .. 46, divider 24 .. 29 a frequency (KLU), AC table 34 .. 37, P bank delay 9 .. 10, the metal's ladder 0.2; at tt the noise decks 207 (ISF 139) |
+| loop | 725 | 650 | 771 | transistor run 394 / 337 / 401 (KLU, trtol 7, started at the detector bench's threshold), settling run 201 / 192 / 238 (trtol 7), loop fit 38 .. 42, AC table 31 .. 34, divider 23 .. 30, the detector's threshold run 18 .. 21, P bank delay 9 |
+
+The buffer deck at T/100: ~2.2 s a sample (by hand; signoff runs its 30 samples a corner, and
+30 more for duty_ss_cold), logic 51 s (once), the faults 45 s of wall, the coarse bank's
+configuration ~25 s.  Out of CI: `make crossings` 2007 s (on commit 361d9a1's benches), `make
+pstep-mm` (117 s), `make isf-linearity` (198 s, two processes).
+
+**CI-19** (`.ci/run` in a fresh clone of commit 69afa8b, empty HOME, on this 8-core machine
 with nothing else running, 2026-12-23): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN
-(every failing item on `signoff/pending`), exit 0; **31.3 minutes of wall and 8854 s (147.6
-min) of CPU**, user + sys of the whole job by `/usr/bin/time` (apt and pip included): **over
-the budget of 25 minutes on 8 cores and 2 hours of CPU** (design review R17;
-`signoff/pending`: ci_cpu_budget).  CI-11 read 19.9 minutes and 6130 s.  Where it went:
-- the same decks read more CPU on this day: the DCO bench 247 s at tt in CI-15 against 193 in
-  CI-11, and 174 s alone on the quiet machine the same hour (one process), so the CPU of a
-  deck moves by ~40% with what runs beside it (the settling run, whose deck did not change but
-  for the bank's metal: 313 against 271 s);
-- the transistor run grew most, +60% (1124 against 703 s at tt): it took 67 362 time points
-  with 9 712 rejected, where a single-bench run of the same deck before the buffer's mend took
-  58 635 with 3 931 (the larger cml2cmos stages' sharper edges, not traced further);
-- new work: the start-up and amplitude decks (~150 s in all), duty_ss_cold (~140 s), the
-  detector's threshold run in the loop bench (~70 s), the fault div32_one_driver (~25 s).
-CI-16 (commit 2daa3ab: the same work with signoff at 6 bench runs at once and 2 decks a bench,
-to keep the processes near the cores) read 31.6 minutes and 9086 s: no gain, so that setting
-was not kept (the DCO bench read 275 s there: a deck's CPU grows with the machine's load, not
-with the count of processes alone).  CI-17 (commit b0bada7, the code submitted: CI-15's and one
-mend of the detector's own check; every row figure equal to CI-15's, all four faults caught,
-exit 0) read 32.4 minutes and 9695 s (161.6 min).  Cuts not made yet: the transistor run's own threshold
-probes (~80 of its ~340 simulated ns) in favour of the detector bench's threshold, which now
-agrees within 0.3 to 2.4 ps; the loop bench's repeated AC table, divider and P bank delay
-(~100 s a corner); the reason for the transistor run's rejected time points.
+(every failing item on `signoff/pending`: the logic's flow and the power goal), pytest 377
+passed, Icarus 33 passed, the four faults caught, exit 0; **11.7 minutes of wall and 4521 s
+(75.4 min) of CPU**, user + sys of the whole job by `/usr/bin/time` (apt and pip included),
+within the budget of 25 minutes on 8 cores and 2 hours of CPU (design review R17).  On a
+machine of two cores the same CPU would take ~38 minutes or more (an estimate, not run).  The runs before it:
+- CI-15 (commit 361d9a1): 31.3 minutes and 8854 s; CI-16 (2daa3ab, signoff at 6 bench runs
+  at once and 2 decks a bench): 31.6 minutes and 9086 s; CI-17 (b0bada7): 32.4 minutes and
+  9695 s; CI-18 (7424fec, docs only after CI-17): 34.8 minutes and 9848 s.  Their blocks bench
+  read 1275 / 894 / 929 s and their loop bench 1618 / 1472 / 1831 s (transistor run 1124 /
+  979 / 1307, settling run 313 / 313 / 321), with ~15 ngspice processes on 8 cores;
+- what took it back (docs/failures.md, "CI within its budget"): ngspice's trtol kept at 7 in
+  the loop's two XSPICE decks (it lowers it to 1 for them) and KLU in the transistor run
+  (806 s to 497 s at tt, the same start), the transistor run started at the detector bench's
+  threshold instead of its own ~80 ns of probes (43 933 time points, not 53 547), the slots
+  (benches/dco_band.sp at tt: 28.7 s alone, 33.0 s as one of 8 at once, 39.6 s as one of 12),
+  the buffer deck at T/100, KLU in the divider and detector decks.
 
 ## Set-up and the two commands
 

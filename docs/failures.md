@@ -415,7 +415,7 @@ them; all are schematic simulations (no block is drawn yet).
   before the buffer's mend), each deck read ~40% more CPU under CI's load than alone (the DCO
   bench 247 against 174 s at tt), and the repairs added ~400 s of decks.  Tried: signoff at 6
   bench runs at once with 2 decks a bench (CI-16): 31.6 minutes and 9086 s, no gain, not kept.
-  Open (`ci_cpu_budget`).
+  Fixed: the next section (CI-19: 11.7 minutes, 4521 s).
 
 ## CI within its budget (design review R17)
 
@@ -460,3 +460,8 @@ them; all are schematic simulations (no block is drawn yet).
   figures.  Not kept: KLU in the output buffer's deck (6.8 against 5.3 s) and in the loop's fit
   (benches/loop_fit.sp, which runs with device bypass: 39 against 43 s, but its windows read
   20 to 26 ppm higher, its wide step 0.6% lower and its control -14.1 kHz against -4.7).
+- **Result**: CI-19 (`.ci/run` in a fresh clone of commit 69afa8b, 2026-12-23): 11.7 minutes
+  and 4521 s of CPU (CI-15: 31.3 and 8854); the blocks bench 755 / 559 / 555 s and the loop
+  bench 725 / 650 / 771 s at tt / ss / ff; the blocks bench's figures as in CI-15, the loop
+  bench's moved with the new start and the buffer's duty by under 0.01% with its step
+  (README's results, marked against CI-15).

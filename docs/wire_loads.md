@@ -183,3 +183,9 @@ moves inside the latch was not traced (the tail node's recharge through the inpu
 the reset phase is the likely one).  The bench keeps ref low 1.7 ns (`tlow`): the product's 5
 ns costs ~57% more CPU (267 s against 170 at tt) and is no nearer the loop (inside its bracket
 at tt, 1.4 ps above it at ss, 0.6 ps under it at ff).
+
+Since CI-19 (commit 69afa8b) the transistor run takes no probes: it starts at the bench's
+threshold (`xth0`, docs/failures.md, "CI within its budget"), and the loop bench prints the
+two side by side.  CI-19: bench 24.82 / 43.17 / 5.79 ps, the run's loop 25.38 / 43.10 / 9.41 ps
+at tt / ss / ff (at ff the run's pre-step errors lie 3.2 ps pp about a threshold 3.6 ps above
+the bench's; the run locks and corrects the step there, model_match 1.18%).
