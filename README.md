@@ -57,7 +57,8 @@ corner's parameters, measured by the same bench run: band table, P and I steps, 
 threshold and delay, P bank lag, divider delay).  RJ is a model estimate from noise runs.  All
 figures come from one run unless the row says otherwise: **CI-19**, `.ci/run` in a fresh clone
 of commit 69afa8b on 2026-12-23 with an empty HOME (every bench at tt, ss and ff, the tests,
-the faults; verdict and time under "CI time" below; the commits after it change docs only).
+the faults; verdict and time under "CI time" below; the commits after it change docs only,
+and CI-20 on them read every row figure the same).
 Where a change moved a row, the last column gives the figure before it: unlabelled, CI-11's
 (commit fa8735a, the drawn bank without its metal, div32 on one net, the buffer before its
 mend); marked "CI-15", the run of commit 361d9a1, before the loop's decks kept trtol at 7 and
@@ -212,7 +213,13 @@ with nothing else running, 2026-12-23): coarse_bank SIGNOFF PASS, dunestrobe SIG
 (every failing item on `signoff/pending`: the logic's flow and the power goal), pytest 377
 passed, Icarus 33 passed, the four faults caught, exit 0; **11.7 minutes of wall and 4521 s
 (75.4 min) of CPU**, user + sys of the whole job by `/usr/bin/time` (apt and pip included),
-within the budget of 25 minutes on 8 cores and 2 hours of CPU (design review R17).  On a
+within the budget of 25 minutes on 8 cores and 2 hours of CPU (design review R17).
+**CI-20** (the same on commit 1c8770f, CI-19's code with docs only after it, the code
+submitted, 10:02 UTC): the same verdicts, every row figure equal to CI-19's, pytest 377, Icarus
+33, the four faults caught, exit 0; **15.3 minutes and 5801 s (96.7 min) of CPU**, within the
+budget: the same decks read ~30% more CPU than in CI-19 an hour before (blocks 1022 / 735 /
+726 s, loop 891 / 847 / 988 s; the DCO bench 179 to 219 s against 129 to 158), with nothing
+else running on the machine, so a deck's CPU moves with the machine's day as well.  On a
 machine of two cores the same CPU would take ~38 minutes or more (an estimate, not run).  The runs before it:
 - CI-15 (commit 361d9a1): 31.3 minutes and 8854 s; CI-16 (2daa3ab, signoff at 6 bench runs
   at once and 2 decks a bench): 31.6 minutes and 9086 s; CI-17 (b0bada7): 32.4 minutes and
@@ -242,6 +249,8 @@ by both commands.  On a fresh machine:
 at tt (`row NAME, met ...` or missed), and `Not a sign-off.`: it exits 0 when each of those rows
 is met and 1 (make: `[loop] Error 1`) when one is missed, after every figure is printed; a row
 listed in `signoff/pending` still counts there, since `signoff sim` judges rows, not the list.
+On a fresh clone of commit 1c8770f with an empty HOME (2026-12-23) `make loop` took 7.3
+minutes of wall and 693 s of CPU (set-up included), met its four rows at tt and exited 0.
 `.ci/run` installs what it uses and runs
 `make test`.  One bench at one corner while working:
 `signoff sim signoff/dunestrobe.toml blocks --corner tt` (or `loop`, `buffer`), or one deck by

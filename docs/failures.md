@@ -464,4 +464,6 @@ them; all are schematic simulations (no block is drawn yet).
   and 4521 s of CPU (CI-15: 31.3 and 8854); the blocks bench 755 / 559 / 555 s and the loop
   bench 725 / 650 / 771 s at tt / ss / ff; the blocks bench's figures as in CI-15, the loop
   bench's moved with the new start and the buffer's duty by under 0.01% with its step
-  (README's results, marked against CI-15).
+  (README's results, marked against CI-15).  CI-20, the same code an hour later: 15.3 minutes
+  and 5801 s, every figure the same, each deck ~30% slower (the machine's day, nothing else
+  running): the budget holds with ~20% of CPU to spare on such a day.
