@@ -56,9 +56,10 @@ SLOT_DIR = ROOT / "build/ngspice_slots"
 
 
 def slots() -> int:
-    """The ngspice processes allowed at once: $DUNESTROBE_SLOTS, else the machine's cores."""
+    """The ngspice processes allowed at once: $DUNESTROBE_SLOTS, else the cores this process may
+    run on (its affinity, which a CI runner may hold under the machine's count)."""
     n = os.environ.get("DUNESTROBE_SLOTS")
-    return int(n) if n else (os.cpu_count() or 2)
+    return int(n) if n else max(1, len(os.sched_getaffinity(0)))
 
 
 @contextlib.contextmanager

@@ -122,4 +122,6 @@ def test_ngspice_slots_count_from_the_environment(monkeypatch):
     monkeypatch.setenv("DUNESTROBE_SLOTS", "3")
     assert slots() == 3
     monkeypatch.delenv("DUNESTROBE_SLOTS")
-    assert slots() == (os.cpu_count() or 2)
+    assert slots() == len(os.sched_getaffinity(0))
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})   # a runner held to 2 cores
+    assert slots() == 2
