@@ -58,7 +58,7 @@ threshold and delay, P bank lag, divider delay).  RJ is a model estimate from no
 figures come from one run unless the row says otherwise: **CI-19**, `.ci/run` in a fresh clone
 of commit 69afa8b on 2026-12-23 with an empty HOME (every bench at tt, ss and ff, the tests,
 the faults; verdict and time under "CI time" below; the commits after it change docs only,
-and CI-20 on them read every row figure the same).
+and CI-20 and CI-21 after them read every row figure the same).
 Where a change moved a row, the last column gives the figure before it: unlabelled, CI-11's
 (commit fa8735a, the drawn bank without its metal, div32 on one net, the buffer before its
 mend); marked "CI-15", the run of commit 361d9a1, before the loop's decks kept trtol at 7 and
@@ -219,7 +219,11 @@ submitted, 10:02 UTC): the same verdicts, every row figure equal to CI-19's, pyt
 33, the four faults caught, exit 0; **15.3 minutes and 5801 s (96.7 min) of CPU**, within the
 budget: the same decks read ~30% more CPU than in CI-19 an hour before (blocks 1022 / 735 /
 726 s, loop 891 / 847 / 988 s; the DCO bench 179 to 219 s against 129 to 158), with nothing
-else running on the machine, so a deck's CPU moves with the machine's day as well.  On a
+else running on the machine, so a deck's CPU moves with the machine's day as well.
+**CI-21** (commit 838e8b3, the code submitted: CI-20's with the ngspice slots counted from the
+cores the process may run on, the same 8 here; 11:52 UTC): the same verdicts and every row
+figure equal to CI-19's, pytest 377, Icarus 33, the four faults caught, exit 0; **13.4 minutes
+and 4659 s (77.7 min) of CPU** (blocks 809 / 592 / 586 s, loop 722 / 669 / 755 s).  On a
 machine of two cores the same CPU would take ~38 minutes or more (an estimate, not run).  The runs before it:
 - CI-15 (commit 361d9a1): 31.3 minutes and 8854 s; CI-16 (2daa3ab, signoff at 6 bench runs
   at once and 2 decks a bench): 31.6 minutes and 9086 s; CI-17 (b0bada7): 32.4 minutes and
