@@ -1109,6 +1109,7 @@ def test_thresholds_side_by_side_known_values_and_missing():
     c = tsb(None, float("nan"))                         # missing figures are never numbers
     assert "bench none" in c and "loop none" in c and "bench - loop none" in c
 
+
 def test_tran_run_refuses_a_start_threshold_it_cannot_place():
     # the run starts the reference xth before a divided edge; a missing or wild threshold
     # must stop it before any ngspice run (b is never reached)

@@ -94,7 +94,6 @@ def test_ngspice_slots_serialise_runs_past_the_count(tmp_path):
     # one slot: a second run waits until the first lets go; two slots: two at once, apart
     import threading
     import time
-    import pytest
     from dunestrobe.spice import ngspice_slot
     got = []
 
