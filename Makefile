@@ -23,9 +23,9 @@ VLNGGEN  ?= ngspice vlnggen
 IVERILOG ?= iverilog
 VVP      ?= vvp
 
-RTL_SRC  := rtl/loop_filter.sv rtl/lock_detect.sv rtl/band_search.sv rtl/ptrim.sv \
-            rtl/sequencer.sv rtl/dunestrobe_core.sv rtl/regs.sv rtl/dunestrobe_logic.sv \
-            rtl/cosim_top.sv
+RTL_SRC  := rtl/loop_filter.sv rtl/lock_detect.sv rtl/band_search.sv rtl/ref_watchdog.sv \
+            rtl/ptrim.sv rtl/sequencer.sv rtl/dunestrobe_core.sv rtl/regs.sv \
+            rtl/dunestrobe_logic.sv rtl/cosim_top.sv
 RTL_DIR  := build/rtl
 RTL_LIB  := $(RTL_DIR)/cosim_top.so
 RTL_TB   := $(sort $(wildcard tests/rtl/tb_*.sv))

@@ -1,9 +1,9 @@
 * bias: start-up and currents of the beta-multiplier bias on a fast and a slow supply ramp.
 * Two copies of spice/bias.sp, each on its own supply: a fast ramp (0 to vdd in 10 ns) and a
 * slow ramp (0 to vdd in 200 us), each source through 1 ohm and a 100 pF decoupling capacitor
-* (real supply impedance).  Each output is loaded like the real load: ib_dco by the W 2 / L 0.5
-* NMOS diode of dco_core's tail mirror, ib_div by the W 4 / L 0.5 NMOS diode of div2_cml's
-* tail (the sizes written in those files), through a 0 V meter.  Run at tt, ss, ff by the
+* (real supply impedance).  Each output is loaded like the real load: ib_dco by the W 10 / L 1
+* NMOS diode of dco_core's tail mirror (xmdio), ib_div by the W 4 / L 0.3 NMOS diode of
+* div2_cml's tails (XMBD), through a 0 V meter.  Run at tt, ss, ff by the
 * runner (the corner sets the temperature: tt 25 C, ss 125 C, ff -40 C).
 * Prints ib_dco_ua, ib_div_ua, bias_power_mw (slow-ramp copy, at the end), the same for the
 * fast-ramp copy, and started = 1 when all four outputs of both copies carry more than half
@@ -23,8 +23,8 @@ vpf vf vbf 0
 xbf vbf 0 ibd_f ibv_f bias
 vmdf ibd_f ldf 0
 vmvf ibv_f lvf 0
-xldf ldf ldf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xlvf lvf lvf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xldf ldf ldf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad={0.29*10} as={0.29*10} pd={2*(10+0.29)} ps={2*(10+0.29)}
+xlvf lvf lvf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)}
 Cw_ldf ldf 0 20f
 Cw_lvf lvf 0 20f
 * ---- slow ramp ----
@@ -35,8 +35,8 @@ vps vs vbs 0
 xbs vbs 0 ibd_s ibv_s bias
 vmds ibd_s lds 0
 vmvs ibv_s lvs 0
-xlds lds lds 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xlvs lvs lvs 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xlds lds lds 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad={0.29*10} as={0.29*10} pd={2*(10+0.29)} ps={2*(10+0.29)}
+xlvs lvs lvs 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)}
 Cw_lds lds 0 20f
 Cw_lvs lvs 0 20f
 

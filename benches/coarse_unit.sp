@@ -8,7 +8,7 @@
 * from kit buf_2 cells; settle_*_ns = time from the bit line's 50% crossing until gi and na stay
 * within 1% of vdd of their end values.  Control with a known answer: bit 5 (32 units, each with
 * its own feeds) settles like bit 0 (settle_ratio_b5_b0 ~1; it read > 2.7 before R19's fix).
-* Figures (schematic, by hand, 2026-12-22): see spice/coarse_bank.sp's header; tt, switch at
+* Figures (schematic, by hand, 2026-12-22): tt, switch at
 * W 90: unit on/off 26.50 / 11.07 fF, Q 52.2 / 117; settling bit 0 113 / 71 ns, bit 5 118 /
 * 74 ns (on / off).  At W 50 (the drawn bank's width; the bank unit by unit): unit on/off
 * 26.46 / 7.64 fF, Q 27.0 / 58.0; settling bit 0 68 / 47 ns, bit 5 71 / 50 ns.

@@ -6,9 +6,9 @@
 * windows after the kicks); this deck stays as the long-window cross-check, by hand.
 * The DCO as in benches/dco_isf.sp (band 27, I code 2048, P code 68, loads, bias block), trap,
 * fixed maximum step T/200.  A bench current source pulls dip (90 uA, 2% of the tail) out of
-* the tail node from 44 to 70 ns (1 ns edges), so the core carries ~2% more (until
-* 2026-12-22 it added 1 uA into the tail mirror's diode; the mirror's gate is now behind an
-* RC filter of ~1 kHz, spice/dco_core.sp, so a step there would take ~1 ms to arrive).  Frequencies over 60 cycles: fa before (from 24 ns), fb during (from 50 ns), fc after
+* the tail node from 44 to 70 ns (1 ns edges), so the core carries ~2% more (a step into the
+* tail mirror's diode would not do: the mirror's gate is behind an RC filter with its pole
+* near 100 kHz, spice/dco_core.sp, so it would take some 10 us to arrive).  Frequencies over 60 cycles: fa before (from 24 ns), fb during (from 50 ns), fc after
 * (from 76 ns); the step's effect (fb - (fa + fc)/2) cancels a linear drift.  The DCO supply
 * current (= the tail's) is read in the same windows.
 * Prints fa_ghz, fb_ghz, fc_ghz, di_tail_ua (tail current change), push_mhz_per_ma

@@ -1,22 +1,22 @@
-* loop_settle: the settling run of the loop bench (behavioural DCO and divider, transistor
-* detector, logic in d_cosim).
+* loop_settle: the loop bench's settling run: lock from a preset band and integral code, with
+* the behavioural DCO and divider, the transistor detector and the logic in d_cosim.
 *
-* What it runs: the logic (rtl/, built by `make rtl` into build/rtl/cosim_top.so) closes the
-* loop from a preset band and integral code with a phase error of ph0 cycles of the divided
-* clock, in wide gear, through the gear shift to narrow gear; it stops itself nhold reference
-* cycles after the lock flag first rises (ngspice stop / resume; tstop only caps a run that
-* never locks).  The DCO and the
-* dividers are the behavioural model benches/behavioural/dco_div32.sp, whose constants the loop
-* bench fits at the run's corner from the DCO bench (benches/dco_tune.sp) at the same step; the
-* detector (spice/bbpd.sp) is transistors; the model's P bank follows the detector's latch
-* output after the P bank's measured delay.  What it doesn't run: the transistor DCO, dividers and banks
-* (the transistor run, benches/loop_tran.sp, does), noise, and the band search and trim (not
-* built yet).  It writes settle.txt (time, ref, div32, lock, gear, DCO frequency, the model's phase).
-* Run time: in the README's table of CPU a corner.
-* Step: at most tmaxs (50 ps; at 100 ps the same case ran another course: the loop bench's
-* notes); the phase error is read from the model's exact phase at each reference edge, so it
-* carries no interpolation error of the step.  trtol is kept at ngspice's 7 (set xtrtol = 7:
-* ngspice lowers it to 1 for a circuit with XSPICE devices), as in the detector's own bench.
+* The logic (rtl/, built by `make rtl` into build/rtl/cosim_top.so; band, integral code and k
+* overridden from its pins, so it skips the band search and the trim) starts in wide gear with
+* the divided clock ph0 cycles off, shifts to narrow gear at its first lock and raises the lock
+* flag at its second; its lock detector counts the divided clock, so div32 reaches the logic's
+* div input through the same kind of bridge as the detector's decisions.  The run stops itself
+* nhold reference cycles after the flag first rises (ngspice stop / resume); tstop only caps a
+* run that never locks.  The DCO and divider are benches/behavioural/dco_div32.sp, its
+* constants fitted by the loop bench at the run's corner and step; its P bank follows the
+* detector's latch output after the P bank's delay (tp).  Not run here: the transistor DCO,
+* divider and banks (benches/loop_tran.sp), noise.
+* Written: settle.txt (time, early_raw, ref, div32, lock, gear, the DCO's frequency, the
+* model's divided phase); printed: the reference source's first edge (its 50% point) and
+* period, from which the bench takes the exact reference edge times.
+* Step: at most tmaxs (the loop bench sets it; a coarser step ran another course).  trtol is
+* kept at ngspice's 7 (set xtrtol = 7: ngspice lowers it to 1 for a circuit with XSPICE
+* devices), as in the detector's own bench.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bbpd.sp
@@ -25,23 +25,23 @@
 * Fitted at the corner by the loop bench (defaults: a typical first cut).
 .param ua=0.09583 ub=8.3e-7 ud=1.83e-6
 * Presets: band, integral code, P trim code k; initial phase (cycles of div32); length.
-.param bandpre=32 ipre=2048 kpre=5 ph0=0.15 tstop=16u tp=500p tmaxs=50p
+.param bandpre=32 ipre=2048 kpre=5 ph0=0.15 tstop=60u tp=500p tmaxs=50p
 * the run stops itself nhold reference cycles after the lock flag first rises (tstop: a cap)
 .param nhold=210
-.csparam c_nhold={nhold} c_vdd={vdd} c_tstop={tstop}
-.param tref0=20n trst=15n
+* the reference source: first edge starts at tref0, period tper, edges of tedge
+.param tref0=20n trst=15n tper=10n tedge=40p
+.csparam c_nhold={nhold} c_vdd={vdd} c_tstop={tstop} c_src0={tref0+tedge/2} c_tper={tper}
 
 vdd vdd 0 {vdd}
 
 * Reference: 100 MHz with 40 ps edges through 50 ohm into a kit clock buffer (the IP's input).
-vref refs 0 pulse(0 {vdd} {tref0} 40p 40p {5n-40p} 10n)
+vref refs 0 pulse(0 {vdd} {tref0} {tedge} {tedge} {tper/2-tedge} {tper})
 rref refs refr 50
 xrefbuf refr 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4
 * Reset, released before the first reference edge.
 vrst rst_a 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
-* Logic inputs that stay put in this run: hold_wide = 0, div32 (unused by the logic yet) = 0.
+* Logic inputs that stay put in this run: hold_wide = 0, k, the band and integral presets.
 vhold hold_a 0 0
-vdiv div_a 0 0
 vk0 k0_a 0 {vdd*(floor(kpre/1)-2*floor(kpre/2))}
 vk1 k1_a 0 {vdd*(floor(kpre/2)-2*floor(kpre/4))}
 vk2 k2_a 0 {vdd*(floor(kpre/4)-2*floor(kpre/8))}
@@ -72,11 +72,13 @@ xpd ref div32 early_raw early vdd 0 bbpd
 
 * The logic, through d_cosim: ref, rst_n, early, div32, hold_wide, k, band, icode presets in;
 * band, it, ib, phi, plo, lock, gear, flags, icode out (bit map in rtl/cosim_ports.md).
+* div32 is the detector's branch read by an ideal bridge: in the IP the logic's branch has its
+* own driver from the divider's last stage (spice/divider.sp), so its load is not on this net.
 .model adc_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=20p t_fall=20p)
 .model logic d_cosim simulation="$ROOT/build/rtl/cosim_top.so" delay=200p
-aadc [ ref rst_a early div_a hold_a k0_a k1_a k2_a k3_a k4_a
+aadc [ ref rst_a early div32 hold_a k0_a k1_a k2_a k3_a k4_a
 + bp0_a bp1_a bp2_a bp3_a bp4_a bp5_a ip0_a ip1_a ip2_a ip3_a
 + ip4_a ip5_a ip6_a ip7_a ip8_a ip9_a ip10_a ip11_a ]
 + [ 
@@ -136,7 +138,7 @@ xdco div32 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
 
 .options method=trap
 .tran 10p {tstop} 0 {tmaxs}
-.save v(ref) v(div32) v(lock) v(gear) v(xdco.fdco) v(xdco.ph)
+.save v(early_raw) v(ref) v(div32) v(lock) v(gear) v(xdco.fdco) v(xdco.ph)
 .control
 set xtrtol=7
 set wr_singlescale
@@ -149,12 +151,16 @@ let ne = length(time) - 1
 if time[ne] lt c_tstop*0.999999
   let settle_flag_stop_us = time[ne]*1e6
   print settle_flag_stop_us
-  let tend = time[ne] + c_nhold*10n
+  let tend = time[ne] + c_nhold*c_tper
   delete all
   stop when time > $&tend
   resume
 end
-wrdata settle.txt v(ref) v(div32) v(lock) v(gear) v(xdco.fdco) v(xdco.ph)
+wrdata settle.txt v(early_raw) v(ref) v(div32) v(lock) v(gear) v(xdco.fdco) v(xdco.ph)
+let settle_ref_source_ns = c_src0*1e9
+let settle_ref_period_ns = c_tper*1e9
+print settle_ref_source_ns
+print settle_ref_period_ns
 rusage all
 echo "settle_done = 1"
 .endc

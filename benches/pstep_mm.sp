@@ -45,7 +45,7 @@
 *     153.7, sigma 1.93; 0 of 30 outside; k = 5 in all; one unit 46.3 aF, sigma 1.85.  CPU 340 s.
 *   tt again with ktarget 150, the trim's target now (`make pstep-mm`, 2026-12-22): the same
 *     145.1 .. 157.3 kHz, mean 151.4, sigma 3.08, 0 of 30 outside, k = 5 in all.  CPU 342 s.
-*   Attempts (design review R18; spice/pbank.sp keeps the record): 1, the bank of 127 minimum
+*   Attempts (design review R18; docs/failures.md keeps the record): 1, the bank of 127 minimum
 *   units: 115 .. 180 kHz, sigma 14.3, 2 of 30 out (vcm 1.0, 1 ohm, 0.648 kHz/aF), and with this
 *   deck's defaults k = 4 in all 30: 124.8 .. 140.6, mean 130.7, sigma 3.7; 2, 0.5 um
 *   difference cells dl 40/35: sigma 5.7 (vcm 1.0); 3, dl 35/35 (the bank now): above.

@@ -13,9 +13,8 @@ Runs side by side, each deck in its own folder:
   top and bottom of the span the range row needs, and the band that holds 3.2 GHz) with a
   ratio linear in the end's small-signal f for each end (I min, I max); each check band's
   residual after correction is printed and must be within CORR_TOL_LSB coarse LSB.  Bands
-  outside the check bands' span are extrapolated: at tt (2026-12-22, by hand, at T/200)
-  transients at bands 3 and 58 lay 0.29 and 0.62 coarse LSB below the corrected table (I min;
-  0.28, 0.56 at I max), against <= 0.05 inside the span.
+  outside the check bands' span are extrapolated, and their error grows with the distance
+  from the span (a fraction of a coarse LSB at the end bands, by hand).
   From the corrected table of all 64 bands: the covered span and the least overlap of adjacent
   bands (R11's definition); the table as figures tab_b<N>_* and model_params.json (the
   model's corner parameters) in the run folder;
@@ -33,18 +32,19 @@ Runs side by side, each deck in its own folder:
 - at tt only, the noise decks (dunestrobe.noise.measure: the DCO's impulse sensitivity and
   pushing, .noise at bias points of its cycle, detector and divider jitter) beside the second
   wave, for the random-jitter estimate (the row rj is at tt only);
-- last, the phase-domain model on this run's model_params.json: dj, jitter transfer, lock
-  time, the narrow step at the trim's k in every band that can hold 3.2 GHz, and at tt rj.
+- last, the phase-domain model on this run's model_params.json (model.figures.corner_figures):
+  dj from the continuous phase (dj_pp_ps; at the reference edges dj_edges_pp_ps; the closed
+  form beside them), the linearised jitter transfer (jtf_bw_mhz, jtf_peak_db) with its input
+  condition (sigma_e_ps and its parts), the per-cycle model's transfer with a sinusoid of 1, 5
+  and 20 ps pp (jtf_sine_*), lock time, the narrow step at the trim's k in every band that can
+  hold 3.2 GHz, the assumed reference (ref_assumed_*), and at tt rj.
 What it doesn't run: mismatch (the buffer bench has it; the narrow step's mismatch samples
-are `make pstep-mm`), noise at ss and ff.
-CPU (each deck's own, cpu.txt; CI-6 of 2026-12-22, schematic): the whole bench 768 s at tt
-(noise decks included), 537 at ss, 559 at ff; the DCO bench ~160 s, the detector 143 to 148,
-the three check transients (T/100) 113 to 125 together, the AC table ~30.  Earlier, at T/200
-and a 25 ns start, on a loaded machine: 1908 s at tt, most of it the DCO bench.
+are `make pstep-mm`), noise at ss and ff.  Each deck's CPU time is in its folder (cpu.txt).
 """
 from __future__ import annotations
 
 import json
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -279,23 +279,28 @@ def dco_bench(b: Bench, f: dict, centre: int) -> None:
 
 def model_stage(b: Bench, noise_sources=None) -> None:
     """The phase-domain model on this corner's parameters (model_params.json of this run):
-    dj, jitter transfer, cold-start lock time, the narrow step at the trim's k in every band
-    that can hold 3.2 GHz, and with noise sources the random-jitter estimate."""
+    model.figures.corner_figures (dj, jitter transfer, cold-start lock time, the narrow step at
+    the trim's k in every band that can hold 3.2 GHz, and with noise sources the random-jitter
+    estimate); its CPU time is printed as model_cpu_s."""
     from model import figures as model_figures
     from model import params as model_params_mod
     path = b.folder / "model_params.json"
     if not path.exists():
         b.fail("model: no corner parameters (the band table or a block figure is missing)")
         return
+    t0 = time.process_time()
     try:
         p = model_params_mod.load(json.loads(path.read_text()))
         figs = model_figures.corner_figures(p, seed=1, noise_sources=noise_sources)
-    except (ValueError, KeyError) as e:
+    except (ValueError, KeyError, RuntimeError) as e:
         b.fail(f"model: {e}")
         return
+    b.put("model_cpu_s", time.process_time() - t0)
     for key, v in figs.items():
         if isinstance(v, (int, float, np.integer, np.floating)):
             b.put(key.replace(".", "p"), v)
+        else:
+            print(f"# {key}: {v}", flush=True)       # e.g. the lock cases' listed misses
 
 
 CTL_TOL_PPM = 50.0      # the check deck's settling 3.2 GHz control tone must read within this

@@ -13,11 +13,16 @@
      the reference 20 ps late after NSTEP cycles; NCYC edges;
    - the settling run (benches/loop_settle.sp): the behavioural DCO and divider with the fit
      (trap's offset at the fit's step taken out), the transistor detector, the logic in
-     d_cosim, from the band and an integral code 0.5 MHz off, with the divided clock 1.25 ns
-     late, through wide gear and the gear shift to narrow gear; it stops itself 210 reference
-     cycles after the lock flag rises;
+     d_cosim (div32 into its lock detector's count), from the band and an integral code 0.5 MHz
+     off, with the divided clock 1.25 ns late, through wide gear and the gear shift to narrow
+     gear; it stops itself 210 reference cycles after the lock flag rises.  Its phase error is
+     the model's exact phase at the reference's exact edges (the source's edge times plus the
+     buffer's delay, one median for the run: loop.exact_ref_edges); the reading at the
+     recorded crossings is printed beside it (settle_hold_pp_interp_ps, one release);
    then the divider's delay (benches/divider.sp), for the model's parameters only.
-3. Figures: loop_* (loop_bbpd_threshold_ps: the detector bench's), settle_*, tran_*
+3. Figures: loop_* (loop_bbpd_threshold_ps: the detector bench's), settle_* (with
+   settle_hold_model_pp_ps, the model's noiseless hold of the settling run's own case,
+   settle_model_params, and settle_hold_minus_model_ps: printed, gating nothing), tran_*
    (tran_threshold_ps: the start's, tran_inloop_threshold_ps: the run's loop's), analog_power_mw,
    locked (the row lock_typical's
    definition; the step's correction is judged against the run's own course without the
@@ -64,11 +69,19 @@ TSTEP = 20e-12
 
 # ---- the settling run (benches/loop_settle.sp) -------------------------------------------
 SETTLE_I_OFFSET_HZ = -0.5e6
-SETTLE_TSTOP = "40u"    # a cap: the run stops itself 210 cycles after the lock flag rises
+SETTLE_TSTOP = "60u"    # a cap: the run stops itself 210 cycles after the lock flag rises (with
+                        # windows of 256 and NARROW's first 512 edges masked, the flag rises at
+                        # ~21 us in the model at tt; twice the count windows' time in hand)
 SETTLE_TMAX = "50p"     # the settling run's maximum step: at 100p the same case (tt band 26)
                         # swung -699 ps past lock, not -316, and locked at 14.18 us, not 10.34
 SETTLE_PHASE = -0.125   # the divided clock starts 0.125 of a cycle late (0.99 to 1.02 ns at the
                         # detector at -0.115 in the CI run: its offset and buffer delays eat ~0.1 ns)
+SETTLE_T_FROM = 15e-9   # the settling run's phase is read from the first reference edge after the
+                        # logic's reset (benches/loop_settle.sp: trst)
+SETTLE_I_DELAY = 210e-12  # the settling run's I lines reach its DCO this long after a reference
+                          # edge: d_cosim's delay (200 ps) and half the DAC bridge's 20 ps edge
+                          # (benches/loop_settle.sp; tests/test_loop.py reads them there)
+SETTLE_MODEL_NMAX = 12000  # the model's settling course: at most 120 us, twice the run's cap
 
 
 # ---- notes: what was run for these choices (this issue, tt, 2026-12-22, schematic; the machine
@@ -499,13 +512,83 @@ def settle_run(b: Bench, band, fit, k, tp):
     figs, folder = sim(b, "loop_settle.sp", "settle", **params)
     if figs.get("settle_done") != 1:
         raise RuntimeError("the settling run did not finish")
-    t, (ref, div, lock, gear, fdco, ph) = measure.read_wrdata(folder / "settle.txt", 6)
-    res, tr, err = loop.settle_figures(t, ref, ph, SETTLE_PHASE, lock, gear, b.vdd, t_from=15e-9)
-    np.savetxt(folder / "settle_phase.txt", np.column_stack([tr, err]), header="t_ref_s error_s")
+    src, per = settle_source(figs)
+    t, (early, ref, div, lock, gear, fdco, ph) = measure.read_wrdata(folder / "settle.txt", 7)
+    res, tr, err, err_i = loop.settle_figures(t, ref, ph, SETTLE_PHASE, lock, gear, b.vdd, src,
+                                              t_from=SETTLE_T_FROM, early=early)
+    np.savetxt(folder / "settle_phase.txt", np.column_stack([tr, err, err_i]),
+               header="t_ref_s error_s error_interp_s (exact reference edges; the recorded "
+                      "crossings)")
+    b.settle_err = err
     res["settle_ipre"] = ipre
     res["settle_f0_mhz_off"] = (f_of(fit, ipre, P_BASE) - F_TARGET) / 1e6
     res["settle_tend_us"] = float(t[-1]) * 1e6
+    res["settle_first_edge_us"] = float(tr[0]) * 1e6
     return res
+
+
+def settle_source(figs: dict) -> tuple[float, float]:
+    """The settling run's reference source as its deck printed it: (first edge's 50% point,
+    period), s.  Raises RuntimeError when either is missing or the period is not loop.TREF."""
+    for key in ("settle_ref_source_ns", "settle_ref_period_ns"):
+        if key not in figs or not np.isfinite(figs[key]):
+            raise RuntimeError(f"the settling run printed no {key}")
+    src, per = figs["settle_ref_source_ns"] * 1e-9, figs["settle_ref_period_ns"] * 1e-9
+    if abs(per - loop.TREF) > 1e-6 * loop.TREF:
+        raise RuntimeError(f"the settling run's reference period {per} s is not {loop.TREF} s")
+    return src, per
+
+
+def settle_model_params(params: dict, band: int, fit: dict, threshold_s: float,
+                        p_delay_s: float) -> dict:
+    """The model's parameters for the settling run's own plant: the corner's (model_params)
+    with the run's band taken from the fit the run's behavioural DCO uses (1/f^2 linear in
+    the codes, the P unit set so that the model's per-unit step in 1/f^2 is the fit's ud, so
+    the model's DCO is the deck's exactly), the detector at the run's own threshold with no
+    noise, the I lines at SETTLE_I_DELAY and the P bank at p_delay_s after each reference edge
+    (the run's phase is read at the edges themselves: no divider delay)."""
+    q = json.loads(json.dumps(params))
+    rows = q["bands"]
+    row = rows[band] if isinstance(rows, dict) else next(r for r in rows if r["band"] == band)
+    f0, f1 = f_of(fit, 0, P_BASE), f_of(fit, 4095, P_BASE)
+    uc = (1 / f0 ** 2 + 1 / f1 ** 2) / 2
+    row["f_imin_hz"], row["f_imax_hz"] = float(f0), float(f1)
+    row["p_unit_hz"] = float(1 / np.sqrt(uc) - 1 / np.sqrt(uc + fit["ud"] * 1e-18))
+    if not (np.isfinite(threshold_s) and np.isfinite(p_delay_s) and p_delay_s > SETTLE_I_DELAY):
+        raise ValueError(f"settle model: threshold {threshold_s}, P delay {p_delay_s}")
+    q.update(det_offset_s=float(threshold_s), det_sigma_s=0.0, div_delay_s=SETTLE_I_DELAY,
+             pbank_lag_s=float(p_delay_s - SETTLE_I_DELAY))
+    q["source"] = q.get("source", "") + "; the settling run's plant (settle_model_params)"
+    return q
+
+
+def settle_model(params: dict, band: int, k: int, ipre: int, phase0_s: float,
+                 hold_from_lock: int, t0: float) -> tuple[dict, np.ndarray, np.ndarray]:
+    """The model's noiseless course of the settling run's case (model.loop.locked_run): the
+    run's band, integral preset and k, its first error as the start, wide gear to the first
+    lock, narrow gear to the lock flag, as the logic in d_cosim runs it.  Its hold is the
+    HOLD_CYCLES cycles from hold_from_lock cycles after its own lock flag first rises (the
+    run's window, counted the same way).  t0: the run's first reference edge (its edge 0).
+    Returns (figures, the model's error at each edge, its lock flag at each edge); raises
+    ValueError when the model does not raise its flag or its course is too short."""
+    from model import logic as mlogic
+    from model import loop as mloop
+    from model import params as mparams
+    p = mparams.load(params)
+    r = mloop.locked_run(p, band, k, SETTLE_MODEL_NMAX, gear="narrow", icode=int(ipre),
+                         phase0_s=float(phase0_s), sigma_s=0.0)
+    n_lock = r.first(np.asarray(r.lock) > 0)
+    if n_lock < 0:
+        raise ValueError(f"the model's lock flag did not rise in {SETTLE_MODEL_NMAX} cycles")
+    a = n_lock + int(hold_from_lock)
+    if a < 0 or a + loop.HOLD_CYCLES > len(r.e):
+        raise ValueError("the model's course does not hold the run's window")
+    e = np.asarray(r.e, float)
+    wide = np.asarray(r.state) != mlogic.NARROW
+    fig = {"settle_model_narrow_us": (t0 + r.first(~wide) * loop.TREF) * 1e6,
+           "settle_model_lock_us": (t0 + n_lock * loop.TREF) * 1e6,
+           "settle_hold_model_pp_ps": float(np.ptp(e[a:a + loop.HOLD_CYCLES])) * 1e12}
+    return fig, e, (np.asarray(r.lock) > 0).astype(int)
 
 
 def tran_run(b: Bench, band, fit, k, xth_ps: float):
@@ -690,3 +773,33 @@ def run(b: Bench):
             b.put("model_error_pct", loop.recovery_error_pct(b.tran_err, e_m, NSTEP, TSTEP))
         except Exception as e:  # the model is another part's: its absence fails model_match only
             print(f"# model_match not computed: {type(e).__name__}: {e}", file=sys.stderr, flush=True)
+    # the settling run's hold beside the model's noiseless limit cycle of the same case (design
+    # review R28): the run's band, preset, k and first error, its plant (settle_model_params:
+    # the fit its behavioural DCO uses, its detector's threshold and latch delay as its hold
+    # shows them, its P lag and I-line delay), the hold over the same cycles after the flag
+    s = results.get("settle", {})
+    if s:
+        try:
+            for key in ("settle_inloop_threshold_ps", "settle_latch_delay_ps",
+                        "settle_hold_from_lock"):
+                if key not in s:
+                    raise ValueError(f"the settling run gave no {key} (no limit cycle in its hold)")
+            d2 = dict(det)
+            d2.setdefault("threshold_ps", s["settle_inloop_threshold_ps"])
+            d2.setdefault("delay_ns", SETTLE_I_DELAY * 1e9)
+            params = settle_model_params(model_params(b, band, fit, d2), band, fit,
+                                         s["settle_inloop_threshold_ps"] * 1e-12,
+                                         s["settle_latch_delay_ps"] * 1e-12 + tp)
+            fm, e_m, lock_m = settle_model(params, band, k, s["settle_ipre"],
+                                           float(b.settle_err[0]), s["settle_hold_from_lock"],
+                                           s["settle_first_edge_us"] * 1e-6)
+            (b.folder / "settle_model_params.json").write_text(json.dumps(params, indent=1))
+            np.savetxt(b.folder / "settle_model.txt", np.column_stack([e_m, lock_m]),
+                       header="the model's error at each edge (s), its lock flag")
+            for key, v in fm.items():
+                b.put(key, v)
+            b.put("settle_hold_minus_model_ps",
+                  s["settle_hold_pp_ps"] - fm["settle_hold_model_pp_ps"])
+        except Exception as e:  # the model is another part's; printed, gating nothing
+            print(f"# settle model not computed: {type(e).__name__}: {e}", file=sys.stderr,
+                  flush=True)

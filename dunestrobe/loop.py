@@ -19,6 +19,7 @@ from . import measure
 TREF = 10e-9          # reference period
 HOLD_CYCLES = 200     # the settling run's last cycles, judged for lock
 HOLD_PS = 4.0         # +-4 ps about the settled phase
+DECISION_AFTER = 1e-9  # the detector's latch output is read this long after a reference edge
 
 
 def edge_errors(t, ref, div, vdd, t_from=0.0):
@@ -49,28 +50,100 @@ def level_at(t, v, times):
     return np.interp(times, t, v)
 
 
-def model_phase_errors(t, ref, ph, ph0, vdd, t_from=0.0):
-    """Reference rising edges after t_from, and the behavioural divider's phase error at each.
+REF_SPREAD_MAX = 10e-12   # a recorded reference crossing this far from its source edge plus the
+                          # run's buffer delay is no interpolation's error (those reach ~2 ps, R28)
+                          # but a garbled, missing or spare edge
 
-    ph is the behavioural DCO's divided phase in cycles (rising edges at whole cycles of
-    ph + ph0).  The error is the time from the reference edge to the nearest whole cycle,
-    positive when the divided clock is late; it is exact in the model, where an error read
-    from interpolated edges would carry the time step's error.
-    """
-    if not np.all(np.isfinite(ph)):
-        raise ValueError("the model's phase has a non-finite sample")
+
+def exact_ref_edges(t, ref, vdd, src_first, period=TREF, t_from=0.0):
+    """The reference's rising edges at the detector and the logic, from the source's definition.
+
+    The settling run's reference is an ideal pulse source through 50 ohm and a kit clock buffer:
+    its edges at the buffer's output are the source's 50% points src_first + n period, n = 0,
+    1, .., plus the buffer's delay.  The delay is one figure for the run: the median over the
+    run's edges after t_from of each recorded crossing of vdd/2 (interpolated between the
+    record's points) less its source edge.  Those crossings carry the time step's error, up to
+    ~2 ps (design review R28); the edges returned carry none.
+    Returns (edges, crossings, delay_s), edge for edge.  Raises ValueError on fewer than two
+    edges, a crossing more than REF_SPREAD_MAX from its source edge plus the delay, a source
+    edge inside the record with no crossing (missing), two crossings on one source edge
+    (spare), a crossing before the source's first edge, or a delay outside 0 .. period/4 (a
+    garbled source time)."""
+    if not (np.isfinite(src_first) and np.isfinite(period) and period > 0):
+        raise ValueError(f"a garbled reference source: first edge {src_first}, period {period}")
+    t = np.asarray(t, float)
     tr = measure.crossings(t, ref, vdd / 2, "rise")
     tr = tr[tr > t_from]
     if len(tr) < 2:
         raise ValueError("fewer than two reference edges")
-    phi = np.interp(tr, t, ph) + ph0
-    return tr, (np.round(phi) - phi) * TREF
+    n = np.round((tr - src_first) / period)
+    if n[0] < 0:
+        raise ValueError(f"a reference crossing at {tr[0]:.6e} s before the source's first edge")
+    if np.any(np.diff(n) != 1):
+        i = int(np.argmax(np.diff(n) != 1))
+        raise ValueError(f"reference edges missing or spare after {tr[i]:.6e} s")
+    dev = tr - (src_first + n * period)
+    delay = float(np.median(dev))
+    if not 0 < delay < period / 4:
+        raise ValueError(f"the reference buffer's delay reads {delay * 1e12:.2f} ps: a garbled "
+                         "source time or record")
+    off = np.abs(dev - delay)
+    if np.any(off > REF_SPREAD_MAX):
+        i = int(np.argmax(off))
+        raise ValueError(f"the reference crossing at {tr[i]:.6e} s lies {off[i] * 1e12:.2f} ps "
+                         "from its source edge plus the run's delay")
+    # every source edge whose buffered edge lies wholly inside the record is in it
+    first = max(0, int(np.floor((max(t_from, t[0]) - src_first - delay) / period)) + 1)
+    last = int(np.floor((t[-1] - REF_SPREAD_MAX - src_first - delay) / period))
+    if n[0] > first or n[-1] < last:
+        raise ValueError(f"reference edges {first}..{last} lie in the record, crossings "
+                         f"{int(n[0])}..{int(n[-1])} were found")
+    return src_first + n * period + delay, tr, delay
 
 
-def settle_figures(t, ref, ph, ph0, lock, gear, vdd, t_from=0.0):
-    """Figures of the settling run.  Returns (dict, edges, errors); raises ValueError."""
-    tr, err = model_phase_errors(t, ref, ph, ph0, vdd, t_from)
-    for name, v in (("lock", lock), ("gear", gear)):
+def model_phase_errors(t, ph, ph0, edges):
+    """The behavioural divider's phase error at each of the given reference edge times.
+
+    ph is the behavioural DCO's divided phase in cycles (rising edges at whole cycles of
+    ph + ph0), exact at the record's points (benches/behavioural/dco_div32.sp); between points
+    it is read linearly.  The error is the time from the reference edge to the nearest whole
+    cycle, positive when the divided clock is late.  Raises ValueError on a phase record that
+    is non-finite, not as long as t, or runs backwards, and on an edge outside the record."""
+    t, ph, edges = (np.asarray(x, float) for x in (t, ph, edges))
+    if t.ndim != 1 or ph.shape != t.shape or len(t) < 2:
+        raise ValueError("the model's phase needs one value at each of two or more times")
+    if not (np.all(np.isfinite(ph)) and np.all(np.isfinite(t))):
+        raise ValueError("the model's phase has a non-finite sample")
+    if np.any(np.diff(t) <= 0) or np.any(np.diff(ph) < 0):
+        raise ValueError("the model's phase record runs backwards (time or phase)")
+    if edges.ndim != 1 or len(edges) < 2 or not np.all(np.isfinite(edges)):
+        raise ValueError("fewer than two reference edges")
+    if np.any(edges < t[0]) or np.any(edges > t[-1]):
+        raise ValueError("a reference edge lies outside the phase record")
+    phi = np.interp(edges, t, ph) + ph0
+    return (np.round(phi) - phi) * TREF
+
+
+def settle_figures(t, ref, ph, ph0, lock, gear, vdd, src_first, t_from=0.0, early=None):
+    """Figures of the settling run.  Returns (dict, edges, errors, errors_interp); raises
+    ValueError.
+
+    The phase error is the model's exact phase read at the reference's exact edges
+    (exact_ref_edges: the source's edge times plus the buffer's delay measured in the run);
+    settle_hold_pp_ps and the hold judgement use it.  errors_interp is the reading at the
+    recorded (interpolated) crossings that the bench used before, printed beside it as
+    settle_hold_pp_interp_ps for one release, with the crossings' distance from the exact
+    edges (settle_ref_interp_off_*).  early: the detector's latch output (early_raw) at t, or
+    None; with it, the decisions over the hold give the detector's threshold as the run's loop
+    shows it and the decisions no single threshold explains (inloop_threshold)."""
+    tr, tr_i, delay = exact_ref_edges(t, ref, vdd, src_first, TREF, t_from)
+    # an edge in the record's last nanosecond is left out: its decision is not in the record
+    keep = tr + DECISION_AFTER <= t[-1]
+    tr, tr_i = tr[keep], tr_i[keep]
+    err = model_phase_errors(t, ph, ph0, tr)
+    err_i = model_phase_errors(t, ph, ph0, tr_i)
+    recs = (("lock", lock), ("gear", gear)) + ((("early", early),) if early is not None else ())
+    for name, v in recs:
         if len(v) != len(t) or not np.all(np.isfinite(v)):
             raise ValueError(f"the {name} record is garbled")
     if len(tr) < HOLD_CYCLES + 10:
@@ -99,7 +172,16 @@ def settle_figures(t, ref, ph, ph0, lock, gear, vdd, t_from=0.0):
         "settle_hold_lock": int(np.all(lk[last])),
         "settle_hold_narrow": int(not np.any(wide[last])),
         "settle_relapses": relapses,
+        # the reading of the earlier release, at the recorded crossings (one release only)
+        "settle_hold_pp_interp_ps": float(np.ptp(err_i[last])) * 1e12,
+        "settle_ref_delay_ps": delay * 1e12,
+        "settle_ref_interp_off_max_ps": float(np.max(np.abs(tr_i - tr))) * 1e12,
+        "settle_ref_interp_off_hold_pp_ps": float(np.ptp((tr_i - tr)[last])) * 1e12,
     }
+    if len(lock_idx):
+        # the hold's first cycle counted from the lock flag's first edge (the model's hold is
+        # taken over the same cycles after its own flag)
+        fig["settle_hold_from_lock"] = int(len(tr) - HOLD_CYCLES - lock_idx[0])
     # R16: the wide gear's overshoot, the largest swing past the settled phase on the side
     # opposite the start, as a share of the start's distance from it
     e = err - centre
@@ -111,9 +193,23 @@ def settle_figures(t, ref, ph, ph0, lock, gear, vdd, t_from=0.0):
         # R3: the gear shift, judged over the 128 cycles after it
         s0 = narrow_idx[0]
         fig["settle_shift_pp_ps"] = float(np.ptp(err[s0:s0 + 128])) * 1e12
+    if early is not None:
+        # the detector's decisions over the hold: one threshold explains them all in a clean
+        # bang-bang; spread: the farthest edge from it whose decision disagrees (0 if none)
+        d = decisions_at(t, early, tr[last], vdd, DECISION_AFTER)
+        both = int(d.min() != d.max())
+        fig["settle_hold_both_decisions"] = both       # 0: no limit cycle, no threshold
+        if both:
+            th, _ = inloop_threshold(e_last, d, 0, HOLD_CYCLES - 1)
+            bad = (e_last < th).astype(int) != d
+            fig["settle_inloop_threshold_ps"] = th * 1e12
+            fig["settle_threshold_violations"] = int(np.sum(bad))
+            fig["settle_decision_spread_ps"] = (float(np.max(np.abs(e_last[bad] - th))) * 1e12
+                                                if np.any(bad) else 0.0)
+            fig["settle_latch_delay_ps"] = latch_delay(t, early, tr[last], vdd) * 1e12
     fig["settle_held"] = int(fig["settle_hold_lock"] and fig["settle_hold_narrow"]
                              and dev * 1e12 <= HOLD_PS and relapses == 0)
-    return fig, tr, err
+    return fig, tr, err, err_i
 
 
 # ---- the transistor run's step: judged against its own no-step course -------------------
@@ -266,6 +362,28 @@ def decisions_at(t, early_raw, edges, vdd, after=1e-9):
     if len(t) < 2 or np.any(edges + after > t[-1]) or np.any(edges < t[0]):
         raise ValueError("a reference edge lies outside the early_raw record")
     return (np.interp(edges + after, t, np.asarray(early_raw, float)) > vdd / 2).astype(int)
+
+
+def latch_delay(t, early_raw, edges, vdd):
+    """The detector's clock-to-output delay as the run shows it: the median, over the edges
+    whose decision differs from the previous one, of the time from the edge to early_raw's
+    crossing of vdd/2 (within half a period; the latch holds its output between decisions).
+    Raises ValueError when no edge changes the decision or a change has no crossing."""
+    t = np.asarray(t, float)
+    edges = np.asarray(edges, float)
+    d = decisions_at(t, early_raw, edges, vdd)
+    ch = np.flatnonzero(np.diff(d) != 0) + 1
+    if not len(ch):
+        raise ValueError("no decision changes: no latch delay")
+    x = np.sort(np.concatenate([measure.crossings(t, early_raw, vdd / 2, e)
+                                for e in ("rise", "fall")]))
+    out = []
+    for e in edges[ch]:
+        w = x[(x > e) & (x < e + TREF / 2)]
+        if not len(w):
+            raise ValueError(f"the decision changed at {e:.6e} s with no crossing of early_raw")
+        out.append(w[0] - e)
+    return float(np.median(out))
 
 
 def inloop_threshold(err, d, first, last):

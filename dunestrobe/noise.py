@@ -18,45 +18,25 @@ noise here is an ESTIMATE from simulated sensitivities and device noise (archite
    low-frequency transfer).  With h = Gamma/(q_max w0) this is L = Gamma_rms^2 S /(2 q_max^2
    dw^2) of the 1998 paper.
 4. The DCO's frequency pushing by its tail current, read directly in benches/dco_isf.sp's run
-   (windows before the kicks; benches/dco_noise_push.sp, the older long-window form, is out of
-   CI).  The tail mirror's groups (tail, tail_rc = its gate filter, bias: their noise reaches
-   the tank as tail current) take their low-frequency part from it as a TABLE over the .noise
-   points (two a decade, 1 kHz to 100 MHz): L(f) = push^2 S_I(f) / (2 f^2), S_I their tail
-   current noise (tail_current_noise), so the gate filter's roll-off is kept (a K/f + W law
-   read at 10 kHz would carry the filtered noise flat to 50 MHz).  The ISF's signed mean sees
-   only the differential path and gives 2.4 times less pushing (tt: -11.9 against -28.8
-   MHz/mA).
+   (windows before the kicks, a step of the tail current between them).  The tail mirror's
+   groups (tail, tail_rc = its gate filter, bias: their noise reaches the tank as tail
+   current) take their low-frequency part from it as a TABLE over the .noise points (two a
+   decade, 1 kHz to 100 MHz): L(f) = push^2 S_I(f) / (2 f^2), S_I their tail current noise
+   (tail_current_noise), so the gate filter's roll-off is kept (a K/f + W law read at 10 kHz
+   would carry the filtered noise flat to 50 MHz).  The ISF's signed mean is not used for
+   them: it sees only the differential path, and common-mode and bias shifts move the tank's
+   capacitance too, so it reads the pushing several times low (noise_isf_push_mhz_per_ma is
+   printed beside noise_push_mhz_per_ma).
 5. benches/bbpd_noise.sp (detector: input-referred noise at the integration bias over the
    integration window, over div's slope) and benches/div_noise.sp with `divider_jitter` (each
    edge of one div32 rise: the driver's white noise integrated on the node over its charging
    current).
 
-Runs at tt (schematic, 2026-12-22; CPU time user+sys, one thread, on a loaded 8-core machine).
-Before the tail gate filter (spice/dco_core.sp, W 5 / L 0.5 tail, no RC): dco_isf.sp 20 + 10
-  kicks at 25 / 50 fC, dco_noise.sp 16 phases, dco_noise_push.sp, bbpd_noise.sp, div_noise.sp:
-  2493 s, 24.4 min wall with two workers; L(1 MHz) -85.7 dBc/Hz (bias -86.5, tail -93.5),
-  1.80 ps rms (bias 1.67, tail 0.64, reference 0.21) with the blocks bench's tt parameters.
-After (the tail gates behind a ~10 Mohm / ~12 pF RC, pole 1.19 kHz; tail W 10 / L 1), the
-  decks cut for CI (dco_isf.sp: push windows, 1 control and 8 kicks in one 51 ns run, ISF
-  fitted with 2 harmonics; dco_noise.sp: 10 phases; the 50 fC linearity run out of CI,
-  `make isf-linearity`):
-  `python3 -m dunestrobe.noise --corner tt` with DUNESTROBE_WORKERS=2 (load average ~5):
-  559 s CPU, 6.7 min wall (dco_noise 72.5 s, div_noise 46.8 s, bbpd_noise 11.8 s, each run
-  alone; dco_isf the rest, ~425 s).  The 10-kick form (62 ns) took 563 s at a load of ~4 and
-  707 s at ~7: CPU time grows with the machine's load.
-  ISF fundamental 21.57 s/C, dc 0.38 s/C, control 23 fs against 544 fs; push -29.3 MHz/mA
-  (-4.75 MHz step for +162 uA, drift control -0.19 MHz; the ISF's signed mean -11.6); window
-  A: 1.067 V peak, 4.59 mA, 3.1879 GHz;
-  L(1 MHz) -113.5 dBc/Hz: tail -114.7 (its gate filter's table), tail_rc (the filter's
-  resistors) -121.6, core_n -128.8, coil -129.8, core_p -129.8, coarse switches -145.2,
-  bias -152.2; detector 43.7 fs, divider 153 fs;
-  model.noise with the blocks bench's tt parameters (made before the filter; model as of
-  07:30): 0.249 ps rms (reference floor 0.229, divider 0.070, DCO 0.065 of which tail 0.056,
-  tail_rc 0.019, core_n 0.015, coil 0.013; detector 0.020).  The same sources gave 0.229 ps
-  (reference 0.208) with the model as of 06:50: the loop model's sigma_e moved, not the noise.
+The reference's phase noise is not measured: REF_FLOOR (model.reference: white, -150 dBc/Hz
+at 100 MHz, 0.503 ps rms over 10 kHz to 50 MHz) is the stated assumption the sources carry.
 
-`measure(bench)` runs the decks through a
-dunestrobe.runner.Bench (the blocks bench calls it at tt only) and returns the sources dict.
+`measure(bench)` runs the decks through a dunestrobe.runner.Bench (the blocks bench calls it
+at tt only) and returns the sources dict.
 """
 from __future__ import annotations
 
@@ -65,6 +45,8 @@ import re
 from pathlib import Path
 
 import numpy as np
+
+from model import reference as model_reference
 
 from . import measure as ms
 
@@ -456,8 +438,7 @@ def dco_sources(isf: dict, noise_dir, figs: dict, temp_c: float, band: int,
     current): the tail and bias groups, whose noise reaches the tank as tail current, then take
     their low-frequency part from it, L = push^2 S_I(f) / (2 f^2) with S_I = K/f + W their tail
     current noise (tail_current_noise), instead of from the ISF's signed mean (which sees only
-    the differential path; the direct push read 2.5 times the ISF's figure at tt: common-mode
-    and bias shifts move the tank's capacitance too).  'groups_isf' keeps the ISF-only figures.
+    the differential path, while common-mode and bias shifts move the tank's capacitance too).  'groups_isf' keeps the ISF-only figures.
     Returns {"f0_hz", "groups": {g: {"a2", "a3"}}, "groups_isf", "white": {g: [..]},
     "flicker", "white_lf", "phases", "coarse_sw_replaced", "negative_devices", ...}.
     """
@@ -530,11 +511,10 @@ def dco_sources(isf: dict, noise_dir, figs: dict, temp_c: float, band: int,
 
 # --------------------------------------------------------------------------- the bench's call
 
-REF_FLOOR = {"l_dbc_hz": -150.0, "f_hz": 100e6}   # the datasheet's stated reference condition
-# The zero-charge control kicks must read under this fraction of the largest kick's shift.  Their
-# floor is the crossing fit's at T/200: 14 to 20 fs in the 20- and 32-kick runs, 19 and 30 fs in
-# the 10-kick run of 2026-12-22 against 558 fs (25 fC); a per-kick error sigma moves the fitted
-# fundamental by ~sigma*sqrt(2/N), under 2% here.  (5% until 2026-12-22: at the floor.)
+REF_FLOOR = model_reference.floor()     # the stated reference condition (an assumption)
+# The zero-charge control kicks must read under this fraction of the largest kick's shift: their
+# floor is the crossing fit's at T/200 (a few per cent of a 25 fC kick's shift), and a per-kick
+# error sigma moves the fitted fundamental by only ~sigma*sqrt(2/N).
 CTRL_FRAC = 0.08
 
 

@@ -1,8 +1,15 @@
 """The model's corner figures (interfaces: model.figures.corner_figures).
 
 `python3 -m model.figures PARAMS.json` prints `name = value` lines.  Every run has a fixed
-seed; the stated reference noise (linear.REF_RMS_S, white) is injected wherever a figure is
-taken in lock with noise, never in the noiseless deterministic-jitter run.
+seed; the stated reference noise (model.reference: white, 0.5 ps rms, an assumption printed
+as ref_assumed_*) is injected wherever a figure is taken in lock with noise, never in the
+noiseless deterministic-jitter run.
+
+dj_pp_ps is the noiseless narrow-gear limit cycle's peak to peak from the continuous phase
+(model.jitter: the output's phase between the reference edges), dj_edges_pp_ps the same at
+the reference edges, dj_closed_*_ps their closed form.  jtf_bw_mhz / jtf_peak_db are the
+linearised loop's (model.linear, at the input condition sigma_e_ps); jtf_sine_<A>pspp_* the
+per-cycle model's with a sinusoid of A ps pp on the reference (model.jitter.sine_sweep).
 """
 from __future__ import annotations
 
@@ -10,9 +17,10 @@ import sys
 
 import numpy as np
 
-from . import linear
+from . import jitter, linear, noise, reference
 from . import logic as L
-from . import loop
+from . import lock_cases, loop
+from .loop import trim_run
 from .params import CornerParams, load
 from .plant import DCO
 
@@ -45,25 +53,6 @@ def narrow_step_hz(p: CornerParams, band: int, k: int, icode: float) -> float:
     return float(dco.f(band, icode, L.code_lo(k, False)) - dco.f(band, icode, L.code_hi(k, False)))
 
 
-def trim_run(p: CornerParams, band: int, seed=1, ref_rms=linear.REF_RMS_S, ki_wide=L.KI_WIDE):
-    """The model's trim in one band from its 3.2 GHz integral code (band overridden).
-
-    Returns (k, N1, N2, mean icode, unit estimate 16/(Tref G) (1/N1 + 1/N2)/2 in Hz).
-    """
-    dco = DCO(p)
-    ic = int(round(dco.icode_for(band, p.f_target_hz)))
-    lg = L.Logic(settle=L.SETTLE_COSIM, ovr_band=band, ovr_icode=max(0, min(4095, ic)),
-                 ki_wide=ki_wide)
-    jit = linear.white_ref_jitter(12000, ref_rms, seed) if ref_rms > 0 else None
-    r = loop.simulate(p, lg, 12000, phase0_s=p.det_offset_s, seed=seed, jitter=jit,
-                      stop=lambda g, n: g.state in (L.NARROW, L.FAIL))
-    if lg.state != L.NARROW:
-        raise RuntimeError(f"band {band}: the trim did not end in NARROW "
-                           f"(state {L.STATE_NAMES[lg.state]})")
-    u = 16 / (p.tref_s * L.G) * (1 / lg.n1 + 1 / lg.n2) / 2
-    return lg.k, lg.n1, lg.n2, lg.mean, u
-
-
 def pstep_figures(p: CornerParams, seed=1):
     """Narrow step at the trim's k in every band that holds f_target; the worst vs 150 kHz."""
     dco = DCO(p)
@@ -87,23 +76,21 @@ def lock_times(p: CornerParams, seed=1, phases=LOCK_PHASES, offsets=LOCK_OFFSETS
     for ph in phases:
         for off in offsets:
             r = loop.cold_start(p, phase0_s=ph * p.tref_s, ref_offset=off, seed=seed, n_max=n_max,
-                                ref_rms=linear.REF_RMS_S)
+                                ref_rms=reference.REF_RMS_S)
             i = r.first(r.lock == 1)
             res[(ph, off)] = (float(r.t[i]) if i >= 0 else -1.0, r.logic)
     return res
 
 
 def dj_pp(p: CornerParams, band, k, n=4000):
-    """Peak-to-peak of the noiseless locked lateness in narrow gear (last 1024 cycles)."""
-    r = loop.locked_run(p, band, k, n, gear="narrow", sigma_s=0.0)
-    idx = np.flatnonzero(r.state == L.NARROW)
-    if len(idx) < 1024 + 512:
-        raise RuntimeError("the noiseless run did not hold narrow gear long enough")
-    return float(np.ptp(r.e[-1024:])), r
+    """Peak-to-peak of the noiseless locked lateness in narrow gear (last 1024 cycles), from
+    the continuous phase (model.jitter.dj_figures; its edges' figure is dj_edges_pp)."""
+    cont, _, r = jitter.dj_figures(p, band, k, n)
+    return cont, r
 
 
 def jtf_check(p: CornerParams, band, k, sigma_e_s, seed=1, freqs_mhz=JTF_CHECK_MHZ,
-              n=JTF_CHECK_N, amp=JTF_CHECK_AMP_S, ref_rms=linear.REF_RMS_S):
+              n=JTF_CHECK_N, amp=JTF_CHECK_AMP_S, ref_rms=reference.REF_RMS_S):
     """Sinusoidal reference jitter in the time-domain model against the linear h_ref.
 
     Returns rows (f_hz, |H| time domain dB, |h_ref| linear dB).
@@ -186,7 +173,8 @@ def _first_wide_lock(p, band, k, ic, ki_wide, n, wide_mult=L.WIDE_MULT):
 
 
 def corner_figures(p, seed=1, noise_sources=None) -> dict:
-    """dj_pp_ps, jtf_bw_mhz, jtf_peak_db, lock_time_us, pstep_khz, wide_*, and checks."""
+    """dj_pp_ps, jtf_bw_mhz, jtf_peak_db, lock_time_us, pstep_khz, wide_*, and checks (module
+    docstring); with noise_sources (model.noise) rj_rms_ps and its parts."""
     p = load(p)
     fig = {}
     band = linear.centre_band(p)
@@ -200,24 +188,36 @@ def corner_figures(p, seed=1, noise_sources=None) -> dict:
         fig[f"pstep_b{b}_khz"] = st / 1e3
         fig[f"pstep_b{b}_k"] = kb
     fig["trim_unit_err_pct"] = trim_err
-    # deterministic jitter (noiseless)
-    dj, _ = dj_pp(p, band, k)
-    fig["dj_pp_ps"] = dj * 1e12
-    # linear loop
+    # deterministic jitter (noiseless): the continuous phase, the edges, the closed form
+    cont, edges, r_dj = jitter.dj_figures(p, band, k)
+    fig["dj_pp_ps"] = cont * 1e12
+    fig["dj_edges_pp_ps"] = edges * 1e12
+    s_p, _, a_lag, _ = linear.steps(p, band, k, "narrow")
+    lc = jitter.limit_cycle(s_p, a_lag, p.det_offset_s)
+    fig["dj_closed_pp_ps"] = lc["cont_pp_s"] * 1e12
+    fig["dj_closed_edges_pp_ps"] = lc["edges_pp_s"] * 1e12
+    # linear loop and its input condition: sigma_e from a run with the reference noise; its
+    # parts: the noiseless limit cycle's rms, the reference's rms, the detector's sigma
     se = linear.sigma_e(p, band, k, "narrow", seed)
     fig["sigma_e_ps"] = se * 1e12
-    f = np.logspace(4, np.log10(0.5 / p.tref_s * 0.999), 600)
-    h_ref, _ = linear.transfer(p, f, "narrow", k, se, band)
-    bw, pk = linear.bw_peak(f, h_ref)
-    fig["jtf_bw_mhz"] = bw / 1e6
-    fig["jtf_peak_db"] = pk
+    fig["sigma_e_lc_ps"] = float(np.std(r_dj.e[-jitter.DJ_WINDOW:])) * 1e12
+    fig["sigma_e_ref_rms_ps"] = reference.REF_RMS_S * 1e12
+    fig["sigma_e_det_ps"] = p.det_sigma_s * 1e12
+    lin = linear.linear_loop(p, "narrow", k, se, band)
+    fig["jtf_bw_mhz"] = lin.bandwidth() / 1e6
+    fig["jtf_peak_db"] = lin.peak_db()
     rows = jtf_check(p, band, k, se, seed)
     errs = []
-    for fr, td, lin in rows:
+    for fr, td, lin_db in rows:
         fig[f"jtf_check_{fr / 1e6:.3g}mhz_td_db"] = td
-        fig[f"jtf_check_{fr / 1e6:.3g}mhz_lin_db"] = lin
-        errs.append(td - lin)
+        fig[f"jtf_check_{fr / 1e6:.3g}mhz_lin_db"] = lin_db
+        errs.append(td - lin_db)
     fig["jtf_check_max_db_err"] = float(worst_of(errs, 0.0))
+    # the per-cycle model's jitter transfer against the sinusoid's amplitude (narrow gear held)
+    for amp in jitter.SINE_AMPS_PP_S:
+        sw = jitter.sine_sweep(p, band, k, amp, seed)
+        fig[f"jtf_sine_{amp * 1e12:g}pspp_bw_mhz"] = sw["bw_hz"] / 1e6
+        fig[f"jtf_sine_{amp * 1e12:g}pspp_peak_db"] = sw["peak_db"]
     # cold start
     lt = lock_times(p, seed)
     times = [v[0] for v in lt.values()]
@@ -231,8 +231,13 @@ def corner_figures(p, seed=1, noise_sources=None) -> dict:
     # wide gear damping (R16)
     wf, _ = wide_figures(p, band)
     fig.update(wf)
+    # the lock flag's truth: frequency and reference steps after lock, periodic reference
+    # jitter at cold start (design review R20, R21, R30 to R32; docs/logic.md)
+    fig.update(lock_cases.lock_case_figures(p, seed))
+    # the reference the figures with noise assume (model.reference), and the random jitter
+    fig["ref_assumed_l_dbc_hz"] = reference.REF_L_DBC_HZ
+    fig["ref_assumed_rms_ps"] = reference.REF_RMS_S * 1e12
     if noise_sources is not None:
-        from . import noise
         nz = noise.rj_estimate(p, noise_sources)
         fig.update({kk: v for kk, v in nz.items() if isinstance(v, (int, float))})
     return fig

@@ -2,32 +2,41 @@
 
 Every block is clocked once per rising reference edge with the values it sees at that edge:
 `early` is the detector's decision of the previous edge (retimed on the falling edge), and
-the div32 count is the ref-domain copy of the free-running 10-bit counter.  All controls of
-the loop filter at an edge come from the sequencer's registered state before the edge (so the
-registered P codes follow a state change one edge later, as in rtl/loop_filter.sv); the lock
-detector's restart is the sequencer's next state (or band, gear, k) differing from its
-present one, at that same edge.
+the div32 count is the reference-domain copy of the free-running 13-bit counter (two flops
+after its Gray code).  All controls of the loop filter at an edge come from the sequencer's
+registered state before the edge (so the registered P codes follow a state change one edge
+later, as in rtl/loop_filter.sv); the lock detector's restart is the sequencer's next state
+(or band, gear, k) differing from its present one, at that same edge.
+
+The model has no div32 domain and so no reference watchdog: `ref_gap` is an input, the edge
+at which the reference domain registers the watchdog's flag (the third reference edge after a
+gap), which the cocotb bench drives.  The lock pin's `!wd` term is the bench's to check.
 
 Cycle-level choices that the contract leaves open follow the RTL as written (rtl/sequencer.sv,
-rtl/band_search.sv, rtl/ptrim.sv of this issue; the cocotb bench compares):
+rtl/band_search.sv, rtl/ptrim.sv, rtl/lock_detect.sv; the cocotb bench compares):
 - a count window starts at the edge that sets the band; c0 is sampled T_BS edges later and c1
   M edges after c0; that edge sets the next band, so a window is T_BS + M cycles; N is taken
   mod 2^13;
 - the accumulator is loaded ({code, 16}) at the edges entering SEARCH and WIDE from RECOUNT
   (the preset), at a band step (2048), entering TRIM_UP (the 256-cycle mean) and entering
   NARROW from TRIM_DN (the mean); the I path is off in SEARCH, RECOUNT and the trim's UP/DN;
-- WIDE_TO counts consecutive WIDE cycles without lock and is not armed when the band is
-  overridden; one time-out a calibration runs SEARCH again (cleared on entering NARROW), a
-  second is FAIL;
+- WIDE_TO counts consecutive WIDE cycles without the lock detector's `locked` and is not armed
+  when the band is overridden; one time-out a calibration runs SEARCH again (cleared on
+  entering NARROW), a second is FAIL;
 - RECENTRE makes no band step when the band is overridden; with hold_wide it goes back to WIDE
   once and WIDE then stays; after a loss of lock a calibration already trimmed in this band
   goes from RECENTRE to NARROW without a new trim;
 - TRIM_UP / TRIM_DN force phi = plo = B +- G from their first edge (n = 0 there), a reversal
   counts when n >= 64 (the blanking); the P codes at the edge leaving TRIM_MEAN are the wide
   codes (the state's);
-- the lock detector restarts at the edge of a change of state or band, and at the edge after
-  k changes (the P codes take the new k); it is masked in every state but WIDE, RECENTRE and
-  NARROW.
+- the lock detector restarts at the edge of a change of state or band, at the edge after k
+  changes (the P codes take the new k) and at an edge that acts on a reference gap; it is
+  masked in every state but WIDE, RECENTRE and NARROW; the mask at a window's last edge also
+  masks the next window;
+- at a reference gap the filter does at that edge what the state before it says (the I path
+  of WIDE, TRIM_MEAN or NARROW integrates, the trim's forced P codes stay one edge more); SEARCH
+  and RECOUNT restart the search from band 32 with its window count at 0; SETTLE and FAIL
+  neither act nor restart the lock detector; hold_wide's one-shot flag is kept.
 """
 from __future__ import annotations
 
@@ -38,12 +47,16 @@ KI_WIDE = 64            # per wide decision (2 LSB)
 AW = 17                 # accumulator: 12 integer + 5 fraction bits
 ACC_MAX = (1 << AW) - 1
 FRAC0 = 16              # half an LSB at a load
-SETTLE = 1500          # 15 us: spice/dco_core.sp's tail current within 1% in 11.3 us at ss
+SETTLE = 1500          # 15 us: the DCO's tail current is within 1% in 11.3 us at ss (benches/dco_startup.sp)
 SETTLE_COSIM = 4
 T_BS = 16
 M_DEFAULT = 512
 TOL_RC = 4
 WIDE_TO = 4096
+NARROW_MASK = 511       # the lock detector is masked over NARROW's first 511 edges: the first two
+                        # windows after the entry (the trim's forced codes run the DCO 440 to
+                        # 630 ppm off just before); 512 would reach the second window's last edge
+                        # and so mask a third
 G = 48
 BLANK = 64
 TRIM_TO = 8191
@@ -52,6 +65,9 @@ TRIM_MEAN_N = 256
 I_MID = 2048
 I_LOW, I_HIGH = 512, 3584
 COUNT_MOD = 1 << 13     # the div32 counter's width (rtl/band_search.sv)
+WIN_L = 256             # lock detector's window: decisions, and div32 edges at 3.2 GHz
+TOL_L = 2               # a count within +-2 of WIN_L is good (+-1 from the sampling edge)
+R_LOSS = 32             # a longer run is a loss; a count outside catches every |df| > 37.5 MHz
 
 (SETTLE_S, SEARCH, RECOUNT, WIDE, RECENTRE, TRIM_MEAN, TRIM_UP, TRIM_DN, NARROW,
  FAIL) = range(10)
@@ -125,10 +141,17 @@ class LoopFilter:
 
 
 class LockDetect:
-    """rtl/lock_detect.sv: run statistics over windows of WIN decisions."""
+    """rtl/lock_detect.sv: runs of equal decisions, with a count of div32 edges as a veto.
 
-    def __init__(self, win=128, r_lock=8, r_loss=32, rw=8):
-        self.WIN, self.R_LOCK, self.R_LOSS, self.RMAX = win, r_lock, r_loss, (1 << rw) - 1
+    Windows of WIN_L edges run back to back from a restart; at each window's last edge the
+    count N = (div32 count - c0) mod 2^13 is taken and c0 takes the count.  An unmasked window
+    is good when |N - WIN_L| <= TOL_L and no run in it exceeds R_LOSS; two good windows in a
+    row set `locked`.  A count outside, or a run above R_LOSS at any unmasked edge, pulses
+    `loss` and clears `locked`.  A restart clears `locked` without a loss and masks its window.
+    """
+
+    def __init__(self, win=WIN_L, tol=TOL_L, r_loss=R_LOSS, rw=8):
+        self.WIN, self.TOL, self.R_LOSS, self.RMAX = win, tol, r_loss, (1 << rw) - 1
         self.prev = 0
         self.run = 0
         self.max_run = 0
@@ -137,11 +160,14 @@ class LockDetect:
         self.good1 = 0
         self.locked = 0
         self.loss = 0
+        self.c0 = 0
+        self.n = -1                     # the last window's count (observation)
 
-    def clock(self, early: int, mask: bool, restart: bool):
+    def clock(self, early: int, mask: bool, restart: bool, count: int):
         if restart:
             self.prev, self.run, self.max_run, self.win = early, 1, 1, 0
             self.mwin, self.good1, self.locked, self.loss = 1, 0, 0, 0
+            self.c0 = count
             return
         run_d = 1 if early != self.prev else (self.run if self.run == self.RMAX else self.run + 1)
         max_d = run_d if run_d > self.max_run else self.max_run
@@ -156,16 +182,19 @@ class LockDetect:
             self.locked = 0
             self.good1 = 0
         if win_end:
+            n = (count - self.c0) % COUNT_MOD
+            self.n, self.c0 = n, count
             self.max_run = 0
             self.mwin = int(mask)
-            if not win_masked and not long_run:
-                if max_d <= self.R_LOCK:
-                    self.good1 = 1
-                    if good1_q:
-                        self.locked = 1
-                else:
-                    self.good1 = 0
-            elif win_masked:
+            if win_masked:
+                self.good1 = 0
+            elif abs(n - self.WIN) > self.TOL:
+                self.loss, self.locked, self.good1 = 1, 0, 0
+            elif max_d <= self.R_LOSS:
+                self.good1 = 1
+                if good1_q:
+                    self.locked = 1
+            else:
                 self.good1 = 0
         else:
             self.max_run = max_d
@@ -175,8 +204,8 @@ class LockDetect:
 class Logic:
     """Sequencer, band search, recount, RECENTRE, trim, filter and lock detector (docs/logic.md).
 
-    clock(early, div_count) at each reference edge; afterwards band, icode, phi, plo, gear_wide,
-    lock, state, k are the registered codes for the cycle that starts at the edge.
+    clock(early, div_count, ref_gap) at each reference edge; afterwards band, icode, phi, plo,
+    gear_wide, lock, state, k are the registered codes for the cycle that starts at the edge.
     """
 
     def __init__(self, settle=SETTLE, m=M_DEFAULT, ki_narrow=KI_NARROW, ki_wide=KI_WIDE,
@@ -224,7 +253,7 @@ class Logic:
         return int(self.state == NARROW and self.ld.locked)
 
     # -- one edge
-    def clock(self, early: int, div_count: int):
+    def clock(self, early: int, div_count: int, ref_gap: bool = False):
         if self.sync > 0:
             self.sync -= 1
             return
@@ -233,6 +262,8 @@ class Logic:
         wide = s != NARROW
         load, i_en, preset, p_force = False, False, self.i_pre, None
         reversal = early != self.prev_early
+        gap = bool(ref_gap) and s not in (SETTLE_S, FAIL)
+        cnt_in = self.cnt                                   # the state's count before this edge
 
         def enter_search():
             self.bit, self.b = 5, 0
@@ -242,7 +273,19 @@ class Logic:
             self.trimmed = False
             return SEARCH, self.trial
 
-        if s == SETTLE_S:
+        if gap:
+            # the sequencer's reaction to a reference gap, before everything else
+            i_en = s in (WIDE, TRIM_MEAN, NARROW, RECENTRE)
+            if s in (TRIM_UP, TRIM_DN):
+                p_force = B + G if s == TRIM_UP else B - G
+            if s in (SEARCH, RECOUNT):
+                ns, nband = enter_search()
+                load, preset = True, self.i_pre
+            else:
+                if s == NARROW and cnt_in < 2:
+                    self.trimmed = False        # the trim's reversal may have been the gap's
+                ns, self.cnt = WIDE, 0
+        elif s == SETTLE_S:
             load = True
             self.cnt += 1
             if self.cnt == self.settle:
@@ -331,9 +374,13 @@ class Logic:
             i_en = True
             if ld.loss or self.hold_wide:
                 ns, self.cnt = WIDE, 0
+            elif self.cnt < max(self.settle, self.wide_to):
+                self.cnt += 1                               # edges in NARROW (saturating)
         elif s == FAIL:
             p_force = (self.f.phi, self.f.plo)          # codes held
 
+        if not gap and s not in (WIDE, RECENTRE):
+            self.held = False                   # hold_wide's one-shot flag (rtl: held_q)
         if ns != s and s != WIDE and ns == WIDE:
             self.cnt = 0
         if ns in (SETTLE_S, SEARCH, FAIL):
@@ -342,11 +389,14 @@ class Logic:
             self.cal_done = 1
         if ns == NARROW and s != NARROW:
             self.to_used = False
+            self.cnt = 0
         if ns == FAIL:
             self.cal_fail = 1
         k_out = self.k if self.ovr_k is None else self.ovr_k
-        restart = ns != s or ((nband != self.band or self.k_prev != k_out) and s != SETTLE_S)
-        ld.clock(early, s not in (WIDE, RECENTRE, NARROW), restart)
+        restart = gap or ns != s or ((nband != self.band or self.k_prev != k_out) and s != SETTLE_S)
+        # masked outside WIDE, RECENTRE and NARROW, and over NARROW's first NARROW_MASK edges
+        mask = s not in (WIDE, RECENTRE, NARROW) or (s == NARROW and cnt_in < NARROW_MASK)
+        ld.clock(early, mask, restart, div_count)
         # SETTLE shows the presets (load); other loads are the sequencer's reloads (ld)
         self.f.clock(early, wide, k_out, load, i_en and not load, preset, p_force)
         self.k_prev = k_out

@@ -2,12 +2,15 @@
 
 At reference edge n (time t_n = n Tr + j_n, Tr = tref / (1 + ref_offset), j_n the reference's
 time jitter or step):
-  1. the detector sees the divided edge's lateness e_n = (m - psi_n) n_div / f and decides d_n;
+  1. the detector sees the divided edge's lateness e_n = (m - psi_n) n_div / f and decides d_n
+     (plant.lateness, plant.Detector);
   2. the logic clocks with early = d_{n-1} and the div32 count (13 bits) of two edges before (its
      synchroniser) and registers the band, icode and P codes of cycle n;
   3. the P bank takes d_n ? phi : plo at t_n + pbank_lag; the divided phase advances
-     psi_{n+1} = psi_n + [f_prev D + f_mid lag + f_new (T - D - lag)] / n_div  (plant.advance).
-Returns per-cycle records (Run).
+     psi_{n+1} = psi_n + [f_prev a + f_mid (b - a) + f_new (T - b)] / n_div  (plant.cycle,
+     a = D, b = D + lag clipped to the cycle) with every f from plant.DCO.f1.
+Returns per-cycle records (Run), with the phase at the cycle's two breaks (plant.cycle) for
+the output's phase between the edges (model/jitter.py).
 """
 from __future__ import annotations
 
@@ -17,6 +20,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import logic as L
+from . import plant, reference
 from .params import CornerParams
 from .plant import DCO, Detector
 
@@ -32,6 +36,10 @@ class Run:
     state: np.ndarray
     lock: np.ndarray
     f: np.ndarray          # DCO frequency after the lag in each cycle (Hz)
+    psi: np.ndarray        # divided clock's phase at each reference edge (divided cycles)
+    f_mid: np.ndarray      # frequency between the breaks: the new I code, the old P code (Hz)
+    psi_d: np.ndarray      # divided phase at t_n + div_delay (the I lines reach the divided clock)
+    psi_p: np.ndarray      # divided phase at t_n + div_delay + pbank_lag (the P bank reaches it)
     logic: object
 
     def first(self, mask) -> int:
@@ -51,43 +59,42 @@ def simulate(p: CornerParams, lg, n_cycles: int, phase0_s=0.0, ref_offset=0.0, s
     """
     dco = DCO(p)
     det = Detector(p, np.random.default_rng(seed), sigma_s)
-    u0, ui, up = dco.u0.tolist(), dco.ui.tolist(), dco.up.tolist()
-    nd, Bc = p.n_div, p.p_base
+    f1, decide = dco.f1, det.decide
+    lateness, cycle = plant.lateness, plant.cycle
+    nd = p.n_div
     D, lag = p.div_delay_s, p.pbank_lag_s
     Tr = p.tref_s / (1.0 + ref_offset)
     fo = f_offset_hz if callable(f_offset_hz) else (lambda n, v=float(f_offset_hz): v)
+    cmod = L.COUNT_MOD
 
-    def fq(b, i, pc, n):
-        return 1.0 / math.sqrt(u0[b] + ui[b] * i + up[b] * (pc - Bc)) + fo(n)
-
-    rec = {k: np.zeros(n_cycles) for k in ("t", "e", "f")}
-    reci = {k: np.zeros(n_cycles, dtype=np.int64) for k in ("d", "band", "icode", "pcode", "state", "lock")}
-    band, icode, pc = lg.band, lg.icode, Bc
-    f_cur = fq(band, icode, pc, 0)
+    keys_f = ("t", "e", "f", "psi", "f_mid", "psi_d", "psi_p")
+    keys_i = ("d", "band", "icode", "pcode", "state", "lock")
+    rec = {k: np.zeros(n_cycles) for k in keys_f}
+    reci = {k: np.zeros(n_cycles, dtype=np.int64) for k in keys_i}
+    r_t, r_e, r_f, r_psi, r_fm, r_pd, r_pp = (rec[k] for k in keys_f)
+    r_d, r_band, r_ic, r_pc, r_st, r_lk = (reci[k] for k in keys_i)
+    band, icode, pc = lg.band, lg.icode, p.p_base
+    f_cur = f1(band, icode, pc) + fo(0)
     psi = -phase0_s * f_cur / nd
-    psi_hist = [psi, psi]
+    psi_2, psi_1 = psi, psi           # the phase two edges and one edge before (the count's)
     d_prev = 0
     tn = jitter(0) if jitter else 0.0
     last = n_cycles
     for n in range(n_cycles):
-        e = (round(psi) - psi) * nd / f_cur
-        d = det.decide(e)
-        cnt = int(math.floor(psi_hist[-2])) % L.COUNT_MOD
-        lg.clock(d_prev, cnt)
+        e = lateness(psi, f_cur, nd)
+        d = decide(e)
+        lg.clock(d_prev, int(math.floor(psi_2)) % cmod)
         band, icode = lg.band, lg.icode
         pn = lg.phi if d else lg.plo
-        f_mid = fq(band, icode, pc, n)
-        f_new = fq(band, icode, pn, n)
+        off = fo(n)
+        f_mid = f1(band, icode, pc) + off
+        f_new = f1(band, icode, pn) + off
         t_next = (n + 1) * Tr + (jitter(n + 1) if jitter else 0.0)
-        T = t_next - tn
-        a = min(D, T)
-        b = min(D + lag, T)
-        psi_next = psi + (f_cur * a + f_mid * (b - a) + f_new * (T - b)) / nd
-        rec["t"][n], rec["e"][n], rec["f"][n] = tn, e, f_new
-        reci["d"][n], reci["band"][n], reci["icode"][n] = d, band, icode
-        reci["pcode"][n], reci["state"][n] = pn, getattr(lg, "state", 0)
-        reci["lock"][n] = getattr(lg, "lock", 0)
-        psi_hist = [psi_hist[-1], psi]
+        r_pd[n], r_pp[n], psi_next = cycle(psi, t_next - tn, D, lag, f_cur, f_mid, f_new, nd)
+        r_t[n], r_e[n], r_f[n], r_psi[n], r_fm[n] = tn, e, f_new, psi, f_mid
+        r_d[n], r_band[n], r_ic[n], r_pc[n] = d, band, icode, pn
+        r_st[n], r_lk[n] = getattr(lg, "state", 0), getattr(lg, "lock", 0)
+        psi_2, psi_1 = psi_1, psi
         psi, f_cur, pc, d_prev, tn = psi_next, f_new, pn, d, t_next
         if stop is not None and stop(lg, n):
             last = n + 1
@@ -104,10 +111,7 @@ def cold_start(p: CornerParams, phase0_s=0.0, ref_offset=0.0, seed=1, n_max=3000
     """
     lg = L.Logic(ki_wide=ki_wide, m=m, wide_mult=wide_mult)
     seen = {"n": None}
-    jit = None
-    if ref_rms > 0:
-        j = np.random.default_rng(seed + 1000).standard_normal(n_max + 2) * ref_rms
-        jit = lambda i: float(j[i])
+    jit = reference.white_jitter(n_max, ref_rms, seed) if ref_rms > 0 else None
 
     def stop(lgc, n):
         if lgc.state == L.FAIL:
@@ -154,3 +158,23 @@ def step_run(p: CornerParams, band, icode, k, step_s=20e-12, n_before=12, n_afte
     r = simulate(p, lg, n, phase0_s=phase0_s, seed=seed, f_offset_hz=f_offset_hz,
                  jitter=lambda i: step_s if i > n_before else 0.0)
     return r.t, r.e
+
+
+def trim_run(p: CornerParams, band: int, seed=1, ref_rms=reference.REF_RMS_S, ki_wide=L.KI_WIDE):
+    """The model's trim in one band from its 3.2 GHz integral code (band overridden), with the
+    stated reference noise.
+
+    Returns (k, N1, N2, mean icode, unit estimate 16/(Tref G) (1/N1 + 1/N2)/2 in Hz).
+    """
+    dco = DCO(p)
+    ic = int(round(dco.icode_for(band, p.f_target_hz)))
+    lg = L.Logic(settle=L.SETTLE_COSIM, ovr_band=band, ovr_icode=max(0, min(4095, ic)),
+                 ki_wide=ki_wide)
+    jit = reference.white_jitter(12000, ref_rms, seed) if ref_rms > 0 else None
+    simulate(p, lg, 12000, phase0_s=p.det_offset_s, seed=seed, jitter=jit,
+             stop=lambda g, n: g.state in (L.NARROW, L.FAIL))
+    if lg.state != L.NARROW:
+        raise RuntimeError(f"band {band}: the trim did not end in NARROW "
+                           f"(state {L.STATE_NAMES[lg.state]})")
+    u = 16 / (p.tref_s * L.G) * (1 / lg.n1 + 1 / lg.n2) / 2
+    return lg.k, lg.n1, lg.n2, lg.mean, u

@@ -10,7 +10,9 @@ with (h_ref, h_dco) from model.linear.transfer (narrow gear, the trim's k, the m
 and these one-sided time-jitter spectra (s^2/Hz):
 - S_dco = 2 L(f) / (2 pi f0)^2, L(f) = sum over the DCO's device groups of a2/f^2 + a3/f^3
   (free-running DCO, single-sideband phase noise in 1/Hz);
-- S_ref = 2 L_ref / (2 pi f_ref)^2, the stated white floor (-150 dBc/Hz at 100 MHz);
+- S_ref = 2 L_ref / (2 pi f_ref)^2: the reference's white floor, an ASSUMPTION (no bench
+  measures a reference; the datasheet states it as the input condition): the blocks bench
+  passes model.reference's -150 dBc/Hz at 100 MHz, 0.503 ps rms over 10 kHz to 50 MHz;
 - S_det = 2 sigma_det^2 Tref and S_div = 2 sigma_div^2 Tref: white time noise, one sample a
   reference cycle (the detector's input-referred sigma, the divider's per-edge jitter), spread
   over 0 .. 1/(2 Tref) = 50 MHz.
@@ -23,12 +25,18 @@ and these one-sided time-jitter spectra (s^2/Hz):
       tail mirror's groups use it, since its gate filter shapes their noise)
      "det_sigma_s": 3e-14, "div_sigma_s": 5e-14,
      "ref": {"l_dbc_hz": -150.0, "f_hz": 100e6}}
+
+Each spectrum is integrated over ln f (scipy.integrate.simpson on a log grid of n points:
+the integral of S(f) f d(ln f)).
 """
 from __future__ import annotations
 
 import math
 
 import numpy as np
+from scipy import integrate
+
+from . import linear
 
 F_LO, F_HI = 1e4, 5e7
 
@@ -111,8 +119,7 @@ def spectra(p, sources, f_hz, transfer=None) -> dict:
     if f.ndim != 1 or f.size < 2 or np.any(f <= 0) or not np.all(np.isfinite(f)):
         raise ValueError("f_hz must be positive, finite, at least two points")
     if transfer is None:
-        from .linear import transfer as lin
-        transfer = lambda pp, ff: lin(pp, ff, gear="narrow")  # noqa: E731
+        transfer = lambda pp, ff: linear.transfer(pp, ff, gear="narrow")  # noqa: E731
     h_ref, h_dco = transfer(p, f)
     h_ref, h_dco = np.asarray(h_ref), np.asarray(h_dco)
     if h_ref.shape != f.shape or h_dco.shape != f.shape:
@@ -155,7 +162,7 @@ def rj_estimate(p, sources, transfer=None, f_lo=F_LO, f_hi=F_HI, n=4001) -> dict
     for k, v in sp.items():
         if k in ("l_free_dbc", "free_dco"):
             continue
-        var = float(np.trapezoid(v, f)) if hasattr(np, "trapezoid") else float(np.trapz(v, f))
+        var = float(integrate.simpson(v * f, x=np.log(f)))
         name = "rj_rms_ps" if k == "total" else f"rj_{k}_ps"
         out[name] = math.sqrt(var) * 1e12
     return out

@@ -23,16 +23,28 @@ t_n + pbank_lag.  Seen at the divided clock, cycle n runs
     [t_n, t_n + D)            at f(I_{n-1}, P_{n-1})
     [t_n + D, t_n + D + lag)  at f(I_n,     P_{n-1})
     [t_n + D + lag, t_{n+1})  at f(I_n,     P_n)
-with D = div_delay_s.  The I lines follow a decision one cycle later (the logic registers the
-retimed `early` at the next edge, docs/logic.md), the P bank within the cycle.
+with D = div_delay_s (each break clipped to the cycle: a = min(D, T), b = min(D + lag, T)).
+The I lines follow a decision one cycle later (the logic registers the retimed `early` at the
+next edge, docs/logic.md), the P bank within the cycle.
+
+These are the loop's only copy of the plant's equations: model/loop.py steps them once per
+reference cycle (DCO.f1, lateness, cycle), so each is written for Python floats
+(math, not NumPy) where the loop calls it; DCO.f is the same equation on arrays.
 """
 from __future__ import annotations
+
+import math
 
 import numpy as np
 
 from .params import CornerParams
 
 I_FULL = 4095
+
+
+def _f(u0, ui, up, icode, dp, sqrt):
+    """The DCO's equation: 1/sqrt(u0 + ui icode + up (pcode - B)), for floats or arrays."""
+    return 1.0 / sqrt(u0 + ui * icode + up * dp)
 
 
 class DCO:
@@ -46,11 +58,17 @@ class DCO:
         fc = 1.0 / np.sqrt(uc)
         self.up = 1.0 / (fc - p.p_unit_hz) ** 2 - uc               # per P unit
         self.B = p.p_base
+        self._rows = list(zip(self.u0.tolist(), self.ui.tolist(), self.up.tolist()))
 
     def f(self, band, icode, pcode):
-        """DCO frequency (Hz): 1/f^2 linear in icode and pcode."""
+        """DCO frequency (Hz): 1/f^2 linear in icode and pcode (arrays or numbers)."""
         b = np.asarray(band)
-        return 1.0 / np.sqrt(self.u0[b] + self.ui[b] * icode + self.up[b] * (np.asarray(pcode) - self.B))
+        return _f(self.u0[b], self.ui[b], self.up[b], icode, np.asarray(pcode) - self.B, np.sqrt)
+
+    def f1(self, band: int, icode: int, pcode: int) -> float:
+        """DCO.f for one integer band and codes, as a Python float (the per-cycle loop's)."""
+        u0, ui, up = self._rows[band]
+        return _f(u0, ui, up, icode, pcode - self.B, math.sqrt)
 
     def icode_for(self, band, f_hz, pcode=None):
         """The (fractional) integral code that puts the band at f_hz with P at pcode (B)."""
@@ -86,13 +104,20 @@ class Detector:
 
 def lateness(psi: float, f_hz: float, n_div: int) -> float:
     """The nearest divided edge's lateness (s) after a reference edge where the phase is psi."""
-    return (np.round(psi) - psi) * n_div / f_hz
+    return (round(psi) - psi) * n_div / f_hz
+
+
+def cycle(psi: float, T: float, D: float, lag: float, f_prev: float, f_mid: float,
+          f_new: float, n_div: int):
+    """One cycle's three frequency segments from psi at its edge (exact): the phase at the
+    two breaks t_n + a, t_n + b and at the next edge t_n + T, as (psi_a, psi_b, psi_next)."""
+    a = D if D < T else T
+    b = D + lag if D + lag < T else T
+    return (psi + f_prev * a / n_div, psi + (f_prev * a + f_mid * (b - a)) / n_div,
+            psi + (f_prev * a + f_mid * (b - a) + f_new * (T - b)) / n_div)
 
 
 def advance(psi: float, t0: float, t1: float, D: float, lag: float, f_prev: float,
             f_mid: float, f_new: float, n_div: int) -> float:
     """psi at t1 from psi at the edge t0 with the cycle's three frequency segments (exact)."""
-    T = t1 - t0
-    a = min(D, T)
-    b = min(D + lag, T)
-    return psi + (f_prev * a + f_mid * (b - a) + f_new * (T - b)) / n_div
+    return cycle(psi, t1 - t0, D, lag, f_prev, f_mid, f_new, n_div)[2]

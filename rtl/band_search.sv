@@ -1,27 +1,8 @@
-// band_search: the coarse band search's counter and windows (docs/logic.md, "Band search and
-// recount").
-//
-// div32 domain: a free-running CW-bit binary counter clocked by div32's rising edge and its
-// Gray code, registered in that domain (one bit changes per div32 edge).  Reference domain:
-// two flops on the Gray code, then back to binary (cnt_ref).  CW = 13 so that a window of
-// M = 2^12 at the DCO's highest band (N up to ~1.2 M) does not wrap.
-//
-// Windows (reference domain, while `run`): t_q counts edges since the band was set (0 after
-// the setting edge).  c0 is sampled at the edge with t_q = T_BS - 1 (the T_BS-th edge after
-// the band was set), c1 = cnt_ref at the edge with t_q = T_BS + M - 1, at which the window
-// ends: N = (c1 - c0) mod 2^CW.  The same edge sets the next band and restarts t_q, so each
-// window is T_BS + M edges.
-//
-// Search (recount = 0): successive approximation, MSB first.  `start` (the sequencer enters
-// SEARCH at this edge, band 32 set by the sequencer) clears b and starts at bit 5.  At each
-// window end: trial = b | (1 << bit); if N >= M, b = trial.  Bits 5..1: `set` with band_next =
-// b' | (1 << (bit - 1)); bit 0: `search_end` with band_next = b' (the result, the recount's
-// band).  Recount (recount = 1): at the window end `rc_end`, rc_pass = |N - M| <= TOL_RC.
-
+// Band search: the free-running div32 counter, its Gray crossing, and the search's windows.
 module band_search #(
     parameter int T_BS   = 16,   // band settle (reference cycles) before c0
     parameter int TOL_RC = 4,    // recount tolerance, counts
-    parameter int CW     = 13    // div32 counter width
+    parameter int CW     = 13    // div32 counter width: N up to ~1.2 M = 4915 at M = 2^12
 ) (
     input  logic          clk,          // ref_clk
     input  logic          rst_n,        // reference domain reset (synchronised)
@@ -36,7 +17,8 @@ module band_search #(
     output logic [5:0]    band_next,
     output logic          rc_end,       // this edge ends the recount window
     output logic          rc_pass,
-    output logic [CW-1:0] n_count       // N of the window ending now (observation)
+    output logic [CW-1:0] n_count,      // N of the window ending now (observation)
+    output logic [CW-1:0] cnt_ref       // the div32 count in the reference domain (lock detector)
 );
 
     // ---------------------------------------------------------------- div32 domain
@@ -53,7 +35,7 @@ module band_search #(
     end
 
     // ---------------------------------------------------------------- synchroniser
-    logic [CW-1:0] s1_q, s2_q, cnt_ref;
+    logic [CW-1:0] s1_q, s2_q;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             s1_q <= '0;

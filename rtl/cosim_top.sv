@@ -1,30 +1,8 @@
-// cosim_top: the d_cosim wrapper of the logic's core dunestrobe_core (Verilator, built by
-// ngspice's vlnggen), with band, icode and k overridden from its pins and SETTLE = 4.
-//
-// vlnggen lists the ports to d_cosim in the order of Verilator's model class (grouped by C
-// width, not by declaration), and its shim handles ports of at most 32 bits only.  So this
-// wrapper has one input vector `din` (28 bits) and one output vector split into four ports of
-// 26 or 27 bits (all in the same 32-bit class: the generated order is dout0..dout3, checked
-// by the Makefile after each build).  Bits are numbered here by their POSITION p in the
-// d_cosim instance's lists, 0-based, left to right:  a [ d_in ... ] [ d_out ... ] model.
-// vlnggen passes each port MSB first, so position p of din is din[27 - p].
-//
-// d_in positions (28):                 d_out positions (106):
-//   0     ref_clk                        0..5     band[0..5]
-//   1     rst_n (async, active low)      6..68    it[0..62]   (position 6 + j is it[j])
-//   2     early (retimed)                69..74   ib[0..5]
-//   3     div32 (not used: band fixed)   75..81   phi[0..6]
-//   4     hold_wide                      82..88   plo[0..6]
-//   5..9  k[0..4]                        89       lock
-//   10..15 band[0..5]   (preset)         90       gear (1 = wide)
-//   16..27 icode[0..11] (preset)         91       at_low
-//                                        92       at_high
-//                                        93       ld_locked
-//                                        94..105  icode[0..11]
-// The same table is in rtl/cosim_ports.md.
-
+// The d_cosim wrapper of dunestrobe_core, its pins at the positions of the d_cosim bit map.
 module cosim_top (
-    input  logic [27:0] din,
+    // vlnggen's shim takes ports of at most 32 bits, MSB first, in Verilator's class order:
+    // one input vector and four outputs of one class (the Makefile checks the order)
+    input  logic [27:0] din,      // position p is din[27 - p]
     output logic [26:0] dout0,    // positions   0..26
     output logic [26:0] dout1,    // positions  27..53
     output logic [25:0] dout2,    // positions  54..79
@@ -53,8 +31,8 @@ module cosim_top (
     logic [12:0] trim_n1, trim_n2;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    // band, icode and k overridden from the pins, SETTLE = 4 (docs/logic.md, last section);
-    // the band search window at its reset value (M = 512), no restart.
+    // band, icode and k overridden from the pins, SETTLE = 4; M = 512 (the register's reset
+    // value), no restart; div32 feeds the lock detector's count and the watchdog
     dunestrobe_core #(.SETTLE(4)) u_core (
         .ref_clk(ip[0]), .rst_n(ip[1]), .early(ip[2]), .div32(ip[3]), .restart(1'b0),
         .hold_wide(ip[4]), .ovr_band(1'b1), .band_ovr(ip[15:10]), .ovr_icode(1'b1),

@@ -1,27 +1,18 @@
-// dunestrobe_core: the loop's logic without the register block: sequencer, loop filter, lock
-// detector, band search and trim, at the reference clock (docs/logic.md).  The overrides come
-// in as values (from rtl/regs.sv in the product, from pins in the d_cosim wrapper).
-//
-// Reset: rst_n is asserted asynchronously and released through a two-flop synchroniser (the
-// div32 counter is reset by rst_n itself).  From reset until the end of SETTLE the bank
-// outputs show the settle codes directly (band 32 or the band override, icode 2048 or the
-// icode override, the wide P codes of k), so a run starts at the chosen codes.  `early` is
-// the detector output retimed on the falling reference edge (stable at the rising edge): it
-// is sampled without a synchroniser.
-
+// The loop's logic without its register block, at the reference clock except the div32 side.
 module dunestrobe_core #(
-    parameter int SETTLE  = 1500,
-    parameter int WIDE_TO = 4096,
-    parameter int TRIM_TO = 8191,
-    parameter int T_BS    = 16,
-    parameter int TOL_RC  = 4,
-    parameter int BLANK   = 64,
-    parameter int K_RESET = 5,
-    parameter int WIN     = 128,
-    parameter int R_LOCK  = 8,
-    parameter int R_LOSS  = 32,
-    parameter int B       = 68,
-    parameter int G       = 48
+    parameter int SETTLE  = 1500,   // 15 us: the DCO's tail current settles
+    parameter int WIDE_TO = 4096,   // WIDE cycles without lock before a time-out
+    parameter int TRIM_TO = 8191,   // the trim's time-out, cycles
+    parameter int T_BS    = 16,     // band settle before a count
+    parameter int TOL_RC  = 4,      // recount tolerance, counts
+    parameter int BLANK   = 64,     // the trim's blanking after each change of the P codes
+    parameter int K_RESET = 5,      // k before the trim
+    parameter int WIN     = 256,    // the lock detector's window, WIN_L
+    parameter int TOL_L   = 2,      // its count tolerance
+    parameter int R_LOSS  = 32,     // its longest run
+    parameter int WD_N    = 16,     // the watchdog's div32 edges without a reference edge
+    parameter int B       = 68,     // P code mean
+    parameter int G       = 48      // trim offset in P units
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -44,7 +35,7 @@ module dunestrobe_core #(
     output logic [6:0]  phi,
     output logic [6:0]  plo,
     // status
-    output logic        lock,
+    output logic        lock,          // (state == NARROW) & locked & !wd
     output logic        cal_done,
     output logic        cal_fail,
     output logic        gear,
@@ -69,6 +60,8 @@ module dunestrobe_core #(
 
     // ---------------------------------------------------------------- wiring
     logic        load, ld, i_en, p_fix, p_hold, ld_restart, ld_mask, ld_loss;
+    logic        lock_seq, wd, ref_gap;
+    logic [12:0] cnt_ref;
     logic [6:0]  p_code;
     logic [11:0] icode_ld, icode_start;
     logic        bs_start, bs_run, bs_recount, bs_set, bs_search_end, bs_rc_end, bs_rc_pass;
@@ -78,13 +71,14 @@ module dunestrobe_core #(
     logic [4:0]  tr_k;
     /* verilator lint_off UNUSEDSIGNAL */
     logic [7:0]  max_run;
-    logic [12:0] bs_n;
+    logic [12:0] bs_n, ld_n;
     /* verilator lint_on UNUSEDSIGNAL */
 
     sequencer #(.SETTLE(SETTLE), .WIDE_TO(WIDE_TO), .K_RESET(K_RESET), .B(B), .G(G)) u_seq (
         .clk(ref_clk), .rst_n(rst_s_n), .restart_req(restart), .hold_wide(hold_wide),
         .ovr_band(ovr_band), .band_ovr(band_ovr), .ovr_icode(ovr_icode), .icode_ovr(icode_ovr),
-        .ovr_k(ovr_k), .k_ovr(k_ovr), .ld_locked(ld_locked), .ld_loss(ld_loss), .icode(icode),
+        .ovr_k(ovr_k), .k_ovr(k_ovr), .ld_locked(ld_locked), .ld_loss(ld_loss),
+        .ref_gap(ref_gap), .icode(icode),
         .bs_start(bs_start), .bs_run(bs_run), .bs_recount(bs_recount), .bs_set(bs_set),
         .bs_search_end(bs_search_end), .bs_band(bs_band), .bs_rc_end(bs_rc_end),
         .bs_rc_pass(bs_rc_pass),
@@ -95,14 +89,20 @@ module dunestrobe_core #(
         .gear(gear), .p_fix(p_fix),
         .p_code(p_code), .p_hold(p_hold), .band(band), .k(k),
         .ld_restart(ld_restart), .ld_mask(ld_mask),
-        .lock(lock), .cal_done(cal_done), .cal_fail(cal_fail), .state(state)
+        .lock(lock_seq), .cal_done(cal_done), .cal_fail(cal_fail), .state(state)
     );
+    assign lock = lock_seq && !wd;
 
     band_search #(.T_BS(T_BS), .TOL_RC(TOL_RC), .CW(13)) u_bs (
         .clk(ref_clk), .rst_n(rst_s_n), .arst_n(rst_n), .div32(div32), .log2m(log2m),
         .start(bs_start), .run(bs_run), .recount(bs_recount), .set(bs_set),
         .search_end(bs_search_end), .band_next(bs_band), .rc_end(bs_rc_end),
-        .rc_pass(bs_rc_pass), .n_count(bs_n)
+        .rc_pass(bs_rc_pass), .n_count(bs_n), .cnt_ref(cnt_ref)
+    );
+
+    ref_watchdog #(.WD_N(WD_N)) u_wd (
+        .clk(ref_clk), .rst_n(rst_s_n), .div32(div32), .arst_n(rst_n), .wd(wd),
+        .ref_gap(ref_gap)
     );
 
     ptrim #(.BLANK(BLANK), .TRIM_TO(TRIM_TO)) u_trim (
@@ -112,9 +112,10 @@ module dunestrobe_core #(
         .tmo(tr_tmo), .k_new(tr_k), .n1(trim_n1), .n2(trim_n2)
     );
 
-    lock_detect #(.WIN(WIN), .R_LOCK(R_LOCK), .R_LOSS(R_LOSS), .RW(8)) u_ld (
+    lock_detect #(.WIN(WIN), .TOL(TOL_L), .R_LOSS(R_LOSS), .RW(8), .CW(13)) u_ld (
         .clk(ref_clk), .rst_n(rst_s_n), .early(early), .mask(ld_mask),
-        .restart(ld_restart), .locked(ld_locked), .loss(ld_loss), .max_run(max_run)
+        .restart(ld_restart), .count(cnt_ref), .locked(ld_locked), .loss(ld_loss),
+        .max_run(max_run), .n_count(ld_n)
     );
 
     loop_filter #(.B(B)) u_lf (

@@ -1,11 +1,6 @@
-// dunestrobe_logic: the IP's logic, the register block (rtl/regs.sv) and the core
-// (rtl/dunestrobe_core.sv), all at ref_clk except the div32 counter of the band search.
-// Reset: rst_n asynchronous, active low, released through two flops (one synchroniser for the
-// register block here, one in the core).  Observation outputs beside the IP's bank and status
-// ports: gear, at_low, at_high, icode, ld_locked, state, k.
-
+// The IP's logic: the register block and the core.
 module dunestrobe_logic #(
-    parameter int SETTLE  = 1500,
+    parameter int SETTLE  = 1500,   // as the core's
     parameter int WIDE_TO = 4096,
     parameter int TRIM_TO = 8191,
     parameter int T_BS    = 16,
@@ -42,6 +37,7 @@ module dunestrobe_logic #(
     output logic [4:0]  k
 );
 
+    // ---------------------------------------------------------------- register block's reset
     logic [1:0] rs_q;
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) rs_q <= 2'b00;

@@ -1,30 +1,22 @@
-// lock_detect: lock and loss of lock from the bang-bang detector's run statistics.
-//
-// A run is a string of equal decisions (`early` sampled at each rising edge); run_len counts
-// the current run including this decision (saturating).  Over a window of WIN decisions the
-// longest run is kept.  Lock: the longest run stays <= R_LOCK in two consecutive unmasked
-// windows (locked is set at the end of the second).  Loss: a run exceeds R_LOSS in an
-// unmasked window; `loss` pulses for one cycle and locked clears.  Once set, locked holds
-// until a loss or a restart (hysteresis between R_LOCK and R_LOSS).
-// Masking (design review R3): `restart` (a change of gear or of k) clears locked WITHOUT a
-// loss, restarts the window and masks it, so the window after a change neither locks nor
-// loses; a window during which `mask` was high is masked too, and no loss is flagged while
-// `mask` is high.
-
+// Lock detector: runs of equal decisions, with the div32 count of each window as a veto.
 module lock_detect #(
-    parameter int WIN    = 128,  // decisions per window (power of two)
-    parameter int R_LOCK = 8,    // longest run allowed for lock
-    parameter int R_LOSS = 32,   // a longer run is loss of lock (< 2^RW - 1)
-    parameter int RW     = 8     // run counter width
+    parameter int WIN    = 256,  // decisions, and div32 edges at 3.2 GHz, a window (a power of 2)
+    parameter int TOL    = 2,    // +-1 from the sampling edge; (TOL + 1) / WIN x 3.2 GHz = 37.5 MHz
+                                 // lies under the 50 MHz that runs longer than R_LOSS catch
+    parameter int R_LOSS = 32,   // a longer run is a loss (< 2^RW - 1)
+    parameter int RW     = 8,    // run counter width
+    parameter int CW     = 13    // the div32 count's width (band_search)
 ) (
     input  logic          clk,
     input  logic          rst_n,
     input  logic          early,
     input  logic          mask,
     input  logic          restart,
+    input  logic [CW-1:0] count,      // the div32 count in the reference domain (band_search)
     output logic          locked,
     output logic          loss,
-    output logic [RW-1:0] max_run    // longest run so far in this window (observation)
+    output logic [RW-1:0] max_run,    // longest run so far in this window (observation)
+    output logic [CW-1:0] n_count     // the count of the window that ends now (observation)
 );
 
     localparam int WW = $clog2(WIN);
@@ -32,23 +24,30 @@ module lock_detect #(
     logic          prev_q;
     logic [RW-1:0] run_q, run_d, max_d;
     logic [WW-1:0] win_q;
+    logic [CW-1:0] c0_q;
     logic          mwin_q;      // this window is masked
     logic          good1_q;     // the previous window was good
-    logic          win_end, win_masked, long_run;
+    logic          win_end, win_masked, long_run, count_good, count_bad;
 
+    // ---------------------------------------------------------------- runs and counts
     assign run_d      = (early != prev_q) ? RW'(1) :
                         (&run_q)          ? run_q  : run_q + RW'(1);
     assign max_d      = (run_d > max_run) ? run_d : max_run;
     assign win_end    = (win_q == WW'(WIN - 1));
     assign win_masked = mwin_q | mask;
     assign long_run   = (run_d > RW'(R_LOSS)) && !win_masked;
+    assign n_count    = count - c0_q;
+    assign count_good = (n_count >= CW'(WIN - TOL)) && (n_count <= CW'(WIN + TOL));
+    assign count_bad  = win_end && !win_masked && !count_good;
 
+    // ---------------------------------------------------------------- windows and flags
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             prev_q  <= 1'b0;
             run_q   <= '0;
             max_run <= '0;
             win_q   <= '0;
+            c0_q    <= '0;
             mwin_q  <= 1'b1;
             good1_q <= 1'b0;
             locked  <= 1'b0;
@@ -58,6 +57,7 @@ module lock_detect #(
             run_q   <= RW'(1);
             max_run <= RW'(1);
             win_q   <= '0;
+            c0_q    <= count;
             mwin_q  <= 1'b1;
             good1_q <= 1'b0;
             locked  <= 1'b0;
@@ -66,27 +66,25 @@ module lock_detect #(
             prev_q <= early;
             run_q  <= run_d;
             win_q  <= win_q + WW'(1);
-            loss   <= long_run;
-            if (long_run) begin
-                locked  <= 1'b0;
-                good1_q <= 1'b0;
-            end
+            loss   <= long_run || count_bad;
             if (win_end) begin
+                c0_q    <= count;
                 max_run <= '0;
                 mwin_q  <= mask;
-                if (!win_masked && !long_run) begin
-                    if (max_d <= RW'(R_LOCK)) begin
-                        good1_q <= 1'b1;
-                        if (good1_q) locked <= 1'b1;
-                    end else begin
-                        good1_q <= 1'b0;
-                    end
-                end else if (win_masked) begin
-                    good1_q <= 1'b0;
-                end
             end else begin
                 max_run <= max_d;
                 mwin_q  <= win_masked;
+            end
+            if (long_run || count_bad) begin
+                locked  <= 1'b0;
+                good1_q <= 1'b0;
+            end else if (win_end) begin
+                if (!win_masked && max_d <= RW'(R_LOSS)) begin
+                    good1_q <= 1'b1;
+                    if (good1_q) locked <= 1'b1;
+                end else begin
+                    good1_q <= 1'b0;
+                end
             end
         end
     end

@@ -1,36 +1,8 @@
-// loop_filter: the digital loop filter of dunestrobe, at the reference clock.
-//
-// P path: two registered codes around one mean, phi = B + ceil(h) and plo = B - floor(h),
-// h = min(8k, 59) in the wide gear and k/2 in the narrow gear, so the step phi - plo is 16k
-// (at most 118) or k units and the mean (phi + plo)/2 stays at ~B in both gears (design review
-// R3).  The wide half-step of 8k with KI_WIDE = 2 LSB is the model's choice for design review
-// R16 (28% overshoot, no cold-start time-out at any corner; 4k rang or timed out, model/r16.py);
-// the cap of 59 keeps both wide codes inside 9..127 around B = 68.  The detector's own
-// latch output picks phi or plo at the P bank (kit mux2 cells in the analog pbank), so this
-// module only registers the two codes (design review R1).  With B = 68 a narrow step of
-// k = 4..5 toggles only the 4-, 2- and 1-unit groups, never the 64-unit group.
-//
-// I path: a saturating accumulator with 5 fraction bits (design review R2): 17 bits, the top
-// 12 are the integer code icode.  Per decision (the retimed `early`, sampled at each rising
-// edge while i_en is high): early = 1 (the DCO is fast) moves the code UP (more capacitance,
-// lower frequency).  Narrow KI = 1/8 LSB (4 fraction units), wide KI = 2 LSB (64 units;
-// design review R16: a well-damped wide lock, I gear ratio 16 >= 8).
-// The accumulator saturates at 0 and at all ones (icode 4095); at_low / at_high flag the ends.
-// While `load` is high the accumulator takes the preset icode with a half-LSB fraction (so
-// eight narrow decisions of one sign move icode by exactly one either way), and the outputs
-// show the preset codes directly, so a run starts at the chosen code from reset on.
-// `ld` (the sequencer's reloads: band re-centring, the trim's mean) puts {icode_ld, 5'd16}
-// into the accumulator at the next edge without showing it early (icode follows after the
-// edge).  `p_fix` sets phi = plo = p_code at the next edge (the trim's B + G, B - G) and
-// `p_hold` keeps both codes (FAIL).
-//
-// Bank lines: it[62:0] is the thermometer code of icode[11:6] (it[j] = 1 for j < icode[11:6]),
-// registered from the next accumulator value so the lines do not glitch; ib[5:0] = icode[5:0].
-
+// Digital loop filter: proportional codes around B and a saturating integral path.
 module loop_filter #(
-    parameter int B         = 68,   // P code mean (7-bit)
-    parameter int KI_NARROW = 4,    // fraction units (1/32 LSB) per narrow decision: 1/8 LSB
-    parameter int KI_WIDE   = 64    // fraction units per wide decision: 2 LSB (R16)
+    parameter int B         = 68,   // P code mean (7-bit); wide codes B +- 59 stay in 9..127
+    parameter int KI_NARROW = 4,    // fraction units (1/32 LSB) a narrow decision: 1/8 LSB
+    parameter int KI_WIDE   = 64    // a wide decision: 2 LSB, damped wide lock (R16)
 ) (
     input  logic        clk,
     input  logic        rst_n,         // async, active low

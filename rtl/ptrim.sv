@@ -1,25 +1,7 @@
-// ptrim: the trim of the narrow P step (docs/logic.md, "The trim"; design review R6), the
-// datapath of the sequencer's states TRIM_MEAN, TRIM_UP and TRIM_DN.
-//
-// n_q counts the edges spent in the present state: 0 after the edge that entered it (`clr`
-// is high at every edge at which the sequencer's state changes), +1 at each later edge.
-// TRIM_MEAN: sum_q adds icode at each edge; at the edge with n_q = 255 (the 256th), mean_end,
-//   mean_val = (sum_q + icode) >> 8 (the sequencer loads it into the accumulator; kept here).
-// TRIM_UP / TRIM_DN: a reversal is `early` at this edge differing from `early` at the previous
-//   edge; up_end / dn_end at the first reversal with n_q >= BLANK (N1 or N2 = n_q; reversals
-//   with n_q < BLANK are ignored: the blanking); tmo at the edge with n_q = TRIM_TO and no
-//   accepted reversal.
-// k = floor((1180 N1 N2 + 65536 (N1 + N2)) / (131072 (N1 + N2))) clamped to 1..31, computed
-//   without a multiplier or divider, one step per edge of TRIM_DN: with S(n) = N1 + n,
-//   X(n) = 1180 N1 n + 65536 S(n), D(n) = 131072 S(n), the register k_run = floor(X(n)/D(n))
-//   and r_q = X(n) - k_run D(n) for n = n_q.  Step n -> n + 1: r' = r + (1180 N1 + 65536) -
-//   131072 k_run; if r' >= D(n + 1), k_run + 1 and r' - D(n + 1).  (X/D rises by less than 1 a
-//   step and r' >= r, so one compare a step is exact.)  c1_q = 1180 n + 65536 is kept the same
-//   way through TRIM_UP, so that c1_q = 1180 N1 + 65536 when TRIM_UP ends.
-
+// The trim of the narrow P step: the datapath of TRIM_MEAN, TRIM_UP and TRIM_DN.
 module ptrim #(
-    parameter int BLANK   = 64,
-    parameter int TRIM_TO = 8191
+    parameter int BLANK   = 64,     // reversals ignored this many edges after a P code change
+    parameter int TRIM_TO = 8191    // edges in TRIM_UP or TRIM_DN with no reversal: FAIL
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -49,6 +31,7 @@ module ptrim #(
     logic [5:0]  k_run;
     logic        k_up;
 
+    // ---------------------------------------------------------------- reversals and the mean
     assign rev      = (early != prev_q);
     assign acc_rev  = rev && (n_q >= 13'(BLANK));
     assign sum_d    = sum_q + {8'd0, icode};
@@ -58,6 +41,8 @@ module ptrim #(
     assign dn_end   = st_dn && acc_rev;
     assign tmo      = (st_up || st_dn) && !acc_rev && (n_q == 13'(TRIM_TO));
 
+    // ---------------------------------------------------------------- k, one step a TRIM_DN edge
+    // k_run = floor(X(n) / D(n)), r_q = X(n) - k_run D(n), c1_q = 1180 N1 + 65536
     assign r_add = r_q + {9'd0, c1_q} - {10'd0, k_run, 17'd0};
     assign s_nxt = {1'b0, n1} + {1'b0, n_q} + 14'd1;      // N1 + n + 1 < 2^14
     assign d_nxt = {2'd0, s_nxt, 17'd0};

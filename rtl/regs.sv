@@ -1,12 +1,4 @@
-// regs: the APB-style register block of dunestrobe (docs/logic.md, "Registers"), ref_clk.
-//
-// No wait states (no pready): a write takes effect at the edge that ends the access phase
-// (psel & penable & pwrite); prdata and pslverr are valid during the access phase.  pslverr = 1
-// for an unknown address, a write to a read-only register, or a write whose value is out of
-// range (any bit set outside the field, K_OVR = 0, SEARCH_LOG2M outside 6..12): such a write
-// changes nothing (a value is refused whole, never half-written).  prdata is 0 for an unknown
-// address.  CTRL[4] (restart) is a one-cycle pulse to the core when written with 1; reads 0.
-
+// APB-style register block, no wait states, at the reference clock.
 module regs (
     input  logic        clk,
     input  logic        rst_n,
@@ -50,6 +42,8 @@ module regs (
     logic       access, known, read_only, in_range, wr_ok;
     logic       z4, z5, z6, z12, k_ok, m_ok;      // value checks of pwdata
 
+    // ---------------------------------------------------------------- value checks and decode
+    // a value out of range is refused whole (pslverr, the register keeps its value)
     assign z4   = (pwdata[15:4] == 12'd0);
     assign z5   = (pwdata[15:5] == 11'd0);
     assign z6   = (pwdata[15:6] == 10'd0);
@@ -85,6 +79,8 @@ module regs (
     assign pslverr = access && (!known || (pwrite && (read_only || !in_range)));
     assign wr_ok   = access && pwrite && known && !read_only && in_range;
 
+    // ---------------------------------------------------------------- registers
+    // restart (CTRL[4]) is a one-cycle pulse to the core; it reads 0
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ctrl_q    <= '0;

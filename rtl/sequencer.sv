@@ -1,32 +1,14 @@
-// sequencer: calibration and gear control, the state table of docs/logic.md ("The sequencer").
-//
-// A Moore machine on st_q: the filter's controls that follow the state (load, i_en, gear,
-// p_fix, p_hold) and the lock detector's mask are functions of st_q, so a state entered at an
-// edge acts from the next edge (its P codes, registered in the loop filter, are on the bank
-// after that next edge).  What is set AT the edge of a change is computed with the change:
-// the band register (band_q), the k register, the accumulator loads (`ld`), the counters'
-// restart, and `ld_restart` (the lock detector restarts at the edge at which the state or the
-// band changes, and at the edge at which the P codes take a new k).
-//
-// Interpretations of the table (docs/logic.md, "Cycle-level details of the RTL"):
-//   - WIDE_TO counts consecutive WIDE cycles with the lock detector unlocked; it is not armed
-//     when the band is overridden.  `to_used` (one time-out per calibration) clears at SETTLE
-//     and when NARROW is entered, so a time-out after a loss of lock runs SEARCH again.
-//   - RECENTRE makes no band step when the band is overridden; steps count from SEARCH.
-//   - After a loss of lock (NARROW -> WIDE) the k of the trim is kept: the next wide lock goes
-//     from RECENTRE to NARROW without a new trim, unless the band has changed since the trim.
-//   - hold_wide: RECENTRE -> WIDE; WIDE then does not enter RECENTRE again while hold_wide
-//     stays high (held_q); NARROW -> WIDE when hold_wide rises.
-//   - restart (a register write) returns to SETTLE from any state.
-//   - cal_done is set on entry to NARROW, cleared at SETTLE, SEARCH and FAIL.
-
+// Sequencer: calibration and gear control, a Moore machine on its state register.
 module sequencer #(
-    parameter int SETTLE  = 1500,   // settle cycles (>= 1): 15 us; the DCO tail is within 1% of its final current 9.5 / 11.3 / 8.2 us after a supply ramp at tt / ss / ff (benches/dco_startup.sp)
+    parameter int SETTLE  = 1500,   // settle cycles (>= 1): 15 us, the DCO's tail current settles
     parameter int WIDE_TO = 4096,   // cycles in WIDE without lock before a time-out (>= 2)
     parameter int K_RESET = 5,      // k before the trim
     parameter int STEPS   = 2,      // band re-centring steps at most
     parameter int B       = 68,     // P code mean
-    parameter int G       = 48      // trim offset in P units
+    parameter int G       = 48,     // trim offset in P units
+    parameter int NARROW_MASK = 511 // lock detector masked over NARROW's first edges: the two
+                                    // windows after entry, so the flag's 1000 cycles before it
+                                    // rises hold none of the trim's forced codes
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -40,6 +22,7 @@ module sequencer #(
     input  logic [4:0]  k_ovr,
     input  logic        ld_locked,
     input  logic        ld_loss,
+    input  logic        ref_gap,       // the watchdog: this edge acts on a reference gap
     input  logic [11:0] icode,         // the loop filter's integral code
     // band search
     output logic        bs_start,
@@ -100,21 +83,28 @@ module sequencer #(
     logic [1:0]    steps_q;
     logic          to_used_q, trimmed_q, held_q, cal_done_q;
     logic          to_armed, timeout, need_up, need_dn, step, hold_back;
+    logic          gap, gap_search;
 
     assign settle_band = ovr_band  ? band_ovr  : 6'd32;
     assign icode_start = ovr_icode ? icode_ovr : MID;
+    // a reference gap acts after restart_req and before everything else, except in SETTLE and
+    // FAIL: SEARCH and RECOUNT search anew, WIDE .. NARROW go to WIDE
+    assign gap         = ref_gap && !restart_req && (st_q != S_SETTLE) && (st_q != S_FAIL);
+    assign gap_search  = gap && ((st_q == S_SEARCH) || (st_q == S_RECOUNT));
     assign to_armed    = !ovr_band;
     assign timeout     = to_armed && !ld_locked && (cnt_q == CW'(WIDE_TO - 1));
     assign need_up     = (icode >= 12'd3584);
     assign need_dn     = (icode < 12'd512);
-    assign step        = (st_q == S_RECENTRE) && !ovr_band && (steps_q < 2'(STEPS)) &&
+    assign step        = (st_q == S_RECENTRE) && !gap && !ovr_band && (steps_q < 2'(STEPS)) &&
                          (need_up || need_dn);
     assign hold_back   = hold_wide && held_q;
 
     // ---------------------------------------------------------------- next state
     always_comb begin
         st_d = st_q;
-        if (restart_req) st_d = S_SETTLE;
+        if (restart_req)     st_d = S_SETTLE;
+        else if (gap_search) st_d = S_SEARCH;
+        else if (gap)        st_d = S_WIDE;
         else case (st_q)
             S_SETTLE:    if (cnt_q == CW'(SETTLE - 1)) begin
                              if (ovr_band) st_d = S_WIDE; else st_d = S_SEARCH;
@@ -147,7 +137,7 @@ module sequencer #(
         endcase
     end
 
-    assign bs_start = (st_d == S_SEARCH) && (st_q != S_SEARCH);
+    assign bs_start = (st_d == S_SEARCH) && ((st_q != S_SEARCH) || gap);
 
     // ---------------------------------------------------------------- band and k registers
     always_comb begin
@@ -170,7 +160,8 @@ module sequencer #(
     always_comb begin
         ld       = 1'b0;
         icode_ld = icode_start;
-        if (st_q != S_SETTLE && st_d != st_q) begin
+        if (gap_search) ld = 1'b1;
+        else if (st_q != S_SETTLE && st_d != st_q && !gap) begin
             if (st_d == S_WIDE && st_q == S_RECOUNT)           ld = 1'b1;
             if (st_d == S_SEARCH)                             ld = 1'b1;
             if (st_d == S_WIDE && step)          begin ld = 1'b1; icode_ld = MID; end
@@ -198,16 +189,20 @@ module sequencer #(
             k_q      <= k_d;
             k_prev_q <= k;
             // cycles in the state (WIDE: consecutive cycles without lock)
-            if (st_d != st_q || (st_q == S_WIDE && ld_locked)) cnt_q <= '0;
-            else if (cnt_q != CW'(CNT_MAX))                   cnt_q <= cnt_q + CW'(1);
+            if (st_d != st_q || gap || (st_q == S_WIDE && ld_locked)) cnt_q <= '0;
+            else if (cnt_q != CW'(CNT_MAX))                          cnt_q <= cnt_q + CW'(1);
             if (st_d == S_SETTLE || bs_start) steps_q <= '0;
             else if (step && st_d == S_WIDE)  steps_q <= steps_q + 2'd1;
             if (st_d == S_SETTLE || (st_d == S_NARROW && st_q != S_NARROW)) to_used_q <= 1'b0;
             else if (st_q == S_WIDE && st_d == S_SEARCH)                   to_used_q <= 1'b1;
+            // a gap acted on at NARROW's first two edges discards the trim: its reversal may
+            // have been the first decision after the gap
             if (st_d == S_SETTLE || bs_start || step)           trimmed_q <= 1'b0;
             else if (st_q == S_TRIM_DN && st_d == S_NARROW)     trimmed_q <= 1'b1;
-            if (st_q == S_RECENTRE)   held_q <= !step && hold_wide;
-            else if (st_q != S_WIDE)  held_q <= 1'b0;
+            else if (gap && st_q == S_NARROW && cnt_q < CW'(2)) trimmed_q <= 1'b0;
+            if (gap)                     held_q <= held_q;
+            else if (st_q == S_RECENTRE) held_q <= !step && hold_wide;
+            else if (st_q != S_WIDE)     held_q <= 1'b0;
             if (st_d == S_SETTLE || st_d == S_SEARCH || st_d == S_FAIL) cal_done_q <= 1'b0;
             else if (st_d == S_NARROW && st_q != S_NARROW)            cal_done_q <= 1'b1;
         end
@@ -230,8 +225,10 @@ module sequencer #(
     assign tr_mean    = (st_q == S_TRIM_MEAN);
     assign tr_up      = (st_q == S_TRIM_UP);
     assign tr_dn      = (st_q == S_TRIM_DN);
-    assign ld_mask    = !((st_q == S_WIDE) || (st_q == S_RECENTRE) || (st_q == S_NARROW));
-    assign ld_restart = (st_d != st_q) || (((band_d != band_q) || (k_prev_q != k)) && !load);
+    assign ld_mask    = !((st_q == S_WIDE) || (st_q == S_RECENTRE) || (st_q == S_NARROW)) ||
+                        ((st_q == S_NARROW) && (cnt_q < CW'(NARROW_MASK)));
+    assign ld_restart = (st_d != st_q) || gap ||
+                        (((band_d != band_q) || (k_prev_q != k)) && !load);
     assign lock       = (st_q == S_NARROW) && ld_locked;
     assign cal_done   = cal_done_q;
     assign cal_fail   = (st_q == S_FAIL);

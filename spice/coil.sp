@@ -7,11 +7,14 @@
 * two-turn top-metal coil: 40 fF oxide, 300 ohm substrate a side).
 * L = 1.0 nH: 2.47 pF differential at 3.2 GHz, the tank the fine banks are sized for.
 .subckt coil outp outn vss
-* half coils, series loss R for Q = 10 at 3.2 GHz
+* HALF COILS
+* series loss R for Q = 10 at 3.2 GHz
 l_p outp lp_r 0.5n
 r_p lp_r mid 1.005
 l_n mid ln_r 0.5n
 r_n ln_r outn 1.005
+
+* SUBSTRATE
 * oxide capacitance under each end, then substrate resistance to vss
 c_oxp outp subp 40f
 r_subp subp vss 300

@@ -9,58 +9,58 @@
 * each) are NOT in this subcircuit: the benches (benches/dco_tune.sp, dco_startup.sp,
 * dco_bands_ac.sp) and the top level connect those stages themselves, so a Cw estimate here
 * would count them twice; only the routing to them is here (Cw_outp/Cw_outn).
-* Capacitance budget, differential (L = 1.0 nH): band 0 total ~2.04 pF (3.52 GHz), of which
-* coarse bank off ~0.83 pF (extracted; 0.69 for the schematic), fixed MIM 0.47 pF (0.58 before
-* the bank was drawn), core + coil + fine banks + loads + wires the rest; the drawn coarse bank
-* adds ~1.01 pF at band 63 (the schematic 0.99 pF).  Small-signal resonance
-* (benches/dco_bands_ac.sp, schematic, 2026-12-22, after R19's fix of the coarse bank's feeds and
-* before it was drawn, with the 11.85 um fixed MIMs;
-* tt inside the blocks bench, ss and ff by hand): tt 3.510 GHz (band 0, I min) to 2.837 GHz
-* (band 63, I max); ss 3.389 to 2.689; ff 3.635 to 2.995.  The large-signal frequency
-* (benches/dco_band.sp, tt, check bands 17, 26, 36) lies 0.62 to 1.05% above it at I min and
-* 0.77 to 1.14% at I max, growing with the band code; the blocks bench corrects the table so.
+* Capacitance budget, differential (L = 1.0 nH): band 0 ~2.04 pF in all (3.52 GHz): the
+* drawn coarse bank all off ~0.83 pF, the fixed MIM pair ~0.47 pF, core, coil, fine banks,
+* loads and wires the rest; the coarse bank adds ~1.01 pF at band 63.
 .subckt dco outp outn b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36
 + t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58
 + t59 t60 t61 t62 ib0 ib1 ib2 ib3 ib4 ib5 phi0 phi1 phi2 phi3 phi4 phi5 phi6 plo0 plo1
 + plo2 plo3 plo4 plo5 plo6 early vdd vss ibias
+
+* TANK AND CORE
 xcoil outp outn vss coil
 xcore outp outn vdd vss ibias dco_core
-* the coarse bank through its own tank metal (bank_metal below): the drawn bank's extraction
-* holds no resistance
+
+* COARSE BANK
+* through its own tank metal (bank_metal below): the drawn bank's extraction holds no
+* resistance (design review R23)
 xcb cbp cbn b0 b1 b2 b3 b4 b5 vdd vss coarse_bank
 xmetp outp cbp bank_metal
 xmetn outn cbn bank_metal
+
+* FINE BANKS: I, then P
 xib outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20
 + t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42
 + t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 ib0 ib1
 + ib2 ib3 ib4 ib5 vdd vss ibank
 xpb outp outn phi0 phi1 phi2 phi3 phi4 phi5 phi6 plo0 plo1 plo2 plo3 plo4 plo5 plo6 early
 + vdd vss pbank
-* fixed tank capacitance: two anti-parallel MIMs (top plate on outp in one, on outn in the
-* other, so their bottom-plate parasitics stay symmetric), 10.7 x 10.7 um, ~237 fF each,
-* ~0.47 pF differential: sets band 0 near 3.52 GHz with L = 1.0 nH.  12.3 um until the
-* wire-load rule (design review R15) added 89 fF a side to the tank's wires (this file 47,
-* coarse_bank 34, ibank 5, pbank 3.2), ~45 fF differential; 11.85 um until the coarse bank was
-* drawn; 7.9 um for its first drawing (extracted, all off 1042 fF at tt against 724 fF for the
-* schematic with its wire loads); 10.7 um for the drawn bank at W 50 (all off 829 fF at tt,
-* bank bench on Magic's extraction): ~2 x 107 fF back
+
+* FIXED TANK CAPACITANCE
+* two anti-parallel MIMs (top plate on outp in one, on outn in the other, so their
+* bottom-plate parasitics stay symmetric), 10.7 x 10.7 um, ~237 fF each, ~0.47 pF
+* differential: sets band 0 near 3.52 GHz with L = 1.0 nH, with the drawn coarse bank (W 50)
+* all off and the wire loads of design review R15's rule
 xcfa outp outn sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
 xcfb outn outp sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
+
+* WIRE LOADS
 * routing from the tank to div2_cml and cml2cmos #out: ~400 um of metal5 tank rail a side at
-* 0.18 fF/um (docs/wire_loads.md)
+* 0.18 fF/um (the rule of "Wire loads in the schematics", design review R15)
 Cw_outp outp vss 72f
 Cw_outn outn vss 72f
 .ends dco
 
-* bank_metal: the drawn coarse bank's rails and spines, one a side, an ESTIMATE (python3 -m
-* dunestrobe.metal): the comb's pieces weighted by the square of their share of the tank's
-* current, each side fed at mid-spine (the port labels, where the tank's route meets the
-* bank), uniform unit currents (all on or all off; up to +14% in between), skin effect left
-* out (at most ~1.2x at 3.2 GHz); half the differential figure a side.  Drawn squares as
-* 2 um met4 (the met4 + met5 spines converted at the tech file's sheet ratio), so the kit's
-* model gives it its res corner and temperature; checked by the RC ladder of the comb in
-* benches/bank_rails_ac.sp.
+* bank_metal: the drawn coarse bank's rails and spines, one a side (design review R23), an
+* ESTIMATE (python3 -m dunestrobe.metal): the comb's pieces weighted by the square of their
+* share of the tank's current (design review R33), each side fed at mid-spine (the port
+* labels, where the tank's route meets the bank), uniform unit currents (all on or all off;
+* up to +14% in between), skin effect left out (at most ~1.2x at 3.2 GHz); half the
+* differential figure a side.  Drawn squares as 2 um met4 (the met4 + met5 spines converted at
+* the tech file's sheet ratio), so the kit's model gives it its res corner and temperature;
+* checked by the RC ladder of the comb in benches/bank_rails_ac.sp.
+* Ports: a (the tank side), b (the bank's port).
 .subckt bank_metal a b
 rmet a b sky130_fd_pr__res_generic_m4 w=2 l=18.58
 .ends bank_metal

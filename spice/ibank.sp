@@ -1,79 +1,61 @@
 * ibank: integral (I) fine bank of the LC DCO, 12 bits: 63 thermometer units of 64 LSB on
 * t0..t62, then binary 1, 2, 4, 8, 16, 32 LSB on b0..b5.  A line at 1 ADDS capacitance.
-*
-* FIXED (unswitchable) differential capacitance this bank adds to the tank, every line at 0
-* (benches/fine_bank_cv.sp, 1 V peak differential, wires included): 39.0 fF at tt, 38.7 ss,
-* 39.1 ff.  Span (code 4095 less code 0): 85.9 fF tt = 55.7 MHz on 2.47 pF (85.1 fF ss,
-* 87.0 fF ff); mean LSB 20.99 aF = 13.6 kHz tt (20.78 aF ss, 21.25 aF ff).
-* I LSB alone (benches/fine_unit_cv.sp, one b0 cell, 1 V peak diff, on 2.47 pF):
-*   tt 21.4 aF differential, 13.8 kHz; ss 20.8 aF, 13.5 kHz; ff 22.1 aF, 14.3 kHz
-*   (I LSB / P unit 0.46 tt, 0.45 ss and ff).
-* 64-LSB carry, code 64 less code 63 (benches/fine_bank_cv.sp), in mean LSB: 1.48 tt,
-*   1.23 ss, 1.86 ff: monotonic at all three corners without mismatch.
-*
+* Ports: outp outn (the tank), t0..t62 and b0..b5 (the I code from the logic, each through a
+* kit buffer outside), vdd vss.
 * Every weight is made by switching CHANNEL LENGTH of W 0.42 um nfet_01v8 MOS capacitors
-* (gate on the tank node, drain and source on a control line, body vss; a channel held at 0
+* (gate on the tank node, drain and source on a control line, body vss): a channel held at 0
 * is inverted and adds ~2.39 aF a side per nm of length at 1 V peak differential, held at vdd
-* it is depleted).  The binary bits are difference cells around a reference length of
+* it is depleted.  The binary bits are difference cells around a reference length of
 * 0.50 um: a device of L 0.50 + dL on the inverted line cb and one of L 0.50 on the true line
 * c, so overlap, fringe, junction and the intercept of C(L) cancel and the step is the slope
-* times dL.  Base 0.50 um (not 0.15): benches/fine_length_cv.sp gives a straight slope over
-* 0.50 to 1.62 um of 2.389 aF/nm a side at tt, 2.368 ss, 2.404 ff (+-0.8%), the same at the
-* 35 nm of the 2-LSB cell (2.389 / 2.383 / 2.395), while 0.15 to 0.17 um moves 2.41 / 2.13 /
-* 2.73 (-12%/+13%): so binary weights and thermometer units track over corners.
+* times dL (design review R4: one plain minimum device is 2 to 20 times the step).  Base
+* 0.50 um, not 0.15: C(L) is straight from 0.50 to 1.62 um at every corner (within +-0.8%),
+* while near 0.15 um its slope moves -12% / +13% with the corner, so binary weights and
+* thermometer units track over corners.
 *   1 LSB  (b0):  dL 35 nm on ONE side only (outp; outn gets dL 0): half of the 2-LSB
 *                 cell, since differential C = (Cp + Cn)/4; 17.5 nm a side is off the grid.
 *   2 LSB  (b1):  dL 35 nm both sides      4 LSB (b2): 70 nm    8 LSB (b3): 140 nm
 *   16 LSB (b4):  dL 280 nm               32 LSB (b5): 560 nm
-*   64 LSB (t*):  one plain device per side (allowed for the big units), L 1.175 um: its
-*                 inverted-minus-depleted step is 64.4 LSB at tt, 64.0 ss, 65.1 ff
-*                 (benches/fine_length_cv.sp, therm_over_2lsb x 2): a little over 64 so the
-*                 carries keep a positive step under mismatch; a plain device adds only
-*                 its depleted capacitance, where a difference cell would add its 0.5 um
-*                 reference's inverted capacitance as well (63 times).
-* Mismatch (benches/fine_unit_mm.sp, tt, kit mismatch on, seed 11, 30 samples, vcm 0.9 V, 1 V
-*   peak; the deck as a control loop, 2026-12-22, other draws than its unrolled form): I LSB mean
-*   21.0 aF, sigma 6.1 aF differential (the LSB's DNL ~0.3 LSB rms); the 64-LSB carry (one
-*   thermometer unit on, the six binary cells off) mean 40.3 aF (~1.9 LSB), sigma 19.2 aF
-*   (~0.9 LSB), smallest of 30 samples -7.6 aF: NOT monotonic in one of 30 (the unrolled deck's
-*   draws: smallest 9.5 aF).  With 63 carries a bank, a 64-LSB unit nearer 66 LSB (L ~1.19 um)
-*   would be needed for 3 sigma; not changed here (open).
-* Common mode: at the core's DC common mode (~1.0 V tt, see spice/pbank.sp) the LSB is
-*   22.1 aF = 14.3 kHz tt (benches/fine_unit_cv.sp -p vcm=1.0), 3.5% over 0.9 V.
+*   64 LSB (t*):  one plain device per side (allowed for the big units), L 1.175 um.
 
+* DIFFERENCE CELL
+* both sides: long device (0.5 + dl) on cb, reference (0.5) on c
 .subckt ibank_cell outp outn c cb vss dl=0.035 n=1
-* difference cell, both sides: long device (0.5 + dl) on cb, reference (0.5) on c
 xlp cb outp cb vss sky130_fd_pr__nfet_01v8 w=0.42 l={0.5+dl} m={n} mult={n} ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xrp c  outp c  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m={n} mult={n} ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xln cb outn cb vss sky130_fd_pr__nfet_01v8 w=0.42 l={0.5+dl} m={n} mult={n} ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xrn c  outn c  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m={n} mult={n} ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 .ends ibank_cell
 
+* 1-LSB CELL
+* the 35 nm difference on outp only; outn carries the same pair at L 0.5 and 0.5 (no step) so
+* that the channel currents of the two sides still cancel on c and cb: uncancelled, the outp
+* channel current bounces the inv_1-driven line and the cell reads high
 .subckt ibank_lsb outp outn c cb vss
-* 1-LSB cell: the 35 nm difference on outp only; outn carries the same pair at L 0.5 and 0.5
-* (no step) so that the channel currents of the two sides still cancel on c and cb.  With no
-* outn pair the outp channel current (~16 uA at 3.2 GHz) bounced the inv_1-driven line and
-* the cell read 27 aF instead of 21 (tt, benches/fine_unit_cv.sp, first run).
-* tt 21.4 aF differential = 13.8 kHz, ss 20.8 = 13.5, ff 22.1 = 14.3 (benches/fine_unit_cv.sp,
-* 1 V peak diff, vcm 0.9 V, on 2.47 pF)
 xlp cb outp cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.535 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xrp c  outp c  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xln cb outn cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xrn c  outn c  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 .ends ibank_lsb
 
+* 64-LSB THERMOMETER UNIT
+* one plain device a side on the inverted line, ~2.69 fF a side switched.  L 1.175 um makes
+* its inverted-minus-depleted step a little over 64 LSB, so the carries keep a positive step
+* without mismatch; a plain device adds only its depleted capacitance, where a difference cell
+* would add its reference's inverted capacitance as well (63 times).  Under mismatch a carry
+* is not monotonic at 3 sigma; that needs a unit nearer 66 LSB (L ~1.19 um), not built (open).
 .subckt ibank_therm outp outn cb vss
-* 64-LSB thermometer unit: one plain device a side on the inverted line
-* ~2.69 fF a side switched, 64.4 LSB at tt (benches/fine_length_cv.sp)
 xtp cb outp cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.175 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xtn cb outn cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.175 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 .ends ibank_therm
 
+* THE BANK
 .subckt ibank outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 b0 b1 b2 b3 b4 b5 vdd vss
 * Each line comes from the logic through a kit buffer (outside); the bank inverts it with a
 * kit inv_1 for the complement.  Line loads are small (a thermometer unit: 2 channels of
 * ~3.6 fF at the tank's common mode, ~7 fF; b5: ~10 fF), so inv_1 is enough: the I path
 * moves once a reference cycle and its edge timing does not matter.
+* thermometer units t0..t62: an inverter and a unit each
 xit0 t0 vss vss vdd vdd tb0 sky130_fd_sc_hd__inv_1
 xt0 outp outn tb0 vss ibank_therm
 xit1 t1 vss vss vdd vdd tb1 sky130_fd_sc_hd__inv_1
@@ -200,6 +182,7 @@ xit61 t61 vss vss vdd vdd tb61 sky130_fd_sc_hd__inv_1
 xt61 outp outn tb61 vss ibank_therm
 xit62 t62 vss vss vdd vdd tb62 sky130_fd_sc_hd__inv_1
 xt62 outp outn tb62 vss ibank_therm
+* binary bits b0..b5: their inverters, then the cells
 xib0 b0 vss vss vdd vdd bb0 sky130_fd_sc_hd__inv_1
 xib1 b1 vss vss vdd vdd bb1 sky130_fd_sc_hd__inv_1
 xib2 b2 vss vss vdd vdd bb2 sky130_fd_sc_hd__inv_1
@@ -212,9 +195,10 @@ xb2 outp outn b2 bb2 vss ibank_cell dl=0.07
 xb3 outp outn b3 bb3 vss ibank_cell dl=0.14
 xb4 outp outn b4 bb4 vss ibank_cell dl=0.28
 xb5 outp outn b5 bb5 vss ibank_cell dl=0.56
-* wire loads (docs/wire_loads.md): tank rails across the bank, ~60 um of metal5 a side at
-* 0.18 fF/um; each inverted line ~5 um of metal1-4 at 0.25 fF/um; the true lines' wires belong
-* to the logic's buffers
+* WIRE LOADS
+* length x the rule of "Wire loads in the schematics" (design review R15): tank rails across
+* the bank, ~60 um of metal5 a side at 0.18 fF/um; each inverted line ~5 um of metal1-4 at
+* 0.25 fF/um; the true lines' wires belong to the logic's buffers
 Cw_outp outp vss 11f
 Cw_outn outn vss 11f
 Cw_tb0 tb0 vss 1.25f

@@ -138,43 +138,121 @@ def model_case(delay, n=20):
 @pytest.mark.parametrize("delay", [20e-12, -20e-12, 3.3e-9, -4.9e-9])
 def test_model_phase_errors_late_is_positive(delay):
     t, ref, ph, rr = model_case(delay)
-    tr, err = loop.model_phase_errors(t, ref, ph, 0.0, VDD)
-    assert np.allclose(tr, rr, rtol=0, atol=1e-16)
+    err = loop.model_phase_errors(t, ph, 0.0, rr)
     assert np.allclose(err, delay, rtol=0, atol=1e-17)
 
 
 def test_model_phase_errors_ph0_minus_011_is_11ns_late_and_wraps_to_nearest_cycle():
     t, ref, ph, rr = model_case(0.0)
-    tr, err = loop.model_phase_errors(t, ref, ph, -0.11, VDD)
+    err = loop.model_phase_errors(t, ph, -0.11, rr)
     assert np.allclose(err, 1.1e-9, rtol=0, atol=1e-16)          # the settling run's start
-    tr, err = loop.model_phase_errors(t, ref, ph, +0.11, VDD)
+    err = loop.model_phase_errors(t, ph, +0.11, rr)
     assert np.allclose(err, -1.1e-9, rtol=0, atol=1e-16)
-    tr, err = loop.model_phase_errors(t, ref, ph, -0.7, VDD)     # 7 ns late = 3 ns early
+    err = loop.model_phase_errors(t, ph, -0.7, rr)     # 7 ns late = 3 ns early
     assert np.allclose(err, -3e-9, rtol=0, atol=1e-16)
 
 
-def test_model_phase_errors_t_from_and_too_few_edges():
+@pytest.mark.parametrize("shift", [1.5e-12, -1.5e-12])
+def test_model_phase_errors_an_edge_read_late_reads_the_divided_clock_earlier(shift):
+    # the phase runs on: read `shift` after the true edge, the divided clock looks `shift` less
+    # late (the interpolated crossings' error, design review R28), in both directions
     t, ref, ph, rr = model_case(20e-12)
-    tr, err = loop.model_phase_errors(t, ref, ph, 0.0, VDD, t_from=REF0 + 9.5 * T)
-    assert tr.size == 10 and np.allclose(tr, rr[10:], rtol=0, atol=1e-16)
-    with pytest.raises(ValueError):
-        loop.model_phase_errors(t, ref, ph, 0.0, VDD, t_from=REF0 + 18.5 * T)
-    with pytest.raises(ValueError):
-        loop.model_phase_errors(t, np.zeros_like(ref), ph, 0.0, VDD)
+    err = loop.model_phase_errors(t, ph, 0.0, rr + shift)
+    assert np.allclose(err, 20e-12 - shift, rtol=0, atol=1e-17)
 
 
-def test_model_phase_errors_rejects_a_garbled_phase():
+def test_model_phase_errors_rejects_garbled_phase_and_edges():
     t, ref, ph, rr = model_case(20e-12)
-    ph = ph.copy()
-    ph[np.argmin(np.abs(t - rr[5]))] = np.nan
+    bad = ph.copy()
+    bad[np.argmin(np.abs(t - rr[5]))] = np.nan
     with pytest.raises(ValueError):
-        loop.model_phase_errors(t, ref, ph, 0.0, VDD)
+        loop.model_phase_errors(t, bad, 0.0, rr)
+    bad = ph.copy()
+    bad[np.argmin(np.abs(t - rr[5]))] -= 1e-3              # the phase runs backwards
+    with pytest.raises(ValueError):
+        loop.model_phase_errors(t, bad, 0.0, rr)
+    with pytest.raises(ValueError):                         # a record of another length
+        loop.model_phase_errors(t, ph[:-3], 0.0, rr)
+    with pytest.raises(ValueError):                         # an edge past the record
+        loop.model_phase_errors(t, ph, 0.0, np.append(rr, t[-1] + T))
+    with pytest.raises(ValueError):                         # one edge only
+        loop.model_phase_errors(t, ph, 0.0, rr[:1])
+
+
+# --------------------------------------------------------------------------- exact_ref_edges
+
+BUF = 100e-12                    # the reference buffer's delay in the known-answer records
+SRC0 = REF0 - BUF                # the source's first 50% point: buffered edges at REF0 + k T
+JIT = np.array([0.0, 1.5e-12, -1.5e-12])   # the recorded crossings' error, cycled (median 0)
+
+
+def ref_record(n=30, jitter=None, drop=(), extra=()):
+    """A buffered reference: rising 50% points at REF0 + k T + jitter[k] (k not in drop) and
+    at the times in extra, high for T/4, on an axis holding every vertex."""
+    rr = REF0 + np.arange(n) * T
+    j = np.zeros(n) if jitter is None else np.resize(jitter, n)
+    rises = np.sort(np.concatenate([np.delete(rr + j, list(drop)), np.asarray(extra, float)]))
+    vt, vv = pulses(rises, T / 4)
+    t = np.unique(np.concatenate([[0.0], vt, [rr[-1] + 0.75 * T]]))
+    return t, np.interp(t, vt, vv), rr, rises
+
+
+def test_exact_ref_edges_known_delay_and_the_crossings_error():
+    t, ref, rr, rises = ref_record(jitter=JIT)
+    edges, cross, delay = loop.exact_ref_edges(t, ref, VDD, SRC0)
+    assert delay == pytest.approx(BUF, abs=1e-16)
+    assert np.allclose(edges, rr, rtol=0, atol=1e-16)      # the jitter is gone
+    assert np.allclose(cross, rises, rtol=0, atol=1e-16)   # the recorded crossings, as read
+    assert np.ptp(cross - edges) == pytest.approx(3e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("off", [7e-12, -7e-12])
+def test_exact_ref_edges_a_source_time_offset_moves_the_delay_not_the_edges(off):
+    t, ref, rr, rises = ref_record()
+    edges, cross, delay = loop.exact_ref_edges(t, ref, VDD, SRC0 + off)
+    assert delay == pytest.approx(BUF - off, abs=1e-16)
+    assert np.allclose(edges, rr, rtol=0, atol=1e-16)
+
+
+def test_exact_ref_edges_t_from_starts_at_the_next_edge():
+    t, ref, rr, rises = ref_record()
+    edges, cross, delay = loop.exact_ref_edges(t, ref, VDD, SRC0, t_from=REF0 + 4.5 * T)
+    assert np.allclose(edges, rr[5:], rtol=0, atol=1e-16)
+
+
+@pytest.mark.parametrize("case", ["missing", "spare", "first missing", "off", "half period",
+                                  "before the source", "nan source", "flat"])
+def test_exact_ref_edges_rejects_a_garbled_record(case):
+    src = SRC0
+    if case == "missing":
+        t, ref, rr, _ = ref_record(drop=[12])
+    elif case == "spare":
+        t, ref, rr, _ = ref_record(extra=[REF0 + 12.4 * T])   # a second edge on source edge 12
+    elif case == "first missing":
+        t, ref, rr, _ = ref_record(drop=[0])
+    elif case == "off":                                      # one crossing 20 ps off
+        j = np.zeros(30)
+        j[17] = 20e-12
+        t, ref, rr, _ = ref_record(jitter=j)
+    else:
+        t, ref, rr, _ = ref_record()
+        if case == "half period":
+            src = SRC0 + T / 2
+        elif case == "before the source":
+            src = SRC0 + 3 * T
+        elif case == "nan source":
+            src = float("nan")
+        else:
+            ref = np.zeros_like(ref)
+    with pytest.raises(ValueError):
+        loop.exact_ref_edges(t, ref, VDD, src)
 
 
 # --------------------------------------------------------------------------- settle_figures
 
 NSET = 1500
 LC = 0.3e-12                     # the limit cycle: +-0.3 ps
+LATCH = 0.3e-9                   # the detector's latch output follows an edge this late
 
 
 def settle_errors(n=NSET):
@@ -182,20 +260,28 @@ def settle_errors(n=NSET):
     return 1e-9 * np.exp(-k / 80.0) + LC * (-1.0) ** k
 
 
-def settle_case(err, lock, wide):
+def settle_case(err, lock, wide, jitter=None, d=None):
     """A settling run whose model phase gives `err` (s) at reference edge k, with the lock flag
     and the wide-gear line at `lock`, `wide` (0/1) at each edge.  Reference edges at
-    5 ns + k T; the time axis holds every edge vertex and the reference edges."""
+    5 ns + k T (the source's 50% points SRC0 + k T through a buffer of BUF), recorded `jitter`
+    off (None: exactly); the latch output holds decision d[k] from LATCH after edge k (None:
+    early when err < 0).  The time axis holds every vertex and the reference edges."""
     n = len(err)
     rr = REF0 + np.arange(n) * T
-    vt, vv = pulses(rr, T / 2)
-    t = np.concatenate([[0.0], vt, rr, rr + T / 4, [rr[-1] + T * 0.75]])
+    j = np.zeros(n) if jitter is None else np.resize(jitter, n)
+    vt, vv = pulses(rr + j, T / 2)
+    d = (np.asarray(err) < 0).astype(int) if d is None else np.asarray(d, int)
+    et = np.concatenate([rr + LATCH - 0.5e-12, rr + LATCH + 0.5e-12])
+    ev = np.concatenate([np.r_[0, d[:-1]], d]) * VDD
+    o = np.argsort(et)
+    t = np.concatenate([[0.0], vt, rr, rr + T / 4, et, [rr[-1] + T * 0.75]])
     t = np.unique(t)
     ref = np.interp(t, vt, vv)
     ph = np.interp(t, rr, np.arange(n) - np.asarray(err) / T)
     lk = np.interp(t, rr, np.asarray(lock, float) * VDD)
     gr = np.interp(t, rr, np.asarray(wide, float) * VDD)
-    return t, ref, ph, lk, gr, rr
+    early = np.interp(t, et[o], ev[o])
+    return t, ref, ph, lk, gr, rr, early
 
 
 def settle_default():
@@ -206,9 +292,9 @@ def settle_default():
     return err, lock, wide
 
 
-def settle(err, lock, wide):
-    t, ref, ph, lk, gr, rr = settle_case(err, lock, wide)
-    fig, tr, e = loop.settle_figures(t, ref, ph, 0.0, lk, gr, VDD)
+def settle(err, lock, wide, **kw):
+    t, ref, ph, lk, gr, rr, early = settle_case(err, lock, wide, **kw)
+    fig, tr, e, ei = loop.settle_figures(t, ref, ph, 0.0, lk, gr, VDD, SRC0, early=early)
     assert np.allclose(tr, rr, rtol=0, atol=1e-15)
     assert np.allclose(e, err, rtol=0, atol=1e-18)
     return fig
@@ -300,12 +386,65 @@ def test_settle_never_narrow_and_never_locked():
 def test_settle_rejects_a_short_run():
     err, lock, wide = settle_default()
     n = loop.HOLD_CYCLES + 5
-    t, ref, ph, lk, gr, rr = settle_case(err[:n], lock[:n], wide[:n])
+    t, ref, ph, lk, gr, rr, early = settle_case(err[:n], lock[:n], wide[:n])
     with pytest.raises(ValueError):
-        loop.settle_figures(t, ref, ph, 0.0, lk, gr, VDD)
-    t, ref, ph, lk, gr, rr = settle_case(err, lock, wide)
+        loop.settle_figures(t, ref, ph, 0.0, lk, gr, VDD, SRC0)
+    t, ref, ph, lk, gr, rr, early = settle_case(err, lock, wide)
     with pytest.raises(ValueError):                 # lock column of the wrong length
-        loop.settle_figures(t, ref, ph, 0.0, lk[:-5], gr, VDD)
+        loop.settle_figures(t, ref, ph, 0.0, lk[:-5], gr, VDD, SRC0)
+    with pytest.raises(ValueError):                 # a garbled latch record
+        loop.settle_figures(t, ref, ph, 0.0, lk, gr, VDD, SRC0, early=early[:-5])
+    with pytest.raises(ValueError):                 # no source time: never a silent default
+        loop.settle_figures(t, ref, ph, 0.0, lk, gr, VDD, float("nan"))
+
+
+def test_settle_hold_read_at_exact_edges_and_the_old_reading_beside_it():
+    # the recorded crossings 0 / +1.5 / -1.5 ps off the exact edges (cycled against the +-0.3 ps
+    # limit cycle): the exact reading keeps 0.6 ps pp; the old one, read at the crossings,
+    # reads the phase up to 1.5 ps late or early: 0.6 + 2 x 1.5 = 3.6 ps pp
+    err, lock, wide = settle_default()
+    fig = settle(err, lock, wide, jitter=JIT)
+    assert fig["settle_hold_pp_ps"] == pytest.approx(0.6, abs=1e-3)
+    assert fig["settle_hold_pp_interp_ps"] == pytest.approx(3.6, abs=1e-3)
+    assert fig["settle_ref_delay_ps"] == pytest.approx(BUF * 1e12, abs=1e-6)
+    assert fig["settle_ref_interp_off_max_ps"] == pytest.approx(1.5, abs=1e-6)
+    assert fig["settle_ref_interp_off_hold_pp_ps"] == pytest.approx(3.0, abs=1e-6)
+    assert fig["settle_held"] == 1
+    clean = settle(err, lock, wide)                 # no crossings' error: both readings agree
+    assert clean["settle_hold_pp_interp_ps"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_settle_clean_decisions_threshold_latch_delay_and_window():
+    err, lock, wide = settle_default()
+    fig = settle(err, lock, wide)
+    assert fig["settle_hold_both_decisions"] == 1
+    assert fig["settle_inloop_threshold_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert (fig["settle_threshold_violations"], fig["settle_decision_spread_ps"]) == (0, 0.0)
+    assert fig["settle_latch_delay_ps"] == pytest.approx(LATCH * 1e12, abs=1e-6)
+    # the hold's first cycle after the flag's first edge (900): 1300 - 900
+    assert fig["settle_hold_from_lock"] == NSET - loop.HOLD_CYCLES - 900
+
+
+@pytest.mark.parametrize("flip_to", [1, 0])
+def test_settle_a_decision_against_the_threshold_both_ways(flip_to):
+    # one edge of the hold decided the other way, 0.3 ps from the threshold: one violation, and
+    # the spread is its distance from the class means' midpoint, (0.3 - 0.3 / 101) ps
+    err, lock, wide = settle_default()
+    d = (err < 0).astype(int)
+    k = np.flatnonzero(d[NSET - 100:] != flip_to)[0] + NSET - 100
+    d[k] = flip_to
+    fig = settle(err, lock, wide, d=d)
+    assert fig["settle_threshold_violations"] == 1
+    assert fig["settle_decision_spread_ps"] == pytest.approx(0.3 - 0.3 / 101, abs=1e-4)
+    sign = -1 if flip_to == 0 else 1
+    assert fig["settle_inloop_threshold_ps"] == pytest.approx(sign * 0.3 / 101, abs=1e-4)
+
+
+def test_settle_one_kind_of_decision_gives_no_threshold():
+    err, lock, wide = settle_default()
+    fig = settle(err, lock, wide, d=np.ones(NSET, int))
+    assert fig["settle_hold_both_decisions"] == 0
+    assert "settle_inloop_threshold_ps" not in fig and "settle_latch_delay_ps" not in fig
 
 
 # --------------------------------------------------------------------------- tran_figures
@@ -828,8 +967,8 @@ def test_settle_overshoot_both_signs(start, over):
     err = err + LC * (-1.0) ** k
     lock = (k >= 900).astype(int)
     wide = (k < 600).astype(int)
-    t, ref, ph, lk, gr, rr = settle_case(err, lock, wide)
-    fig, tr, e = loop.settle_figures(t, ref, ph, 0.0, lk, gr, VDD)
+    t, ref, ph, lk, gr, rr, early = settle_case(err, lock, wide)
+    fig, tr, e, ei = loop.settle_figures(t, ref, ph, 0.0, lk, gr, VDD, SRC0, early=early)
     want = (np.max(-np.sign(start) * err[80:]) - 0.0) / abs(err[0]) * 100
     assert fig["settle_overshoot_pct"] == pytest.approx(want, rel=1e-6)
     assert fig["settle_overshoot_pct"] == pytest.approx(over / abs(start) * 100, abs=0.2)
@@ -1118,3 +1257,78 @@ def test_tran_run_refuses_a_start_threshold_it_cannot_place():
     for bad in (float("nan"), float("inf"), 64.5, -80.0):
         with pytest.raises(ValueError):
             tran_run(None, 25, {"i_target": 2956.0}, 5, bad)
+
+
+# ---- the settling run's deck, its source and the model of the same case (design review R28) --
+FIT25 = {"ua": 0.094587691876, "ub": 9.10191083998e-07, "ud": 1.7804110077e-06}   # tt, band 25
+
+
+def test_settle_deck_feeds_div32_to_the_logic_and_the_bench_knows_its_delays():
+    from pathlib import Path
+    deck = Path(__file__).resolve().parent.parent / "benches/loop_settle.sp"
+    cards = _cards(deck)
+    assert not any(c.split()[0] == "vdiv" for c in cards)            # no tie on the div input
+    adc = next(c for c in cards if c.startswith("aadc")).split()
+    assert adc[1:6] == ["[", "ref", "rst_a", "early", "div32"]         # position 3: div32
+    logic = next(c for c in cards if c.startswith(".model logic d_cosim"))
+    dac = next(c for c in cards if c.startswith(".model dac_logic"))
+    d_cosim = float(re.search(r"delay=(\d+)p", logic).group(1)) * 1e-12
+    t_rise = float(re.search(r"t_rise=(\d+)p", dac).group(1)) * 1e-12
+    assert bl.SETTLE_I_DELAY == pytest.approx(d_cosim + t_rise / 2, abs=1e-15)
+    text = deck.read_text()
+    assert "c_src0={tref0+tedge/2}" in text and "print settle_ref_source_ns" in text
+    assert "pulse(0 {vdd} {tref0} {tedge} {tedge} {tper/2-tedge} {tper})" in text
+
+
+def test_settle_source_known_answer_and_missing():
+    src, per = bl.settle_source({"settle_ref_source_ns": 20.02, "settle_ref_period_ns": 10.0})
+    assert src == pytest.approx(20.02e-9, abs=1e-18) and per == pytest.approx(10e-9, abs=1e-18)
+    for figs in ({"settle_ref_period_ns": 10.0}, {"settle_ref_source_ns": 20.02},
+                 {"settle_ref_source_ns": float("nan"), "settle_ref_period_ns": 10.0},
+                 {"settle_ref_source_ns": 20.02, "settle_ref_period_ns": 20.0}):
+        with pytest.raises(RuntimeError):
+            bl.settle_source(figs)
+
+
+def test_settle_model_params_is_the_decks_dco_and_timing():
+    from model.plant import DCO
+    from model.params import load
+    from model.typed import typed_params
+    q = bl.settle_model_params(typed_params("tt"), 25, FIT25, -53.4e-12, 0.657e-9)
+    p = load(q)
+    dco = DCO(p)
+    for i in (0, 2048, 3272, 4095):
+        for pc in (28, 66, 68, 71, 108):
+            assert dco.f(25, i, pc) == pytest.approx(f_of(FIT25, i, pc), rel=1e-12)
+    assert (p.det_offset_s, p.det_sigma_s) == (-53.4e-12, 0.0)
+    assert p.div_delay_s == pytest.approx(bl.SETTLE_I_DELAY, abs=1e-18)
+    assert p.div_delay_s + p.pbank_lag_s == pytest.approx(0.657e-9, abs=1e-18)
+    with pytest.raises(ValueError):                 # a P delay before the I lines': garbled
+        bl.settle_model_params(typed_params("tt"), 25, FIT25, -53.4e-12, 0.1e-9)
+    with pytest.raises(ValueError):
+        bl.settle_model_params(typed_params("tt"), 25, FIT25, float("nan"), 0.657e-9)
+
+
+def test_settle_model_hold_is_the_narrow_limit_cycle_after_its_own_flag():
+    from model import loop as mloop
+    from model.params import load
+    from model.typed import typed_params
+    q = bl.settle_model_params(typed_params("tt"), 25, FIT25, -53.4e-12, 0.657e-9)
+    ipre = 3272
+    fig, e, lk = bl.settle_model(q, 25, 5, ipre, 1.1e-9, 9, 20e-9)
+    r = mloop.locked_run(load(q), 25, 5, bl.SETTLE_MODEL_NMAX, gear="narrow", icode=ipre,
+                         phase0_s=1.1e-9, sigma_s=0.0)
+    n = r.first(r.lock > 0)
+    assert n > 0 and np.allclose(e, r.e, rtol=0, atol=0) and lk.tolist() == (r.lock > 0).tolist()
+    assert fig["settle_model_lock_us"] == pytest.approx((20e-9 + n * T) * 1e6, abs=1e-9)
+    pp = fig["settle_hold_model_pp_ps"]
+    assert pp == pytest.approx(np.ptp(r.e[n + 9:n + 209]) * 1e12, abs=1e-9)
+    # a bang-bang limit cycle of the narrow P steps (phi = B + 3, plo = B - 2 at k = 5), each
+    # over the cycle after the P bank's switch: at least the larger step, at most both
+    f = 3.2e9
+    up = f_of(FIT25, ipre, P_BASE) - f_of(FIT25, ipre, P_BASE + 3)
+    dn = f_of(FIT25, ipre, P_BASE - 2) - f_of(FIT25, ipre, P_BASE)
+    a, b = (x / f * (T - 0.657e-9) * 1e12 for x in (up, dn))
+    assert max(a, b) - 1e-3 <= pp <= a + b + 0.02
+    with pytest.raises(ValueError):                 # a window past the model's course
+        bl.settle_model(q, 25, 5, ipre, 1.1e-9, 10 ** 6, 20e-9)

@@ -71,6 +71,23 @@ def test_dco_1_over_f2_through_a_known_highpass():
     assert r0["rj_dco_ps"] > 10 * r["rj_dco_ps"]
 
 
+def test_power_laws_integrate_exactly():
+    """1/f^2 and 1/f^3 through an all-pass: 2 a2 (1/f_lo - 1/f_hi) / w0^2 and
+    a3 (1/f_lo^2 - 1/f_hi^2) / w0^2; the integral over ln f (Simpson) to 1e-9."""
+    for a2, a3 in ((1e2, 0.0), (0.0, 1e8)):
+        r = mn.rj_estimate(P, sources(dco={"core": {"a2": a2, "a3": a3}}), transfer=allpass)
+        var = (2 * a2 * (1 / 1e4 - 1 / 5e7) + a3 * (1 / 1e4 ** 2 - 1 / 5e7 ** 2)) / W0 ** 2
+        assert r["rj_dco_ps"] == pytest.approx(math.sqrt(var) * 1e12, rel=1e-9)
+
+
+def test_stated_reference_floor_is_an_assumption_of_half_a_ps():
+    """model.reference's floor, as the blocks bench passes it: 0.503 ps rms unfiltered."""
+    from model import reference
+    r = mn.rj_estimate(P, sources(ref=reference.floor()), transfer=allpass)
+    assert r["rj_ref_ps"] == pytest.approx(0.503, abs=0.002)
+    assert dn.REF_FLOOR == reference.floor()
+
+
 def test_groups_add_in_power():
     s = sources(dco={"a": {"a2": 1e2, "a3": 0.0}, "b": {"a2": 3e2, "a3": 0.0}})
     r = mn.rj_estimate(P, s, transfer=highpass(3e6))

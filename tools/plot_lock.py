@@ -1,9 +1,11 @@
 """Plot the lock transient of a loop bench run into docs/img/lock_settle.png.
 
-Reads the settling run's phase errors (settle_phase.txt, written by the loop bench from the
-behavioural DCO's exact phase at each reference edge) and its lock and gear flags
-(settle.txt), and the transistor run's phase errors (tran_phase.txt), from one loop bench
-folder, e.g. build/bench/loop_tt or signoff's build/signoff/.../spec/loop/tt.
+Reads the settling run's phase errors (settle_phase.txt, written by the loop bench: the
+behavioural DCO's exact phase at the reference's exact edge times, and at the recorded
+crossings beside it), its lock and gear flags (settle.txt), the model's course of the same case
+(settle_model.txt, if the bench wrote one) and the transistor run's phase errors
+(tran_phase.txt), from one loop bench folder, e.g. build/bench/loop_tt or signoff's
+build/signoff/.../spec/loop/tt.
 
     python3 tools/plot_lock.py build/bench/loop_tt [docs/img/lock_settle.png] ["runs, corner, date"]
 
@@ -26,8 +28,8 @@ from dunestrobe import bench_loop, measure  # noqa: E402
 
 def main(folder: str, out: str = "docs/img/lock_settle.png", label: str = "") -> int:
     d = Path(folder)
-    tr, err = np.loadtxt(d / "settle/settle_phase.txt", unpack=True)
-    t, (ref, div, lock, gear, fdco, ph) = measure.read_wrdata(d / "settle/settle.txt", 6)
+    tr, err, err_i = np.loadtxt(d / "settle/settle_phase.txt", unpack=True)
+    t, (early, ref, div, lock, gear, fdco, ph) = measure.read_wrdata(d / "settle/settle.txt", 7)
     fig, ax = plt.subplots(3, 1, figsize=(7.0, 6.4), dpi=90)
     ax[0].plot(tr * 1e6, err * 1e12, lw=0.6)
     ax[0].set_ylabel("phase error (ps)")
@@ -43,7 +45,21 @@ def main(folder: str, out: str = "docs/img/lock_settle.png", label: str = "") ->
     ax0b.legend(loc="upper right", fontsize=7)
     last = slice(len(err) - 200, len(err))
     ax[1].plot(np.arange(len(err))[last], (err[last] - np.median(err[last])) * 1e12, ".-", lw=0.5,
-               ms=2)
+               ms=2, label="at the exact reference edges")
+    ax[1].plot(np.arange(len(err))[last], (err_i[last] - np.median(err[last])) * 1e12, ".", ms=1.5,
+               color="0.6", label="at the recorded crossings (earlier reading)")
+    pm = d / "settle_model.txt"
+    if pm.exists():
+        em, ml = np.loadtxt(pm, unpack=True)
+        lk = np.flatnonzero(np.interp(tr, t, lock) > lock.max() / 2)
+        mlk = np.flatnonzero(ml > 0)
+        if len(lk) and len(mlk):
+            # the model's hold over the same cycles after its own flag
+            a = mlk[0] + (len(err) - 200 - lk[0])
+            w = em[a:a + 200]
+            ax[1].plot(np.arange(len(err))[last], (w - np.median(w)) * 1e12, "r-", lw=0.5,
+                       label="model, same case, noiseless")
+    ax[1].legend(loc="upper right", fontsize=6)
     ax[1].axhline(4, color="k", lw=0.5, ls="--")
     ax[1].axhline(-4, color="k", lw=0.5, ls="--")
     ax[1].set_ylabel("about median (ps)")

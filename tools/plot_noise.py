@@ -9,6 +9,7 @@ SOURCES.json: the sources dict of model.noise.rj_estimate (written by
 `python3 -m dunestrobe.noise`, noise_sources.json); PARAMS.json: the model's corner parameters
 (the blocks bench's model_params.json).  Everything drawn is an ESTIMATE (ISF and .noise at
 bias points of the cycle; ngspice has no periodic noise analysis); the title names the runs.
+The reference's floor is an assumption (model.reference), not a measurement; its legend says so.
 """
 from __future__ import annotations
 
@@ -49,7 +50,8 @@ def main(argv=None) -> int:
     for g in groups[:4]:
         ax.semilogx(f, to_l(sp[f"dco_{g}"]), lw=1,
                     label=f"DCO {g}, in loop ({rj[f'rj_dco_{g}_ps']:.3f} ps)")
-    for k, name in (("ref", "reference floor"), ("det", "detector"), ("div", "divider")):
+    ref_name = f"reference, assumed {src['ref']['l_dbc_hz']:g} dBc/Hz white"
+    for k, name in (("ref", ref_name), ("det", "detector"), ("div", "divider")):
         ax.semilogx(f, to_l(sp[k]), lw=1, ls="--", label=f"{name} ({rj[f'rj_{k}_ps']:.3f} ps)")
     ax.semilogx(f, to_l(sp["total"]), "k", lw=2,
                 label=f"closed-loop total ({rj['rj_rms_ps']:.3f} ps rms)")

@@ -22,6 +22,15 @@ a free-running counter, passes its Gray code through two reference flops, so at 
 acts on the count of rising edges before t_{n-2}.  The bench counts the edges it drives and
 gives the mirror that count (mod 2^13, the counter's width in model/logic.py); only the
 difference over a window matters, so the offset from the counter's reset does not.
+
+Reference steps and gaps (Plant.ref_step, step(..., gap_fs=...)): a step changes the period
+from a given edge on; a gap moves every later edge by gap_fs, so one cycle lasts a period plus
+the gap and the DCO runs through it on the codes of its last edge (the P bank on the last
+decision's code); the divided phase advances exactly over it like any cycle, and its div32
+edges are solved as any.  A gap's div32 edges are many (100 000 rising edges a millisecond):
+split_for_clock cuts the long, evenly spaced middle of such a run out for a simulator clock,
+whose integer period keeps every edge within CLOCK_TOL_FS of the plant's (checked), so the
+driven edge count equals the plant's; the plant's phase is never taken from the driven edges.
 """
 from __future__ import annotations
 
@@ -81,9 +90,12 @@ class Plant:
     """The DCO, divider and detector of one corner, stepped at each reference edge.
 
     ref_offset: the reference's relative frequency offset (Tr = tref / (1 + ref_offset));
-    f_offset(n) -> Hz moves the whole DCO in cycle n (a drift); phase0_s: the divided clock's
-    lateness at the first edge.  Edge n is at t0_fs + round(n Tr) + shift (fs); `shift`
-    changes only through step(..., target_e=...) (a reference phase step).
+    f_offset(n) -> Hz moves the whole DCO in cycle n (a drift or a step); phase0_s: the
+    divided clock's lateness at the first edge.  Edge n is at t0_fs + round(n Tr) + shift (fs)
+    and, after ref_step(n_s, rel), at t0_fs + round(n_s Tr + (n - n_s) Tr2) + shift for n > n_s
+    (Tr2 = Tr / (1 + rel)); `shift` changes only through step(..., target_e=...) (a reference
+    phase step) and step(..., gap_fs=...) (a gap).  Cycle n's falling reference edge is half
+    its period after its rising edge (fall_fs), a gap's included: the reference stops low.
     """
 
     def __init__(self, p, *, seed=1, sigma_s=None, ref_offset=0.0, f_offset=None,
@@ -95,6 +107,7 @@ class Plant:
         self.D, self.lag = p.div_delay_s, p.pbank_lag_s
         self.tr_fs = p.tref_s / (1.0 + ref_offset) / FS
         self.t0, self.shift = int(t0_fs), 0
+        self.n_s, self.tr2_fs = None, None          # a reference step (ref_step)
         self.f_offset = f_offset
         self.n = 0
         self.pc = self.B
@@ -107,21 +120,49 @@ class Plant:
         f = float(self.dco.f(band, icode, pcode))
         return f + (self.f_offset(n) if self.f_offset else 0.0)
 
+    def ref_step(self, n_s: int, rel: float):
+        """From edge n_s on the period is Tr / (1 + rel): edge n_s + 1 comes Tr2 after edge
+        n_s (as model/lock_cases.py steps the reference).  Only edges not yet reached move."""
+        if not rel > -1.0 or not math.isfinite(rel):
+            raise ValueError(f"reference step {rel}")
+        if self.n_s is not None or n_s < self.n:
+            raise ValueError(f"reference step at edge {n_s}: one step, at or after edge {self.n}")
+        self.n_s, self.tr2_fs = int(n_s), self.tr_fs / (1.0 + rel)
+
+    def period_fs(self, n: int) -> float:
+        """The reference period of cycle n (edge n to n + 1) without a gap, fs."""
+        return self.tr_fs if self.n_s is None or n < self.n_s else self.tr2_fs
+
     def edge_fs(self, n: int) -> int:
-        return self.t0 + int(round(n * self.tr_fs)) + self.shift
+        if self.n_s is None or n <= self.n_s:
+            return self.t0 + int(round(n * self.tr_fs)) + self.shift
+        t = self.n_s * self.tr_fs + (n - self.n_s) * self.tr2_fs
+        return self.t0 + int(round(t)) + self.shift
+
+    def fall_fs(self, n: int) -> int:
+        """Cycle n's falling reference edge (before any later shift of the edges)."""
+        return self.edge_fs(n) + int(round(self.period_fs(n) / 2))
 
     def level(self) -> int:
         """div32 now (at the present edge): 1 while frac(psi) < 1/2."""
         return 1 if math.floor(2.0 * self.psi) % 2 == 0 else 0
 
-    def step(self, band, icode, phi, plo, target_e=None):
+    def step(self, band, icode, phi, plo, target_e=None, gap_fs=0):
         """Cycle n from its edge: returns (d_n, [(t_fs, level), ...] div32 toggles in the cycle).
 
         target_e: move this and all later reference edges from edge n + 1 on so that the
         divided edge's lateness at edge n + 1 is target_e (s): a reference phase step.
+        gap_fs: no reference edge for gap_fs after this cycle's period (edge n + 1 and all
+        later ones move by gap_fs): the cycle runs on its codes through the gap.
+        The cycle's falling reference edge is left in self.t_fall.
         """
         n = self.n
         tn = self.edge_fs(n)
+        t_fall = self.fall_fs(n)
+        if gap_fs:
+            if gap_fs < 0 or gap_fs != int(gap_fs):
+                raise ValueError(f"gap of {gap_fs} fs")
+            self.shift += int(gap_fs)
         self.e = P.lateness(self.psi, self.f_cur, self.nd)
         d = self.det.decide(self.e)
         pn = phi if d else plo
@@ -135,7 +176,7 @@ class Plant:
             self.shift += int(round((e_nom - target_e) / FS))
             t_next = self.edge_fs(n + 1)
         T = (t_next - tn) * FS
-        t_fall = tn + int(round(self.tr_fs / 2))
+        self.t_fall = t_fall
         a, b = min(self.D, T), min(self.D + self.lag, T)
         toggles = []
         psi0, t_seg = self.psi, 0.0
@@ -156,6 +197,53 @@ class Plant:
         self.f_cur, self.pc, self.d = f_new, pn, d
         self.n = n + 1
         return d, toggles
+
+
+CLOCK_KEEP = 64            # toggles driven one by one at each end of a run split for a clock
+CLOCK_MIN = 256            # toggles a run needs beyond the two ends to be worth a clock
+CLOCK_TOL_FS = 100_000     # a clock edge may lie at most 100 ps from the plant's edge
+
+
+def split_for_clock(toggles, keep=CLOCK_KEEP, min_run=CLOCK_MIN, tol_fs=CLOCK_TOL_FS):
+    """Cut a long run of evenly spaced div32 toggles into (head, clock, tail).
+
+    toggles: [(t_fs, level), ...] in time order.  head and tail (at least `keep` toggles each)
+    are driven one by one; clock is None (drive everything one by one) or a dict: a clock
+    started high at t_start with period_fs and high_fs, stopped at t_stop, gives n_rise
+    rising and n_rise falling edges, each within tol_fs of the toggle it replaces (checked
+    here), in place of the toggles between head and tail.  The tail starts with a rising
+    toggle after t_stop.  Raises ValueError on toggles out of time order or not alternating.
+    """
+    n = len(toggles)
+    if n == 0:
+        return [], None, []
+    t = np.fromiter((x[0] for x in toggles), dtype=np.int64, count=n)
+    lv = np.fromiter((x[1] for x in toggles), dtype=np.int64, count=n)
+    if np.any(np.diff(t) <= 0) or np.any(lv[1:] == lv[:-1]) or not np.all((lv == 0) | (lv == 1)):
+        raise ValueError("div32 toggles out of time order, or not alternating")
+    if n < 2 * keep + min_run + 2:
+        return list(toggles), None, []
+    i0 = keep + (0 if lv[keep] == 1 else 1)             # the clock starts on a rising toggle
+    i1 = n - keep - (0 if lv[n - keep] == 1 else 1)     # the tail starts on a rising toggle
+    m = (i1 - i0) // 2                                  # rising / falling pairs
+    i1 = i0 + 2 * m
+    rise, fall = t[i0:i1:2], t[i0 + 1:i1:2]
+    if m < 2:
+        return list(toggles), None, []
+    period = int(round((rise[-1] - rise[0]) / (m - 1)))
+    high = int(round(float(np.mean(fall - rise))))
+    k = np.arange(m, dtype=np.int64)
+    err = max(int(np.max(np.abs(rise - (rise[0] + k * period)))),
+              int(np.max(np.abs(fall - (rise[0] + k * period + high)))))
+    if not (0 < high < period) or err > tol_fs or err > period // 8:
+        return list(toggles), None, []
+    t_last = int(rise[0] + (m - 1) * period + high)
+    t_stop = t_last + (period - high) // 2
+    if not (t_stop < t[i1] and t_stop < rise[0] + m * period):
+        return list(toggles), None, []
+    clock = {"t_start": int(rise[0]), "period_fs": period, "high_fs": high, "n_rise": int(m),
+             "t_stop": int(t_stop), "max_err_fs": err}
+    return list(toggles[:i0]), clock, list(toggles[i1:])
 
 
 # Compared every cycle: (name, how the mirror gives it)

@@ -3,15 +3,16 @@ the phase-domain model's plant, compared every cycle with the model's logic mirr
 
 Run by tests/cocotb/run_bench.py, one simulation per case (COCOTB_TEST_FILTER); the module is
 not named test_* so that pytest does not collect it.  How the loop is closed (the plant, the
-div32 edges, the count the mirror gets): tests/cocotb/closed_loop.py.
+div32 edges, the count the mirror gets, reference steps and gaps): tests/cocotb/closed_loop.py.
 
 Every cycle: ref_clk's rising edge is driven, the RTL's outputs are read after the edge
 (ReadOnly), the mirror (model/logic.py) is clocked with the same `early` and div32 count, and
 state, band, icode, phi, plo, k, lock, cal_done and cal_fail are compared: the first cycle that
-differs fails the case with both sides' values.  Any unknown (x/z) output fails too.  The plant
-then takes the RTL's bank lines (band, it/ib, phi, plo) for the cycle, decides `early`, and the
-div32 edges of the cycle are driven; `early` changes at the falling reference edge.  Registers go
-through APB tasks at the falling edges.
+differs fails the case with both sides' values.  Any unknown (x/z) output fails too, and so
+does the watchdog's `ref_gap` (read inside the core, u_core.u_wd) high after any edge but the
+second after a gap the bench drove.  The plant then takes the RTL's bank lines (band, it/ib,
+phi, plo) for the cycle, decides `early`, and the div32 edges of the cycle are driven; `early`
+changes at the falling reference edge.  Registers go through APB tasks at the falling edges.
 
 The plant takes the bank codes at the reference edges only: an asynchronous reset between
 edges (the reset cases) acts on the plant from the next edge.  Detector noise: the corner's
@@ -20,20 +21,39 @@ det_sigma_s, or 0.5 ps rms (seeded) while the parameters give none (a bench choi
 Each case also checks what the logic's contract asks of it (lock within 150 us,
 cal_fail for a reference out of reach, the trim's k, recovery after reset, pslverr), so a case
 fails when RTL and model agree on a wrong outcome.
+
+Steps after lock (step_*, tt; docs/logic.md, "Latency and what the cases ask"): a cold start to
+the flag's first rise, then the DCO (the plant's f_offset) or the reference (its period) steps
+2000 cycles later; the run ends as model/lock_cases.py's runs do, and that module's judge_step
+takes the bench's record (each edge's time and the plant's divided phase, the RTL's lock pin
+and state) for criteria (1) to (4).  step_control steps by 0 Hz (a known answer: the flag never
+falls, every span within 1 ppm).
+
+Reference gaps (gap_*, tt; docs/logic.md, "The reference watchdog"): no reference edge for 1 us,
+10 us or 1 ms in a given state; the plant runs on at the held codes and its div32 edges are
+driven through the gap (the long middle through a simulator clock, closed_loop.split_for_clock).
+The lock pin is watched through the gap (0 from the (WD_N + 3)-th div32 edge after the last
+reference edge that toggled the watchdog's toggle, every second edge, falling exactly there
+when it was up: a control with a known answer), the
+compare takes the pin as 0 at the first two edges after the gap (`wd` still set), the mirror is
+told ref_gap at the third, and the state's path after it is checked (gap_case).
 """
 from __future__ import annotations
 
 import os
+import resource
 import sys
 from pathlib import Path
 
 import cocotb
+from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from closed_loop import (COMPARED, EdgeQueue, Plant, case_params, differences,  # noqa: E402
-                         case_source, mirror_outputs, reach_offset, therm_count)
+from closed_loop import (CLOCK_KEEP, COMPARED, FS, EdgeQueue, Plant, case_params,  # noqa: E402
+                         case_source, differences, mirror_outputs, reach_offset,
+                         split_for_clock, therm_count)
 from model import logic as L  # noqa: E402
 
 # Detector noise when the corner parameters give none (det_sigma_s = 0 in the typed-in files):
@@ -84,6 +104,10 @@ class Bench:
         self.apb_cur = None
         self.apb_done = []
         self.target_e = None       # reference phase step at the next edge
+        self.gap_next = 0          # a reference gap (fs) after the next edge's cycle
+        self.gap = None            # the last gap: its edge, the lock pin through it
+        self.rec = None            # per-edge record (t, psi, lock, state) when a list dict
+        self.clocked = 0           # div32 rising edges driven by a simulator clock
         self.on_edge = None        # hook(bench) after each cycle's falling edge
         self.before_step = None    # hook(bench) after the compare, before the plant's step
         self.in_reset = True
@@ -91,8 +115,12 @@ class Bench:
         self.compares = 0
         self.now = 0
         self.handles = [(n, getattr(dut, n)) for n in self.OUTS]
+        # the watchdog's ref_gap (docs/logic.md, "The reference watchdog"): 1 after the second
+        # reference edge after a gap, else 0; read every cycle
+        self.h_ref_gap = dut.u_core.u_wd.ref_gap
+        self.wd_n = int(dut.u_core.u_wd.WD_N.value)
         self.raw = all(hasattr(h, "_handle") and hasattr(h._handle, "get_signal_val_binstr")
-                       for _, h in self.handles)
+                       for _, h in self.handles + [("ref_gap", self.h_ref_gap)])
 
     # ---------------------------------------------------------------- time
     def now_fs(self) -> int:
@@ -172,6 +200,9 @@ class Bench:
         if self.mirror is None:
             return
         m = mirror_outputs(self.mirror)
+        g = self.gap
+        if g is not None and g["n"] + 1 <= self.n <= g["n"] + 2:
+            m["lock"] = 0          # the pin's !wd: wd holds until the gap is acted on
         diff = differences(o, m)
         self.compares += 1
         if diff:
@@ -181,12 +212,70 @@ class Bench:
                            f"reset release, t = {self.plant.edge_fs(self.n) / 1e6:.3f} ns): {rows}"
                            f"  [rtl/model: {both}; state {L.STATE_NAMES[o['state']] if o['state'] < 10 else o['state']}]")
 
-    async def drive_div32_until(self, t_fs):
-        for t, lv in self.q.pop_before(t_fs):
+    async def drive_toggles(self, toggles):
+        g = self.gap if self.gap is not None and self.gap["phase"] == "in" else None
+        for t, lv in toggles:
             await self.at(t)
             self.dut.div32.value = lv
             if lv:
                 self.rising += 1
+                if g is not None:
+                    g["n_rise"] += 1
+                    if len(g["rises"]) < 4 * self.wd_n:
+                        g["rises"].append(t)
+
+    async def drive_div32_until(self, t_fs):
+        """The plant's div32 toggles before t_fs; a long even run (a gap's) through a clock."""
+        tog = self.q.pop_before(t_fs)
+        if len(tog) < 2 * CLOCK_KEEP:                   # an ordinary cycle's few toggles
+            await self.drive_toggles(tog)
+            return
+        head, clk, tail = split_for_clock(tog)
+        await self.drive_toggles(head)
+        if clk is not None:
+            await self.at(clk["t_start"])
+            c = Clock(self.dut.div32, clk["period_fs"], unit="step", impl="gpi",
+                      period_high=clk["high_fs"])
+            c.start(start_high=True)
+            await self.at(clk["t_stop"])
+            c.stop()
+            self.rising += clk["n_rise"]
+            self.clocked += clk["n_rise"]
+            if self.gap is not None and self.gap["phase"] == "in":
+                self.gap["n_rise"] += clk["n_rise"]
+                self.gap["clock_err_fs"] = max(self.gap["clock_err_fs"], clk["max_err_fs"])
+        await self.drive_toggles(tail)
+
+    async def watch_lock(self, changes):
+        while True:
+            await self.dut.lock.value_change
+            changes.append((int(get_sim_time("step")), int(self.dut.lock.value)))
+
+    def gap_end(self):
+        """At the end of a gap (its div32 edges driven, the next reference edge not yet): the
+        lock pin 0 from the (WD_N + 3)-th div32 edge after the last reference edge that toggled
+        the watchdog's toggle (the last reference edge, or the one before it: then the
+        (WD_N + 2)-th after the last) on."""
+        g = self.gap
+        g["watch"].cancel()
+        g["phase"] = "after"
+        k = g["k"]
+        if len(g["rises"]) < k:
+            raise CaseFail(f"a gap of {len(g['rises'])} div32 edges: shorter than WD_N + 3 = {k}")
+        t_k = g["rises"][k - 1]
+        val = g["lock0"]
+        for t, v in g["changes"]:
+            if t <= t_k:
+                val = v
+        late = [(t, v) for t, v in g["changes"] if t > t_k and v == 1]
+        falls = [t for t, v in g["changes"] if v == 0]
+        g["fall_edge"] = (sum(1 for r in g["rises"] if r <= falls[0]) if falls
+                          else (0 if g["lock0"] == 0 else -1))
+        g["pin_ok"] = val == 0 and not late
+        if not g["pin_ok"]:
+            raise CaseFail(f"gap after cycle {g['n']}: the lock pin is {val} at the {k}-th div32 "
+                           f"edge after the last reference edge (fell at div32 edge "
+                           f"{g['fall_edge']}), rises in the gap at {[t for t, _ in late]} fs")
 
     async def cycles(self, count: int, reset_at=None):
         d = self.dut
@@ -194,6 +283,9 @@ class Bench:
             self.n += 1
             tn = self.plant.edge_fs(self.n)
             await self.drive_div32_until(tn)
+            if self.gap is not None and self.gap["phase"] == "in":
+                await ReadOnly()            # the gap's last div32 edge has acted
+                self.gap_end()
             await self.at(tn)
             d.ref_clk.value = 1
             self.cnt_hist.append(self.rising)
@@ -214,20 +306,38 @@ class Bench:
                 if not self.in_reset:
                     n = self.n
                     cnt = self.cnt_hist[n - 2] if n >= 2 else self.cnt_hist[0]
-                    self.mirror.clock(self.d_prev, cnt % L.COUNT_MOD)
+                    # the contract: the reference domain acts on a gap at its third edge
+                    act = self.gap is not None and n == self.gap["n"] + 3
+                    self.mirror.clock(self.d_prev, cnt % L.COUNT_MOD, ref_gap=act)
                     self.cycle_rel += 1
             o = self.read_outputs()
             self.out = o
             self.compare(o)
+            self.check_ref_gap()
             if self.apb_cur is not None and self.apb_cur["phase"] == "access":
                 self.apb_cur["phase"] = "done"
             if self.before_step is not None:
                 self.before_step(self)
+            if self.rec is not None:
+                for key, v in (("t", tn * FS), ("psi", self.plant.psi), ("lock", o["lock"]),
+                               ("state", o["state"])):
+                    self.rec[key].append(v)
             icode_bank = 64 * therm_count(o["it"]) + o["ib"]
-            dn, tog = self.plant.step(o["band"], icode_bank, o["phi"], o["plo"], self.target_e)
+            gap_fs, self.gap_next = self.gap_next, 0
+            dn, tog = self.plant.step(o["band"], icode_bank, o["phi"], o["plo"], self.target_e,
+                                      gap_fs=gap_fs)
             self.target_e = None
+            if gap_fs:
+                # the watchdog's toggle changes at every second reference edge (its phase flop
+                # reads 0 after an edge that toggled): the gap it sees starts at this edge or at
+                # the one before, about one div32 edge earlier in lock
+                toggled = int(self.dut.u_core.u_wd.ph_q.value) == 0
+                self.gap = {"n": self.n, "gap_fs": gap_fs, "phase": "in", "lock0": o["lock"],
+                            "rises": [], "n_rise": 0, "changes": [], "clock_err_fs": 0,
+                            "k": self.wd_n + 3 if toggled else self.wd_n + 2}
+                self.gap["watch"] = cocotb.start_soon(self.watch_lock(self.gap["changes"]))
             self.q.push(tog)
-            tf = tn + self.half_fs
+            tf = self.plant.t_fall
             if reset_at is not None and reset_at < tf:
                 await self.drive_div32_until(reset_at)
                 await self.at(reset_at)
@@ -243,6 +353,18 @@ class Bench:
             await self.apb_step()
             if self.on_edge is not None:
                 self.on_edge(self)
+
+    def check_ref_gap(self):
+        """The RTL's ref_gap after this edge: 1 only after the second edge after a gap."""
+        s = (self.h_ref_gap._handle.get_signal_val_binstr() if self.raw
+             else str(self.h_ref_gap.value))
+        want = int(self.gap is not None and self.n == self.gap["n"] + 2 and not self.in_reset)
+        if s != str(want):
+            raise CaseFail(f"cycle {self.n} ({self.cycle_rel} after reset): the RTL's ref_gap is "
+                           f"{s} after this edge, {want} expected ("
+                           + ("no reference gap driven: the watchdog fired with the reference "
+                              "running" if self.gap is None else
+                              f"the last gap after cycle {self.gap['n']}") + ")")
 
     async def run_until(self, cond, limit: int):
         """Cycles until cond(bench) (checked after each edge) or limit cycles; True if met."""
@@ -690,3 +812,313 @@ async def override_restart(dut):
     check(st["prdata"] & 0x7F == 0x38, f"STATUS {st['prdata']:#x} in lock after the restart")
     b.log.info(f"RESULT override restart (band {band}, icode {icode}, k {k}): lock {b.t_rel_us:.1f} us "
                f"after the restart; states {states_seen(hist)}; {b.compares} cycles compared")
+
+
+def cpu_s() -> float:
+    """CPU time (user + sys) of this simulation so far (vvp with cocotb's Python)."""
+    r = resource.getrusage(resource.RUSAGE_SELF)
+    return r.ru_utime + r.ru_stime
+
+
+# ---- the lock flag against the output's frequency after a step (docs/logic.md, "Latency and
+# what the cases ask"; judged by model/lock_cases.py's judge_step, criteria (1) to (4))
+async def step_case(dut, kind, value):
+    """A cold start at tt to the flag's first rise; AFTER_LOCK cycles later the DCO steps by
+    `value` Hz (the plant's f_offset from that cycle on) or the reference by the fraction
+    `value` (its period from that edge on); the run ends as model/lock_cases.py's do (FAIL,
+    RELOCK_HOLD cycles with the flag up, or STEP_BUDGET cycles; never before D + SPAN).  The
+    record: each edge's time and divided phase (the plant's) and the RTL's lock pin and state."""
+    from model import lock_cases as LKC     # imported here: its SciPy costs ~0.6 s of CPU a case
+    st = {"n_s": None}
+
+    def fo(n):
+        return value if kind == "dco" and st["n_s"] is not None and n >= st["n_s"] else 0.0
+
+    b = Bench(dut, "tt", f_offset=fo)
+    hist = track_states(b)
+    await b.start()
+    got = await b.run_until(lambda bb: bb.out["lock"] == 1 or bb.out["cal_fail"] == 1,
+                            int(LOCK_LIMIT_US * 1e-6 / b.p.tref_s))
+    check(got and b.out["lock"] == 1, f"no first lock (states {states_seen(hist)})")
+    n_lock, rel_lock = b.n, b.cycle_rel
+    n_s = n_lock + LKC.AFTER_LOCK
+    if kind == "dco":
+        st["n_s"] = n_s
+        f_ref = 1.0 / b.p.tref_s
+    elif kind == "ref":
+        b.plant.ref_step(n_s, value)
+        f_ref = (1.0 + value) / b.p.tref_s
+    else:
+        raise ValueError(f"step kind {kind!r}")
+    b.rec = {"t": [], "psi": [], "lock": [], "state": []}
+    await b.cycles(n_s - b.n)
+    check(b.out["lock"] == 1, f"the flag fell before the step (states {states_seen(hist)})")
+    since = None
+    for i in range(LKC.STEP_BUDGET + 1):
+        if i:
+            await b.cycles(1)
+        since = (since if since is not None else b.n) if b.out["lock"] == 1 else None
+        if i < LKC.D_CYCLES + LKC.SPAN:
+            continue
+        if b.out["state"] == L.FAIL or (since is not None and b.n - since >= LKC.RELOCK_HOLD):
+            break
+    j = LKC.judge_step(b.rec["t"], b.rec["psi"], b.rec["lock"], b.rec["state"],
+                       n_s - n_lock - 1, f_ref)
+    name = LKC.step_name(kind, value)
+    after = " ".join(f"{L.STATE_NAMES[s]}@{n - (rel_lock + n_s - n_lock)}" for n, s in hist
+                     if n > rel_lock + n_s - n_lock)
+    what = (f"step {name}: latency {j['latency_cyc']} cycles, relock {j['relock_us']:.1f} us, "
+            f"worst span with the flag up {j['worst_ppm']:+.1f} ppm, left 100 ppm {j['left']}, "
+            f"criteria (1)-(4) {j['c1']}{j['c2']}{j['c3']}{j['c4']}, FAIL {j['fail']}, band "
+            f"{b.out['band']}, k {b.out['k']}; states after the step {after or 'none'}; "
+            f"{b.n - n_s} cycles after the step, {b.compares} compared; cpu_s {cpu_s():.1f}")
+    check(j["ok"] == 1, what)
+    if kind == "dco" and value == 0.0:
+        ctl = j["latency_cyc"] == -1 and 0.0 < abs(j["worst_ppm"]) < 1.0
+        b.log.info(f"RESULT CONTROL step_0hz: latency {j['latency_cyc']} (want -1), worst span "
+                   f"{j['worst_ppm']:+.3f} ppm (want within 1 ppm, not 0): "
+                   f"{'ok' if ctl else 'MISSED'}")
+        check(ctl, f"the 0 Hz control: {what}")
+    b.log.info(f"RESULT {what}")
+
+
+@cocotb.test()
+async def step_control(dut):
+    """A DCO step of 0 Hz (a known answer): the flag never falls, every span within 1 ppm."""
+    await step_case(dut, "dco", 0.0)
+
+
+@cocotb.test()
+async def step_dco_p1mhz(dut):
+    """DCO +1 MHz after lock."""
+    await step_case(dut, "dco", 1e6)
+
+
+@cocotb.test()
+async def step_dco_m1mhz(dut):
+    """DCO -1 MHz after lock."""
+    await step_case(dut, "dco", -1e6)
+
+
+@cocotb.test()
+async def step_dco_p10mhz(dut):
+    """DCO +10 MHz after lock."""
+    await step_case(dut, "dco", 10e6)
+
+
+@cocotb.test()
+async def step_dco_m10mhz(dut):
+    """DCO -10 MHz after lock."""
+    await step_case(dut, "dco", -10e6)
+
+
+@cocotb.test()
+async def step_dco_p60mhz(dut):
+    """DCO +60 MHz after lock (slips faster than runs alone catch: the count's veto)."""
+    await step_case(dut, "dco", 60e6)
+
+
+@cocotb.test()
+async def step_dco_m60mhz(dut):
+    """DCO -60 MHz after lock."""
+    await step_case(dut, "dco", -60e6)
+
+
+@cocotb.test()
+async def step_dco_p300mhz(dut):
+    """DCO +300 MHz after lock."""
+    await step_case(dut, "dco", 300e6)
+
+
+@cocotb.test()
+async def step_dco_m300mhz(dut):
+    """DCO -300 MHz after lock."""
+    await step_case(dut, "dco", -300e6)
+
+
+@cocotb.test()
+async def step_ref_p1p5pct(dut):
+    """Reference +1.5% after lock."""
+    await step_case(dut, "ref", 0.015)
+
+
+@cocotb.test()
+async def step_ref_m1p5pct(dut):
+    """Reference -1.5% after lock."""
+    await step_case(dut, "ref", -0.015)
+
+
+@cocotb.test()
+async def step_ref_p2pct(dut):
+    """Reference +2% after lock."""
+    await step_case(dut, "ref", 0.02)
+
+
+@cocotb.test()
+async def step_ref_m2pct(dut):
+    """Reference -2% after lock."""
+    await step_case(dut, "ref", -0.02)
+
+
+@cocotb.test()
+async def step_ref_p10pct(dut):
+    """Reference +10% after lock (32 x ref at the DCO's reach, band 0)."""
+    await step_case(dut, "ref", 0.10)
+
+
+@cocotb.test()
+async def step_ref_m10pct(dut):
+    """Reference -10% after lock."""
+    await step_case(dut, "ref", -0.10)
+
+
+# ---- reference gaps (docs/logic.md, "The reference watchdog")
+async def gap_case(dut, state, into, gap_us, ref_offset=0.0):
+    """A gap of gap_us (no reference edge: the plant runs on, div32 edges driven through it at
+    the DCO's held codes) `into` edges after `state` was entered (NARROW: after the flag first
+    rose).  Checks: the lock pin 0 from the (WD_N + 3)-th div32 edge after the last reference
+    edge to the gap's end (read through the gap), falling there exactly when it was up; the
+    mirror told ref_gap at the third edge after the gap and compared every cycle; the state
+    after that edge as the contract says; then the state's own path: FAIL stays FAIL with no
+    lock; every other state locks within LOCK_LIMIT_US of the gap's end with no FAIL, a gap in
+    NARROW with k kept and no new trim, any other through a whole trim after the gap (k the
+    P unit's, as trim_start checks it)."""
+    b = Bench(dut, "tt", ref_offset=ref_offset)
+    hist = track_states(b)
+    await b.start()
+    sn = L.STATE_NAMES[state]
+    if state == L.NARROW:
+        reach = lambda bb: bb.out["lock"] == 1 or bb.out["cal_fail"] == 1   # noqa: E731
+    else:
+        reach = lambda bb: bb.out["state"] == state                          # noqa: E731
+    got = await b.run_until(reach, 20000)
+    check(got and b.out["state"] == state, f"{sn} never reached (states {states_seen(hist)})")
+    await b.cycles(into)
+    check(b.out["state"] == state, f"left {sn} before the gap (states {states_seen(hist)})")
+    band0, k0, lock0 = b.out["band"], b.out["k"], b.out["lock"]
+    b.gap_next = int(round(gap_us * 1e-6 / FS))
+    await b.cycles(1)                       # the last edge before the gap
+    g = b.gap
+    await b.cycles(3)                       # the gap's end, then the first three edges
+    rel_act = b.cycle_rel
+    after = lambda: " ".join(f"{L.STATE_NAMES[s]}@{n - rel_act}" for n, s in hist  # noqa: E731
+                             if n >= rel_act)
+    near = " ".join(f"{L.STATE_NAMES[s]}@{n - rel_act}" for n, s in hist
+                    if rel_act - 3 < n <= rel_act)
+    pin = (f"the lock pin fell at div32 edge {g['fall_edge']}" if lock0 else "the lock pin 0")
+    where = (f"gap {gap_us:g} us {into} edges into {sn} (lock pin {lock0}, band {band0}, k {k0}; "
+             f"{pin} of {g['n_rise']} in the gap, "
+             f"{b.clocked} through a clock, max clock error {g['clock_err_fs'] / 1e3:.1f} ps; "
+             f"state changes at the gap's three edges: {near or 'none'})")
+    s3 = b.out["state"]
+    if state in (L.SETTLE_S, L.FAIL):
+        check(s3 == state, f"{where}: {L.STATE_NAMES[s3]} after the third edge, {sn} expected")
+    elif state in (L.SEARCH, L.RECOUNT):
+        check(s3 == L.SEARCH and b.out["band"] == 32,
+              f"{where}: {L.STATE_NAMES[s3]}, band {b.out['band']} after the third edge, SEARCH "
+              f"at band 32 expected")
+    else:
+        check(s3 == L.WIDE and b.out["band"] == band0 and b.out["k"] == k0,
+              f"{where}: {L.STATE_NAMES[s3]}, band {b.out['band']}, k {b.out['k']} after the "
+              f"third edge, WIDE with band and k kept expected")
+    if lock0 == 1:
+        check(g["fall_edge"] == g["k"],
+              f"{where}: the lock pin fell at div32 edge {g['fall_edge']}, not {g['k']} (WD_N + 3 "
+              f"after the last reference edge that toggled the watchdog's toggle)")
+    n_lim = int(LOCK_LIMIT_US * 1e-6 / b.p.tref_s) - 2      # from the first edge after the gap
+    if state == L.FAIL:
+        for _ in range(300):
+            await b.cycles(1)
+            check(b.out["state"] == L.FAIL and b.out["cal_fail"] == 1 and b.out["lock"] == 0,
+                  f"{where}: left FAIL or claimed lock")
+        what = f"{where}: FAIL kept, cal_fail 1, lock 0 over 300 edges after the gap"
+    else:
+        got = await b.run_until(lambda bb: bb.out["lock"] == 1 or bb.out["cal_fail"] == 1, n_lim)
+        t_re = (b.cycle_rel - rel_act + 2) * b.p.tref_s * 1e6
+        check(got and b.out["lock"] == 1,
+              f"{where}: no lock within {LOCK_LIMIT_US} us of the gap's end (cal_fail "
+              f"{b.out['cal_fail']}; states after the third edge {after()})")
+        seq = [s for n, s in hist if n > rel_act]
+        trims = [s for s in seq if s in (L.TRIM_MEAN, L.TRIM_UP, L.TRIM_DN)]
+        u = float(b.plant.dco.p_unit_at(b.out["band"]))
+        k_ideal = 150e3 / u
+        what = (f"{where}: lock {t_re:.1f} us after the gap's end, band {b.out['band']}, k "
+                f"{b.out['k']} (150 kHz / u = {k_ideal:.2f}); states from the third edge {after()}")
+        if state == L.NARROW:
+            check(b.out["k"] == k0 and not trims, f"{what}: not relocked through WIDE with k kept")
+        else:
+            check(trims[:3] == [L.TRIM_MEAN, L.TRIM_UP, L.TRIM_DN] and seq[-1] == L.NARROW
+                  and abs(b.out["k"] - k_ideal) <= 0.5 + 0.15,
+                  f"{what}: not the k of a whole trim after the gap")
+    b.log.info(f"RESULT {what}; {b.compares} cycles compared; cpu_s {cpu_s():.1f}")
+    if lock0 == 1:
+        b.log.info(f"RESULT CONTROL gap lock pin fall = div32 edge {g['fall_edge']} after the last "
+                   f"reference edge (want {g['k']}: WD_N + 3 after the last edge that toggled)")
+
+
+@cocotb.test()
+async def gap_settle_10us(dut):
+    """A 10 us gap in SETTLE: nothing happens (no restart), the cold start goes on."""
+    await gap_case(dut, L.SETTLE_S, 700, 10.0)
+
+
+@cocotb.test()
+async def gap_search_1us(dut):
+    """A 1 us gap in the search's third count window: SEARCH anew from band 32, no FAIL."""
+    await gap_case(dut, L.SEARCH, 2 * (16 + M) + 100, 1.0)
+
+
+@cocotb.test()
+async def gap_recount_10us(dut):
+    """A 10 us gap in the recount's window: SEARCH anew, no FAIL."""
+    await gap_case(dut, L.RECOUNT, 16 + 200, 10.0)
+
+
+@cocotb.test()
+async def gap_wide_1us(dut):
+    """A 1 us gap in the wide lock: WIDE with band and k kept, then the trim."""
+    await gap_case(dut, L.WIDE, 300, 1.0)
+
+
+@cocotb.test()
+async def gap_trim_mean_10us(dut):
+    """A 10 us gap in TRIM_MEAN: WIDE, then a whole trim."""
+    await gap_case(dut, L.TRIM_MEAN, 100, 10.0)
+
+
+@cocotb.test()
+async def gap_trim_up_1us(dut):
+    """A 1 us gap in TRIM_UP: WIDE, then a whole trim."""
+    await gap_case(dut, L.TRIM_UP, 500, 1.0)
+
+
+@cocotb.test()
+async def gap_trim_dn_1ms(dut):
+    """A 1 ms gap 900 edges into TRIM_DN (tb_ref_gap's case): a reversal at the second edge
+    after it may end the trim with an N from the gap; either way a whole trim follows."""
+    await gap_case(dut, L.TRIM_DN, 900, 1000.0)
+
+
+@cocotb.test()
+async def gap_narrow_1us(dut):
+    """A 1 us gap in lock: the pin falls in the gap, WIDE with k kept, relock."""
+    await gap_case(dut, L.NARROW, 1000, 1.0)
+
+
+@cocotb.test()
+async def gap_narrow_10us(dut):
+    """A 10 us gap in lock."""
+    await gap_case(dut, L.NARROW, 1000, 10.0)
+
+
+@cocotb.test()
+async def gap_narrow_1ms(dut):
+    """A 1 ms gap in lock (100 000 div32 periods, driven through a clock)."""
+    await gap_case(dut, L.NARROW, 1000, 1000.0)
+
+
+@cocotb.test()
+async def gap_fail_1ms(dut):
+    """A 1 ms gap in FAIL (a reference 3% above the reach): FAIL, cal_fail, no lock."""
+    ro = reach_offset(case_params("tt"), "high", 0.03)
+    await gap_case(dut, L.FAIL, 100, 1000.0, ref_offset=ro)

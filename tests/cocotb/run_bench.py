@@ -14,11 +14,18 @@ RTL or the reset test does not compile, a case's simulation crashes or leaves no
 the case, a case fails with an error of the harness itself (not one of its checks), the reset
 test does not finish or prints no figure; it then prints no figure lines.
 
-CPU time (user + sys of this script and every child: iverilog, vvp with cocotb), run
-2026-12-22 on this machine with the RTL and model of that hour, typed-in parameters: 97 and 109 s
-(two runs, wall 35 s at -j 4) for the 17 cases and the reset test; 108 s in a copy with the two
-model/logic.py corrections the bench asked for, where the drift case runs to its end (target
-< 5 minutes).  The last line the script prints gives the run's own cpu_s.
+Cases (tests/cocotb/logic_cases.py): cold starts at tt, ss and ff; the reach (two out of
+reach, two just inside, two just outside); the trim from three starting phases; a drift that
+needs another band; resets in the search and the trim; the registers; overrides with a
+restart; at tt, DCO steps of +-1, +-10, +-60 and +-300 MHz and reference steps of +-1.5, +-2
+and +-10% after lock with a 0 Hz control (step_*); reference gaps of 1 us, 10 us and 1 ms in
+SETTLE, SEARCH, RECOUNT, WIDE, TRIM_MEAN, TRIM_UP, TRIM_DN, NARROW (all three) and FAIL
+(gap_*).
+
+CPU time (user + sys of this script and every child: iverilog, vvp with cocotb): ~1 s to start
+a case, ~0.2 ms a compared cycle; a step case 8 to 12 s (15 to 28 thousand cycles), a gap
+case 2.5 to 5 s (a 1 ms gap's 100 000 div32 periods go through a simulator clock); the whole
+bench ~260 s (~70 s wall at -j 4), target < 400 s.  The last line gives the run's own cpu_s.
 
 Usage (from anywhere; paths are taken from this file's place in the project):
     python3 tests/cocotb/run_bench.py [-j JOBS] [--case NAME ...]   (or tests/cocotb/run_bench.sh)
@@ -104,6 +111,9 @@ def run_case(built, name: str) -> dict:
     env = {"PYTHONPATH": os.pathsep.join([str(HERE), str(ROOT)] +
                                          ([os.environ["PYTHONPATH"]] if os.environ.get("PYTHONPATH") else [])),
            "COCOTB_RANDOM_SEED": "1",
+           # one BLAS thread: the cases are single-threaded, and OpenBLAS's threads cost ~1 s
+           # of CPU a case at NumPy's import
+           "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1",
            "COCOTB_TRUST_INERTIAL_WRITES": os.environ.get("COCOTB_TRUST_INERTIAL_WRITES", "1")}
     err = None
     try:

@@ -126,3 +126,97 @@ def test_reset_log_without_figure_fails(tmp_path, monkeypatch):
         RB.reset_test([])
     with pytest.raises(RB.BenchError):
         RB.reset_test([])
+
+
+def test_reference_step_period(ptt):
+    """ref_step(n_s, rel): edges up to n_s at Tr, from n_s on Tr / (1 + rel) apart (1 fs
+    rounding), the falling edge mid-period; +10% and -10% both ways (not the inverse, not
+    the old period); with no step the edges are the old n Tr."""
+    for rel in (0.10, -0.10):
+        pl = C.Plant(ptt, sigma_s=0.0, band0=27, icode0=1983)
+        pl.ref_step(20, rel)
+        tr, tr2 = ptt.tref_s / C.FS, ptt.tref_s / (1 + rel) / C.FS
+        e = np.array([pl.edge_fs(n) for n in range(41)], dtype=float)
+        assert np.all(np.abs(np.diff(e[:21]) - tr) <= 1.0)
+        assert np.all(np.abs(np.diff(e[20:]) - tr2) <= 1.0)
+        assert abs(e[40] - (20 * tr + 20 * tr2)) <= 1.0
+        assert abs(pl.fall_fs(30) - pl.edge_fs(30) - tr2 / 2) <= 1.0
+        assert abs(pl.fall_fs(10) - pl.edge_fs(10) - tr / 2) <= 1.0
+    pl = C.Plant(ptt, sigma_s=0.0)
+    want = [int(round(n * ptt.tref_s / C.FS)) for n in (0, 1, 7)]
+    assert [pl.edge_fs(n) for n in (0, 1, 7)] == want
+
+
+def test_reference_step_refused(ptt):
+    pl = C.Plant(ptt, sigma_s=0.0)
+    for _ in range(5):
+        pl.step(32, 2048, 68, 68)
+    for n_s, rel in ((10, -1.0), (10, float("nan")), (3, 0.02)):
+        with pytest.raises(ValueError):
+            pl.ref_step(n_s, rel)
+    pl.ref_step(10, 0.02)
+    with pytest.raises(ValueError):
+        pl.ref_step(12, 0.02)             # one step only
+
+
+def test_gap_cycle(ptt):
+    """step(gap_fs=g): the next edge comes Tr + g later, the falling edge stays Tr / 2 after the
+    edge, the cycle's rising div32 edges are (Tr + g) f / n_div (+-1) and the phase after it is
+    that of a gap-free run of the same length at the same codes (exact to 1e-9 cycle)."""
+    band, icode, pc = 27, 1983, 68
+    g = 10_000_000_000                         # 10 us
+    pl = C.Plant(ptt, sigma_s=0.0, band0=band, icode0=icode)
+    for _ in range(3):
+        pl.step(band, icode, pc, pc)
+    t3, psi3 = pl.edge_fs(3), pl.psi
+    _, tog = pl.step(band, icode, pc, pc, gap_fs=g)
+    tr = ptt.tref_s / C.FS
+    assert abs(pl.edge_fs(4) - t3 - (tr + g)) <= 1.0
+    assert abs(pl.t_fall - t3 - tr / 2) <= 1.0
+    f = float(pl.dco.f(band, icode, pc))
+    n_rise = sum(1 for _, lv in tog if lv == 1)
+    assert abs(n_rise - (tr + g) * C.FS * f / ptt.n_div) <= 1.0
+    assert abs(pl.psi - psi3 - (tr + g) * C.FS * f / ptt.n_div) < 1e-9 * n_rise
+    with pytest.raises(ValueError):
+        pl.step(band, icode, pc, pc, gap_fs=-5)
+
+
+def _even_toggles(t0, period, n, jitter=0):
+    out = []
+    for i in range(n):
+        out.append((t0 + int(round(i * period)) + (jitter if i % 7 == 3 else 0), 1))
+        out.append((t0 + int(round(i * period + period / 2)), 0))
+    return out
+
+
+def test_split_for_clock_known():
+    """An even run of 1000 periods of 10 000 000.3 fs: head and tail kept, the middle a clock
+    whose edges lie within 0.5 fs x its length of the toggles, rising counts conserved."""
+    tog = _even_toggles(1_000_000, 10_000_000.3, 1000)
+    head, clk, tail = C.split_for_clock(tog)
+    assert clk is not None
+    assert len(head) >= C.CLOCK_KEEP and len(tail) >= C.CLOCK_KEEP
+    assert head[-1][1] == 0 and tail[0][1] == 1
+    rises = sum(lv for _, lv in head) + clk["n_rise"] + sum(lv for _, lv in tail)
+    assert rises == 1000
+    assert len(head) + 2 * clk["n_rise"] + len(tail) == len(tog)
+    assert clk["period_fs"] == 10_000_000 and clk["high_fs"] in (5_000_000, 5_000_001)
+    assert clk["max_err_fs"] <= 0.5 * clk["n_rise"] + 2
+    assert head[-1][0] < clk["t_start"] and clk["t_stop"] < tail[0][0]
+    assert clk["t_start"] + (clk["n_rise"] - 1) * clk["period_fs"] + clk["high_fs"] < clk["t_stop"]
+
+
+def test_split_for_clock_refuses():
+    """Short runs, uneven runs (one edge 1 ns off) are driven one by one; toggles out of order
+    or not alternating raise."""
+    short = _even_toggles(0, 10_000_000, 100)
+    assert C.split_for_clock(short)[1] is None
+    uneven = _even_toggles(0, 10_000_000, 1000, jitter=1_000_000)
+    h, clk, t = C.split_for_clock(uneven)
+    assert clk is None and h == uneven and t == []
+    tog = _even_toggles(0, 10_000_000, 1000)
+    with pytest.raises(ValueError):
+        C.split_for_clock(tog[:10] + [tog[11], tog[10]] + tog[12:])
+    with pytest.raises(ValueError):
+        C.split_for_clock(tog[:10] + tog[11:])
+    assert C.split_for_clock([]) == ([], None, [])

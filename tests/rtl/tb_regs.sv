@@ -10,7 +10,8 @@
 //                   and 12, BAND 63, ICODE 4095) take and read back, without pslverr
 //   overrides       CTRL = ovr_band | ovr_icode | ovr_k | hold_wide with BAND 17, ICODE 1000,
 //                   K 3, then restart (CTRL[4], reads 0): SETTLE shows band 17, icode 1000,
-//                   k 3; then WIDE (no search) and, held wide, no narrow gear
+//                   k 3; then WIDE (no search) and, held wide with the detector locked, no
+//                   narrow gear
 `timescale 1ns/1ps
 module tb_regs;
     logic        ref_clk = 1'b0, rst_n = 1'b0, early = 1'b0, div32 = 1'b0;
@@ -33,7 +34,7 @@ module tb_regs;
         .at_high, .icode, .ld_locked, .state, .k);
 
     always #5 ref_clk = ~ref_clk;
-    always #5.1 div32 = ~div32;
+    initial #2.5 forever #5 div32 = ~div32;   // at 32 x ref: the lock detector's count passes
     always @(negedge ref_clk) early <= ~early;
 
     task automatic fail(input string what);
@@ -136,9 +137,10 @@ module tb_regs;
         while (state == 0) @(posedge ref_clk) #1 if (state == 0 && icode != 1000)
             fail($sformatf("icode %0d in SETTLE, want 1000", icode));
         if (state != 3) fail($sformatf("state %0d after SETTLE with ovr_band, want WIDE", state));
-        repeat (1000) @(posedge ref_clk);
-        #1 if (gear !== 1'b1 || state != 3 || band != 17)
-            fail($sformatf("held wide: gear %b state %0d band %0d", gear, state, band));
+        repeat (2000) @(posedge ref_clk);     // a wide lock, RECENTRE, back to WIDE, locked again
+        #1 if (gear !== 1'b1 || state != 3 || band != 17 || ld_locked !== 1'b1)
+            fail($sformatf("held wide: gear %b state %0d band %0d ld_locked %b", gear, state,
+                           band, ld_locked));
         rd_expect(4'h9, 17, "BAND register");
         rd_expect(4'hA, 3, "K register");
         report("overrides");

@@ -467,3 +467,433 @@ them; all are schematic simulations (no block is drawn yet).
   (README's results, marked against CI-15).  CI-20, the same code an hour later: 15.3 minutes
   and 5801 s, every figure the same, each deck ~30% slower (the machine's day, nothing else
   running): the budget holds with ~20% of CPU to spare on such a day.
+
+## A lock flag that tells the truth, and the model's jitter figures (design review R20, R21, R25 to R28, R30 to R34)
+
+- **A large frequency jump after lock was never flagged, and tracked periodic jitter kept the
+  flag down (R20, R21, R30 to R32).**  Cause: runs of equal decisions alone can't tell a fast
+  slip (runs of 1.6 GHz/df, under R_LOSS = 32 for df > 50 MHz) from tracking (a 5 ps pp
+  sinusoid at 3 MHz gives runs of ~16, as a +100 MHz slip does), so R_LOCK = 8 held the flag
+  down under one and R_LOSS let the other through.  Fix: the lock detector's windows (256
+  decisions) each count div32's edges; lock needs two good windows (count within +-2 of 256,
+  no run over 32), a bad count is a loss, WIDE leaves only on that lock and its time-out counts
+  without it (docs/logic.md, "Lock and loss of lock").  Cost: 246 kit cells (2262 um2) for the
+  detector against 131 (1306 um2) before, 35 (490 um2) for the watchdog (Yosys, each block
+  alone).  Results: the model's 14 step cases (DCO +-1, +-10, +-60, +-300 MHz, reference
+  +-1.5, +-2, +-10%) pass criteria (1) to (4) at tt, ss and ff on the typed-in parameters
+  (tests/test_logic.py) and on each corner's run (the blocks bench's lkstep_* figures), lock
+  down within 33 to 304 cycles; the Icarus bench `tb_lock_freq` passes its 15 cases (lock down
+  within 279 cycles, worst span with the flag up 0.5 ppm); the 36 periodic-jitter cold starts
+  of the model (2 and 5 ps pp at 1 to 10 MHz, three corners) all lock within 150 us with no
+  fall over 4096 cycles after (longest run 25).  The cold-start lock time rose by the longer
+  windows: worst of 34 cases 118.4 / 118.2 / 113.2 us at tt / ss / ff on the typed-in
+  parameters (109.4 / 109.2 / 103.0 before).
+- **The flag rose while the 1000 cycles before it still held the trim (criterion (2)).**  With
+  one masked window after NARROW's entry the flag rose 769 cycles after the trim's last forced
+  code (B - G runs the DCO 440 to 630 ppm fast), so the span ending at the rise read 100.4 to
+  143.5 ppm: 4 of the 14 model cases missed at tt and ss, 8 at ff; the Icarus cases read 79 to
+  96 ppm, and 106.8 ppm with an ff-like P unit.  Fix: the sequencer masks the lock detector
+  over NARROW's first 511 edges (two windows), so the flag rises 1024 edges after the entry at
+  the soonest; every case then reads under 1 ppm, for 2.56 us more lock time.
+- **The lock pin held through a stopped reference (R34).**  Cause: with no reference edges the
+  reference domain has no clock.  Fix: a watchdog in the div32 domain (rtl/ref_watchdog.sv)
+  gates the pin 19 div32 edges after the last reference edge and holds it down until the
+  reference domain has acted on the gap (the third edge after it): SEARCH and RECOUNT search
+  anew, WIDE to NARROW go to WIDE.  `tb_ref_gap` (gaps of 1 us, 10 us and 1 ms in every
+  state) passes.
+- **A gap could still give the trim its k.**  Cause: at the second edge after a gap `early`
+  already carries the first decision after it, one edge before the gap is acted on, so a
+  TRIM_DN reversal there ended the trim with N from the gap (10 us and 1 ms gaps 900 edges
+  into TRIM_DN: k = 5 where the clean trim gives 6).  Fix: a gap acted on at NARROW's first two
+  edges clears the trimmed flag, so the next wide lock trims again (k = 6 in every case).
+- **The mirror kept hold_wide's one-shot flag where the RTL cleared it.**  Found by reading
+  both against the contract: the RTL clears it at every edge outside WIDE and RECENTRE, the
+  mirror only in RECENTRE; they would differ after hold_wide, a WIDE time-out and a new
+  search.  Fix: the mirror follows the RTL, and docs/logic.md says it.
+- **Deterministic jitter was read at the reference edges only (R25).**  The P bank switches
+  inside each cycle, so the edges miss where the phase turns: 0.416 ps at the edges against
+  0.470 ps continuous at tt (typed-in parameters).  Fix: dj_pp_ps from the continuous lateness
+  (piecewise linear, extremes at the segments' ends), the edges' figure beside it
+  (dj_edges_pp_ps) and the closed form (2 s_P continuous, 2 s_P (1 - a) at the edges) in
+  model/jitter.py.
+- **The jitter transfer's bandwidth had no input condition (R26).**  The linearisation assumes
+  sigma_e = 0.59 ps rms at the decision (limit cycle 0.11, reference 0.5, detector 0.02 ps at
+  tt).  The per-cycle model's -3 dB point in narrow gear reads 6.3 / 2.6 / 0.75 MHz at 1 / 5 /
+  20 ps pp at tt (slew-limited at 20 ps pp; there, through the product's logic, the loop leaves
+  narrow gear: a 20 ps pp sinusoid near 1 MHz slews 0.63 ps a cycle against the narrow
+  correction's 0.22, the runs exceed R_LOSS and the flag falls, so the figure holds narrow
+  gear by override).  Fix: the blocks bench prints jtf_sine_{1,5,20}pspp_* and sigma_e's parts.
+- **The model's code (R27).**  The per-cycle loop carried its own copy of the plant's
+  equations, model/linear.py and model/figures.py imported each other, and SciPy was pinned
+  but not used.  Fix: one plant (model/plant.py, a scalar form for the loop; the records are
+  bit-identical), a one-way import graph checked by a test, SciPy for the linearised loop
+  (scipy.signal), its bandwidth (brentq) and the jitter integral (scipy.integrate).
+- **The bias bench loaded its outputs with the wrong diodes.**  benches/bias.sp hung ib_dco on
+  a W 2 / L 0.5 diode and ib_div on W 4 / L 0.5, while dco_core's mirror diode is W 10 / L 1
+  and div2_cml's W 4 / L 0.3.  Fix: the bench's loads are the product's; ib_dco / ib_div read
+  50.25 / 50.10 uA at tt, 53.69 / 53.53 at ss, 49.72 / 49.56 at ff (49.51 / 49.98, 52.70 /
+  53.35, 49.07 / 49.47 before; benches/bias.sp at each corner outside the benches, 0.6 s each).
+
+## History and figures moved out of the netlists and the model (house style)
+
+The netlists in `spice/`, the RTL and the model now keep the design and short reasons for
+their sizes; what their comments said of earlier sizes, dated runs and bench figures is kept
+here, as the comments stated it (run, bench, corner and date as they named them; schematic
+unless said).  No circuit changed in that pass: a comparison of every card of every
+`spice/*.sp` file with comments and blank lines stripped read 13 files, 0 differing, against
+the commit before it, and an .op of all thirteen files together gave the same node voltages.
+The RTL's moved text is in docs/logic.md.  Corrections found on the way are marked.
+
+### spice/bias.sp
+
+Figures (benches/bias.sp, slow 200 us and fast 10 ns supply ramps, outputs into NMOS diodes
+"like dco_core's and div2_cml's"):
+- ib_dco / ib_div = 49.5 / 50.0 uA at tt, 52.7 / 53.3 uA at ss (125 C, res high), 49.1 /
+  49.5 uA at ff (-40 C, res low); 0.27 to 0.28 mW; starts on both ramps at every corner,
+  ib_div passing 25 uA at vdd = 1.20 (tt), 1.07 (ss), 1.27 V (ff).
+
+History:
+- The start injector MNS pulls the PMOS gate pg to vss, not to ng: "the start then needs only
+  vdd > VSG(MP3) and not VSG(MP3) + VGS(MN1) (see the report of benches/bias.sp at ff,
+  -40 C)" (already in "Design failures", section "Bias and detector": started only at 1.62 V at ff).
+- The head said ib_div drives "div2_cml's NMOS diode (its comment: 50 uA nominal into a W 4 /
+  L 0.5 diode, ~0.9 V)"; div2_cml's diode is W 4 / L 0.3 (0.81 V at 50 uA, tt, its own comment).
+
+**Correction**: MPS's comment read "W 0.42 / L 10 (~1 uA at |VGS| = vdd)" and "The static
+cost of the start-up leg is MPS's ~1 uA", but the device is L 20; an .op of spice/bias.sp at
+tt into NMOS diodes of W 10 / L 1 and W 4 / L 0.3 (a deck in /tmp, ngspice 0.2 s) reads MPS
+0.545 uA (MNK the same, su 4.7 mV, MNS 8.6 fA), ib_dco 50.25 uA, ib_div 50.11 uA.  The file
+now says "W 0.42 / L 20: ~0.5 uA".  MNK's comment read "~5.5 uA/um x 1 um" for a W 2 device;
+it now says only that MNK can sink ~20 times MPS's current.
+
+### spice/dco_core.sp
+
+Figures, start-up loop gain -Re(Ycore)/Re(Ytank) = gm_neg*Rp at the small-signal resonance
+(benches/dco_startup.sp, bias from spice/bias.sp):
+- Before the tail gate filter: tt band 0: 3.56 (Rp 235 ohm, gm_neg 15.1 mS), band 63: 2.24
+  (Rp 147 ohm); ss band 0: 2.82 (Rp 222 ohm, gm_neg 12.7 mS), band 63: 1.59 (Rp 125 ohm: the
+  lowest Q, all 63 ss switches on at Q ~28); at the band that holds 3.2 GHz: ss band 13: 2.39
+  (Rp 188 ohm, 12.7 mS); tt band 27: 2.81; ff band 43: 3.34.
+- With the tail gate filter and the W 10 / L 1 tail (schematic, 2026-12-22): tt band 27: 2.81
+  (tail 4.36 mA at .op, tail drain 0.35 V, gate 0.78 V); ss band 13: 2.38 and band 63: 1.62
+  (tail 4.52 mA, drain 0.27 V); ff band 43: 3.37 (4.36 mA, drain 0.46 V).
+- Large signal (benches/dco_tune.sp, I min, before the filter): tt band 24: 1.05 V
+  differential peak, tail 4.35 mA, DCO supply 4.37 mA, 7.86 mW; ss band 14: 1.01 V, 4.54 mA,
+  7.79 mW; ff band 41: 1.07 V, 4.37 mA, 8.27 mW.
+- Before/after the filter and the longer tail, benches/dco_isf.sp's window before the kicks
+  (I code 2048, P 68; schematic, 2026-12-22, run outside the benches; differential peak, DCO
+  supply current, f): tt band 27: 1.017 V, 4.38 mA, 3.1942 GHz -> 1.067 V, 4.59 mA,
+  3.1878 GHz; ss band 13: 0.993 V, 4.56 mA, 3.1866 GHz -> 1.045 V, 4.78 mA, 3.1802 GHz; ff
+  band 43: 1.046 V, 4.38 mA, 3.2111 GHz -> 1.098 V, 4.63 mA, 3.2041 GHz.  "The L 1 tail mirrors
+  closer to its ratio, +5% current; f moves down 6 to 10 MHz: the blocks bench's band table
+  re-measures it."  The amplitude then settled within ~8 ns of the start kick (tt: 1.066 V at
+  7.8 ns, 1.067 V at 29 ns); before, the kick's overshoot decayed through the tail gate with
+  tau ~4.5 ns (1.04 V at 6 ns to 1.015 V at 25 ns).
+- Tail gate filter now (one res_high_po_0p35 of l 135 um, ~125 kohm, pole ~100 kHz, tau
+  ~1.6 us): tail within 1% 9.5 / 11.3 / 8.2 us after a supply ramp at tt / ss / ff
+  (benches/dco_startup.sp, 2026-12-22), inside the logic's SETTLE of 1500 cycles (15 us).  Its
+  own thermal noise, sqrt(4kTR) ~45 nV/rtHz, is filtered by the same pole.
+- The filter's C: with 10 Mohm the pole read 1.19 kHz (.ac, tt, 2026-12-22, run outside the
+  benches); "with 125 kohm ~100 kHz".  The 90 tail gates' Cgg read 5.0 pF at the .op.
+- NMOS pair: gm ~16.5 mS at ~2 mA "(ss/125 C, .op in benches/dco_startup.sp)" (the figure is
+  kept in the file, the source moved here).
+
+History:
+- Tail: "W 10 / L 1 (was W 5 / L 0.5 until the noise estimate of 2026-12-22: the tail's own
+  flicker was the second source, L(1 MHz) -93.5 dBc/Hz; W*L x4 cuts its 1/f current noise ~4x
+  (~6 dB) at the same W/L, so the same Vov ~0.2 V and drain headroom; L 1 also raises the
+  output resistance).  (The filter below turned out to do most of it: the 'tail' group's
+  -93.5 dBc/Hz was mostly the diode's own noise copied x90; with both, the group reads
+  -114.7 dBc/Hz at 1 MHz, dunestrobe/noise.py, tt, schematic, 2026-12-22.)"
+- Tail gate filter: "The bias block's noise reached the tank x90 through this mirror (L(1 MHz)
+  -86.5 dBc/Hz, 1.67 of the 1.80 ps rms estimate at tt without a filter).  First attempt
+  (2026-12-22): 10 Mohm, pole 1.19 kHz: 0.249 ps rms, but the tail took 835 us to settle within
+  1% at power-up (tt), against the logic's SETTLE."  Power-up with that first filter: the tail
+  current reached 50% in 294 us and settled within 1% in 835 us at tt (ss 337 / 1011 us; ff
+  250 / 690 us) after a 10 ns supply ramp (benches/dco_startup.sp, copy S), far beyond the
+  logic's SETTLE; then the 125 kohm filter (pole ~100 kHz) and SETTLE = 1000 cycles (now 1500
+  in the logic's contract) "see tail_settle_us in that bench".
+- The old file gave the filter's reason as "-20 dB at 1 MHz, where the loop (bandwidth
+  ~6 MHz) stops suppressing the DCO's noise"; design review R24 shows that reasoning does not
+  hold (the loop still suppresses 14 dB at 1 MHz).  The file now gives the settling reason
+  and cites R24 as open.
+- NMOS pair: "W 60 gave 9.9 mS and a triode tail at ss (loop gain 1.13)" ("Design failures", section
+  "DCO (core, coarse bank, tank)", as W 60/100 pairs).
+
+### spice/coarse_bank.sp
+
+Figures, one unit (benches/coarse_unit.sp, schematic at W 90, 2026-12-22 after R19's fix, run
+outside the benches; one unit has one feed set either way, so they match the earlier run;
+differential, AC at 3.2 GHz, 0.9 V common mode):
+
+| corner | on fF | off fF | step fF | Q on | Q off |
+|---|---|---|---|---|---|
+| tt | 26.50 | 11.07 | 15.43 | 52.2 | 117 |
+| ss | 30.59 | 11.94 | 18.65 | 28.5 | 127 (ss/1.71 V/125 C, cap high: Q on < 40 here) |
+| ff | 22.74 | 10.20 | 12.53 | 89.6 | 108 |
+
+Figures, whole bank, all on / all off, differential, AC at 3.2 GHz:
+- Schematic at W 90 (benches/bank_ratio.sp, 2026-12-22, run outside the benches): tt 1681 /
+  707 fF (on_off_ratio 2.377, Q 47.4 / 118.8); ss 1940 / 762 fF (2.546, Q 25.9 / 128.7); ff
+  1443 / 653 fF (2.211, Q 81.3 / 109.3).
+- With the tank rails at the wire-load rule's 54 fF a side (R15): tt 1698 / 724 fF (2.345), ss
+  1957 / 779 (2.512, Q on 26.1), ff 1460 / 670 (2.181) (signoff run of coarse_bank.toml).
+- This netlist at W 90 without wire loads: tt 1671 / 687 fF (2.434, run outside the benches).
+- The drawn bank (layout/coarse_bank.py; bank bench on Magic's extraction, signoff run of
+  signoff/coarse_bank.toml, 2026-12-22), W 50: tt 1841 / 829 fF (on_off_ratio 2.220, Q 26.4 /
+  84.9), ss 2081 / 883 (2.357, Q on 13.9), ff 1606 / 775 (2.073, Q on 47.1).  "At W 50 the
+  bank's all-on Q is 26 (tt) and 14 (ss), under the 40 planned (signoff/pending:
+  coarse_q_ss)."
+- Bias-node settling (benches/coarse_unit.sp, transient, bits 0 and 5 switched together from
+  kit buf_2 cells; time from b's 50% crossing until gi and na stay within 1% of vdd of their
+  end values), on / off: tt bit 0 113 / 71 ns, bit 5 118 / 74 ns; ss bit 5 141 / 88 ns; ff
+  bit 5 101 / 63 ns.
+- Feeds: off-state unit Q 117 at W 90, 58 at W 50 (tt); a unit's nodes settle to 1% in
+  ~110 ns at W 90, ~71 ns at W 50 (tt, benches/coarse_unit.sp, schematic).
+- In the DCO (benches/dco_bands_ac.sp, tt, small-signal) the coarse LSB is 13.3 MHz at band 0
+  and 7.5 MHz at band 63; ~10 MHz near 3.2 GHz.
+
+History:
+- Switch width: the drawn bank read on_off_ratio 1.770 / 1.866 / 1.674 (tt / ss / ff) at
+  W 90, under the row's 2.0 (the switch's comment: "1.77 / 1.67 / 1.87 (tt / ff / ss)").  The
+  extraction adds, a unit, ~8.7 fF between na and nb (the li and met1 stripes of the switch's
+  ten fingers), 4 to 5 fF from gi to each, 3 to 5 fF from each to the substrate, and 2.6 fF a
+  side between each MIM's plates beyond its capm.  W 70 read 1.83 at ff, W 60 1.93, W 50 2.07
+  (bank bench on Magic's extraction at each width, 2026-12-22).  "The figures above this
+  block are of the schematic at W 90, before the bank was drawn."
+- Drivers: "with one minimum inverter (~3 kohm) bit 5's 32 units settled 2.5 times slower than
+  bit 0 (benches/coarse_unit.sp, tt, b5 from a kit buf_2, before this sizing)"; "with the
+  earlier deck (one feed set a bit, minimum inverter) bit 5 was not within 1% at 298 ns after
+  either edge at tt (bit 0 111 / 70 ns), as R19 found."
+- "The Cw_* estimates of the schematic until the bank was drawn are in git history."
+- The old head placed R10 in the head ("R10: off, na/nb sit at VDD plus ~0.8 of the
+  single-ended tank swing ..."); it now stands beside the switch.
+
+### spice/ibank.sp
+
+Figures:
+- FIXED (unswitchable) differential capacitance, every line at 0 (benches/fine_bank_cv.sp,
+  1 V peak differential, wires included): 39.0 fF at tt, 38.7 ss, 39.1 ff.  Span (code 4095
+  less code 0): 85.9 fF tt = 55.7 MHz on 2.47 pF (85.1 fF ss, 87.0 fF ff); mean LSB 20.99 aF =
+  13.6 kHz tt (20.78 aF ss, 21.25 aF ff).
+- I LSB alone (benches/fine_unit_cv.sp, one b0 cell, 1 V peak diff, vcm 0.9 V, on 2.47 pF):
+  tt 21.4 aF differential, 13.8 kHz; ss 20.8 aF, 13.5 kHz; ff 22.1 aF, 14.3 kHz (I LSB / P unit
+  0.46 tt, 0.45 ss and ff).
+- 64-LSB carry, code 64 less code 63 (benches/fine_bank_cv.sp), in mean LSB: 1.48 tt, 1.23 ss,
+  1.86 ff: monotonic at all three corners without mismatch.
+- C(L) slope (benches/fine_length_cv.sp): straight over 0.50 to 1.62 um, 2.389 aF/nm a side at
+  tt, 2.368 ss, 2.404 ff (+-0.8%), the same at the 35 nm of the 2-LSB cell (2.389 / 2.383 /
+  2.395), while 0.15 to 0.17 um moves 2.41 / 2.13 / 2.73 (-12% / +13%).
+- Thermometer unit (L 1.175 um): inverted-minus-depleted step 64.4 LSB at tt, 64.0 ss, 65.1 ff
+  (benches/fine_length_cv.sp, therm_over_2lsb x 2).
+- Mismatch (benches/fine_unit_mm.sp, tt, kit mismatch on, seed 11, 30 samples, vcm 0.9 V, 1 V
+  peak; the deck as a control loop, 2026-12-22, other draws than its unrolled form): I LSB
+  mean 21.0 aF, sigma 6.1 aF differential (the LSB's DNL ~0.3 LSB rms); the 64-LSB carry (one
+  thermometer unit on, the six binary cells off) mean 40.3 aF (~1.9 LSB), sigma 19.2 aF
+  (~0.9 LSB), smallest of 30 samples -7.6 aF: NOT monotonic in one of 30 (the unrolled deck's
+  draws: smallest 9.5 aF).  "With 63 carries a bank, a 64-LSB unit nearer 66 LSB (L ~1.19 um)
+  would be needed for 3 sigma; not changed here (open)" (kept in the file as an open point,
+  without the figures; it is on no pending list).
+- Common mode: at the core's DC common mode (~1.0 V tt) the LSB is 22.1 aF = 14.3 kHz tt
+  (benches/fine_unit_cv.sp -p vcm=1.0), 3.5% over 0.9 V.
+
+History:
+- 1-LSB cell: "With no outn pair the outp channel current (~16 uA at 3.2 GHz) bounced the
+  inv_1-driven line and the cell read 27 aF instead of 21 (tt, benches/fine_unit_cv.sp, first
+  run)" ("Design failures", section "Fine banks (ibank, pbank)").
+
+### spice/pbank.sp
+
+History (design review R18, second review case 1; benches/pstep_mm.sp, 30 samples, seed 11,
+build runs 2026-12-22; the narrow step at the trim's k, target 140 kHz, against 120 .. 180):
+- Attempt 1, the bank as it was (127 units of minimum devices, L 0.19/0.185 against 0.15, one
+  unit's sigma ~7 aF of ~47): 115 .. 180 kHz, sigma 14.3 kHz, 2 of 30 outside (the trim's k
+  fell to 4 in three samples; the bench then at vcm 1.0, 0.52 V a side, a 1 ohm drive,
+  0.648 kHz/aF, units 0..3 each its own devices); the final bench on that bank (tank's swing
+  and common mode, 0.663 kHz/aF): its unit reads 32.7 kHz there, so k = 4 in all 30 and the
+  step 124.8 .. 140.6 kHz, mean 130.7, sigma 3.7: inside, 4.8 kHz from the floor.
+- Attempt 2, these cells with dl 40/35 nm: sigma 5.7 kHz (139 .. 162 kHz; vcm 1.0, 1 mohm),
+  but the unit read 33.8 kHz in the DCO (benches/dco_tune.sp, tt band 27, a run whose windows
+  were later found 13 kHz coarse), near the trim's 4/5 boundary (140/4.5 = 31.1).
+- Attempt 3, dl 35 nm both sides (this file): tt 145.1 .. 157.3 kHz, mean 151.4, sigma 3.1 kHz,
+  0 of 30 outside, k = 5 in all (the bench at the tank's 1.02 V peak and 1.17 V common mode,
+  0.663 kHz/aF from the DCO bench); ff (band 41's tank): 149.8 .. 157.4, sigma 1.9.
+- "A group built as one cell of 2^g x dl has the mismatch of 4 devices, where 2^g minimum
+  units had 4 x 2^g: the 4-unit group's sigma fell from ~15 aF to 0.7 x 4 = 2.9 aF at tt."
+- Trim boundary: "The DCO bench's unit (30.4 kHz tt, 28.8 ss, 30.8 ff) sits 2.3% / 7.4% / 1.0%
+  under the 4/5 boundary of the 140 kHz target (31.1 kHz): k = 5 at every corner, but at ff a
+  1% trim error flips it to 4 (~123 kHz).  A 150 kHz target moves the boundary to 33.3 kHz
+  (k = 5 with 7.4% margin at ff, and 5.2 at ss): a logic change (the trim's constant
+  1102 -> 1180)."  (A proposal, not built; the lead may want it on the pending list.)
+- Fixed MIM pair: "keeps the bank's load on the tank at B = 68 where the 127-unit bank of
+  minimum devices had it (that bank read 64.26 fF differential at code 68, the dl 40/35 cells
+  25.93 fF without these and 64.37 fF with them: a C-V deck of both banks at 1.04 V peak, vcm
+  1.0, tt, 2026-12-22, run outside the benches), so the DCO's band table stays put."
+- Drivers: "sized for the 127 minimum units this bank had, ~1.5 fF a unit a line, ~100 fF for
+  the 64 group; the cells now load each line less, ~50 fF for group 6's cb"; "group 6's cb line
+  ~50 fF (8 cells), less than the 64 minimum units' ~100 fF it replaces; the drivers below are
+  unchanged."
+
+Figures:
+- FIXED (unswitchable) differential capacitance, every line at 0 (benches/fine_bank_cv.sp, tt,
+  1 V peak differential, vcm 0.9, wires included): 60.7 fF (the 127-unit bank: 59.7 fF).
+  Switchable: 127 units, 5.27 fF at tt (41.5 aF a unit, 26.9 kHz on 2.47 pF).
+- P unit (benches/fine_unit_cv.sp, pbank_cell, 1 V peak diff, vcm 0.9, on a 2.47 pF tank): tt
+  42.1 aF differential, 27.3 kHz; ss 41.6 aF, 26.9 kHz; ff 43.0 aF, 27.8 kHz; tt at vcm 1.0:
+  44.0 aF, 28.5 kHz.  tt at vcm 1.17 (the tank's common mode in benches/dco_tune.sp, band 27):
+  45.9 aF = 29.7 kHz on 2.47 pF; the DCO bench reads 30.41 kHz (transient) and 30.36 (.ac); ff
+  at 1.28: 46.8 aF = 30.3 kHz against 30.84 / 31.54 in the DCO (ff band 41); ss at 1.05:
+  44.1 aF = 28.6 kHz against 28.82 / 29.88 (ss band 14).
+- I LSB / P unit (same bench): 0.505 tt, 0.498 ss, 0.516 ff at vcm 0.9, 0.498 tt and ff at the
+  tank's common mode (the cells are drawn at exactly 1 : 2).  In the DCO the mean I LSB over
+  the P unit reads 0.474 tt, 0.469 ss, 0.490 ff (benches/dco_tune.sp).
+- Mismatch of one unit (benches/fine_unit_mm.sp, tt, seed 11, 30 samples, vcm 0.9, 1 V peak):
+  40.8 aF, sigma 7.5 (18%); at the tank's 1.17 V (benches/pstep_mm.sp): sigma 2.95 aF (6.5%).
+- The C(L) slope's source: benches/fine_length_cv.sp (the figure ~2.39 aF/nm stays in the file).
+
+### spice/div2_cml.sp
+
+Figures (benches/divider.sp, 1.0 V peak differential from 100 ohm a side, 50 uA):
+- Divides 2.4, 2.6, 3.2, 3.8 and 4.2 GHz at tt, ss and ff; 1.5, 5.0 and 5.5 GHz at ss; 1.5 GHz
+  at ff; 2.6 and 3.8 GHz at ss with 0.8 V of swing; 3.8 GHz at ss with 40 uA ("it still divides
+  5.5 GHz at ss/1.71 V/125 C").
+- Supply current 1.22 mA at tt with the 50 uA of ibias (1.20 ss, 1.20 ff; 1.42 mA at ff with
+  60 uA).  Delay from the input's falling zero crossing to the output's crossing: 33 ps tt,
+  41 ps ss, 27 ps ff (3.2 GHz).
+
+History ("Design failures", section "Divider and buffer", has both):
+- "At ss/125 C plain nfet_01v8 pairs of W 3 ran at gm/ID ~4 and a hold gain ~1.2, and the
+  divider sat at its balanced point at every frequency."
+- Clock bias: "at 0.6*vdd the tail sat at 0.13 V, in triode".
+
+### spice/tspc_div2.sp
+
+Figures (benches/div_tspc.sp, 25 ps clock edges through 100 ohm, loaded by a second stage):
+- Toggles at 2.2 GHz at tt, ss and ff, and up to 5.5 GHz at ss (at 6 GHz it skips edges);
+  0.074 mA at 2.2 GHz, ss.  In benches/divider.sp the four stages draw 0.11 mA at tt.
+
+### spice/bbpd.sp
+
+Figures (schematic; benches/bbpd.sp with seven mux2 S pins on early_raw, and
+benches/pbank_delay.sp with spice/pbank.sp on a tank-like load):
+- clk -> early_raw, clear decision: 0.20 / 0.26 / 0.15 ns rising and 0.23 / 0.32 / 0.17 ns
+  falling (tt / ss / ff); clk -> early 5.27 / 5.36 / 5.19 ns, settled 4.59 / 4.46 / 4.68 ns
+  before the logic's next rising edge; ref edge -> slowest mux2 output 0.49 / 0.68 / 0.35 ns
+  (0.049 / 0.068 / 0.035 reference cycles), -> slowest group line 0.76 / 1.03 / 0.58 ns.
+- Threshold at the pins: div crosses 24.8 / 43.2 / 5.7 ps after ref.  Correct decisions at
+  threshold +-20, +-1, +-0.1, +-0.01 ps at every corner; at +-0.001 ps one side repeats the
+  previous decision (memory < 0.01 ps).  Near the threshold clk -> early_raw grows ~0.08 to
+  0.14 ns a decade (0.52 / 0.70 / 0.35 ns at 0.001 ps).
+- Noise and offset in time (an estimate, not a noise run): div's slope at the threshold, 29 to
+  51 mV/ps at the pin from the divider's own detector driver (benches/bbpd.sp), turns the
+  latch's input noise (kT/C of ~5 fF integration nodes, ~1 mV) into ~0.02 to 0.035 ps; its
+  offset (pair mismatch, ~10 mV sigma) is a static time offset of ~0.3 ps; "the threshold sits
+  at div's pin crossing 6 to 43 ps after ref's, benches/bbpd.sp".
+- A complement from an inverter would move the zero crossing by half that inverter's delay
+  "(~35 to 50 ps, FO4 table)".
+
+History ("Design failures", section "Bias and detector", has part of it):
+- Reference level: at vdd/2 with div low the vref device's ~0.25 V of overdrive "made that
+  decision ~0.23 ns slow (benches/pbank_delay.sp, first cut)".
+- Bypass: "with 35/65 um resistors and 2 x 10 x 10 um MIM it shifted vref by 0.66 mV between
+  the two preset decisions 3.7 ns before (tt, benches/bbpd.sp), ~0.02 ps of div's edge, seen as
+  a 0.01 to 0.1 ps hysteresis in the sweep; 4x the capacitance cuts that step 4x, and half the
+  resistance halves the shift a long run of equal decisions builds up (charge x 100 MHz x R)".
+- Input pair: "W 2 / tail 4 gave clk->early_raw 0.30 ns at ss (benches/pbank_delay.sp); W 3 /
+  tail 6: 0.27 ns."
+- SR latch: "A first cut drove the PMOS straight from op/on: the latch's held state then
+  coupled back (Cgd of the PMOS whose drain sat low) into the SA output during its common-mode
+  dip and favoured a repeat of the last decision, a hysteresis of 1 to 20 ps (benches/bbpd.sp
+  sweep, tt); see the report."
+- Drivers: "PMOS W 5 (W 3 was the slow side at ss)".
+
+**Correction**: the old head said the latch samples "div against a VDD/2 reference"; the
+level is 0.65*vdd (its own section said so).  The head now says so.
+
+### spice/dco.sp
+
+Figures (small-signal resonance, benches/dco_bands_ac.sp, schematic, 2026-12-22, after R19's
+fix of the coarse bank's feeds and before it was drawn, with the 11.85 um fixed MIMs; tt inside
+the blocks bench, ss and ff run outside the benches):
+- tt 3.510 GHz (band 0, I min) to 2.837 GHz (band 63, I max); ss 3.389 to 2.689; ff 3.635 to
+  2.995.  The large-signal frequency (benches/dco_band.sp, tt, check bands 17, 26, 36) lies
+  0.62 to 1.05% above it at I min and 0.77 to 1.14% at I max, growing with the band code; the
+  blocks bench corrects the table so.
+- Capacitance budget alternatives: coarse bank off ~0.83 pF extracted "(0.69 for the
+  schematic)"; fixed MIM 0.47 pF "(0.58 before the bank was drawn)"; the drawn coarse bank adds
+  ~1.01 pF at band 63 "(the schematic 0.99 pF)".
+
+History, fixed tank MIMs (now 10.7 um):
+- "12.3 um until the wire-load rule (design review R15) added 89 fF a side to the tank's wires
+  (this file 47, coarse_bank 34, ibank 5, pbank 3.2), ~45 fF differential; 11.85 um until the
+  coarse bank was drawn; 7.9 um for its first drawing (extracted, all off 1042 fF at tt against
+  724 fF for the schematic with its wire loads); 10.7 um for the drawn bank at W 50 (all off
+  829 fF at tt, bank bench on Magic's extraction): ~2 x 107 fF back."
+
+### spice/cml2cmos.sp, coil.sp, divider.sp, dunestrobe.sp
+
+No figure or history removed: labels in the house form, the wire-load rule cited by its
+document's title ("Wire loads in the schematics", design review R15) instead of its file name,
+and per-capacitor comments merged where two capacitors share one reason.
+
+
+### The model's and the noise estimate's text (dunestrobe/noise.py, dunestrobe/bench_blocks.py)
+
+
+Taken from dunestrobe/noise.py, module docstring and comments:
+   (windows before the kicks; benches/dco_noise_push.sp, the older long-window form, is out of
+   CI).  The tail mirror's groups (tail, tail_rc = its gate filter, bias: their noise reaches
+   the tank as tail current) take their low-frequency part from it as a TABLE over the .noise
+   points (two a decade, 1 kHz to 100 MHz): L(f) = push^2 S_I(f) / (2 f^2), S_I their tail
+   current noise (tail_current_noise), so the gate filter's roll-off is kept (a K/f + W law
+   read at 10 kHz would carry the filtered noise flat to 50 MHz).  The ISF's signed mean sees
+   only the differential path and gives 2.4 times less pushing (tt: -11.9 against -28.8
+   MHz/mA).
+Runs at tt (schematic, 2026-12-22; CPU time user+sys, one thread, on a loaded 8-core machine).
+Before the tail gate filter (spice/dco_core.sp, W 5 / L 0.5 tail, no RC): dco_isf.sp 20 + 10
+  kicks at 25 / 50 fC, dco_noise.sp 16 phases, dco_noise_push.sp, bbpd_noise.sp, div_noise.sp:
+  2493 s, 24.4 min wall with two workers; L(1 MHz) -85.7 dBc/Hz (bias -86.5, tail -93.5),
+  1.80 ps rms (bias 1.67, tail 0.64, reference 0.21) with the blocks bench's tt parameters.
+After (the tail gates behind a ~10 Mohm / ~12 pF RC, pole 1.19 kHz; tail W 10 / L 1), the
+  decks cut for CI (dco_isf.sp: push windows, 1 control and 8 kicks in one 51 ns run, ISF
+  fitted with 2 harmonics; dco_noise.sp: 10 phases; the 50 fC linearity run out of CI,
+  `make isf-linearity`):
+  `python3 -m dunestrobe.noise --corner tt` with DUNESTROBE_WORKERS=2 (load average ~5):
+  559 s CPU, 6.7 min wall (dco_noise 72.5 s, div_noise 46.8 s, bbpd_noise 11.8 s, each run
+  alone; dco_isf the rest, ~425 s).  The 10-kick form (62 ns) took 563 s at a load of ~4 and
+  707 s at ~7: CPU time grows with the machine's load.
+  ISF fundamental 21.57 s/C, dc 0.38 s/C, control 23 fs against 544 fs; push -29.3 MHz/mA
+  (-4.75 MHz step for +162 uA, drift control -0.19 MHz; the ISF's signed mean -11.6); window
+  A: 1.067 V peak, 4.59 mA, 3.1879 GHz;
+  L(1 MHz) -113.5 dBc/Hz: tail -114.7 (its gate filter's table), tail_rc (the filter's
+  resistors) -121.6, core_n -128.8, coil -129.8, core_p -129.8, coarse switches -145.2,
+  bias -152.2; detector 43.7 fs, divider 153 fs;
+  model.noise with the blocks bench's tt parameters (made before the filter; model as of
+  07:30): 0.249 ps rms (reference floor 0.229, divider 0.070, DCO 0.065 of which tail 0.056,
+  tail_rc 0.019, core_n 0.015, coil 0.013; detector 0.020).  The same sources gave 0.229 ps
+  (reference 0.208) with the model as of 06:50: the loop model's sigma_e moved, not the noise.
+
+`measure(bench)` runs the decks through a
+dunestrobe.runner.Bench (the blocks bench calls it at tt only) and returns the sources dict.
+    the differential path; the direct push read 2.5 times the ISF's figure at tt: common-mode
+    and bias shifts move the tank's capacitance too).  'groups_isf' keeps the ISF-only figures.
+REF_FLOOR = {"l_dbc_hz": -150.0, "f_hz": 100e6}   # the datasheet's stated reference condition
+# The zero-charge control kicks must read under this fraction of the largest kick's shift.  Their
+# floor is the crossing fit's at T/200: 14 to 20 fs in the 20- and 32-kick runs, 19 and 30 fs in
+# the 10-kick run of 2026-12-22 against 558 fs (25 fC); a per-kick error sigma moves the fitted
+# fundamental by ~sigma*sqrt(2/N), under 2% here.  (5% until 2026-12-22: at the floor.)
+
+Taken from dunestrobe/bench_blocks.py, module docstring:
+  outside the check bands' span are extrapolated: at tt (2026-12-22, by hand, at T/200)
+  transients at bands 3 and 58 lay 0.29 and 0.62 coarse LSB below the corrected table (I min;
+  0.28, 0.56 at I max), against <= 0.05 inside the span.
+- last, the phase-domain model on this run's model_params.json: dj, jitter transfer, lock
+  time, the narrow step at the trim's k in every band that can hold 3.2 GHz, and at tt rj.
+are `make pstep-mm`), noise at ss and ff.
+CPU (each deck's own, cpu.txt; CI-6 of 2026-12-22, schematic): the whole bench 768 s at tt
+(noise decks included), 537 at ss, 559 at ff; the DCO bench ~160 s, the detector 143 to 148,
+the three check transients (T/100) 113 to 125 together, the AC table ~30.  Earlier, at T/200
+and a 25 ns start, on a loaded machine: 1908 s at tt, most of it the DCO bench.
+    dj, jitter transfer, cold-start lock time, the narrow step at the trim's k in every band
+    that can hold 3.2 GHz, and with noise sources the random-jitter estimate."""
+    except (ValueError, KeyError) as e:

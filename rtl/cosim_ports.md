@@ -9,9 +9,12 @@ instance:
     .model logic d_cosim simulation="$ROOT/build/rtl/cosim_top.so" delay=<clock-to-out>
 
 Positions are 0-based, left to right in each bracket list.  Inputs are sampled by the logic
-at the rising edge of `ref_clk` (position 0); the outputs change `delay` after the edge.
-(vlnggen passes each Verilog port MSB first and in Verilator's class order; the wrapper
-turns that into the positions below, and `make rtl` stops if the port order changes.)
+at the rising edge of `ref_clk` (position 0), div32 (position 3) clocks its own domain; the
+outputs change `delay` after the edge.  (vlnggen's shim takes ports of at most 32 bits and
+passes each Verilog port MSB first, in the order of Verilator's model class, grouped by C
+width: so the wrapper has one input vector of 28 bits and four outputs of 26 or 27 bits, all
+in the 32-bit class, and turns them into the positions below; `make rtl` stops if the port
+order changes.)
 
 ## Inputs (28)
 
@@ -20,7 +23,7 @@ turns that into the positions below, and `make rtl` stops if the port order chan
 | 0 | ref_clk | reference clock, 100 MHz |
 | 1 | rst_n | asynchronous, active low; released through two flops |
 | 2 | early | detector output retimed on the falling ref edge (1 = DCO fast) |
-| 3 | div32 | divided clock; counted by the band search, which the overridden band skips |
+| 3 | div32 | divided clock: the lock detector counts it (a window of 256 edges at 3.2 GHz) and the reference watchdog runs on it; it must be driven |
 | 4 | hold_wide | 1 keeps the wide gear |
 | 5..9 | k[0..4] | P trim code (position 5 + i is k[i]) |
 | 10..15 | band[0..5] | preset coarse band (position 10 + i is band[i]) |
@@ -35,7 +38,7 @@ turns that into the positions below, and `make rtl` stops if the port order chan
 | 69..74 | ib[0..5] | I bank binary lines = icode[5:0] |
 | 75..81 | phi[0..6] | P code picked when early_raw = 1 (B + ceil(h)) |
 | 82..88 | plo[0..6] | P code picked when early_raw = 0 (B - floor(h)) |
-| 89 | lock | locked in the narrow gear |
+| 89 | lock | locked in the narrow gear, and no reference gap (`wd` low) |
 | 90 | gear | 1 = wide, 0 = narrow |
 | 91 | at_low | icode = 0 |
 | 92 | at_high | icode = 4095 |
@@ -51,14 +54,21 @@ turns that into the positions below, and `make rtl` stops if the port order chan
 - Wide gear: each decision moves icode by 2 (early = 1 up; KI_WIDE = 2 LSB, design review
   R16; it was 8 before the band search and trim were added); narrow: by 1/8 (5 fraction bits,
   preset loaded with half an LSB).  Narrow codes: phi = 68 + ceil(k/2), plo = 68 - floor(k/2).
-- Wide to narrow after the lock detector says locked (one masked window of 128 cycles after
-  the settle, then two windows with no run of equal decisions longer than 8), through the
-  one-cycle state RECENTRE (no band step: the band is overridden), so the gear output falls
-  one edge after ld_locked rises and the narrow P codes follow one edge later; `lock` then
-  needs one masked and two good windows in the narrow gear.  A run longer than 32 outside a
-  masked window goes back to wide.  `hold_wide` = 1 stays wide: at the first wide lock the
-  sequencer passes RECENTRE and returns to WIDE, which restarts the lock detector, so
-  ld_locked falls for one masked and two good windows (~384 cycles) and then stays high.
+- Wide to narrow after the lock detector says locked: one masked window of 256 cycles after
+  the settle, then two windows each with a good count (256 +- 2 rising div32 edges in the
+  window's 256 reference cycles, i.e. div32 within ~0.8% of ref) and no run of equal
+  decisions longer than 32.  Through the one-cycle state RECENTRE (no band step: the band is
+  overridden), so the gear output falls one edge after ld_locked rises (the 776th rising
+  edge after rst_n rises, tests/rtl/tb_lock.sv) and the narrow P codes follow one edge later;
+  `lock` then needs one masked and two good windows in the narrow gear (768 cycles).  A run
+  longer than 32, or a window whose count is not good, outside a masked window goes back to
+  wide.  With div32 not driven, or off 32 x ref by more than ~0.8%, no window is good: the
+  gear stays wide and `lock` stays 0.  `hold_wide` = 1 stays wide: at the first wide lock
+  the sequencer passes RECENTRE and returns to WIDE, which restarts the lock detector, so
+  ld_locked falls for one masked and two good windows (768 cycles) and then stays high.
+- The reference watchdog: if ref_clk stops for more than 16 div32 edges while div32 runs,
+  `lock` falls at the 19th div32 edge after the last reference edge; at the third reference
+  edge after the gap the logic goes back to WIDE (lock detector restarted, icode kept).
 - No time-out and no failure state is reached with the band overridden; lock, the gear and
   the codes behave as above for as long as the deck runs.
 - Verilator is two-state: inputs passed as UNKNOWN (an adc_bridge input between in_low and
