@@ -21,7 +21,7 @@ ref_clk 100M --[kit clkbuf]--+--> bbpd: SAFF samples div32 at ref rise --early_r
                                                                           v         |  select)
             +------------------------- logic (rtl/, ref rate) -------------------+ |
             | loop_filter (P codes phi/plo = B +- h, I accumulator 12.5 bits),    | |
-            | lock_detect (run statistics), sequencer (wide -> narrow -> lock)    | |
+            | lock_detect (runs, div32 count veto), ref_watchdog, sequencer       | |
             +--- band[5:0]  it[62:0] ib[5:0]  phi[6:0] plo[6:0] -----------------+ |
                      |          |               |                                  |
                      v          v               v                                  v
@@ -37,7 +37,7 @@ ref_clk 100M --[kit clkbuf]--+--> bbpd: SAFF samples div32 at ref rise --early_r
 One block a file: `spice/` (hand-written subcircuits; the nine leaves bias, dco_core,
 coarse_bank, ibank, pbank, div2_cml, cml2cmos, tspc_div2, bbpd, and the levels above coil,
 dco, divider, dunestrobe), `rtl/` (synthesisable SystemVerilog at the reference rate:
-loop_filter, lock_detect, band_search, ptrim, sequencer, regs (APB), dunestrobe_core,
+loop_filter, lock_detect, band_search, ref_watchdog, ptrim, sequencer, regs (APB), dunestrobe_core,
 dunestrobe_logic, and cosim_top for d_cosim; `docs/logic.md` is their cycle-by-cycle
 contract), `model/` (the phase-domain model in NumPy and SciPy: the plant per reference cycle,
 the logic's mirror bit for bit, the linearised loop, noise, figures), `benches/` (plain
@@ -73,15 +73,17 @@ budget").
 | **pstep**: narrow P step at the trim's k, centre band (kHz); every band that can hold 3.2 GHz is printed (pstep_b*_khz) | 148.5 (bands 24 .. 29: 148.5 .. 148.8) | 148.3 | 150.3 | 120 .. 180 | blocks: the model's trim on the P unit of the table, extracted (149.4 / 149.2 / 151.2) |
 | DCO bench in the centre band (25 / 15 / 39): P step control, phi = plo (kHz); P unit (kHz); I LSB (kHz) | -1.24; 31.18; 15.05 | -0.08; 30.73; 14.29 | -0.17; 31.51; 15.34 | ~0, within 5 (R13) | blocks (benches/dco_tune.sp, T/100, tail gate settled), extracted (+0.25; 30.16; 14.65 at tt) |
 | narrow step under mismatch, 30 fixed-seed samples at the trim's code (kHz) | 145.1 .. 157.3, mean 151.4, sigma 3.08 | | | 120 .. 180 (R18) | `make pstep-mm` on commit d9d5017 (2026-12-22), schematic, tt only, before the bank was drawn (the deck holds the P bank and fine units, not the coarse bank); out of CI, 117 s of CPU |
-| **dj**: deterministic jitter in narrow gear, peak to peak (ps), at the reference edges | 0.41 | 0.39 | 0.43 | <= 4 (stretch 2) | blocks, model on the extracted bank's table (0.41 / 0.40 / 0.43); the continuous phase is issue 14's (R25) |
-| **jtf_bandwidth** (MHz) / **jtf_peaking** (dB) | 6.76 / 0.54 | 7.03 / 0.52 | 6.79 / 0.54 | 2 .. 8 / <= 2 | blocks, model (linearised; sinusoidal jitter in the per-cycle model at 0.5 to 16 MHz agrees within 0.62 / 0.75 / 0.74 dB) (6.92 / 6.99 / 6.94 MHz) |
+| **dj**: deterministic jitter in narrow gear, peak to peak (ps), from the continuous phase; at the reference edges; closed form | 0.47; 0.41; 0.46 | 0.47; 0.39; 0.46 | 0.47; 0.43; 0.47 | <= 4 (stretch 2) | blocks, model on the extracted bank's table, **CI-23** (R25; before, the row read the edges: 0.41 / 0.39 / 0.43) |
+| **jtf_bandwidth** (MHz) / **jtf_peaking** (dB) | 6.76 / 0.54 | 6.99 / 0.52 | 6.79 / 0.54 | 2 .. 8 / <= 2 | blocks, model (linearised at sigma_e = 0.59 / 0.58 / 0.59 ps rms at the decision: the limit cycle, the assumed reference of -150 dBc/Hz white at 100 MHz, 0.5 ps rms, and the detector), **CI-23** (CI-19: 6.76 / 7.03 / 6.79) |
+| jitter transfer in the per-cycle model, narrow gear held, -3 dB (MHz) with a sinusoid of 1 / 5 / 20 ps pp | 6.31 / 2.55 / 0.75 | 6.08 / 2.55 / 0.74 | 6.19 / 2.57 / 0.75 | (R26) | blocks, model, CI-23; at 20 ps pp the product's loop leaves narrow gear near 1 MHz (docs/failures.md) |
 | **rj**: random jitter 10 kHz .. 50 MHz (ps rms), estimate | 0.32 (DCO 0.22, reference 0.22, divider 0.06, detector 0.01) | | | <= 1.5 (stretch 1.2), tt only | blocks: noise decks at tt (ISF from charge kicks, .noise at bias points, pushing) through the model's loop transfer, extracted; `docs/img/phase_noise.png` (an earlier run, schematic: 0.33 ps) (0.33) |
 | DCO phase noise at 1 MHz (dBc/Hz) | -103.8 | | | | blocks, noise decks, extracted (-103.3) |
 | ISF linearity: 50 fC against 25 fC kicks (%) | 0.29 | | | <= 3 | `make isf-linearity` on commit d9d5017, tt band 27, schematic, before the bank was drawn; out of CI, 198 s of CPU |
-| **lock_time**: reset to lock flag, worst of 34 cold starts (us); best | 101.5; 84.1 | 108.6; 84.4 | 99.9; 84.2 | <= 150 | blocks, model (band search, trim and both gears; start phases and reference offsets by fixed seeds) (109.5 / 111.5 / 99.7) |
+| **lock_time**: reset to lock flag, worst of 34 cold starts (us); best | 110.4; 94.3 | 117.5; 94.6 | 108.1; 94.4 | <= 150 | blocks, model (band search, trim and both gears; start phases and reference offsets by fixed seeds), **CI-23**, with the count veto and NARROW's two masked windows (CI-19: 101.5 / 108.6 / 99.9) |
+| lock truth: misses of the 14 step cases (DCO +-1 .. +-300 MHz, reference +-1.5 .. +-10%) and of the 12 periodic-jitter cold starts (2 and 5 ps pp, 1 .. 10 MHz); controls | 0; 0; both 1 | 0; 0; both 1 | 0; 0; both 1 | (R20, R21) | blocks, model, CI-23 (lkstep_*, pj_*; criteria in docs/logic.md) |
 | wide gear: overshoot (%), rings | 28.2, 1 | 26.3, 1 | 28.2, 1 | R16 | blocks, model |
 | **lock_typical / lock**: settling run held; transistor run counted 32 and corrected the step | 1 | 1 | 1 | 1 | loop, extracted |
-| settling run: lock flag up at (us); hold, peak to peak (ps); overshoot (%); relapses | 10.34; 0.42; 28.1; 0 | 10.34; 0.24; 28.2; 0 | 10.34; 0.49; 28.0; 0 | flag up, 0 relapses | loop: behavioural DCO and divider fitted at the corner, transistor detector, logic in d_cosim (CI-15, trtol 1: hold 2.64 / 1.40 / 1.79; overshoot 27.7 / 28.3 / 29.4) |
+| settling run: lock flag up at (us); hold at the source's edge times, peak to peak (ps); the model's for the same case; the old reading at interpolated crossings; overshoot (%); relapses | 20.58; 0.410; 0.417; 0.410; 27.9; 0 | 20.58; 0.402; 0.398; 0.234; 28.0; 0 | 20.58; 0.425; 0.429; 0.463; 27.9; 0 | flag up, 0 relapses | loop: behavioural DCO and divider fitted at the corner, transistor detector, logic in d_cosim with div32, **CI-23** (R28; CI-19: flag 10.34 us, hold 0.42 / 0.24 / 0.49 at the crossings; CI-15, trtol 1: 2.64 / 1.40 / 1.79) |
 | transistor run: DCO cycles per reference cycle (first ten); pre-step slope (ps a cycle); pre-step pp (ps) | 32; +0.21; 2.9 | 32; +0.17; 2.7 | 32; -0.03; 3.2 | 32 | loop: every analog block on transistors, logic in d_cosim (its div32 from the divider's logic branch), extracted (CI-15: slope +0.17 / -0.26 / +0.16, pp 2.9 / 5.4 / 7.1) |
 | transistor run: 20 ps step seen (ps); moved back over cycles 5 .. 10 (ps); cycles to return | -18.5; 16.5; 5 | -24.8; 23.0; 8 | -21.7; 21.3; 6 | right sign (R14) | loop, extracted (CI-15: -18.5 / -17.1 / -20.5; 16.7 / 20.9 / 19.9; 5 / 4 / 5) |
 | transistor run: wide step in the loop / from the fit (kHz) | 2318 / 2334 | 2305 / 2284 | 2317 / 2338 | | loop, extracted (CI-15: 2321 / 2304 / 2320 in the loop) |
@@ -93,7 +95,7 @@ budget").
 | **analog_power** in lock (mW) | 13.93 | 13.56 | 14.99 | <= 36 at tt | loop, transistor run, extracted (13.07 / 12.76 / 13.92; the buffer's mend adds ~0.8 mW) |
 | **duty** of clk_out at 3.2 GHz, 0.85 V in, 30 mismatch samples a corner (%) | 48.989 .. 51.808 over all 90 | | | 47 .. 53 | buffer at T/100, schematic (CI-15 at T/200: 48.998 .. 51.811; 1.0 V in: 48.65 .. 51.39) |
 | duty_ss_cold (the project's row): the ss corner at -40 C, 0.78 V in (%) | | 48.11 .. 50.52 | | 47 .. 53 | buffer at T/100, schematic, 30 samples (CI-15: 48.11 .. 50.53) |
-| **logic_bench** failures / **calibration_fails** / **reset_known** | 0 / 1 / 0 | | | 0 / >= 1 / 0 | logic: 17 cocotb cases around the model, the Icarus reset test, RTL |
+| **logic_bench** failures / **calibration_fails** / **reset_known** | 0 / 1 / 0 | | | 0 / >= 1 / 0 | logic: 43 cocotb cases around the model (15 lock steps judged by docs/logic.md's criteria, 11 reference gaps of 1 us to 1 ms), the Icarus reset test, RTL; CI-23, 255 s of CPU |
 | DCO in the centre band: amplitude at I min (V peak diff.); power (mW); coarse switch off-state peak \|Vgs\| (V) | 0.954; 8.02; 2.08 | 0.877; 8.00; 1.98 | 1.006; 8.42; 2.17 | 0.8 .. 1.4; 5 V device | blocks, extracted (1.02 / 0.97 / 1.05 V) |
 | DCO start-up loop gain: band 0 (I min); centre band (I max); band 63 (I max) | 3.29; 2.39; 1.80 | 2.53; 1.90; 1.18 | 4.15; 2.93; 2.55 | > 1 starts; 2 planned at ss (signoff/pending: dco_startup_margin) | blocks (benches/dco_startup.sp, small signal), extracted with the metal |
 | DCO settled amplitude (V peak diff.): band 0 (I min); centre band (I max); band 63 (I max) | 1.155; 0.936; 0.695 | 1.078; 0.860; 0.387 | 1.206; 0.987; 0.885 | the divider at band 63's, the buffer at 0.85 V | blocks (benches/dco_amp.sp, kick start, T/50), extracted with the metal |
@@ -101,7 +103,7 @@ budget").
 | divider delay (ns) / power (mW) at 3.2 GHz; divides 2.6 (at band 63's amplitude), 3.2, 3.8 GHz | 0.69 / 3.51; yes | 0.90 / 3.26; yes | 0.53 / 3.93; yes | R12 | blocks, schematic (0.62 / 3.18 at tt, one driver) |
 | detector: ref to early_raw (ns); div's slope at its pin (mV/ps); wrong signs at +-20 .. +-0.01 ps | 0.21; 40.7; 0 | 0.28; 28.9; 0 | 0.15; 50.5; 0 | 0 wrong signs (R22) | blocks (bbpd, the divider's own detector driver), schematic (wrong signs 1 / 0 / 1) |
 | P bank delay after the sampling edge (ns) | 0.51 | 0.71 | 0.36 | R1 | blocks (pbank_delay), schematic |
-| bias: ib_dco (uA) / power (mW) | 49.5 / 0.27 | 52.7 / 0.27 | 49.1 / 0.28 | +-20% | blocks, schematic |
+| bias: ib_dco (uA) / power (mW) | 50.3 / 0.27 | 53.7 / 0.28 | 49.7 / 0.28 | +-20% | blocks, schematic, CI-23, into the product's diode (CI-19, into a W 2 / L 0.5 diode: 49.5 / 52.7 / 49.1) |
 | logic power, setup and hold slack, route violations; the power goal | not built | | | | the logic's flow (signoff/pending) |
 | coarse bank alone: all-on over all-off capacitance | 2.220 | 2.357 | 2.073 | >= 2 (coarse_bank.toml) | bank, extracted (Magic's netlist) |
 
@@ -207,6 +209,8 @@ The buffer deck at T/100: ~2.2 s a sample (by hand; signoff runs its 30 samples 
 30 more for duty_ss_cold), logic 51 s (once), the faults 45 s of wall, the coarse bank's
 configuration ~25 s.  Out of CI: `make crossings` 2007 s (on commit 361d9a1's benches), `make
 pstep-mm` (117 s), `make isf-linearity` (198 s, two processes).
+
+**CI-23** (`.ci/run` in a fresh clone of commit 62cf9a9, the lock's repairs, empty HOME, 2026-12-23): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (every failing item on `signoff/pending`: the logic's flow and the power goal), pytest 512 passed, Icarus 100 passed, the logic bench's 43 cases passed, the four faults caught, exit 0; **18.3 minutes of wall and 7053 s (117.5 min) of CPU**: within the budget of 25 minutes and 2 hours, but at 98% of the CPU.  Per bench and corner (the decks' own cpu.txt): blocks 1053 / 710 / 737 s, loop 1146 / 1131 / 1287 s at tt / ss / ff (settling run ~420 s a corner, up from ~200: it now runs to a lock flag at 20.6 us instead of 10.3 us), logic 255 s, Icarus ~52 s.  The blocks bench's decks did not change and read ~30% more CPU than in CI-19, as in CI-20: the machine was slow that hour, so on an ordinary day this code should take ~6100 s (an estimate, not a run).  The margin is thin: the loop bench's repeats of the blocks bench's AC table, divider and P-bank decks (~90 s a corner) are the next cut.
 
 **CI-19** (`.ci/run` in a fresh clone of commit 69afa8b, empty HOME, on this 8-core machine
 with nothing else running, 2026-12-23): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN

@@ -501,6 +501,16 @@ them; all are schematic simulations (no block is drawn yet).
   reference domain has acted on the gap (the third edge after it): SEARCH and RECOUNT search
   anew, WIDE to NARROW go to WIDE.  `tb_ref_gap` (gaps of 1 us, 10 us and 1 ms in every
   state) passes.
+- **The watchdog saw a stopped reference while the reference ran.**  Cause: the div32 domain
+  took a flop that toggled at every reference edge on div32's rising edge; in lock that edge
+  sits at the reference edge and dithers across it (1 ps threshold at ff; in the settling run
+  at tt the two edges fell in one time step in ~40% of cycles), so two toggles fell between
+  two samples and none in the next, the counter reached WD_N, and the core acted on a gap
+  that was not there (the logic bench's cold start at ff; the settling run's flag 7.8 us late,
+  28.35 against the model's 20.57 us).  Fix: the flop toggles at every second reference edge,
+  so each change holds two reference periods, longer than any div32 period, and is sampled
+  whatever its phase; `tb_ref_watchdog_dither` (div32 +-1 ps about the reference edge) reads
+  no rise, one with the old flop.  The settling run then locks at 20.58 us (model 20.57).
 - **A gap could still give the trim its k.**  Cause: at the second edge after a gap `early`
   already carries the first decision after it, one edge before the gap is acted on, so a
   TRIM_DN reversal there ended the trim with N from the gap (10 us and 1 ms gaps 900 edges
@@ -510,6 +520,20 @@ them; all are schematic simulations (no block is drawn yet).
   both against the contract: the RTL clears it at every edge outside WIDE and RECENTRE, the
   mirror only in RECENTRE; they would differ after hold_wide, a WIDE time-out and a new
   search.  Fix: the mirror follows the RTL, and docs/logic.md says it.
+- **The settling run's hold read four times the model's (R28).**  Two causes.  The run read
+  the model's phase at reference crossings interpolated between recorded points, 1 to 3 ps
+  off the ideal source's edges: now it reads the phase at the source's edge times plus the
+  buffer's delay (one median a run), the old reading printed beside it
+  (settle_hold_pp_interp_ps).  And at trtol 1 with a 50 ps step the detector's decisions
+  scattered about their threshold with sigma ~0.6 ps (numerical; the model with that much
+  detector noise reads 1.85 ps, median of 10 seeds): copies of the deck at a 10 ps step, at
+  trtol 1 and at 7, gave one clean threshold and 0.411 ps against the model's 0.417 ps for
+  the same case (~800 s of CPU each).  The deck keeps trtol 7 at 50 ps: 0.410 ps at tt, the
+  model 0.417 ps beside it (settle_hold_model_pp_ps), no decision off the threshold.
+- **The settling run gave the logic no divided clock.**  The logic's div input was tied to
+  0 V, with which a lock detector that counts div32 can't lock.  Fix: div32 into the d_cosim
+  bridge (position 3).  With the longer lock windows the run now locks at 20.58 us (10.34
+  before) and costs ~424 s of CPU at tt (201 before).
 - **Deterministic jitter was read at the reference edges only (R25).**  The P bank switches
   inside each cycle, so the edges miss where the phase turns: 0.416 ps at the edges against
   0.470 ps continuous at tt (typed-in parameters).  Fix: dj_pp_ps from the continuous lateness
