@@ -122,9 +122,7 @@ def judge_step(t, psi, lock, state, n_step: int, f_ref_hz: float, d: int = D_CYC
     if fall >= 0:
         rise = np.flatnonzero(lock[fall:] == 1)
         relock = fall + int(rise[0]) if len(rise) else -1
-    # (1): down by D and (by the relock's definition, the first rise after the fall) down
-    # at every edge from D until the relock
-    c1 = (not left) or (0 <= fall <= n_step + d)
+    c1 = (not left) or lock[n_step + d] == 0
     judged = np.arange(n_step + d, len(err))
     bad = np.abs(err[judged]) > tol_ppm
     c2 = not bool(np.any(bad & up_in_span[judged]))
