@@ -141,3 +141,9 @@ crossings:
 .PHONY: pstep-mm
 pstep-mm:
 	python3 -m dunestrobe.spice benches/pstep_mm.sp --corner tt --out build/runs/pstep_mm_tt
+
+# The logic's flow (signoff's bench `flow`): ORFS on sky130hd from rtl/ to a routed block in
+# build/flow/, then its slack at the slow and fast Liberty, power and route violations.
+.PHONY: flow
+flow:
+	python3 flow/run.py

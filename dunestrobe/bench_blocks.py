@@ -34,10 +34,12 @@ Runs side by side, each deck in its own folder:
   wave, for the random-jitter estimate (the row rj is at tt only);
 - last, the phase-domain model on this run's model_params.json (model.figures.corner_figures):
   dj from the continuous phase (dj_pp_ps; at the reference edges dj_edges_pp_ps; the closed
-  form beside them), the linearised jitter transfer (jtf_bw_mhz, jtf_peak_db) with its input
-  condition (sigma_e_ps and its parts), the per-cycle model's transfer with a sinusoid of 1, 5
-  and 20 ps pp (jtf_sine_*), lock time, the narrow step at the trim's k in every band that can
-  hold 3.2 GHz, the assumed reference (ref_assumed_*), and at tt rj.
+  form beside them; the I path's part dj_i_dither_ps, dj_i_lsb_step_ps), the linearised
+  jitter transfer (jtf_bw_mhz, jtf_peak_db) with its input condition (sigma_e_ps and its
+  parts), the per-cycle model's transfer with a sinusoid of 1, 5 and 20 ps pp (jtf_sine_*),
+  lock time, the narrow step at the trim's k in every band that can hold 3.2 GHz, the assumed
+  reference (ref_assumed_*), and at tt rj by source (the DCO's part split at jtf_bw_mhz, the
+  integral bank's quantisation beside the row: rj_quant_ps, rj_with_quant_ps).
 What it doesn't run: mismatch (the buffer bench has it; the narrow step's mismatch samples
 are `make pstep-mm`), noise at ss and ff.  Each deck's CPU time is in its folder (cpu.txt).
 """

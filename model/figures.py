@@ -7,13 +7,28 @@ noiseless deterministic-jitter run.
 
 dj_pp_ps is the noiseless narrow-gear limit cycle's peak to peak from the continuous phase
 (model.jitter: the output's phase between the reference edges), dj_edges_pp_ps the same at
-the reference edges, dj_closed_*_ps their closed form.  jtf_bw_mhz / jtf_peak_db are the
-linearised loop's (model.linear, at the input condition sigma_e_ps); jtf_sine_<A>pspp_* the
-per-cycle model's with a sinusoid of A ps pp on the reference (model.jitter.sine_sweep).
+the reference edges, dj_closed_*_ps their closed form (the P path's limit cycle alone, 2 s_P
+continuous, the I path taken as settled).  The I path's part: dj_i_dither_ps = dj_pp_ps -
+dj_closed_pp_ps (the simulated limit cycle with the I path's dither less the closed form
+without it; its sign is kept), and dj_i_lsb_step_ps = I_LSB Tref / f_target, the move of the
+divided edge in one reference cycle at one integral LSB (model.jitter's convention, as s_P =
+(k/2) p_unit Tref / f).
+
+jtf_bw_mhz / jtf_peak_db are the linearised loop's (model.linear, at the input condition
+sigma_e_ps); jtf_sine_<A>pspp_* the per-cycle model's with a sinusoid of A ps pp on the
+reference (model.jitter.sine_sweep).
+
+With noise sources (the blocks bench's noise decks, tt only) the random-jitter estimate
+(model.noise.rj_estimate) on the same linearised loop: rj_rms_ps and its parts, the DCO's part
+split at jtf_bw_mhz (rj_dco_below_bw_ps, rj_dco_above_bw_ps), the I bank's quantisation at the
+centre band's integral LSB (rj_quant_ps) and rj_with_quant_ps (rj_rms_ps and rj_quant_ps in
+quadrature; rj_rms_ps stays the row's figure).
 """
 from __future__ import annotations
 
+import json
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -173,8 +188,9 @@ def _first_wide_lock(p, band, k, ic, ki_wide, n, wide_mult=L.WIDE_MULT):
 
 
 def corner_figures(p, seed=1, noise_sources=None) -> dict:
-    """dj_pp_ps, jtf_bw_mhz, jtf_peak_db, lock_time_us, pstep_khz, wide_*, and checks (module
-    docstring); with noise_sources (model.noise) rj_rms_ps and its parts."""
+    """dj_pp_ps and its parts, jtf_bw_mhz, jtf_peak_db, lock_time_us, pstep_khz, wide_*, and
+    checks (module docstring); with noise_sources (model.noise) rj_rms_ps and its parts, the
+    DCO's split at the bandwidth and the quantisation."""
     p = load(p)
     fig = {}
     band = linear.centre_band(p)
@@ -196,6 +212,9 @@ def corner_figures(p, seed=1, noise_sources=None) -> dict:
     lc = jitter.limit_cycle(s_p, a_lag, p.det_offset_s)
     fig["dj_closed_pp_ps"] = lc["cont_pp_s"] * 1e12
     fig["dj_closed_edges_pp_ps"] = lc["edges_pp_s"] * 1e12
+    fig["dj_i_dither_ps"] = fig["dj_pp_ps"] - fig["dj_closed_pp_ps"]
+    i_lsb = float(DCO(p).i_lsb_hz(band, p.f_target_hz))
+    fig["dj_i_lsb_step_ps"] = i_lsb * p.tref_s / p.f_target_hz * 1e12
     # linear loop and its input condition: sigma_e from a run with the reference noise; its
     # parts: the noiseless limit cycle's rms, the reference's rms, the detector's sigma
     se = linear.sigma_e(p, band, k, "narrow", seed)
@@ -204,7 +223,8 @@ def corner_figures(p, seed=1, noise_sources=None) -> dict:
     fig["sigma_e_ref_rms_ps"] = reference.REF_RMS_S * 1e12
     fig["sigma_e_det_ps"] = p.det_sigma_s * 1e12
     lin = linear.linear_loop(p, "narrow", k, se, band)
-    fig["jtf_bw_mhz"] = lin.bandwidth() / 1e6
+    bw = lin.bandwidth()
+    fig["jtf_bw_mhz"] = bw / 1e6
     fig["jtf_peak_db"] = lin.peak_db()
     rows = jtf_check(p, band, k, se, seed)
     errs = []
@@ -238,19 +258,29 @@ def corner_figures(p, seed=1, noise_sources=None) -> dict:
     fig["ref_assumed_l_dbc_hz"] = reference.REF_L_DBC_HZ
     fig["ref_assumed_rms_ps"] = reference.REF_RMS_S * 1e12
     if noise_sources is not None:
-        nz = noise.rj_estimate(p, noise_sources)
+        nz = noise.rj_estimate(p, noise_sources, transfer=lambda pp, ff: lin.h(ff),
+                               bw_hz=bw, i_lsb_hz=i_lsb)
         fig.update({kk: v for kk, v in nz.items() if isinstance(v, (int, float))})
     return fig
 
 
 def main(argv=None):
+    """python3 -m model.figures PARAMS.json [NOISE_SOURCES.json]: the second, a sources dict of
+    model.noise (the blocks bench's noise decks, noise_sources.json), adds the rj figures."""
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m model.figures PARAMS.json", file=sys.stderr)
+    if len(argv) not in (1, 2):
+        print("usage: python3 -m model.figures PARAMS.json [NOISE_SOURCES.json]",
+              file=sys.stderr)
         return 2
     p = load(argv[0])
+    src = None
+    if len(argv) == 2:
+        try:
+            src = json.loads(Path(argv[1]).read_text())
+        except (OSError, json.JSONDecodeError) as e:
+            raise ValueError(f"noise sources: cannot read {argv[1]}: {e}") from e
     print(f"corner = {p.corner}")
-    for k, v in corner_figures(p).items():
+    for k, v in corner_figures(p, noise_sources=src).items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     return 0
 

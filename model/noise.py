@@ -17,7 +17,8 @@ and these one-sided time-jitter spectra (s^2/Hz):
   reference cycle (the detector's input-referred sigma, the divider's per-edge jitter), spread
   over 0 .. 1/(2 Tref) = 50 MHz.
 
-`sources` (all keys required; a missing, non-finite or negative figure raises ValueError):
+`sources` (all keys required; a missing, non-finite or negative figure, or a DCO group named
+below_bw or above_bw, raises ValueError):
     {"f0_hz": 3.2e9,
      "dco": {"core_n": {"a2": .., "a3": ..}, "tail": {...}, ...},   # >= 1 group
      (a group may add "l_tab": {"f_hz": [...], "l": [...]}: a tabulated L(f) in 1/Hz, added
@@ -28,6 +29,28 @@ and these one-sided time-jitter spectra (s^2/Hz):
 
 Each spectrum is integrated over ln f (scipy.integrate.simpson on a log grid of n points:
 the integral of S(f) f d(ln f)).
+
+The DCO's part split at the loop's bandwidth (rj_estimate's bw_hz, the linearised loop's
+-3 dB jitter-transfer frequency): rj_dco_below_bw_ps integrates S_dco's closed-loop spectrum
+from f_lo to bw_hz, rj_dco_above_bw_ps from bw_hz to f_hi, each on its own log grid of n
+points; the two add in quadrature to rj_dco_ps.
+
+The banks' quantisation (rj_estimate's i_lsb_hz, the DCO's frequency per integral LSB).  The
+loop filter's integral path carries five fractional bits; the I bank takes the integer code,
+so the bank's frequency is off the path's by a truncation error uniform over one LSB (its mean
+is a constant offset the loop takes out).  Taken as white, one value a reference cycle:
+
+    S_f = 2 Tref LSB^2 / 12  (Hz^2/Hz over 0 .. 1/(2 Tref)),   S_phi = S_f / f^2,
+    S_quant = |h_dco|^2 S_f / (f^2 (2 pi f0)^2)        (s^2/Hz, entering where S_dco does),
+
+so through a flat transfer rj_quant^2 = Tref LSB^2 (1/f_lo - 1/f_hi) / (6 (2 pi f0)^2).  It is
+small: at the typed-in tt corner's LSB (14.4 kHz) 0.29 ps through a flat transfer and 0.018 ps
+through the loop, whose h_dco falls as f^2 below the bandwidth.  The white model is the usual
+one; the truncation error of a slowly moving code is correlated from cycle to cycle, and the
+per-cycle model, which holds the integer code, puts that part in the deterministic jitter
+(model.jitter).  rj_rms_ps keeps its meaning (the specification's rj row:
+the estimate from the ISF and .noise, the DCO, reference, detector and divider), and
+rj_with_quant_ps adds the quantisation to it in quadrature.
 """
 from __future__ import annotations
 
@@ -39,6 +62,32 @@ from scipy import integrate
 from . import linear
 
 F_LO, F_HI = 1e4, 5e7
+RESERVED_GROUPS = ("below_bw", "above_bw")
+
+
+def _arg(v, name):
+    """A finite real number (not a bool), else ValueError."""
+    if isinstance(v, bool) or not isinstance(v, (int, float, np.integer, np.floating)) or \
+            not math.isfinite(v):
+        raise ValueError(f"{name} = {v!r} is not a finite number")
+    return float(v)
+
+
+def check_bw(bw_hz, f_lo=F_LO, f_hi=F_HI) -> float:
+    """The split's bandwidth as a float: finite and strictly inside (f_lo, f_hi)."""
+    bw = _arg(bw_hz, "bw_hz")
+    if not f_lo < bw < f_hi:
+        raise ValueError(f"bw_hz = {bw:g} Hz is not inside the integration band "
+                         f"{f_lo:g} .. {f_hi:g} Hz")
+    return bw
+
+
+def check_lsb(i_lsb_hz) -> float:
+    """The integral LSB as a float: finite and > 0."""
+    lsb = _arg(i_lsb_hz, "i_lsb_hz")
+    if not lsb > 0:
+        raise ValueError(f"i_lsb_hz = {lsb:g} must be > 0")
+    return lsb
 
 
 def _num(d, key, where, allow_zero=True):
@@ -72,6 +121,9 @@ def check_sources(sources) -> dict:
         raise ValueError("noise sources: 'dco' (device groups with a2, a3) is missing or empty")
     out["dco"] = {}
     for g, c in dco.items():
+        if g in RESERVED_GROUPS:
+            raise ValueError(f"noise sources: a DCO group may not be named {g!r} (its figure "
+                             f"rj_dco_{g}_ps is the split at the bandwidth)")
         d = {"a2": _num(c, "a2", f"dco.{g}."), "a3": _num(c, "a3", f"dco.{g}.")}
         if isinstance(c, dict) and "l_tab" in c:
             d["l_tab"] = _table(c["l_tab"], f"dco.{g}.l_tab")
@@ -107,14 +159,16 @@ def table_l(tab, f):
     return np.exp(y).reshape(f.shape)
 
 
-def spectra(p, sources, f_hz, transfer=None) -> dict:
+def spectra(p, sources, f_hz, transfer=None, i_lsb_hz=None) -> dict:
     """One-sided output time-jitter spectra (s^2/Hz) at f_hz, by source, and the total.
 
     Keys: 'dco_<group>' for each DCO group, 'dco', 'ref', 'det', 'div', 'total'; also
-    'free_dco' (the free-running DCO, before the loop) and 'l_free_dbc' (its L(f) in dBc/Hz).
+    'free_dco' (the free-running DCO, before the loop) and 'l_free_dbc' (its L(f) in dBc/Hz);
+    with i_lsb_hz (Hz per integral LSB) 'quant' and 'total_with_quant' (module docstring).
     transfer: callable (p, f_hz) -> (h_ref, h_dco); default model.linear.transfer, narrow gear.
     """
     s = check_sources(sources)
+    lsb = None if i_lsb_hz is None else check_lsb(i_lsb_hz)
     f = np.asarray(f_hz, float)
     if f.ndim != 1 or f.size < 2 or np.any(f <= 0) or not np.all(np.isfinite(f)):
         raise ValueError("f_hz must be positive, finite, at least two points")
@@ -145,24 +199,40 @@ def spectra(p, sources, f_hz, transfer=None) -> dict:
     out["det"] = abs(h_ref) ** 2 * 2 * s["det_sigma_s"] ** 2 * tref
     out["div"] = abs(h_ref) ** 2 * 2 * s["div_sigma_s"] ** 2 * tref
     out["total"] = out["dco"] + out["ref"] + out["det"] + out["div"]
+    if lsb is not None:
+        s_f = 2 * tref * lsb ** 2 / 12                  # white frequency error, Hz^2/Hz
+        out["quant"] = abs(h_dco) ** 2 * s_f / (f ** 2 * w0 ** 2)
+        out["total_with_quant"] = out["total"] + out["quant"]
     return out
 
 
-def rj_estimate(p, sources, transfer=None, f_lo=F_LO, f_hi=F_HI, n=4001) -> dict:
+def _rms_ps(v, f):
+    """sqrt of the integral of a spectrum v (s^2/Hz) over the log grid f, in ps."""
+    return math.sqrt(float(integrate.simpson(v * f, x=np.log(f)))) * 1e12
+
+
+def rj_estimate(p, sources, transfer=None, f_lo=F_LO, f_hi=F_HI, n=4001, bw_hz=None,
+                i_lsb_hz=None) -> dict:
     """Integrated random jitter (ps rms) at the output from f_lo to f_hi, by source.
 
     Returns rj_rms_ps (all sources), rj_dco_ps, rj_ref_ps, rj_det_ps, rj_div_ps and
-    rj_dco_<group>_ps.  An estimate: see the module's docstring.
+    rj_dco_<group>_ps; with bw_hz (the loop's bandwidth, inside f_lo .. f_hi)
+    rj_dco_below_bw_ps and rj_dco_above_bw_ps; with i_lsb_hz (Hz per integral LSB)
+    rj_quant_ps and rj_with_quant_ps.  An estimate: see the module's docstring.
     """
     if not (0 < f_lo < f_hi):
         raise ValueError("need 0 < f_lo < f_hi")
+    bw = None if bw_hz is None else check_bw(bw_hz, f_lo, f_hi)
     f = np.geomspace(f_lo, f_hi, n)
-    sp = spectra(p, sources, f, transfer)
+    sp = spectra(p, sources, f, transfer, i_lsb_hz)
     out = {}
     for k, v in sp.items():
         if k in ("l_free_dbc", "free_dco"):
             continue
-        var = float(integrate.simpson(v * f, x=np.log(f)))
-        name = "rj_rms_ps" if k == "total" else f"rj_{k}_ps"
-        out[name] = math.sqrt(var) * 1e12
+        name = {"total": "rj_rms_ps", "total_with_quant": "rj_with_quant_ps"}.get(k, f"rj_{k}_ps")
+        out[name] = _rms_ps(v, f)
+    if bw is not None:
+        for name, lo, hi in (("rj_dco_below_bw_ps", f_lo, bw), ("rj_dco_above_bw_ps", bw, f_hi)):
+            fs = np.geomspace(lo, hi, n)
+            out[name] = _rms_ps(spectra(p, sources, fs, transfer)["dco"], fs)
     return out

@@ -519,13 +519,42 @@ def test_reference_out_of_reach_fails():
     assert len(r.logic.counts) == 7            # six trials and the recount
 
 
-def test_cli_prints_figures(monkeypatch, capsys):
+# a typed-in sources dict of model.noise (not a bench's: the figures below test the wiring)
+TYPED_SOURCES = {"f0_hz": 3.2e9, "dco": {"core_n": {"a2": 60.0, "a3": 0.0},
+                                         "tail": {"a2": 20.0, "a3": 1e7}},
+                 "det_sigma_s": 1e-14, "div_sigma_s": 6e-14,
+                 "ref": {"l_dbc_hz": -150.0, "f_hz": 100e6}}
+
+
+def test_cli_prints_figures(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(figures, "LOCK_OFFSETS", (0.0,))
     monkeypatch.setattr(figures, "LOCK_PHASES", (0.0,))
     monkeypatch.setattr(figures, "JTF_CHECK_MHZ", (2.0,))
     monkeypatch.setattr(jitter, "SINE_AMPS_PP_S", (5e-12,))
-    assert figures.main([str(CASES / "model_params_tt.json")]) == 0
+    src = tmp_path / "noise_sources.json"
+    src.write_text(json.dumps(TYPED_SOURCES))
+    assert figures.main([str(CASES / "model_params_tt.json"), str(src)]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    num = {k: float(v) for k, v in out.items() if k.startswith(("dj_", "rj_", "jtf_bw", "model_"))}
+    # the deterministic jitter's parts: the I path's dither keeps its sign; one integral LSB
+    # (14.37 kHz at the typed-in tt centre band) moves the divided edge 14.37e3 * 10 ns /
+    # 3.2 GHz = 0.0449 ps a cycle, 32 / KI_NARROW times the linear loop's s_I
+    assert num["dj_i_dither_ps"] == pytest.approx(num["dj_pp_ps"] - num["dj_closed_pp_ps"],
+                                                  abs=2e-5)
+    assert num["dj_i_lsb_step_ps"] == pytest.approx(0.04491, rel=1e-3)
+    p = params.load(CASES / "model_params_tt.json")
+    s_i = linear.steps(p, int(num["model_band"]), int(num["model_k"]))[1]
+    assert num["dj_i_lsb_step_ps"] == pytest.approx(s_i * 32 / L.KI_NARROW * 1e12, rel=1e-5)
+    # the random jitter: the DCO split at the printed bandwidth, the quantisation beside the row
+    from model import noise
+    ref = noise.rj_estimate(p, TYPED_SOURCES, bw_hz=num["jtf_bw_mhz"] * 1e6)
+    for key in ("rj_rms_ps", "rj_dco_ps", "rj_dco_below_bw_ps", "rj_dco_above_bw_ps"):
+        assert num[key] == pytest.approx(ref[key], rel=1e-5), key
+    assert num["rj_dco_below_bw_ps"] ** 2 + num["rj_dco_above_bw_ps"] ** 2 == pytest.approx(
+        num["rj_dco_ps"] ** 2, rel=1e-5)
+    assert 0 < num["rj_quant_ps"] < 0.05
+    assert num["rj_with_quant_ps"] == pytest.approx(math.hypot(num["rj_rms_ps"],
+                                                               num["rj_quant_ps"]), rel=1e-5)
     for key in ("dj_pp_ps", "dj_edges_pp_ps", "jtf_bw_mhz", "jtf_peak_db", "lock_time_us",
                 "pstep_khz", "wide_overshoot_pct", "jtf_check_max_db_err", "sigma_e_ps",
                 "jtf_sine_5pspp_bw_mhz", "jtf_sine_5pspp_peak_db", "ref_assumed_l_dbc_hz"):
@@ -533,3 +562,8 @@ def test_cli_prints_figures(monkeypatch, capsys):
     assert 100 < float(out["pstep_khz"]) < 200 and 0 < float(out["dj_pp_ps"]) < 4
     assert float(out["dj_pp_ps"]) > float(out["dj_edges_pp_ps"])     # the continuous phase
     assert float(out["ref_assumed_l_dbc_hz"]) == -150.0
+
+
+def test_cli_missing_sources_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        figures.main([str(CASES / "model_params_tt.json"), str(tmp_path / "none.json")])

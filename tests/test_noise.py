@@ -384,3 +384,88 @@ def test_isf_checks_single_run():
     assert c["isf_dc_s_per_c"] == pytest.approx(0.5, rel=1e-9)
     assert c["isf_ctrl_fs"] == pytest.approx(0.02, rel=1e-9)
     assert c["isf_rms_s_per_c"] == pytest.approx(math.sqrt(200 + 0.25), rel=1e-6)
+
+
+# ------------------------------------------------------------------ the split at the bandwidth
+
+def test_dco_split_at_the_bandwidth_flat_known_answer():
+    """1/f^2 through an all-pass, split at 1 MHz: 2 a2 (1/f_lo - 1/bw) / w0^2 below and
+    2 a2 (1/bw - 1/f_hi) / w0^2 above (unequal: a swapped edge or a factor 2 shows)."""
+    a2 = 1e2
+    r = mn.rj_estimate(P, sources(dco={"core": {"a2": a2, "a3": 0.0}}), transfer=allpass,
+                       bw_hz=1e6)
+    below = math.sqrt(2 * a2 * (1 / 1e4 - 1 / 1e6)) / W0 * 1e12
+    above = math.sqrt(2 * a2 * (1 / 1e6 - 1 / 5e7)) / W0 * 1e12
+    assert r["rj_dco_below_bw_ps"] == pytest.approx(below, rel=1e-9)
+    assert r["rj_dco_above_bw_ps"] == pytest.approx(above, rel=1e-9)
+    assert r["rj_dco_below_bw_ps"] > 5 * r["rj_dco_above_bw_ps"]
+
+
+def test_dco_split_through_a_single_pole_known_answer():
+    """|h|^2 2 a2 / (w0^2 f^2) = 2 a2 / (w0^2 (f^2 + fc^2)): atan's at the split."""
+    a2, fc, bw = 1e2, 5e6, 2e6
+    r = mn.rj_estimate(P, sources(dco={"core": {"a2": a2, "a3": 0.0}}), transfer=highpass(fc),
+                       bw_hz=bw)
+    k = 2 * a2 / W0 ** 2 / fc
+    below = math.sqrt(k * (math.atan(bw / fc) - math.atan(1e4 / fc))) * 1e12
+    above = math.sqrt(k * (math.atan(5e7 / fc) - math.atan(bw / fc))) * 1e12
+    assert r["rj_dco_below_bw_ps"] == pytest.approx(below, rel=1e-6)
+    assert r["rj_dco_above_bw_ps"] == pytest.approx(above, rel=1e-6)
+
+
+def test_dco_split_adds_in_quadrature_to_the_dco():
+    tab = {"f_hz": [1e3, 1e5, 1e8], "l": [1e-6, 1e-11, 1e-17]}
+    s = sources(dco={"a": {"a2": 1e2, "a3": 1e7}, "b": {"a2": 3e1, "a3": 0.0, "l_tab": tab}},
+                det_sigma_s=1e-13, div_sigma_s=1e-13)
+    for bw in (2e4, 3e6, 4.9e7):
+        r = mn.rj_estimate(P, s, transfer=highpass(3e6), bw_hz=bw)
+        assert r["rj_dco_below_bw_ps"] ** 2 + r["rj_dco_above_bw_ps"] ** 2 == pytest.approx(
+            r["rj_dco_ps"] ** 2, rel=1e-6)
+    # without the bandwidth the figures are the old ones, and no split is printed
+    r0 = mn.rj_estimate(P, s, transfer=highpass(3e6))
+    assert "rj_dco_below_bw_ps" not in r0 and "rj_quant_ps" not in r0
+    assert r0["rj_rms_ps"] == r["rj_rms_ps"]
+
+
+@pytest.mark.parametrize("bw", [0.0, -5e6, 5e3, 1e4, 5e7, 6e7, float("nan"), float("inf"),
+                                "5e6", True, None])
+def test_garbled_bandwidth_fails(bw):
+    s = sources(dco={"core": {"a2": 1e2, "a3": 0.0}})
+    if bw is None:                                    # no bandwidth: no split, no failure
+        assert "rj_dco_above_bw_ps" not in mn.rj_estimate(P, s, transfer=allpass, bw_hz=bw)
+        return
+    with pytest.raises(ValueError):
+        mn.rj_estimate(P, s, transfer=allpass, bw_hz=bw)
+
+
+def test_group_named_like_the_split_fails():
+    for g in ("below_bw", "above_bw"):
+        with pytest.raises(ValueError):
+            mn.rj_estimate(P, sources(dco={g: {"a2": 1.0, "a3": 0.0}}), transfer=allpass)
+
+
+# ------------------------------------------------------------------ the I bank's quantisation
+
+def test_quantisation_flat_known_answer():
+    """White frequency error LSB^2/12 a cycle through h_dco = 1:
+    rj^2 = Tref LSB^2 (1/f_lo - 1/f_hi) / (6 w0^2); it takes h_dco, not h_ref."""
+    lsb = 20e3
+    want = math.sqrt(10e-9 * lsb ** 2 * (1 / 1e4 - 1 / 5e7) / 6) / W0 * 1e12
+    assert want == pytest.approx(0.406, abs=0.001)
+    s = sources(ref={"l_dbc_hz": -150.0, "f_hz": 100e6})
+    r = mn.rj_estimate(P, s, transfer=allpass, i_lsb_hz=lsb)
+    assert r["rj_quant_ps"] == pytest.approx(want, rel=1e-6)
+    # rj_rms_ps stays the row's sources; rj_with_quant_ps adds the quantisation in power
+    assert r["rj_rms_ps"] == pytest.approx(r["rj_ref_ps"], rel=1e-9)
+    assert r["rj_with_quant_ps"] == pytest.approx(math.hypot(r["rj_rms_ps"], want), rel=1e-6)
+
+    def ref_only(p, f):
+        one = np.ones_like(np.asarray(f, float), dtype=complex)
+        return one, 0 * one
+    assert mn.rj_estimate(P, s, transfer=ref_only, i_lsb_hz=lsb)["rj_quant_ps"] == 0.0
+
+
+@pytest.mark.parametrize("lsb", [0.0, -1e4, float("nan"), float("inf"), "14e3", False])
+def test_garbled_lsb_fails(lsb):
+    with pytest.raises(ValueError):
+        mn.rj_estimate(P, sources(), transfer=allpass, i_lsb_hz=lsb)

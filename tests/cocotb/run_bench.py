@@ -185,6 +185,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("-j", "--jobs", type=int, default=int(os.environ.get("LOGIC_BENCH_JOBS", "4")))
     ap.add_argument("--case", action="append", help="run only these cases (figures still printed)")
+    ap.add_argument("--strict", action="store_true",
+                    help="exit 1 when a case failed (a fault's short bench)")
     args = ap.parse_args(argv)
     t0 = time.time()
     try:
@@ -240,6 +242,9 @@ def main(argv=None) -> int:
     if control is not None:
         print(f"control_band_ovr_reset = {control}")
     print(summary)
+    if args.strict and failed:
+        print(f"logic bench: {len(failed)} case(s) failed: " + ", ".join(r["name"] for r in failed))
+        return 1
     return 0
 
 

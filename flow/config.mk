@@ -1,0 +1,40 @@
+# ORFS configuration of the logic (dunestrobe_logic) on sky130hd; run by flow/run.py.
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
+LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = dunestrobe_logic
+export PLATFORM    = sky130hd
+
+# read by Yosys's built-in read_slang (SystemVerilog), all files at once
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(addprefix $(RTL_DIR)/,loop_filter.sv lock_detect.sv band_search.sv \
+    ref_watchdog.sv ptrim.sv sequencer.sv regs.sv dunestrobe_core.sv dunestrobe_logic.sv)
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+# the platform's adder map gives ripple chains of ha/fa cells (twice the delay at the slow
+# corner); without it ABC maps the adders itself, and its area script gave the shortest paths
+export ADDER_MAP_FILE :=
+export ABC_AREA = 1
+# the ports' buffers: the default pick is a delay cell (clkdlybuf4s15_1, 0.6 to 0.9 ns at the
+# slow corner) that footprint-matched sizing can't replace
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
+
+# The product runs at 1.71..1.89 V and -40..125 C.  Slow: ss at 1.60 V, below the least
+# supply; at this voltage -40 C is slower than 100 C (temperature inversion: dfrtp_1
+# clock-to-Q 0.75 against 0.73 ns, nand2_1 0.20 against 0.16 ns) and the kit has no ss view
+# at 125 C, which the 110 mV of extra droop outweighs.  Fast: ff at 1.95 V and -40 C, above
+# the highest supply and at the coldest temperature, the fastest flop (for hold).
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# a sparse core: the detailed router took 40% less CPU than at 35% and 0.45
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY    = 0.35
+export CORE_MARGIN      = 4
+export OR_SEED          = 1
+# repair the worst tenth of the failing endpoints, with no last gasp: less CPU in CI
+export TNS_END_PERCENT  = 10
+export SKIP_LAST_GASP   = 1

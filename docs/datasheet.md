@@ -1,0 +1,411 @@
+# dunestrobe datasheet
+
+## The IP
+
+dunestrobe is a 3.2 GHz integer-N bang-bang digital PLL on SKY130 at 1.8 V. It is the clock
+and strobe source for the DQ/DQS transmit path of a 6.4 Gb/s DRAM interface PHY. It multiplies
+a 100 MHz reference by a fixed 32. The oscillator is an LC DCO. Its coarse bands use improved
+differential switched-tuning units ("Realization of a voltage controlled oscillator using
+0.35 um SiGe-BiCMOS technology for multi-band applications", MS thesis, Sabanci University,
+section 3.2.3 "Switch Method", Figure 24): in each unit one NMOS spans a differential pair of
+MIM capacitors, and its gate, drain and source are fed through large res_high_po resistors, so
+an off unit holds drain and source at VDD. Fine integral (I) and proportional (P) banks of
+switched MOS-capacitor difference cells, a CML divide-by-2 with four TSPC stages, a
+sense-amplifier flip-flop detector, a beta-multiplier bias and a CML-to-CMOS output buffer
+complete the analog part. The detector's latch picks the P code at the bank within the same
+reference cycle. The SystemVerilog logic runs at the reference rate. It holds the loop filter,
+the band search, the trim of the P step, lock detection, a reference watchdog, the start-up
+sequencer and an APB-style register block. The analog blocks are hand-written SPICE. The coarse
+bank is the only drawn block. The coil is a pi model that the integrator draws.
+
+```
+ref_clk 100M --[kit clkbuf_4]--+--> bbpd: SAFF samples div32 at ref rise --early_raw--+
+                               |        retime flop on ref fall --> early --+         |
+                               +--> logic clock                             |         |
+            +-------------------------- logic (ref rate) -------------------v-----+  |
+            | loop_filter, band_search, ptrim, lock_detect, ref_watchdog,          |  |
+            | sequencer, regs (APB)          lock, cal_done, cal_fail, prdata      |  |
+            +--- band[5:0]  it[62:0] ib[5:0]  phi[6:0] plo[6:0] -------------------+  |
+                     |          |               |                                     |
+                     v          v               v                                     v
+  [coil pi, Q 10] [dco_core] [coarse_bank] [ibank] [pbank: 7 kit mux2, select = early_raw]
+         \______________________ tank outp/outn 3.2 GHz ______________________/
+                  |                                       |
+                  v                                       v
+   [div2_cml] -> [cml2cmos #div] -> [tspc_div2] x4 -> div32 (to bbpd), div32_lg (to logic)
+                                          [cml2cmos #out] -> clk_out (to the TX clock tree)
+  [bias: beta multiplier + start-up] -> dco_core tail, div2_cml tail
+```
+
+## Pins
+
+The IP has two tops. The analog top is the subcircuit `dunestrobe` (spice/dunestrobe.sp). The
+logic top is the module `dunestrobe_logic` (rtl/dunestrobe_logic.sv). The integrator connects
+the logic's bank-code outputs to the analog top's bank lines through line drivers. In our
+transistor run these are kit buf_2 cells for lines that move and conb_1 ties for lines that
+stay fixed. The analog top's `early` and `div32_lg` go to the logic's `early` and `div32`.
+
+Analog top (every port, in the order of the subcircuit line):
+
+| port | direction | domain | description |
+|---|---|---|---|
+| ref_clk | in | reference, 100 MHz | The reference, CMOS 0 to vdd. It enters one kit clkbuf_4. The buffered net (internal `ref`, not a port) clocks the detector, and in our benches it also clocks the logic. |
+| clk_out | out | 3.2 GHz | CMOS output of cml2cmos #out to the TX clock tree. |
+| div32 | out | div32, 100 MHz | The divider's detector branch (kit clkbuf_8 into the detector's div input). It is a port for observation only. Inside the IP it carries the detector's input and a ~40 um route estimate, and no bench loads it from outside. |
+| div32_lg | out | div32, 100 MHz | The divider's logic branch (kit clkbuf_4), which goes to the logic's `div32`. The benches load it with a ~200 um route and 26 flop clock pins (46.5 fF). |
+| early_raw | out | reference, within the cycle | The detector's latch (1 = divided clock early, DCO fast). Inside the IP it drives the P bank's mux2 selects. It is a port for observation only. |
+| early | out | reference, retimed on the falling edge | `early_raw` through a kit flop on the falling reference edge, to the logic's `early`. |
+| b0 .. b5 | in | reference (the logic's registers) | Coarse band code. 1 adds capacitance (lower frequency). |
+| t0 .. t62 | in | reference | I bank thermometer lines, 64 I LSB each: t[j] = 1 for j < icode[11:6]. |
+| ib0 .. ib5 | in | reference | I bank binary lines, 1 to 32 I LSB: icode[5:0]. |
+| phi0 .. phi6 | in | reference | P code that the bank takes when early_raw = 1. |
+| plo0 .. plo6 | in | reference | P code that the bank takes when early_raw = 0. |
+| vdd | supply | | 1.8 V +-5%, the one supply of every analog block. |
+| vss | supply | | Ground, the one return of every analog block. |
+
+Logic top (`dunestrobe_logic`, parameters SETTLE 1500, WIDE_TO 4096, TRIM_TO 8191, T_BS 16,
+BLANK 64):
+
+| port | direction | domain | description |
+|---|---|---|---|
+| ref_clk | in | clock | Reference clock, 100 MHz. Every register runs on its rising edge, except those of the div32 domain. |
+| rst_n | in | asynchronous | Active-low reset. It asserts asynchronously and is released through two-flop synchronisers (one for the register block, one in the core). The div32 domain is reset by rst_n itself. |
+| early | in | reference | Detector decision, sampled at the rising edge without a synchroniser (it is stable from the falling edge). |
+| div32 | in | clock of the div32 domain | Divided clock. It clocks the 13-bit count of the band search and the lock detector, and the watchdog's div32 side. It must be driven. |
+| psel, penable, pwrite | in | reference | APB-style access controls. |
+| paddr[3:0] | in | reference | Register address. |
+| pwdata[15:0] | in | reference | Write data. |
+| prdata[15:0] | out | reference | Read data, valid during the access phase. 0 for an unknown address. |
+| pslverr | out | reference | 1 in the access phase for an unknown address, or for a write to a read-only register or of a value out of range. |
+| band[5:0] | out | reference, registered | Coarse band code, to b0..b5. |
+| it[62:0] | out | reference, registered | I thermometer lines, to t0..t62. |
+| ib[5:0] | out | reference, registered | I binary lines, to ib0..ib5. |
+| phi[6:0], plo[6:0] | out | reference, registered | The two P codes, to phi0..6 and plo0..6. |
+| lock | out | reference, and falls at a div32 edge | (state = NARROW) and the lock detector's `locked` and not the watchdog's `wd`. It is the AND of a reference-domain and a div32-domain register, so the consumer should synchronise it. |
+| cal_done | out | reference, registered | Set on entry to NARROW. Cleared at SETTLE, SEARCH and FAIL. |
+| cal_fail | out | reference, decoded from the state register | 1 in FAIL. |
+| gear | out | reference | Observation: 1 = wide gear. |
+| at_low, at_high | out | reference | Observation: the integral accumulator sits at 0 or at its top (icode 4095). |
+| icode[11:0] | out | reference | Observation: the integral code. |
+| ld_locked | out | reference | Observation: the lock detector's state in either gear. |
+| state[3:0] | out | reference | Observation: the sequencer's state (codes below). |
+| k[4:0] | out | reference | Observation: the narrow P step in P units (the trim's or K_OVR). |
+
+The register port is APB-style and clocked by `ref_clk`. It has no wait states and no pready.
+A write takes effect at the edge that ends the access phase (psel and penable high).
+prdata and pslverr are valid during the access phase.
+
+## Registers
+
+This is the map in rtl/regs.sv, which "The logic: what each part does, cycle by cycle",
+section "Registers", also describes. Addresses 0x5 to 0x7, 0xE and 0xF are unknown: any access
+answers pslverr = 1, and a read returns 0. A write to a read-only register answers pslverr = 1
+and changes nothing. A write whose value is out of range answers pslverr = 1 and is refused
+whole, so the register keeps its old value. Out of range means any bit set above the field,
+or a field value outside its range. The reset values below take effect through the register
+block's synchronised reset.
+
+| addr | name | bits | reset | access | meaning |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | [0] ovr_band, [1] ovr_icode, [2] ovr_k, [3] hold_wide, [4] restart | 0 | read/write; [4] writes only and reads 0; bits [15:5] must be 0 | [0] The band comes from BAND_OVR: no search, no re-centring, and the WIDE time-out is not armed. [1] The start code of the integral path comes from ICODE_OVR. [2] k comes from K_OVR, with no trim. [3] Hold the wide gear (in NARROW, a return to WIDE). [4] Writing 1 sends a one-cycle pulse that recalibrates from SETTLE. |
+| 0x1 | BAND_OVR | [5:0] | 32 | read/write | Band used under ovr_band. |
+| 0x2 | ICODE_OVR | [11:0] | 2048 | read/write | Integral start code used under ovr_icode. |
+| 0x3 | K_OVR | [4:0], 1 .. 31 | 5 | read/write; 0 is refused | Narrow P step (P units) used under ovr_k. |
+| 0x4 | SEARCH_LOG2M | [3:0], 6 .. 12 | 9 | read/write | The band search's count window M = 2^value reference cycles. |
+| 0x8 | STATUS | [3:0] state, [4] lock, [5] cal_done, [6] cal_fail, [7] at_low, [8] at_high, [9] gear | (follows the core) | read only | State codes: 0 SETTLE, 1 SEARCH, 2 RECOUNT, 3 WIDE, 4 RECENTRE, 5 TRIM_MEAN, 6 TRIM_UP, 7 TRIM_DN, 8 NARROW, 9 FAIL. gear 1 = wide. |
+| 0x9 | BAND | [5:0] | (follows the core) | read only | The band in use. |
+| 0xA | K | [4:0] | (follows the core) | read only | The narrow P step in use. |
+| 0xB | ICODE | [11:0] | (follows the core) | read only | The integral code. |
+| 0xC | TRIM_N1 | [12:0] | (follows the core) | read only | The trim's count N1 (TRIM_UP). |
+| 0xD | TRIM_N2 | [12:0] | (follows the core) | read only | The trim's count N2 (TRIM_DN). |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply vdd | 1.8 V +-5% (1.71 to 1.89 V) |
+| temperature | -40 to 125 C |
+| reference | 100 MHz CMOS into ref_clk. The loop benches drive it from 50 ohm with 40 ps edges. |
+| reference phase noise | White, -150 dBc/Hz at 100 MHz, which is 0.5 ps rms over 10 kHz to 50 MHz. This is an input condition and an assumption of the model, not a simulated figure (see below). |
+| multiplication | 32: clk_out at 3.2 GHz |
+| clk_out load | As the buffer bench loads it: one kit sky130_fd_sc_hd__clkbuf_8 input (the first cell of the TX clock tree), ~20 fF of wire to it, and ~50 fF behind the clkbuf_8 (an estimate of the tree). The loop's transistor run loads clk_out with the same clkbuf_8 and 20 fF. |
+
+We judge every row at these corners of process, supply and temperature:
+
+| corner | process | vdd | temperature | resistors, capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 25 C | typical |
+| ss | ss | 1.71 V | 125 C | high |
+| ff | ff | 1.89 V | -40 C | low |
+
+The project adds one row at a crossing of these corners, duty_ss_cold. It is the buffer's duty
+at ss devices and passives, 1.71 V and -40 C, driven at 0.78 V, the amplitude that the DCO
+gives there.
+
+The reference's phase noise enters the model at every corner. The per-cycle model adds
+independent normal edge offsets of 0.5 ps rms wherever it takes a figure in lock with noise
+(the detector's rms error that sets the linearised jitter transfer, and the cold starts). The
+noise estimate takes the -150 dBc/Hz floor itself. No transistor or settling run has a noisy
+reference: their reference is a clean pulse source.
+
+## Performance
+
+<!-- generated by tools/datasheet.py: begin -->
+not generated yet
+<!-- generated by tools/datasheet.py: end -->
+
+The table holds every row of the specification, the quadrature rows beside them and the
+project's own row (duty_ss_cold). It is written by `python3 tools/datasheet.py RUN_FOLDER
+RUN_NAME` from one signoff run, and its caption names that run and its verdict. Each figure's
+kind is in its last column.
+
+These rows stand open:
+- The quadrature rows (quad_error, quad_error_stretch, quad_duty, quad_code_margin, quad_lock,
+  quad_lock_time, quad_power) are locked and not built. The quadrature output (clk_q, the DQS
+  clock), its delay cells, detectors and duty corrector do not exist yet. The architecture
+  ("dunestrobe architecture", section "Quadrature output") plans them. The delay cells'
+  supply sensitivity, which the architecture states as a hand estimate of ~0.06 ps/mV, will
+  be given here once the cells exist. It is not a result today.
+- The logic's flow rows (logic_power, setup_slack, hold_slack, route_violations) and the
+  power goal (analog_power plus logic_power under 36 mW at tt) stay open until the logic goes
+  through the kit's stock OpenROAD flow. The analog part's power at tt is in the table.
+
+The project's own open design targets, from its list of open items, are targets of the
+design, not rows of the specification. Each figure below names its run and kind:
+- Coarse bank Q (`coarse_q_ss`): the plan asks for an all-on Q of 40 at 3.2 GHz. The
+  extracted bank gives 26.4 / 13.9 / 47.1 at tt / ss / ff (the coarse bank's configuration
+  in CI-11, CI-15 and CI-19, extracted, capacitance only). With its tank metal it gives 14.3 /
+  7.7 / 25.7 (the bank bench with the metal's lumped estimate; README, "The drawn coarse
+  bank"). The worst case is ss.
+- DCO start-up margin (`dco_startup_margin`): the plan asks for a start-up loop gain of 2 at
+  ss. At band 63 (I max) the blocks bench reads 1.18 at ss (CI-19, README results, extracted
+  bank with its metal, small signal). The DCO starts, since the gain is above 1, and the
+  divider divides at that band's amplitude.
+- Bias spread (`bias_spread`): the plan asks for +-20% of 50 uA. The locked corners give 49.7
+  to 53.7 uA (CI-23, schematic). The crossings give 34.1 to 77.6 uA (`make crossings` on
+  commit 361d9a1's circuits, out of CI; README, "Crossings of the corners"). The list of open
+  items quotes 34.1 to 79.0 uA from another run of `make crossings`.
+- Fine unit ratio (`fine_unit_ratio`): the specification wants the I unit at most half the P
+  unit. The fine units' C-V bench reads 0.505 at tt and up to 0.516 at the crossings
+  (schematic; the list of open items names no CI run). The DCO bench in the centre band reads
+  an I LSB of 15.05 kHz against a P unit of 31.18 kHz at tt, a ratio of 0.48 (CI-19, README
+  results, transistors with the extracted bank).
+- Detector at the crossing ss_cold (`crossing_bbpd_ss_cold`): the detector decides one point
+  of its sweep wrong, at -0.01 ps (`make crossings`, schematic). The sweep is clean at tt, ss
+  and ff.
+
+## Plots
+
+**Tuning curves** (docs/img/tuning.png, by tools/plot_tuning.py). The plot shows the frequency
+of every coarse band at tt, at I min (solid) and I max (dashed). These come from the
+small-signal band table corrected by transients at three check bands (markers), drawn beside
+the uncorrected small-signal resonance (dotted), with the range row's 3.12 to 3.28 GHz shaded.
+Kind: transistors, DCO benches of the blocks bench. The README names no run for this picture.
+It comes from an older blocks-bench run at tt, made before the coarse bank was drawn, so it
+shows the schematic bank and not the extracted one that the table's rows run on. Its band
+edges are not the table's figures.
+
+**Lock transient, loop bench** (docs/img/lock_settle.png, by tools/plot_lock.py).
+- The top panel shows the settling run's phase error from its start, with the lock and
+  wide-gear flags.
+- The middle panel shows the last 200 reference cycles about their median against the lock
+  row's +-4 ps.
+- The bottom panel shows the transistor run's phase error over 26 reference edges, with the
+  20 ps reference step after edge 11.
+
+Kinds: the settling run (behavioural DCO and divider fitted at the corner, transistor
+detector, logic in d_cosim) and the transistor run (every analog block, logic in d_cosim),
+both schematic. The picture comes from an older run, CI-6 at tt, as its title says. That run
+predates the drawn bank, the lock detector's count veto, NARROW's two masked windows and the
+phase read at the reference's exact edge times. So its lock flag rises at ~10.3 us, where the
+present settling run raises it at 20.58 us at tt (CI-23, README results, settling run). The
+lock rows in the table are the present ones.
+
+**Cold start in the model** (docs/img/model_lock.png, by tools/plot_model.py). The plot shows
+one cold start from reset at tt, with the divided clock half a cycle late: the DCO's frequency
+error and the divided edge's lateness per reference cycle, the sequencer's states marked, and
+the lock flag (red). Kind: model, on typed-in tt parameters. The picture comes from an older
+version of the model and logic, before SETTLE was lengthened to 1500 cycles (its search starts
+near 2 us), before the count veto and before NARROW's masked windows. The lock time it prints
+(83.0 us) is therefore not the lock_time row. The row's figure is in the table.
+
+**Phase noise by source** (docs/img/phase_noise.png, by tools/plot_noise.py). The plot shows
+L(f) at the output from 10 kHz to 50 MHz at tt. It draws the free-running DCO, the DCO's noise
+groups inside the loop (bias, tail filter, tail, core), the reference's assumed floor, the
+detector, the divider and the closed-loop total (0.330 ps rms in its legend). Kind: estimate.
+It takes the DCO's impulse sensitivity from charge kicks and the device noise from .noise at
+bias points of the cycle, through the model's linearised loop. The reference floor is an
+assumption. The picture comes
+from an earlier run of the noise decks at tt on the schematic, before the bank was drawn
+(README results: "an earlier run, schematic: 0.33 ps"). The rj row in the table comes from the
+extracted bank.
+
+**The drawn coarse bank** (docs/img/coarse_bank_layout.png, by `make layout-png` from
+layout/coarse_bank.py). The plot shows the bank's geometry: 63 improved units in eight rows
+of eight slots, each row's drivers at its left end, 216 x 298 um. Kind: layout, not a
+simulation. The present layout script draws the same picture pixel for pixel. The bank is DRC
+clean (Magic and the kit's KLayout deck) and LVS matched (netgen), and its layout fault is
+caught (the coarse bank's configuration, SIGNOFF PASS in CI-11, CI-15 and CI-19; README, "The
+drawn coarse bank").
+
+## Cold-start sequence and timing
+
+The sequencer (rtl/sequencer.sv) is a Moore machine on its state register. "The logic: what
+each part does, cycle by cycle", sections "The sequencer", "Band search and recount" and "The
+trim", is its contract. Lengths are in reference cycles of 10 ns. The fixed ones follow from
+the RTL's constants, and the others are bounds or estimates as marked.
+
+| phase | state | length (cycles) | length (us) | ends when |
+|---|---|---|---|---|
+| reset | (rst_n released) | 2 | 0.02 | The two-flop synchroniser releases the core. The bank lines show the settle codes from reset on. |
+| settle | SETTLE | 1500 | 15.0 | The count ends. Band 32, icode 2048, wide P codes of k = 5, I path off. The DCO's tail filter settles in this time: 9.5 / 11.3 / 8.2 us after a supply ramp at tt / ss / ff (benches/dco_startup.sp, quoted in "The logic", section "The sequencer", which names neither its run nor its kind). |
+| band search | SEARCH | 6 x (16 + 512) = 3168 | 31.68 | There is one binary trial per band bit, MSB first. Each trial counts div32 edges over M = 512 cycles after 16 cycles of band settling, and keeps the bit when the count is at least M. |
+| recount | RECOUNT | 16 + 512 = 528 | 5.28 | The chosen band is counted again. If the count is within 4 of M, the sequence goes on to WIDE; otherwise it goes to FAIL. M follows SEARCH_LOG2M: search and recount take 7 x (16 + M) cycles. |
+| wide lock | WIDE | at least 3 x 256 = 768 | at least 7.68 | The lock detector reports lock: a masked window after entry, then two good windows of 256 cycles (count within +-2 of 256, no run of equal decisions over 32). The wide loop's pull-in adds windows. After 4096 cycles without lock (40.96 us) the sequence runs SEARCH again, once. |
+| re-centre | RECENTRE | 1 | 0.01 | If icode lies in its outer eighth (below 512 or at 3584 and above), the band steps one code toward mid-scale and WIDE runs again, at most twice. Otherwise the sequence goes on. |
+| trim: mean | TRIM_MEAN | 256 | 2.56 | The sum of icode over 256 cycles gives the mean. That mean is loaded and P is frozen. |
+| trim: up | TRIM_UP | N1, ~1100 | ~11 | phi = plo = B + G (G = 48), I path off. The state ends at the first reversal of `early` after 64 blanked cycles. N1 ~ 16 / (G u Tref), which is about 1100 for a P unit u near 30 kHz (DCO bench, CI-19, README results: 31.18 kHz at tt, extracted). |
+| trim: down | TRIM_DN | N2, ~1100 | ~11 | phi = plo = B - G. The state ends at the next reversal. k = round(150 kHz / u) comes from N1 and N2, with the frozen offset cancelling (clamped to 1 .. 31), and the mean is reloaded. |
+| narrow lock | NARROW | at least 4 x 256 = 1024 | at least 10.24 | `cal_done` is set on entry. The first two windows are masked, and `lock` rises at the end of the second good window after them. |
+
+The soonest cold start is therefore 7247 cycles plus N1 and N2, about 94 us. The lock_time
+row in the performance table gives the model's worst of 34 cold starts at each corner, with
+two start phases and reference offsets of -0.4% to +0.4%, fixed seeds, the trim, both gears
+and the reference noise included. The row's limit is 150 us.
+
+**cal_fail.** The sequencer enters FAIL, with `cal_fail` = 1, `lock` = 0, the I path off and
+the codes held, when:
+- the recount is more than 4 counts off M (a reference outside the DCO's reach);
+- WIDE times out a second time in one calibration;
+- a re-centring step would pass band 0 or band 63;
+- TRIM_UP or TRIM_DN sees no reversal in 8192 cycles (81.92 us).
+
+Only a reset or a restart (CTRL[4]) leaves FAIL.
+
+**Loss of lock** ("The logic", section "Lock and loss of lock"). In NARROW, lock is lost on
+either of these:
+- A run of equal decisions longer than 32. This catches every slip below 50 MHz, and the
+  contract's latency for it is 35 cycles.
+- A window whose div32 count lies more than 2 off 256. This catches every error over 37.5 MHz,
+  within 2 x 256 + 4 = 516 cycles.
+
+`lock` falls at that edge and the sequencer returns to WIDE with band and k kept. The next
+wide lock goes from RECENTRE straight back to NARROW, unless a search or band step has
+happened since the trim. The flag then rises again after NARROW's two masked windows and two
+good ones. A WIDE time-out after a loss runs the search again. In the cocotb bench around the
+model, a temperature drift of 35 MHz after lock ends this way in another band (case
+`drift_band_change`, RTL and model).
+
+**Reference watchdog** ("The logic", section "The reference watchdog"). If the reference
+stops, the reference domain stops with it. The div32 domain therefore watches a flop that
+toggles at every second reference edge. When 16 div32 edges (~160 ns) pass with no toggle,
+it sets `wd`, and `lock` falls within 16 + 3 div32 edges of the last toggling reference edge.
+`wd` holds until the reference domain has registered the gap. At the third reference edge
+after the gap, the sequencer acts:
+- SETTLE and FAIL carry on.
+- SEARCH and RECOUNT start the search anew.
+- Every later state goes to WIDE with band and k kept.
+- A gap acted on in NARROW's first two edges also discards the trim.
+
+The watchdog is never masked. Gaps of 1 us to 1 ms are cases of the logic bench (RTL).
+
+## Integration notes
+
+- **Supplies.** The analog top has one vdd/vss pair for every block: bias, DCO, divider,
+  detector and output buffer. We state no supply decoupling. Every bench feeds vdd from an
+  ideal source (the bias bench's start-up ramp through 1 ohm and 100 pF), so the integrator
+  sizes the decoupling and the supply's impedance. The only capacitors to the rails inside
+  the IP serve the blocks themselves: the bias mirror's ~100 fF gate bypass, the DCO tail
+  gate's ~12.4 pF filter and the detector's reference-level bypass. The logic is RTL, to be
+  built of sky130_fd_sc_hd cells by the flow (not built yet). Its supply is not part of the
+  analog top. Its bank-line outputs must swing to the analog top's vdd, as the benches'
+  drivers do.
+- **The coil.** The coil is in the netlist (the DCO's level) but in no drawn cell: the
+  integrator draws it between the tank nodes outp and outn. Its pi model:
+  - L 1.00 nH differential, as two halves of 0.5 nH around a centre node that goes nowhere.
+  - Series R 1.005 ohm in each half, 2.01 ohm in all, for Q 10 at 3.2 GHz.
+  - At each end, 40 fF of oxide capacitance to a substrate node and 300 ohm of substrate
+    resistance to vss. These are estimates for a ~200 um octagonal two-turn top-metal coil.
+
+  The tank and fine banks are sized for 1.0 nH (2.47 pF differential at 3.2 GHz). Another
+  inductance moves every band. The Q of 10 is the model's and is constant today: plain R, L
+  and C that follow neither corner nor temperature. A later issue makes the coil's loss follow
+  temperature.
+- **Reference.** The reference's phase noise is an input condition: white -150 dBc/Hz at
+  100 MHz (0.5 ps rms, 10 kHz to 50 MHz). The rj row's estimate includes this reference,
+  and a noisier reference adds to it. The reference enters through one kit clkbuf_4.
+- **clk_out.** clk_out is a CMOS clock at 3.2 GHz from cml2cmos #out, with no duty trim. The
+  duty rows judge it under the load of the operating conditions (one clkbuf_8 input, ~20 fF
+  of wire, ~50 fF behind the clkbuf_8). In the buffer bench the drive is a differential sine
+  of 0.85 V peak through 100 ohm a side, below the least amplitude that the DCO gives in the
+  band that holds 3.2 GHz at the locked corners (0.78 V for duty_ss_cold). A heavier load
+  than that is not simulated.
+- **The logic's clocks.** `ref_clk` clocks everything except the div32 domain: the band
+  search's 13-bit div32 counter with its Gray code, and the watchdog's div32 side. `div32`
+  comes from the analog top's `div32_lg`, a separate driver, so that the logic's load does not
+  slow the detector's edge. In our benches the logic's `ref_clk` is the reference buffer's
+  output inside the analog top. That net is not a port of spice/dunestrobe.sp, so the
+  integrator must bring it out or clock the logic from the same source. The second way was
+  not simulated. `early` changes after the falling reference edge and is sampled at the
+  rising edge with ~4.5 ns of margin (a design figure of the detector's netlist). The
+  crossings between the two domains are the div32 count's Gray code through two flops and the
+  watchdog's two-flop synchronisers.
+- **What the logic's flow signs off.** The rows logic_power, setup_slack, hold_slack and
+  route_violations come from the kit's stock OpenROAD flow on sky130hd: routed with no
+  violation, no negative slack at the slow and fast corners with a 5% derate, and the logic's
+  power for the power goal. None of them is built yet (see Performance).
+- **Co-simulation.** `make rtl` builds the d_cosim library build/rtl/cosim_top.so from rtl/*.sv
+  with ngspice's vlnggen (Verilator). The wrapper `cosim_top` holds `dunestrobe_core`, which
+  is the logic without its register block. Band, icode and k are overridden from its pins,
+  hold_wide comes from a pin, and SETTLE is 4, so a deck runs the same logic from presets.
+  Its bit map is in "cosim_top: d_cosim bit map" (rtl/cosim_ports.md), and the build stops
+  if Verilator's port order changes. The loop decks set the clock-to-out delay on the d_cosim
+  model (200 ps in the transistor run).
+
+## What was not simulated
+
+- **Periodic noise.** ngspice has no periodic noise analysis, and its devices are silent in
+  transient. Random jitter and phase noise are estimates: the DCO's impulse sensitivity from
+  charge kicks in one transient, .noise at bias points of the cycle (cyclostationary noise
+  beyond those frozen points is not run), the tail's pushing, and the detector's and
+  divider's noise, through the model's linearised loop. The estimate is made at tt only.
+  The jitter of a noiseless transient is never given as random jitter.
+- **The reference's noise.** The reference's noise is an assumption in the model. No transistor
+  or settling run has it.
+- **The closed loop on transistors.** The loop on transistors is never run from cold start at
+  any corner. At every corner it runs as two runs:
+  - A settling run, with a behavioural DCO and divider fitted to that corner's benches, the
+    transistor detector and the logic in d_cosim. It starts from preset codes (no search, no
+    trim), goes through wide gear to narrow gear and holds lock.
+  - A transistor run of every analog block, started in lock and held in wide gear, for 26
+    reference cycles. It counts 32 DCO cycles in each of the first ten and corrects a 20 ps
+    reference step.
+
+  Narrow gear on transistors, the band search, the trim, loss of lock and cold start run only
+  in the model and in the RTL benches. The model is compared with the transistors only on the
+  wide-gear step (model_match).
+- **Layout.** Only the coarse bank is drawn and extracted. The extraction is capacitance only.
+  The resistance of its rails and spines is put back as a lumped estimate, one kit met4
+  resistor a side, checked against an RC ladder in .ac. Every other block is a schematic with
+  junction areas and wire-load estimates (Cw_*, one rule, "Wire loads in the schematics").
+  The coil is the pi model above.
+- **Mismatch.** In CI, only the output buffer's duty runs under mismatch (30 fixed-seed
+  samples a corner, and 30 for duty_ss_cold). The narrow P step under mismatch (`make
+  pstep-mm`, 30 samples at tt) ran out of CI, before the bank was drawn, on a deck that holds
+  the P bank and fine units but not the coarse bank.
+  A bench of one fine unit under mismatch gave the unit's spread. The detector's offset, the
+  divider, the DCO core and the coarse and I banks have no mismatch run.
+- **Crossings of the corners.** These are a make target out of CI (`make crossings`: each
+  block's shortest bench at four crossings, on an older commit's circuits). They do not run
+  the DCO's large-signal band table, the loop or noise. Only duty_ss_cold is held in CI.
+- **Supply.** Supply noise, supply steps and the supply's impedance are not simulated in any
+  bench. A supply ramp is simulated only for the bias's start-up and the DCO tail's settling.
+- **The quadrature output.** It is not built.
+- **The logic's gates.** The logic runs as RTL everywhere: in d_cosim (Verilator) in the loop
+  decks, and in Icarus and cocotb around the model in its own bench. Single blocks have been
+  synthesised with Yosys for their cell area only ("The logic", section "Lock and loss of
+  lock"). No netlist of the whole logic has been simulated, placed or routed, and its timing
+  and power are not signed off (the flow rows).
+- **Temperature.** A temperature change while locked is run only in the cocotb bench around
+  the model (RTL and model), not on transistors. The coil's loss does not follow temperature.
+- **Reliability.** The project has run no electromigration, IR-drop, ageing or ESD analysis.
