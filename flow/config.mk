@@ -15,6 +15,11 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 # corner); without it ABC maps the adders itself, and its area script gave the shortest paths
 export ADDER_MAP_FILE :=
 export ABC_AREA = 1
+# cells far slower at the slow corner than synthesis (which maps at the typical one) rates
+# them: two-stage ORs, four-high stacks, muxes, majority and full adders
+export DONT_USE_CELLS = $(foreach c,or2 or2b or3 or3b or4 or4b or4bb nor3 nor3b nor4 nor4b \
+    nor4bb xor3 xnor3 mux2 mux4 maj3 o31a o41a o41ai o311a o311ai o32a o32ai a211o a221o \
+    a311o a311oi a2111o a2111oi,sky130_fd_sc_hd__$(c)_*)
 # the ports' buffers: the default pick is a delay cell (clkdlybuf4s15_1, 0.6 to 0.9 ns at the
 # slow corner) that footprint-matched sizing can't replace
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
@@ -30,11 +35,15 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# a sparse core: the detailed router took 40% less CPU than at 35% and 0.45
-export CORE_UTILIZATION = 25
-export PLACE_DENSITY    = 0.35
+# 40%: at 25% the wires' own delay and their buffers cost the slow corner ~0.2 ns
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.5
 export CORE_MARGIN      = 4
 export OR_SEED          = 1
 # repair the worst tenth of the failing endpoints, with no last gasp: less CPU in CI
 export TNS_END_PERCENT  = 10
 export SKIP_LAST_GASP   = 1
+# no repair on the global route's parasitics: they read ~1.5 ns slower than the extraction
+# (the clock tree's repair on the placement's is within ~0.1 ns of it), so that repair chased
+# failures that are not there, for ~100 s of CPU
+export SKIP_INCREMENTAL_REPAIR = 1

@@ -33,6 +33,13 @@ set_input_delay -min 4.0 -clock ref_clk [get_ports early]
 # the APB host's registers, in the ref_clk domain: 30% of the period
 set apb_in [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set_input_delay 3.0 -clock ref_clk $apb_in
+# APB holds paddr, psel, pwrite and pwdata from the setup phase through the access phase, and
+# the host samples prdata and pslverr at the access phase's end: two cycles from those inputs
+# to the read port.  prdata decodes paddr alone; pslverr's penable term keeps one cycle.
+set_multicycle_path -setup 2 -from [get_ports {psel pwrite paddr[*] pwdata[*]}] \
+    -to [get_ports {prdata[*] pslverr}]
+set_multicycle_path -hold 1 -from [get_ports {psel pwrite paddr[*] pwdata[*]}] \
+    -to [get_ports {prdata[*] pslverr}]
 
 # rst_n is asynchronous: asserted at any time and released with no relation to either clock;
 # the reference domain synchronises its release (rs_q); the div32 side may lose or double its

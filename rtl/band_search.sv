@@ -15,6 +15,9 @@ module band_search #(
     output logic          set,          // this edge sets band_next (search, bits 5..1)
     output logic          search_end,   // this edge ends the sixth trial: band_next = result
     output logic [5:0]    band_next,
+    output logic [5:0]    band_keep,    // band_next if this window keeps the trial bit
+    output logic [5:0]    band_drop,    // band_next if it drops it
+    output logic          keep,
     output logic          rc_end,       // this edge ends the recount window
     output logic          rc_pass,
     output logic [CW-1:0] n_count,      // N of the window ending now (observation)
@@ -45,33 +48,37 @@ module band_search #(
             s2_q <= s1_q;
         end
     end
-    for (genvar i = 0; i < CW; i++) begin : g_g2b
-        assign cnt_ref[i] = ^(s2_q >> i);          // Gray to binary: XOR of bits i and up
-    end
 
     // ---------------------------------------------------------------- windows and SAR
     localparam int TW = 14;                      // T_BS + 2^12 - 1 < 2^14
-    logic [TW-1:0] t_q, m_len;
-    logic [CW-1:0] c0_q, m_cnt;
+    logic [TW-1:0] t_q;
+    logic [CW-1:0] c0_q;
     logic [5:0]    b_q, trial, b_new;
     logic [2:0]    bit_q;
-    logic          win_c0, win_end, keep;
+    logic          win_c0, win_end;
+    logic [15:0]   end_l;
+    logic          rc_pass_w;
 
-    assign m_len   = TW'(1) << log2m;
-    assign m_cnt   = CW'(1) << log2m;
+    // the window's end for each M = 2^l against a constant; log2m picks one
+    for (genvar l = 0; l < 16; l++) begin : g_m
+        assign end_l[l] = (t_q == TW'(T_BS) + (TW'(1) << l) - TW'(1));
+    end
+
+    bs_count #(.TOL_RC(TOL_RC), .CW(CW)) u_count (.s2_q(s2_q), .c0_q(c0_q), .log2m(log2m),
+        .cnt_ref(cnt_ref), .n_count(n_count), .keep(keep), .rc_pass(rc_pass_w));
+
     assign win_c0  = run && (t_q == TW'(T_BS - 1));
-    assign win_end = run && (t_q == TW'(T_BS) + m_len - TW'(1));
-    assign n_count = cnt_ref - c0_q;
-    assign keep    = (n_count >= m_cnt);
+    assign win_end = run && end_l[log2m];
     assign trial   = b_q | (6'd1 << bit_q);
     assign b_new   = keep ? trial : b_q;
 
     assign set        = win_end && !recount && (bit_q != 3'd0);
     assign search_end = win_end && !recount && (bit_q == 3'd0);
-    assign band_next  = (bit_q == 3'd0) ? b_new : (b_new | (6'd1 << (bit_q - 3'd1)));
+    assign band_keep  = (bit_q == 3'd0) ? trial : (trial | (6'd1 << (bit_q - 3'd1)));
+    assign band_drop  = (bit_q == 3'd0) ? b_q : (b_q | (6'd1 << (bit_q - 3'd1)));
+    assign band_next  = keep ? band_keep : band_drop;
     assign rc_end     = win_end && recount;
-    assign rc_pass    = (n_count >= m_cnt) ? (n_count - m_cnt <= CW'(TOL_RC))
-                                           : (m_cnt - n_count <= CW'(TOL_RC));
+    assign rc_pass    = rc_pass_w;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -98,3 +105,42 @@ module band_search #(
     end
 
 endmodule
+
+// The count of a window from the synchroniser's Gray code and its checks against M = 2^log2m.
+// A block of its own, so that synthesis maps this long path for speed apart from the rest
+// (it would otherwise let the rest grow as deep as this).
+/* verilator lint_off DECLFILENAME */
+(* keep_hierarchy *)
+module bs_count #(
+    parameter int TOL_RC = 4,
+    parameter int CW     = 13
+) (
+    input  logic [CW-1:0] s2_q,        // the Gray count, synchronised
+    input  logic [CW-1:0] c0_q,        // the count at the window's start
+    input  logic [3:0]    log2m,
+    output logic [CW-1:0] cnt_ref,
+    output logic [CW-1:0] n_count,
+    output logic          keep,        // n_count >= M
+    output logic          rc_pass      // |n_count - M| <= TOL_RC
+);
+    logic [15:0] keep_l, pass_l;
+    for (genvar i = 0; i < CW; i++) begin : g_g2b
+        assign cnt_ref[i] = ^(s2_q >> i);          // Gray to binary: XOR of bits i and up
+    end
+    assign n_count = cnt_ref - c0_q;
+    // each M against constants; log2m picks one
+    for (genvar l = 0; l < 16; l++) begin : g_m
+        localparam logic [CW-1:0] M_CNT = CW'(1) << l;
+        if (int'(M_CNT) > TOL_RC) begin : g_lo
+            assign keep_l[l] = (n_count >= M_CNT);
+            assign pass_l[l] = (n_count >= M_CNT - CW'(TOL_RC)) &&
+                               (n_count <= M_CNT + CW'(TOL_RC));
+        end else begin : g_nolo
+            assign keep_l[l] = (M_CNT == '0) || (n_count >= M_CNT);
+            assign pass_l[l] = (n_count <= M_CNT + CW'(TOL_RC));
+        end
+    end
+    assign keep    = keep_l[log2m];
+    assign rc_pass = pass_l[log2m];
+endmodule
+/* verilator lint_on DECLFILENAME */

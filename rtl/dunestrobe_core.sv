@@ -63,24 +63,28 @@ module dunestrobe_core #(
     logic        lock_seq, wd, ref_gap;
     logic [12:0] cnt_ref;
     logic [6:0]  p_code;
-    logic [11:0] icode_ld, icode_start;
+    logic [11:0] icode_ld, icode_start, icode_acc;
     logic        bs_start, bs_run, bs_recount, bs_set, bs_search_end, bs_rc_end, bs_rc_pass;
-    logic [5:0]  bs_band;
-    logic        tr_clr, tr_mean, tr_up, tr_dn, tr_mean_end, tr_up_end, tr_dn_end, tr_tmo;
+    logic [5:0]  bs_band, bs_band_keep, bs_band_drop;
+    logic        bs_keep;
+    logic        tr_clr, tr_mean, tr_up, tr_dn, tr_mean_end;
+    logic [1:0]  tr_up_end, tr_dn_end, tr_tmo;
     logic [11:0] tr_mean_val, tr_mean_q;
     logic [4:0]  tr_k;
     /* verilator lint_off UNUSEDSIGNAL */
     logic [7:0]  max_run;
     logic [12:0] bs_n, ld_n;
+    logic        tr_up_end_x, tr_dn_end_x, tr_tmo_x;   // the sequencer takes both values of early
     /* verilator lint_on UNUSEDSIGNAL */
 
     sequencer #(.SETTLE(SETTLE), .WIDE_TO(WIDE_TO), .K_RESET(K_RESET), .B(B), .G(G)) u_seq (
         .clk(ref_clk), .rst_n(rst_s_n), .restart_req(restart), .hold_wide(hold_wide),
         .ovr_band(ovr_band), .band_ovr(band_ovr), .ovr_icode(ovr_icode), .icode_ovr(icode_ovr),
         .ovr_k(ovr_k), .k_ovr(k_ovr), .ld_locked(ld_locked), .ld_loss(ld_loss),
-        .ref_gap(ref_gap), .icode(icode),
+        .ref_gap(ref_gap), .icode(icode), .early(early),
         .bs_start(bs_start), .bs_run(bs_run), .bs_recount(bs_recount), .bs_set(bs_set),
-        .bs_search_end(bs_search_end), .bs_band(bs_band), .bs_rc_end(bs_rc_end),
+        .bs_search_end(bs_search_end), .bs_band(bs_band), .bs_keep(bs_keep),
+        .bs_band_keep(bs_band_keep), .bs_band_drop(bs_band_drop), .bs_rc_end(bs_rc_end),
         .bs_rc_pass(bs_rc_pass),
         .tr_clr(tr_clr), .tr_mean(tr_mean), .tr_up(tr_up), .tr_dn(tr_dn),
         .tr_mean_end(tr_mean_end), .tr_mean_val(tr_mean_val), .tr_mean_q(tr_mean_q),
@@ -96,7 +100,8 @@ module dunestrobe_core #(
     band_search #(.T_BS(T_BS), .TOL_RC(TOL_RC), .CW(13)) u_bs (
         .clk(ref_clk), .rst_n(rst_s_n), .arst_n(rst_n), .div32(div32), .log2m(log2m),
         .start(bs_start), .run(bs_run), .recount(bs_recount), .set(bs_set),
-        .search_end(bs_search_end), .band_next(bs_band), .rc_end(bs_rc_end),
+        .search_end(bs_search_end), .band_next(bs_band), .band_keep(bs_band_keep),
+        .band_drop(bs_band_drop), .keep(bs_keep), .rc_end(bs_rc_end),
         .rc_pass(bs_rc_pass), .n_count(bs_n), .cnt_ref(cnt_ref)
     );
 
@@ -107,9 +112,11 @@ module dunestrobe_core #(
 
     ptrim #(.BLANK(BLANK), .TRIM_TO(TRIM_TO)) u_trim (
         .clk(ref_clk), .rst_n(rst_s_n), .clr(tr_clr), .st_mean(tr_mean), .st_up(tr_up),
-        .st_dn(tr_dn), .early(early), .icode(icode), .mean_end(tr_mean_end),
-        .mean_val(tr_mean_val), .mean_q(tr_mean_q), .up_end(tr_up_end), .dn_end(tr_dn_end),
-        .tmo(tr_tmo), .k_new(tr_k), .n1(trim_n1), .n2(trim_n2)
+        .st_dn(tr_dn), .early(early), .icode(icode_acc), .mean_end(tr_mean_end),
+        .mean_val(tr_mean_val), .mean_q(tr_mean_q), .up_end(tr_up_end_x), .dn_end(tr_dn_end_x),
+        .tmo(tr_tmo_x),
+        .up_end_e(tr_up_end), .dn_end_e(tr_dn_end), .tmo_e(tr_tmo), .k_new(tr_k),
+        .n1(trim_n1), .n2(trim_n2)
     );
 
     lock_detect #(.WIN(WIN), .TOL(TOL_L), .R_LOSS(R_LOSS), .RW(8), .CW(13)) u_ld (
@@ -122,8 +129,38 @@ module dunestrobe_core #(
         .clk(ref_clk), .rst_n(rst_s_n), .early(early), .gear(gear), .k(k),
         .load(load), .i_en(i_en), .ld(ld), .p_fix(p_fix), .p_code(p_code), .p_hold(p_hold),
         .icode_preset(icode_start), .icode_ld(icode_ld),
-        .phi(phi), .plo(plo), .icode(icode), .it(it), .ib(ib),
+        .phi(phi), .plo(plo), .icode(icode), .icode_acc(icode_acc), .it(it), .ib(ib),
         .at_low(at_low), .at_high(at_high)
     );
 
 endmodule
+
+// A two-way select kept as a block of its own, so that synthesis, which doesn't know that its
+// select arrives late in the cycle (early, and what the sequencer derives from it), can't fold
+// the select into the logic before it.
+/* verilator lint_off DECLFILENAME */
+(* keep_hierarchy *)
+module late_sel #(
+    parameter int W = 1
+) (
+    input  logic         sel,
+    input  logic [W-1:0] d1,      // the value when sel is 1
+    input  logic [W-1:0] d0,
+    output logic [W-1:0] y
+);
+    assign y = sel ? d1 : d0;
+endmodule
+
+// The same for a constant value when sel is 1 (a reset of the registers it feeds).
+(* keep_hierarchy *)
+module late_const #(
+    parameter int           W = 1,
+    parameter logic [W-1:0] K = '0   // the value when sel is 1
+) (
+    input  logic         sel,
+    input  logic [W-1:0] d0,
+    output logic [W-1:0] y
+);
+    assign y = sel ? K : d0;
+endmodule
+/* verilator lint_on DECLFILENAME */

@@ -20,6 +20,7 @@ module loop_filter #(
     output logic [6:0]  phi,
     output logic [6:0]  plo,
     output logic [11:0] icode,
+    output logic [11:0] icode_acc,     // the accumulator's icode, without SETTLE's preset
     output logic [62:0] it,
     output logic [5:0]  ib,
     output logic        at_low,
@@ -60,20 +61,25 @@ module loop_filter #(
 
     // ---------------------------------------------------------------- I path
     logic [AW-1:0] acc_q, acc_d;
-    logic [62:0]   it_q;
+    logic [62:0]   it_q, it_d;
     logic [AW:0]   step, up, dn;
 
     assign step = gear ? (AW+1)'(KI_WIDE) : (AW+1)'(KI_NARROW);
     assign up   = {1'b0, acc_q} + step;
     assign dn   = {1'b0, acc_q} - step;               // dn[AW] = borrow
 
-    logic [AW-1:0] up_sat, dn_sat;
+    logic [AW-1:0] up_sat, dn_sat, acc_e;
     assign up_sat = (up > ACC_MAX) ? ACC_MAX[AW-1:0] : up[AW-1:0];
     assign dn_sat = dn[AW] ? '0 : dn[AW-1:0];
-    assign acc_d  = load  ? {icode_preset, FRAC0} :
-                    ld    ? {icode_ld, FRAC0} :
-                    !i_en ? acc_q :
-                    early ? up_sat : dn_sat;
+    // early, then ld (which the sequencer derives from early) select at the end
+    late_sel #(.W(AW)) u_early (.sel(early),
+        .d1(load ? {icode_preset, FRAC0} : !i_en ? acc_q : up_sat),
+        .d0(load ? {icode_preset, FRAC0} : !i_en ? acc_q : dn_sat), .y(acc_e));
+    late_sel #(.W(AW)) u_ld (.sel(ld), .d1(load ? {icode_preset, FRAC0} : {icode_ld, FRAC0}),
+        .d0(acc_e), .y(acc_d));
+    late_sel #(.W(63)) u_it (.sel(ld),
+        .d1(therm(load ? icode_preset[11:6] : icode_ld[11:6])),
+        .d0(therm(acc_e[AW-1:AW-6])), .y(it_d));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -83,7 +89,7 @@ module loop_filter #(
             plo_q <= 7'(B);
         end else begin
             acc_q <= acc_d;
-            it_q  <= therm(acc_d[AW-1:AW-6]);
+            it_q  <= it_d;
             phi_q <= p_hold ? phi_q : p_fix ? p_code : phi_d;
             plo_q <= p_hold ? plo_q : p_fix ? p_code : plo_d;
         end
@@ -91,6 +97,7 @@ module loop_filter #(
 
     // ---------------------------------------------------------------- outputs
     assign icode   = load ? icode_preset               : acc_q[AW-1:5];
+    assign icode_acc = acc_q[AW-1:5];
     assign it      = load ? therm(icode_preset[11:6])  : it_q;
     assign ib      = icode[5:0];
     assign phi     = load ? phi_d : phi_q;

@@ -104,7 +104,7 @@ budget").
 | detector: ref to early_raw (ns); div's slope at its pin (mV/ps); wrong signs at +-20 .. +-0.01 ps | 0.21; 40.7; 0 | 0.28; 28.9; 0 | 0.15; 50.5; 0 | 0 wrong signs (R22) | blocks (bbpd, the divider's own detector driver), schematic (wrong signs 1 / 0 / 1) |
 | P bank delay after the sampling edge (ns) | 0.51 | 0.71 | 0.36 | R1 | blocks (pbank_delay), schematic |
 | bias: ib_dco (uA) / power (mW) | 50.3 / 0.27 | 53.7 / 0.28 | 49.7 / 0.28 | +-20% | blocks, schematic, CI-23, into the product's diode (CI-19, into a W 2 / L 0.5 diode: 49.5 / 52.7 / 49.1) |
-| logic power, setup and hold slack, route violations; the power goal | not built | | | | the logic's flow (signoff/pending) |
+| logic power (mW); setup / hold slack, slow corner (ns); route violations | 5.33; -0.219 / +0.151; 0 | | | <= 36; >= 0 / >= 0; 0 | flow, by hand (below; setup_slack in signoff/pending), RTL through ORFS |
 | coarse bank alone: all-on over all-off capacitance | 2.220 | 2.357 | 2.073 | >= 2 (coarse_bank.toml) | bank, extracted (Magic's netlist) |
 
 ### The drawn coarse bank
@@ -190,6 +190,22 @@ table (the range and step above are the AC table's estimates), the loop, noise. 
 output buffer gives no rail-to-rail clock at band 63's 0.44 V (2.74 GHz; the buffer deck by hand through the crossing's header): that
 band never carries the 3.2 GHz output, and the divider is driven at 1.0 V there by this target.
 
+### The logic's flow (bench `flow`)
+
+`flow/run.py` takes the logic (dunestrobe_logic with its registers) through ORFS on sky130hd
+(CORNERS slow and fast: the kit's ss view at 1.60 V, -40 C, the slowest at or below the
+product's 1.71 V, and ff at 1.95 V, -40 C; ref_clk 10 ns, div32 8 ns, their crossings bounded
+by 4 ns; `early` 5 ns into the cycle), then times the routed block with its extracted
+parasitics one corner at a time with a 5% derate, and reports power at the typical view with
+the clocks at their periods, `early` at 0.5 a cycle and the APB inputs at 0.02 (a stated,
+vectorless activity).  The run by hand of the submitted RTL and constraints (2026-12-24, two
+cores, the machine shared with other runs): setup slack -0.219 ns at slow (missed: the row
+setup_slack stays in `signoff/pending` with its three recorded attempts, docs/failures.md)
+and +3.64 ns at fast, hold +0.151 / +0.120 ns, no DRC marker, antenna violation or unrouted
+net, 5934 cells, 5.331 mW, **574 s of wall and 1013 s of CPU**; CI's own run is in the
+datasheet's table.  The power goal is the loop bench's analog power at tt plus this.  The
+flow's `make lvs` fails on sky130hd as installed and is not run.
+
 ### CPU a corner and CI time
 
 Each ngspice run writes its own CPU (user + sys from its rusage) to its folder's cpu.txt and
@@ -246,7 +262,8 @@ machine of two cores the same CPU would take ~38 minutes or more (an estimate, n
 The project needs, on PATH: `signoff` (the project's sign-off command; its last line is its
 verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means every failing item stands on
 `signoff/pending`), ngspice 45 with d_cosim, Verilator (vlnggen), Icarus Verilog, Magic,
-netgen and KLayout (signoff's DRC, LVS and extraction of the drawn coarse bank), and the
+netgen and KLayout (signoff's DRC, LVS and extraction of the drawn coarse bank), OpenROAD and
+Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (the logic's flow, bench `flow`), and the
 SKY130 kit under `$PDK_ROOT`.  Python packages are pinned in `requirements.txt` and installed
 by both commands.  On a fresh machine:
 
@@ -266,14 +283,29 @@ hand: `python3 -m dunestrobe.spice benches/dco_tune.sp --corner tt -p band=27`.
 
 ## Where things are
 
+- `docs/datasheet.md`: what an integrator needs (pins, registers, operating conditions, every
+  row at every corner with its run and kind, the cold-start sequence, integration notes, what
+  was not simulated); `docs/jitter_budget.md`: random and deterministic jitter by source.  Their
+  tables are generated from a signoff run's folder by `tools/datasheet.py` and
+  `tools/jitter_budget.py` (both read the benches' printed figures through
+  `tools/run_figures.py`).
+- `flow/`: the logic through the kit's stock OpenROAD flow (ORFS on sky130hd): `config.mk`,
+  `constraint.sdc`, `run.py` (runs the flow in `build/flow/`, then `sta.tcl`: setup and hold
+  at the slow and fast Liberty, each loaded alone, with a 5% derate on the routed database and
+  its extracted parasitics; power at the typical Liberty at a stated activity; the route's DRC
+  markers, antenna violations and unrouted nets); `make flow`, signoff's bench `flow`.  The
+  flow's own `make lvs` fails on sky130hd as installed (its deck can't read a resistor of the
+  cells' CDL), so it is not run.
 - `signoff/dunestrobe.toml`: the configuration (kind models, the nine leaves, the coarse bank's
-  layout and the project's netlist of its extraction, benches blocks, loop, buffer, logic, and
-  three faults: logic_no_trim_blanking, bbpd_outputs_swapped, div32_one_driver; and the
+  layout and the project's netlist of its extraction, benches blocks, loop, buffer, logic, flow,
+  and three faults: logic_no_trim_blanking, bbpd_outputs_swapped, div32_one_driver; and the
   project's own row duty_ss_cold, the buffer's duty at the ss corner at -40 C, a crossing that
   needed a mend);
   `signoff/coarse_bank.toml`: the drawn coarse bank alone (kind analog: DRC, LVS, Magic's
   extraction, its row on_off_ratio, the layout fault coarse_bank_feeds_to_vss);
-  `signoff/*.limits.toml` are the locked specification's limits;
+  `signoff/*.limits.toml` are the locked specification's limits (`dunestrobe.limits.toml` and
+  `quadrature.limits.toml`, the quadrature output's rows, both included; the quadrature rows
+  stand in `signoff/pending` as not built);
   `signoff/pending`: every row not met yet and every part not built, with its reason.
 - `layout/coarse_bank.py`: the coarse bank drawn with gdstk (`make layout` writes the GDS under
   `build/layout/`, runs `signoff extract` for Magic's netlist and writes from it the project's

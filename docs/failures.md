@@ -558,6 +558,50 @@ them; all are schematic simulations (no block is drawn yet).
   50.25 / 50.10 uA at tt, 53.69 / 53.53 at ss, 49.72 / 49.56 at ff (49.51 / 49.98, 52.70 /
   53.35, 49.07 / 49.47 before; benches/bias.sp at each corner outside the benches, 0.6 s each).
 
+## The logic through the stock OpenROAD flow: setup at the slow corner (setup_slack)
+
+The logic (dunestrobe_logic) goes through ORFS on sky130hd (`flow/`), with the slow corner at
+the kit's ss view at 1.60 V and -40 C (the slowest view at or below the product's 1.71 V; at
+1.60 V -40 C is slower than 100 C) and the fast at ff 1.95 V -40 C, timed one corner at a time
+with a 5% derate on the routed database and its extracted parasitics.  The row setup_slack
+(>= 0 at slow and fast) failed; its attempts, each a whole flow run (`python3 flow/run.py`,
+2 cores):
+
+1. **The first constraints and configuration**: -2.965 ns at slow (+2.653 at fast), 297
+   failing endpoints, 5067 cells, hold +0.099, no route violation, 820 s of CPU.  Cause: the
+   RTL's reference-domain paths are ~30% too long for 10 ns at ss 1.60 V: `early` (arriving
+   5 ns into the cycle from the detector's retiming flop) at the head of ~20 levels into the
+   integral accumulator and its thermometer, the trim's 33-bit divide step in one cycle, the
+   band search's Gray decode, subtract and compare into the sequencer's next state and the
+   lock detector's window restart, and the APB read path.  The platform's adder map with
+   ABC's speed script gave -11.9 ns (ripple chains); without the map, ABC's area script
+   gave the -2.965.
+2. **The flow's whole repair effort** (every endpoint, last gasp, no footprint matching) on
+   the same RTL: -2.457 ns, 1333 s of CPU.  The same routed block meets at the typical view
+   (+1.63 ns) and misses at ss -40 C 1.76 V (-0.49 ns): no flow setting closes it.
+3. **The RTL restructured, its function unchanged** (every register's value at every edge,
+   proved equal to the previous RTL by Yosys's equivalence check, flattened, and the Icarus
+   benches, the cocotb bench and the d_cosim build run again): each late signal (`early`,
+   the recount's pass, the search's keep, the count check, `ld`) selects between next values
+   formed from registered state, in a small select kept as its own synthesis block
+   (`late_sel`), the trim's step formed for both carries of its low 17 bits, the count checks
+   as blocks of their own, the sequencer's conditions decoded from its state register; the
+   SDC's APB exception (APB holds paddr, psel, pwrite and pwdata from the setup phase, so the
+   read port has two cycles); a don't-use list of cells that are far slower at ss than
+   synthesis assumes; utilisation 40%.  -0.275 ns at slow (the pwdata-to-pslverr path
+   before pwdata joined the APB exception, -0.05 on the thermometer of the integral code
+   through `ld`, -0.01 on prdata), 5922 cells, hold +0.143, 0 route violations, 1116 s of
+   CPU.  With pwdata in the exception: -0.219 ns at slow (+3.64 at fast), now on the path from the
+   integral override's register (regs' ctrl) through the SETTLE preset's select to the `it`
+   outputs, hold +0.120, 0 route violations, 5934 cells, 5.331 mW, 1013 s of CPU.
+
+The row stays in `signoff/pending` with its best figure.  What is left is the bank codes' output select (the
+SETTLE preset shown on `it` combinationally, from the override register) and the integral
+path's thermometer behind `ld`; the next step is to register those selects (a cycle of latency
+on the bank's lines, which the model's mirror and docs/logic.md would have to follow) rather
+than more restructuring.  The flow's CPU rose with the cells (820 to 1013 s), which CI's
+budget feels (README, "CPU a corner and CI time").
+
 ## History and figures moved out of the netlists and the model (house style)
 
 The netlists in `spice/`, the RTL and the model now keep the design and short reasons for
