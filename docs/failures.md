@@ -602,6 +602,15 @@ on the bank's lines, which the model's mirror and docs/logic.md would have to fo
 than more restructuring.  The flow's CPU rose with the cells (820 to 1013 s), which CI's
 budget feels (README, "CPU a corner and CI time").
 
+## The logic fault's patch after the trim's restructuring
+
+CI-24 (commit 2bc9058) ended in SIGNOFF FAIL on the faults check alone: the patch of
+logic_no_trim_blanking no longer applied (1 of 1 hunk failed) once rtl/ptrim.sv took its
+late selects, since the blanking now stands in two places (acc_rev and acc_rev_e).  Cause: the
+patch was not made anew with the RTL.  Fix: the patch drops the blanking in both; with it the
+fault's two cases fail (the RTL leaves TRIM_UP at cycle 6228 where the model stays), without
+it they pass.  CI-24's CPU (9156 s) is over the budget: `signoff/pending`, ci_cpu_budget.
+
 ## History and figures moved out of the netlists and the model (house style)
 
 The netlists in `spice/`, the RTL and the model now keep the design and short reasons for
