@@ -226,6 +226,8 @@ The buffer deck at T/100: ~2.2 s a sample (by hand; signoff runs its 30 samples 
 configuration ~25 s.  Out of CI: `make crossings` 2007 s (on commit 361d9a1's benches), `make
 pstep-mm` (117 s), `make isf-linearity` (198 s, two processes).
 
+**CI-25** (`.ci/run` in a fresh clone of commit 2c2463d, the code submitted, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (every failing item on `signoff/pending`: setup_slack and the quadrature rows), the four faults caught, the power goal 19.26 mW met, exit 0; **19.1 minutes of wall and 7591 s of CPU: over the 7200 s budget** (ci_cpu_budget).  Decks: blocks 986 / 735 / 756 s, loop 1112 / 1044 / 1225 s, the flow 1016 s.
+
 **CI-24** (`.ci/run` in a fresh clone of commit 2bc9058, the logic's flow, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS; dunestrobe SIGNOFF FAIL on the faults check alone (the logic fault's patch no longer applied to the restructured trim; made anew since, docs/failures.md), every row as in the datasheet's table (setup_slack -0.219 ns, open in `signoff/pending`; hold +0.120 ns, 0 route violations, logic 5.33 mW, the power goal 19.26 mW); **22.4 minutes of wall and 9156 s of CPU: over the 7200 s budget** (`signoff/pending`: ci_cpu_budget).  The decks' own CPU: blocks 1200 / 839 / 919 s, loop 1423 / 1305 / 1473 s at tt / ss / ff (20 to 30% above CI-23's for the same decks), the flow 1257 s (its own children's user + sys, two cores, 9.6 minutes of wall beside the analog benches).  The RTL changed in structure only (proved equal); the specification's rows that CI-23 also ran (range, overlap, pstep, dj, jitter transfer, rj, lock time, duty, analog power, lock, model_match, the logic bench) read CI-23's figures in CI-24, compared row by row.
 
 **CI-23** (`.ci/run` in a fresh clone of commit 62cf9a9, the lock's repairs, empty HOME, 2026-12-23): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (every failing item on `signoff/pending`: the logic's flow and the power goal), pytest 512 passed, Icarus 100 passed, the logic bench's 43 cases passed, the four faults caught, exit 0; **18.3 minutes of wall and 7053 s (117.5 min) of CPU**: within the budget of 25 minutes and 2 hours, but at 98% of the CPU.  Per bench and corner (the decks' own cpu.txt): blocks 1053 / 710 / 737 s, loop 1146 / 1131 / 1287 s at tt / ss / ff (settling run ~420 s a corner, up from ~200: it now runs to a lock flag at 20.6 us instead of 10.3 us), logic 255 s, Icarus ~52 s.  The blocks bench's decks did not change and read ~30% more CPU than in CI-19, as in CI-20: the machine was slow that hour, so on an ordinary day this code should take ~6100 s (an estimate, not a run).  The margin is thin: the loop bench's repeats of the blocks bench's AC table, divider and P-bank decks (~90 s a corner) are the next cut.
