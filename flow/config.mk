@@ -16,10 +16,12 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export ADDER_MAP_FILE :=
 export ABC_AREA = 1
 # cells far slower at the slow corner than synthesis (which maps at the typical one) rates
-# them: two-stage ORs, four-high stacks, muxes, majority and full adders
+# them: two-stage ORs, four-high stacks, muxes, majority and full adders; and the quarter-drive
+# _0 sizes (an o21ai_0 took 0.9 ns on 14 fF at the slow corner, where the repair had not looked)
 export DONT_USE_CELLS = $(foreach c,or2 or2b or3 or3b or4 or4b or4bb nor3 nor3b nor4 nor4b \
     nor4bb xor3 xnor3 mux2 mux4 maj3 o31a o41a o41ai o311a o311ai o32a o32ai a211o a221o \
-    a311o a311oi a2111o a2111oi,sky130_fd_sc_hd__$(c)_*)
+    a311o a311oi a2111o a2111oi,sky130_fd_sc_hd__$(c)_*) \
+    $(foreach c,a21boi and2 einvn o21ai,sky130_fd_sc_hd__$(c)_0)
 # the ports' buffers: the default pick is a delay cell (clkdlybuf4s15_1, 0.6 to 0.9 ns at the
 # slow corner) that footprint-matched sizing can't replace
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
@@ -33,15 +35,21 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+# the clock tree's repair times the placement's parasitics, which read the slow corner up to
+# ~0.3 ns faster than the routed block's extraction: it repairs to 0.3 ns
+export SETUP_SLACK_MARGIN = 0.3
+
+# the global router's layer capacities (met1 kept for the cells' own pins and rails)
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # 40%: at 25% the wires' own delay and their buffers cost the slow corner ~0.2 ns
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.5
 export CORE_MARGIN      = 4
 export OR_SEED          = 1
-# repair the worst tenth of the failing endpoints, with no last gasp: less CPU in CI
-export TNS_END_PERCENT  = 10
+# repair every endpoint under the margin (the worst tenth alone left -0.14 to -0.38 ns after
+# the route, on paths it had not looked at); no last gasp, which changed nothing here
+export TNS_END_PERCENT  = 100
 export SKIP_LAST_GASP   = 1
 # no repair on the global route's parasitics: they read ~1.5 ns slower than the extraction
 # (the clock tree's repair on the placement's is within ~0.1 ns of it), so that repair chased

@@ -64,6 +64,7 @@ module dunestrobe_core #(
     logic [12:0] cnt_ref;
     logic [6:0]  p_code;
     logic [11:0] icode_ld, icode_start, icode_acc;
+    logic [62:0] it_start;
     logic        bs_start, bs_run, bs_recount, bs_set, bs_search_end, bs_rc_end, bs_rc_pass;
     logic [5:0]  bs_band, bs_band_keep, bs_band_drop;
     logic        bs_keep;
@@ -125,10 +126,19 @@ module dunestrobe_core #(
         .max_run(max_run), .n_count(ld_n)
     );
 
+    // SETTLE's preset as the I bank's thermometer (the sequencer's icode_start, MID = 2048 or
+    // the override): the override decoded from its register and the select last, so that the
+    // it pins' path from the CTRL register is two selects at the slow corner
+    function automatic logic [62:0] therm(input logic [5:0] n);
+        for (int j = 0; j < 63; j++) therm[j] = (6'(j) < n);
+    endfunction
+    late_sel #(.W(63)) u_it_start (.sel(ovr_icode), .d1(therm(icode_ovr[11:6])),
+        .d0(therm(6'd32)), .y(it_start));
+
     loop_filter #(.B(B)) u_lf (
         .clk(ref_clk), .rst_n(rst_s_n), .early(early), .gear(gear), .k(k),
         .load(load), .i_en(i_en), .ld(ld), .p_fix(p_fix), .p_code(p_code), .p_hold(p_hold),
-        .icode_preset(icode_start), .icode_ld(icode_ld),
+        .icode_preset(icode_start), .it_preset(it_start), .icode_ld(icode_ld),
         .phi(phi), .plo(plo), .icode(icode), .icode_acc(icode_acc), .it(it), .ib(ib),
         .at_low(at_low), .at_high(at_high)
     );

@@ -16,6 +16,7 @@ module loop_filter #(
     input  logic [6:0]  p_code,
     input  logic        p_hold,        // keep phi and plo
     input  logic [11:0] icode_preset,  // the value of load (shown while load is high)
+    input  logic [62:0] it_preset,     // therm(icode_preset[11:6]), decoded by the caller
     input  logic [11:0] icode_ld,      // the value of ld
     output logic [6:0]  phi,
     output logic [6:0]  plo,
@@ -78,7 +79,7 @@ module loop_filter #(
     late_sel #(.W(AW)) u_ld (.sel(ld), .d1(load ? {icode_preset, FRAC0} : {icode_ld, FRAC0}),
         .d0(acc_e), .y(acc_d));
     late_sel #(.W(63)) u_it (.sel(ld),
-        .d1(therm(load ? icode_preset[11:6] : icode_ld[11:6])),
+        .d1(load ? it_preset : therm(icode_ld[11:6])),
         .d0(therm(acc_e[AW-1:AW-6])), .y(it_d));
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -98,7 +99,8 @@ module loop_filter #(
     // ---------------------------------------------------------------- outputs
     assign icode   = load ? icode_preset               : acc_q[AW-1:5];
     assign icode_acc = acc_q[AW-1:5];
-    assign it      = load ? therm(icode_preset[11:6])  : it_q;
+    // load selects last: the it pins' path at the slow corner
+    late_sel #(.W(63)) u_it_out (.sel(load), .d1(it_preset), .d0(it_q), .y(it));
     assign ib      = icode[5:0];
     assign phi     = load ? phi_d : phi_q;
     assign plo     = load ? plo_d : plo_q;

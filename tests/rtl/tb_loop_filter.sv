@@ -15,6 +15,9 @@ module tb_loop_filter;
     logic        clk = 1'b0, rst_n, early = 1'b0, gear = 1'b1, load = 1'b1, i_en = 1'b0;
     logic [4:0]  k = 5'd4;
     logic [11:0] ip = 12'd1000;
+    // the preset's thermometer, as the core decodes it
+    logic [62:0] ip_t;
+    always_comb for (int j = 0; j < 63; j++) ip_t[j] = (6'(j) < ip[11:6]);
     logic [6:0]  phi, plo;
     logic [11:0] icode;
     logic [62:0] it;
@@ -23,8 +26,8 @@ module tb_loop_filter;
     int          errs;
 
     loop_filter #(.B(B)) dut (.clk, .rst_n, .early, .gear, .k, .load, .i_en, .ld(1'b0),
-        .p_fix(1'b0), .p_code(7'd0), .p_hold(1'b0), .icode_preset(ip), .icode_ld(12'd0),
-        .phi, .plo, .icode, .it, .ib, .at_low, .at_high);
+        .p_fix(1'b0), .p_code(7'd0), .p_hold(1'b0), .icode_preset(ip), .it_preset(ip_t),
+        .icode_ld(12'd0), .phi, .plo, .icode, .it, .ib, .at_low, .at_high);
 
     always #5 clk = ~clk;
 

@@ -104,7 +104,7 @@ budget").
 | detector: ref to early_raw (ns); div's slope at its pin (mV/ps); wrong signs at +-20 .. +-0.01 ps | 0.21; 40.7; 0 | 0.28; 28.9; 0 | 0.15; 50.5; 0 | 0 wrong signs (R22) | blocks (bbpd, the divider's own detector driver), schematic (wrong signs 1 / 0 / 1) |
 | P bank delay after the sampling edge (ns) | 0.51 | 0.71 | 0.36 | R1 | blocks (pbank_delay), schematic |
 | bias: ib_dco (uA) / power (mW) | 50.3 / 0.27 | 53.7 / 0.28 | 49.7 / 0.28 | +-20% | blocks, schematic, CI-23, into the product's diode (CI-19, into a W 2 / L 0.5 diode: 49.5 / 52.7 / 49.1) |
-| logic power (mW); setup / hold slack, slow corner (ns); route violations | 5.33; -0.219 / +0.151; 0 | | | <= 36; >= 0 / >= 0; 0 | flow, by hand (below; setup_slack in signoff/pending), RTL through ORFS |
+| logic power (mW); setup slack, slow corner / hold slack, worst corner (ns); route violations | 5.37; +0.136 / +0.141; 0 | | | <= 36; >= 0 / >= 0; 0 | flow, by hand (below), RTL through ORFS |
 | coarse bank alone: all-on over all-off capacitance | 2.220 | 2.357 | 2.073 | >= 2 (coarse_bank.toml) | bank, extracted (Magic's netlist) |
 
 ### The drawn coarse bank
@@ -198,11 +198,10 @@ product's 1.71 V, and ff at 1.95 V, -40 C; ref_clk 10 ns, div32 8 ns, their cros
 by 4 ns; `early` 5 ns into the cycle), then times the routed block with its extracted
 parasitics one corner at a time with a 5% derate, and reports power at the typical view with
 the clocks at their periods, `early` at 0.5 a cycle and the APB inputs at 0.02 (a stated,
-vectorless activity).  The run by hand of the submitted RTL and constraints (2026-12-24, two
-cores, the machine shared with other runs): setup slack -0.219 ns at slow (missed: the row
-setup_slack stays in `signoff/pending` with its three recorded attempts, docs/failures.md)
-and +3.64 ns at fast, hold +0.151 / +0.120 ns, no DRC marker, antenna violation or unrouted
-net, 5934 cells, 5.331 mW, **574 s of wall and 1013 s of CPU**; CI's own run is in the
+vectorless activity).  The run by hand of the submitted RTL and configuration (2026-12-24,
+two cores): setup slack +0.136 ns at slow and +3.43 ns at fast, hold +0.141 ns, no DRC marker,
+antenna violation or unrouted net, 6485 cells, 5.37 mW, **644 s of wall and 1147 s of CPU**
+(setup_slack met at the fourth recorded attempt, docs/failures.md); CI's own run is in the
 datasheet's table.  The power goal is the loop bench's analog power at tt plus this.  The
 flow's `make lvs` fails on sky130hd as installed and is not run.
 

@@ -595,12 +595,34 @@ with a 5% derate on the routed database and its extracted parasitics.  The row s
    integral override's register (regs' ctrl) through the SETTLE preset's select to the `it`
    outputs, hold +0.120, 0 route violations, 5934 cells, 5.331 mW, 1013 s of CPU.
 
-The row stays in `signoff/pending` with its best figure.  What is left is the bank codes' output select (the
-SETTLE preset shown on `it` combinationally, from the override register) and the integral
-path's thermometer behind `ld`; the next step is to register those selects (a cycle of latency
-on the bank's lines, which the model's mirror and docs/logic.md would have to follow) rather
-than more restructuring.  The flow's CPU rose with the cells (820 to 1013 s), which CI's
-budget feels (README, "CPU a corner and CI time").
+4. **The SETTLE preset's thermometer decoded from the override register, the selects last,
+   and the repair to a margin** (runs of `python3 flow/run.py` by hand, 2026-12-24, each a
+   whole flow; the RTL again proved equal to the previous one by Yosys's equivalence check,
+   flattened, and a planted change of MID's thermometer in a copy failed that check; Icarus
+   100 passed, the logic bench's 43 cases passed).  The `it` pins' path had run from the
+   CTRL register through the override's select, the 6-to-63 decode and SETTLE's select (8
+   levels after a 1.2 ns clock-to-output at ss); the override's code is now decoded from its
+   own register and the two selects come last (`late_sel`), so that path left the worst list.
+   With the flow as before: -0.172 ns (prdata's read of the state, the lock detector's
+   restart from the sequencer's count); the route's layer capacities (met1 at 0.6): -0.137;
+   the repair's margin 0.35 on the worst tenth: -0.38 (the integral's thermometer); the
+   detailed router without its own pin access: -0.172 (the same block, 964 s of CPU);
+   margin 0.3 on every endpoint: -0.001 (one path through an o21ai_0, 0.9 ns on 14 fF), the
+   same with the last gasp; margin 0.5 on every endpoint: +0.085 ns (1273 s of CPU).  Kept:
+   margin 0.3 on every endpoint with the _0 drive sizes on the don't-use list: +0.150 ns
+   at slow (+3.43 at fast), hold +0.142, 0 route violations, 5.30 mW, 6455 cells, 1338 s
+   of CPU (745 s of wall, beside another flow run; the detailed route ran its antenna
+   repair pass too); and with met1's capacity at 0.6 in the global route
+   (`flow/fastroute.tcl`): **+0.136 ns at slow**, hold +0.141, 0 route violations,
+   5.37 mW, 6485 cells, 1147 s of CPU, 644 s of wall.  The last is the configuration kept.
+
+Met at the fourth attempt; the row leaves `signoff/pending`.  The price is CPU: the repair of
+every endpoint took 1147 s where the first configuration took 1013 (CI's budget,
+`signoff/pending`: ci_cpu_budget).  The paths near the limit are many (the integral's
+thermometer from the sequencer's state, the read port, the trim's run count, the lock
+detector's restart): a slower machine's flow is the same flow (the tools give the same block
+for the same inputs, runs repeated here), but any change of the RTL moves the placement and
+the margin with it.
 
 ## The logic fault's patch after the trim's restructuring
 

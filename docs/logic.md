@@ -31,7 +31,9 @@ is the n-th rising reference edge.  Figures here are design choices, not results
   puts {icode, 5'd16} (half an LSB of fraction) into the accumulator, so that eight narrow
   decisions of one sign move icode by exactly one either way.  SETTLE's load (`load`) also
   shows the preset codes on the outputs directly, so a run starts at the chosen codes from
-  reset on; the sequencer's reloads (`ld`) act at the edge and show after it.  The trim's
+  reset on (the preset's thermometer on `it` is the override register's code decoded, or
+  MID's, with the override's and SETTLE's selects last: the path from the CTRL register to
+  the `it` pins at the slow corner); the sequencer's reloads (`ld`) act at the edge and show after it.  The trim's
   fixed codes (`p_fix`, phi = plo) and FAIL's held codes (`p_hold`) take effect at the next
   edge.  The bank lines follow the accumulator one cycle after the decision (registered):
   it[62:0] is the thermometer code of icode[11:6] (it[j] = 1 for j < icode[11:6]), registered
