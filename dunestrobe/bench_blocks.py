@@ -128,6 +128,13 @@ def run(b: Bench):
                 noise_src = noise_fut.result()
             except (ValueError, OSError, RuntimeError) as e:
                 b.fail(f"noise: {e}")
+            if noise_src is not None:
+                # the sources beside the run's figures, for tools/plot_noise.py (gates nothing)
+                try:
+                    (b.folder / "noise_sources.json").write_text(
+                        json.dumps(noise_src, indent=1, default=float))
+                except (TypeError, ValueError, OSError) as e:
+                    print(f"# noise_sources.json not written: {e}", flush=True)
     got.update(zip([j[1] for j in jobs2], res2))
 
     def figs(name):
