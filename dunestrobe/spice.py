@@ -52,22 +52,14 @@ class SimError(RuntimeError):
 # on 8 cores, and the same deck then reads ~40% more CPU (benches/dco_band.sp at tt: 28.7 s
 # alone, 33.0 s as one of 8 at once, 39.6 s as one of 12; the README's CPU section).  Each run
 # holds one of SLOTS lock files (flock, so a killed bench frees its slot) while ngspice runs.
-# The logic's flow bench (flow/run.py) runs beside them on FLOW_CORES cores: on a machine of
-# more than twice that, the slots leave it those cores; on a smaller one they take every core
-# (the flow's share would halve the ngspice runs for the whole run).
 SLOT_DIR = ROOT / "build/ngspice_slots"
-FLOW_CORES = 2
 
 
 def slots() -> int:
     """The ngspice processes allowed at once: $DUNESTROBE_SLOTS, else the cores this process may
-    run on (its affinity, which a CI runner may hold under the machine's count), less the
-    flow's FLOW_CORES where there are more than twice as many."""
+    run on (its affinity, which a CI runner may hold under the machine's count)."""
     n = os.environ.get("DUNESTROBE_SLOTS")
-    if n:
-        return int(n)
-    cores = max(1, len(os.sched_getaffinity(0)))
-    return cores - FLOW_CORES if cores > 2 * FLOW_CORES else cores
+    return int(n) if n else max(1, len(os.sched_getaffinity(0)))
 
 
 @contextlib.contextmanager

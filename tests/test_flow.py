@@ -143,9 +143,3 @@ def test_metric():
     for key in ("c", "d", "e"):
         with pytest.raises(run.ReportError):
             run.metric(m, key)
-
-
-def test_the_ngspice_slots_leave_the_flow_its_cores():
-    """dunestrobe.spice's slots leave FLOW_CORES to the flow bench: the flow's own count."""
-    from dunestrobe import spice
-    assert spice.FLOW_CORES == run.MAX_CORES

@@ -209,10 +209,10 @@ flow's `make lvs` fails on sky130hd as installed and is not run.
 
 Each ngspice run writes its own CPU (user + sys from its rusage) to its folder's cpu.txt and
 to the bench's log ("# cpu NAME = S s"), and holds one of as many slots as the machine has
-cores, less the two of the logic's flow bench on a machine of more than four, while it runs
-(`dunestrobe.spice.ngspice_slot`; `DUNESTROBE_SLOTS` sets the count), so the benches of all
-three corners, which signoff starts at once, never put more ngspice processes and flow threads
-than cores on the machine (signoff's own runs of the buffer deck are outside the slots).  The sums of those lines in **CI-19**, a bench at a corner (seconds; the Python around
+cores while it runs (`dunestrobe.spice.ngspice_slot`; `DUNESTROBE_SLOTS` sets the count), so
+the benches of all three corners, which signoff starts at once, never put more ngspice
+processes than cores on the machine (signoff's own runs of the buffer deck are outside the
+slots).  The sums of those lines in **CI-19**, a bench at a corner (seconds; the Python around
 them adds a few seconds):
 
 | bench | tt | ss | ff | its largest decks |

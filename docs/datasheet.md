@@ -241,10 +241,10 @@ design, not rows of the specification. Each figure below names its run and kind:
 of every coarse band at tt, at I min (solid) and I max (dashed). These come from the
 small-signal band table corrected by transients at three check bands (markers), drawn beside
 the uncorrected small-signal resonance (dotted), with the range row's 3.12 to 3.28 GHz shaded.
-Kind: transistors, DCO benches of the blocks bench. The README names no run for this picture.
-It comes from an older blocks-bench run at tt, made before the coarse bank was drawn, so it
-shows the schematic bank and not the extracted one that the table's rows run on. Its band
-edges are not the table's figures.
+It draws tt, ss and ff. Kind: transistors, DCO benches of the blocks bench, with the
+extracted coarse bank. Run: CI-26 (`.ci/run` on commit 0709fa9, 2026-12-24), the blocks
+bench at each corner: spans 2.73 to 3.40 GHz at ss and 3.02 to 3.63 GHz at ff, the least
+overlap of adjacent bands 78.4% at ss.
 
 **Lock transient, loop bench** (docs/img/lock_settle.png, by tools/plot_lock.py).
 - The top panel shows the settling run's phase error from its start, with the lock and
@@ -256,30 +256,26 @@ edges are not the table's figures.
 
 Kinds: the settling run (behavioural DCO and divider fitted at the corner, transistor
 detector, logic in d_cosim) and the transistor run (every analog block, logic in d_cosim),
-both schematic. The picture comes from an older run, CI-6 at tt, as its title says. That run
-predates the drawn bank, the lock detector's count veto, NARROW's two masked windows and the
-phase read at the reference's exact edge times. So its lock flag rises at ~10.3 us, where the
-present settling run raises it at 20.58 us at tt (CI-23, README results, settling run). The
-lock rows in the table are the present ones.
+both schematic with the extracted coarse bank. Run: CI-26, the loop bench at tt, as its
+title says: wide gear until 10.3 us, the lock flag at 20.58 us, the last 200 cycles within
+0.41 ps peak to peak, and the transistor run's 20 ps step corrected back into its limit cycle.
 
 **Cold start in the model** (docs/img/model_lock.png, by tools/plot_model.py). The plot shows
 one cold start from reset at tt, with the divided clock half a cycle late: the DCO's frequency
 error and the divided edge's lateness per reference cycle, the sequencer's states marked, and
-the lock flag (red). Kind: model, on typed-in tt parameters. The picture comes from an older
-version of the model and logic, before SETTLE was lengthened to 1500 cycles (its search starts
-near 2 us), before the count veto and before NARROW's masked windows. The lock time it prints
-(83.0 us) is therefore not the lock_time row. The row's figure is in the table.
+the lock flag (red). Kind: model, on the parameters that CI-26's blocks bench measured at tt
+(its model_params.json). This one start locks at 105.1 us; the lock_time row is the worst of
+the model's cold starts over its cases (110.4 us at tt in the table).
 
 **Phase noise by source** (docs/img/phase_noise.png, by tools/plot_noise.py). The plot shows
 L(f) at the output from 10 kHz to 50 MHz at tt. It draws the free-running DCO, the DCO's noise
 groups inside the loop (bias, tail filter, tail, core), the reference's assumed floor, the
-detector, the divider and the closed-loop total (0.330 ps rms in its legend). Kind: estimate.
+detector, the divider and the closed-loop total (0.315 ps rms in its legend, the rj row's
+figure at tt). Kind: estimate.
 It takes the DCO's impulse sensitivity from charge kicks and the device noise from .noise at
 bias points of the cycle, through the model's linearised loop. The reference floor is an
-assumption. The picture comes
-from an earlier run of the noise decks at tt on the schematic, before the bank was drawn
-(README results: "an earlier run, schematic: 0.33 ps"). The rj row in the table comes from the
-extracted bank.
+assumption. Run: CI-26, the blocks bench's noise decks at tt with the extracted coarse bank
+(its noise_sources.json and model_params.json), as the title says.
 
 **The drawn coarse bank** (docs/img/coarse_bank_layout.png, by `make layout-png` from
 layout/coarse_bank.py). The plot shows the bank's geometry: 63 improved units in eight rows

@@ -633,6 +633,35 @@ patch was not made anew with the RTL.  Fix: the patch drops the blanking in both
 fault's two cases fail (the RTL leaves TRIM_UP at cycle 6228 where the model stays), without
 it they pass.  CI-24's CPU (9156 s) is over the budget: `signoff/pending`, ci_cpu_budget.
 
+## CI's CPU with the flow in
+
+The budget is 2 hours of CPU (7200 s) and 25 minutes on 8 cores for the whole of `.ci/run`.
+With the logic's flow bench added it was missed three times, each a run of `.ci/run` on a
+fresh clone with an empty HOME on this 8-core machine, user + sys by `/usr/bin/time`:
+
+1. **CI-24** (commit 2bc9058): 9156 s, 22.4 minutes.  The flow 1257 s (5934 cells, the
+   detailed route ~850 s), the logic fault's run of the whole logic bench ~260 s, and the
+   blocks and loop decks 20 to 30% above CI-23's for the same decks.
+2. **CI-25** (2c2463d): the logic fault aimed at two cocotb cases (~10 s): 7591 s, 19.1
+   minutes (flow 1016 s, blocks 986 / 735 / 756, loop 1112 / 1044 / 1225).
+3. **CI-26** (0709fa9): setup_slack closed (the repair of every endpoint, +~130 s of flow
+   CPU; met1's capacity at 0.6 in the global route, -~190 s), and the ngspice slots cut to
+   six so that the flow's two threads and the decks stay within the 8 cores (the decks read
+   ~20% more CPU as one of 12 than as one of 8, benches/dco_band.sp at tt).  7838 s, 22.3
+   minutes: blocks 1009 / 658 / 739, loop 1143 / 1085 / 1200, flow 1217, the logic bench
+   163.  The decks' CPU did not fall (the same decks read 1054 / 742 / 770 and 1158 / 1105 /
+   1307 in the release run on eight slots an hour before), and the wall rose by 3 minutes;
+   the slots went back to the cores.
+
+Cause: the benches' own work (~5800 s of ngspice across the three corners, the flow ~1150 s)
+is at the budget, and the machine's day moves a deck's CPU by 30% (CI-19 read the same blocks
+decks at 755 / 559 / 555).  Tried and not kept here: the detailed router without its own pin
+access (-49 s).  Not done: a deck cut that keeps every figure; the repeats of the blocks
+bench's AC table and divider in the loop bench (~75 s a corner) can't go while the model's
+parameters need every band's row, and the settling run (~400 s a corner) runs to a lock flag
+at 20.6 us because NARROW's first two windows are masked.  Both are the model and reach
+issue's (design review R40).  `signoff/pending`: ci_cpu_budget.
+
 ## History and figures moved out of the netlists and the model (house style)
 
 The netlists in `spice/`, the RTL and the model now keep the design and short reasons for
