@@ -54,8 +54,10 @@ that holds it, with its tank metal put back as a lumped estimate a side (`bank_m
 behavioural DCO and divider says "settling run" (its DCO is fitted at the corner to the
 extracted bank's table), and a phase-domain model figure says "model" (the model runs on that
 corner's parameters, measured by the same bench run: band table, P and I steps, detector
-threshold and delay, P bank lag, divider delay).  RJ is a model estimate from noise runs.  All
-figures come from one run unless the row says otherwise: **CI-19**, `.ci/run` in a fresh clone
+threshold and delay, P bank lag, divider delay).  RJ is a model estimate from noise runs.  The rows of the specification at every corner, from the last CI run
+(CI-27), are the datasheet's table (`docs/datasheet.md`, "Performance"); the table below keeps
+the blocks' own figures of earlier runs.  All
+figures below come from one run unless the row says otherwise: **CI-19**, `.ci/run` in a fresh clone
 of commit 69afa8b on 2026-12-23 with an empty HOME (every bench at tt, ss and ff, the tests,
 the faults; verdict and time under "CI time" below; the commits after it change docs only,
 and CI-20 and CI-21 after them read every row figure the same).
@@ -224,6 +226,12 @@ The buffer deck at T/100: ~2.2 s a sample (by hand; signoff runs its 30 samples 
 30 more for duty_ss_cold), logic 51 s (once), the faults 45 s of wall, the coarse bank's
 configuration ~25 s.  Out of CI: `make crossings` 2007 s (on commit 361d9a1's benches), `make
 pstep-mm` (117 s), `make isf-linearity` (198 s, two processes).
+
+**CI-27** (`.ci/run` in a fresh clone of commit 6a4f117, the code submitted, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (every failing item on `signoff/pending`: the six quadrature rows), the lock files compared (PASS), pytest 577 passed, Icarus 100 passed, the logic bench's 43 cases passed, the three faults caught, setup_slack +0.136 ns, the power goal 19.3 mW, exit 0; **23.3 minutes of wall (within 25) and 9194 s of CPU: over the 7200 s budget** (`signoff/pending`: ci_cpu_budget).  Decks: blocks 1209 / 843 / 915 s, loop 1342 / 1286 / 1438 s at tt / ss / ff, the flow 1314 s (1006 s of wall beside the analog benches), the logic bench 182 s.  Every row figure equals CI-26's; the decks read 20% more CPU than there, an hour apart.  The datasheet's table and the jitter budget are CI-27's.
+
+**The release run** (`signoff run signoff/dunestrobe.toml --release` in a fresh clone of commit b8f6036 after `make deps rtl layout`, 2026-12-24, the only one tried): SIGNOFF FAIL, refusing the six quadrature rows alone (quad_error, quad_duty, quad_code_margin, quad_lock, quad_lock_time, quad_power: no bench quad yet); every other row passed at every corner, the three faults caught, the power goal 19.3 mW; 18.4 minutes of wall and 7991 s of CPU.  The clone stood outside the project's folder, so its lock item was N/A; `signoff lock` from the project read LOCK PASS.  `signoff run signoff/coarse_bank.toml --release` in the same clone: SIGNOFF PASS.
+
+**CI-26** (`.ci/run` in a fresh clone of commit 0709fa9, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (the quadrature rows on `signoff/pending`), setup_slack met (+0.136 ns at slow), the lock files compared (PASS), exit 0; **22.3 minutes of wall and 7838 s of CPU: over the 7200 s budget** with six ngspice slots (taken back since: docs/failures.md, "CI's CPU with the flow in").  Decks: blocks 1009 / 658 / 739 s, loop 1143 / 1085 / 1200 s, the flow 1217 s (731 s of wall), the logic bench 163 s.
 
 **CI-25** (`.ci/run` in a fresh clone of commit 2c2463d, the code submitted, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (every failing item on `signoff/pending`: setup_slack and the quadrature rows), the four faults caught, the power goal 19.26 mW met, exit 0; **19.1 minutes of wall and 7591 s of CPU: over the 7200 s budget** (ci_cpu_budget).  Decks: blocks 986 / 735 / 756 s, loop 1112 / 1044 / 1225 s, the flow 1016 s.
 

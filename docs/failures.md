@@ -636,7 +636,7 @@ it they pass.  CI-24's CPU (9156 s) is over the budget: `signoff/pending`, ci_cp
 ## CI's CPU with the flow in
 
 The budget is 2 hours of CPU (7200 s) and 25 minutes on 8 cores for the whole of `.ci/run`.
-With the logic's flow bench added it was missed three times, each a run of `.ci/run` on a
+With the logic's flow bench added it was missed four times, each a run of `.ci/run` on a
 fresh clone with an empty HOME on this 8-core machine, user + sys by `/usr/bin/time`:
 
 1. **CI-24** (commit 2bc9058): 9156 s, 22.4 minutes.  The flow 1257 s (5934 cells, the
@@ -652,6 +652,12 @@ fresh clone with an empty HOME on this 8-core machine, user + sys by `/usr/bin/t
    163.  The decks' CPU did not fall (the same decks read 1054 / 742 / 770 and 1158 / 1105 /
    1307 in the release run on eight slots an hour before), and the wall rose by 3 minutes;
    the slots went back to the cores.
+4. **CI-27** (6a4f117, CI-26's code with the slots back at eight): 9194 s, 23.3 minutes:
+   blocks 1209 / 843 / 915, loop 1342 / 1286 / 1438, flow 1314 (1006 s of wall), the logic
+   bench 182; every figure equal to CI-26's.  The same decks read 20% more than an hour
+   before, so the slots' effect (six against eight) is inside the machine's own spread and
+   was not shown either way; the decision to take them back rested on CI-26 alone and is not
+   supported by CI-27.
 
 Cause: the benches' own work (~5800 s of ngspice across the three corners, the flow ~1150 s)
 is at the budget, and the machine's day moves a deck's CPU by 30% (CI-19 read the same blocks
