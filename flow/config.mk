@@ -52,6 +52,6 @@ export OR_SEED          = 1
 export TNS_END_PERCENT  = 100
 export SKIP_LAST_GASP   = 1
 # no repair on the global route's parasitics: they read ~1.5 ns slower than the extraction
-# (the clock tree's repair on the placement's is within ~0.1 ns of it), so that repair chased
+# (the clock tree's repair on the placement's is within ~0.1 to 0.3 ns of it), so that repair chased
 # failures that are not there, for ~100 s of CPU
 export SKIP_INCREMENTAL_REPAIR = 1

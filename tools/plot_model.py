@@ -1,8 +1,9 @@
 """Lock transient of the phase-domain model (model/, not a simulation of transistors).
 
-python3 tools/plot_model.py [PARAMS.json] [OUT.png] [LABEL]: one cold start from reset (seed 1, the
-divided clock half a cycle late, no reference offset), the DCO's frequency error and the
-divided clock's lateness per reference cycle, the sequencer's states marked.
+python3 tools/plot_model.py [PARAMS.json] [OUT.png] [LABEL]: one cold start from reset (seed 1,
+the divided clock half a cycle late, no reference offset), the DCO's frequency error and the
+divided clock's lateness per reference cycle, the sequencer's states marked; LABEL names where
+the parameters come from in the title.
 """
 import sys
 
