@@ -131,8 +131,7 @@ def run(b: Bench):
             if noise_src is not None:
                 # the sources beside the run's figures, for tools/plot_noise.py (gates nothing)
                 try:
-                    (b.folder / "noise_sources.json").write_text(
-                        json.dumps(noise_src, indent=1, default=float))
+                    noise.write_sources(b.folder, noise_src)
                 except (TypeError, ValueError, OSError) as e:
                     print(f"# noise_sources.json not written: {e}", flush=True)
     got.update(zip([j[1] for j in jobs2], res2))

@@ -40,6 +40,7 @@ at tt only) and returns the sources dict.
 """
 from __future__ import annotations
 
+import json
 import math
 import re
 from pathlib import Path
@@ -658,11 +659,18 @@ def isf_checks(a: dict, b: dict | None, nharm: int = 2) -> dict:
             "isf_kicks_lin": n}
 
 
+def write_sources(folder, sources: dict):
+    """measure()'s sources as noise_sources.json in folder (read by tools/plot_noise.py);
+    returns the file's path."""
+    path = Path(folder) / "noise_sources.json"
+    path.write_text(json.dumps(sources, indent=1))
+    return path
+
+
 def main(argv=None) -> int:
     """By hand: python3 -m dunestrobe.noise [--corner tt] -> runs the decks, prints figures and
     writes noise_sources.json in the bench's folder (build/bench/noise_<corner>)."""
     import argparse
-    import json
     import sys
     from .runner import Bench
     ap = argparse.ArgumentParser(description=main.__doc__.splitlines()[0])
@@ -686,8 +694,7 @@ def main(argv=None) -> int:
     except ValueError as e:
         print(f"FAILED: {e}", file=sys.stderr)
         return 1
-    (b.folder / "noise_sources.json").write_text(json.dumps(s, indent=1))
-    print(f"# sources written to {b.folder / 'noise_sources.json'}")
+    print(f"# sources written to {write_sources(b.folder, s)}")
     return 1 if b.failures else 0
 
 

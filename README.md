@@ -227,13 +227,13 @@ The buffer deck at T/100: ~2.2 s a sample (by hand; signoff runs its 30 samples 
 configuration ~25 s.  Out of CI: `make crossings` 2007 s (on commit 361d9a1's benches), `make
 pstep-mm` (117 s), `make isf-linearity` (198 s, two processes).
 
-**CI-27** (`.ci/run` in a fresh clone of commit 6a4f117, the code submitted, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (every failing item on `signoff/pending`: the six quadrature rows), the lock files compared (PASS), pytest 577 passed, Icarus 100 passed, the logic bench's 43 cases passed, the three faults caught, setup_slack +0.136 ns, the power goal 19.3 mW, exit 0; **23.3 minutes of wall (within 25) and 9194 s of CPU: over the 7200 s budget** (`signoff/pending`: ci_cpu_budget).  Decks: blocks 1209 / 843 / 915 s, loop 1342 / 1286 / 1438 s at tt / ss / ff, the flow 1314 s (1006 s of wall beside the analog benches), the logic bench 182 s.  Every row figure equals CI-26's; the decks read 20% more CPU than there, an hour apart.  The datasheet's table and the jitter budget are CI-27's.
+**CI-27** (`.ci/run` in a fresh clone of commit 6a4f117, empty HOME, 2026-12-24; the commits after it change docs, comments, where the blocks bench's noise sources are written from, and the global route's script, which now sources the platform's settings before its own): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (every failing item on `signoff/pending`: the six quadrature rows), the lock files compared (PASS), pytest 577 passed, Icarus 100 passed, the logic bench's 43 cases passed, the three faults caught, setup_slack +0.136 ns, the power goal 19.3 mW, exit 0; **23.3 minutes of wall (within 25) and 9194 s of CPU: over the 7200 s budget** (`signoff/pending`: ci_cpu_budget).  Decks: blocks 1209 / 843 / 915 s, loop 1342 / 1286 / 1438 s at tt / ss / ff, the flow 1314 s (1006 s of wall beside the analog benches), the logic bench 182 s.  Every row figure equals CI-26's; the decks read 20% more CPU than there, an hour apart.  The datasheet's table and the jitter budget are CI-27's.
 
 **The release run** (`signoff run signoff/dunestrobe.toml --release` in a fresh clone of commit b8f6036 after `make deps rtl layout`, 2026-12-24, the only one tried): SIGNOFF FAIL, refusing the six quadrature rows alone (quad_error, quad_duty, quad_code_margin, quad_lock, quad_lock_time, quad_power: no bench quad yet); every other row passed at every corner, the three faults caught, the power goal 19.3 mW; 18.4 minutes of wall and 7991 s of CPU.  The clone stood outside the project's folder, so its lock item was N/A; `signoff lock` from the project read LOCK PASS.  `signoff run signoff/coarse_bank.toml --release` in the same clone: SIGNOFF PASS.
 
 **CI-26** (`.ci/run` in a fresh clone of commit 0709fa9, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (the quadrature rows on `signoff/pending`), setup_slack met (+0.136 ns at slow), the lock files compared (PASS), exit 0; **22.3 minutes of wall and 7838 s of CPU: over the 7200 s budget** with six ngspice slots (taken back since: docs/failures.md, "CI's CPU with the flow in").  Decks: blocks 1009 / 658 / 739 s, loop 1143 / 1085 / 1200 s, the flow 1217 s (731 s of wall), the logic bench 163 s.
 
-**CI-25** (`.ci/run` in a fresh clone of commit 2c2463d, the code submitted, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (every failing item on `signoff/pending`: setup_slack and the quadrature rows), the four faults caught, the power goal 19.26 mW met, exit 0; **19.1 minutes of wall and 7591 s of CPU: over the 7200 s budget** (ci_cpu_budget).  Decks: blocks 986 / 735 / 756 s, loop 1112 / 1044 / 1225 s, the flow 1016 s.
+**CI-25** (`.ci/run` in a fresh clone of commit 2c2463d, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (every failing item on `signoff/pending`: setup_slack and the quadrature rows), the four faults caught, the power goal 19.26 mW met, exit 0; **19.1 minutes of wall and 7591 s of CPU: over the 7200 s budget** (ci_cpu_budget).  Decks: blocks 986 / 735 / 756 s, loop 1112 / 1044 / 1225 s, the flow 1016 s.
 
 **CI-24** (`.ci/run` in a fresh clone of commit 2bc9058, the logic's flow, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS; dunestrobe SIGNOFF FAIL on the faults check alone (the logic fault's patch no longer applied to the restructured trim; made anew since, docs/failures.md), every row as in the datasheet's table (setup_slack -0.219 ns, open in `signoff/pending`; hold +0.120 ns, 0 route violations, logic 5.33 mW, the power goal 19.26 mW); **22.4 minutes of wall and 9156 s of CPU: over the 7200 s budget** (`signoff/pending`: ci_cpu_budget).  The decks' own CPU: blocks 1200 / 839 / 919 s, loop 1423 / 1305 / 1473 s at tt / ss / ff (20 to 30% above CI-23's for the same decks), the flow 1257 s (its own children's user + sys, two cores, 9.6 minutes of wall beside the analog benches).  The RTL changed in structure only (proved equal); the specification's rows that CI-23 also ran (range, overlap, pstep, dj, jitter transfer, rj, lock time, duty, analog power, lock, model_match, the logic bench) read CI-23's figures in CI-24, compared row by row.
 
@@ -251,7 +251,7 @@ submitted, 10:02 UTC): the same verdicts, every row figure equal to CI-19's, pyt
 budget: the same decks read ~30% more CPU than in CI-19 an hour before (blocks 1022 / 735 /
 726 s, loop 891 / 847 / 988 s; the DCO bench 179 to 219 s against 129 to 158), with nothing
 else running on the machine, so a deck's CPU moves with the machine's day as well.
-**CI-21** (commit 838e8b3, the code submitted: CI-20's with the ngspice slots counted from the
+**CI-21** (commit 838e8b3, the code then submitted: CI-20's with the ngspice slots counted from the
 cores the process may run on, the same 8 here; 11:52 UTC): the same verdicts and every row
 figure equal to CI-19's, pytest 377, Icarus 33, the four faults caught, exit 0; **13.4 minutes
 and 4659 s (77.7 min) of CPU** (blocks 809 / 592 / 586 s, loop 722 / 669 / 755 s).  On a

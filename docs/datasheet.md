@@ -208,8 +208,8 @@ These rows stand open:
 - The logic's flow rows (logic_power, setup_slack, hold_slack, route_violations) and the
   power goal (analog_power plus logic_power under 36 mW at tt) are met in the run of the
   table. setup_slack was met at the fourth recorded attempt (docs/failures.md, "The logic
-  through the stock OpenROAD flow"); its margin at the slow corner is thin (0.1 to 0.15 ns in
-  the runs by hand), so a change of the RTL must run the flow again.
+  through the stock OpenROAD flow"); its margin at the slow corner is thin (+0.136 ns in
+  CI-27), so a change of the RTL must run the flow again.
 
 The project's own open design targets, from its list of open items, are targets of the
 design, not rows of the specification. Each figure below names its run and kind:
@@ -390,8 +390,8 @@ The watchdog is never masked. Gaps of 1 us to 1 ms are cases of the logic bench 
 - **What the logic's flow signs off.** The rows logic_power, setup_slack, hold_slack and
   route_violations come from the kit's stock OpenROAD flow on sky130hd: routed with no
   violation, no negative slack at the slow and fast corners with a 5% derate, and the logic's
-  power for the power goal. The flow is the bench `flow` (flow/run.py, two cores, ~11 minutes
-  of wall); its figures are in the table (see Performance). The slow corner is the kit's ss
+  power for the power goal. The flow is the bench `flow` (flow/run.py, two cores, 11 minutes
+  of wall alone by hand, 17 minutes beside the analog benches in CI-27); its figures are in the table (see Performance). The slow corner is the kit's ss
   view at 1.60 V and -40 C, below the product's least supply; ORFS's own `make lvs` fails on
   sky130hd as installed and is not run, so the routed logic has no LVS of its own.
 - **Co-simulation.** `make rtl` builds the d_cosim library build/rtl/cosim_top.so from rtl/*.sv
