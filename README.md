@@ -55,7 +55,7 @@ behavioural DCO and divider says "settling run" (its DCO is fitted at the corner
 extracted bank's table), and a phase-domain model figure says "model" (the model runs on that
 corner's parameters, measured by the same bench run: band table, P and I steps, detector
 threshold and delay, P bank lag, divider delay).  RJ is a model estimate from noise runs.  The rows of the specification at every corner, from the last CI run
-(CI-27), are the datasheet's table (`docs/datasheet.md`, "Performance"); the table below keeps
+(CI-28), are the datasheet's table (`docs/datasheet.md`, "Performance"); the table below keeps
 the blocks' own figures of earlier runs.  All
 figures below come from one run unless the row says otherwise: **CI-19**, `.ci/run` in a fresh clone
 of commit 69afa8b on 2026-12-23 with an empty HOME (every bench at tt, ss and ff, the tests,
@@ -227,7 +227,9 @@ The buffer deck at T/100: ~2.2 s a sample (by hand; signoff runs its 30 samples 
 configuration ~25 s.  Out of CI: `make crossings` 2007 s (on commit 361d9a1's benches), `make
 pstep-mm` (117 s), `make isf-linearity` (198 s, two processes).
 
-**CI-27** (`.ci/run` in a fresh clone of commit 6a4f117, empty HOME, 2026-12-24; the commits after it change docs, comments, where the blocks bench's noise sources are written from, and the global route's script, which now sources the platform's settings before its own): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (every failing item on `signoff/pending`: the six quadrature rows), the lock files compared (PASS), pytest 577 passed, Icarus 100 passed, the logic bench's 43 cases passed, the three faults caught, setup_slack +0.136 ns, the power goal 19.3 mW, exit 0; **23.3 minutes of wall (within 25) and 9194 s of CPU: over the 7200 s budget** (`signoff/pending`: ci_cpu_budget).  Decks: blocks 1209 / 843 / 915 s, loop 1342 / 1286 / 1438 s at tt / ss / ff, the flow 1314 s (1006 s of wall beside the analog benches), the logic bench 182 s.  Every row figure equals CI-26's; the decks read 20% more CPU than there, an hour apart.  The datasheet's table and the jitter budget are CI-27's.
+**CI-28** (`.ci/run` in a fresh clone of commit ae5e5dd, the code submitted but for docs and the list of open items' reasons, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (the six quadrature rows on `signoff/pending`), the lock files compared (PASS), pytest 577 passed, Icarus 100 passed, the logic bench's 43 cases passed, the three faults caught, every row figure equal to CI-27's, exit 0; **30.6 minutes of wall and 10 580 s of CPU: over both budgets** (ci_cpu_budget), with nothing else on the machine: blocks 1444 / 979 / 1061 s, loop 1462 / 1487 / 1714 s, the flow 1513 s (1099 s of wall), 15 to 20% above CI-27's decks an hour before.  The datasheet's table and the jitter budget are CI-28's.
+
+**CI-27** (`.ci/run` in a fresh clone of commit 6a4f117, empty HOME, 2026-12-24; the commits after it change docs, comments, where the blocks bench's noise sources are written from, and the global route's script, which now sources the platform's settings before its own): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (every failing item on `signoff/pending`: the six quadrature rows), the lock files compared (PASS), pytest 577 passed, Icarus 100 passed, the logic bench's 43 cases passed, the three faults caught, setup_slack +0.136 ns, the power goal 19.3 mW, exit 0; **23.3 minutes of wall (within 25) and 9194 s of CPU: over the 7200 s budget** (`signoff/pending`: ci_cpu_budget).  Decks: blocks 1209 / 843 / 915 s, loop 1342 / 1286 / 1438 s at tt / ss / ff, the flow 1314 s (1006 s of wall beside the analog benches), the logic bench 182 s.  Every row figure equals CI-26's; the decks read 20% more CPU than there, an hour apart.  
 
 **The release run** (`signoff run signoff/dunestrobe.toml --release` in a fresh clone of commit b8f6036 after `make deps rtl layout`, 2026-12-24, the only one tried): SIGNOFF FAIL, refusing the six quadrature rows alone (quad_error, quad_duty, quad_code_margin, quad_lock, quad_lock_time, quad_power: no bench quad yet); every other row passed at every corner, the three faults caught, the power goal 19.3 mW; 18.4 minutes of wall and 7991 s of CPU.  The clone stood outside the project's folder, so its lock item was N/A; `signoff lock` from the project read LOCK PASS.  `signoff run signoff/coarse_bank.toml --release` in the same clone: SIGNOFF PASS.
 

@@ -636,7 +636,7 @@ it they pass.  CI-24's CPU (9156 s) is over the budget: `signoff/pending`, ci_cp
 ## CI's CPU with the flow in
 
 The budget is 2 hours of CPU (7200 s) and 25 minutes on 8 cores for the whole of `.ci/run`.
-With the logic's flow bench added it was missed four times, each a run of `.ci/run` on a
+With the logic's flow bench added it was missed five times, each a run of `.ci/run` on a
 fresh clone with an empty HOME on this 8-core machine, user + sys by `/usr/bin/time`:
 
 1. **CI-24** (commit 2bc9058): 9156 s, 22.4 minutes.  The flow 1257 s (5934 cells, the
@@ -658,6 +658,12 @@ fresh clone with an empty HOME on this 8-core machine, user + sys by `/usr/bin/t
    before, so the slots' effect (six against eight) is inside the machine's own spread and
    was not shown either way; the decision to take them back rested on CI-26 alone and is not
    supported by CI-27.
+5. **CI-28** (ae5e5dd: CI-27's code with the noise sources' writer shared and the global
+   route's script sourcing the platform's settings; the same block, the same figures):
+   10 580 s and **30.6 minutes, over the wall budget too**: blocks 1444 / 979 / 1061, loop
+   1462 / 1487 / 1714, flow 1513 (1099 s of wall), with nothing else on the machine.  The same
+   decks read 15 to 20% more than in CI-27 an hour before and ~40% more than in CI-25 this
+   morning: the machine slowed through the day, and the benches leave no margin for it.
 
 Cause: the benches' own work (~5800 s of ngspice across the three corners, the flow ~1150 s)
 is at the budget, and the machine's day moves a deck's CPU by 30% (CI-19 read the same blocks
