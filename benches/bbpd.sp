@@ -20,8 +20,9 @@
 * clk_to_early_ns (ref pin rise to early at VDD/2, through the ref fall), fall_to_early_ns,
 * early_margin_ns (early settled to the logic's sampling edge), div_slope_mv_per_ps.
 * With sweep = 1 (default) it then finds the detector's threshold dt_os_ps (bisection over
-* source dt in -100..300 ps, nhalf = 15 halvings then 8 more to 0.0002 ps, on early_raw 1.5 ns
-* after B, short runs) and its pin value dt_os_pin_ps, and checks dt_os + {-20, -1, -0.1,
+* source dt in -100..300 ps, nhalf = 15 halvings then 8 more to 0.0002 ps, on early_raw once
+* decided, short runs that stop there; the first stage guided by the same search at a coarse
+* step, below) and its pin value dt_os_pin_ps, and checks dt_os + {-20, -1, -0.1,
 * -0.01, -0.001, +0.001, +0.01, +0.1, +1, +20} ps with full runs, the preset edge A always
 * making the other decision:
 * sweep_errors counts wrong decisions of early_raw (1.5 ns after B) or early (at the logic's
@@ -44,6 +45,10 @@
 * tmaxb: the fixed maximum step of every run (2 ps; the loop bench's threshold-only run takes the
 * transistor run's own step)
 .param tmaxb=2p
+* tmaxg, nguide, gmargin: the guide of stage 1 (sweep = 1, below)
+.param tmaxg=25p
+.param nguide=12
+.param gmargin=0.25
 .param tedge=40p
 * tlow: how long ref is low before B (the product's 100 MHz reference at 50% duty: 5 ns); B at
 * tb = 2.3 ns + tlow
@@ -100,7 +105,14 @@ vpsw psw 0 {sweep}
 vpnh pnh 0 {nhalf}
 vptm ptm 0 {tmaxb}
 vptb ptb 0 {tb}
+vptg ptg 0 {tmaxg}
+vpng png 0 {nguide}
+vpgm pgm 0 {gmargin}
 
+* what the control section reads, alone: saving every node (~400 with the models' body nodes)
+* cost ~10% of the CPU; the latch's outputs on/op end the short runs (below)
+.save v(vdd) v(pdt) v(psw) v(pnh) v(ptm) v(ptb) v(ptg) v(png) v(pgm) v(ref) v(div) v(early_raw) v(early)
++ v(xdut.on) v(xdut.op)
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=trap klu
 .tran 0.5p {tb+10.05n} 0 {tmaxb}
 
@@ -114,6 +126,13 @@ let nh = v(pnh)[0]
 set swpv = "$&swp"
 let tmb = v(ptm)[0]
 set tmv = "$&tmb"
+set nhv = "$&nh"
+let x = v(ptg)[0]
+set tmgv = "$&x"
+let x = v(png)[0]
+set ngv = "$&x"
+let x = v(pgm)[0]
+set gmv = "$&x"
 * B's time and the times read from it, as shell variables (seen from every run's plot)
 let tbx = v(ptb)[0]
 let x = tbx + 1.5n
@@ -122,10 +141,19 @@ let x = tbx + 1.6n
 set tshort = "$&x"
 let x = tbx + 9.95n
 set tlog = "$&x"
+set tbv = "$&tbx"
 let x = tbx - 0.5n
 set tfrom = "$&x"
 let x = tbx + 10n
 set tlogic = "$&x"
+* a short run ends once its decision is made and early_raw shows it (stop when, below): the
+* latch's output that fell below 10% of vdd after B and early_raw past 90% (it switched) or 10%
+* (it held the preset's other decision); the SR latch then holds early_raw to the ref fall, so
+* the value read there is the one read 1.5 ns after B (tread) in a run to tshort
+let vlo = 0.1*v(vdd)[0]
+let vhi = 0.9*v(vdd)[0]
+set vlov = "$&vlo"
+set vhiv = "$&vhi"
 let nerr = 0
 * decisions
 let era = -1
@@ -185,26 +213,97 @@ print given_dt_errors
 * Loop state lives in shell variables: each run opens a new plot, and vectors made with let
 * in an earlier plot are not seen from the new one.
 if swp gt 0.5
+  * guide (sweep = 1): stage 1's bisection at a coarse step (tmaxg, 25 ps), nguide halvings
+  * (12: a 0.1 ps bracket); at 25 ps the threshold lies ~0.04 ps from the 2 ps runs' (tt: 145.84
+  * against 145.80), so stage 1 runs only the halvings whose mid lies within gmargin (0.25 ps) of
+  * the guide's middle and takes the side of the others from it.  A side taken wrongly leaves
+  * stage 1's last lo or hi at a halving that was not run (every later run falls on one side of
+  * it): stage 1 then runs again in full, so its bracket is always that of runs at tmaxb
+  set gon = 0
+  set glo = -100
+  set ghi = 300
+  if $swpv lt 1.5
+    set gon = 1
+    repeat $ngv
+      let mid = ($glo + $ghi)/2
+      set midv = "$&mid"
+      alterparam dt = $midv
+      alterparam ddt = 0
+      reset
+      delete all
+      stop when time > $tbv when v(xdut.on) < $vlov when v(early_raw) > $vhiv
+      stop when time > $tbv when v(xdut.op) < $vlov when v(early_raw) < $vlov
+      tran 0.5p $tshort 0 $tmgv
+      let ne = length(time) - 1
+      if v(early_raw)[ne] gt 0.5*v(vdd)
+        set glo = "$midv"
+      else
+        set ghi = "$midv"
+      end
+    end
+  end
+  let x = ($glo + $ghi)/2 - $gmv
+  set glim1 = "$&x"
+  let x = ($glo + $ghi)/2 + $gmv
+  set glim2 = "$&x"
   * stage 1: bisection on dt over -100..300 ps, nhalf halvings (15: to 0.012 ps), short runs
+  set again = 1
+  repeat 2
+  if $again gt 0.5
   set lo = -100
   set hi = 300
-  repeat $&nh
+  set loskip = 0
+  set hiskip = 0
+  repeat $nhv
     let mid = ($lo + $hi)/2
     set midv = "$&mid"
-    alterparam dt = $midv
-    alterparam ddt = 0
-    reset
-    tran 0.5p $tshort 0 $tmv
-    let eb = -1
-    meas tran eb find v(early_raw) at=$tread
-    if eb lt 0
-      echo "Error: no early_raw value in the bisection"
+    set side = -1
+    if $gon gt 0.5
+      if mid lt $glim1
+        set side = 1
+      end
+      if mid gt $glim2
+        set side = 0
+      end
     end
-    if eb gt 0.5*v(vdd)
-      set lo = "$midv"
+    if $side lt 0
+      alterparam dt = $midv
+      alterparam ddt = 0
+      reset
+      delete all
+      stop when time > $tbv when v(xdut.on) < $vlov when v(early_raw) > $vhiv
+      stop when time > $tbv when v(xdut.op) < $vlov when v(early_raw) < $vlov
+      tran 0.5p $tshort 0 $tmv
+      * early_raw at the run's end: where the stop found the decision, else at tshort
+      let ne = length(time) - 1
+      let eb = v(early_raw)[ne]
+      if time[ne] lt $tbv
+        echo "Error: no early_raw value in the bisection"
+      end
+      if eb gt 0.5*v(vdd)
+        set lo = "$midv"
+        set loskip = 0
+      else
+        set hi = "$midv"
+        set hiskip = 0
+      end
     else
-      set hi = "$midv"
+      if $side gt 0.5
+        set lo = "$midv"
+        set loskip = 1
+      else
+        set hi = "$midv"
+        set hiskip = 1
+      end
     end
+  end
+  set again = 0
+  if ($loskip gt 0.5) or ($hiskip gt 0.5)
+    echo "bbpd: a side taken from the guide was wrong; stage 1 runs again in full"
+    set gon = 0
+    set again = 1
+  end
+  end
   end
   if ($lo eq -100) or ($hi eq 300)
     echo "Error: bbpd: the threshold lies outside the search's -100..300 ps"
@@ -220,10 +319,14 @@ if swp gt 0.5
     alterparam dt = $lo
     alterparam ddt = $midv
     reset
+    delete all
+    stop when time > $tbv when v(xdut.on) < $vlov when v(early_raw) > $vhiv
+    stop when time > $tbv when v(xdut.op) < $vlov when v(early_raw) < $vlov
     tran 0.5p $tshort 0 $tmv
-    let eb = -1
-    meas tran eb find v(early_raw) at=$tread
-    if eb lt 0
+    * early_raw at the run's end: where the stop found the decision, else at tshort
+    let ne = length(time) - 1
+    let eb = v(early_raw)[ne]
+    if time[ne] lt $tbv
       echo "Error: no early_raw value in the bisection"
     end
     if eb gt 0.5*v(vdd)
@@ -241,7 +344,11 @@ if swp gt 0.5
   alterparam dt = $lo
   alterparam ddt = $fosv
   reset
+  delete all
+  stop when time > $tbv when v(xdut.on) < $vlov when v(early_raw) > $vhiv
+  stop when time > $tbv when v(xdut.op) < $vlov when v(early_raw) < $vlov
   tran 0.5p $tshort 0 $tmv
+  delete all
   let vh = 0.5*v(vdd)[0]
   let trp = -1
   let tdp = -1

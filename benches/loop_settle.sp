@@ -14,8 +14,10 @@
 * Written: settle.txt (time, early_raw, ref, div32, lock, gear, the DCO's frequency, the
 * model's divided phase); printed: the reference source's first edge (its 50% point) and
 * period, from which the bench takes the exact reference edge times.
-* Step: at most tmaxs (the loop bench sets it; a coarser step ran another course).  trtol is
-* kept at ngspice's 7 (set xtrtol = 7: ngspice lowers it to 1 for a circuit with XSPICE
+* Step: at most tmaxs (the loop bench sets it; the divided clock's edges are the square
+* source's breakpoints, so the step sets only how finely the record shows the other edges, and
+* the reference's recorded crossings must stay within the bench's 10 ps of their exact times).
+* trtol is kept at ngspice's 7 (set xtrtol = 7: ngspice lowers it to 1 for a circuit with XSPICE
 * devices), as in the detector's own bench.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -143,7 +145,9 @@ xdco div32 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-option numdgt=12
+* 16 digits: the square source's breakpoints leave time points ~1e-19 s apart, which the
+* record must keep apart (at 13 digits two printed times came out equal)
+option numdgt=15
 let vh = c_vdd/2
 stop when v(lock) > $&vh
 run

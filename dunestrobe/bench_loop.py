@@ -36,7 +36,6 @@ from __future__ import annotations
 
 import json
 import os
-import re
 import sys
 import threading
 import shutil
@@ -72,8 +71,10 @@ SETTLE_I_OFFSET_HZ = -0.5e6
 SETTLE_TSTOP = "60u"    # a cap: the run stops itself 210 cycles after the lock flag rises (with
                         # windows of 256 and NARROW's first 512 edges masked, the flag rises at
                         # ~21 us in the model at tt; twice the count windows' time in hand)
-SETTLE_TMAX = "50p"     # the settling run's maximum step: at 100p the same case (tt band 26)
-                        # swung -699 ps past lock, not -316, and locked at 14.18 us, not 10.34
+SETTLE_TMAX = "200p"    # the settling run's maximum step: its divided clock's edges are the
+                        # square source's breakpoints, so the step needs only to keep the
+                        # reference's recorded crossings within loop.REF_SPREAD_MAX (tt: 5.9 ps
+                        # at 200p, 21 ps at 500p)
 SETTLE_PHASE = -0.125   # the divided clock starts 0.125 of a cycle late (0.99 to 1.02 ns at the
                         # detector at -0.115 in the CI run: its offset and buffer delays eat ~0.1 ns)
 SETTLE_T_FROM = 15e-9   # the settling run's phase is read from the first reference edge after the
@@ -159,19 +160,6 @@ SETTLE_MODEL_NMAX = 12000  # the model's settling course: at most 120 us, twice 
 #   in 497 s of CPU with the probes, not 806, and 43 933 time points without them.
 
 # ---- running the loop's decks ------------------------------------------------------------
-# ngspice's own lines when a deck pauses itself (`stop when ...`, then `resume`): the transistor
-# run stops once to apply its alignment, the settling run once when its lock flag rises.  Only
-# these exact lines are taken out of the log before the runner's error check; every other error
-# line still fails the run.  A pause from `run` in the transistor deck is reported by ngspice as
-# "doAnalyses: Too many iterations without convergence" right after the "condition met" line
-# (both hand runs of this issue, tt: the DCO's periods run on without a step across the stop,
-# 312.63 ps before it and 312.50 ps after the new integral code); that message is allowed ONLY
-# directly after a "condition met" line.
-PAUSE_LINES = re.compile(r"^\s*\d+\s*: condition met: stop\s+when\s+\S+\s*>\s*\S+\s*\n"
-                         r"doAnalyses: (?:pause requested|Too many iterations without convergence)\s*\n"
-                         r"(?:\s*\n)?(?:run )?simulation interrupted\s*$", re.M)
-
-
 def run_deck(deck: Path, folder: Path, corner: str, params: dict, timeout: int = 7200,
              logic: Path | None = None) -> str:
     """Run one loop deck in its own folder, as dunestrobe.spice.run does (signoff's header and
@@ -199,7 +187,7 @@ def run_deck(deck: Path, folder: Path, corner: str, params: dict, timeout: int =
         shutil.copyfile(logic or lib, folder / "cosim_top.so")
         sp.write_text(text.replace(str(lib), str(folder / "cosim_top.so")))
     out, log = spice.ngspice(sp, timeout, Path(deck).name)
-    bad = spice._ERR.search(PAUSE_LINES.sub("", log))
+    bad = spice._ERR.search(spice.PAUSE_LINES.sub("", log))
     if bad:
         raise spice.SimError(f"{deck}: '{bad.group(0).strip()}'; see {folder / 'run.log'}")
     return out

@@ -214,6 +214,19 @@ _ERR = re.compile(r"^(Error|ERROR)\b|Simulation interrupted|doAnalyses: |"
                   r"^.*\bmeasure\b.*\bfailed\b|^\s*Error:", re.I | re.M)
 
 
+# ngspice's own lines when a deck pauses its run itself (`stop when ...`): the detector bench
+# ends each short run once its decision is made, the loop's transistor run stops once to apply
+# its alignment and the settling run once when its lock flag rises.  Only this exact sequence is
+# taken out of the log before the error check; every other error line still fails the run.
+# ngspice reports some pauses as "doAnalyses: Too many iterations without convergence" right
+# after the "condition met" line (the transistor run's, tt: the DCO's periods run on without a
+# step across the stop, 312.63 ps before it and 312.50 ps after); that message is allowed ONLY
+# directly after a "condition met" line.
+PAUSE_LINES = re.compile(r"^\s*\d+\s*: condition met: stop\s+when\b[^\n]*\n"
+                         r"doAnalyses: (?:pause requested|Too many iterations without convergence)\s*\n"
+                         r"(?:\s*\n)?(?:tran |run )?simulation interrupted\s*$", re.M)
+
+
 def run(deck: Path, folder: Path, corner: str = "tt", params: dict | None = None,
         header: Path | None = None, netlist: Path | None = None,
         timeout: int = 3600, seed: int = 1) -> str:
@@ -238,7 +251,7 @@ def run(deck: Path, folder: Path, corner: str = "tt", params: dict | None = None
             netlist.write_text(netlist_text())
     sp = prepare(Path(deck), folder, header, netlist, params)
     out, log = ngspice(sp, timeout, Path(deck).name)
-    bad = _ERR.search(log)
+    bad = _ERR.search(PAUSE_LINES.sub("", log))
     if bad:
         raise SimError(f"{deck}: '{bad.group(0).strip()}'; see {folder / 'run.log'}")
     return out

@@ -47,6 +47,12 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.5
 export CORE_MARGIN      = 4
 export OR_SEED          = 1
+# the detailed route's arguments, which replace the flow's own (the seed is passed here): one
+# access point per cell pin, not the default three.  Its pin access took ~150 s of CPU at three
+# and ~30 s at one, and the search passes cost less with fewer points: the route, pin access
+# included, ~270 s at one, ~350 s at two and ~700 s at three, each to no violation
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -min_access_points 1 -droute_end_iter 64 \
+    -verbose 1 -drc_report_iter_step 5
 # repair every endpoint under the margin (the worst tenth alone left -0.14 to -0.38 ns after
 # the route, on paths it had not looked at); no last gasp, which changed nothing here
 export TNS_END_PERCENT  = 100
@@ -55,3 +61,9 @@ export SKIP_LAST_GASP   = 1
 # (the clock tree's repair on the placement's is within ~0.1 to 0.3 ns of it), so that repair chased
 # failures that are not there, for ~100 s of CPU
 export SKIP_INCREMENTAL_REPAIR = 1
+# the global route's antenna repair by diodes alone (flow/grt_antenna.tcl, which says why)
+export SKIP_ANTENNA_REPAIR   = 1
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/grt_antenna.tcl
+# the global route's pin access at one access point, as the detailed route's
+# (flow/grt_pin_access.tcl, which says how)
+export PRE_GLOBAL_ROUTE_TCL  = $(FLOW_DIR)/grt_pin_access.tcl

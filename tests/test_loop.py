@@ -1051,12 +1051,14 @@ def test_pause_lines_are_taken_out_only_after_a_stop():
     paused = ("40: condition met: stop  when time > 2.8e-08\n"
               "doAnalyses: Too many iterations without convergence\n\nrun simulation interrupted\n"
               "1 : condition met: stop  when v(lock) > 0.9\ndoAnalyses: pause requested\n\n"
-              "simulation interrupted\n")
-    assert spice._ERR.search(bl.PAUSE_LINES.sub("", paused)) is None
+              "simulation interrupted\n"
+              "3 : condition met: stop  when time > 4.00e-09 when v(xdut.on) < 0.18 when "
+              "v(early_raw) > 1.62\ndoAnalyses: pause requested\n\ntran simulation interrupted\n")
+    assert spice._ERR.search(spice.PAUSE_LINES.sub("", paused)) is None
     for bad in ("doAnalyses: Too many iterations without convergence\n",        # no stop before it
                 paused + "Error: loop_tran: the DCO's frequency before the stop was not read\n",
                 "timestep too small\ndoAnalyses: TRAN:  Timestep too small\n"):
-        assert spice._ERR.search(bl.PAUSE_LINES.sub("", bad)) is not None
+        assert spice._ERR.search(spice.PAUSE_LINES.sub("", bad)) is not None
 
 
 # ------------------------------------------------- the detector's decisions in the loop (R8)

@@ -12,8 +12,14 @@
 * at the corner.  (A lag of tp delays the integrated phase by exactly tp after a few tp.)
 * The phase is integrated in a 1 nF capacitor fed by a current of 1 nA per Hz/32: v(ph) is the
 * divided clock's phase in cycles, exactly (trap integrates a piecewise-linear current exactly).
-* The divided clock is a smooth square of that phase (about 40 ps edges), through a 200 ohm
-* source resistance into a kit buffer, so the detector sees real CMOS edges.
+* The divided clock is XSPICE's square source on the same frequency: it integrates its own
+* phase at every time point and sets breakpoints at its transitions, so each edge falls where
+* its phase says, whatever the time step (a smooth square of v(ph) is only as sharp in time as
+* the step, which then had to stay at 50 ps).  Its phase starts at 0 and a boost of its control
+* over 1 to 5 ns, before the logic's reset and the first reference edge, brings it to
+* v(ph) + ph0 + 1/2 (rising at whole cycles of v(ph) + ph0, its 36 ps ramp's middle included),
+* so v(ph) reads the edges that the detector sees.  The edges pass a 200 ohm source resistance
+* into a kit buffer, so the detector sees real CMOS edges.
 *
 * ports: div32 (output), t0..t62, ib0..ib5 (integral lines), phi0..phi6, plo0..plo6 (the
 *        logic's P codes), early_raw (the detector's latch), vdd vss
@@ -23,7 +29,10 @@
 + t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62
 + ib0 ib1 ib2 ib3 ib4 ib5 phi0 phi1 phi2 phi3 phi4 phi5 phi6 plo0 plo1 plo2 plo3 plo4 plo5 plo6
 + early_raw vdd vss
-+ ua=0.09583 ub=8.3e-7 ud=1.83e-6 ph0=0 kedge=80 tp=500p
++ ua=0.09583 ub=8.3e-7 ud=1.83e-6 ph0=0 tp=500p
+* the square's phase lead over v(ph) at 5 ns (cycles of div32: ph0, a half cycle, and half its
+* 36 ps rise at 100 MHz, 0.0018) and the boost that gives it over the 4 ns from 1 ns (Hz of f)
+.param lead={ph0+0.5018-floor(ph0+0.5018)} boost={32*lead/4n}
 
 * integral code from the lines, each line read as its share of the supply
 Bicode icode vss V = 64*(v(t0)+v(t1)+v(t2)+v(t3)+v(t4)+v(t5)+v(t6)+v(t7)+v(t8)+v(t9)
@@ -48,8 +57,14 @@ Bfreq fdco vss V = 1e9 / sqrt(ua + ub*v(icode) + ud*v(pcode))
 Bph vss ph I = time > 0 ? 1e-9 * v(fdco) / 32 : 0
 Cph ph vss 1n
 Rph ph vss 1e15
-* smooth square of the phase: high for the first half of each cycle (rising at whole cycles)
-Bsq sq vss V = 0.5*v(vdd,vss)*(1 + tanh(kedge*sin(6.283185307179586*(v(ph)+ph0))))
+* the divided clock: the square's frequency is its control / 32 (a line through 0 and
+* 1e10 Hz); its control is f with the boost of its phase over 1 to 5 ns (a trapezoid, area
+* boost x 4 ns)
+Vbst bst vss pwl(0 0 1n 0 1.01n {boost} 5n {boost} 5.01n 0)
+Bctl ctl vss V = v(fdco) + v(bst)
+asq ctl sq sqm
+.model sqm square(cntl_array=[0 1e10] freq_array=[0 3.125e8] out_low=0 out_high={vdd}
++ duty_cycle=0.5 rise_time=36p fall_time=36p)
 Rsrc sq sqr 200
 Cw_sqr sqr vss 2f
 xbuf sqr vss vss vdd vdd div32 sky130_fd_sc_hd__buf_2
