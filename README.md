@@ -55,7 +55,7 @@ behavioural DCO and divider says "settling run" (its DCO is fitted at the corner
 extracted bank's table), and a phase-domain model figure says "model" (the model runs on that
 corner's parameters, measured by the same bench run: band table, P and I steps, detector
 threshold and delay, P bank lag, divider delay).  RJ is a model estimate from noise runs.  The rows of the specification at every corner, from the last CI run
-(CI-28), are the datasheet's table (`docs/datasheet.md`, "Performance"); the table below keeps
+(CI-30), are the datasheet's table (`docs/datasheet.md`, "Performance"); the table below keeps
 the blocks' own figures of earlier runs.  All
 figures below come from one run unless the row says otherwise: **CI-19**, `.ci/run` in a fresh clone
 of commit 69afa8b on 2026-12-23 with an empty HOME (every bench at tt, ss and ff, the tests,
@@ -106,7 +106,7 @@ budget").
 | detector: ref to early_raw (ns); div's slope at its pin (mV/ps); wrong signs at +-20 .. +-0.01 ps | 0.21; 40.7; 0 | 0.28; 28.9; 0 | 0.15; 50.5; 0 | 0 wrong signs (R22) | blocks (bbpd, the divider's own detector driver), schematic (wrong signs 1 / 0 / 1) |
 | P bank delay after the sampling edge (ns) | 0.51 | 0.71 | 0.36 | R1 | blocks (pbank_delay), schematic |
 | bias: ib_dco (uA) / power (mW) | 50.3 / 0.27 | 53.7 / 0.28 | 49.7 / 0.28 | +-20% | blocks, schematic, CI-23, into the product's diode (CI-19, into a W 2 / L 0.5 diode: 49.5 / 52.7 / 49.1) |
-| logic power (mW); setup slack, slow corner / hold slack, worst corner (ns); route violations | 5.37; +0.136 / +0.141; 0 | | | <= 36; >= 0 / >= 0; 0 | flow, by hand (below), RTL through ORFS |
+| logic power (mW); setup slack, slow corner / hold slack, worst corner (ns); route violations | 5.37; +0.211 / +0.141; 0 | | | <= 36; >= 0 / >= 0; 0 | flow, CI-30 (below), RTL through ORFS |
 | coarse bank alone: all-on over all-off capacitance | 2.220 | 2.357 | 2.073 | >= 2 (coarse_bank.toml) | bank, extracted (Magic's netlist) |
 
 ### The drawn coarse bank
@@ -200,11 +200,12 @@ product's 1.71 V, and ff at 1.95 V, -40 C; ref_clk 10 ns, div32 8 ns, their cros
 by 4 ns; `early` 5 ns into the cycle), then times the routed block with its extracted
 parasitics one corner at a time with a 5% derate, and reports power at the typical view with
 the clocks at their periods, `early` at 0.5 a cycle and the APB inputs at 0.02 (a stated,
-vectorless activity).  The run by hand of the submitted RTL and configuration (2026-12-24,
-two cores): setup slack +0.136 ns at slow and +3.43 ns at fast, hold +0.141 ns, no DRC marker,
-antenna violation or unrouted net, 6485 cells, 5.37 mW, **644 s of wall and 1147 s of CPU**
-(setup_slack met at the fourth recorded attempt, docs/failures.md); CI's own run is in the
-datasheet's table.  The power goal is the loop bench's analog power at tt plus this.  The
+vectorless activity).  The detailed router takes one access point a cell pin, and the global
+route's antenna repair puts diodes alone (the flow's jumpers were not kept by the detailed
+route, which then routed a second time: flow/grt_antenna.tcl).  CI-30's run: setup slack
++0.211 ns at slow and +3.45 ns at fast, hold +0.141 ns, no DRC marker, antenna violation or
+unrouted net, 6493 cells, 5.37 mW, **419 s of wall and 458 s of CPU** beside the analog benches
+(setup_slack met at the fourth recorded attempt, docs/failures.md).  The power goal is the loop bench's analog power at tt plus this.  The
 flow's `make lvs` fails on sky130hd as installed and is not run.
 
 ### CPU a corner and CI time
@@ -214,61 +215,31 @@ to the bench's log ("# cpu NAME = S s"), and holds one of as many slots as the m
 cores while it runs (`dunestrobe.spice.ngspice_slot`; `DUNESTROBE_SLOTS` sets the count), so
 the benches of all three corners, which signoff starts at once, never put more ngspice
 processes than cores on the machine (signoff's own runs of the buffer deck are outside the
-slots).  The sums of those lines in **CI-19**, a bench at a corner (seconds; the Python around
+slots).  The sums of those lines in **CI-30** (seconds, a bench at a corner; the Python around
 them adds a few seconds):
 
 | bench | tt | ss | ff | its largest decks |
 |---|---|---|---|---|
-| blocks | 755 | 559 | 555 | DCO bench 129 .. 158, detector 150 .. 154 (KLU), three check bands 88 .. 94, start-up gains and amplitudes at three bands 45 .. 46, divider 24 .. 29 a frequency (KLU), AC table 34 .. 37, P bank delay 9 .. 10, the metal's ladder 0.2; at tt the noise decks 207 (ISF 139) |
-| loop | 725 | 650 | 771 | transistor run 394 / 337 / 401 (KLU, trtol 7, started at the detector bench's threshold), settling run 201 / 192 / 238 (trtol 7), loop fit 38 .. 42, AC table 31 .. 34, divider 23 .. 30, the detector's threshold run 18 .. 21, P bank delay 9 |
+| blocks | 911 | 606 | 629 | DCO bench 200 / 158 / 159, detector 146 / 150 / 147, three check bands 106 .. 119, the three dividers 82 .. 94, AC table 38 .. 42, start-up gains and amplitudes at three bands 48 .. 58, P bank delay 10 .. 12; at tt the noise decks 246 (ISF 168) |
+| loop | 877 | 848 | 943 | transistor run 485 / 468 / 514, settling run 239 / 232 / 269, loop fit 51 .. 55, AC table 38 .. 41, divider 29 .. 32, the detector's threshold run 18 .. 22, P bank delay 9 .. 10 |
 
-The buffer deck at T/100: ~2.2 s a sample (by hand; signoff runs its 30 samples a corner, and
-30 more for duty_ss_cold), logic 51 s (once), the faults 45 s of wall, the coarse bank's
-configuration ~25 s.  Out of CI: `make crossings` 2007 s (on commit 361d9a1's benches), `make
-pstep-mm` (117 s), `make isf-linearity` (198 s, two processes).
+The flow 458 s (its children's user + sys, two cores, 419 s of wall beside the analog benches),
+the logic bench 145 s, the buffer deck at T/100 ~2.2 s a sample (signoff runs its 30 samples a
+corner, and 30 more for duty_ss_cold), the faults 44 s of wall.  Out of CI: `make crossings`
+2007 s (on commit 361d9a1's benches), `make pstep-mm` (117 s), `make isf-linearity` (198 s, two
+processes).
 
-**CI-28** (`.ci/run` in a fresh clone of commit ae5e5dd, the code submitted but for docs and the list of open items' reasons, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (the six quadrature rows on `signoff/pending`), the lock files compared (PASS), pytest 577 passed, Icarus 100 passed, the logic bench's 43 cases passed, the three faults caught, every row figure equal to CI-27's, exit 0; **30.6 minutes of wall and 10 580 s of CPU: over both budgets** (ci_cpu_budget), with nothing else on the machine: blocks 1444 / 979 / 1061 s, loop 1462 / 1487 / 1714 s, the flow 1513 s (1099 s of wall), 15 to 20% above CI-27's decks an hour before.  The datasheet's table and the jitter budget are CI-28's.
-
-**CI-27** (`.ci/run` in a fresh clone of commit 6a4f117, empty HOME, 2026-12-24; the commits after it change docs, comments, where the blocks bench's noise sources are written from, and the global route's script, which now sources the platform's settings before its own): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (every failing item on `signoff/pending`: the six quadrature rows), the lock files compared (PASS), pytest 577 passed, Icarus 100 passed, the logic bench's 43 cases passed, the three faults caught, setup_slack +0.136 ns, the power goal 19.3 mW, exit 0; **23.3 minutes of wall (within 25) and 9194 s of CPU: over the 7200 s budget** (`signoff/pending`: ci_cpu_budget).  Decks: blocks 1209 / 843 / 915 s, loop 1342 / 1286 / 1438 s at tt / ss / ff, the flow 1314 s (1006 s of wall beside the analog benches), the logic bench 182 s.  Every row figure equals CI-26's; the decks read 20% more CPU than there, an hour apart.  
-
-**The release run** (`signoff run signoff/dunestrobe.toml --release` in a fresh clone of commit b8f6036 after `make deps rtl layout`, 2026-12-24, the only one tried): SIGNOFF FAIL, refusing the six quadrature rows alone (quad_error, quad_duty, quad_code_margin, quad_lock, quad_lock_time, quad_power: no bench quad yet); every other row passed at every corner, the three faults caught, the power goal 19.3 mW; 18.4 minutes of wall and 7991 s of CPU.  The clone stood outside the project's folder, so its lock item was N/A; `signoff lock` from the project read LOCK PASS.  `signoff run signoff/coarse_bank.toml --release` in the same clone: SIGNOFF PASS.
-
-**CI-26** (`.ci/run` in a fresh clone of commit 0709fa9, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (the quadrature rows on `signoff/pending`), setup_slack met (+0.136 ns at slow), the lock files compared (PASS), exit 0; **22.3 minutes of wall and 7838 s of CPU: over the 7200 s budget** with six ngspice slots (taken back since: docs/failures.md, "CI's CPU with the flow in").  Decks: blocks 1009 / 658 / 739 s, loop 1143 / 1085 / 1200 s, the flow 1217 s (731 s of wall), the logic bench 163 s.
-
-**CI-25** (`.ci/run` in a fresh clone of commit 2c2463d, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (every failing item on `signoff/pending`: setup_slack and the quadrature rows), the four faults caught, the power goal 19.26 mW met, exit 0; **19.1 minutes of wall and 7591 s of CPU: over the 7200 s budget** (ci_cpu_budget).  Decks: blocks 986 / 735 / 756 s, loop 1112 / 1044 / 1225 s, the flow 1016 s.
-
-**CI-24** (`.ci/run` in a fresh clone of commit 2bc9058, the logic's flow, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS; dunestrobe SIGNOFF FAIL on the faults check alone (the logic fault's patch no longer applied to the restructured trim; made anew since, docs/failures.md), every row as in the datasheet's table (setup_slack -0.219 ns, open in `signoff/pending`; hold +0.120 ns, 0 route violations, logic 5.33 mW, the power goal 19.26 mW); **22.4 minutes of wall and 9156 s of CPU: over the 7200 s budget** (`signoff/pending`: ci_cpu_budget).  The decks' own CPU: blocks 1200 / 839 / 919 s, loop 1423 / 1305 / 1473 s at tt / ss / ff (20 to 30% above CI-23's for the same decks), the flow 1257 s (its own children's user + sys, two cores, 9.6 minutes of wall beside the analog benches).  The RTL changed in structure only (proved equal); the specification's rows that CI-23 also ran (range, overlap, pstep, dj, jitter transfer, rj, lock time, duty, analog power, lock, model_match, the logic bench) read CI-23's figures in CI-24, compared row by row.
-
-**CI-23** (`.ci/run` in a fresh clone of commit 62cf9a9, the lock's repairs, empty HOME, 2026-12-23): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (every failing item on `signoff/pending`: the logic's flow and the power goal), pytest 512 passed, Icarus 100 passed, the logic bench's 43 cases passed, the four faults caught, exit 0; **18.3 minutes of wall and 7053 s (117.5 min) of CPU**: within the budget of 25 minutes and 2 hours, but at 98% of the CPU.  Per bench and corner (the decks' own cpu.txt): blocks 1053 / 710 / 737 s, loop 1146 / 1131 / 1287 s at tt / ss / ff (settling run ~420 s a corner, up from ~200: it now runs to a lock flag at 20.6 us instead of 10.3 us), logic 255 s, Icarus ~52 s.  The blocks bench's decks did not change and read ~30% more CPU than in CI-19, as in CI-20: the machine was slow that hour, so on an ordinary day this code should take ~6100 s (an estimate, not a run).  The margin is thin: the loop bench's repeats of the blocks bench's AC table, divider and P-bank decks (~90 s a corner) are the next cut.
-
-**CI-19** (`.ci/run` in a fresh clone of commit 69afa8b, empty HOME, on this 8-core machine
-with nothing else running, 2026-12-23): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN
-(every failing item on `signoff/pending`: the logic's flow and the power goal), pytest 377
-passed, Icarus 33 passed, the four faults caught, exit 0; **11.7 minutes of wall and 4521 s
-(75.4 min) of CPU**, user + sys of the whole job by `/usr/bin/time` (apt and pip included),
-within the budget of 25 minutes on 8 cores and 2 hours of CPU (design review R17).
-**CI-20** (the same on commit 1c8770f, CI-19's code with docs only after it, the code
-submitted, 10:02 UTC): the same verdicts, every row figure equal to CI-19's, pytest 377, Icarus
-33, the four faults caught, exit 0; **15.3 minutes and 5801 s (96.7 min) of CPU**, within the
-budget: the same decks read ~30% more CPU than in CI-19 an hour before (blocks 1022 / 735 /
-726 s, loop 891 / 847 / 988 s; the DCO bench 179 to 219 s against 129 to 158), with nothing
-else running on the machine, so a deck's CPU moves with the machine's day as well.
-**CI-21** (commit 838e8b3, the code then submitted: CI-20's with the ngspice slots counted from the
-cores the process may run on, the same 8 here; 11:52 UTC): the same verdicts and every row
-figure equal to CI-19's, pytest 377, Icarus 33, the four faults caught, exit 0; **13.4 minutes
-and 4659 s (77.7 min) of CPU** (blocks 809 / 592 / 586 s, loop 722 / 669 / 755 s).  On a
-machine of two cores the same CPU would take ~38 minutes or more (an estimate, not run).  The runs before it:
-- CI-15 (commit 361d9a1): 31.3 minutes and 8854 s; CI-16 (2daa3ab, signoff at 6 bench runs
-  at once and 2 decks a bench): 31.6 minutes and 9086 s; CI-17 (b0bada7): 32.4 minutes and
-  9695 s; CI-18 (7424fec, docs only after CI-17): 34.8 minutes and 9848 s.  Their blocks bench
-  read 1275 / 894 / 929 s and their loop bench 1618 / 1472 / 1831 s (transistor run 1124 /
-  979 / 1307, settling run 313 / 313 / 321), with ~15 ngspice processes on 8 cores;
-- what took it back (docs/failures.md, "CI within its budget"): ngspice's trtol kept at 7 in
-  the loop's two XSPICE decks (it lowers it to 1 for them) and KLU in the transistor run
-  (806 s to 497 s at tt, the same start), the transistor run started at the detector bench's
-  threshold instead of its own ~80 ns of probes (43 933 time points, not 53 547), the slots
-  (benches/dco_band.sp at tt: 28.7 s alone, 33.0 s as one of 8 at once, 39.6 s as one of 12),
-  the buffer deck at T/100, KLU in the divider and detector decks.
+**CI-30** (`.ci/run` in a fresh clone of commit 8401135, empty HOME, 2026-12-24, with two other
+jobs of this project's design sharing the machine): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF
+OPEN (the six quadrature rows on `signoff/pending`), the lock files compared (PASS), pytest 577
+passed, Icarus 100 passed, the logic bench's 43 cases passed, the three faults caught, the power
+goal 19.3 mW, exit 0; **16.6 minutes of wall and 5958 s of CPU** (user + sys of the whole job by
+`/usr/bin/time`, apt and pip included): within the budget of 25 minutes on 8 cores and 2 hours
+of CPU.  What took it back from CI-28's 10 580 s (docs/failures.md, "CI's CPU with the flow in"):
+the flow's router at one access point a pin with the global route's antenna repair by diodes
+alone (1208 s to ~455 s), the settling run's divided clock from XSPICE's square source at a
+200 ps step (~480 s to ~240 s a corner), and the detector bench's short runs stopped at their
+decision (~185 s to ~147 s a corner).  The runs before it are in docs/failures.md.
 
 ## Set-up and the two commands
 

@@ -674,6 +674,105 @@ parameters need every band's row, and the settling run (~400 s a corner) runs to
 at 20.6 us because NARROW's first two windows are masked.  Both are the model and reach
 issue's (design review R40).  `signoff/pending`: ci_cpu_budget.
 
+
+### The sixth run: the budget met (CI-30)
+
+Three cuts, each measured by hand at a corner before CI, none easing a check:
+
+- **The flow, 1208 s to ~455 s of CPU** (by hand, two threads, OR_SEED 1, one copy a variant,
+  2026-12-24).  The detailed router's pin access ran three times at ~125 to 155 s each: in the
+  global route, in the detailed route, and again in a second detailed route.  That second
+  route existed only for three port nets (pwdata[4], pwdata[0], paddr[2]) whose antenna
+  repair the detailed route undid: the global route had fixed 10 of 11 nets by jumpers (a hop
+  to a higher layer in the guides), which the detailed router did not keep.  Fixes, in
+  flow/config.mk: the global route's antenna repair by diodes alone with a 20% ratio margin
+  (flow/grt_antenna.tcl; 12 diodes, 6493 cells, 0 antenna violations after the detailed
+  route, no second route), and one access point a cell pin in both routes (the detailed
+  route's arguments; flow/grt_pin_access.tcl wraps the global route's pin_access, which the
+  flow calls without that option).  Runs: baseline 1208 s (setup +0.136 ns, hold +0.141);
+  diodes and one access point in the detailed route 618 s and again 641 s (bit-identical
+  routed databases; +0.211 / +0.141); two access points 735 s (+0.186 / +0.142); one access
+  point in both routes 454 s (+0.211 / +0.141, 5.374 mW, 0 violations).  The last is kept.
+  The slack moved because the route differs; the netlist is the same but for the diodes.
+- **The settling run, ~480 s to ~240 s a corner.**  Its divided clock was a smooth square
+  (tanh of a sine) of the behavioural DCO's integrated phase: an edge ~20 ps wide, which the
+  solver sees only at its time points, so the step was held at 50 ps (a coarser step ran
+  another course), ~230 time points a reference cycle.  Fix: XSPICE's `square` source on the
+  same frequency (it integrates its own phase at every point and sets breakpoints at its
+  transitions; a 4 ns boost of its control before the logic's reset sets its phase to the
+  observer's), benches/behavioural/dco_div32.sp, and the step at 200 ps.  At 500 ps and 1 ns
+  the run was ~15% cheaper still, but the reference's recorded crossings lay 21 ps from their
+  exact times, past the bench's 10 ps check (loop.REF_SPREAD_MAX), so 200 ps stays (5.9 ps
+  there).  The square's breakpoints leave time points ~1e-19 s apart, which printed equal at
+  13 digits and failed the record's reader: the record is written at 16.  Loop bench by hand
+  (2026-12-24): the settling run 233 / 224 / 265 s at tt / ss / ff, wide gear left at 10.34 us
+  and the lock flag at 20.58 us at every corner (as before at tt), the hold 0.42 / 0.41 /
+  0.43 ps peak to peak (0.41 before at tt), the offset -48.5 ps at tt (-53.4 before: the edge's
+  shape), every lock row met and model_match unchanged (0.046 / 1.06 / 1.18%).
+  A trap found on the way: the same deck run by hand from a copy with the d_cosim library named
+  by a relative path ran to its end with the logic's outputs never moving and no error printed;
+  the loop bench names the library by its absolute path in the run folder.
+- **The detector bench, ~185 s to ~147 s a corner**: only the vectors its control section reads
+  are saved (it stored ~400 nodes), its short runs stop once the decision shows (`stop when`,
+  the pause lines allowed by the runner only in their exact form: dunestrobe.spice.PAUSE_LINES,
+  shared now with the loop's decks), and its first search is guided by the same search at a
+  25 ps step, each halving near the guide's threshold run at 2 ps and a wrong side taken from
+  the guide making the whole stage run again.  Every figure and every sweep decision at tt, ss
+  and ff read the same digits as before (by hand, 2026-12-24).
+
+**CI-30** (commit 8401135, with two other design jobs of this project running on the
+machine): 5958 s of CPU and 16.6 minutes of wall, **within the budget**: blocks 911 / 606 /
+629 s, loop 877 / 848 / 943 s, the flow 458 s, the logic bench 145 s; exit 0, SIGNOFF OPEN on
+the six quadrature rows alone.  The margin is 17% of the CPU on this machine, whose hour has
+moved a deck's CPU by 30 to 40% (CI-25 against CI-28); a CI machine of two cores would take
+~50 minutes of wall for the same CPU (an estimate, not run).  `signoff/pending`:
+ci_cpu_budget removed.
+
+### The CI runs as the README stated them before CI-30
+
+**CI-28** (`.ci/run` in a fresh clone of commit ae5e5dd, the code submitted but for docs and the list of open items' reasons, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (the six quadrature rows on `signoff/pending`), the lock files compared (PASS), pytest 577 passed, Icarus 100 passed, the logic bench's 43 cases passed, the three faults caught, every row figure equal to CI-27's, exit 0; **30.6 minutes of wall and 10 580 s of CPU: over both budgets** (ci_cpu_budget), with nothing else on the machine: blocks 1444 / 979 / 1061 s, loop 1462 / 1487 / 1714 s, the flow 1513 s (1099 s of wall), 15 to 20% above CI-27's decks an hour before.  The datasheet's table and the jitter budget are CI-28's.
+
+**CI-27** (`.ci/run` in a fresh clone of commit 6a4f117, empty HOME, 2026-12-24; the commits after it change docs, comments, where the blocks bench's noise sources are written from, and the global route's script, which now sources the platform's settings before its own): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (every failing item on `signoff/pending`: the six quadrature rows), the lock files compared (PASS), pytest 577 passed, Icarus 100 passed, the logic bench's 43 cases passed, the three faults caught, setup_slack +0.136 ns, the power goal 19.3 mW, exit 0; **23.3 minutes of wall (within 25) and 9194 s of CPU: over the 7200 s budget** (`signoff/pending`: ci_cpu_budget).  Decks: blocks 1209 / 843 / 915 s, loop 1342 / 1286 / 1438 s at tt / ss / ff, the flow 1314 s (1006 s of wall beside the analog benches), the logic bench 182 s.  Every row figure equals CI-26's; the decks read 20% more CPU than there, an hour apart.  
+
+**The release run** (`signoff run signoff/dunestrobe.toml --release` in a fresh clone of commit b8f6036 after `make deps rtl layout`, 2026-12-24, the only one tried): SIGNOFF FAIL, refusing the six quadrature rows alone (quad_error, quad_duty, quad_code_margin, quad_lock, quad_lock_time, quad_power: no bench quad yet); every other row passed at every corner, the three faults caught, the power goal 19.3 mW; 18.4 minutes of wall and 7991 s of CPU.  The clone stood outside the project's folder, so its lock item was N/A; `signoff lock` from the project read LOCK PASS.  `signoff run signoff/coarse_bank.toml --release` in the same clone: SIGNOFF PASS.
+
+**CI-26** (`.ci/run` in a fresh clone of commit 0709fa9, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (the quadrature rows on `signoff/pending`), setup_slack met (+0.136 ns at slow), the lock files compared (PASS), exit 0; **22.3 minutes of wall and 7838 s of CPU: over the 7200 s budget** with six ngspice slots (taken back since: docs/failures.md, "CI's CPU with the flow in").  Decks: blocks 1009 / 658 / 739 s, loop 1143 / 1085 / 1200 s, the flow 1217 s (731 s of wall), the logic bench 163 s.
+
+**CI-25** (`.ci/run` in a fresh clone of commit 2c2463d, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (every failing item on `signoff/pending`: setup_slack and the quadrature rows), the four faults caught, the power goal 19.26 mW met, exit 0; **19.1 minutes of wall and 7591 s of CPU: over the 7200 s budget** (ci_cpu_budget).  Decks: blocks 986 / 735 / 756 s, loop 1112 / 1044 / 1225 s, the flow 1016 s.
+
+**CI-24** (`.ci/run` in a fresh clone of commit 2bc9058, the logic's flow, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS; dunestrobe SIGNOFF FAIL on the faults check alone (the logic fault's patch no longer applied to the restructured trim; made anew since, docs/failures.md), every row as in the datasheet's table (setup_slack -0.219 ns, open in `signoff/pending`; hold +0.120 ns, 0 route violations, logic 5.33 mW, the power goal 19.26 mW); **22.4 minutes of wall and 9156 s of CPU: over the 7200 s budget** (`signoff/pending`: ci_cpu_budget).  The decks' own CPU: blocks 1200 / 839 / 919 s, loop 1423 / 1305 / 1473 s at tt / ss / ff (20 to 30% above CI-23's for the same decks), the flow 1257 s (its own children's user + sys, two cores, 9.6 minutes of wall beside the analog benches).  The RTL changed in structure only (proved equal); the specification's rows that CI-23 also ran (range, overlap, pstep, dj, jitter transfer, rj, lock time, duty, analog power, lock, model_match, the logic bench) read CI-23's figures in CI-24, compared row by row.
+
+**CI-23** (`.ci/run` in a fresh clone of commit 62cf9a9, the lock's repairs, empty HOME, 2026-12-23): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (every failing item on `signoff/pending`: the logic's flow and the power goal), pytest 512 passed, Icarus 100 passed, the logic bench's 43 cases passed, the four faults caught, exit 0; **18.3 minutes of wall and 7053 s (117.5 min) of CPU**: within the budget of 25 minutes and 2 hours, but at 98% of the CPU.  Per bench and corner (the decks' own cpu.txt): blocks 1053 / 710 / 737 s, loop 1146 / 1131 / 1287 s at tt / ss / ff (settling run ~420 s a corner, up from ~200: it now runs to a lock flag at 20.6 us instead of 10.3 us), logic 255 s, Icarus ~52 s.  The blocks bench's decks did not change and read ~30% more CPU than in CI-19, as in CI-20: the machine was slow that hour, so on an ordinary day this code should take ~6100 s (an estimate, not a run).  The margin is thin: the loop bench's repeats of the blocks bench's AC table, divider and P-bank decks (~90 s a corner) are the next cut.
+
+**CI-19** (`.ci/run` in a fresh clone of commit 69afa8b, empty HOME, on this 8-core machine
+with nothing else running, 2026-12-23): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN
+(every failing item on `signoff/pending`: the logic's flow and the power goal), pytest 377
+passed, Icarus 33 passed, the four faults caught, exit 0; **11.7 minutes of wall and 4521 s
+(75.4 min) of CPU**, user + sys of the whole job by `/usr/bin/time` (apt and pip included),
+within the budget of 25 minutes on 8 cores and 2 hours of CPU (design review R17).
+**CI-20** (the same on commit 1c8770f, CI-19's code with docs only after it, the code
+submitted, 10:02 UTC): the same verdicts, every row figure equal to CI-19's, pytest 377, Icarus
+33, the four faults caught, exit 0; **15.3 minutes and 5801 s (96.7 min) of CPU**, within the
+budget: the same decks read ~30% more CPU than in CI-19 an hour before (blocks 1022 / 735 /
+726 s, loop 891 / 847 / 988 s; the DCO bench 179 to 219 s against 129 to 158), with nothing
+else running on the machine, so a deck's CPU moves with the machine's day as well.
+**CI-21** (commit 838e8b3, the code then submitted: CI-20's with the ngspice slots counted from the
+cores the process may run on, the same 8 here; 11:52 UTC): the same verdicts and every row
+figure equal to CI-19's, pytest 377, Icarus 33, the four faults caught, exit 0; **13.4 minutes
+and 4659 s (77.7 min) of CPU** (blocks 809 / 592 / 586 s, loop 722 / 669 / 755 s).  On a
+machine of two cores the same CPU would take ~38 minutes or more (an estimate, not run).  The runs before it:
+- CI-15 (commit 361d9a1): 31.3 minutes and 8854 s; CI-16 (2daa3ab, signoff at 6 bench runs
+  at once and 2 decks a bench): 31.6 minutes and 9086 s; CI-17 (b0bada7): 32.4 minutes and
+  9695 s; CI-18 (7424fec, docs only after CI-17): 34.8 minutes and 9848 s.  Their blocks bench
+  read 1275 / 894 / 929 s and their loop bench 1618 / 1472 / 1831 s (transistor run 1124 /
+  979 / 1307, settling run 313 / 313 / 321), with ~15 ngspice processes on 8 cores;
+- what took it back (docs/failures.md, "CI within its budget"): ngspice's trtol kept at 7 in
+  the loop's two XSPICE decks (it lowers it to 1 for them) and KLU in the transistor run
+  (806 s to 497 s at tt, the same start), the transistor run started at the detector bench's
+  threshold instead of its own ~80 ns of probes (43 933 time points, not 53 547), the slots
+  (benches/dco_band.sp at tt: 28.7 s alone, 33.0 s as one of 8 at once, 39.6 s as one of 12),
+  the buffer deck at T/100, KLU in the divider and detector decks.
+
 ## History and figures moved out of the netlists and the model (house style)
 
 The netlists in `spice/`, the RTL and the model now keep the design and short reasons for
