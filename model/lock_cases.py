@@ -10,8 +10,10 @@ or the reference (its edges after the step come at the new period) AFTER_LOCK cy
 The output's mean frequency over a span of SPAN cycles is n_div x (psi_end - psi_start) / dt
 from the model's phase at the reference edges, judged against n_div x the reference after
 the step.  A case passes when
-  (1) the flag is 0 at the edge D after the step (and so, until it rises again, at every
-      edge from D on), unless no span starting at or after the step is more than TOL_PPM off;
+  (1) the flag is 0 at every edge from D after the step until the final held rise (the
+      start of the flag's last run of 1s, which lasts to the record's end; the record's end
+      when the flag ends down), unless no span starting at or after the step is more than
+      TOL_PPM off: a rise between D and the final rise is a miss, however short;
   (2) every span starting D or more after the step that is more than TOL_PPM off has the
       flag 0 at all its edges;
   (3) the run ends with the flag up and its last span within TOL_PPM, or in FAIL;
@@ -68,6 +70,11 @@ def step_name(kind: str, value: float) -> str:
 
 
 def _rec(name, x, n, dtype=float):
+    if dtype is not float:
+        # the integer cast truncates: a flag of 0.5 would read as 0 and a garbled record pass
+        f = np.asarray(x, dtype=float)
+        if not np.all(np.isfinite(f)) or np.any(f != np.round(f)):
+            raise ValueError(f"{name}: not whole numbers")
     a = np.asarray(x, dtype=dtype)
     if a.ndim != 1 or len(a) != n:
         raise ValueError(f"{name}: {a.shape} is not ({n},)")
@@ -94,7 +101,7 @@ def judge_step(t, psi, lock, state, n_step: int, f_ref_hz: float, d: int = D_CYC
     """Criteria (1) to (4) on one record (per reference edge: time s, divided phase, flag, state).
 
     Returns latency_cyc (step to the flag's first 0; -1: it never fell), relock_us (step to
-    the flag's rise after its fall; -1: no rise; 0: it never fell), worst_ppm (the worst span
+    the final held rise; -1: the flag ends down; 0: it never fell), worst_ppm (the worst span
     error, signed, over spans from D on with the flag up at any edge; 0 when there is none),
     left (some span from the step on is more than tol off), c1..c4 and ok (0/1).
     Raises ValueError on a garbled or short record, or a flag that was not up at the step.
@@ -118,11 +125,15 @@ def judge_step(t, psi, lock, state, n_step: int, f_ref_hz: float, d: int = D_CYC
     left = bool(np.any(np.abs(after) > tol_ppm))
     down = np.flatnonzero(lock[n_step:] == 0)
     fall = n_step + int(down[0]) if len(down) else -1
+    # the final held rise: the first edge of the flag's last run of 1s (the record ends with
+    # it); with the flag down at the end there is none and (1) runs to the last edge
     relock = -1
-    if fall >= 0:
-        rise = np.flatnonzero(lock[fall:] == 1)
-        relock = fall + int(rise[0]) if len(rise) else -1
-    c1 = (not left) or lock[n_step + d] == 0
+    if fall >= 0 and lock[-1] == 1:
+        relock = int(np.flatnonzero(lock[fall:] == 0)[-1]) + fall + 1
+    stop = relock if relock >= 0 else n
+    # read at every edge from D to the final rise, not at D alone: a flag up for one edge
+    # after D and down again is a lock claimed before the loop had relocked
+    c1 = (not left) or (lock[n_step + d] == 0 and not np.any(lock[n_step + d:stop] == 1))
     judged = np.arange(n_step + d, len(err))
     bad = np.abs(err[judged]) > tol_ppm
     c2 = not bool(np.any(bad & up_in_span[judged]))

@@ -290,6 +290,56 @@ def test_judge_rise_while_still_off_is_a_miss(sign):
     assert (j["ok"], j["c1"], j["c2"], j["c3"]) == (0, 1, 0, 1)
 
 
+# Design review R37's record: 300 ppm off for 600 cycles, the flag down at 40, up for one edge
+# at D + 4 and truly relocked at 5000 (a judge that read the flag at D alone passed it, relock
+# 5.2 us).  The same record without the blip is the clean relock that passes.
+R37 = {"off_ppm": 300.0, "off_cyc": 600, "fall": 40, "blip": C.D_CYCLES + 4, "rise": 5000}
+
+
+def r37_record(sign=1, blip=R37["blip"]):
+    ppm, lock = profile(sign * R37["off_ppm"], NS + R37["off_cyc"], fall=NS + R37["fall"],
+                        rise=NS + R37["rise"])
+    if blip is not None:
+        lock[NS + blip] = 1
+    return record(ppm, lock)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_judge_r37_one_edge_up_after_d_misses(sign):
+    j = C.judge_step(*r37_record(sign), NS, 1 / T)
+    assert (j["ok"], j["c1"], j["c2"], j["c3"], j["c4"], j["left"]) == (0, 0, 1, 1, 1, 1)
+    assert j["latency_cyc"] == R37["fall"]
+    assert j["relock_us"] == pytest.approx(R37["rise"] * T * 1e6, abs=1e-6)   # not 5.2 us
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_judge_r37_clean_relock_passes(sign):
+    j = C.judge_step(*r37_record(sign, blip=None), NS, 1 / T)
+    assert (j["ok"], j["c1"], j["left"], j["latency_cyc"]) == (1, 1, 1, R37["fall"])
+    assert j["relock_us"] == pytest.approx(50.0, abs=1e-6)
+
+
+# the blip's edge against D and the final rise: before D it is the latency's to spend; at D, two
+# edges before the final rise (one before merges with it) or anywhere between, a miss
+@pytest.mark.parametrize("blip,ok", [(C.D_CYCLES - 1, 1), (C.D_CYCLES, 0), (2000, 0),
+                                     (R37["rise"] - 2, 0)])
+def test_judge_blip_from_d_to_the_final_rise_misses(blip, ok):
+    j = C.judge_step(*r37_record(1, blip), NS, 1 / T)
+    assert (j["ok"], j["c1"]) == (ok, ok)
+
+
+def test_judge_blip_with_the_flag_ending_down_misses():
+    """No final rise (the case ends in FAIL): (1) reads every edge from D to the record's end."""
+    ppm, lock = profile(300.0, NS + 600, fall=NS + 40, rise=NE)
+    lock[NE - 10] = 1
+    state = np.full(NE, L.NARROW)
+    state[NS + 40:] = L.FAIL
+    j = C.judge_step(*record(ppm, lock, state), NS, 1 / T)
+    assert (j["ok"], j["c1"], j["c3"], j["relock_us"]) == (0, 0, 1, -1.0)
+    lock[NE - 10] = 0
+    assert C.judge_step(*record(ppm, lock, state), NS, 1 / T)["ok"] == 1
+
+
 def test_judge_small_excursion_with_the_flag_up_passes():
     ppm, lock = profile(80.0, NE)
     j = C.judge_step(*record(ppm, lock), NS, 1 / T)
@@ -311,7 +361,8 @@ def test_judge_over_budget_misses():
     assert (j["c3"], j["c4"], j["ok"]) == (1, 0, 0)
 
 
-@pytest.mark.parametrize("garble", ["nan", "short", "lock2", "length", "not_up", "time"])
+@pytest.mark.parametrize("garble", ["nan", "short", "lock2", "length", "not_up", "time",
+                                    "lock_half", "state_nan"])
 def test_judge_garbled_or_short_record_raises(garble):
     ppm, lock = profile(150.0, NS + 3000, fall=NS + 40, rise=NS + 5000)
     t, psi, lock, st = record(ppm, lock)
@@ -328,6 +379,12 @@ def test_judge_garbled_or_short_record_raises(garble):
         n_step = NS + 100
     elif garble == "time":
         t[6000] = t[5000]
+    elif garble == "lock_half":               # an integer cast would read 0.5 as 0
+        lock = lock.astype(float)
+        lock[NS + 2000] = 0.5
+    elif garble == "state_nan":
+        st = st.astype(float)
+        st[NS + 2000] = np.nan
     with pytest.raises(ValueError):
         C.judge_step(t, psi, lock, st, n_step, 1 / T)
 

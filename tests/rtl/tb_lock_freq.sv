@@ -2,18 +2,22 @@
 // dunestrobe_core in product mode (SETTLE 4) with the behavioural loop of lib_loop_model.sv at
 // its tt-like constants (15 MHz bands, 13.5 kHz integral LSB, 25 kHz P unit, band 40 at
 // 3.2 GHz + 3 MHz).  Each case: reset, calibrate, lock, 1000 cycles, then at edge 0 the DCO
-// steps (f_off) or the reference period steps; run until relocked + 2000 cycles, FAIL + 1000
-// cycles, or the budget.  Criteria (the logic's contract, "Latency and what the cases ask"):
+// steps (f_off) or the reference period steps; run until the flag has been up 2000 cycles after
+// its fall (a fall restarts the count), FAIL + 1000 cycles, or the budget.  Criteria (the
+// logic's contract, "Latency and what the cases ask"):
 // D = 516, spans of 1000 cycles, 100 ppm from the model's phase (s + 32 n at edge n):
-//   (1) lock is 0 from D until the relock, unless no span from edge 0 on is over 100 ppm off
+//   (1) lock is 0 at every edge from D until the final held rise (the first edge of lock's last
+//       run of 1s, which lasts to the record's end; the record's end when lock ends down),
+//       unless no span from edge 0 on is over 100 ppm off
 //   (2) no span that starts at or after D and is over 100 ppm off has lock = 1 at any edge
 //   (3) the case ends relocked (lock 1, the last span within 100 ppm) or in FAIL with cal_fail
 //   (4) it gets there within BUDGET cycles
 // Each line prints the lock-down latency, the relock (or cal_fail) and the worst span with lock
 // up after D.  Controls: `evaluator` runs the criteria on made-up phase and lock records with
-// known verdicts (both signs, an edge early and late); `no_step` locks and runs on (lock never
-// falls, every span small); in the +-300 MHz and +-10% cases the first span after the step
-// reads the step itself (the loop can follow at most ~28 MHz of it in 1000 cycles).
+// known verdicts (both signs, an edge early and late, lock up for one edge after D: design
+// review R37); `no_step` locks and runs on (lock never falls, every span small); in the
+// +-300 MHz and +-10% cases the first span after the step reads the step itself (the loop can
+// follow at most ~28 MHz of it in 1000 cycles).
 `timescale 1ns/1fs
 module tb_lock_freq;
     localparam int  D      = 516;
@@ -74,20 +78,24 @@ module tb_lock_freq;
     endfunction
 
     // the criteria on lk/ph[0 .. nrec-1]; ends_fail: the run ended in FAIL with cal_fail;
-    // in_budget: it stopped before the budget
+    // in_budget: it stopped before the budget; i_relock: the final held rise (-1: lock ends
+    // down or never fell)
     task automatic judge(input logic ends_fail, input logic in_budget, output int i_fall,
                          output int i_relock, output real worst, output int a_worst,
                          output logic left,
                          output logic ok1, output logic ok2, output logic ok3);
         int up_pre[0:BUDGET + 1];      // up_pre[i]: edges with lock 1 before edge i
         real e;
-        i_fall = -1; i_relock = -1; worst = -1.0; a_worst = -1; left = 1'b0;
+        int last_down, to;
+        i_fall = -1; i_relock = -1; worst = -1.0; a_worst = -1; left = 1'b0; last_down = -1;
         up_pre[0] = 0;
         for (int i = 0; i < nrec; i++) begin
             up_pre[i + 1] = up_pre[i] + (lk[i] === 1'b1 ? 1 : 0);
             if (i_fall < 0 && lk[i] !== 1'b1) i_fall = i;
-            if (i_fall >= 0 && i_relock < 0 && i > i_fall && lk[i] === 1'b1) i_relock = i;
+            if (lk[i] !== 1'b1) last_down = i;
         end
+        // a rise that falls again is not the relock: the last run of 1s is
+        if (i_fall >= 0 && last_down < nrec - 1) i_relock = last_down + 1;
         for (int a = 0; a + SPAN < nrec; a++) begin
             e = span_ppm(a);
             if (e > PPM || e < -PPM) left = 1'b1;
@@ -96,7 +104,12 @@ module tb_lock_freq;
                 if (e > worst) begin worst = e; a_worst = a; end
             end
         end
-        ok1 = !left || (i_fall >= 0 && i_fall <= D);
+        // (1) read at every edge from D to the final rise (the record's end without one), not
+        // only as a fall by D: lock up for one edge after D, then down, is a miss
+        to = (i_relock >= 0) ? i_relock : nrec;
+        ok1 = !left || (nrec > D && lk[D] === 1'b0);
+        for (int i = D; i < to && ok1 && left; i++)
+            if (lk[i] !== 1'b0) ok1 = 1'b0;
         ok2 = (worst <= PPM);
         e = (nrec > SPAN) ? span_ppm(nrec - 1 - SPAN) : 1.0e9;
         ok3 = in_budget && (ends_fail || (lk[nrec - 1] === 1'b1 && e <= PPM && e >= -PPM));
@@ -116,7 +129,7 @@ module tb_lock_freq;
     // span's expected reading (ppm), checked when e0_check
     task automatic run_case(input string name, input real df, input real x,
                             input logic e0_check);
-        int   t, i, i_fall, i_relock, stop, a_w;
+        int   t, i, i_fall, i_relock, stop, a_w, up_since, s_fail;
         real  worst, e0, e0_want;
         logic left, ok0, ok1, ok2, ok3, ends_fail, in_budget;
         string rl, sx, line;
@@ -133,17 +146,20 @@ module tb_lock_freq;
             if (x != 0.0) tper = 2.0 * $floor(5.0e6 / (1.0 + x) + 0.5) / 1.0e6;
         end
         stop = BUDGET + 1; i_fall = -1; i_relock = -1; ends_fail = 1'b0;
+        up_since = -1; s_fail = BUDGET + 1;
         for (i = 0; i <= BUDGET && i < stop; i++) begin
             @(posedge ref_clk) #1;
             lk[i] = lock;
             ph[i] = dco.s;
             if (i_fall < 0 && lock !== 1'b1) i_fall = i;
-            if (i_fall >= 0 && i_relock < 0 && lock === 1'b1) begin
-                i_relock = i; stop = i + 2 * SPAN;
-            end
+            // the hold counts from the latest rise after the fall: a fall restarts it
+            if (lock !== 1'b1)        up_since = -1;
+            else if (i_fall >= 0 && up_since < 0) up_since = i;
             if (!ends_fail && state == 4'd9 && cal_fail === 1'b1) begin
-                ends_fail = 1'b1; stop = i + SPAN;
+                ends_fail = 1'b1; s_fail = i + SPAN;
             end
+            stop = (up_since >= 0) ? up_since + 2 * SPAN : BUDGET + 1;
+            if (s_fail < stop) stop = s_fail;
             if (i_fall < 0 && i >= D + 2 * SPAN) stop = i;
         end
         nrec = i;
@@ -164,7 +180,8 @@ module tb_lock_freq;
         $display("%sfirst span %0.0f ppm%s", line, e0, sx);
         if (!ok0) $display("  %s: the first span reads %0.0f ppm, the step %0.0f", name, e0,
                            e0_want);
-        if (!ok1) $display("  %s: (1) lock still up at D (fell at %0d)", name, i_fall);
+        if (!ok1) $display("  %s: (1) lock not down at an edge from D to the final rise %0d %s",
+                           name, i_relock, $sformatf("(fell at %0d)", i_fall));
         if (!ok2) $display("  %s: (2) a span %0.1f ppm off with lock up", name, worst);
         if (!ok3) $display("  %s: (3)/(4) not relocked nor FAIL (budget %0d, state %0d)",
                            name, in_budget, state);
@@ -223,6 +240,38 @@ module tb_lock_freq;
         made_up(0.0, 0, D, 4000, 6000);
         judge(1'b0, 1'b0, i_fall, i_relock, worst, a_w, left, ok1, ok2, ok3);
         if (ok3) fail("over the budget: (4) passed");
+        // design review R37: 300 ppm for 600 edges, lock down at 40, up for one edge at D + 4,
+        // relocked at 5000: (1) fails, both signs; without the blip it passes (relock 5000)
+        made_up(300.0, 600, 40, 5000, 7000);
+        lk[D + 4] = 1'b1;
+        judge(1'b0, 1'b1, i_fall, i_relock, worst, a_w, left, ok1, ok2, ok3);
+        if (ok1 || !(left && ok2 && ok3 && i_fall == 40 && i_relock == 5000))
+            fail($sformatf("+300 ppm, up at D + 4: %b%b%b%b fall %0d relock %0d", left, ok1,
+                           ok2, ok3, i_fall, i_relock));
+        made_up(-300.0, 600, 40, 5000, 7000);
+        lk[D + 4] = 1'b1;
+        judge(1'b0, 1'b1, i_fall, i_relock, worst, a_w, left, ok1, ok2, ok3);
+        if (ok1) fail("-300 ppm, up at D + 4: (1) passed");
+        made_up(300.0, 600, 40, 5000, 7000);
+        judge(1'b0, 1'b1, i_fall, i_relock, worst, a_w, left, ok1, ok2, ok3);
+        if (!(left && ok1 && ok2 && ok3 && i_fall == 40 && i_relock == 5000))
+            fail($sformatf("+300 ppm, clean relock at 5000: %b%b%b%b relock %0d", left, ok1,
+                           ok2, ok3, i_relock));
+        // the blip an edge early (D - 1: the latency's to spend) passes, at D misses
+        made_up(300.0, 600, 40, 5000, 7000);
+        lk[D - 1] = 1'b1;
+        judge(1'b0, 1'b1, i_fall, i_relock, worst, a_w, left, ok1, ok2, ok3);
+        if (!ok1) fail("+300 ppm, up at D - 1: (1) failed");
+        lk[D - 1] = 1'b0; lk[D] = 1'b1;
+        judge(1'b0, 1'b1, i_fall, i_relock, worst, a_w, left, ok1, ok2, ok3);
+        if (ok1) fail("+300 ppm, up at D: (1) passed");
+        // lock ends down (FAIL) with a blip after D: no final rise, (1) reads to the end
+        made_up(300.0, 600, 40, 7000, 7000);
+        lk[6000] = 1'b1;
+        judge(1'b1, 1'b1, i_fall, i_relock, worst, a_w, left, ok1, ok2, ok3);
+        if (ok1 || !ok3 || i_relock != -1)
+            fail($sformatf("ends in FAIL, up at 6000: (1) %b (3) %b relock %0d", ok1, ok3,
+                           i_relock));
         if (errs == 0) $display("PASS evaluator");
         else           $display("FAIL evaluator (%0d errors)", errs);
         errs = 0;

@@ -153,8 +153,10 @@ case ends relocked (flag up, output within 100 ppm of 32 x ref over its last 100
 in FAIL with `cal_fail`; (4) it does not cycle between the gears without end (it reaches (3)
 within its cycle budget).  In the model (`model/lock_cases.py`) the step comes 2000 cycles
 after the first lock of a cold start (0.5 ps rms white reference noise), a span is cycles i to
-i + 999, relock is the first rise after the fall, and a case ends at FAIL, 3000 cycles after
-the flag is up again, or 40000 cycles after the step (its budget).
+i + 999, relock is the final held rise (the first edge of the flag's last run of 1s, which lasts
+to the case's end: a rise that falls again is not a relock, and (1) reads every edge from D to
+the final rise; design review R37), and a case ends at FAIL, 3000 cycles after the flag is up
+again (a fall restarts the count), or 40000 cycles after the step (its budget).
 
 **Cost.**  Against the run windows of 128 it replaces: one more window bit, a 13-bit register
 c0, a 13-bit subtractor and the compare with WIN_L +- TOL_L.  From a synthesis of each block
