@@ -74,10 +74,10 @@ vds ds 0 pwl(0 {hA} 2.3n {hA} {2.3n+tedge} 0 {tb+dts} 0 {tb+dts+tedge} {vdd} {tb
 rds ds dsi 100
 * the divider's own two drivers and their routes (spice/divider.sp, div32_drivers), their
 * input where the last TSPC stage's q would be; the logic's branch loaded by the band search's
-* 26 counter flops' CLK pins (rtl/band_search.sv bin_q, gray_q; dfrtp_1, 1.788 fF each in the
-* kit's Liberty sky130_fd_sc_hd__tt_025C_1v80.lib)
+* 37 flops' CLK pins (rtl/band_search.sv bin_q, gray_q: 26; rtl/ref_watchdog.sv's div32 domain:
+* 11; dfrtp_1, 1.788 fF each in the kit's Liberty sky130_fd_sc_hd__tt_025C_1v80.lib)
 xdrv dsi div div_lg vdd 0 div32_drivers
-Cpin_div_lg div_lg 0 46.5f
+Cpin_div_lg div_lg 0 66.2f
 * the top level's ref route at the detector's pin, length x the rule of docs/wire_loads.md:
 * spice/dunestrobe.sp's 50 fF (~200 um x 0.25 fF/um) on the top's clkbuf_4, here on a buf_2 of
 * about half its drive, so half of it (25 fF) gives the top's edge rate (50 fF on the buf_2
@@ -405,7 +405,8 @@ if swp gt 0.5
   end
   end
   * sweep_errors: wrong decisions at |offset| >= 0.01 ps (the required points and 0.01);
-  * fine_misses: wrong ones at 0.001 ps, where the last decision's memory (< 0.01 ps) and the
+  * fine_misses: wrong ones at 0.001 ps, where the last decision's memory (3.4 fs at tt, 27 fs
+  * at ss, -40 C: design review R42) and the
   * search step decide
   if $swpv lt 1.5
     let sweep_errors = $nerrs

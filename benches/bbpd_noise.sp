@@ -49,9 +49,9 @@ Cw_ref2 ref2 0 25f
 vds ds 0 pwl(0 0 1n 0 {1n+tedge} {vdd})
 rds ds dsi 100
 * the divider's own two drivers and routes (spice/divider.sp, div32_drivers), the logic's
-* branch on 26 dfrtp_1 CLK pins (1.788 fF each, tt Liberty), as in benches/bbpd.sp
+* branch on 37 dfrtp_1 CLK pins (1.788 fF each, tt Liberty), as in benches/bbpd.sp
 xdrv dsi div2 div2_lg vdd 0 div32_drivers
-Cpin_div_lg div2_lg 0 46.5f
+Cpin_div_lg div2_lg 0 66.2f
 xslope ref2 div2 eraw2 e2 vdd 0 bbpd
 * ---- the frozen copy ----
 vrefh refh 0 dc 1.8

@@ -37,8 +37,9 @@ ib1 vdd ib1 {ib}
 xdiv tp tn div32_pd div32_lg vdd 0 ib1 divider
 * the detector's input (StrongARM input pair gate, estimate as in benches/divider.sp)
 cdet div32_pd 0 5f
-* the logic's 26 counter flops' CLK pins (dfrtp_1, 1.788 fF each, tt Liberty)
-cpin div32_lg 0 46.5f
+* the logic's 37 flops' CLK pins on div32 (26 counter, 11 watchdog; dfrtp_1, 1.788 fF each, tt
+* Liberty)
+cpin div32_lg 0 66.2f
 * probe only: v(div32) is the last stage's q, where noise.py reads the chain's last TSPC edge
 vpq div32 xdiv.q32 0
 xout tp tn clk_out vdd 0 cml2cmos

@@ -52,8 +52,9 @@ ib1 vdd ib1 {ib}
 xdiv tp tn div32 div32_lg vdd1 0 ib1 divider
 * the detector's input (StrongARM input pair gate, estimate)
 cdet div32 0 5f
-* the logic's 26 counter flops' CLK pins
-cpin div32_lg 0 46.5f
+* the logic's 37 flops on div32: CLK pins (the band search's 26 counter flops and the
+* watchdog's 11; dfrtp_1, 1.788 fF each in the kit's tt Liberty)
+cpin div32_lg 0 66.2f
 * cml2cmos #out on the same tank, loaded by the TX clock input
 xout tp tn clk_out vdd 0 cml2cmos
 xtx clk_out 0 0 vdd vdd txclk sky130_fd_sc_hd__clkbuf_8
@@ -89,7 +90,7 @@ x2dlg q32 0 0 vdrv vdrv d32lg sky130_fd_sc_hd__clkbuf_4
 cw2d32 d32 0 10f
 cdet2 d32 0 5f
 cw2d32lg d32lg 0 50f
-cpin2 d32lg 0 46.5f
+cpin2 d32lg 0 66.2f
 x2out tp2 tn2 clk2 vout 0 cml2cmos
 x2tx clk2 0 0 vdd vdd txclk2 sky130_fd_sc_hd__clkbuf_8
 cw2tx clk2 0 20f

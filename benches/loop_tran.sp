@@ -109,9 +109,10 @@ Cw_clk_out clk_out 0 20f
 vrst rst_a 0 pulse(0 {vdd} 1 100p 100p 1 2)
 vhold hold_a 0 {vdd}
 * the logic's div32: the divider's logic branch (div32_lg, its route in spice/divider.sp) into
-* the band search's counter, whose 26 flops' CLK pins load it (rtl/band_search.sv bin_q and
-* gray_q; dfrtp_1, 1.788 fF each in the kit's Liberty sky130_fd_sc_hd__tt_025C_1v80.lib)
-Cpin_div32_lg div32_lg 0 46.5f
+* the band search's counter and the watchdog, whose 37 flops' CLK pins load it (rtl/band_search.sv
+* bin_q and gray_q: 26; rtl/ref_watchdog.sv: 11; dfrtp_1, 1.788 fF each in the kit's Liberty
+* sky130_fd_sc_hd__tt_025C_1v80.lib)
+Cpin_div32_lg div32_lg 0 66.2f
 vk0 k0_a 0 {vdd*(floor(kpre/1)-2*floor(kpre/2))}
 vk1 k1_a 0 {vdd*(floor(kpre/2)-2*floor(kpre/4))}
 vk2 k2_a 0 {vdd*(floor(kpre/4)-2*floor(kpre/8))}

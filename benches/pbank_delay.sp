@@ -33,9 +33,9 @@ xbr rsi 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 vds ds 0 pwl(0 {hA} 6n {hA} {6n+tedge} 0 {11n+dts} 0 {11n+dts+tedge} {vdd} {16n+dts} {vdd} {16n+dts+tedge} 0)
 rds ds dsi 100
 * the divider's own two drivers and routes (spice/divider.sp, div32_drivers), the logic's
-* branch on 26 dfrtp_1 CLK pins (1.788 fF each, tt Liberty), as in benches/bbpd.sp
+* branch on 37 dfrtp_1 CLK pins (1.788 fF each, tt Liberty), as in benches/bbpd.sp
 xdrv dsi div div_lg vdd 0 div32_drivers
-Cpin_div_lg div_lg 0 46.5f
+Cpin_div_lg div_lg 0 66.2f
 * the top level's ref route at the detector's pin, length x the rule of docs/wire_loads.md:
 * spice/dunestrobe.sp's 50 fF (~200 um x 0.25 fF/um) on the top's clkbuf_4, here on a buf_2 of
 * about half its drive, so half of it (25 fF) gives the top's edge rate (50 fF on the buf_2

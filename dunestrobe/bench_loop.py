@@ -614,6 +614,11 @@ def tran_run(b: Bench, band, fit, k, xth_ps: float):
     th, clean = loop.inloop_threshold(err, d, NSTEP + 1 - loop.PRE_FIT, NSTEP)
     res["tran_inloop_threshold_ps"] = th * 1e12
     res["tran_inloop_clean"] = clean
+    # the same over every edge of the run (design review R42: at ff the pre-step window's figure
+    # sat above the bracket of all 26 edges), printed beside it; the model keeps the pre-step one
+    th_all, clean_all = loop.inloop_threshold(err, d, 0, len(err) - 1)
+    res["tran_inloop_threshold_all_ps"] = th_all * 1e12
+    res["tran_inloop_clean_all"] = clean_all
     res["tran_threshold_violations"] = loop.threshold_violations(err, d, th)
     res["tran_decision_at_step"] = int(d[NSTEP])
     b.tran_d = d

@@ -47,7 +47,8 @@ xrb vref vss vss sky130_fd_pr__res_high_po_0p35 l=32
 * bypass 2 x ~0.8 pF MIM (20 x 20 um).  The latch's kickback leaves a decision-dependent
 * charge on vref, a memory of the last decision: the capacitance sets the step one decision
 * leaves, the divider's resistance the shift a long run of equal decisions builds up (charge
-* x 100 MHz x R); both sized to keep that memory under 0.01 ps of div's edge
+* x 100 MHz x R); both sized for a memory of the order of the detector's own noise (16 to 24 fs
+* rms): it reads 3.4 fs of div's edge at tt and 27 fs at ss, -40 C, 1.71 V (design review R42)
 xcrb vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcrt vdd vref sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

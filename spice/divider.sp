@@ -48,9 +48,10 @@ Cw_q32 q32 vss 2.5f
 * Sizes from the kit's Liberty tables at tt:
 * - detector: ~15 fF (Cw_div32 and the StrongARM input, ~5 fF).  clkbuf_8 gives ~45 ps
 *   (10-90%) there, near its own ~22 ps floor: ~40 mV/ps at the detector's pin, where the
-*   latch's ~0.2 mV memory of its last decision is < 0.01 ps; a buf_2-class driver gives
+*   latch's memory of its last decision reads 3.4 fs at tt and 27 fs at ss, -40 C (design
+*   review R42), under its own noise of 16 to 24 fs rms; a buf_2-class driver gives
 *   ~80 ps and ~16 mV/ps, and clkbuf_4 ~27 mV/ps.
-* - logic: ~97 fF (Cw_div32_lg and 26 dfrtp_1 CLK pins, 46.5 fF).  clkbuf_4 gives ~0.3 ns
+* - logic: ~116 fF (Cw_div32_lg and 37 dfrtp_1 CLK pins, 66.2 fF).  clkbuf_4 gives ~0.3 ns
 *   there, a clean edge for a 100 MHz counter that nothing times against the detector; a larger
 *   cell would only pull sharper current from the rail that the detector's driver shares.
 .subckt div32_drivers q div32 div32_lg vdd vss
@@ -64,7 +65,7 @@ xdrv_lg q vss vss vdd vdd div32_lg sky130_fd_sc_hd__clkbuf_4
 * the detector's driver to the detector's div input (counted here only), ~40 um: the detector
 * sits beside the divider's last stage
 Cw_div32 div32 vss 10f
-* the logic's driver to the band search's counter (counted here only; its 26 clock pins are
+* the logic's driver to the band search's counter (counted here only; its 37 clock pins are
 * the logic's, loaded in the benches), ~200 um
 Cw_div32_lg div32_lg vss 50f
 .ends div32_drivers

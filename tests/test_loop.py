@@ -1206,9 +1206,9 @@ def test_div32_branches_every_bench_carries_the_logic_load():
     assert any(c.split()[:4] == ["cw_div32_lg", "div32_lg", "vss", "50f"] for c in cards)
     assert any(c.split()[:4] == ["cw_div32", "div32", "vss", "10f"] for c in cards)
     # every bench that holds the divider, the top or the divider's drivers (the detector
-    # benches' stand-in) loads the logic's branch with 26 dfrtp_1 CLK pins (rtl/band_search.sv:
-    # bin_q, gray_q, CW = 13) at 1.788 fF each
-    pins = pytest.approx(26 * 1.788e-15, rel=0.01)
+    # benches' stand-in) loads the logic's branch with 37 dfrtp_1 CLK pins (rtl/band_search.sv:
+    # bin_q, gray_q, CW = 13; rtl/ref_watchdog.sv's div32 domain: 11) at 1.788 fF each
+    pins = pytest.approx(37 * 1.788e-15, rel=0.01)
     seen = set()
     for deck in sorted((root / "benches").glob("*.sp")):
         for name, ports in (("divider", div_ports), ("dunestrobe", top_ports),

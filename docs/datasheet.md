@@ -52,7 +52,7 @@ Analog top (every port, in the order of the subcircuit line):
 | ref_clk | in | reference, 100 MHz | The reference, CMOS 0 to vdd. It enters one kit clkbuf_4. The buffered net (internal `ref`, not a port) clocks the detector, and in our benches it also clocks the logic. |
 | clk_out | out | 3.2 GHz | CMOS output of cml2cmos #out to the TX clock tree. |
 | div32 | out | div32, 100 MHz | The divider's detector branch (kit clkbuf_8 into the detector's div input). It is a port for observation only. Inside the IP it carries the detector's input and a ~40 um route estimate, and no bench loads it from outside. |
-| div32_lg | out | div32, 100 MHz | The divider's logic branch (kit clkbuf_4), which goes to the logic's `div32`. The benches load it with a ~200 um route and 26 flop clock pins (46.5 fF). |
+| div32_lg | out | div32, 100 MHz | The divider's logic branch (kit clkbuf_4), which goes to the logic's `div32`. The benches load it with a ~200 um route and the 37 flop clock pins of the logic's div32 domain (66.2 fF). |
 | early_raw | out | reference, within the cycle | The detector's latch (1 = divided clock early, DCO fast). Inside the IP it drives the P bank's mux2 selects. It is a port for observation only. |
 | early | out | reference, retimed on the falling edge | `early_raw` through a kit flop on the falling reference edge, to the logic's `early`. |
 | b0 .. b5 | in | reference (the logic's registers) | Coarse band code. 1 adds capacitance (lower frequency). |

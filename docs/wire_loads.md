@@ -42,13 +42,14 @@ detector benches that stand in for the top level, `benches/bbpd.sp` and
 `benches/pbank_delay.sp`).  A drawn block loses its `Cw_*` and is simulated extracted.
 
 Pin loads of what lies outside the analog netlist are the benches' (kit cells or capacitors
-at the Liberty's pin capacitance), not `Cw_*`: the logic's `div32_lg` carries the band search's
-26 counter flops' clock pins, `bin_q` and `gray_q` of `rtl/band_search.sv` (CW = 13 bits each),
+at the Liberty's pin capacitance), not `Cw_*`: the logic's `div32_lg` carries 37 flops' clock pins:
+the band search's 26 counter flops, `bin_q` and `gray_q` of `rtl/band_search.sv` (CW = 13 bits
+each), and the watchdog's 11 in `rtl/ref_watchdog.sv`'s div32 domain (design review R42), each
 as `sky130_fd_sc_hd__dfrtp_1` (the flop with an asynchronous active-low reset that
 `posedge div32 or negedge arst_n` maps to), CLK 1.788 fF each in
-`sky130_fd_sc_hd__tt_025C_1v80.lib`: 46.5 fF, as one capacitor in every bench that holds the
+`sky130_fd_sc_hd__tt_025C_1v80.lib`: 66.2 fF, as one capacitor in every bench that holds the
 divider, the top level or `div32_drivers`.  (A synthesis may merge `gray_q[12]` with
-`bin_q[12]`, which hold the same bit: 25 pins, 1.8 fF less.)
+`bin_q[12]`, which hold the same bit: 36 pins, 1.8 fF less.)
 
 Not covered: coupling between the two tank rails counted differentially (the rule counts a
 neighbour to ground), the cap corners of the tech file's other variants, and via and contact
@@ -123,7 +124,7 @@ feeds two kit clock buffers beside it (`div32_drivers` in `spice/divider.sp`):
 | branch | load | driver (Liberty, tt, 10-90%) |
 |---|---|---|
 | `div32`, detector | Cw_div32 10 fF (~40 um) + StrongARM input ~5 fF | clkbuf_8: ~45 ps (buf_2 ~80, clkbuf_4 ~62) |
-| `div32_lg`, logic | Cw_div32_lg 50 fF (~200 um) + 26 dfrtp_1 CLK pins 46.5 fF | clkbuf_4: ~0.3 ns |
+| `div32_lg`, logic | Cw_div32_lg 50 fF (~200 um) + 37 dfrtp_1 CLK pins 66.2 fF | clkbuf_4: ~0.3 ns |
 
 The detector benches (`benches/bbpd.sp`, `pbank_delay.sp`, `bbpd_noise.sp`) drive their div
 through the same subcircuit, with the logic's pins on its second output, so a change of the
