@@ -4,8 +4,8 @@
 *
 * Transient (fixed maximum step tmax = T/100 at an upper estimate of the band's frequency;
 * reltol 1e-4 and no bypass: at ngspice's default reltol 1e-3 with bypass the frequency of
-* 2.5 ns blocks wandered +-15..30 kHz and sat 1.0 MHz (310 ppm) below the tight-tolerance run
-* of the same deck, tt band 27, build runs of 2026-12-22; at 1e-4 the blocks agree to ~1 kHz):
+* 2.5 ns blocks wandered +-15..30 kHz and sat 310 ppm below the tight-tolerance run of the same
+* deck; at 1e-4 the blocks agree to ~1 kHz):
 *   0 .. tstart (14 ns): start from a 200 ps kick, I min (I lines 0), P at plo (early = 0),
 *     the tail gate held at its settled voltage until 12 ns (benches/dco_settled.inc);
 *   twelve P windows of tpw (3.5 ns) from tstart, early = 0 (plo) in even and 1 (phi) in odd
@@ -44,33 +44,6 @@
 * input).
 * Doesn't run: mismatch, supply noise, device noise, the coarse lines switching (band is
 * static), the logic.
-* Results of its earlier form (25 ns start, T/200, tail gate not settled; schematic, by hand
-* 2026-12-22, pk = 5 around pb = 68; spice/pbank.sp of
-* 0.5 um difference cells, dl 35 nm; the P unit against benches/fine_unit_cv.sp at the tank's
-* own common mode, 1 V peak, on 2.47 pF):
-*   tt band 27: f 3.16613 .. 3.22515 GHz, I LSB 14.41 kHz; P step 152.0 kHz, 30.41 kHz a unit;
-*     zero control -0.16 kHz; .ac 151.8 kHz (30.36 a unit, 0.2% below); C-V 45.86 aF = 29.70
-*     kHz at vcm 1.17 (the transient's unit 2.4% above); amplitude 1.023 V (I min), 1.000 V
-*     (I max); tank common mode 1.168 V; DCO 4.38 mA, 7.88 mW; off switches' peak |Vgs| 2.10 V.
-*   ff band 41: f 3.19671 .. 3.25860 GHz, I LSB 15.11 kHz; P step 154.2 kHz, 30.84 a unit;
-*     zero control -0.08 kHz; .ac 157.7 kHz (31.54, 2.3% above); C-V 46.77 aF = 30.30 kHz at
-*     vcm 1.28 (1.8% below); amplitude 1.060 V; common mode 1.278 V; peak |Vgs| 2.19 V.
-*   ss band 14: f 3.14293 .. 3.19825 GHz, I LSB 13.51 kHz; P step 144.1 kHz, 28.82 a unit;
-*     zero control 0.80 kHz; .ac 149.4 kHz (29.88, 3.7% above); C-V 44.12 aF = 28.58 kHz at
-*     vcm 1.05 (0.8% below); amplitude 1.042 V; common mode 1.048 V; peak |Vgs| 2.03 V.
-* Earlier runs of this deck: with the crossing times taken as absolute measure results (7
-* digits) the windows came in 13 kHz steps and the zero control read 6.5 kHz (tt) and 1.6
-* kHz (ss); with the default reltol and bypass the 2.5 ns blocks wandered +-15..30 kHz.
-* With the tail gate settled (benches/dco_settled.inc), tstart 14 ns and T/100 (2026-12-22,
-* schematic): tt band 26 (by hand): P step 142.2 kHz, zero control +0.41 kHz, 174 s of CPU; the
-* same deck at T/200 read 144.4 kHz and -0.41 kHz in 310 s, at T/140 145.1 kHz; the P windows
-* wander +-5 kHz at every step, so the step reads within ~2%.  ss band 14 (blocks bench): P
-* step 146.2 kHz (.ac 149.9), zero control +1.52 kHz, f 3.20414 .. 3.14839 GHz (trap's -242
-* ppm taken out, then in the deck), 137 s of CPU.  Before the tail gate was settled, the windows crept +7.8 kHz
-* each (tt band 26: the polynomial weights cancel such a drift) and the settled DCO ran
-* 3.5 MHz higher than the creeping one (benches/dco_settled.inc).
-* CPU before (25 ns start, T/200): 329 s at tt (blocks bench, 2026-12-22, a quiet machine);
-* 887 / 924 / 860 s at tt / ss / ff by hand with the machine loaded ~10 on 8 cores.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bias.sp

@@ -59,7 +59,7 @@ P_ZERO_TOL = 0.1             # the fit's control (one P state read twice) within
 I_REACH = (400, 3700)        # the integral codes a band must hold 3.2 GHz between
 
 # ---- the transistor run (benches/loop_tran.sp) -------------------------------------------
-TMAX = "6.25p"          # trap's fixed maximum step: T/50 at 3.2 GHz (see the notes below)
+TMAX = "6.25p"          # trap's fixed maximum step: T/50 at 3.2 GHz (docs/failures.md has its notes)
 T_PRE = "18n"           # the first stop: the DCO's code is read over the 3 ns before it (its tail
                         # gate is held settled until 12 ns, benches/dco_settled.inc)
 N_TH = 0                # no threshold search in the run: it starts at the detector bench's
@@ -84,80 +84,6 @@ SETTLE_I_DELAY = 210e-12  # the settling run's I lines reach its DCO this long a
                           # (benches/loop_settle.sp; tests/test_loop.py reads them there)
 SETTLE_MODEL_NMAX = 12000  # the model's settling course: at most 120 us, twice the run's cap
 
-
-# ---- notes: what was run for these choices (this issue, tt, 2026-12-22, schematic; the machine
-# shared with other runs, load 7 to 10 on 8 cores, so CPU seconds read high) ----------------
-# - Step.  Trap at T/50 (6.25 ps at 3.2 GHz) for the fit and the transistor run.  The run reads
-#   its own DCO frequency at its own step before it starts, so trap's offset (-pi^2/(3 N^2),
-#   -1306 ppm at N = 50) sits inside the integral code it sets; the settling run's model gets
-#   the fit with the offset taken out (fit_states).  loop_fit at band 27 at 6.25 and 3.125 ps
-#   read the same window 1075 ppm apart, where trap predicts 979; after the correction they
-#   differ by 96 ppm (0.3 MHz, ~20 LSB).  The transistor run at half the step: see "The step,
-#   again" below.  Its first try, before the start was right: with the earlier start (code
-#   read at 28 ns, bbpd threshold) the run at 6.25 ps slewed 2.35 ps a cycle before the step
-#   (not in lock), the one at 3.125 ps (2306 s of CPU, 90525 steps) held a 4.9 ps pp limit
-#   cycle and corrected the step (-21.7 ps, moved 17.1, back in 9 cycles).
-# - CPU (ngspice's own rusage, s): dco_bands_ac ~72; loop_fit 134 (band 26, 6.25 ps, 6927
-#   steps); pbank_delay ~15; divider ~90; settling run 578 at 50 ps (362455 steps, band 26,
-#   stop at 12.43 us; at 100 ps 559 s, 339113 steps, but another course: see SETTLE_TMAX; the
-#   edges set most steps, XSPICE holding trtol at 1); transistor run 1248 at 6.25 ps with a
-#   start at 28 ns (50301 steps to 282 ns), 1606 with the threshold search from 16 ns (to
-#   333 ns).  The whole bench: 2457 s of CPU and 29.5 min of wall with the bbpd bench in it
-#   (~6.9 min of wall, now left out: the run's own search reads the threshold in the IP).
-# - The start.  A start read at 28 ns at the bbpd bench's threshold (+16.3 ps at the pins)
-#   slewed 2.3 ps a cycle through eleven cycles, the DCO ~0.75 MHz fast at the P state the loop
-#   held (the code read while the DCO was still creeping; loop_fit at 12 ns read its plo
-#   windows +0.67 then +0.13 MHz apart); the judge failed it (pre-step slope -2.35 ps a cycle),
-#   as R14 asks.  With the threshold searched in the IP from 16 ns (17.46 ps, bracket 16.86 ..
-#   18.06; the bbpd bench reads 16.25) and the code read after it at ~76 ns, the run started
-#   at +17.9 ps and held a limit cycle of 2.0 ps pp about +12 ps (slope 0.02 ps a cycle);
-#   the 20 ps step read -22.1 ps, moved back 15.6 ps over edges 5..10 and re-entered the
-#   band after 10 cycles.
-# - Model match (R8).  That run corrected at half the model's rate (model_error_pct 54.7)
-#   because its bank was tied to the wide codes of B +- 4k (88 / 48, 40 units; a tran_lines.inc
-#   written before dco.wide_codes took the RTL's B +- min(8k, 59)) while the logic and the model
-#   stepped 108 / 28 (80 units); the deck's own start also took the P state as 4k (now the
-#   parameter hw).  Its cycles read f(plo) - f(phi) = 1.134 MHz = 40 x 28.3 kHz (fit: 29.2), a
-#   clean bang-bang (one threshold explains all 26 decisions) at 12.15 ps, 5.3 ps under the
-#   probes' 17.46.  The model of that case (h 20, the loop's threshold, the run's start and
-#   limit-cycle phase: model_step) reads 8.6%.  The limit cycle's phase at the step alone moves
-#   the figure 7 .. 25% (a 3% change of the P unit flips it), hence model_step's parity.
-#   The bench run of 06:57 UTC (bank at 108 / 28, current cells): a wide step of 2.25 MHz in
-#   the loop (fit 2.28) once a steady drift of the transistor DCO, -41 kHz a reference cycle
-#   (-4.1 kHz/ns, also before the start), is fitted out; the model without the drift reads
-#   21.7%, with it ~16% (by hand): the drift is the DCO's, not the model's (see the report).
-#   That drift was ngspice's device bypass in the transistor deck (benches/loop_tran.sp), which
-#   also ran the DCO 85 MHz low once the tail gate had its RC filter; without bypass (runs of
-#   14:00 UTC, signoff sim, tt and ss): locked, model_error_pct 25.6 / 28.8.  The run's DCO
-#   sat +151 / +70 kHz off 3.2 GHz at B before the step (its start reads one 3 ns window,
-#   which wanders +-0.2 MHz), so it recovered at ~3.0 ps a cycle where the model, centred,
-#   took ~3.7; the model started at the same offset (centre_offset over the pre-step cycles):
-#   11.3 / 23.3% from the same runs' records (by hand, /tmp script, not a bench run).  The
-#   rest at ss is the bang-bang's parity: edges where run and model lie 0.2 to 0.9 ps either
-#   side of the threshold and decide apart (edges 3 and 23 at ss).
-#   After the DCO's files took the wire-load rule (runs of 15:15 UTC): 21.2 / 8.7 / 49.4% at
-#   tt / ss / ff; the run's DCO creeps +18 / -3 / +38 kHz a cycle (the tail gate's filter
-#   relaxing from its DC point), and the model that creeps as the run did (centre_offset's
-#   linear term) reads 2.7 / 8.0 / 27.3% (CI-4).  At ff the courses after the step agree within
-#   1.3 ps; the first edges' limit-cycle parity moves the pre-step line.
-# - The tail gate settled.  A bench element (benches/dco_settled.inc) holds the DCO's tail gate
-#   at the diode's voltage until 12 ns, before the first stop; the chip's DCO has run for the
-#   logic's SETTLE by then.  Single-bench loop runs (2026-12-22, 17:45 to 18:50 UTC): the run's
-#   DCO creeps +0.3 kHz a cycle at ff (was +38) and -1.5 at tt (was +18); model_error_pct 9.4
-#   at ff (was 27.3) and 12.9 at tt (was 2.7); transistor run 734 s of CPU at ff, 562 at tt.
-# - The step, again (ff, that run's start and band 42, by hand; each twin with the integral
-#   preset moved by trap's offset at its step, as the bench's fit at that step would): at
-#   8.33 ps (T/37.5) the run read the same course (step seen -19.08 ps, moved 22.26, back in 5
-#   cycles; 6.25 ps: -19.07, 21.93, 5; model_error_pct 8.2 against 9.4) but took 783 s of CPU,
-#   not less than the 6.25 ps run's 734: the run's steps are set by its edges, not by tmax.
-#   At half the step, 3.125 ps (the same start, 940 s of CPU): step seen -19.23 ps, moved 20.63,
-#   back in 5 cycles, wide step 2267 kHz (6.25 ps: 2272), pre-step limit cycle 3.22 ps pp
-#   (3.36), model_error_pct 9.34 (9.40): the run at 6.25 ps is good enough for its figures.
-#   6.25 ps stays.
-# - The start and the solver, again (2026-12-23, docs/failures.md, "CI within its budget"): the
-#   run starts at the detector bench's threshold and reads its DCO's code over 15 .. 18 ns
-#   (nth = 0: the probes' ~80 ns are gone), with KLU and trtol kept at 7 (xtrtol); the tt case
-#   in 497 s of CPU with the probes, not 806, and 43 933 time points without them.
 
 # ---- running the loop's decks ------------------------------------------------------------
 def run_deck(deck: Path, folder: Path, corner: str, params: dict, timeout: int = 7200,
@@ -319,20 +245,11 @@ def fit_states(fig: dict, ia: int, ib: int, ph: int, pl: int, tmax_s: float | No
 
 def ac_centre(b: Bench) -> int:
     """The band expected to hold 3.2 GHz nearest mid-scale, from the small-signal table
-    (dco.ac_table when the deck gives the P shift too, else the two ends) scaled by the
-    large/small-signal ratio expected (dco.RATIO_PRIOR)."""
+    (dco.ac_table) scaled by the large/small-signal ratio expected (dco.RATIO_PRIOR)."""
     fig, _ = b.sim("dco_bands_ac.sp", "dco_bands_ac")
     b.ac_fig = fig
-    try:
-        table = {x: (v[0], v[1]) for x, v in dco.ac_table(fig).items()}
-    except ValueError:
-        table = {}
-        for x in range(64):
-            lo, hi = fig.get(f"fss_b{x}_imax_ghz"), fig.get(f"fss_b{x}_imin_ghz")
-            if lo is None or hi is None:
-                raise RuntimeError(f"the AC band table has no figure for band {x}")
-            table[x] = (hi * 1e9, lo * 1e9)
-    r = getattr(dco, "RATIO_PRIOR", 1.0075)
+    table = {x: (v[0], v[1]) for x, v in dco.ac_table(fig).items()}
+    r = dco.RATIO_PRIOR
     u = (1e9 / F_TARGET) ** 2
     mid = {x: ((1e9 / (fmin * r)) ** 2 + (1e9 / (fmax * r)) ** 2) / 2 for x, (fmin, fmax) in table.items()}
     return int(min(mid, key=lambda x: abs(mid[x] - u)))

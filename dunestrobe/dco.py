@@ -66,18 +66,6 @@ def fit_band(fig: dict, pb: int = P_BASE, pk: int = 5) -> dict:
 AC_TO_TRAN_BANDS = 3.0
 
 
-def ac_bands(b) -> dict:
-    """The small-signal band table at the corner: {band: (f at I max, f at I min)} in Hz."""
-    fig, _ = b.sim("dco_bands_ac.sp", "dco_bands_ac")
-    table = {}
-    for x in range(64):
-        lo, hi = fig.get(f"fss_b{x}_imax_ghz"), fig.get(f"fss_b{x}_imin_ghz")
-        if lo is None or hi is None:
-            raise RuntimeError(f"the AC band table has no figure for band {x}")
-        table[x] = (lo * 1e9, hi * 1e9)
-    return table
-
-
 def centre_band(table: dict) -> int:
     """The band expected to hold 3.2 GHz nearest integral mid-scale in the transient."""
     u = (1e9 / F_TARGET) ** 2
