@@ -63,7 +63,7 @@ test-rtl:
 	@mkdir -p $(RTL_DIR)/tests; pass=0; fail=0; \
 	for tb in $(RTL_TB); do \
 	    n=$$(basename $$tb .sv); log=$(RTL_DIR)/tests/$$n.log; \
-	    if ! $(IVERILOG) -g2012 -o $(RTL_DIR)/tests/$$n.vvp -s $$n $$tb $(RTL_TBLIB) $(RTL_SRC) \
+	    if ! $(IVERILOG) -g2012 -I tests/rtl -o $(RTL_DIR)/tests/$$n.vvp -s $$n $$tb $(RTL_TBLIB) $(RTL_SRC) \
 	            >$$log 2>&1; then \
 	        cat $$log; echo "FAIL $$n (compile)"; fail=$$((fail+1)); continue; fi; \
 	    $(VVP) -n $(RTL_DIR)/tests/$$n.vvp >>$$log 2>&1; \

@@ -83,16 +83,9 @@ module tb_lock;
     always @(negedge ref_clk) if (rst_n === 1'b1 && check_mean && phi + plo != 2 * B)
         mean_errs++;
 
-    task automatic fail(input string what);
-        errs++;
-        if (errs < 10) $display("  %s (cycle %0d)", what, cyc);
-    endtask
+    function automatic string where(); return $sformatf(" (cycle %0d)", cyc); endfunction
+    `include "tb_report.svh"
 
-    task automatic report(input string name);
-        if (errs == 0) $display("PASS %s", name);
-        else           $display("FAIL %s (%0d errors)", name, errs);
-        errs = 0;
-    endtask
 
     // wait up to n cycles for a condition sampled after each rising edge; returns cycles
     `define WAIT_FOR(cond, n, res) \

@@ -58,10 +58,8 @@ module tb_lock_freq;
         end
     end
 
-    task automatic fail(input string what);
-        errs++;
-        if (errs < 10) $display("  %s", what);
-    endtask
+    function automatic string where(); return ""; endfunction
+    `include "tb_report.svh"
 
     // ---------------------------------------------------------------- records and criteria
     // edge i after the step (edge 0): lk[i] the lock pin, ph[i] the DCO's lead s at the edge

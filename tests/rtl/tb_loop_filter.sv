@@ -51,11 +51,8 @@ module tb_loop_filter;
         end
     endtask
 
-    task automatic report(input string name);
-        if (errs == 0) $display("PASS %s", name);
-        else           $display("FAIL %s (%0d errors)", name, errs);
-        errs = 0;
-    endtask
+    function automatic string where(); return ""; endfunction
+    `include "tb_report.svh"
 
     // bank lines follow icode at every cycle
     int line_errs = 0;

@@ -49,15 +49,8 @@ module tb_ref_watchdog;
     end
     always @(posedge wd) n_wd++;
 
-    task automatic fail(input string what);
-        errs++;
-        if (errs < 10) $display("  %s (t = %0.1f ns)", what, $realtime);
-    endtask
-    task automatic report(input string name);
-        if (errs == 0) $display("PASS %s", name);
-        else           $display("FAIL %s (%0d errors)", name, errs);
-        errs = 0;
-    endtask
+    function automatic string where(); return $sformatf(" (t = %0.1f ns)", $realtime); endfunction
+    `include "tb_report.svh"
 
     initial begin
         int at, g0, d0, k, r0;

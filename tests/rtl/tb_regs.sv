@@ -37,15 +37,8 @@ module tb_regs;
     initial #2.5 forever #5 div32 = ~div32;   // at 32 x ref: the lock detector's count passes
     always @(negedge ref_clk) early <= ~early;
 
-    task automatic fail(input string what);
-        errs++;
-        if (errs < 12) $display("  %s", what);
-    endtask
-    task automatic report(input string name);
-        if (errs == 0) $display("PASS %s", name);
-        else           $display("FAIL %s (%0d errors)", name, errs);
-        errs = 0;
-    endtask
+    function automatic string where(); return ""; endfunction
+    `include "tb_report.svh"
 
     // one access; returns prdata and pslverr sampled in the access phase
     task automatic apb(input logic wr, input logic [3:0] a, input logic [15:0] d,

@@ -54,15 +54,8 @@ module tb_sequencer;
         dco.trk = 1'b1;
     endtask
 
-    task automatic fail(input string what);
-        errs++;
-        if (errs < 10) $display("  %s (cycle %0d)", what, cyc);
-    endtask
-    task automatic report(input string name);
-        if (errs == 0) $display("PASS %s", name);
-        else           $display("FAIL %s (%0d errors)", name, errs);
-        errs = 0;
-    endtask
+    function automatic string where(); return $sformatf(" (cycle %0d)", cyc); endfunction
+    `include "tb_report.svh"
     task automatic do_reset(input real foff);
         rst_n = 1'b0; dco.trk = 1'b0;
         dco.f_off = foff;

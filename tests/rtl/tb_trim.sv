@@ -42,15 +42,8 @@ module tb_trim;
     always #5 ref_clk = ~ref_clk;
     always @(posedge ref_clk) cyc <= cyc + 1;
 
-    task automatic fail(input string what);
-        errs++;
-        if (errs < 10) $display("  %s (cycle %0d)", what, cyc);
-    endtask
-    task automatic report(input string name);
-        if (errs == 0) $display("PASS %s", name);
-        else           $display("FAIL %s (%0d errors)", name, errs);
-        errs = 0;
-    endtask
+    function automatic string where(); return $sformatf(" (cycle %0d)", cyc); endfunction
+    `include "tb_report.svh"
     task automatic do_reset(input real foff);
         rst_n = 1'b0; inv = 1'b0; frz = 1'b0;
         dco.f_off = foff;
