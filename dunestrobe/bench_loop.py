@@ -578,6 +578,34 @@ def tran_run(b: Bench, band, fit, k, xth_ps: float):
     return res
 
 
+
+def account(corner: str, fig: dict) -> str:
+    """A plain account of what the loop bench ran at the corner and its key figures, as '# '
+    lines for a reader of `make loop` (design review R41); a figure the run did not give
+    reads 'not measured'."""
+    def g(key, fmt="{:.2f}"):
+        v = fig.get(key)
+        return "not measured" if v is None or not np.isfinite(v) else fmt.format(v)
+    lines = [
+        f"what the loop bench ran at {corner}:",
+        f"- the DCO's tuning in band {g('loop_band', '{:.0f}')} (transistors, benches/loop_fit.sp),"
+        f" fitted for the settling run: P unit {g('loop_p_unit_khz')} kHz, I LSB"
+        f" {g('loop_i_lsb_khz')} kHz, narrow k {g('loop_k', '{:.0f}')}",
+        "- the settling run: that fitted behavioural DCO and divider, the transistor detector,"
+        " the logic in d_cosim, from 0.5 MHz and 1.25 ns off: wide gear left at"
+        f" {g('settle_narrow_us')} us, the lock flag at {g('settle_lock_us')} us, the last 200"
+        f" cycles within {g('settle_hold_pp_ps', '{:.3f}')} ps pp (row: +-4 ps)",
+        f"- the transistor run: every analog block at transistor level (the coarse bank from its"
+        f" extraction, the others schematic), the logic in d_cosim, {g('tran_cycles', '{:.0f}')}"
+        f" reference edges from lock: {g('tran_count_min', '{:.0f}')} to"
+        f" {g('tran_count_max', '{:.0f}')} DCO cycles a reference cycle; the 20 ps step after"
+        f" edge {NSTEP} read {g('tran_step_seen_ps')} ps, moved back {g('tran_moved_ps')} ps"
+        f" and was back in {g('tran_recover_cycles', '{:.0f}')} cycles",
+        f"- model_match {g('model_error_pct')}% (row: <= 20), analog power"
+        f" {g('analog_power_mw')} mW, locked {g('locked', '{:.0f}')} (rows lock, lock_typical)",
+    ]
+    return "\n".join("# " + x for x in lines)
+
 def run(b: Bench):
     """At most two ngspice processes: the AC table and the fit beside the P bank's delay; then
     the transistor run beside the settling run, then the divider's delay (the model's only)."""
@@ -713,3 +741,4 @@ def run(b: Bench):
         except Exception as e:  # the model is another part's; printed, gating nothing
             print(f"# settle model not computed: {type(e).__name__}: {e}", file=sys.stderr,
                   flush=True)
+    print(account(b.corner, b.figures), flush=True)
