@@ -29,8 +29,10 @@
    step, dunestrobe.loop.step_judge), and model_error_pct (the model's course of the same case,
    model.loop.step_run, from parameters this bench measured, started as the run was: its first
    error, its DCO's offset from 3.2 GHz and creep over the cycles before the step, its limit
-   cycle's phase at the step; the model's rate of return from the step against the run's,
-   loop.recovery_error_pct; not printed if the model can't run).
+   cycle's phase at the step): the run's own decisions replayed through the model's plant,
+   the model's P unit, P bank delay and I gain against what the run's course shows and its
+   detector's decisions against the run's (model_replay, design review R35); the rate of
+   return beside it as model_recovery_error_pct; not printed if the model can't run).
 """
 from __future__ import annotations
 
@@ -359,7 +361,7 @@ PARITY_STEP_PS = 0.05    # the run's P state in the step's cycle (model_step)
 
 def model_step(params: dict, band: int, k: int, phase0_s: float | None = None,
                d_step: int | None = None, wide_mult: int | None = None,
-               f_offset_hz: float = 0.0, drift_hz: float = 0.0):
+               f_offset_hz: float = 0.0, drift_hz: float = 0.0, decisions=None):
     """The model's course of the transistor run's case (model.loop.step_run): wide gear, the
     model's own integral code for 3.2 GHz at P = B, the reference stepped late by TSTEP after
     edge NSTEP; NCYC edges.
@@ -377,6 +379,8 @@ def model_step(params: dict, band: int, k: int, phase0_s: float | None = None,
     the second stepped edge on and does not need the parity (the model's own courses of one
     case from other starts read under 5% matched or not); the match keeps the model's course
     the run's case edge by edge, for the measure printed beside it and for model_step.txt.
+    decisions: the run's decision at every edge, replayed through the model's plant and logic
+    in place of its detector (the replay of loop.replay_error_pct; d_step is then not used).
     Returns (errors in s, the start's shift in s, 1 if the parity matched else 0)."""
     from model import loop as mloop
     from model import params as mparams
@@ -393,10 +397,10 @@ def model_step(params: dict, band: int, k: int, phase0_s: float | None = None,
     def course(x):
         _, e = mloop.step_run(p, band, icode, k, step_s=TSTEP, n_before=NSTEP,
                               n_after=NCYC - NSTEP, gear="wide", phase0_s=x, f_offset_hz=fo,
-                              **kw)
+                              decisions=decisions, **kw)
         return np.asarray(e, float)[:NCYC]
     e0 = course(ph0)
-    if d_step is None:
+    if d_step is None or decisions is not None:
         return e0, 0.0, 0
     n = int(round(PARITY_SEARCH_PS / PARITY_STEP_PS))
     for j in range(n + 1):
@@ -406,6 +410,70 @@ def model_step(params: dict, band: int, k: int, phase0_s: float | None = None,
             if int(e[NSTEP] < p.det_offset_s) == int(d_step):   # the model's detector, sigma 0
                 return e, x, 1
     return e0, 0.0, 0
+
+
+REPLAY_H = 0.05   # the relative change of a parameter for the replay's sensitivities
+
+
+def params_moved(params: dict, name: str, fac: float) -> dict:
+    """A copy of the model's parameters with one of the plant's loop parameters times fac:
+    "p_unit" (every band's P unit), "p_delay" (the P bank's change at the divided clock,
+    div_delay_s + pbank_lag_s: the lag moved by the sum's share), "pbank_lag_s",
+    "div_delay_s", "i_gain" (every band's I LSB, about the band's 3.2 GHz code where it holds
+    3.2 GHz, else about mid-scale: f there unchanged), or "det_offset_s" (the detector's
+    threshold moved BY fac, s)."""
+    q = json.loads(json.dumps(params))
+    rows = q["bands"]
+    rows = list(rows.values()) if isinstance(rows, dict) else rows
+    if name == "p_unit":
+        for r in rows:
+            r["p_unit_hz"] *= fac
+    elif name == "p_delay":
+        q["pbank_lag_s"] += (fac - 1) * (q["pbank_lag_s"] + q["div_delay_s"])
+    elif name in ("pbank_lag_s", "div_delay_s"):
+        q[name] *= fac
+    elif name == "det_offset_s":
+        q[name] += fac
+    elif name == "i_gain":
+        for r in rows:
+            u0, u1 = 1 / r["f_imin_hz"] ** 2, 1 / r["f_imax_hz"] ** 2
+            ui = (u1 - u0) / 4095
+            ic = (1 / F_TARGET ** 2 - u0) / ui
+            ic = ic if 0 <= ic <= 4095 else 4095 / 2
+            u0n = u0 + ui * ic - fac * ui * ic
+            r["f_imin_hz"] = float(1 / np.sqrt(u0n))
+            r["f_imax_hz"] = float(1 / np.sqrt(u0n + 4095 * fac * ui))
+    else:
+        raise ValueError(f"params_moved: no parameter {name}")
+    return q
+
+
+def model_replay(params: dict, band: int, k: int, err, d, f_offset_hz: float = 0.0,
+                 drift_hz: float = 0.0) -> tuple[dict, np.ndarray]:
+    """model_match (design review R35): the run's decisions d at every edge replayed through
+    the model's plant and logic (model_step with decisions), from the run's first error, the
+    run's DCO offset and creep; the replay against the run's course err (loop.replay_fit) with
+    the sensitivities to the P unit, the P bank's delay at the divided clock and the I gain
+    (each moved by REPLAY_H), and the model's detector against the run's decisions
+    (loop.decisions_apart_pct).  Returns (figures, the replay's course); raises ValueError on a
+    garbled record."""
+    err = np.asarray(err, float)
+    d = np.asarray(d)
+    if err.shape != (NCYC,) or d.shape != (NCYC,):
+        raise ValueError(f"the replay needs the run's error and decision at {NCYC} edges")
+    kw = dict(phase0_s=float(err[0]), decisions=d, f_offset_hz=f_offset_hz, drift_hz=drift_hz)
+    rep = model_step(params, band, k, **kw)[0]
+    sens = {n: (model_step(params_moved(params, n, 1 + REPLAY_H), band, k, **kw)[0] - rep)
+            / REPLAY_H for n in ("p_unit", "p_delay", "i_gain")}
+    fit = loop.replay_fit(err, rep, sens)
+    apart = loop.decisions_apart_pct(err, d, params["det_offset_s"])
+    fig = {"model_replay_rms_ps": fit["_rms_s"] * 1e12,
+           "model_replay_fit_rms_ps": fit["_fit_rms_s"] * 1e12,
+           "model_decisions_apart_pct": apart}
+    for n in sens:
+        fig[f"model_{n}_err_pct"], fig[f"model_{n}_sd_pct"] = fit[n]
+    fig["model_error_pct"] = loop.replay_error_pct(fit, apart)
+    return fig, rep
 
 
 def settle_run(b: Bench, band, fit, k, tp):
@@ -676,15 +744,18 @@ def run(b: Bench):
                  and bool(t.get("tran_ties_ok")))
     if "settle" in results and "tran" in results:
         b.put("locked", locked)
-    # model_match: the model's course of the same case (model.loop.step_run) from this bench's
-    # parameters; model_error_pct, the row's figure, is the model's rate of return from the
-    # step against the run's (loop.recovery_error_pct: each course's slew back to its own
-    # pre-step level, from the second stepped edge until within a quarter of the step), and
-    # model_error_line_pct the measure it replaced (R29), printed beside it: both courses'
-    # deviations from their own pre-step lines (loop.step_judge), the rms difference over the
-    # edges after the step as a share of the step.  If the model can't run, model_error_pct is
-    # not printed (the row model_match then fails as missing) and the lock rows stand on the
-    # transistor run's own course.
+    # model_match (design review R35): the run's own decisions at every edge replayed through
+    # the model's plant and logic from this bench's parameters (model_replay): model_error_pct,
+    # the row's figure, is the largest of the model's errors the replay shows (the P unit, the P
+    # bank's delay at the divided clock, the I gain, each against the value the run's course
+    # shows, loop.replay_fit) and the share of edges its detector decides otherwise than the
+    # run's (loop.decisions_apart_pct).  Beside it: the model's closed course of the same case
+    # (model.loop.step_run with its own detector, model_step.txt) against the run's
+    # (model_closed_rms_ps), its rate of return (model_recovery_error_pct: loop.
+    # recovery_error_pct, the row's figure before R35, which read 0.05 .. 1.5% with the lag or
+    # the divider's delay x3) and model_error_line_pct (R29's).  If the model can't run,
+    # model_error_pct is not printed (the row model_match then fails as missing) and the lock
+    # rows stand on the transistor run's own course.
     if "tran" in results:
         try:
             # the model's detector at the threshold the run's loop showed, started at the run's
@@ -692,23 +763,34 @@ def run(b: Bench):
             # the run's did before the step, in the run's limit-cycle phase at the step
             det["threshold_ps"] = results["tran"]["tran_inloop_threshold_ps"]
             params = model_params(b, band, fit, det)
+            f_off = results["tran"]["tran_centre_offset_khz"] * 1e3
+            drift = results["tran"]["tran_drift_khz_per_cycle"] * 1e3
+            (b.folder / "model_params.json").write_text(json.dumps(params, indent=1))
+            fr, e_rep = model_replay(params, band, k, b.tran_err, b.tran_d, f_off, drift)
+            np.savetxt(b.folder / "model_replay.txt", np.column_stack([e_rep, b.tran_d]),
+                       header="the model's error at each edge with the run's decisions (s), "
+                              "the run's decision")
+            for key, v in fr.items():
+                if key != "model_error_pct":
+                    b.put(key, v)
             e_m, shift, matched = model_step(
                 params, band, k, phase0_s=float(b.tran_err[0]), d_step=int(b.tran_d[NSTEP]),
-                f_offset_hz=results["tran"]["tran_centre_offset_khz"] * 1e3,
-                drift_hz=results["tran"]["tran_drift_khz_per_cycle"] * 1e3)
+                f_offset_hz=f_off, drift_hz=drift)
             b.put("model_start_shift_ps", shift * 1e12)
             b.put("model_parity_matched", matched)
+            np.savetxt(b.folder / "model_step.txt", e_m, header="model error at each edge (s)")
+            b.put("model_closed_rms_ps", float(np.sqrt(np.mean((e_m - b.tran_err) ** 2))) * 1e12)
             fm, dev_m = loop.step_judge(e_m, NSTEP, TSTEP)
             _, dev_t = loop.step_judge(b.tran_err, NSTEP, TSTEP)
             b.put("model_moved_ps", fm["tran_moved_ps"])
             b.put("model_recover_cycles", fm["tran_recover_cycles"])
-            (b.folder / "model_params.json").write_text(json.dumps(params, indent=1))
-            np.savetxt(b.folder / "model_step.txt", e_m, header="model error at each edge (s)")
             b.put("model_error_line_pct", loop.model_error_pct(dev_t, dev_m, TSTEP))
             r_t, r_m = (loop.recovery_rate(x, NSTEP, TSTEP)[0] for x in (b.tran_err, e_m))
             b.put("tran_recovery_ps_per_cycle", r_t * 1e12)
             b.put("model_recovery_ps_per_cycle", r_m * 1e12)
-            b.put("model_error_pct", loop.recovery_error_pct(b.tran_err, e_m, NSTEP, TSTEP))
+            b.put("model_recovery_error_pct",
+                  loop.recovery_error_pct(b.tran_err, e_m, NSTEP, TSTEP))
+            b.put("model_error_pct", fr["model_error_pct"])
         except Exception as e:  # the model is another part's: its absence fails model_match only
             print(f"# model_match not computed: {type(e).__name__}: {e}", file=sys.stderr, flush=True)
     # the settling run's hold beside the model's noiseless limit cycle of the same case (design

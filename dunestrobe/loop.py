@@ -7,8 +7,11 @@ reference cycles with the lock flag up; the transistor run, started in lock, cou
 cycles in every one of its first ten reference cycles and corrects a reference step in the
 right direction: step_judge reads the correction against the run's own course without the
 step (its pre-step line, or a course given), so a run that slews without correcting fails
-(design review R14); recovery_error_pct compares the model's course of the same step by its
-rate of return (model_match), model_error_pct by the present measure, printed beside it.
+(design review R14).  model_match (R35): the run's decisions replayed through the model's plant,
+the model's parameters as the replay shows them (replay_fit) and its detector's decisions
+against the run's (decisions_apart_pct), the largest in replay_error_pct; the rate of return
+(recovery_error_pct, the row's figure before R35) and the measure before it (model_error_pct,
+from the pre-step lines) printed beside it.
 """
 from __future__ import annotations
 
@@ -486,3 +489,99 @@ def tran_figures(t, ref, div, vdco, vdd, tref0, nstep, tstep, nafter=13, expecte
     fig = {"tran_count_min": int(np.min(counts)), "tran_count_max": int(np.max(counts)),
            "tran_cycles": len(tr), **fig}
     return fig, tr, err
+
+
+# ---- model_match: the run's decisions replayed through the model's plant (design review R35)
+# The rate of return (recovery_error_pct) sees the wide step and the integral's ramp only: the
+# P bank's lag x3 or x0 read 0.05 / 1.06 / 1.18% on CI-30's runs.  The replay takes the run's
+# own decisions at every edge through the model's plant and logic (model.loop.simulate's
+# decisions; bench_loop.model_replay) and compares the phase's step from edge to edge with the
+# run's; the difference is resolved onto the plant's parameters that set the loop's course in a
+# cycle (replay_fit), each read as the model's error against the value the run shows.
+REPLAY_MIN_EDGES = 12
+REPLAY_IN_FIGURE = ("p_unit", "p_delay", "i_gain")  # every one moves a row when wrong by 2:
+                          # the I gain x2 fails lock at tt and ss, x0.5 takes ss's lock time to
+                          # 177 us (model.figures on CI-30's parameters); the run's 25 cycles
+                          # read it with a standard error of 14..29% (CI-30), the P unit 2%, the
+                          # P bank's delay 6..15%
+
+
+def replay_fit(err_run, err_replay, sens: dict) -> dict:
+    """The model's parameters as the run's own record shows them, from the replay.
+
+    err_run: the run's phase error at each reference edge (s); err_replay: the model's course
+    with the run's decisions at every edge, from the run's first error (the same edges); sens:
+    {name: the replay's change per relative change of one of the model's parameters (d course /
+    (d parameter / parameter), s)}.  The phase's step from each edge to the next, run less replay, is
+    fitted by least squares to the sensitivities' steps (no other term: the DCO's offset and
+    creep are the run's own, in the replay): run = model x (1 + x).  Returns {name: (error_pct,
+    sd_pct)}, error_pct = (model - run) / run in percent (x2 reads +100, x0.5 -50), sd_pct the
+    fit's standard error of it, and "_rms_s" / "_fit_rms_s": the steps' difference before and
+    after the fit.  Raises ValueError on a garbled record (non-finite, unequal lengths, fewer
+    than REPLAY_MIN_EDGES edges), a parameter the record does not see (a zero or dependent
+    sensitivity) or a fitted run value of zero or of the other sign."""
+    a, b = np.asarray(err_run, float), np.asarray(err_replay, float)
+    if a.ndim != 1 or a.shape != b.shape or len(a) < REPLAY_MIN_EDGES:
+        raise ValueError(f"the replay needs the run's and the model's error at the same "
+                         f"{REPLAY_MIN_EDGES} or more edges")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ValueError("a non-finite error in the run or the replay")
+    if not sens:
+        raise ValueError("the replay fit needs at least one parameter")
+    names = list(sens)
+    cols = []
+    for name in names:
+        s = np.asarray(sens[name], float)
+        if s.shape != a.shape or not np.all(np.isfinite(s)):
+            raise ValueError(f"the sensitivity to {name} is garbled")
+        cols.append(np.diff(s))
+    A = np.column_stack(cols)
+    y = np.diff(a) - np.diff(b)
+    n, m = A.shape
+    if n < m + 3:
+        raise ValueError("too few edges for the parameters fitted")
+    scale = np.sqrt(np.sum(A ** 2, axis=0))
+    if np.any(scale == 0) or np.linalg.matrix_rank(A / scale) < m:
+        raise ValueError("the record does not see every parameter (a zero or dependent "
+                         "sensitivity)")
+    x, *_ = np.linalg.lstsq(A, y, rcond=None)
+    res = y - A @ x
+    s2 = float(np.sum(res ** 2)) / (n - m)
+    cov = s2 * np.linalg.inv(A.T @ A)
+    out = {}
+    for i, name in enumerate(names):
+        if not 1 + x[i] > 0:
+            raise ValueError(f"the run shows {name} at {1 + x[i]:+.3f} of the model's")
+        # (model - run) / run = 1 / (1 + x) - 1; its standard error by the derivative
+        out[name] = (float(1 / (1 + x[i]) - 1) * 100,
+                     float(np.sqrt(cov[i, i]) / (1 + x[i]) ** 2) * 100)
+    out["_rms_s"] = float(np.sqrt(np.mean(y ** 2)))
+    out["_fit_rms_s"] = float(np.sqrt(np.mean(res ** 2)))
+    return out
+
+
+def decisions_apart_pct(err_run, d_run, threshold_s) -> float:
+    """The share of the run's edges (percent) at which the model's detector (threshold_s, no
+    noise: early = 1 when err < threshold) decides otherwise than the run's did.  Raises
+    ValueError on unequal lengths, a non-finite error or threshold, or a decision not 0 or 1."""
+    e, d = np.asarray(err_run, float), np.asarray(d_run)
+    if e.ndim != 1 or e.shape != d.shape or len(e) < 2:
+        raise ValueError("the decisions need one error and one decision at every edge")
+    if not (np.all(np.isfinite(e)) and np.isfinite(threshold_s)):
+        raise ValueError("a non-finite error or threshold")
+    if not np.all(np.isin(d, (0, 1))):
+        raise ValueError("a decision that is not 0 or 1")
+    return float(np.mean((e < threshold_s).astype(int) != d.astype(int)) * 100)
+
+
+def replay_error_pct(fit: dict, apart_pct: float, keys=REPLAY_IN_FIGURE) -> float:
+    """model_match's figure: the largest of the model's errors the run identifies (replay_fit's
+    |error_pct| of each of keys) and the share of edges its detector decides apart
+    (decisions_apart_pct).  Raises ValueError when a key is missing or a value non-finite."""
+    missing = [k for k in keys if k not in fit]
+    if missing:
+        raise ValueError(f"the replay fit gave no {', '.join(missing)}")
+    vals = [abs(fit[k][0]) for k in keys] + [apart_pct]
+    if not all(np.isfinite(v) for v in vals):
+        raise ValueError("a non-finite part of the model's error")
+    return float(max(vals))

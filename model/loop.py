@@ -48,14 +48,16 @@ class Run:
 
 
 def simulate(p: CornerParams, lg, n_cycles: int, phase0_s=0.0, ref_offset=0.0, seed=1,
-             jitter=None, sigma_s=None, stop=None, f_offset_hz=0.0) -> Run:
+             jitter=None, sigma_s=None, stop=None, f_offset_hz=0.0, decisions=None) -> Run:
     """Run the loop from reset for up to n_cycles reference edges.
 
     lg: a logic.Logic (or any object with clock(early, count) and band/icode/phi/plo);
     phase0_s: the divided clock's lateness at the first edge; ref_offset: the reference's
     relative frequency offset; jitter(n) -> s: the reference edge's time offset;
     stop(lg, n) -> bool ends the run early (after the cycle's record); f_offset_hz moves the
-    whole DCO (a frequency step: a callable f_offset_hz(n) or a number).
+    whole DCO (a frequency step: a callable f_offset_hz(n) or a number).  decisions: the
+    detector's decision at every edge given (a replay: another run's decisions, 1 = early,
+    through this plant and logic; the detector is then not consulted), at least n_cycles.
     """
     dco = DCO(p)
     det = Detector(p, np.random.default_rng(seed), sigma_s)
@@ -64,6 +66,10 @@ def simulate(p: CornerParams, lg, n_cycles: int, phase0_s=0.0, ref_offset=0.0, s
     nd = p.n_div
     D, lag = p.div_delay_s, p.pbank_lag_s
     Tr = p.tref_s / (1.0 + ref_offset)
+    if decisions is not None:
+        decisions = [int(x) for x in decisions]
+        if len(decisions) < n_cycles or any(x not in (0, 1) for x in decisions):
+            raise ValueError("a replay needs a decision of 0 or 1 at every edge")
     fo = f_offset_hz if callable(f_offset_hz) else (lambda n, v=float(f_offset_hz): v)
     cmod = L.COUNT_MOD
 
@@ -82,7 +88,7 @@ def simulate(p: CornerParams, lg, n_cycles: int, phase0_s=0.0, ref_offset=0.0, s
     last = n_cycles
     for n in range(n_cycles):
         e = lateness(psi, f_cur, nd)
-        d = decide(e)
+        d = decide(e) if decisions is None else decisions[n]
         lg.clock(d_prev, int(math.floor(psi_2)) % cmod)
         band, icode = lg.band, lg.icode
         pn = lg.phi if d else lg.plo
@@ -144,19 +150,20 @@ def locked_run(p: CornerParams, band: int, k: int, n: int, gear="narrow", seed=1
 
 def step_run(p: CornerParams, band, icode, k, step_s=20e-12, n_before=12, n_after=14,
              gear="wide", phase0_s=0.0, seed=1, ki_wide=L.KI_WIDE, wide_mult=L.WIDE_MULT,
-             f_offset_hz=0.0):
+             f_offset_hz=0.0, decisions=None):
     """The transistor run's case: presets, d_cosim's SETTLE of 4, the reference stepped late.
 
     Reference edges 0..n_before are on time, later ones step_s late (the transistor run's
     step after its twelfth cycle).  f_offset_hz: the DCO moved as in simulate (a number, or a
-    callable of the cycle: a DCO that creeps).  Returns (t_ref_edges, phase_error_s) over
+    callable of the cycle: a DCO that creeps).  decisions: the run's decisions at every edge,
+    replayed through the model's plant and logic (simulate).  Returns (t_ref_edges, phase_error_s) over
     n_before + n_after edges, the error positive when the divided clock is late.
     """
     n = n_before + n_after
     lg = L.Logic(settle=L.SETTLE_COSIM, ovr_band=band, ovr_icode=int(icode), ovr_k=k,
                  hold_wide=(gear == "wide"), ki_wide=ki_wide, wide_mult=wide_mult)
     r = simulate(p, lg, n, phase0_s=phase0_s, seed=seed, f_offset_hz=f_offset_hz,
-                 jitter=lambda i: step_s if i > n_before else 0.0)
+                 jitter=lambda i: step_s if i > n_before else 0.0, decisions=decisions)
     return r.t, r.e
 
 

@@ -367,6 +367,66 @@ them; all are schematic simulations (no block is drawn yet).
   8% slower on the older records; the run's divided edge moves 0.10 to 0.32 ps a cycle more
   during the slew than its 32 DCO periods account for (not traced: kickback on div32 near its
   edge, or the divider's delay moving with the tank).
+- **model_match could not tell a right model from a wrong one** (design review R35; seventh
+  recorded attempt).  The rate of return read 0.05 / 1.06 / 1.18% at tt / ss / ff on CI-30's
+  records with the P bank's lag x3 or x0, at most 1.46% with the divider's delay x3: it sees the
+  wide step and the integral's ramp, not the delays or the detector.  The measure now replays
+  the transistor run's own decision at every edge through the model's plant and logic
+  (model.loop.simulate's `decisions`; bench_loop.model_replay), from the run's first error with
+  the run's DCO offset and creep, and compares the phase's step from edge to edge with the
+  run's.  The difference is resolved by least squares onto the replay's sensitivities to three
+  of the plant's parameters (loop.replay_fit): the P unit, the P bank's delay at the divided
+  clock (div_delay + pbank_lag: the run's P changes see only their sum; the I changes that
+  would part them are ~1% of the P step) and the I gain, each read as the model's error
+  against the value the run's course shows ((model - run) / run, with its standard error).  The
+  detector is read on its own: the share of the run's edges at which the model's detector, at
+  its threshold, decides otherwise than the run's (loop.decisions_apart_pct).
+  model_error_pct is the largest of the four (loop.replay_error_pct).  Printed beside it:
+  each part and its standard error (model_p_unit_err_pct, model_p_delay_err_pct,
+  model_i_gain_err_pct, *_sd_pct), the replay's rms step difference (model_replay_rms_ps,
+  0.18 / 0.20 / 0.26 ps), the model's own closed course against the run's
+  (model_closed_rms_ps, 2.24 / 1.17 / 1.87 ps), the rate of return as
+  model_recovery_error_pct (0.05 / 1.06 / 1.18%) and R29's line measure.
+  CI-30's records (replayed through the bench's post-processing by a script on the read-only
+  folders, not a bench run): **20.9 / 8.6 / 25.0%** at tt / ss / ff.  P unit -1.6 / -1.4 /
+  -3.9% (sd 1.6 / 1.7 / 2.3), P delay +3.9 / +0.8 / +1.4% (sd 7.8 / 6.1 / 15.0), I gain
+  +20.9 / -8.6 / +25.0% (sd 16.7 / 13.6 / 29.0), decisions apart 7.7 / 3.8 / 7.7% (2 / 1 / 2
+  of 26 edges).  tt and ff miss 20% on the I gain's part, which the run's 25 cycles read no
+  better than +-15 to 30%: the row stays in `signoff/pending` with its figure.  The I gain
+  must stay in the figure: in the model (model/figures.py corner_figures on CI-30's
+  model_params.json, the I LSB of every band x2 about its 3.2 GHz code) x2 fails lock at tt and
+  ss (lock_time 400 us, the cap; jtf_peak 1.05 dB), x0.5 takes ss's lock time from 123 to
+  177 us, over 150.  Next: a step run long enough, or a second step of the other sign, to read
+  the I gain within the limit.
+  The wrong models (each on each corner's record; the figure, then the part the change moves):
+
+  | wrong model       | tt figure (part)  | ss figure (part)  | ff figure (part)  |
+  |-------------------|-------------------|-------------------|-------------------|
+  | as landed         | 20.9              | 8.6               | 25.0              |
+  | P bank lag x2     | 49.3 (+49.3)      | 46.5 (+46.5)      | 45.3 (+45.3)      |
+  | P bank lag x0.5   | 20.9 (-18.6)      | 21.8 (-21.8)      | 25.0 (-19.9)      |
+  | divider delay x2  | 64.1 (+64.1)      | 56.9 (+56.9)      | 64.8 (+64.8)      |
+  | divider delay x0.5| 26.1 (-26.1)      | 27.2 (-27.2)      | 29.3 (-29.3)      |
+  | P unit x2         | 97.4 (+97.4)      | 97.4 (+97.4)      | 93.2 (+93.2)      |
+  | P unit x0.5       | 50.9 (-50.9)      | 50.7 (-50.7)      | 52.1 (-52.1)      |
+  | I gain x2         | 141.8 (+141.8)    | 82.8 (+82.8)      | 150.0 (+150.0)    |
+  | I gain x0.5       | 39.5 (-39.5)      | 54.3 (-54.3)      | 37.5 (-37.5)      |
+  | threshold +5 ps   | 46.2 (46.2 apart) | 46.2 (46.2 apart) | 42.3 (42.3 apart) |
+  | threshold -5 ps   | 38.5 (38.5 apart) | 34.6 (34.6 apart) | 38.5 (38.5 apart) |
+
+  Every wrong model moves its own part past 20% except the lag x0.5 at tt (-18.6) and ff
+  (-19.9); those two move no row beyond its margin in the model (tt / ff, landed -> lag x0.5:
+  pstep 143.4 -> 143.4 / 142.3 -> 142.3 kHz, dj 0.467 -> 0.466 / 0.469 -> 0.469 ps, jtf_bw
+  6.82 -> 6.75 / 6.76 -> 6.73 MHz, jtf_peak 0.548 -> 0.545 / 0.550 -> 0.548 dB, lock_time
+  121.2 -> 121.2 / 110.8 -> 110.8 us).  Nor do the lag or divider delay x2 or the threshold
+  +-5 ps (jtf_bw at most +0.29 MHz, dj at most +0.003 ps, lock_time unchanged within 2 us):
+  the delays at x2 do not set dj, the jitter transfer or the lock time on these parameters,
+  though the figure now sees them.  The P unit x2 takes pstep to 178 / 178 / 180 kHz (limit
+  180) and x0.5 fails lock at tt and ss (ff: lock_time 206 us); the rate of return saw the P unit (41 to 91%) and not
+  the rest (0.03 to 5.3%).  Tests: tests/test_model_match.py (known answers: the model's own
+  course reads 0, a "run" with the P delay, P unit or I gain x1.25 reads -20.0% on that part
+  and 0 on the others; CI-30's three figures; the wrong-model table; garbled or missing
+  records and parameters fail).
 - **The drawn bank's metal carried no resistance in any bench** (design review R23, R33).  The
   extraction is capacitance only.  Fix: the rails and spines weighted by the square of their
   share of the current, fed at mid-spine (dunestrobe/metal.py, from the layout script's own
