@@ -19,7 +19,9 @@ rtl/band_search.sv, rtl/ptrim.sv, rtl/lock_detect.sv; the cocotb bench compares)
   mod 2^13;
 - the accumulator is loaded ({code, 16}) at the edges entering SEARCH and WIDE from RECOUNT
   (the preset), at a band step (2048), entering TRIM_UP (the 256-cycle mean) and entering
-  NARROW from TRIM_DN (the mean); the I path is off in SEARCH, RECOUNT and the trim's UP/DN;
+  NARROW from TRIM_DN (the mean), and at WIDE's first edge after a passing recount the preload
+  (start + S (N - M), design review R36; a gap at that edge drops it); the I path is off in
+  SEARCH, RECOUNT and the trim's UP/DN;
 - WIDE_TO counts consecutive WIDE cycles without the lock detector's `locked` and is not armed
   when the band is overridden; one time-out a calibration runs SEARCH again (cleared on
   entering NARROW), a second is FAIL;
@@ -61,6 +63,9 @@ G = 48
 BLANK = 64
 TRIM_TO = 8191
 K_RESET = 5
+PRELOAD_S = 435         # the preload's integral LSB a recount count at M = 512 (design review R36):
+                        # a count is 32 f_ref / M = 6.25 MHz, the I LSB at 3.2 GHz 14.37 kHz at tt
+                        # (447 and 426 LSB a count at ss and ff)
 TRIM_MEAN_N = 256
 I_MID = 2048
 I_LOW, I_HIGH = 512, 3584
@@ -94,6 +99,19 @@ def code_lo(k: int, wide: bool, b: int = B, wm: int = WIDE_MULT) -> int:
     """plo = B - min(8k, 59) (wide) or B - floor(k/2) (narrow), clamped to 0."""
     h = wide_h(k, wm) if wide else k >> 1
     return 0 if h > b else b - h
+
+
+def preload(start: int, d: int, m: int) -> int:
+    """The accumulator's value at WIDE's first edge after a passing recount (design review R36).
+
+    start + S d 512 / M, clamped to 0..4095, with d = N - M the recount's residual in counts
+    and the scaling a shift, floored for M > 512 (rtl/band_search.sv, rtl/sequencer.sv).
+    """
+    log2m = m.bit_length() - 1
+    v = PRELOAD_S * d
+    v = v << (9 - log2m) if log2m <= 9 else v >> (log2m - 9)
+    v += start
+    return 0 if v < 0 else (4095 if v > 4095 else v)
 
 
 def trim_k(n1: int, n2: int) -> int:
@@ -229,6 +247,7 @@ class Logic:
         self.n1 = self.n2 = 0
         self.prev_early = 0
         self.cal_done = self.cal_fail = 0
+        self.pre = None
         self.counts = []                # (band, N) of every window (observation)
 
     # -- observation
@@ -264,6 +283,7 @@ class Logic:
         reversal = early != self.prev_early
         gap = bool(ref_gap) and s not in (SETTLE_S, FAIL)
         cnt_in = self.cnt                                   # the state's count before this edge
+        pre, self.pre = self.pre, None                     # the recount's N - M, one edge only
 
         def enter_search():
             self.bit, self.b = 5, 0
@@ -314,11 +334,16 @@ class Logic:
                 elif abs(n - self.M) <= TOL_RC:
                     ns = WIDE
                     load, preset = True, self.i_pre
+                    self.pre = n - self.M
                 else:
                     ns = FAIL
         elif s == WIDE:
             i_en = True
             self.cnt = 0 if ld.locked else self.cnt + 1      # consecutive cycles without lock
+            if pre is not None:
+                # WIDE's first edge after a passing recount: the preload replaces this
+                # edge's integral step, so the pull-in starts from about one count
+                load, preset = True, preload(self.i_pre, pre, self.M)
             if ld.locked and not (self.hold_wide and self.held):
                 ns = RECENTRE
             elif self.ovr_band is None and self.cnt >= self.wide_to:

@@ -130,6 +130,23 @@ def cold_start(p: CornerParams, phase0_s=0.0, ref_offset=0.0, seed=1, n_max=3000
                     stop=stop, sigma_s=sigma_s, jitter=jit)
 
 
+def reach_hz(p: CornerParams, m: int = L.M_DEFAULT) -> tuple:
+    """The lowest and highest 32 f_ref (Hz) that the logic calibrates to, P at B (docs/logic.md,
+    "The reach").
+
+    High end: the lower of band 0's frequency at I_LOW (a wide lock below I_LOW in band 0 asks
+    RECENTRE for a step past band 0: FAIL) and the recount's limit, N = M - TOL_RC with band 0
+    at the start icode (N = M f / (32 f_ref)).  Low end: the higher of band 63's frequency at
+    I_HIGH and N = M + TOL_RC in band 63.  The count's own resolution (N reads one either
+    side) blurs the recount's limit by a count, 1/M of the frequency.
+    """
+    d = DCO(p)
+    b = p.p_base
+    hi = min(d.f1(0, L.I_LOW, b), d.f1(0, L.I_MID, b) * m / (m - L.TOL_RC))
+    lo = max(d.f1(63, L.I_HIGH, b), d.f1(63, L.I_MID, b) * m / (m + L.TOL_RC))
+    return lo, hi
+
+
 def locked_run(p: CornerParams, band: int, k: int, n: int, gear="narrow", seed=1, icode=None,
                phase0_s=None, jitter=None, sigma_s=None, ki_wide=L.KI_WIDE,
                f_offset_hz=0.0, ref_offset=0.0, wide_mult=L.WIDE_MULT) -> Run:

@@ -2,7 +2,9 @@
 module band_search #(
     parameter int T_BS   = 16,   // band settle (reference cycles) before c0
     parameter int TOL_RC = 4,    // recount tolerance, counts
-    parameter int CW     = 13    // div32 counter width: N up to ~1.2 M = 4915 at M = 2^12
+    parameter int CW     = 13,   // div32 counter width: N up to ~1.2 M = 4915 at M = 2^12
+    parameter int PRE_S  = 435   // integral LSB a count at M = 512 (the preload's slope): a
+                                 // count is 32 f_ref / M = 6.25 MHz, the I LSB ~14.4 kHz
 ) (
     input  logic          clk,          // ref_clk
     input  logic          rst_n,        // reference domain reset (synchronised)
@@ -20,6 +22,7 @@ module band_search #(
     output logic          keep,
     output logic          rc_end,       // this edge ends the recount window
     output logic          rc_pass,
+    output logic signed [15:0] rc_ofs,  // the preload's offset from the last recount, S (N - M)
     output logic [CW-1:0] n_count,      // N of the window ending now (observation)
     output logic [CW-1:0] cnt_ref       // the div32 count in the reference domain (lock detector)
 );
@@ -80,12 +83,23 @@ module band_search #(
     assign rc_end     = win_end && recount;
     assign rc_pass    = rc_pass_w;
 
+    // The preload's offset S (N - M) 512 / M from the recount, registered at its end (the
+    // sequencer adds it one edge later; the count's path and the accumulator's each keep
+    // one cycle).  Used only when the recount passed: then |N - M| <= TOL_RC < 8 and
+    // M = 2^log2m >= 64, so N's low four bits are N - M in two's complement.  Scaled by 512 / M
+    // as a shift, floored for M > 512 (as the model floors); for M = 2^6 .. 2^12 (other
+    // values of log2m are refused) its size is below 8 x 435 x 8 < 2^15.
+    logic signed [15:0] pre_p, pre_s;
+    assign pre_p = 16'($signed(n_count[3:0])) * 16'(PRE_S);
+    assign pre_s = (log2m <= 4'd9) ? (pre_p <<< (4'd9 - log2m)) : (pre_p >>> (log2m - 4'd9));
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            t_q   <= '0;
-            c0_q  <= '0;
-            b_q   <= '0;
-            bit_q <= 3'd5;
+            t_q    <= '0;
+            c0_q   <= '0;
+            b_q    <= '0;
+            bit_q  <= 3'd5;
+            rc_ofs <= '0;
         end else if (start) begin
             t_q   <= '0;
             b_q   <= '0;
@@ -94,6 +108,7 @@ module band_search #(
             if (win_c0) c0_q <= cnt_ref;
             if (win_end) begin
                 t_q <= '0;
+                if (recount) rc_ofs <= pre_s;
                 if (!recount) begin
                     b_q   <= b_new;
                     bit_q <= (bit_q == 3'd0) ? 3'd0 : bit_q - 3'd1;

@@ -68,6 +68,7 @@ module dunestrobe_core #(
     logic        bs_start, bs_run, bs_recount, bs_set, bs_search_end, bs_rc_end, bs_rc_pass;
     logic [5:0]  bs_band, bs_band_keep, bs_band_drop;
     logic        bs_keep;
+    logic signed [15:0] bs_rc_ofs;
     logic        tr_clr, tr_mean, tr_up, tr_dn, tr_mean_end;
     logic [1:0]  tr_up_end, tr_dn_end, tr_tmo;
     logic [11:0] tr_mean_val, tr_mean_q;
@@ -86,7 +87,7 @@ module dunestrobe_core #(
         .bs_start(bs_start), .bs_run(bs_run), .bs_recount(bs_recount), .bs_set(bs_set),
         .bs_search_end(bs_search_end), .bs_band(bs_band), .bs_keep(bs_keep),
         .bs_band_keep(bs_band_keep), .bs_band_drop(bs_band_drop), .bs_rc_end(bs_rc_end),
-        .bs_rc_pass(bs_rc_pass),
+        .bs_rc_pass(bs_rc_pass), .bs_rc_ofs(bs_rc_ofs),
         .tr_clr(tr_clr), .tr_mean(tr_mean), .tr_up(tr_up), .tr_dn(tr_dn),
         .tr_mean_end(tr_mean_end), .tr_mean_val(tr_mean_val), .tr_mean_q(tr_mean_q),
         .tr_up_end(tr_up_end), .tr_dn_end(tr_dn_end), .tr_tmo(tr_tmo), .tr_k(tr_k),
@@ -103,7 +104,7 @@ module dunestrobe_core #(
         .start(bs_start), .run(bs_run), .recount(bs_recount), .set(bs_set),
         .search_end(bs_search_end), .band_next(bs_band), .band_keep(bs_band_keep),
         .band_drop(bs_band_drop), .keep(bs_keep), .rc_end(bs_rc_end),
-        .rc_pass(bs_rc_pass), .n_count(bs_n), .cnt_ref(cnt_ref)
+        .rc_pass(bs_rc_pass), .rc_ofs(bs_rc_ofs), .n_count(bs_n), .cnt_ref(cnt_ref)
     );
 
     ref_watchdog #(.WD_N(WD_N)) u_wd (

@@ -36,6 +36,7 @@ module sequencer #(
     input  logic [5:0]  bs_band_drop,
     input  logic        bs_rc_end,
     input  logic        bs_rc_pass,
+    input  logic signed [15:0] bs_rc_ofs,  // the preload's offset, S (N - M), of the last recount
     // trim
     output logic        tr_clr,
     output logic        tr_mean,
@@ -90,6 +91,8 @@ module sequencer #(
     logic          to_armed, timeout, need_up, need_dn, step, hold_back;
     logic          gap, gap_search, quiet, rc_go, chg_b, ld_b, nar_b, band_ne;
     logic          settle_end, wide_lock, to_search, step_edge, leave;
+    logic          pre_q;                  // WIDE's first edge after a passing recount
+    logic [11:0]   icode_pre;
 
     assign settle_band = ovr_band  ? band_ovr  : 6'd32;
     assign icode_start = ovr_icode ? icode_ovr : MID;
@@ -185,11 +188,20 @@ module sequencer #(
     // accumulator loads at the edge of a change (but for RECOUNT's pass and the trim's end);
     // icode_ld matters only where ld is set
     assign ld_b = gap_search ||
-                  (quiet && (((st_q == S_WIDE) && to_search) ||
+                  (quiet && (((st_q == S_WIDE) && (to_search || pre_q)) ||
                              ((st_q == S_RECENTRE) && step && !step_edge) ||
                              ((st_q == S_TRIM_MEAN) && tr_mean_end)));
+    // the preload (design review R36): the recount's residual N - M counts, each S integral
+    // LSB, added to the start value at WIDE's first edge, so that the wide gear pulls in from
+    // at most about one count (the count's own resolution) rather than from the whole
+    // accepted residual (up to TOL_RC counts and more), which may outlast WIDE_TO
+    logic signed [16:0] pre_sum;
+    assign pre_sum   = $signed({5'b0, icode_start}) + 17'(bs_rc_ofs);
+    assign icode_pre = (pre_sum < 17'sd0) ? 12'd0 : (pre_sum > 17'sd4095) ? 12'd4095 :
+                       pre_sum[11:0];
     always_comb begin
         case (st_q)
+            S_WIDE:      icode_ld = pre_q ? icode_pre : icode_start;
             S_RECENTRE:  icode_ld = MID;
             S_TRIM_MEAN: icode_ld = tr_mean_val;
             S_TRIM_DN:   icode_ld = tr_mean_q;
@@ -273,6 +285,7 @@ module sequencer #(
             trimmed_q  <= 1'b0;
             held_q     <= 1'b0;
             cal_done_q <= 1'b0;
+            pre_q      <= 1'b0;
         end else begin
             st_q       <= state_t'(st_d);
             cnt_q      <= cnt_d;
@@ -282,6 +295,7 @@ module sequencer #(
             to_used_q  <= to_used_d;
             trimmed_q  <= trimmed_d;
             cal_done_q <= cal_done_d;
+            pre_q      <= rc_go && bs_rc_pass;
             if (st_b == S_SETTLE || bs_start) steps_q <= '0;
             else if (step && st_b == S_WIDE)  steps_q <= steps_q + 2'd1;
             if (gap)                     held_q <= held_q;

@@ -517,3 +517,72 @@ def test_narrow_masks_two_windows_after_entry():
     n_narrow = states.index(L.NARROW)
     n_lock = locks.index(1)
     assert n_lock - n_narrow == 4 * 256
+
+
+# ------------------------------------------------------------------------------ the reach (R36)
+REACH_MARGIN = 0.003                 # the cases' distance from each end of the reach
+LOCK_LIMIT_US = C.PJ_LIMIT_US        # the lock-time row
+FAIL_N_MAX = 2 * (L.SETTLE + 7 * (L.T_BS + L.M_DEFAULT) + L.WIDE_TO) + 3000   # two time-outs
+
+
+def reach_ref_offset(p, side, inside):
+    """ref_offset that puts 32 f_ref REACH_MARGIN inside (or beyond) one end of the logic's
+    reach (loop.reach_hz: the recount's tolerance and RECENTRE's limits at bands 0 and 63)."""
+    lo, hi = loop.reach_hz(p)
+    rel = -REACH_MARGIN if inside else REACH_MARGIN
+    f = hi * (1 + rel) if side == "high" else lo * (1 - rel)
+    return f / p.f_target_hz - 1.0
+
+
+def test_preload_known_answers():
+    """start + 435 (N - M) 512 / M, floored, clamped to 0..4095."""
+    assert [L.preload(2048, d, 512) for d in (-4, -1, 0, 1, 4)] == [308, 1613, 2048, 2483, 3788]
+    assert [L.preload(2048, d, 4096) for d in (-1, 1, 4)] == [1993, 2102, 2265]
+    assert [L.preload(2048, d, 64) for d in (-1, 1)] == [0, 4095]
+    assert (L.preload(100, -1, 512), L.preload(4000, 1, 512), L.preload(1000, 2, 1024)) == (0, 4095, 1435)
+
+
+def test_preload_at_wide_first_edge():
+    """The accumulator takes the preload at WIDE's first edge after the passing recount, not
+    at the recount's own edge (which loads the start value, as before)."""
+    p = corner("tt")
+    r = loop.cold_start(p, ref_offset=0.03, n_max=7000)
+    w = r.first(r.state == L.WIDE)
+    band, n = r.logic.counts[6]
+    assert band == r.band[w] and abs(n - L.M_DEFAULT) <= L.TOL_RC
+    assert r.icode[w] == L.I_MID
+    assert r.icode[w + 1] == L.preload(L.I_MID, n - L.M_DEFAULT, L.M_DEFAULT)
+
+
+@pytest.mark.parametrize("c", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_reach_inside_locks_within_the_row(c, side):
+    p = corner(c)
+    r = loop.cold_start(p, ref_offset=reach_ref_offset(p, side, True), n_max=C.LOCK_N_MAX)
+    n = r.first(r.lock == 1)
+    lo, hi = loop.reach_hz(p)
+    lock_us = n * p.tref_s * 1e6 if n >= 0 else -1.0
+    print(f"{c} {side}: reach {lo / 1e9:.4f} .. {hi / 1e9:.4f} GHz, 0.3% inside: lock "
+          f"{lock_us:.2f} us, band {r.logic.band}, time-outs {r.logic.timeouts}")
+    assert 0 <= lock_us <= LOCK_LIMIT_US and r.logic.timeouts == 0
+
+
+@pytest.mark.parametrize("c", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_reach_outside_fails_cleanly(c, side):
+    p = corner(c)
+    r = loop.cold_start(p, ref_offset=reach_ref_offset(p, side, False), n_max=FAIL_N_MAX)
+    n = r.first(r.state == L.FAIL)
+    print(f"{c} {side}: 0.3% beyond the reach: FAIL at {n * p.tref_s * 1e6:.2f} us, band "
+          f"{r.logic.band}, recount N {r.logic.counts[-1][1]}, time-outs {r.logic.timeouts}")
+    assert n >= 0 and r.logic.cal_fail == 1 and not np.any(r.lock)
+
+
+def test_reach_case_needs_the_preload(monkeypatch):
+    """Without the preload (S = 0) the ss high-side case outlasts WIDE_TO and the row: the
+    case sees the finding (design review R36)."""
+    monkeypatch.setattr(L, "PRELOAD_S", 0)
+    p = corner("ss")
+    r = loop.cold_start(p, ref_offset=reach_ref_offset(p, "high", True), n_max=C.LOCK_N_MAX)
+    n = r.first(r.lock == 1)
+    assert r.logic.timeouts == 1 and n * p.tref_s * 1e6 > LOCK_LIMIT_US

@@ -49,6 +49,7 @@ if str(ROOT) not in sys.path:
 
 from model import logic as L  # noqa: E402
 from model import plant as P  # noqa: E402
+from model.loop import reach_hz  # noqa: E402
 from model.params import load as load_params  # noqa: E402
 
 FS = 1e-15
@@ -75,6 +76,21 @@ def reach_offset(p, side: str, rel: float) -> float:
         f = f_hi * (1 + rel)
     elif side == "low":
         f = f_lo * (1 - rel)
+    else:
+        raise ValueError(f"side {side!r}")
+    return f / p.f_target_hz - 1.0
+
+
+def logic_reach_offset(p, side: str, rel: float) -> float:
+    """ref_offset that puts 32 f_ref rel beyond the logic's reach on one side (rel < 0: inside).
+
+    The reach as the logic defines it (model.loop.reach_hz, docs/logic.md): the recount's
+    tolerance and RECENTRE's limits at bands 0 and 63, inside the band table's range."""
+    lo, hi = reach_hz(p)
+    if side == "high":
+        f = hi * (1 + rel)
+    elif side == "low":
+        f = lo * (1 - rel)
     else:
         raise ValueError(f"side {side!r}")
     return f / p.f_target_hz - 1.0

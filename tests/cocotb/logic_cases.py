@@ -52,7 +52,8 @@ from cocotb.utils import get_sim_time
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from closed_loop import (CLOCK_KEEP, COMPARED, FS, EdgeQueue, Plant, case_params,  # noqa: E402
-                         case_source, differences, mirror_outputs, reach_offset,
+                         case_source, differences, logic_reach_offset, mirror_outputs,
+                         reach_offset,
                          split_for_clock, therm_count)
 from model import logic as L  # noqa: E402
 
@@ -562,6 +563,119 @@ async def reach_inside_low(dut):
 async def reach_outside_low(dut):
     """Just outside the reach, low side: cal_fail, never lock."""
     await out_of_reach(dut, "low", 0.003, False)
+
+
+# ---- the logic's reach (design review R36): 0.3% inside each end locks within the lock-time row,
+# 0.3% outside ends in a clean cal_fail; each corner
+REACH_MARGIN = 0.003
+
+
+async def logic_reach(dut, corner, side, inside):
+    p = case_params(corner)
+    rel = -REACH_MARGIN if inside else REACH_MARGIN
+    ro = logic_reach_offset(p, side, rel)
+    b = Bench(dut, corner, ref_offset=ro)
+    hist = track_states(b)
+    await b.start()
+    f_want = b.p.f_target_hz * (1 + ro)
+    what = (f"{corner}: 32 f_ref = {f_want / 1e9:.4f} GHz ({REACH_MARGIN * 100:.1f}% "
+            f"{'inside' if inside else 'beyond'} the logic's reach on the {side} side)")
+    if inside:
+        n_lim = int(LOCK_LIMIT_US * 1e-6 / b.p.tref_s)
+        got = await b.run_until(lambda bb: bb.out["lock"] == 1 or bb.out["cal_fail"] == 1, n_lim)
+        check(got and b.out["lock"] == 1,
+              f"{what}: no lock within {LOCK_LIMIT_US} us (states {states_seen(hist)}, "
+              f"cal_fail {b.out['cal_fail']})")
+        t_end = b.t_rel_us
+        for _ in range(256):
+            await b.cycles(1)
+            check(b.out["lock"] == 1 and b.out["cal_fail"] == 0, f"{what}: lock dropped")
+    else:
+        # search + recount + WIDE_TO, twice, then some
+        limit = 2 * (SETTLE + 7 * (16 + M) + L.WIDE_TO) + 3000
+        got = await b.run_until(lambda bb: bb.out["cal_fail"] == 1 or bb.out["lock"] == 1, limit)
+        check(got and b.out["cal_fail"] == 1 and b.out["lock"] == 0,
+              f"{what}: cal_fail {b.out['cal_fail']}, lock {b.out['lock']} (states {states_seen(hist)})")
+        t_end = b.t_rel_us
+        for _ in range(256):
+            await b.cycles(1)
+            check(b.out["lock"] == 0 and b.out["cal_fail"] == 1 and b.out["state"] == L.FAIL,
+                  f"{what}: left FAIL or claimed lock")
+    b.log.info(f"RESULT {what}: {'lock' if inside else 'cal_fail'} at {t_end:.2f} us, band "
+               f"{b.out['band']}, icode {b.out['icode']}; states {states_seen(hist)}; "
+               f"{b.compares} cycles compared")
+
+
+@cocotb.test()
+async def reach_logic_in_low_tt(dut):
+    """tt: 0.3% inside the logic's reach, low side: lock within 150 us."""
+    await logic_reach(dut, "tt", "low", True)
+
+
+@cocotb.test()
+async def reach_logic_out_low_tt(dut):
+    """tt: 0.3% beyond the logic's reach, low side: cal_fail, never lock."""
+    await logic_reach(dut, "tt", "low", False)
+
+
+@cocotb.test()
+async def reach_logic_in_high_tt(dut):
+    """tt: 0.3% inside the logic's reach, high side: lock within 150 us."""
+    await logic_reach(dut, "tt", "high", True)
+
+
+@cocotb.test()
+async def reach_logic_out_high_tt(dut):
+    """tt: 0.3% beyond the logic's reach, high side: cal_fail, never lock."""
+    await logic_reach(dut, "tt", "high", False)
+
+
+@cocotb.test()
+async def reach_logic_in_low_ss(dut):
+    """ss: 0.3% inside the logic's reach, low side: lock within 150 us."""
+    await logic_reach(dut, "ss", "low", True)
+
+
+@cocotb.test()
+async def reach_logic_out_low_ss(dut):
+    """ss: 0.3% beyond the logic's reach, low side: cal_fail, never lock."""
+    await logic_reach(dut, "ss", "low", False)
+
+
+@cocotb.test()
+async def reach_logic_in_high_ss(dut):
+    """ss: 0.3% inside the logic's reach, high side: lock within 150 us."""
+    await logic_reach(dut, "ss", "high", True)
+
+
+@cocotb.test()
+async def reach_logic_out_high_ss(dut):
+    """ss: 0.3% beyond the logic's reach, high side: cal_fail, never lock."""
+    await logic_reach(dut, "ss", "high", False)
+
+
+@cocotb.test()
+async def reach_logic_in_low_ff(dut):
+    """ff: 0.3% inside the logic's reach, low side: lock within 150 us."""
+    await logic_reach(dut, "ff", "low", True)
+
+
+@cocotb.test()
+async def reach_logic_out_low_ff(dut):
+    """ff: 0.3% beyond the logic's reach, low side: cal_fail, never lock."""
+    await logic_reach(dut, "ff", "low", False)
+
+
+@cocotb.test()
+async def reach_logic_in_high_ff(dut):
+    """ff: 0.3% inside the logic's reach, high side: lock within 150 us."""
+    await logic_reach(dut, "ff", "high", True)
+
+
+@cocotb.test()
+async def reach_logic_out_high_ff(dut):
+    """ff: 0.3% beyond the logic's reach, high side: cal_fail, never lock."""
+    await logic_reach(dut, "ff", "high", False)
 
 
 # ---- the trim from an early and a late starting phase (the contract's blanking, design review case 4)

@@ -15,9 +15,10 @@ the case, a case fails with an error of the harness itself (not one of its check
 test does not finish or prints no figure; it then prints no figure lines.
 
 Cases (tests/cocotb/logic_cases.py): cold starts at tt, ss and ff; the reach (two out of
-reach, two just inside, two just outside); the trim from three starting phases; a drift that
-needs another band; resets in the search and the trim; the registers; overrides with a
-restart; at tt, DCO steps of +-1, +-10, +-60 and +-300 MHz and reference steps of +-1.5, +-2
+reach, two just inside, two just outside the band table's range); the logic's reach at tt,
+ss and ff (0.3% inside each end: lock within 150 us; 0.3% beyond: cal_fail; reach_logic_*);
+the trim from three starting phases; a drift that needs another band; resets in the search
+and the trim; the registers; overrides with a restart; at tt, DCO steps of +-1, +-10, +-60 and +-300 MHz and reference steps of +-1.5, +-2
 and +-10% after lock with a 0 Hz control (step_*); reference gaps of 1 us, 10 us and 1 ms in
 SETTLE, SEARCH, RECOUNT, WIDE, TRIM_MEAN, TRIM_UP, TRIM_DN, NARROW (all three) and FAIL
 (gap_*).

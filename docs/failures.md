@@ -833,6 +833,38 @@ machine of two cores the same CPU would take ~38 minutes or more (an estimate, n
   (benches/dco_band.sp at tt: 28.7 s alone, 33.0 s as one of 8 at once, 39.6 s as one of 12),
   the buffer deck at T/100, KLU in the divider and detector decks.
 
+## A reach with a hole: wide gear's pull-in past its time-out (design review R36)
+
+- **Cause.** The band search's recount accepts a residual of up to ~25 MHz (|N - M| <= 4
+  counts), and wide gear pulled in from there in up to ~11 000 cycles at tt (the model with the
+  band fixed: 769 cycles from 4 MHz, 4865 from 16 MHz, 10 241 to 10 753 from 25 MHz; ss 15 105
+  to 15 873 from 25 MHz), against WIDE_TO = 4096: a reference inside the reach could time out,
+  search again and end in cal_fail (the model at ss, 0.3% inside the reach's high end: a time-out,
+  lock only at 195.8 us).
+- **Fix.** The integral path is preloaded from the recount: at WIDE's first edge the
+  accumulator takes its start value plus S (N - M) 512 / M, S = 435 LSB a count (6.25 MHz a
+  count over the 14.37 kHz LSB at tt; 400, 435 and 470 gave the same worst lock times within
+  1 us), in the RTL (rtl/band_search.sv, rtl/sequencer.sv) and the model's mirror bit for bit
+  (model/logic.py), docs/logic.md.  A longer WIDE_TO was not taken: sized for the worst accepted
+  residual it would be over 16 000 cycles, and one time-out would then cost far more than the
+  150 us row.  The reach the cases use is the logic's own (model.loop.reach_hz: tt 2.8495 to
+  3.5089 GHz, ss 2.7531 to 3.3883, ff 2.9319 to 3.6109), not the band table's ends (at ff 0.3%
+  inside the table's high end fails the recount).  Cases, model at tt / ss / ff and cocotb:
+  0.3% inside each end locks in 96 to 116 us, 0.3% outside ends in a clean cal_fail (52 us, or
+  171 us at ss's low end after two time-outs).  The worst of 90 reference points x 3 phases a
+  corner in the model: 125.3 / 195.8 / 124.6 us before, 115.4 / 119.9 / 111.9 us after.
+- **What it did not do.** It does not shorten every cold start, as the issue expected: the
+  nominal tt start falls from 117.8 to 105.0 us, but the nominal ff start rises from 93.4 to
+  95.9 us, and ~15% of the swept points are ~5 us slower, where N - M reads +-1 with a true
+  residual near 0 and the preload moves the code a count the wrong way (a dead zone at +-1 would
+  bring back pull-ins of ~3800 cycles).  It costs 548 cells (6493 to 7041) and 0.63 mW of logic
+  power, and the slow corner's setup slack falls from +0.211 to +0.126 ns (the flow by hand on
+  the change; the offset follows the count's low bits every cycle and the repair buffers it).
+  A cheaper form registering N - M alone would lengthen the accumulator's path; not tried.
+- The review's own figures for the reference at tt x 0.90 and 103 MHz did not reproduce on the
+  typed-in corner parameters (both lock, at 105 and 96 us); its fixed-band pull-in did (4865
+  cycles here against 4609).
+
 ## History and figures moved out of the netlists and the model (house style)
 
 The netlists in `spice/`, the RTL and the model now keep the design and short reasons for

@@ -55,7 +55,7 @@ States and their 4-bit status code:
 | 0 | SETTLE | bias and DCO settle: band = 32, icode = 2048, P codes of B in the wide gear with k, I path off | after SETTLE cycles (1500 in the product: the DCO's tail filter settles; 4 in the d_cosim wrapper) to SEARCH, or to WIDE when the band is overridden |
 | 1 | SEARCH | binary band search (below) | after six trials to RECOUNT |
 | 2 | RECOUNT | counts the chosen band once more | pass: WIDE; fail: FAIL |
-| 3 | WIDE | wide gear, I path on from icode 2048 (or the override) | lock (the lock detector's confirmed lock: counts and runs, below): RECENTRE check; WIDE_TO cycles without that lock: SEARCH (once per calibration; a second time-out: FAIL) |
+| 3 | WIDE | wide gear, I path on from icode 2048 (or the override), preloaded at its first edge after a passing recount with the recount's residual (below) | lock (the lock detector's confirmed lock: counts and runs, below): RECENTRE check; WIDE_TO cycles without that lock: SEARCH (once per calibration; a second time-out: FAIL) |
 | 4 | RECENTRE | one cycle: if icode < 512 or icode >= 3584 and fewer than two steps were taken, the band steps one code toward mid-scale integral (icode >= 3584: band + 1; icode < 512: band - 1), icode reloads 2048, back to WIDE; a step past band 0 or 63 goes to FAIL; otherwise on to TRIM_MEAN (or NARROW when k is overridden, or stays WIDE under hold_wide) | |
 | 5 | TRIM_MEAN | 256 cycles more in wide lock, summing icode each cycle | the mean, sum >> 8, is loaded into the accumulator; P frozen; to TRIM_UP |
 | 6 | TRIM_UP | phi = plo = B + G, I path off; counts n from 0 at the change | first reversal with n >= 64: N1 = n, to TRIM_DN; n = TRIM_TO: FAIL |
@@ -64,7 +64,7 @@ States and their 4-bit status code:
 | 9 | FAIL | `cal_fail` = 1, `lock` = 0, I path off, codes held | only reset or a restart through the registers |
 
 Constants: SETTLE = 1500 (15 us: the DCO's tail current is within 1% of its final value 9.5 / 11.3 / 8.2 us after a supply ramp at tt / ss / ff, benches/dco_startup.sp, spice/dco_core.sp's tail-gate filter), T_BS = 16 (band settle before a count), M = 512 (count window, a
-register: 2^6 .. 2^12), TOL_RC = 4 counts, WIDE_TO = 4096 cycles, G = 48, blanking 64 cycles,
+register: 2^6 .. 2^12), TOL_RC = 4 counts, PRE_S = 435 LSB a count (the preload, below), WIDE_TO = 4096 cycles, G = 48, blanking 64 cycles,
 TRIM_TO = 8191 cycles, K_RESET = 5 (k before the trim).
 
 A "reversal" in the trim is `early` at this edge differing from `early` at the previous edge.
@@ -263,6 +263,44 @@ Recount: band = b, count once more; pass when |N - M| <= TOL_RC, else FAIL (desi
 case 2: a reference outside the DCO's reach ends with cal_fail and no lock).  Time: 7 windows
 of T_BS + M cycles, 37 us at M = 512.
 
+**The preload** (design review R36).  The recount accepts a residual of up to TOL_RC counts,
+one more where the count reads one high, and at the ends of the band range the residual
+is not bounded by a coarse step: 25 MHz and more.  The wide gear's pull-in grows about as the
+square of the residual (the model, band fixed: ~770 cycles from 0 to 4 MHz, ~4900 from
+16 MHz at tt band 32, ~10 000 from 25 MHz), so from an accepted residual it could outlast
+WIDE_TO.  So the accumulator is preloaded from the recount: at WIDE's first edge after a
+passing recount (the recount's edge itself loads the start value, as before) the
+accumulator takes {P, 5'd16} instead of that edge's integral step, with
+
+    P = start + S (N - M) 512 / M, clamped to 0 .. 4095,   S = 435
+
+(start = 2048 or ICODE_OVR, the value the count was taken at).  One count is 32 f_ref / M
+= 6.25 MHz at M = 512 and one I LSB at 3.2 GHz is 14.37 kHz at tt, so S = 435 LSB a count
+(447 at ss, 426 at ff; across the bands S goes as 1/f^2, 340 to 600 LSB at the ends of the
+reach, and a slope in the band changed no lock time by more than 3 us in the model, so S is
+one constant).  N > M (DCO fast) raises icode.  The scaling by 512 / M is a shift, floored
+for M > 512 (`PRE_S d << (9 - log2m)` for M <= 512, `>>> (log2m - 9)` above).  With the
+preload the wide gear pulls in from the count's own resolution, about one count, plus the
+error of S: in the model across the reach at every corner at most ~2600 cycles against
+WIDE_TO = 4096.  In the RTL the offset S (N - M) 512 / M is formed from the window's count
+and registered at the recount's end (`rc_ofs`, band search): with |N - M| <= TOL_RC < 8 and
+M >= 64, N's low four bits are N - M in two's complement.  The sequencer registers that the
+recount passed (`pre_q`) and at the next edge, if that edge neither restarts nor acts on a
+reference gap, loads the sum, so neither the count's path nor the accumulator's grows.  A
+gap acted on at that edge drops the preload (WIDE keeps the accumulator, as at any gap).
+
+**The reach** (the cases of design review R36): the references that the logic calibrates
+to, P at B.  High end: the lower of band 0's frequency at icode I_LOW = 512 (a wide lock
+below it in band 0 asks RECENTRE for a step past band 0: FAIL) and the recount's limit in
+band 0, N = M - TOL_RC at the start icode.  Low end: the higher of band 63 at I_HIGH = 3584
+and N = M + TOL_RC in band 63.  The count reads one either side, so the recount's limit is
+blurred by one count (1/M of the frequency, 0.2% at M = 512).  `model/loop.py` computes it
+(`reach_hz`) from the band table; it lies inside the table's own range (band 0 at icode 0,
+band 63 at icode 4095).  Cases (the model at tt, ss and ff, `tests/test_logic.py`; the
+cocotb bench at tt, ss and ff): a cold start with 32 f_ref 0.3% inside each end locks within
+the lock-time row (150 us) without a time-out; 0.3% beyond each end ends in FAIL with
+`cal_fail` and no lock.
+
 ## The trim (`rtl/ptrim.sv`)
 
 From one freeze (architecture: ptrim; design review R6): with the frozen frequency offset d,
@@ -307,7 +345,8 @@ reversal of TRIM_DN, k_run is k (clamped to 1..31).
   edge after the band was set, c1 at the (T_BS + M)-th, which also sets the next band (or,
   after bit 0, the result and the recount's window): 7 windows of T_BS + M edges.
 - Accumulator loads ({value, 5'd16}): SETTLE holds the start value (2048 or ICODE_OVR);
-  RECOUNT -> WIDE and WIDE -> SEARCH load the start value; a RECENTRE step loads 2048;
+  RECOUNT -> WIDE and WIDE -> SEARCH load the start value; WIDE's first edge after a
+  passing recount loads the preload (unless that edge restarts or acts on a gap); a RECENTRE step loads 2048;
   TRIM_MEAN -> TRIM_UP loads the mean; TRIM_DN -> NARROW loads it again; NARROW -> WIDE
   keeps icode.  SETTLE shows band 32 or BAND_OVR, icode 2048 or ICODE_OVR, the wide codes of
   K_RESET or K_OVR.
