@@ -402,6 +402,105 @@ The watchdog is never masked. Gaps of 1 us to 1 ms are cases of the logic bench 
   if Verilator's port order changes. The loop decks set the clock-to-out delay on the d_cosim
   model (200 ps in the transistor run).
 
+## The drawn coarse bank
+
+`layout/coarse_bank.py` draws the bank with gdstk: 63 improved units in eight rows of eight
+slots (row 0: bits 0, 1, 2; row 1: bit 3; rows 2-3: bit 4; rows 4-7: bit 5), each unit MIM_n,
+the switch (nfet_g5v0d10v5, ten fingers of 5 um, L 0.5) and MIM_p stacked symmetrically about
+its centre line, with its three res_high_po feeds beside them as serpentines of l = 100 um;
+rows mirrored in pairs so that each met4 tank rail serves two rows, the two sides' rails
+joined in combs that never cross (outn from the left, outp from the right); each row's drivers
+at its left end.  `docs/img/coarse_bank_layout.png` shows it.  Figures from `signoff run
+signoff/coarse_bank.toml` (the same in CI-11, CI-15 and CI-19: SIGNOFF PASS): DRC clean in Magic's full rules and the kit's
+KLayout deck, LVS matched (netgen, 428 devices after merging), area 64 368 um2 (216 x 298 um,
+the drivers' input spines included), wiring capacitance 2801 fF in all (Magic, capacitance
+only), the layout fault caught by LVS.
+
+| the bank alone, extracted (bank bench) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| **on_off_ratio**: all-on over all-off differential C at 3.2 GHz | 2.220 | 2.357 | 2.073 | >= 2 |
+| all on / all off (fF) | 1840.6 / 829.2 | 2081.1 / 883.0 | 1606.0 / 774.9 | |
+| Q all on / all off | 26.4 / 84.9 | 13.9 / 79.9 | 47.1 / 91.6 | (40 planned: signoff/pending) |
+| with its tank metal (the lumped estimate of `spice/dco.sp`, ohm differential): Q all on / all off | 14.3 / 38.3 (0.86) | 7.7 / 27.1 (1.37) | 25.7 / 51.5 (0.54) | (coarse_q_ss) |
+| at W 90, the schematic's first width (extracted) | 1.770 | 1.866 | 1.674 | |
+| the schematic at W 90 with its wire-load estimates | 2.345 | 2.512 | 2.181 | |
+
+The drawn bank moved the DCO: at W 90 the extraction added ~0.32 pF all off against the
+schematic's estimates (the switch's fingers couple drain to source by ~1 fF each), so the row
+failed; the switch went to W 50 and the fixed MIM pair in `spice/dco.sp` to 10.7 um to keep
+band 0 near 3.52 GHz (docs/failures.md).  The loop's rows in the table above run on the
+extracted bank.
+
+The extraction is capacitance only, but the bank's met4 rails (2 um) and met4 + met5 spines
+carry the tank's current.  `dunestrobe/metal.py` takes the drawn geometry from the layout
+script and weights each piece's resistance by the square of its share of the current (a tapped
+rail carries less towards its end; design review R33), each side fed at mid-spine, where its
+port label lies and the tank's route meets the bank: 0.873 ohm differential at the kit's
+typical sheet resistance (Magic's technology file), 1.572 with the feed at a spine's end;
+rails ~72%, spines 26%.  `spice/dco.sp` puts half of it on each side as one kit met4 resistor
+(`bank_metal`, so it follows the res corner and temperature), an estimate, which an RC ladder
+of the two combs checks in .ac in the blocks bench.  It takes ss band 63 (I max) from a
+start-up loop gain of 1.40 to 1.18 and an amplitude of 0.57 to 0.39 V; wider, stacked rails
+(4 um met4 + met5, 8 um spines) would leave ~0.24 ohm (the same estimate), not drawn.
+
+## Crossings of the corners (`make crossings`, out of CI)
+
+The locked corners hold slow devices hot at low supply with high passives (ss) and fast devices
+cold at high supply with low passives (ff).  `make crossings` (dunestrobe/crossings.py) runs each
+block's shortest bench once at four crossings: **ss_cold** (ss, res and cap high, 1.71 V,
+-40 C), **ff_hot_low** (ff, res and cap low, 1.71 V, 125 C), **ff_rc_high** (ff, res and cap
+high, 1.89 V, -40 C) and **ss_rc_low** (ss, res and cap low, 1.71 V, 125 C), on the leaf
+netlist that CI simulates (the drawn bank extracted, with its metal), and prints a table of
+each figure against the row or design target it serves.  The run below is of commit 361d9a1's
+circuits (2026-12-23, 4 processes at once: 8.4 minutes, 2007 s of CPU: bias ~1, AC table
+37 to 47, start-up 18 + 3, amplitude 21 to 27, divider 29 to 38 a frequency, detector 197 to
+207, P bank 10 to 11, TSPC 1, buffer 125 to 147 for 30 samples, a crossing ~500 s).
+
+| figure (kind) | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | target |
+|---|---|---|---|---|---|
+| bias ib_dco (uA) (design) | 34.8 | 71.8 | 34.1 | 77.6 | 40 .. 60: missed (signoff/pending: bias_spread) |
+| DCO covered span, AC table x 1.0085 (GHz) (row, estimate) | 2.724 .. 3.482 | 2.978 .. 3.620 | 2.708 .. 3.467 | 2.988 .. 3.624 | 3.12 .. 3.28 covered |
+| least band overlap (%) / narrow step k x unit (kHz) (rows, estimate) | 78.5 / 147.1 | 86.0 / 148.0 | 79.7 / 152.9 | 85.6 / 145.2 | >= 20 / 120 .. 180 |
+| DCO start-up loop gain, band 63 / band 0 (design) | 1.59 / 3.03 | 1.87 / 3.28 | 1.67 / 3.08 | 1.79 / 3.22 | 2 planned, > 1 starts (dco_startup_margin) |
+| DCO amplitude, band 63 at I max (V peak diff.) | 0.444 | 0.828 | 0.440 | 0.946 | |
+| DCO tail at band 63 (mA) (design) | 2.90 | 6.33 | 3.05 | 5.78 | <= 5 |
+| fine units: I LSB over P unit (C-V bench) (specification's text) | 0.511 | 0.500 | 0.516 | 0.498 | <= 0.5 (fine_unit_ratio) |
+| divider divides 2.6 and 3.8 GHz on the crossing's own bias | yes | yes | yes | yes | R12 |
+| detector: wrong signs at +-20 .. +-0.01 ps; threshold at the pins (ps) | 1; 60.6 | 0; 23.5 | 0; 5.7 | 0; 43.3 | 0 (crossing_bbpd_ss_cold) |
+| P bank delay after the sampling edge (cycle) | 0.072 | 0.047 | 0.036 | 0.071 | <= 0.15 (R1) |
+| buffer duty, 30 samples at 0.85 V (%) (row) | 48.23 .. 49.98 | 51.04 .. 51.84 | 49.00 .. 49.63 | 50.73 .. 51.82 | 47 .. 53 |
+| TSPC toggles at 2.2 GHz | yes | yes | yes | yes | |
+
+What stopped and was mended: the output buffer at ss_cold (15 of 30 samples gave no clock at
+0.85 V, the rest 29.1 to 62.5%) and the divider's copy of it at 3.8 GHz on ss_cold's 35 uA
+bias: `spice/cml2cmos.sp`'s stages went from Wn 2 to Wn 4 (docs/failures.md), and the
+buffer's duty at the ss corner at -40 C, driven at the 0.78 V that the DCO gives there in the
+band that holds 3.2 GHz (I at max), stays in CI as the project's row `duty_ss_cold` (30
+samples, ~70 s of CPU at T/100, 2.2 s a sample).  What stays open, in `signoff/pending`: the bias's spread
+(`bias_spread`: a beta multiplier goes as 1/(mu R^2), whose terms cancel at the locked corners
+and add at the crossings), the DCO's start-up margin at band 63 (`dco_startup_margin`), the
+fine units' ratio in the C-V bench (`fine_unit_ratio`) and one wrong sign of the detector at
+ss_cold (`crossing_bbpd_ss_cold`).  Not run at the crossings: the DCO's large-signal band
+table (the range and step above are the AC table's estimates), the loop, noise.  At ss_cold the
+output buffer gives no rail-to-rail clock at band 63's 0.44 V (2.74 GHz; the buffer deck by hand through the crossing's header): that
+band never carries the 3.2 GHz output, and the divider is driven at 1.0 V there by this target.
+
+## The logic's flow (bench `flow`)
+
+`flow/run.py` takes the logic (dunestrobe_logic with its registers) through ORFS on sky130hd
+(CORNERS slow and fast: the kit's ss view at 1.60 V, -40 C, the slowest at or below the
+product's 1.71 V, and ff at 1.95 V, -40 C; ref_clk 10 ns, div32 8 ns, their crossings bounded
+by 4 ns; `early` 5 ns into the cycle), then times the routed block with its extracted
+parasitics one corner at a time with a 5% derate, and reports power at the typical view with
+the clocks at their periods, `early` at 0.5 a cycle and the APB inputs at 0.02 (a stated,
+vectorless activity).  The detailed router takes one access point a cell pin, and the global
+route's antenna repair puts diodes alone (the flow's jumpers were not kept by the detailed
+route, which then routed a second time: flow/grt_antenna.tcl).  CI-30's run: setup slack
++0.211 ns at slow and +3.45 ns at fast, hold +0.141 ns, no DRC marker, antenna violation or
+unrouted net, 6493 cells, 5.37 mW, **419 s of wall and 458 s of CPU** beside the analog benches
+(setup_slack met at the fourth recorded attempt, docs/failures.md).  The power goal is the loop bench's analog power at tt plus this.  The
+flow's `make lvs` fails on sky130hd as installed and is not run.
+
 ## What was not simulated
 
 - **Periodic noise.** ngspice has no periodic noise analysis, and its devices are silent in

@@ -865,6 +865,70 @@ machine of two cores the same CPU would take ~38 minutes or more (an estimate, n
   typed-in corner parameters (both lock, at 105 and 96 us); its fixed-band pull-in did (4865
   cycles here against 4609).
 
+## The README's results table before CI-30 (superseded figures, moved in the README's rewrite)
+
+Every block is a schematic simulation except the coarse bank, which is drawn
+(`layout/coarse_bank.py`) and simulated from its extraction (capacitance only) in every bench
+that holds it, with its tank metal put back as a lumped estimate a side (`bank_metal` in
+`spice/dco.sp`, design review R23): the figures marked "extracted" below.  A run with the
+behavioural DCO and divider says "settling run" (its DCO is fitted at the corner to the
+extracted bank's table), and a phase-domain model figure says "model" (the model runs on that
+corner's parameters, measured by the same bench run: band table, P and I steps, detector
+threshold and delay, P bank lag, divider delay).  RJ is a model estimate from noise runs.  The rows of the specification at every corner, from the last CI run
+(CI-30), are the datasheet's table (`docs/datasheet.md`, "Performance"); the table below keeps
+the blocks' own figures of earlier runs.  All
+figures below come from one run unless the row says otherwise: **CI-19**, `.ci/run` in a fresh clone
+of commit 69afa8b on 2026-12-23 with an empty HOME (every bench at tt, ss and ff, the tests,
+the faults; verdict and time under "CI time" below; the commits after it change docs only,
+and CI-20 and CI-21 after them read every row figure the same).
+Where a change moved a row, the last column gives the figure before it: unlabelled, CI-11's
+(commit fa8735a, the drawn bank without its metal, div32 on one net, the buffer before its
+mend); marked "CI-15", the run of commit 361d9a1, before the loop's decks kept trtol at 7 and
+the transistor run started at the detector bench's threshold (docs/failures.md, "CI within its
+budget").
+
+| row or figure | tt | ss | ff | limit | bench, kind (CI-11) |
+|---|---|---|---|---|---|
+| **range**: covered span (GHz) | 2.877 .. 3.523 | 2.734 .. 3.398 | 3.020 .. 3.627 | 3.12 .. 3.28 covered | blocks: band table of all 64 bands (small signal, corrected by transients at 3 bands), extracted (2.868 .. 3.513 / 2.725 .. 3.386 / 3.012 .. 3.621) |
+| **band_overlap**: least overlap of adjacent bands (%) | 82.6 | 78.4 | 86.2 | >= 20 | blocks, extracted (82.7 / 78.5 / 86.0) |
+| table controls: P shift of a state read twice (kHz); worst check-band residual (coarse LSB) | -0.015; 0.085 | -0.009; 0.106 | -0.019; 0.052 | ~0; <= 0.5 | blocks, extracted |
+| **pstep**: narrow P step at the trim's k, centre band (kHz); every band that can hold 3.2 GHz is printed (pstep_b*_khz) | 148.5 (bands 24 .. 29: 148.5 .. 148.8) | 148.3 | 150.3 | 120 .. 180 | blocks: the model's trim on the P unit of the table, extracted (149.4 / 149.2 / 151.2) |
+| DCO bench in the centre band (25 / 15 / 39): P step control, phi = plo (kHz); P unit (kHz); I LSB (kHz) | -1.24; 31.18; 15.05 | -0.08; 30.73; 14.29 | -0.17; 31.51; 15.34 | ~0, within 5 (R13) | blocks (benches/dco_tune.sp, T/100, tail gate settled), extracted (+0.25; 30.16; 14.65 at tt) |
+| narrow step under mismatch, 30 fixed-seed samples at the trim's code (kHz) | 145.1 .. 157.3, mean 151.4, sigma 3.08 | | | 120 .. 180 (R18) | `make pstep-mm` on commit d9d5017 (2026-12-22), schematic, tt only, before the bank was drawn (the deck holds the P bank and fine units, not the coarse bank); out of CI, 117 s of CPU |
+| **dj**: deterministic jitter in narrow gear, peak to peak (ps), from the continuous phase; at the reference edges; closed form | 0.47; 0.41; 0.46 | 0.47; 0.39; 0.46 | 0.47; 0.43; 0.47 | <= 4 (stretch 2) | blocks, model on the extracted bank's table, **CI-23** (R25; before, the row read the edges: 0.41 / 0.39 / 0.43) |
+| **jtf_bandwidth** (MHz) / **jtf_peaking** (dB) | 6.76 / 0.54 | 6.99 / 0.52 | 6.79 / 0.54 | 2 .. 8 / <= 2 | blocks, model (linearised at sigma_e = 0.59 / 0.58 / 0.59 ps rms at the decision: the limit cycle, the assumed reference of -150 dBc/Hz white at 100 MHz, 0.5 ps rms, and the detector), **CI-23** (CI-19: 6.76 / 7.03 / 6.79) |
+| jitter transfer in the per-cycle model, narrow gear held, -3 dB (MHz) with a sinusoid of 1 / 5 / 20 ps pp | 6.31 / 2.55 / 0.75 | 6.08 / 2.55 / 0.74 | 6.19 / 2.57 / 0.75 | (R26) | blocks, model, CI-23; at 20 ps pp the product's loop leaves narrow gear near 1 MHz (docs/failures.md) |
+| **rj**: random jitter 10 kHz .. 50 MHz (ps rms), estimate | 0.32 (DCO 0.22, reference 0.22, divider 0.06, detector 0.01) | | | <= 1.5 (stretch 1.2), tt only | blocks: noise decks at tt (ISF from charge kicks, .noise at bias points, pushing) through the model's loop transfer, extracted; `docs/img/phase_noise.png` (an earlier run, schematic: 0.33 ps) (0.33) |
+| DCO phase noise at 1 MHz (dBc/Hz) | -103.8 | | | | blocks, noise decks, extracted (-103.3) |
+| ISF linearity: 50 fC against 25 fC kicks (%) | 0.29 | | | <= 3 | `make isf-linearity` on commit d9d5017, tt band 27, schematic, before the bank was drawn; out of CI, 198 s of CPU |
+| **lock_time**: reset to lock flag, worst of 34 cold starts (us); best | 110.4; 94.3 | 117.5; 94.6 | 108.1; 94.4 | <= 150 | blocks, model (band search, trim and both gears; start phases and reference offsets by fixed seeds), **CI-23**, with the count veto and NARROW's two masked windows (CI-19: 101.5 / 108.6 / 99.9) |
+| lock truth: misses of the 14 step cases (DCO +-1 .. +-300 MHz, reference +-1.5 .. +-10%) and of the 12 periodic-jitter cold starts (2 and 5 ps pp, 1 .. 10 MHz); controls | 0; 0; both 1 | 0; 0; both 1 | 0; 0; both 1 | (R20, R21) | blocks, model, CI-23 (lkstep_*, pj_*; criteria in docs/logic.md) |
+| wide gear: overshoot (%), rings | 28.2, 1 | 26.3, 1 | 28.2, 1 | R16 | blocks, model |
+| **lock_typical / lock**: settling run held; transistor run counted 32 and corrected the step | 1 | 1 | 1 | 1 | loop, extracted |
+| settling run: lock flag up at (us); hold at the source's edge times, peak to peak (ps); the model's for the same case; the old reading at interpolated crossings; overshoot (%); relapses | 20.58; 0.410; 0.417; 0.410; 27.9; 0 | 20.58; 0.402; 0.398; 0.234; 28.0; 0 | 20.58; 0.425; 0.429; 0.463; 27.9; 0 | flag up, 0 relapses | loop: behavioural DCO and divider fitted at the corner, transistor detector, logic in d_cosim with div32, **CI-23** (R28; CI-19: flag 10.34 us, hold 0.42 / 0.24 / 0.49 at the crossings; CI-15, trtol 1: 2.64 / 1.40 / 1.79) |
+| transistor run: DCO cycles per reference cycle (first ten); pre-step slope (ps a cycle); pre-step pp (ps) | 32; +0.21; 2.9 | 32; +0.17; 2.7 | 32; -0.03; 3.2 | 32 | loop: every analog block on transistors, logic in d_cosim (its div32 from the divider's logic branch), extracted (CI-15: slope +0.17 / -0.26 / +0.16, pp 2.9 / 5.4 / 7.1) |
+| transistor run: 20 ps step seen (ps); moved back over cycles 5 .. 10 (ps); cycles to return | -18.5; 16.5; 5 | -24.8; 23.0; 8 | -21.7; 21.3; 6 | right sign (R14) | loop, extracted (CI-15: -18.5 / -17.1 / -20.5; 16.7 / 20.9 / 19.9; 5 / 4 / 5) |
+| transistor run: wide step in the loop / from the fit (kHz) | 2318 / 2334 | 2305 / 2284 | 2317 / 2338 | | loop, extracted (CI-15: 2321 / 2304 / 2320 in the loop) |
+| transistor run: its DCO at B at the first cycle (kHz off 3.2 GHz); its creep (kHz a reference cycle) | -6.4; -4.3 | +25.8; -7.5 | +10.8; -1.6 | | loop, extracted (CI-15, code read at ~80 ns: -24.6 / +14.4 / +60.1; -1.7 / -5.5 / +0.6) |
+| transistor run: tail gate less the diode at the start; at the end (mV) | 0.018; 0.028 | 0.023; 0.289 | 0.022; 0.016 | ~0 (control) | loop, extracted |
+| the detector's threshold at its pins (ps): the detector bench (where the run starts); the run's own loop | 24.82; 25.38 | 43.17; 43.10 | 5.79; 9.41 | the same (R22) | loop: benches/bbpd.sp threshold only at the run's step, beside the transistor run (CI-15, the run's own probes before its start: 25.64 / 44.20 / 8.49, its loop 25.98 / 42.84 / 8.14) |
+| **model_match**: the model's rate of return from the 20 ps step against the run's (%) | 0.05 | 1.06 | 1.18 | <= 20 | loop: dunestrobe.loop.recovery_error_pct, extracted (the row's sixth recorded attempt, docs/failures.md) (CI-15: 0.72 / 0.75 / 3.45) |
+| model_match's earlier measure, beside it: rms difference of the courses from their own pre-step lines (%) | 33.7 | 2.0 | 13.4 | (printed, not the row's) | loop, extracted (CI-15: 29.8 / 22.2 / 8.2) |
+| **analog_power** in lock (mW) | 13.93 | 13.56 | 14.99 | <= 36 at tt | loop, transistor run, extracted (13.07 / 12.76 / 13.92; the buffer's mend adds ~0.8 mW) |
+| **duty** of clk_out at 3.2 GHz, 0.85 V in, 30 mismatch samples a corner (%) | 48.989 .. 51.808 over all 90 | | | 47 .. 53 | buffer at T/100, schematic (CI-15 at T/200: 48.998 .. 51.811; 1.0 V in: 48.65 .. 51.39) |
+| duty_ss_cold (the project's row): the ss corner at -40 C, 0.78 V in (%) | | 48.11 .. 50.52 | | 47 .. 53 | buffer at T/100, schematic, 30 samples (CI-15: 48.11 .. 50.53) |
+| **logic_bench** failures / **calibration_fails** / **reset_known** | 0 / 1 / 0 | | | 0 / >= 1 / 0 | logic: 43 cocotb cases around the model (15 lock steps judged by docs/logic.md's criteria, 11 reference gaps of 1 us to 1 ms), the Icarus reset test, RTL; CI-23, 255 s of CPU |
+| DCO in the centre band: amplitude at I min (V peak diff.); power (mW); coarse switch off-state peak \|Vgs\| (V) | 0.954; 8.02; 2.08 | 0.877; 8.00; 1.98 | 1.006; 8.42; 2.17 | 0.8 .. 1.4; 5 V device | blocks, extracted (1.02 / 0.97 / 1.05 V) |
+| DCO start-up loop gain: band 0 (I min); centre band (I max); band 63 (I max) | 3.29; 2.39; 1.80 | 2.53; 1.90; 1.18 | 4.15; 2.93; 2.55 | > 1 starts; 2 planned at ss (signoff/pending: dco_startup_margin) | blocks (benches/dco_startup.sp, small signal), extracted with the metal |
+| DCO settled amplitude (V peak diff.): band 0 (I min); centre band (I max); band 63 (I max) | 1.155; 0.936; 0.695 | 1.078; 0.860; 0.387 | 1.206; 0.987; 0.885 | the divider at band 63's, the buffer at 0.85 V | blocks (benches/dco_amp.sp, kick start, T/50), extracted with the metal |
+| the bank's tank metal, differential (ohm): RC ladder of the combs / the lumped resistors | 0.856 / 0.860 | 1.368 / 1.369 | 0.537 / 0.545 | within 3% | blocks (benches/bank_rails_ac.sp, .ac at 3.2 GHz, the kit's metal models) |
+| divider delay (ns) / power (mW) at 3.2 GHz; divides 2.6 (at band 63's amplitude), 3.2, 3.8 GHz | 0.69 / 3.51; yes | 0.90 / 3.26; yes | 0.53 / 3.93; yes | R12 | blocks, schematic (0.62 / 3.18 at tt, one driver) |
+| detector: ref to early_raw (ns); div's slope at its pin (mV/ps); wrong signs at +-20 .. +-0.01 ps | 0.21; 40.7; 0 | 0.28; 28.9; 0 | 0.15; 50.5; 0 | 0 wrong signs (R22) | blocks (bbpd, the divider's own detector driver), schematic (wrong signs 1 / 0 / 1) |
+| P bank delay after the sampling edge (ns) | 0.51 | 0.71 | 0.36 | R1 | blocks (pbank_delay), schematic |
+| bias: ib_dco (uA) / power (mW) | 50.3 / 0.27 | 53.7 / 0.28 | 49.7 / 0.28 | +-20% | blocks, schematic, CI-23, into the product's diode (CI-19, into a W 2 / L 0.5 diode: 49.5 / 52.7 / 49.1) |
+| logic power (mW); setup slack, slow corner / hold slack, worst corner (ns); route violations | 5.37; +0.211 / +0.141; 0 | | | <= 36; >= 0 / >= 0; 0 | flow, CI-30 (below), RTL through ORFS |
+| coarse bank alone: all-on over all-off capacitance | 2.220 | 2.357 | 2.073 | >= 2 (coarse_bank.toml) | bank, extracted (Magic's netlist) |
+
 ## History and figures moved out of the netlists and the model (house style)
 
 The netlists in `spice/`, the RTL and the model now keep the design and short reasons for
