@@ -79,7 +79,11 @@ module sequencer #(
 
     localparam int CNT_MAX = (SETTLE > WIDE_TO) ? SETTLE : WIDE_TO;
     localparam int CW      = $clog2(CNT_MAX + 1);
-    localparam logic [11:0] MID = 12'd2048;
+    localparam logic [11:0] MID       = 12'd2048;  // the integral code's mid-scale
+    localparam logic [11:0] ICODE_MAX = 12'd4095;  // the integral code's top
+    localparam logic [11:0] RC_UP     = 12'd3584;  // RECENTRE steps a band up at or above (7/8)
+    localparam logic [11:0] RC_DN     = 12'd512;   // and down below (1/8 of the integral's span)
+    localparam logic [5:0]  BAND_MID  = 6'd32;     // SETTLE's band without the override
 
     state_t        st_q, st_b;
     logic [3:0]    st_d;
@@ -94,7 +98,7 @@ module sequencer #(
     logic          pre_q;                  // WIDE's first edge after a passing recount
     logic [11:0]   icode_pre;
 
-    assign settle_band = ovr_band  ? band_ovr  : 6'd32;
+    assign settle_band = ovr_band  ? band_ovr  : BAND_MID;
     assign icode_start = ovr_icode ? icode_ovr : MID;
     // a reference gap acts after restart_req and before everything else, except in SETTLE and
     // FAIL: SEARCH and RECOUNT search anew, WIDE .. NARROW go to WIDE
@@ -102,8 +106,8 @@ module sequencer #(
     assign gap_search  = gap && ((st_q == S_SEARCH) || (st_q == S_RECOUNT));
     assign to_armed    = !ovr_band;
     assign timeout     = to_armed && !ld_locked && (cnt_q == CW'(WIDE_TO - 1));
-    assign need_up     = (icode >= 12'd3584);
-    assign need_dn     = (icode < 12'd512);
+    assign need_up     = (icode >= RC_UP);
+    assign need_dn     = (icode < RC_DN);
     assign step        = (st_q == S_RECENTRE) && !gap && !ovr_band && (steps_q < 2'(STEPS)) &&
                          (need_up || need_dn);
     assign hold_back   = hold_wide && held_q;
@@ -179,7 +183,7 @@ module sequencer #(
     assign band_ne   = restart_req                 ? (settle_band != band_q) :
                        (ovr_band && st_q != S_SETTLE && st_q != S_FAIL) ? (band_ovr != band_q) :
                        (step && !step_edge)        ? 1'b1 :
-                       bs_start                    ? (band_q != 6'd32) :
+                       bs_start                    ? (band_q != BAND_MID) :
                        (st_q == S_SETTLE)          ? (settle_band != band_q) : 1'b0;
     assign new_k     = (k_prev_q != k);
     assign new_pk[1] = ((by_search ? (bs_band_keep != band_q) : band_ne) || new_k) && !load;
@@ -197,8 +201,8 @@ module sequencer #(
     // accepted residual (up to TOL_RC counts and more), which may outlast WIDE_TO
     logic signed [16:0] pre_sum;
     assign pre_sum   = $signed({5'b0, icode_start}) + 17'(bs_rc_ofs);
-    assign icode_pre = (pre_sum < 17'sd0) ? 12'd0 : (pre_sum > 17'sd4095) ? 12'd4095 :
-                       pre_sum[11:0];
+    assign icode_pre = (pre_sum < 17'sd0) ? 12'd0 :
+                       (pre_sum > $signed({5'b0, ICODE_MAX})) ? ICODE_MAX : pre_sum[11:0];
     always_comb begin
         case (st_q)
             S_WIDE:      icode_ld = pre_q ? icode_pre : icode_start;
@@ -266,7 +270,7 @@ module sequencer #(
     always_comb begin
         band_d = band_q;
         if (st_q == S_SETTLE)                      band_d = settle_band;
-        if (bs_start)                              band_d = 6'd32;
+        if (bs_start)                              band_d = BAND_MID;
         else if (bs_set || bs_search_end)          band_d = bs_band;
         if (step && st_b == S_WIDE)                band_d = need_up ? band_q + 6'd1 : band_q - 6'd1;
         if (ovr_band && st_q != S_SETTLE && st_q != S_FAIL) band_d = band_ovr;
@@ -277,7 +281,7 @@ module sequencer #(
         if (!rst_n) begin
             st_q       <= S_SETTLE;
             cnt_q      <= '0;
-            band_q     <= 6'd32;
+            band_q     <= BAND_MID;
             k_q        <= 5'(K_RESET);
             k_prev_q   <= 5'(K_RESET);
             steps_q    <= '0;
@@ -298,9 +302,9 @@ module sequencer #(
             pre_q      <= rc_go && bs_rc_pass;
             if (st_b == S_SETTLE || bs_start) steps_q <= '0;
             else if (step && st_b == S_WIDE)  steps_q <= steps_q + 2'd1;
-            if (gap)                     held_q <= held_q;
-            else if (st_q == S_RECENTRE) held_q <= !step && hold_wide;
-            else if (st_q != S_WIDE)     held_q <= 1'b0;
+            // a reference gap leaves it as it is
+            if (!gap && st_q == S_RECENTRE)   held_q <= !step && hold_wide;
+            else if (!gap && st_q != S_WIDE)  held_q <= 1'b0;
         end
     end
 
