@@ -1,11 +1,12 @@
 * fine_length_cv: inverted-minus-depleted capacitance step of ONE plain nfet_01v8 MOS capacitor
 * (W 0.42 um, gate on the tank node, drain+source on a line at 0 or at vdd, body vss) against
 * channel length: the basis of the fine banks' sizing (the P unit's 0.15/0.185/0.19 um and the
-* I bank's 0.50 + dL lengths and its 1.175 um thermometer device).  Drive: 3.2 GHz, 0.5 V a
+* I bank's 0.50 + dL lengths; its lengths 0.535 and 1.175 um are the I bank's before its
+* LSB went to 6/7 of a 35 nm difference, design review R38: spice/ibank.sp).  Drive: 3.2 GHz, 0.5 V a
 * side (1 V peak differential) around vcm = 0.9 V through 1 ohm; C = fundamental of the
 * current in quadrature, a side.
 * Figures: step_L<nm> (aF a side), slope_long (aF/nm over 0.50-1.62 um), and the slope
-* over 0.50-0.535 um (the I bank's 2-LSB difference) against it.
+* over 0.50-0.535 um (a 35 nm difference) against it.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param fr=3.2e9 vcm=0.9 a=0.5

@@ -333,6 +333,11 @@ FIGURES = [
     ("fine units", "I LSB over P unit",
      lambda r: fig(r, "fine_unit_cv", "iunit_a50_khz") / fig(r, "fine_unit_cv", "punit_a50_khz"),
      "<= 0.5", between(0, 0.5), "spec", "the integral unit at most half the P unit"),
+    ("fine units", "I LSB over P unit, worst point",
+     lambda r: max(fig(r, "fine_unit_cv", f"i_to_p_{p}") for p in FINE_POINTS),
+     "<= 0.45", between(0, 0.45), "design",
+     "the integral unit at most half the P unit, with margin (R38), at the tank's swing and "
+     "common mode"),
     ("fine units", "control: 1 fF a side (fF)",
      lambda r: fig(r, "fine_unit_cv", "cref_diff") * 1e15,
      "0.5 +- 1%", between(0.495, 0.505), "control", "fine_unit_cv's known answer"),
@@ -379,6 +384,11 @@ FIGURES = [
     ("TSPC", "toggles at 2.2 GHz", lambda r: fig(r, "div_tspc_2p2", "tspc_ok"), "1",
      between(1, 1), "works", "first stage at 1.6 GHz + 35% (architecture)"),
 ]
+
+
+# benches/fine_unit_cv.sp's points: three swings at the middle of the tank's common mode, and
+# the 1.0 V swing at the ends of its range (1.05 and 1.35 V)
+FINE_POINTS = ("a40", "a50", "a70", "c105", "c135")
 
 
 def evaluate(runs: dict, figures=None) -> list[dict]:

@@ -12,15 +12,22 @@
 * 0.50 um, not 0.15: C(L) is straight from 0.50 to 1.62 um at every corner (within +-0.8%),
 * while near 0.15 um its slope moves -12% / +13% with the corner, so binary weights and
 * thermometer units track over corners.
-*   1 LSB  (b0):  dL 35 nm on ONE side only (outp; outn gets dL 0): half of the 2-LSB
-*                 cell, since differential C = (Cp + Cn)/4; 17.5 nm a side is off the grid.
-*   2 LSB  (b1):  dL 35 nm both sides      4 LSB (b2): 70 nm    8 LSB (b3): 140 nm
-*   16 LSB (b4):  dL 280 nm               32 LSB (b5): 560 nm
-*   64 LSB (t*):  one plain device per side (allowed for the big units), L 1.175 um.
+* Scale (design review R38): the LSB is 30 nm of one side, 6/7 of the P unit's half (the P
+* unit is 35 nm both sides, spice/pbank.sp), so the I LSB sits near 0.43 of the P unit at the
+* tank's common mode and swing at every corner and crossing (benches/fine_unit_cv.sp), under
+* the specification's "at most half" with margin for the drivers and the common mode; the
+* 35 nm LSB it replaces read exactly half (0.49 to 0.50).  The span falls by the same 6/7 and
+* still covers a band step with the band_overlap row's 20% (the bands overlap ~80%).
+*   1 LSB  (b0):  dL 30 nm on ONE side only (outp; outn gets dL 0): half of the 2-LSB
+*                 cell, since differential C = (Cp + Cn)/4 (15 nm a side is on the grid
+*                 now, but one side keeps the cell's layout and its channel-current pairing).
+*   2 LSB  (b1):  dL 30 nm both sides      4 LSB (b2): 60 nm    8 LSB (b3): 120 nm
+*   16 LSB (b4):  dL 240 nm               32 LSB (b5): 480 nm
+*   64 LSB (t*):  one plain device per side (allowed for the big units), L 1.01 um.
 
 * DIFFERENCE CELL
 * both sides: long device (0.5 + dl) on cb, reference (0.5) on c
-.subckt ibank_cell outp outn c cb vss dl=0.035 n=1
+.subckt ibank_cell outp outn c cb vss dl=0.03 n=1
 xlp cb outp cb vss sky130_fd_pr__nfet_01v8 w=0.42 l={0.5+dl} m={n} mult={n} ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xrp c  outp c  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m={n} mult={n} ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xln cb outn cb vss sky130_fd_pr__nfet_01v8 w=0.42 l={0.5+dl} m={n} mult={n} ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
@@ -28,25 +35,27 @@ xrn c  outn c  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m={n} mult={n} ad={0.29*
 .ends ibank_cell
 
 * 1-LSB CELL
-* the 35 nm difference on outp only; outn carries the same pair at L 0.5 and 0.5 (no step) so
-* that the channel currents of the two sides still cancel on c and cb: uncancelled, the outp
+* the 30 nm difference on outp only (L 0.53: one LSB at R38's 6/7 scale); outn carries the
+* same pair at L 0.5 and 0.5 (no step) so that the channel currents of the two sides still cancel on c and cb: uncancelled, the outp
 * channel current bounces the inv_1-driven line and the cell reads high
 .subckt ibank_lsb outp outn c cb vss
-xlp cb outp cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.535 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xlp cb outp cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.53 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xrp c  outp c  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xln cb outn cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xrn c  outn c  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 .ends ibank_lsb
 
 * 64-LSB THERMOMETER UNIT
-* one plain device a side on the inverted line, ~2.69 fF a side switched.  L 1.175 um makes
-* its inverted-minus-depleted step a little over 64 LSB, so the carries keep a positive step
-* without mismatch; a plain device adds only its depleted capacitance, where a difference cell
-* would add its reference's inverted capacitance as well (63 times).  Under mismatch a carry
-* is not monotonic at 3 sigma; that needs a unit nearer 66 LSB (L ~1.19 um), not built (open).
+* one plain device a side on the inverted line, ~2.3 fF a side switched.  L 1.01 um (the
+* 1.175 um unit of the 35 nm LSB scaled by 6/7 about C(L)'s intercept, R38) makes its
+* inverted-minus-depleted step a little over 64 LSB, so the carries keep a positive step
+* without mismatch, as the 1.175 um unit did for its LSB (benches/fine_bank_cv.sp's carry at
+* the tank's common mode); a plain device adds only its depleted capacitance, where a
+* difference cell would add its reference's inverted capacitance as well (63 times).  Under
+* mismatch a carry is not monotonic at 3 sigma; that needs a unit a little longer (open).
 .subckt ibank_therm outp outn cb vss
-xtp cb outp cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.175 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-xtn cb outn cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.175 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xtp cb outp cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.01 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xtn cb outn cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.01 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 .ends ibank_therm
 
 * THE BANK
@@ -190,11 +199,11 @@ xib3 b3 vss vss vdd vdd bb3 sky130_fd_sc_hd__inv_1
 xib4 b4 vss vss vdd vdd bb4 sky130_fd_sc_hd__inv_1
 xib5 b5 vss vss vdd vdd bb5 sky130_fd_sc_hd__inv_1
 xb0 outp outn b0 bb0 vss ibank_lsb
-xb1 outp outn b1 bb1 vss ibank_cell dl=0.035
-xb2 outp outn b2 bb2 vss ibank_cell dl=0.07
-xb3 outp outn b3 bb3 vss ibank_cell dl=0.14
-xb4 outp outn b4 bb4 vss ibank_cell dl=0.28
-xb5 outp outn b5 bb5 vss ibank_cell dl=0.56
+xb1 outp outn b1 bb1 vss ibank_cell dl=0.03
+xb2 outp outn b2 bb2 vss ibank_cell dl=0.06
+xb3 outp outn b3 bb3 vss ibank_cell dl=0.12
+xb4 outp outn b4 bb4 vss ibank_cell dl=0.24
+xb5 outp outn b5 bb5 vss ibank_cell dl=0.48
 * WIRE LOADS
 * length x the rule of "Wire loads in the schematics" (design review R15): tank rails across
 * the bank, ~60 um of metal5 a side at 0.18 fF/um; each inverted line ~5 um of metal1-4 at

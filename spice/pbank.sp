@@ -10,7 +10,7 @@
 *   ref:  L 0.50,      S/D on c:  c = 1 -> S/D at vdd -> depleted
 * so the step is the slope of C(L) times dl (~2.39 aF/nm a side, straight over 0.50 to
 * 1.62 um at every corner); overlap, fringe, junction and the intercept cancel.  One unit is
-* dl = 35 nm both sides, twice the I LSB (35 nm on one side).
+* dl = 35 nm both sides; the I LSB is 30 nm on one side, ~0.43 of it (design review R38).
 * Groups (design review R18, the narrow step under mismatch): group g < 4 is ONE cell of
 * dl = 2^g x 35 nm, groups 4..6 are 2, 4, 8 cells of 280 nm.  A group built as one cell has
 * the mismatch of 4 devices, where 2^g minimum units would have 4 x 2^g, so the few units the

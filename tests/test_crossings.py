@@ -187,6 +187,7 @@ def test_evaluate_marks_miss_stops_and_failed():
     assert e[row("I LSB over P unit")]["value"] == pytest.approx(14 / 60)
     assert e[row("I LSB over P unit")]["status"] == "ok"
     assert e[row("control: 1 fF a side (fF)")]["status"] == "ok"
+    assert e[row("I LSB over P unit, worst point")]["status"] == "failed"    # no i_to_p figures
     assert e[row("divides 2.6 GHz")]["status"] == "stops"
     assert e[row("oscillates at band 63 (gain > 1)")]["status"] == "stops"
     assert e[row("start-up loop gain, band 63")]["status"] == "miss"
@@ -215,7 +216,8 @@ def test_report_all_read_is_ok_with_misses_printed():
                                      ctrl_settle_us=460.0)
     figs["dco_startup_b0"] = ok_run(loop_gain=3.0, f0_ghz=3.5, tail_ma=4.4)
     figs["dco_amp_b63"] = ok_run(amp_v=0.70, amp_early_v=0.698, ctl_amp_v=0.99998)
-    figs["fine_unit_cv"] = ok_run(punit_a50_khz=29, iunit_a50_khz=14, cref_diff=0.5e-15)
+    figs["fine_unit_cv"] = ok_run(punit_a50_khz=29, iunit_a50_khz=12.5, cref_diff=0.5e-15,
+                                  **{f"i_to_p_{p}": 0.43 for p in X.FINE_POINTS})
     figs["divider_2p6"] = ok_run(div_ok=1, delay_ns=0.7)
     figs["divider_3p8"] = ok_run(div_ok=1, p_divider_mw=3.0)
     figs["divider_3p8"]["params"] = {"fin": "3.8e9", "ib": "3.5e-05"}

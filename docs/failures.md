@@ -833,6 +833,30 @@ machine of two cores the same CPU would take ~38 minutes or more (an estimate, n
   (benches/dco_band.sp at tt: 28.7 s alone, 33.0 s as one of 8 at once, 39.6 s as one of 12),
   the buffer deck at T/100, KLU in the divider and detector decks.
 
+## The fine units exactly half (design review R38, fine_unit_ratio)
+
+- **Cause.** The I bank's LSB (a b0 difference cell of 35 nm and a 1.175 um thermometer unit)
+  was sized to half the P unit, and read 0.490 to 0.4997 of it at the tank's own common mode
+  (1.05 to 1.35 V) and swing with each unit's own product drivers (the review: 0.4999 to
+  0.504), and 0.505 at tt on the old C-V bench at 0.9 V on shared drivers: at the
+  specification's "at most half" with no margin, and over it at two crossings.
+- **Fix.** The I bank scaled by 6/7 (spice/ibank.sp: b0 30 nm on one side, b1 to b5 30 to
+  480 nm, the thermometer unit 1.01 um so the 64-LSB carry stays where it was); the P bank is
+  unchanged.  benches/fine_unit_cv.sp now reads at the tank's operating point (0.8, 1.0 and
+  1.4 V peak differential at 1.2 V, 1.0 V at 1.05 and at 1.35 V) with the product's drivers
+  (the P unit through buf_2, mux2_1 and its line driver with pbank's wire loads, the I LSB
+  through buf_2 and inv_1 with ibank's), and `make crossings` reports the worst point against
+  0.45.  The P cell at 35/40 nm was not taken: ~0.47, and it moves the P unit, k and pstep.
+- **Figures** (by hand, 2026-12-24, schematic; the worst of the five points): 0.4280 / 0.4272 /
+  0.4283 at tt / ss / ff, 0.4280 / 0.4278 / 0.4283 / 0.4272 at ss_cold / ff_hot_low /
+  ff_rc_high / ss_rc_low (before: 0.4993 / 0.4983 / 0.4997, 0.4993 / 0.4991 / 0.4997 / 0.4983).
+  The bank's span at its common mode 62.5 -> 53.6 MHz at tt (58.9 -> 50.4 ss, 64.7 -> 55.5
+  ff), the carry still rising at every step.  The blocks bench at tt on the change: band
+  overlap 82.6 -> 79.5% (at least 20), I LSB 15.05 -> 12.88 kHz, I span 61.6 -> 52.7 MHz,
+  i_to_p 0.48 -> 0.43, dj 0.468 -> 0.519 ps (the I path's dither 0.004 -> 0.055 ps), lock time
+  110.4 -> 117.8 us, rj 0.315 -> 0.325 ps; every row met.  `signoff/pending`: fine_unit_ratio
+  removed.
+
 ## A reach with a hole: wide gear's pull-in past its time-out (design review R36)
 
 - **Cause.** The band search's recount accepts a residual of up to ~25 MHz (|N - M| <= 4
