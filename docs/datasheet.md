@@ -216,21 +216,16 @@ design, not rows of the specification. Each figure below names its run and kind:
 - Coarse bank Q (`coarse_q_ss`): the plan asks for an all-on Q of 40 at 3.2 GHz. The
   extracted bank gives 26.4 / 13.9 / 47.1 at tt / ss / ff (the coarse bank's configuration
   in CI-11, CI-15 and CI-19, extracted, capacitance only). With its tank metal it gives 14.3 /
-  7.7 / 25.7 (the bank bench with the metal's lumped estimate; README, "The drawn coarse
+  7.7 / 25.7 (the bank bench with the metal's lumped estimate; "The drawn coarse
   bank"). The worst case is ss.
 - DCO start-up margin (`dco_startup_margin`): the plan asks for a start-up loop gain of 2 at
-  ss. At band 63 (I max) the blocks bench reads 1.18 at ss (CI-19, README results, extracted
+  ss. At band 63 (I max) the blocks bench reads 1.18 at ss (CI-19, extracted
   bank with its metal, small signal). The DCO starts, since the gain is above 1, and the
   divider divides at that band's amplitude.
 - Bias spread (`bias_spread`): the plan asks for +-20% of 50 uA. The locked corners give 49.7
   to 53.7 uA (CI-23, schematic). The crossings give 34.1 to 77.6 uA (`make crossings` on
-  commit 361d9a1's circuits, out of CI; README, "Crossings of the corners"). The list of open
+  commit 361d9a1's circuits, out of CI; "Crossings of the corners" below). The list of open
   items quotes 34.1 to 79.0 uA from another run of `make crossings`.
-- Fine unit ratio (`fine_unit_ratio`): the specification wants the I unit at most half the P
-  unit. The fine units' C-V bench reads 0.505 at tt and up to 0.516 at the crossings
-  (schematic; the list of open items names no CI run). The DCO bench in the centre band reads
-  an I LSB of 15.05 kHz against a P unit of 31.18 kHz at tt, a ratio of 0.48 (CI-19, README
-  results, transistors with the extracted bank).
 - Detector at the crossing ss_cold (`crossing_bbpd_ss_cold`): the detector decides one point
   of its sweep wrong, at -0.01 ps (`make crossings`, schematic). The sweep is clean at tt, ss
   and ff.
@@ -282,7 +277,7 @@ layout/coarse_bank.py). The plot shows the bank's geometry: 63 improved units in
 of eight slots, each row's drivers at its left end, 216 x 298 um. Kind: layout, not a
 simulation. The present layout script draws the same picture pixel for pixel. The bank is DRC
 clean (Magic and the kit's KLayout deck) and LVS matched (netgen), and its layout fault is
-caught (the coarse bank's configuration, SIGNOFF PASS in CI-11, CI-15 and CI-19; README, "The
+caught (the coarse bank's configuration, SIGNOFF PASS in CI-11, CI-15 and CI-19; "The
 drawn coarse bank").
 
 ## Cold-start sequence and timing
@@ -464,7 +459,7 @@ circuits (2026-12-23, 4 processes at once: 8.4 minutes, 2007 s of CPU: bias ~1, 
 | DCO start-up loop gain, band 63 / band 0 (design) | 1.59 / 3.03 | 1.87 / 3.28 | 1.67 / 3.08 | 1.79 / 3.22 | 2 planned, > 1 starts (dco_startup_margin) |
 | DCO amplitude, band 63 at I max (V peak diff.) | 0.444 | 0.828 | 0.440 | 0.946 | |
 | DCO tail at band 63 (mA) (design) | 2.90 | 6.33 | 3.05 | 5.78 | <= 5 |
-| fine units: I LSB over P unit (C-V bench) (specification's text) | 0.511 | 0.500 | 0.516 | 0.498 | <= 0.5 (fine_unit_ratio) |
+| fine units: I LSB over P unit (the C-V bench then, 0.9 V common mode, shared drivers) | 0.511 | 0.500 | 0.516 | 0.498 | <= 0.5; since the I bank's 6/7 (R38), 0.427 to 0.428 at the tank's operating point at every crossing (docs/failures.md) |
 | divider divides 2.6 and 3.8 GHz on the crossing's own bias | yes | yes | yes | yes | R12 |
 | detector: wrong signs at +-20 .. +-0.01 ps; threshold at the pins (ps) | 1; 60.6 | 0; 23.5 | 0; 5.7 | 0; 43.3 | 0 (crossing_bbpd_ss_cold) |
 | P bank delay after the sampling edge (cycle) | 0.072 | 0.047 | 0.036 | 0.071 | <= 0.15 (R1) |
@@ -478,8 +473,7 @@ buffer's duty at the ss corner at -40 C, driven at the 0.78 V that the DCO gives
 band that holds 3.2 GHz (I at max), stays in CI as the project's row `duty_ss_cold` (30
 samples, ~70 s of CPU at T/100, 2.2 s a sample).  What stays open, in `signoff/pending`: the bias's spread
 (`bias_spread`: a beta multiplier goes as 1/(mu R^2), whose terms cancel at the locked corners
-and add at the crossings), the DCO's start-up margin at band 63 (`dco_startup_margin`), the
-fine units' ratio in the C-V bench (`fine_unit_ratio`) and one wrong sign of the detector at
+and add at the crossings), the DCO's start-up margin at band 63 (`dco_startup_margin`) and one wrong sign of the detector at
 ss_cold (`crossing_bbpd_ss_cold`).  Not run at the crossings: the DCO's large-signal band
 table (the range and step above are the AC table's estimates), the loop, noise.  At ss_cold the
 output buffer gives no rail-to-rail clock at band 63's 0.44 V (2.74 GHz; the buffer deck by hand through the crossing's header): that
