@@ -71,11 +71,15 @@ def reach_offset(p, side: str, rel: float) -> float:
 
     The reach from the band table: band 0 at icode 0 (f_imin) on the high side, band 63 at
     icode 4095 (f_imax) on the low side, P at B."""
-    f_hi, f_lo = float(p.f_imin_hz[0]), float(p.f_imax_hz[63])
+    return _beyond(p, float(p.f_imax_hz[63]), float(p.f_imin_hz[0]), side, rel)
+
+
+def _beyond(p, lo: float, hi: float, side: str, rel: float) -> float:
+    """ref_offset that puts 32 f_ref rel beyond hi (side "high") or below lo (side "low")."""
     if side == "high":
-        f = f_hi * (1 + rel)
+        f = hi * (1 + rel)
     elif side == "low":
-        f = f_lo * (1 - rel)
+        f = lo * (1 - rel)
     else:
         raise ValueError(f"side {side!r}")
     return f / p.f_target_hz - 1.0
@@ -87,13 +91,7 @@ def logic_reach_offset(p, side: str, rel: float) -> float:
     The reach as the logic defines it (model.loop.reach_hz, docs/logic.md): the recount's
     tolerance and RECENTRE's limits at bands 0 and 63, inside the band table's range."""
     lo, hi = reach_hz(p)
-    if side == "high":
-        f = hi * (1 + rel)
-    elif side == "low":
-        f = lo * (1 - rel)
-    else:
-        raise ValueError(f"side {side!r}")
-    return f / p.f_target_hz - 1.0
+    return _beyond(p, lo, hi, side, rel)
 
 
 def therm_count(it: int) -> int:

@@ -496,6 +496,14 @@ async def cold_ff(dut):
 
 
 # ---- reach: the reference moved so that 32 f_ref lies outside or just inside the DCO's range
+async def hold_fail(b, what: str) -> None:
+    """256 cycles more in FAIL with cal_fail up and lock down."""
+    for _ in range(256):
+        await b.cycles(1)
+        check(b.out["lock"] == 0 and b.out["cal_fail"] == 1 and b.out["state"] == L.FAIL,
+              f"{what}: left FAIL or claimed lock")
+
+
 async def out_of_reach(dut, side, rel, expect_lock):
     b0 = case_params("tt")
     ro = reach_offset(b0, side, rel)
@@ -520,10 +528,7 @@ async def out_of_reach(dut, side, rel, expect_lock):
     else:
         check(got and b.out["cal_fail"] == 1 and not locked_ever,
               f"{what}: cal_fail {b.out['cal_fail']}, lock {b.out['lock']} (states {states_seen(hist)})")
-        for _ in range(256):
-            await b.cycles(1)
-            check(b.out["lock"] == 0 and b.out["cal_fail"] == 1 and b.out["state"] == L.FAIL,
-                  f"{what}: left FAIL or claimed lock")
+        await hold_fail(b, what)
     b.log.info(f"RESULT {what}: lock {int(locked_ever)}, cal_fail {b.out['cal_fail']}, band "
                f"{b.out['band']}, icode {b.out['icode']} at {b.t_rel_us:.1f} us; states "
                f"{states_seen(hist)}; {b.compares} cycles compared")
@@ -597,10 +602,7 @@ async def logic_reach(dut, corner, side, inside):
         check(got and b.out["cal_fail"] == 1 and b.out["lock"] == 0,
               f"{what}: cal_fail {b.out['cal_fail']}, lock {b.out['lock']} (states {states_seen(hist)})")
         t_end = b.t_rel_us
-        for _ in range(256):
-            await b.cycles(1)
-            check(b.out["lock"] == 0 and b.out["cal_fail"] == 1 and b.out["state"] == L.FAIL,
-                  f"{what}: left FAIL or claimed lock")
+        await hold_fail(b, what)
     b.log.info(f"RESULT {what}: {'lock' if inside else 'cal_fail'} at {t_end:.2f} us, band "
                f"{b.out['band']}, icode {b.out['icode']}; states {states_seen(hist)}; "
                f"{b.compares} cycles compared")
