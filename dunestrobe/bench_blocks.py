@@ -18,6 +18,11 @@ Runs side by side, each deck in its own folder:
   From the corrected table of all 64 bands: the covered span and the least overlap of adjacent
   bands (R11's definition); the table as figures tab_b<N>_* and model_params.json (the
   model's corner parameters) in the run folder;
+- the centre check band at the specification's other temperatures (tt at -40 and
+  125 C, ss at -40 and 25 C, ff at 25 and 125 C; benches/dco_band.sp through the corner's
+  header with only its `.temp` line changed, read as every check band): the code that holds
+  3.2 GHz at each temperature, the drift at fixed codes, and the margins temp_reach_min_mhz
+  and temp_hold_margin_mhz against the integral path's reach (dunestrobe.temp);
 - the DCO bench (benches/dco_tune.sp) in the centre check band: the P and I steps,
   amplitude, current, and the coarse switches' peak voltages against their rating (R10);
 - the divider (benches/divider.sp) at 2.6, 3.2 and 3.8 GHz (R12: the DCO's span), at 2.6 GHz
@@ -51,7 +56,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import measure, noise
+from . import measure, noise, spice
+from . import temp as dtemp
 from .dco import (CORR_TOL_LSB, F_TARGET, P_BASE, RATIO_PRIOR, ac_table, band_ends,
                   centre_band, check_bands, corrected_table, fit_band, fit_correction, k_for,
                   m_check, model_params, table_figures)
@@ -108,6 +114,22 @@ def run(b: Bench):
         if centre not in [x for x, _ in END_BANDS]:
             jobs2 += start_jobs(centre, 1)
         jobs2 += [("dco_band.sp", f"dco_band{x}", check_params(table, x)) for x in checks_run]
+    # the centre check band again at the specification's other temperatures, its
+    # corner's header with only the `.temp` line changed, beside the second wave
+    temp_jobs, temp_own, temp_base = [], None, None
+    if centre is not None and centre in checks_run:
+        try:
+            temp_base = dtemp.base_header(b.corner)
+            temp_own = dtemp.header_temp(temp_base)
+            if temp_own not in dtemp.TEMPS_C:
+                raise ValueError(f"the corner's own {temp_own:g} C is not one of "
+                                 f"{dtemp.TEMPS_C}")
+            temp_jobs = [(t, f"dco_band{centre}_{dtemp.tag(t)}c", check_params(table, centre))
+                         for t in dtemp.TEMPS_C if t != temp_own]
+        except (ValueError, OSError) as e:
+            b.fail(f"temperature runs: {e}")
+    elif table:
+        b.fail("temperature runs: no centre check band")
     # the divider at the span's bottom, driven at the amplitude that band 63 (I max) settled to
     a63 = (got.get("dco_amp_b63") or [{}])[0].get("amp_v")
     if a63 is not None and a63 > 0:
@@ -119,10 +141,18 @@ def run(b: Bench):
     # the noise decks (random-jitter estimate, tt only: the row rj is at tt) beside the second
     # wave; they put det_sigma_ps, which the model's parameters read
     noise_src, noise_fut = None, None
-    with ThreadPoolExecutor(1) as pool:
+    temp_got = {}
+    with ThreadPoolExecutor(1) as pool, ThreadPoolExecutor(max(1, len(temp_jobs))) as tpool:
         if b.corner == "tt" and centre is not None:
             noise_fut = pool.submit(noise.measure, b, centre)
+        temp_futs = [(t, tpool.submit(dtemp.sim_at, b, "dco_band.sp", name, p, t, temp_base))
+                     for t, name, p in temp_jobs]
         res2 = b.many(jobs2)
+        for t, fut in temp_futs:
+            try:
+                temp_got[t] = fut.result()
+            except (spice.SimError, ValueError, OSError) as e:
+                b.fail(f"dco_band{centre} at {t:g} C: {e}")
         if noise_fut is not None:
             try:
                 noise_src = noise_fut.result()
@@ -187,6 +217,9 @@ def run(b: Bench):
     # the band table: AC corrected by the check bands' transients
     if table and checks_run:
         band_table(b, table, checks_run, got)
+    # the centre band's drift with temperature at fixed codes against the integral reach
+    if temp_jobs:
+        temp_stage(b, centre, temp_own, got.get(f"dco_band{centre}"), temp_got)
     # the DCO bench in the centre band: steps, amplitude, power, R10
     f = figs("dco_tune")
     if f is not None:
@@ -339,6 +372,39 @@ def check_ends(f: dict, wave) -> dict:
         for key in (f"f_{end}_hz", f"f_{end}_last_hz"):
             e[key] = measure.trap_corrected(e[key], tmax)
     return e
+
+
+def temp_stage(b: Bench, band: int, own_c: float, own, others: dict) -> None:
+    """The centre check band at the three temperatures (dunestrobe.temp): its ends read as
+    every check band's (check_ends: control tone, trap's term, Aitken), the code that holds
+    3.2 GHz at each temperature, the drift at the own temperature's code, temp_reach_min_mhz
+    and temp_hold_margin_mhz against RECENTRE's window [I_LOW, I_HIGH) as model.logic has it
+    now.  own: the check band's run at the corner's own temperature; others: {T: run}."""
+    from model import logic
+    ends = {}
+    for t, r in [(own_c, own)] + sorted(others.items()):
+        if r is None:
+            b.fail(f"temperature runs: band {band} at {t:g} C gave no figures")
+            return
+        f, folder = r
+        try:
+            e = check_ends(f, folder / "dco_band_wave.txt")
+        except (KeyError, ValueError, OSError) as err:
+            b.fail(f"temperature runs: band {band} at {t:g} C: {err}")
+            return
+        ends[t] = (e["f_imin_hz"], e["f_imax_hz"])
+        if t != own_c:
+            for key in ("r_imin", "r_imax", "r_ctl"):
+                b.put(f"temp_{dtemp.tag(t)}c_{key}", e[key])
+    try:
+        figs = dtemp.temp_figures(ends, own_c, logic.I_LOW, logic.I_HIGH)
+    except ValueError as e:
+        b.fail(f"temperature runs: {e}")
+        return
+    b.put("temp_band", band)
+    b.put("temp_own_c", own_c)
+    for name, v in figs.items():
+        b.put(name, v)
 
 
 def band_table(b: Bench, table: dict, checks_run: list, got: dict) -> None:

@@ -68,7 +68,13 @@ PRELOAD_S = 435         # the preload's integral LSB a recount count at M = 512 
                         # (447 and 426 LSB a count at ss and ff)
 TRIM_MEAN_N = 256
 I_MID = 2048
-I_LOW, I_HIGH = 512, 3584
+I_LOW, I_HIGH = 1536, 2560   # RECENTRE accepts I_LOW <= icode < I_HIGH (icode[11:9] 3 or 4):
+                             # within +-512 of mid-scale, at least 1536 codes left each way for
+                             # the DCO's drift after calibration
+RC_STEPS = 3            # RECENTRE's band steps at most a calibration (rtl/sequencer.sv STEPS): a
+                        # step moves icode by ~570 to ~910 codes at the three corners, under the
+                        # window's width of 1024, so no step jumps the window and three still
+                        # reach it from a recount's residual
 COUNT_MOD = 1 << 13     # the div32 counter's width (rtl/band_search.sv)
 WIN_L = 256             # lock detector's window: decisions, and div32 edges at 3.2 GHz
 TOL_L = 2               # a count within +-2 of WIN_L is good (+-1 from the sampling edge)
@@ -358,7 +364,7 @@ class Logic:
             i_en = True
             ic = self.f.icode
             self.held = False
-            if (ic < I_LOW or ic >= I_HIGH) and self.steps < 2 and self.ovr_band is None:
+            if (ic < I_LOW or ic >= I_HIGH) and self.steps < RC_STEPS and self.ovr_band is None:
                 step_band = self.band + (1 if ic >= I_HIGH else -1)
                 if step_band < 0 or step_band > 63:
                     ns = FAIL

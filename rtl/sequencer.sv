@@ -3,7 +3,7 @@ module sequencer #(
     parameter int SETTLE  = 1500,   // settle cycles (>= 1): 15 us, the DCO's tail current settles
     parameter int WIDE_TO = 4096,   // cycles in WIDE without lock before a time-out (>= 2)
     parameter int K_RESET = 5,      // k before the trim
-    parameter int STEPS   = 2,      // band re-centring steps at most
+    parameter int STEPS   = 3,      // band re-centring steps at most (steps_q holds 3)
     parameter int B       = 68,     // P code mean
     parameter int G       = 48,     // trim offset in P units
     parameter int NARROW_MASK = 511 // lock detector masked over NARROW's first edges: the two
@@ -81,8 +81,10 @@ module sequencer #(
     localparam int CW      = $clog2(CNT_MAX + 1);
     localparam logic [11:0] MID       = 12'd2048;  // the integral code's mid-scale
     localparam logic [11:0] ICODE_MAX = 12'd4095;  // the integral code's top
-    localparam logic [11:0] RC_UP     = 12'd3584;  // RECENTRE steps a band up at or above (7/8)
-    localparam logic [11:0] RC_DN     = 12'd512;   // and down below (1/8 of the integral's span)
+    // RECENTRE accepts icode[11:9] of 3'b011 or 3'b100, within +-512 of mid-scale, so a
+    // calibration keeps at least 1536 codes of the integral's span each way for the DCO's drift
+    localparam logic [11:0] RC_UP     = 12'd2560;  // RECENTRE steps a band up at or above (5/8)
+    localparam logic [11:0] RC_DN     = 12'd1536;  // and down below (3/8 of the integral's span)
     localparam logic [5:0]  BAND_MID  = 6'd32;     // SETTLE's band without the override
 
     state_t        st_q, st_b;

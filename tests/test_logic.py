@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from model import figures, lock_cases as C, logic as L, loop, params
+from model.plant import DCO
 
 CASES = Path(__file__).parent / "cases"
 W = L.WIN_L
@@ -578,11 +579,45 @@ def test_reach_outside_fails_cleanly(c, side):
     assert n >= 0 and r.logic.cal_fail == 1 and not np.any(r.lock)
 
 
-def test_reach_case_needs_the_preload(monkeypatch):
-    """Without the preload (S = 0) the ss high-side case outlasts WIDE_TO and the row: the
-    case sees the finding (design review R36)."""
-    monkeypatch.setattr(L, "PRELOAD_S", 0)
+def test_reach_case_sees_the_preload(monkeypatch):
+    """The slowest reach case, ss low side, with and without the preload (S = 0; design review
+    R36): without it the wide gear pulls in from the start value rather than from the count's
+    residual, and the flag rises more than two lock windows later (RECENTRE's window bounds
+    the residual at the reach's ends to about one count, so the case sees the preload in its
+    lock time rather than in a time-out)."""
     p = corner("ss")
-    r = loop.cold_start(p, ref_offset=reach_ref_offset(p, "high", True), n_max=C.LOCK_N_MAX)
-    n = r.first(r.lock == 1)
-    assert r.logic.timeouts == 1 and n * p.tref_s * 1e6 > LOCK_LIMIT_US
+    ro = reach_ref_offset(p, "low", True)
+    r = loop.cold_start(p, ref_offset=ro, n_max=C.LOCK_N_MAX)
+    monkeypatch.setattr(L, "PRELOAD_S", 0)
+    r0 = loop.cold_start(p, ref_offset=ro, n_max=C.LOCK_N_MAX)
+    n, n0 = r.first(r.lock == 1), r0.first(r0.lock == 1)
+    assert 0 <= n and n0 - n > 2 * L.WIN_L
+
+
+# ------------------------------------------------------------------------------ RECENTRE
+@pytest.mark.parametrize("ic_need,step", [(2700, 1), (1400, -1)])
+def test_recentre_window_and_three_steps(monkeypatch, ic_need, step):
+    """A DCO that follows the band (from WIDE's entry on, each band holds 3.2 GHz at icode
+    ic_need, outside RECENTRE's window [1536, 2560) on either side): RECENTRE steps the band
+    three times toward mid-scale, each step reloading 2048, the fourth RECENTRE goes on to the
+    trim, and the loop locks in NARROW (docs/logic.md, the sequencer's RECENTRE).  The preload
+    is off (S = 0), so that every wide lock pulls in from 2048, the same ~650 codes either way."""
+    monkeypatch.setattr(L, "PRELOAD_S", 0)
+    p = corner("tt")
+    dco = DCO(p)
+    lg = L.Logic()
+    seen = {"wide": False}
+
+    def fo(n):
+        seen["wide"] = seen["wide"] or lg.state == L.WIDE
+        return p.f_target_hz - dco.f1(lg.band, ic_need, p.p_base) if seen["wide"] else 0.0
+
+    r = loop.simulate(p, lg, 30000, f_offset_hz=fo,
+                      stop=lambda g, n: g.lock == 1 or g.state == L.FAIL)
+    st, bd, ic = r.state, r.band, r.icode
+    out = np.flatnonzero(st[:-1] == L.RECENTRE) + 1
+    steps = [int(i) for i in out if st[i] == L.WIDE]
+    assert len(steps) == L.RC_STEPS == 3 and len(out) == 4
+    assert [int(bd[i] - bd[i - 1]) for i in steps] == [step] * 3
+    assert all(int(ic[i]) == L.I_MID for i in steps)
+    assert st[out[-1]] == L.TRIM_MEAN and lg.lock == 1 and lg.state == L.NARROW

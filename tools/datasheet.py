@@ -45,7 +45,7 @@ KIND = {
     "dj": "model", "dj_stretch": "model", "jtf_bandwidth": "model", "jtf_peaking": "model",
     "lock_time": "model", "rj": "model estimate (ISF and .noise)",
     "rj_stretch": "model estimate (ISF and .noise)",
-    "duty": BUF, "duty_ss_cold": BUF,
+    "duty": BUF, "duty_ss_cold": BUF, "temp_reach": DCO, "temp_hold": DCO,
     "analog_power": "transistors, loop bench (transistor run, extracted coarse bank)",
     "logic_power": FLOW,
     "lock_typical": "settling run + transistor run", "lock": "settling run + transistor run",

@@ -31,6 +31,12 @@ edges are solved as any.  A gap's div32 edges are many (100 000 rising edges a m
 split_for_clock cuts the long, evenly spaced middle of such a run out for a simulator clock,
 whose integer period keeps every edge within CLOCK_TOL_FS of the plant's (checked), so the
 driven edge count equals the plant's; the plant's phase is never taken from the driven edges.
+
+Temperature drift (load_temp_drift, the temp_ramp cases): the DCO's frequency change at fixed
+codes at -40, 25 and 125 C relative to the corner's own temperature (tests/cases/temp_drift.json,
+the only place these figures live), interpolated quadratically through the three points, and
+a ramp of the temperature along the file's path at its rate.  The case gives the plant
+f_offset(n) = df(T(n)): the whole DCO moves, every band by the calibrated band's figure.
 """
 from __future__ import annotations
 
@@ -92,6 +98,123 @@ def logic_reach_offset(p, side: str, rel: float) -> float:
     tolerance and RECENTRE's limits at bands 0 and 63, inside the band table's range."""
     lo, hi = reach_hz(p)
     return _beyond(p, lo, hi, side, rel)
+
+
+# The DCO's drift at fixed codes over temperature (the temp_ramp cases): tests/cases/temp_drift.json
+TEMP_DRIFT = ROOT / "tests" / "cases" / "temp_drift.json"
+DRIFT_TEMPS_C = (-40.0, 25.0, 125.0)      # the points of each corner's drift, the range's ends
+                                          # and the typical temperature
+
+
+def quad_through(xs, ys, x: float) -> float:
+    """The quadratic through the three points (xs[i], ys[i]) at x (Lagrange's form)."""
+    (x0, x1, x2), (y0, y1, y2) = xs, ys
+    if len({x0, x1, x2}) != 3:
+        raise ValueError(f"quad_through: the three abscissae {xs} are not distinct")
+    return (y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
+            + y1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
+            + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1)))
+
+
+def _finite(v, what: str) -> float:
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise ValueError(f"temp drift: {what} = {v!r} is not a finite number")
+    return float(v)
+
+
+class TempDrift:
+    """One corner's drift profile: the DCO's frequency change at fixed codes, relative to the
+    corner's own temperature, through its three points quadratically, and the temperature
+    ramp after calibration (piecewise linear along ramp_c at rate_c_per_ms)."""
+
+    def __init__(self, corner, temp_c, band, df_mhz, ramp_c, rate_c_per_ms, source, estimated):
+        self.corner, self.temp_c, self.band = corner, temp_c, band
+        self.df_mhz = dict(df_mhz)                 # {temperature C: MHz}
+        self.ramp_c, self.rate_c_per_ms = list(ramp_c), rate_c_per_ms
+        self.source, self.estimated = source, dict(estimated)
+        self._xs = DRIFT_TEMPS_C
+        self._ys = tuple(self.df_mhz[t] * 1e6 for t in DRIFT_TEMPS_C)
+        # each segment's start time (s) and temperature, then the end
+        self._t = [0.0]
+        for a, b in zip(self.ramp_c, self.ramp_c[1:]):
+            self._t.append(self._t[-1] + abs(b - a) / (rate_c_per_ms * 1e3))
+
+    @property
+    def duration_s(self) -> float:
+        return self._t[-1]
+
+    def df_hz(self, temp_c: float) -> float:
+        """The DCO's frequency change at fixed codes at temp_c (Hz), 0 at the corner's own."""
+        return quad_through(self._xs, self._ys, temp_c)
+
+    def temp_at(self, t_s: float) -> float:
+        """The ramp's temperature t_s after its start (held at its ends outside it)."""
+        if t_s <= 0.0:
+            return self.ramp_c[0]
+        for i in range(len(self.ramp_c) - 1):
+            if t_s <= self._t[i + 1]:
+                a, b = self.ramp_c[i], self.ramp_c[i + 1]
+                return a + (b - a) * (t_s - self._t[i]) / (self._t[i + 1] - self._t[i])
+        return self.ramp_c[-1]
+
+
+def load_temp_drift(corner: str, path=TEMP_DRIFT) -> TempDrift:
+    """The corner's drift profile from the typed-in file; ValueError on a missing corner or
+    anything garbled (never a default standing in for a figure)."""
+    try:
+        d = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as e:
+        raise ValueError(f"temp drift: cannot read {path}: {e}") from e
+    if not isinstance(d, dict) or not isinstance(d.get("corners"), dict):
+        raise ValueError(f"temp drift: {path} has no 'corners'")
+    rate = _finite(d.get("rate_c_per_ms"), "rate_c_per_ms")
+    if not rate > 0:
+        raise ValueError(f"temp drift: rate_c_per_ms = {rate} is not positive")
+    c = d["corners"].get(corner)
+    if not isinstance(c, dict):
+        raise ValueError(f"temp drift: no corner {corner!r} in {path}")
+    src = c.get("source")
+    if not isinstance(src, str) or not src.strip():
+        raise ValueError(f"temp drift: {corner}: 'source' is missing or empty")
+    temp = _finite(c.get("temp_c"), f"{corner} temp_c")
+    if temp not in DRIFT_TEMPS_C:
+        raise ValueError(f"temp drift: {corner}: temp_c {temp} is not one of {DRIFT_TEMPS_C}")
+    band = c.get("band")
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band <= 63:
+        raise ValueError(f"temp drift: {corner}: band {band!r} is not 0..63")
+    pts = c.get("df_mhz")
+    if not isinstance(pts, dict):
+        raise ValueError(f"temp drift: {corner}: 'df_mhz' is missing")
+    df = {}
+    for key, v in pts.items():
+        try:
+            t = float(key)
+        except ValueError:
+            raise ValueError(f"temp drift: {corner}: df_mhz key {key!r} is not a temperature")
+        df[t] = _finite(v, f"{corner} df_mhz[{key}]")
+    if sorted(df) != sorted(DRIFT_TEMPS_C):
+        raise ValueError(f"temp drift: {corner}: df_mhz at {sorted(df)}, not at {DRIFT_TEMPS_C}")
+    if df[temp] != 0.0:
+        raise ValueError(f"temp drift: {corner}: df_mhz at its own temperature {temp} is "
+                         f"{df[temp]}, not 0 (the figures are relative to it)")
+    est = c.get("estimated", {})
+    if not isinstance(est, dict) or any(float(k) not in DRIFT_TEMPS_C or float(k) == temp
+                                        or not isinstance(v, str) or not v
+                                        for k, v in est.items()):
+        raise ValueError(f"temp drift: {corner}: 'estimated' must name measured-elsewhere "
+                         f"points other than the corner's own, each with how it was made")
+    ramp = c.get("ramp_c")
+    if not isinstance(ramp, list) or len(ramp) < 2:
+        raise ValueError(f"temp drift: {corner}: ramp_c must list at least two temperatures")
+    ramp = [_finite(v, f"{corner} ramp_c") for v in ramp]
+    lo, hi = min(DRIFT_TEMPS_C), max(DRIFT_TEMPS_C)
+    if ramp[0] != temp or min(ramp) != lo or max(ramp) != hi:
+        raise ValueError(f"temp drift: {corner}: ramp_c {ramp} must start at {temp} and reach "
+                         f"both {lo} and {hi}, and go no further")
+    if any(a == b for a, b in zip(ramp, ramp[1:])):
+        raise ValueError(f"temp drift: {corner}: ramp_c {ramp} repeats a temperature")
+    return TempDrift(corner, temp, band, df, ramp, rate, src.strip(),
+                     {float(k): v for k, v in est.items()})
 
 
 def therm_count(it: int) -> int:

@@ -29,6 +29,15 @@ takes the bench's record (each edge's time and the plant's divided phase, the RT
 and state) for criteria (1) to (4).  step_control steps by 0 Hz (a known answer: the flag never
 falls, every span within 1 ppm).
 
+The DCO's drift over temperature after calibration (temp_ramp_tt, _ss, _ff): a cold start at
+the corner's own temperature to the flag's first rise, then the temperature ramps across the
+whole range at the file's rate (tt 25 -> 125 -> -40 -> 25 C, ss 125 -> -40 -> 125 C, ff -40 -> 125
+-> -40 C) and the plant's f_offset follows the DCO's frequency change at fixed codes
+there (tests/cases/temp_drift.json, quadratic through -40, 25 and 125 C;
+tests/cocotb/closed_loop.py).  The lock pin must never fall and the state stay NARROW.  The
+rate compresses time to keep a case short: at it the drift must also stay under the narrow
+gear's integral slew, 1/8 LSB a cycle (the case prints both).
+
 Reference gaps (gap_*, tt; docs/logic.md, "The reference watchdog"): no reference edge for 1 us,
 10 us or 1 ms in a given state; the plant runs on at the held codes and its div32 edges are
 driven through the gap (the long middle through a simulator clock, closed_loop.split_for_clock).
@@ -40,6 +49,7 @@ told ref_gap at the third, and the state's path after it is checked (gap_case).
 """
 from __future__ import annotations
 
+import math
 import os
 import resource
 import sys
@@ -52,8 +62,8 @@ from cocotb.utils import get_sim_time
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from closed_loop import (CLOCK_KEEP, COMPARED, FS, EdgeQueue, Plant, case_params,  # noqa: E402
-                         case_source, differences, logic_reach_offset, mirror_outputs,
-                         reach_offset,
+                         case_source, differences, load_temp_drift, logic_reach_offset,
+                         mirror_outputs, reach_offset,
                          split_for_clock, therm_count)
 from model import logic as L  # noqa: E402
 
@@ -784,6 +794,96 @@ async def drift_band_change(dut):
     b.log.info(f"RESULT drift {DRIFT_HZ / 1e6:.0f} MHz at {DRIFT_RATE_HZ_CYCLE / b.p.tref_s / 1e12:.2f} MHz/us: "
                f"band {band0} -> {b.out['band']}, lock again at {b.t_rel_us:.1f} us after release; "
                f"left NARROW during the ramp: {lost}; states {states_seen(hist)}; {b.compares} cycles compared")
+
+
+# ---- the DCO's own drift over temperature after calibration (the whole range, each corner)
+async def temp_ramp_case(dut, corner):
+    """A cold start at the corner's parameters and its own temperature to the lock pin's first
+    rise; from the next edge the temperature ramps along the corner's path in
+    tests/cases/temp_drift.json at its rate and the plant's f_offset follows the
+    DCO's drift at fixed codes there (closed_loop.load_temp_drift: quadratic through the
+    figures at -40, 25 and 125 C).  Through the ramp the lock pin must stay 1 and the state
+    NARROW at every edge (compared with the mirror every cycle, as every case); the case
+    fails at the ramp's end otherwise, naming the first edge where either broke (time and
+    temperature on the ramp, the drift there, band and icode) and the states that followed."""
+    prof = load_temp_drift(corner)
+    tref = case_params(corner).tref_s
+    ramp = {"n0": None}
+
+    def fo(n):
+        if ramp["n0"] is None or n < ramp["n0"]:
+            return 0.0
+        return prof.df_hz(prof.temp_at((n - ramp["n0"]) * tref))
+
+    b = Bench(dut, corner, f_offset=fo)
+    hist = track_states(b)
+    await b.start()
+    n_lim = int(LOCK_LIMIT_US * 1e-6 / b.p.tref_s)
+    got = await b.run_until(lambda bb: bb.out["lock"] == 1 or bb.out["cal_fail"] == 1, n_lim)
+    check(got and b.out["lock"] == 1,
+          f"{corner}: no first lock within {LOCK_LIMIT_US} us (states {states_seen(hist)})")
+    t_lock, band0, ic0, k0 = b.t_rel_us, b.out["band"], b.out["icode"], b.out["k"]
+    ramp["n0"] = b.n + 1
+    rel0 = b.cycle_rel
+    n_ramp = int(math.ceil(prof.duration_s / b.p.tref_s))
+    f_ref = b.p.f_target_hz
+    # the drift's steepest move in a cycle, against what the narrow gear's integral path can
+    # follow (KI_NARROW a decision, 1/8 LSB, in the locked band)
+    dfs = [prof.df_hz(prof.temp_at(i * tref)) for i in range(n_ramp + 1)]
+    slew = max(abs(y - x) for x, y in zip(dfs, dfs[1:]))
+    slew_i = float(b.plant.dco.i_lsb_hz(band0)) * L.KI_NARROW / (1 << 5)
+    first, falls, lock_prev = None, 0, 1
+    ic_lo, ic_hi, f_err = ic0, ic0, 0.0
+    for _ in range(n_ramp):
+        await b.cycles(1)
+        o = b.out
+        n_r = b.n - ramp["n0"]
+        if o["lock"] == 0 and lock_prev == 1:
+            falls += 1
+        lock_prev = o["lock"]
+        if first is None and (o["lock"] != 1 or o["state"] != L.NARROW):
+            temp = prof.temp_at(n_r * b.p.tref_s)
+            first = (f"{n_r * b.p.tref_s * 1e6:.1f} us into the ramp at "
+                     f"{temp:.1f} C (drift {prof.df_hz(temp) / 1e6:+.1f} MHz): lock "
+                     f"{o['lock']}, state {L.STATE_NAMES[o['state']]}, band {o['band']}, icode "
+                     f"{o['icode']} (at_low {o['at_low']}, at_high {o['at_high']})")
+        if first is None:
+            ic_lo, ic_hi = min(ic_lo, o["icode"]), max(ic_hi, o["icode"])
+        f_err = max(f_err, abs(b.plant.f_cur - f_ref))
+    states = [f"{L.STATE_NAMES[s]}@{(n - rel0) * b.p.tref_s * 1e6:.1f}us" for n, s in hist
+              if n > rel0]
+    if len(states) > 24:
+        states = states[:24] + [f"... {len(states) - 24} more"]
+    what = (f"temp_ramp_{corner}: ramp {' -> '.join(f'{t:g}' for t in prof.ramp_c)} C at "
+            f"{prof.rate_c_per_ms:g} C/ms ({n_ramp} cycles), drift "
+            f"{', '.join(f'{t:g} C {v:+.1f}' for t, v in sorted(prof.df_mhz.items()))} MHz; first "
+            f"lock at {t_lock:.1f} us in band {band0}, icode {ic0}, k {k0}; the drift up to "
+            f"{slew / 1e3:.2f} kHz a cycle, the narrow integral path's slew {slew_i / 1e3:.2f}; "
+            f"icode {ic_lo} .. {ic_hi} while locked; the lock pin fell {falls} times; the output "
+            f"up to {f_err / 1e6:.1f} MHz from 32 f_ref; states in the ramp "
+            f"{' '.join(states) or 'none (NARROW throughout)'}; "
+            f"{b.compares} cycles compared; cpu_s {cpu_s():.1f}; drift: {prof.source}")
+    check(first is None, f"{what}; first broke {first}")
+    b.log.info(f"RESULT {what}")
+
+
+@cocotb.test()
+async def temp_ramp_tt(dut):
+    """tt, calibrated at 25 C: the temperature 25 -> 125 -> -40 -> 25 C at the file's rate; the
+    lock pin never falls and the state stays NARROW."""
+    await temp_ramp_case(dut, "tt")
+
+
+@cocotb.test()
+async def temp_ramp_ss(dut):
+    """ss, calibrated at 125 C: 125 -> -40 -> 125 C at the file's rate."""
+    await temp_ramp_case(dut, "ss")
+
+
+@cocotb.test()
+async def temp_ramp_ff(dut):
+    """ff, calibrated at -40 C: -40 -> 125 -> -40 C at the file's rate."""
+    await temp_ramp_case(dut, "ff")
 
 
 # ---- reset in the middle of the search and of the trim

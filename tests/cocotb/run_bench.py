@@ -17,16 +17,19 @@ test does not finish or prints no figure; it then prints no figure lines.
 Cases (tests/cocotb/logic_cases.py): cold starts at tt, ss and ff; the reach (two out of
 reach, two just inside, two just outside the band table's range); the logic's reach at tt,
 ss and ff (0.3% inside each end: lock within 150 us; 0.3% beyond: cal_fail; reach_logic_*);
-the trim from three starting phases; a drift that needs another band; resets in the search
-and the trim; the registers; overrides with a restart; at tt, DCO steps of +-1, +-10, +-60 and +-300 MHz and reference steps of +-1.5, +-2
+the trim from three starting phases; a drift that needs another band; the DCO's own drift
+over the whole temperature range after calibration at tt, ss and ff (temp_ramp_*, the drift
+from tests/cases/temp_drift.json: the lock pin never falls, the state stays NARROW); resets in
+the search and the trim; the registers; overrides with a restart; at tt, DCO steps of +-1, +-10, +-60 and +-300 MHz and reference steps of +-1.5, +-2
 and +-10% after lock with a 0 Hz control (step_*); reference gaps of 1 us, 10 us and 1 ms in
 SETTLE, SEARCH, RECOUNT, WIDE, TRIM_MEAN, TRIM_UP, TRIM_DN, NARROW (all three) and FAIL
 (gap_*).
 
 CPU time (user + sys of this script and every child: iverilog, vvp with cocotb): ~1 s to start
-a case, ~0.2 ms a compared cycle; a step case 8 to 12 s (15 to 28 thousand cycles), a gap
-case 2.5 to 5 s (a 1 ms gap's 100 000 div32 periods go through a simulator clock); the whole
-bench ~260 s (~70 s wall at -j 4), target < 400 s.  The last line gives the run's own cpu_s.
+a case, ~0.2 ms a compared cycle; a step case 8 to 12 s (15 to 28 thousand cycles), a
+temp_ramp case ~18 s (110 thousand cycles), a gap case 2.5 to 5 s (a 1 ms gap's 100 000 div32
+periods go through a simulator clock); the whole bench ~300 to 340 s (~90 s wall at -j 4),
+target < 400 s.  The last line gives the run's own cpu_s.
 
 Usage (from anywhere; paths are taken from this file's place in the project):
     python3 tests/cocotb/run_bench.py [-j JOBS] [--case NAME ...]   (or tests/cocotb/run_bench.sh)

@@ -1,20 +1,22 @@
 // tb_sequencer: the sequencer's re-centring, failures, loss of lock and WIDE time-out, in
 // dunestrobe_core (product mode: no overrides, SETTLE 4, WIDE_TO 4096) with the behavioural
 // loop of lib_loop_model.sv: band b at 3.2 GHz + f_off + (40 - b) 15 MHz, and here a small
-// I LSB of 1.5 kHz, so that the outer eighth of the integral code (>= 1536 LSB from 2048,
-// 2.3 MHz) lies inside the wide gear's pull-in from 2048 (a bang-bang loop pulls in only a
-// few MHz).  The search leaves the DCO 2.5 MHz fast at icode 2048 (wide lock at ~3715).
+// I LSB of 1.5 kHz, so that the codes outside RECENTRE's window (>= 512 LSB from 2048,
+// 0.77 MHz) and well beyond it lie inside the wide gear's pull-in from 2048 (a bang-bang loop
+// pulls in only a few MHz).  The search leaves the DCO 2.5 MHz fast at icode 2048 (wide lock
+// at ~3715).
 // "track" (the model's drift) keeps the DCO at the same place relative to each new band, so
 // the same icode is needed again after a band step, plus x0.
-//   recentre_up    wide lock at icode ~3715 (>= 3584): RECENTRE steps the band up (40 -> 41
-//                  -> 42), icode reloads 2048 at each step; the third RECENTRE makes no step
-//                  (two at most) and goes on to the trim; NARROW, lock
-//   recentre_down  x0 = -5 MHz, wide lock at icode ~381 (< 512): steps down (40 -> 39 ->
-//                  38), then the trim, NARROW, lock
+//   recentre_up    wide lock at icode ~3715 (>= 2560): RECENTRE steps the band up (40 -> 41
+//                  -> 42 -> 43), icode reloads 2048 at each step; the fourth RECENTRE makes no
+//                  step (three at most) and goes on to the trim; NARROW, lock
+//   recentre_down  x0 = -5 MHz, wide lock at icode ~381 (< 1536): steps down (40 -> 39 ->
+//                  38 -> 37), then the trim, NARROW, lock
 //   fail_past_63   the search ends at band 63, wide lock at ~3715: FAIL at the first
 //                  RECENTRE, band held at 63, cal_fail, no lock, codes held (in every FAIL)
 //   fail_past_0    the search ends at band 0, x0 = -5 MHz: FAIL at band 0
-//   loss_to_wide   (from here the search leaves 1 MHz: wide lock at ~2715, no re-centring)
+//   loss_to_wide   (from here the search leaves 0.5 MHz: wide lock at ~2381, inside the
+//                  window, no re-centring)
 //                  locked in NARROW, the DCO moves -1 MHz: loss of lock, back to WIDE with
 //                  k kept (wide codes 68 +- 8k), relock, RECENTRE straight to NARROW (no
 //                  trim state), lock again; cal_done stays high
@@ -124,11 +126,11 @@ module tb_sequencer;
         start_track(0.0);
         follow(20000, last);
         if (last != 8) fail($sformatf("ended in state %0d", last));
-        if (rc_bands.size() != 3 || band != 42)
-            fail($sformatf("%0d RECENTRE visits, band %0d (want 3, 42)", rc_bands.size(), band));
-        else if (rc_next[0] != 3 || rc_next[1] != 3 || rc_next[2] != 5)
-            fail($sformatf("RECENTRE exits to %0d %0d %0d, want 3 3 5",
-                           rc_next[0], rc_next[1], rc_next[2]));
+        if (rc_bands.size() != 4 || band != 43)
+            fail($sformatf("%0d RECENTRE visits, band %0d (want 4, 43)", rc_bands.size(), band));
+        else if (rc_next[0] != 3 || rc_next[1] != 3 || rc_next[2] != 3 || rc_next[3] != 5)
+            fail($sformatf("RECENTRE exits to %0d %0d %0d %0d, want 3 3 3 5",
+                           rc_next[0], rc_next[1], rc_next[2], rc_next[3]));
         if (!trim_seen) fail("no trim after the steps");
         wait_lock(3000, t);
         if (t < 0) fail("no lock after the re-centring");
@@ -139,11 +141,11 @@ module tb_sequencer;
         wait_state(3, 5000, t);
         start_track(-5.0e6);
         follow(20000, last);
-        if (last != 8 || band != 38 || rc_bands.size() != 3)
+        if (last != 8 || band != 37 || rc_bands.size() != 4)
             fail($sformatf("ended in %0d at band %0d after %0d RECENTRE visits",
                            last, band, rc_bands.size()));
-        else if (rc_bands[0] != 40 || rc_bands[1] != 39 || rc_next[2] != 5)
-            fail("steps not 40 -> 39 -> 38, then the trim");
+        else if (rc_bands[0] != 40 || rc_bands[1] != 39 || rc_bands[2] != 38 || rc_next[3] != 5)
+            fail("steps not 40 -> 39 -> 38 -> 37, then the trim");
         wait_lock(3000, t);
         if (t < 0) fail("no lock after the re-centring");
         report("recentre_down");
@@ -169,7 +171,7 @@ module tb_sequencer;
         report("fail_past_0");
 
         // ---------------------------------------------------------- loss_to_wide
-        do_reset(1.0e6);
+        do_reset(0.5e6);
         wait_lock(20000, t);
         if (t < 0) fail("no first lock");
         k0 = k; b0 = band;
@@ -202,7 +204,7 @@ module tb_sequencer;
 
         // ---------------------------------------------------------- second_timeout
         wait_state(1, 1, t);
-        do_reset(1.0e6);                       // a fresh calibration: lock, then +31 MHz
+        do_reset(0.5e6);                       // a fresh calibration: lock, then +31 MHz
         wait_lock(20000, t);
         dco.f_off = dco.f_off + 31.0e6;
         wait_state(1, 8000, t);                // loss, WIDE, time-out: SEARCH (first time-out)

@@ -294,7 +294,7 @@ the RTL's constants, and the others are bounds or estimates as marked.
 | band search | SEARCH | 6 x (16 + 512) = 3168 | 31.68 | There is one binary trial per band bit, MSB first. Each trial counts div32 edges over M = 512 cycles after 16 cycles of band settling, and keeps the bit when the count is at least M. |
 | recount | RECOUNT | 16 + 512 = 528 | 5.28 | The chosen band is counted again. If the count is within 4 of M, the sequence goes on to WIDE; otherwise it goes to FAIL. M follows SEARCH_LOG2M: search and recount take 7 x (16 + M) cycles. |
 | wide lock | WIDE | at least 3 x 256 = 768 | at least 7.68 | The lock detector reports lock: a masked window after entry, then two good windows of 256 cycles (count within +-2 of 256, no run of equal decisions over 32). The wide loop's pull-in adds windows. After 4096 cycles without lock (40.96 us) the sequence runs SEARCH again, once. |
-| re-centre | RECENTRE | 1 | 0.01 | If icode lies in its outer eighth (below 512 or at 3584 and above), the band steps one code toward mid-scale and WIDE runs again, at most twice. Otherwise the sequence goes on. |
+| re-centre | RECENTRE | 1 | 0.01 | If icode lies outside 1536 .. 2559 (more than 512 from mid-scale), the band steps one code toward mid-scale and WIDE runs again, at most three times. A calibration so keeps at least 1536 integral codes each way for the DCO's drift with temperature. Otherwise the sequence goes on. |
 | trim: mean | TRIM_MEAN | 256 | 2.56 | The sum of icode over 256 cycles gives the mean. That mean is loaded and P is frozen. |
 | trim: up | TRIM_UP | N1, ~1100 | ~11 | phi = plo = B + G (G = 48), I path off. The state ends at the first reversal of `early` after 64 blanked cycles. N1 ~ 16 / (G u Tref), which is about 1100 for a P unit u near 30 kHz (DCO bench, CI-19, README results: 31.18 kHz at tt, extracted). |
 | trim: down | TRIM_DN | N2, ~1100 | ~11 | phi = plo = B - G. The state ends at the next reversal. k = round(150 kHz / u) comes from N1 and N2, with the frozen offset cancelling (clamped to 1 .. 31), and the mean is reloaded. |

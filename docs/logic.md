@@ -56,12 +56,20 @@ States and their 4-bit status code:
 | 1 | SEARCH | binary band search (below) | after six trials to RECOUNT |
 | 2 | RECOUNT | counts the chosen band once more | pass: WIDE; fail: FAIL |
 | 3 | WIDE | wide gear, I path on from icode 2048 (or the override), preloaded at its first edge after a passing recount with the recount's residual (below) | lock (the lock detector's confirmed lock: counts and runs, below): RECENTRE check; WIDE_TO cycles without that lock: SEARCH (once per calibration; a second time-out: FAIL) |
-| 4 | RECENTRE | one cycle: if icode < 512 or icode >= 3584 and fewer than two steps were taken, the band steps one code toward mid-scale integral (icode >= 3584: band + 1; icode < 512: band - 1), icode reloads 2048, back to WIDE; a step past band 0 or 63 goes to FAIL; otherwise on to TRIM_MEAN (or NARROW when k is overridden, or stays WIDE under hold_wide) | |
+| 4 | RECENTRE | one cycle: if icode < 1536 or icode >= 2560 (outside the window below) and fewer than three steps were taken, the band steps one code toward mid-scale integral (icode >= 2560: band + 1; icode < 1536: band - 1), icode reloads 2048, back to WIDE; a step past band 0 or 63 goes to FAIL; otherwise on to TRIM_MEAN (or NARROW when k is overridden, or stays WIDE under hold_wide) | |
 | 5 | TRIM_MEAN | 256 cycles more in wide lock, summing icode each cycle | the mean, sum >> 8, is loaded into the accumulator; P frozen; to TRIM_UP |
 | 6 | TRIM_UP | phi = plo = B + G, I path off; counts n from 0 at the change | first reversal with n >= 64: N1 = n, to TRIM_DN; n = TRIM_TO: FAIL |
 | 7 | TRIM_DN | phi = plo = B - G, I path off; counts n from 0 at the change | first reversal with n >= 64: N2 = n, k from N1 and N2, accumulator reloaded with the mean, to NARROW; n = TRIM_TO: FAIL |
 | 8 | NARROW | narrow gear with k, I path on; `lock` = lock detector's state (and no reference gap); `cal_done` set on entry | loss of lock (a long run or a count outside +-TOL_L): WIDE (k kept; a WIDE time-out from here runs SEARCH again: design review case 3) |
 | 9 | FAIL | `cal_fail` = 1, `lock` = 0, I path off, codes held | only reset or a restart through the registers |
+
+RECENTRE's window: a wide lock is accepted when I_LOW = 1536 <= icode < I_HIGH = 2560
+(icode[11:9] = 3'b011 or 3'b100), within +-512 codes of mid-scale, so that a calibration keeps
+at least 1536 codes (3/8 of the integral's span) each way for the DCO's drift with temperature
+afterwards, when band and k are held and only the integral path tracks.  A band step moves icode
+by about 570 to 910 codes at the three corners, under the window's width of 1024, so a step
+never jumps over the window, and three steps at most (STEPS; the two-bit step count holds 3)
+still reach it from a recount's residual; after the third, RECENTRE goes on wherever icode lies.
 
 Constants: SETTLE = 1500 (15 us: the DCO's tail current is within 1% of its final value 9.5 / 11.3 / 8.2 us after a supply ramp at tt / ss / ff, benches/dco_startup.sp, spice/dco_core.sp's tail-gate filter), T_BS = 16 (band settle before a count), M = 512 (count window, a
 register: 2^6 .. 2^12), TOL_RC = 4 counts, PRE_S = 435 LSB a count (the preload, below), WIDE_TO = 4096 cycles, G = 48, blanking 64 cycles,
@@ -290,9 +298,9 @@ reference gap, loads the sum, so neither the count's path nor the accumulator's 
 gap acted on at that edge drops the preload (WIDE keeps the accumulator, as at any gap).
 
 **The reach** (the cases of design review R36): the references that the logic calibrates
-to, P at B.  High end: the lower of band 0's frequency at icode I_LOW = 512 (a wide lock
+to, P at B.  High end: the lower of band 0's frequency at icode I_LOW = 1536 (a wide lock
 below it in band 0 asks RECENTRE for a step past band 0: FAIL) and the recount's limit in
-band 0, N = M - TOL_RC at the start icode.  Low end: the higher of band 63 at I_HIGH = 3584
+band 0, N = M - TOL_RC at the start icode.  Low end: the higher of band 63 at I_HIGH = 2560
 and N = M + TOL_RC in band 63.  The count reads one either side, so the recount's limit is
 blurred by one count (1/M of the frequency, 0.2% at M = 512).  `model/loop.py` computes it
 (`reach_hz`) from the band table; it lies inside the table's own range (band 0 at icode 0,
