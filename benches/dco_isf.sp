@@ -1,7 +1,8 @@
 * dco_isf: impulse sensitivity function (ISF) of the LC DCO (spice/dco.sp) by small charge
-* kicks, and the DCO's frequency pushing by its tail current, in ONE transient (design review
-* R7: trap, fixed maximum step T/200).
-* The DCO at the band that holds 3.2 GHz at tt (.param band, default 27; -p band=N), I code
+* kicks, the DCO's frequency pushing by its tail current, and its frequency sensitivity to the
+* compensation capacitors' well bias vtc, in ONE transient (design review R7: trap, fixed
+* maximum step T/200).
+* The DCO at the band that holds 3.2 GHz at tt (.param band, default 26; -p band=N), I code
 * 2048 (t0..t31 on, the rest off), P code 68 (phi = plo = 68, early = 0); lines static from DC
 * sources through 100 ohm.  Loads as in benches/dco_tune.sp: div2_cml (15 fF a side on its
 * outputs) and cml2cmos #out (20 fF).  Start: a 0.5 mA, 200 ps kick, then tstart to settle.
@@ -16,14 +17,24 @@
 *    mid-time (cancels a linear drift), i the DCO supply current (= the core's); control
 *    ctrl_drift_khz = fc - fa (small against the step's effect push_step_khz, checked by
 *    dunestrobe/noise.py).  f_ghz, amp_v (differential peak) and idco_ma are window A's.
-* 2. Kicks: a DIFFERENTIAL charge qk (.param qk, default 25 fC; -p qk=...) into outp and out
+*    dvtc_push_mv: the tail step's own move of vtc's mean (window B against the line A-C).
+* 2. vtc: after window C, a bench current source pushes dvi (default 40 uA, ~5% of the well
+*    bias diode's 750 uA) into vtc (0.5 ns edges); windows D (dvi on) and E (off again) of
+*    ncyp cycles, 2.5 ns after each edge (vtc settles with tau ~1 ns: the diode's 1/gm on
+*    ~4.6 pF).  kv_mhz_per_v = (fd - fref)/(vd - vref), v the mean of v(vtc) over the same
+*    cycles, fref and vref on the line through windows C and E at window D's mid-time (as
+*    the push is read).  Controls: vtc_ctrl_drift_khz = fe - fc (small against the step's
+*    effect vtc_step_khz), and vtc_r_step_ohm = (vd - vref)/dvi against vtc_r_ac_ohm, the
+*    node's resistance from an .ac at 1 kHz after the run (the same source, ac 1 A), which the
+*    step must read within 25% (dunestrobe/noise.py checks both).
+* 3. Kicks: a DIFFERENTIAL charge qk (.param qk, default 25 fC; -p qk=...) into outp and out
 *    of outn, a 2 ps / 4 ps / 2 ps trapezoid (6 ps equivalent width, ~T/50), one every tsp =
 *    (10 + 0.618) nominal periods (3.32 ns), so each kick lands ~0.62 cycle later in the
 *    oscillation's phase than the one before (golden-ratio spacing covers the cycle); nk
 *    kicks (default 8; a pulse train of nk pulses; dunestrobe/noise.py fits 2 harmonics).
 *    Before the first kick, ncontrol (1) zero-charge "kick" (a 0 A pulse source with the same
 *    edges, so the time steps around it are the same) at the same spacing, the first 8.3 ns
-*    after window C starts: the control, which must read ~0 (under 8% of the largest shift:
+*    after window E starts: the control, which must read ~0 (under 8% of the largest shift:
 *    dunestrobe/noise.py, CTRL_FRAC).  At 1.3 ns the control read -63 fs against a limit of
 *    45 fs at tt band 25 on the drawn coarse bank (CI-10 of 2026-12-22); three controls read
 *    -63 / -36 / -5 fs, a transient after the push step's end that decays over ~6 ns (bands
@@ -42,7 +53,9 @@
 *    two 10-kick runs, 20.78 / 21.27 in the 12-kick run (up to 2.3%, ~0.2 dB in L).
 * Prints: f_ghz, amp_v, idco_ma, tsp_ns, t_first_ns (first real kick's start), t_ctrl_ns
 * (first control), nk, ncontrol, qk_fc, tmax_ps, band; fa_ghz, fb_ghz, fc_ghz, di_tail_ua,
-* push_step_khz, push_mhz_per_ma, ctrl_drift_khz.
+* push_step_khz, push_mhz_per_ma, ctrl_drift_khz, dvtc_push_mv; vtc_v (window C's mean),
+* fd_ghz, fe_ghz, dvi_ua, dvtc_mv, vtc_step_khz, kv_mhz_per_v, vtc_ctrl_drift_khz,
+* vtc_r_step_ohm, vtc_r_ac_ohm.
 * Doesn't run: device noise (ngspice's devices are silent in transient: see benches/dco_noise.sp
 * for the noise sources), mismatch, supply noise.
 * Runs (tt, schematic, 2026-12-22, band 27; CPU user+sys, one thread, on a loaded 8-core
@@ -72,7 +85,7 @@
 .include ../spice/coil.sp
 .include ../spice/dco.sp
 
-.param band=27 pcode=68 qk=25f nk=8 ncontrol=1 ncyp=8 dip=180u
+.param band=26 pcode=68 qk=25f nk=8 ncontrol=1 ncyp=8 dip=180u dvi=40u
 .param fnom=3.2e9 tstart=8n
 .param tmax={1/(200*3.30e9)}
 .param tsp={(10+0.618)/fnom}
@@ -83,7 +96,11 @@
 .param tb0={tpon+tpe+tps}
 .param tpoff={tb0+(ncyp+1)/fnom}
 .param tc0={tpoff+tpe+tps}
-.param tctrl={tc0+8.3n}
+.param tvon={tc0+(ncyp+1)/fnom+0.1n}
+.param td0={tvon+tpe+tps}
+.param tvoff={td0+(ncyp+1)/fnom}
+.param te0={tvoff+tpe+tps}
+.param tctrl={te0+8.3n}
 .param tfirst={tctrl+ncontrol*tsp}
 .param tend={tfirst+nk*tsp+0.1n}
 
@@ -115,6 +132,12 @@ vp_tc pptc 0 {tc0*1e9}
 rp_tc pptc 0 1g
 vp_ncy pncy 0 {ncyp}
 rp_ncy pncy 0 1g
+vp_td pptd 0 {td0*1e9}
+rp_td pptd 0 1g
+vp_te ppte 0 {te0*1e9}
+rp_te ppte 0 1g
+vp_dvi pdvi 0 {dvi*1e6}
+rp_dvi pdvi 0 1g
 * static lines: band, P code (phi = plo), I code 2048, early 0
 vsb0 sb0 0 {vdd*(floor((band)/1)-2*floor((band)/2))}
 rsb0 sb0 b0 100
@@ -171,36 +194,45 @@ ikn outn 0 pulse(0 {ik} {tfirst} 2p 2p 4p {tsp} {nk})
 ikc 0 outp pulse(0 0 {tctrl} 2p 2p 4p {tsp} {ncontrol+nk})
 * the push step (bench source): dip out of the tail node before the kicks
 ipush xdco.xcore.tail 0 pwl(0 0 {tpon} 0 {tpon+tpe} {dip} {tpoff} {dip} {tpoff+tpe} 0)
+* the vtc step (bench source): dvi into vtc after the push; ac 1 for the node's resistance
+ivtc 0 xdco.xcore.vtc dc 0 ac 1 pwl(0 0 {tvon} 0 {tvon+tpe} {dvi} {tvoff} {dvi} {tvoff+tpe} 0)
 .options method=trap klu bypass=1
 .tran {tmax} {tend} 0 {tmax}
 .save v(outp) v(outn) i(vddo) v(ptsp) v(ptfirst) v(ptctrl) v(pnk) v(pnc) v(pqk) v(ptmax)
-+ v(pband) v(pts) v(pptb) v(pptc) v(pncy)
++ v(pband) v(pts) v(pptb) v(pptc) v(pncy) v(pptd) v(ppte) v(pdvi) v(xdco.xcore.vtc)
 .control
 run
 let vd = v(outp) - v(outn)
 let nfail = 0
 let ncy = v(pncy)[0]
 let nc1 = ncy + 1
-* windows A (from tstart), B, C: ncy cycles each, frequency, mean supply current, mid-time
-let t0s = vector(3)
+* windows A (from tstart), B, C, D, E: ncy cycles each, frequency, mean supply current, mean
+* vtc, mid-time
+let t0s = vector(5)
 let t0s[0] = v(pts)[0]*1e-9
 let t0s[1] = v(pptb)[0]*1e-9
 let t0s[2] = v(pptc)[0]*1e-9
-let fs = vector(3)
-let is = vector(3)
-let tm = vector(3)
+let t0s[3] = v(pptd)[0]*1e-9
+let t0s[4] = v(ppte)[0]*1e-9
+let fs = vector(5)
+let is = vector(5)
+let vs = vector(5)
+let tm = vector(5)
 let k = 0
-while k < 3
+while k < 5
   let tdv = t0s[k]
   let ta = -1
   let tb = -1
   meas tran ta when vd=0 rise=1 td=$&tdv
   meas tran tb when vd=0 rise=$&nc1 td=$&tdv
   let ii = 1
+  let vw = -1
   meas tran ii avg i(vddo) from=$&ta to=$&tb
-  if (ta > tdv) & (tb > ta) & (ii < 0)
+  meas tran vw avg v(xdco.xcore.vtc) from=$&ta to=$&tb
+  if (ta > tdv) & (tb > ta) & (ii < 0) & (vw > 0)
     let fs[k] = ncy/(tb - ta)
     let is[k] = -ii
+    let vs[k] = vw
     let tm[k] = (ta + tb)/2
   else
     echo "Error: dco_isf: window $&k failed"
@@ -228,6 +260,19 @@ if nfail = 0
   let push_mhz_per_ma = (fs[1] - fref)/1e6/(di_tail_ua*1e-3)
   let ctrl_drift_khz = (fs[2] - fs[0])/1e3
   let step_khz = (fs[1] - fref)/1e3
+  let dvtc_push_mv = (vs[1] - vs[0] - wb*(vs[2] - vs[0]))*1e3
+  let wd = (tm[3] - tm[2])/(tm[4] - tm[2])
+  let fvref = fs[2] + wd*(fs[4] - fs[2])
+  let vvref = vs[2] + wd*(vs[4] - vs[2])
+  let dvi_ua = v(pdvi)[0]
+  let vtc_v = vs[2]
+  let fd_ghz = fs[3]/1e9
+  let fe_ghz = fs[4]/1e9
+  let dvtc_mv = (vs[3] - vvref)*1e3
+  let vtc_step_khz = (fs[3] - fvref)/1e3
+  let kv_mhz_per_v = (fs[3] - fvref)/1e6/(dvtc_mv*1e-3)
+  let vtc_ctrl_drift_khz = (fs[4] - fs[2])/1e3
+  let vtc_r_step_ohm = dvtc_mv*1e-3/(dvi_ua*1e-6)
   echo "f_ghz = $&f_ghz"
   echo "amp_v = $&amp_v"
   echo "idco_ma = $&idco_ma"
@@ -238,6 +283,16 @@ if nfail = 0
   echo "push_step_khz = $&step_khz"
   echo "push_mhz_per_ma = $&push_mhz_per_ma"
   echo "ctrl_drift_khz = $&ctrl_drift_khz"
+  echo "dvtc_push_mv = $&dvtc_push_mv"
+  echo "vtc_v = $&vtc_v"
+  echo "fd_ghz = $&fd_ghz"
+  echo "fe_ghz = $&fe_ghz"
+  echo "dvi_ua = $&dvi_ua"
+  echo "dvtc_mv = $&dvtc_mv"
+  echo "vtc_step_khz = $&vtc_step_khz"
+  echo "kv_mhz_per_v = $&kv_mhz_per_v"
+  echo "vtc_ctrl_drift_khz = $&vtc_ctrl_drift_khz"
+  echo "vtc_r_step_ohm = $&vtc_r_step_ohm"
 end
 let tsp_ns = v(ptsp)[0]
 let t_first_ns = v(ptfirst)[0]
@@ -259,5 +314,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata isf_wave.txt v(outp) v(outn)
 echo "isf_wave_written = 1"
+* vtc's resistance at the DC point: ivtc's ac 1 A at 1 kHz (control of the step's read)
+ac lin 1 1e3 1e3
+let vtc_r_ac_ohm = real(v(xdco.xcore.vtc))
+echo "vtc_r_ac_ohm = $&vtc_r_ac_ohm"
 .endc
 .end

@@ -1,5 +1,5 @@
 * dco_noise: the LC DCO's device noise at bias points of its cycle (.noise, no KLU: notes).
-* The DCO as in benches/dco_isf.sp (band 27 = the band holding 3.2 GHz at tt, -p band=N;
+* The DCO as in benches/dco_isf.sp (band 26 = the band holding 3.2 GHz at tt, -p band=N;
 * I code 2048; P code 68; div2_cml and cml2cmos #out loads; bias block).
 * 1. A transient of tsettle (trap, T/100 steps, no KLU) with the tank free: the hold resistors
 *    rhp/rhn are 1 Tohm.  One cycle is read after tsettle: the rising zero crossing t0 of
@@ -18,12 +18,23 @@
 *      flicker at 10 kHz;
 *    - .ac at 10 kHz of v(sn) for a 1 A current pulled out of the tail node (iact): the SIGNED
 *      low-frequency transfer of the tail current into the differential tank current at that
-*      phase (tail and bias flicker change sign over the cycle; .noise gives magnitudes only).
+*      phase (tail and bias flicker change sign over the cycle; .noise gives magnitudes only),
+*      and of v(scm) = -(I(vhp) + I(vhn)), the tail current that reaches the held tank
+*      (cm_tr_<j>: ~1, less the tail's own output conductance);
+*    - at phase 0 only, .noise of v(vtc) (the compensation capacitors' well bias, dco_core), of
+*      v(scm), and of their sum v(ssum) = v(vtc) + vsum_alpha*v(scm) (noise_vtc.txt,
+*      noise_cm.txt, noise_vsum.txt, two points a decade from 1 kHz to 100 MHz): per device the
+*      vtc noise, the tail current noise and, from the three, the real part of their
+*      cross-spectrum, for the vtc path of dunestrobe/noise.py.  One point serves: vtc meets
+*      the tank only at the capacitors' gates, which carry no DC current, so its bias and its
+*      low-frequency impedance are the same at every held phase; the held point rather than
+*      the DC point, so that the tail and the bias block carry the oscillation's currents.
 *    This is the frozen (quasi-static) bias-point picture: at each phase the devices are at
 *    their large-signal bias and the tank nodes are held; ngspice has no periodic noise analysis.
 * Control: a 10 kohm resistor between two held nodes, read by the same kind of sense:
 *   ctrl_r10k_pa_rthz (4kT/R: 1.283 pA/rtHz at 25 C).
 * Prints: f_ghz, t0_ns, nph, ph_vp_<j>, ph_vn_<j> (held voltages), tail_tr_<j> (A/A, signed),
+*   cm_tr_<j> (A/A), vtc_v (phase 0's DC), vsum_alpha (V/A),
 *   ctrl_sense_zero (the sense at phase 0 with no AC drive: control, must be ~0), and for the
 *   coarse switch's channel conductance, one unit fully on, alone (sw_unit_gds, S), so a
 *   negative .noise figure of the bank's switches (notes: the kit's fully-on 5 V device gives
@@ -45,7 +56,7 @@
 .include ../spice/coil.sp
 .include ../spice/dco.sp
 
-.param band=27 pcode=68 nph=10
+.param band=26 pcode=68 nph=10 vsum_alpha=20
 .param tsettle=8n
 .param tmax={1/(100*3.30e9)}
 vddo vddo 0 {vdd}
@@ -109,6 +120,12 @@ hsp sp 0 vhp 0.5
 hsn sn sp vhn -0.5
 * AC test current out of the tail node (0 A DC; the .noise input source too)
 iact xdco.xcore.tail 0 dc 0 ac 1
+* common-mode sense: v(scm) = -(I(vhp) + I(vhn)), the tail current into the held tank (CCVS)
+hcp scp 0 vhp -1
+hcn scm scp vhn -1
+* v(ssum) = v(vtc) + vsum_alpha*v(scm) (noiseless VCVS): the third .noise of the cross-spectrum
+evs ssum sx xdco.xcore.vtc 0 1
+ecs sx 0 scm 0 {vsum_alpha}
 * one coarse switch as spice/coarse_bank.sp sizes it (nfet_g5v0d10v5 W 50 / L 0.5, 10 fingers),
 * fully on (G = vdd, D = S = 0), alone: its channel conductance for the 4kT*gds check of the
 * bank's switch noise (the kit's fully-on 5 V device can give negative thermal noise: notes)
@@ -127,6 +144,8 @@ vp_nph pnph 0 {nph}
 rp_nph pnph 0 1g
 vp_ts pts 0 {tsettle*1e9}
 rp_ts pts 0 1g
+vp_alpha palpha 0 {vsum_alpha}
+rp_alpha palpha 0 1g
 .options method=trap
 .tran {tmax} {tsettle+1.2n} 0 {tmax}
 .control
@@ -134,6 +153,8 @@ set filetype=ascii
 run
 let nph = v(pnph)[0]
 let ts0 = v(pts)[0]*1e-9
+let alpha = v(palpha)[0]
+echo "vsum_alpha = $&alpha"
 let vd = v(outp) - v(outn)
 let t0 = -1
 let t1 = -1
@@ -201,12 +222,25 @@ while j < nph
   ac lin 1 1e4 1e4
   let tr = real(v(sn))
   echo "tail_tr_$jj = $&tr"
+  let cmt = real(v(scm))
+  echo "cm_tr_$jj = $&cmt"
   if $jj = 0
     op
     let cz = v(sn)
     echo "ctrl_sense_zero = $&cz"
     let gu = @m.xswu.msky130_fd_pr__nfet_g5v0d10v5[gds]
     echo "sw_unit_gds = $&gu"
+    let vv = v(xdco.xcore.vtc)
+    echo "vtc_v = $&vv"
+    noise v(xdco.xcore.vtc) iact dec 2 1e3 1e8 1
+    setplot previous
+    write noise_vtc.txt all
+    noise v(scm) iact dec 2 1e3 1e8 1
+    setplot previous
+    write noise_cm.txt all
+    noise v(ssum) iact dec 2 1e3 1e8 1
+    setplot previous
+    write noise_vsum.txt all
   end
   setplot tran1
   let j = j + 1

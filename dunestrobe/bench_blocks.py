@@ -58,9 +58,9 @@ import numpy as np
 
 from . import measure, noise, spice
 from . import temp as dtemp
-from .dco import (CORR_TOL_LSB, F_TARGET, P_BASE, RATIO_PRIOR, ac_table, band_ends,
+from .dco import (CORR_TOL_LSB, F_TARGET, I_MAX_CODE, P_BASE, ac_table, band_ends,
                   centre_band, check_bands, corrected_table, fit_band, fit_correction, k_for,
-                  m_check, model_params, table_figures)
+                  m_check, model_params, ratio_prior, table_figures)
 from .runner import Bench
 from .tune import tune_figures
 
@@ -103,7 +103,7 @@ def run(b: Bench):
     centre = None
     if table:
         try:
-            checks_run = check_bands(table)
+            checks_run = check_bands(table, ratio_prior(b.corner))
         except ValueError as e:
             b.fail(f"check bands: {e}")
         # the DCO bench runs in the centre check band: the band whose mid-scale holds 3.2 GHz
@@ -113,7 +113,8 @@ def run(b: Bench):
         jobs2.append(("dco_tune.sp", "dco_tune", {"band": centre, "pb": P_BASE, "pk": PK_FIT}))
         if centre not in [x for x, _ in END_BANDS]:
             jobs2 += start_jobs(centre, 1)
-        jobs2 += [("dco_band.sp", f"dco_band{x}", check_params(table, x)) for x in checks_run]
+        jobs2 += [("dco_band.sp", f"dco_band{x}", check_params(table, x, b.corner))
+                  for x in checks_run]
     # the centre check band again at the specification's other temperatures, its
     # corner's header with only the `.temp` line changed, beside the second wave
     temp_jobs, temp_own, temp_base = [], None, None
@@ -124,7 +125,8 @@ def run(b: Bench):
             if temp_own not in dtemp.TEMPS_C:
                 raise ValueError(f"the corner's own {temp_own:g} C is not one of "
                                  f"{dtemp.TEMPS_C}")
-            temp_jobs = [(t, f"dco_band{centre}_{dtemp.tag(t)}c", check_params(table, centre))
+            temp_jobs = [(t, f"dco_band{centre}_{dtemp.tag(t)}c",
+                          check_params(table, centre, b.corner))
                          for t in dtemp.TEMPS_C if t != temp_own]
         except (ValueError, OSError) as e:
             b.fail(f"temperature runs: {e}")
@@ -299,6 +301,10 @@ def dco_bench(b: Bench, f: dict, centre: int) -> None:
     k = k_for(p_unit)
     b.put("dco_centre_band", centre)
     b.put("dco_i_target", fit["i_target"])
+    if not 0 <= fit["i_target"] <= I_MAX_CODE:
+        b.fail(f"the DCO bench's band {centre} holds no 3.2 GHz (its code {fit['i_target']:.0f} "
+               f"lies outside 0 .. {I_MAX_CODE}): the centre check band is not the band that "
+               f"holds 3.2 GHz (dco.RATIO_PRIOR for this process)")
     b.put("p_unit_khz", p_unit / 1e3)
     b.put("i_lsb_khz", i_lsb / 1e3)
     b.put("i_span_mhz", t["i_span_mhz"])
@@ -347,10 +353,10 @@ def model_stage(b: Bench, noise_sources=None) -> None:
 CTL_TOL_PPM = 50.0      # the check deck's settling 3.2 GHz control tone must read within this
 
 
-def check_params(table: dict, band: int) -> dict:
-    """dco_band.sp's parameters for a check band: T/100 at the band's expected f(I min) less
-    1% (R7, R17), and that f for the windows' timing."""
-    fest = table[band][0] * RATIO_PRIOR
+def check_params(table: dict, band: int, process: str) -> dict:
+    """dco_band.sp's parameters for a check band: T/100 at the band's expected f(I min) (the
+    process's large/small-signal prior) less 1% (R7, R17), and that f for the windows' timing."""
+    fest = table[band][0] * ratio_prior(process)
     return {"band": band, "tmax": f"{1 / (100 * fest * 1.01):.4g}", "fest": f"{fest / 1e9:.4f}"}
 
 
@@ -405,6 +411,10 @@ def temp_stage(b: Bench, band: int, own_c: float, own, others: dict) -> None:
     b.put("temp_own_c", own_c)
     for name, v in figs.items():
         b.put(name, v)
+    own_code = figs[f"temp_{dtemp.tag(own_c)}c_icode"]
+    if not 0 <= own_code <= I_MAX_CODE:
+        b.fail(f"temperature runs: band {band} holds no 3.2 GHz at the corner's own {own_c:g} C "
+               f"(its code {own_code:.0f}), so its margins say nothing of the calibrated band")
 
 
 def band_table(b: Bench, table: dict, checks_run: list, got: dict) -> None:

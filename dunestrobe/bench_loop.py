@@ -247,11 +247,12 @@ def fit_states(fig: dict, ia: int, ib: int, ph: int, pl: int, tmax_s: float | No
 
 def ac_centre(b: Bench) -> int:
     """The band expected to hold 3.2 GHz nearest mid-scale, from the small-signal table
-    (dco.ac_table) scaled by the large/small-signal ratio expected (dco.RATIO_PRIOR)."""
+    (dco.ac_table) scaled by the large/small-signal ratio expected at the corner's process
+    (dco.ratio_prior)."""
     fig, _ = b.sim("dco_bands_ac.sp", "dco_bands_ac")
     b.ac_fig = fig
     table = {x: (v[0], v[1]) for x, v in dco.ac_table(fig).items()}
-    r = dco.RATIO_PRIOR
+    r = dco.ratio_prior(b.corner)
     u = (1e9 / F_TARGET) ** 2
     mid = {x: ((1e9 / (fmin * r)) ** 2 + (1e9 / (fmax * r)) ** 2) / 2 for x, (fmin, fmax) in table.items()}
     return int(min(mid, key=lambda x: abs(mid[x] - u)))

@@ -26,9 +26,10 @@ leaf netlist that CI simulates (the drawn coarse bank's extraction, build/pex/co
 from `make layout`, in place of its schematic):
 - bias: benches/bias.sp (currents on both supply ramps, start-up);
 - DCO: benches/dco_bands_ac.sp (the small-signal band table of all 64 bands, scaled by the
-  large/small-signal ratio dco.RATIO_PRIOR, an estimate: the blocks bench corrects it by
-  transients at three bands, which this target leaves out for their cost) for the range, the
-  overlap and the narrow step at the trim's code in the band that holds 3.2 GHz; and
+  large/small-signal ratio of the process, dco.ratio_prior, an estimate: the blocks bench
+  corrects it by transients at three bands, which this target leaves out for their cost) for
+  the range, the overlap and the narrow step at the trim's code in the band that holds 3.2
+  GHz; and
   benches/dco_startup.sp at band 63 (all on, the lowest Q) and band 0 for the start-up loop
   gain (the tail's 3 ms power-up transient and its RC control at band 63 only: powerup = 0
   at band 0); benches/dco_amp.sp at band 63 with I at max, the settled amplitude of the
@@ -176,7 +177,8 @@ def run_one(c: Crossing, job: Job, out: Path, netlist: Path, needed=None) -> dic
     netlist = Path(netlist).resolve()
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    res = {"figures": {}, "cpu": None, "error": None, "folder": str(folder), "params": {}}
+    res = {"figures": {}, "cpu": None, "error": None, "folder": str(folder), "params": {},
+           "process": c.process}
     try:
         params = dict(job.params)
         params.update(needed_params(job, needed.result() if needed else None))
@@ -218,13 +220,14 @@ def fig(runs: dict, name: str, key: str) -> float:
 
 
 def dco_table(runs: dict) -> dict:
-    """Range, overlap and the narrow step from the AC band table scaled by RATIO_PRIOR."""
+    """Range, overlap and the narrow step from the AC band table scaled by the large/small-signal
+    prior of the crossing's process (dco.ratio_prior)."""
     r = runs.get("dco_bands_ac")
     if r is None or r["error"]:
         raise Missing("dco_bands_ac: run failed")
     try:
         table = dco.ac_table(r["figures"])
-        rows = dco.corrected_table(table, dco.constant_fit(dco.RATIO_PRIOR))
+        rows = dco.corrected_table(table, dco.constant_fit(dco.ratio_prior(r.get("process"))))
         pairs = [(x["f_imax_hz"], x["f_imin_hz"]) for x in rows]
         _, omin = measure.overlap_pct(pairs)
         lo, hi = measure.cover(pairs, dco.F_TARGET)
@@ -285,9 +288,9 @@ FIGURES = [
      None, "info", ""),
     ("bias", "power (mW)", lambda r: fig(r, "bias", "bias_power_mw"), "<= 0.4",
      between(None, 0.4), "design", "bias <= 0.4 mW (architecture)"),
-    ("DCO", "covered low (GHz), AC x 1.0085", lambda r: dco_table(r)["cover_low_ghz"],
+    ("DCO", "covered low (GHz), AC x prior", lambda r: dco_table(r)["cover_low_ghz"],
      "<= 3.12", between(None, 3.12), "row", "range_low (estimate: AC table)"),
-    ("DCO", "covered high (GHz), AC x 1.0085", lambda r: dco_table(r)["cover_high_ghz"],
+    ("DCO", "covered high (GHz), AC x prior", lambda r: dco_table(r)["cover_high_ghz"],
      ">= 3.28", between(3.28, None), "row", "range_high (estimate: AC table)"),
     ("DCO", "least band overlap (%)", lambda r: dco_table(r)["overlap_min_pct"], ">= 20",
      between(20, None), "row", "band_overlap (estimate: AC table)"),

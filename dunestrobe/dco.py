@@ -57,13 +57,13 @@ def fit_band(fig: dict, pb: int = P_BASE, pk: int = 5) -> dict:
     return {"ua": ua, "ub": ub, "ud": ud, "i_target": i_target}
 
 
-# The DCO's large-signal frequency (transient) lies ~3 bands above its small-signal resonance
-# (benches/dco_bands_ac.sp) near 3.2 GHz: at tt, after R19's fix of the coarse bank's feeds,
-# the AC table's mid-scale holds 3.2 GHz at band ~23.4 and the corrected table (check
-# transients at bands 17, 26, 36, blocks bench 2026-12-22) at band ~26.3.  (Before the fix:
-# 2 bands, band 27 in benches/dco_tune.sp against ~24.5 in the AC table.)  The blocks bench
-# now takes its band from the corrected table's check bands; the loop bench uses this.
-AC_TO_TRAN_BANDS = 3.0
+# The DCO's large-signal frequency (transient) lies ~5 bands above its small-signal resonance
+# (benches/dco_bands_ac.sp) near 3.2 GHz at tt: the core's compensating capacitors
+# (spice/dco_core.sp) hold more capacitance at the DC point than their mean over a swing.  The
+# AC table's mid-scale holds 3.2 GHz at band ~21, the corrected table (check transients) at
+# ~26.  The blocks bench takes its band from the corrected table's check bands; this offset is
+# its fallback.
+AC_TO_TRAN_BANDS = 5.0
 
 
 def centre_band(table: dict) -> int:
@@ -109,8 +109,19 @@ CORR_TOL_LSB = 0.5      # a check band's residual after correction must stay wit
 # the check bands' targets: the top and bottom of the span the range row needs (3.12 .. 3.28
 # GHz) plus ~4 coarse LSB of margin, and the band that holds 3.2 GHz nearest mid-scale
 CHECK_TOP_HZ, CHECK_BOTTOM_HZ = 3.32e9, 3.08e9
-RATIO_PRIOR = 1.0085    # large/small-signal ratio expected before the transients (tt, band
-                        # 26: 1.0085 at I min, 1.0096 at I max); only picks the check bands
+# The large/small-signal ratio expected before the transients, by process: it picks the check
+# bands, the loop bench's first band (bench_loop.ac_centre) and the crossings' estimates.  It
+# differs by process because the core's compensating capacitors sit at another point of their
+# C-V at the DC point than over a swing (the blocks bench by hand on the core with them, I min
+# near the centre band: tt 1.0171 at band 23, ss 1.0031 at band 26, ff 1.0286 at band 29).
+RATIO_PRIOR = {"tt": 1.0175, "ss": 1.0025, "ff": 1.0285}
+
+
+def ratio_prior(process: str) -> float:
+    """RATIO_PRIOR of a process corner ("tt", "ss" or "ff"); another name raises ValueError."""
+    if process not in RATIO_PRIOR:
+        raise ValueError(f"no large/small-signal prior for process {process!r}")
+    return RATIO_PRIOR[process]
 
 
 def ac_table(fig: dict) -> dict:
@@ -141,7 +152,7 @@ def _mid_u(fmin: float, fmax: float) -> float:
     return ((1 / fmin) ** 2 + (1 / fmax) ** 2) / 2
 
 
-def check_bands(table: dict, ratio: float = RATIO_PRIOR) -> list[int]:
+def check_bands(table: dict, ratio: float) -> list[int]:
     """Three check bands spread over the span the rows need (top, centre, bottom).
 
     top: the highest-code band whose f(I min)*ratio still reaches CHECK_TOP_HZ; centre: the

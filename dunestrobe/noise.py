@@ -27,7 +27,37 @@ noise here is an ESTIMATE from simulated sensitivities and device noise (archite
    them: it sees only the differential path, and common-mode and bias shifts move the tank's
    capacitance too, so it reads the pushing several times low (noise_isf_push_mhz_per_ma is
    printed beside noise_push_mhz_per_ma).
-5. benches/bbpd_noise.sp (detector: input-referred noise at the integration bias over the
+5. The compensation capacitors' well bias vtc (spice/dco_core.sp, TEMPERATURE COMPENSATION):
+   their capacitance on the tank moves with vtc, a path that neither the ISF's signed mean
+   (vtc's low-frequency noise puts no differential current on the tank) nor the tail current
+   sees.  benches/dco_isf.sp reads the DCO's frequency sensitivity to vtc, kv (Hz/V), in its
+   run (a bench current step into vtc in windows of its own, read as the tail step is; its
+   controls: the drift between the windows before and after, and the step's voltage against
+   the node's resistance from an .ac), and benches/dco_noise.sp gives, at its phase-0 held
+   point (vtc meets the tank only at the capacitors' gates, which carry no DC current, so its
+   bias and low-frequency impedance are the same at every phase; the held point, not the DC
+   point, keeps the tail and the bias block at the oscillation's currents), .noise of v(vtc),
+   of the tail current into the held tank (the common-mode sense v(scm), a pull out of the
+   tail node reading ~+1) and of their sum v(vtc) + alpha v(scm).  Per group (vtc_noise) that
+   gives the vtc noise S_v, the tail current noise S_i and the real part of their
+   cross-spectrum X = (S_sum - S_v - alpha^2 S_i) / (2 alpha), whose correlation
+   rho = X / sqrt(S_v S_i) says how the group's two paths combine.  The groups that reach
+   vtc (VTC: tcomp, the compensation's own devices; bias, through the sink's gate from ibias;
+   tail, whose diode xmdio sets ibias; tail_rc) take as their low-frequency part a TABLE over
+   the same points (vtc_l), so the sink's RC roll-off is kept:
+       tcomp:           L(f) = kv^2 S_v(f) / (2 f^2)
+       bias, tail, tail_rc (the tail path of 4 as well):
+                        L(f) = [push^2 S_I + kv^2 S_v + 2 push kv rho sqrt(S_I S_v)] / (2 f^2)
+   with S_I the tail path's tail current noise of 4.  The two paths of one group come from the
+   same devices, so they add as amplitudes with their measured correlation, not in power: the
+   bias block reaches both through the one node ibias (more ibias: more tail current and a
+   lower vtc), so its rho is close to -1 and, with push < 0 and kv > 0, the two paths add
+   almost coherently; the tail group's rho is smaller in magnitude (xmtail reaches the tail
+   only).  tcomp keeps the ISF's white part near f0 and drops its ISF low-frequency part, as
+   the tail groups do.  The other groups must put under VTC_STRAY of vtc's noise on it
+   (checked: the held tank keeps their noise off vtc), and every device under xdco must
+   match a group (group_of fails otherwise; bench parts outside xdco may match none).
+6. benches/bbpd_noise.sp (detector: input-referred noise at the integration bias over the
    integration window, over div's slope) and benches/div_noise.sp with `divider_jitter` (each
    edge of one div32 rise: the driver's white noise integrated on the node over its charging
    current).
@@ -182,21 +212,32 @@ def read_ascii_raw(path) -> dict:
     return {n: arr[:, k] for k, n in enumerate(names)}
 
 
-# device groups of the DCO deck (benches/dco_noise.sp), by instance path
+# device groups of the DCO deck (benches/dco_noise.sp), by instance path; every device under
+# xdco must match one (group_of)
 GROUPS = [("core_n", r"xdco\.xcore\.xmn[12]\."), ("core_p", r"xdco\.xcore\.xmp[12]\."),
           ("tail", r"xdco\.xcore\.xm(tail|dio)\."), ("tail_rc", r"xdco\.xcore\.x(rf|cf)\d+\."),
+          ("tcomp", r"xdco\.xcore\.x(cv[pn]|td|ts|trs|tcs|tcv)\."),
           ("bias", r"(^|[._])xbias\."),
-          ("coil", r"xdco\.xcoil\."), ("coarse_sw", r"xdco\.xcb\..*xsw\."),
+          ("coil", r"xdco\.xcoil\."), ("bank_metal", r"xdco\.xmet[pn]\."),
+          ("coarse_sw", r"xdco\.xcb\..*xsw\."),
           ("coarse_other", r"xdco\.xcb\."), ("ibank", r"xdco\.xib\."),
           ("pbank", r"xdco\.xpb\."), ("loads", r"(^|[._])x(div|buf)\.")]
 SIGNED = ("tail", "tail_rc", "bias")       # low-frequency transfer changes sign over the cycle
+VTC = ("tail", "tail_rc", "bias", "tcomp")  # their noise reaches vtc through its DC path
+VTC_STRAY = 0.01      # the other groups' share of vtc's noise, at most (vtc_noise)
+RHO_TOL = 0.01        # |rho| beyond 1 + this: a garbled cross-spectrum
+CM_TOL = 0.05         # the common-mode sense's transfer cm_tr_0 within this of 1
+IN_DCO = re.compile(r"(^|\.)xdco\.")
 
 
 def group_of(name: str) -> str | None:
-    """Device group of a noise vector's name (None: bench parts such as hold resistors)."""
+    """Device group of a noise vector's name (None: bench parts outside the DCO, such as hold
+    resistors); a device under xdco that matches no group raises ValueError."""
     for g, pat in GROUPS:
         if re.search(pat, name):
             return g
+    if IN_DCO.search(name):
+        raise ValueError(f"noise: device {name} inside the DCO matches no group (GROUPS)")
     return None
 
 
@@ -204,8 +245,11 @@ def _device_parts(vecs: dict):
     """{device: {part: density^2 array}} from a noise1 plot's per-device vectors.
 
     MOS devices come as onoise.m.<path>.<part> (part = id, 1overf, rd, rs, rb.., ig..);
-    resistors as onoise_r.<path>[_thermal|_1overf] or onoise_<name>."""
+    resistors as onoise_r.<path>[_thermal|_1overf] or onoise_<name>.  A vector under xdco that
+    is neither a part nor the total of a device with parts raises ValueError (no DCO device
+    is dropped unread)."""
     out: dict = {}
+    totals = []
     for name, v in vecs.items():
         if not name.startswith("onoise") or name in ("onoise_spectrum",) or name.startswith(
                 "onoise_total"):
@@ -215,13 +259,19 @@ def _device_parts(vecs: dict):
         if m:
             dev, part = m.group(1), m.group(2)
         elif re.match(r"m\..*\.msky130_fd_pr__\w+$", body):
-            continue                       # the device's total (sum of its parts)
+            totals.append(body)            # the device's total (sum of its parts)
+            continue
         else:
             m = re.match(r"(.*?)_(thermal|1overf)$", body)
             if not m:
-                continue                   # a resistor's total
+                totals.append(body)        # a resistor's total
+                continue
             dev, part = m.group(1), m.group(2)
         out.setdefault(dev, {})[part] = np.asarray(v, float) ** 2 * np.sign(v)
+    stray = [t for t in totals if t not in out and IN_DCO.search(t)]
+    if stray:
+        raise ValueError(f"noise: vectors inside the DCO that no device's parts explain: "
+                         f"{stray[:3]}")
     return out
 
 
@@ -398,6 +448,113 @@ def group_spectrum(vecs: dict, group: str):
     return f, tot
 
 
+def group_spectra(vecs: dict) -> tuple:
+    """(f, {group: S}): every group's whole output density (all parts) in one pass."""
+    f = np.asarray(vecs.get("frequency"), float)
+    if f.ndim != 1 or f.size < 2:
+        raise ValueError("noise plot has no frequency vector")
+    out: dict = {}
+    for dev, parts in _device_parts(vecs).items():
+        g = group_of(dev)
+        if g is not None:
+            out[g] = out.get(g, np.zeros_like(f)) + sum(parts.values())
+    return f, out
+
+
+def vtc_noise(noise_dir, figs: dict) -> dict:
+    """The vtc path's densities per group from benches/dco_noise.sp's noise_vtc.txt (output
+    v(vtc)), noise_cm.txt (v(scm), the tail current into the held tank) and noise_vsum.txt
+    (v(vtc) + alpha v(scm), alpha = figure vsum_alpha):
+
+        S_v (V^2/Hz), S_i (A^2/Hz), X = (S_sum - S_v - alpha^2 S_i) / (2 alpha)  (V A/Hz,
+        the real part of the cross-spectrum of vtc and the tail current)
+
+    and for the groups in VTC rho = X / sqrt(S_v S_i) (0 where either is 0).  Fails on a missing
+    file or figure, sweeps that differ, a common-mode sense whose transfer cm_tr_0 is not
+    within CM_TOL of 1, |X| > (1 + RHO_TOL) sqrt(S_v S_i) in a VTC group, or groups outside
+    VTC that carry more than VTC_STRAY of vtc's noise at any point.  Returns f_hz, S_v, S_i,
+    X, rho (dicts of arrays), stray (the largest share of those other groups)."""
+    alpha = figs.get("vsum_alpha")
+    if isinstance(alpha, bool) or not isinstance(alpha, (int, float)) or not (
+            math.isfinite(alpha) and alpha > 0):
+        raise ValueError(f"dco_noise: vsum_alpha = {alpha!r} (need a finite number > 0)")
+    cm = figs.get("cm_tr_0")
+    if not isinstance(cm, (int, float)) or isinstance(cm, bool) or not abs(cm - 1) <= CM_TOL:
+        raise ValueError(f"dco_noise: the common-mode sense read cm_tr_0 = {cm} A/A, want 1 "
+                         f"within {CM_TOL}")
+    spec = {}
+    f = None
+    for key, fname in (("v", "noise_vtc.txt"), ("i", "noise_cm.txt"),
+                       ("sum", "noise_vsum.txt")):
+        fk, sk = group_spectra(read_ascii_raw(Path(noise_dir) / fname))
+        if f is None:
+            f = fk
+        elif fk.shape != f.shape or not np.allclose(fk, f, rtol=1e-9, atol=0):
+            raise ValueError(f"dco_noise: {fname}'s frequencies differ from noise_vtc.txt's")
+        spec[key] = sk
+    if not (np.all(f > 0) and np.all(np.diff(f) > 0)):
+        raise ValueError("dco_noise: the vtc sweep's frequencies must be > 0 and rise")
+    zero = np.zeros_like(f)
+    names = {*spec["v"], *spec["i"], *spec["sum"]}
+    sv = {g: spec["v"].get(g, zero) for g in names}
+    si = {g: spec["i"].get(g, zero) for g in names}
+    x = {g: (spec["sum"].get(g, zero) - sv[g] - alpha ** 2 * si[g]) / (2 * alpha)
+         for g in names}
+    for g in names:
+        if g in VTC and not (np.all(sv[g] >= 0) and np.all(si[g] >= 0)):
+            raise ValueError(f"dco_noise: negative or NaN vtc or tail noise in group {g}")
+    # the other groups by magnitude (a fully-on 5 V switch may read slightly negative: notes)
+    other = sum((abs(sv[g]) for g in names if g not in VTC), zero)
+    total = sum((sv[g] for g in names if g in VTC), zero) + other
+    if not np.all(total > 0):
+        raise ValueError("dco_noise: no noise at vtc")
+    stray = float(np.max(other / total))
+    if not stray <= VTC_STRAY:
+        raise ValueError(f"dco_noise: groups outside {VTC} carry {stray:.3g} of vtc's noise")
+    rho = {}
+    for g in VTC:
+        if g not in names:
+            continue
+        den = np.sqrt(sv[g] * si[g])
+        # |X| <= sqrt(S_v S_i) (Cauchy-Schwarz), to RHO_TOL and the three files' rounding
+        bound = (1 + RHO_TOL) * den + 1e-9 * (sv[g] + alpha ** 2 * si[g]) / (2 * alpha)
+        if not np.all(np.isfinite(x[g])) or np.any(abs(x[g]) > bound):
+            raise ValueError(f"dco_noise: group {g}'s vtc-tail cross-spectrum exceeds "
+                             f"sqrt(S_v S_i): a garbled noise_vsum.txt or vsum_alpha")
+        r = np.divide(x[g], den, out=np.zeros_like(f), where=den > 0)
+        rho[g] = np.clip(r, -1.0, 1.0)
+    return {"f_hz": f, "S_v": sv, "S_i": si, "X": x, "rho": rho, "stray": stray}
+
+
+def vtc_l(f, s_v, kv: float, s_i=None, rho=None, push: float | None = None):
+    """L(f) (1/Hz) of one group's low-frequency noise through vtc, and with s_i, rho, push
+    through the tail current too, the two paths' amplitudes added with their correlation:
+
+        S_f = push^2 S_i + kv^2 S_v + 2 push kv rho sqrt(S_i S_v)    (Hz^2/Hz)
+        L   = S_f / (2 f^2)
+
+    kv in Hz/V, push in Hz/A, S_v in V^2/Hz, S_i in A^2/Hz.  S_f is floored at 1e-12 of the two
+    paths' power sum (a table in log-log needs L > 0 where the paths would cancel exactly)."""
+    f = np.asarray(f, float)
+    s_v = np.asarray(s_v, float)
+    if not (isinstance(kv, (int, float)) and math.isfinite(kv)):
+        raise ValueError(f"vtc_l: kv = {kv!r} is not a finite number")
+    if s_v.shape != f.shape or not np.all(f > 0) or not np.all(s_v >= 0):
+        raise ValueError("vtc_l: f and S_v must be the same shape, f > 0, S_v >= 0")
+    sf = kv ** 2 * s_v
+    if s_i is not None:
+        s_i = np.asarray(s_i, float)
+        r = np.asarray(rho, float)
+        if push is None or not math.isfinite(push) or s_i.shape != f.shape or \
+                r.shape != f.shape or not np.all(s_i >= 0) or np.any(abs(r) > 1):
+            raise ValueError("vtc_l: the tail path needs push, S_i >= 0 and |rho| <= 1 on f")
+        both = push ** 2 * s_i + sf
+        sf = np.maximum(both + 2 * push * kv * r * np.sqrt(s_i * s_v), 1e-12 * both)
+    if not np.all(sf > 0):
+        raise ValueError("vtc_l: no noise on some point of the table")
+    return sf / (2 * f ** 2)
+
+
 def tail_current_noise(noise_dir, figs: dict, group: str, min_tr: float = 0.4) -> dict:
     """A group's low-frequency noise as TAIL CURRENT noise: its differential tank current over
     the tail's signed transfer squared, at the phases where |transfer| >= min_tr (the tail's
@@ -427,7 +584,8 @@ def tail_current_noise(noise_dir, figs: dict, group: str, min_tr: float = 0.4) -
 
 
 def dco_sources(isf: dict, noise_dir, figs: dict, temp_c: float, band: int,
-                nharm: int = 2, push_hz_per_a: float | None = None) -> dict:
+                nharm: int = 2, push_hz_per_a: float | None = None,
+                kv_hz_per_v: float | None = None) -> dict:
     """Per device group L(f) = a2/f^2 + a3/f^3 from the ISF (isf_from_wave) and the .noise
     files of benches/dco_noise.sp (noise_lf_<j>.txt, noise_hf_<j>.txt, its figures).
 
@@ -440,8 +598,12 @@ def dco_sources(isf: dict, noise_dir, figs: dict, temp_c: float, band: int,
     their low-frequency part from it, L = push^2 S_I(f) / (2 f^2) with S_I = K/f + W their tail
     current noise (tail_current_noise), instead of from the ISF's signed mean (which sees only
     the differential path, while common-mode and bias shifts move the tank's capacitance too).  'groups_isf' keeps the ISF-only figures.
+    kv_hz_per_v (benches/dco_isf.sp: the DCO's frequency per volt of vtc; needs push_hz_per_a):
+    the groups in VTC add the vtc path (vtc_noise, vtc_l; the module's docstring, 5): tcomp
+    takes L = kv^2 S_v / (2 f^2) as its low-frequency part, the tail groups the two paths with
+    their correlation.  Without it a group tcomp at the tank fails (its vtc path would vanish).
     Returns {"f0_hz", "groups": {g: {"a2", "a3"}}, "groups_isf", "white": {g: [..]},
-    "flicker", "white_lf", "phases", "coarse_sw_replaced", "negative_devices", ...}.
+    "flicker", "white_lf", "phases", "coarse_sw_replaced", "negative_devices", "vtc", ...}.
     """
     nph = int(figs.get("nph", 0))
     if nph < 4:
@@ -484,24 +646,50 @@ def dco_sources(isf: dict, noise_dir, figs: dict, temp_c: float, band: int,
     bad = [d for d in negative if "g5v0d10v5" not in d]
     if bad:
         raise ValueError(f"dco_noise: negative or NaN noise from {bad[:3]}")
+    vtc = None
+    if kv_hz_per_v is not None:
+        if push_hz_per_a is None:
+            raise ValueError("dco_sources: the vtc path (kv_hz_per_v) needs push_hz_per_a too")
+        vtc = vtc_noise(noise_dir, figs)
+        for g in VTC:                     # a group at vtc with no noise at the tank
+            if g in vtc["S_v"] and g not in white:
+                white[g], flick[g], wlf[g] = [0.0] * nph, [0.0] * nph, [0.0] * nph
+    elif any(g in white for g in VTC if g not in SIGNED):
+        raise ValueError("dco_sources: group tcomp reaches the tank through vtc: "
+                         "kv_hz_per_v is missing")
     groups = {}
     groups_isf = {}
     tailnoise = {}
+    vtc_only = {}
     for g in white:
         sg = signs if g in SIGNED else None
         groups_isf[g] = l_coefficients(h, phases, white[g], flick[g], f0, sg, wlf[g])
         groups[g] = dict(groups_isf[g])
+        rf = None
         if push_hz_per_a is not None and g in SIGNED:
             tn = tail_current_noise(noise_dir, figs, g)
             tailnoise[g] = tn
             rf = l_coefficients(h, phases, white[g], [0.0] * nph, f0, None, None)["a2"]
             if not np.all(tn["S"] > 0):
                 raise ValueError(f"dco_noise: group {g}'s tail current noise not > 0")
+            fr = tn["f_hz"]
+            lt = push_hz_per_a ** 2 * tn["S"] / (2 * fr ** 2)
+            if vtc is not None and g in vtc["S_v"]:
+                if fr.shape != vtc["f_hz"].shape or not np.allclose(fr, vtc["f_hz"], rtol=1e-9):
+                    raise ValueError("dco_noise: the vtc sweep differs from noise_lf's")
+                lt = vtc_l(fr, vtc["S_v"][g], kv_hz_per_v, tn["S"], vtc["rho"][g],
+                           push_hz_per_a)
+                vtc_only[g] = kv_hz_per_v ** 2 * vtc["S_v"][g] / (2 * fr ** 2)
+        elif vtc is not None and g in VTC:
+            rf = l_coefficients(h, phases, white[g], [0.0] * nph, f0, None, None)["a2"]
+            fr = vtc["f_hz"]
+            lt = vtc_l(fr, vtc["S_v"].get(g, np.zeros_like(fr)), kv_hz_per_v)
+            vtc_only[g] = lt
+        if rf is not None:
             groups[g] = {"a2": rf, "a3": 0.0,
-                         "l_tab": {"f_hz": [float(x) for x in tn["f_hz"]],
-                                   "l": [float(x) for x in push_hz_per_a ** 2 * tn["S"]
-                                         / (2 * tn["f_hz"] ** 2)]}}
+                         "l_tab": {"f_hz": [float(x) for x in fr], "l": [float(x) for x in lt]}}
     return {"f0_hz": f0, "groups": groups, "groups_isf": groups_isf, "tail_noise": tailnoise,
+            "vtc": vtc, "vtc_only_l": vtc_only, "kv_hz_per_v": kv_hz_per_v,
             "push_hz_per_a": push_hz_per_a, "isf_push_hz_per_a": float(
                 -f0 * np.mean(h(phases) * np.asarray(signs))),
             "white": white, "flicker": flick, "white_lf": wlf,
@@ -544,18 +732,47 @@ def push_checks(fp: dict) -> float:
     return fp["push_mhz_per_ma"] * 1e9          # MHz/mA -> Hz/A
 
 
+def kv_checks(fp: dict) -> float:
+    """The DCO's frequency per volt of vtc (Hz/V) from benches/dco_isf.sp's figures, after its
+    controls: the drift between windows C and E under a quarter of the step's effect, the step
+    raising vtc (current pushed in), its resistance (dvtc / dvi) within 25% of the node's .ac
+    figure, and kv equal to its parts (step / dvtc)."""
+    keys = ("kv_mhz_per_v", "vtc_ctrl_drift_khz", "vtc_step_khz", "dvtc_mv", "dvi_ua",
+            "vtc_r_step_ohm", "vtc_r_ac_ohm")
+    for k in keys:
+        v = fp.get(k)
+        if v is None or isinstance(v, bool) or not isinstance(v, (int, float)) or \
+                not math.isfinite(v):
+            raise ValueError(f"noise: dco_isf printed no finite {k}")
+    if not (fp["dvi_ua"] > 0 and fp["dvtc_mv"] > 0):
+        raise ValueError(f"noise: the vtc step of {fp['dvi_ua']} uA moved vtc by "
+                         f"{fp['dvtc_mv']} mV (current pushed in must raise it)")
+    if not abs(fp["vtc_ctrl_drift_khz"]) <= 0.25 * abs(fp["vtc_step_khz"]):
+        raise ValueError(f"noise: vtc drift {fp['vtc_ctrl_drift_khz']} kHz against a step of "
+                         f"{fp['vtc_step_khz']} kHz")
+    r_ac = fp["vtc_r_ac_ohm"]
+    if not (r_ac > 0 and abs(fp["vtc_r_step_ohm"] / r_ac - 1) <= 0.25):
+        raise ValueError(f"noise: the vtc step read {fp['vtc_r_step_ohm']} ohm, the .ac "
+                         f"{r_ac} ohm")
+    parts = fp["vtc_step_khz"] / fp["dvtc_mv"]               # kHz/mV = MHz/V
+    if not abs(fp["kv_mhz_per_v"] - parts) <= 1e-3 * abs(parts):
+        raise ValueError(f"noise: kv {fp['kv_mhz_per_v']} MHz/V is not its step over its "
+                         f"voltage ({parts:.6g})")
+    return fp["kv_mhz_per_v"] * 1e6             # MHz/V -> Hz/V
+
+
 def measure(b, band: int | None = None, temp_c: float | None = None) -> dict:
     """Run the noise decks through a dunestrobe.runner.Bench `b` (at tt in CI) and return the
     sources dict of model.noise.rj_estimate, with the figures put on the bench.
 
-    Decks (b.many, as many at once as the bench's workers): benches/dco_isf.sp (ISF at 25 fC
-    and the push), dco_noise.sp, bbpd_noise.sp, div_noise.sp.  The ISF's linearity (50 fC
+    Decks (b.many, as many at once as the bench's workers): benches/dco_isf.sp (ISF at 25 fC,
+    the push and kv), dco_noise.sp, bbpd_noise.sp, div_noise.sp.  The ISF's linearity (50 fC
     against 25 fC) is out of CI: `make isf-linearity` (isf_linearity below).  band: the band
-    holding 3.2 GHz at mid-scale (default 27, tt).
+    holding 3.2 GHz at mid-scale (default 26, tt).
     Fails (ValueError / b.fail) when a deck or a check fails: no partial sources.
     """
     from . import spice
-    band = 27 if band is None else band
+    band = 26 if band is None else band
     if temp_c is None:
         temp_c = float(spice.corners()[b.corner]["temp"])
     jobs = [("dco_isf.sp", "noise_isf", {"band": band}),
@@ -582,8 +799,27 @@ def measure(b, band: int | None = None, temp_c: float | None = None) -> dict:
     b.put("noise_push_step_khz", fi["push_step_khz"])
     b.put("noise_dco_amp_v", fi.get("amp_v", float("nan")))
     b.put("noise_dco_idco_ma", fi.get("idco_ma", float("nan")))
-    d = dco_sources(isf, dn, fn, temp_c, band, push_hz_per_a=push)
+    kv = kv_checks(fi)
+    b.put("noise_kv_mhz_per_v", fi["kv_mhz_per_v"])
+    b.put("noise_kv_ctrl_drift_khz", fi["vtc_ctrl_drift_khz"])
+    b.put("noise_kv_step_khz", fi["vtc_step_khz"])
+    b.put("noise_kv_dvtc_mv", fi["dvtc_mv"])
+    b.put("noise_kv_r_step_ohm", fi["vtc_r_step_ohm"])
+    b.put("noise_kv_r_ac_ohm", fi["vtc_r_ac_ohm"])
+    b.put("noise_vtc_v", fi.get("vtc_v", float("nan")))
+    b.put("noise_push_dvtc_mv", fi.get("dvtc_push_mv", float("nan")))
+    d = dco_sources(isf, dn, fn, temp_c, band, push_hz_per_a=push, kv_hz_per_v=kv)
     b.put("noise_isf_push_mhz_per_ma", d["isf_push_hz_per_a"] / 1e9)
+    b.put("noise_cm_tr", fn["cm_tr_0"])
+    vt = d["vtc"]
+    lf = np.log(vt["f_hz"])
+    at_1m = lambda y: float(np.exp(np.interp(math.log(1e6), lf, np.log(y))))  # noqa: E731
+    b.put("noise_vtc_1m_nv_rthz", math.sqrt(at_1m(sum(vt["S_v"].values()))) * 1e9)
+    b.put("noise_vtc_stray", vt["stray"])
+    for g, l_v in d["vtc_only_l"].items():
+        b.put(f"noise_l1m_vtc_{g}_dbc", float(10 * np.log10(at_1m(np.maximum(l_v, 1e-300)))))
+        if g in SIGNED:                  # the correlation its two paths add with
+            b.put(f"noise_vtc_rho_{g}", float(np.interp(math.log(1e6), lf, vt["rho"][g])))
     for g, c in d["groups"].items():
         b.put(f"noise_l1m_{g}_dbc", float(10 * np.log10(group_l(c, 1e6))))
     tot = sum(group_l(c, 1e6) for c in d["groups"].values())

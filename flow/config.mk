@@ -42,8 +42,10 @@ export SETUP_SLACK_MARGIN = 0.3
 # the global router's layer capacities (met1 kept for the cells' own pins and rails)
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# 40%: at 25% the wires' own delay and their buffers cost the slow corner ~0.2 ns
-export CORE_UTILIZATION = 40
+# 35%: at 25% the wires' own delay and their buffers cost the slow corner ~0.2 ns, and at 40%
+# the recount's verdict into the integral accumulator (the band search's count, its pass and
+# the load) missed the slow corner by ~0.03 ns where at 35% it meets it by ~0.2 ns
+export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.5
 export CORE_MARGIN      = 4
 export OR_SEED          = 1

@@ -34,12 +34,13 @@ set_input_delay -min 4.0 -clock ref_clk [get_ports early]
 set apb_in [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set_input_delay 3.0 -clock ref_clk $apb_in
 # APB holds paddr, psel, pwrite and pwdata from the setup phase through the access phase, and
-# the host samples prdata and pslverr at the access phase's end: two cycles from those inputs
-# to the read port.  prdata decodes paddr alone; pslverr's penable term keeps one cycle.
+# the host samples pslverr at the access phase's end: two cycles from those inputs to it (its
+# penable term keeps one cycle).  prdata leaves a flop: rtl/regs.sv registers the read data at
+# every edge.
 set_multicycle_path -setup 2 -from [get_ports {psel pwrite paddr[*] pwdata[*]}] \
-    -to [get_ports {prdata[*] pslverr}]
+    -to [get_ports pslverr]
 set_multicycle_path -hold 1 -from [get_ports {psel pwrite paddr[*] pwdata[*]}] \
-    -to [get_ports {prdata[*] pslverr}]
+    -to [get_ports pslverr]
 
 # rst_n is asynchronous: asserted at any time and released with no relation to either clock;
 # the reference domain synchronises its release (rs_q); the div32 side may lose or double its

@@ -39,6 +39,7 @@ module regs (
                            A_ICODE_RD = 4'hB, A_N1 = 4'hC, A_N2 = 4'hD;
 
     logic [3:0] ctrl_q;
+    logic [15:0] rdata;
     logic       access, known, read_only, in_range, wr_ok;
     logic       z4, z5, z6, z12, k_ok, m_ok;      // value checks of pwdata
 
@@ -57,21 +58,21 @@ module regs (
         known     = 1'b1;
         read_only = 1'b0;
         in_range  = 1'b1;
-        prdata    = '0;
+        rdata     = '0;
         case (paddr)
-            A_CTRL:     begin prdata = {12'd0, ctrl_q};    in_range = z5;   end
-            A_BAND:     begin prdata = {10'd0, band_ovr};  in_range = z6;   end
-            A_ICODE:    begin prdata = {4'd0, icode_ovr};  in_range = z12;  end
-            A_K:        begin prdata = {11'd0, k_ovr};     in_range = k_ok; end
-            A_LOG2M:    begin prdata = {12'd0, log2m};     in_range = m_ok; end
-            A_STATUS:   begin prdata = {6'd0, gear, at_high, at_low, cal_fail, cal_done, lock,
-                                        state};
+            A_CTRL:     begin rdata = {12'd0, ctrl_q};    in_range = z5;   end
+            A_BAND:     begin rdata = {10'd0, band_ovr};  in_range = z6;   end
+            A_ICODE:    begin rdata = {4'd0, icode_ovr};  in_range = z12;  end
+            A_K:        begin rdata = {11'd0, k_ovr};     in_range = k_ok; end
+            A_LOG2M:    begin rdata = {12'd0, log2m};     in_range = m_ok; end
+            A_STATUS:   begin rdata = {6'd0, gear, at_high, at_low, cal_fail, cal_done, lock,
+                                       state};
                               read_only = 1'b1; end
-            A_BAND_RD:  begin prdata = {10'd0, band};       read_only = 1'b1; end
-            A_K_RD:     begin prdata = {11'd0, k};          read_only = 1'b1; end
-            A_ICODE_RD: begin prdata = {4'd0, icode};       read_only = 1'b1; end
-            A_N1:       begin prdata = {3'd0, trim_n1};     read_only = 1'b1; end
-            A_N2:       begin prdata = {3'd0, trim_n2};     read_only = 1'b1; end
+            A_BAND_RD:  begin rdata = {10'd0, band};      read_only = 1'b1; end
+            A_K_RD:     begin rdata = {11'd0, k};         read_only = 1'b1; end
+            A_ICODE_RD: begin rdata = {4'd0, icode};      read_only = 1'b1; end
+            A_N1:       begin rdata = {3'd0, trim_n1};    read_only = 1'b1; end
+            A_N2:       begin rdata = {3'd0, trim_n2};    read_only = 1'b1; end
             default:    known = 1'b0;
         endcase
     end
@@ -80,9 +81,12 @@ module regs (
     assign wr_ok   = access && pwrite && known && !read_only && in_range;
 
     // ---------------------------------------------------------------- registers
+    // the read data is registered at every edge: a read returns what its address held at the
+    // edge that ends the setup phase, and prdata leaves a flop (the port's timing)
     // restart (CTRL[4]) is a one-cycle pulse to the core; it reads 0
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            prdata    <= '0;
             ctrl_q    <= '0;
             band_ovr  <= 6'd32;
             icode_ovr <= 12'd2048;
@@ -90,6 +94,7 @@ module regs (
             log2m     <= 4'd9;
             restart   <= 1'b0;
         end else begin
+            prdata  <= rdata;
             restart <= wr_ok && (paddr == A_CTRL) && pwdata[4];
             if (wr_ok) begin
                 case (paddr)

@@ -10,8 +10,9 @@
 * dco_bands_ac.sp) and the top level connect those stages themselves, so a Cw estimate here
 * would count them twice; only the routing to them is here (Cw_outp/Cw_outn).
 * Capacitance budget, differential (L = 1.0 nH): band 0 ~2.04 pF in all (3.52 GHz): the
-* drawn coarse bank all off ~0.83 pF, the fixed MIM pair ~0.47 pF, core, coil, fine banks,
-* loads and wires the rest; the coarse bank adds ~1.01 pF at band 63.
+* drawn coarse bank all off ~0.83 pF, the core's temperature-compensating capacitors ~0.45 pF
+* (dco_core), core, coil, fine banks, loads and wires the rest; the coarse bank adds ~1.01 pF
+* at band 63.
 .subckt dco outp outn b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36
 + t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58
@@ -36,14 +37,6 @@ xib outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 
 + ib2 ib3 ib4 ib5 vdd vss ibank
 xpb outp outn phi0 phi1 phi2 phi3 phi4 phi5 phi6 plo0 plo1 plo2 plo3 plo4 plo5 plo6 early
 + vdd vss pbank
-
-* FIXED TANK CAPACITANCE
-* two anti-parallel MIMs (top plate on outp in one, on outn in the other, so their
-* bottom-plate parasitics stay symmetric), 10.7 x 10.7 um, ~237 fF each, ~0.47 pF
-* differential: sets band 0 near 3.52 GHz with L = 1.0 nH, with the drawn coarse bank (W 50)
-* all off and the wire loads of design review R15's rule
-xcfa outp outn sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
-xcfb outn outp sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
 
 * WIRE LOADS
 * routing from the tank to div2_cml and cml2cmos #out: ~400 um of metal5 tank rail a side at

@@ -1,10 +1,14 @@
-* dco_core: complementary cross-coupled negative-resistance core of the LC DCO.
+* dco_core: complementary cross-coupled negative-resistance core of the LC DCO, with the
+* tank's temperature-compensating capacitance.
 * Ports: outp outn  the tank (coil, coarse bank, I and P banks), also the divider's and
 *                   cml2cmos #out's inputs
 *        vdd vss
 *        ibias      the bias block sources 50 uA into the diode xmdio here, mirrored x90 to a
-*                   ~4.5 mA tail (within the block's 5 mA budget)
-* PMOS pair from vdd, NMOS pair to the tail node, NMOS tail mirror to vss.
+*                   ~4.5 mA tail (within the block's 5 mA budget) and x15 to the compensation's
+*                   well bias
+* PMOS pair from vdd, NMOS pair to the tail node, NMOS tail mirror to vss; a pair of
+* accumulation-mode MOS capacitors on the tank with their wells at vtc, one PMOS diode below
+* vdd.
 .subckt dco_core outp outn vdd vss ibias
 
 * TAIL MIRROR
@@ -51,14 +55,54 @@ xmp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=48
 xmp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=48
 + ad={0.29*240/2} as={0.29*240/2} pd={48*(0.29+5)} ps={48*(0.29+5)}
 
+* TEMPERATURE COMPENSATION
+* The core's device capacitance rises with temperature (its thresholds fall) and with swing:
+* ~170 fF over -40..125 C at fixed codes with the bias block's rising current, about twice
+* what the integral bank spans (design review R59).  Two PMOS capacitors, gate on the tank,
+* source, drain and n-well tied at vtc, sit in accumulation over the top of each swing: their
+* mean capacitance falls with temperature and with swing where the core's rises, so at fixed
+* codes the DCO moves ~10 to 20 MHz over the range at every corner (~100 MHz with fixed MIMs
+* in their place), and its pushing by the tail current is ~3x smaller.  They are the tank's
+* fixed capacitance (dco.sp holds no fixed MIM pair).  The price: vtc moves the DCO by ~350
+* MHz/V, so vtc is a noise source of its own (dunestrobe/noise.py, group tcomp).
+* 68 units of W 5 / L 0.5 a side (170 um2, ~0.45 pF differential at vtc); L 0.5 so the
+* channel follows 3.2 GHz.
+xcvp vtc outp vtc vtc sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=68
++ ad={0.29*5} as={0.29*5} pd={2*(5+0.29)} ps={2*(5+0.29)}
+xcvn vtc outn vtc vtc sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=68
++ ad={0.29*5} as={0.29*5} pd={2*(5+0.29)} ps={2*(5+0.29)}
+* WELL BIAS
+* vtc = vdd - Vsg of an LVT PMOS diode: it follows vdd as the tank's common mode does
+* (vdd - the core PMOS's Vsg), so the capacitors see the same bias at every supply, and its
+* process shift follows the core PMOS's.  750 uA in W 45: at this density the diode's Vsg
+* stays near 0.95 V from -40 to 125 C with the bias block's rising current, and its 1/gm
+* (~0.3 kohm) settles vtc in ~1.5 ns after a change of swing, about as fast as the tank's
+* amplitude settles, so a code change or a tail step reads as one step at the tank.
+xtd vtc vtc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=9
++ ad={0.29*45/2} as={0.29*45/2} pd={9*(0.29+5)} ps={9*(0.29+5)}
+* sink: 15 units of the diode xmdio (x15 of ibias), its gate behind its own RC (res_high_po
+* ~250 kohm, ~8 pF) so the bias block's noise reaches vtc only below ~80 kHz (the resistor's
+* own noise is then the compensation's largest source), and off the tail gate tg, which steps
+* at the DCO's start
+xtrs ibias tsg vss sky130_fd_pr__res_high_po_0p35 l=270
+xtcs tsg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+xts vtc tsg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=15
++ ad={0.29*10} as={0.29*10} pd={2*(10+0.29)} ps={2*(10+0.29)}
+* decoupling to vdd: one MIM of ~1.8 pF beside the capacitors' own ~2.8 pF holds their
+* common-mode current at 2 f0 (~8 mA pp) to ~45 mV pp on vtc; more would slow vtc's settling
+xtcv vtc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * WIRE LOADS
 * length x the rule of "Wire loads in the schematics" (design review R15): the pairs' drains
 * to the tank rails, ~55 um of metal5 a side at 0.18 fF/um; the tail node across the 90 tail
 * devices, ~80 um of metal1-4 at 0.25 fF/um; ibias from the block's edge to the diode, ~20 um
-* at 0.25 fF/um; the tail gates' route, ~40 um at 0.25 fF/um
+* at 0.25 fF/um; the tail gates' route, ~40 um at 0.25 fF/um; vtc from the diode to the two
+* capacitors, ~60 um at 0.25 fF/um; the sink's gate, ~20 um at 0.25 fF/um
 Cw_outp outp vss 10f
 Cw_outn outn vss 10f
 Cw_tail tail vss 20f
 Cw_ibias ibias vss 5f
 Cw_tg tg vss 10f
+Cw_vtc vtc vss 15f
+Cw_tsg tsg vss 5f
 .ends dco_core

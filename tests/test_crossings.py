@@ -118,7 +118,7 @@ def test_netlist_takes_the_extraction_first_and_drops_the_schematic(tmp_path):
 
 # ---- reading the runs ------------------------------------------------------------------------
 def ok_run(**figs):
-    return {"figures": figs, "cpu": 1.0, "error": None, "folder": ""}
+    return {"figures": figs, "cpu": 1.0, "error": None, "folder": "", "process": "tt"}
 
 
 def ac_runs(step=10e6, span=50e6, p_unit=30e3, f0=3.5e9):
@@ -134,7 +134,7 @@ def ac_runs(step=10e6, span=50e6, p_unit=30e3, f0=3.5e9):
 
 def test_dco_table_known_answer():
     r = X.dco_table(ac_runs())
-    k = dco.RATIO_PRIOR
+    k = dco.ratio_prior("tt")
     assert r["cover_high_ghz"] == pytest.approx(3.5 * k, rel=1e-6)
     assert r["cover_low_ghz"] == pytest.approx((3.5e9 - 63 * 10e6 - 50e6) * k / 1e9, rel=1e-6)
     assert r["overlap_min_pct"] == pytest.approx(80, abs=0.5)     # (span - step) / span
@@ -147,7 +147,7 @@ def test_dco_table_known_answer():
 
 def test_dco_table_gap_and_garble_fail():
     # bands 15 MHz wide every 20 MHz, band 15 centred on 3.2 GHz: the covered span is that band
-    k = dco.RATIO_PRIOR
+    k = dco.ratio_prior("tt")
     r = X.dco_table(ac_runs(step=20e6, span=15e6, f0=3.2e9 / k + 15 * 20e6 + 7.5e6))
     assert r["overlap_min_pct"] == pytest.approx(-100 / 3, abs=0.5)
     assert r["cover_high_ghz"] - r["cover_low_ghz"] == pytest.approx(0.015 * k, rel=1e-3)

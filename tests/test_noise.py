@@ -469,3 +469,257 @@ def test_quantisation_flat_known_answer():
 def test_garbled_lsb_fails(lsb):
     with pytest.raises(ValueError):
         mn.rj_estimate(P, sources(), transfer=allpass, i_lsb_hz=lsb)
+
+
+# ------------------------------------------------------------------ the compensation's vtc path
+
+def test_group_of_the_compensation_and_the_bank_metal():
+    for dev in ("m.xdco.xcore.xcvp.msky130_fd_pr__pfet_01v8",
+                "m.xdco.xcore.xcvn.msky130_fd_pr__pfet_01v8",
+                "m.xdco.xcore.xtd.msky130_fd_pr__pfet_01v8_lvt",
+                "m.xdco.xcore.xts.msky130_fd_pr__nfet_01v8",
+                "r.xdco.xcore.xtrs.x0.rbody"):
+        assert dn.group_of(dev) == "tcomp", dev
+    assert dn.group_of("r.xdco.xmetp.rmet") == "bank_metal"
+    assert dn.group_of("r.xdco.xmetn.rmet") == "bank_metal"
+    assert dn.group_of("m.xdco.xcore.xmdio.msky130_fd_pr__nfet_01v8") == "tail"
+    assert "tcomp" in dn.VTC and "tcomp" not in dn.SIGNED
+    assert set(dn.SIGNED) <= set(dn.VTC)
+
+
+@pytest.mark.parametrize("dev", ["m.xdco.xcore.xnew.msky130_fd_pr__nfet_01v8",
+                                 "r.xdco.xfoo.r1", "m.xdco.xmux.msky130_fd_pr__pfet_01v8"])
+def test_unmatched_dco_device_fails(dev):
+    with pytest.raises(ValueError):
+        dn.group_of(dev)
+
+
+def test_bench_parts_outside_the_dco_may_stay_unmatched():
+    assert dn.group_of("rhp") is None
+    assert dn.group_of("m.xswu.msky130_fd_pr__nfet_g5v0d10v5") is None
+    assert dn.group_of("r.xdcox.r1") is None
+
+
+def test_noise_point_fails_on_an_unmatched_dco_device():
+    f = np.array([1e4, 3.2e9])
+    vecs = {"frequency": f,
+            "onoise.m.xdco.xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt.id": np.sqrt([2e-22, 2e-22]),
+            "onoise_rhp_thermal": np.sqrt([1.0, 1.0])}
+    assert dn.noise_point(vecs, 3.2e9, 1e4)["white"]["core_n"] == pytest.approx(2e-22)
+    vecs["onoise.m.xdco.xcore.xnew.msky130_fd_pr__nfet_01v8.id"] = np.sqrt([1e-22, 1e-22])
+    with pytest.raises(ValueError):
+        dn.noise_point(vecs, 3.2e9, 1e4)
+
+
+def test_unexplained_vector_inside_the_dco_fails():
+    f = np.array([1e4, 3.2e9])
+    ok = {"frequency": f,
+          "onoise.m.xdco.xcore.xtd.msky130_fd_pr__pfet_01v8_lvt": np.sqrt([3e-22, 3e-22]),
+          "onoise.m.xdco.xcore.xtd.msky130_fd_pr__pfet_01v8_lvt.id": np.sqrt([3e-22, 3e-22]),
+          "onoise_r.xdco.xcore.xtrs.x0.rbody": np.sqrt([1e-22, 1e-22]),
+          "onoise_r.xdco.xcore.xtrs.x0.rbody_thermal": np.sqrt([1e-22, 1e-22]),
+          "onoise.d.xfoo.d1": np.sqrt([1.0, 1.0])}          # outside the DCO: left alone
+    parts = dn._device_parts(ok)
+    assert set(parts) == {"m.xdco.xcore.xtd.msky130_fd_pr__pfet_01v8_lvt",
+                          "r.xdco.xcore.xtrs.x0.rbody"}
+    for name in ("onoise.d.xdco.xcore.d1",                   # a device kind it can't read
+                 "onoise.m.xdco.xcore.xts.msky130_fd_pr__nfet_01v8"):  # a total with no parts
+        with pytest.raises(ValueError):
+            dn._device_parts(ok | {name: np.sqrt([1e-22, 1e-22])})
+
+
+FV = np.array([1e3 * 10 ** (k / 2) for k in range(11)])       # 1 kHz .. 100 MHz, 2 a decade
+ALPHA = 20.0
+# devices: their noise density S_n(f), transfer to the tail current a (A/A) and to vtc b (V/A);
+# the bias block reaches both through ibias (opposite signs: more ibias, lower vtc), the tail's
+# diode both, the tail mirror the tail only, the sink vtc only, a core device neither (stray)
+DEV_BIAS = "onoise.m.xbias.xmp5.msky130_fd_pr__pfet_01v8.id"
+DEV_DIO = "onoise.m.xdco.xcore.xmdio.msky130_fd_pr__nfet_01v8.1overf"
+DEV_TAIL = "onoise.m.xdco.xcore.xmtail.msky130_fd_pr__nfet_01v8.1overf"
+DEV_SINK = "onoise.m.xdco.xcore.xts.msky130_fd_pr__nfet_01v8.id"
+DEV_CORE = "onoise.m.xdco.xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt.id"
+SN = {DEV_BIAS: 1e-20 * (1 + 1e5 / FV), DEV_DIO: 4e-21 * 1e4 / FV, DEV_TAIL: 2e-19 * 1e4 / FV,
+      DEV_SINK: 3e-23 * (1 + 1e4 / FV), DEV_CORE: 1e-22 + 0 * FV}
+TR = {DEV_BIAS: (90.0, -3000.0), DEV_DIO: (90.0, -3000.0), DEV_TAIL: (1.0, 0.0),
+      DEV_SINK: (0.0, 230.0), DEV_CORE: (0.5, 1e-3)}
+
+
+def write_vtc_files(folder, tr=TR, sum_scale=1.0, alpha=ALPHA, f_sum=FV):
+    names = ["frequency"] + list(tr)
+    for fname, fn, ff in (("noise_vtc.txt", lambda a, b: b, FV),
+                          ("noise_cm.txt", lambda a, b: a, FV),
+                          ("noise_vsum.txt", lambda a, b: sum_scale * (b + alpha * a), f_sum)):
+        rows = [[f] + [abs(fn(*tr[d])) * math.sqrt(SN[d][k]) for d in tr]
+                for k, f in enumerate(ff)]
+        _raw(folder / fname, names, rows)
+
+
+VFIGS = {"vsum_alpha": ALPHA, "cm_tr_0": 0.988}
+
+
+def test_vtc_noise_cross_spectrum_known_answer(tmp_path):
+    write_vtc_files(tmp_path)
+    r = dn.vtc_noise(tmp_path, VFIGS)
+    assert r["f_hz"] == pytest.approx(FV, rel=1e-12)
+    sb, sd, st = SN[DEV_BIAS], SN[DEV_DIO], SN[DEV_TAIL]
+    assert r["S_v"]["bias"] == pytest.approx(3000.0 ** 2 * sb, rel=1e-9)
+    assert r["S_i"]["bias"] == pytest.approx(90.0 ** 2 * sb, rel=1e-9)
+    assert r["X"]["bias"] == pytest.approx(-90.0 * 3000.0 * sb, rel=1e-7)
+    assert r["rho"]["bias"] == pytest.approx(-np.ones_like(FV), abs=1e-7)
+    # the tail group: its diode reaches both, the mirror the tail only (partly correlated)
+    want = -90.0 * 3000.0 * sd / np.sqrt((90.0 ** 2 * sd + st) * 3000.0 ** 2 * sd)
+    assert r["rho"]["tail"] == pytest.approx(want, rel=1e-6)
+    assert np.all(r["rho"]["tail"] > -0.999) and np.all(r["rho"]["tail"] < -0.01)
+    assert r["S_v"]["tcomp"] == pytest.approx(230.0 ** 2 * SN[DEV_SINK], rel=1e-9)
+    assert r["rho"]["tcomp"] == pytest.approx(np.zeros_like(FV), abs=1e-9)
+    assert r["stray"] == pytest.approx(np.max(1e-6 * 1e-22 / sum(
+        (b ** 2) * SN[d] for d, (_, b) in TR.items())), rel=1e-6)
+    assert "core_n" not in r["rho"]
+
+
+def test_vtc_noise_missing_or_garbled_fails(tmp_path):
+    write_vtc_files(tmp_path)
+    for bad in ({"cm_tr_0": 0.988}, VFIGS | {"vsum_alpha": 0.0}, VFIGS | {"vsum_alpha": -20.0},
+                VFIGS | {"vsum_alpha": float("nan")}, {"vsum_alpha": ALPHA},
+                VFIGS | {"cm_tr_0": 0.5}, VFIGS | {"cm_tr_0": -0.988}):
+        with pytest.raises(ValueError):
+            dn.vtc_noise(tmp_path, bad)
+    # the sum read at another alpha than the deck's: |rho| > 1
+    with pytest.raises(ValueError):
+        dn.vtc_noise(tmp_path, VFIGS | {"vsum_alpha": 10.0})
+    # a sum file of other frequencies, a garbled sum, a missing file
+    write_vtc_files(tmp_path, f_sum=FV * 1.01)
+    with pytest.raises(ValueError):
+        dn.vtc_noise(tmp_path, VFIGS)
+    write_vtc_files(tmp_path, sum_scale=1.5)
+    with pytest.raises(ValueError):
+        dn.vtc_noise(tmp_path, VFIGS)
+    (tmp_path / "noise_vsum.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        dn.vtc_noise(tmp_path, VFIGS)
+
+
+def test_vtc_noise_fails_when_another_group_reaches_vtc(tmp_path):
+    # a core device with 5% of vtc's noise: the held tank should keep it off; the check fails
+    tr = dict(TR)
+    sv = sum(b ** 2 * SN[d] for d, (_, b) in TR.items() if d != DEV_CORE)
+    tr[DEV_CORE] = (0.5, float(np.sqrt(np.max(0.05 * sv / SN[DEV_CORE]))))
+    write_vtc_files(tmp_path, tr=tr)
+    with pytest.raises(ValueError):
+        dn.vtc_noise(tmp_path, VFIGS)
+
+
+def test_vtc_l_known_answers():
+    f = np.array([1e4, 1e6])
+    s_n = np.array([1e-18, 1e-20])
+    kv, push = 3.3e8, -8.0e9
+    a, b = 3.3e8 / 8.0e9 * 3000.0, -3000.0          # |push a| = |kv b|: equal paths
+    # vtc alone: kv^2 S_v / (2 f^2)
+    assert dn.vtc_l(f, b ** 2 * s_n, kv) == pytest.approx(kv ** 2 * b ** 2 * s_n / (2 * f ** 2))
+    # one noise through both paths (rho = -1): (push a + kv b)^2 S_n / (2 f^2), the amplitudes
+    # added: 4x one path, 2x the power sum (and a flipped sign would cancel them)
+    both = dn.vtc_l(f, b ** 2 * s_n, kv, a ** 2 * s_n, -np.ones(2), push)
+    one = kv ** 2 * b ** 2 * s_n / (2 * f ** 2)
+    assert both == pytest.approx((push * a + kv * b) ** 2 * s_n / (2 * f ** 2), rel=1e-12)
+    assert both == pytest.approx(4 * one, rel=1e-12)
+    # uncorrelated paths add in power; rho = +1 here cancels them down to the floor
+    assert dn.vtc_l(f, b ** 2 * s_n, kv, a ** 2 * s_n, np.zeros(2), push) == pytest.approx(
+        2 * one, rel=1e-12)
+    assert dn.vtc_l(f, b ** 2 * s_n, kv, a ** 2 * s_n, np.ones(2), push) == pytest.approx(
+        2e-12 * one, rel=1e-6)
+
+
+@pytest.mark.parametrize("kw", [dict(rho=np.array([-1.2, 0.0])), dict(push=None),
+                                dict(push=float("nan")), dict(s_i=np.array([-1.0, 1.0])),
+                                dict(rho=np.array([0.0]))])
+def test_vtc_l_garbled_fails(kw):
+    args = dict(s_i=np.array([1e-18, 1e-20]), rho=np.zeros(2), push=-8e9) | kw
+    with pytest.raises(ValueError):
+        dn.vtc_l(np.array([1e4, 1e6]), np.array([1e-12, 1e-14]), 3.3e8, **args)
+    with pytest.raises(ValueError):
+        dn.vtc_l(np.array([1e4, 1e6]), np.array([0.0, 0.0]), 3.3e8)      # no noise at all
+    with pytest.raises(ValueError):
+        dn.vtc_l(np.array([1e4, 1e6]), np.array([1e-12, 1e-14]), float("inf"))
+
+
+KV_GOOD = {"kv_mhz_per_v": 346.606, "vtc_ctrl_drift_khz": 64.03, "vtc_step_khz": 4172.95,
+           "dvtc_mv": 12.0395, "dvi_ua": 40.0, "vtc_r_step_ohm": 300.99, "vtc_r_ac_ohm": 328.3}
+
+
+def test_kv_checks_known_answer_and_controls():
+    assert dn.kv_checks(KV_GOOD) == pytest.approx(346.606e6, rel=1e-12)
+    for bad in ({"vtc_ctrl_drift_khz": -1100.0},          # drift over a quarter of the step
+                {"dvtc_mv": -12.0395, "vtc_step_khz": -4172.95},   # the step lowered vtc
+                {"dvi_ua": 0.0},
+                {"vtc_r_step_ohm": 150.0},                 # the step's read is half the .ac's
+                {"vtc_r_ac_ohm": -328.3},
+                {"kv_mhz_per_v": 2 * 346.606},             # kv is not its step over its volts
+                {"kv_mhz_per_v": -346.606},
+                {"vtc_step_khz": float("nan")}):
+        with pytest.raises(ValueError):
+            dn.kv_checks(KV_GOOD | bad)
+    for k in KV_GOOD:
+        bad = dict(KV_GOOD)
+        del bad[k]
+        with pytest.raises(ValueError):
+            dn.kv_checks(bad)
+
+
+def _dco_case(tmp_path, with_vtc=True):
+    """A four-phase dco_noise folder: the bias device's tail current noise at the tank through
+    the tail's transfer tr, the sink at vtc only, a core device white at f0; the vtc files."""
+    trs = [0.0, 0.5, 0.0, -0.5]
+    f0 = 3.2e9
+    lf_names = ["frequency", DEV_BIAS, DEV_SINK, DEV_CORE]
+    for j, tr in enumerate(trs):
+        rows = [[f, abs(tr) * 90.0 * math.sqrt(SN[DEV_BIAS][k]), 1e-16, math.sqrt(1e-22)]
+                for k, f in enumerate(FV)]
+        _raw(tmp_path / f"noise_lf_{j}.txt", lf_names, rows)
+        _raw(tmp_path / f"noise_hf_{j}.txt", lf_names,
+             [[f, 1e-12, math.sqrt(4e-24), math.sqrt(1e-22)] for f in (f0, f0 * 1.001)])
+    if with_vtc:
+        write_vtc_files(tmp_path, tr={d: TR[d] for d in (DEV_BIAS, DEV_SINK, DEV_CORE)})
+    ph = np.arange(10) * 0.618 % 1
+    isf = {"phase": ph, "h_s_per_c": 20.0 * np.sin(2 * np.pi * ph)}
+    figs = {"nph": 4, "f_ghz": 3.2, "sw_unit_gds": 1e-2} | VFIGS | {
+        f"tail_tr_{j}": tr for j, tr in enumerate(trs)}
+    return isf, figs
+
+
+def test_dco_sources_adds_the_vtc_path(tmp_path):
+    isf, figs = _dco_case(tmp_path)
+    push, kv = -8.0e9, 3.3e8
+    d = dn.dco_sources(isf, tmp_path, figs, 25.0, 26, push_hz_per_a=push, kv_hz_per_v=kv)
+    f = np.array(d["groups"]["bias"]["l_tab"]["f_hz"])
+    assert f == pytest.approx(FV, rel=1e-12)
+    # bias: one noise through the tail (90 A/A) and vtc (-3000 V/A), amplitudes added
+    sb = SN[DEV_BIAS]
+    want = (push * 90.0 + kv * -3000.0) ** 2 * sb / (2 * FV ** 2)
+    assert d["groups"]["bias"]["l_tab"]["l"] == pytest.approx(want, rel=1e-6)
+    assert d["groups"]["bias"]["a3"] == 0.0
+    assert d["vtc_only_l"]["bias"] == pytest.approx(kv ** 2 * 3000.0 ** 2 * sb / (2 * FV ** 2),
+                                                    rel=1e-9)
+    # tcomp: vtc alone in its table, the ISF's white part near f0 in a2, no ISF flicker
+    lt = kv ** 2 * 230.0 ** 2 * SN[DEV_SINK] / (2 * FV ** 2)
+    assert d["groups"]["tcomp"]["l_tab"]["l"] == pytest.approx(lt, rel=1e-9)
+    assert d["groups"]["tcomp"]["a3"] == 0.0
+    assert d["groups"]["tcomp"]["a2"] == pytest.approx(
+        d["groups"]["core_n"]["a2"] * 4e-24 / 1e-22, rel=1e-9)
+    # the core keeps its ISF figures, no table
+    assert "l_tab" not in d["groups"]["core_n"]
+    # the sources feed rj_estimate
+    r = mn.rj_estimate(P, sources(dco=d["groups"]), transfer=highpass(3e6))
+    assert r["rj_dco_tcomp_ps"] > 0 and r["rj_dco_bias_ps"] > r["rj_dco_tcomp_ps"]
+
+
+def test_dco_sources_without_kv_fails_when_tcomp_is_there(tmp_path):
+    isf, figs = _dco_case(tmp_path)
+    with pytest.raises(ValueError):
+        dn.dco_sources(isf, tmp_path, figs, 25.0, 26, push_hz_per_a=-8e9)
+    with pytest.raises(ValueError):                       # kv without the push
+        dn.dco_sources(isf, tmp_path, figs, 25.0, 26, kv_hz_per_v=3.3e8)
+    bare = tmp_path / "bare"
+    bare.mkdir()
+    isf, figs = _dco_case(bare, with_vtc=False)           # the vtc files missing
+    with pytest.raises(FileNotFoundError):
+        dn.dco_sources(isf, bare, figs, 25.0, 26, push_hz_per_a=-8e9, kv_hz_per_v=3.3e8)

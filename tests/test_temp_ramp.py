@@ -38,8 +38,10 @@ def test_profile_through_the_files_points():
             assert prof.df_hz(float(key)) == pytest.approx(v * 1e6, abs=1e-3)
         assert prof.df_hz(prof.temp_c) == 0.0
         assert prof.source == raw["source"]
+    # between the points: the quadratic through them (not a line through the ends)
     tt = C.load_temp_drift("tt")
-    assert tt.df_hz(125.0) < tt.df_hz(75.0) < 0.0 < tt.df_hz(-40.0)
+    ys = tuple(FILE["corners"]["tt"]["df_mhz"][k] * 1e6 for k in ("-40", "25", "125"))
+    assert tt.df_hz(75.0) == pytest.approx(C.quad_through((-40.0, 25.0, 125.0), ys, 75.0))
 
 
 def test_ramp_temperature_and_duration():
@@ -108,6 +110,8 @@ def _garbled():
         ("ramp beyond the range", put("ss", "ramp_c", [125.0, -50.0, 125.0])),
         ("an estimate at its own temperature", put("ss", "estimated", {"125": "guess"})),
         ("an estimate without how", put("ss", "estimated", {"25": ""})),
+        ("no parameters file named", drop("ss", "params")),
+        ("a parameters file that is not there", put("ss", "params", "tests/cases/none.json")),
     ]
 
 

@@ -127,8 +127,10 @@ class TempDrift:
     corner's own temperature, through its three points quadratically, and the temperature
     ramp after calibration (piecewise linear along ramp_c at rate_c_per_ms)."""
 
-    def __init__(self, corner, temp_c, band, df_mhz, ramp_c, rate_c_per_ms, source, estimated):
+    def __init__(self, corner, temp_c, band, df_mhz, ramp_c, rate_c_per_ms, source, estimated,
+                 params_path=None):
         self.corner, self.temp_c, self.band = corner, temp_c, band
+        self.params_path = params_path             # the corner's model parameters (a file)
         self.df_mhz = dict(df_mhz)                 # {temperature C: MHz}
         self.ramp_c, self.rate_c_per_ms = list(ramp_c), rate_c_per_ms
         self.source, self.estimated = source, dict(estimated)
@@ -213,8 +215,14 @@ def load_temp_drift(corner: str, path=TEMP_DRIFT) -> TempDrift:
                          f"both {lo} and {hi}, and go no further")
     if any(a == b for a, b in zip(ramp, ramp[1:])):
         raise ValueError(f"temp drift: {corner}: ramp_c {ramp} repeats a temperature")
+    pp = c.get("params")
+    if not isinstance(pp, str) or not pp.strip():
+        raise ValueError(f"temp drift: {corner}: 'params' (the model parameters' file) is missing")
+    params_path = (ROOT / pp).resolve()
+    if not params_path.is_file():
+        raise ValueError(f"temp drift: {corner}: no parameters file {pp}")
     return TempDrift(corner, temp, band, df, ramp, rate, src.strip(),
-                     {float(k): v for k, v in est.items()})
+                     {float(k): v for k, v in est.items()}, params_path)
 
 
 def therm_count(it: int) -> int:

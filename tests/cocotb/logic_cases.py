@@ -66,6 +66,7 @@ from closed_loop import (CLOCK_KEEP, COMPARED, FS, EdgeQueue, Plant, case_params
                          mirror_outputs, reach_offset,
                          split_for_clock, therm_count)
 from model import logic as L  # noqa: E402
+from model.params import load as load_params  # noqa: E402
 
 # Detector noise when the corner parameters give none (det_sigma_s = 0 in the typed-in files):
 # a bench choice, 0.5 ps rms, seeded, so the decisions near the threshold are not a fixed
@@ -91,10 +92,11 @@ class Bench:
     OUTS = ("state", "band", "it", "ib", "icode", "phi", "plo", "k", "lock", "cal_done",
             "cal_fail", "gear", "at_low", "at_high", "ld_locked", "prdata", "pslverr")
 
-    def __init__(self, dut, corner="tt", seed=1, sigma_s=None, ref_offset=0.0, f_offset=None):
+    def __init__(self, dut, corner="tt", seed=1, sigma_s=None, ref_offset=0.0, f_offset=None,
+                 params=None):
         self.dut = dut
         self.log = dut._log
-        self.p = case_params(corner)
+        self.p = case_params(corner) if params is None else params
         self.corner = corner
         sig = self.p.det_sigma_s if self.p.det_sigma_s > 0 else SIGMA_DEFAULT_S
         self.sigma = sig if sigma_s is None else sigma_s
@@ -798,8 +800,8 @@ async def drift_band_change(dut):
 
 # ---- the DCO's own drift over temperature after calibration (the whole range, each corner)
 async def temp_ramp_case(dut, corner):
-    """A cold start at the corner's parameters and its own temperature to the lock pin's first
-    rise; from the next edge the temperature ramps along the corner's path in
+    """A cold start at the corner's own temperature, on the model parameters that the drift's
+    run measured (the file's params), to the lock pin's first rise; from the next edge the temperature ramps along the corner's path in
     tests/cases/temp_drift.json at its rate and the plant's f_offset follows the
     DCO's drift at fixed codes there (closed_loop.load_temp_drift: quadratic through the
     figures at -40, 25 and 125 C).  Through the ramp the lock pin must stay 1 and the state
@@ -807,7 +809,8 @@ async def temp_ramp_case(dut, corner):
     fails at the ramp's end otherwise, naming the first edge where either broke (time and
     temperature on the ramp, the drift there, band and icode) and the states that followed."""
     prof = load_temp_drift(corner)
-    tref = case_params(corner).tref_s
+    p = load_params(prof.params_path)
+    tref = p.tref_s
     ramp = {"n0": None}
 
     def fo(n):
@@ -815,7 +818,7 @@ async def temp_ramp_case(dut, corner):
             return 0.0
         return prof.df_hz(prof.temp_at((n - ramp["n0"]) * tref))
 
-    b = Bench(dut, corner, f_offset=fo)
+    b = Bench(dut, corner, f_offset=fo, params=p)
     hist = track_states(b)
     await b.start()
     n_lim = int(LOCK_LIMIT_US * 1e-6 / b.p.tref_s)

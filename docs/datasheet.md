@@ -99,7 +99,8 @@ prdata and pslverr are valid during the access phase.
 
 This is the map in rtl/regs.sv, which "The logic: what each part does, cycle by cycle",
 section "Registers", also describes. Addresses 0x5 to 0x7, 0xE and 0xF are unknown: any access
-answers pslverr = 1, and a read returns 0. A write to a read-only register answers pslverr = 1
+answers pslverr = 1, and a read returns 0. The read data is registered: a read returns what
+the address held at the clock edge that ends the setup phase, so a status is one cycle old. A write to a read-only register answers pslverr = 1
 and changes nothing. A write whose value is out of range answers pslverr = 1 and is refused
 whole, so the register keeps its old value. Out of range means any bit set above the field,
 or a field value outside its range. The reset values below take effect through the register
@@ -422,8 +423,9 @@ only), the layout fault caught by LVS.
 
 The drawn bank moved the DCO: at W 90 the extraction added ~0.32 pF all off against the
 schematic's estimates (the switch's fingers couple drain to source by ~1 fF each), so the row
-failed; the switch went to W 50 and the fixed MIM pair in `spice/dco.sp` to 10.7 um to keep
-band 0 near 3.52 GHz (docs/failures.md).  The loop's rows in the table above run on the
+failed; the switch went to W 50 and the fixed MIM pair then in `spice/dco.sp` to 10.7 um to
+keep band 0 near 3.52 GHz (docs/failures.md); the core's temperature-compensating capacitors
+now stand in that pair's place.  The loop's rows in the table above run on the
 extracted bank.
 
 The extraction is capacitance only, but the bank's met4 rails (2 um) and met4 + met5 spines

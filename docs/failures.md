@@ -889,6 +889,84 @@ machine of two cores the same CPU would take ~38 minutes or more (an estimate, n
   typed-in corner parameters (both lock, at 105 and 96 us); its fixed-band pull-in did (4865
   cycles here against 4609).
 
+## Lock lost when the temperature moves after calibration (design review R59, R64)
+
+- **Cause.** At fixed codes the DCO moved about 100 MHz over -40 to 125 C (+50.1 / -54.0 MHz
+  from 25 C at tt, +104.4 MHz from 125 to -40 C at ss, -96.0 MHz from -40 to 125 C at ff, in
+  the band that holds 3.2 GHz), twice the integral span (49 to 55 MHz), and RECENTRE accepted
+  a calibration anywhere in icode 512 to 3583, 6.4 MHz from an end.  The drift is the core's:
+  its device capacitance rises with temperature as its thresholds fall, and the bias block's
+  current rises +54% over the range (41 to 63 uA at tt, `.op` by hand), which the tail's
+  pushing (-27 MHz/mA) turns into about half of the drift (with an ideal 50 uA the same band
+  moved 57 MHz, not 107; benches/dco_band.sp by hand at tt).  The banks alone move little.
+- **The rows that showed it** (the blocks bench through `signoff sim` at each corner on the
+  core before its compensation, 2026-12-25, extracted coarse bank): temp_reach_min_mhz -34.2 /
+  -66.7 / -52.4 MHz, temp_hold_margin_mhz -85.5 / -80.6 / -80.6 MHz at tt / ss / ff; the logic
+  bench's temp_ramp cases at 100 C per ms lost lock when the integral code ran out, at 70.3 C
+  (tt, icode 0), 79.2 C (ss, 4095) and 15.7 C (ff, 0), 29 to 33 MHz into the drift.
+- **Fix, circuit.** The tank's fixed MIM pair (0.47 pF differential, spice/dco.sp) became a
+  pair of accumulation-mode PMOS capacitors in spice/dco_core.sp (68 units of W 5 / L 0.5 a
+  side, gate on the tank, source, drain and n-well at vtc).  Over the top of each swing they
+  sit in accumulation, and their mean capacitance falls with temperature and with swing where
+  the core's rises.  vtc = vdd - Vsg of an LVT PMOS diode (W 45, 750 uA from an NMOS sink of
+  15 units of the tail's diode, its gate behind its own RC of ~250 kohm and ~8 pF), with one
+  1.8 pF MIM to vdd.  Attempts, each by hand on benches/dco_band.sp (band 26 at tt, 13 at ss,
+  42 at ff, -40 / 25 / 125 C):
+  1. A bias of fixed current: halves the drift (57 MHz at tt), and a beta multiplier cannot
+     give the falling current that would cancel the rest with the kit's resistors (the
+     steepest, n-diffusion and n-well, have +0.14 to +0.15%/C against the +0.25%/C needed);
+     a current that falls 2:1 over the range would also take the start-up gain at ss below 1.
+  2. NMOS inversion-mode capacitors (S/D at a fixed bias): their own threshold moves the
+     wrong way (the same band moved 124 MHz at 0.6 V), rejected.
+  3. PMOS accumulation capacitors at a fixed well bias from vss, in place of the MIM pair:
+     7 to 15 MHz over the range at every corner for 0.75 to 1.05 V, but the tank's common
+     mode follows vdd, so the supply pushing rose from -40 to -331 MHz/V; the well bias was
+     made vdd - Vsg instead (the diode's Vsg at this density holds within a few mV over the
+     range with the bias block's rising current, and its process shift follows the core
+     PMOS's).
+  4. The sink's gate on the tail gate tg: tg steps ~3 mV at the DCO's start, and vtc with it,
+     so the check deck's windows did not settle cleanly (ratios 0.88 to 2.1, rejected by
+     dco.band_ends); the sink got its own RC from ibias.
+  5. vtc's decoupling: 5.4 pF slowed vtc to ~4 ns, and the tail step of benches/dco_isf.sp
+     then read a drift of -1.57 MHz against its -2.31 MHz step (noise.py's push check fails
+     at 25%); none left ~120 mV pp at 2 f0 on vtc and the deck's windows unsettled at tt;
+     1.8 pF with the 750 uA diode settles in ~1.5 ns and every check deck reads clean.
+- **Fix, logic.** RECENTRE accepts icode 1536 to 2559 (icode[11:9] of 3 or 4) with up to
+  three band steps, so a calibration keeps at least 1536 codes (~19 MHz) each way (design
+  review R64).  The model's cold starts take at most one step; the worst lock time moved from
+  108.7 to 116.5 us on the typed-in and CI-30 parameters (rtl/sequencer.sv, model/logic.py).
+- **Figures after** (the blocks bench through `signoff sim` at each corner on the mended core,
+  2026-12-25, extracted coarse bank): the drift at the code that holds 3.2 GHz at the
+  corner's own temperature +7.4 (-40 C) and +6.3 MHz (125 C) at tt band 26, -16.0 (-40 C)
+  and -13.7 MHz (25 C) at ss band 22, -10.5 (25 C) and -7.6 MHz (125 C) at ff band 33;
+  temp_reach_min_mhz 18.1 / 6.1 / 20.5 and temp_hold_margin_mhz 12.4 / 3.4 / 9.5 MHz at tt /
+  ss / ff (ss is over-compensated: its frequency rises with temperature); the temp_ramp cases
+  pass on those drifts and that run's parameters (tests/cases/temp_ramp_params_*.json).
+  The tail pushing -29.4 -> -8.8 MHz/mA (benches/dco_isf.sp, tt band 26), the supply
+  pushing -40 -> -24 MHz/V at I min and -42 -> -32 MHz/V at I max (benches/dco_band.sp at
+  1.80 and 1.85 V, tt band 26), and vtc moves the DCO by +347 MHz/V, a new noise path
+  (dunestrobe/noise.py, group tcomp, the bias group's second path; L(1 MHz) -103.9 ->
+  -104.2 dBc/Hz, rj 0.319 ps at tt).  The DCO draws 0.75 mA more.
+- **The coil.** The coil's series resistance is a constant (design review R39, open).  With
+  it as the kit's top-metal resistor, which follows temperature, the mended core at tt band
+  26 moved 13.2 MHz over the range instead of 7.9 (at ss band 13, 2.2 MHz; by hand, not the
+  product's netlist), inside the tt hold margin.
+- **What moved with it.** The tank's large-signal frequency against its small-signal
+  resonance now differs by process (1.017 at tt, 1.003 at ss, 1.029 at ff, where one prior of
+  1.0085 served before), because the capacitors sit at another point of their C-V at the DC
+  point: the check bands at ss and ff missed the band that holds 3.2 GHz by 4 bands until
+  dco.RATIO_PRIOR became one prior a process; the blocks bench now fails when its DCO bench's
+  band holds no 3.2 GHz.  The bands that hold 3.2 GHz moved to 26 / 22 / 33 at tt / ss / ff.
+  The start-up loop gain in that band reads 2.35 / 1.78 / 2.90 (ss, where the band moved up
+  and the tank's Q fell with it: 1.91 in band 13 before) and at band 63 1.79 / 1.19 / 2.45.
+- **The logic's flow.** RECENTRE's new constants moved the routed block, and the slow
+  corner's setup missed, twice: -0.147 ns on the status read (the state through the band
+  lines' late select into prdata), then, with the read data registered in rtl/regs.sv (a read
+  returns its address's value at the edge that ends the setup phase), -0.045 ns on the
+  recount's verdict into the integral accumulator.  SETUP_SLACK_MARGIN 0.5 gave -0.026 ns and
+  ABC_AREA = 0 -1.048 ns (16.5 mW); CORE_UTILIZATION 35 instead of 40 gave +0.194 ns (hold
+  +0.100 ns, 5.50 mW), each a flow run by hand in a copy.
+
 ## The README's results table before CI-30 (superseded figures, moved in the README's rewrite)
 
 Every block is a schematic simulation except the coarse bank, which is drawn

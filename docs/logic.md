@@ -41,7 +41,10 @@ is the n-th rising reference edge.  Figures here are design choices, not results
 - Reset and clocks (`rtl/dunestrobe_core.sv`, `rtl/dunestrobe_logic.sv`): `rst_n` (active
   low) is asserted asynchronously and released through a two-flop synchroniser in the
   reference domain (one for the register block, one in the core); the div32 domain (the band
-  search's counter, the watchdog's div32 side) is reset by `rst_n` itself.  From reset to the
+  search's counter, the watchdog's div32 side) is reset by `rst_n` itself.  The watchdog's
+  flag `wd` reaches the lock pin combinationally and the status read's register (STATUS[4])
+  unsynchronised: the host samples that register a cycle later, so it acts as a first
+  synchronising stage.  From reset to the
   end of SETTLE the bank outputs show the settle codes.  `early` (retimed on the falling
   reference edge, stable at the rising edge) is sampled without a synchroniser.  Observation
   outputs beside the IP's ports: gear, at_low, at_high, icode, ld_locked, state, k.
@@ -377,8 +380,9 @@ reversal of TRIM_DN, k_run is k (clamped to 1..31).
 
 Ports: psel, penable, pwrite, paddr[3:0], pwdata[15:0], prdata[15:0], pslverr.  No wait
 states (no pready): a write takes effect at the edge that ends the access phase (psel &
-penable), and prdata and pslverr are valid during the access phase; prdata is 0 for an
-unknown address; CTRL[4] (restart) reaches the core as a one-cycle pulse.  An unknown address, or a write to a read-only
+penable); pslverr is valid during the access phase, and prdata, a register loaded at every
+edge, holds during the access phase what the address read at the edge that ends the setup
+phase (a status one cycle old); prdata is 0 for an unknown address; CTRL[4] (restart) reaches the core as a one-cycle pulse.  An unknown address, or a write to a read-only
 register, answers pslverr = 1 and changes nothing; a value out of range is refused whole
 (pslverr = 1, the register keeps its old value), never half-written.
 

@@ -74,9 +74,10 @@ it is drawn):
 | `dco_core.sp` | Cw_outp/outn 10, Cw_tail 20, Cw_ibias 5 fF | ~55 um metal5, ~80 um, ~20 um | unchanged (the lengths were written) |
 | `coarse_bank.sp` | Cw_na/nb 1 fF a unit; Cw_d/g 2 .. 10 fF | ~4 um a unit; 8 .. 40 um | unchanged (the lengths were written) |
 
-The tank gains 89 fF a side (~45 fF differential); the fixed MIM pair in `dco.sp` went from
-12.3 to 11.85 um to give it back, so the band table stays where it was (see the README's
-results for the run after the change).
+The tank gains 89 fF a side (~45 fF differential); the fixed MIM pair then in `dco.sp` went
+from 12.3 to 11.85 um to give it back, so the band table stays where it was (see the README's
+results for the run after the change).  The tank's fixed capacitance is now the core's pair of
+temperature-compensating MOS capacitors (`dco_core.sp`), and `dco.sp` holds no MIM pair.
 
 The coarse bank has since been drawn (`layout/coarse_bank.py`): its `Cw_*` rows above are gone
 from `coarse_bank.sp`, and the benches simulate its extraction.  The extraction held 3.2 pF
