@@ -14,7 +14,11 @@
 * outp and outn tied together (no oscillation: the core biases itself like a pair of diodes),
 * the tail current read in the core's supply (vms).  A transient of 3 ms (copy A's supply
 * altered to 0 V so it stays off) gives tail_50_us (the tail current reaches 50% of its
-* value at 3 ms) and tail_settle_us (its last time outside +-1% of that value).
+* value at 3 ms) and tail_settle_us (its last time outside +-1% of that value), and
+* vtc_settle_us: the temperature compensation's well bias (spice/dco_core.sp, vtc) last outside
+* +-2 mV of its value at 3 ms (~0.7 MHz of the DCO, a tenth of a band-search count at M = 512),
+* and vtc_off_settle_mv: its distance from that value at 15 us, when the sequencer's SETTLE
+* ends and the band search starts.
 * Copy S runs only with powerup = 1 (the default); the blocks bench reads the loop gain at
 * three bands a corner with powerup = 0 (no transient).
 * Control with a known answer: a bench RC (1 Mohm, 100 pF) on the same ramp, read the same
@@ -155,6 +159,11 @@ let outs = abs(it - ifin) gt 0.01*ifin
 let tset = vecmax(time*outs)
 let outc = abs(ic - icf) gt 0.01*icf
 let tc = vecmax(time*outc)
+let vt = v(xcores.vtc)
+let vtf = vt[length(vt)-1]
+let outv = abs(vt - vtf) gt 2e-3
+let tv = vecmax(time*outv)
+meas tran vt15 find v(xcores.vtc) at=15u
 if (ifin > 1e-3) & (t50 > 0) & (tc > 0)
   let tail_final_ma = ifin*1e3
   let tail_50_us = t50*1e6
@@ -164,6 +173,12 @@ if (ifin > 1e-3) & (t50 > 0) & (tc > 0)
   echo "tail_50_us = $&tail_50_us"
   echo "tail_settle_us = $&tail_settle_us"
   echo "ctrl_settle_us = $&ctrl_settle_us"
+  let vtc_final_v = vtf
+  let vtc_settle_us = tv*1e6
+  echo "vtc_final_v = $&vtc_final_v"
+  echo "vtc_settle_us = $&vtc_settle_us"
+  let vtc_off_settle_mv = (vt15 - vtf)*1e3
+  echo "vtc_off_settle_mv = $&vtc_off_settle_mv"
 else
   echo "Error: dco_startup: power-up settling not read"
 end

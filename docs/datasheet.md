@@ -291,7 +291,7 @@ the RTL's constants, and the others are bounds or estimates as marked.
 | phase | state | length (cycles) | length (us) | ends when |
 |---|---|---|---|---|
 | reset | (rst_n released) | 2 | 0.02 | The two-flop synchroniser releases the core. The bank lines show the settle codes from reset on. |
-| settle | SETTLE | 1500 | 15.0 | The count ends. Band 32, icode 2048, wide P codes of k = 5, I path off. The DCO's tail filter settles in this time: 9.5 / 11.3 / 8.2 us after a supply ramp at tt / ss / ff (benches/dco_startup.sp, quoted in "The logic", section "The sequencer", which names neither its run nor its kind). |
+| settle | SETTLE | 1500 | 15.0 | The count ends. Band 32, icode 2048, wide P codes of k = 5, I path off. The DCO's tail current settles to 1% in this time: 11.7 / 13.7 / 8.1 us after a supply ramp at tt / ss / ff. Its temperature compensation's well bias vtc is within 2 mV at 13.7 / 17.7 / 10.1 us; at ss it is 9.4 mV (~3 MHz of the DCO) off when the search starts, under a count of 6.25 MHz (benches/dco_startup.sp by hand, schematic with the extracted coarse bank). |
 | band search | SEARCH | 6 x (16 + 512) = 3168 | 31.68 | There is one binary trial per band bit, MSB first. Each trial counts div32 edges over M = 512 cycles after 16 cycles of band settling, and keeps the bit when the count is at least M. |
 | recount | RECOUNT | 16 + 512 = 528 | 5.28 | The chosen band is counted again. If the count is within 4 of M, the sequence goes on to WIDE; otherwise it goes to FAIL. M follows SEARCH_LOG2M: search and recount take 7 x (16 + M) cycles. |
 | wide lock | WIDE | at least 3 x 256 = 768 | at least 7.68 | The lock detector reports lock: a masked window after entry, then two good windows of 256 cycles (count within +-2 of 256, no run of equal decisions over 32). The wide loop's pull-in adds windows. After 4096 cycles without lock (40.96 us) the sequence runs SEARCH again, once. |

@@ -74,7 +74,7 @@ by about 570 to 910 codes at the three corners, under the window's width of 1024
 never jumps over the window, and three steps at most (STEPS; the two-bit step count holds 3)
 still reach it from a recount's residual; after the third, RECENTRE goes on wherever icode lies.
 
-Constants: SETTLE = 1500 (15 us: the DCO's tail current is within 1% of its final value 9.5 / 11.3 / 8.2 us after a supply ramp at tt / ss / ff, benches/dco_startup.sp, spice/dco_core.sp's tail-gate filter), T_BS = 16 (band settle before a count), M = 512 (count window, a
+Constants: SETTLE = 1500 (15 us: the DCO's tail current is within 1% of its final value 11.7 / 13.7 / 8.1 us after a supply ramp at tt / ss / ff, spice/dco_core.sp's tail-gate filter, and its compensation's well bias vtc within 2 mV at 13.7 / 17.7 / 10.1 us, 9.4 mV (~3 MHz) off at 15 us at ss, well inside a band-search count of 6.25 MHz; benches/dco_startup.sp by hand on the core with its compensation, schematic with the extracted coarse bank), T_BS = 16 (band settle before a count), M = 512 (count window, a
 register: 2^6 .. 2^12), TOL_RC = 4 counts, PRE_S = 435 LSB a count (the preload, below), WIDE_TO = 4096 cycles, G = 48, blanking 64 cycles,
 TRIM_TO = 8191 cycles, K_RESET = 5 (k before the trim).
 
