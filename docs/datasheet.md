@@ -112,7 +112,7 @@ block's synchronised reset.
 | 0x1 | BAND_OVR | [5:0] | 32 | read/write | Band used under ovr_band. |
 | 0x2 | ICODE_OVR | [11:0] | 2048 | read/write | Integral start code used under ovr_icode. |
 | 0x3 | K_OVR | [4:0], 1 .. 31 | 5 | read/write; 0 is refused | Narrow P step (P units) used under ovr_k. |
-| 0x4 | SEARCH_LOG2M | [3:0], 6 .. 12 | 9 | read/write | The band search's count window M = 2^value reference cycles. |
+| 0x4 | SEARCH_LOG2M | [3:0], 6 .. 12 | 9 | read/write | The band search's count window M = 2^value reference cycles. Calibration is signed off at the reset value 9 only: at 6, 7, 11 and 12 a cold start can end in FAIL (cal_fail = 1, no lock). |
 | 0x8 | STATUS | [3:0] state, [4] lock, [5] cal_done, [6] cal_fail, [7] at_low, [8] at_high, [9] gear | (follows the core) | read only | State codes: 0 SETTLE, 1 SEARCH, 2 RECOUNT, 3 WIDE, 4 RECENTRE, 5 TRIM_MEAN, 6 TRIM_UP, 7 TRIM_DN, 8 NARROW, 9 FAIL. gear 1 = wide. |
 | 0x9 | BAND | [5:0] | (follows the core) | read only | The band in use. |
 | 0xA | K | [4:0] | (follows the core) | read only | The narrow P step in use. |

@@ -75,7 +75,8 @@ never jumps over the window, and three steps at most (STEPS; the two-bit step co
 still reach it from a recount's residual; after the third, RECENTRE goes on wherever icode lies.
 
 Constants: SETTLE = 1500 (15 us: the DCO's tail current is within 1% of its final value 11.7 / 13.7 / 8.1 us after a supply ramp at tt / ss / ff, spice/dco_core.sp's tail-gate filter, and its compensation's well bias vtc within 2 mV at 13.7 / 17.7 / 10.1 us, 9.4 mV (~3 MHz) off at 15 us at ss, well inside a band-search count of 6.25 MHz; benches/dco_startup.sp by hand on the core with its compensation, schematic with the extracted coarse bank), T_BS = 16 (band settle before a count), M = 512 (count window, a
-register: 2^6 .. 2^12), TOL_RC = 4 counts, PRE_S = 435 LSB a count (the preload, below), WIDE_TO = 4096 cycles, G = 48, blanking 64 cycles,
+register: 2^6 .. 2^12; calibration is signed off at the reset value 9, M = 512, and at 6, 7, 11
+and 12 a cold start can end in FAIL), TOL_RC = 4 counts, PRE_S = 435 LSB a count (the preload, below), WIDE_TO = 4096 cycles, G = 48, blanking 64 cycles,
 TRIM_TO = 8191 cycles, K_RESET = 5 (k before the trim).
 
 A "reversal" in the trim is `early` at this edge differing from `early` at the previous edge.
@@ -392,7 +393,7 @@ register, answers pslverr = 1 and changes nothing; a value out of range is refus
 | 0x1 | BAND_OVR | [5:0] | 32 | |
 | 0x2 | ICODE_OVR | [11:0] | 2048 | |
 | 0x3 | K_OVR | [4:0], 1 .. 31 | 5 | 0 is refused |
-| 0x4 | SEARCH_LOG2M | [3:0], 6 .. 12 | 9 | the count window M = 2^value |
+| 0x4 | SEARCH_LOG2M | [3:0], 6 .. 12 | 9 | the count window M = 2^value; calibration is signed off at the reset value 9, and at 6, 7, 11 and 12 a cold start can end in FAIL |
 | 0x8 | STATUS | [3:0] state, [4] lock, [5] cal_done, [6] cal_fail, [7] at_low, [8] at_high, [9] gear (1 = wide) | | read only |
 | 0x9 | BAND | [5:0] | | read only |
 | 0xA | K | [4:0] | | read only |
