@@ -380,6 +380,20 @@ def check_ends(f: dict, wave) -> dict:
     return e
 
 
+def read_check(b: Bench, what: str, r) -> dict | None:
+    """check_ends on one benches/dco_band.sp run (its figures and folder), or None after a
+    failure put on the bench (no run, or its ends or control not read)."""
+    if r is None:
+        b.fail(f"{what} gave no figures")
+        return None
+    f, folder = r
+    try:
+        return check_ends(f, folder / "dco_band_wave.txt")
+    except (KeyError, ValueError, OSError) as err:
+        b.fail(f"{what}: {err}")
+        return None
+
+
 def temp_stage(b: Bench, band: int, own_c: float, own, others: dict) -> None:
     """The centre check band at the three temperatures (dunestrobe.temp): its ends read as
     every check band's (check_ends: control tone, trap's term, Aitken), the code that holds
@@ -389,14 +403,8 @@ def temp_stage(b: Bench, band: int, own_c: float, own, others: dict) -> None:
     from model import logic
     ends = {}
     for t, r in [(own_c, own)] + sorted(others.items()):
-        if r is None:
-            b.fail(f"temperature runs: band {band} at {t:g} C gave no figures")
-            return
-        f, folder = r
-        try:
-            e = check_ends(f, folder / "dco_band_wave.txt")
-        except (KeyError, ValueError, OSError) as err:
-            b.fail(f"temperature runs: band {band} at {t:g} C: {err}")
+        e = read_check(b, f"temperature runs: band {band} at {t:g} C", r)
+        if e is None:
             return
         ends[t] = (e["f_imin_hz"], e["f_imax_hz"])
         if t != own_c:
@@ -422,15 +430,8 @@ def band_table(b: Bench, table: dict, checks_run: list, got: dict) -> None:
     and write model_params.json (if the other figures it needs are there)."""
     checks = {}
     for x in checks_run:
-        r = got.get(f"dco_band{x}")
-        if r is None:
-            b.fail(f"check band {x} gave no figures")
-            continue
-        f, folder = r
-        try:
-            e = check_ends(f, folder / "dco_band_wave.txt")
-        except (KeyError, ValueError, OSError) as err:
-            b.fail(f"check band {x}: {err}")
+        e = read_check(b, f"check band {x}", got.get(f"dco_band{x}"))
+        if e is None:
             continue
         checks[x] = (e["f_imin_hz"], e["f_imax_hz"])
         for key in ("f_imin_last_hz", "f_imax_last_hz", "f_ctl_hz"):
