@@ -788,6 +788,16 @@ moved a deck's CPU by 30 to 40% (CI-25 against CI-28); a CI machine of two cores
 ~50 minutes of wall for the same CPU (an estimate, not run).  `signoff/pending`:
 ci_cpu_budget removed.
 
+### CI-31 and CI-32: the temperature compensation and its rows
+
+CI-31 (commit ef2f307): 20.3 minutes of wall and 6980 s of CPU.  Against CI-30 the blocks bench
+rose 161 / 131 / 144 s at tt / ss / ff (the centre band at the range's two other temperatures,
+70 to 80 s a corner, and at tt the ISF deck's vtc windows), the logic bench from 145 to 389 s
+(the three temperature ramps at 100 C per ms, ~58 s each) and the flow from 458 to 784 s (the
+core at 35% utilisation; its clock-tree repair took 216 s of wall); the loop bench stayed.
+CI-32 (commit 5526fd6), with the ramps at 165 C per ms: 17.6 minutes and 6700 s, the logic
+bench 359 s.
+
 ### The CI runs as the README stated them before CI-30
 
 **CI-28** (`.ci/run` in a fresh clone of commit ae5e5dd, the code submitted but for docs and the list of open items' reasons, empty HOME, 2026-12-24): coarse_bank SIGNOFF PASS, dunestrobe SIGNOFF OPEN (the six quadrature rows on `signoff/pending`), the lock files compared (PASS), pytest 577 passed, Icarus 100 passed, the logic bench's 43 cases passed, the three faults caught, every row figure equal to CI-27's, exit 0; **30.6 minutes of wall and 10 580 s of CPU: over both budgets** (ci_cpu_budget), with nothing else on the machine: blocks 1444 / 979 / 1061 s, loop 1462 / 1487 / 1714 s, the flow 1513 s (1099 s of wall), 15 to 20% above CI-27's decks an hour before.  The datasheet's table and the jitter budget are CI-28's.
@@ -941,7 +951,8 @@ machine of two cores the same CPU would take ~38 minutes or more (an estimate, n
   and -13.7 MHz (25 C) at ss band 22, -10.5 (25 C) and -7.6 MHz (125 C) at ff band 33;
   temp_reach_min_mhz 18.1 / 6.1 / 20.5 and temp_hold_margin_mhz 12.4 / 3.4 / 9.5 MHz at tt /
   ss / ff (ss is over-compensated: its frequency rises with temperature); the temp_ramp cases
-  pass on those drifts and that run's parameters (tests/cases/temp_ramp_params_*.json).
+  pass on those drifts and that run's parameters (tests/cases/temp_ramp_params_*.json).  CI-31
+  and CI-32 read the same figures.
   The tail pushing -29.4 -> -8.8 MHz/mA (benches/dco_isf.sp, tt band 26), the supply
   pushing -40 -> -24 MHz/V at I min and -42 -> -32 MHz/V at I max (benches/dco_band.sp at
   1.80 and 1.85 V, tt band 26), and vtc moves the DCO by +347 MHz/V, a new noise path
