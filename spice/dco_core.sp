@@ -61,7 +61,7 @@ xmp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=48
 * what the integral bank spans (design review R59).  Two PMOS capacitors, gate on the tank,
 * source, drain and n-well tied at vtc, sit in accumulation over the top of each swing: their
 * mean capacitance falls with temperature and with swing where the core's rises, so at fixed
-* codes the DCO moves ~10 to 20 MHz over the range at every corner (~100 MHz with fixed MIMs
+* codes the DCO moves ~7 to 16 MHz over the range at every corner (~100 MHz with fixed MIMs
 * in their place), and its pushing by the tail current is ~3x smaller.  They are the tank's
 * fixed capacitance (dco.sp holds no fixed MIM pair).  The price: vtc moves the DCO by ~350
 * MHz/V, so vtc is a noise source of its own (dunestrobe/noise.py, group tcomp).
