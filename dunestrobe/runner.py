@@ -30,10 +30,12 @@ class Bench:
         self.figures: dict[str, float] = {}
 
     # -- running decks ------------------------------------------------------------------
-    def sim(self, deck: str, name: str, **params) -> tuple[dict, Path]:
-        """Run benches/DECK in its own folder; return (figures, folder)."""
+    def sim(self, deck: str, name: str, header: Path | None = None, **params) -> tuple[dict, Path]:
+        """Run benches/DECK in its own folder; return (figures, folder).  header: a model header
+        in place of the corner's (dunestrobe.temp's runs at another temperature)."""
         folder = self.folder / name
-        text = spice.run(BENCHES / deck, folder, self.corner, {k: v for k, v in params.items()})
+        text = spice.run(BENCHES / deck, folder, self.corner, {k: v for k, v in params.items()},
+                         header=header)
         return spice.figures(text), folder
 
     def many(self, jobs):

@@ -77,16 +77,16 @@ def base_header(corner: str) -> str:
 
 
 def sim_at(b, deck: str, name: str, params: dict, temp_c: float, base: str) -> tuple:
-    """Run benches/DECK in its own folder of the bench b (a runner.Bench) with the header
-    base at temp_c (header_at, written into the folder as header.spice) and the bench's leaf
-    netlist; return (figures, folder).  Raises ValueError for a header whose `.temp` can't be
-    replaced, spice.SimError for a run that fails."""
+    """Run benches/DECK through the bench b (runner.Bench.sim) with the header base at temp_c
+    (header_at, written into the run's folder as header.spice) and the bench's leaf netlist;
+    return (figures, folder).  Raises ValueError for a header whose `.temp` can't be replaced
+    (before anything runs), spice.SimError for a run that fails."""
+    text = header_at(base, temp_c)
     folder = b.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(header_at(base, temp_c))
-    text = spice.run(spice.ROOT / "benches" / deck, folder, b.corner, params, header=header)
-    return spice.figures(text), folder
+    header.write_text(text)
+    return b.sim(deck, name, header=header, **params)
 
 
 def tag(temp_c: float) -> str:

@@ -323,14 +323,21 @@ print r_ohm
 """
 
 
+def _bench(tmp_path, monkeypatch):
+    """A runner.Bench at tt whose run folders lie under tmp_path/bench (by-hand netlist)."""
+    from dunestrobe.runner import Bench
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
+    return Bench("blocks", "tt")
+
+
 @pytest.mark.parametrize("t,r", [(-40.0, 330.0), (125.0, 1980.0), (27.0, 1000.0)])
 def test_sim_at_runs_the_deck_at_the_temperature(tmp_path, monkeypatch, t, r):
-    from types import SimpleNamespace
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    b = _bench(tmp_path, monkeypatch)
     deck = tmp_path / "tc.sp"
     deck.write_text(TEMP_DECK)
     base = (spice.ROOT / "tests/cases/stub_header.spice").read_text()     # .temp 27
-    b = SimpleNamespace(folder=tmp_path / "bench", corner="tt")
     fig, folder = temp.sim_at(b, str(deck), "run", {}, t, base)
     assert fig["r_ohm"] == pytest.approx(r, rel=1e-6)
     assert temp.header_temp((folder / "header.spice").read_text()) == t
@@ -338,11 +345,9 @@ def test_sim_at_runs_the_deck_at_the_temperature(tmp_path, monkeypatch, t, r):
 
 
 def test_sim_at_fails_before_running_on_a_bad_header(tmp_path, monkeypatch):
-    from types import SimpleNamespace
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    b = _bench(tmp_path, monkeypatch)
     deck = tmp_path / "tc.sp"
     deck.write_text(TEMP_DECK)
-    b = SimpleNamespace(folder=tmp_path / "bench", corner="tt")
     with pytest.raises(ValueError, match="2 `.temp` lines"):
         temp.sim_at(b, str(deck), "run", {}, -40.0, ".temp 27\n.temp 125\n.param vdd=1.8\n")
     assert not (tmp_path / "bench" / "run" / "run.sp").exists()
