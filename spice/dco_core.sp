@@ -61,8 +61,9 @@ xmp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=48
 * what the integral bank spans (design review R59).  Two PMOS capacitors, gate on the tank,
 * source, drain and n-well tied at vtc, sit in accumulation over the top of each swing: their
 * mean capacitance falls with temperature and with swing where the core's rises, so at fixed
-* codes the DCO moves ~7 to 16 MHz over the range at every corner (~100 MHz with fixed MIMs
-* in their place), and its pushing by the tail current is ~3x smaller.  They are the tank's
+* codes the DCO moves a fifth or less of the ~100 MHz it moves with fixed MIMs in their place
+* (the datasheet's "Loss of lock" gives the figures and the benches that read them), and its
+* pushing by the tail current is ~3x smaller.  They are the tank's
 * fixed capacitance (dco.sp holds no fixed MIM pair).  The price: vtc moves the DCO by ~350
 * MHz/V, so vtc is a noise source of its own (dunestrobe/noise.py, group tcomp).
 * 68 units of W 5 / L 0.5 a side (170 um2, ~0.45 pF differential at vtc); L 0.5 so the

@@ -163,7 +163,9 @@ def table(folder, run_name, root=ROOT):
             "range of all of them. A figure in parentheses is one that the bench printed at a "
             "corner where the row is not judged. \"pending\" and \"open\" quote the row's "
             "reason in the project's list of open items; \"n/a\" marks a corner where the row "
-            "does not apply."]
+            "does not apply. temp_reach and temp_hold are the DCO bench's readings, whose start "
+            "leaves the core's tail gate unsettled: temp_hold does not hold for a calibration "
+            "anywhere in RECENTRE's window at ss (the datasheet's \"Loss of lock\")."]
     return "\n".join(out)
 
 

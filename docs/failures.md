@@ -978,6 +978,38 @@ machine of two cores the same CPU would take ~38 minutes or more (an estimate, n
   ABC_AREA = 0 -1.048 ns (16.5 mW); CORE_UTILIZATION 35 instead of 40 gave +0.194 ns (hold
   +0.100 ns, 5.50 mW), each a flow run by hand in a copy.
 
+## Lock through temperature read on an unsettled core (temp_hold at ss)
+
+- **What was claimed.** The datasheet said that lock holds through any temperature move after
+  a calibration anywhere in RECENTRE's window, with 12.4 / 3.4 / 9.5 MHz to spare at tt / ss /
+  ff (temp_hold, CI-32).
+- **What fails.** The whole analog top on transistors at ss (1.71 V, res and cap high, real
+  bias, the extracted coarse bank with its tank metal, the other blocks schematic, clk_out and
+  div32 with their real loads, band 22, icode 2048, P codes 68), with the core's tail gate
+  started at its settled voltage and the frequency read from the tank's zero crossings from
+  20 to 45 ns: the band moves +20.5 MHz from -40 to 125 C at fixed codes (+19.3 MHz when
+  started plainly), 1600 to 1650 integral codes at band 22's I LSB (12.45 kHz), against the
+  1536 codes that RECENTRE keeps each way. A part that calibrates at -40 C in band 22 with
+  icode in the window's top 70 to 110 codes needs a code above 4095 at 125 C and loses lock.
+  By-hand runs, outside CI.
+- **Cause.** The DCO bench behind temp_hold, temp_reach and the quoted drift starts the tank
+  with a 0.5 mA, 200 ps current kick and reads it within ~22 ns. At ss, 1.71 V, -40 C, band
+  22, icode 0 the kick leaves the tail gate 7.0 mV above the diode 60 ns after the start
+  (1.35 mV after a small differential start, none in a settled part); the swing is 0.812 V
+  against 0.766 V, the compensation's capacitors follow it, and the band reads 2.2 MHz fast
+  (3.20211 against 3.19994 GHz). At 125 C the two starts agree within 10 kHz. The bench's
+  extrapolation over its windows follows the tank's fast settling, not the gate's return over
+  microseconds.
+- **What holds.** After the calibration that the search and RECENTRE make at the corner, at
+  tt, ss and ff and at every crossing of 1.71 / 1.8 / 1.89 V with -40 / 25 / 60 / 125 C, the
+  whole top kept at least 342 integral codes to the nearer end after any move (about 240 with
+  the tail gate settled; the least at ss, 1.71 V, calibrated at 125 C, cooled to -40 C).
+  No requirement is missed.
+- **Fix.** The documents: the datasheet's operating conditions and "Loss of lock" claim lock
+  for the loop's own calibration only, and name temp_hold, temp_reach and the drift as the
+  DCO bench's readings. Not mended: the DCO bench's start (a settled tail gate would read the
+  settled drift), and temp_hold still judges that bench's reading.
+
 ## The README's results table before CI-30 (superseded figures, moved in the README's rewrite)
 
 Every block is a schematic simulation except the coarse bank, which is drawn
