@@ -355,8 +355,8 @@ at its settled voltage) the band moves +20.5 MHz from -40 to 125 C at fixed code
 docs/failures.md, "Lock through temperature read on an unsettled core").
 
 - **What holds.** Lock holds through any temperature move within -40 to 125 C after the
-  calibration that the band search and RECENTRE make at the corner, at every corner. In the
-  by-hand runs of the whole analog top above, at tt, ss and ff and at every crossing of 1.71 /
+  calibration that the band search and RECENTRE make at the corner, at every corner. In by-hand
+  runs of the whole analog top on transistors, at tt, ss and ff and at every crossing of 1.71 /
   1.8 / 1.89 V with -40 / 25 / 60 / 125 C, the part calibrated in the band that the search and
   RECENTRE pick there kept at least 342 integral codes to the nearer end after any move (the
   least at ss, 1.71 V, calibrated at 125 C and cooled to -40 C; about 240 with the tail gate
