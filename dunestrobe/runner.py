@@ -34,8 +34,7 @@ class Bench:
         """Run benches/DECK in its own folder; return (figures, folder).  header: a model header
         in place of the corner's (dunestrobe.temp's runs at another temperature)."""
         folder = self.folder / name
-        text = spice.run(BENCHES / deck, folder, self.corner, {k: v for k, v in params.items()},
-                         header=header)
+        text = spice.run(BENCHES / deck, folder, self.corner, params, header=header)
         return spice.figures(text), folder
 
     def many(self, jobs):

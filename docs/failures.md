@@ -991,7 +991,8 @@ machine of two cores the same CPU would take ~38 minutes or more (an estimate, n
   started plainly), 1600 to 1650 integral codes at band 22's I LSB (12.45 kHz), against the
   1536 codes that RECENTRE keeps each way. A part that calibrates at -40 C in band 22 with
   icode in the window's top 70 to 110 codes needs a code above 4095 at 125 C and loses lock.
-  By-hand runs, outside CI.
+  By-hand runs, outside CI, made for the report of this fault; the project's CI does not run
+  them, and they were not run again when the documents were mended.
 - **Cause.** The DCO bench behind temp_hold, temp_reach and the quoted drift starts the tank
   with a 0.5 mA, 200 ps current kick and reads it within ~22 ns. At ss, 1.71 V, -40 C, band
   22, icode 0 the kick leaves the tail gate 7.0 mV above the diode 60 ns after the start
